@@ -1,0 +1,3 @@
+from ceripple.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,77 @@
+"""Command line: ``python -m ceripple <command>`` (also the ``ceripple`` script)."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+
+def _kv(items):
+    out = {}
+    for it in items or []:
+        if "=" not in it:
+            raise SystemExit(f"ceripple: bad --param '{it}' (want NAME=VALUE)")
+        k, v = it.split("=", 1)
+        try:
+            out[k] = float(v)
+        except ValueError:
+            raise SystemExit(f"ceripple: --param {k} needs a number, got '{v}'")
+    return out
+
+
+def cmd_run(a) -> int:
+    from ceripple import spice
+    job = spice.Job(bench=Path(a.bench), corner=a.corner, temp=a.temp, params=_kv(a.param),
+                    view=a.view, seed=a.seed, timeout=a.timeout)
+    try:
+        r = spice.run(job)
+    except spice.SpiceError as e:
+        print(f"ceripple run: {e}", file=sys.stderr)
+        return 2
+    for k, v in r.metrics.items():
+        print(f"METRIC {k} {v:.6g}")
+    print(f"# {r.wall:.1f} s in {r.rundir}")
+    return 0
+
+
+def cmd_sim(a) -> int:
+    from ceripple import sim
+    return sim.main(a)
+
+
+def cmd_check(a) -> int:
+    from ceripple import check
+    return check.main(a)
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="ceripple")
+    sub = p.add_subparsers(dest="cmd", required=True)
+    r = sub.add_parser("run", help="run one bench once and print its METRIC lines")
+    r.add_argument("bench")
+    r.add_argument("--corner", default="tt")
+    r.add_argument("--temp", type=float, default=27.0)
+    r.add_argument("--param", action="append", metavar="NAME=VALUE")
+    r.add_argument("--view", default="schematic")
+    r.add_argument("--seed", type=int, default=None, help="mismatch MC seed (uses <corner>_mm)")
+    r.add_argument("--timeout", type=float, default=900)
+    r.set_defaults(fn=cmd_run)
+    s = sub.add_parser("sim", help="run the benches of the spec table")
+    s.add_argument("--form", choices=("short", "full"), default="short")
+    s.add_argument("--cell", default=None, help="only rows of this cell")
+    s.add_argument("--param", dest="only", action="append", help="only this spec row (repeatable)")
+    s.add_argument("--view", default="schematic")
+    s.add_argument("--corners", default=None, help="comma list overriding the spec's corners")
+    s.add_argument("--spec", default=None)
+    s.add_argument("--jobs", type=int, default=None)
+    s.set_defaults(fn=cmd_sim)
+    c = sub.add_parser("check", help="print the spec table against the latest results")
+    c.add_argument("--strict", action="store_true", help="NOT MEASURED fails too")
+    c.add_argument("--spec", default=None)
+    c.add_argument("--view", default="schematic")
+    c.add_argument("--datasheet", default="docs/datasheet.md")
+    c.add_argument("--ratchet", action="store_true",
+                   help="fail only on FAIL rows of cells marked status: meets_spec")
+    c.set_defaults(fn=cmd_check)
+    a = p.parse_args(argv)
+    return a.fn(a)

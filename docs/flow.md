@@ -1,0 +1,47 @@
+# How a bench runs (the runner contract)
+
+A bench `benches/tb_<cell>_<what>.spice` holds the test circuit and one `.control` block; nothing else.
+`ceripple/spice.py` writes a deck per run: the bench's first line (title), then
+
+1. `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>` (`<corner>_mm` plus
+   `.options seed=N` for a mismatch Monte-Carlo sample — one run per sample, seeds fixed by the caller),
+2. `.temp T`,
+3. `.include netlist/params.spice` (sizes owned by the sizing search),
+4. `.include` of each cell named in the bench's `*@ cells: a b c` line, in the chosen view
+   (schematic `netlist/<cell>.spice`, pex `build/pex/<cell>.pex.spice`) — one bench, every view,
+5. each run condition as `.param NAME=value` and `.csparam NAME=value`; the bench reads them as
+   `{NAME}` in elements and as the vector `NAME` in `.control` (`$&NAME` in echo),
+
+then the rest of the bench. The bench gives no `.lib`, no `.include` of a cell, no `.temp`.
+A bench must not define a `.param` the runner sets (the spec's `conditions`).
+
+Figures are printed as `METRIC <name> <value>` (SI units, name = spec row); nothing else is parsed.
+A run fails (non-zero, one line) on: no METRIC, ngspice error/non-convergence, timeout.
+
+Try one run: `python -m ceripple run benches/tb_x.spice --corner ss --temp -20 --param ISRC=1e-6 [--seed 1]`
+(prints METRIC lines and the run folder under `build/runs/`, with `deck.spice` and `ngspice.log`).
+
+## Top-level pins (spec/ceripple.yaml `pins:`; every cell and bench uses these names)
+| pin | dir | domain | meaning |
+|---|---|---|---|
+| VIN | in | solar | solar input, 0.25–0.45 V |
+| VSTORE | inout | store | 1.2 V store (also the supply of monitor, comparator, logic) |
+| VSS | ground | — | ground / substrate |
+| CLK | in | 1.2 V | converter clock (f_sw) |
+| EN | in | 1.2 V | converter enable (low = sleep) |
+| SW0..SW3 | in | 1.2 V | width code, binary-weighted switch segments (1,2,4,8 units) |
+| IBIAS_MON | in | store | 5 nA bias current into the pin (source from VSTORE) |
+| IBIAS_CMP | in | store | 5 nA bias current into the pin (source from VSTORE) |
+| RST | in | 1.2 V | monitor: reset both integration caps |
+| SEL | in | 1.2 V | monitor: 0 integrates on C_INT1, 1 on C_INT2 |
+| HOLD | in | 1.2 V | monitor: stop integrating, hold for READ |
+| FIRE | in | 1.2 V | comparator: clock; a rising edge decides |
+| DOUT | out | 1.2 V | decision: 1 when C_INT1 holds more delivered energy |
+| CSDONE | out | store | cold start finished (store ready), cold-start path idle |
+
+Cell pin orders (subcircuit headers):
+- `scbc VIN VSTORE VSS CLK EN SW0 SW1 SW2 SW3 PH1 PH2 FLY1T FLY1B` — PH1/PH2: the non-overlapping phases
+  (1.2 V logic, outputs) that the monitor samples on; FLY1T/FLY1B: top/bottom plates of flying cap 1.
+- `monitor VSTORE VSS IBIAS_MON PH1 PH2 FLY1T FLY1B RST SEL HOLD VINT1 VINT2`
+- `comparator VSTORE VSS IBIAS_CMP INP INN FIRE DOUT`
+- `coldstart VIN VSTORE VSS CSDONE`
