@@ -27,6 +27,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 RUNS = BUILD / "runs"
+SOLAR = ROOT / "tests" / "cases" / "solar.spice"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VIEWS = ("schematic", "pex")
 
@@ -128,7 +129,10 @@ def build_deck(job: Job) -> str:
             f'.lib "{lib}" {section}', f".temp {fmt(job.temp)}"]
     if job.seed is not None:
         head.append(f".options seed={int(job.seed)}")
-    params = ROOT / "netlist" / "params.spice"
+    # the solar model is the one test-bench source every bench shares; included first so that
+    # it is the definition in force (ngspice keeps the first .subckt of a name)
+    head.append(f'.include "{SOLAR}"')
+    params = (Path(job.netlist_dir) if job.netlist_dir else ROOT / "netlist") / "params.spice"
     if params.is_file():
         head.append(f'.include "{params}"')
     for cell in cells_of(text):

@@ -1,0 +1,213 @@
+"""Run the spec table's benches (``ceripple sim``): expand rows into runs, share identical runs
+between rows, run them in parallel, reduce each row per corner and write build/results/<view>/."""
+from __future__ import annotations
+
+import itertools
+import json
+import math
+import statistics
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ceripple import faults, specfile, spice
+from ceripple.spice import BUILD, ROOT
+
+RESULTS = BUILD / "results"
+MC_SEED_BASE = 1000   # seeds are MC_SEED_BASE + i, recorded with every result
+
+
+def results_dir(view: str) -> Path:
+    return RESULTS / view
+
+
+def _grid(d: dict) -> list[dict]:
+    keys = list(d)
+    return [dict(zip(keys, vals)) for vals in itertools.product(*(d[k] for k in keys))]
+
+
+def _derive(expr_map: dict, p: dict) -> dict:
+    out = dict(p)
+    for k, expr in (expr_map or {}).items():
+        out[k] = float(eval(expr, {"__builtins__": {}}, dict(out)))  # spec-owned arithmetic only
+    return out
+
+
+def _job(row, c, t, p, view, seed) -> spice.Job:
+    nd = faults.derive(row["plant"], view) if row.get("plant") else None
+    return spice.Job(bench=ROOT / "benches" / f"{row['bench']}.spice", corner=c, temp=t, params=p,
+                     view=view, seed=seed, netlist_dir=nd, tag=row.get("plant", ""))
+
+
+def row_plan(row: dict, form: str, corners_override=None):
+    """[(corner, temp, seed, cond, [tune-point params...])] for one row."""
+    conds = row.get("conditions") or {}
+    if form == "short" and "short" in row:
+        conds = row["short"]
+    corners = row["corners"]
+    if form == "short" and "short_corners" in row:
+        corners = row["short_corners"]
+    if corners_override:
+        corners = [c for c in corners if specfile.parse_corner(c)[0] in corners_override]
+    mc = row.get("mc") or {}
+    plan = []
+    for cs in corners:
+        c, t = specfile.parse_corner(cs)
+        seeds = [None]
+        if mc:
+            mc_corners = mc.get("short_corners" if form == "short" else "corners", mc.get("corners", []))
+            n = mc.get("short_seeds" if form == "short" else "seeds", 0)
+            if cs in mc_corners and n:
+                seeds = [MC_SEED_BASE + i for i in range(n)]
+        for cond in _grid(conds) if conds else [{}]:
+            tune = row.get("tune")
+            points = [_derive(tune.get("derived"), {**cond, **g}) for g in _grid(tune["grid"])] if tune else [cond]
+            for seed in seeds:
+                plan.append((cs, c, t, seed, cond, points))
+    return plan
+
+
+def reduce_row(row: dict, per_point: list[dict]) -> dict:
+    """per_point: [{cond, seed, metrics}] of one corner -> value, mc stats, detail."""
+    metric = row.get("metric", row["name"])
+    scale = row.get("scale", 1.0)
+    if "fit" in row:
+        pts = [p for p in per_point if p["seed"] is None]
+        x = np.array([p["metrics"][row["fit"]["x"]] for p in pts])
+        y = np.array([p["metrics"][row["fit"]["y"]] for p in pts])
+        if len(x) < 3:
+            raise ValueError(f"{row['name']}: straight-line fit needs >= 3 points, got {len(x)}")
+        a, b = np.polyfit(x, y, 1)
+        fs = float(np.max(np.abs(y)) if np.ptp(y) == 0 else np.ptp(y))
+        dev = np.abs(y - (a * x + b)) / fs * 100
+        return {"value": float(dev.max()), "fit": {"slope": a, "offset": b, "fs": fs,
+                "x": x.tolist(), "y": y.tolist(), "dev_pct": dev.tolist()}}
+    vals = []
+    for p in per_point:
+        if metric not in p["metrics"]:
+            raise ValueError(f"{row['name']}: bench printed no METRIC {metric}")
+        v = p["metrics"][metric] * scale
+        vals.append(abs(v) if row.get("abs") else v)
+    out = {}
+    seeds = [p for p in per_point if p["seed"] is not None]
+    if seeds:
+        raw = [p["metrics"][metric] * scale for p in seeds]
+        out["mc"] = {"n": len(raw), "mean": statistics.fmean(raw),
+                     "sigma": statistics.stdev(raw) if len(raw) > 1 else 0.0,
+                     "worst": max(raw, key=abs), "seeds": [p["seed"] for p in seeds]}
+    if row.get("reduce") == "sigma":
+        if not seeds:
+            raise ValueError(f"{row['name']}: reduce: sigma needs Monte Carlo seeds")
+        out["value"] = out["mc"]["sigma"]
+    else:
+        out["value"] = max(vals) if specfile.worst_is_max(row) else min(vals)
+    return out
+
+
+def _pick_tuned(row, results):
+    by = row["tune"]["by"]
+    ok = [r for r in results if r.error is None and by in r.metrics]
+    if not ok:
+        return None
+    return max(ok, key=lambda r: r.metrics[by])
+
+
+def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=print):
+    """Run the rows' benches; returns {row name: result dict}, written to build/results/<view>/."""
+    from ceripple import pybench
+    plans, jobmap, order = {}, {}, []
+    for row in rows:
+        if row["bench"].startswith(("py:", "signoff:")):
+            continue
+        plans[row["name"]] = row_plan(row, form, corners)
+        for cs, c, t, seed, cond, points in plans[row["name"]]:
+            for p in points:
+                job = _job(row, c, t, p, view, seed)
+                if job.key() not in jobmap:
+                    jobmap[job.key()] = job
+                    order.append(job)
+    done = {}
+    t0 = time.time()
+
+    def progress(r):
+        done[len(done)] = r
+        state = "ERROR " + r.error if r.error else " ".join(f"{k}={v:.4g}" for k, v in r.metrics.items())
+        log(f"[{len(done)}/{len(order)}] {r.job['bench']} {r.job['corner']}/{r.job['temp']:g} "
+            f"{r.job['params']} seed={r.job['seed']} {r.wall:.1f}s {state}")
+
+    results = spice.run_many(order, workers=jobs, progress=progress) if order else []
+    bykey = {j.key(): r for j, r in zip(order, results)}
+    out = {}
+    outdir = results_dir(view)
+    outdir.mkdir(parents=True, exist_ok=True)
+    for row in rows:
+        name = row["name"]
+        if row["bench"].startswith(("py:", "signoff:")):
+            res = pybench.run(row, view)
+            if res is None:
+                continue
+        else:
+            res = {"row": name, "view": view, "form": form, "corners": {}, "errors": []}
+            by_corner: dict[str, list] = {}
+            for cs, c, t, seed, cond, points in plans[name]:
+                rs = [bykey[_job(row, c, t, p, view, seed).key()] for p in points]
+                r = _pick_tuned(row, rs) if row.get("tune") else rs[0]
+                if r is None or r.error:
+                    err = (r.error if r else "; ".join(x.error or "" for x in rs))
+                    res["errors"].append(f"{cs} {cond} seed={seed}: {err}")
+                    continue
+                by_corner.setdefault(cs, []).append({"cond": cond, "seed": seed, "metrics": r.metrics,
+                                                     "params": r.job["params"], "wall": r.wall})
+            for cs, pts in by_corner.items():
+                try:
+                    red = reduce_row(row, pts)
+                except (ValueError, KeyError) as e:
+                    res["errors"].append(f"{cs}: {e}")
+                    continue
+                res["corners"][cs] = {**red, "points": pts}
+        res["time"] = time.time()
+        (outdir / f"{name}.json").write_text(json.dumps(res, indent=1, default=float))
+        out[name] = res
+    times = {}
+    for r in results:
+        times.setdefault(r.job["bench"], []).append(r.wall)
+    summary = {b: {"runs": len(w), "total_s": sum(w), "max_s": max(w)} for b, w in times.items()}
+    (BUILD / "times.json").write_text(json.dumps(summary, indent=1))
+    log(f"ran {len(order)} simulations in {time.time() - t0:.0f} s on {jobs or spice.nproc()} workers")
+    for b, s in sorted(summary.items()):
+        log(f"  time {b:28s} {s['runs']:4d} runs  total {s['total_s']:7.1f} s  longest {s['max_s']:6.1f} s")
+    return out
+
+
+def select(spec, cell=None, only=None):
+    rows = spec["parameters"]
+    if cell:
+        rows = [r for r in rows if r["cell"] == cell]
+    if only:
+        missing = set(only) - {r["name"] for r in rows}
+        if missing:
+            raise specfile.SpecError(f"no spec row named {', '.join(sorted(missing))}")
+        rows = [r for r in rows if r["name"] in only]
+    return rows
+
+
+def main(a) -> int:
+    try:
+        spice.pdk_root()
+        spice.ngspice_bin()
+        spec = specfile.load(a.spec)
+        rows = select(spec, a.cell, a.only)
+        corners = a.corners.split(",") if a.corners else None
+        rows = [r for r in rows if r["bench"].startswith(("py:", "signoff:"))
+                or (ROOT / "benches" / f"{r['bench']}.spice").is_file()
+                or print(f"sim: {r['name']}: bench {r['bench']} does not exist yet -> NOT MEASURED")]
+        out = run_rows(rows, a.form, a.view, corners, a.jobs)
+    except (spice.SpiceError, specfile.SpecError, faults.FaultError) as e:
+        print(f"ceripple sim: {e}", file=sys.stderr)
+        return 2
+    errs = [(n, e) for n, r in out.items() for e in r.get("errors", [])]
+    for n, e in errs:
+        print(f"ceripple sim: {n}: {e}", file=sys.stderr)
+    return 3 if errs else 0

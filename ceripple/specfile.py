@@ -1,0 +1,98 @@
+"""Reading and validating spec/ceripple.yaml. A malformed row is a one-line error, never skipped."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import yaml
+
+from ceripple.spice import CORNERS, ROOT
+
+SPEC = ROOT / "spec" / "ceripple.yaml"
+STATUSES = ("in_design", "meets_spec")
+
+
+class SpecError(ValueError):
+    pass
+
+
+def parse_corner(s: str) -> tuple[str, float]:
+    try:
+        c, t = str(s).split("/")
+        t = float(t)
+    except ValueError:
+        raise SpecError(f"corner '{s}' is not 'corner/temperature' (e.g. tt/27)")
+    if c not in CORNERS:
+        raise SpecError(f"corner '{s}': '{c}' is not one of {' '.join(CORNERS)}")
+    return c, t
+
+
+def load(path: str | Path | None = None) -> dict:
+    path = Path(path or SPEC)
+    try:
+        spec = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(f"spec file not found: {path}")
+    except yaml.YAMLError as e:
+        raise SpecError(f"{path}: not valid YAML ({str(e).splitlines()[0]})")
+    validate(spec, path)
+    return spec
+
+
+def validate(spec: dict, path="spec") -> None:
+    if not isinstance(spec, dict):
+        raise SpecError(f"{path}: top level must be a mapping")
+    for key in ("pins", "parameters", "cells"):
+        if key not in spec:
+            raise SpecError(f"{path}: missing '{key}' section")
+    for cell, info in spec["cells"].items():
+        if (info or {}).get("status") not in STATUSES:
+            raise SpecError(f"{path}: cell '{cell}' status must be one of {STATUSES}")
+    seen = set()
+    for i, row in enumerate(spec["parameters"]):
+        where = f"{path}: parameter #{i + 1} ({row.get('name', '?') if isinstance(row, dict) else row})"
+        if not isinstance(row, dict):
+            raise SpecError(f"{where}: must be a mapping")
+        for key in ("name", "cell", "spec", "unit", "bench", "corners"):
+            if key not in row:
+                raise SpecError(f"{where}: missing '{key}'")
+        if row["name"] in seen:
+            raise SpecError(f"{where}: duplicate name")
+        seen.add(row["name"])
+        if row["cell"] not in spec["cells"]:
+            raise SpecError(f"{where}: cell '{row['cell']}' not in cells:")
+        lim = row["spec"]
+        if not isinstance(lim, dict) or not set(lim) & {"minimum", "maximum"} or set(lim) - {"minimum", "maximum", "typical"}:
+            raise SpecError(f"{where}: spec must give minimum and/or maximum")
+        for k, v in lim.items():
+            if not isinstance(v, (int, float)) or isinstance(v, bool):
+                raise SpecError(f"{where}: spec {k} '{v}' is not a number")
+        if "brief" not in row:
+            raise SpecError(f"{where}: missing 'brief' (null for an added row)")
+        if row["brief"] is None and not row.get("added"):
+            raise SpecError(f"{where}: a row without a brief figure must be marked added: true")
+        for c in row["corners"] + row.get("short_corners", []):
+            parse_corner(c)
+        for sec in ("conditions", "short"):
+            for k, vals in (row.get(sec) or {}).items():
+                if not isinstance(vals, list):
+                    raise SpecError(f"{where}: {sec} {k} must be a list of numbers")
+                try:  # YAML 1.1 reads 1e-6 (no dot) as a string
+                    row[sec][k] = [float(v) for v in vals]
+                except (TypeError, ValueError):
+                    raise SpecError(f"{where}: {sec} {k} has a value that is not a number: {vals}")
+
+
+def limit_check(row: dict, value: float) -> tuple[bool, float]:
+    """(pass, margin) in the row's unit; margin > 0 means inside the limit."""
+    lim = row["spec"]
+    margins = []
+    if "maximum" in lim:
+        margins.append(lim["maximum"] - value)
+    if "minimum" in lim:
+        margins.append(value - lim["minimum"])
+    m = min(margins)
+    return m >= 0, m
+
+
+def worst_is_max(row: dict) -> bool:
+    return "maximum" in row["spec"]

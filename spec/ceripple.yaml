@@ -1,0 +1,314 @@
+# ceripple specification table (CACE-shaped). The one place limits live.
+# Frozen at milestone 1 (issue 2); every limit equals the brief's figure or carries a written
+# revision in docs/hand_analysis.md ("Limits" section). `brief:` is the brief's own words.
+# Units: `spec` values are in the row's `unit`; benches print SI and `scale` converts.
+name: ceripple
+description: SKY130 solar harvester with 1:4 SC boost and ripple-sensing MPPT
+pdk: sky130A
+
+cells:
+  scbc: {status: in_design}
+  monitor: {status: in_design}
+  comparator: {status: in_design}
+  coldstart: {status: in_design}
+  ceripple: {status: in_design}
+
+pins:
+  VIN:       {direction: input,  domain: solar, range: [0.25, 0.45], unit: V, description: solar input (two series mm2 cells)}
+  VSTORE:    {direction: inout,  domain: store, range: [0.0, 1.3], unit: V, description: 1.2 V store; supply of monitor, comparator and logic}
+  VSS:       {direction: ground, domain: "-", description: ground and substrate}
+  CLK:       {direction: input,  domain: store, range: [0, 1.2], unit: V, description: converter clock f_sw (10 kHz - 5 MHz)}
+  EN:        {direction: input,  domain: store, description: converter enable, low = sleep (switches off, store isolated)}
+  SW0:       {direction: input,  domain: store, description: width code bit 0 (1 unit)}
+  SW1:       {direction: input,  domain: store, description: width code bit 1 (2 units)}
+  SW2:       {direction: input,  domain: store, description: width code bit 2 (4 units)}
+  SW3:       {direction: input,  domain: store, description: width code bit 3 (8 units)}
+  IBIAS_MON: {direction: input,  domain: store, range: [2e-9, 10e-9], unit: A, description: monitor OTA bias current into the pin, 5 nA nominal}
+  IBIAS_CMP: {direction: input,  domain: store, range: [2e-9, 10e-9], unit: A, description: comparator preamp bias current into the pin, 5 nA nominal}
+  RST:       {direction: input,  domain: store, description: monitor reset of C_INT1 and C_INT2}
+  SEL:       {direction: input,  domain: store, description: 0 integrates on C_INT1, 1 on C_INT2}
+  HOLD:      {direction: input,  domain: store, description: stop integrating, hold for the comparator}
+  FIRE:      {direction: input,  domain: store, description: comparator clock; rising edge decides}
+  DOUT:      {direction: output, domain: store, description: 1 when C_INT1 holds more delivered energy; held until next FIRE}
+  CSDONE:    {direction: output, domain: store, description: cold start finished, cold-start path idle}
+
+default_conditions:
+  VSTORE: {typical: 1.2, unit: V}
+  temperature: {minimum: -20, typical: 27, maximum: 85, unit: C, reason: indoor and outdoor sensor node; MiM and leakage models valid}
+  ISRC: {minimum: 1e-6, maximum: 40e-6, unit: A, reason: brief 1-40 uA (32 dB)}
+  IBIAS_MON: {typical: 5e-9, unit: A}
+  IBIAS_CMP: {typical: 5e-9, unit: A}
+  CSTORE_COLD: {typical: 1e-9, unit: F, reason: cold start is specified into an empty 1 nF store decoupling cap, the battery disconnected}
+
+# corners: "corner/temperature"; short: the CI form (make test); full: make signoff.
+parameters:
+  # ------------------------------------------------------------------ brief rows
+  - name: monitor_power
+    cell: ceripple
+    description: monitor plus comparator average power at 1.2 V while tracking (divider, sampling, OTA, comparator)
+    brief: "<= 60 nW at 1.2 V"
+    spec: {maximum: 60}
+    unit: nW
+    scale: 1.0e9
+    bench: tb_ceripple_power
+    metric: ceripple_monitor_power
+    conditions: {ISRC: [1e-6, 10e-6, 40e-6]}
+    short: {ISRC: [1e-6, 40e-6]}
+    corners: [tt/27, ff/85, ss/-20]
+    short_corners: [tt/27, ff/85]
+    mc: false
+
+  - name: monitor_linearity
+    cell: monitor
+    description: integrator output against delivered power over 1-40 uA, largest deviation from a straight-line fit
+    brief: "within 3 % of full scale (32 dB)"
+    spec: {maximum: 3}
+    unit: "%FS"
+    bench: tb_monitor_transfer
+    fit: {x: monitor_pdel, y: monitor_vint}
+    conditions: {ISRC: [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
+    short: {ISRC: [1e-6, 10e-6, 40e-6]}
+    corners: [tt/27, ss/-20, ff/85]
+    mc: false
+
+  - name: decision_ok
+    cell: ceripple
+    description: comparator picks the setting with 3 % more delivered power, both orders, transient noise on
+    brief: "correct choice between two settings 3 % apart"
+    spec: {minimum: 1}
+    unit: "1=correct"
+    bench: tb_ceripple_decision
+    conditions: {ISRC: [1e-6, 3e-6, 10e-6, 40e-6], ORDER: [0, 1], DELTA: [0.03]}
+    short: {ISRC: [1e-6, 40e-6], ORDER: [0, 1], DELTA: [0.03]}
+    corners: [tt/27, ss/-20, ff/85]
+    short_corners: [tt/27]
+    mc: {seeds: 10, short_seeds: 0, corners: [tt/27]}
+
+  - name: cds_residual
+    cell: monitor
+    description: residual input-referred offset after CDS with a planted 5 mV offset at the amplifier input
+    brief: "<= 2 mV with a planted 5 mV offset"
+    spec: {maximum: 2}
+    unit: mV
+    scale: 1.0e3
+    abs: true
+    bench: tb_monitor_cds
+    plant: ota_offset
+    conditions: {VOS: [5e-3, -5e-3]}
+    short: {VOS: [5e-3]}
+    corners: [tt/27, ss/-20, ff/85]
+    mc: false
+
+  - name: coldstart_time
+    cell: coldstart
+    description: empty 1 nF store from 0 V to 1.0 V with the source at 0.3 V, fast (10 us) and slow (10 ms) light ramps
+    brief: "to 1.0 V from 0.3 V within 20 ms"
+    spec: {maximum: 20}
+    unit: ms
+    scale: 1.0e3
+    bench: tb_coldstart_startup
+    conditions: {TRAMP: [10e-6, 10e-3]}
+    short: {TRAMP: [10e-6]}
+    corners: [tt/27, ss/-20, ff/85]
+    mc: false
+
+  - name: area
+    cell: ceripple
+    description: block area; from the netlists' device areas with spacing halo until the top layout exists
+    brief: "< 0.12 mm2"
+    spec: {maximum: 0.12}
+    unit: mm2
+    bench: py:area
+    corners: [tt/27]
+    mc: false
+
+  # ------------------------------------------------------------------ added rows (not in the brief's table)
+  - name: scbc_eff_conv
+    cell: scbc
+    added: true
+    description: conversion efficiency P_store/P_in at the best (f_sw, width code), store at 1.2 V
+    brief: null
+    spec: {minimum: 55}
+    unit: "%"
+    scale: 100
+    bench: tb_scbc_efficiency
+    conditions: {ISRC: [2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
+    short: {ISRC: [10e-6, 40e-6]}
+    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3, 7, 15]}, derived: {FSW: "KF*ISRC*FSW_PER_A"}}
+    corners: [tt/27, ss/-20, ff/85]
+    mc: false
+
+  - name: scbc_eff_e2e
+    cell: scbc
+    added: true
+    description: end-to-end efficiency P_store/P_mpp (source's maximum available power), 2-40 uA
+    brief: null
+    spec: {minimum: 50}
+    unit: "%"
+    scale: 100
+    bench: tb_scbc_efficiency
+    conditions: {ISRC: [2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
+    short: {ISRC: [10e-6, 40e-6]}
+    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3, 7, 15]}, derived: {FSW: "KF*ISRC*FSW_PER_A"}}
+    corners: [tt/27, ss/-20, ff/85]
+    mc: false
+
+  - name: scbc_eff_e2e_low
+    cell: scbc
+    added: true
+    description: end-to-end efficiency at 1 uA, where V_mpp = 0.25 V lies below the 0.30 V a fixed 1:4 ratio needs
+    brief: null
+    spec: {minimum: 30}
+    unit: "%"
+    scale: 100
+    bench: tb_scbc_efficiency
+    metric: scbc_eff_e2e
+    conditions: {ISRC: [1e-6]}
+    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3]}, derived: {FSW: "KF*ISRC*FSW_PER_A"}}
+    corners: [tt/27, ss/-20, ff/85]
+    short_corners: [tt/27]
+    mc: false
+
+  - name: scbc_sleep_leak
+    cell: scbc
+    added: true
+    description: current drawn from the 1.2 V store with EN low, source dark and lit
+    brief: null
+    spec: {maximum: 5}
+    unit: nA
+    scale: 1.0e9
+    bench: tb_scbc_leakage
+    conditions: {LIGHT: [0, 1], ISRC: [10e-6]}
+    short: {LIGHT: [0], ISRC: [10e-6]}
+    corners: [ff/85, tt/27]
+    mc: false
+
+  - name: scbc_switch_vmax
+    cell: scbc
+    added: true
+    description: largest voltage across any terminal pair of any converter device over a period, 40 uA, code 15
+    brief: null
+    spec: {maximum: 1.8}
+    unit: V
+    bench: tb_scbc_stress
+    conditions: {ISRC: [40e-6]}
+    corners: [ff/-20, tt/27]
+    short_corners: [tt/27]
+    mc: false
+
+  - name: comparator_offset
+    cell: comparator
+    added: true
+    description: input-referred offset of preamp + latch, mismatch Monte Carlo (worst |offset| of the seeds)
+    brief: null
+    spec: {maximum: 5}
+    unit: mV
+    scale: 1.0e3
+    abs: true
+    bench: tb_comparator_offset
+    conditions: {VCM: [0.6]}
+    corners: [tt/27, ss/-20, ff/85]
+    mc: {seeds: 200, short_seeds: 30, corners: [tt/27, ss/-20, ff/85], short_corners: [tt/27]}
+
+  - name: comparator_offset_sigma
+    cell: comparator
+    added: true
+    description: sigma of the comparator's input-referred offset over the Monte Carlo seeds
+    brief: null
+    spec: {maximum: 1.5}
+    unit: mV
+    scale: 1.0e3
+    bench: tb_comparator_offset
+    metric: comparator_offset
+    reduce: sigma
+    conditions: {VCM: [0.6]}
+    corners: [tt/27]
+    mc: {seeds: 200, short_seeds: 30, corners: [tt/27, ss/-20, ff/85], short_corners: [tt/27]}
+
+  - name: comparator_kickback
+    cell: comparator
+    added: true
+    description: differential disturbance a decision leaves on C_INT1/C_INT2 (3.3 pF each)
+    brief: null
+    spec: {maximum: 1.0}
+    unit: mV
+    scale: 1.0e3
+    abs: true
+    bench: tb_comparator_offset
+    conditions: {VCM: [0.6]}
+    corners: [tt/27, ss/-20, ff/85]
+    short_corners: [tt/27, ff/85]
+    mc: false
+
+  - name: comparator_static
+    cell: comparator
+    added: true
+    description: supply current between decisions (no static current is the requirement)
+    brief: null
+    spec: {maximum: 100}
+    unit: pA
+    scale: 1.0e12
+    bench: tb_comparator_power
+    corners: [ff/85, tt/27]
+    mc: false
+
+  - name: mppt_overhead
+    cell: ceripple
+    added: true
+    description: monitor power as a fraction of the power delivered at 1 uA (reference design 5 % at 1.4 uA)
+    brief: null
+    spec: {maximum: 20}
+    unit: "%"
+    scale: 100
+    bench: tb_ceripple_power
+    metric: ceripple_mppt_overhead
+    conditions: {ISRC: [1e-6]}
+    corners: [tt/27, ff/85]
+    short_corners: [tt/27]
+    mc: false
+
+  - name: coldstart_iq_store
+    cell: coldstart
+    added: true
+    description: current the cold-start path draws from the store after handover
+    brief: null
+    spec: {maximum: 1}
+    unit: nA
+    scale: 1.0e9
+    bench: tb_coldstart_handover
+    corners: [ff/85, tt/27]
+    mc: false
+
+  - name: coldstart_iq_vin
+    cell: coldstart
+    added: true
+    description: current the cold-start path draws from the source after handover
+    brief: null
+    spec: {maximum: 10}
+    unit: nA
+    scale: 1.0e9
+    bench: tb_coldstart_handover
+    corners: [ff/85, tt/27]
+    mc: false
+
+  - name: drc
+    cell: ceripple
+    added: true
+    description: Magic drc(full) plus the kit's KLayout deck, errors per cell (comparator, monitor)
+    brief: null
+    spec: {maximum: 0}
+    unit: errors
+    bench: signoff:drc
+    corners: [tt/27]
+    mc: false
+
+  - name: lvs
+    cell: ceripple
+    added: true
+    description: netgen LVS mismatches (nets, devices, properties) per cell (comparator, monitor)
+    brief: null
+    spec: {maximum: 0}
+    unit: errors
+    bench: signoff:lvs
+    corners: [tt/27]
+    mc: false
