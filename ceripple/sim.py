@@ -31,7 +31,10 @@ def _grid(d: dict) -> list[dict]:
 def _derive(expr_map: dict, p: dict) -> dict:
     out = dict(p)
     for k, expr in (expr_map or {}).items():
-        out[k] = float(eval(expr, {"__builtins__": {}}, dict(out)))  # spec-owned arithmetic only
+        try:  # spec-owned arithmetic on the row's own condition names only
+            out[k] = float(eval(expr, {"__builtins__": {}}, dict(out)))
+        except Exception as e:
+            raise specfile.SpecError(f"derived {k} = '{expr}' cannot be evaluated: {e}")
     return out
 
 

@@ -134,7 +134,7 @@ parameters:
     bench: tb_scbc_efficiency
     conditions: {ISRC: [2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
     short: {ISRC: [10e-6, 40e-6]}
-    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3, 7, 15]}, derived: {FSW: "KF*ISRC*FSW_PER_A"}}
+    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3, 7, 15]}, derived: {FSW: "KF*ISRC*5e10"}}
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 
@@ -149,7 +149,7 @@ parameters:
     bench: tb_scbc_efficiency
     conditions: {ISRC: [2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
     short: {ISRC: [10e-6, 40e-6]}
-    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3, 7, 15]}, derived: {FSW: "KF*ISRC*FSW_PER_A"}}
+    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3, 7, 15]}, derived: {FSW: "KF*ISRC*5e10"}}
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 
@@ -164,7 +164,7 @@ parameters:
     bench: tb_scbc_efficiency
     metric: scbc_eff_e2e
     conditions: {ISRC: [1e-6]}
-    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3]}, derived: {FSW: "KF*ISRC*FSW_PER_A"}}
+    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3]}, derived: {FSW: "KF*ISRC*5e10"}}
     corners: [tt/27, ss/-20, ff/85]
     short_corners: [tt/27]
     mc: false
