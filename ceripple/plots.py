@@ -1,0 +1,63 @@
+"""Small PNG figures for docs/ (solar family, hand-model efficiency); `python -m ceripple.plots`."""
+from __future__ import annotations
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from ceripple import model
+from ceripple.spice import ROOT
+
+CURRENTS = (1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6)
+
+
+def solar_family(path=ROOT / "docs" / "solar_iv.png"):
+    fig, (a, b) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    for iph in CURRENTS:
+        voc = model.solar_voc(iph)
+        v = np.linspace(0, voc, 300)
+        i = model.solar_current(v, iph)
+        vm, pm = model.solar_mpp(iph)
+        a.plot(v, i * 1e6, label=f"{iph * 1e6:g} uA")
+        b.plot(v, v * i * 1e6)
+        b.plot(vm, pm * 1e6, "k.")
+    for ax in (a, b):
+        ax.axvline(0.30, color="r", ls="--", lw=0.8)
+        ax.axvspan(0.25, 0.45, color="0.9", zorder=0)
+        ax.set_xlabel("V (V)")
+    a.set_ylabel("I (uA)")
+    b.set_ylabel("P (uW)")
+    a.set_yscale("log")
+    a.set_ylim(0.1, 50)
+    a.legend(fontsize=7)
+    b.set_yscale("log")
+    b.set_ylim(0.01, 20)
+    fig.suptitle(f"solar pair: IS={model.SOLAR_IS:g} A, N={model.SOLAR_N}; dots = MPP; red: 0.30 V (1:4 into 1.2 V)",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def model_efficiency(path=ROOT / "docs" / "model_efficiency.png"):
+    ops = [model.best_setting(i) for i in CURRENTS]
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
+    x = np.array(CURRENTS) * 1e6
+    ax.semilogx(x, [o.eff_conv * 100 for o in ops], "o-", label="conversion P_store/P_in")
+    ax.semilogx(x, [o.eff_e2e * 100 for o in ops], "s-", label="end-to-end P_store/P_mpp")
+    ax.semilogx(x, [min(100, 1.2 / (4 * model.solar_mpp(i)[0]) * 100) for i in CURRENTS], "k--", lw=0.8,
+                label="ratio bound at V_mpp")
+    ax.set_xlabel("source current (uA)")
+    ax.set_ylabel("%")
+    ax.set_ylim(0, 105)
+    ax.legend(fontsize=7)
+    ax.set_title("hand model, tt 27 C, best (f_sw, code)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+if __name__ == "__main__":
+    solar_family()
+    model_efficiency()

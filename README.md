@@ -1,0 +1,27 @@
+# ceripple
+
+A SkyWater SKY130 harvester IP block for mm-scale sensor nodes: two tiny solar cells (0.25–0.45 V, 1–40 µA)
+charge a 1.2 V store through an integrated 1:4 series-parallel switched-capacitor boost converter (`scbc`),
+with maximum-power-point tracking by ripple sensing (`monitor`: a sampling capacitor across a flying capacitor
+and a CDS switched-capacitor integrator; `comparator`: PMOS-input preamp + clocked latch) and a native-device
+cold-start oscillator (`coldstart`). Top cell: `ceripple`.
+
+## Quick start (fresh machine, `$PDK_ROOT` pointing at the kit, ngspice/magic/netgen installed)
+
+```
+make signoff
+make test
+```
+
+`make signoff` is the main job: install, full-form benches at every corner and Monte Carlo, DRC/LVS/PEX,
+strict check (NOT MEASURED fails), datasheet. `make test` is the CI short form: unit tests, short-form benches
+at typical and extreme corners with a short fixed-seed Monte Carlo, the planted faults, and the checker
+(failing on any FAIL of a cell marked `status: meets_spec`). `make help` lists every target.
+
+## Where things are
+- `spec/ceripple.yaml` — the specification table (the one place limits live), pins, conditions.
+- `netlist/` — one subcircuit per cell (LVS source of truth); `netlist/params.spice` — sizes owned by `make size`.
+- `benches/tb_<cell>_<what>.spice` — ngspice benches; the runner contract is in `docs/flow.md`.
+- `ceripple/` — hand model (`model.py`), sizing, runner (`spice.py`), bench driver (`sim.py`), checker (`check.py`).
+- `layout/`, `signoff/` — Magic Tcl layout and DRC/LVS/PEX scripts.
+- `docs/hand_analysis.md` — equations, numbers, and the frozen limits; `docs/datasheet.md` — last results.

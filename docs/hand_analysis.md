@@ -1,0 +1,123 @@
+# ceripple — hand analysis and milestone-1 limits
+
+All numbers in this file come from `ceripple/model.py` (run `python -m ceripple.plots` and the snippet in
+the table captions) or from `../shared/kit-facts.md`; the reference design is chapter 3 of
+`docs/references/000_9633255e32b5f9d2.txt` (lines 550–632). Units SI unless written.
+
+## 1. The source: two series 1 mm² cells
+
+`tests/cases/solar.spice`: photocurrent `iph` in parallel with one lumped diode, I = iph − IS·(exp(V/(N·V_T)) − 1).
+The brief asks for a maximum-power voltage from 0.25 V (1 µA) to 0.45 V (40 µA). V_mpp ≈ V_oc − N·V_T·ln(1 + V_mpp/(N·V_T)),
+so the 32 dB span of current moves V_mpp by ≈ N·V_T·ln 40 = 0.2 V → N ≈ 2.4. A 1-D fit (`model.solar_mpp`) gives
+**N = 2.42 (1.21 per cell), IS = 3.7 nA**: V_mpp = 0.250 V at 1 µA and 0.450 V at 40 µA; V_oc = 0.35 V … 0.58 V.
+Series R (a few Ω) drops < 1 mV at 40 µA and a mm² cell's shunt (> 10 MΩ) draws < 45 nA at 0.45 V, < 5 % of the
+smallest photocurrent: both left out. Family: `docs/solar_iv.png`.
+
+![solar](solar_iv.png)
+
+## 2. The converter: fixed 1:4 series-parallel
+
+Three flying caps C = C_tot/3 (C_tot ≈ 129.5 pF: 102 units of 25×25 µm `cap_mim_m3_1`, 1.27 pF each).
+Phase 1 (charge) puts the three caps in parallel across VIN; phase 2 stacks VIN + 3 caps onto the store.
+Charge multipliers are 1 for every cap and every switch (10 switches: 6 in phase 1, 4 in phase 2), so
+
+- R_SSL = Σ a_c²/(C_i·f) = 3/(C·f) = **9/(C_tot·f)** (70 kΩ at 128 pF, 1 MHz),
+- R_FSL = 2·Σ R_i·a_i² = **20·R_on** (equal switches, 50 % duty), R_on = ½(R_on,n·/W_n + R_on,p·/W_p),
+  with R_on·W = 2.6 kΩ·µm (nfet_01v8_lvt, L 0.35, V_GS 1.2 V: 1.1 kΩ·µm at L 0.15 scaled by L) and 7.0 kΩ·µm (pfet),
+- R_out = √(R_SSL² + R_FSL²); I_out = max(0, 4·V_in − V_store)/R_out; I_in = 4·I_out + I_bp.
+- Bottom-plate loss: with the bottom (metal3) plate on the low-swing side, C1..C3's bottom plates move by
+  V_in, 2V_in, 3V_in per cycle: P_bp = 0.006·C·14·V_in²·f (drawn from the input).
+- Gate drive: N_SW·code·(W_n+W_p)/2·C_G·1.2²·f·1.5 from the store (C_G = 3.6 fF/µm at L 0.35; 1.5 for the driver chain).
+
+The source sets V_in: I_solar(V_in) = I_in(V_in) (`model.converter`), and the best (f, code) maximises the
+power into the store (`model.best_setting`).
+
+**Ratio bound and the low end.** η_conv ≤ V_store/(4·V_in): nothing is delivered below 0.30 V into 1.2 V; 85.7 %
+at 0.35 V, 66.7 % at 0.45 V. With the source fitted above, V_mpp < 0.30 V below about 2.5 µA, so the converter
+cannot operate the cell at its MPP there: it settles where 4·V_in − 1.2 V just covers the R_out drop, i.e. at
+V_in ≈ 0.32 V at 1 µA, where the cell gives 0.29 µA less than at its MPP. **What the spec promises at 0.25–0.30 V:
+no delivery below 0.30 V (the ratio forbids it); from 0.30 V to V_mpp the block delivers but off the MPP.** The
+end-to-end efficiency at 1 µA is therefore its own row with its own limit (below).
+
+Model at tt 27 °C, best (f_sw, code) — `docs/model_efficiency.png`:
+
+| I_src | V_mpp | P_mpp | f_sw | code | V_in | P_store | conv | e2e | ripple | D | N | V_int | err ratio | P_mon |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 uA | 0.250 V | 0.201 uW | 89 kHz | 1 | 0.316 V | 0.091 uW | 67.1 % | 45.2 % | 21.1 mV | 16 | 89 | 377 mV | 0.81 | 22.1 nW |
+| 2 uA | 0.286 V | 0.471 uW | 178 kHz | 1 | 0.328 V | 0.316 uW | 73.6 % | 67.0 % | 35.8 mV | 64 | 44 | 318 mV | 0.82 | 24.7 nW |
+| 5 uA | 0.335 V | 1.415 uW | 398 kHz | 1 | 0.345 V | 1.046 uW | 74.2 % | 74.0 % | 52.2 mV | 256 | 25 | 260 mV | 0.93 | 32.1 nW |
+| 10 uA | 0.373 V | 3.197 uW | 631 kHz | 2 | 0.360 V | 2.304 uW | 72.4 % | 72.1 % | 73.5 mV | 512 | 20 | 290 mV | 0.82 | 40.1 nW |
+| 20 uA | 0.411 V | 7.141 uW | 1000 kHz | 2 | 0.389 V | 4.868 uW | 68.9 % | 68.2 % | 97.0 mV | 1024 | 16 | 303 mV | 0.77 | 52.8 nW |
+| 40 uA | 0.450 V | 15.795 uW | 1585 kHz | 4 | 0.410 V | 10.024 uW | 65.3 % | 63.5 % | 128.1 mV | 2048 | 12 | 317 mV | 0.72 | 72.9 nW |
+
+![model efficiency](model_efficiency.png)
+
+## 3. Ripple sensing and the CDS integrator
+
+Each flying cap carries the output charge q = I_out/f per cycle, so its ripple is ΔV = q/C (21 mV at 1 µA,
+128 mV at 40 µA): **ripple ∝ charge delivered per cycle**. C_SAMPLE (0.662 pF ≈ C_FLY1/64.8) connected across
+C_FLY1 at the end of each phase sees ΔV·C/(C + C_S) (−1.5 % by charge sharing) and hands C_S·ΔV to the integrator:
+gain g = C_S/C_INT = 0.662/3.26 = 0.20 per sample. Over a window T_int = 16 ms at one sample every D converter
+cycles, N = T_int·f/D samples accumulate V_int = N·g·ΔV ∝ q·f = I_out: **V_int ∝ delivered power** for a fixed D.
+
+At fixed D the span of V_int is the span of power, 110× (41 dB) over 1–40 µA, so either 1 µA gives a few mV or
+40 µA saturates. The reference sets the divider from its look-up table (HEMCLK_DIV). Here too: D = 2^k,
+k = 3…11, chosen per light level as the smallest D that keeps V_int ≤ 0.44 V (`model.div_for`); the two settings
+under comparison share D and T_int, so their V_int ratio is their power ratio. The linearity row is measured at
+one fixed D across the whole range (what the brief's "straight line against delivered power" means).
+
+## 4. Noise and error budget of one decision
+
+- kT/C: each step samples C_S twice (kT/C_S each), scaled by g into C_INT, √N accumulation, plus one reset of
+  C_INT: σ_out = √(N·2kT/C_S·g² + kT/C_INT) = 0.22 mV (1 µA, N = 89) … 0.09 mV (40 µA). Two windows: ×√2.
+- OTA offset: without the P1/P2 swap every sample adds g·V_os (5 mV → 1 mV a sample: the integrator saturates
+  within ~450 samples, i.e. within one window at 1 µA). With CDS the residue is V_os/A_0 (60 dB → 5 µV) plus
+  charge-injection mismatch (~50 µV referred to the ripple) = 55 µV, ×N·g ×2 worst-case sign.
+- Comparator: σ_os = A_VT,p·√2/√(WL) = 13.9 mV·µm·1.41/10 µm = 2.0 mV for a 20×5 µm pair; kickback 0.3 mV.
+- Signal: 3 % of V_int ≈ 8–11 mV. Ratio (3σ noise + offsets + 3σ comparator + kickback)/signal = 0.72–0.93
+  < 1 at every current: the decision is feasible, with the comparator offset the largest term — why its σ row
+  asks ≤ 1.5 mV.
+
+## 5. Power and area
+
+- OTA: 3 branches × 5 nA × 1.2 V = 18 nW; divider (first stage at f, halving): 4·C·V²·f with C = 6 fF →
+  35 fJ·f; sampling-switch drivers at f/D; comparator ≈ 1 pJ per decision every 32 ms.
+- Total 22 nW at 1 µA (f 89 kHz) to 73 nW at 40 µA (f 1.6 MHz): **the model says the 60 nW row fails at the
+  highest f with a 6 fF divider node and a 15 nA OTA**; the sizing search (issue 3) trades OTA bias and the
+  monitor cell must keep the divider's switched capacitance near 3 fF/node. The limit is not moved.
+- Area: 102 flying units with a 1.5 µm halo (0.074 mm²) + C_S + 2×4 C_INT units + 8 dummies + 20 pF input
+  decoupling + 10 pF cold-start pump + 0.012 mm² of transistors: 0.108 mm² < 0.12 mm².
+
+## 6. Milestone-1 limits (frozen; `spec/ceripple.yaml`)
+
+Brief rows — all **confirmed at the brief's figure**, none revised:
+
+| row | brief | limit | conditions and why |
+|---|---|---|---|
+| monitor_power | ≤ 60 nW at 1.2 V | ≤ 60 nW | 1, 10, 40 µA (40 µA: highest f, the divider's worst), tt 27, ff 85 (leakage), ss −20 |
+| monitor_linearity | within 3 % FS, 1–40 µA | ≤ 3 %FS | 6 currents, fixed D; tt, ss −20, ff 85 |
+| decision_ok | correct at 3 % | = 1 (correct) | 1, 3, 10, 40 µA, both orders, trnoise on, tt/ss/ff + 10-seed MC |
+| cds_residual | ≤ 2 mV with 5 mV planted | ≤ 2 mV | ±5 mV at the OTA input, tt/ss −20/ff 85 |
+| coldstart_time | 1.0 V from 0.3 V in 20 ms | ≤ 20 ms | empty 1 nF store, light ramp 10 µs and 10 ms, tt/ss −20/ff 85 |
+| area | < 0.12 mm² | ≤ 0.12 mm² | netlist device areas with halo until the top layout exists |
+
+Added rows (limits from this analysis):
+
+| row | limit | reason |
+|---|---|---|
+| scbc_eff_conv | ≥ 55 % (2–40 µA) | model 65–74 %; 10 points for transistor-level drivers and corners; ratio bound 67–86 % |
+| scbc_eff_e2e | ≥ 50 % (2–40 µA) | model 64–74 %; published integrated SC harvesters at µW levels report 50–70 % |
+| scbc_eff_e2e_low | ≥ 30 % (1 µA) | model 45 %: the ratio forces V_in ≈ 0.32 V against V_mpp 0.25 V (section 2) |
+| scbc_sleep_leak | ≤ 5 nA | store isolated; ~150 µm of lvt switch at 85 °C leaks ~1–3 nA; 5 nA is 2 % of the smallest delivered current (0.25 µA) |
+| scbc_switch_vmax | ≤ 1.8 V | rated V of the 1.8 V devices; 4·V_in reaches 1.8 V at 0.45 V |
+| comparator_offset (MC worst) | ≤ 5 mV | 3σ of the σ limit plus margin; section 4 |
+| comparator_offset_sigma | ≤ 1.5 mV | section 4: the largest term of the budget at ratio < 1 |
+| comparator_kickback | ≤ 1 mV | ≤ 10 % of the smallest 3 % signal (8 mV) |
+| comparator_static | ≤ 100 pA | "no static current": 100 pA is 0.12 nW, junction leakage of a small cell at 85 °C |
+| mppt_overhead | ≤ 20 % at 1 µA | brief's note: 60 nW against 1 µA × 0.3 V = 20 %; the model gives 24 % at 1 µA (P_store 91 nW) — an honest predicted FAIL unless the OTA bias and divider shrink; the reference reports 5 % at 1.4 µA with a reconfigurable ratio that this fixed 1:4 block does not have |
+| coldstart_iq_store | ≤ 1 nA | handover must leave the store alone (1 nA = 0.4 % of the smallest delivered current) |
+| coldstart_iq_vin | ≤ 10 nA | 1 % of the smallest photocurrent |
+| drc, lvs | 0 | no rule waived |
+
+Temperature range −20 … 85 °C: an indoor/outdoor sensor node; cold (ss −20) stresses start-up and speed, hot
+(ff 85) stresses leakage and the nA biases.
