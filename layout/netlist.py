@@ -33,7 +33,12 @@ def logical_lines(text: str) -> list[str]:
     return out
 
 
+PROP = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
+
+
 def read_cell(cell: str, netlist_dir: Path | None = None) -> dict:
+    """Flat device list of CELL: instances of the file's own subcircuits are expanded
+    (hierarchical names joined by '/', subcircuit parameters passed down)."""
     nd = netlist_dir or ROOT / "netlist"
     path = nd / f"{cell}.spice"
     if not path.is_file():
@@ -41,41 +46,57 @@ def read_cell(cell: str, netlist_dir: Path | None = None) -> dict:
     params = read_params((nd / "params.spice").read_text()) if (nd / "params.spice").is_file() else {}
     lines = logical_lines(path.read_text())
     params = read_params("\n".join(l for l in lines if l.lower().startswith(".param")), params)
-    ports, devices, inside = None, [], False
+    subs, cur = {}, None
     for line in lines:
         low = line.lower()
         if low.startswith(".subckt"):
             toks = line.split()
-            inside = toks[1] == cell
-            if inside:
-                ports = [t for t in toks[2:] if "=" not in t]
-            continue
-        if low.startswith(".ends"):
-            inside = False
-            continue
-        if not inside or line[0] not in "xX":
-            continue
-        # "name=value" with value possibly {expr with spaces}
-        props = {k.lower(): evaluate(v, params)
-                 for k, v in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)", line)}
-        head = re.sub(r"\w+\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)", "", line).split()
-        name, nets, model = head[0], head[1:-1], head[-1]
-        mult = int(round(props.get("m", 1) * props.get("mf", 1)))
-        if model in MOS:
-            d, g, s, b = nets
-            w, l = props["w"], props["l"]
-            nf = int(props.get("nf", 0)) or max(1, int(-(-w // FINGER_W_MAX)))
-            devices.append({"name": name, "model": model, "kind": "pfet" if "pfet" in model else "nfet",
-                            "nets": {"d": d, "g": g, "s": s, "b": b},
-                            "w": w, "l": l, "nf": nf, "m": mult})
-        elif model in CAP:
-            c0, c1 = nets
-            devices.append({"name": name, "model": model, "kind": "cap",
-                            "nets": {"top": c0, "bot": c1}, "w": props["w"], "l": props["l"], "m": mult})
-        else:
-            raise SystemExit(f"netlist: {cell}: device {name} model {model} has no layout generator here")
-    if ports is None:
+            cur = toks[1]
+            subs[cur] = {"ports": [t for t in toks[2:] if "=" not in t],
+                         "defaults": dict(PROP.findall(" ".join(t for t in toks[2:] if "=" in t))), "body": []}
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur and line[0] in "xX":
+            subs[cur]["body"].append(line)
+    if cell not in subs:
         raise SystemExit(f"netlist: no .subckt {cell} in {path}")
+    devices: list[dict] = []
+
+    def expand(name, netmap, prefix, scope, depth=0):
+        if depth > 20:
+            raise SystemExit(f"netlist: subcircuit recursion through {name}")
+        for line in subs[name]["body"]:
+            props = {k.lower(): evaluate(v, scope) for k, v in PROP.findall(line)}
+            head = PROP.sub("", line).split()
+            iname, nets, model = head[0], head[1:-1], head[-1]
+            gnets = [netmap.get(n, prefix + n) for n in nets]
+            mult = int(round(props.get("m", 1) * props.get("mf", 1)))
+            full = prefix + iname
+            if model in subs:
+                sub = subs[model]
+                inner = dict(scope)
+                for k, v in sub["defaults"].items():
+                    inner[k] = evaluate(v, scope)
+                for k, v in PROP.findall(line):
+                    inner[k] = evaluate(v, scope)
+                if mult != 1:
+                    raise SystemExit(f"netlist: {full}: m= on a subcircuit instance is not supported")
+                expand(model, dict(zip(sub["ports"], gnets)), full + "/", inner, depth + 1)
+            elif model in MOS:
+                d, g, s_, b = gnets
+                w, l = props["w"], props["l"]
+                nf = int(props.get("nf", 0)) or max(1, int(-(-w // FINGER_W_MAX)))
+                devices.append({"name": full, "model": model, "kind": "pfet" if "pfet" in model else "nfet",
+                                "nets": {"d": d, "g": g, "s": s_, "b": b}, "w": w, "l": l, "nf": nf, "m": mult})
+            elif model in CAP:
+                c0, c1 = gnets
+                devices.append({"name": full, "model": model, "kind": "cap", "nets": {"top": c0, "bot": c1},
+                                "w": props["w"], "l": props["l"], "m": mult})
+            else:
+                raise SystemExit(f"netlist: {cell}: device {full} model {model} has no layout generator here")
+
+    ports = subs[cell]["ports"]
+    expand(cell, {p: p for p in ports}, "", params)
     return {"cell": cell, "ports": ports, "devices": devices}
 
 

@@ -1,0 +1,62 @@
+#!/usr/bin/env bash
+# signoff/drc.sh CELL: Magic drc(full) on build/layout/CELL.mag + KLayout kit deck (FEOL, BEOL,
+# offgrid; no density) on build/layout/CELL.gds -> build/signoff/CELL.drc.json
+# DRC_MAG / DRC_GDS override the layout files checked (used by the planted-fault tests).
+source "$(dirname "$0")/common.sh"
+need magic; need klayout; need "$PY"
+MAG=${DRC_MAG:-build/layout/$CELL.mag}
+GDS=${DRC_GDS:-build/layout/$CELL.gds}
+OUT=${DRC_OUT:-build/signoff}
+[ -f "$MAG" ] && [ -f "$GDS" ] || die "$MAG / $GDS missing: run 'bash signoff/layout.sh $CELL' first"
+[ -f "$KLAYOUT_DECK" ] || die "PDK_ROOT=$PDK_ROOT has no KLayout deck ($KLAYOUT_DECK)"
+mkdir -p "$OUT"
+MREP=$OUT/$CELL.magic_drc.txt
+KREP=$OUT/$CELL.klayout_drc.lyrdb
+JSON=$OUT/$CELL.drc.json
+rm -f "$MREP" "$KREP" "$JSON"
+t0=$(now)
+TCL=$OUT/$CELL.drc.tcl
+cat >"$TCL" <<TCL
+gds readonly true
+load $(realpath "$MAG") -dereference
+select top cell
+drc style drc(full)
+drc euclidean on
+drc check
+drc catchup
+set n [drc list count total]
+set f [open $MREP w]
+puts \$f "magic drc(full) errors: \$n"
+foreach {why boxes} [drc listall why] { foreach b \$boxes { puts \$f "\$why :: \$b" } }
+close \$f
+puts "MAGIC_DRC_COUNT \$n"
+quit -noprompt
+TCL
+magic_run "$TCL" "$OUT/$CELL.magic_drc.log"
+MN=$(sed -n 's/^MAGIC_DRC_COUNT \([0-9]*\).*/\1/p' "$OUT/$CELL.magic_drc.log" | tail -1)
+t1=$(now)
+klayout -b -r "$KLAYOUT_DECK" -rd input="$(realpath "$GDS")" -rd top_cell="$CELL" -rd report="$(realpath -m "$KREP")" \
+    -rd feol=true -rd beol=true -rd offgrid=true -rd thr="$(nproc)" >"$OUT/$CELL.klayout_drc.log" 2>&1
+KRC=$?
+t2=$(now)
+KN=$("$PY" - "$KREP" <<'PY'
+import sys, xml.etree.ElementTree as ET
+try:
+    print(sum(1 for _ in ET.parse(sys.argv[1]).getroot().iter("item")))
+except Exception:
+    print("")
+PY
+)
+if [ -z "$MN" ] || [ -z "$KN" ] || [ $KRC -ne 0 ]; then
+    echo "drc.sh: $CELL: a DRC tool did not finish (magic='$MN' klayout rc=$KRC), see $OUT/$CELL.*_drc.log" >&2
+    exit 1
+fi
+"$PY" - "$CELL" "$MN" "$KN" "$MREP" "$KREP" "$JSON" "$(echo "$t1-$t0" | bc)" "$(echo "$t2-$t1" | bc)" <<'PY'
+import json, sys
+cell, mn, kn, mrep, krep, out, tm, tk = sys.argv[1:]
+d = {"cell": cell, "errors": int(mn) + int(kn), "magic": int(mn), "klayout": int(kn),
+     "report": mrep, "klayout_report": krep, "seconds": {"magic": round(float(tm), 1), "klayout": round(float(tk), 1)}}
+open(out, "w").write(json.dumps(d, indent=1) + "\n")
+PY
+printf 'drc.sh: %s magic=%s klayout=%s (magic %.1f s, klayout %.1f s) -> %s\n' "$CELL" "$MN" "$KN" "$(echo "$t1-$t0" | bc)" "$(echo "$t2-$t1" | bc)" "$JSON"
+if [ $((MN + KN)) -ne 0 ]; then echo "drc.sh: $CELL has DRC errors, see $MREP and $KREP" >&2; exit 1; fi

@@ -1,0 +1,109 @@
+"""Sign-off flow: layout -> DRC (Magic + KLayout) -> LVS (netgen) -> guard ring, on the comparator
+(and the monitor when its layout script exists), plus three planted faults each check must catch."""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+ENV = dict(os.environ, PDK_ROOT=PDK)
+
+missing = [t for t in ("magic", "netgen", "klayout") if shutil.which(t) is None]
+pytestmark = [
+    pytest.mark.skipif(bool(missing), reason=f"sign-off tools not installed: {', '.join(missing)}"),
+    pytest.mark.skipif(not Path(PDK, "sky130A/libs.tech/magic/sky130A.magicrc").is_file(),
+                       reason=f"no sky130A kit under PDK_ROOT={PDK}"),
+]
+
+
+def sh(*args, env=None):
+    return subprocess.run(list(args), cwd=ROOT, env=dict(ENV, **(env or {})), capture_output=True, text=True)
+
+
+_layouts: dict[str, subprocess.CompletedProcess] = {}
+
+
+def layout(cell: str) -> None:
+    """Build the cell's layout once per session; skip the monitor (only) when it cannot be built yet."""
+    if cell not in _layouts:
+        if not (ROOT / "netlist" / f"{cell}.spice").is_file():
+            pytest.skip(f"netlist/{cell}.spice does not exist yet")
+        if not (ROOT / "layout" / f"{cell}.tcl").is_file():
+            if cell == "comparator":
+                pytest.fail("layout/comparator.tcl missing")
+            pytest.skip(f"layout/{cell}.tcl not written yet (layout of {cell} pending)")
+        _layouts[cell] = sh("bash", "signoff/layout.sh", cell)
+    r = _layouts[cell]
+    assert r.returncode == 0, f"layout.sh {cell} failed:\n{r.stdout}\n{r.stderr}"
+
+
+CELLS = ["comparator", "monitor"]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_clean(cell):
+    layout(cell)
+    r = sh("bash", "signoff/drc.sh", cell)
+    d = json.loads((ROOT / "build/signoff" / f"{cell}.drc.json").read_text())
+    assert d["cell"] == cell and d["errors"] == d["magic"] + d["klayout"]
+    assert r.returncode == 0 and d["errors"] == 0, f"{cell}: DRC {d}\n{r.stderr}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_clean(cell):
+    layout(cell)
+    r = sh("bash", "signoff/lvs.sh", cell)
+    d = json.loads((ROOT / "build/signoff" / f"{cell}.lvs.json").read_text())
+    assert r.returncode == 0 and d["errors"] == 0 and d["unique_match"] and not d["property_errors"], \
+        f"{cell}: LVS {d}\n{r.stderr}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_guard_ring_closed(cell):
+    layout(cell)
+    r = sh("python3", "layout/check_guard_ring.py", cell)
+    assert r.returncode == 0, r.stderr
+
+
+def test_fault_missized_device_fails_lvs():
+    layout("comparator")
+    f = sh("python3", "signoff/faults.py", "missize", "comparator")
+    assert f.returncode == 0, f.stderr
+    folder = Path(f.stdout.strip())
+    r = sh("bash", "signoff/lvs.sh", "comparator",
+           env={"LVS_MAG": str(folder / "comparator.mag"), "LVS_OUT": str(folder)})
+    d = json.loads((folder / "comparator.lvs.json").read_text())
+    assert r.returncode != 0 and d["errors"] > 0
+    # the fault is a size, not a connection: netgen must report it as a property error
+    assert d["property_errors"], f"mis-sized device not reported as a property error: {d}"
+
+
+def test_fault_spacing_fails_drc():
+    layout("comparator")
+    f = sh("python3", "signoff/faults.py", "spacing", "comparator")
+    assert f.returncode == 0, f.stderr
+    folder = Path(f.stdout.strip())
+    r = sh("bash", "signoff/drc.sh", "comparator",
+           env={"DRC_MAG": str(folder / "comparator.mag"), "DRC_GDS": str(folder / "comparator.gds"),
+                "DRC_OUT": str(folder)})
+    d = json.loads((folder / "comparator.drc.json").read_text())
+    assert r.returncode != 0
+    assert d["magic"] > 0 and d["klayout"] > 0, f"both decks must flag the 0.07 um metal1 gap: {d}"
+
+
+@pytest.mark.parametrize("cell", ["monitor", "comparator"])
+def test_fault_ring_removed_fails_ring_check(cell):
+    layout(cell)
+    f = sh("python3", "signoff/faults.py", "noring", cell)
+    assert f.returncode == 0, f.stderr
+    folder = Path(f.stdout.strip())
+    ok = sh("python3", "layout/check_guard_ring.py", cell)
+    bad = sh("python3", "layout/check_guard_ring.py", cell, "--mag", str(folder / f"{cell}.mag"))
+    assert ok.returncode == 0, ok.stderr
+    assert bad.returncode == 1, f"ring check passed a layout without its ring: {bad.stdout}{bad.stderr}"
