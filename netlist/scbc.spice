@@ -17,8 +17,7 @@
 *      overdrive (nfet Vgs 0.3-0.6 V), so they are pfets with an AC-coupled gate (scbc_boot): a MiM cap
 *      couples the 1.2 V logic edge onto the gate and a cross-coupled pfet pair refreshes the gate to the
 *      switch's own upper terminal every cycle, so the gate swings exactly Tk-1.2 .. Tk and follows Tk as
-*      it moves between phases. A disabled segment gets no edges, so a gated pfet keeper ties its gate
-*      to Tk (keeper gate 0 V when disabled/EN low, 1.2 V when enabled; worst pair |1.2-(2VIN-1.2)| <= 1.8).
+*      it moves between phases; the refresh side is clocked even for disabled segments (see scbc_boot).
 *   Each switch = 4 binary segments (1,2,4,8 units of WSW_N_UNIT / WSW_P_UNIT, L=LSW); segment k gets
 *   gate edges only when SWk=1 (its drive is an AND/NAND of the phase with SWk).
 *
@@ -32,33 +31,35 @@
 * Input decoupling: 4 units of CF_W x CF_L MiM (~5.1 pF, 2500 um2) on VIN, to hold VIN during the
 * non-overlap dead time when the source current has nowhere else to go.
 *
-* EN low: both phases low -> every switch off, keepers on; the store only sees S10 (off, Vgs=0) in
+* EN low: both phases low -> every switch off; the store only sees S10 (off, Vgs=0) in
 * series with S3 (off, Vgs=-VIN) towards the source.
 * PH1 / PH2 pins: the two non-overlapping phases (already gated by EN) as 1.2 V logic.
 
+* Logic uses standard-Vt devices: pfet_01v8_lvt leaks ~0.7 nA/um at Vsd=1.2 V (tt, measured), which in
+* the ~200 um of driver pfets would drain ~90 nA from the store in sleep; pfet_01v8 leaks < 1 fA/um.
 .subckt scbc_inv a y vdd vss wn=0.42 wp=1 l=0.15
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8_lvt W={wp} L=0.35
-XMN y a vss vss sky130_fd_pr__nfet_01v8_lvt W={wn} L={l}
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.35
+XMN y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L={l}
 .ends scbc_inv
 
 * delay inverter: long channels set the dead time (a few ns) without extra capacitors
 .subckt scbc_dinv a y vdd vss
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1
-XMN y a vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XMN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 .ends scbc_dinv
 
 .subckt scbc_nand2 a b y vdd vss wn=0.84 wp=1 l=0.15
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8_lvt W={wp} L=0.35
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8_lvt W={wp} L=0.35
-XMNA y a n1 vss sky130_fd_pr__nfet_01v8_lvt W={wn} L={l}
-XMNB n1 b vss vss sky130_fd_pr__nfet_01v8_lvt W={wn} L={l}
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.35
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.35
+XMNA y a n1 vss sky130_fd_pr__nfet_01v8 W={wn} L={l}
+XMNB n1 b vss vss sky130_fd_pr__nfet_01v8 W={wn} L={l}
 .ends scbc_nand2
 
 .subckt scbc_nor2 a b y vdd vss wn=0.42 wp=2 l=0.15
-XMPA n1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt W={wp} L=0.35
-XMPB y b n1 vdd sky130_fd_pr__pfet_01v8_lvt W={wp} L=0.35
-XMNA y a vss vss sky130_fd_pr__nfet_01v8_lvt W={wn} L={l}
-XMNB y b vss vss sky130_fd_pr__nfet_01v8_lvt W={wn} L={l}
+XMPA n1 a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.35
+XMPB y b n1 vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.35
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L={l}
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 W={wn} L={l}
 .ends scbc_nor2
 
 * AND2 with both polarities out: yb = NAND(a,b), y = a AND b; sized by m (segment weight)
@@ -68,15 +69,18 @@ XI yb y vdd vss scbc_inv wn={0.84*m} wp={2*m}
 .ends scbc_and2
 
 * AC-coupled pfet switch segment. a = upper terminal (source, bulk, gate reference), b = other terminal.
-* d low = on (gate -> a-1.2), db = complement of d, kg = keeper gate (0 = hold gate at a).
+* d low = on (gate -> a-1.2). db is the plain phase PH2, NOT gated by SWk: a disabled segment (d stuck
+* high) still gets its gb kicked every cycle, so Mr1 refreshes its gate to a in every PH1 and the floating
+* gate cannot drift (a static gated keeper was tried: its 1.2 V gate against g = a-1.2 made 1.9 V).
+* While gb is high Mr2 clamps it to about a+|Vtp|. A disabled gate that lags a when a steps up at the
+* start of PH2 only leaves that segment slightly on in PH2, when its switch conducts anyway.
 * Coupling cap 5 x 5m um (~50 fF per unit, ~8x the unit switch gate) keeps ~90 % of the 1.2 V edge.
-.subckt scbc_boot a b d db kg m=1
+.subckt scbc_boot a b d db m=1
 XMSW b g a a sky130_fd_pr__pfet_01v8_lvt W={m*WSW_P_UNIT} L={LSW}
 XCC g d sky130_fd_pr__cap_mim_m3_1 W=5 L={5*m}
 XCB gb db sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XMR1 g gb a a sky130_fd_pr__pfet_01v8_lvt W=0.55 L=0.35
 XMR2 gb g a a sky130_fd_pr__pfet_01v8_lvt W=0.55 L=0.35
-XMK g kg a a sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 .ends scbc_boot
 
 .subckt scbc VIN VSTORE VSS CLK EN SW0 SW1 SW2 SW3 PH1 PH2 FLY1T FLY1B
@@ -105,7 +109,6 @@ XE2 p2r EN PH2 ph2b VSTORE VSS scbc_and2 m=2
 * ---- segment 0 (weight 1) ----
 XA1_0 PH1 SW0 g1_0 g1b_0 VSTORE VSS scbc_and2 m=1
 XA2_0 PH2 SW0 g2_0 g2b_0 VSTORE VSS scbc_and2 m=1
-XAE_0 EN SW0 ke_0 keb_0 VSTORE VSS scbc_and2 m=1
 XS1_0 FLY1T g1_0 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
 XS2_0 t2 g1_0 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
 XS3_0 t3 g1_0 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
@@ -113,14 +116,13 @@ XS4_0 FLY1B g1_0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
 XS5_0 b2 g1_0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
 XS6_0 b3 g1_0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
 XS7_0 FLY1B g2_0 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
-XS8_0 FLY1T b2 g2b_0 g2_0 ke_0 scbc_boot m=1
-XS9_0 t2 b3 g2b_0 g2_0 ke_0 scbc_boot m=1
+XS8_0 FLY1T b2 g2b_0 PH2 scbc_boot m=1
+XS9_0 t2 b3 g2b_0 PH2 scbc_boot m=1
 XS10_0 t3 g2b_0 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={1*WSW_P_UNIT} L={LSW}
 
 * ---- segment 1 (weight 2) ----
 XA1_1 PH1 SW1 g1_1 g1b_1 VSTORE VSS scbc_and2 m=2
 XA2_1 PH2 SW1 g2_1 g2b_1 VSTORE VSS scbc_and2 m=2
-XAE_1 EN SW1 ke_1 keb_1 VSTORE VSS scbc_and2 m=1
 XS1_1 FLY1T g1_1 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
 XS2_1 t2 g1_1 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
 XS3_1 t3 g1_1 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
@@ -128,14 +130,13 @@ XS4_1 FLY1B g1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
 XS5_1 b2 g1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
 XS6_1 b3 g1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
 XS7_1 FLY1B g2_1 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
-XS8_1 FLY1T b2 g2b_1 g2_1 ke_1 scbc_boot m=2
-XS9_1 t2 b3 g2b_1 g2_1 ke_1 scbc_boot m=2
+XS8_1 FLY1T b2 g2b_1 PH2 scbc_boot m=2
+XS9_1 t2 b3 g2b_1 PH2 scbc_boot m=2
 XS10_1 t3 g2b_1 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={2*WSW_P_UNIT} L={LSW}
 
 * ---- segment 2 (weight 4) ----
 XA1_2 PH1 SW2 g1_2 g1b_2 VSTORE VSS scbc_and2 m=4
 XA2_2 PH2 SW2 g2_2 g2b_2 VSTORE VSS scbc_and2 m=4
-XAE_2 EN SW2 ke_2 keb_2 VSTORE VSS scbc_and2 m=1
 XS1_2 FLY1T g1_2 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
 XS2_2 t2 g1_2 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
 XS3_2 t3 g1_2 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
@@ -143,14 +144,13 @@ XS4_2 FLY1B g1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
 XS5_2 b2 g1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
 XS6_2 b3 g1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
 XS7_2 FLY1B g2_2 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
-XS8_2 FLY1T b2 g2b_2 g2_2 ke_2 scbc_boot m=4
-XS9_2 t2 b3 g2b_2 g2_2 ke_2 scbc_boot m=4
+XS8_2 FLY1T b2 g2b_2 PH2 scbc_boot m=4
+XS9_2 t2 b3 g2b_2 PH2 scbc_boot m=4
 XS10_2 t3 g2b_2 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={4*WSW_P_UNIT} L={LSW}
 
 * ---- segment 3 (weight 8) ----
 XA1_3 PH1 SW3 g1_3 g1b_3 VSTORE VSS scbc_and2 m=8
 XA2_3 PH2 SW3 g2_3 g2b_3 VSTORE VSS scbc_and2 m=8
-XAE_3 EN SW3 ke_3 keb_3 VSTORE VSS scbc_and2 m=1
 XS1_3 FLY1T g1_3 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
 XS2_3 t2 g1_3 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
 XS3_3 t3 g1_3 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
@@ -158,8 +158,8 @@ XS4_3 FLY1B g1_3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
 XS5_3 b2 g1_3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
 XS6_3 b3 g1_3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
 XS7_3 FLY1B g2_3 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
-XS8_3 FLY1T b2 g2b_3 g2_3 ke_3 scbc_boot m=8
-XS9_3 t2 b3 g2b_3 g2_3 ke_3 scbc_boot m=8
+XS8_3 FLY1T b2 g2b_3 PH2 scbc_boot m=8
+XS9_3 t2 b3 g2b_3 PH2 scbc_boot m=8
 XS10_3 t3 g2b_3 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={8*WSW_P_UNIT} L={LSW}
 
 .ends scbc

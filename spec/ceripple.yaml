@@ -206,7 +206,7 @@ parameters:
     scale: 1.0e3
     abs: true
     bench: tb_comparator_offset
-    conditions: {VCM: [0.6]}
+    conditions: {VCM: [0.6], MCONLY: [1]}
     corners: [tt/27, ss/-20, ff/85]
     mc: {seeds: 200, short_seeds: 30, corners: [tt/27, ss/-20, ff/85], short_corners: [tt/27]}
 
@@ -221,20 +221,21 @@ parameters:
     bench: tb_comparator_offset
     metric: comparator_offset
     reduce: sigma
-    conditions: {VCM: [0.6]}
+    conditions: {VCM: [0.6], MCONLY: [1]}
     corners: [tt/27]
     mc: {seeds: 200, short_seeds: 30, corners: [tt/27, ss/-20, ff/85], short_corners: [tt/27]}
 
   - name: comparator_kickback
     cell: comparator
     added: true
-    description: differential disturbance a decision leaves on C_INT1/C_INT2 (3.3 pF each)
+    description: peak differential disturbance a decision puts on C_INT1/C_INT2 (3.3 pF each)
     brief: null
     spec: {maximum: 1.0}
     unit: mV
     scale: 1.0e3
     abs: true
     bench: tb_comparator_offset
+    metric: comparator_kickback_diff
     conditions: {VCM: [0.6]}
     corners: [tt/27, ss/-20, ff/85]
     short_corners: [tt/27, ff/85]
