@@ -77,9 +77,9 @@ def write_datasheet(lines, spec, view, path):
            "Every figure below comes from the last `make sim`/`make test` run in build/results; "
            "NOT MEASURED is not a pass.", "",
            "Cell status: " + ", ".join(f"`{c}` {i['status']}" for c, i in cells.items()), "", *lines, ""]
-    extra = ROOT / "docs" / "datasheet_figures.md"
-    if extra.is_file():
-        doc.append(extra.read_text())
+    from ceripple import plots
+    for png in plots.from_results(view):
+        doc += [f"![{png.stem}]({png.name})", ""]
     Path(path).write_text("\n".join(doc))
 
 

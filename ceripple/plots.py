@@ -61,3 +61,61 @@ def model_efficiency(path=ROOT / "docs" / "model_efficiency.png"):
 if __name__ == "__main__":
     solar_family()
     model_efficiency()
+
+
+def _load(view, name):
+    import json
+    from ceripple.sim import results_dir
+    f = results_dir(view) / f"{name}.json"
+    return json.loads(f.read_text()) if f.is_file() else None
+
+
+def scbc_efficiency(view="schematic", path=ROOT / "docs" / "scbc_efficiency.png"):
+    """Simulated conversion / end-to-end efficiency against source current, per corner."""
+    res = {n: _load(view, n) for n in ("scbc_eff_conv", "scbc_eff_e2e", "scbc_eff_e2e_low")}
+    if not res["scbc_eff_conv"]:
+        return None
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
+    for corner, c in res["scbc_eff_conv"]["corners"].items():
+        pts = sorted(c["points"], key=lambda p: p["cond"]["ISRC"])
+        lows = (res["scbc_eff_e2e_low"] or {}).get("corners", {}).get(corner, {}).get("points", [])
+        allp = sorted(pts + lows, key=lambda p: p["cond"]["ISRC"])
+        x = [p["cond"]["ISRC"] * 1e6 for p in allp]
+        line, = ax.semilogx(x, [p["metrics"]["scbc_eff_conv"] * 100 for p in allp], "o-", label=f"conv {corner}")
+        ax.semilogx(x, [p["metrics"]["scbc_eff_e2e"] * 100 for p in allp], "s--", color=line.get_color(),
+                    label=f"e2e {corner}")
+    ax.set_xlabel("source current (uA)")
+    ax.set_ylabel("%")
+    ax.set_ylim(0, 100)
+    ax.legend(fontsize=6, ncol=2)
+    ax.set_title(f"scbc simulated ({view}), best (f_sw, code) per point", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def monitor_transfer(view="schematic", path=ROOT / "docs" / "monitor_transfer.png"):
+    """Integrator output against delivered power with the straight-line fit, per corner."""
+    res = _load(view, "monitor_linearity")
+    if not res or not res["corners"]:
+        return None
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
+    for corner, c in res["corners"].items():
+        f = c["fit"]
+        x = np.array(f["x"])
+        line, = ax.plot(x * 1e6, np.array(f["y"]) * 1e3, "o", label=f"{corner}: max dev {c['value']:.2f} %FS")
+        xs = np.linspace(0, x.max(), 50)
+        ax.plot(xs * 1e6, (f["slope"] * xs + f["offset"]) * 1e3, "-", color=line.get_color(), lw=0.8)
+    ax.set_xlabel("delivered power (uW)")
+    ax.set_ylabel("integrator output (mV)")
+    ax.legend(fontsize=7)
+    ax.set_title(f"monitor transfer ({view})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def from_results(view="schematic"):
+    return [p for p in (scbc_efficiency(view), monitor_transfer(view)) if p]

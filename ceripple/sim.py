@@ -32,7 +32,7 @@ def _derive(expr_map: dict, p: dict) -> dict:
     out = dict(p)
     for k, expr in (expr_map or {}).items():
         try:  # spec-owned arithmetic on the row's own condition names only
-            out[k] = float(eval(expr, {"__builtins__": {}}, dict(out)))
+            out[k] = float(eval(expr, {"__builtins__": {"min": min, "max": max, "round": round}}, dict(out)))
         except Exception as e:
             raise specfile.SpecError(f"derived {k} = '{expr}' cannot be evaluated: {e}")
     return out
@@ -66,7 +66,8 @@ def row_plan(row: dict, form: str, corners_override=None):
                 seeds = [MC_SEED_BASE + i for i in range(n)]
         for cond in _grid(conds) if conds else [{}]:
             tune = row.get("tune")
-            points = [_derive(tune.get("derived"), {**cond, **g}) for g in _grid(tune["grid"])] if tune else [cond]
+            grid = (tune.get("short_grid", tune["grid"]) if form == "short" else tune["grid"]) if tune else {}
+            points = [_derive(tune.get("derived"), {**cond, **g}) for g in _grid(grid)] if tune else [cond]
             for seed in seeds:
                 plan.append((cs, c, t, seed, cond, points))
     return plan

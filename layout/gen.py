@@ -63,7 +63,13 @@ def um(v: int) -> str:
 
 
 def dev_cell(cell: str, dev: dict) -> str:
-    return f"{cell}__{dev.get('unit', dev['name'])}".replace("/", "_")
+    """Scratch cell of a device: one per distinct drawing (model, per-finger W, L, fingers), so a
+    cell of hundreds of identical logic transistors runs the kit generator only a few times."""
+    if dev["kind"] == "cap":
+        sig = f"cap_{fmt(dev['w'])}x{fmt(dev['l'])}"
+    else:
+        sig = f"{dev['model'].split('__')[-1]}_w{fmt(dev['w'] / dev['nf'])}_l{fmt(dev['l'])}_nf{dev['nf']}_m{dev['m']}"
+    return f"{cell}__{sig}".replace(".", "p").replace("/", "_")
 
 
 def fmt(x: float) -> str:
@@ -78,6 +84,7 @@ def draw_call(dev: dict) -> str:
     return (f"sky130::{model}_draw [dict merge [sky130::{model}_defaults] {{{par}}}]")
 
 
+BANK_MIN_DEVICES = 100   # larger cells (or cells with MiM caps) go to layout/banks.py
 CHUNK_NF = 4      # fingers per generator instance; a wider device is drawn as parallel chunks
 TAP_EVERY = 2000  # internal units (10 um): a tap strap at least this often along a row (LU.2/LU.3)
 STRAP_GAP = 320   # device-to-strap-centre clearance
@@ -108,13 +115,17 @@ def cmd_devices(cell: str) -> Path:
     TMP.mkdir(parents=True, exist_ok=True)
     for f in TMP.glob(f"{cell}__*.mag"):
         f.unlink()
-    out = []
-    for dev in net["devices"]:
-        if dev["kind"] == "cap":
-            continue
+    out, done = [], set()
+    caps = [d for d in read_cell(cell)["devices"] if d["kind"] == "cap"]
+    for dev in net["devices"] + caps:
         name = dev_cell(cell, dev)
-        out += [f"load {name} -silent", "box values 0 0 0 0", draw_call(dev),
-                f"save {name}"]
+        if name in done:
+            continue
+        done.add(name)
+        call = draw_call(dev) if dev["kind"] != "cap" else (
+            f"sky130::{dev['model']}_draw [dict merge [sky130::{dev['model']}_defaults] "
+            f"{{w {fmt(dev['w'])} l {fmt(dev['l'])}}}]")
+        out += [f"load {name} -silent", "box values 0 0 0 0", call, f"save {name}"]
     p = TMP / f"{cell}_devices.tcl"
     p.write_text("\n".join(out) + "\n")
     return p
@@ -207,8 +218,9 @@ def cmd_assemble(cell: str) -> Path:
     devs = units(net["devices"])
     for d in devs:
         d["name"] = d["unit"]
-    if any(d["kind"] == "cap" for d in net["devices"]):
-        raise SystemExit(f"gen: {cell}: MiM capacitors are not placed by this generator yet")
+    if any(d["kind"] == "cap" for d in net["devices"]) or len(devs) > BANK_MIN_DEVICES:
+        from banks import assemble_banks
+        return assemble_banks(cell, net, devs)
     pf = [d for d in devs if d["kind"] == "pfet"]
     nf_ = [d for d in devs if d["kind"] == "nfet"]
     wellnets = {d["nets"]["b"] for d in pf}

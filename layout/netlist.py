@@ -6,6 +6,7 @@ The layout scripts take every size from here, so a size is written only in the n
 from __future__ import annotations
 
 import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -39,7 +40,7 @@ PROP = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
 def read_cell(cell: str, netlist_dir: Path | None = None) -> dict:
     """Flat device list of CELL: instances of the file's own subcircuits are expanded
     (hierarchical names joined by '/', subcircuit parameters passed down)."""
-    nd = netlist_dir or ROOT / "netlist"
+    nd = netlist_dir or Path(os.environ.get("CERIPPLE_NETLIST_DIR", ROOT / "netlist"))
     path = nd / f"{cell}.spice"
     if not path.is_file():
         raise SystemExit(f"netlist: {path} not found")

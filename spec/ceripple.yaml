@@ -134,7 +134,14 @@ parameters:
     bench: tb_scbc_efficiency
     conditions: {ISRC: [2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
     short: {ISRC: [10e-6, 40e-6]}
-    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3, 7, 15]}, derived: {FSW: "KF*ISRC*5e10"}}
+    tune: &scbc_tune
+      by: scbc_pout
+      # base rule from the first sweep (docs/cells/scbc.md): f_sw = 3.75e10 Hz/A x I_src, code 1/3/7/15 by decade
+      grid: {KF: [0.7, 1.0, 1.4], KC: [0.5, 1.0, 2.0]}
+      short_grid: {KF: [1.0], KC: [1.0]}
+      derived:
+        FSW: "KF*ISRC*3.75e10"
+        CODE: "min(15, max(1, round(KC*(1 if ISRC < 3e-6 else 3 if ISRC < 7e-6 else 7 if ISRC < 30e-6 else 15))))"
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 
@@ -149,7 +156,7 @@ parameters:
     bench: tb_scbc_efficiency
     conditions: {ISRC: [2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
     short: {ISRC: [10e-6, 40e-6]}
-    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3, 7, 15]}, derived: {FSW: "KF*ISRC*5e10"}}
+    tune: *scbc_tune
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 
@@ -164,7 +171,7 @@ parameters:
     bench: tb_scbc_efficiency
     metric: scbc_eff_e2e
     conditions: {ISRC: [1e-6]}
-    tune: {by: scbc_pout, grid: {KF: [0.5, 1.0, 2.0], CODE: [1, 3]}, derived: {FSW: "KF*ISRC*5e10"}}
+    tune: *scbc_tune
     corners: [tt/27, ss/-20, ff/85]
     short_corners: [tt/27]
     mc: false

@@ -60,8 +60,13 @@ def test_lvs_clean(cell):
     layout(cell)
     r = sh("bash", "signoff/lvs.sh", cell)
     d = json.loads((ROOT / "build/signoff" / f"{cell}.lvs.json").read_text())
+    hint = ""
+    lay = ROOT / "build/signoff" / f"{cell}.lvs_layout.spice"
+    if lay.is_file() and " VSS VSS sky130_fd_pr__cap_mim" in lay.read_text() and \
+            " VSS VSS sky130_fd_pr__cap_mim" not in (ROOT / "netlist" / f"{cell}.spice").read_text():
+        hint = "\nthe layout's dummy caps (VSS-VSS) are not in the schematic: see docs/signoff.md (XCDUM line)"
     assert r.returncode == 0 and d["errors"] == 0 and d["unique_match"] and not d["property_errors"], \
-        f"{cell}: LVS {d}\n{r.stderr}"
+        f"{cell}: LVS {d}\n{r.stderr}{hint}"
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -107,3 +112,40 @@ def test_fault_ring_removed_fails_ring_check(cell):
     bad = sh("python3", "layout/check_guard_ring.py", cell, "--mag", str(folder / f"{cell}.mag"))
     assert ok.returncode == 0, ok.stderr
     assert bad.returncode == 1, f"ring check passed a layout without its ring: {bad.stdout}{bad.stderr}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_pex_view_has_schematic_ports(cell):
+    layout(cell)
+    r = sh("bash", "signoff/pex.sh", cell)
+    assert r.returncode == 0, r.stderr
+    text = (ROOT / "build/pex" / f"{cell}.pex.spice").read_text()
+    head = next(l for l in text.splitlines() if l.lower().startswith(".subckt"))
+    sch = next(l for l in (ROOT / "netlist" / f"{cell}.spice").read_text().splitlines()
+               if l.lower().startswith(f".subckt {cell} "))
+    assert head.split()[1:] == sch.split()[1:], (head, sch)
+
+
+def test_monitor_cint_common_centroid_with_dummy_ring():
+    """C_INT1/C_INT2 units share one centroid and every one of them is inside the dummy ring."""
+    layout("monitor")
+    pl = json.loads((ROOT / "build/layout/monitor.place.json").read_text())
+    caps = pl["caps"]
+    groups: dict[str, list] = {}
+    for c in caps:
+        if not c["name"].startswith("dummy_"):
+            groups.setdefault(c["name"], []).append(c["bbox"])
+    pair = [n for n, v in groups.items() if len(v) > 1]
+    assert len(pair) == 2, f"expected one matched pair of multi-unit caps, got {pair}"
+    cen = {n: (sum((b[0] + b[2]) / 2 for b in groups[n]) / len(groups[n]),
+               sum((b[1] + b[3]) / 2 for b in groups[n]) / len(groups[n])) for n in pair}
+    (ax, ay), (bx, by) = cen.values()
+    assert abs(ax - bx) <= 2 and abs(ay - by) <= 2, f"centroids differ: {cen}"
+    dummies = [c["bbox"] for c in caps if c["name"].startswith("dummy_")]
+    m = len(groups[pair[0]])
+    assert len(dummies) == 4 * (m + 2) - 2 * m
+    arr = dummies + groups[pair[0]] + groups[pair[1]]
+    x1, y1 = min(b[0] for b in arr), min(b[1] for b in arr)
+    x2, y2 = max(b[2] for b in arr), max(b[3] for b in arr)
+    for b in groups[pair[0]] + groups[pair[1]]:
+        assert b[0] > x1 and b[1] > y1 and b[2] < x2 and b[3] < y2, "active unit on the array edge (no dummy outside)"

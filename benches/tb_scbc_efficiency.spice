@@ -1,0 +1,75 @@
+scbc efficiency: solar model -> scbc -> ideal 1.2 V store, steady state at ISRC, FSW, CODE
+*@ cells: scbc
+* conditions: ISRC (A, photocurrent), FSW (Hz), CODE (0..15 switch width code)
+* the solar model (subckt solar P N iph tramp) comes from tests/cases/solar.spice, which the runner
+* includes in every deck: IS/N live only there
+* hand estimate of the steady flying-cap voltage so the transient starts near steady state:
+* VSTORE = 4 Vin - Iout (R_SSL + R_FSL), Iout = ISRC/4, R_SSL = 9/(C_tot f), R_FSL ~ 20 R_on(CODE)
+.param ctot_est=129.5p ron_est={8e3/max(CODE,1)}
+.param vc_est={min(0.7, (1.2 + ISRC/4*(9/(ctot_est*FSW) + 20*ron_est))/4)}
+.param tper={1/FSW}
+
+Xsol vsrc 0 solar iph={ISRC}
+* ammeter: source current into the converter
+Vmeas vsrc VIN 0
+* ideal store
+Vsto VSTORE 0 1.2
+* CLK high = PH1 for 3/4 of the period: with a current-fed input the parallel phase must take 3/4 of the
+* source charge (3 caps) and the series phase 1/4 (1 cap), or VIN swings into the cell diode
+Vclk CLK 0 PULSE(1.2 0 {0.75*tper} 1n 1n {0.25*tper-1n} {tper})
+Ven EN 0 1.2
+VS0 SW0 0 {1.2*(CODE - 2*floor(CODE/2))}
+VS1 SW1 0 {1.2*(floor(CODE/2) - 2*floor(CODE/4))}
+VS2 SW2 0 {1.2*(floor(CODE/4) - 2*floor(CODE/8))}
+VS3 SW3 0 {1.2*(floor(CODE/8) - 2*floor(CODE/16))}
+X1 VIN VSTORE 0 CLK EN SW0 SW1 SW2 SW3 PH1 PH2 FLY1T FLY1B scbc
+* reference solar cell for the maximum-power point (swept alone by its own source)
+Xref vref 0 solar iph={ISRC}
+Vref vref 0 0
+* CLK starts high = PH1 (parallel charge): caps tops at Vc, bottoms at 0
+.ic v(VIN)={vc_est} v(FLY1T)={vc_est} v(FLY1B)=0 v(x1.t2)={vc_est} v(x1.b2)=0 v(x1.t3)={vc_est} v(x1.b3)=0
+
+.control
+* P_mpp of the source at this temperature: dc sweep of the reference cell alone, then a 0.1 mV sweep
+* around the coarse maximum
+dc Vref 0 0.9 2m
+let pref = v(vref)*i(vref)
+let pmpp0 = vecmax(pref)
+let vmpp = vecmax(v(vref)*(pref ge pmpp0))
+let va = vmpp - 0.004
+let vb = vmpp + 0.004
+dc Vref $&va $&vb 0.1m
+let pref = v(vref)*i(vref)
+let pmpp = vecmax(pref)
+set pmppv = "$&pmpp"
+let per = 1/FSW
+let ncyc = 120
+let tstop = ncyc*per
+let tstep = per/50
+let tmax = per/30
+tran $&tstep $&tstop 0 $&tmax
+let per = 1/FSW
+let ncyc = 120
+let nmeas = 40
+let tstop = ncyc*per
+let tstart = (ncyc-nmeas)*per
+let pmpp = $pmppv
+let pin_t = v(vin)*i(vmeas)
+let pout_t = 1.2*i(vsto)
+meas tran pin AVG pin_t from=$&tstart to=$&tstop
+meas tran pout AVG pout_t from=$&tstart to=$&tstop
+meas tran vinav AVG v(vin) from=$&tstart to=$&tstop
+* settling check: the same average one window earlier
+let tst2 = tstart - nmeas*per
+meas tran pout_prev AVG pout_t from=$&tst2 to=$&tstart
+let effc = pout/pin
+let effe = pout/pmpp
+echo METRIC scbc_pin $&pin
+echo METRIC scbc_pout $&pout
+echo METRIC scbc_eff_conv $&effc
+echo METRIC scbc_eff_e2e $&effe
+echo METRIC scbc_vin $&vinav
+echo METRIC scbc_pmpp $&pmpp
+echo METRIC scbc_pout_prev $&pout_prev
+.endc
+.end

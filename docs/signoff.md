@@ -12,7 +12,7 @@ and with code 1 and the report path when a check fails.
 | PEX | `bash signoff/pex.sh CELL` | `build/pex/CELL.pex.spice` (for `VIEW=pex`) |
 | guard ring | `python3 layout/check_guard_ring.py CELL [--mag F]` | exit 0 closed / 1 open |
 | faults | `python3 signoff/faults.py missize\|spacing\|noring CELL` | `build/faults/<kind>_CELL/` |
-| tests | `python3 -m pytest -q tests/test_signoff.py` | ~25 s |
+| tests | `python3 -m pytest -q tests/test_signoff.py` | ~55 s (13 tests) |
 
 ## Layout (`layout/CELL.tcl` → `layout/lib.tcl` → `layout/gen.py`)
 `signoff/layout.sh` runs `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/CELL.tcl`.
@@ -38,6 +38,28 @@ The script sources `layout/lib.tcl`, which works in two passes:
    - a closed **p-tap (substrate) ring** around the whole cell. The bulk nets connect to the n-tap ring (pfet bulk net)
      and to the outer ring (nfet bulk net) with an mcon where their column crosses the ring;
    - port labels (`port make i` in schematic order) on the port columns, in metal1.
+4. A cell with MiM capacitors or more than 100 transistors (the monitor) is assembled by `layout/banks.py` instead:
+   - **banks**: the transistors are cut into consecutive slices of the netlist order (a subcircuit stays together),
+     as many as needed for rows of about 150 µm (at least the cap block's width). Each bank is the row pair above:
+     PMOS row in its own n-well with a closed n-tap ring, NMOS row, the same four track channels. A p-tap bar runs
+     between banks and joins the outer ring.
+   - **metal3 jumpers** instead of right-hand columns: all tracks of one net (in any channel, bank, or the cap
+     channel) are joined by one vertical metal3 line with a via2 on each track. Its x is a free 0.7 µm slot as close
+     as possible to the median of the net's terminals, so the metal2 tracks stay short and are shared.
+   - the n-well net is tied to each bank's n-tap ring and the substrate net to each p-tap bar by a metal1 tie right of the rows.
+   - **MiM block** above the banks (kit generator `sky130::sky130_fd_pr__cap_mim_m3_1_draw`, one unit per scratch cell):
+     the matched pair (two caps with the same W, L and m > 1: C_INT1/C_INT2) is a 2 × m common-centroid array
+     (ABBA / BAAB for m = 4). It sits inside a ring of dummy units of the same size (4·(m+2) − 2m = 16 for m = 4), with both plates on the substrate net.
+     The top-row and side dummies are joined by metal3 and metal4 bridges, and each bottom-row dummy drops to the VSS track.
+     Each active unit takes its bottom plate (metal3) into the column gap at its right and its top plate (metal4) into the gap
+     at its left. Each gap has four line slots, so no line crosses another. The metal4 lines go down to metal3 through a via3 row under the array.
+     The other caps (C_S, the VR decap) stand to the right and each plate drops straight down. All lines end
+     with a via2 on a metal2 track of the **cap channel** (`Ccap`) between the top p-tap bar and the caps.
+     Lines keep 1.5 µm or more from a foreign MiM cap (Magic: metal3 to capm 1.34 µm).
+   - Netgen does not drop the dummy caps. They extract as cap devices with both pins on VSS, which netgen merges into one
+     device. **The schematic must therefore list them** (see the monitor section below). When the schematic lists dummy caps
+     (a cap with both pins on one net), the generator checks that they match the ring it draws (count, size, net), and stops otherwise.
+   - Scratch cells are shared by identical devices (same model, finger width, L, nf), so the kit generator runs 16 times for the monitor, not 522.
 
 ## DRC (`signoff/drc.sh`)
 Magic `drc style drc(full)`, `drc check`, `drc list count total` on the .mag (list of errors in
@@ -48,6 +70,9 @@ offgrid=true` and no density check. The count is the number of `<item>` in the l
 Magic `extract all` and `ext2spice lvs` on a copy of the .mag in `build/signoff/ext_CELL/`. Netgen cannot
 evaluate `{PARAM}`, so `signoff/flatparams.py` writes `build/signoff/CELL.lvs_schematic.spice`, a copy
 of `netlist/CELL.spice` with every parameter expression evaluated. `netlist/` stays the source.
+If the file's subcircuits take parameters (the monitor's `monitor_tg wn= wp=`), netgen cannot pass them down. flatparams then
+writes the cell flat instead: `layout/netlist.py` expands the subcircuits with their parameters, and each device is written with its evaluated W/L/m.
+`CERIPPLE_NETLIST_DIR` (layout and LVS) reads the netlist from another folder. It is used only to try a netlist change in `build/` before it goes into `netlist/`.
 Then `netgen -batch lvs "<layout> CELL" "<schematic> CELL" sky130A_setup.tcl`. `errors` = 0 only if the
 report says the circuits match uniquely and has no property errors. Otherwise it is the number of bad nets and elements (at least 1).
 
@@ -81,12 +106,26 @@ Each fault is derived from the real layout in `build/layout/`. Positions come fr
 | PEX | 559 R, 435 C; ngspice reads it (operating point and `tb_comparator_offset --view pex` ran) | 0.8 s |
 | guard ring | closed p-tap ring, n-tap ring around all pfets | <1 s |
 | faults | missize → LVS property error; spacing → Magic 4 / KLayout 2; noring → ring check exit 1 | — |
-| `pytest tests/test_signoff.py` | 6 passed, 4 skipped (monitor) | ~25 s |
+| `pytest tests/test_signoff.py` | all comparator cases pass | — |
+
+## Results (monitor, netlist of 2026-12-16: 522 transistors + C_S, C_INT1/2 (4 × 20×20 each), VR decap 30×30)
+| step | result | time |
+|---|---|---|
+| layout | 3 banks, 269 × 240 µm including the outer ring; 178 metal3 jumpers; 8 + 16 dummy + 2 MiM units | 2.2 s |
+| DRC | Magic 0, KLayout 0 (FEOL+BEOL+offgrid) | 1.5 s + 15–20 s |
+| LVS | **with the dummy line below in the schematic**: unique match, 0 property errors, 530 = 530 devices, 235 nets. Without it: 1 extra device (the merged VSS–VSS dummy cap), so LVS fails | 1.5 s + 0.1 s |
+| PEX | `build/pex/monitor.pex.spice`, schematic port order; 4403 R, 3042 C | 2 s |
+| guard ring | closed p-tap ring and bars around everything (caps included), one n-tap ring per bank | <1 s |
+| faults | noring → ring check exit 1 (655 device shapes open); spacing (by hand) → Magic 2 / KLayout 1 | — |
+
+The line the monitor netlist needs (after `XCI2`, same parameters as the array):
+```
+* dummy ring of the C_INT1/C_INT2 common-centroid array (both plates on VSS; layout/banks.py draws 4*(CI_M+2)-2*CI_M units)
+XCDUM VSS VSS sky130_fd_pr__cap_mim_m3_1 w={CI_W} l={CI_L} mult={2*CI_M+8} m={2*CI_M+8}
+```
+
 
 ## Not done yet
-- **monitor**: `layout/netlist.py` already flattens its hierarchy (522 transistors + 4 MiM caps).
-  Still missing: the MiM cap placement in `gen.py` (C_INT1/C_INT2 as a common centroid with dummy caps
-  around them; C_S; the VR decap), cap plate routing (metal3 bottom plate / metal4 top plate, down to the
-  metal2 tracks) and `layout/monitor.tcl`. Until then the monitor tests skip with that reason.
-- The single PMOS/NMOS row pair gives a long, flat cell. A cell the size of the monitor should use several row pairs (banks)
-  with the columns shared.
+- The monitor's LVS test fails until `netlist/monitor.spice` has the `XCDUM` line above. The layout is drawn with the dummies either way.
+- The common-centroid array assumes two rows (2 × m). The bank split follows the netlist order; no placement optimisation.
+- The missize/spacing fault tests run on the comparator only. The monitor has the noring test and a common-centroid check.
