@@ -5,6 +5,7 @@ Units are SI throughout.
 """
 from __future__ import annotations
 
+import functools
 import math
 from dataclasses import dataclass, replace
 
@@ -45,8 +46,9 @@ def solar_voc(iph, temp_c=27.0):
     return SOLAR_N * vt(temp_c) * math.log1p(iph / SOLAR_IS)
 
 
+@functools.lru_cache(maxsize=512)
 def solar_mpp(iph, temp_c=27.0):
-    """(V_mpp, P_mpp) of the solar pair."""
+    """(V_mpp, P_mpp) of the solar pair; cached: the converter model asks for it on every grid point."""
     voc = solar_voc(iph, temp_c)
     r = minimize_scalar(lambda v: -v * solar_current(v, iph, temp_c), bounds=(0, voc),
                         method="bounded", options={"xatol": 1e-7})

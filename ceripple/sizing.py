@@ -12,8 +12,6 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures as cf
-import contextlib
-import functools
 import json
 import math
 import sys
@@ -144,19 +142,6 @@ def limits_from_spec(spec: dict) -> Limits:
 
 
 # ------------------------------------------------------------------------------ converter cache
-@contextlib.contextmanager
-def _memo_mpp():
-    """converter() recomputes the source's MPP (a bounded minimisation) on each of the 915 grid
-    points of best_setting although it depends only on the light level; memoising it for the
-    duration gives the same numbers ~2.5x faster.  The model module is restored afterwards."""
-    orig = M.solar_mpp
-    M.solar_mpp = functools.lru_cache(maxsize=256)(orig)
-    try:
-        yield
-    finally:
-        M.solar_mpp = orig
-
-
 def _conv_key(d: M.Design, iph: float):
     return (d.c_fly_tot, round(d.w_n_unit, 4), round(d.w_p_unit, 4), d.v_store, iph)
 
@@ -164,8 +149,7 @@ def _conv_key(d: M.Design, iph: float):
 def _best_ops(args):
     fields, currents = args
     d = M.Design(**fields)
-    with _memo_mpp():
-        return [M.best_setting(i, d) for i in currents]
+    return [M.best_setting(i, d) for i in currents]
 
 
 class ConverterCache:
@@ -491,8 +475,7 @@ def write_params(design: M.Design, path, div_log2: int | None = None, note: str 
     if design.div_log2 is not None:
         div_log2 = design.div_log2
     if div_log2 is None:
-        with _memo_mpp():
-            div_log2 = M.div_for(M.best_setting(10e-6, dd), dd)
+        div_log2 = M.div_for(M.best_setting(10e-6, dd), dd)
     v["DIV_LOG2"] = int(div_log2)
     cf1 = v["CF_M"] * _mim_c(v["CF_W"], v["CF_L"])
     lines = [
