@@ -72,6 +72,11 @@ def validate(spec: dict, path="spec") -> None:
             raise SpecError(f"{where}: a row without a brief figure must be marked added: true")
         for c in row["corners"] + row.get("short_corners", []):
             parse_corner(c)
+        if "scale" in row:
+            try:  # YAML 1.1 reads 1.0e9 (no exponent sign) as a string
+                row["scale"] = float(row["scale"])
+            except (TypeError, ValueError):
+                raise SpecError(f"{where}: scale '{row['scale']}' is not a number")
         for sec in ("conditions", "short"):
             for k, vals in (row.get(sec) or {}).items():
                 if not isinstance(vals, list):

@@ -198,7 +198,7 @@ parameters:
     spec: {maximum: 1.8}
     unit: V
     bench: tb_scbc_stress
-    conditions: {ISRC: [40e-6]}
+    conditions: {ISRC: [40e-6], FSW: [1.5e6], CODE: [15]}
     corners: [ff/-20, tt/27]
     short_corners: [tt/27]
     mc: false

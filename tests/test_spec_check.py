@@ -105,3 +105,8 @@ def test_not_measured_fails_strict(tmp_path, monkeypatch, spec):
     _results(tmp_path, monkeypatch, spec, 1.0)
     args = Namespace(spec=None, view="schematic", datasheet="", strict=True, ratchet=False)
     assert check.main(args) == 1                        # many rows NOT MEASURED
+
+
+def test_scale_is_numeric(spec):
+    for r in spec["parameters"]:
+        assert isinstance(r.get("scale", 1.0), float) or isinstance(r.get("scale", 1), int)

@@ -9,7 +9,9 @@ A bench `benches/tb_<cell>_<what>.spice` holds the test circuit and one `.contro
 3. `.include netlist/params.spice` (sizes owned by the sizing search),
 4. `.include` of each cell named in the bench's `*@ cells: a b c` line, in the chosen view
    (schematic `netlist/<cell>.spice`, pex `build/pex/<cell>.pex.spice`) — one bench, every view,
-5. each run condition as `.param NAME=value` and `.csparam NAME=value`; the bench reads them as
+5. the solar model `tests/cases/solar.spice` (`Xs VIN 0 solar iph={ISRC} tramp={TRAMP}`), first so that its
+   definition is the one in force,
+6. each run condition as `.param NAME=value` and `.csparam NAME=value`; the bench reads them as
    `{NAME}` in elements and as the vector `NAME` in `.control` (`$&NAME` in echo),
 
 then the rest of the bench. The bench gives no `.lib`, no `.include` of a cell, no `.temp`.
@@ -27,8 +29,8 @@ Try one run: `python -m ceripple run benches/tb_x.spice --corner ss --temp -20 -
 | VIN | in | solar | solar input, 0.25–0.45 V |
 | VSTORE | inout | store | 1.2 V store (also the supply of monitor, comparator, logic) |
 | VSS | ground | — | ground / substrate |
-| CLK | in | 1.2 V | converter clock (f_sw) |
-| EN | in | 1.2 V | converter enable (low = sleep) |
+| CLK | in | 1.2 V | converter clock (f_sw), **75 % high** (high = PH1, parallel phase: with a current-fed input the parallel phase takes 3/4 of the source charge, docs/cells/scbc.md) |
+| EN | in | 1.2 V | converter enable (low = sleep). The converter has no reverse-current guard: the controller holds EN low when V_IN < 0.30 V (the store would feed back through the last switch) |
 | SW0..SW3 | in | 1.2 V | width code, binary-weighted switch segments (1,2,4,8 units) |
 | IBIAS_MON | in | store | 5 nA bias current into the pin (source from VSTORE) |
 | IBIAS_CMP | in | store | 5 nA bias current into the pin (source from VSTORE) |
