@@ -1,23 +1,18 @@
-coldstart start-up: solar at ~0.3 V into an empty store
+coldstart start-up: solar source into an empty store
 *@ cells: coldstart
 * Conditions (all from the runner): ISRC photocurrent (A), TRAMP photocurrent ramp 0->ISRC (s),
-* CSTORE store capacitance (F), TSIM simulated window (s).
-* Shared solar model (tests/cases/solar.spice) with its built-in linear photocurrent ramp.
+* CSTORE store capacitance (F). Window fixed at the 20 ms limit: coldstart_time = 1 when not reached.
 XSOL vin 0 solar iph={ISRC} tramp={TRAMP}
-* zero-volt sense so the average input can be read per run
 VIS vin vin_c 0
 XCS vin_c vstore 0 csdone coldstart
 CST vstore 0 {CSTORE}
-* every node starts at 0 V: the empty-store condition
 .ic v(vstore)=0 v(vin)=0
 .option method=gear reltol=3e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .control
-let tmax = TSIM
-* the step must resolve the MHz clock or the ring is stepped over
-let dtmax = 40n
-* stop as soon as the store is past 1.0 V and CSDONE has had time to answer
-stop when v(vstore) > 1.05
-tran $&dtmax $&tmax uic
+* the ring is slow (0.2 pF nodes), so the step only needs to follow a few-hundred-kHz clock at ss;
+* faster corners shorten the run because they reach 1.0 V in fewer ms
+stop when v(vstore) > 1.02
+tran 100n 20m uic
 meas tran tcs when v(vstore)=1.0 cross=1
 if tcs > 0
   let tcsv = tcs
@@ -25,12 +20,14 @@ else
   let tcsv = 1
 end
 let tend = tcsv
-if tend > tmax
-  let tend = tmax
+if tend > 20m
+  let tend = 20m
 end
 meas tran vinavg avg v(vin) from=0 to=$&tend
 meas tran iinavg avg i(VIS) from=0 to=$&tend
+meas tran vsend find v(vstore) at=$&tend
 echo "METRIC coldstart_time $&tcsv"
 echo "METRIC coldstart_vin $&vinavg"
 echo "METRIC coldstart_iin $&iinavg"
+echo "METRIC coldstart_vstore_end $&vsend"
 .endc

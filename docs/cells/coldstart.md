@@ -1,87 +1,75 @@
-# coldstart: NOT WORKING YET (work in progress)
+# coldstart: NOT WORKING (second attempt, handed back unfinished)
 
 `.subckt coldstart VIN VSTORE VSS CSDONE` in `netlist/coldstart.spice`. Benches:
-`benches/tb_coldstart_startup.spice` (conditions ISRC, TRAMP, CSTORE, TSIM) and
-`benches/tb_coldstart_handover.spice` (ISRC, TRAMP).
+`benches/tb_coldstart_startup.spice` (conditions ISRC, TRAMP, CSTORE; fixed 20 ms window) and
+`benches/tb_coldstart_handover.spice` (ISRC, TRAMP; store ideal 0 -> 1.3 -> 1.2 V, idle window 0.6-1 ms).
+The spec must pass ISRC and CSTORE to tb_coldstart_startup (the bench may not define them). Proposed:
+CSTORE = 1e-9; ISRC still to be chosen, because no run has yet started up.
 
-**Status:** the cell does not do its job yet. The store-level detector latches CSDONE high at power-up,
-which shuts the pump off before the store reaches 1.0 V. The full start-up bench reports
-`coldstart_time 1` (never got to 1.0 V) at tt 27 °C. Nothing below is a spec figure.
+**Status: the cell does not start at any corner it was run at, and handover fails.** Nothing below is a spec figure.
 
-## Architecture (as drawn)
-1. **Ring oscillator on VIN:** 5 inverters, each a native pull-down (`nfet_03v3_nvt` W/L 0.42/0.8) with a
-   `pfet_01v8_lvt` 8/0.35 pull-up. Each ring node has a 0.39 pF MiM cap (14×14 µm) so the buffers can keep up.
-2. **Clock buffers:** taper to two phases, last stage PMOS 256/0.35 with native pull-down 6.8/0.8.
-3. **Charge pump:** 4 cross-coupled stages (native NMOS 1/0.8, lvt PMOS 40/0.35), each with 2 × 2.05 pF MiM
-   (32×32 µm).
-4. **Output switch XOUT:** pfet_lvt 40/1 with its gate on CSDONE and its well on VSTORE.
-5. **Detector:** 4 stacked pfet_lvt diodes against a long lvt NMOS that leaks a few pA, then an inverter
-   latch and an output inverter (CSDONE).
-6. **Oscillator header:** native 10/0.5 driven from a VIN-side inverter of CSDONE.
+## As drawn
+- Ring: 5 inverters, each a native `nfet_03v3_nvt` 0.42/0.8 pull-down with an lvt PMOS 20/0.35 pull-up, and 0.2 pF MiM on each node.
+- Buffers: two phases, with a native 3/0.8 and PMOS 150/0.35 in the last stage.
+- Pump: 6 cross-coupled stages (native 2/0.8, lvt PMOS 40/0.35, 2 x 2 pF MiM each).
+- Output switch: regular `pfet_01v8` 10/0.5, gate on CSDONE.
+- Header: lvt PMOS 4 x 100/0.35, gate on CSDONE.
+- Detector: 3 diode-connected `nfet_01v8` 0.42/8 against a gate-grounded leaker, driving two inverters.
 
-MiM area is about 8 × 1024 + 5 × 196 ≈ 9,200 µm², and the devices are small next to it. That fits
-inside the 0.015 mm² budget.
+## Measured
+Inverter VTC at an ideal 0.3 V supply, native 1/0.8 against lvt PMOS W/0.35:
 
-## Why natives, and why L = 0.8 µm
-The table below is from my own DC sweep: Id at Vds = 0.3 V, per device, in A.
-
-| device | corner | Vgs = 0 | Vgs = 0.3 V |
+| k = Wp/Wn | ss -20 high / gain | tt 27 high / gain | ff 85 low / gain |
 |---|---|---|---|
-| nvt 1/0.5 | tt 27 | 9.2e-6 | 4.4e-5 |
-| nvt 1/0.8 | tt 27 | 3.7e-7 | 1.2e-5 |
-| nvt 1/0.8 | ss −20 | 4.3e-8 | 8.1e-6 |
-| nvt 1/0.8 | ff 85 | 1.7e-6 | 1.6e-5 |
-| pfet_lvt 1/0.35 (Vsg) | tt / ss / ff | 8.8e-10 / 8.4e-13 / 1.2e-7 | 3.3e-7 / 5.2e-9 / 2.8e-6 |
+| 10 | 0.04 V / 2.7 | 0.28 / 6.0 | 0.005 / 2.8 |
+| 40 | 0.22 / 8.0 | 0.29 / 5.6 | 0.021 / 2.6 |
+| 100 | 0.28 / 7.8 | 0.30 / 5.2 | 0.051 / 2.5 |
 
-- The natives at L = 0.5 µm are close to depletion devices: their on/off ratio is only 5 and
-  Vth ≈ −0.2 V.
-- At L = 0.8 µm Vth is about 0 to +0.1 V, with an on/off ratio of 30 (tt), 190 (ss) and 9 (ff). That
-  makes them the usable switch at 0.3 V.
-- NMOS-only ring oscillators did not oscillate in ff, whether built with depletion loads (up to 6
-  stacked) or with feed-forward push-pull stages. That is why the pull-up is a wide lvt PMOS: it is
-  20 × the native's width so that in ss it beats the native's zero-Vgs leakage.
+(A PMOS with L = 1 is far weaker: at k = 40, ss high = 1.5 mV.)
 
-## Measured: ideal 0.3 V supply, direct ngspice (scratch decks, not benches)
-**Ring alone with buffers, no ring caps:**
+Ring, buffers and 6-stage pump at an ideal 0.3 V supply, with the pump output held at 1.0 V, over 100 µs:
 
-| corner | oscillates at 0.3 V? | frequency | VIN current |
+| corner | f | clock swing | I(VDD) |
 |---|---|---|---|
-| tt 27 | yes | 49 MHz | 10.7 µA |
-| ss −20 | yes | 1.7 MHz | 0.23 µA |
-| ff 85 | yes | 137 MHz | 59 µA |
+| ss -20 | 189 kHz | 0-0.19 V | 0.27 µA |
+| tt 27 | 4.8 MHz | 0-0.30 V | 6.3 µA |
+| ff 85 | 17.9 MHz | 0.05-0.29 V | 50 µA |
 
-At 0.2 V the tt and ss rings still oscillate.
+Full start-up bench, ISRC = 5 µA, TRAMP = 10 µs, CSTORE = 1 nF:
 
-**With the 0.39 pF ring caps and the 4-stage pump into 1 nF:**
-- **tt:** 1.57 MHz, the clock swings the full 0–0.28 V, the input draws 10.5 µA, and the store reaches
-  0.20 V at 200 µs. That simulation took 85 s.
-- **ss −20:** the clock swings only 0.16 V and the pump does not pump: the store stays at 26 µV after 200 µs.
+| corner | coldstart_time | VIN avg | I_in | V_store at 20 ms | wall time |
+|---|---|---|---|---|---|
+| ff 85 | 1 (fail) | 0.060 V | 5.0 µA | 4 µV | 45 s |
+| ss -20 | 1 (fail) | 0.444 V | 0.55 µA | 3.9 mV | 417 s |
+| tt 27 | no result: killed at the 900 s timeout | - | - | - | > 900 s |
 
-## Measured: handover (store forced by an ideal source, VIN = 0.3 V ideal)
-These numbers do not meet the targets, and the detector trips at about 0.4–0.5 V instead of 1.0 V:
+Handover at ff 85 (ISRC = 5 µA, store 1.2 V): CSDONE = 0 (the detector never tripped).
+iq_store = 2.9 µA and iq_vin = 5.0 µA (VIN collapsed to 0.079 V), both fails. Wall time 13 s.
 
-| corner | I from store | I from VIN |
-|---|---|---|
-| tt 27 | 0.14 nA (XOUT L = 1) | 3.1 µA |
-| ff 85 | 37 nA | 36 µA |
+Detector alone (store ramped 0 -> 1.4 V in 10 ms, then 1.2 V):
 
-Why VIN still draws current: a native header with its gate at 0 V cannot turn off.
+| variant | ss -20 | tt 27 | ff 85 | I from store when done |
+|---|---|---|---|---|
+| 2 lvt diodes + lvt leaker | trip 0.96 V | - | trip 0.81 V | 16 nA (ff) |
+| 2 regular diodes, leaker 0.42/2 | no trip at 1.33 V | trip 1.25 V | high already below 0.56 V | 8 nA (tt), 15 nA (ff): inverter crowbar, since x only reaches 0.58-0.71 V |
+| 3 regular diodes (as drawn) | no trip | no trip | no trip | - |
 
-## Open problems, in order
-1. **Detector latch defaults to "done".** At power-up CSDONE follows VSTORE. It needs a not-done bias at
-   low VSTORE that costs no static current once done.
-2. **VIN shut-off.** Replace the native header by a wide lvt PMOS header with its gate on CSDONE (on at
-   Vsg = VIN during start-up, off at +0.9 V once done).
-3. **ss −20 °C clock swing.** Both the lvt PMOS pull-up (5 nA/µm at 0.3 V) and the pump PMOS are too weak.
-4. **Simulation time.** The full 20 ms start-up bench at tt took 375 s, over the 2-minute limit. The step
-   must resolve the MHz clock: a max step of 1 µs skipped over the ring.
-5. **Not done yet:** the native-replaced check (natives → nfet_01v8_lvt), the minimum-source sweep and the
-   corner table.
+At a store of about 0.28 V, all variants show CSDONE around 0.09 V, which is not a clean 0.
 
-## Solar source
-The runner contract (docs/flow.md) includes `tests/cases/solar.spice` (IS 3.7 nA, N 2.42, built-in
-`tramp`) as the shared source, so both benches use `solar iph={ISRC} tramp={TRAMP}`. The brief's model
-(IS = 1.9 pA, N = 2.1) was not used; this needs the lead's decision.
-
-In tt, ISRC = 15 µA gave VIN ≈ 0.35 V average while the cell ran. That figure comes from the run above,
-where CSDONE cut in early, so it is not representative.
+## Why it fails, and what to do next
+1. **ff: the source collapses.** The oscillator's static current is mostly lvt PMOS off-leakage on
+   440 µm of ring and buffer PMOS, plus the natives' zero-Vgs current. It far exceeds 5 µA, so VIN
+   falls to 0.06 V. Needed: a current limit on the ring supply that holds across corners, or much
+   less PMOS width (k ≈ 40 on smaller natives), or a higher ISRC.
+2. **ss: the pump does not pump.** The clock swings 0.19 V at 189 kHz. The pump's lvt PMOS at 0.19 V
+   of gate drive is too weak, and the natives' reverse leakage eats the charge. Options: Dickson or
+   cross-coupled stages whose gates are driven by a boosted clock, or more swing.
+3. **tt: too slow to simulate.** The ring runs at about 5 MHz, over 100 k cycles in 20 ms. Frequency
+   varies about 100x across corners (the lvt PMOS current at 0.3 V), so a ring slow enough to simulate
+   at tt is too slow to pump at ss. A relaxation oscillator with a corner-stable current would fix both.
+4. **Detector.** No variant gave a rising trip inside 1.0-1.3 V at all three corners while drawing
+   under 1 nA when done. Two needs remain: a rail-to-rail x (regenerative stage) that still defaults
+   to not-done, and a threshold that does not move with corner (combine the PTAT leak-ratio diodes with CTAT Vth).
+5. **Native-replaced check:** not run. The native version does not start either, so the check would
+   show nothing yet. All natives are L = 0.8, which is legal for `nfet_01v8_lvt`, so the text-replaced
+   netlist is legal.
