@@ -27,7 +27,7 @@ X1 VIN VSTORE 0 CLK EN SW0 SW1 SW2 SW3 PH1 PH2 FLY1T FLY1B scbc
 Xref vref 0 solar iph={ISRC}
 Vref vref 0 0
 * CLK starts high = PH1 (parallel charge): caps tops at Vc, bottoms at 0
-.ic v(VIN)={vc_est} v(FLY1T)={vc_est} v(FLY1B)=0 v(x1.t2)={vc_est} v(x1.b2)=0 v(x1.t3)={vc_est} v(x1.b3)=0
+.ic v(VIN)={vc_est} v(FLY1T)={vc_est} v(FLY1B)=0 v(x1.t2)={vc_est} v(x1.b2)=0 v(x1.t3)={vc_est} v(x1.b3)=0 v(x1.h)={vc_est} v(x1.vhi)={vc_est+1.1}
 
 .control
 * P_mpp of the source at this temperature: dc sweep of the reference cell alone, then a 0.1 mV sweep
@@ -42,15 +42,22 @@ dc Vref $&va $&vb 0.1m
 let pref = v(vref)*i(vref)
 let pmpp = vecmax(pref)
 set pmppv = "$&pmpp"
+* Run length: with every cap node started at the hand-model level (.ic above) P_store is within 0.5 % of
+* its final value after 10 cycles at every corner tried (tt/ss/ff, 1-40 uA; 10-cycle window averages
+* over 150 cycles, docs/cells/scbc.md). 40 cycles: 10 to settle, then two 15-cycle windows; scbc_settle
+* is their relative difference and must stay < 1 %. Default trapezoidal integration: gear moved P_store
+* by 1.5 % (numerical damping), halving the max step moved it < 0.1 %.
 let per = 1/FSW
-let ncyc = 120
+let ncyc = 40
+let nmeas = 15
 let tstop = ncyc*per
 let tstep = per/50
 let tmax = per/30
 tran $&tstep $&tstop 0 $&tmax
+* the lets above live in the dc plot: set them again in the tran plot
 let per = 1/FSW
-let ncyc = 120
-let nmeas = 40
+let ncyc = 40
+let nmeas = 15
 let tstop = ncyc*per
 let tstart = (ncyc-nmeas)*per
 let pmpp = $pmppv
@@ -71,5 +78,7 @@ echo METRIC scbc_eff_e2e $&effe
 echo METRIC scbc_vin $&vinav
 echo METRIC scbc_pmpp $&pmpp
 echo METRIC scbc_pout_prev $&pout_prev
+let settle = abs(pout - pout_prev)/max(abs(pout), 1e-15)
+echo METRIC scbc_settle $&settle
 .endc
 .end

@@ -27,12 +27,13 @@ X1 VIN VSTORE 0 CLK EN SW0 SW1 SW2 SW3 PH1 PH2 FLY1T FLY1B scbc
 Xref vref 0 solar iph={ISRC}
 Vref vref 0 0
 * CLK starts high = PH1 (parallel charge): caps tops at Vc, bottoms at 0
-.ic v(VIN)={vc_est} v(FLY1T)={vc_est} v(FLY1B)=0 v(x1.t2)={vc_est} v(x1.b2)=0 v(x1.t3)={vc_est} v(x1.b3)=0
+.ic v(VIN)={vc_est} v(FLY1T)={vc_est} v(FLY1B)=0 v(x1.t2)={vc_est} v(x1.b2)=0 v(x1.t3)={vc_est} v(x1.b3)=0 v(x1.h)={vc_est} v(x1.vhi)={vc_est+1.1}
 
 
 .control
+* Same 40-cycle run as tb_scbc_efficiency (settled after 10 cycles from the hand-model .ic).
 let per = 1/FSW
-let ncyc = 120
+let ncyc = 40
 let tstop = ncyc*per
 let tstep = per/50
 let tmax = per/30
@@ -40,8 +41,8 @@ tran $&tstep $&tstop 0 $&tmax
 * window = the last full period
 let tlast = tstop - per
 let win = time ge tlast
-* every switch segment: power device plus, for the AC-coupled pfets, the refresh pair and keeper, which
-* share the nodes listed (source/bulk, drain, g, gb); bulk of nfets is VSS (node 0)
+* every terminal pair of every converter device, all four segments (code 15), the S10 drivers on the
+* raised rail vhi and the vhi pump (the only devices that see more than VSTORE)
 let vmax = 0
 let d = vecmax(abs(v(fly1t)-v(x1.g1_0))*win)
 if d > vmax
@@ -51,67 +52,43 @@ let d = vecmax(abs(v(fly1t)-v(vin))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1t)-0)*win)
+let d = vecmax(abs(0-v(fly1t))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g1_0)-v(vin))*win)
+let d = vecmax(abs(v(vin)-v(x1.g1_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g1_0)-0)*win)
+let d = vecmax(abs(0-v(x1.g1_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(vin)-0)*win)
+let d = vecmax(abs(0-v(vin))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.t2)-v(x1.g1_0))*win)
+let d = vecmax(abs(v(x1.g1_0)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.t2)-v(vin))*win)
+let d = vecmax(abs(v(vin)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.t2)-0)*win)
+let d = vecmax(abs(0-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g1_0)-v(vin))*win)
+let d = vecmax(abs(v(x1.g1_0)-v(x1.t3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g1_0)-0)*win)
+let d = vecmax(abs(v(vin)-v(x1.t3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(vin)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(x1.g1_0))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_0)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_0)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(vin)-0)*win)
+let d = vecmax(abs(0-v(x1.t3))*win)
 if d > vmax
  let vmax = d
 end
@@ -119,11 +96,7 @@ let d = vecmax(abs(v(fly1b)-v(x1.g1_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_0)-0)*win)
+let d = vecmax(abs(0-v(fly1b))*win)
 if d > vmax
  let vmax = d
 end
@@ -131,11 +104,7 @@ let d = vecmax(abs(v(x1.b2)-v(x1.g1_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_0)-0)*win)
+let d = vecmax(abs(0-v(x1.b2))*win)
 if d > vmax
  let vmax = d
 end
@@ -143,11 +112,7 @@ let d = vecmax(abs(v(x1.b3)-v(x1.g1_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_0)-0)*win)
+let d = vecmax(abs(0-v(x1.b3))*win)
 if d > vmax
  let vmax = d
 end
@@ -159,51 +124,27 @@ let d = vecmax(abs(v(fly1b)-v(vin))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-0)*win)
+let d = vecmax(abs(v(vin)-v(x1.g2_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_0)-v(vin))*win)
+let d = vecmax(abs(0-v(x1.g2_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_0)-0)*win)
+let d = vecmax(abs(v(x1.b2)-v(x1.g2b_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(vin)-0)*win)
+let d = vecmax(abs(v(fly1t)-v(x1.b2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.xs8_0.g))*win)
+let d = vecmax(abs(v(fly1t)-v(x1.g2b_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.xs8_0.gb))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.b2)-v(fly1t))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.xs8_0.g)-v(x1.xs8_0.gb))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.xs8_0.g)-v(fly1t))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.xs8_0.gb)-v(fly1t))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.b3)-v(x1.xs9_0.g))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.b3)-v(x1.xs9_0.gb))*win)
+let d = vecmax(abs(v(x1.b3)-v(x1.g2b_0))*win)
 if d > vmax
  let vmax = d
 end
@@ -211,27 +152,35 @@ let d = vecmax(abs(v(x1.b3)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs9_0.g)-v(x1.xs9_0.gb))*win)
+let d = vecmax(abs(v(x1.g2b_0)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs9_0.g)-v(x1.t2))*win)
+let d = vecmax(abs(v(x1.g10_0)-v(x1.t3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs9_0.gb)-v(x1.t2))*win)
+let d = vecmax(abs(v(vstore)-v(x1.t3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.t3)-v(x1.g2b_0))*win)
+let d = vecmax(abs(v(vstore)-v(x1.g10_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.t3)-v(vstore))*win)
+let d = vecmax(abs(v(x1.g10_0)-v(x1.g2_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2b_0)-v(vstore))*win)
+let d = vecmax(abs(v(x1.g10_0)-v(x1.vhi))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(x1.g2_0)-v(x1.vhi))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(0-v(x1.g10_0))*win)
 if d > vmax
  let vmax = d
 end
@@ -239,71 +188,19 @@ let d = vecmax(abs(v(fly1t)-v(x1.g1_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1t)-v(vin))*win)
+let d = vecmax(abs(v(vin)-v(x1.g1_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1t)-0)*win)
+let d = vecmax(abs(0-v(x1.g1_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g1_1)-v(vin))*win)
+let d = vecmax(abs(v(x1.g1_1)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g1_1)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(vin)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t2)-v(x1.g1_1))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t2)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t2)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_1)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_1)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(vin)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(x1.g1_1))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_1)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_1)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(vin)-0)*win)
+let d = vecmax(abs(v(x1.g1_1)-v(x1.t3))*win)
 if d > vmax
  let vmax = d
 end
@@ -311,23 +208,7 @@ let d = vecmax(abs(v(fly1b)-v(x1.g1_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_1)-0)*win)
-if d > vmax
- let vmax = d
-end
 let d = vecmax(abs(v(x1.b2)-v(x1.g1_1))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.b2)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_1)-0)*win)
 if d > vmax
  let vmax = d
 end
@@ -335,95 +216,55 @@ let d = vecmax(abs(v(x1.b3)-v(x1.g1_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_1)-0)*win)
-if d > vmax
- let vmax = d
-end
 let d = vecmax(abs(v(fly1b)-v(x1.g2_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-v(vin))*win)
+let d = vecmax(abs(v(vin)-v(x1.g2_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-0)*win)
+let d = vecmax(abs(0-v(x1.g2_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_1)-v(vin))*win)
+let d = vecmax(abs(v(x1.b2)-v(x1.g2b_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_1)-0)*win)
+let d = vecmax(abs(v(fly1t)-v(x1.g2b_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(vin)-0)*win)
+let d = vecmax(abs(v(x1.b3)-v(x1.g2b_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.xs8_1.g))*win)
+let d = vecmax(abs(v(x1.g2b_1)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.xs8_1.gb))*win)
+let d = vecmax(abs(v(x1.g10_1)-v(x1.t3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(fly1t))*win)
+let d = vecmax(abs(v(vstore)-v(x1.g10_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs8_1.g)-v(x1.xs8_1.gb))*win)
+let d = vecmax(abs(v(x1.g10_1)-v(x1.g2_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs8_1.g)-v(fly1t))*win)
+let d = vecmax(abs(v(x1.g10_1)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs8_1.gb)-v(fly1t))*win)
+let d = vecmax(abs(v(x1.g2_1)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-v(x1.xs9_1.g))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.b3)-v(x1.xs9_1.gb))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.b3)-v(x1.t2))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.xs9_1.g)-v(x1.xs9_1.gb))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.xs9_1.g)-v(x1.t2))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.xs9_1.gb)-v(x1.t2))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(x1.g2b_1))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(vstore))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g2b_1)-v(vstore))*win)
+let d = vecmax(abs(0-v(x1.g10_1))*win)
 if d > vmax
  let vmax = d
 end
@@ -431,71 +272,19 @@ let d = vecmax(abs(v(fly1t)-v(x1.g1_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1t)-v(vin))*win)
+let d = vecmax(abs(v(vin)-v(x1.g1_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1t)-0)*win)
+let d = vecmax(abs(0-v(x1.g1_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g1_2)-v(vin))*win)
+let d = vecmax(abs(v(x1.g1_2)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g1_2)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(vin)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t2)-v(x1.g1_2))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t2)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t2)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_2)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_2)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(vin)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(x1.g1_2))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_2)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_2)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(vin)-0)*win)
+let d = vecmax(abs(v(x1.g1_2)-v(x1.t3))*win)
 if d > vmax
  let vmax = d
 end
@@ -503,23 +292,7 @@ let d = vecmax(abs(v(fly1b)-v(x1.g1_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_2)-0)*win)
-if d > vmax
- let vmax = d
-end
 let d = vecmax(abs(v(x1.b2)-v(x1.g1_2))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.b2)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_2)-0)*win)
 if d > vmax
  let vmax = d
 end
@@ -527,95 +300,55 @@ let d = vecmax(abs(v(x1.b3)-v(x1.g1_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_2)-0)*win)
-if d > vmax
- let vmax = d
-end
 let d = vecmax(abs(v(fly1b)-v(x1.g2_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-v(vin))*win)
+let d = vecmax(abs(v(vin)-v(x1.g2_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-0)*win)
+let d = vecmax(abs(0-v(x1.g2_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_2)-v(vin))*win)
+let d = vecmax(abs(v(x1.b2)-v(x1.g2b_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_2)-0)*win)
+let d = vecmax(abs(v(fly1t)-v(x1.g2b_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(vin)-0)*win)
+let d = vecmax(abs(v(x1.b3)-v(x1.g2b_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.xs8_2.g))*win)
+let d = vecmax(abs(v(x1.g2b_2)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.xs8_2.gb))*win)
+let d = vecmax(abs(v(x1.g10_2)-v(x1.t3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(fly1t))*win)
+let d = vecmax(abs(v(vstore)-v(x1.g10_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs8_2.g)-v(x1.xs8_2.gb))*win)
+let d = vecmax(abs(v(x1.g10_2)-v(x1.g2_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs8_2.g)-v(fly1t))*win)
+let d = vecmax(abs(v(x1.g10_2)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs8_2.gb)-v(fly1t))*win)
+let d = vecmax(abs(v(x1.g2_2)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-v(x1.xs9_2.g))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.b3)-v(x1.xs9_2.gb))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.b3)-v(x1.t2))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.xs9_2.g)-v(x1.xs9_2.gb))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.xs9_2.g)-v(x1.t2))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.xs9_2.gb)-v(x1.t2))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(x1.g2b_2))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(vstore))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g2b_2)-v(vstore))*win)
+let d = vecmax(abs(0-v(x1.g10_2))*win)
 if d > vmax
  let vmax = d
 end
@@ -623,71 +356,19 @@ let d = vecmax(abs(v(fly1t)-v(x1.g1_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1t)-v(vin))*win)
+let d = vecmax(abs(v(vin)-v(x1.g1_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1t)-0)*win)
+let d = vecmax(abs(0-v(x1.g1_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g1_3)-v(vin))*win)
+let d = vecmax(abs(v(x1.g1_3)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g1_3)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(vin)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t2)-v(x1.g1_3))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t2)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t2)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_3)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_3)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(vin)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(x1.g1_3))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.t3)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_3)-v(vin))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_3)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(vin)-0)*win)
+let d = vecmax(abs(v(x1.g1_3)-v(x1.t3))*win)
 if d > vmax
  let vmax = d
 end
@@ -695,23 +376,7 @@ let d = vecmax(abs(v(fly1b)-v(x1.g1_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_3)-0)*win)
-if d > vmax
- let vmax = d
-end
 let d = vecmax(abs(v(x1.b2)-v(x1.g1_3))*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.b2)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_3)-0)*win)
 if d > vmax
  let vmax = d
 end
@@ -719,98 +384,108 @@ let d = vecmax(abs(v(x1.b3)-v(x1.g1_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-0)*win)
-if d > vmax
- let vmax = d
-end
-let d = vecmax(abs(v(x1.g1_3)-0)*win)
-if d > vmax
- let vmax = d
-end
 let d = vecmax(abs(v(fly1b)-v(x1.g2_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-v(vin))*win)
+let d = vecmax(abs(v(vin)-v(x1.g2_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-0)*win)
+let d = vecmax(abs(0-v(x1.g2_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_3)-v(vin))*win)
+let d = vecmax(abs(v(x1.b2)-v(x1.g2b_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_3)-0)*win)
+let d = vecmax(abs(v(fly1t)-v(x1.g2b_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(vin)-0)*win)
+let d = vecmax(abs(v(x1.b3)-v(x1.g2b_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.xs8_3.g))*win)
+let d = vecmax(abs(v(x1.g2b_3)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.xs8_3.gb))*win)
+let d = vecmax(abs(v(x1.g10_3)-v(x1.t3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(fly1t))*win)
+let d = vecmax(abs(v(vstore)-v(x1.g10_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs8_3.g)-v(x1.xs8_3.gb))*win)
+let d = vecmax(abs(v(x1.g10_3)-v(x1.g2_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs8_3.g)-v(fly1t))*win)
+let d = vecmax(abs(v(x1.g10_3)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs8_3.gb)-v(fly1t))*win)
+let d = vecmax(abs(v(x1.g2_3)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-v(x1.xs9_3.g))*win)
+let d = vecmax(abs(0-v(x1.g10_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-v(x1.xs9_3.gb))*win)
+let d = vecmax(abs(v(x1.h)-v(x1.xp))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-v(x1.t2))*win)
+let d = vecmax(abs(v(ph1)-v(x1.h))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs9_3.g)-v(x1.xs9_3.gb))*win)
+let d = vecmax(abs(v(vin)-v(x1.h))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs9_3.g)-v(x1.t2))*win)
+let d = vecmax(abs(0-v(x1.h))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.xs9_3.gb)-v(x1.t2))*win)
+let d = vecmax(abs(v(ph1)-v(vin))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.t3)-v(x1.g2b_3))*win)
+let d = vecmax(abs(0-v(ph1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.t3)-v(vstore))*win)
+let d = vecmax(abs(v(ph1)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2b_3)-v(vstore))*win)
+let d = vecmax(abs(v(x1.h)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
+let d = vecmax(abs(0-v(x1.vhi))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(en)-v(x1.vhi))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(vstore)-v(x1.vhi))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(en)-v(vstore))*win)
+if d > vmax
+ let vmax = d
+end
+let vhimax = vecmax(v(x1.vhi)*win)
 echo METRIC scbc_switch_vmax $&vmax
+echo METRIC scbc_vhi_max $&vhimax
 .endc
 .end

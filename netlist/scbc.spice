@@ -3,21 +3,25 @@
 * Topology (three flying caps C1..C3, ten switches S1..S10):
 *   PH1 (charge, parallel):  S1..S3 tie each top plate Tk to VIN, S4..S6 tie each bottom plate Bk to VSS.
 *   PH2 (deliver, series):   S7 VIN->B1, S8 T1->B2, S9 T2->B3, S10 T3->VSTORE, so VSTORE = VIN + 3 Vc.
-*   Node levels (PH1 / PH2): Tk = VIN / (k+1) VIN, Bk = 0 / k VIN; no node exceeds VSTORE by design.
+*   Node levels (PH1 / PH2): Tk = VIN / (k+1) VIN, Bk = 0 / k VIN; no power node exceeds VSTORE by design
+*   (only the S10 gate rail vhi does, <= VIN+1.2 V).
 *
 * Switch drive, chosen per switch so that every gate swings a full 1.2 V about the potential the
 * switch conducts at, and no terminal pair sees more than 1.8 V:
 *   S4..S6 (to VSS): nfet, gate 0/1.2 V straight from VSTORE logic -- source is VSS.
-*   S10 (to VSTORE): pfet, gate 1.2/0 V straight from VSTORE logic -- source is VSTORE.
+*   S10 (to VSTORE): pfet, gate vhi/0 V (scbc_hinv on the pumped rail vhi ~ VIN+1.1 V): off at
+*      Vgs = vhi-1.2 = +0.2..0.4 V. With the gate at VSTORE (Vgs = 0) the lvt pfet leaked ~0.1 uA/um at
+*      ff 85 C (Vsd = 1.2-VIN in PH1, 3/4 of the time): 2 uA from the store at code 7, all 4 segments,
+*      enabled or not -- the store fed the converter.
 *   S1..S3, S7 (conduct at VIN = 0.30-0.45 V): nfet, gate 0/1.2 V from VSTORE logic. This is the
 *      "level shift off VSTORE" case: Vgs = 1.2 - VIN = 0.75-0.9 V (2-2.5x the R_on of a 1.2 V drive).
-*      A bootstrap here would put the gate at VIN+1.2 (ok) but its refresh/keeper devices would have to
-*      reach below VIN-1.2 or above 1.8 V for the pfet flavour, so the plain drive is the safe choice.
-*   S8 (T1->B2, conducts at 2 VIN = 0.6-0.9 V) and S9 (T2->B3, 3 VIN): neither rail gives a usable
-*      overdrive (nfet Vgs 0.3-0.6 V), so they are pfets with an AC-coupled gate (scbc_boot): a MiM cap
-*      couples the 1.2 V logic edge onto the gate and a cross-coupled pfet pair refreshes the gate to the
-*      switch's own upper terminal every cycle, so the gate swings exactly Tk-1.2 .. Tk and follows Tk as
-*      it moves between phases; the refresh side is clocked even for disabled segments (see scbc_boot).
+*      Off: Vgs = -VIN (S1..S3) or 0 with Vds <= 3 VIN (S4..S7): nfet_01v8_lvt leakage there is < 1 nA
+*      per segment at ff 85 C (measured), so they need no reverse drive.
+*   S8 (T1->B2, conducts at 2 VIN) and S9 (T2->B3, 3 VIN): pfet, bulk on its upper terminal, gate
+*      straight from the 1.2 V NAND (0 on / 1.2 off). Off (PH1, both terminals at VIN / 0) Vgs = 1.2-VIN =
+*      +0.75..0.9 V: super cut-off. The earlier AC-coupled drive (gate = Tk-1.1 / Tk) had Vgs = 0 when
+*      off and leaked VIN -> VSS through S8 / S9 and S5 / S6 in PH1: 2.2 uA of the 10 uA source at ff 85 C.
+*      Cost: on-drive |Vgs| = 2 VIN / 3 VIN = 0.6-0.9 / 0.9-1.35 V instead of 1.1 V for S8.
 *   Each switch = 4 binary segments (1,2,4,8 units of WSW_N_UNIT / WSW_P_UNIT, L=LSW); segment k gets
 *   gate edges only when SWk=1 (its drive is an AND/NAND of the phase with SWk).
 *
@@ -27,11 +31,11 @@
 * lower potential (less stress to substrate) and, for C1, B1 is driven only from the stiff VIN/VSS
 * switches so the parasitic charge never passes through another flying cap and does not disturb the
 * FLY1T/FLY1B ripple that the monitor samples. (The kit model itself carries no bottom-plate cap.)
-* Boot coupling caps put metal3 on the logic-driven side so the parasitic loads a driver, not the gate.
+* Pump cap XCP puts metal3 on the inverter side so its parasitic loads a driver, not h.
 * Input decoupling: 4 units of CF_W x CF_L MiM (~5.1 pF, 2500 um2) on VIN, to hold VIN during the
 * non-overlap dead time when the source current has nowhere else to go.
 *
-* EN low: both phases low -> every switch off; the store only sees S10 (off, Vgs=0) in
+* EN low: both phases low -> every switch off, vhi tied to VSTORE; the store only sees S10 (off, Vgs=0) in
 * series with S3 (off, Vgs=-VIN) towards the source.
 * PH1 / PH2 pins: the two non-overlapping phases (already gated by EN) as 1.2 V logic.
 
@@ -68,20 +72,14 @@ XN a b yb vdd vss scbc_nand2 wn={0.84*m} wp={1*m}
 XI yb y vdd vss scbc_inv wn={0.84*m} wp={2*m}
 .ends scbc_and2
 
-* AC-coupled pfet switch segment. a = upper terminal (source, bulk, gate reference), b = other terminal.
-* d low = on (gate -> a-1.2). db is the plain phase PH2, NOT gated by SWk: a disabled segment (d stuck
-* high) still gets its gb kicked every cycle, so Mr1 refreshes its gate to a in every PH1 and the floating
-* gate cannot drift (a static gated keeper was tried: its 1.2 V gate against g = a-1.2 made 1.9 V).
-* While gb is high Mr2 clamps it to about a+|Vtp|. A disabled gate that lags a when a steps up at the
-* start of PH2 only leaves that segment slightly on in PH2, when its switch conducts anyway.
-* Coupling cap 5 x 5m um (~50 fF per unit, ~8x the unit switch gate) keeps ~90 % of the 1.2 V edge.
-.subckt scbc_boot a b d db m=1
-XMSW b g a a sky130_fd_pr__pfet_01v8_lvt W={m*WSW_P_UNIT} L={LSW}
-XCC g d sky130_fd_pr__cap_mim_m3_1 W=5 L={5*m}
-XCB gb db sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XMR1 g gb a a sky130_fd_pr__pfet_01v8_lvt W=0.55 L=0.35
-XMR2 gb g a a sky130_fd_pr__pfet_01v8_lvt W=0.55 L=0.35
-.ends scbc_boot
+
+* S10 gate driver on the raised rail vhi: off level = vhi (~VIN+1.1 V > VSTORE) so the lvt S10 sits at
+* Vgs = +0.2..0.4 V (super cut-off) instead of 0. Standard-Vt devices: with input 1.2 V the pfet still
+* sees Vgs = 1.2-vhi = -0.3..-0.45 V and must not conduct.
+.subckt scbc_hinv a y vhi vss m=1
+XMP y a vhi vhi sky130_fd_pr__pfet_01v8 W={1*m} L=0.35
+XMN y a vss vss sky130_fd_pr__nfet_01v8 W={0.84*m} L=0.15
+.ends scbc_hinv
 
 .subckt scbc VIN VSTORE VSS CLK EN SW0 SW1 SW2 SW3 PH1 PH2 FLY1T FLY1B
 * flying caps: c0 (top) on Tk, c1 (metal3 bottom) on Bk
@@ -106,6 +104,20 @@ XE1 p1r EN PH1 ph1b VSTORE VSS scbc_and2 m=2
 XE2 p2r EN PH2 ph2b VSTORE VSS scbc_and2 m=2
 
 
+* vhi rail for the S10 off level. At ff 85 C a 0 V Vgs lvt pfet leaks ~0.1 uA/um at Vsd 0.85 V: with
+* the gate at VSTORE the 22.5 um of S10 fed ~2 uA from the store back into t3 during PH1 (measured,
+* 10 uA / CODE 7), more than the converter delivered. Pump: h is clamped to VIN in PH1 (nfet, Vgs = 1.2-VIN)
+* while xp is low, xp rises at PH1's end and lifts h to ~VIN+1.15 V, which the pfet passes onto the
+* reservoir. Referenced to VIN, not VSTORE, so vhi <= 0.45+1.2 = 1.65 V stays inside the 1.8 V limit.
+* S10 gates draw ~0.15 pC per cycle from vhi at code 15; Cp = Cr = 2.5 pF keeps the droop < 0.1 V.
+* EN low: the pump stops, the sleep pfet ties vhi to VSTORE so S10 never floats on.
+XPX PH1 xp VSTORE VSS scbc_inv wn=1 wp=2
+XCP h xp sky130_fd_pr__cap_mim_m3_1 W={CF_W} L={CF_L} mf=2 m=2
+XMCL h PH1 VIN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XMRC vhi PH1 h vhi sky130_fd_pr__pfet_01v8 W=2 L=0.35
+XCR vhi VSS sky130_fd_pr__cap_mim_m3_1 W={CF_W} L={CF_L} mf=2 m=2
+XMSL vhi EN VSTORE vhi sky130_fd_pr__pfet_01v8 W=0.42 L=0.35
+
 * ---- segment 0 (weight 1) ----
 XA1_0 PH1 SW0 g1_0 g1b_0 VSTORE VSS scbc_and2 m=1
 XA2_0 PH2 SW0 g2_0 g2b_0 VSTORE VSS scbc_and2 m=1
@@ -116,9 +128,10 @@ XS4_0 FLY1B g1_0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
 XS5_0 b2 g1_0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
 XS6_0 b3 g1_0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
 XS7_0 FLY1B g2_0 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
-XS8_0 FLY1T b2 g2b_0 PH2 scbc_boot m=1
-XS9_0 t2 b3 g2b_0 PH2 scbc_boot m=1
-XS10_0 t3 g2b_0 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={1*WSW_P_UNIT} L={LSW}
+XS8_0 b2 g2b_0 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={1*WSW_P_UNIT} L={LSW}
+XS9_0 b3 g2b_0 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={1*WSW_P_UNIT} L={LSW}
+XH_0 g2_0 g10_0 vhi VSS scbc_hinv m=1
+XS10_0 t3 g10_0 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={1*WSW_P_UNIT} L={LSW}
 
 * ---- segment 1 (weight 2) ----
 XA1_1 PH1 SW1 g1_1 g1b_1 VSTORE VSS scbc_and2 m=2
@@ -130,9 +143,10 @@ XS4_1 FLY1B g1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
 XS5_1 b2 g1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
 XS6_1 b3 g1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
 XS7_1 FLY1B g2_1 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
-XS8_1 FLY1T b2 g2b_1 PH2 scbc_boot m=2
-XS9_1 t2 b3 g2b_1 PH2 scbc_boot m=2
-XS10_1 t3 g2b_1 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={2*WSW_P_UNIT} L={LSW}
+XS8_1 b2 g2b_1 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={2*WSW_P_UNIT} L={LSW}
+XS9_1 b3 g2b_1 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={2*WSW_P_UNIT} L={LSW}
+XH_1 g2_1 g10_1 vhi VSS scbc_hinv m=2
+XS10_1 t3 g10_1 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={2*WSW_P_UNIT} L={LSW}
 
 * ---- segment 2 (weight 4) ----
 XA1_2 PH1 SW2 g1_2 g1b_2 VSTORE VSS scbc_and2 m=4
@@ -144,9 +158,10 @@ XS4_2 FLY1B g1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
 XS5_2 b2 g1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
 XS6_2 b3 g1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
 XS7_2 FLY1B g2_2 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
-XS8_2 FLY1T b2 g2b_2 PH2 scbc_boot m=4
-XS9_2 t2 b3 g2b_2 PH2 scbc_boot m=4
-XS10_2 t3 g2b_2 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={4*WSW_P_UNIT} L={LSW}
+XS8_2 b2 g2b_2 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={4*WSW_P_UNIT} L={LSW}
+XS9_2 b3 g2b_2 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={4*WSW_P_UNIT} L={LSW}
+XH_2 g2_2 g10_2 vhi VSS scbc_hinv m=4
+XS10_2 t3 g10_2 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={4*WSW_P_UNIT} L={LSW}
 
 * ---- segment 3 (weight 8) ----
 XA1_3 PH1 SW3 g1_3 g1b_3 VSTORE VSS scbc_and2 m=8
@@ -158,8 +173,9 @@ XS4_3 FLY1B g1_3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
 XS5_3 b2 g1_3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
 XS6_3 b3 g1_3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
 XS7_3 FLY1B g2_3 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
-XS8_3 FLY1T b2 g2b_3 PH2 scbc_boot m=8
-XS9_3 t2 b3 g2b_3 PH2 scbc_boot m=8
-XS10_3 t3 g2b_3 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={8*WSW_P_UNIT} L={LSW}
+XS8_3 b2 g2b_3 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={8*WSW_P_UNIT} L={LSW}
+XS9_3 b3 g2b_3 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={8*WSW_P_UNIT} L={LSW}
+XH_3 g2_3 g10_3 vhi VSS scbc_hinv m=8
+XS10_3 t3 g10_3 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={8*WSW_P_UNIT} L={LSW}
 
 .ends scbc

@@ -107,8 +107,8 @@ parameters:
     unit: ms
     scale: 1.0e3
     bench: tb_coldstart_startup
-    conditions: {TRAMP: [10e-6, 10e-3]}
-    short: {TRAMP: [10e-6]}
+    conditions: {TRAMP: [10e-6, 10e-3], ISRC: [5e-6], CSTORE: [1e-9]}
+    short: {TRAMP: [10e-6], ISRC: [5e-6], CSTORE: [1e-9]}
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 
@@ -284,6 +284,7 @@ parameters:
     unit: nA
     scale: 1.0e9
     bench: tb_coldstart_handover
+    conditions: {ISRC: [5e-6], TRAMP: [10e-6]}
     corners: [ff/85, tt/27]
     mc: false
 
@@ -296,6 +297,7 @@ parameters:
     unit: nA
     scale: 1.0e9
     bench: tb_coldstart_handover
+    conditions: {ISRC: [5e-6], TRAMP: [10e-6]}
     corners: [ff/85, tt/27]
     mc: false
 
