@@ -1,49 +1,121 @@
 # comparator — design notes
 
 `.subckt comparator VSTORE VSS IBIAS_CMP INP INN FIRE DOUT` (netlist/comparator.spice). DOUT = 1 when INP > INN.
+DOUT holds until the next rising edge of FIRE.
 
 ## Topology
-Mirrored double-tail dynamic comparator. There is no bias current, so nothing conducts between decisions.
-- Stage 1 (dynamic PMOS preamp): tail pfet_lvt 0.42/8 switched by FIREB. Input pair pfet_01v8_lvt is **120/2 µm**.
-  The drains DIP/DIN are held at 0 by nfet resets while FIRE is low. When FIRE is high they integrate upward, and each
-  rises at a rate set by its side's current. Gain at DI ≈ 0.5 V: ≈ 11 (ΔDI ≈ ±11 mV per ±1 mV input at VCM 0.3/0.6/0.9, tt).
-- Stage 2 (latch): pfets P3/P4 (8/1) gated by DI hold OUTP/OUTN high. The latch is a cross-coupled inverter pair
-  with an nfet tail (0.42/4) switched by FIRE. The side whose DI rises first lets its output fall.
-- After a decision, a NAND/inverter (DONE) plus pull-ups in series with a FIREB-gated pfet drive both DI fully to VSTORE.
-  Without this, P3/P4 leak µA into the low output for the rest of the FIRE pulse.
-- A NAND SR latch plus an inverter gives DOUT, which holds until the next decision. A dummy inverter on Q balances the load.
-- IBIAS_CMP is only terminated in a diode nfet (0.42/2). Its 5 nA flows whatever the cell does, and it is counted in the power.
-- Why lvt PMOS: the inputs reach 0.9 V. Regular pfet_01v8 needs |Vgs| ≈ 0.8 V at 20 nA, so it would be cut off.
+This is a mirrored double-tail dynamic comparator. It uses no bias current.
+- **Stage 1, dynamic PMOS preamp.** The tail is a pfet_01v8 0.42/4 switched by FIREB. The input pair is
+  pfet_01v8_lvt **160/2 µm**. While FIRE is low, nfet resets hold the drains DIP/DIN at 0. While FIRE is high,
+  each drain integrates upward at a rate set by its side's current.
+- **Stage 2, latch.** P3/P4 are pfet lvt 8/1 gated by DI, and hold OUTP/OUTN high. The cross-coupled core is
+  lvt: pfets 2/0.5 and nfets 6/1. Its tail is two regular-Vt nfets 1/1 in parallel, one gated by DIP and one
+  by DIN.
+  - The tail conducts only once DI passes Vtn. So P3/P4 and the latch do not fight while the preamp integrates.
+  - There is no FIRE-gated tail and no crowbar current. This matters because at ss −20 °C / VCM 0.9 V
+    the integration lasts ~40 µs.
+  - The two tail devices share the LT node, so their mismatch is only common-mode.
+- **After a decision.** A NAND/inverter (DONE), plus pull-ups in series with a FIREB-gated pfet, drives both DI
+  fully to VSTORE. This shuts P3/P4 and the pair off for the rest of the FIRE pulse.
+- **Output.** A NAND SR latch and an inverter give DOUT. A dummy inverter balances the load.
+- **IBIAS_CMP is not used.** The pin ends on the gate of one pfet_01v8 0.42/0.5, whose S/D/B are on VSTORE.
+  - The cell therefore draws nothing from the bias source.
+  - A real mirror output feeding the pin saturates at the rail. The benches model it like that: 5 nA ×
+    (1 − exp(−(V_rail − V_pin)/50 mV)), on its own rail VDDB.
+  - An ideal 5 nA source into a bare gate has no DC solution.
+- **Device choice for leakage.** Some devices are OFF between decisions and sit in a VSTORE→VSS path: the FIRE
+  inverter, the preamp tail, the DI resets, the latch tail, the DONE logic, the pull-ups, the SR latch and the
+  buffers. All of these are regular-Vt pfet_01v8/nfet_01v8.
+  - lvt is kept only for the input pair, P3/P4 and the latch core. Each of these is behind a regular-Vt off
+    device between decisions.
+  - Why the previous version saw 11.7 nA: every device was lvt, and the 5 nA pin diode was counted as well.
+- **Why the input pair is lvt:** the inputs reach 0.9 V. A regular pfet_01v8 would be cut off there.
 
-Kit MC, measured here (pfet pairs at 20–200 nA, diode-connected):
+Kit MC, measured by the previous designer (pfet pairs at 20–200 nA, diode-connected):
 - σ(ΔVgs): pfet_01v8_lvt 4/1: 7.8 mV; 40/1: 2.1 mV; 20/2: 2.4 mV.
 - For comparison, pfet_01v8 4/1: 4.1 mV.
-- `m=` does **not** average mismatch: 5/1 m=8 gives the same σ as 5/1. So use one wide device or separate instances.
-- `setseed N` + `reset` inside `.control` does give fresh mismatch per iteration (checked: RMS ≠ 0, values differ per seed).
+- `m=` does not average mismatch, so each device is drawn as one wide instance.
 
-## Simulation note (important)
-With tmax ≥ ~20 ns, ngspice's trapezoidal rule can park the symmetric latch on its unstable balance point for µs.
-The outputs then sit at ≈ 0.67–0.79 V and alternate by sub-mV from step to step.
-- The offset bench uses tmax 1–3 ns during decisions.
-- The power bench (5 ms) uses tmax 50 ns. In that bench the first decision read back wrong (dout1 = 1.2 where 0 is
-  expected), so the power figure still carries this risk. Verify with a finer step if it matters.
+Sizing experiments: tt 27 °C, VCM 0.6, seeds 1–10, hand-run decks in /tmp, netlist variants.
+**Warning:** resizing changes the model bin, so a given seed does not keep the same draw across variants.
+| variant | σ (n=10) |
+|---|---|
+| as drawn | 1.00 mV |
+| pair 640/2 | 0.81 mV |
+| latch core ×2 W | 0.93 mV |
+| P3/P4 32/1 + latch core ×2–4 area | 1.95 mV |
+| P3/P4 2/1, latch tail 2/0.5 (n=20) | 1.65 mV |
+| P3/P4 4/1, latch tail 1/0.5 | 1.19 mV |
 
-## Measured (schematic view; conditions: VCM 0.6 V unless noted; numbers from runs under build/runs/)
-See the final report table. Figures came from `tb_comparator_offset` (offset by 11-step binary search over ±12 mV,
-one decision per tran; delay at offset ± 1 mV; kickback on 3.3 pF floating caps) and from `tb_comparator_power`.
+From the first two rows, the pair gives ≈ 0.7 mV of the 1.0 mV and the rest of the cell ≈ 0.7 mV.
 
-| corner | offset (nominal) | delay @1 mV | kickback single-ended peak | kickback diff peak | power (W) | static (A, incl. 5 nA IBIAS) |
-|---|---|---|---|---|---|---|
-| tt 27 | −5.9 µV | 246 ns | 19.9 mV | 0.13 mV | 22.3 nW | 16.7 nA |
-| ss −20 | −5.9 µV | 382 ns | 3.8 mV | 0.05 mV | (see report) | |
+## Simulation notes
+- **Latch needs small steps.** The latch must regenerate on steps of a few ns. With tmax ≈ 50 ns, the
+  trapezoidal rule parks it on its balance point.
+  - Checked: the power bench without the breakpoint source gave 3 wrong decisions out of 5, and 56 nW from a
+    half-latched state.
+  - With the breakpoint source it gave 0 wrong decisions and 0.84 nW.
+- **How each bench keeps steps small:**
+  - The offset bench uses tmax 3 ns.
+  - The power bench keeps tmax at 50 ns. It adds a dummy PWL source (VBK, repeated every 1 ms with `r=0`) whose
+    2 ns breakpoints cover the 2 µs after each FIRE edge.
+- **Power bench checks.** It reads DOUT back after each of its 5 decisions and prints `comparator_errors`.
+- **Offset bench probe.** The offset bench first runs a probe decision at 2 mV.
+  - If the probe has not decided within 1.2 µs, every time in the bench is stretched ×50. This is printed as
+    `comparator_time_scale`.
+  - Only ss −20 °C / VCM 0.9 V needed the stretch.
+- **MCONLY=1:** instance B (the 3.3 pF-cap kickback instance) is not fired during the offset search.
 
-- Held error after a full decision cycle: tt −10.7 µV (differential), +0.20 mV (common-mode).
-- MC offset at tt, seeds 1–4 (before the DI pull-ups were added; these act only after the decision):
-  −1.95, −1.34, +2.97, −0.76 mV. The MC is **incomplete**: 30/10/10 seeds were not finished by the deadline.
-  The spread suggests σ ≈ 2 mV, above the target.
+## Measured (schematic view, from runs under build/runs/ via `python -m ceripple run`)
+Power bench conditions: one decision per 1 ms, 5 mV differential input, FIRE high 10 µs, VCM 0.6.
+- Power counts only VSTORE current. The bias source is on its own rail and is not counted.
+- Static is the average i(VDD) over 0.3–0.95 ms and 4.3–4.95 ms (the larger of the two).
+- Part of the static figure is the simulator's gmin of 1e-12 S per junction (a few pA).
+
+| corner | power @1 dec/ms | energy/decision | static (VSTORE) | errors |
+|---|---|---|---|---|
+| tt 27 | 0.84 nW | 0.84 pJ | 26 pA | 0/5 |
+| ff 85 | 2.85 nW | 2.8 pJ | 59 pA | 0/5 |
+| ss −20 | 0.42 nW | 0.42 pJ | 20 pA | 0/5 |
+
+At one decision per 32 ms, this is ≈ 0.1 nW at ff 85.
+
+Offset bench, nominal (no mismatch):
+| corner, VCM | offset | delay @1 mV | kickback diff (peak) | kickback single-ended | held diff |
+|---|---|---|---|---|---|
+| tt 27, 0.6 | 6 µV | 457 ns | 0.16 mV | 24 mV | −35 µV |
+| ss −20, 0.6 | 6 µV | 764 ns | 0.05 mV | 4.6 mV | −9 µV |
+| ff 85, 0.6 | −6 µV | 336 ns | 0.27 mV | 72 mV | 6 µV |
+| ss −20, 0.3 | 6 µV | 626 ns | 0.25 mV | 46 mV | −1 µV |
+| ss −20, 0.9 | −6 µV | **37 µs** | 0.04 mV | 1.3 mV | 0 |
+| ff 85, 0.9 | 6 µV | 435 ns | 0.34 mV | 16 mV | 98 µV |
+| ff 85, 0.3 | **1.5 mV** | **no valid decision** | 0.17 mV | 161 mV | 0 |
+
+The offset resolution is ±6 µV (an 11-step search over ±12 mV).
+
+Mismatch MC, offset-only mode, VCM 0.6, seeds 1..n:
+| corner | n | mean | σ | worst abs |
+|---|---|---|---|---|
+| tt 27 | 30 | 0.13 mV | 1.09 mV | 2.29 mV |
+| ss −20 | 10 | 0.39 mV | 0.93 mV | 1.94 mV |
+| ff 85 | 10 | 0.45 mV | 1.37 mV | 2.31 mV |
+
+Wall time per MCONLY run: median 4.6 s on a shared, loaded machine (max 28 s under load).
 
 ## Known open issues
-- Static current at tt is 16.7 nA, of which 11.7 nA is the cell's own leakage. Not yet traced.
-- Ss −20 °C at VCM 0.9 V (older sizing, 80/3 pair): no decision within 8 µs. The pair has |Vgs| ≤ 0.3 V there.
-- Offset σ of ≈ 2 mV (4 seeds) is too high. Next steps: larger pair area, larger P3/P4, and a later latch trip
-  (higher stage-1 gain).
+- **ff 85 °C, VCM 0.3 V fails.**
+  - The pair's source (TAIL) sits only ≈ 0.3 V + Vsg ≈ 0.7 V. The latch trips when DI ≈ 0.7 V.
+  - DIP/DIN therefore run into TAIL before the trip. The pair leaves saturation and the differential on DI
+    collapses from ≈ 4 mV to 0.
+  - The decision is then random: the nominal offset is 1.5 mV, and DOUT does not follow a ±1 mV overdrive.
+  - A lower trip point fixes it: P3/P4 2/1 with a latch tail 2/0.5 decides at ff/0.3 (264 ns) but gives
+    σ = 1.65 mV (n=20) at tt.
+  - A trip point that tracks TAIL, or an NMOS pair for the low range, is the next step.
+  - ss −20 °C / 0.3 V is fine.
+- **ss −20 °C, VCM 0.9 V is slow.** The decision takes ≈ 37 µs because the pair has |Vgs| ≤ 0.3 V there.
+  FIRE must stay high longer than that; the 10 µs FIRE of the power bench would not be enough at this corner.
+- **σ at ff 85 (1.37 mV, n=10) has little margin** against the 1.5 mV limit. tt (1.09 mV, n=30) meets it.
+  The spec's 200-seed MC has not been run.
+- **Common-mode kickback is large at low VCM:** 161 mV single-ended at ff/0.3 and 72 mV at ff/0.6. This is the
+  pair's channel charge. It returns when FIRE falls (held CM ≤ 0.5 mV). The differential kickback is
+  ≤ 0.34 mV everywhere.
