@@ -9,10 +9,10 @@ CST vstore 0 {CSTORE}
 .ic v(vstore)=0 v(vin)=0
 .option method=gear reltol=3e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .control
-* the ring is slow (0.2 pF nodes), so the step only needs to follow a few-hundred-kHz clock at ss;
-* faster corners shorten the run because they reach 1.0 V in fewer ms
+* max step 200 ns: about 1/20 of the clock period expected at tt with 0.8 pF ring nodes; a 20 ms run
+* then takes ~95 s at tt. ff clocks faster and would need a finer step.
 stop when v(vstore) > 1.02
-tran 100n 20m uic
+tran 200n 20m 0 200n uic
 meas tran tcs when v(vstore)=1.0 cross=1
 if tcs > 0
   let tcsv = tcs

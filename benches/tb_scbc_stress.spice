@@ -41,8 +41,9 @@ tran $&tstep $&tstop 0 $&tmax
 * window = the last full period
 let tlast = tstop - per
 let win = time ge tlast
-* every terminal pair of every converter device, all four segments (code 15), the S10 drivers on the
-* raised rail vhi and the vhi pump (the only devices that see more than VSTORE)
+* every terminal pair of every converter device, all four segments (code 15): power switches (nfet bulk
+* = VSS, pfet bulk = its upper terminal / VSTORE), the S10 drivers on the raised rail vhi and the vhi
+* pump (the only devices that see more than VSTORE)
 let vmax = 0
 let d = vecmax(abs(v(fly1t)-v(x1.g1_0))*win)
 if d > vmax
@@ -116,7 +117,7 @@ let d = vecmax(abs(0-v(x1.b3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-v(x1.g2_0))*win)
+let d = vecmax(abs(v(fly1b)-v(x1.g7_0))*win)
 if d > vmax
  let vmax = d
 end
@@ -128,11 +129,11 @@ let d = vecmax(abs(v(vin)-v(x1.g2_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(0-v(x1.g2_0))*win)
+let d = vecmax(abs(0-v(x1.g7_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.g2b_0))*win)
+let d = vecmax(abs(v(x1.b2)-v(x1.g89_0))*win)
 if d > vmax
  let vmax = d
 end
@@ -140,11 +141,11 @@ let d = vecmax(abs(v(fly1t)-v(x1.b2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1t)-v(x1.g2b_0))*win)
+let d = vecmax(abs(v(fly1t)-v(x1.g89_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-v(x1.g2b_0))*win)
+let d = vecmax(abs(v(x1.b3)-v(x1.g89_0))*win)
 if d > vmax
  let vmax = d
 end
@@ -152,7 +153,7 @@ let d = vecmax(abs(v(x1.b3)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2b_0)-v(x1.t2))*win)
+let d = vecmax(abs(v(x1.g89_0)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
@@ -168,7 +169,11 @@ let d = vecmax(abs(v(vstore)-v(x1.g10_0))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g10_0)-v(x1.g2_0))*win)
+let d = vecmax(abs(v(sw0)-v(x1.g10_0))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(ph2)-v(x1.g10_0))*win)
 if d > vmax
  let vmax = d
 end
@@ -176,11 +181,27 @@ let d = vecmax(abs(v(x1.g10_0)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_0)-v(x1.vhi))*win)
+let d = vecmax(abs(v(ph2)-v(sw0))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(sw0)-v(x1.vhi))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(ph2)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
 let d = vecmax(abs(0-v(x1.g10_0))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(0-v(sw0))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(0-v(ph2))*win)
 if d > vmax
  let vmax = d
 end
@@ -216,7 +237,7 @@ let d = vecmax(abs(v(x1.b3)-v(x1.g1_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-v(x1.g2_1))*win)
+let d = vecmax(abs(v(fly1b)-v(x1.g7_1))*win)
 if d > vmax
  let vmax = d
 end
@@ -224,23 +245,23 @@ let d = vecmax(abs(v(vin)-v(x1.g2_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(0-v(x1.g2_1))*win)
+let d = vecmax(abs(0-v(x1.g7_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.g2b_1))*win)
+let d = vecmax(abs(v(x1.b2)-v(x1.g89_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1t)-v(x1.g2b_1))*win)
+let d = vecmax(abs(v(fly1t)-v(x1.g89_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-v(x1.g2b_1))*win)
+let d = vecmax(abs(v(x1.b3)-v(x1.g89_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2b_1)-v(x1.t2))*win)
+let d = vecmax(abs(v(x1.g89_1)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
@@ -252,7 +273,11 @@ let d = vecmax(abs(v(vstore)-v(x1.g10_1))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g10_1)-v(x1.g2_1))*win)
+let d = vecmax(abs(v(sw1)-v(x1.g10_1))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(ph2)-v(x1.g10_1))*win)
 if d > vmax
  let vmax = d
 end
@@ -260,11 +285,19 @@ let d = vecmax(abs(v(x1.g10_1)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_1)-v(x1.vhi))*win)
+let d = vecmax(abs(v(ph2)-v(sw1))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(sw1)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
 let d = vecmax(abs(0-v(x1.g10_1))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(0-v(sw1))*win)
 if d > vmax
  let vmax = d
 end
@@ -300,7 +333,7 @@ let d = vecmax(abs(v(x1.b3)-v(x1.g1_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-v(x1.g2_2))*win)
+let d = vecmax(abs(v(fly1b)-v(x1.g7_2))*win)
 if d > vmax
  let vmax = d
 end
@@ -308,23 +341,23 @@ let d = vecmax(abs(v(vin)-v(x1.g2_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(0-v(x1.g2_2))*win)
+let d = vecmax(abs(0-v(x1.g7_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.g2b_2))*win)
+let d = vecmax(abs(v(x1.b2)-v(x1.g89_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1t)-v(x1.g2b_2))*win)
+let d = vecmax(abs(v(fly1t)-v(x1.g89_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-v(x1.g2b_2))*win)
+let d = vecmax(abs(v(x1.b3)-v(x1.g89_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2b_2)-v(x1.t2))*win)
+let d = vecmax(abs(v(x1.g89_2)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
@@ -336,7 +369,11 @@ let d = vecmax(abs(v(vstore)-v(x1.g10_2))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g10_2)-v(x1.g2_2))*win)
+let d = vecmax(abs(v(sw2)-v(x1.g10_2))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(ph2)-v(x1.g10_2))*win)
 if d > vmax
  let vmax = d
 end
@@ -344,11 +381,19 @@ let d = vecmax(abs(v(x1.g10_2)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_2)-v(x1.vhi))*win)
+let d = vecmax(abs(v(ph2)-v(sw2))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(sw2)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
 let d = vecmax(abs(0-v(x1.g10_2))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(0-v(sw2))*win)
 if d > vmax
  let vmax = d
 end
@@ -384,7 +429,7 @@ let d = vecmax(abs(v(x1.b3)-v(x1.g1_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1b)-v(x1.g2_3))*win)
+let d = vecmax(abs(v(fly1b)-v(x1.g7_3))*win)
 if d > vmax
  let vmax = d
 end
@@ -392,23 +437,23 @@ let d = vecmax(abs(v(vin)-v(x1.g2_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(0-v(x1.g2_3))*win)
+let d = vecmax(abs(0-v(x1.g7_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b2)-v(x1.g2b_3))*win)
+let d = vecmax(abs(v(x1.b2)-v(x1.g89_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(fly1t)-v(x1.g2b_3))*win)
+let d = vecmax(abs(v(fly1t)-v(x1.g89_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.b3)-v(x1.g2b_3))*win)
+let d = vecmax(abs(v(x1.b3)-v(x1.g89_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2b_3)-v(x1.t2))*win)
+let d = vecmax(abs(v(x1.g89_3)-v(x1.t2))*win)
 if d > vmax
  let vmax = d
 end
@@ -420,7 +465,11 @@ let d = vecmax(abs(v(vstore)-v(x1.g10_3))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g10_3)-v(x1.g2_3))*win)
+let d = vecmax(abs(v(sw3)-v(x1.g10_3))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(ph2)-v(x1.g10_3))*win)
 if d > vmax
  let vmax = d
 end
@@ -428,11 +477,19 @@ let d = vecmax(abs(v(x1.g10_3)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
-let d = vecmax(abs(v(x1.g2_3)-v(x1.vhi))*win)
+let d = vecmax(abs(v(ph2)-v(sw3))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(v(sw3)-v(x1.vhi))*win)
 if d > vmax
  let vmax = d
 end
 let d = vecmax(abs(0-v(x1.g10_3))*win)
+if d > vmax
+ let vmax = d
+end
+let d = vecmax(abs(0-v(sw3))*win)
 if d > vmax
  let vmax = d
 end

@@ -22,6 +22,14 @@
 *      +0.75..0.9 V: super cut-off. The earlier AC-coupled drive (gate = Tk-1.1 / Tk) had Vgs = 0 when
 *      off and leaked VIN -> VSS through S8 / S9 and S5 / S6 in PH1: 2.2 uA of the 10 uA source at ff 85 C.
 *      Cost: on-drive |Vgs| = 2 VIN / 3 VIN = 0.6-0.9 / 0.9-1.35 V instead of 1.1 V for S8.
+*   Sequencing (gate delays after a PH2 edge): S10 +1 both edges (NAND(PH2,SWk) on vhi); S8, S9 +3
+*      (g89 = INV(AND(PH2,SWk))); S7 closes at +2 and opens at +4 (NAND(g2b, g89): held on until S8/S9
+*      are open). Closing: t3 is tied to VSTORE first, so the column hangs from the store; if S10 closed
+*      last, t3 stood at 4 VIN for a moment (1.62 V at tt 40 uA, measured; 1.8 V at VIN = 0.45 V).
+*      Opening: S10 first, while S9/S8/S7 still tie the column to VIN's decoupling cap, so its gate edge
+*      only nudges the column; then S8/S9, then S7. Opening S7 first, or S8/S9 together with S10, left
+*      a floating column that the gate edges kicked to t3 = 1.72-1.90 V (measured; the kit MiM model has
+*      no bottom-plate cap to damp it).
 *   Each switch = 4 binary segments (1,2,4,8 units of WSW_N_UNIT / WSW_P_UNIT, L=LSW); segment k gets
 *   gate edges only when SWk=1 (its drive is an AND/NAND of the phase with SWk).
 *
@@ -73,12 +81,14 @@ XI yb y vdd vss scbc_inv wn={0.84*m} wp={2*m}
 .ends scbc_and2
 
 
-* S10 gate driver on the raised rail vhi: off level = vhi (~VIN+1.1 V > VSTORE) so the lvt S10 sits at
+* S10 gate driver on the raised rail vhi, NAND(SWk, PH2), so it switches with g2b (S8, S9): off level = vhi (~VIN+1.1 V > VSTORE) so the lvt S10 sits at
 * Vgs = +0.2..0.4 V (super cut-off) instead of 0. Standard-Vt devices: with input 1.2 V the pfet still
 * sees Vgs = 1.2-vhi = -0.3..-0.45 V and must not conduct.
-.subckt scbc_hinv a y vhi vss m=1
-XMP y a vhi vhi sky130_fd_pr__pfet_01v8 W={1*m} L=0.35
-XMN y a vss vss sky130_fd_pr__nfet_01v8 W={0.84*m} L=0.15
+.subckt scbc_hinv a b y vhi vss m=1
+XMPA y a vhi vhi sky130_fd_pr__pfet_01v8 W={2*m} L=0.35
+XMPB y b vhi vhi sky130_fd_pr__pfet_01v8 W={2*m} L=0.35
+XMNA y a n1 vss sky130_fd_pr__nfet_01v8 W={1.68*m} L=0.15
+XMNB n1 b vss vss sky130_fd_pr__nfet_01v8 W={1.68*m} L=0.15
 .ends scbc_hinv
 
 .subckt scbc VIN VSTORE VSS CLK EN SW0 SW1 SW2 SW3 PH1 PH2 FLY1T FLY1B
@@ -101,7 +111,7 @@ XD2B d2a d2b VSTORE VSS scbc_dinv
 XD2C d2b d2c VSTORE VSS scbc_dinv
 XD2D d2c d2 VSTORE VSS scbc_dinv
 XE1 p1r EN PH1 ph1b VSTORE VSS scbc_and2 m=2
-XE2 p2r EN PH2 ph2b VSTORE VSS scbc_and2 m=2
+XE2 p2r EN PH2 ph2b VSTORE VSS scbc_and2 m=6
 
 
 * vhi rail for the S10 off level. At ff 85 C a 0 V Vgs lvt pfet leaks ~0.1 uA/um at Vsd 0.85 V: with
@@ -127,10 +137,12 @@ XS3_0 t3 g1_0 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
 XS4_0 FLY1B g1_0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
 XS5_0 b2 g1_0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
 XS6_0 b3 g1_0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
-XS7_0 FLY1B g2_0 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
-XS8_0 b2 g2b_0 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={1*WSW_P_UNIT} L={LSW}
-XS9_0 b3 g2b_0 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={1*WSW_P_UNIT} L={LSW}
-XH_0 g2_0 g10_0 vhi VSS scbc_hinv m=1
+XB_0 g2_0 g89_0 VSTORE VSS scbc_inv wn={0.84*1} wp={0.42*1}
+XC7_0 g2b_0 g89_0 g7_0 VSTORE VSS scbc_nand2 wn={0.84*1} wp={1*1}
+XS7_0 FLY1B g7_0 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={1*WSW_N_UNIT} L={LSW}
+XS8_0 b2 g89_0 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={1*WSW_P_UNIT} L={LSW}
+XS9_0 b3 g89_0 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={1*WSW_P_UNIT} L={LSW}
+XH_0 SW0 PH2 g10_0 vhi VSS scbc_hinv m=1
 XS10_0 t3 g10_0 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={1*WSW_P_UNIT} L={LSW}
 
 * ---- segment 1 (weight 2) ----
@@ -142,10 +154,12 @@ XS3_1 t3 g1_1 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
 XS4_1 FLY1B g1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
 XS5_1 b2 g1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
 XS6_1 b3 g1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
-XS7_1 FLY1B g2_1 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
-XS8_1 b2 g2b_1 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={2*WSW_P_UNIT} L={LSW}
-XS9_1 b3 g2b_1 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={2*WSW_P_UNIT} L={LSW}
-XH_1 g2_1 g10_1 vhi VSS scbc_hinv m=2
+XB_1 g2_1 g89_1 VSTORE VSS scbc_inv wn={0.84*2} wp={0.42*2}
+XC7_1 g2b_1 g89_1 g7_1 VSTORE VSS scbc_nand2 wn={0.84*2} wp={1*2}
+XS7_1 FLY1B g7_1 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={2*WSW_N_UNIT} L={LSW}
+XS8_1 b2 g89_1 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={2*WSW_P_UNIT} L={LSW}
+XS9_1 b3 g89_1 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={2*WSW_P_UNIT} L={LSW}
+XH_1 SW1 PH2 g10_1 vhi VSS scbc_hinv m=2
 XS10_1 t3 g10_1 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={2*WSW_P_UNIT} L={LSW}
 
 * ---- segment 2 (weight 4) ----
@@ -157,10 +171,12 @@ XS3_2 t3 g1_2 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
 XS4_2 FLY1B g1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
 XS5_2 b2 g1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
 XS6_2 b3 g1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
-XS7_2 FLY1B g2_2 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
-XS8_2 b2 g2b_2 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={4*WSW_P_UNIT} L={LSW}
-XS9_2 b3 g2b_2 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={4*WSW_P_UNIT} L={LSW}
-XH_2 g2_2 g10_2 vhi VSS scbc_hinv m=4
+XB_2 g2_2 g89_2 VSTORE VSS scbc_inv wn={0.84*4} wp={0.42*4}
+XC7_2 g2b_2 g89_2 g7_2 VSTORE VSS scbc_nand2 wn={0.84*4} wp={1*4}
+XS7_2 FLY1B g7_2 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={4*WSW_N_UNIT} L={LSW}
+XS8_2 b2 g89_2 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={4*WSW_P_UNIT} L={LSW}
+XS9_2 b3 g89_2 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={4*WSW_P_UNIT} L={LSW}
+XH_2 SW2 PH2 g10_2 vhi VSS scbc_hinv m=4
 XS10_2 t3 g10_2 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={4*WSW_P_UNIT} L={LSW}
 
 * ---- segment 3 (weight 8) ----
@@ -172,10 +188,12 @@ XS3_3 t3 g1_3 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
 XS4_3 FLY1B g1_3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
 XS5_3 b2 g1_3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
 XS6_3 b3 g1_3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
-XS7_3 FLY1B g2_3 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
-XS8_3 b2 g2b_3 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={8*WSW_P_UNIT} L={LSW}
-XS9_3 b3 g2b_3 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={8*WSW_P_UNIT} L={LSW}
-XH_3 g2_3 g10_3 vhi VSS scbc_hinv m=8
+XB_3 g2_3 g89_3 VSTORE VSS scbc_inv wn={0.84*8} wp={0.42*8}
+XC7_3 g2b_3 g89_3 g7_3 VSTORE VSS scbc_nand2 wn={0.84*8} wp={1*8}
+XS7_3 FLY1B g7_3 VIN VSS sky130_fd_pr__nfet_01v8_lvt W={8*WSW_N_UNIT} L={LSW}
+XS8_3 b2 g89_3 FLY1T FLY1T sky130_fd_pr__pfet_01v8_lvt W={8*WSW_P_UNIT} L={LSW}
+XS9_3 b3 g89_3 t2 t2 sky130_fd_pr__pfet_01v8_lvt W={8*WSW_P_UNIT} L={LSW}
+XH_3 SW3 PH2 g10_3 vhi VSS scbc_hinv m=8
 XS10_3 t3 g10_3 VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt W={8*WSW_P_UNIT} L={LSW}
 
 .ends scbc

@@ -248,6 +248,20 @@ parameters:
     short_corners: [tt/27, ff/85]
     mc: false
 
+  - name: comparator_undecided
+    cell: comparator
+    added: true
+    description: decisions of the offset search not resolved in time, over the integrator output range (VCM 0.3-0.9 V)
+    brief: null
+    spec: {maximum: 0}
+    unit: count
+    bench: tb_comparator_offset
+    conditions: {VCM: [0.3, 0.6, 0.9]}
+    short: {VCM: [0.3, 0.9]}
+    corners: [tt/27, ss/-20, ff/85]
+    short_corners: [ff/85]
+    mc: false
+
   - name: comparator_static
     cell: comparator
     added: true

@@ -1,75 +1,107 @@
-# coldstart: NOT WORKING (second attempt, handed back unfinished)
+# coldstart: NOT WORKING (third attempt, native-only E/D ring + Dickson, handed back unfinished)
 
-`.subckt coldstart VIN VSTORE VSS CSDONE` in `netlist/coldstart.spice`. Benches:
-`benches/tb_coldstart_startup.spice` (conditions ISRC, TRAMP, CSTORE; fixed 20 ms window) and
-`benches/tb_coldstart_handover.spice` (ISRC, TRAMP; store ideal 0 -> 1.3 -> 1.2 V, idle window 0.6-1 ms).
-The spec must pass ISRC and CSTORE to tb_coldstart_startup (the bench may not define them). Proposed:
-CSTORE = 1e-9; ISRC still to be chosen, because no run has yet started up.
+`.subckt coldstart VIN VSTORE VSS CSDONE` in `netlist/coldstart.spice`. Benches (names and metrics kept):
+`tb_coldstart_startup` (ISRC, TRAMP, CSTORE; 20 ms window, max step 200 ns) and
+`tb_coldstart_handover` (ISRC, TRAMP; ideal store 0 -> 1.3 -> 1.2 V, idle window 0.6-1 ms).
 
-**Status: the cell does not start at any corner it was run at, and handover fails.** Nothing below is a spec figure.
+**Status: the store does not reach 1.0 V in 20 ms at tt in any run made. Handover fails both
+current limits. Nothing here is a spec figure.** Every number below comes from a run made for this attempt
+(scratch decks in /tmp/cs3, bench runs under build/runs/).
 
 ## As drawn
-- Ring: 5 inverters, each a native `nfet_03v3_nvt` 0.42/0.8 pull-down with an lvt PMOS 20/0.35 pull-up, and 0.2 pF MiM on each node.
-- Buffers: two phases, with a native 3/0.8 and PMOS 150/0.35 in the last stage.
-- Pump: 6 cross-coupled stages (native 2/0.8, lvt PMOS 40/0.35, 2 x 2 pF MiM each).
-- Output switch: regular `pfet_01v8` 10/0.5, gate on CSDONE.
-- Header: lvt PMOS 4 x 100/0.35, gate on CSDONE.
-- Detector: 3 diode-connected `nfet_01v8` 0.42/8 against a gate-grounded leaker, driving two inverters.
+- E/D inverter `cs_edinv`. The load is a native 0.84/0.8 with its gate tied to its source (Vgs = 0).
+  The driver is **three stacked** natives, 0.42/0.8 each, on the same gate.
+- Ring: 5 stages, with a 20x20 µm MiM cap on each node (≈0.8 pF). An lvt NMOS `XSTP` clamps r1 to VSS when CSDONE is high.
+- Phases: 2 E/D stages per phase, taken from r5 and r2. The last stage is wl 6 / wd 3.
+- Pump: 6-stage Dickson. Transfer devices are diode-connected natives 1/0.8. Caps are 30x30 µm MiM (≈1.8 pF).
+- Output switch: lvt PMOS 1/0.35, gate on CSDONE, well on VSTORE.
+- Detector: 2 lvt diodes 0.42/4 against an lvt leaker 0.42/1, then two regular inverters. This is one of attempt 2's variants. It was not re-verified with a ramp at each corner.
 
-## Measured
-Inverter VTC at an ideal 0.3 V supply, native 1/0.8 against lvt PMOS W/0.35:
+## Why the brief's E/D inverter (pull-down 10x the load) cannot work
+A native driver at Vgs = 0 conducts about as much per µm as the Vgs = 0 load. If it is wider than the
+load, the output never rises. Single inverter VTC at an ideal 0.3 V supply (load 0.42, driver 4.2, both L 0.8): the high output is
+1.1 mV at ss -20 and 10 mV at ff 85. The driver has to be *weaker* than the load at Vin = 0. Stacking it
+helps, because its inner nodes rise and give the upper devices a negative Vgs.
 
-| k = Wp/Wn | ss -20 high / gain | tt 27 high / gain | ff 85 low / gain |
+Native `nfet_03v3_nvt` 1/0.8, Id at Vds = 0.3 V (nA):
+
+| Vgs | ss -20 | tt 27 | ff 85 |
 |---|---|---|---|
-| 10 | 0.04 V / 2.7 | 0.28 / 6.0 | 0.005 / 2.8 |
-| 40 | 0.22 / 8.0 | 0.29 / 5.6 | 0.021 / 2.6 |
-| 100 | 0.28 / 7.8 | 0.30 / 5.2 | 0.051 / 2.5 |
+| -0.2 | 0.03 | 1.6 | 38 |
+| -0.1 | 1.4 | 33 | 329 |
+| 0 | 43 | 371 | 1673 |
+| 0.3 | 8130 | 11980 | 15730 |
 
-(A PMOS with L = 1 is far weaker: at k = 40, ss high = 1.5 mV.)
+The Vgs = 0 current spreads 40x across corners. So does every E/D load current, and so does the ring frequency and supply current.
+With the source at 1.0 V (Vds = 0.2 V), body effect cuts the reverse Vgs = 0 leak to 0.11 / 4.6 / 74 nA per µm.
 
-Ring, buffers and 6-stage pump at an ideal 0.3 V supply, with the pump output held at 1.0 V, over 100 µs:
+VTC at 0.3 V, load (n x W) / driver (n stacked x W): levels at Vin = 0 / 0.3, and small-signal gain **at the trip
+point** (Vin = Vout). A ring runs only if this gain exceeds about 1.24 (5 stages).
 
-| corner | f | clock swing | I(VDD) |
+| load / driver | tt high/low, gain@trip | ff 85 high/low, gain@trip | ss -20 high/low |
 |---|---|---|---|
-| ss -20 | 189 kHz | 0-0.19 V | 0.27 µA |
-| tt 27 | 4.8 MHz | 0-0.30 V | 6.3 µA |
-| ff 85 | 17.9 MHz | 0.05-0.29 V | 50 µA |
+| 0.42 / 3x0.42 | 0.206/0.010, 1.16 | 0.242/0.052, 0.71 | 0.164/0.001 |
+| **0.84 / 3x0.42** (drawn) | 0.282/0.028, **1.57** | 0.274/0.090, **0.78** | 0.292/0.005 |
+| 1 / 2x0.42 | 0.273/0.022, 1.51 | 0.263/0.071, 0.74 | - |
+| 2 / 1x0.42 | 0.266/0.022, 1.42 | 0.253/0.068, 0.66 | - |
 
-Full start-up bench, ISRC = 5 µA, TRAMP = 10 µs, CSTORE = 1 nF:
+Stacking the *load* (2-3 natives, gates on the output) is far worse: the high level falls to 10-60 mV.
+The trip point sits at only 0.05-0.11 V, where the driver is in triode, so the gain there is low.
+**At ff 85 the trip-point gain is below 1 for every sizing tried, so the native E/D ring cannot oscillate at ff.**
 
-| corner | coldstart_time | VIN avg | I_in | V_store at 20 ms | wall time |
+Ring alone, 5 stages, 7x7 µm MiM (≈0.1 pF) per node, ideal 0.3 V supply, 200 µs:
+
+| sizing | corner | oscillates | swing (r3) | f | I(VDD) |
 |---|---|---|---|---|---|
-| ff 85 | 1 (fail) | 0.060 V | 5.0 µA | 4 µV | 45 s |
-| ss -20 | 1 (fail) | 0.444 V | 0.55 µA | 3.9 mV | 417 s |
-| tt 27 | no result: killed at the 900 s timeout | - | - | - | > 900 s |
+| 0.42/3x0.42 | ss -20 | yes | 0.014-0.086 V | 68 kHz | 15 nA |
+| 0.42/3x0.42 | tt 27 | no (settles at 0.065 V) | - | - | 0.35 µA |
+| 0.42/3x0.42 | ff 85 | no (settles at 0.108 V) | - | - | 2.4 µA |
+| 0.84/3x0.42 | ss -20 | yes | 0.012-0.201 V | 246 kHz | 94 nA |
+| 0.84/3x0.42 | tt 27 | yes | 0.053-0.178 V | 1.71 MHz | 0.85 µA |
 
-Handover at ff 85 (ISRC = 5 µA, store 1.2 V): CSDONE = 0 (the detector never tripped).
-iq_store = 2.9 µA and iq_vin = 5.0 µA (VIN collapsed to 0.079 V), both fails. Wall time 13 s.
+A 7-stage ring with 3 pF Dickson caps directly on the ring nodes (3/3x3 sizing) does not oscillate at tt. The
+caps couple antiphase nodes through the conducting native diodes, and the ring settles at 0.07 V.
 
-Detector alone (store ramped 0 -> 1.4 V in 10 ms, then 1.2 V):
+## Full cell, start-up bench (TRAMP 10 µs, CSTORE 1 nF)
 
-| variant | ss -20 | tt 27 | ff 85 | I from store when done |
-|---|---|---|---|---|
-| 2 lvt diodes + lvt leaker | trip 0.96 V | - | trip 0.81 V | 16 nA (ff) |
-| 2 regular diodes, leaker 0.42/2 | no trip at 1.33 V | trip 1.25 V | high already below 0.56 V | 8 nA (tt), 15 nA (ff): inverter crowbar, since x only reaches 0.58-0.71 V |
-| 3 regular diodes (as drawn) | no trip | no trip | no trip | - |
+| corner | ISRC | coldstart_time | VIN avg | I_in | V_store at 20 ms | wall |
+|---|---|---|---|---|---|---|
+| tt 27 | 3 µA | 1 (fail) | 0.153 V | 2.96 µA | 0.137 V | 18 s |
+| tt 27 | 3 µA, last buffer stages wl 2 / wd 1 (scratch) | 1 (fail) | 0.334 V | 2.22 µA | 0.356 V | 95 s |
+| tt 27 | 10 µA | 1 (fail) | 0.453 V | 4.82 µA | 0.505 V | ~95 s |
+| ss -20 | 10 µA | 1 (fail) | 0.490 V | 0.74 µA | 0.246 V | 163 s |
+| ff 85 | 10 µA | 1 (fail) | 0.159 V | 9.95 µA | 0.160 V | 155 s |
 
-At a store of about 0.28 V, all variants show CSDONE around 0.09 V, which is not a clean 0.
+The pump charges the store in every run, but it stalls well below 1.0 V. Two likely causes:
+1. The native "diodes" conduct in reverse at Vgs = 0: 371 nA/µm at tt at ground level.
+2. The clock swing is small.
 
-## Why it fails, and what to do next
-1. **ff: the source collapses.** The oscillator's static current is mostly lvt PMOS off-leakage on
-   440 µm of ring and buffer PMOS, plus the natives' zero-Vgs current. It far exceeds 5 µA, so VIN
-   falls to 0.06 V. Needed: a current limit on the ring supply that holds across corners, or much
-   less PMOS width (k ≈ 40 on smaller natives), or a higher ISRC.
-2. **ss: the pump does not pump.** The clock swings 0.19 V at 189 kHz. The pump's lvt PMOS at 0.19 V
-   of gate drive is too weak, and the natives' reverse leakage eats the charge. Options: Dickson or
-   cross-coupled stages whose gates are driven by a boosted clock, or more swing.
-3. **tt: too slow to simulate.** The ring runs at about 5 MHz, over 100 k cycles in 20 ms. Frequency
-   varies about 100x across corners (the lvt PMOS current at 0.3 V), so a ring slow enough to simulate
-   at tt is too slow to pump at ss. A relaxation oscillator with a corner-stable current would fix both.
-4. **Detector.** No variant gave a rising trip inside 1.0-1.3 V at all three corners while drawing
-   under 1 nA when done. Two needs remain: a rail-to-rail x (regenerative stage) that still defaults
-   to not-done, and a threshold that does not move with corner (combine the PTAT leak-ratio diodes with CTAT Vth).
-5. **Native-replaced check:** not run. The native version does not start either, so the check would
-   show nothing yet. All natives are L = 0.8, which is legal for `nfet_01v8_lvt`, so the text-replaced
-   netlist is legal.
+These causes were not yet separated (no node waveforms were examined).
+
+## Handover bench (ISRC 5 µA, TRAMP 10 µs)
+
+| corner | CSDONE | iq_store | iq_vin | VIN idle | wall |
+|---|---|---|---|---|---|
+| tt 27 | 1.2 V | 1.9 nA (limit 1) | 3.98 µA (limit 10 nA) | 0.352 V | 12 s |
+| ff 85 | 1.2 V | 239 nA | 4.99 µA | 0.079 V | 13 s |
+
+Clamping one ring node stops the clock, but it leaves every E/D load conducting: each low output draws its Vgs = 0 load
+current, so iq_vin is the whole source. The clamp cannot meet 10 nA. The supply has to be cut, or the loads gated.
+iq_store at ff is the detector (lvt diodes and leaker) plus the inverter crowbar.
+
+## Not done
+- Native-replaced check: not run, because the native version does not start.
+- Minimum ISRC: not measured, for the same reason.
+- Detector with a slow store ramp at the three corners: not re-measured.
+
+## What to do next
+1. **Oscillator.** The E/D gain at the trip point limits the ring (< 1 at ff). Use a stage with positive feedback
+   (a Schmitt-type E/D stage, or a relaxation oscillator) so that the clock is rail-to-rail at all corners.
+2. **Current spread.** The Vgs = 0 load current spreads 40x over the corners (43 nA/µm at ss to 1.67 µA/µm at ff). A ring sized for ss therefore
+   collapses the source at ff. The source current (ISRC) is the only corner-free current limit available, so the design should use it.
+3. **Pump.** Separate reverse leak from clock swing with an ideal-clock Dickson in a scratch deck.
+   Consider a cross-coupled native stage, whose devices see -VCLK when off, instead of diodes at Vgs = 0.
+4. **Handover.** Cut the ring and buffer supply, or gate the loads. A clamp alone is not enough.
+
+Spec conditions to set: CSTORE = 1e-9 and TRAMP = [10e-6, 10e-3] for tb_coldstart_startup. ISRC is still open: no
+value has started the cell yet. (VIN is about 0.3 V at tt with ISRC ≈ 3 µA and the smaller last buffer stages.)
