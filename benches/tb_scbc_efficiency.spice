@@ -42,9 +42,9 @@ dc Vref $&va $&vb 0.1m
 let pref = v(vref)*i(vref)
 let pmpp = vecmax(pref)
 set pmppv = "$&pmpp"
-* Run length: with every cap node started at the hand-model level (.ic above) P_store is within 0.5 % of
-* its final value after 10 cycles at every corner tried (tt/ss/ff, 1-40 uA; 10-cycle window averages
-* over 150 cycles, docs/cells/scbc.md). 40 cycles: 10 to settle, then two 15-cycle windows; scbc_settle
+* Run length: with every cap node started at the hand-model level (.ic above) P_store is flat after the
+* first 10 cycles within window noise (0.1-0.3 %, +-1 % at 1 uA) at tt 1/40 uA and ff 85 C 1/10 uA
+* (10-cycle window averages over 100-150 cycles, docs/cells/scbc.md). 40 cycles: 10 to settle, then two 15-cycle windows; scbc_settle
 * is their relative difference and must stay < 1 %. Default trapezoidal integration: gear moved P_store
 * by 1.5 % (numerical damping), halving the max step moved it < 0.1 %.
 let per = 1/FSW

@@ -81,14 +81,15 @@ XI yb y vdd vss scbc_inv wn={0.84*m} wp={2*m}
 .ends scbc_and2
 
 
-* S10 gate driver on the raised rail vhi, NAND(SWk, PH2), so it switches with g2b (S8, S9): off level = vhi (~VIN+1.1 V > VSTORE) so the lvt S10 sits at
-* Vgs = +0.2..0.4 V (super cut-off) instead of 0. Standard-Vt devices: with input 1.2 V the pfet still
+* S10 gate driver on the raised rail vhi: NAND(SWk, PH2), the first gate after a PH2 edge (S10 closes
+* and opens before the others, see Sequencing). Off level = vhi (~VIN+1.1 V > VSTORE) so the lvt S10
+* sits at Vgs = +0.2..0.4 V (super cut-off) instead of 0. Standard-Vt devices: with input 1.2 V the pfet still
 * sees Vgs = 1.2-vhi = -0.3..-0.45 V and must not conduct.
 .subckt scbc_hinv a b y vhi vss m=1
-XMPA y a vhi vhi sky130_fd_pr__pfet_01v8 W={2*m} L=0.35
-XMPB y b vhi vhi sky130_fd_pr__pfet_01v8 W={2*m} L=0.35
-XMNA y a n1 vss sky130_fd_pr__nfet_01v8 W={1.68*m} L=0.15
-XMNB n1 b vss vss sky130_fd_pr__nfet_01v8 W={1.68*m} L=0.15
+XMPA y a vhi vhi sky130_fd_pr__pfet_01v8 W={1*m} L=0.35
+XMPB y b vhi vhi sky130_fd_pr__pfet_01v8 W={1*m} L=0.35
+XMNA y a n1 vss sky130_fd_pr__nfet_01v8 W={0.84*m} L=0.15
+XMNB n1 b vss vss sky130_fd_pr__nfet_01v8 W={0.84*m} L=0.15
 .ends scbc_hinv
 
 .subckt scbc VIN VSTORE VSS CLK EN SW0 SW1 SW2 SW3 PH1 PH2 FLY1T FLY1B
@@ -111,7 +112,7 @@ XD2B d2a d2b VSTORE VSS scbc_dinv
 XD2C d2b d2c VSTORE VSS scbc_dinv
 XD2D d2c d2 VSTORE VSS scbc_dinv
 XE1 p1r EN PH1 ph1b VSTORE VSS scbc_and2 m=2
-XE2 p2r EN PH2 ph2b VSTORE VSS scbc_and2 m=6
+XE2 p2r EN PH2 ph2b VSTORE VSS scbc_and2 m=4
 
 
 * vhi rail for the S10 off level. At ff 85 C a 0 V Vgs lvt pfet leaks ~0.1 uA/um at Vsd 0.85 V: with
@@ -128,6 +129,9 @@ XMRC vhi PH1 h vhi sky130_fd_pr__pfet_01v8 W=2 L=0.35
 XCR vhi VSS sky130_fd_pr__cap_mim_m3_1 W={CF_W} L={CF_L} mf=2 m=2
 XMSL vhi EN VSTORE vhi sky130_fd_pr__pfet_01v8 W=0.42 L=0.35
 
+* Per segment: XB's pfet is weak (0.42 um per unit) on purpose: S8/S9 open slowly, so most of their
+* gate charge still flows out through the conducting channel instead of kicking the column above them,
+* which is left floating once S10 is open (t3 peak 1.78 -> 1.70 V at tt 40 uA, measured).
 * ---- segment 0 (weight 1) ----
 XA1_0 PH1 SW0 g1_0 g1b_0 VSTORE VSS scbc_and2 m=1
 XA2_0 PH2 SW0 g2_0 g2b_0 VSTORE VSS scbc_and2 m=1
