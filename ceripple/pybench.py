@@ -3,10 +3,10 @@ netlists (until the top layout exists), and DRC/LVS results written by signoff/ 
 from __future__ import annotations
 
 import json
-import re
 import time
 from pathlib import Path
 
+from ceripple.netlist import NetlistError, evaluate, read_cell, read_params  # noqa: F401 (re-exported)
 from ceripple.spice import BUILD, ROOT
 
 CELLS = ("scbc", "monitor", "comparator", "coldstart")
@@ -16,70 +16,18 @@ ROUTING = 1.4         # routing and well overhead on transistor area
 SIGNOFF = BUILD / "signoff"
 
 
-def read_params(text: str, params: dict | None = None) -> dict:
-    params = dict(params or {})
-    for line in text.splitlines():
-        if line.lower().startswith(".param"):
-            for k, v in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
-                params[k] = evaluate(v, params)
-    return params
-
-
-def evaluate(v: str, params: dict) -> float:
-    expr = v.strip("{}'")
-    try:
-        return float(expr)
-    except ValueError:
-        try:
-            return float(eval(expr, {"__builtins__": {}}, params))
-        except Exception:
-            raise ValueError(f"cannot evaluate '{v}' with the netlist's parameters")
-
-
-def device_areas(text: str, params: dict) -> tuple[float, float]:
-    """(MiM footprint, transistor footprint) in um^2 of one netlist's devices, counted flat
-    per subcircuit definition (instances of own subcircuits multiply their contents)."""
-    subckts, cur, top = {}, None, []
-    for line in text.splitlines():
-        low = line.strip().lower()
-        if low.startswith(".subckt"):
-            cur = line.split()[1]
-            subckts[cur] = []
-        elif low.startswith(".ends"):
-            cur = None
-        elif cur and line[:1] in "xXmM":
-            subckts[cur].append(line)
-
-    def area_of(name, seen=()):
-        mim = mos = 0.0
-        local = dict(params)
-        for line in subckts.get(name, []):
-            toks = line.split()
-            props = {k.lower(): evaluate(v, local) for k, v in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line)}
-            mult = props.get("mf", 1) * props.get("m", 1)
-            model = next((t for t in toks[1:] if "=" not in t and (t.startswith("sky130") or t in subckts)), None)
-            if model is None:
-                continue
-            if "cap_mim" in model:
-                mim += mult * (props["w"] + MIM_HALO) * (props["l"] + MIM_HALO)
-            elif model.startswith("sky130_fd_pr__") and "w" in props:
-                mos += mult * (props["w"] + DEV_PAD_W) * (props["l"] + DEV_PAD_L) * ROUTING
-            elif model in subckts and model not in seen:
-                a, b = area_of(model, seen + (name,))
-                mim, mos = mim + mult * a, mos + mult * b
-        return mim, mos
-
-    used = {t for lines in subckts.values() for l in lines for t in l.split() if t in subckts}
-    tops = [s for s in subckts if s not in used]
+def device_areas(cell: str) -> tuple[float, float]:
+    """(MiM footprint, transistor footprint) in um^2 of one cell, from its flattened schematic."""
     mim = mos = 0.0
-    for s in tops:
-        a, b = area_of(s)
-        mim, mos = mim + a, mos + b
+    for d in read_cell(cell)["devices"]:
+        if d["kind"] == "cap":
+            mim += d["m"] * (d["w"] + MIM_HALO) * (d["l"] + MIM_HALO)
+        else:
+            mos += d["m"] * (d["w"] + DEV_PAD_W * d["nf"]) * (d["l"] + DEV_PAD_L) * ROUTING
     return mim, mos
 
 
 def area_row(row, view):
-    params = read_params((ROOT / "netlist" / "params.spice").read_text())
     res = {"row": row["name"], "view": view, "corners": {}, "errors": []}
     per, total, missing = {}, 0.0, []
     for cell in CELLS:
@@ -87,8 +35,20 @@ def area_row(row, view):
         if not f.is_file():
             missing.append(cell)
             continue
-        mim, mos = device_areas(f.read_text(), params)
-        per[cell] = {"mim_um2": mim, "mos_um2": mos}
+        placed = BUILD / "layout" / f"{cell}.place.json"
+        if placed.is_file():  # a drawn layout beats the estimate: its bounding box
+            d = json.loads(placed.read_text())
+            x0, y0, x1, y1 = d["bbox"]
+            a = (x1 - x0) * (y1 - y0) / d["units_per_um"] ** 2
+            per[cell] = {"layout_um2": a}
+            total += a
+            continue
+        try:
+            mim, mos = device_areas(cell)
+        except NetlistError as e:
+            res["errors"].append(str(e))
+            continue
+        per[cell] = {"mim_um2": mim, "mos_um2": mos, "estimate": True}
         total += mim + mos
     if missing:
         res["errors"].append(f"netlists missing for {', '.join(missing)}: area incomplete")

@@ -114,7 +114,7 @@ parameters:
 
   - name: area
     cell: ceripple
-    description: block area; from the netlists' device areas with spacing halo until the top layout exists
+    description: block area; per cell the drawn layout bounding box where one exists (build/layout), else netlist device areas with spacing halo
     brief: "< 0.12 mm2"
     spec: {maximum: 0.12}
     unit: mm2

@@ -70,8 +70,9 @@ def test_tuned_pick_and_plan(spec):
     row = next(r for r in spec["parameters"] if r["name"] == "scbc_eff_conv")
     plan = sim.row_plan(row, "short")
     assert len(plan) == len(row["short"]["ISRC"]) * len(row["corners"])
-    pts = plan[0][5]
-    assert len(pts) == 12 and all("FSW" in p for p in pts)
+    assert len(plan[0][5]) == 1                          # short form: the rule's point only
+    pts = sim.row_plan(row, "full")[0][5]
+    assert len(pts) == 9 and all("FSW" in p and 1 <= p["CODE"] <= 15 for p in pts)
 
 
 def _results(tmp_path, monkeypatch, spec, value):
