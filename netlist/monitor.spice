@@ -1,0 +1,213 @@
+* monitor -- ripple-sensing harvested-energy monitor: C_SAMPLE across flying cap 1, CDS SC integrator.
+* Design notes, timing and the offset/fault substitution lines: docs/cells/monitor.md.
+*
+* One measurement = D = 2^DIV_LOG2 converter cycles, in two halves:
+*   half A: C_S takes V_high (across FLY1 during PH1), then dumps it into the integrator
+*   half B: C_S takes V_low  (across FLY1 during PH2), then dumps it with C_INT flipped (P)
+* Flipping C_INT between the halves subtracts the two samples (Q += C_S*(V_high - V_low)) while the
+* amplifier offset enters both halves with the same sign at the OTA but opposite sign on C_INT, so it
+* cancels inside every measurement instead of accumulating (the CDS of the reference design).
+* HOLD/SEL are latched only at a measurement boundary, so a measurement is never cut in half.
+
+* ---------------------------------------------------------------- logic cells (1.2 V, regular Vt
+* devices: the divider runs for ever, regular Vt keeps its leakage at the pA level)
+.subckt monitor_inv A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends monitor_inv
+
+.subckt monitor_nand2 A B Y VDD VSS
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1 Y A m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 m B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends monitor_nand2
+
+.subckt monitor_nand3 A B C Y VDD VSS
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1 Y A m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 m1 B m2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 m2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends monitor_nand3
+
+.subckt monitor_nor2 A B Y VDD VSS
+XP1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 Y B m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends monitor_nor2
+
+.subckt monitor_xor2 A B Y VDD VSS
+X1 A B n1 VDD VSS monitor_nand2
+X2 A n1 n2 VDD VSS monitor_nand2
+X3 B n1 n3 VDD VSS monitor_nand2
+X4 n2 n3 Y VDD VSS monitor_nand2
+.ends monitor_xor2
+
+* logic transmission gate (inside the flip-flop)
+.subckt monitor_tgl A B EN ENB VDD VSS
+XN A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP A ENB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends monitor_tgl
+
+* static edge-triggered D flip-flop (six-NAND, 7474 structure), rising edge, asynchronous reset
+* R (high) to Q=0. Chosen over a TG master-slave: no two-phase clock skew, so a toggle stage
+* (D = QB) cannot race through; static, because the divided clock can be as slow as a few Hz.
+.subckt monitor_dffr D CK R Q QB VDD VSS
+Xr R rb VDD VSS monitor_inv
+X1 n4 n2 n1 VDD VSS monitor_nand2
+X2 n1 rb CK n2 VDD VSS monitor_nand3
+X3 n2 CK n4 n3 VDD VSS monitor_nand3
+X4 n3 rb D n4 VDD VSS monitor_nand3
+X5 n2 QB Q VDD VSS monitor_nand2
+X6 Q n3 rb QB VDD VSS monitor_nand3
+.ends monitor_dffr
+
+* analog switch: lvt transmission gate, L=0.35 (FLY1T reaches ~0.9 V: the pfet carries it there,
+* the nfet near 0 V; L=0.35 for low off-leakage on the held nodes)
+.subckt monitor_tg A B EN ENB VDD VSS wn=0.5 wp=1
+XN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35
+XP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
+.ends monitor_tg
+
+* ---------------------------------------------------------------- amplifier
+* 5-transistor OTA, PMOS lvt input (input common mode VR ~0.45 V leaves the tail in saturation at
+* ss/-20 C), subthreshold at ~5 nA tail. INN is the inverting input.
+* Large-area input pair for low 1/f and low mismatch; long loads for gain.
+.subckt monitor_ota INN INP OUT VBP VDD VSS
+XT tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+XM1 d1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XM2 OUT INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XM3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8
+XM4 OUT d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8
+.ends monitor_ota
+
+* bias: pin diode -> nfet mirror -> pfet diode (VBP) for the OTA tail.
+* VR: C_S's reference plate always pulls VR down when it lands on it (FLY1B <= VR), so VR is the
+* source of an nfet follower (pull-up exponential in the error, pull-down a 2.5 nA sink).
+* VR = Vsg of a pfet diode (~0.45 V): the PMOS-input OTA keeps its tail in saturation at ss/-20 C
+* and the integrator output has +-0.3 V of room around it.
+.subckt monitor_bias IBIAS VBP VR VDD VSS
+XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+XMP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+XMN2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+* gate of the follower: Vgs(n) + Vsg(p) at 2.5 nA
+XMR vrg VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+XMG vrg vrg vrp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+XMD vrp VSS VSS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+* follower and its 2.5 nA sink
+XMF VDD vrg VR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+XMS VR IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XCR VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends monitor_bias
+
+* ---------------------------------------------------------------- the cell
+.subckt monitor VSTORE VSS IBIAS_MON PH1 PH2 FLY1T FLY1B RST SEL HOLD VINT1 VINT2
+
+XBIAS IBIAS_MON vbp vr VSTORE VSS monitor_bias
+* the amplifier; its inverting input is node ninv (offset planting point, see docs/cells/monitor.md)
+XOTA ninv vr out vbp VSTORE VSS monitor_ota
+
+* ---- divider: ripple counter clocked by PH1, D = 2^8 = 256 cycles per measurement.
+* Structural: DIV_LOG2 in params.spice must equal the number of stages here (8). ngspice 45's .if
+* breaks the kit library's parameter evaluation, so the stage count cannot follow the parameter;
+* to change D, add/remove XCk lines and move the XQT tap.
+XRB RST rstb VSTORE VSS monitor_inv
+XRI rstb rsti VSTORE VSS monitor_inv
+XC0 c0b PH1 rsti c0 c0b VSTORE VSS monitor_dffr
+XC1 c1b c0b rsti c1 c1b VSTORE VSS monitor_dffr
+XC2 c2b c1b rsti c2 c2b VSTORE VSS monitor_dffr
+XC3 c3b c2b rsti c3 c3b VSTORE VSS monitor_dffr
+XC4 c4b c3b rsti c4 c4b VSTORE VSS monitor_dffr
+XC5 c5b c4b rsti c5 c5b VSTORE VSS monitor_dffr
+XC6 c6b c5b rsti c6 c6b VSTORE VSS monitor_dffr
+XC7 c7b c6b rsti c7 c7b VSTORE VSS monitor_dffr
+* qt: top counter bit, period D cycles (1 = half A)
+XQT c7b qt VSTORE VSS monitor_inv
+
+* ---- phase sequencer. qt changes at PH1 rise of cycle k; qa one cycle later (k+1), qb at k+2,
+* qa2 at PH2 of k+1. W = qa xor qb marks cycle k+1: C_S samples, C_INT floats and flips.
+XFA qt PH1 rsti qa qab VSTORE VSS monitor_dffr
+XFB qa PH1 rsti qb qbb VSTORE VSS monitor_dffr
+XFA2 qa PH2 rsti qa2 qa2b VSTORE VSS monitor_dffr
+XW qa qb w VSTORE VSS monitor_xor2
+XWB w wb VSTORE VSS monitor_inv
+XDT qt qa dta VSTORE VSS monitor_xor2
+* transfer: from cycle k+2 to the next qt change (C_S off the converter, on the integrator)
+XTR dta w tr VSTORE VSS monitor_nor2
+* sample: half A -> across FLY1 during PH1 of k+1 (opens at PH1 fall: V_high);
+*         half B -> during PH2 of k+1 (opens at PH2 fall: V_low)
+XSH w qa PH1 shb VSTORE VSS monitor_nand3
+XSL w qab PH2 slb VSTORE VSS monitor_nand3
+XS shb slb smp VSTORE VSS monitor_nand2
+XSB smp smpb VSTORE VSS monitor_inv
+* integrate enable and select, latched at the start of half A (qa2 rise, inside W)
+XHB HOLD holdb VSTORE VSS monitor_inv
+XFE holdb qa2 rsti ien ienb VSTORE VSS monitor_dffr
+XFS SEL qa2 rsti sl slb_q VSTORE VSS monitor_dffr
+* C_INT polarity P (CDS swap). Planted fault "no swap": tie this line's input to VSTORE.
+XPB qa2 P VSTORE VSS monitor_buf
+XPI P Pb VSTORE VSS monitor_inv
+* C_S transfer polarity sp = P xnor qa: constant (1) in normal operation; with the swap tied off it
+* alternates instead, so the circuit still differences V_high - V_low but without offset cancel
+XSP P qa spx VSTORE VSS monitor_xor2
+XSPI spx sp VSTORE VSS monitor_inv
+* C_INT k connected (orientation switches) only outside W
+XI1 ien slb_q wb int1 int1b VSTORE VSS monitor_and3
+XI2 ien sl wb int2 int2b VSTORE VSS monitor_and3
+* OTA unity feedback when not integrating, and during PH2 of W (keeps out near VR while C_INT floats;
+* PH2 inside W keeps a gap to the C_INT switches at both ends)
+XFW w PH2 fwb VSTORE VSS monitor_nand2
+XFB1 ien fwb fb VSTORE VSS monitor_nand2
+XFBB fb fbb VSTORE VSS monitor_inv
+
+* ---- C_S sampling (transfer-phase TGs sized small: their charge injection lands on ninv)
+XCS csa csb sky130_fd_pr__cap_mim_m3_1 w={CS_W} l={CS_L}
+XSA csa FLY1T smp smpb VSTORE VSS monitor_tg wn=1 wp=2
+XSB2 csb FLY1B smp smpb VSTORE VSS monitor_tg wn=1 wp=2
+XG1 tr sp ta1b VSTORE VSS monitor_nand2
+XG1I ta1b ta1 VSTORE VSS monitor_inv
+XG2 tr spb_n ta2b VSTORE VSS monitor_nand2
+XSPB sp spb_n VSTORE VSS monitor_inv
+XG2I ta2b ta2 VSTORE VSS monitor_inv
+XTA1 csa ninv ta1 ta1b VSTORE VSS monitor_tg wn=0.5 wp=1
+XTB1 csb vr ta1 ta1b VSTORE VSS monitor_tg wn=0.5 wp=1
+XTA2 csb ninv ta2 ta2b VSTORE VSS monitor_tg wn=0.5 wp=1
+XTB2 csa vr ta2 ta2b VSTORE VSS monitor_tg wn=0.5 wp=1
+
+* ---- feedback and integration caps. VINTk is the X plate of C_INTk; held: Y plate on VR.
+XFBS ninv out fb fbb VSTORE VSS monitor_tg wn=0.5 wp=1
+XCI1 VINT1 y1 sky130_fd_pr__cap_mim_m3_1 w={CI_W} l={CI_L} mult={CI_M} m={CI_M}
+XCI2 VINT2 y2 sky130_fd_pr__cap_mim_m3_1 w={CI_W} l={CI_L} mult={CI_M} m={CI_M}
+XK1 VINT1 y1 ninv out vr int1 P Pb rsti VSTORE VSS monitor_cint_sw
+XK2 VINT2 y2 ninv out vr int2 P Pb rsti VSTORE VSS monitor_cint_sw
+.ends monitor
+
+.subckt monitor_buf A Y VDD VSS
+X1 A m VDD VSS monitor_inv
+X2 m Y VDD VSS monitor_inv
+.ends monitor_buf
+
+.subckt monitor_and3 A B C Y YB VDD VSS
+X1 A B C YB VDD VSS monitor_nand3
+X2 YB Y VDD VSS monitor_inv
+.ends monitor_and3
+
+* switches of one integration cap: P=1: X on ninv, Y on out; P=0: Y on ninv, X on out;
+* not integrating: Y on VR (X floats = held output); reset: X on VR too
+.subckt monitor_cint_sw X Y NINV OUT VRX EN P PB RST VDD VSS
+Xa EN P pa_b VDD VSS monitor_nand2
+Xai pa_b pa VDD VSS monitor_inv
+Xb EN PB pb_b VDD VSS monitor_nand2
+Xbi pb_b pb VDD VSS monitor_inv
+Xe EN enb VDD VSS monitor_inv
+Xr RST rstb VDD VSS monitor_inv
+XXN X NINV pa pa_b VDD VSS monitor_tg wn=0.5 wp=1
+XYO Y OUT pa pa_b VDD VSS monitor_tg wn=0.5 wp=1
+XYN Y NINV pb pb_b VDD VSS monitor_tg wn=0.5 wp=1
+XXO X OUT pb pb_b VDD VSS monitor_tg wn=0.5 wp=1
+XYR Y VRX enb EN VDD VSS monitor_tg wn=0.5 wp=1
+XXR X VRX RST rstb VDD VSS monitor_tg wn=0.5 wp=1
+.ends monitor_cint_sw
