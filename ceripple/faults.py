@@ -24,7 +24,8 @@ DERIVATIONS: dict[str, tuple[str, list[tuple[str, str, str]]]] = {
     "ota_offset_noswap": (
         "planted offset plus the P1/P2 polarity swap tied off (fault: CDS must fail)",
         [("monitor.spice", r"^(XOTA\s+)ninv\b(.*)$", r"\1ninv_os\2\nVOS ninv_os ninv {VOS}"),
-         ("monitor.spice", r"^\*@fault-noswap\s+(.*)$", r"\1")]),
+         # the polarity flop's input tied high: P never toggles (netlist/monitor.spice, line XPB)
+         ("monitor.spice", r"^(XPB\s+)qa2\b", r"\1VSTORE")]),
     "csample_quarter": (
         "C_SAMPLE shrunk fourfold (fault: the 3 % decision must fail)",
         # both sides halved: area / 4 (periphery / 2, so the value drops to ~0.26x)

@@ -41,7 +41,8 @@ def _derive(expr_map: dict, p: dict) -> dict:
 def _job(row, c, t, p, view, seed) -> spice.Job:
     nd = faults.derive(row["plant"], view) if row.get("plant") else None
     return spice.Job(bench=ROOT / "benches" / f"{row['bench']}.spice", corner=c, temp=t, params=p,
-                     view=view, seed=seed, netlist_dir=nd, tag=row.get("plant", ""))
+                     view=view, seed=seed, netlist_dir=nd, tag=row.get("plant", ""),
+                     timeout=float(row.get("timeout", 900)))
 
 
 def row_plan(row: dict, form: str, corners_override=None):
@@ -67,7 +68,8 @@ def row_plan(row: dict, form: str, corners_override=None):
         for cond in _grid(conds) if conds else [{}]:
             tune = row.get("tune")
             grid = (tune.get("short_grid", tune["grid"]) if form == "short" else tune["grid"]) if tune else {}
-            points = [_derive(tune.get("derived"), {**cond, **g}) for g in _grid(grid)] if tune else [cond]
+            points = ([_derive(tune.get("derived"), {**cond, **g}) for g in _grid(grid)] if tune
+                      else [_derive(row.get("derived"), cond)])
             for seed in seeds:
                 plan.append((cs, c, t, seed, cond, points))
     return plan

@@ -98,7 +98,7 @@ class Job:
         d = dict(bench=str(self.bench), corner=self.corner, temp=self.temp,
                  params=sorted(self.params.items()), view=self.view, seed=self.seed,
                  nd=str(self.netlist_dir), ov=sorted((k, str(v)) for k, v in self.overrides.items()),
-                 tag=self.tag)
+                 tag=self.tag, timeout=self.timeout)
         return hashlib.sha1(json.dumps(d, default=str).encode()).hexdigest()[:12]
 
 

@@ -53,9 +53,14 @@ parameters:
     bench: tb_ceripple_power
     metric: ceripple_monitor_power
     conditions: {ISRC: [1e-6, 10e-6, 40e-6]}
-    short: {ISRC: [1e-6, 40e-6]}
+    derived: &conv_rule
+      FSW: "ISRC*3.75e10"
+      CODE: "1 if ISRC < 3e-6 else 3 if ISRC < 7e-6 else 7 if ISRC < 30e-6 else 15"
+    # short form: the highest f_sw (the divider's worst) at tt and ff; 1 uA at tt comes with mppt_overhead
+    short: {ISRC: [40e-6]}
     corners: [tt/27, ff/85, ss/-20]
     short_corners: [tt/27, ff/85]
+    timeout: 1200
     mc: false
 
   - name: monitor_linearity
@@ -69,6 +74,8 @@ parameters:
     conditions: {ISRC: [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
     short: {ISRC: [1e-6, 10e-6, 40e-6]}
     corners: [tt/27, ss/-20, ff/85]
+    short_corners: [tt/27]
+    timeout: 600
     mc: false
 
   - name: decision_ok
@@ -285,6 +292,7 @@ parameters:
     bench: tb_ceripple_power
     metric: ceripple_mppt_overhead
     conditions: {ISRC: [1e-6]}
+    derived: *conv_rule
     corners: [tt/27, ff/85]
     short_corners: [tt/27]
     mc: false

@@ -1,0 +1,67 @@
+ceripple power: monitor + comparator average power at 1.2 V while tracking, on the real converter
+*@ cells: scbc monitor comparator
+* conditions: ISRC (A), FSW (Hz), CODE (width code). The converter runs from the solar model into an
+* ideal 1.2 V store (Vsto); the monitor and comparator are supplied by their own ideal 1.2 V source (Vmon)
+* so that their current is measured alone; in the block both are the store. Their bias currents are
+* drawn from Vmon too (in the block they come from the store).
+* One measurement window = one full divider period (D converter cycles, the monitor's structural
+* divider, netlist/monitor.spice) after a settling stretch; one comparator decision falls inside it
+* (conservative: the block decides once per two windows).
+.param ctot_est=129.5p ron_est={8e3/max(CODE,1)}
+.param vc_est={min(0.7, (1.2 + ISRC/4*(9/(ctot_est*FSW) + 20*ron_est))/4)}
+.param tper={1/FSW}
+.param DCYC={2**DIV_LOG2}
+.param NSET=24
+.csparam DIV_LOG2={DIV_LOG2}
+.param TFIRE={(NSET + 0.5*DCYC)*tper}
+
+Xsol vsrc 0 solar iph={ISRC}
+Vmeas vsrc VIN 0
+Vsto VSTORE 0 1.2
+Vmon VMON 0 1.2
+* CLK 75 % high (PH1 = parallel phase), see docs/flow.md
+Vclk CLK 0 PULSE(1.2 0 {0.75*tper} 1n 1n {0.25*tper-1n} {tper})
+Ven EN 0 1.2
+VS0 SW0 0 {1.2*(CODE - 2*floor(CODE/2))}
+VS1 SW1 0 {1.2*(floor(CODE/2) - 2*floor(CODE/4))}
+VS2 SW2 0 {1.2*(floor(CODE/4) - 2*floor(CODE/8))}
+VS3 SW3 0 {1.2*(floor(CODE/8) - 2*floor(CODE/16))}
+X1 VIN VSTORE 0 CLK EN SW0 SW1 SW2 SW3 PH1 PH2 FLY1T FLY1B scbc
+* monitor controls: reset for the first two cycles, integrate on C_INT1, never hold
+Vrst RST 0 PULSE(1.2 0 {2*tper} 1n 1n 1 2)
+Vsel SEL 0 0
+Vhold HOLD 0 0
+IBM VMON IBIAS_MON 5n
+X2 VMON 0 IBIAS_MON PH1 PH2 FLY1T FLY1B RST SEL HOLD VINT1 VINT2 monitor
+* comparator bias as a mirror output (the cell ends the pin on a gate: an ideal source has no DC solution)
+BIC VMON IBIAS_CMP I = 5n*(1 - exp(-(v(VMON) - v(IBIAS_CMP))/0.05))
+Vfire FIRE 0 PULSE(0 1.2 {TFIRE} 10n 10n 10u 1)
+X3 VMON 0 IBIAS_CMP VINT1 VINT2 FIRE DOUT comparator
+* 2 ns breakpoints for 2 us after FIRE: the latch must regenerate on small steps (docs/cells/comparator.md)
+Vbk bk 0 PULSE(0 1 {TFIRE} 1n 1n 1n 4n 500)
+Rbk bk 0 1meg
+.ic v(VIN)={vc_est} v(FLY1T)={vc_est} v(FLY1B)=0 v(x1.t2)={vc_est} v(x1.b2)=0 v(x1.t3)={vc_est} v(x1.b3)=0 v(x1.h)={vc_est} v(x1.vhi)={vc_est+1.1}
+
+.control
+let per = 1/FSW
+let dcyc = 2^DIV_LOG2
+let nset = 24
+let tstart = nset*per
+let tstop = (nset + dcyc)*per
+let tmax = per/30
+let tstep = per/50
+tran $&tstep $&tstop 0 $&tmax
+let per = 1/FSW
+let dcyc = 2^DIV_LOG2
+let tstart = 24*per
+let tstop = (24 + dcyc)*per
+let pmon_t = 1.2*i(vmon)*(-1)
+let pst_t = 1.2*i(vsto)
+meas tran pmon AVG pmon_t from=$&tstart to=$&tstop
+meas tran pst AVG pst_t from=$&tstart to=$&tstop
+let ovh = pmon/max(pst, 1e-15)
+echo METRIC ceripple_monitor_power $&pmon
+echo METRIC ceripple_pstore $&pst
+echo METRIC ceripple_mppt_overhead $&ovh
+.endc
+.end

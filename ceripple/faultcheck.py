@@ -1,0 +1,49 @@
+"""Planted faults through the real checker: a spec row is run on a netlist derived by
+ceripple.faults, and the checker's verdict on it is returned.  The test passes only if the checker
+reports FAIL for the fault (and PASS for the same row on the real netlist, where asked).
+
+    python -m ceripple.faultcheck ROW PLANT [--corner tt/27]
+"""
+from __future__ import annotations
+
+import argparse
+import copy
+import sys
+
+from ceripple import check, sim, specfile
+
+
+def verdicts(row_name: str, plant: str | None, corners=("tt/27",), form="short", spec=None):
+    """{corner: status} of one spec row run (short form) with `plant` applied, at `corners`."""
+    spec = spec or specfile.load()
+    rows = [r for r in spec["parameters"] if r["name"] == row_name]
+    if not rows:
+        raise specfile.SpecError(f"no spec row named {row_name}")
+    row = copy.deepcopy(rows[0])
+    row["corners"] = row["short_corners"] = list(corners)
+    if row.get("mc"):
+        row["mc"] = False
+    if plant:
+        row["plant"] = plant
+        row["name"] = f"{row_name}__{plant}"
+    sim.run_rows([row], form=form, log=lambda *_: None)
+    mini = {**spec, "parameters": [row]}
+    return {cs: (st, v, note) for r, cs, st, v, m, mc, note in check.evaluate(mini)}
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="ceripple.faultcheck")
+    p.add_argument("row")
+    p.add_argument("plant")
+    p.add_argument("--corner", action="append", default=None)
+    a = p.parse_args(argv)
+    v = verdicts(a.row, a.plant, tuple(a.corner or ["tt/27"]))
+    for cs, (st, val, note) in v.items():
+        print(f"{a.row} with {a.plant} at {cs}: {st} ({val}) {note}")
+    caught = all(st == "FAIL" for st, _, _ in v.values())
+    print("fault CAUGHT" if caught else "fault NOT caught")
+    return 0 if caught else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
