@@ -78,6 +78,7 @@ def write_datasheet(lines, spec, view, path):
            "NOT MEASURED is not a pass.", "",
            "Cell status: " + ", ".join(f"`{c}` {i['status']}" for c, i in cells.items()), "", *lines, ""]
     from ceripple import plots
+    doc += plots.scbc_model_vs_sim(view)
     for png in plots.from_results(view):
         doc += [f"![{png.stem}]({png.name})", ""]
     Path(path).write_text("\n".join(doc))

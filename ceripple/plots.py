@@ -119,3 +119,23 @@ def monitor_transfer(view="schematic", path=ROOT / "docs" / "monitor_transfer.pn
 
 def from_results(view="schematic"):
     return [p for p in (scbc_efficiency(view), monitor_transfer(view)) if p]
+
+
+def scbc_model_vs_sim(view="schematic") -> list[str]:
+    """Markdown rows: the hand model at the simulated (ISRC, f_sw, code) beside the simulation."""
+    rows = []
+    for name in ("scbc_eff_e2e_low", "scbc_eff_conv"):
+        res = _load(view, name)
+        for corner, c in ((res or {}).get("corners") or {}).items():
+            for p in c["points"]:
+                prm, m = p["params"], p["metrics"]
+                # the model has no device corners; its only temperature is the source's, held at 27 C
+                op = model.converter(prm["ISRC"], prm["FSW"], int(prm["CODE"]))
+                rows.append(f"| {corner} | {prm['ISRC'] * 1e6:g} | {prm['FSW'] / 1e3:g} | {int(prm['CODE'])} "
+                            f"| {op.vin:.3f} / {m['scbc_vin']:.3f} | {op.eff_conv * 100:.1f} / {m['scbc_eff_conv'] * 100:.1f} "
+                            f"| {op.eff_e2e * 100:.1f} / {m['scbc_eff_e2e'] * 100:.1f} |")
+    if not rows:
+        return []
+    return ["## scbc: hand model / simulation at the simulated operating points", "",
+            "| corner (sim) | I_src (uA) | f_sw (kHz) | code | V_in (V) model / sim | conv (%) model / sim | e2e (%) model / sim |", "|---|---|---|---|---|---|---|",
+            *rows, "", "Differences are explained in docs/hand_analysis.md (section 7).", ""]

@@ -1,0 +1,46 @@
+"""Planted faults (issues 5, 6, 7): each is derived from the real netlist by ceripple.faults and must
+make its spec row FAIL in the checker.  A fault test means something only when the real design
+passes the same row; while it does not, the test is reported as xfail with the row's status, and it
+turns into a live check by itself once the row passes."""
+import shutil
+
+import pytest
+
+from ceripple import check, faultcheck, specfile
+from ceripple.spice import ROOT
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+
+CORNER = "tt/27"
+
+
+def real_status(row_name):
+    """The row's verdict at tt on the real netlist: from the last `ceripple sim` if there is one
+    (make test runs sim first), else run it now."""
+    spec = specfile.load()
+    st = {cs: s for r, cs, s, *_ in check.evaluate(spec) if r["name"] == row_name}
+    if st.get(CORNER, "NOT MEASURED") != "NOT MEASURED":
+        return st[CORNER]
+    return faultcheck.verdicts(row_name, None, (CORNER,))[CORNER][0]
+
+
+def caught(row_name, plant, bench):
+    if not (ROOT / "benches" / f"{bench}.spice").is_file():
+        pytest.xfail(f"{bench} does not exist yet: the fault cannot be exercised")
+    real = real_status(row_name)
+    if real != "PASS":
+        pytest.xfail(f"{row_name} is {real} on the real netlist: the fault test needs a passing design")
+    st, val, note = faultcheck.verdicts(row_name, plant, (CORNER,))[CORNER]
+    assert st == "FAIL", f"planted fault {plant} not caught by {row_name}: {st} {val} {note}"
+
+
+def test_cds_swap_tied_off_is_caught():
+    caught("cds_residual", "ota_offset_noswap", "tb_monitor_cds")
+
+
+def test_csample_quarter_is_caught():
+    caught("decision_ok", "csample_quarter", "tb_ceripple_decision")
+
+
+def test_native_replaced_is_caught():
+    caught("coldstart_time", "coldstart_no_native", "tb_coldstart_startup")

@@ -121,3 +121,32 @@ Added rows (limits from this analysis):
 
 Temperature range −20 … 85 °C: an indoor/outdoor sensor node; cold (ss −20) stresses start-up and speed, hot
 (ff 85) stresses leakage and the nA biases.
+
+## 7. Model against simulation (scbc, issue 4)
+
+`docs/datasheet.md` prints the hand model at every simulated operating point beside the simulation.
+At tt (short form): 1 µA/37.5 kHz/code 1: conv 74 % model vs 80 % sim, e2e 36 % vs 45 %; 10 µA/375 kHz/code 7:
+66 % vs 79 %, 65 % vs 74 %; 40 µA/1.5 MHz/code 15: 59 % vs 68 %, 56 % vs 60 %. The model is pessimistic by
+6–13 points of conversion efficiency, for three reasons that the numbers bear out:
+
+- **Gate drive.** The model charges N_SW·code·(W_n+W_p)/2·3.6 fF/µm at 1.2 V with a 1.5× driver factor: at
+  code 15, 1.5 MHz that is 1.75 µW, 19 % of the 9.4 µW delivered. The drawn converter drives only the switches
+  that switch in a phase and its segment drivers are minimum-size; the simulated loss is well below this.
+- **Bottom plate.** The model takes 0.6 % of the MiM value on the swinging plates (14·α·C·V_in²·f: 0.4 µW at
+  40 µA); the kit's `cap_mim_m3_1` model has no bottom-plate capacitance, so the simulation does not see it.
+  Extraction (PEX) will: the schematic figures are optimistic by about that much.
+- **V_in.** The model's V_in is 25–50 mV higher than the simulation's: its R_FSL (20·R_on with every switch at
+  V_GS = 1.2 V) is close to the drawn one only at code 15; at small codes the model's R_out is larger, so it
+  lets the source rise further towards V_oc. The simulated converter holds V_in nearer V_mpp at 10 µA (0.340 V
+  against V_mpp 0.373 V), which is why its e2e is higher there.
+The model is kept as the seed of the sizing search (its trade-offs point the right way) and these three terms
+are the recalibration list for `make size-verify`.
+
+**Source temperature.** The solar model is held at 27 °C in every bench (`temp=27` on its diode): the spec
+defines the source by its I–V (1–40 µA, V_mpp 0.25–0.45 V), and chip corners stress the chip. A cell at 85 °C
+would lose ~4 mV/K of V_oc and fall below the 0.30 V the 1:4 ratio needs at the low currents: that is a
+different light condition, not a chip corner.
+
+**Converter clock.** The drawn converter needs CLK high for 75 % of the period: with a current-fed input the
+parallel phase takes 3/4 of the source charge (three caps) and the series phase 1/4 (one cap); at 50 % the
+input swings into the cell diode (e2e 41 % against 63 % at 40 µA, docs/cells/scbc.md).
