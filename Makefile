@@ -55,7 +55,8 @@ test: install ## CI: unit tests and layout sign-off, short-form benches at the s
 	$(PY) -m pytest -q tests --ignore=tests/test_planted.py
 	$(PY) -m ceripple sim --form short --view schematic; echo "sim exit $$? (errors are shown as FAIL rows below)"
 	$(PY) -m pytest -q -rxs tests/test_planted.py
-	$(PY) -m ceripple check --ratchet
+	@$(PY) -m ceripple check --ratchet; rc=$$?; echo "per-bench wall time (a benchmark to watch, not a timed test):"; \
+	  $(PY) -m ceripple times; exit $$rc
 
 refs: ## copy the reference documents into docs/references (by command, unchanged)
 	mkdir -p docs/references && cp ../shared/references/0*.txt ../shared/references/INDEX.md docs/references/

@@ -44,6 +44,20 @@ def cmd_check(a) -> int:
     return check.main(a)
 
 
+def cmd_times(a) -> int:
+    import json
+    from ceripple.spice import BUILD
+    f = BUILD / "times.json"
+    if not f.is_file():
+        print("times: no build/times.json (run ceripple sim first)", file=sys.stderr)
+        return 2
+    d = json.loads(f.read_text())
+    print(f"{'bench':30s} {'runs':>5s} {'total s':>9s} {'longest s':>10s}")
+    for b, t in sorted(d.items(), key=lambda kv: -kv[1]["total_s"]):
+        print(f"{b:30s} {t['runs']:5d} {t['total_s']:9.1f} {t['max_s']:10.1f}")
+    return 0
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="ceripple")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -73,5 +87,7 @@ def main(argv=None) -> int:
     c.add_argument("--ratchet", action="store_true",
                    help="fail only on FAIL rows of cells marked status: meets_spec")
     c.set_defaults(fn=cmd_check)
+    t = sub.add_parser("times", help="per-bench wall-time summary of the last sim")
+    t.set_defaults(fn=cmd_times)
     a = p.parse_args(argv)
     return a.fn(a)

@@ -26,7 +26,7 @@ def verdicts(row_name: str, plant: str | None, corners=("tt/27",), form="short",
     if plant:
         row["plant"] = plant
         row["name"] = f"{row_name}__{plant}"
-    sim.run_rows([row], form=form, log=lambda *_: None)
+    sim.run_rows([row], form=form, log=lambda *_: None, record_times=False)
     mini = {**spec, "parameters": [row]}
     return {cs: (st, v, note) for r, cs, st, v, m, mc, note in check.evaluate(mini)}
 

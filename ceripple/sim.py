@@ -120,7 +120,7 @@ def _pick_tuned(row, results):
     return max(ok, key=lambda r: r.metrics[by])
 
 
-def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=print):
+def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=print, record_times=True):
     """Run the rows' benches; returns {row name: result dict}, written to build/results/<view>/."""
     from ceripple import pybench
     plans, jobmap, order = {}, {}, []
@@ -180,7 +180,8 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
     for r in results:
         times.setdefault(r.job["bench"], []).append(r.wall)
     summary = {b: {"runs": len(w), "total_s": sum(w), "max_s": max(w)} for b, w in times.items()}
-    (BUILD / "times.json").write_text(json.dumps(summary, indent=1))
+    if record_times:
+        (BUILD / "times.json").write_text(json.dumps(summary, indent=1))
     log(f"ran {len(order)} simulations in {time.time() - t0:.0f} s on {jobs or spice.nproc()} workers")
     for b, s in sorted(summary.items()):
         log(f"  time {b:28s} {s['runs']:4d} runs  total {s['total_s']:7.1f} s  longest {s['max_s']:6.1f} s")
