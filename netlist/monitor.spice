@@ -16,6 +16,11 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends monitor_inv
 
+.subckt monitor_invs A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+.ends monitor_invs
+
 .subckt monitor_nand2 A B Y VDD VSS
 XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -71,6 +76,14 @@ X6 Q n3 rb QB VDD VSS monitor_nand3
 XN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35
 XP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
 .ends monitor_tg
+
+* C_S switch, regular Vt: the parked C_S top plate sits at VR + V_FLY1 (~0.9 V); through lvt switches
+* it lost 1.7 mV in 25 us (tt, 27 C), 6 % of a 28 mV ripple. Regular Vt still conducts over the
+* 0-0.9 V range (pfet at the top, nfet at the bottom) and leaks far less.
+.subckt monitor_tgr A B EN ENB VDD VSS wn=0.5 wp=1
+XN A EN B VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.35
+XP A ENB B VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.35
+.ends monitor_tgr
 
 * ---------------------------------------------------------------- amplifier
 * 5-transistor OTA, PMOS lvt input (input common mode VR ~0.45 V leaves the tail in saturation at
@@ -141,8 +154,18 @@ XTR dta w tr VSTORE VSS monitor_nor2
 *         half B -> during PH2 of k+1 (opens at PH2 fall: V_low)
 XSH w qa PH1 shb VSTORE VSS monitor_nand3
 XSL w qab PH2 slb VSTORE VSS monitor_nand3
-XS shb slb smp VSTORE VSS monitor_nand2
+XS shb slb smpr VSTORE VSS monitor_nand2
+* Switch order (each step a two-long-inverter delay later): park off; csb on FLY1B (smp); csa on
+* FLY1T (smpd) ... csb off (bottom-plate sampling: the charge is frozen before the FLY1T switch
+* injects); csa off; park on. C_S never floats for long: floating, the sampling switches' injection
+* pushed both plates 0.18 V down (csb to -0.2 V, junction forward-biased, charge lost).
+XSD1 smpr smpx1 VSTORE VSS monitor_invs
+XSD2 smpx1 smp VSTORE VSS monitor_invs
 XSB smp smpb VSTORE VSS monitor_inv
+XSD3 smp smpx2 VSTORE VSS monitor_invs
+XSD4 smpx2 smpd VSTORE VSS monitor_invs
+XSDB smpd smpdb VSTORE VSS monitor_inv
+XPK smpr smpd pk VSTORE VSS monitor_nor2
 * integrate enable and select, latched at the start of half A (qa2 rise, inside W)
 XHB HOLD holdb VSTORE VSS monitor_inv
 XFE holdb qa2 rsti ien ienb VSTORE VSS monitor_dffr
@@ -150,9 +173,12 @@ XFS SEL qa2 rsti sl slb_q VSTORE VSS monitor_dffr
 * C_INT polarity P (CDS swap). Planted fault "no swap": tie this line's input to VSTORE.
 XPB qa2 P VSTORE VSS monitor_buf
 XPI P Pb VSTORE VSS monitor_inv
-* C_S transfer polarity sp = P xnor qa: constant (1) in normal operation; with the swap tied off it
-* alternates instead, so the circuit still differences V_high - V_low but without offset cancel
-XSP P qa spx VSTORE VSS monitor_xor2
+* C_S transfer polarity sp = P xnor qa2d: constant (1) in normal operation; with the swap tied off it
+* alternates instead, so the circuit still differences V_high - V_low but without offset cancel.
+* qa2d goes through the same buffer as P so the xnor does not glitch; with qa (not qa2) sp was 0
+* for half a cycle inside W and parked the wrong plate on VR.
+XQD qa2 qa2d VSTORE VSS monitor_buf
+XSP P qa2d spx VSTORE VSS monitor_xor2
 XSPI spx sp VSTORE VSS monitor_inv
 * C_INT k connected (orientation switches) only outside W
 XI1 ien slb_q wb int1 int1b VSTORE VSS monitor_and3
@@ -165,22 +191,31 @@ XFBB fb fbb VSTORE VSS monitor_inv
 
 * ---- C_S sampling (transfer-phase TGs sized small: their charge injection lands on ninv)
 XCS csa csb sky130_fd_pr__cap_mim_m3_1 w={CS_W} l={CS_L}
-XSA csa FLY1T smp smpb VSTORE VSS monitor_tg wn=1 wp=2
-XSB2 csb FLY1B smp smpb VSTORE VSS monitor_tg wn=1 wp=2
+XSA csa FLY1T smpd smpdb VSTORE VSS monitor_tgr wn=1 wp=2
+XSB2 csb FLY1B smp smpb VSTORE VSS monitor_tgr wn=1 wp=2
 XG1 tr sp ta1b VSTORE VSS monitor_nand2
 XG1I ta1b ta1 VSTORE VSS monitor_inv
 XG2 tr spb_n ta2b VSTORE VSS monitor_nand2
 XSPB sp spb_n VSTORE VSS monitor_inv
 XG2I ta2b ta2 VSTORE VSS monitor_inv
-XTA1 csa ninv ta1 ta1b VSTORE VSS monitor_tg wn=0.5 wp=1
-XTB1 csb vr ta1 ta1b VSTORE VSS monitor_tg wn=0.5 wp=1
-XTA2 csb ninv ta2 ta2b VSTORE VSS monitor_tg wn=0.5 wp=1
-XTB2 csa vr ta2 ta2b VSTORE VSS monitor_tg wn=0.5 wp=1
+* park: C_S's reference plate (csb for sp=1) on VR whenever C_S is not sampling, so the transfer
+* (csa to ninv, starting at cycle k+2 on tr) always finds the other plate already on VR
+XG3 pk sp pk1b VSTORE VSS monitor_nand2
+XG3I pk1b pk1 VSTORE VSS monitor_inv
+XG4 pk spb_n pk2b VSTORE VSS monitor_nand2
+XG4I pk2b pk2 VSTORE VSS monitor_inv
+XTA1 csa ninv ta1 ta1b VSTORE VSS monitor_tgr wn=0.5 wp=1
+XTB1 csb vr pk1 pk1b VSTORE VSS monitor_tgr wn=0.5 wp=1
+XTA2 csb ninv ta2 ta2b VSTORE VSS monitor_tgr wn=0.5 wp=1
+XTB2 csa vr pk2 pk2b VSTORE VSS monitor_tgr wn=0.5 wp=1
 
 * ---- feedback and integration caps. VINTk is the X plate of C_INTk; held: Y plate on VR.
 XFBS ninv out fb fbb VSTORE VSS monitor_tg wn=0.5 wp=1
 XCI1 VINT1 y1 sky130_fd_pr__cap_mim_m3_1 w={CI_W} l={CI_L} mult={CI_M} m={CI_M}
 XCI2 VINT2 y2 sky130_fd_pr__cap_mim_m3_1 w={CI_W} l={CI_L} mult={CI_M} m={CI_M}
+* dummy ring of the C_INT1/C_INT2 common-centroid array, both plates on VSS: the layout draws
+* 4*(CI_M+2)-2*CI_M units around the matched ones (layout/banks.py) and LVS must see them
+XCDUM VSS VSS sky130_fd_pr__cap_mim_m3_1 w={CI_W} l={CI_L} mult={2*CI_M+8} m={2*CI_M+8}
 XK1 VINT1 y1 ninv out vr int1 P Pb rsti VSTORE VSS monitor_cint_sw
 XK2 VINT2 y2 ninv out vr int2 P Pb rsti VSTORE VSS monitor_cint_sw
 .ends monitor
@@ -196,18 +231,25 @@ X2 YB Y VDD VSS monitor_inv
 .ends monitor_and3
 
 * switches of one integration cap: P=1: X on ninv, Y on out; P=0: Y on ninv, X on out;
-* not integrating: Y on VR (X floats = held output); reset: X on VR too
+* not integrating: Y on VR (X floats = held output); reset: X on VR too.
+* Internal nodes are named k*: SPICE names are case-blind, and an internal "pb" was the port PB, which
+* shorted an inverter output onto Pb (the P=0 switches then never closed: the cause of the stuck
+* integrator). EN is delayed (end) so the ninv/out switches close only after Y has left VR and Y
+* returns to VR only after they opened (break-before-make: no ninv-VR short at the edges).
 .subckt monitor_cint_sw X Y NINV OUT VRX EN P PB RST VDD VSS
-Xa EN P pa_b VDD VSS monitor_nand2
-Xai pa_b pa VDD VSS monitor_inv
-Xb EN PB pb_b VDD VSS monitor_nand2
-Xbi pb_b pb VDD VSS monitor_inv
-Xe EN enb VDD VSS monitor_inv
-Xr RST rstb VDD VSS monitor_inv
-XXN X NINV pa pa_b VDD VSS monitor_tg wn=0.5 wp=1
-XYO Y OUT pa pa_b VDD VSS monitor_tg wn=0.5 wp=1
-XYN Y NINV pb pb_b VDD VSS monitor_tg wn=0.5 wp=1
-XXO X OUT pb pb_b VDD VSS monitor_tg wn=0.5 wp=1
-XYR Y VRX enb EN VDD VSS monitor_tg wn=0.5 wp=1
-XXR X VRX RST rstb VDD VSS monitor_tg wn=0.5 wp=1
+Xd1 EN kd1 VDD VSS monitor_invs
+Xd2 kd1 kend VDD VSS monitor_invs
+Xa EN kend P ka_b VDD VSS monitor_nand3
+Xai ka_b ka VDD VSS monitor_inv
+Xb EN kend PB kb_b VDD VSS monitor_nand3
+Xbi kb_b kb VDD VSS monitor_inv
+Xe EN kend kyr VDD VSS monitor_nor2
+Xei kyr kyr_b VDD VSS monitor_inv
+Xr RST krstb VDD VSS monitor_inv
+XXN X NINV ka ka_b VDD VSS monitor_tg wn=0.5 wp=1
+XYO Y OUT ka ka_b VDD VSS monitor_tg wn=0.5 wp=1
+XYN Y NINV kb kb_b VDD VSS monitor_tg wn=0.5 wp=1
+XXO X OUT kb kb_b VDD VSS monitor_tg wn=0.5 wp=1
+XYR Y VRX kyr kyr_b VDD VSS monitor_tg wn=0.5 wp=1
+XXR X VRX RST krstb VDD VSS monitor_tg wn=0.5 wp=1
 .ends monitor_cint_sw
