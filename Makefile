@@ -46,7 +46,9 @@ pex: layout ## parasitic extraction of CELL into build/pex/
 unit: install ## unit tests (runner, model, spec, checker, faults)
 	$(PY) -m pytest -q tests
 
-signoff: install ## the main job: size check, full-form benches, DRC/LVS/PEX, strict check, datasheet
+signoff: install ## the main job: sizing search (report), full-form benches, DRC/LVS/PEX, strict check, datasheet
+	# the search reruns and reports into build/; netlist/params.spice changes only by `make size`, on purpose
+	$(PY) -m ceripple.sizing --out build/sizing/params.spice
 	$(PY) -m ceripple sim --form full --view schematic
 	-$(MAKE) drc lvs pex
 	$(PY) -m ceripple check --strict

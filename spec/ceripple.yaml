@@ -7,7 +7,7 @@ description: SKY130 solar harvester with 1:4 SC boost and ripple-sensing MPPT
 pdk: sky130A
 
 cells:
-  scbc: {status: in_design}
+  scbc: {status: meets_spec}   # every short-form row passes at tt/ss/ff (2026-12-16); the ratchet holds it
   monitor: {status: in_design}
   comparator: {status: in_design}
   coldstart: {status: in_design}
