@@ -59,7 +59,8 @@ parameters:
     # short form: the highest f_sw (the divider's worst) at tt and ff; 1 uA at tt comes with mppt_overhead
     short: {ISRC: [40e-6]}
     corners: [tt/27, ff/85, ss/-20]
-    short_corners: [tt/27, ff/85]
+    # CI keeps tt only: one chain run is ~5 min on a free core; ff and ss are in make signoff
+    short_corners: [tt/27]
     timeout: 1200
     mc: false
 
@@ -75,7 +76,7 @@ parameters:
     short: {ISRC: [1e-6, 10e-6, 40e-6]}
     corners: [tt/27, ss/-20, ff/85]
     short_corners: [tt/27]
-    timeout: 600
+    timeout: 400
     mc: false
 
   - name: decision_ok
