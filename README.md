@@ -25,3 +25,13 @@ at typical and extreme corners with a short fixed-seed Monte Carlo, the planted 
 - `ceripple/` — hand model (`model.py`), sizing, runner (`spice.py`), bench driver (`sim.py`), checker (`check.py`).
 - `layout/`, `signoff/` — Magic Tcl layout and DRC/LVS/PEX scripts.
 - `docs/hand_analysis.md` — equations, numbers, and the frozen limits; `docs/datasheet.md` — last results.
+
+## Status (2026-12-16; the datasheet holds the last run's figures)
+- `scbc`: meets its rows at tt 27 / ss −20 / ff 85 (conversion 63–81 %, end-to-end 45 % at 1 µA and 58–74 % at
+  10–40 µA, sleep leakage ≤ 1.25 nA, switch stress 1.70 V); `status: meets_spec`, held by the ratchet.
+- `comparator`: offset σ 1.07 mV (30-seed MC, tt), kickback ≤ 0.27 mV, static ≤ 59 pA; in design (ff 85 at
+  VCM 0.3 V shows a 1.5 mV nominal offset, see docs/cells/comparator.md). DRC/LVS clean, PEX view exists.
+- `monitor`: drawn and DRC/LVS clean, but its integrator transfer does not work yet (docs/cells/monitor.md);
+  transfer, CDS and the chain decision are FAIL / NOT MEASURED; its measured supply power is far over 60 nW.
+- `coldstart`: three designs tried; none reaches 1.0 V (docs/cells/coldstart.md): honest FAIL.
+- Area 0.168 mm² (drawn monitor/comparator bounding boxes + netlist estimates): FAIL against 0.12 mm².
