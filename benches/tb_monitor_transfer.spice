@@ -44,9 +44,14 @@ Xsol vin 0 solar iph={ISRC}
 * V_IN is on a flying cap in both phases; CIN only carries the non-overlap gaps
 CIN vin 0 {0.2n*TB_K}
 VST vst 0 1.2
+* delivered charge, integrated by the solver (the interpolated output grid is too coarse for the
+* sub-us current pulses into the store): V(qdel) = charge into the store source's + node
+Bq 0 qdel I = i(VST)
+Cq qdel 0 1
+Rq qdel 0 1e15
 * switch = smooth conductance 1/200 ohm, logistic in the phase voltage around 0.6 V: the hysteretic
 * `sw` model made ngspice stop with "timestep too small" at phase edges (tt, twice)
-.func gsw(v) {1/(200*(1+exp(-(v-0.6)*40))) + 1e-12}
+.func gsw(x) {1/(200*(1+exp(-(x-0.6)*40))) + 1e-12}
 B11 f1t vin I = V(f1t,vin)*gsw(V(ph1))
 B12 f1b 0 I = V(f1b)*gsw(V(ph1))
 B13 f2t vin I = V(f2t,vin)*gsw(V(ph1))
@@ -57,6 +62,11 @@ B21 f1b vin I = V(f1b,vin)*gsw(V(ph2))
 B22 f1t f2b I = V(f1t,f2b)*gsw(V(ph2))
 B23 f2t f3b I = V(f2t,f3b)*gsw(V(ph2))
 B24 f3t vst I = V(f3t,vst)*gsw(V(ph2))
+C1 f1t f1b {43.2p*TB_K}
+C2 f2t f2b {43.2p*TB_K}
+C3 f3t f3b {43.2p*TB_K}
+* near the steady state (V_IN + 3 V_C = 1.2 V, V_C ~ V_IN), so TB_NR cycles settle it
+.ic v(vin)=0.30 v(f1t)=0.30 v(f1b)=0 v(f2t)=0.30 v(f2b)=0 v(f3t)=0.30 v(f3b)=0
 VP1 ph1 0 PULSE(0 1.2 0 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
 
@@ -73,19 +83,23 @@ XMON vdd 0 ibias ph1 ph2 f1t f1b rst sel hold vint1 vint2 monitor
 option interp
 let tmax = 0.05/TB_FB
 tran $&tmax $&TB_TE
-meas tran q_del integ i(vst) from=$&TB_T0 to=$&TB_T1
-meas tran v1 find v(vint1) at=$&TB_TE
-meas tran v2 find v(vint2) at=$&TB_TE
+let trd = TB_TE - 0.1/TB_FB
+meas tran qa0 find v(qdel) at=$&TB_T0
+meas tran qa1 find v(qdel) at=$&TB_T1
+let q_del = qa1 - qa0
+meas tran v1 find v(vint1) at=$&trd
+meas tran v2 find v(vint2) at=$&trd
 meas tran vin_avg avg v(vin) from=$&TB_T0 to=$&TB_T1
-let pdel = -1.2*q_del/(TB_T1 - TB_T0)
+let pdel = 1.2*q_del/(TB_T1 - TB_T0)
 let dvm = (v1 - v2)/TB_N
 let vint = dvm*TB_TW*TB_F/256
 * sampled ripple: V(FLY1) at the PH1 fall minus at the following PH2 fall, one cycle mid-window
 let tk = TB_T0 + floor(0.5*TB_N*TB_D)/TB_FB
 let ta = tk + 0.75/TB_FB - 0.03/TB_FB
 let tb = tk + 1/TB_FB - 0.03/TB_FB
-meas tran fa find v(f1t,f1b) at=$&ta
-meas tran fb find v(f1t,f1b) at=$&tb
+let fly = v(f1t) - v(f1b)
+meas tran fa find fly at=$&ta
+meas tran fb find fly at=$&tb
 let ripple = fa - fb
 let g = dvm/ripple
 echo "# TB_F=$&TB_F vin=$&vin_avg ripple=$&ripple dV/measurement=$&dvm gain=$&g v1=$&v1 v2=$&v2"

@@ -126,7 +126,8 @@ XOTA ninv vr out vbp VSTORE VSS monitor_ota
 * ---- divider: ripple counter clocked by PH1, D = 2^8 = 256 cycles per measurement.
 * Structural: DIV_LOG2 in params.spice must equal the number of stages here (8). ngspice 45's .if
 * breaks the kit library's parameter evaluation, so the stage count cannot follow the parameter;
-* to change D, add/remove XCk lines and move the XQT tap.
+* to change D, add/remove XCk lines and move the XQT tap. Benches shorten it to D = 8 by derivation
+* monitor_d8 (delete lines XC3..XC7, tap c2b; docs/cells/monitor.md): keep one stage per line.
 XRB RST rstb VSTORE VSS monitor_inv
 XRI rstb rsti VSTORE VSS monitor_inv
 XC0 c0b PH1 rsti c0 c0b VSTORE VSS monitor_dffr

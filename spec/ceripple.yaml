@@ -71,6 +71,7 @@ parameters:
     spec: {maximum: 3}
     unit: "%FS"
     bench: tb_monitor_transfer
+    plant: monitor_d8   # divider D = 8 for a short transient (ceripple/faults.py, docs/cells/monitor.md)
     fit: {x: monitor_pdel, y: monitor_vint}
     conditions: {ISRC: [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
     short: {ISRC: [1e-6, 10e-6, 40e-6]}
@@ -101,10 +102,12 @@ parameters:
     scale: 1.0e3
     abs: true
     bench: tb_monitor_cds
-    plant: ota_offset
+    plant: ota_offset   # the offset source, plus the D = 8 divider for a short transient
     conditions: {VOS: [5e-3, -5e-3]}
     short: {VOS: [5e-3]}
     corners: [tt/27, ss/-20, ff/85]
+    short_corners: [tt/27, ff/85]
+    timeout: 1200
     mc: false
 
   - name: coldstart_time

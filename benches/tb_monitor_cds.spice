@@ -1,0 +1,108 @@
+monitor CDS: residual input-referred offset with a planted amplifier offset VOS (plant: ota_offset)
+*@ cells: monitor
+* Condition: VOS (the planted offset; the runner derives the netlist with `VOS ninv_os ninv {VOS}`).
+* Run with the short-divider derivation as well (docs/cells/monitor.md, "Derivation monitor_d8"):
+* every figure here is per measurement, and D enters only as the number of cycles the OTA has to
+* settle in (D/2 - 2 of them per half), see the doc.
+*
+* The same transient is run twice in this deck: once with VOS as given, once with VOS = 0
+* (alterparam + reset). Ripple, sampling instants, charge injection and the OTA's own offset are
+* identical in both runs, so their difference is the planted offset's effect alone:
+*   cds_residual = (dV(VOS) - dV(0)) / (N * g),   g = dV(0) / (N * ripple_sampled)
+* dV = VINT1 - VINT2 after N measurements from reset (VINT2 is the unused cap, held at VR);
+* ripple_sampled = V(FLY1) at the PH1 fall minus at the following PH2 fall, mid-window.
+* Without CDS the residual would be 2*VOS (both halves add the offset); with CDS ~0.
+*
+* Stand-in converter (bench only, ideal switches): the 1:4 series-parallel stage, 75 % PH1, at
+* TB_FB = 10 kHz so the nA OTA and VR (follower time constant ~25 us after each park step) settle
+* inside the D/2 - 2 = 2 transfer cycles of D = 8. Its caps are scaled by TB_K = TB_F/TB_FB so that the
+* flying-cap ripple equals the real converter's at TB_F (ripple = Q/C); the switches keep 200 ohm, so
+* RC per period is the same fraction as in the real converter (and the solver sees gentle edges).
+.param TB_ISRC = 10u
+.param TB_F = {2.3e5*pwr(TB_ISRC/1e-6, 0.575)}
+.param TB_FB = 10k
+.param TB_K = {TB_F/TB_FB}
+.param TB_D = {pwr(2, DIV_LOG2)}
+.param TB_N = 2
+.param TB_NR = 8
+.param TB_TNO = {0.02/TB_FB}
+.param TB_TR = {(TB_NR + 0.9)/TB_FB}
+.param TB_T0 = {(TB_NR + TB_D/2 + 1)/TB_FB}
+.param TB_T1 = {TB_T0 + TB_N*TB_D/TB_FB}
+.param TB_TH = {TB_T1 - 0.25*TB_D/TB_FB}
+.param TB_TE = {TB_T1 + 4/TB_FB}
+.csparam TB_T0 = {TB_T0}
+.csparam TB_T1 = {TB_T1}
+.csparam TB_TE = {TB_TE}
+.csparam TB_FB = {TB_FB}
+.csparam TB_N = {TB_N}
+.csparam TB_D = {TB_D}
+
+Xsol vin 0 solar iph={TB_ISRC}
+* V_IN is on a flying cap in both phases; CIN only carries the non-overlap gaps
+CIN vin 0 {0.2n*TB_K}
+VST vst 0 1.2
+* switch = smooth conductance 1/200 ohm, logistic in the phase voltage around 0.6 V: the hysteretic
+* `sw` model made ngspice stop with "timestep too small" at phase edges (tt, twice)
+.func gsw(x) {1/(200*(1+exp(-(x-0.6)*40))) + 1e-12}
+B11 f1t vin I = V(f1t,vin)*gsw(V(ph1))
+B12 f1b 0 I = V(f1b)*gsw(V(ph1))
+B13 f2t vin I = V(f2t,vin)*gsw(V(ph1))
+B14 f2b 0 I = V(f2b)*gsw(V(ph1))
+B15 f3t vin I = V(f3t,vin)*gsw(V(ph1))
+B16 f3b 0 I = V(f3b)*gsw(V(ph1))
+B21 f1b vin I = V(f1b,vin)*gsw(V(ph2))
+B22 f1t f2b I = V(f1t,f2b)*gsw(V(ph2))
+B23 f2t f3b I = V(f2t,f3b)*gsw(V(ph2))
+B24 f3t vst I = V(f3t,vst)*gsw(V(ph2))
+C1 f1t f1b {43.2p*TB_K}
+C2 f2t f2b {43.2p*TB_K}
+C3 f3t f3b {43.2p*TB_K}
+* near the steady state (V_IN + 3 V_C = 1.2 V, V_C ~ V_IN), so TB_NR cycles settle it
+.ic v(vin)=0.30 v(f1t)=0.30 v(f1b)=0 v(f2t)=0.30 v(f2b)=0 v(f3t)=0.30 v(f3b)=0
+VP1 ph1 0 PULSE(0 1.2 0 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
+VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
+
+* Without these the divider flips state in ngspice 45 on large time steps (docs/cells/monitor.md)
+.option chgtol=1e-18 abstol=1e-15 reltol=1e-4
+VDDM vdd 0 1.2
+IBM vdd ibias 5n
+VRST rst 0 PULSE(1.2 0 {TB_TR} 1n 1n 1 2)
+VHOLD hold 0 PULSE(0 1.2 {TB_TH} 1n 1n 1 2)
+VSEL sel 0 0
+XMON vdd 0 ibias ph1 ph2 f1t f1b rst sel hold vint1 vint2 monitor
+
+.control
+option interp
+let tmax = 0.05/TB_FB
+tran $&tmax $&TB_TE
+* read a little before the end: the interpolated grid need not hold TB_TE itself
+let trd = TB_TE - 0.1/TB_FB
+meas tran v1 find v(vint1) at=$&trd
+meas tran v2 find v(vint2) at=$&trd
+let fly = v(f1t) - v(f1b)
+let tk = TB_T0 + floor(0.5*TB_N*TB_D)/TB_FB
+let ta = tk + 0.75/TB_FB - 0.03/TB_FB
+let tb = tk + 1/TB_FB - 0.03/TB_FB
+meas tran fa find fly at=$&ta
+meas tran fb find fly at=$&tb
+let rip = fa - fb
+let dvos = v1 - v2
+* vectors live in their plot; keep the first run's figures as strings across the second run
+set rip_s = "$&rip"
+set dvos_s = "$&dvos"
+alterparam VOS = 0
+reset
+tran $&tmax $&TB_TE
+let trd = TB_TE - 0.1/TB_FB
+meas tran w1 find v(vint1) at=$&trd
+meas tran w2 find v(vint2) at=$&trd
+let dv0 = w1 - w2
+let rip = $rip_s
+let dvos = $dvos_s
+let g = dv0/(TB_N*rip)
+let res = (dvos - dv0)/(TB_N*g)
+echo "# ripple=$&rip dV(VOS)=$&dvos dV(0)=$&dv0 gain/measurement=$&g (C_S/C_INT ~0.20)"
+echo METRIC cds_residual $&res
+.endc
+.end

@@ -1,51 +1,66 @@
-# monitor: ripple-sensing energy monitor (status: NOT WORKING YET, in debug)
+# monitor: ripple-sensing energy monitor (status: integrates; CDS verified at D = 8, tt 27 °C only)
 
 `.subckt monitor VSTORE VSS IBIAS_MON PH1 PH2 FLY1T FLY1B RST SEL HOLD VINT1 VINT2` in
 `netlist/monitor.spice`. The subcircuits it uses are in the same file: `monitor_ota` (the amplifier,
-instance `XOTA`), `monitor_bias`, the logic cells, `monitor_dffr`, `monitor_tg` and `monitor_cint_sw`.
+instance `XOTA`), `monitor_bias`, the logic cells, `monitor_dffr`, `monitor_tg` (lvt switch),
+`monitor_tgr` (regular-Vt C_S switch), `monitor_invs` (slow inverter, delays) and `monitor_cint_sw`.
 
-## Status at hand-off (honest)
-- Logic sequencing **works** when the bench uses the options below. The check was a debug copy
-  with a 3-stage divider (D = 8), an ideal FLY1 stimulus and 20 kHz.
-- The analog transfer **does not work yet**. In half B (V_low, FLY1T ≈ 0.72 V) the transfer starts,
-  ninv jumps to ≈0.82 V, the OTA output rails at 0 V and stays there, and the integrated value is
-  wrong. The debug run (ripple 30 mV, N = 4) gave VINT1−VINT2 = 0.27 V; the expected value is
-  4·0.2·0.03 = 0.024 V. C_S's bottom plate (csb) also dips to −0.23 V at the start of each
-  transfer: the plate floats while the top plate is connected. That forward-biases the nfet
-  junctions and leaks charge. Suspected causes, in order:
-  1. The TA/TB transfer switches do not connect both plates at the same instant.
-  2. The OTA cannot absorb the common-mode step of the C_S plates at transfer start (the output
-     swing needed is ~0.3 V beyond the rail).
-  - Fix to try next: pre-connect the b plate to VR one gate delay *before* the a plate reaches
-    ninv. Alternatively, precharge C_S's b plate to VR before the a plate.
-- **No transfer table, no CDS residual and no corner figures exist.** The full-length bench
-  (D = 256, ~2300 converter cycles) was never completed. One run with the old logic ran more than
-  5 minutes and I killed it. At the options below, 50 cycles take ~5 min, so a D = 256 run would
-  take hours. That is not usable as is; see "Run time".
+## What was wrong (found 2026-12-16, debug copy D = 8, ideal FLY1 source, 20 kHz, tt 27 °C)
+1. **Node-name collision in `monitor_cint_sw`** (the cause of the stuck integrator). The subcircuit
+   had a port `PB` and an internal node `pb` (output of the P=0 AND gate). SPICE names are
+   case-blind, so they were one node: the internal inverter drove the cell's `Pb` net and the P=0
+   switches (Y→ninv, X→out) never closed. In every half B (P = 0) the integration cap was not in
+   the loop: C_S's charge had nowhere to go, ninv sat at VR + V_C (≈ 0.85 V), and the OTA railed its
+   output at 0 V. Measured before the fix: half-B transfer, ninv 0.849 V, out 0.000 V, VINT1
+   (X plate) 0.49 V ≠ out. Fixed by naming the internal nodes `k*`.
+2. **The previous debug stimulus** (B-sources that dropped FLY1T/FLY1B to 0 V the instant PH1/PH2
+   fell) took FLY1 away before the sampling switch had opened, so C_S sampled garbage; that is
+   where the −0.23 V on csb in the old plots came from. The debug deck now uses a triangle V_C that
+   is continuous at the phase edges.
+3. **C_S floated with both plates for half a cycle** after each sample. The opening sampling
+   switches injected charge onto a node with almost no capacitance to ground: both plates fell
+   0.175 V, csb went to −0.20 V (junction forward-biased, charge lost).
+4. **The C_S polarity `sp = P xnor qa` was 0 for half a cycle inside W** (qa changes one PH2
+   before P = qa2). Harmless before (no C_S switch was driven in W), wrong once C_S is parked.
+5. **lvt C_S switches leak**: the parked C_S top plate (VR + V_FLY1 ≈ 0.9 V) lost 1.7 mV in 25 µs.
 
-## Architecture (as drawn)
+## The fix (all in netlist/monitor.spice)
+- `monitor_cint_sw`: internal nodes renamed; EN is delayed by two slow inverters (`kend`) so the
+  ninv/out switches close only after Y has left VR and Y returns to VR only after they opened
+  (break-before-make, no ninv–VR short at the W edges).
+- **Park**: C_S's reference plate (csb, or csa when sp = 0) is on VR whenever C_S is not sampling
+  (`pk = nor(smpr, smpd)`). The transfer then only connects the signal plate to ninv, and at that
+  instant the other plate has been on VR for half a cycle or more: "bottom plate on VR before the
+  top plate reaches ninv" holds by construction, not by a race between two switches on one edge.
+- **Sampling order** (each step two `monitor_invs` later): park off → csb on FLY1B (`smp`) → csa on
+  FLY1T (`smpd`) … csb off (bottom-plate sampling: the charge is frozen before the FLY1T switch
+  injects) → csa off → park on. C_S floats for ~15 ns now (csb dips to −0.13 V for that time, then
+  sits on VR); the sampled V_C is kept to 1 mV (0.3781 V sampled, 0.3781 V parked).
+- `sp = P xnor qa2d` (qa2d: qa2 through the same buffer as P): constant 1 in normal operation;
+  with the swap tied off (fault) it still alternates per half, switching at PH2 of cycle k+1.
+- C_S switches (XSA, XSB2, XTA1/2, XTB1/2) are regular-Vt TGs (`monitor_tgr`).
+- The OTA is unchanged (5 nA tail). It did not need more current: at 20 kHz the half-A transfer
+  step (ninv +0.35 V, out +0.35 V) slews back and settles within the first transfer cycle (out
+  0.86 → 0.43 V, ninv back at VR − 6.6 mV with VOS = 5 mV inside 50 µs). Average supply current of
+  the cell is unchanged.
+
+## Architecture (as drawn; unchanged except the C_S switching above)
 - Measurement = D = 2^8 PH1 cycles, in two halves set by the top divider bit `qt`:
   - half A: C_S is connected across FLY1 during PH1 of one cycle, opens at the PH1 fall (V_high),
-    then is transferred into the integrator.
+    is parked (csb on VR), then transferred (csa → ninv) from cycle k+2 to the next qt edge.
   - half B: the same for V_low, with C_S across FLY1 during PH2.
-- Transfer: C_S plate a → ninv, plate b → VR. The integration cap is flipped between the halves
-  (P), so Q_X += C_S(V_high − V_os) − C_S(V_low − V_os) = C_S·ΔV. The offset cancels inside every
-  measurement. Gain is C_S/C_INT = 0.203 per measurement (C_S 0.659 pF, C_INT 3.25 pF, measured
-  in tb_monitor_noise).
-- HOLD and SEL are latched only at a measurement boundary (the qa2 rise). A measurement is never
-  cut in half.
-- Readout: when held, the Y plate of C_INTk is on VR and the X plate is VINTk, so
-  VINTk − VR = Q_k/C_INT. The offset does not appear in the readout.
-- RST (asynchronous): both plates of both caps go to VR, the OTA is in unity feedback, and the
-  divider resets to the "half B" state. The first full measurement after release therefore starts
-  with a V_high sample.
-- VR: the nfet source follower (~0.52 V tt) pulls up fast. C_S's b plate always pulls VR down
-  (FLY1B ≤ VR), and a plain diode reference was dragged to 0 V in the first try.
-- OTA: 5T, PMOS lvt input 8/2, nfet lvt loads 1/8, 5 nA tail mirrored from IBIAS_MON. The pin has
-  a diode-connected nfet_01v8_lvt 1/4.
-- DIV_LOG2 is **structural** (8 stages XC0..XC7 plus the XQT tap). ngspice 45's `.if` breaks the
-  kit library's parameter evaluation: any `.if` in an included file gives "Undefined parameter
-  [rrdl] …" fatal errors. So the stage count cannot follow the parameter.
+- The integration cap is flipped between the halves (P), so Q_X += C_S(V_high − e_A) −
+  C_S(V_low − e_B) = C_S·ΔV when e_A = e_B (offset). Gain C_S/C_INT = 0.203 per measurement
+  (C_S 0.659 pF, C_INT 3.25 pF, tb_monitor_noise); measured 0.204 from a single half-A transfer.
+- HOLD and SEL are latched only at a measurement boundary (qa2 rise). A measurement is never cut.
+- Readout: held, the Y plate of C_INTk is on VR and the X plate is VINTk: VINTk − VR = Q_k/C_INT.
+- RST (asynchronous): both plates of both caps to VR, OTA in unity feedback, divider to "half B".
+- VR: nfet source follower (~0.516 V tt) with a 2.5 nA sink and a 30×30 µm MiM. Parking csb
+  (at FLY1B: 0 V in half A, V_IN in half B) on VR steps VR down by up to 25 mV (half A); the
+  follower recovers with τ ≈ 25 µs.
+- OTA: 5T, PMOS lvt input 8/2, nfet lvt loads 1/8, 5 nA tail mirrored from IBIAS_MON.
+- DIV_LOG2 is structural (XC0..XC7 + XQT tap); ngspice 45's `.if` breaks the kit library, so the
+  short divider is a derivation (above), not a parameter.
 
 ## Timing (cycle k = the PH1 rise where qt toggles)
 ```
@@ -55,65 +70,114 @@ qa:     ----------------X-------------------------------------------------   (1 
 qb:     -----------------------------X------------------------------------   (2 PH1 later)
 qa2 / P:         (PH2 of k+1) X-----------------------------------------------
 W=qa^qb:________________/‾‾‾‾‾‾‾‾‾‾‾‾\____________________________________
-sample:         half A: PH1 of k+1 | half B: PH2 of k+1  (C_S across FLY1)
-C_INT:   connected ...|  floats (flip at qa2) |  connected ...
+sample:         half A: PH1 of k+1 | half B: PH2 of k+1  (csb then csa on FLY1)
+park (ref plate on VR): on ... off only while sampling (+ two slow-inverter delays) ... on
+C_INT:   connected ...|  floats (flip at qa2) |  connected ... (break-before-make vs Y→VR)
 FB:                    PH2 of k+1 only (OTA unity while C_INT floats)
 transfer T:  on ...|off (k .. k+2)           |on  ...................|off
 ```
 
-## Planted offset / fault substitutions (text replacement on a copy of netlist/monitor.spice)
-- Offset VOS at the amplifier's inverting input (`plant: ota_offset`). Replace the line
-  `XOTA ninv vr out vbp VSTORE VSS monitor_ota` with:
-  ```
-  XOTA ninv_os vr out vbp VSTORE VSS monitor_ota
-  VOS ninv_os ninv {VOS}
-  ```
-  A hand check on a copy in /tmp was **not done**; the cell does not integrate correctly yet.
-- CDS swap tied off ("no swap"). Replace `XPB qa2 P VSTORE VSS monitor_buf` with
-  `XPB VSTORE P VSTORE VSS monitor_buf`.
-  - C_INT then never flips. The C_S transfer polarity, sp = P xnor qa, alternates instead, so the
-    circuit still forms V_high − V_low.
-  - The offset is then not cancelled: −2·C_S·V_os per measurement, i.e. 2 mV at the output per
-    measurement for 5 mV. Expected, not simulated.
+## Planted offset / fault substitutions (faults.py; both regexes match the current netlist)
+- `ota_offset`: `XOTA ninv vr out ...` → `XOTA ninv_os vr out ...` + `VOS ninv_os ninv {VOS}`.
+- `ota_offset_noswap`: additionally `XPB qa2 P ...` → `XPB VSTORE P ...`: C_INT never flips, the
+  C_S polarity sp alternates instead (sp = P xnor qa2d = qa2d), so the cell still forms
+  V_high − V_low but adds the offset twice per measurement (expected residual 2·VOS).
 
 ## Bench options (binding for every bench that instances `monitor`, including top level)
-`.option chgtol=1e-18 abstol=1e-15 reltol=1e-4`.
+`.option chgtol=1e-18 abstol=1e-15 reltol=1e-4` (divider miscounts without it; see git history of
+this file for the tests). The stand-in converters use a smooth logistic conductance (B-source,
+1/200 Ω) instead of the `sw` model: with `sw` (and with method=gear too) both CDS runs stopped with
+"timestep too small" at a phase edge (tt 27 °C, D = 8, 10 kHz and 20 kHz).
 
-- **Without these options the divider miscounts.** With the default chgtol = 1e-14 C, which is
-  above the charge of a min-size logic node, ngspice lets a latch flip to its other state inside
-  one large step.
-- What I tested (counter-error counts over 30 cycles, 50 µs period):
-  - Errors at defaults, with method=gear, trtol 0.1–1, bypass=0, klu, pivtol, noopiter, and with
-    tighter tmax. Smaller tmax gave *more* errors.
-  - A 3-stage ripple counter: 0 errors at chgtol=1e-18.
-  - A synchronous counter: 0 errors at chgtol=1e-20 trtol=1, and at
-    chgtol=1e-18 abstol=1e-15 reltol=1e-4.
-  - The full cell (D = 8 copy): correct only with chgtol=1e-18 abstol=1e-15 reltol=1e-4.
-- The same hazard applies to any ngspice bench with static logic at µs–ms periods. The
-  comparator's and scbc's logic benches may be affected.
+## Derivation monitor_d8 (for ceripple/faults.py; the lead adds it)
+Shortens the divider from 8 to 3 stages (D = 256 → 8) on a copy of netlist/, so every monitor
+bench runs in minutes. Substitutions (Python `re`, flags=re.M, each must match):
+```
+("monitor.spice", r"^XC[3-7]\s.*\n", "")                              # removes 5 lines XC3..XC7
+("monitor.spice", r"^(XQT\s+)c7b\b", r"\1c2b")                        # top-bit tap moves to stage 2
+("params.spice",  r"^(\.param\s+DIV_LOG2\s*=\s*)8\b", r"\g<1>3")      # benches read D = 2^DIV_LOG2
+```
+Stacked with a plant (`ota_offset`, `ota_offset_noswap`) the d8 substitutions are simply added
+to that derivation's list (they touch other lines; the plant regexes `^(XOTA\s+)ninv\b` and
+`^(XPB\s+)qa2\b` still match the new netlist — checked by applying all of them on a copy).
+The benches take D from DIV_LOG2 (`TB_D = pwr(2, DIV_LOG2)`), so the same bench is right for both
+netlists. `params.spice` is not a monitor file: the third substitution only changes the copy.
 
-## Measured numbers (ngspice 45, sky130A)
-| bench | corner | figure | value | run time |
+Why per-measurement figures do not depend on D (as long as everything settles in D/2 − 2 cycles):
+- One measurement moves Q = C_S[(V_A − e_A) − (V_B − e_B)] onto C_INT, where V_A/V_B are the
+  C_S voltages sampled at one PH1 fall and one PH2 fall, and e_A/e_B = V(ninv) − V(VR) at the end
+  of each half's transfer. Sampling is a one-cycle event at fixed cycle positions (k+1 of each
+  half) whatever D is; e_X is the settled value of the OTA loop (offset + finite-gain error) once
+  the transfer has lasted longer than the OTA's and VR's settling; D only sets how long the
+  transfer lasts (D/2 − 2 cycles).
+- Everything else that happens per measurement (flip of C_INT, the park interval, the held
+  interval of C_INT in W, the FB interval) is counted in cycles from the qt edge and is the same
+  for every D ≥ 8.
+- What grows with D is only what is integrated over the whole half: a leakage current into ninv.
+  It enters both halves with the same sign at ninv and is flipped on C_INT like an offset, so it
+  cancels to first order per measurement (it does not cancel when the swap is tied off).
+- So with the bench clock chosen such that the transfer settles in 2 cycles (TB_FB = 10 kHz: the
+  OTA settles in < 50 µs, VR's follower tail has τ ≈ 25 µs), CDS residual and the step per
+  measurement at D = 8 are those of D = 256 up to the settling tail (e^−8 of a 0.14 V VR step,
+  < 0.1 mV, at 200 µs). With D = 256 at the real clock (0.23–1.9 MHz) the transfer lasts
+  126 cycles = 66–550 µs, i.e. ≥ 2.6 VR time constants at 40 µA — check this at the lead's
+  full-length run: at 40 µA the VR tail is *not* negligible (see "Open").
+
+## Benches
+### tb_monitor_cds (row cds_residual, plant ota_offset; run with the d8 derivation stacked)
+- Stand-in 1:4 converter (bench only): the real converter's ripple at ISRC = 10 µA
+  (TB_F = 0.86 MHz) reproduced at TB_FB = 10 kHz by scaling its caps by TB_F/TB_FB; switches
+  are smooth 200 Ω conductances. Reset for TB_NR = 8 cycles, then N = 2 measurements on C_INT1,
+  then HOLD; read VINT1 − VINT2 (VINT2 = unused cap at VR).
+- The transient runs twice in one deck: with VOS as the runner set it, and with `alterparam
+  VOS = 0` + `reset`. Ripple, sampling instants, charge injection, VR steps and the OTA's own
+  offset are identical in both runs, so
+  `cds_residual = (dV(VOS) − dV(0)) / (N·g)` with `g = dV(0) / (N·ripple)`,
+  ripple = V(FLY1) 0.03 period before the PH1 fall minus before the following PH2 fall, mid-window.
+  It is the planted offset's effect on one measurement, referred to the C_S input (V). Without
+  CDS it is 2·VOS; with CDS it should be ~0. g (≈ C_S/C_INT) is printed as a sanity check.
+### tb_monitor_transfer (row monitor_linearity; run with the d8 derivation)
+- Same stand-in at TB_FB = 10 kHz with caps scaled by TB_F(ISRC)/TB_FB (TB_F from 0.23 MHz at
+  1 µA to 1.9 MHz at 40 µA, as before); N = 2 measurements.
+- `monitor_pdel` = 1.2 V × charge into the store / window time.
+- `monitor_vint` = (VINT1 − VINT2)/N × TB_TW·TB_F/256, i.e. the output the real monitor builds
+  in a fixed TB_TW = 1 ms of real time (2^8 cycles per measurement at TB_F). **This is a definition
+  the lead must accept or change**: the step per measurement follows the ripple ∝ ISRC/TB_F and is
+  *not* proportional to power when TB_F follows ISRC^0.575 (the previous bench integrated a fixed
+  N measurements, which makes monitor_vint ∝ P^0.43 and must fail the 3 % row by construction).
+  Over a fixed time the measurement count ∝ TB_F, and the product tracks delivered energy.
+  The bench also prints the raw step per measurement and the gain (step / sampled ripple).
+## Measured numbers (ngspice 45, sky130A, tt 27 °C; schematic; D = 8 via the d8 substitutions)
+| bench / deck | condition | figure | value | wall time |
 |---|---|---|---|---|
-| tb_monitor_noise | tt 27 °C | monitor_ota_vn: OTA input-referred, unity feedback at VR, 1 Hz–100 kHz | 322 µV rms | 3.1 s |
-| tb_monitor_noise | tt 27 °C | monitor_ktc: sqrt(4kT/C_S + kT·C_INT/C_S²), per measurement, input-referred | 237 µV rms | (same run) |
-| tb_monitor_noise | tt 27 °C | VR operating point | 0.516 V | (same run) |
-| tb_monitor_noise | tt 27 °C | C_S / C_INT (AC-measured, kit model) | 0.659 pF / 3.248 pF | (same run) |
+| tb_monitor_cds (+ota_offset) | VOS = +5 mV, 10 µA-equivalent ripple (60.7 mV sampled), N = 2 | cds_residual | **22.6 µV** (dV(VOS) 22.2466 mV, dV(0) 22.2383 mV, g 0.183) | 321 s (machine load ~15) |
+| tb_monitor_cds (+ota_offset_noswap) | VOS = +5 mV, same | cds_residual | **0.176 V** (dV(VOS) 103.8 mV, dV(0) 26.6 mV, g 0.220): fails as it must | 350 s |
+| debug deck, ideal FLY1 triangle, 10 kHz, 75 % PH1 | VOS = +5 mV, ripple sampled 26.8 mV | step per measurement | 5.2 mV (ideal 0.204 × 26.8 = 5.47 mV: 95 %) | 329 s, 41 cycles |
+| same | | e = ninv − VR at end of transfer | half A −6.6 mV (out 0.43 V), half B −8.4 mV (out 0.51 V) | |
+| OTA alone, DC sweep, out 0.43→0.55 V | | DC gain | 47 (33 dB); 58 with input L = 4, 69 with L = 8; loads L 16 or tail L 16: no change | seconds |
+| tb_monitor_noise (previous designer) | | monitor_ota_vn / monitor_ktc / VR | 322 µV / 237 µV / 0.516 V | 3 s |
 
-- monitor_ktc uses kT at 300 K whatever the corner temperature is.
-- The 322 µV is integrated over the whole band. The CDS removes its 1/f part below
-  ~FSW/D, so this is an upper bound, not the per-sample noise.
+## Open (honest)
+- **OTA DC gain is only ~47** (tt, output 0.43–0.55 V). e = ninv − VR differs between the halves
+  by Δout/A ≈ 1.8 mV because out sits at different levels in half A and half B (the sampled
+  V_FLY1 is ~0.35 V in both, so the outputs differ by ~2·g·V_FLY1). CDS cannot remove that: it
+  shows as the 5–10 % gain deficit (g 0.183 at 61 mV ripple vs 0.204) and, since Δout depends on
+  V_FLY1 (i.e. V_IN) and on the integrator state, as a small offset/leak (~2g/A ≈ 0.9 % of the
+  held value per measurement). It does not affect cds_residual (identical in both runs). Fix:
+  cascode or gain-boosted output (~60 dB); longer input L alone buys little (table).
+- **VR recovery at the real clock**: each park steps VR down by up to ~25 mV (half A) and the
+  follower recovers with τ ≈ 25 µs. At D = 256 the transfer lasts 126 cycles = 550 µs at 1 µA but
+  only 66 µs (≈ 2.6 τ) at 40 µA; the OTA follows VR with its own lag, so a few-mV half-A/half-B
+  difference in e is possible at 40 µA. The D = 8 benches at 10 kHz (200 µs transfer) do not show
+  this. Check at full length at 40 µA, or give VR more bias/cap.
+- **Noswap residual** is 0.176 V, ~18× the expected 2·VOS = 10 mV. The check catches the fault,
+  but the size is not understood (dV(0) also moves, 26.6 vs 22.2 mV). Not analysed for lack of time.
+- Only tt 27 °C was run. No ss/−20 °C, ff/85 °C, no D = 256 run.
+- Layout: the cell gained devices (monitor_invs ×6 incl. cint_sw, monitor_tgr, XPK, XG3/XG4, XQD);
+  the layout flow and its dummy-cap line (docs/signoff.md) are the lead's.
 
-Not measured yet: the transfer table (tt, ss −20 °C, ff 85 °C), monitor_cds_residual and
-monitor_cds_residual_noswap.
-
-## Run time
+## Run time (machine load average ~15 during these runs)
+- Debug deck (ideal FLY1, D = 8, 41–45 cycles, required options): 2 m 20 s – 5 m 30 s.
+- tb_monitor_cds with d8: 5 m 21 s (two transients of 33 cycles each).
+- tb_monitor_transfer with d8: see table (one transient, 33 cycles).
 - tb_monitor_noise: 3 s.
-- tb_monitor_transfer (stand-in converter, D = 256, N = 8): not finished.
-- Debug copy (D = 8, 50 cycles, ideal FLY1 source), default options: 30–55 s; with the required
-  options: ~5 min.
-- Consequences:
-  - The D = 256 transfer bench needs either a bench-selectable shorter divider, or a cheaper
-    logic model strategy.
-  - A shorter divider needs `.if`, which is broken with the kit library. A second netlist view
-    would be the lead's call.
