@@ -45,10 +45,12 @@ Xsol vin 0 solar iph={ISRC}
 CIN vin 0 {0.2n*TB_K}
 VST vst 0 1.2
 * delivered charge, integrated by the solver (the interpolated output grid is too coarse for the
-* sub-us current pulses into the store): V(qdel) = charge into the store source's + node
+* sub-us current pulses into the store): V(qdel) = charge into the store source's + node / 1 nF
+* (1 nF keeps V(qdel) at volts, inside the solver's tolerances; Rq only gives the node a DC path)
 Bq 0 qdel I = i(VST)
-Cq qdel 0 1
-Rq qdel 0 1e15
+Cq qdel 0 1n
+Rq qdel 0 1e18
+.ic v(qdel)=0
 * switch = smooth conductance 1/200 ohm, logistic in the phase voltage around 0.6 V: the hysteretic
 * `sw` model made ngspice stop with "timestep too small" at phase edges (tt, twice)
 .func gsw(x) {1/(200*(1+exp(-(x-0.6)*40))) + 1e-12}
@@ -86,7 +88,7 @@ tran $&tmax $&TB_TE
 let trd = TB_TE - 0.1/TB_FB
 meas tran qa0 find v(qdel) at=$&TB_T0
 meas tran qa1 find v(qdel) at=$&TB_T1
-let q_del = qa1 - qa0
+let q_del = 1e-9*(qa1 - qa0)
 meas tran v1 find v(vint1) at=$&trd
 meas tran v2 find v(vint2) at=$&trd
 meas tran vin_avg avg v(vin) from=$&TB_T0 to=$&TB_T1
