@@ -31,7 +31,8 @@ at typical and extreme corners with a short fixed-seed Monte Carlo, the planted 
   10–40 µA, sleep leakage ≤ 1.25 nA, switch stress 1.70 V); `status: meets_spec`, held by the ratchet.
 - `comparator`: offset σ 1.07 mV (30-seed MC, tt), kickback ≤ 0.27 mV, static ≤ 59 pA; in design (ff 85 at
   VCM 0.3 V shows a 1.5 mV nominal offset, see docs/cells/comparator.md). DRC/LVS clean, PEX view exists.
-- `monitor`: drawn and DRC/LVS clean, but its integrator transfer does not work yet (docs/cells/monitor.md);
-  transfer, CDS and the chain decision are FAIL / NOT MEASURED; its measured supply power is far over 60 nW.
+- `monitor`: drawn and DRC/LVS clean; CDS works (residual 22.6 µV with a planted 5 mV offset, tt, divider
+  shortened to D = 8 for the bench; 0.176 V with the swap tied off). Transfer on the real converter not yet
+  validated, chain decision bench not written; its measured supply power is far over 60 nW (docs/cells/monitor.md).
 - `coldstart`: three designs tried; none reaches 1.0 V (docs/cells/coldstart.md): honest FAIL.
 - Area 0.168 mm² (drawn monitor/comparator bounding boxes + netlist estimates): FAIL against 0.12 mm².
