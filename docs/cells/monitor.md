@@ -155,9 +155,22 @@ Why per-measurement figures do not depend on D (as long as everything settles in
 | debug deck, ideal FLY1 triangle, 10 kHz, 75 % PH1 | VOS = +5 mV, ripple sampled 26.8 mV | step per measurement | 5.2 mV (ideal 0.204 × 26.8 = 5.47 mV: 95 %) | 329 s, 41 cycles |
 | same | | e = ninv − VR at end of transfer | half A −6.6 mV (out 0.43 V), half B −8.4 mV (out 0.51 V) | |
 | OTA alone, DC sweep, out 0.43→0.55 V | | DC gain | 47 (33 dB); 58 with input L = 4, 69 with L = 8; loads L 16 or tail L 16: no change | seconds |
+| tb_monitor_transfer (d8), first version (charge by `integ` on the interpolated grid: pdel void) | ISRC 1 µA / 10 µA / 40 µA | ripple; step per measurement; gain; monitor_vint | 12.4 / 60.7 / 114.7 mV; 1.54 / 11.15 / 22.11 mV; 0.124 / 0.184 / 0.193; 1.39 / 37.7 / 165.7 mV | 181 / 191 / ~170 s |
+| same, 40 µA (charge by a 1 F integrator node; runner flagged the OP "singular matrix" warning) | 40 µA | monitor_pdel | 11.57 µW (V_IN 0.373 V) | |
+| tb_monitor_transfer (d8), final bench (1 nF charge integrator) | 1 µA | monitor_vint / monitor_pdel / gain | 1.28 mV / 0.150 µW / 0.114 | 151 s |
+| same | 10 µA | monitor_vint / monitor_pdel | **−82.4 mV** / 2.76 µW: step −24.4 mV per measurement, **integrator failed in this run** (the first version gave +11.15 mV with identical ripple 60.65 mV) | 170 s |
 | tb_monitor_noise (previous designer) | | monitor_ota_vn / monitor_ktc / VR | 322 µV / 237 µV / 0.516 V | 3 s |
 
 ## Open (honest)
+- **Intermittent wrong integration.** Two runs of tb_monitor_transfer at 10 µA with the same cell
+  and the same ripple (60.65 mV, to 5 digits) gave +11.15 mV and −24.4 mV per measurement; the
+  only difference was a bench-only charge-integrator node, i.e. the solver's time steps. Either the
+  divider/sequencer still miscounts on some step patterns (the known chgtol hazard) or one of the
+  new few-ns break-before-make orders is a race in some runs. Not yet located: the next step is a
+  wrdata of qt/qa/qb/w/smp/pk1/ta1/int1 from that run (build/runs/tb_monitor_transfer-tt-d9b7fa242dd2
+  has the deck). **The monitor_linearity figure cannot be trusted until this is found.**
+- The step per measurement has a negative intercept of ~1.0–1.3 mV (1/10/40 µA: 1.54, 11.15,
+  22.11 mV vs 0.204 × ripple = 2.53, 12.37, 23.4 mV), consistent with the finite-gain term below.
 - **OTA DC gain is only ~47** (tt, output 0.43–0.55 V). e = ninv − VR differs between the halves
   by Δout/A ≈ 1.8 mV because out sits at different levels in half A and half B (the sampled
   V_FLY1 is ~0.35 V in both, so the outputs differ by ~2·g·V_FLY1). CDS cannot remove that: it
