@@ -294,17 +294,7 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
         for n_, xs in spans.items():
             xs = xs + ([jx[n_]] if n_ in jx else [])
             ivs.append((min(xs) - TRACK_EXT, max(xs) + TRACK_EXT, n_))
-        ends: list[int] = []
-        for l_, r_, n_ in sorted(ivs):
-            for i, e in enumerate(ends):
-                if e + TRACK_GAP <= l_:
-                    ends[i] = r_
-                    trk[(k, n_)] = i
-                    break
-            else:
-                ends.append(r_)
-                trk[(k, n_)] = len(ends) - 1
-        ntr[k] = len(ends)
+        ntr[k] = gen.left_edge(ivs, k, trk)
 
     # ---- vertical stack
     def ext(row, i):

@@ -14,6 +14,9 @@ from __future__ import annotations
 import argparse
 import re
 import sys
+
+sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent))
+from gen import read_mag  # noqa: E402  one .mag reader for the layout scripts
 from pathlib import Path
 
 import numpy as np
@@ -25,20 +28,6 @@ NTAP = ("nsubdiff", "nsubdiffcont")
 NGATES = ("nmos", "nmoslvt", "nfet", "nfetlvt", "nshort", "nmoshvt")
 PGATES = ("pmos", "pmoslvt", "pfet", "pfetlvt", "pshort", "pmoshvt")
 CAPS = ("mimcap", "mimcapcontact")
-
-
-def read_mag(path: Path) -> dict[str, list[tuple[int, int, int, int]]]:
-    layers: dict[str, list] = {}
-    cur = None
-    for line in path.read_text().splitlines():
-        m = re.match(r"<< (\S+) >>", line)
-        if m:
-            cur = m.group(1)
-        elif line.startswith("rect ") and cur:
-            layers.setdefault(cur, []).append(tuple(map(int, line.split()[1:5])))
-        elif line.startswith("use "):
-            raise SystemExit(f"check_guard_ring: {path} is hierarchical (use {line.split()[1]}); expects a flat cell")
-    return layers
 
 
 def enclosed(walls: list, targets: list) -> list[int]:

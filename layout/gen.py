@@ -146,6 +146,22 @@ def read_mag(path: Path) -> dict[str, list[tuple[int, int, int, int]]]:
     return layers
 
 
+def left_edge(ivs, ch, trk) -> int:
+    """Left-edge track assignment of net intervals [(left, right, net)] in channel ch: fills
+    trk[(ch, net)] with a track index and returns the number of tracks."""
+    ends: list[int] = []
+    for l_, r_, n_ in sorted(ivs):
+        for i, e in enumerate(ends):
+            if e + TRACK_GAP <= l_:
+                ends[i] = r_
+                trk[(ch, n_)] = i
+                break
+        else:
+            ends.append(r_)
+            trk[(ch, n_)] = len(ends) - 1
+    return len(ends)
+
+
 def touch(a, b) -> bool:
     return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
 
@@ -291,17 +307,7 @@ def cmd_assemble(cell: str) -> Path:
             if c == ch:
                 xs = xs + ([colx[n]] if n in colx else [])
                 ivs.append((min(xs) - TRACK_EXT, max(xs) + TRACK_EXT, n))
-        ends: list[int] = []
-        for l, r, n in sorted(ivs):
-            for i, e in enumerate(ends):
-                if e + TRACK_GAP <= l:
-                    ends[i] = r
-                    trk[(ch, n)] = i
-                    break
-            else:
-                ends.append(r)
-                trk[(ch, n)] = len(ends) - 1
-        ntr[ch] = len(ends)
+        ntr[ch] = left_edge(ivs, ch, trk)
 
     # vertical stack (y grows upward); ring centre lines and row origins
     def ext(row, k):
