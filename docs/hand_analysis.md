@@ -150,3 +150,10 @@ different light condition, not a chip corner.
 **Converter clock.** The drawn converter needs CLK high for 75 % of the period: with a current-fed input the
 parallel phase takes 3/4 of the source charge (three caps) and the series phase 1/4 (one cap); at 50 % the
 input swings into the cell diode (e2e 41 % against 63 % at 40 µA, docs/cells/scbc.md).
+
+## 8. CI (short) form against the frozen corners
+No limit and no full-form corner changed after milestone 1. The CI form (`short`/`short_corners`) is cut to
+fit 60 min on 2 cores: the chain power row runs 40 µA at tt only (one chain run is ~5 min of a free core; ff
+and ss stay in `make signoff`), linearity at tt (3 currents), CDS at tt and ff 85. The monitor benches run
+on the `monitor_d8` derivation (divider 8 instead of 256 cycles); docs/cells/monitor.md argues why
+per-measurement figures do not depend on D while the OTA settles within D/2 − 2 cycles.
