@@ -31,6 +31,12 @@ def limit_text(row):
     return " and ".join(parts) + f" {row['unit']}"
 
 
+def _err_corner(e: str) -> str:
+    """The corner an error line of sim.run_rows names ('tt/27 {...}' or 'tt/27: ...'), else '-'."""
+    tok = e.split(" ")[0].rstrip(":")
+    return tok if "/" in tok else "-"
+
+
 def evaluate(spec, view="schematic"):
     """[(row, corner, status, value, margin, mc, note)] for every row and corner of the spec."""
     out = []
@@ -44,12 +50,11 @@ def evaluate(spec, view="schematic"):
                 out.append((row, cs, "NOT MEASURED", None, None, None, "no result"))
             continue
         for e in res.get("errors", []):
-            out.append((row, e.split(" ")[0] if "/" in e.split(" ")[0] else "-", "FAIL", None, None, None,
-                        "ERROR " + e[:160]))
+            out.append((row, _err_corner(e), "FAIL", None, None, None, "ERROR " + e[:160]))
         for cs in corners:
             c = res["corners"].get(cs)
             if c is None:
-                if not any(e.startswith(cs) for e in res.get("errors", [])):
+                if not any(_err_corner(e) == cs for e in res.get("errors", [])):
                     out.append((row, cs, "NOT MEASURED", None, None, None, f"not in the {res.get('form', '')} form"))
                 continue
             ok, margin = specfile.limit_check(row, c["value"])

@@ -25,6 +25,7 @@ def verdicts(row_name: str, plant: str | None, corners=("tt/27",), form="short",
         row["mc"] = False
     if plant:
         row["plant"] = plant
+        row.setdefault("metric", row_name)   # the bench prints the real row's name
         row["name"] = f"{row_name}__{plant}"
     sim.run_rows([row], form=form, log=lambda *_: None, record_times=False)
     mini = {**spec, "parameters": [row]}

@@ -38,7 +38,7 @@ DERIVATIONS: dict[str, tuple[str, list[tuple[str, str, str]]]] = {
         "C_SAMPLE shrunk fourfold (fault: the 3 % decision must fail)",
         # both sides halved: area / 4 (periphery / 2, so the value drops to ~0.26x)
         [("params.spice", r"\b(CS_[WL])=(\d+(?:\.\d+)?)",
-          lambda m: f"{m.group(1)}={float(m.group(2)) / 2:g}")]),
+          lambda m: f"{m.group(1)}={float(m.group(2)) / 2:g}")] + MONITOR_D8),
     "coldstart_no_native": (
         "native nfet_03v3_nvt start-up devices replaced by nfet_01v8_lvt (fault: cold start must fail)",
         [("coldstart.spice", r"sky130_fd_pr__nfet_03v3_nvt", "sky130_fd_pr__nfet_01v8_lvt")]),

@@ -28,11 +28,17 @@ def _grid(d: dict) -> list[dict]:
     return [dict(zip(keys, vals)) for vals in itertools.product(*(d[k] for k in keys))]
 
 
+def _kb(isrc, fsw, delta):
+    from ceripple import decision   # runs the stand-in calibration only when a row asks for it
+    return decision.kb(isrc, fsw, delta)
+
+
 def _derive(expr_map: dict, p: dict) -> dict:
     out = dict(p)
     for k, expr in (expr_map or {}).items():
-        try:  # spec-owned arithmetic on the row's own condition names only
-            out[k] = float(eval(expr, {"__builtins__": {"min": min, "max": max, "round": round}}, dict(out)))
+        try:  # spec-owned arithmetic on the row's own condition names (and the decision calibration)
+            out[k] = float(eval(expr, {"__builtins__": {"min": min, "max": max, "round": round}, "kb": _kb},
+                                dict(out)))
         except Exception as e:
             raise specfile.SpecError(f"derived {k} = '{expr}' cannot be evaluated: {e}")
     return out

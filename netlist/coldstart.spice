@@ -1,71 +1,107 @@
-* coldstart (third attempt): 0.3 V solar -> empty store, native-NMOS-only in the VIN domain.
-* Why native only: at 0.3 V an lvt NMOS (Vth ~0.5 V) is deep in subthreshold and an lvt PMOS is too
-* weak at ss and leaks at ff (attempt 2); the native nfet_03v3_nvt (Vth ~0) is the only device
-* with a usable on/off ratio between Vgs 0.3 V and 0 V.
+* coldstart (fourth attempt): 0.3-0.45 V solar -> empty store.
+* Subthreshold CMOS ring (lvt) + buffers clock a 4-stage cross-coupled (Pelliconi) charge pump whose
+* NMOS switches are native nfet_03v3_nvt; a store-powered latch detector raises CSDONE and cuts the
+* VIN supply of ring and buffers (PMOS header) and isolates the pump from the store.
+* Native devices are essential in the pump: the switch NMOS sees only Vgs = VIN (0.3-0.45 V) when on,
+* with its source up to ~1.2 V above the substrate (body effect). See docs/cells/coldstart.md.
 
-* E/D inverter. Load: native with gate on its source (Vgs = 0, a current source).
-* Driver: three natives stacked on the same gate. At Vin ~ 0 the stack's inner nodes rise and give the
-* upper devices a negative Vgs, so off-current falls far more than on-current. A single 10x-wide
-* driver (the brief's first idea) out-leaks the load at Vin = 0 and the output never rises
-* (measured high 1 mV ss / 10 mV ff). Trip-point gain 1.57 tt at wl/wd = 0.84/0.42,
-* but only 0.78 at ff 85 (see docs/cells/coldstart.md).
-.subckt cs_edinv in out vdd vss wl=0.84 wd=0.42
-XL vdd out out vss sky130_fd_pr__nfet_03v3_nvt w={wl} l=0.8
-XD1 out in a vss sky130_fd_pr__nfet_03v3_nvt w={wd} l=0.8
-XD2 a in b vss sky130_fd_pr__nfet_03v3_nvt w={wd} l=0.8
-XD3 b in vss vss sky130_fd_pr__nfet_03v3_nvt w={wd} l=0.8
-.ends cs_edinv
+* lvt CMOS inverter, sub-threshold at 0.3-0.45 V. Measured per um at |Vgs| = Vds = 0.45 V:
+* NMOS L 1: ss-20 19 nA, tt 105 nA, ff85 411 nA (L 0.35: 10 / 89 / 489 nA; NMOS off-leak ~pA);
+* PMOS L 0.35: ss 153 nA, tt 2.1 uA, ff 7.3 uA, but off-leak (Vgs = 0) at ff 85 145 nA.
+* So the NMOS is wide (L 1) and the PMOS ~1/10 of it (L 0.35): balanced at ss, modest ff leak.
+.subckt cs_inv a y vdd vss wn=8 wp=0.42
+XP y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
+XN y a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=1
+.ends cs_inv
 
-* Dickson transfer device: diode-connected native. Near zero Vth gives ~0 forward drop at nA;
-* the source terminal rides on the pump node, so body effect raises Vth in the upper stages and
-* cuts the reverse (Vgs = 0) leak there.
-.subckt cs_dio a k vss
-XM a a k vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.8
-.ends cs_dio
+* Pelliconi stage: native cross-coupled NMOS pair from the stage input, lvt PMOS pair to the stage
+* output (well on the output). The off native sees Vgs = 0 (its gate is the other node, at the input
+* level) with Vds = Vclk: natives are used at L = 0.8 only (the L = 0.5 bin leaks ~11 uA/um at Vgs = 0)
+* and at the minimum width; from stage 2 on the source sits >= 0.9 V above the substrate and body
+* effect cuts that leak 5-10x more (tt 11 nA/um, ff 150 nA/um at Vsb 0.9; on 6-7 uA/um).
+.subckt cs_pst in out ck ckb vss wn=0.42 wp=6
+XN1 in b a vss sky130_fd_pr__nfet_03v3_nvt w={wn} l=0.8
+XN2 in a b vss sky130_fd_pr__nfet_03v3_nvt w={wn} l=0.8
+XP1 out b a out sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
+XP2 out a b out sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
+XCA a ck sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCB b ckb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+.ends cs_pst
+
+* First stage: its source is VIN (Vsb ~0.4 V only), so each native is a stack of two
+* (off leak at Vgs = 0, Vsb 0.44, per um: tt 25 nA, ff 217 nA, vs 78 / 583 nA single)
+.subckt cs_pst1 in out ck ckb vss wn=0.42 wp=6
+XN1 in b m1 vss sky130_fd_pr__nfet_03v3_nvt w={wn} l=0.8
+XN1B m1 b a vss sky130_fd_pr__nfet_03v3_nvt w={wn} l=0.8
+XN2 in a m2 vss sky130_fd_pr__nfet_03v3_nvt w={wn} l=0.8
+XN2B m2 a b vss sky130_fd_pr__nfet_03v3_nvt w={wn} l=0.8
+XP1 out b a out sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
+XP2 out a b out sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
+XCA a ck sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCB b ckb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+.ends cs_pst1
 
 .subckt coldstart VIN VSTORE VSS CSDONE
-* -- 5-stage ring; ~1 pF per node sets the clock (load current / C), 0.1 pF gave 1.7 MHz at tt
-XR1 r5 r1 VIN VSS cs_edinv
-XR2 r1 r2 VIN VSS cs_edinv
-XR3 r2 r3 VIN VSS cs_edinv
-XR4 r3 r4 VIN VSS cs_edinv
-XR5 r4 r5 VIN VSS cs_edinv
-XCR1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCR2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCR3 r3 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCR4 r4 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCR5 r5 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* -- stop: clamping one ring node to VSS freezes the ring (lvt: off at CSDONE = 0, on at ~1 V)
-XSTP r1 CSDONE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-* -- two phases: the ring swings only ~0.05-0.18 V, two E/D stages per phase restore it
-*    and the wide last stage drives the 3 pump caps of its phase
-XB1 r5 b1 VIN VSS cs_edinv
-XB2 b1 ck VIN VSS cs_edinv wl=6 wd=3
-XB3 r2 b3 VIN VSS cs_edinv
-XB4 b3 ckb VIN VSS cs_edinv wl=6 wd=3
-* -- 6-stage Dickson: 0.3 V + 6 x ~0.2 V of clock leaves margin over 1.0 V
-XD0 VIN p1 VSS cs_dio
-XD1 p1 p2 VSS cs_dio
-XD2 p2 p3 VSS cs_dio
-XD3 p3 p4 VSS cs_dio
-XD4 p4 p5 VSS cs_dio
-XD5 p5 p6 VSS cs_dio
-XD6 p6 po VSS cs_dio
-XC1 p1 ck sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC2 p2 ckb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC3 p3 ck sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC4 p4 ckb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC5 p5 ck sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC6 p6 ckb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* -- output switch: on (Vsg ~ pump output) while CSDONE = 0; Vgs = 0 against the store after done
-XOUT VSTORE CSDONE po VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-* -- store detector: two lvt diodes against an lvt leaker; x low while the store is low,
-*    so CSDONE defaults to 0 (pump on)
-XD1S VSTORE VSTORE d1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-XD2S d1 d1 x VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-XLK x VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
-XI1P xb x VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=1
-XI1N xb x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XI2P CSDONE xb VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=1
+* -- supply header: on while CSDONE = 0 (Vsg = VIN), reverse-biased (Vgs = VSTORE - VIN) after handover
+XHD vdd CSDONE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35
+* -- 5-stage ring, ~0.13 pF MiM per node sets ~100 kHz at ss (drivers finish each swing of their
+*    12 pF in ~2 us there); the ring devices and the buffers are the same lvt types, so the
+*    ring period tracks the driver slew across corners. Taps r4 and r5 (antiphase) feed two equal
+*    tapered chains (fanout ~4), so ck and ckb are complementary with one ring-stage offset.
+XR1 r5 r1 vdd VSS cs_inv wn=10 wp=0.42
+XR2 r1 r2 vdd VSS cs_inv
+XR3 r2 r3 vdd VSS cs_inv
+XR4 r3 r4 vdd VSS cs_inv
+XR5 r4 r5 vdd VSS cs_inv
+XCR1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCR2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR3 r3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR4 r4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCR5 r5 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XA1 r5 a1 vdd VSS cs_inv wn=4 wp=0.42
+XA2 a1 a2 vdd VSS cs_inv wn=15 wp=1.5
+XA3 a2 a3 vdd VSS cs_inv wn=40 wp=4
+XB3 a3 b3 vdd VSS cs_inv wn=40 wp=4
+XA4 a3 ck vdd VSS cs_inv wn=100 wp=24
+XB4 b3 ckb vdd VSS cs_inv wn=100 wp=24
+* -- 4-stage pump from VIN into po, then an output switch to the store
+XP1 VIN p1 ck ckb VSS cs_pst1
+XP2 p1 p2 ck ckb VSS cs_pst
+XP3 p2 p3 ck ckb VSS cs_pst
+XP4 p3 po ck ckb VSS cs_pst
+* -- output switch: regular PMOS (Vgs = 0 leak ~1 pA/um at ff 85, 1.2 V), gate on CSDONE, well on the
+*    store. At an empty store it needs Vsg = po ~ 0.8 V, which the pump (open circuit ~5 x VIN)
+*    supplies: the pump output simply rides that much above the store; the source-well diode
+*    conducts in parallel early on. After handover it isolates the static pump from the store.
+XOUT VSTORE CSDONE po VSTORE sky130_fd_pr__pfet_01v8 w=4 l=0.35
+* -- store detector (store domain). A regular PMOS diode (XDP) from the store into x against a sink of
+*    three stacked natives with gates on VSS (the upper ones see Vgs < 0). The native sink current
+*    rises ~100x from ss -20 to ff 85, which raises the diode drop there and cancels most of the
+*    threshold's Vth drift: measured rising threshold (store ramp 0.9 V/ms) ss -20 1.187 V,
+*    tt 1.200 V, ff 85 1.141 V. x -> inverter XI1 (lvt NMOS input) -> xb -> XI2 -> CSDONE.
+*    Latch: CSDONE turns XLAT on (xb held low) and XI1P2 off (no fight); two more inverters then
+*    open XSWP, which cuts the diode path, so x falls to 0 and nothing conducts (latched store
+*    current 13 pA tt, 0.25 nA ff 85). XI1P2 is lvt so that xb follows the store at low voltage and
+*    CSDONE cannot fire early; XSWP is switched by the delayed copy csd2 so that it only opens after
+*    the latch has taken (switching it by CSDONE directly gave a stuck mid-level at ff).
+XSWP n1 csd2 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XDP x x n1 VSTORE sky130_fd_pr__pfet_01v8 w=4 l=0.5
+XS1 x VSS s1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
+XS2 s1 VSS s3 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
+XS3 s3 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8
+XI1P2 n2 CSDONE VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XI1P xb x n2 VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XI1N xb x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XLAT xb CSDONE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XI2P CSDONE xb VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=2 l=0.5
 XI2N CSDONE xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XI3P csb CSDONE VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XI3N csb CSDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XI4P csd2 csb VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XI4N csd2 csb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+* -- CSDONE hold-down while the store is empty: the header gates (CSDONE) would otherwise follow VIN
+*    through their gate-source capacitance and starve the ring; a 0.5 pF MiM keeps CSDONE near 0,
+*    an lvt NMOS at Vgs = 0 (pA) drains what leaks in
+XCD CSDONE VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCDL CSDONE VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 .ends coldstart

@@ -82,16 +82,55 @@ parameters:
 
   - name: decision_ok
     cell: ceripple
-    description: comparator picks the setting with 3 % more delivered power, both orders, transient noise on
+    description: comparator picks the setting with 3 % more delivered power, both orders, transient noise on, comparator offset 2 mV against it
     brief: "correct choice between two settings 3 % apart"
     spec: {minimum: 1}
     unit: "1=correct"
     bench: tb_ceripple_decision
+    plant: monitor_d8   # divider D = 8 (docs/cells/monitor.md); the converter is the bench's time-scaled stand-in
     conditions: {ISRC: [1e-6, 3e-6, 10e-6, 40e-6], ORDER: [0, 1], DELTA: [0.03]}
-    short: {ISRC: [1e-6, 40e-6], ORDER: [0, 1], DELTA: [0.03]}
+    short: {ISRC: [40e-6], ORDER: [0, 1], DELTA: [0.03]}
+    derived: &decision_rule
+      FSW: "ISRC*3.75e10"
+      KB: "kb(ISRC, FSW, DELTA)"   # ceripple/decision.py: setting B's switch factor for DELTA less power
     corners: [tt/27, ss/-20, ff/85]
     short_corners: [tt/27]
+    timeout: 3000
     mc: {seeds: 10, short_seeds: 0, corners: [tt/27]}
+
+  - name: decision_delta
+    cell: ceripple
+    added: true
+    description: power difference the two settings of the decision bench actually had (measured in the same run); keeps the 3 % test from getting easier by a calibration error
+    brief: null
+    spec: {maximum: 3.3}
+    unit: "%"
+    bench: tb_ceripple_decision
+    plant: monitor_d8
+    conditions: {ISRC: [1e-6, 3e-6, 10e-6, 40e-6], ORDER: [0, 1], DELTA: [0.03]}
+    short: {ISRC: [40e-6], ORDER: [0, 1], DELTA: [0.03]}
+    derived: *decision_rule
+    corners: [tt/27, ss/-20, ff/85]
+    short_corners: [tt/27]
+    timeout: 3000
+    mc: false
+
+  - name: decision_dmin
+    cell: ceripple
+    added: true
+    description: margin of the decision, the smallest power difference the integrated signal still carries past the 2 mV comparator offset (DELTA x 2 mV / |VINT1 - VINT2|)
+    brief: "report the margin"
+    spec: {maximum: 3}
+    unit: "%"
+    bench: tb_ceripple_decision
+    plant: monitor_d8
+    conditions: {ISRC: [1e-6, 3e-6, 10e-6, 40e-6], ORDER: [0, 1], DELTA: [0.03]}
+    short: {ISRC: [40e-6], ORDER: [0, 1], DELTA: [0.03]}
+    derived: *decision_rule
+    corners: [tt/27, ss/-20, ff/85]
+    short_corners: [tt/27]
+    timeout: 3000
+    mc: false
 
   - name: cds_residual
     cell: monitor

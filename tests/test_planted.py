@@ -30,7 +30,10 @@ def caught(row_name, plant, bench):
     real = real_status(row_name)
     if real != "PASS":
         pytest.xfail(f"{row_name} is {real} on the real netlist: the fault test needs a passing design")
-    st, val, note = faultcheck.verdicts(row_name, plant, (CORNER,))[CORNER]
+    v = faultcheck.verdicts(row_name, plant, (CORNER,))
+    assert CORNER in v, f"planted fault {plant}: no verdict at {CORNER}: {v}"
+    st, val, note = v[CORNER]
+    assert not note.startswith("ERROR"), f"planted fault {plant}: the run failed, nothing measured: {note}"
     assert st == "FAIL", f"planted fault {plant} not caught by {row_name}: {st} {val} {note}"
 
 

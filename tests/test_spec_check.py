@@ -111,3 +111,12 @@ def test_not_measured_fails_strict(tmp_path, monkeypatch, spec):
 def test_scale_is_numeric(spec):
     for r in spec["parameters"]:
         assert isinstance(r.get("scale", 1.0), float) or isinstance(r.get("scale", 1), int)
+
+
+def test_error_lines_are_filed_under_their_corner():
+    # sim.run_rows writes "tt/27 {cond} seed=..: why" for a run and "tt/27: why" for a reduction;
+    # both must land on tt/27 (a KeyError on tt/27 once hid a planted-fault run that printed nothing)
+    from ceripple.check import _err_corner
+    assert _err_corner("tt/27 {'ISRC': 1e-06} seed=None: timeout") == "tt/27"
+    assert _err_corner("ff/85: cds_residual: bench printed no METRIC cds_residual") == "ff/85"
+    assert _err_corner("something else") == "-"

@@ -1,0 +1,140 @@
+ceripple decision: monitor + comparator pick the better of two converter settings DELTA apart in power
+*@ cells: monitor comparator
+* Conditions: ISRC (A), FSW (the converter clock at ISRC, spec rule), ORDER (0: the better setting first, on C_INT1; 1: the worse first), DELTA
+* (target power difference), KB (setting B's switch-resistance factor, from ceripple.decision for
+* that DELTA), TB_NZ (1: transient noise on). Run with the monitor_d8 derivation (D = 8).
+*
+* Converter: the bench-only 1:4 stand-in of tb_monitor_transfer (time-scaled to TB_FB = 10 kHz with
+* every cap scaled by TB_F/TB_FB, so the ripple per cycle and V_IN are those of the real converter at
+* TB_F), with its switch resistances scaled by a factor: setting A = 1, setting B = KB. The real scbc
+* cannot be used here: at its own clock the nA integrator needs D = 256 cycles a measurement, and
+* five measurements of the real converter are ~1500 cycles (hours in ngspice); docs/cells/monitor.md.
+* At one clock frequency the charge per cycle, hence the FLY1 ripple, is proportional to the power
+* delivered at the fixed store voltage, which is what the monitor integrates.
+*
+* Sequence (B_j = start of measurement j; controls change a quarter measurement before a boundary,
+* where the monitor latches HOLD and SEL):
+*   j = 0 .. N-1   setting 1, integrate on C_INT1 (SEL 0)
+*   j = N          hold; the setting changes to 2 and the converter settles
+*   j = N+1 .. 2N  setting 2, integrate on C_INT2 (SEL 1)
+*   then hold, FIRE the comparator (INP = VINT1, INN = VINT2; DOUT = 1 if setting 1 integrated more).
+* The powers of both settings are measured in this run over their own integration windows.
+* Noise: one trnoise source in series with FLY1T carrying the sampling kT/C of C_S (0.66 pF: 79 uV)
+* and the OTA's integrated input noise (tb_monitor_noise: 322 uV), a new value every cycle. The clock
+* starts TB_TD = 0.3 cycle late: with the noise grid on the clock's own edges ngspice 45 aborted the
+* run (silently, at the third PH2 fall, also at zero amplitude), and a 1/20-cycle grid ran 8x slower.
+* trnoise interpolates linearly between its points, so the V_low sample (0.28 cycle past a point)
+* has 0.6x the variance, made up by the 1.29 factor; V_high (0.03 past a point) then gets 1.56x its
+* share (conservative). The two samples of one measurement are D/2 cycles apart: independent.
+* Comparator offset: TB_VCMP = 2 mV adverse at its input, ~2x the MC sigma of tb_comparator_offset
+* (1.07 mV, 30 seeds; worst 2.98 mV) -- the decision must hold with the comparator not at its best.
+.param TB_F = {FSW}
+.param TB_FB = 10k
+.param TB_K = {TB_F/TB_FB}
+.param TB_D = {pwr(2, DIV_LOG2)}
+.param TB_N = 4
+.param TB_NR = 8
+.param TB_TNO = {0.02/TB_FB}
+.param TB_TD = {0.3/TB_FB}
+.param TB_TR = {(TB_NR + 0.9)/TB_FB + TB_TD}
+.param TB_B0 = {(TB_NR + TB_D/2 + 1)/TB_FB + TB_TD}
+.param TB_DT = {TB_D/TB_FB}
+.param TB_Q = {0.25*TB_D/TB_FB}
+.param TB_C1 = {TB_B0 + TB_N*TB_DT - TB_Q}
+.param TB_C2 = {TB_B0 + (TB_N+1)*TB_DT - TB_Q}
+.param TB_C3 = {TB_B0 + (2*TB_N+1)*TB_DT - TB_Q}
+.param TB_TF = {TB_B0 + (2*TB_N+1)*TB_DT + 1/TB_FB}
+.param TB_TE = {TB_TF + 1.5/TB_FB}
+.param TB_K1 = {ORDER > 0.5 ? KB : 1}
+.param TB_K2 = {ORDER > 0.5 ? 1 : KB}
+.param TB_NZ = 1
+.param TB_VN = {1.29*TB_NZ*sqrt(1.380649e-23*300/0.66e-12 + 322e-6*322e-6)}
+.param TB_VCMP = 2m
+.csparam TB_B0 = {TB_B0}
+.csparam TB_DT = {TB_DT}
+.csparam TB_N = {TB_N}
+.csparam TB_TF = {TB_TF}
+.csparam TB_TE = {TB_TE}
+.csparam TB_FB = {TB_FB}
+.csparam TB_VCMP = {TB_VCMP}
+
+Xsol vin 0 solar iph={ISRC}
+CIN vin 0 {0.2n*TB_K}
+VST vst 0 1.2
+* delivered charge integrated by the solver (as in tb_monitor_transfer)
+Bq 0 qdel I = i(VST)
+Cq qdel 0 1n
+Rq qdel 0 1e18
+.ic v(qdel)=0
+* the setting changes at TB_C1 (a time expression: a control node V(ks) in these B sources made
+* ngspice crawl at ns steps from t = 0)
+.func gsw(x) {1/(200*(time < TB_C1 ? TB_K1 : TB_K2)*(1+exp(-(x-0.6)*40))) + 1e-12}
+B11 f1t vin I = V(f1t,vin)*gsw(V(ph1))
+B12 f1b 0 I = V(f1b)*gsw(V(ph1))
+B13 f2t vin I = V(f2t,vin)*gsw(V(ph1))
+B14 f2b 0 I = V(f2b)*gsw(V(ph1))
+B15 f3t vin I = V(f3t,vin)*gsw(V(ph1))
+B16 f3b 0 I = V(f3b)*gsw(V(ph1))
+B21 f1b vin I = V(f1b,vin)*gsw(V(ph2))
+B22 f1t f2b I = V(f1t,f2b)*gsw(V(ph2))
+B23 f2t f3b I = V(f2t,f3b)*gsw(V(ph2))
+B24 f3t vst I = V(f3t,vst)*gsw(V(ph2))
+C1 f1t f1b {43.2p*TB_K}
+C2 f2t f2b {43.2p*TB_K}
+C3 f3t f3b {43.2p*TB_K}
+.ic v(vin)=0.30 v(f1t)=0.30 v(f1b)=0 v(f2t)=0.30 v(f2b)=0 v(f3t)=0.30 v(f3b)=0
+VP1 ph1 0 PULSE(0 1.2 {TB_TD} 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
+VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB + TB_TD} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
+VNZ f1t f1tn trnoise({TB_VN} {1/TB_FB} 0 0)
+
+* Without these the divider flips state in ngspice 45 on large time steps (docs/cells/monitor.md)
+.option chgtol=1e-18 abstol=1e-15 reltol=1e-4
+VDDM vdd 0 1.2
+IBM vdd ibias 5n
+VRST rst 0 PULSE(1.2 0 {TB_TR} 1n 1n 1 2)
+VHOLD hold 0 PWL(0 0 {TB_C1} 0 {TB_C1 + 1n} 1.2 {TB_C2} 1.2 {TB_C2 + 1n} 0 {TB_C3} 0 {TB_C3 + 1n} 1.2)
+VSEL sel 0 PWL(0 0 {TB_C2} 0 {TB_C2 + 1n} 1.2)
+XMON vdd 0 ibias ph1 ph2 f1tn f1b rst sel hold vint1 vint2 monitor
+* comparator bias pin as a mirror output (the cell ends it on a gate; see tb_ceripple_power)
+BIC vdd ibc I = 5n*(1 - exp(-(v(vdd) - v(ibc))/0.05))
+VFIRE fire 0 PULSE(0 1.2 {TB_TF} 10n 10n {0.5/TB_FB} 1)
+* the comparator's offset at the allowed worst case, against the right answer: added to INN when
+* setting 1 is the better one (ORDER 0), to INP when it is the worse (ORDER 1)
+VCP cinp vint1 {ORDER > 0.5 ? TB_VCMP : 0}
+VCN cinn vint2 {ORDER > 0.5 ? 0 : TB_VCMP}
+XCMP vdd 0 ibc cinp cinn fire dout comparator
+
+.control
+option interp
+let tmax = 0.05/TB_FB
+tran $&tmax $&TB_TE
+let b0 = TB_B0
+let b1 = TB_B0 + TB_N*TB_DT
+let b2 = TB_B0 + (TB_N+1)*TB_DT
+let b3 = TB_B0 + (2*TB_N+1)*TB_DT
+meas tran qa0 find v(qdel) at=$&b0
+meas tran qa1 find v(qdel) at=$&b1
+meas tran qb0 find v(qdel) at=$&b2
+meas tran qb1 find v(qdel) at=$&b3
+let p1 = 1.2e-9*(qa1 - qa0)/(b1 - b0)
+let p2 = 1.2e-9*(qb1 - qb0)/(b3 - b2)
+let tpre = TB_TF - 0.1/TB_FB
+meas tran v1 find v(vint1) at=$&tpre
+meas tran v2 find v(vint2) at=$&tpre
+let trd = TB_TE - 0.05/TB_FB
+meas tran vd find v(dout) at=$&trd
+let dv = v1 - v2
+let want = p1 > p2
+let got = vd > 0.6
+let ok = want eq got
+let dlt = 100*abs(p1 - p2)/max(p1, p2)
+echo "# setting 1: $&p1 W, setting 2: $&p2 W, VINT1-VINT2 = $&dv V, DOUT = $&vd V"
+echo METRIC decision_ok $&ok
+let dmin = DELTA*100*TB_VCMP/max(abs(dv), 1e-9)
+echo METRIC decision_dmin $&dmin
+echo METRIC decision_delta $&dlt
+echo METRIC decision_vdiff $&dv
+echo METRIC decision_p1 $&p1
+echo METRIC decision_p2 $&p2
+.endc
+.end
