@@ -51,6 +51,8 @@ signoff: install ## the main job: sizing search (report), full-form benches, DRC
 	$(PY) -m ceripple.sizing --out build/sizing/params.spice
 	$(PY) -m ceripple sim --form full --view schematic
 	-$(MAKE) drc lvs pex
+	# post-layout: every row whose cells have an extracted view (the datasheet lists both views)
+	-$(PY) -m ceripple sim --form full --view pex
 	$(PY) -m ceripple check --strict
 
 test: install ## CI: unit tests and layout sign-off, short-form benches at the spec's corners, planted faults, ratchet check

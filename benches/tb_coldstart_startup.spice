@@ -7,7 +7,10 @@ VIS vin vin_c 0
 XCS vin_c vstore 0 csdone coldstart
 CST vstore 0 {CSTORE}
 .ic v(vstore)=0 v(vin)=0
-.option method=gear reltol=3e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15
+* method=trap: with Gear and long steps the ring's unstable start-up equilibrium is integrated as
+* stable (BDF damps growing modes when h*lambda is large), so a ring that starts in trap and in
+* reality (noise) sat still at ff 85 in Gear with a 100-200 ns step.
+.option method=trap reltol=3e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .control
 * max step 200 ns: about 1/20 of the clock period expected at tt with 0.8 pF ring nodes; a 20 ms run
 * then takes ~95 s at tt. ff clocks faster and would need a finer step.

@@ -206,6 +206,22 @@ def select(spec, cell=None, only=None):
     return rows
 
 
+def _has_view(row: dict, view: str) -> bool:
+    """A row runs on an extracted view only if every cell its bench uses has one and no schematic-only
+    derivation is needed; otherwise it is said why (and it stays NOT MEASURED in that view)."""
+    if row["bench"].startswith(("py:", "signoff:")):
+        return False
+    if row.get("plant"):
+        print(f"sim: {row['name']}: needs derivation {row['plant']} (schematic only) -> not run on {view}")
+        return False
+    text = (ROOT / "benches" / f"{row['bench']}.spice").read_text()
+    missing = [c for c in spice.cells_of(text) if not spice.view_file(c, view).is_file()]
+    if missing:
+        print(f"sim: {row['name']}: no {view} view of {', '.join(missing)} (make pex) -> not run on {view}")
+        return False
+    return True
+
+
 def main(a) -> int:
     try:
         spice.pdk_root()
@@ -216,6 +232,8 @@ def main(a) -> int:
         rows = [r for r in rows if r["bench"].startswith(("py:", "signoff:"))
                 or (ROOT / "benches" / f"{r['bench']}.spice").is_file()
                 or print(f"sim: {r['name']}: bench {r['bench']} does not exist yet -> NOT MEASURED")]
+        if a.view != "schematic":
+            rows = [r for r in rows if _has_view(r, a.view)]
         out = run_rows(rows, a.form, a.view, corners, a.jobs)
     except (spice.SpiceError, specfile.SpecError, faults.FaultError) as e:
         print(f"ceripple sim: {e}", file=sys.stderr)

@@ -19,7 +19,7 @@ XN y a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=1
 * level) with Vds = Vclk: natives are used at L = 0.8 only (the L = 0.5 bin leaks ~11 uA/um at Vgs = 0)
 * and at the minimum width; from stage 2 on the source sits >= 0.9 V above the substrate and body
 * effect cuts that leak 5-10x more (tt 11 nA/um, ff 150 nA/um at Vsb 0.9; on 6-7 uA/um).
-.subckt cs_pst in out ck ckb vss wn=0.42 wp=6
+.subckt cs_pst in out ck ckb vss wn=0.42 wp=10
 XN1 in b a vss sky130_fd_pr__nfet_03v3_nvt w={wn} l=0.8
 XN2 in a b vss sky130_fd_pr__nfet_03v3_nvt w={wn} l=0.8
 XP1 out b a out sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
@@ -30,7 +30,7 @@ XCB b ckb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * First stage: its source is VIN (Vsb ~0.4 V only), so each native is a stack of two
 * (off leak at Vgs = 0, Vsb 0.44, per um: tt 25 nA, ff 217 nA, vs 78 / 583 nA single)
-.subckt cs_pst1 in out ck ckb vss wn=0.42 wp=6
+.subckt cs_pst1 in out ck ckb vss wn=0.42 wp=10
 XN1 in b m1 vss sky130_fd_pr__nfet_03v3_nvt w={wn} l=0.8
 XN1B m1 b a vss sky130_fd_pr__nfet_03v3_nvt w={wn} l=0.8
 XN2 in a m2 vss sky130_fd_pr__nfet_03v3_nvt w={wn} l=0.8
@@ -43,7 +43,7 @@ XCB b ckb sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 .subckt coldstart VIN VSTORE VSS CSDONE
 * -- supply header: on while CSDONE = 0 (Vsg = VIN), reverse-biased (Vgs = VSTORE - VIN) after handover
-XHD vdd CSDONE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35
+XHD vdd CSDONE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35
 * -- 5-stage ring, ~0.13 pF MiM per node sets ~100 kHz at ss (drivers finish each swing of their
 *    12 pF in ~2 us there); the ring devices and the buffers are the same lvt types, so the
 *    ring period tracks the driver slew across corners. Taps r4 and r5 (antiphase) feed two equal
@@ -59,11 +59,11 @@ XCR3 r3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCR4 r4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCR5 r5 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XA1 r5 a1 vdd VSS cs_inv wn=4 wp=0.42
-XA2 a1 a2 vdd VSS cs_inv wn=15 wp=1.5
-XA3 a2 a3 vdd VSS cs_inv wn=40 wp=4
-XB3 a3 b3 vdd VSS cs_inv wn=40 wp=4
-XA4 a3 ck vdd VSS cs_inv wn=100 wp=24
-XB4 b3 ckb vdd VSS cs_inv wn=100 wp=24
+XA2 a1 a2 vdd VSS cs_inv wn=15 wp=3
+XA3 a2 a3 vdd VSS cs_inv wn=40 wp=10
+XB3 a3 b3 vdd VSS cs_inv wn=40 wp=10
+XA4 a3 ck vdd VSS cs_inv wn=100 wp=36
+XB4 b3 ckb vdd VSS cs_inv wn=100 wp=36
 * -- 4-stage pump from VIN into po, then an output switch to the store
 XP1 VIN p1 ck ckb VSS cs_pst1
 XP2 p1 p2 ck ckb VSS cs_pst

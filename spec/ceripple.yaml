@@ -76,8 +76,10 @@ parameters:
     conditions: {ISRC: [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
     short: {ISRC: [1e-6, 10e-6, 40e-6]}
     corners: [tt/27, ss/-20, ff/85]
-    short_corners: [tt/27]
-    timeout: 400
+    # not in the CI form: three ~7 min runs on 2 cores timed out there (400 s), and the figure is not
+    # trusted yet (docs/cells/monitor.md, "Intermittent wrong integration"); make signoff runs it
+    short_corners: []
+    timeout: 1800
     mc: false
 
   - name: decision_ok
