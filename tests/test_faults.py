@@ -14,12 +14,16 @@ def test_pex_not_supported():
         faults.derive("csample_quarter", view="pex")
 
 
-def test_csample_quarter_shrinks_area(tmp_path):
-    src = tmp_path / "n"
-    src.mkdir()
-    (src / "params.spice").write_text(".param CS_W=18 CS_L=18\n")
-    out = faults.derive("csample_quarter", src=src)
-    assert "CS_W=9" in (out / "params.spice").read_text() and "CS_L=9" in (out / "params.spice").read_text()
+def test_csample_quarter_shrinks_area():
+    # on the real netlist: C_S halved on both sides, and the decision bench's D = 8 divider stacked on
+    import re
+    from ceripple.spice import ROOT
+    real = (ROOT / "netlist" / "params.spice").read_text()
+    w, l = (float(re.search(rf"\b{k}=(\d+(?:\.\d+)?)", real).group(1)) for k in ("CS_W", "CS_L"))
+    out = faults.derive("csample_quarter")
+    p = (out / "params.spice").read_text()
+    assert f"CS_W={w / 2:g}" in p and f"CS_L={l / 2:g}" in p
+    assert not re.search(r"^XC3\s", (out / "monitor.spice").read_text(), re.M)
 
 
 def test_pattern_must_match(tmp_path):
