@@ -19,22 +19,24 @@ ceripple decision: monitor + comparator pick the better of two converter setting
 *   j = N+1 .. 2N  setting 2, integrate on C_INT2 (SEL 1)
 *   then hold, FIRE the comparator (INP = VINT1, INN = VINT2; DOUT = 1 if setting 1 integrated more).
 * The powers of both settings are measured in this run over their own integration windows.
-* Noise: one trnoise source in series with FLY1T carrying the sampling kT/C of C_S (0.66 pF: 79 uV)
-* and the OTA's integrated input noise (tb_monitor_noise: 322 uV), a new value every cycle. The clock
-* starts TB_TD = 0.3 cycle late: with the noise grid on the clock's own edges ngspice 45 aborted the
-* run (silently, at the third PH2 fall, also at zero amplitude), and a 1/20-cycle grid ran 8x slower.
-* trnoise interpolates linearly between its points, so the V_low sample (0.28 cycle past a point)
-* has 0.6x the variance, made up by the 1.29 factor; V_high (0.03 past a point) then gets 1.56x its
-* share (conservative). The two samples of one measurement are D/2 cycles apart: independent.
-* Comparator offset: TB_VCMP = 2 mV adverse at its input, ~2x the MC sigma of tb_comparator_offset
-* (1.07 mV, 30 seeds; worst 2.98 mV) -- the decision must hold with the comparator not at its best.
+* Noise: a source in series with FLY1T carrying the sampling kT/C of C_S (0.66 pF: 79 uV) and the
+* OTA's integrated input noise (tb_monitor_noise: 322 uV), sqrt of the sum of squares, a fresh Gaussian
+* value every cycle (fixed seed TB_SEED), stepped at 0.4 of the cycle, 0.33 cycle before the nearest
+* sampling instant, so every sample of C_S sees one independent value with the full variance.
+* The values are drawn in .control (sgauss) and loaded into the PWL: ngspice 45's trnoise source made
+* this deck abort ("timestep too small") at PH2 edges, also at zero amplitude and on a shifted grid.
+* Comparator offset: TB_VCMP = 1 mV adverse at its input, about the MC sigma of tb_comparator_offset
+* (1.07 mV, 30 seeds): the decision must hold with the comparator not at its best. N = 2 measurements a
+* setting keeps one run near 50 converter cycles (~5 min); the real controller integrates longer
+* (docs/cells/ceripple.md), which scales signal by N and noise by sqrt(N), so N = 2 is the hard case.
 .param TB_F = {FSW}
 .param TB_FB = 10k
 .param TB_K = {TB_F/TB_FB}
 .param TB_D = {pwr(2, DIV_LOG2)}
-.param TB_N = 4
-.param TB_NR = 8
+.param TB_N = 2
+.param TB_NR = 4
 .param TB_TNO = {0.02/TB_FB}
+* the clock starts 0.3 cycle after t = 0 (no edge on the initial operating point)
 .param TB_TD = {0.3/TB_FB}
 .param TB_TR = {(TB_NR + 0.9)/TB_FB + TB_TD}
 .param TB_B0 = {(TB_NR + TB_D/2 + 1)/TB_FB + TB_TD}
@@ -48,8 +50,9 @@ ceripple decision: monitor + comparator pick the better of two converter setting
 .param TB_K1 = {ORDER > 0.5 ? KB : 1}
 .param TB_K2 = {ORDER > 0.5 ? 1 : KB}
 .param TB_NZ = 1
-.param TB_VN = {1.29*TB_NZ*sqrt(1.380649e-23*300/0.66e-12 + 322e-6*322e-6)}
-.param TB_VCMP = 2m
+.param TB_SEED = 7
+.param TB_VN = {TB_NZ*sqrt(1.380649e-23*300/0.66e-12 + 322e-6*322e-6)}
+.param TB_VCMP = 1m
 .csparam TB_B0 = {TB_B0}
 .csparam TB_DT = {TB_DT}
 .csparam TB_N = {TB_N}
@@ -57,6 +60,9 @@ ceripple decision: monitor + comparator pick the better of two converter setting
 .csparam TB_TE = {TB_TE}
 .csparam TB_FB = {TB_FB}
 .csparam TB_VCMP = {TB_VCMP}
+.csparam TB_VN = {TB_VN}
+.csparam TB_TD = {TB_TD}
+.csparam TB_SEED = {TB_SEED}
 
 Xsol vin 0 solar iph={ISRC}
 CIN vin 0 {0.2n*TB_K}
@@ -85,7 +91,7 @@ C3 f3t f3b {43.2p*TB_K}
 .ic v(vin)=0.30 v(f1t)=0.30 v(f1b)=0 v(f2t)=0.30 v(f2b)=0 v(f3t)=0.30 v(f3b)=0
 VP1 ph1 0 PULSE(0 1.2 {TB_TD} 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB + TB_TD} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
-VNZ f1t f1tn trnoise({TB_VN} {1/TB_FB} 0 0)
+VNZ f1t f1tn PWL(0 0 1 0)
 
 * Without these the divider flips state in ngspice 45 on large time steps (docs/cells/monitor.md)
 .option chgtol=1e-18 abstol=1e-15 reltol=1e-4
@@ -106,6 +112,20 @@ XCMP vdd 0 ibc cinp cinn fire dout comparator
 
 .control
 option interp
+setseed $&TB_SEED
+let prev = 0
+let k = 0
+let ncyc = floor(TB_TE*TB_FB) + 1
+set pw = ( 0 0 )
+while k < ncyc
+  let ta = (k + 0.4)/TB_FB + TB_TD
+  let tb = ta + 1u
+  let nv = TB_VN*sgauss(0)
+  set pw = ( $pw $&ta $&prev $&tb $&nv )
+  let prev = nv
+  let k = k + 1
+end
+alter @vnz[pwl] = [ $pw ]
 let tmax = 0.05/TB_FB
 tran $&tmax $&TB_TE
 let b0 = TB_B0

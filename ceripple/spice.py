@@ -165,7 +165,10 @@ def run(job: Job) -> Result:
     (rundir / "deck.spice").write_text(deck)
     t0 = time.time()
     try:
-        p = subprocess.run([exe, "-b", "deck.spice"], cwd=rundir, capture_output=True,
+        # one thread per ngspice: run_many already fills every core with jobs, and ngspice's OpenMP
+        # threads on top of that oversubscribe the machine (load 20 on 8 cores, runs slowed several x)
+        env = {**os.environ, "OMP_NUM_THREADS": os.environ.get("CERIPPLE_OMP_THREADS", "1")}
+        p = subprocess.run([exe, "-b", "deck.spice"], cwd=rundir, capture_output=True, env=env,
                            text=True, timeout=job.timeout, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{rundir.name}: timeout after {job.timeout:.0f} s")

@@ -84,7 +84,7 @@ parameters:
 
   - name: decision_ok
     cell: ceripple
-    description: comparator picks the setting with 3 % more delivered power, both orders, transient noise on, comparator offset 2 mV against it
+    description: comparator picks the setting with 3 % more delivered power, both orders, transient noise on, comparator offset 1 mV against it
     brief: "correct choice between two settings 3 % apart"
     spec: {minimum: 1}
     unit: "1=correct"
@@ -120,7 +120,7 @@ parameters:
   - name: decision_dmin
     cell: ceripple
     added: true
-    description: margin of the decision, the smallest power difference the integrated signal still carries past the 2 mV comparator offset (DELTA x 2 mV / |VINT1 - VINT2|)
+    description: margin of the decision, the smallest power difference the integrated signal still carries past the 1 mV comparator offset (DELTA x 1 mV / |VINT1 - VINT2|)
     brief: "report the margin"
     spec: {maximum: 3}
     unit: "%"

@@ -157,3 +157,19 @@ fit 60 min on 2 cores: the chain power row runs 40 µA at tt only (one chain run
 and ss stay in `make signoff`), linearity at tt (3 currents), CDS at tt and ff 85. The monitor benches run
 on the `monitor_d8` derivation (divider 8 instead of 256 cycles); docs/cells/monitor.md argues why
 per-measurement figures do not depend on D while the OTA settles within D/2 − 2 cycles.
+
+## 9. Monitor power measured against the 60 nW row (issue 6)
+
+Measured (tb_ceripple_power, real netlist with the D = 256 divider, real converter, tt 27 °C, 2026-12-16):
+32.7 nW at 1 µA (f_sw 37.5 kHz) — PASS — and 114 nW at 40 µA (f_sw 1.5 MHz) — FAIL by 54 nW.
+The difference, 81 nW over 1.46 MHz, is 56 fJ per converter cycle, i.e. ~39 fF switched rail-to-rail at
+1.2 V every cycle. The static part (~25 nW: OTA 5 nA tail and its mirror, the 2.5 nA VR follower and bias
+leg) is what remains at 1 µA. The per-cycle energy is not the divider's first stage alone (~6 fF a node,
+section 5): the sequencer flip-flops XFA, XFB (clocked by PH1) and XFA2 (PH2) are static 7474-type cells
+whose internal nodes toggle on every clock edge even when their input does not change, so four
+flip-flops, not one, switch every cycle. The model's 35 fJ·f assumed only the counter's first stage.
+The fix is architectural (clock the three sequencer flops only in the cycles around a qt edge, or a
+lower-energy first stage) and is not made in this session; the row stays FAIL at 40 µA with this
+number. The limit is not moved: at 1 µA the block meets it, and the brief's 60 nW is the design target.
+With D = 8 (bench derivation) the same bench gives 102 nW at 10 µA (f 375 kHz), i.e. the sampling and
+transfer events, 32× more frequent there, add little: the always-clocked flops dominate.

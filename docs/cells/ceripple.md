@@ -1,0 +1,41 @@
+# ceripple (top level): the 3 % decision and the tracking power
+
+`.subckt ceripple` in `netlist/ceripple.spice` wires `scbc`, `monitor`, `comparator` and `coldstart` on one
+store. Two benches exercise the chain (issue 6); the figures are in the datasheet, the reasoning here.
+
+## Tracking power: `tb_ceripple_power` (rows monitor_power, mppt_overhead)
+Real converter (`scbc`, solar model, ideal 1.2 V store) + real `monitor` (D = 256) + `comparator` on their
+own ideal 1.2 V source, so their current is measured alone; one divider period averaged after 24 settling
+cycles, one comparator decision inside it. Numbers and the reason for the 40 µA FAIL:
+`docs/hand_analysis.md` section 9.
+
+## The decision: `tb_ceripple_decision` (rows decision_ok, decision_delta, decision_dmin)
+What it proves: two converter settings whose delivered power differs by DELTA = 3 % are integrated in turn
+on C_INT1 and C_INT2 by the real monitor and compared by the real comparator, and the comparator picks the
+better one, in both orders, with noise on and with the comparator's offset set against the right answer.
+
+- **Converter: a bench stand-in, not `scbc`.** At its own clock the nA integrator needs D = 256 cycles a
+  measurement; five measurements of the real converter are ~1500 cycles of a 1.5 MHz switcher with the
+  monitor's tight tolerances (hours in ngspice). The stand-in is the 1:4 series-parallel network of
+  `tb_monitor_transfer` (smooth 200 Ω conductances, the real 43.2 pF caps scaled by TB_F/TB_FB) run at
+  TB_FB = 10 kHz, with TB_F = FSW of the converter rule (3.75e10·ISRC), so the ripple per cycle and V_IN are
+  those of the real converter. The monitor runs with D = 8 (derivation `monitor_d8`, argued in
+  docs/cells/monitor.md). The real-converter chain is exercised by the power bench.
+- **The two settings**: the stand-in's switch resistance, ×1 (A) and ×KB (B). A larger resistance moves V_IN
+  away from the cell's MPP, so less power is delivered; `ceripple/decision.py` finds KB for (1 − DELTA) of
+  A's power from the stand-in alone (`tb_ceripple_standin`, a 34-point KS sweep, cached in build/). At one
+  clock frequency the charge per cycle, hence the FLY1 ripple, is proportional to the delivered power, so
+  this is the monitor's real task. The bench measures both powers again in its own run
+  (`decision_delta`, must stay ≤ 3.3 %: a calibration error cannot make the test easier unseen).
+- **Sequence**: reset, N = 2 measurements of setting 1 on C_INT1, one held measurement while the setting
+  changes and the converter settles, N = 2 of setting 2 on C_INT2, hold, FIRE. ORDER 0 puts the better
+  setting first, ORDER 1 second.
+- **Noise**: a Gaussian value per cycle (sampling kT/C of C_S and the OTA's integrated input noise,
+  332 µV rms) in series with FLY1T, drawn in the bench's .control with a fixed seed.
+- **Comparator offset**: 1 mV (about its MC σ, 1.07 mV) added against the right answer.
+- `decision_dmin` = DELTA × 1 mV / |VINT1 − VINT2|: the power difference at which the integrated
+  signal would only equal the planted comparator offset (the margin the issue asks for).
+
+## Planted fault
+`csample_quarter` (C_S with both sides halved, stacked on `monitor_d8`): the signal drops ~4×, under the
+1 mV offset, and decision_ok must become 0 (tests/test_planted.py).
