@@ -104,5 +104,6 @@ let g = dv0/(TB_N*rip)
 let res = (dvos - dv0)/(TB_N*g)
 echo "# ripple=$&rip dV(VOS)=$&dvos dV(0)=$&dv0 gain/measurement=$&g (C_S/C_INT ~0.20)"
 echo METRIC cds_residual $&res
+echo METRIC monitor_gain $&g
 .endc
 .end

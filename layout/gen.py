@@ -90,22 +90,85 @@ TAP_EVERY = 2000  # internal units (10 um): a tap strap at least this often alon
 STRAP_GAP = 320   # device-to-strap-centre clearance
 
 
+def matched_pairs(devices: list[dict]) -> dict[str, str]:
+    """Matched pairs among the chunked transistors: same kind, model, W, L, fingers and m, the same
+    source and bulk net, different gate and drain nets (a differential pair). Returns {first: second}
+    in netlist order; each device is in at most one pair."""
+    def key(d):
+        return (d["kind"], d["model"], d["w"], d["l"], d["nf"], d["m"], d["nets"]["s"], d["nets"]["b"])
+    cand = [d for d in devices if d["kind"] != "cap" and d["nf"] > CHUNK_NF]
+    pairs, used = {}, set()
+    for i, a in enumerate(cand):
+        if a["name"] in used:
+            continue
+        for b in cand[i + 1:]:
+            if (b["name"] not in used and key(a) == key(b) and a["nets"]["g"] != b["nets"]["g"]
+                    and a["nets"]["d"] != b["nets"]["d"]):
+                pairs[a["name"]] = b["name"]
+                used |= {a["name"], b["name"]}
+                break
+    return pairs
+
+
+def chunk_sizes(nf: int, even: bool = False) -> list[int]:
+    """Fingers per chunk. A single device: CHUNK_NF, CHUNK_NF, ..., rest. A matched pair: an even
+    number of chunks (the common-centroid pattern needs one) as equal as possible, the larger ones
+    placed symmetrically from both ends so each side's finger centroid stays in the middle."""
+    if not even:
+        out, left = [], nf
+        while left > 0:
+            out.append(min(CHUNK_NF, left))
+            left -= out[-1]
+        return out
+    k = -(-nf // CHUNK_NF)
+    if k % 2 and nf > k:
+        k += 1
+    base, rem = divmod(nf, k)
+    sizes = [base] * k
+    for i in range(rem):              # outermost first, alternating ends
+        sizes[i // 2 if i % 2 == 0 else k - 1 - i // 2] += 1
+    return sizes
+
+
+def centroid_order(n: int) -> list[int]:
+    """Side (0 = A, 1 = B) of each of 2n chunk slots: ABBA ABBA ... (common centroid for even n;
+    an odd n ends with AB)."""
+    out = []
+    for i in range(n):
+        out += [0, 1] if i % 2 == 0 else [1, 0]
+    return out
+
+
 def units(devices: list[dict]) -> list[dict]:
     """Transistors as drawn: a device of more than CHUNK_NF fingers becomes parallel chunks
-    (netgen merges parallel devices back into the schematic's one W)."""
+    (netgen merges parallel devices back into the schematic's one W). The chunks of a matched pair
+    (see matched_pairs) are interleaved in a common-centroid row ABBA ABBA ... at the place of the
+    pair's first device, so both halves see the same wiring, tail strap and row position."""
+    def chunks(d, sizes):
+        out = []
+        for k, n in enumerate(sizes):
+            out.append(dict(d, unit=f"{d['name']}_{k}", part=k, nf=n, w=d["w"] * n / d["nf"]))
+        return out
+    pairs = matched_pairs(devices)
+    second = set(pairs.values())
+    byname = {d["name"]: d for d in devices}
     out = []
     for d in devices:
-        if d["kind"] == "cap":
+        if d["kind"] == "cap" or d["name"] in second:
+            continue
+        if d["name"] in pairs:
+            b = byname[pairs[d["name"]]]
+            sizes = chunk_sizes(d["nf"], even=True)
+            ca, cb = chunks(d, sizes), chunks(b, sizes)
+            for i, side in enumerate(centroid_order(len(sizes))):
+                slot = i // 2
+                c = (ca if side == 0 else cb)[slot]
+                out.append(dict(c, pair=(d["name"], b["name"])))
             continue
         if d["nf"] <= CHUNK_NF:
             out.append(dict(d, unit=d["name"], part=0))
             continue
-        left, k = d["nf"], 0
-        while left > 0:
-            n = min(CHUNK_NF, left)
-            out.append(dict(d, unit=f"{d['name']}_{k}", part=k, nf=n, w=d["w"] * n / d["nf"]))
-            left -= n
-            k += 1
+        out += chunks(d, chunk_sizes(d["nf"]))
     return out
 
 
@@ -427,6 +490,19 @@ def cmd_assemble(cell: str) -> Path:
             t.lines.append(f"box values {um(cx)} {um(cy)} {um(cx)} {um(cy)}")
             t.lines.append(f"label {p} c metal1")
             t.lines.append(f"port make {i}")
+    # internal nets keep their schematic names in the extraction (the benches probe e.g. xa.outp in
+    # the pex view too): a plain label (no port) on the net's column, else on its first metal2 track
+    for n in nets_ch:
+        if n in net["ports"] or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", n):
+            continue
+        if n in colx:
+            cx = colx[n]
+            cy = min(track_y(ch, trk[(ch, n)]) for ch in nets_ch[n]) - V1 // 2 - 50
+            layer = "metal1"
+        else:
+            ch = sorted(nets_ch[n])[0]
+            cx, cy, layer = min(track_x[(ch, n)]), track_y(ch, trk[(ch, n)]), "metal2"
+        t.lines += [f"box values {um(cx)} {um(cy)} {um(cx)} {um(cy)}", f"label {n} c {layer}"]
     t.lines += ["select clear", "cd ..", f"save {cell}", f"gds write {cell}"]
     p = TMP / f"{cell}_assemble.tcl"
     p.write_text("\n".join(t.lines) + "\n")

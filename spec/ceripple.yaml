@@ -96,7 +96,9 @@ parameters:
       FSW: "ISRC*3.75e10"
       KB: "kb(ISRC, FSW, DELTA)"   # ceripple/decision.py: setting B's switch factor for DELTA less power
     corners: [tt/27, ss/-20, ff/85]
-    short_corners: [tt/27]
+    # make signoff only: one run is ~50 stand-in cycles of the monitor at D = 8, 30+ CPU-minutes
+    # (docs/cells/ceripple.md); in CI the C_S fault is caught by monitor_gain instead
+    short_corners: []
     timeout: 3000
     mc: {seeds: 10, short_seeds: 0, corners: [tt/27]}
 
@@ -113,7 +115,7 @@ parameters:
     short: {ISRC: [40e-6], ORDER: [0, 1], DELTA: [0.03]}
     derived: *decision_rule
     corners: [tt/27, ss/-20, ff/85]
-    short_corners: [tt/27]
+    short_corners: []
     timeout: 3000
     mc: false
 
@@ -130,7 +132,7 @@ parameters:
     short: {ISRC: [40e-6], ORDER: [0, 1], DELTA: [0.03]}
     derived: *decision_rule
     corners: [tt/27, ss/-20, ff/85]
-    short_corners: [tt/27]
+    short_corners: []
     timeout: 3000
     mc: false
 
@@ -144,6 +146,24 @@ parameters:
     abs: true
     bench: tb_monitor_cds
     plant: ota_offset   # the offset source, plus the D = 8 divider for a short transient
+    conditions: {VOS: [5e-3, -5e-3]}
+    short: {VOS: [5e-3]}
+    corners: [tt/27, ss/-20, ff/85]
+    short_corners: [tt/27, ff/85]
+    timeout: 1200
+    mc: false
+
+  - name: monitor_gain
+    cell: monitor
+    added: true
+    description: integrator step per measurement over the sampled FLY1 ripple (about C_S/C_INT), from the CDS bench's runs
+    brief: null
+    # floor from the decision budget (docs/hand_analysis.md section 10): 3 % of the ripple x g x N must
+    # clear the comparator's 3-sigma offset; below 0.1 it does not for an 8-measurement window
+    spec: {minimum: 0.1}
+    unit: V/V
+    bench: tb_monitor_cds
+    plant: ota_offset
     conditions: {VOS: [5e-3, -5e-3]}
     short: {VOS: [5e-3]}
     corners: [tt/27, ss/-20, ff/85]

@@ -42,7 +42,10 @@ def test_cds_swap_tied_off_is_caught():
 
 
 def test_csample_quarter_is_caught():
-    caught("decision_ok", "csample_quarter", "tb_ceripple_decision")
+    # C_S / 4 cuts the integrator gain C_S/C_INT ~4x, below the floor the 3 % decision needs
+    # (docs/hand_analysis.md section 10). The decision bench itself (tb_ceripple_decision, 30+ CPU-min a
+    # run) is in make signoff; the CI form catches the fault on the gain row of the CDS bench.
+    caught("monitor_gain", "csample_quarter", "tb_monitor_cds")
 
 
 def test_native_replaced_is_caught():

@@ -173,3 +173,15 @@ lower-energy first stage) and is not made in this session; the row stays FAIL at
 number. The limit is not moved: at 1 µA the block meets it, and the brief's 60 nW is the design target.
 With D = 8 (bench derivation) the same bench gives 102 nW at 10 µA (f 375 kHz), i.e. the sampling and
 transfer events, 32× more frequent there, add little: the always-clocked flops dominate.
+
+## 10. The integrator-gain floor (row monitor_gain, added)
+
+The decision compares two windows of N measurements. With the converter rule f_sw = 3.75e10·I_SRC the
+charge per cycle per flying cap is I_SRC/(4 f_sw) = 6.7 pC whatever the light, so the FLY1 ripple is
+≈ 6.7 pC / 43.2 pF = 154 mV at every current; one measurement adds g × 154 mV to C_INT (g ≈ C_S/C_INT,
+0.20 drawn), so the integrator (±0.3 V of room around VR) holds N ≈ 8 measurements. A 3 % power
+difference is then 0.03 × N × g × 154 mV = 37 mV × g at N = 8. It must clear the comparator's offset
+(3σ = 3.2 mV from the 30-seed MC, σ 1.07 mV) plus the accumulated noise (332 µV a sample, ×g×√(4N) ≈
+g × 1.9 mV): 37 g > 3.2 mV + 1.9 g mV gives **g > 0.091**; the row asks g ≥ 0.1. C_S shrunk fourfold
+(the planted fault) gives g ≈ 0.05: the decision fails, and so does this row — which is why the CI form
+uses it to catch the fault (the decision bench itself is in make signoff, docs/cells/ceripple.md).

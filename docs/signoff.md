@@ -23,6 +23,11 @@ The script sources `layout/lib.tcl`, which works in two passes:
    comes from there. No size is written in `layout/`. A device wider than 10 µm is drawn
    as `nf = ceil(W/10)` fingers. More than 4 fingers are drawn as parallel chunks of at most 4 fingers,
    and netgen merges them back into the schematic's one device.
+   - **Matched pairs** (`gen.matched_pairs`): two chunked transistors with the same model, W, L, nf and m, the same
+     source and bulk net, and different gate and drain nets (the comparator's XM1/XM2). Their chunks are split
+     evenly into an even number of chunks and drawn interleaved, common-centroid, at the place of the pair's first device:
+     `A B B A A B B A` for 4 + 4 chunks. Both drain tracks and the tail (source) track then span the same
+     x range, so both halves see the same wiring, tail strap and row position. No coordinates are written for one cell.
 2. `gen.py devices` emits calls to the kit generators
    (`sky130::sky130_fd_pr__{n,p}fet_01v8[_lvt]_draw` with the kit's `_defaults` merged in,
    `guard 0`, gate contact on top for pfets and at the bottom for nfets). Each device goes into its own
@@ -37,7 +42,11 @@ The script sources `layout/lib.tcl`, which works in two passes:
    - tap straps across the rows at least every 10 µm (n-tap in the well, p-tap outside), for LU.2/LU.3;
    - a closed **p-tap (substrate) ring** around the whole cell. The bulk nets connect to the n-tap ring (pfet bulk net)
      and to the outer ring (nfet bulk net) with an mcon where their column crosses the ring;
-   - port labels (`port make i` in schematic order) on the port columns, in metal1.
+   - port labels (`port make i` in schematic order) on the port columns, in metal1;
+   - a plain label (not a port) on every internal net, on its column (metal1) or its track (metal2). Without it
+     the extracted netlist names internal nets `a_X_Y` and, after `extresist`, **drops their coupling caps**
+     (the comparator's DIP/DIN showed 114/118 fF instead of ~250 fF). The benches also probe internal nodes
+     (`xa.outp` in tb_comparator_offset), which must exist in the pex view too.
 4. A cell with MiM capacitors or more than 100 transistors (the monitor) is assembled by `layout/banks.py` instead:
    - **banks**: the transistors are cut into consecutive slices of the netlist order (a subcircuit stays together),
      as many as needed for rows of about 150 µm (at least the cap block's width). Each bank is the row pair above:
@@ -97,13 +106,13 @@ Each fault is derived from the real layout in `build/layout/`. Positions come fr
 - `noring`: the outer p-tap ring is erased. `check_guard_ring.py` then fails. The test also checks
   that the unmodified layout passes.
 
-## Results (comparator, netlist as of this writing: 36 transistors, M1/M2 W=120 L=2)
+## Results (comparator, netlist as of this writing: 37 transistors, M1/M2 W=160 L=2, drawn ABBA ABBA)
 | step | result | time |
 |---|---|---|
-| layout | 168 × 54 µm (outer ring included) | 2.0 s |
-| DRC | Magic 0, KLayout 0 (FEOL+BEOL+offgrid) | 1.2 s + 7.3 s |
-| LVS | unique match, 0 property errors, 36 = 36 devices (layout chunks and fingers merged: 22 parallel merges) | 0.9 s + 0.1 s |
-| PEX | 559 R, 435 C; ngspice reads it (operating point and `tb_comparator_offset --view pex` ran) | 0.8 s |
+| layout | 193 × 60 µm (outer ring included) | 1.0 s |
+| DRC | Magic 0, KLayout 0 (FEOL+BEOL+offgrid) | 0.8 s + 4.6 s |
+| LVS | unique match, 0 property errors, 37 = 37 devices (layout chunks and fingers merged: 30 parallel merges) | 0.7 s + 0.1 s |
+| PEX | 670 R, 695 C, internal nets named; nominal offset tt 27 °C VCM 0.6: −0.11 mV (schematic +0.006 mV), see docs/cells/comparator.md | 0.7 s |
 | guard ring | closed p-tap ring, n-tap ring around all pfets | <1 s |
 | faults | missize → LVS property error; spacing → Magic 4 / KLayout 2; noring → ring check exit 1 | — |
 | `pytest tests/test_signoff.py` | all comparator cases pass | — |
