@@ -144,8 +144,9 @@ meas tran v2 find v(vint2) at=$&tpre
 let trd = TB_TE - 0.05/TB_FB
 meas tran vd find v(dout) at=$&trd
 let dv = v1 - v2
-let want = p1 > p2
-let got = vd > 0.6
+* (gt, not '>': in the control language '>' redirects output to a file)
+let want = p1 gt p2
+let got = vd gt 0.6
 let ok = want eq got
 let dlt = 100*abs(p1 - p2)/max(p1, p2)
 echo "# setting 1: $&p1 W, setting 2: $&p2 W, VINT1-VINT2 = $&dv V, DOUT = $&vd V"

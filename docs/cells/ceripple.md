@@ -39,3 +39,30 @@ better one, in both orders, with noise on and with the comparator's offset set a
 ## Planted fault
 `csample_quarter` (C_S with both sides halved, stacked on `monitor_d8`): the signal drops ~4×, under the
 1 mV offset, and decision_ok must become 0 (tests/test_planted.py).
+
+## First runs (2026-12-16, tt 27 °C, schematic, decks built by the runner, machine load ~15–20)
+Not yet through `ceripple sim` (the rows are signoff-only); each run took 25–40 min wall here.
+
+| ISRC | ORDER | P(setting 1) | P(setting 2) | measured Δ | VINT1 − VINT2 | DOUT | right answer? |
+|---|---|---|---|---|---|---|---|
+| 1 µA | 0 | 88.98 nW | 79.42 nW | 10.7 % | +64.7 mV | 1 | yes |
+| 1 µA | 1 | 80.96 nW | 90.53 nW | 10.6 % | −3.4 mV | 0 | yes |
+| 40 µA | 0 | 11.21 µW | – | – | – | – | run stopped: "timestep too small" at a PH2 fall (4.13 ms), trouble node the comparator's input source |
+| 40 µA | 1 | 11.23 µW | – | – | – | – | same |
+| 40 µA, C_S/4 (fault) | 0 | 11.21 µW | 11.01 µW | 1.8 % | +1.23 mV | 1 | yes: **fault not caught** at a 1.8 % difference and 1 mV offset |
+
+What these say (all open):
+- **The calibration does not hold in the chain**: 10.7 % instead of 3 % at 1 µA, 1.8 % at 40 µA. The stand-in
+  alone is settled over 20 cycles; in the chain setting 2 gets one held measurement (8 cycles) after the
+  change, and V_IN (time constant of the cell's ~60 kΩ at 1 µA with the scaled caps) has not settled.
+  `decision_delta` (≤ 3.3 %) is there to flag exactly this; the bench needs a longer hold or the settings
+  swapped earlier.
+- **Order asymmetry at 1 µA**: +64.7 mV in one order, −3.4 mV in the other for the same ~10 % difference.
+  The expected signal is 0.107 × 2 × g × ripple ≈ 6 mV. Either the first window after reset integrates
+  differently from the second (the "intermittent wrong integration" of docs/cells/monitor.md), or C_INT1 and
+  C_INT2 are not equivalent in this sequence. Not located.
+- **Convergence at 40 µA** fails with the comparator's inputs on VINT1/VINT2 (its 160/2 µm input pair is a
+  large gate load on C_INT). Next step: drive the comparator from the held values in a second short
+  transient, with the pair's input capacitance kept on VINT as a bench cap.
+- The `decision_ok` metric of these runs was mis-computed (`>` is output redirection in the control
+  language; fixed to `gt`); the right-answer column above is read from DOUT and the two powers.

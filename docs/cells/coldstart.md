@@ -1,107 +1,105 @@
-# coldstart: NOT WORKING (third attempt, native-only E/D ring + Dickson, handed back unfinished)
+# coldstart: fourth attempt — sub-threshold CMOS ring + native-switch cross-coupled pump + native-compensated detector
 
-`.subckt coldstart VIN VSTORE VSS CSDONE` in `netlist/coldstart.spice`. Benches (names and metrics kept):
-`tb_coldstart_startup` (ISRC, TRAMP, CSTORE; 20 ms window, max step 200 ns) and
-`tb_coldstart_handover` (ISRC, TRAMP; ideal store 0 -> 1.3 -> 1.2 V, idle window 0.6-1 ms).
+`.subckt coldstart VIN VSTORE VSS CSDONE` in `netlist/coldstart.spice`. Benches: `tb_coldstart_startup` (ISRC, TRAMP,
+CSTORE; 20 ms window, max step 200 ns, **method=trap**) and `tb_coldstart_handover` (ISRC, TRAMP; ideal store
+0 -> 1.3 -> 1.2 V, idle window 0.6-1 ms). Every number below comes from a run made for this attempt: the
+bench rows are runner runs (`python -m ceripple run ...`, folders under build/runs/), the device and block
+figures come from scratch decks in /tmp/cs4.
 
-**Status: the store does not reach 1.0 V in 20 ms at tt in any run made. Handover fails both
-current limits. Nothing here is a spec figure.** Every number below comes from a run made for this attempt
-(scratch decks in /tmp/cs3, bench runs under build/runs/).
+**Status:** tt 27 and ss -20 start up within 20 ms at both light ramps, and handover meets both
+current limits at tt 27 and ff 85. **ff 85 start-up is not verified.**
+- An earlier sizing (single natives, drivers 36/10 um PMOS) **failed** at ff 85: the store reached 0.613 V at 20 ms.
+- Both ff 85 runs of the final netlist **timed out** (1500 s each, on a machine with load ~16).
+- A 5 ms scratch run of the final netlist at ff 85 extrapolates to 1.0 V at ~12 ms, with the store tending to ~1.26 V. That is an extrapolation, not a measured pass.
+- ss -20 with the 10 ms ramp passes with only 3.4 % margin.
 
-## As drawn
-- E/D inverter `cs_edinv`. The load is a native 0.84/0.8 with its gate tied to its source (Vgs = 0).
-  The driver is **three stacked** natives, 0.42/0.8 each, on the same gate.
-- Ring: 5 stages, with a 20x20 µm MiM cap on each node (≈0.8 pF). An lvt NMOS `XSTP` clamps r1 to VSS when CSDONE is high.
-- Phases: 2 E/D stages per phase, taken from r5 and r2. The last stage is wl 6 / wd 3.
-- Pump: 6-stage Dickson. Transfer devices are diode-connected natives 1/0.8. Caps are 30x30 µm MiM (≈1.8 pF).
-- Output switch: lvt PMOS 1/0.35, gate on CSDONE, well on VSTORE.
-- Detector: 2 lvt diodes 0.42/4 against an lvt leaker 0.42/1, then two regular inverters. This is one of attempt 2's variants. It was not re-verified with a ramp at each corner.
+## Circuit
+| block | what | why |
+|---|---|---|
+| header XHD | lvt PMOS 80/0.35 from VIN to the ring/driver rail `vdd`, gate on CSDONE | On at Vsg = VIN while CSDONE = 0. After handover its Vgs is +0.75 V (CSDONE 1.2 V, VIN 0.45 V), so it is reverse-biased and its leak is gone. |
+| ring | 5 lvt inverters (NMOS 8/1, PMOS 0.42/0.35), ~20 fF MiM per node | The ring runs sub-threshold at 0.3-0.45 V. Clock period: ss -20 ~6.2 us, ff 85 ~0.41 us. |
+| drivers | one tapered chain (4/0.42 -> 15/3 -> 40/6), then ck = 100/24 from a3 and ckb = 100/24 through one more 40/6 inverter | Each phase drives four 2.9 pF pump caps. |
+| pump | 4 Pelliconi stages (`cs_pst1`). Natives: `nfet_03v3_nvt` 0.42/0.8 cross-coupled pairs, **each a stack of two**. Transfer devices: lvt PMOS pairs 10/0.35, well on the stage output. Caps: 38x38 um MiM (2.9 pF) | The pump runs from VIN into node `po`. |
+| output switch XOUT | regular `pfet_01v8` 4/0.35, gate on CSDONE, well on VSTORE | Vgs = 0 leak is ~1 pA/um at ff 85. The pump output rides ~0.5-0.8 V above an empty store to drive this switch on. |
+| detector | regular PMOS diode 4/0.5 from the store into x, against a sink of 3 stacked natives (gates on VSS). Then x -> inverter (lvt NMOS input) -> xb -> CSDONE | Latch: XLAT holds xb low, XI1P2 cuts inverter 1's pull-up, and a delayed copy csd2 opens XSWP, which takes the diode path off. Once latched, nothing conducts. |
+| CSDONE hold-down | 0.5 pF MiM + lvt NMOS at Vgs = 0 | Without these, CSDONE followed VIN through the header's gate capacitance (0.23-0.3 V), and the ring was starved. |
 
-## Why the brief's E/D inverter (pull-down 10x the load) cannot work
-A native driver at Vgs = 0 conducts about as much per µm as the Vgs = 0 load. If it is wider than the
-load, the output never rises. Single inverter VTC at an ideal 0.3 V supply (load 0.42, driver 4.2, both L 0.8): the high output is
-1.1 mV at ss -20 and 10 mV at ff 85. The driver has to be *weaker* than the load at Vin = 0. Stacking it
-helps, because its inner nodes rise and give the upper devices a negative Vgs.
+MiM total ≈ 11,900 um² (pump 11,550). Devices are small, so the area is about 0.013 mm² before spacing.
 
-Native `nfet_03v3_nvt` 1/0.8, Id at Vds = 0.3 V (nA):
+### Where the native devices are essential
+The ring and its drivers are CMOS (lvt). The native devices carry the work in two places:
 
-| Vgs | ss -20 | tt 27 | ff 85 |
-|---|---|---|---|
-| -0.2 | 0.03 | 1.6 | 38 |
-| -0.1 | 1.4 | 33 | 329 |
-| 0 | 43 | 371 | 1673 |
-| 0.3 | 8130 | 11980 | 15730 |
+1. **The pump switches.** When a switch is on, its Vgs is only the clock swing (0.3-0.45 V), and from stage 2 on its source sits 0.5-1.5 V above the substrate.
+   - Native `nfet_03v3_nvt` at Vgs = 0.44 V conducts 2.3-4 uA/um at every corner, even as a stack of two with Vsb = 0.9 V.
+   - `nfet_01v8_lvt` at Vgs = 0.45 V gives 10 nA/um (ss) to 0.1 uA/um (tt) at Vsb = 0, and body effect makes it far less.
+2. **The detector's current sink.** This is the three-native stack with gates on VSS. Its current rises ~100x from ss to ff, and this cancels the Vth drift of the PMOS diode.
 
-The Vgs = 0 current spreads 40x across corners. So does every E/D load current, and so does the ring frequency and supply current.
-With the source at 1.0 V (Vds = 0.2 V), body effect cuts the reverse Vgs = 0 leak to 0.11 / 4.6 / 74 nA per µm.
+Planted fault `coldstart_no_native`: `python -m ceripple.faultcheck coldstart_time coldstart_no_native` -> prints `fault CAUGHT`, but **only because the faulted run timed out** (900 s, machine load ~16), so the runner reported ERROR instead of a measured coldstart_time. The fault was not observed failing to start.
+- Expected from device data (not yet shown by a finished run): lvt at Vgs 0.45 V is 10-100x weaker than the native and loses more to body effect, so the pump cannot lift the store.
+- The lvt replacement also turns the detector's sink into a pA leaker, so CSDONE may latch early, which stops the ring.
+- Either way cold start fails. A finished faulted run is still needed.
+The derivation replaces every `nfet_03v3_nvt` by `nfet_01v8_lvt`, same W/L.
+- Why lvt: it is the kit's lowest-Vth non-native NMOS, so it is the fairest replacement.
+- Why not `nfet_g5v0d10v5`: it has a higher Vth and would fail more obviously.
 
-VTC at 0.3 V, load (n x W) / driver (n stacked x W): levels at Vin = 0 / 0.3, and small-signal gain **at the trip
-point** (Vin = Vout). A ring runs only if this gain exceeds about 1.24 (5 stages).
-
-| load / driver | tt high/low, gain@trip | ff 85 high/low, gain@trip | ss -20 high/low |
-|---|---|---|---|
-| 0.42 / 3x0.42 | 0.206/0.010, 1.16 | 0.242/0.052, 0.71 | 0.164/0.001 |
-| **0.84 / 3x0.42** (drawn) | 0.282/0.028, **1.57** | 0.274/0.090, **0.78** | 0.292/0.005 |
-| 1 / 2x0.42 | 0.273/0.022, 1.51 | 0.263/0.071, 0.74 | - |
-| 2 / 1x0.42 | 0.266/0.022, 1.42 | 0.253/0.068, 0.66 | - |
-
-Stacking the *load* (2-3 natives, gates on the output) is far worse: the high level falls to 10-60 mV.
-The trip point sits at only 0.05-0.11 V, where the driver is in triode, so the gain there is low.
-**At ff 85 the trip-point gain is below 1 for every sizing tried, so the native E/D ring cannot oscillate at ff.**
-
-Ring alone, 5 stages, 7x7 µm MiM (≈0.1 pF) per node, ideal 0.3 V supply, 200 µs:
-
-| sizing | corner | oscillates | swing (r3) | f | I(VDD) |
+## Measured: start-up bench (CSTORE 1 nF, ISRC 5 uA)
+| corner | TRAMP | coldstart_time | VIN avg | I_in avg | wall |
 |---|---|---|---|---|---|
-| 0.42/3x0.42 | ss -20 | yes | 0.014-0.086 V | 68 kHz | 15 nA |
-| 0.42/3x0.42 | tt 27 | no (settles at 0.065 V) | - | - | 0.35 µA |
-| 0.42/3x0.42 | ff 85 | no (settles at 0.108 V) | - | - | 2.4 µA |
-| 0.84/3x0.42 | ss -20 | yes | 0.012-0.201 V | 246 kHz | 94 nA |
-| 0.84/3x0.42 | tt 27 | yes | 0.053-0.178 V | 1.71 MHz | 0.85 µA |
+| tt 27 | 10 us | **2.96 ms** | 0.399 V | 2.78 uA | 266 s |
+| tt 27 | 10 ms | **8.46 ms** | 0.339 V | 1.07 uA | 566 s (load ~16) |
+| ss -20 | 10 us | **13.37 ms** | 0.444 V | 0.52 uA | 227 s |
+| ss -20 | 10 ms | **19.32 ms** (3.4 % margin) | 0.413 V | 0.37 uA | 243 s |
+| ff 85 | 10 us | not measured: runner timeout after 1500 s (load ~16). Earlier sizing: FAIL, 0.613 V at 20 ms, VIN 0.324 V, 4.34 uA, 684 s | | | |
+| ff 85 | 10 ms | not measured: runner timeout after 1500 s | | | |
 
-A 7-stage ring with 3 pF Dickson caps directly on the ring nodes (3/3x3 sizing) does not oscillate at tt. The
-caps couple antiphase nodes through the conducting native diodes, and the ring settles at 0.07 V.
+ff 85 with the final netlist, scratch deck (`/tmp/cs4/dbg.sh`: the same cell and solar model, 100 ns step, trap, 5 ms): the store was 0.140 / 0.275 / 0.396 / 0.504 / 0.594 V at 1 / 2 / 3 / 4 / 5 ms, with VIN 0.326 V and 4.31 uA drawn.
+- An exponential fit to those points gives V∞ ≈ 1.26 V and τ ≈ 7.7 ms, so 1.0 V at ~12 ms. **This is an extrapolation, not a measurement.**
+- The detector fires at 1.14 V at ff. The 0.12 V between that and V∞ is the handover margin at ff, and it is thin.
 
-## Full cell, start-up bench (TRAMP 10 µs, CSTORE 1 nF)
+Plot: `docs/coldstart_startup.png`. It shows V(VSTORE) against time for both ramps at the three corners, from re-runs of the same decks with `wrdata`. The bench stops at 1.02 V.
 
-| corner | ISRC | coldstart_time | VIN avg | I_in | V_store at 20 ms | wall |
-|---|---|---|---|---|---|---|
-| tt 27 | 3 µA | 1 (fail) | 0.153 V | 2.96 µA | 0.137 V | 18 s |
-| tt 27 | 3 µA, last buffer stages wl 2 / wd 1 (scratch) | 1 (fail) | 0.334 V | 2.22 µA | 0.356 V | 95 s |
-| tt 27 | 10 µA | 1 (fail) | 0.453 V | 4.82 µA | 0.505 V | ~95 s |
-| ss -20 | 10 µA | 1 (fail) | 0.490 V | 0.74 µA | 0.246 V | 163 s |
-| ff 85 | 10 µA | 1 (fail) | 0.159 V | 9.95 µA | 0.160 V | 155 s |
+Minimum source level at tt 27 (TRAMP 10 us, 20 ms window): not measured (out of time). At ISRC 5 uA, tt draws 1-2.8 uA, so the level is probably well below 5 uA, but that is not a measurement.
 
-The pump charges the store in every run, but it stalls well below 1.0 V. Two likely causes:
-1. The native "diodes" conduct in reverse at Vgs = 0: 371 nA/µm at tt at ground level.
-2. The clock swing is small.
+## Measured: handover bench (ISRC 5 uA, TRAMP 10 us)
+| corner | CSDONE | iq_store (limit 1 nA) | iq_vin (limit 10 nA) | VIN idle |
+|---|---|---|---|---|
+| tt 27 | 1.2 V | **0.012 nA** | **-0.34 nA** | 0.451 V |
+| ff 85 | 1.2 V | **0.24 nA** | **-0.19 nA** | 0.451 V |
 
-These causes were not yet separated (no node waveforms were examined).
+A negative iq_vin means a sub-nA net current flows *into* the source node, i.e. leakage from the store through XOUT and the pump.
 
-## Handover bench (ISRC 5 µA, TRAMP 10 µs)
+## Detector threshold (scratch deck, store ramped at 0.9 V/ms, detector alone)
+The rising threshold measured ss -20 **1.187 V**, tt **1.200 V**, ff 85 **1.141 V**. The window that works is above 1.0 V (otherwise the
+store stops short of 1.0 V) and below 1.3 V (the handover bench only goes to 1.3 V).
 
-| corner | CSDONE | iq_store | iq_vin | VIN idle | wall |
-|---|---|---|---|---|---|
-| tt 27 | 1.2 V | 1.9 nA (limit 1) | 3.98 µA (limit 10 nA) | 0.352 V | 12 s |
-| ff 85 | 1.2 V | 239 nA | 4.99 µA | 0.079 V | 13 s |
+Once latched, the detector draws 13 pA at tt and 0.25 nA at ff 85 (at 1.35 V).
 
-Clamping one ring node stops the clock, but it leaves every E/D load conducting: each low output draws its Vgs = 0 load
-current, so iq_vin is the whole source. The clamp cannot meet 10 nA. The supply has to be cut, or the loads gated.
-iq_store at ff is the detector (lvt diodes and leaker) plus the inverter crowbar.
+Variants that failed, all measured:
+- lvt/regular diode stacks against a Vgs = 0 lvt leaker fired at 0.45-0.76 V.
+- A single native sink was ~100x too strong: no fire below 1.4 V.
+- XSWP switched by CSDONE directly hung at a mid level at ff. That is negative feedback through the diode path, which is why it is now switched by the delayed copy csd2.
+- A sink switch gated by xb misfired at low store voltage, because xb is not defined below ~0.3 V.
 
-## Not done
-- Native-replaced check: not run, because the native version does not start.
-- Minimum ISRC: not measured, for the same reason.
-- Detector with a slow store ramp at the three corners: not re-measured.
+## Things learned (measured)
+- **Native L bin.** `nfet_03v3_nvt` at L = 0.5 leaks 11 uA/um at Vgs = 0, Vds = 0.44 V (tt), against 0.46 uA/um at L = 0.8. Use L = 0.8.
+- **Off-leak of the cross-coupled native.** The off native in a Pelliconi stage sees Vgs = 0, not -Vclk. Its reverse leak, per um at Vsb 0.44 V, is 78 nA (tt) and 583 nA (ff); with Vsb 0.9 V it is 11 nA and 150 nA. At ff this leak sets the pump's ceiling:
+  - single natives: the store tended to ~1.07 V at ff (fit to a 5 ms run),
+  - stacks of two: ~1.26 V.
+- **lvt PMOS on/off across corners.** On at ss -20 (Vgs 0.45 V) is 153 nA/um; off-leak at ff 85 (Vgs 0) is 145 nA/um. Every um of driver PMOS that helps ss is ~0.1 uA of crowbar at ff. This is the design's central trade-off:
+  - ff runs with VIN ~0.33 V and 4.3 uA drawn (source limited),
+  - ss runs at VIN 0.44 V with only 0.4-0.5 uA drawn.
+- **Gear and the ring.** With Gear and a 100-200 ns step, the ring's unstable start-up equilibrium is integrated as stable at ff: the ring sat at 0.30 V forever. With trap it starts. The start-up bench uses trap for this reason.
+- **An input switch does not isolate the pump.** The first isolation tried was an input switch (lvt PMOS between VIN and the pump). The pump nodes float up to the store after handover. With the well on VIN the switch's drain-well diode conducted (80 nA, ff); with the well on the pump side its channel sat at Vgs = 0 (37 nA, ff). The output switch with its well on the store is what isolates.
 
-## What to do next
-1. **Oscillator.** The E/D gain at the trip point limits the ring (< 1 at ff). Use a stage with positive feedback
-   (a Schmitt-type E/D stage, or a relaxation oscillator) so that the clock is rail-to-rail at all corners.
-2. **Current spread.** The Vgs = 0 load current spreads 40x over the corners (43 nA/µm at ss to 1.67 µA/µm at ff). A ring sized for ss therefore
-   collapses the source at ff. The source current (ISRC) is the only corner-free current limit available, so the design should use it.
-3. **Pump.** Separate reverse leak from clock swing with an ideal-clock Dickson in a scratch deck.
-   Consider a cross-coupled native stage, whose devices see -VCLK when off, instead of diodes at Vgs = 0.
-4. **Handover.** Cut the ring and buffer supply, or gate the loads. A clamp alone is not enough.
-
-Spec conditions to set: CSTORE = 1e-9 and TRAMP = [10e-6, 10e-3] for tb_coldstart_startup. ISRC is still open: no
-value has started the cell yet. (VIN is about 0.3 V at tt with ISRC ≈ 3 µA and the smaller last buffer stages.)
+## What fails / open
+1. **ff 85 start-up is not measured.** Both final runs timed out (1500 s) under machine load. The runner default is 900 s, and the coldstart_time row sets no timeout.
+   - The ff run is slow because the ff clock is ~2.4 MHz over ~10 ms.
+   - Needed: a run on an idle machine, or a longer row timeout.
+   - The extrapolated ff time is ~12 ms. The ff ceiling (~1.26 V) sits only ~0.12 V above the ff detector threshold (1.14 V).
+2. **ss -20 with the 10 ms ramp has 3.4 % margin** (19.32 ms).
+   - More driver PMOS width speeds up ss but costs ff (see the trade-off in "Things learned").
+   - The real fix is a gate-boosted driver: pre-drivers powered from pump node p1, so that the off PMOS sees Vgs > 0. Not tried.
+3. **Planted fault:** caught only by timeout (see above).
+4. **Minimum ISRC** not measured.
+5. **Wall time** is over the 3-minute CI target: tt fast ran 266 s at load ~16 (126 s in a lighter moment, earlier sizing).
+6. **Handover after a real start-up** (not the ideal-store bench) was not run. The detector, latch and header/XOUT path were checked only with the ideal store.

@@ -102,6 +102,28 @@ Mismatch MC, offset-only mode, VCM 0.6, seeds 1..n:
 
 Wall time per MCONLY run: median 4.6 s on a shared, loaded machine (max 28 s under load).
 
+## Post-layout (extracted view)
+Nominal offset, tt 27 °C, VCM 0.6, `MCONLY=1` (`bash signoff/pex.sh comparator`, then `python -m ceripple run
+benches/tb_comparator_offset.spice ... --view pex`):
+| view / layout | offset | time scale |
+|---|---|---|
+| schematic | +0.006 mV | 1 |
+| pex, old layout (chunks AAAA BBBB, internal nets unlabelled) | +11.4 mV | 1 (probe failed) |
+| same pex, OUTP/OUTN aliased by hand (scratch copy) | +0.80 mV | 50 |
+| old layout, internal nets labelled (complete coupling caps) | −0.81 mV | 50 |
+| **ABBA ABBA pair, labelled (current generator)** | **−0.11 mV** | 50 |
+
+- The +11.4 mV was mostly a measurement artefact. The extracted DI nodes carry ~115–250 fF of wiring, so the
+  preamp integrates ~2.5× slower and the latch has not finished at 1.3 µs. The bench's probe reads `xa.outp`,
+  which did not exist in the unlabelled pex netlist. The ×50 stretch therefore never happened and DOUT was read
+  before the decision. Once the nodes are named, the probe stretches time (×50 at tt 27 °C in pex).
+- Without labels, the extraction also dropped the coupling caps of internal nets (DIP 114 fF instead of ~250 fF).
+- With complete caps, the residual from the AAAA BBBB placement was −0.81 mV. The common-centroid pair brings it to −0.11 mV.
+- Sensitivity (schematic + 1 fF on DIN): +0.51 mV/fF. DI cap matching is therefore the critical term.
+  Extracted total on DIP/DIN now: 249.1 / 250.7 fF.
+- At tt 27 °C the pex view needs the ×50 time stretch (decision > 1.2 µs), whereas the schematic does not. Delay and
+  kickback on pex have not been re-measured.
+
 ## Known open issues
 - **ff 85 °C, VCM 0.3 V fails.**
   - The pair's source (TAIL) sits only ≈ 0.3 V + Vsg ≈ 0.7 V. The latch trips when DI ≈ 0.7 V.
