@@ -34,6 +34,8 @@ ceripple decision: monitor + comparator pick the better of two converter setting
 .param TB_K = {TB_F/TB_FB}
 .param TB_D = {pwr(2, DIV_LOG2)}
 .param TB_N = 2
+* held measurements between the settings: the converter's V_IN settles (one was too few at 1 uA)
+.param TB_NH = 2
 .param TB_NR = 4
 .param TB_TNO = {0.02/TB_FB}
 * the clock starts 0.3 cycle after t = 0 (no edge on the initial operating point)
@@ -43,10 +45,10 @@ ceripple decision: monitor + comparator pick the better of two converter setting
 .param TB_DT = {TB_D/TB_FB}
 .param TB_Q = {0.25*TB_D/TB_FB}
 .param TB_C1 = {TB_B0 + TB_N*TB_DT - TB_Q}
-.param TB_C2 = {TB_B0 + (TB_N+1)*TB_DT - TB_Q}
-.param TB_C3 = {TB_B0 + (2*TB_N+1)*TB_DT - TB_Q}
-.param TB_TF = {TB_B0 + (2*TB_N+1)*TB_DT + 1/TB_FB}
-.param TB_TE = {TB_TF + 1.5/TB_FB}
+.param TB_C2 = {TB_B0 + (TB_N+TB_NH)*TB_DT - TB_Q}
+.param TB_C3 = {TB_B0 + (2*TB_N+TB_NH)*TB_DT - TB_Q}
+.param TB_TF = {TB_B0 + (2*TB_N+TB_NH)*TB_DT + 1/TB_FB}
+.param TB_TE = {TB_TF}
 .param TB_K1 = {ORDER > 0.5 ? KB : 1}
 .param TB_K2 = {ORDER > 0.5 ? 1 : KB}
 .param TB_NZ = 1
@@ -56,6 +58,7 @@ ceripple decision: monitor + comparator pick the better of two converter setting
 .csparam TB_B0 = {TB_B0}
 .csparam TB_DT = {TB_DT}
 .csparam TB_N = {TB_N}
+.csparam TB_NH = {TB_NH}
 .csparam TB_TF = {TB_TF}
 .csparam TB_TE = {TB_TE}
 .csparam TB_FB = {TB_FB}
@@ -103,11 +106,13 @@ VSEL sel 0 PWL(0 0 {TB_C2} 0 {TB_C2 + 1n} 1.2)
 XMON vdd 0 ibias ph1 ph2 f1tn f1b rst sel hold vint1 vint2 monitor
 * comparator bias pin as a mirror output (the cell ends it on a gate; see tb_ceripple_power)
 BIC vdd ibc I = 5n*(1 - exp(-(v(vdd) - v(ibc))/0.05))
-VFIRE fire 0 PULSE(0 1.2 {TB_TF} 10n 10n {0.5/TB_FB} 1)
-* the comparator's offset at the allowed worst case, against the right answer: added to INN when
-* setting 1 is the better one (ORDER 0), to INP when it is the worse (ORDER 1)
-VCP cinp vint1 {ORDER > 0.5 ? TB_VCMP : 0}
-VCN cinn vint2 {ORDER > 0.5 ? 0 : TB_VCMP}
+VFIRE fire 0 PULSE(0 1.2 1 10n 10n 40u 2)
+* The comparator decides in a second, short transient on the held values (plus its offset at the
+* allowed worst case against the right answer): with its inputs on VINT1/VINT2 during the integration
+* the 40 uA runs stopped with "timestep too small" at a PH2 fall (trouble node its input source). Its
+* kickback on C_INT is the comparator_kickback row (tb_comparator_offset), not this bench.
+VCP cinp 0 0.5
+VCN cinn 0 0.5
 XCMP vdd 0 ibc cinp cinn fire dout comparator
 
 .control
@@ -130,8 +135,8 @@ let tmax = 0.05/TB_FB
 tran $&tmax $&TB_TE
 let b0 = TB_B0
 let b1 = TB_B0 + TB_N*TB_DT
-let b2 = TB_B0 + (TB_N+1)*TB_DT
-let b3 = TB_B0 + (2*TB_N+1)*TB_DT
+let b2 = TB_B0 + (TB_N+TB_NH)*TB_DT
+let b3 = TB_B0 + (2*TB_N+TB_NH)*TB_DT
 meas tran qa0 find v(qdel) at=$&b0
 meas tran qa1 find v(qdel) at=$&b1
 meas tran qb0 find v(qdel) at=$&b2
@@ -141,8 +146,22 @@ let p2 = 1.2e-9*(qb1 - qb0)/(b3 - b2)
 let tpre = TB_TF - 0.1/TB_FB
 meas tran v1 find v(vint1) at=$&tpre
 meas tran v2 find v(vint2) at=$&tpre
-let trd = TB_TE - 0.05/TB_FB
-meas tran vd find v(dout) at=$&trd
+set v1_s = "$&v1"
+set v2_s = "$&v2"
+set p1_s = "$&p1"
+set p2_s = "$&p2"
+* adverse offset: on INN when setting 1 is the better one (ORDER 0), on INP when it is the worse
+let vcp = v1 + (ORDER gt 0.5)*TB_VCMP
+let vcn = v2 + (ORDER lt 0.5)*TB_VCMP
+alter vcp dc = vcp
+alter vcn dc = vcn
+alter @vfire[pulse] = [ 0 1.2 5u 10n 10n 40u 1 ]
+tran 10n 50u 0 5n
+meas tran vd find v(dout) at=49u
+let v1 = $v1_s
+let v2 = $v2_s
+let p1 = $p1_s
+let p2 = $p2_s
 let dv = v1 - v2
 * (gt, not '>': in the control language '>' redirects output to a file)
 let want = p1 gt p2

@@ -29,10 +29,16 @@ at typical and extreme corners with a short fixed-seed Monte Carlo, the planted 
 ## Status (2026-12-16; the datasheet holds the last run's figures)
 - `scbc`: meets its rows at tt 27 / ss −20 / ff 85 (conversion 63–81 %, end-to-end 45 % at 1 µA and 58–74 % at
   10–40 µA, sleep leakage ≤ 1.25 nA, switch stress 1.70 V); `status: meets_spec`, held by the ratchet.
-- `comparator`: offset σ 1.07 mV (30-seed MC, tt), kickback ≤ 0.27 mV, static ≤ 59 pA; in design (ff 85 at
-  VCM 0.3 V shows a 1.5 mV nominal offset, see docs/cells/comparator.md). DRC/LVS clean, PEX view exists.
-- `monitor`: drawn and DRC/LVS clean; CDS works (residual 22.6 µV with a planted 5 mV offset, tt, divider
-  shortened to D = 8 for the bench; 0.176 V with the swap tied off). Transfer on the real converter not yet
-  validated, chain decision bench not written; its measured supply power is far over 60 nW (docs/cells/monitor.md).
-- `coldstart`: three designs tried; none reaches 1.0 V (docs/cells/coldstart.md): honest FAIL.
+- `comparator`: offset σ 1.07 mV (30-seed MC, tt), kickback ≤ 0.27 mV, static ≤ 59 pA. DRC/LVS clean; the
+  layout draws the input pair common-centroid (ABBA ABBA) and labels every net, and the extracted view's
+  nominal offset is −0.11 mV (schematic +0.006 mV); extracted MC not yet run (docs/cells/comparator.md).
+- `monitor`: DRC/LVS clean; CDS works (residual 22.6 µV with a planted 5 mV offset; 0.176 V with the swap tied
+  off, caught in CI); integrator gain row (monitor_gain ≥ 0.1, the decision's floor) catches C_S/4 in CI.
+  Power at 1.2 V with the real converter: 32.7 nW at 1 µA (PASS), 114 nW at 40 µA (FAIL against 60 nW:
+  the always-clocked sequencer flops, docs/hand_analysis.md section 9). monitor_linearity is not trusted yet
+  and runs only in `make signoff`.
+- Top-level decision (`tb_ceripple_decision`, stand-in converter + real monitor + comparator): written and
+  run by hand at 1 and 40 µA; it is not yet a clean pass (calibration drift, order asymmetry, see
+  docs/cells/ceripple.md); the rows run in `make signoff` only (30+ CPU-minutes a run).
+- `coldstart`: see docs/cells/coldstart.md for the current state (honest FAIL unless stated there).
 - Area 0.168 mm² (drawn monitor/comparator bounding boxes + netlist estimates): FAIL against 0.12 mm².
