@@ -182,6 +182,7 @@ parameters:
     conditions: {TRAMP: [10e-6, 10e-3], ISRC: [5e-6], CSTORE: [1e-9]}
     short: {TRAMP: [10e-6], ISRC: [5e-6], CSTORE: [1e-9]}
     corners: [tt/27, ss/-20, ff/85]
+    timeout: 1800   # ff 85 runs the ring at ~2.4 MHz: 684 s unloaded for the fast ramp
     mc: false
 
   - name: area

@@ -56,7 +56,11 @@ ff 85 with the final netlist, scratch deck (`/tmp/cs4/dbg.sh`: the same cell and
 - An exponential fit to those points gives V∞ ≈ 1.26 V and τ ≈ 7.7 ms, so 1.0 V at ~12 ms. **This is an extrapolation, not a measurement.**
 - The detector fires at 1.14 V at ff. The 0.12 V between that and V∞ is the handover margin at ff, and it is thin.
 
-Plot: `docs/coldstart_startup.png`. It shows V(VSTORE) against time for both ramps at the three corners, from re-runs of the same decks with `wrdata`. The bench stops at 1.02 V.
+Plot: `docs/coldstart_startup.png`. It shows V(VSTORE) against time for both ramps at **tt 27 and ss -20 only**.
+- The ff 85 re-run did not finish in the time box.
+- The curves come from re-running the runner's decks with `wrdata` added; the re-runs printed the same METRIC values.
+- The bench stops at 1.02 V.
+- The slope change near 0.38 V (ss) is where the regular-PMOS output switch takes over from its source-well diode.
 
 Minimum source level at tt 27 (TRAMP 10 us, 20 ms window): not measured (out of time). At ISRC 5 uA, tt draws 1-2.8 uA, so the level is probably well below 5 uA, but that is not a measurement.
 
