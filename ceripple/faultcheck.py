@@ -32,6 +32,31 @@ def verdicts(row_name: str, plant: str | None, corners=("tt/27",), form="short",
     return {cs: (st, v, note) for r, cs, st, v, m, mc, note in check.evaluate(mini)}
 
 
+def verdicts_many(cases, corners=("tt/27",), form="short", spec=None):
+    """{(row, plant): {corner: (status, value, note)}} for several planted rows run in one parallel batch
+    (make test's planted faults then share the cores instead of running one after another)."""
+    spec = spec or specfile.load()
+    rows = []
+    for row_name, plant in cases:
+        src = [r for r in spec["parameters"] if r["name"] == row_name]
+        if not src:
+            raise specfile.SpecError(f"no spec row named {row_name}")
+        row = copy.deepcopy(src[0])
+        row["corners"] = row["short_corners"] = list(corners)
+        row["mc"] = False
+        row["plant"] = plant
+        row.setdefault("metric", row_name)
+        row["name"] = f"{row_name}__{plant}"
+        rows.append(row)
+    if rows:
+        sim.run_rows(rows, form=form, log=lambda *_: None, record_times=False)
+    out = {}
+    for (row_name, plant), row in zip(cases, rows):
+        mini = {**spec, "parameters": [row]}
+        out[(row_name, plant)] = {cs: (st, v, note) for r, cs, st, v, m, mc, note in check.evaluate(mini)}
+    return out
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="ceripple.faultcheck")
     p.add_argument("row")

@@ -24,29 +24,42 @@ def real_status(row_name):
     return faultcheck.verdicts(row_name, None, (CORNER,))[CORNER][0]
 
 
-def caught(row_name, plant, bench):
+CASES = [("cds_residual", "ota_offset_noswap", "tb_monitor_cds"),
+         ("monitor_gain", "csample_quarter", "tb_monitor_cds"),
+         ("coldstart_time", "coldstart_no_native", "tb_coldstart_startup")]
+
+
+@pytest.fixture(scope="module")
+def planted():
+    """Every live fault run in one parallel batch: the cases whose real row passes."""
+    live = [(r, p) for r, p, b in CASES
+            if (ROOT / "benches" / f"{b}.spice").is_file() and real_status(r) == "PASS"]
+    return faultcheck.verdicts_many(live, (CORNER,))
+
+
+def caught(planted, row_name, plant, bench):
     if not (ROOT / "benches" / f"{bench}.spice").is_file():
         pytest.xfail(f"{bench} does not exist yet: the fault cannot be exercised")
     real = real_status(row_name)
     if real != "PASS":
         pytest.xfail(f"{row_name} is {real} on the real netlist: the fault test needs a passing design")
-    v = faultcheck.verdicts(row_name, plant, (CORNER,))
+    v = planted[(row_name, plant)]
     assert CORNER in v, f"planted fault {plant}: no verdict at {CORNER}: {v}"
     st, val, note = v[CORNER]
     assert not note.startswith("ERROR"), f"planted fault {plant}: the run failed, nothing measured: {note}"
     assert st == "FAIL", f"planted fault {plant} not caught by {row_name}: {st} {val} {note}"
 
 
-def test_cds_swap_tied_off_is_caught():
-    caught("cds_residual", "ota_offset_noswap", "tb_monitor_cds")
+def test_cds_swap_tied_off_is_caught(planted):
+    caught(planted, "cds_residual", "ota_offset_noswap", "tb_monitor_cds")
 
 
-def test_csample_quarter_is_caught():
+def test_csample_quarter_is_caught(planted):
     # C_S / 4 cuts the integrator gain C_S/C_INT ~4x, below the floor the 3 % decision needs
     # (docs/hand_analysis.md section 10). The decision bench itself (tb_ceripple_decision, 30+ CPU-min a
     # run) is in make signoff; the CI form catches the fault on the gain row of the CDS bench.
-    caught("monitor_gain", "csample_quarter", "tb_monitor_cds")
+    caught(planted, "monitor_gain", "csample_quarter", "tb_monitor_cds")
 
 
-def test_native_replaced_is_caught():
-    caught("coldstart_time", "coldstart_no_native", "tb_coldstart_startup")
+def test_native_replaced_is_caught(planted):
+    caught(planted, "coldstart_time", "coldstart_no_native", "tb_coldstart_startup")
