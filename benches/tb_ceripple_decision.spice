@@ -105,7 +105,7 @@ VHOLD hold 0 PWL(0 0 {TB_C1} 0 {TB_C1 + 1n} 1.2 {TB_C2} 1.2 {TB_C2 + 1n} 0 {TB_C
 VSEL sel 0 PWL(0 0 {TB_C2} 0 {TB_C2 + 1n} 1.2)
 XMON vdd 0 ibias ph1 ph2 f1tn f1b rst sel hold vint1 vint2 monitor
 * comparator bias pin as a mirror output (the cell ends it on a gate; see tb_ceripple_power)
-BIC vdd ibc I = 5n*(1 - exp(-(v(vdd) - v(ibc))/0.05))
+BIC vddc ibc I = 5n*(1 - exp(-(v(vddc) - v(ibc))/0.05))
 VFIRE fire 0 PULSE(0 1.2 1 10n 10n 40u 2)
 * The comparator decides in a second, short transient on the held values (plus its offset at the
 * allowed worst case against the right answer): with its inputs on VINT1/VINT2 during the integration
@@ -113,7 +113,10 @@ VFIRE fire 0 PULSE(0 1.2 1 10n 10n 40u 2)
 * kickback on C_INT is the comparator_kickback row (tb_comparator_offset), not this bench.
 VCP cinp 0 0.5
 VCN cinn 0 0.5
-XCMP vdd 0 ibc cinp cinn fire dout comparator
+* unpowered during the integration transient (even idle on DC inputs, its nodes stopped the 40 uA runs
+* with "timestep too small", trouble node its input source); powered for the decision transient
+VDDC vddc 0 0
+XCMP vddc 0 ibc cinp cinn fire dout comparator
 
 .control
 option interp
@@ -155,6 +158,7 @@ let vcp = v1 + (ORDER gt 0.5)*TB_VCMP
 let vcn = v2 + (ORDER lt 0.5)*TB_VCMP
 alter vcp dc = vcp
 alter vcn dc = vcn
+alter vddc dc = 1.2
 alter @vfire[pulse] = [ 0 1.2 5u 10n 10n 40u 1 ]
 tran 10n 50u 0 5n
 meas tran vd find v(dout) at=49u
