@@ -150,7 +150,7 @@ parameters:
     short: {VOS: [5e-3]}
     corners: [tt/27, ss/-20, ff/85]
     short_corners: [tt/27, ff/85]
-    timeout: 1200
+    timeout: 2400   # ~5 min on a free core; 1200 s was exceeded on a loaded 8-core machine
     mc: false
 
   - name: monitor_gain
@@ -168,7 +168,7 @@ parameters:
     short: {VOS: [5e-3]}
     corners: [tt/27, ss/-20, ff/85]
     short_corners: [tt/27, ff/85]
-    timeout: 1200
+    timeout: 2400   # ~5 min on a free core; 1200 s was exceeded on a loaded 8-core machine
     mc: false
 
   - name: coldstart_time
