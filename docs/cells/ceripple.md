@@ -40,29 +40,30 @@ better one, in both orders, with noise on and with the comparator's offset set a
 `csample_quarter` (C_S with both sides halved, stacked on `monitor_d8`): the signal drops ~4×, under the
 1 mV offset, and decision_ok must become 0 (tests/test_planted.py).
 
-## First runs (2026-12-16, tt 27 °C, schematic, decks built by the runner, machine load ~15–20)
-Not yet through `ceripple sim` (the rows are signoff-only); each run took 25–40 min wall here.
+## Runs so far (2026-12-16, tt 27 °C, schematic, decks built by the runner, machine load ~15–20)
+Not yet through `ceripple sim` (the rows are signoff-only); each run took 25–40 min wall here. Bench as
+committed (comparator unpowered while integrating, decides on the held values; two held measurements
+between the settings), except the fault row, which is from the previous version.
 
-| ISRC | ORDER | P(setting 1) | P(setting 2) | measured Δ | VINT1 − VINT2 | DOUT | right answer? |
+| ISRC | ORDER | P(setting 1) | P(setting 2) | measured Δ | VINT1 − VINT2 | DOUT | decision_ok |
 |---|---|---|---|---|---|---|---|
-| 1 µA | 0 | 88.98 nW | 79.42 nW | 10.7 % | +64.7 mV | 1 | yes |
-| 1 µA | 1 | 80.96 nW | 90.53 nW | 10.6 % | −3.4 mV | 0 | yes |
-| 40 µA | 0 | 11.21 µW | – | – | – | – | run stopped: "timestep too small" at a PH2 fall (4.13 ms), trouble node the comparator's input source |
-| 40 µA | 1 | 11.23 µW | – | – | – | – | same |
-| 40 µA, C_S/4 (fault) | 0 | 11.21 µW | 11.01 µW | 1.8 % | +1.23 mV | 1 | yes: **fault not caught** at a 1.8 % difference and 1 mV offset |
+| 1 µA | 0 | 88.98 nW | 79.42 nW | 10.7 % | +6.20 mV | 1 | 1 |
+| 1 µA | 1 | 80.97 nW | 90.53 nW | 10.6 % | −3.95 mV | 0 | 1 |
+| 40 µA | 0 | 11.210 µW | 11.006 µW | 1.81 % | +8.92 mV | 1 | 1 |
+| 40 µA | 1 | 11.234 µW | 11.420 µW | 1.62 % | −65.0 mV | 0 | 1 |
+| 40 µA, C_S/4 (fault; previous bench version) | 0 | 11.21 µW | 11.01 µW | 1.8 % | +1.23 mV | 1 | 1: **not caught** |
 
 What these say (all open):
-- **The calibration does not hold in the chain**: 10.7 % instead of 3 % at 1 µA, 1.8 % at 40 µA. The stand-in
-  alone is settled over 20 cycles; in the chain setting 2 gets one held measurement (8 cycles) after the
-  change, and V_IN (time constant of the cell's ~60 kΩ at 1 µA with the scaled caps) has not settled.
-  `decision_delta` (≤ 3.3 %) is there to flag exactly this; the bench needs a longer hold or the settings
-  swapped earlier.
-- **Order asymmetry at 1 µA**: +64.7 mV in one order, −3.4 mV in the other for the same ~10 % difference.
-  The expected signal is 0.107 × 2 × g × ripple ≈ 6 mV. Either the first window after reset integrates
-  differently from the second (the "intermittent wrong integration" of docs/cells/monitor.md), or C_INT1 and
-  C_INT2 are not equivalent in this sequence. Not located.
-- **Convergence at 40 µA** fails with the comparator's inputs on VINT1/VINT2 (its 160/2 µm input pair is a
-  large gate load on C_INT). Next step: drive the comparator from the held values in a second short
-  transient, with the pair's input capacitance kept on VINT as a bench cap.
-- The `decision_ok` metric of these runs was mis-computed (`>` is output redirection in the control
-  language; fixed to `gt`); the right-answer column above is read from DOUT and the two powers.
+- The comparator picked the better setting in all four real runs, with 1 mV adverse offset and noise.
+- **The calibration does not hold in the chain**: 10.7 % instead of 3 % at 1 µA, 1.6–1.8 % at 40 µA, so
+  `decision_delta` (≤ 3.3 %) FAILs at 1 µA and the 40 µA runs test a *smaller* difference than the brief's.
+  The stand-in alone was calibrated over 20 settled cycles; the chain's V_IN after a setting change has not
+  reached the same point, or the time-dependent switch law differs from the calibration's constant one.
+- **Order asymmetry**: for the same pair of settings the integrated difference is +8.9 mV in one order and
+  −65 mV in the other at 40 µA (+6.2 / −3.95 mV at 1 µA); the first version of the bench also gave +64.7 mV
+  once. The expected size is Δ × 2 × g × 154 mV ≈ 1–7 mV. Some windows integrate ~60 mV too much: the
+  "intermittent wrong integration" of docs/cells/monitor.md, now reproduced at top level. Not located.
+- The 40 µA runs used to stop with "timestep too small" at a PH2 fall (trouble node the comparator's
+  input source) while the comparator was powered during the integration; unpowered there, they finish.
+- The `decision_ok` metric of the first version was mis-computed (`>` is output redirection in the
+  control language; now `gt`).
