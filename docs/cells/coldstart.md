@@ -107,3 +107,9 @@ Variants that failed, all measured:
 4. **Minimum ISRC** not measured.
 5. **Wall time** is over the 3-minute CI target: tt fast ran 266 s at load ~16 (126 s in a lighter moment, earlier sizing).
 6. **Handover after a real start-up** (not the ideal-store bench) was not run. The detector, latch and header/XOUT path were checked only with the ideal store.
+
+## ff 85 measured (lead, CI dry run on a clean clone, 2026-12-16)
+tb_coldstart_startup, ff 85 °C, TRAMP 10 µs, ISRC 5 µA, CSTORE 1 nF: **FAIL** — the store reaches only
+0.702 V at 20 ms (coldstart_time reported 1 = not reached); V_IN averages 0.327 V, I_in 4.30 µA (ring and
+driver leakage at ff pull the source down). 1758 s wall on a loaded machine. Same run: ss −20 13.37 ms,
+tt 2.96 ms (10 µs ramp).
