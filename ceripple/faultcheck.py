@@ -13,48 +13,36 @@ import sys
 from ceripple import check, sim, specfile
 
 
-def verdicts(row_name: str, plant: str | None, corners=("tt/27",), form="short", spec=None):
-    """{corner: status} of one spec row run (short form) with `plant` applied, at `corners`."""
-    spec = spec or specfile.load()
+def _row(spec, row_name: str, plant: str | None, corners) -> dict:
+    """A copy of spec row `row_name` limited to `corners`, without Monte Carlo, with `plant` applied."""
     rows = [r for r in spec["parameters"] if r["name"] == row_name]
     if not rows:
         raise specfile.SpecError(f"no spec row named {row_name}")
     row = copy.deepcopy(rows[0])
     row["corners"] = row["short_corners"] = list(corners)
-    if row.get("mc"):
-        row["mc"] = False
+    row["mc"] = False
     if plant:
         row["plant"] = plant
         row.setdefault("metric", row_name)   # the bench prints the real row's name
         row["name"] = f"{row_name}__{plant}"
-    sim.run_rows([row], form=form, log=lambda *_: None, record_times=False)
-    mini = {**spec, "parameters": [row]}
-    return {cs: (st, v, note) for r, cs, st, v, m, mc, note in check.evaluate(mini)}
+    return row
 
 
 def verdicts_many(cases, corners=("tt/27",), form="short", spec=None):
     """{(row, plant): {corner: (status, value, note)}} for several planted rows run in one parallel batch
     (make test's planted faults then share the cores instead of running one after another)."""
     spec = spec or specfile.load()
-    rows = []
-    for row_name, plant in cases:
-        src = [r for r in spec["parameters"] if r["name"] == row_name]
-        if not src:
-            raise specfile.SpecError(f"no spec row named {row_name}")
-        row = copy.deepcopy(src[0])
-        row["corners"] = row["short_corners"] = list(corners)
-        row["mc"] = False
-        row["plant"] = plant
-        row.setdefault("metric", row_name)
-        row["name"] = f"{row_name}__{plant}"
-        rows.append(row)
+    rows = [_row(spec, row_name, plant, corners) for row_name, plant in cases]
     if rows:
         sim.run_rows(rows, form=form, log=lambda *_: None, record_times=False)
-    out = {}
-    for (row_name, plant), row in zip(cases, rows):
-        mini = {**spec, "parameters": [row]}
-        out[(row_name, plant)] = {cs: (st, v, note) for r, cs, st, v, m, mc, note in check.evaluate(mini)}
-    return out
+    return {case: {cs: (st, v, note) for r, cs, st, v, m, mc, note in
+                   check.evaluate({**spec, "parameters": [row]})}
+            for case, row in zip(cases, rows)}
+
+
+def verdicts(row_name: str, plant: str | None, corners=("tt/27",), form="short", spec=None):
+    """{corner: (status, value, note)} of one spec row run (short form) with `plant` applied."""
+    return verdicts_many([(row_name, plant)], corners, form, spec)[(row_name, plant)]
 
 
 def main(argv=None) -> int:
