@@ -75,35 +75,72 @@ XMON vdd 0 ibias ph1 ph2 f1t f1b rst sel hold vint1 vint2 monitor
 .control
 option interp
 let tmax = 0.05/TB_FB
-tran $&tmax $&TB_TE
-* read a little before the end: the interpolated grid need not hold TB_TE itself
-let trd = TB_TE - 0.1/TB_FB
-meas tran v1 find v(vint1) at=$&trd
-meas tran v2 find v(vint2) at=$&trd
-let fly = v(f1t) - v(f1b)
-let tk = TB_T0 + floor(0.5*TB_N*TB_D)/TB_FB
-let ta = tk + 0.75/TB_FB - 0.03/TB_FB
-let tb = tk + 1/TB_FB - 0.03/TB_FB
-meas tran fa find fly at=$&ta
-meas tran fb find fly at=$&tb
-let rip = fa - fb
-let dvos = v1 - v2
-* vectors live in their plot; keep the first run's figures as strings across the second run
-set rip_s = "$&rip"
-set dvos_s = "$&dvos"
-alterparam VOS = 0
-reset
-tran $&tmax $&TB_TE
-let trd = TB_TE - 0.1/TB_FB
-meas tran w1 find v(vint1) at=$&trd
-meas tran w2 find v(vint2) at=$&trd
-let dv0 = w1 - w2
+* the two runs: VOS as given, then VOS = 0; vectors live in their plot, so the figures carried from
+* one run to the next are kept as strings
+set seq_s = 0
+set run = 0
+foreach vos $&VOS 0
+  alterparam VOS = $vos
+  reset
+  tran $&tmax $&TB_TE
+  * Sequencing check over the N*D cycles from TB_T0: divider stage 0 toggles every cycle and qt
+  * every D/2 cycles (2N times). ngspice 45 has been seen to jump the static flops to their other
+  * state between clock edges (docs/cells/monitor.md): a figure integrated on a broken sequence is
+  * not a measurement, so the run then declares itself INVALID.
+  let nerr = $seq_s
+  let nq = 0
+  let j = 0
+  let ts = TB_T0 + 0.5/TB_FB
+  meas tran c0p find v(xmon.c0) at=$&ts
+  meas tran qtp find v(xmon.qt) at=$&ts
+  while j lt TB_N*TB_D
+    let j = j + 1
+    let ts = TB_T0 + (j + 0.5)/TB_FB
+    meas tran c0c find v(xmon.c0) at=$&ts
+    meas tran qtc find v(xmon.qt) at=$&ts
+    if abs(c0c - c0p) lt 0.6
+      let nerr = nerr + 1
+    end
+    if abs(qtc - qtp) gt 0.6
+      let nq = nq + 1
+    end
+    let c0p = c0c
+    let qtp = qtc
+  end
+  let nerr = nerr + abs(nq - 2*TB_N)
+  set seq_s = "$&nerr"
+  * read a little before the end: the interpolated grid need not hold TB_TE itself
+  let trd = TB_TE - 0.1/TB_FB
+  meas tran v1 find v(vint1) at=$&trd
+  meas tran v2 find v(vint2) at=$&trd
+  let dv = v1 - v2
+  if $run eq 0
+    let fly = v(f1t) - v(f1b)
+    let tk = TB_T0 + floor(0.5*TB_N*TB_D)/TB_FB
+    let ta = tk + 0.75/TB_FB - 0.03/TB_FB
+    let tb = tk + 1/TB_FB - 0.03/TB_FB
+    meas tran fa find fly at=$&ta
+    meas tran fb find fly at=$&tb
+    let rip = fa - fb
+    set rip_s = "$&rip"
+    set dvos_s = "$&dv"
+  else
+    set dv0_s = "$&dv"
+  end
+  set run = 1
+end
+let seqerr = $seq_s
 let rip = $rip_s
 let dvos = $dvos_s
+let dv0 = $dv0_s
 let g = dv0/(TB_N*rip)
 let res = (dvos - dv0)/(TB_N*g)
-echo "# ripple=$&rip dV(VOS)=$&dvos dV(0)=$&dv0 gain/measurement=$&g (C_S/C_INT ~0.20)"
-echo METRIC cds_residual $&res
-echo METRIC monitor_gain $&g
+echo "# ripple=$&rip dV(VOS)=$&dvos dV(0)=$&dv0 gain/measurement=$&g (C_S/C_INT ~0.20) sequence errors=$&seqerr"
+if seqerr gt 0
+  echo "INVALID sequencer miscounted $&seqerr times (state jumps, docs/cells/monitor.md)"
+else
+  echo METRIC cds_residual $&res
+  echo METRIC monitor_gain $&g
+end
 .endc
 .end

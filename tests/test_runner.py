@@ -77,6 +77,14 @@ def test_no_metric_is_an_error(tmp_path):
 
 
 @needs_ngspice
+def test_bench_declared_invalid_run_is_an_error(tmp_path):
+    b = tmp_path / "tb_invalid.spice"
+    b.write_text("invalid\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho INVALID stimulus broken\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="invalid run: stimulus broken"):
+        spice.run(spice.Job(bench=b))
+
+
+@needs_ngspice
 def test_nonconvergence_is_an_error(tmp_path):
     b = tmp_path / "tb_bad.spice"
     # a syntax error: ngspice names the line and the runner must not pass it

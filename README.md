@@ -32,7 +32,10 @@ at typical and extreme corners with a short fixed-seed Monte Carlo, the planted 
 - `comparator`: offset σ 1.07 mV (30-seed MC, tt), kickback ≤ 0.27 mV, static ≤ 59 pA. DRC/LVS clean; the
   layout draws the input pair common-centroid (ABBA ABBA) and labels every net, and the extracted view's
   nominal offset is −0.11 mV (schematic +0.006 mV); extracted MC not yet run (docs/cells/comparator.md).
-- `monitor`: DRC/LVS clean; CDS works (residual 22.6 µV with a planted 5 mV offset; 0.176 V with the swap tied
+- `monitor`: **its transient figures are not trustworthy yet**: at the tolerances the benches need, ngspice 45
+  jumps the divider's static flops to their other state between clock edges (docs/cells/monitor.md,
+  "Divider and tolerances"); `tb_monitor_cds` now checks its own count and declares such runs INVALID.
+  DRC/LVS clean; CDS works (residual 22.6 µV with a planted 5 mV offset; 0.176 V with the swap tied
   off, caught in CI); integrator gain row (monitor_gain ≥ 0.1, the decision's floor) catches C_S/4 in CI.
   Power at 1.2 V with the real converter: 32.7 nW at 1 µA (PASS), 114 nW at 40 µA (FAIL against 60 nW:
   the always-clocked sequencer flops, docs/hand_analysis.md section 9). monitor_linearity is not trusted yet

@@ -185,3 +185,8 @@ difference is then 0.03 × N × g × 154 mV = 37 mV × g at N = 8. It must clear
 g × 1.9 mV): 37 g > 3.2 mV + 1.9 g mV gives **g > 0.091**; the row asks g ≥ 0.1. C_S shrunk fourfold
 (the planted fault) gives g ≈ 0.05: the decision fails, and so does this row — which is why the CI form
 uses it to catch the fault (the decision bench itself is in make signoff, docs/cells/ceripple.md).
+
+The floor and the row stand, but the simulated figure behind them is in doubt (session 10): the C_S/4
+fault read g = 0.185 because its run skipped half B (docs/cells/monitor.md, "Divider and tolerances"),
+so the real design's 0.183 is only as good as its sequencing. tb_monitor_cds now rejects a run whose
+divider miscounts; no limit changed.
