@@ -54,7 +54,8 @@ def main(argv=None) -> int:
     v = verdicts(a.row, a.plant, tuple(a.corner or ["tt/27"]))
     for cs, (st, val, note) in v.items():
         print(f"{a.row} with {a.plant} at {cs}: {st} ({val}) {note}")
-    caught = all(st == "FAIL" for st, _, _ in v.values())
+    # an errored run (note "ERROR ...") measured nothing: it is not a caught fault
+    caught = all(st == "FAIL" and not note.startswith("ERROR") for st, _, note in v.values())
     print("fault CAUGHT" if caught else "fault NOT caught")
     return 0 if caught else 1
 
