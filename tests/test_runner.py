@@ -69,18 +69,15 @@ def test_run_and_mc_seed_changes_result():
 
 
 @needs_ngspice
-def test_no_metric_is_an_error(tmp_path):
-    b = tmp_path / "tb_nometric.spice"
-    b.write_text("no metric\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(spice.SpiceError, match="printed no METRIC"):
-        spice.run(spice.Job(bench=b))
-
-
-@needs_ngspice
-def test_bench_declared_invalid_run_is_an_error(tmp_path):
-    b = tmp_path / "tb_invalid.spice"
-    b.write_text("invalid\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho INVALID stimulus broken\n.endc\n.end\n")
-    with pytest.raises(spice.SpiceError, match="invalid run: stimulus broken"):
+@pytest.mark.parametrize("control, match", [
+    ("op\n", "printed no METRIC"),
+    # a bench that checks its own sequence declares a broken run INVALID: an error, never a figure
+    ("op\necho INVALID stimulus broken\necho METRIC x 1\n", "invalid run: stimulus broken"),
+])
+def test_run_without_a_figure_is_an_error(tmp_path, control, match):
+    b = tmp_path / "tb_nofigure.spice"
+    b.write_text(f"no figure\nR1 a 0 1k\nV1 a 0 1\n.control\n{control}.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match=match):
         spice.run(spice.Job(bench=b))
 
 
