@@ -184,7 +184,7 @@ def run(job: Job) -> Result:
     # a bench that checks its own stimulus/sequence declares a broken run with an INVALID line
     invalid = [l[8:].strip() for l in p.stdout.splitlines() if l.startswith("INVALID ")]
     if invalid:
-        raise SpiceError(f"{rundir.name}: invalid run: {invalid[0]}")
+        raise SpiceError(f"{rundir.name}: invalid run: {invalid[0]} (log {rundir/'ngspice.log'})")
     if not metrics:
         raise SpiceError(f"{rundir.name}: bench printed no METRIC line (log {rundir/'ngspice.log'})")
     res = Result(job=_jobdict(job), metrics=metrics, wall=wall, rundir=str(rundir))
