@@ -57,6 +57,7 @@ ceripple decision: monitor + comparator pick the better of two converter setting
 .param TB_VCMP = 1m
 .csparam TB_B0 = {TB_B0}
 .csparam TB_DT = {TB_DT}
+.csparam TB_D = {TB_D}
 .csparam TB_N = {TB_N}
 .csparam TB_NH = {TB_NH}
 .csparam TB_TF = {TB_TF}
@@ -78,25 +79,33 @@ Rq qdel 0 1e18
 * the setting changes at TB_C1 (a time expression: a control node V(ks) in these B sources made
 * ngspice crawl at ns steps from t = 0)
 .func gsw(x) {1/(200*(time < TB_C1 ? TB_K1 : TB_K2)*(1+exp(-(x-0.6)*40))) + 1e-12}
-B11 f1t vin I = V(f1t,vin)*gsw(V(ph1))
-B12 f1b 0 I = V(f1b)*gsw(V(ph1))
-B13 f2t vin I = V(f2t,vin)*gsw(V(ph1))
-B14 f2b 0 I = V(f2b)*gsw(V(ph1))
-B15 f3t vin I = V(f3t,vin)*gsw(V(ph1))
-B16 f3b 0 I = V(f3b)*gsw(V(ph1))
-B21 f1b vin I = V(f1b,vin)*gsw(V(ph2))
-B22 f1t f2b I = V(f1t,f2b)*gsw(V(ph2))
-B23 f2t f3b I = V(f2t,f3b)*gsw(V(ph2))
-B24 f3t vst I = V(f3t,vst)*gsw(V(ph2))
+B11 f1t vin I = V(f1t,vin)*gsw(V(ph1s))
+B12 f1b 0 I = V(f1b)*gsw(V(ph1s))
+B13 f2t vin I = V(f2t,vin)*gsw(V(ph1s))
+B14 f2b 0 I = V(f2b)*gsw(V(ph1s))
+B15 f3t vin I = V(f3t,vin)*gsw(V(ph1s))
+B16 f3b 0 I = V(f3b)*gsw(V(ph1s))
+B21 f1b vin I = V(f1b,vin)*gsw(V(ph2s))
+B22 f1t f2b I = V(f1t,f2b)*gsw(V(ph2s))
+B23 f2t f3b I = V(f2t,f3b)*gsw(V(ph2s))
+B24 f3t vst I = V(f3t,vst)*gsw(V(ph2s))
 C1 f1t f1b {43.2p*TB_K}
 C2 f2t f2b {43.2p*TB_K}
 C3 f3t f3b {43.2p*TB_K}
 .ic v(vin)=0.30 v(f1t)=0.30 v(f1b)=0 v(f2t)=0.30 v(f2b)=0 v(f3t)=0.30 v(f3b)=0
-VP1 ph1 0 PULSE(0 1.2 {TB_TD} 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
-VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB + TB_TD} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
+* Two copies of the phases, same instants: the stand-in's smooth switches follow 100 ns ramps
+* (ph1s/ph2s), the monitor sees 1 ns edges as from the converter's gate drivers (ph1/ph2). With
+* 100 ns ramps on the monitor ngspice took 8-14 ns steps through its flops' clock edges and jumped
+* their latches to the other state (docs/cells/monitor.md, "Divider and tolerances"); 1 ns source
+* edges put a breakpoint on every edge. The monitor samples at the start of each ramp, before the
+* stand-in's switches change (they switch at mid-ramp, 0.6 V).
+VP1S ph1s 0 PULSE(0 1.2 {TB_TD} 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
+VP1 ph1 0 PULSE(0 1.2 {TB_TD} 1n 1n {0.75/TB_FB - TB_TNO - 1n} {1/TB_FB})
+VP2S ph2s 0 PULSE(0 1.2 {0.75/TB_FB + TB_TD} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
+VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB + TB_TD} 1n 1n {0.25/TB_FB - TB_TNO - 1n} {1/TB_FB})
 VNZ f1t f1tn PWL(0 0 1 0)
 
-* Without these the divider flips state in ngspice 45 on large time steps (docs/cells/monitor.md)
+* charge accuracy: chgtol well below one C_S ripple packet (~40 fC); reltol 1e-4
 .option chgtol=1e-18 abstol=1e-15 reltol=1e-4
 VDDM vdd 0 1.2
 IBM vdd ibias 5n
@@ -136,6 +145,30 @@ end
 alter @vnz[pwl] = [ $pw ]
 let tmax = 0.05/TB_FB
 tran $&tmax $&TB_TE
+* Sequencing check over the NC cycles from T_S (as in tb_monitor_cds), all settings and the hold: divider stage 0 toggles every
+* cycle and qt every D/2 cycles; a figure integrated on a broken sequence is not a measurement.
+let nerr = 0
+let nq = 0
+let j = 0
+let ts = TB_B0 + 0.5/TB_FB
+meas tran c0p find v(xmon.c0) at=$&ts
+meas tran qtp find v(xmon.qt) at=$&ts
+while j lt (2*TB_N+TB_NH)*TB_D
+  let j = j + 1
+  let ts = TB_B0 + (j + 0.5)/TB_FB
+  meas tran c0c find v(xmon.c0) at=$&ts
+  meas tran qtc find v(xmon.qt) at=$&ts
+  if abs(c0c - c0p) lt 0.6
+    let nerr = nerr + 1
+  end
+  if abs(qtc - qtp) gt 0.6
+    let nq = nq + 1
+  end
+  let c0p = c0c
+  let qtp = qtc
+end
+let nerr = nerr + abs(nq - 2*(2*TB_N+TB_NH)*TB_D/TB_D)
+set seq_s = "$&nerr"
 let b0 = TB_B0
 let b1 = TB_B0 + TB_N*TB_DT
 let b2 = TB_B0 + (TB_N+TB_NH)*TB_DT
@@ -162,6 +195,7 @@ alter vddc dc = 1.2
 alter @vfire[pulse] = [ 0 1.2 5u 10n 10n 40u 1 ]
 tran 10n 50u 0 5n
 meas tran vd find v(dout) at=49u
+let nerr = $seq_s
 let v1 = $v1_s
 let v2 = $v2_s
 let p1 = $p1_s
@@ -173,12 +207,16 @@ let got = vd gt 0.6
 let ok = want eq got
 let dlt = 100*abs(p1 - p2)/max(p1, p2)
 echo "# setting 1: $&p1 W, setting 2: $&p2 W, VINT1-VINT2 = $&dv V, DOUT = $&vd V"
-echo METRIC decision_ok $&ok
-let dmin = DELTA*100*TB_VCMP/max(abs(dv), 1e-9)
-echo METRIC decision_dmin $&dmin
-echo METRIC decision_delta $&dlt
-echo METRIC decision_vdiff $&dv
-echo METRIC decision_p1 $&p1
-echo METRIC decision_p2 $&p2
+if nerr gt 0
+  echo "INVALID sequencer miscounted $&nerr times (docs/cells/monitor.md)"
+else
+  echo METRIC decision_ok $&ok
+  let dmin = DELTA*100*TB_VCMP/max(abs(dv), 1e-9)
+  echo METRIC decision_dmin $&dmin
+  echo METRIC decision_delta $&dlt
+  echo METRIC decision_vdiff $&dv
+  echo METRIC decision_p1 $&p1
+  echo METRIC decision_p2 $&p2
+end
 .endc
 .end

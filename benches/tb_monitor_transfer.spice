@@ -54,25 +54,33 @@ Rq qdel 0 1e18
 * switch = smooth conductance 1/200 ohm, logistic in the phase voltage around 0.6 V: the hysteretic
 * `sw` model made ngspice stop with "timestep too small" at phase edges (tt, twice)
 .func gsw(x) {1/(200*(1+exp(-(x-0.6)*40))) + 1e-12}
-B11 f1t vin I = V(f1t,vin)*gsw(V(ph1))
-B12 f1b 0 I = V(f1b)*gsw(V(ph1))
-B13 f2t vin I = V(f2t,vin)*gsw(V(ph1))
-B14 f2b 0 I = V(f2b)*gsw(V(ph1))
-B15 f3t vin I = V(f3t,vin)*gsw(V(ph1))
-B16 f3b 0 I = V(f3b)*gsw(V(ph1))
-B21 f1b vin I = V(f1b,vin)*gsw(V(ph2))
-B22 f1t f2b I = V(f1t,f2b)*gsw(V(ph2))
-B23 f2t f3b I = V(f2t,f3b)*gsw(V(ph2))
-B24 f3t vst I = V(f3t,vst)*gsw(V(ph2))
+B11 f1t vin I = V(f1t,vin)*gsw(V(ph1s))
+B12 f1b 0 I = V(f1b)*gsw(V(ph1s))
+B13 f2t vin I = V(f2t,vin)*gsw(V(ph1s))
+B14 f2b 0 I = V(f2b)*gsw(V(ph1s))
+B15 f3t vin I = V(f3t,vin)*gsw(V(ph1s))
+B16 f3b 0 I = V(f3b)*gsw(V(ph1s))
+B21 f1b vin I = V(f1b,vin)*gsw(V(ph2s))
+B22 f1t f2b I = V(f1t,f2b)*gsw(V(ph2s))
+B23 f2t f3b I = V(f2t,f3b)*gsw(V(ph2s))
+B24 f3t vst I = V(f3t,vst)*gsw(V(ph2s))
 C1 f1t f1b {43.2p*TB_K}
 C2 f2t f2b {43.2p*TB_K}
 C3 f3t f3b {43.2p*TB_K}
 * near the steady state (V_IN + 3 V_C = 1.2 V, V_C ~ V_IN), so TB_NR cycles settle it
 .ic v(vin)=0.30 v(f1t)=0.30 v(f1b)=0 v(f2t)=0.30 v(f2b)=0 v(f3t)=0.30 v(f3b)=0
-VP1 ph1 0 PULSE(0 1.2 0 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
-VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
+* Two copies of the phases, same instants: the stand-in's smooth switches follow 100 ns ramps
+* (ph1s/ph2s), the monitor sees 1 ns edges as from the converter's gate drivers (ph1/ph2). With
+* 100 ns ramps on the monitor ngspice took 8-14 ns steps through its flops' clock edges and jumped
+* their latches to the other state (docs/cells/monitor.md, "Divider and tolerances"); 1 ns source
+* edges put a breakpoint on every edge. The monitor samples at the start of each ramp, before the
+* stand-in's switches change (they switch at mid-ramp, 0.6 V).
+VP1S ph1s 0 PULSE(0 1.2 0 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
+VP1 ph1 0 PULSE(0 1.2 0 1n 1n {0.75/TB_FB - TB_TNO - 1n} {1/TB_FB})
+VP2S ph2s 0 PULSE(0 1.2 {0.75/TB_FB} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
+VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB} 1n 1n {0.25/TB_FB - TB_TNO - 1n} {1/TB_FB})
 
-* Without these the divider flips state in ngspice 45 on large time steps (docs/cells/monitor.md)
+* charge accuracy: chgtol well below one C_S ripple packet (~40 fC); reltol 1e-4
 .option chgtol=1e-18 abstol=1e-15 reltol=1e-4
 VDDM vdd 0 1.2
 IBM vdd ibias 5n
@@ -85,6 +93,29 @@ XMON vdd 0 ibias ph1 ph2 f1t f1b rst sel hold vint1 vint2 monitor
 option interp
 let tmax = 0.05/TB_FB
 tran $&tmax $&TB_TE
+* Sequencing check over the NC cycles from T_S (as in tb_monitor_cds): divider stage 0 toggles every
+* cycle and qt every D/2 cycles; a figure integrated on a broken sequence is not a measurement.
+let nerr = 0
+let nq = 0
+let j = 0
+let ts = TB_T0 + 0.5/TB_FB
+meas tran c0p find v(xmon.c0) at=$&ts
+meas tran qtp find v(xmon.qt) at=$&ts
+while j lt TB_N*TB_D
+  let j = j + 1
+  let ts = TB_T0 + (j + 0.5)/TB_FB
+  meas tran c0c find v(xmon.c0) at=$&ts
+  meas tran qtc find v(xmon.qt) at=$&ts
+  if abs(c0c - c0p) lt 0.6
+    let nerr = nerr + 1
+  end
+  if abs(qtc - qtp) gt 0.6
+    let nq = nq + 1
+  end
+  let c0p = c0c
+  let qtp = qtc
+end
+let nerr = nerr + abs(nq - 2*TB_N*TB_D/TB_D)
 let trd = TB_TE - 0.1/TB_FB
 meas tran qa0 find v(qdel) at=$&TB_T0
 meas tran qa1 find v(qdel) at=$&TB_T1
@@ -105,7 +136,11 @@ meas tran fb find fly at=$&tb
 let ripple = fa - fb
 let g = dvm/ripple
 echo "# TB_F=$&TB_F vin=$&vin_avg ripple=$&ripple dV/measurement=$&dvm gain=$&g v1=$&v1 v2=$&v2"
-echo METRIC monitor_vint $&vint
-echo METRIC monitor_pdel $&pdel
+if nerr gt 0
+  echo "INVALID sequencer miscounted $&nerr times (docs/cells/monitor.md)"
+else
+  echo METRIC monitor_vint $&vint
+  echo METRIC monitor_pdel $&pdel
+end
 .endc
 .end

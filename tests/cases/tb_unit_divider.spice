@@ -1,11 +1,12 @@
 unit-test bench: the monitor's first three divider stages (monitor_dffr toggles) under the benches' time step
 *@ cells: monitor
-* A ripple counter clocked at the benches' 10 kHz with 100 ns edges, run at their 5 us maximum step.
+* A ripple counter clocked at the benches' 10 kHz, run at their 5 us maximum step and reltol = 1e-4.
 * METRIC div_errors counts mid-cycle samples where stage 0 did not toggle (0 for a working counter).
-* TIGHT = 1 sets reltol = 1e-4, the option that made ngspice 45 flip the static flops between clock
-* edges (docs/cells/monitor.md, "Divider and tolerances"): the test shows this check can fail.
+* EDGE is the clock's rise/fall time: 1 ns (the converter's gate drivers, what the monitor benches now
+* use) counts cleanly; 100 ns (what they used) made ngspice 45 step 8-14 ns through the edge and jump
+* the flops' latches (docs/cells/monitor.md, "Divider and tolerances"): the check can fail.
 VDD vdd 0 1.2
-VP1 ph1 0 PULSE(0 1.2 0 100n 100n 72.9u 100u)
+VP1 ph1 0 PULSE(0 1.2 0 {EDGE} {EDGE} {73u - EDGE} 100u)
 VRST rst 0 PULSE(1.2 0 50u 1n 1n 1 2)
 XRB rst rstb vdd 0 monitor_inv
 XRI rstb rsti vdd 0 monitor_inv
@@ -13,9 +14,7 @@ XC0 c0b ph1 rsti c0 c0b vdd 0 monitor_dffr
 XC1 c1b c0b rsti c1 c1b vdd 0 monitor_dffr
 XC2 c2b c1b rsti c2 c2b vdd 0 monitor_dffr
 .control
-if TIGHT gt 0
-  option reltol=1e-4
-end
+option reltol=1e-4
 tran 5u 3m
 let k = 1
 let err = 0

@@ -195,27 +195,31 @@ Why per-measurement figures do not depend on D (as long as everything settles in
 - tb_monitor_transfer with d8: see table (one transient, 33 cycles).
 - tb_monitor_noise: 3 s.
 
-## Divider and tolerances (found 2026-12-16, session 10)
-The C_S/4 planted fault read a gain of 0.185 against 0.183 for the real design: the integrator step did
-not follow C_S. Waveforms of both runs (D = 8, tt) showed why: the faulted run had **skipped half B**
-(C_INT flipped without a half-B sample), so its two measurements integrated C_S·V_high alone, which at
-C_S/4 happens to equal C_S·(V_high − V_low) at full C_S. The sequencing itself was broken:
-- The divider alone (`tests/cases/tb_unit_divider.spice`: three `monitor_dffr` toggle stages, 10 kHz,
-  100 ns edges, 5 µs step) counts cleanly for 10 ms at ngspice's default tolerances (0 errors) and
-  miscounts at `reltol = 1e-4`, with or without `chgtol/abstol`, with trap or gear, with KLU or Sparse,
-  at 5 µs, 1 µs or 200 ns maximum step (34–45 errors in 98 cycles). At a failing instant every node of
-  the flop (Q, QB, n1, n4 and the D path) changes within one 3 ns step while its clock is still low:
-  a jump of the solution to the latch's other state, not a propagation. A D-path delay inside the flop
-  and a local clock buffer were tried and did not help; neither is kept.
-- The benches cannot simply drop to default tolerances: the full monitor then integrates garbage
-  (gain −1.44 at tt; every logic node jumps together at several instants), and the default chgtol
-  (10 fC) is of the order of one C_S·ripple packet (40 fC).
-- What is in place: `tb_monitor_cds` counts, in each of its two runs, divider stage-0 toggles and qt
-  edges over the N·D integration cycles; any miscount makes the run print `INVALID …`, which the runner
-  turns into an error ("invalid run"), so a broken sequence can no longer produce a PASS. The planted
-  fault tests report such a run as xfail (nothing measured), not as caught.
-- Open: a monitor transient that the simulator keeps in sequence at charge-accurate tolerances
-  (candidates: `.ic`/`nodeset`-free dynamic flops are worse; a TG master–slave flop with its own
-  two-phase clock; or splitting the run so the logic is precomputed). `tb_monitor_transfer` and
-  `tb_ceripple_decision` use the same tolerances and do not yet check their sequence: their past
-  figures ("intermittent wrong integration", the −65 mV order asymmetry) are consistent with this.
+## Divider and tolerances (found session 10, cause and fix session 11)
+The C_S/4 planted fault once read a gain of 0.185 against 0.183 for the real design: the integrator
+step did not follow C_S. Waveforms of both runs (D = 8, tt) showed why: the faulted run had **skipped
+half B** (C_INT flipped without a half-B sample), so its two measurements integrated C_S·V_high alone,
+which at C_S/4 happens to equal C_S·(V_high − V_low) at full C_S. The sequencing itself was broken.
+
+**Cause (measured with `tests/cases/tb_unit_divider.spice`, three `monitor_dffr` toggle stages at
+10 kHz, reltol 1e-4, 3 ms):**
+- With the benches' old 100 ns clock ramps the counter miscounted 6 times in 28 cycles (15 with a
+  two-inverter clock buffer in front, so it is not the slow edge as such). At a failing instant,
+  30–45 ns into a ramp, ngspice takes a single 8–14 ns step across which the idle output latch
+  (X5/X6, clock still low) and then the whole flop land in the other state: all nodes change in one
+  step, nothing propagates. Options did not help (gear, `itl4` up to 200, `bypass=0`, tighter
+  `chgtol/abstol`, `xmu`, `trtol`); `reltol = 3e-4` happened to count cleanly, the default tolerances
+  too, but neither is a fix.
+- With **1 ns edges** (what the converter's gate drivers produce) every edge is a source breakpoint,
+  ngspice resolves each edge and the logic behind it in sub-ns steps, and the counter counts cleanly
+  at reltol 1e-4: 0 errors in 98 cycles, with and without the clock buffer.
+- The monitor benches (`tb_monitor_cds`, `tb_monitor_transfer`, `tb_ceripple_decision`) therefore
+  drive the monitor with 1 ns phases and keep the 100 ns ramps only for the bench's smooth stand-in
+  switches (a second copy of each phase, same instants; the monitor samples at the start of a ramp,
+  the stand-in switches at its middle). A CDS run at tt (VOS = 5 mV and 0) then counts without error
+  and reads gain 0.189 per measurement (C_S/C_INT ≈ 0.20) and a residual of −0.05 mV; with
+  1 ns edges on the stand-in as well the run did not finish in 40 min.
+- Kept as a guard: all three benches count, over their integration windows, divider stage-0 toggles
+  and qt edges; any miscount makes the run print `INVALID …`, which the runner turns into an error
+  ("invalid run"), so a broken sequence cannot produce a figure. `tests/test_monitor_divider.py`
+  shows the check passing with 1 ns edges and failing with 100 ns ones.
