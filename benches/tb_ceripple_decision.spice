@@ -94,15 +94,18 @@ C2 f2t f2b {43.2p*TB_K}
 C3 f3t f3b {43.2p*TB_K}
 .ic v(vin)=0.30 v(f1t)=0.30 v(f1b)=0 v(f2t)=0.30 v(f2b)=0 v(f3t)=0.30 v(f3b)=0
 * Two copies of the phases, same instants: the stand-in's smooth switches follow 100 ns ramps
-* (ph1s/ph2s), the monitor sees 1 ns edges as from the converter's gate drivers (ph1/ph2). With
-* 100 ns ramps on the monitor ngspice took 8-14 ns steps through its flops' clock edges and jumped
-* their latches to the other state (docs/cells/monitor.md, "Divider and tolerances"); 1 ns source
-* edges put a breakpoint on every edge. The monitor samples at the start of each ramp, before the
-* stand-in's switches change (they switch at mid-ramp, 0.6 V).
+* (ph1s/ph2s), the monitor sees 1 ns edges as from the converter's gate drivers (ph1/ph2). On long
+* steps across its clock edges ngspice 45 jumps the flops' latches to their other state (docs/cells/
+* monitor.md, "Divider and tolerances"); 1 ns edges and the breakpoint trains below keep the steps
+* short there. The monitor samples at the start of each ramp, before the stand-in's switches change
+* (they switch at mid-ramp, 0.6 V).
 VP1S ph1s 0 PULSE(0 1.2 {TB_TD} 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP1 ph1 0 PULSE(0 1.2 {TB_TD} 1n 1n {0.75/TB_FB - TB_TNO - 1n} {1/TB_FB})
 VP2S ph2s 0 PULSE(0 1.2 {0.75/TB_FB + TB_TD} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB + TB_TD} 1n 1n {0.25/TB_FB - TB_TNO - 1n} {1/TB_FB})
+* breakpoint trains: <= 50 ps steps for 2 ns after every monitor phase edge (benches/lib/edgesteps.spice)
+XBK1 edgesteps td={TB_TD} w={0.75/TB_FB - TB_TNO} per={1/TB_FB}
+XBK2 edgesteps td={0.75/TB_FB + TB_TD} w={0.25/TB_FB - TB_TNO} per={1/TB_FB}
 VNZ f1t f1tn PWL(0 0 1 0)
 
 * charge accuracy: chgtol well below one C_S ripple packet (~40 fC); reltol 1e-4

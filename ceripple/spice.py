@@ -28,6 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 RUNS = BUILD / "runs"
 SOLAR = ROOT / "tests" / "cases" / "solar.spice"
+BENCHLIB = ROOT / "benches" / "lib"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VIEWS = ("schematic", "pex")
 
@@ -132,6 +133,9 @@ def build_deck(job: Job) -> str:
     # the solar model is the one test-bench source every bench shares; included first so that
     # it is the definition in force (ngspice keeps the first .subckt of a name)
     head.append(f'.include "{SOLAR}"')
+    # bench-only helpers shared by several benches (benches/lib: sources, never a circuit element)
+    for f in sorted(BENCHLIB.glob("*.spice")) if BENCHLIB.is_dir() else []:
+        head.append(f'.include "{f}"')
     params = (Path(job.netlist_dir) if job.netlist_dir else ROOT / "netlist") / "params.spice"
     if params.is_file():
         head.append(f'.include "{params}"')
