@@ -103,7 +103,7 @@ VP1S ph1s 0 PULSE(0 1.2 {TB_TD} 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB}
 VP1 ph1 0 PULSE(0 1.2 {TB_TD} 1n 1n {0.75/TB_FB - TB_TNO - 1n} {1/TB_FB})
 VP2S ph2s 0 PULSE(0 1.2 {0.75/TB_FB + TB_TD} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB + TB_TD} 1n 1n {0.25/TB_FB - TB_TNO - 1n} {1/TB_FB})
-* breakpoint trains: <= 50 ps steps for 2 ns after every monitor phase edge (benches/lib/edgesteps.spice)
+* breakpoint trains: <= 100 ps steps for 2 ns after every monitor phase edge (benches/lib/edgesteps.spice)
 XBK1 edgesteps td={TB_TD} w={0.75/TB_FB - TB_TNO} per={1/TB_FB}
 XBK2 edgesteps td={0.75/TB_FB + TB_TD} w={0.25/TB_FB - TB_TNO} per={1/TB_FB}
 VNZ f1t f1tn PWL(0 0 1 0)

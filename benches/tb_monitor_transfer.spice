@@ -79,7 +79,7 @@ VP1S ph1s 0 PULSE(0 1.2 0 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP1 ph1 0 PULSE(0 1.2 0 1n 1n {0.75/TB_FB - TB_TNO - 1n} {1/TB_FB})
 VP2S ph2s 0 PULSE(0 1.2 {0.75/TB_FB} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB} 1n 1n {0.25/TB_FB - TB_TNO - 1n} {1/TB_FB})
-* breakpoint trains: <= 50 ps steps for 2 ns after every monitor phase edge (benches/lib/edgesteps.spice)
+* breakpoint trains: <= 100 ps steps for 2 ns after every monitor phase edge (benches/lib/edgesteps.spice)
 XBK1 edgesteps td=0 w={0.75/TB_FB - TB_TNO} per={1/TB_FB}
 XBK2 edgesteps td={0.75/TB_FB} w={0.25/TB_FB - TB_TNO} per={1/TB_FB}
 

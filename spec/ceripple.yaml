@@ -149,8 +149,10 @@ parameters:
     conditions: {VOS: [5e-3, -5e-3]}
     short: {VOS: [5e-3]}
     corners: [tt/27, ss/-20, ff/85]
-    short_corners: [tt/27, ff/85]
-    timeout: 2400   # ~5 min on a free core; 1200 s was exceeded on a loaded 8-core machine
+    # make signoff only: with the breakpoint trains that keep the divider counting (docs/cells/monitor.md,
+    # "Divider and tolerances") one run is 27 min at tt on a free core; CI has no room for it
+    short_corners: []
+    timeout: 3600
     mc: false
 
   - name: monitor_gain
@@ -167,8 +169,10 @@ parameters:
     conditions: {VOS: [5e-3, -5e-3]}
     short: {VOS: [5e-3]}
     corners: [tt/27, ss/-20, ff/85]
-    short_corners: [tt/27, ff/85]
-    timeout: 2400   # ~5 min on a free core; 1200 s was exceeded on a loaded 8-core machine
+    # make signoff only: with the breakpoint trains that keep the divider counting (docs/cells/monitor.md,
+    # "Divider and tolerances") one run is 27 min at tt on a free core; CI has no room for it
+    short_corners: []
+    timeout: 3600
     mc: false
 
   - name: coldstart_time

@@ -21,6 +21,11 @@ def real_status(row_name):
     st = {cs: s for r, cs, s, *_ in check.evaluate(spec) if r["name"] == row_name}
     if st.get(CORNER, "NOT MEASURED") != "NOT MEASURED":
         return st[CORNER]
+    row = next(r for r in spec["parameters"] if r["name"] == row_name)
+    if CORNER not in row.get("short_corners", row["corners"]):
+        # the row is make-signoff only (its bench is too long for CI): measuring the real design here
+        # would cost the same run time the spec keeps out of CI
+        return "NOT IN CI FORM"
     return faultcheck.verdicts(row_name, None, (CORNER,))[CORNER][0]
 
 

@@ -84,8 +84,9 @@ transfer T:  on ...|off (k .. k+2)           |on  ...................|off
   V_high − V_low but adds the offset twice per measurement (expected residual 2·VOS).
 
 ## Bench options (binding for every bench that instances `monitor`, including top level)
-`.option chgtol=1e-18 abstol=1e-15 reltol=1e-4` (divider miscounts without it; see git history of
-this file for the tests). The stand-in converters use a smooth logistic conductance (B-source,
+`.option chgtol=1e-18 abstol=1e-15 reltol=1e-4` (charge accuracy: the default chgtol, 10 fC, is of
+the order of one C_S ripple packet), the monitor's phases with 1 ns edges and an `edgesteps`
+breakpoint train on each (section "Divider and tolerances"). The stand-in converters use a smooth logistic conductance (B-source,
 1/200 Ω) instead of the `sw` model: with `sw` (and with method=gear too) both CDS runs stopped with
 "timestep too small" at a phase edge (tt 27 °C, D = 8, 10 kHz and 20 kHz).
 
@@ -210,16 +211,24 @@ which at C_S/4 happens to equal C_S·(V_high − V_low) at full C_S. The sequenc
   step, nothing propagates. Options did not help (gear, `itl4` up to 200, `bypass=0`, tighter
   `chgtol/abstol`, `xmu`, `trtol`); `reltol = 3e-4` happened to count cleanly, the default tolerances
   too, but neither is a fix.
-- With **1 ns edges** (what the converter's gate drivers produce) every edge is a source breakpoint,
-  ngspice resolves each edge and the logic behind it in sub-ns steps, and the counter counts cleanly
-  at reltol 1e-4: 0 errors in 98 cycles, with and without the clock buffer.
-- The monitor benches (`tb_monitor_cds`, `tb_monitor_transfer`, `tb_ceripple_decision`) therefore
-  drive the monitor with 1 ns phases and keep the 100 ns ramps only for the bench's smooth stand-in
+- With **1 ns edges** (what the converter's gate drivers produce) every edge is a source breakpoint
+  and the counter counted cleanly at tt (0 errors in 98 cycles, with and without a clock buffer), and
+  a full CDS run at tt counted cleanly too (gain 0.189 per measurement, residual −0.05 mV). But it is
+  not robust: the same CDS run at ff/85 °C miscounted (stage 0 toggled twice within one 0.57 ns step
+  at a PH1 rise, the latch resolved wrongly), and the unit deck miscounted at ss/−20 °C with 1 ns
+  edges and, with `method=gear`, at sf and ff with 1–5 ns edges. Whether a corner passes depends on
+  the step pattern, not on the circuit.
+- **The fix that holds at every corner:** a bench-only breakpoint train around each phase edge
+  (`benches/lib/edgesteps.spice`: 20 copies of the phase shifted by 100 ps; each PULSE corner is a
+  breakpoint and ngspice restarts with a small step after it), so the solver takes ≤ 100 ps steps for
+  2 ns after every rise and fall. With it the unit deck counts cleanly for 98 cycles at tt, ss/−20,
+  ff/85, sf and fs with 1 ns and 5 ns edges, trap and gear (20 of 20 runs, with 50 ps and with 100 ps spacing).
+- The monitor benches (`tb_monitor_cds`, `tb_monitor_transfer`, `tb_ceripple_decision`) drive the
+  monitor with 1 ns phases plus the trains and keep 100 ns ramps only for the bench's smooth stand-in
   switches (a second copy of each phase, same instants; the monitor samples at the start of a ramp,
-  the stand-in switches at its middle). A CDS run at tt (VOS = 5 mV and 0) then counts without error
-  and reads gain 0.189 per measurement (C_S/C_INT ≈ 0.20) and a residual of −0.05 mV; with
-  1 ns edges on the stand-in as well the run did not finish in 40 min.
+  the stand-in switches at its middle). With 1 ns edges on the stand-in as well, one CDS run did not
+  finish in 40 min.
 - Kept as a guard: all three benches count, over their integration windows, divider stage-0 toggles
   and qt edges; any miscount makes the run print `INVALID …`, which the runner turns into an error
   ("invalid run"), so a broken sequence cannot produce a figure. `tests/test_monitor_divider.py`
-  shows the check passing with 1 ns edges and failing with 100 ns ones.
+  shows the check passing under the benches' clock at five corners and failing with 100 ns ramps and no train.
