@@ -32,16 +32,20 @@ at typical and extreme corners with a short fixed-seed Monte Carlo, the planted 
 - `comparator`: offset σ 1.07 mV (30-seed MC, tt), kickback ≤ 0.27 mV, static ≤ 59 pA. DRC/LVS clean; the
   layout draws the input pair common-centroid (ABBA ABBA) and labels every net, and the extracted view's
   nominal offset is −0.11 mV (schematic +0.006 mV); extracted MC not yet run (docs/cells/comparator.md).
-- `monitor`: **its transient figures are not trustworthy yet**: at the tolerances the benches need, ngspice 45
-  jumps the divider's static flops to their other state between clock edges (docs/cells/monitor.md,
-  "Divider and tolerances"); `tb_monitor_cds` now checks its own count and declares such runs INVALID.
-  DRC/LVS clean; CDS works (residual 22.6 µV with a planted 5 mV offset; 0.176 V with the swap tied
-  off, caught in CI); integrator gain row (monitor_gain ≥ 0.1, the decision's floor) catches C_S/4 in CI.
-  Power at 1.2 V with the real converter: 32.7 nW at 1 µA (PASS), 114 nW at 40 µA (FAIL against 60 nW:
-  the always-clocked sequencer flops, docs/hand_analysis.md section 9). monitor_linearity is not trusted yet
-  and runs only in `make signoff`.
-- Top-level decision (`tb_ceripple_decision`, stand-in converter + real monitor + comparator): written and
-  run by hand at 1 and 40 µA; it is not yet a clean pass (calibration drift, order asymmetry, see
-  docs/cells/ceripple.md); the rows run in `make signoff` only (30+ CPU-minutes a run).
+- `monitor`: DRC/LVS clean. The divider/sequencer miscount that made earlier figures untrustworthy is
+  a simulator artefact at long steps across clock edges; the benches now drive the monitor with 1 ns
+  phases plus a breakpoint train around each edge (`benches/lib/edgesteps.spice`) and check their own
+  count (docs/cells/monitor.md, "Divider and tolerances"). Valid runs this session, tt 27 °C:
+  CDS residual −0.05 mV with a planted 5 mV offset (limit 2 mV), gain 0.190 per measurement
+  (floor 0.1); transfer at 1–40 µA counted cleanly, monitor_linearity 0.35 %FS (limit 3 %FS).
+  Not yet: ff/85 CDS stops with "timestep too small" at the planted-offset source, ss/ff transfer runs
+  timed out on a loaded machine, and one CDS run is 27 min, so the CDS rows (and with them the
+  monitor's planted-fault tests) are `make signoff` only. Power at 1.2 V with the real converter:
+  32.7 nW at 1 µA (PASS), 114 nW at 40 µA (FAIL against 60 nW: the always-clocked sequencer flops,
+  docs/hand_analysis.md section 9).
+- Top-level decision (`tb_ceripple_decision`, stand-in converter + real monitor + comparator): with the
+  1 ns phases the run stops with "timestep too small" at the first clock edge (trouble node the idle
+  comparator's supply branch), so the decision rows are not measured; earlier hand runs (100 ns
+  phases) are void, their sequence was not checked. `make signoff` only.
 - `coldstart`: see docs/cells/coldstart.md for the current state (honest FAIL unless stated there).
 - Area 0.168 mm² (drawn monitor/comparator bounding boxes + netlist estimates): FAIL against 0.12 mm².

@@ -189,4 +189,8 @@ uses it to catch the fault (the decision bench itself is in make signoff, docs/c
 The floor and the row stand, but the simulated figure behind them is in doubt (session 10): the C_S/4
 fault read g = 0.185 because its run skipped half B (docs/cells/monitor.md, "Divider and tolerances"),
 so the real design's 0.183 is only as good as its sequencing. tb_monitor_cds now rejects a run whose
-divider miscounts; no limit changed.
+divider miscounts; no limit changed. Session 11: with the monitor's phases at 1 ns and a breakpoint
+train on every edge the tt run counts cleanly and reads g = 0.1895 per measurement (0.93 of the drawn
+0.204; the deficit is the OTA's finite gain, docs/cells/monitor.md) and a CDS residual of −0.05 mV.
+That run is 27 min, so the gain row (and with it the C_S/4 fault) moved from the CI form to make
+signoff; the floor and the limit are unchanged.

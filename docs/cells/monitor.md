@@ -148,6 +148,28 @@ Why per-measurement figures do not depend on D (as long as everything settles in
   N measurements, which makes monitor_vint ∝ P^0.43 and must fail the 3 % row by construction).
   Over a fixed time the measurement count ∝ TB_F, and the product tracks delivered energy.
   The bench also prints the raw step per measurement and the gain (step / sampled ripple).
+## Measured numbers, session 11 (sequence-checked runs; ngspice 45, sky130A, schematic, D = 8)
+Every figure below comes from a run whose own count check (divider stage-0 toggles, qt edges) found
+0 errors. The earlier table further down predates that check and is void where it disagrees.
+
+| bench | corner | condition | figure | value | wall time |
+|---|---|---|---|---|---|
+| tb_monitor_cds (1 ns phases + edgesteps) | tt 27 | VOS = +5 mV, ripple 60.64 mV | cds_residual / monitor_gain | **−0.052 mV** / **0.1895** (dV(VOS) 22.960 mV, dV(0) 22.980 mV) | 1596 s (free machine) |
+| tb_monitor_cds (1 ns phases, no trains) | tt 27 | same | same | −0.052 mV / 0.1895 | 7 min (two runs, light load) |
+| tb_monitor_cds (1 ns phases, no trains) | ff 85 | same | — | INVALID: 4 miscounts (stage 0 toggled twice in one 0.57 ns step) | |
+| tb_monitor_cds (1 ns phases + edgesteps) | ff 85 | same | — | "timestep too small" at a PH2 rise, node: the planted VOS source | |
+| tb_monitor_cds (5 ns phases + edgesteps) | tt 27 | same | — | "timestep too small" (VOS run), 10 miscounts (VOS = 0 run) | 1498 s |
+| tb_monitor_transfer (1 ns phases, no trains) | tt 27 | ISRC 1 / 2 / 5 / 10 / 20 / 40 µA | monitor_pdel (µW) | 0.150 / 0.432 / 1.298 / 2.757 / 5.691 / 11.570 | ~21 min each, 6 in parallel, load ~16 |
+| same | | | monitor_vint (mV) | 1.667 / 5.577 / 17.86 / 38.80 / 80.97 / 163.6 | |
+| same | | | gain per measurement | 0.150 / 0.174 / 0.185 / 0.189 / 0.192 / 0.190 | |
+| same | | | **monitor_linearity** | **0.35 %FS** (limit 3 %FS), docs/monitor_transfer.png | |
+| tb_monitor_transfer (+ edgesteps) | ss −20 | all six | — | timeout at 1800 s (load ~16) | |
+
+Reading: the gain falls at the low end (0.150 at 1 µA against 0.19 above 10 µA), the finite-OTA-gain
+intercept described under "Open"; over the 32 dB range it costs 0.35 %FS of linearity because the
+low-power points are small in absolute terms. The 3 % decision at 1 µA sees the full effect in
+relative terms: that is the decision bench's job, which does not run yet (README).
+
 ## Measured numbers (ngspice 45, sky130A, tt 27 °C; schematic; D = 8 via the d8 substitutions)
 | bench / deck | condition | figure | value | wall time |
 |---|---|---|---|---|
@@ -163,13 +185,12 @@ Why per-measurement figures do not depend on D (as long as everything settles in
 | tb_monitor_noise (previous designer) | | monitor_ota_vn / monitor_ktc / VR | 322 µV / 237 µV / 0.516 V | 3 s |
 
 ## Open (honest)
-- **Intermittent wrong integration.** Two runs of tb_monitor_transfer at 10 µA with the same cell
-  and the same ripple (60.65 mV, to 5 digits) gave +11.15 mV and −24.4 mV per measurement; the
-  only difference was a bench-only charge-integrator node, i.e. the solver's time steps. Either the
-  divider/sequencer still miscounts on some step patterns (the known chgtol hazard) or one of the
-  new few-ns break-before-make orders is a race in some runs. Not yet located: the next step is a
-  wrdata of qt/qa/qb/w/smp/pk1/ta1/int1 from that run (build/runs/tb_monitor_transfer-tt-d9b7fa242dd2
-  has the deck). **The monitor_linearity figure cannot be trusted until this is found.**
+- **Simulation at ff/85 and ss/−20, and run time.** With the edge fix the tt runs are valid; the ff
+  CDS run stops with "timestep too small" at a PH2 rise (trouble node: the bench's planted-offset
+  source at the OTA input), the ss/ff transfer runs did not finish in 30 min on a loaded machine, and
+  a tt CDS run is 27 min. The "intermittent wrong integration" of earlier sessions (+11.15 vs
+  −24.4 mV per measurement at 10 µA) was the divider miscount; the sequence-checked 10 µA run gives
+  +11.49 mV.
 - The step per measurement has a negative intercept of ~1.0–1.3 mV (1/10/40 µA: 1.54, 11.15,
   22.11 mV vs 0.204 × ripple = 2.53, 12.37, 23.4 mV), consistent with the finite-gain term below.
 - **OTA DC gain is only ~47** (tt, output 0.43–0.55 V). e = ninv − VR differs between the halves
