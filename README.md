@@ -40,9 +40,11 @@ at typical and extreme corners with a short fixed-seed Monte Carlo, the planted 
   (floor 0.1); transfer at 1–40 µA counted cleanly, monitor_linearity 0.35 %FS (limit 3 %FS).
   Not yet: ff/85 CDS stops with "timestep too small" at the planted-offset source, ss/ff transfer runs
   timed out on a loaded machine, and one CDS run is 27 min, so the CDS rows (and with them the
-  monitor's planted-fault tests) are `make signoff` only. Power at 1.2 V with the real converter:
-  32.7 nW at 1 µA (PASS), 114 nW at 40 µA (FAIL against 60 nW: the always-clocked sequencer flops,
-  docs/hand_analysis.md section 9).
+  monitor's planted-fault tests) are `make signoff` only; run by hand this session, the C_S/4 fault
+  was caught (gain 0.045 against the 0.1 floor). Power at 1.2 V with the real converter: earlier
+  sessions measured 32.7 nW at 1 µA and 114 nW at 40 µA (FAIL against 60 nW: the always-clocked
+  sequencer flops, docs/hand_analysis.md section 9); this session's runs of that bench timed out
+  (900 s and 1200 s), so the datasheet shows them as errors.
 - Top-level decision (`tb_ceripple_decision`, stand-in converter + real monitor + comparator): with the
   1 ns phases the run stops with "timestep too small" at the first clock edge (trouble node the idle
   comparator's supply branch), so the decision rows are not measured; earlier hand runs (100 ns

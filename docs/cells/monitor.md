@@ -185,6 +185,10 @@ relative terms: that is the decision bench's job, which does not run yet (README
 | tb_monitor_noise (previous designer) | | monitor_ota_vn / monitor_ktc / VR | 322 µV / 237 µV / 0.516 V | 3 s |
 
 ## Open (honest)
+- **Decision bench with 1 ns phases** (tb_ceripple_decision, ISRC 40 µA, tt): stops with "timestep too
+  small" 1–2 ns into the first PH1 rise (trouble node the idle comparator's supply or input source).
+  Without the comparator instance the same deck ran past 300 µs; powering the comparator, grounding
+  its inputs, or gating its bias source did not help (each tried for the first 30 µs). Not solved.
 - **Simulation at ff/85 and ss/−20, and run time.** With the edge fix the tt runs are valid; the ff
   CDS run stops with "timestep too small" at a PH2 rise (trouble node: the bench's planted-offset
   source at the OTA input), the ss/ff transfer runs did not finish in 30 min on a loaded machine, and
