@@ -43,8 +43,8 @@ at typical and extreme corners with a short fixed-seed Monte Carlo, the planted 
   monitor's planted-fault tests) are `make signoff` only; run by hand this session, the C_S/4 fault
   was caught (gain 0.045 against the 0.1 floor). Power at 1.2 V with the real converter: earlier
   sessions measured 32.7 nW at 1 µA and 114 nW at 40 µA (FAIL against 60 nW: the always-clocked
-  sequencer flops, docs/hand_analysis.md section 9); this session's runs of that bench timed out
-  (900 s and 1200 s), so the datasheet shows them as errors.
+  sequencer flops, docs/hand_analysis.md section 9); re-run this session at 40 µA: 113.9 nW (FAIL,
+  1008 s a run); the 1 µA run (mppt_overhead) timed out at 900 s.
 - Top-level decision (`tb_ceripple_decision`, stand-in converter + real monitor + comparator): with the
   1 ns phases the run stops with "timestep too small" at the first clock edge (trouble node the idle
   comparator's supply branch), so the decision rows are not measured; earlier hand runs (100 ns
