@@ -96,7 +96,7 @@ foreach vos $&VOS 0
   tran $&tmax $&TB_TE
   * Sequencing check over the N*D cycles from TB_T0: divider stage 0 toggles every cycle and qt
   * every D/2 cycles (2N times). ngspice 45 has been seen to jump the static flops to their other
-  * state between clock edges (docs/cells/monitor.md): a figure integrated on a broken sequence is
+  * state on long steps across clock edges (docs/cells/monitor.md): a figure integrated on a broken sequence is
   * not a measurement, so the run then declares itself INVALID.
   let nerr = $seq_s
   let nq = 0
