@@ -32,7 +32,24 @@ Vrst RST 0 PULSE(1.2 0 {2*tper} 1n 1n 1 2)
 Vsel SEL 0 0
 Vhold HOLD 0 0
 IBM VMON IBIAS_MON 5n
-X2 VMON 0 IBIAS_MON PH1 PH2 FLY1T FLY1B RST SEL HOLD VINT1 VINT2 monitor
+* The monitor's phases are bench copies of the converter's (1 ns edges, TNO after each CLK edge,
+* ending with it) plus breakpoint trains: on long steps across the converter's own gate-delayed edges
+* ngspice 45 jumps the monitor's static flops (docs/cells/monitor.md, "Divider and tolerances"); the
+* miscounting divider then toggles far more than once a cycle and its energy counts as monitor power
+* (the 114 nW of session 11 ran with qt toggling every 4 cycles instead of every 128). The monitor
+* still samples FLY1 of the real converter: ph1m ends at the CLK fall that ends the converter's PH1.
+.param TNO={0.02*tper}
+VPM1 ph1m 0 PULSE(0 1.2 {TNO} 1n 1n {0.75*tper - TNO - 1n} {tper})
+VPM2 ph2m 0 PULSE(0 1.2 {0.75*tper + TNO} 1n 1n {0.25*tper - TNO - 1n} {tper})
+XBK1 edgesteps td={TNO} w={0.75*tper - TNO} per={tper}
+XBK2 edgesteps td={0.75*tper + TNO} w={0.25*tper - TNO} per={tper}
+* abstol 1e-12 (the default): at 1e-15 the near-zero branch currents of ideal sources on gates (the
+* planted VOS, FIRE, the control inputs) failed Newton's current test at the edge breakpoints and the
+* run stopped with "timestep too small" (ff 85 CDS, the power and decision chains); 1 pA is 2e-4
+* of the 5 nA OTA tail. Charge accuracy is chgtol's: the tt CDS figures did not move (-0.053 mV,
+* g 0.1895 at 1e-12; -0.052 mV, 0.1895 at 1e-15; docs/cells/monitor.md).
+.option chgtol=1e-18 abstol=1e-12 reltol=1e-4
+X2 VMON 0 IBIAS_MON ph1m ph2m FLY1T FLY1B RST SEL HOLD VINT1 VINT2 monitor
 * comparator bias as a mirror output (the cell ends the pin on a gate: an ideal source has no DC solution)
 BIC VMON IBIAS_CMP I = 5n*(1 - exp(-(v(VMON) - v(IBIAS_CMP))/0.05))
 Vfire FIRE 0 PULSE(0 1.2 {TFIRE} 10n 10n 10u 1)
@@ -60,6 +77,32 @@ let pst_t = 1.2*i(vsto)
 meas tran pmon AVG pmon_t from=$&tstart to=$&tstop
 meas tran pst AVG pst_t from=$&tstart to=$&tstop
 let ovh = pmon/max(pst, 1e-15)
+* Sequencing check over the window (as in tb_monitor_cds): divider stage 0 toggles every cycle and
+* qt twice per D cycles; power measured on a miscounting divider is not the monitor's power.
+let nerr = 0
+let nq = 0
+let j = 0
+let ts = tstart + 0.5*per
+meas tran c0p find v(x2.c0) at=$&ts
+meas tran qtp find v(x2.qt) at=$&ts
+while j lt dcyc - 1
+  let j = j + 1
+  let ts = tstart + (j + 0.5)*per
+  meas tran c0c find v(x2.c0) at=$&ts
+  meas tran qtc find v(x2.qt) at=$&ts
+  if abs(c0c - c0p) lt 0.6
+    let nerr = nerr + 1
+  end
+  if abs(qtc - qtp) gt 0.6
+    let nq = nq + 1
+  end
+  let c0p = c0c
+  let qtp = qtc
+end
+let nerr = nerr + abs(nq - 2)
+if nerr gt 0
+  echo INVALID ceripple_power sequence errors $&nerr (divider miscounted; figures not a measurement)
+end
 echo METRIC ceripple_monitor_power $&pmon
 echo METRIC ceripple_pstore $&pst
 echo METRIC ceripple_mppt_overhead $&ovh

@@ -29,6 +29,11 @@ C3 f3t f3b {43.2p*TB_K}
 .ic v(vin)=0.30 v(f1t)=0.30 v(f1b)=0 v(f2t)=0.30 v(f2b)=0 v(f3t)=0.30 v(f3b)=0
 VP1 ph1 0 PULSE(0 1.2 0 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
+* the decision bench's tolerances: with the defaults (reltol 1e-3, chgtol 1e-14) the 32 ns switch
+* transients at KS = 1 lost charge numerically; the stand-in read 81.8 nW at 1 uA where the same
+* circuit gives 90.8 nW at these tolerances (V_IN 0.3281 V in both) and the decision chain 89-90.5 nW,
+* so the calibrated B setting sat 10.7 % below A instead of 3 % (docs/cells/ceripple.md).
+.option chgtol=1e-18 abstol=1e-12 reltol=1e-4
 .control
 * 20 cycles to settle (V_IN time constant <= 5 cycles at 1 uA), 20 cycles averaged
 tran 5u 4m uic

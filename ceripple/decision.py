@@ -11,6 +11,7 @@ calibration error shows as decision_delta, never as a silent easier test.
 from __future__ import annotations
 
 import functools
+import hashlib
 import json
 
 import numpy as np
@@ -31,7 +32,9 @@ def curve(isrc: float, fsw: float) -> tuple[np.ndarray, np.ndarray]:
     """(KS grid, delivered power) of the stand-in at photocurrent isrc, clock fsw; cached in build/."""
     cache = BUILD / "decision_cal.json"
     data = json.loads(cache.read_text()) if cache.is_file() else {}
-    key = f"{isrc:.4g}@{fsw:.4g}"
+    # the key carries a hash of the stand-in bench: a changed bench never reuses an old curve
+    tag = hashlib.sha1(BENCH.read_bytes()).hexdigest()[:10]
+    key = f"{isrc:.4g}@{fsw:.4g}#{tag}"
     if key not in data:
         jobs = [spice.Job(bench=BENCH, params={"ISRC": isrc, "FSW": fsw, "KS": float(k)}, timeout=120) for k in GRID]
         res = spice.run_many(jobs)

@@ -174,8 +174,14 @@ def run(job: Job) -> Result:
         env = {**os.environ, "OMP_NUM_THREADS": os.environ.get("CERIPPLE_OMP_THREADS", "1")}
         p = subprocess.run([exe, "-b", "deck.spice"], cwd=rundir, capture_output=True, env=env,
                            text=True, timeout=job.timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{rundir.name}: timeout after {job.timeout:.0f} s")
+    except subprocess.TimeoutExpired as e:
+        # keep what the run printed (a timeout is a result too: how far it got)
+        part = "\n".join(x.decode(errors="replace") if isinstance(x, bytes) else (x or "")
+                         for x in (e.stdout, e.stderr))
+        (rundir / "ngspice.log").write_text(part)
+        reached = re.findall(r"Reference value\s*:\s*(\S+)", part)
+        where = f", simulated time reached {reached[-1]} s" if reached else ""
+        raise SpiceError(f"{rundir.name}: timeout after {job.timeout:.0f} s{where} (log {rundir/'ngspice.log'})")
     wall = time.time() - t0
     log = p.stdout + "\n" + p.stderr
     (rundir / "ngspice.log").write_text(log)

@@ -70,6 +70,20 @@ X5 n2 QB Q VDD VSS monitor_nand2
 X6 Q n3 rb QB VDD VSS monitor_nand3
 .ends monitor_dffr
 
+* clock gate: GCK = CK while the enable E (latched while CK is low, so it cannot change inside a
+* high phase) is 1, else 0. The sequencer flops only need their clock in the two cycles around a qt
+* edge; clocked every cycle, their 7474 internal nodes pulse on each edge (about 14 fF a flop, 40 % of
+* the monitor's power at 1.5 MHz, docs/hand_analysis.md section 9). A TG latch whose input holds
+* still only moves its clock gates.
+.subckt monitor_cg CK E GCK VDD VSS
+Xi CK ckb VDD VSS monitor_inv
+XT1 E l ckb CK VDD VSS monitor_tgl
+Xl l lb VDD VSS monitor_inv
+Xf lb lf VDD VSS monitor_inv
+XT2 lf l CK ckb VDD VSS monitor_tgl
+Xg ckb lb GCK VDD VSS monitor_nor2
+.ends monitor_cg
+
 * analog switch: lvt transmission gate, L=0.35 (FLY1T reaches ~0.9 V: the pfet carries it there,
 * the nfet near 0 V; L=0.35 for low off-leakage on the held nodes)
 .subckt monitor_tg A B EN ENB VDD VSS wn=0.5 wp=1
@@ -143,9 +157,16 @@ XQT c7b qt VSTORE VSS monitor_inv
 
 * ---- phase sequencer. qt changes at PH1 rise of cycle k; qa one cycle later (k+1), qb at k+2,
 * qa2 at PH2 of k+1. W = qa xor qb marks cycle k+1: C_S samples, C_INT floats and flips.
-XFA qt PH1 rsti qa qab VSTORE VSS monitor_dffr
-XFB qa PH1 rsti qb qbb VSTORE VSS monitor_dffr
-XFA2 qa PH2 rsti qa2 qa2b VSTORE VSS monitor_dffr
+* XFA/XFB see PH1 only while qt, qa, qb differ (E1 = dta or w), XFA2 sees PH2 only while qa2 lags
+* qa (E2): the gated edges are the same PH1/PH2 edges two gate delays later, so the sequence is unchanged.
+XFA qt g1 rsti qa qab VSTORE VSS monitor_dffr
+XFB qa g1 rsti qb qbb VSTORE VSS monitor_dffr
+XFA2 qa g2 rsti qa2 qa2b VSTORE VSS monitor_dffr
+XDTB dta dtab VSTORE VSS monitor_inv
+XE1 dtab wb e1 VSTORE VSS monitor_nand2
+XCG1 PH1 e1 g1 VSTORE VSS monitor_cg
+XE2 qa qa2 e2 VSTORE VSS monitor_xor2
+XCG2 PH2 e2 g2 VSTORE VSS monitor_cg
 XW qa qb w VSTORE VSS monitor_xor2
 XWB w wb VSTORE VSS monitor_inv
 XDT qt qa dta VSTORE VSS monitor_xor2

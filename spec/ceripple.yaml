@@ -56,12 +56,13 @@ parameters:
     derived: &conv_rule
       FSW: "ISRC*3.75e10"
       CODE: "1 if ISRC < 3e-6 else 3 if ISRC < 7e-6 else 7 if ISRC < 30e-6 else 15"
-    # short form: the highest f_sw (the divider's worst) at tt and ff; 1 uA at tt comes with mppt_overhead
     short: {ISRC: [40e-6]}
     corners: [tt/27, ff/85, ss/-20]
-    # CI keeps tt only: one chain run is ~5 min on a free core; ff and ss are in make signoff
-    short_corners: [tt/27]
-    timeout: 1200
+    # make signoff only: one chain run is D + 24 = 280 converter cycles of the real scbc plus the
+    # monitor with its edge breakpoint trains (~1500 time points a cycle), over an hour of a core;
+    # in CI both power runs only timed out (1200 / 900 s) and cost 35 core-minutes of the 2-core budget
+    short_corners: []
+    timeout: 7200
     mc: false
 
   - name: monitor_linearity
@@ -364,7 +365,9 @@ parameters:
     conditions: {ISRC: [1e-6]}
     derived: *conv_rule
     corners: [tt/27, ff/85]
-    short_corners: [tt/27]
+    # make signoff only, as monitor_power (same bench)
+    short_corners: []
+    timeout: 7200
     mc: false
 
   - name: coldstart_iq_store

@@ -95,8 +95,11 @@ def test_timeout(tmp_path):
     b = tmp_path / "tb_slow.spice"
     b.write_text("slow\nR1 a 0 1k\nC1 a 0 1n\nV1 a 0 sin(0 1 1meg)\n.control\ntran 1n 10m\n"
                  "echo METRIC x 1\n.endc\n.end\n")
-    with pytest.raises(spice.SpiceError, match="timeout"):
+    with pytest.raises(spice.SpiceError, match="timeout") as e:
         spice.run(spice.Job(bench=b, timeout=3))
+    # the partial log is kept and the message names it: a timed-out run is not a lost result
+    log = Path(str(e.value).split("(log ")[-1].rstrip(")"))
+    assert log.name == "ngspice.log" and log.is_file()
 
 
 @needs_ngspice

@@ -158,6 +158,12 @@ and ss stay in `make signoff`), linearity at tt (3 currents), CDS at tt and ff 8
 on the `monitor_d8` derivation (divider 8 instead of 256 cycles); docs/cells/monitor.md argues why
 per-measurement figures do not depend on D while the OTA settles within D/2 − 2 cycles.
 
+Session 12: the two chain-power rows (monitor_power, mppt_overhead) left the CI form too. Each run is
+D + 24 = 280 cycles of the real converter with the monitor's edge breakpoint trains; in the CI run of this
+session (tt, machine shared) both ended at their 1200 s / 900 s timeouts without a figure, which cost ~35
+core-minutes of the 2-core budget for an ERROR row. They run in `make signoff` (timeout 2 h). No limit
+and no full-form corner changed.
+
 ## 9. Monitor power measured against the 60 nW row (issue 6)
 
 Measured (tb_ceripple_power, real netlist with the D = 256 divider, real converter, tt 27 °C, 2026-12-16):

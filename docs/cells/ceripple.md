@@ -57,8 +57,13 @@ What these say (all open):
 - The comparator picked the better setting in all four real runs, with 1 mV adverse offset and noise.
 - **The calibration does not hold in the chain**: 10.7 % instead of 3 % at 1 µA, 1.6–1.8 % at 40 µA, so
   `decision_delta` (≤ 3.3 %) FAILs at 1 µA and the 40 µA runs test a *smaller* difference than the brief's.
-  The stand-in alone was calibrated over 20 settled cycles; the chain's V_IN after a setting change has not
-  reached the same point, or the time-dependent switch law differs from the calibration's constant one.
+  **Cause found in session 12:** the stand-in calibration bench ran at ngspice's default tolerances, the
+  chain at reltol 1e-4 / chgtol 1e-18. At KS = 1 the switch transients are 200 Ω × 162 pF = 32 ns long and
+  the default tolerances lost charge on them: at 1 µA the stand-in read 81.8 nW where the same circuit at
+  the chain's tolerances gives 90.8 nW (V_IN 0.3281 V in both runs; KS = 25: 88.7 nW either way, KS = 219:
+  79.5 nW either way). The "power rises with KS at 1 µA" of the old curve was this artefact, and B was put
+  at KS = 219, 10.7 % below A. tb_ceripple_standin now runs at the chain's tolerances, the calibration
+  cache is keyed by a hash of that bench, and KB is 62.3 at 1 µA (was 219) and 7.13 at 40 µA (was 7.41).
 - **Order asymmetry**: for the same pair of settings the integrated difference is +8.9 mV in one order and
   −65 mV in the other at 40 µA (+6.2 / −3.95 mV at 1 µA); the first version of the bench also gave +64.7 mV
   once. The expected size is Δ × 2 × g × 154 mV ≈ 1–7 mV. Some windows integrate ~60 mV too much: the

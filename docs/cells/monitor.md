@@ -148,6 +148,32 @@ Why per-measurement figures do not depend on D (as long as everything settles in
   N measurements, which makes monitor_vint ∝ P^0.43 and must fail the 3 % row by construction).
   Over a fixed time the measurement count ∝ TB_F, and the product tracks delivered energy.
   The bench also prints the raw step per measurement and the gain (step / sampled ripple).
+## Session 12 (2026-12-16): sequencer clock gate, abstol, where the run time goes
+**Clock gate on the sequencer flops** (`monitor_cg`, instances XCG1/XCG2): XFA/XFB see PH1 only while
+qt, qa, qb differ (E1 = dta or w), XFA2 sees PH2 only while qa2 lags qa (E2). The enable is latched while
+the clock is low (TG latch), so a gated pulse is always a whole PH1/PH2 pulse, two gate delays late; the
+flops capture on the same cycle as before. Reason: the three 7474 flops clocked every converter cycle
+were the largest per-cycle energy (hand_analysis section 9). Layout regenerated from the netlist:
+Magic and KLayout DRC 0, LVS 0 errors. tb_monitor_cds at tt 27 with the gate: residual −0.053 mV,
+g 0.1895, sequence errors 0, i.e. the session-11 figures (−0.052 mV, 0.1895) unchanged.
+
+**abstol 1e-15 was the cause of the "timestep too small" stops** (ff 85 CDS at the planted VOS source,
+the power chain at 47 µs on `vfire#branch`, the decision chain at the first edge on the comparator's
+sources). abstol is the current tolerance of every branch unknown, including the near-zero currents of
+ideal voltage sources that drive only gates; 1 fA is below what Newton resolves on a 3324-equation
+system with pF gate loads at 100 ps steps. At 1e-12 (the default; 2e-4 of the 5 nA tail) the same
+decks run through; chgtol (1e-18) keeps the charge accuracy, and the tt CDS figures did not move
+(above). The Norton-source workaround of the cut-off session (decision bench) is therefore not needed
+and was dropped; the benches keep ideal sources.
+
+**Run-time profile** (tb_monitor_cds deck, 3 cycles, tt, `rusage`): 3324 circuit equations, 4637 time
+points, 15 458 iterations (19 073 at abstol 1e-15), 67 s. 95 % of the time points lie within 2 ns of the
+four monitor phase edges of a cycle (~350 per edge): the 20 × 100 ps breakpoint train restarts the step
+after every breakpoint. Same 3 cycles: no train 1957 points, a 3 × 700 ps train 2291 points. The unit
+divider deck counted cleanly at tt/ss −20/ff 85/sf/fs with 10 × 200 ps, 5 × 400 ps and 3 × 700 ps trains
+(15 of 15 runs), so a sparser train would roughly halve every monitor bench; not adopted yet, because the
+full-length runs of this session all used the 20 × 100 ps train.
+
 ## Measured numbers, session 11 (sequence-checked runs; ngspice 45, sky130A, schematic, D = 8)
 Every figure below comes from a run whose own count check (divider stage-0 toggles, qt edges) found
 0 errors. The earlier table further down predates that check and is void where it disagrees.
