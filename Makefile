@@ -53,6 +53,8 @@ signoff: install ## the main job: sizing search (report), full-form benches, DRC
 	-$(MAKE) drc lvs pex
 	# post-layout: every row whose cells have an extracted view (the datasheet lists both views)
 	-$(PY) -m ceripple sim --form full --view pex
+	# every planted fault, also those too long for CI (spec fault_ci: false), must be caught
+	CERIPPLE_SIGNOFF=1 $(PY) -m pytest -q -rxs tests/test_planted.py
 	$(PY) -m ceripple check --strict
 
 test: install ## CI: unit tests and layout sign-off, short-form benches at the spec's corners, planted faults, ratchet check

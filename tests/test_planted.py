@@ -2,6 +2,7 @@
 make its spec row FAIL in the checker.  A fault test means something only when the real design
 passes the same row; while it does not, the test is reported as xfail with the row's status, and it
 turns into a live check by itself once the row passes."""
+import os
 import shutil
 
 import pytest
@@ -12,6 +13,13 @@ from ceripple.spice import ROOT
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 CORNER = "tt/27"
+# make signoff sets this: the planted faults whose runs are too long for CI (spec key fault_ci: false) run too
+SIGNOFF = os.environ.get("CERIPPLE_SIGNOFF") == "1"
+
+
+def fault_in_this_form(row_name):
+    row = next(r for r in specfile.load()["parameters"] if r["name"] == row_name)
+    return SIGNOFF or row.get("fault_ci", True)
 
 
 def real_status(row_name):
@@ -38,13 +46,15 @@ CASES = [("cds_residual", "ota_offset_noswap", "tb_monitor_cds"),
 def planted():
     """Every live fault run in one parallel batch: the cases whose real row passes."""
     live = [(r, p) for r, p, b in CASES
-            if (ROOT / "benches" / f"{b}.spice").is_file() and real_status(r) == "PASS"]
+            if (ROOT / "benches" / f"{b}.spice").is_file() and fault_in_this_form(r) and real_status(r) == "PASS"]
     return faultcheck.verdicts_many(live, (CORNER,))
 
 
 def caught(planted, row_name, plant, bench):
     if not (ROOT / "benches" / f"{bench}.spice").is_file():
         pytest.xfail(f"{bench} does not exist yet: the fault cannot be exercised")
+    if not fault_in_this_form(row_name):
+        pytest.xfail(f"planted fault {plant} on {row_name} runs in make signoff only (spec: fault_ci: false)")
     real = real_status(row_name)
     if real != "PASS":
         pytest.xfail(f"{row_name} is {real} on the real netlist: the fault test needs a passing design")
