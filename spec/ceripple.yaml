@@ -190,7 +190,8 @@ parameters:
     timeout: 1800   # ff 85 runs the ring at ~2.4 MHz: 684 s unloaded for the fast ramp
     # the planted fault (natives replaced) never reaches 1.0 V, so its run simulates the whole 20 ms of
     # ring oscillation, ~7x the passing tt run that stops at 2.96 ms: in this session's CI run it hit the
-    # 1800 s timeout and failed make test. It runs in make signoff (CERIPPLE_SIGNOFF=1), not in CI.
+    # 1800 s timeout and failed make test; a separate run had simulated 6.3 of the 20 ms after 1935 s
+    # (shared machine). It runs in make signoff (CERIPPLE_SIGNOFF=1), not in CI.
     fault_ci: false
     mc: false
 

@@ -53,6 +53,16 @@ between the settings), except the fault row, which is from the previous version.
 | 40 µA | 1 | 11.234 µW | 11.420 µW | 1.62 % | −65.0 mV | 0 | 1 |
 | 40 µA, C_S/4 (fault; previous bench version) | 0 | 11.21 µW | 11.01 µW | 1.8 % | +1.23 mV | 1 | 1: **not caught** |
 
+Session 12 (abstol 1e-12, ideal sources again, comparator unpowered while integrating as committed):
+- 1 µA, ORDER 0, old calibration (KB = 219): ran through (3253 s on a shared machine, sequence checked):
+  P1 88.99 nW, P2 79.47 nW, Δ 10.69 %, VINT1 − VINT2 = +2.93 mV, decision_ok 1, decision_dmin 1.02 %.
+  It reproduces the session-11 powers (88.98 / 79.42 nW), which is how the calibration fault was found
+  (P1 at KS = 1 is 90.8 nW at the chain's tolerances, not the calibration's 81.8 nW).
+- With the corrected calibration (KB 62.3 at 1 µA, 7.13 at 40 µA) the four tt runs (1 and 40 µA, both
+  orders) were started through `ceripple sim` and all four hit the row's 3000 s timeout on a machine at
+  load 25–33 (8 cores, shared with the CI run and the power runs). No decision row is measured with the
+  corrected calibration yet.
+
 What these say (all open):
 - The comparator picked the better setting in all four real runs, with 1 mV adverse offset and noise.
 - **The calibration does not hold in the chain**: 10.7 % instead of 3 % at 1 µA, 1.6–1.8 % at 40 µA, so

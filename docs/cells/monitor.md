@@ -174,6 +174,13 @@ divider deck counted cleanly at tt/ss −20/ff 85/sf/fs with 10 × 200 ps, 5 × 
 (15 of 15 runs), so a sparser train would roughly halve every monitor bench; not adopted yet, because the
 full-length runs of this session all used the 20 × 100 ps train.
 
+**A CI-sized CDS deck (experiment, not committed).** tb_monitor_cds with N = 1 measurement, 4 reset cycles
+and a 3 × 700 ps train (21 instead of 33 cycles a transient): on the C_S/4 derivation it counted cleanly
+and read g = 0.045 (floor 0.1: the fault is caught) in 1679 s on a machine loaded ~3× (8 cores, load
+20–33). The same deck on the real design and on the tied-off swap had not finished after 55 min (they were
+in their second transient, at 1.08 and 1.38 ms of 2.1 ms) and were stopped to free the machine. Next step:
+time the three on a free machine; at ~10 min a run they fit an 8-core CI, not the 2-core budget.
+
 ## Measured numbers, session 11 (sequence-checked runs; ngspice 45, sky130A, schematic, D = 8)
 Every figure below comes from a run whose own count check (divider stage-0 toggles, qt edges) found
 0 errors. The earlier table further down predates that check and is void where it disagrees.
