@@ -59,8 +59,9 @@ parameters:
     short: {ISRC: [40e-6]}
     corners: [tt/27, ff/85, ss/-20]
     # make signoff only: one chain run is D + 24 = 280 converter cycles of the real scbc plus the
-    # monitor with its edge breakpoint trains (~1500 time points a cycle), over an hour of a core;
-    # in CI both power runs only timed out (1200 / 900 s) and cost 35 core-minutes of the 2-core budget
+    # monitor with its edge breakpoint trains (they hold most of the time points, docs/cells/monitor.md);
+    # in CI both power runs only timed out (1200 / 900 s) and cost 35 core-minutes of the 2-core budget;
+    # on a shared machine neither finished in 5000 s (session 12)
     short_corners: []
     timeout: 7200
     mc: false
@@ -100,7 +101,7 @@ parameters:
     # make signoff only: one run is ~50 stand-in cycles of the monitor at D = 8, 30+ CPU-minutes
     # (docs/cells/ceripple.md); in CI the C_S fault is caught by monitor_gain instead
     short_corners: []
-    timeout: 3000
+    timeout: 5400   # a complete run took 3253 s on a shared machine; 3000 s cut four runs (session 12)
     mc: {seeds: 10, short_seeds: 0, corners: [tt/27]}
 
   - name: decision_delta
@@ -117,7 +118,7 @@ parameters:
     derived: *decision_rule
     corners: [tt/27, ss/-20, ff/85]
     short_corners: []
-    timeout: 3000
+    timeout: 5400   # a complete run took 3253 s on a shared machine; 3000 s cut four runs (session 12)
     mc: false
 
   - name: decision_dmin
@@ -134,7 +135,7 @@ parameters:
     derived: *decision_rule
     corners: [tt/27, ss/-20, ff/85]
     short_corners: []
-    timeout: 3000
+    timeout: 5400   # a complete run took 3253 s on a shared machine; 3000 s cut four runs (session 12)
     mc: false
 
   - name: cds_residual

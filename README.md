@@ -46,8 +46,8 @@ at typical and extreme corners with a short fixed-seed Monte Carlo, the planted 
   run simulates the full 20 ms (6.3 ms after 1935 s here). By hand this session, a shortened CDS deck
   (N = 1, 4 reset cycles, 3 × 700 ps train; not committed) caught C_S/4: gain 0.045 against the 0.1 floor.
   CI keeps the layout faults (guard ring removed, device mis-sized, spacing cut) live.
-- Monitor power (`tb_ceripple_power`, real converter, D = 256): session 11's 114 nW at 40 µA was measured on
-  a miscounting divider (qt toggled every 4 cycles instead of every 128), so it is void; the bench now
+- Monitor power (`tb_ceripple_power`, real converter, D = 256): session 11's 114 nW at 40 µA was, by that session's
+  own later note, measured on a miscounting divider (qt every 4 cycles instead of every 128): void; the bench now
   checks its own count. The sequencer flops are clock-gated (docs/hand_analysis.md section 9). The
   D = 256 runs at 1 and 40 µA did not finish in 5000 s on the shared machine this session, so monitor_power
   and mppt_overhead are NOT MEASURED; both rows left the CI form (they only timed out there) and run in

@@ -180,8 +180,8 @@ number. The limit is not moved: at 1 µA the block meets it, and the brief's 60 
 With D = 8 (bench derivation) the same bench gives 102 nW at 10 µA (f 375 kHz), i.e. the sampling and
 transfer events, 32× more frequent there, add little: the always-clocked flops dominate.
 
-Session 12: the 114 nW above is void. The power bench now checks the divider's count over its window, and
-re-reading session 11's run showed qt toggling every 4 cycles instead of every 128: the miscounting divider
+Session 12: the 114 nW above is void. The power bench now checks the divider's count over its window; the
+cut-off session 11 work found (its bench note) that run's qt toggling every 4 cycles instead of every 128: the miscounting divider
 (docs/cells/monitor.md, "Divider and tolerances") made the sequencer and sampling switch 32x too often. The
 architectural fix named above is made anyway: XFA/XFB/XFA2 are clock-gated (monitor_cg, latched enable),
 so per converter cycle only the divider's first stage, the two clock gates' input stages and the PH1/PH2
