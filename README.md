@@ -51,11 +51,14 @@ at typical and extreme corners with a short fixed-seed Monte Carlo, the planted 
   checks its own count. The sequencer flops are clock-gated (docs/hand_analysis.md section 9). The
   D = 256 runs at 1 and 40 µA did not finish in 5000 s on the shared machine this session, so monitor_power
   and mppt_overhead are NOT MEASURED; both rows left the CI form (they only timed out there) and run in
-  `make signoff` with a 2 h timeout.
+  `make signoff` with a 2 h timeout. Upper bounds from the D = 8 derivation (hand runs, section 9):
+  37.9 nW at 1 µA (under 60 nW), 106 nW at 10 µA, 239 nW at 40 µA (inconclusive there).
 - Top-level decision (`tb_ceripple_decision`): the stand-in calibration ran at default tolerances and lost
   charge at KS = 1 (81.8 nW instead of 90.8 nW at 1 µA), which is why setting B sat 10.7 % instead of 3 %
   below A at 1 µA; fixed (docs/cells/ceripple.md). With abstol 1e-12 the chain runs through again: the one
   completed run (1 µA, ORDER 0, old calibration) decided correctly (+2.93 mV, Δ 10.69 %). The four runs with
   the corrected calibration hit the 3000 s row timeout on the loaded machine: decision rows NOT MEASURED.
+  By hand afterwards, corrected calibration, 1 µA ORDER 0: Δ 2.06 %, +0.37 mV, **wrong decision** (the
+  bench's 1 mV adverse comparator offset wins with N = 2 measurements a setting): an honest FAIL at 1 µA.
 - `coldstart`: see docs/cells/coldstart.md for the current state (honest FAIL unless stated there).
 - Area 0.178 mm² (this session) (drawn monitor/comparator bounding boxes + netlist estimates): FAIL against 0.12 mm².

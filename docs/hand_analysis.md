@@ -188,6 +188,12 @@ so per converter cycle only the divider's first stage, the two clock gates' inpu
 gates that are held by a low input see the clock. A valid D = 256 figure needs the power bench to finish:
 at 1 and 40 µA the runs did not finish in 5000 s on the shared machine (280 cycles with the monitor's edge
 breakpoint trains). The row stays NOT MEASURED; no limit changed.
+Upper bound, by hand (tb_ceripple_power on the monitor_d8 derivation, real converter, tt 27, sequence
+checked, ~3500 s a run shared): 37.9 nW at 1 µA, 106 nW at 10 µA, 239 nW at 40 µA (mppt overhead 42 %,
+4.5 %, 2.5 %). With D = 8 every per-measurement event (sampling, transfer, flop sequencing, one FIRE a
+window) happens 32x as often as at D = 256, while the five divider stages it lacks toggle only 0.24 times a
+cycle together, less than one half-measurement's flop toggles; so these are upper bounds of the D = 256
+power. At 1 µA the bound is under 60 nW; at 10 and 40 µA it proves nothing either way.
 
 ## 10. The integrator-gain floor (row monitor_gain, added)
 
