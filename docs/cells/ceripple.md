@@ -65,11 +65,11 @@ Session 12 (abstol 1e-12, ideal sources again, comparator unpowered while integr
 - Afterwards, by hand (same bench and derivation, `ceripple.spice` runner, not through `ceripple sim`), 1 µA,
   ORDER 0, corrected KB 62.3, 1168 s on a lighter machine: P1 90.26 nW, P2 88.40 nW, **Δ 2.06 %** (the
   calibration now errs the hard way: 2.06 % instead of 3 %), VINT1 − VINT2 = **+0.37 mV**, DOUT wrong:
-  **decision_ok 0**, decision_dmin 8.1 %. With N = 2 measurements a setting and g = 0.15 at 1 µA the
-  signal is Δ × N × g × ripple ≈ 0.02 × 2 × 0.15 × 62 mV ≈ 0.37 mV, below the 1 mV adverse comparator
-  offset the bench plants. This is an honest FAIL of the brief's 3 % decision at 1 µA under the bench's
-  conditions. The hand analysis (section 10) sized the decision for N = 8 (about 4x the signal, ~1.5 mV
-  at 2 %); the bench's N = 2 was chosen for run time. Next: decide N (and the integrator range it needs)
+  **decision_ok 0**, decision_dmin 8.1 %. The 0.37 mV is below the 1 mV adverse comparator offset the
+  bench plants, and below the section-10 estimate Δ × N × g × ripple ≈ 0.0206 × 2 × 0.15 × 154 mV ≈ 0.95 mV
+  (g 0.15 at 1 µA from the transfer bench); the shortfall is not analysed yet. This is an honest FAIL of
+  the brief's 3 % decision at 1 µA under the bench's conditions. The hand analysis (section 10) sized the
+  decision for N = 8 measurements a setting (4x the signal); the bench's N = 2 was chosen for run time. Next: decide N (and the integrator range it needs)
   as a design parameter with a written reason, then re-run both orders; the 40 µA run did not finish.
 
 What these say (all open):
