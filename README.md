@@ -60,5 +60,6 @@ at typical and extreme corners with a short fixed-seed Monte Carlo, the planted 
   the corrected calibration hit the 3000 s row timeout on the loaded machine: decision rows NOT MEASURED.
   By hand afterwards, corrected calibration, 1 µA ORDER 0: Δ 2.06 %, +0.37 mV, **wrong decision** (the
   bench's 1 mV adverse comparator offset wins with N = 2 measurements a setting): an honest FAIL at 1 µA.
+  40 µA ORDER 0: Δ 1.65 %, +9.08 mV, correct (dmin 0.33 %). Other orders/currents not run.
 - `coldstart`: see docs/cells/coldstart.md for the current state (honest FAIL unless stated there).
 - Area 0.178 mm² (this session) (drawn monitor/comparator bounding boxes + netlist estimates): FAIL against 0.12 mm².

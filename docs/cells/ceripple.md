@@ -70,7 +70,10 @@ Session 12 (abstol 1e-12, ideal sources again, comparator unpowered while integr
   (g 0.15 at 1 µA from the transfer bench); the shortfall is not analysed yet. This is an honest FAIL of
   the brief's 3 % decision at 1 µA under the bench's conditions. The hand analysis (section 10) sized the
   decision for N = 8 measurements a setting (4x the signal); the bench's N = 2 was chosen for run time. Next: decide N (and the integrator range it needs)
-  as a design parameter with a written reason, then re-run both orders; the 40 µA run did not finish.
+  as a design parameter with a written reason, then re-run both orders.
+- 40 µA, ORDER 0, corrected KB 7.13, by hand, 1635 s: P1 11.224 µW, P2 11.039 µW, Δ 1.65 % (the chain still
+  sees less than the 3 % the stand-in calibration promises), VINT1 − VINT2 = +9.08 mV, **decision_ok 1**,
+  decision_dmin 0.33 %. ORDER 1 and the other currents are not run.
 
 What these say (all open):
 - The comparator picked the better setting in all four real runs, with 1 mV adverse offset and noise.
