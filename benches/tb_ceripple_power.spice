@@ -43,11 +43,7 @@ VPM1 ph1m 0 PULSE(0 1.2 {TNO} 1n 1n {0.75*tper - TNO - 1n} {tper})
 VPM2 ph2m 0 PULSE(0 1.2 {0.75*tper + TNO} 1n 1n {0.25*tper - TNO - 1n} {tper})
 XBK1 edgesteps td={TNO} w={0.75*tper - TNO} per={tper}
 XBK2 edgesteps td={0.75*tper + TNO} w={0.25*tper - TNO} per={tper}
-* abstol 1e-12 (the default): at 1e-15 the near-zero branch currents of ideal sources on gates (the
-* planted VOS, FIRE, the control inputs) failed Newton's current test at the edge breakpoints and the
-* run stopped with "timestep too small" (ff 85 CDS, the power and decision chains); 1 pA is 2e-4
-* of the 5 nA OTA tail. Charge accuracy is chgtol's: the tt CDS figures did not move (-0.053 mV,
-* g 0.1895 at 1e-12; -0.052 mV, 0.1895 at 1e-15; docs/cells/monitor.md).
+* abstol 1e-12, not 1e-15: the latter stopped runs with "timestep too small" (docs/cells/monitor.md, session 12)
 .option chgtol=1e-18 abstol=1e-12 reltol=1e-4
 X2 VMON 0 IBIAS_MON ph1m ph2m FLY1T FLY1B RST SEL HOLD VINT1 VINT2 monitor
 * comparator bias as a mirror output (the cell ends the pin on a gate: an ideal source has no DC solution)

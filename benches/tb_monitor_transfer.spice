@@ -84,11 +84,7 @@ XBK1 edgesteps td=0 w={0.75/TB_FB - TB_TNO} per={1/TB_FB}
 XBK2 edgesteps td={0.75/TB_FB} w={0.25/TB_FB - TB_TNO} per={1/TB_FB}
 
 * charge accuracy: chgtol well below one C_S ripple packet (~40 fC); reltol 1e-4
-* abstol 1e-12 (the default): at 1e-15 the near-zero branch currents of ideal sources on gates (the
-* planted VOS, FIRE, the control inputs) failed Newton's current test at the edge breakpoints and the
-* run stopped with "timestep too small" (ff 85 CDS, the power and decision chains); 1 pA is 2e-4
-* of the 5 nA OTA tail. Charge accuracy is chgtol's: the tt CDS figures did not move (-0.053 mV,
-* g 0.1895 at 1e-12; -0.052 mV, 0.1895 at 1e-15; docs/cells/monitor.md).
+* abstol 1e-12, not 1e-15: the latter stopped runs with "timestep too small" (docs/cells/monitor.md, session 12)
 .option chgtol=1e-18 abstol=1e-12 reltol=1e-4
 VDDM vdd 0 1.2
 IBM vdd ibias 5n

@@ -163,6 +163,9 @@ D + 24 = 280 cycles of the real converter with the monitor's edge breakpoint tra
 session (tt, machine shared) both ended at their 1200 s / 900 s timeouts without a figure, which cost ~35
 core-minutes of the 2-core budget for an ERROR row. They run in `make signoff` (timeout 2 h). No limit
 and no full-form corner changed.
+The planted no-native cold-start fault left the CI form too (spec `fault_ci: false`): the faulted circuit
+never reaches 1.0 V, so its run simulates the whole 20 ms (6.3 ms after 1935 s on the shared machine) and
+it timed out in CI; `make signoff` runs it with the other planted faults.
 
 ## 9. Monitor power measured against the 60 nW row (issue 6)
 
