@@ -40,6 +40,9 @@ FAIL_PATTERNS = ("timestep too small", "no convergence", "singular matrix",
                  "simulation(s) aborted", "fatal error")
 
 
+SPICEINIT = "set num_threads=1\n"
+
+
 class SpiceError(RuntimeError):
     """A run that produced no trustworthy figure."""
 
@@ -167,11 +170,13 @@ def run(job: Job) -> Result:
     rundir = RUNS / f"{Path(job.bench).stem}-{job.corner}-{job.key()}"
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "deck.spice").write_text(deck)
+    # one thread per ngspice: run_many already fills every core with jobs. ngspice 45 reads its own
+    # num_threads (default 2) from .spiceinit in the run folder and ignores OMP_NUM_THREADS; two
+    # two-thread runs pinned to 2 cores spin-wait on each other (a 19 s unit deck ran > 6 min).
+    (rundir / ".spiceinit").write_text(SPICEINIT)
     t0 = time.time()
     try:
-        # one thread per ngspice: run_many already fills every core with jobs, and ngspice's OpenMP
-        # threads on top of that oversubscribe the machine (load 20 on 8 cores, runs slowed several x)
-        env = {**os.environ, "OMP_NUM_THREADS": os.environ.get("CERIPPLE_OMP_THREADS", "1")}
+        env = {**os.environ, "OMP_NUM_THREADS": "1"}
         p = subprocess.run([exe, "-b", "deck.spice"], cwd=rundir, capture_output=True, env=env,
                            text=True, timeout=job.timeout, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired as e:

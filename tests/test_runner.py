@@ -108,3 +108,11 @@ def test_run_many_keeps_errors(tmp_path):
     b.write_text("no metric\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
     rs = spice.run_many([spice.Job(bench=NFET, params={"VG": 0.6}), spice.Job(bench=b)], workers=2)
     assert rs[0].error is None and rs[1].error and "no METRIC" in rs[1].error
+
+
+@needs_ngspice
+def test_run_folder_pins_ngspice_to_one_thread():
+    # ngspice 45 ignores OMP_NUM_THREADS and starts num_threads (default 2) device threads; two such
+    # runs on 2 cores spin-wait on each other, so the run folder's .spiceinit sets one thread
+    r = spice.run(spice.Job(bench=NFET, params={"VG": 0.5}, tag="threads"))
+    assert "set num_threads=1" in Path(r.rundir, ".spiceinit").read_text()
