@@ -9,21 +9,27 @@ export PDK_ROOT ?= /opt/pdk
 SIMARGS = --form $(FORM) --view $(VIEW) $(if $(CELL),--cell $(CELL)) $(if $(CORNERS),--corners $(CORNERS))
 SIGNOFF_CELLS ?= comparator monitor
 
-.PHONY: help install sim check size size-verify layout drc lvs pex signoff test unit refs clean
+.PHONY: help install sim check datasheet unmet size size-verify layout drc lvs pex unit signoff test release refs clean
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
 	@echo "  overrides: CELL=<cell> CORNERS=tt,ss,ff VIEW=schematic|pex FORM=short|full"
 
 install: ## install the Python package and its dependencies
-	@$(PY) -m pip install -q -e . 2>&1 | grep -v -i "running pip as the 'root'" || true
-	@$(PY) -c "import ceripple, numpy, scipy, pymoo, matplotlib, yaml" || { echo "install: python dependencies missing" >&2; exit 1; }
+	$(PY) -m pip install -q --root-user-action=ignore -e .
+	$(PY) -c "import ceripple, numpy, scipy, pymoo, matplotlib, yaml, pytest"
 
 sim: install ## run the spec's benches (FORM=short|full, CELL=, CORNERS=, VIEW=)
 	$(PY) -m ceripple sim $(SIMARGS)
 
-check: ## print the spec table against the latest results; writes docs/datasheet.md
-	$(PY) -m ceripple check --view $(VIEW)
+check: ## the checker's verdict on the last FORM run against spec/unmet.yaml (datasheet under build/)
+	$(PY) -m ceripple check --form $(FORM) --view $(VIEW) --datasheet build/datasheet-$(FORM).md
+
+datasheet: ## write the tracked docs/datasheet.md from the last full-form run (make signoff); fails with it
+	$(PY) -m ceripple check --form full --datasheet docs/datasheet.md
+
+unmet: ## print spec/unmet.yaml (the figures not yet met) as a table with its length
+	$(PY) -m ceripple unmet --form $(FORM) --view $(VIEW)
 
 size: install ## pymoo sizing search seeded by the hand model; writes netlist/params.spice
 	$(PY) -m ceripple.sizing
@@ -43,26 +49,43 @@ lvs: layout ## netgen LVS of CELL's layout against netlist/
 pex: layout ## parasitic extraction of CELL into build/pex/
 	@for c in $(or $(CELL),$(SIGNOFF_CELLS)); do bash signoff/pex.sh $$c || exit 1; done
 
-unit: install ## unit tests (runner, model, spec, checker, faults)
-	$(PY) -m pytest -q tests
-
-signoff: install ## the main job: sizing search (report), full-form benches, DRC/LVS/PEX, strict check, datasheet
-	# the search reruns and reports into build/; netlist/params.spice changes only by `make size`, on purpose
-	$(PY) -m ceripple.sizing --out build/sizing/params.spice
-	$(PY) -m ceripple sim --form full --view schematic
-	-$(MAKE) drc lvs pex
-	# post-layout: every row whose cells have an extracted view (the datasheet lists both views)
-	-$(PY) -m ceripple sim --form full --view pex
-	# every planted fault, also those too long for CI (spec fault_ci: false), must be caught
-	CERIPPLE_SIGNOFF=1 $(PY) -m pytest -q -rxs tests/test_planted.py
-	$(PY) -m ceripple check --strict
-
-test: install ## CI: unit tests and layout sign-off, short-form benches at the spec's corners, planted faults, ratchet check
+unit: install ## unit tests (runner, model, spec, checker, faults, sign-off flow)
 	$(PY) -m pytest -q tests --ignore=tests/test_planted.py
-	$(PY) -m ceripple sim --form short --view schematic; echo "sim exit $$? (errors are shown as FAIL rows below)"
-	$(PY) -m pytest -q -rxs tests/test_planted.py
-	@$(PY) -m ceripple check --ratchet; rc=$$?; echo "per-bench wall time (a benchmark to watch, not a timed test):"; \
-	  $(PY) -m ceripple times; exit $$rc
+
+# make signoff / make test run every step, whatever an earlier one gave, so that the verdict and the
+# unmet list are always printed; the first failing step's status is the target's status (none is lost).
+STEP = || { st=$$?; echo "make: step failed (exit $$st): $(1)" >&2; [ $$rc -ne 0 ] || rc=$$st; }
+
+signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX, planted faults, full check, datasheet
+	@rc=0; \
+	$(PY) -m ceripple.sizing --out build/sizing/params.spice --docs build/sizing $(call STEP,sizing search); \
+	rm -f build/signoff/*.json; \
+	for c in $(SIGNOFF_CELLS); do \
+	  bash signoff/layout.sh $$c $(call STEP,layout $$c); \
+	  bash signoff/drc.sh $$c $(call STEP,drc $$c); \
+	  bash signoff/lvs.sh $$c $(call STEP,lvs $$c); \
+	  bash signoff/pex.sh $$c $(call STEP,pex $$c); \
+	done; \
+	$(PY) -m ceripple sim --form full --view schematic $(call STEP,sim full schematic); \
+	$(PY) -m ceripple sim --form full --view pex $(call STEP,sim full pex); \
+	CERIPPLE_FORM=full $(PY) -m pytest -q tests/test_planted.py $(call STEP,planted faults); \
+	$(PY) -m ceripple check --form full --datasheet docs/datasheet.md $(call STEP,check --form full); \
+	$(PY) -m ceripple unmet --form full $(call STEP,unmet list); \
+	exit $$rc
+
+test: install ## CI: unit and sign-off tests, short-form benches at every corner, planted faults, checker, unmet list
+	@rc=0; \
+	$(PY) -m pytest -q tests --ignore=tests/test_planted.py $(call STEP,unit and sign-off tests); \
+	$(PY) -m ceripple sim --form short --view schematic $(call STEP,sim short); \
+	$(PY) -m pytest -q tests/test_planted.py $(call STEP,planted faults); \
+	$(PY) -m ceripple check --form short --datasheet build/datasheet.md $(call STEP,check --form short); \
+	echo "per-bench wall time (a benchmark to watch, not a timed test):"; \
+	$(PY) -m ceripple times $(call STEP,times); \
+	$(PY) -m ceripple unmet --form short $(call STEP,unmet list); \
+	exit $$rc
+
+release: ## tag a release: refused while spec/unmet.yaml holds a row or the full check fails
+	$(PY) -m ceripple release
 
 refs: ## copy the reference documents into docs/references (by command, unchanged)
 	mkdir -p docs/references && cp ../shared/references/0*.txt ../shared/references/INDEX.md docs/references/

@@ -1,7 +1,10 @@
 coldstart start-up: solar source into an empty store
 *@ cells: coldstart
 * Conditions (all from the runner): ISRC photocurrent (A), TRAMP photocurrent ramp 0->ISRC (s),
-* CSTORE store capacitance (F). Window fixed at the 20 ms limit: coldstart_time = 1 when not reached.
+* CSTORE store capacitance (F), TWIN simulated-time window (s; the row's limit, 20e-3 for the spec row,
+* shorter for a planted-fault check): coldstart_time = 1 when 1.0 V is not reached within TWIN.
+* TWIN is a run condition only: this bench defines no .param/.csparam TWIN. It bounds simulated time,
+* never wall time.
 XSOL vin 0 solar iph={ISRC} tramp={TRAMP}
 VIS vin vin_c 0
 XCS vin_c vstore 0 csdone coldstart
@@ -13,9 +16,9 @@ CST vstore 0 {CSTORE}
 .option method=trap reltol=3e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .control
 * max step 200 ns: about 1/20 of the clock period expected at tt with 0.8 pF ring nodes; a 20 ms run
-* then takes ~95 s at tt. ff clocks faster and would need a finer step.
+* then takes ~95 s at tt. ff clocks faster and would need a finer step. Window: TWIN from the runner.
 stop when v(vstore) > 1.02
-tran 200n 20m 0 200n uic
+tran 200n $&TWIN 0 200n uic
 meas tran tcs when v(vstore)=1.0 cross=1
 if tcs > 0
   let tcsv = tcs
@@ -23,8 +26,8 @@ else
   let tcsv = 1
 end
 let tend = tcsv
-if tend > 20m
-  let tend = 20m
+if tend > TWIN
+  let tend = TWIN
 end
 meas tran vinavg avg v(vin) from=0 to=$&tend
 meas tran iinavg avg i(VIS) from=0 to=$&tend

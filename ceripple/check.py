@@ -1,7 +1,10 @@
-"""The checker: the spec table against the latest results (``ceripple check``, ``make check``).
+"""The checker: the spec table against the results of one form's run and the unmet list
+(``ceripple check``, ``make check``).  It is CI's one verdict.
 
-One line per row and corner: brief figure, limit, measured value (with MC mean/sigma/worst),
-margin, PASS / FAIL / NOT MEASURED.  Writes the same table to docs/datasheet.md."""
+One line per row and corner: brief figure, limit, measured value (with MC mean/sigma/worst), margin,
+and the verdict: PASS; FAIL (outside the limit, errored or not measured, and not on spec/unmet.yaml;
+or on the list although it passes); UNMET (on the list).  The full form also fails while the list holds
+an entry.  Optionally writes the same table as a datasheet (make test: build/, make signoff: docs/)."""
 from __future__ import annotations
 
 import json
@@ -9,7 +12,7 @@ import sys
 import time
 from pathlib import Path
 
-from ceripple import specfile
+from ceripple import specfile, unmet
 from ceripple.sim import results_dir
 from ceripple.spice import ROOT
 
@@ -37,51 +40,92 @@ def _err_corner(e: str) -> str:
     return tok if "/" in tok else "-"
 
 
-def evaluate(spec, view="schematic"):
-    """[(row, corner, status, value, margin, mc, note)] for every row and corner of the spec."""
+def evaluate(spec, view="schematic", form="short"):
+    """[(row, corner, status, value, margin, mc, note)] for every row and corner of the spec, from the
+    results of the `form` run.  status is the measurement's own: PASS, FAIL, ERROR (a run of that
+    corner gave no figure: the corner is not fully measured) or NOT MEASURED."""
     out = []
-    rdir = results_dir(view)
+    rdir = results_dir(view, form)
     for row in spec["parameters"]:
         f = rdir / f"{row['name']}.json"
         res = json.loads(f.read_text()) if f.is_file() else None
-        corners = list(dict.fromkeys(row["corners"]))
-        if res is None:
-            for cs in corners:
+        for cs in dict.fromkeys(row["corners"]):
+            if res is None:
                 out.append((row, cs, "NOT MEASURED", None, None, None, "no result"))
-            continue
-        for e in res.get("errors", []):
-            out.append((row, _err_corner(e), "FAIL", None, None, None, "ERROR " + e[:160]))
-        for cs in corners:
-            c = res["corners"].get(cs)
-            if c is None:
-                if not any(_err_corner(e) == cs for e in res.get("errors", [])):
-                    out.append((row, cs, "NOT MEASURED", None, None, None, f"not in the {res.get('form', '')} form"))
                 continue
-            ok, margin = specfile.limit_check(row, c["value"])
-            out.append((row, cs, "PASS" if ok else "FAIL", c["value"], margin, c.get("mc"),
-                        f"{len(c['points'])} pts"))
+            errs = [e for e in res.get("errors", []) if _err_corner(e) in (cs, "-")]
+            c = res["corners"].get(cs)
+            value = margin = mc = None
+            if c is not None:
+                value, mc = c["value"], c.get("mc")
+                ok, margin = specfile.limit_check(row, value)
+            if errs:
+                out.append((row, cs, "ERROR", value, margin, mc, "ERROR " + errs[0][:200]))
+            elif c is None:
+                out.append((row, cs, "NOT MEASURED", None, None, None, f"not run in the {res.get('form', '')} form"))
+            else:
+                out.append((row, cs, "PASS" if ok else "FAIL", value, margin, mc, f"{len(c['points'])} pts"))
     return out
 
 
-def table(rows, spec) -> list[str]:
+def verdicts(rows, entries):
+    """The checker's verdict on each evaluated row x corner against the unmet list:
+    [(row, corner, verdict, value, margin, mc, note, blocking)].  verdict: PASS, FAIL, UNMET (listed and
+    not met), LISTED-PASS (listed but met: the entry must go)."""
+    idx = unmet.index(entries)
+    out = []
+    for row, cs, st, v, m, mc, note in rows:
+        e = idx.get((row["name"], cs))
+        if e is not None and st == "PASS":
+            out.append((row, cs, "LISTED-PASS", v, m, mc, "PASSes now: remove it from spec/unmet.yaml", True))
+        elif e is not None:
+            out.append((row, cs, "UNMET", v, m, mc, f"{st}; listed {unmet.fmt(e['measured'])}: {e['reason']}", False))
+        elif st == "PASS":
+            out.append((row, cs, "PASS", v, m, mc, note, False))
+        else:
+            out.append((row, cs, "FAIL", v, m, mc, f"{st}, not on spec/unmet.yaml" +
+                        (f": {note}" if note.startswith(("ERROR", "not run", "no result")) else ""), True))
+    return out
+
+
+def _status_text(verdict, v, m, note, unit):
+    if verdict == "PASS":
+        return "PASS"
+    if verdict == "UNMET":
+        return f"UNMET ({note.split(';')[0]}{'' if v is None else f', {fmtv(v)} {unit}'}; on the list)"
+    if verdict == "LISTED-PASS":
+        return f"FAIL (passes, {fmtv(v)} {unit}, but listed: remove it from spec/unmet.yaml)"
+    if v is not None and not note.startswith("ERROR"):
+        return f"FAIL ({fmtv(v)} {unit}, margin {fmtv(m)}; not on the list)"
+    return f"FAIL ({note})"
+
+
+def table(vrows) -> list[str]:
     hdr = "| row | cell | brief | limit | corner | measured | MC mean / sigma / worst | margin | status |"
     lines = [hdr, "|" + "---|" * 9]
-    for row, cs, st, v, m, mc, note in rows:
+    for row, cs, vd, v, m, mc, note, _ in vrows:
         brief = row["brief"] if row["brief"] is not None else "(added)"
         mcs = f"{fmtv(mc['mean'])} / {fmtv(mc['sigma'])} / {fmtv(mc['worst'])} (n={mc['n']})" if mc else "-"
-        status = st if not note.startswith("ERROR") else f"FAIL ({note})"
         lines.append(f"| {row['name']} | {row['cell']} | {brief} | {limit_text(row)} | {cs} | {fmtv(v)} | {mcs} "
-                     f"| {fmtv(m)} | {status} |")
+                     f"| {fmtv(m)} | {_status_text(vd, v, m, note, row['unit'])} |")
     return lines
 
 
-def views_side_by_side(spec) -> list[str]:
+def counts(vrows) -> dict:
+    c = {k: 0 for k in ("PASS", "FAIL", "UNMET", "LISTED-PASS")}
+    for r in vrows:
+        c[r[2]] += 1
+    return c
+
+
+def views_side_by_side(spec, form) -> list[str]:
     """Rows measured on the extracted view next to the same rows on the schematic (issue 8)."""
-    pex = {(r["name"], cs): (st, v) for r, cs, st, v, *_ in evaluate(spec, "pex") if st != "NOT MEASURED"}
+    pex = {(r["name"], cs): (st, v) for r, cs, st, v, *_ in evaluate(spec, "pex", form) if st != "NOT MEASURED"}
     if not pex:
         return ["## Schematic against extracted layout", "",
-                "No row has been run on the extracted view yet (`make pex` then `make sim VIEW=pex`).", ""]
-    sch = {(r["name"], cs): (st, v) for r, cs, st, v, *_ in evaluate(spec, "schematic")}
+                "No row has been run on the extracted view in this form (`make pex` then "
+                f"`make sim VIEW=pex FORM={form}`).", ""]
+    sch = {(r["name"], cs): (st, v) for r, cs, st, v, *_ in evaluate(spec, "schematic", form)}
     out = ["## Schematic against extracted layout", "",
            "| row | limit | corner | schematic | extracted (R+C) | change | extracted status |",
            "|---|---|---|---|---|---|---|"]
@@ -93,42 +137,52 @@ def views_side_by_side(spec) -> list[str]:
     return out + [""]
 
 
-def write_datasheet(lines, spec, view, path):
-    cells = spec["cells"]
+def summary(c: dict, entries) -> str:
+    return (f"{c['PASS']} PASS, {c['FAIL'] + c['LISTED-PASS']} FAIL, {c['UNMET']} UNMET (on the list); "
+            f"spec/unmet.yaml holds {len(entries)} entries")
+
+
+def write_datasheet(vrows, entries, spec, view, form, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    c = counts(vrows)
     doc = ["# ceripple datasheet (generated by `ceripple check`; do not edit)", "",
-           f"Generated {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}, view: {view}. "
-           "Every figure below comes from the last `make sim`/`make test` run in build/results; "
-           "NOT MEASURED is not a pass.", "",
-           "Cell status: " + ", ".join(f"`{c}` {i['status']}" for c, i in cells.items()), "", *lines, ""]
-    doc += views_side_by_side(spec)
+           f"Generated {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())} from the {form}-form run "
+           f"({'make signoff' if form == 'full' else 'make test'}), view: {view}.", "",
+           f"**{summary(c, entries)}.** Every figure below was produced by that run (build/results/{form}/{view}). "
+           "PASS: inside its limit. FAIL: outside it, or not measured, and not on the list (number and margin). "
+           "UNMET: on spec/unmet.yaml (the one list of figures not yet met), with this run's number where it ran.",
+           "", *table(vrows), "", "## Figures not yet met (spec/unmet.yaml)", "",
+           *unmet.table(entries, spec, {(r[0]["name"], r[1]): (r[2], r[3]) for r in evaluate(spec, view, form)}), ""]
+    doc += views_side_by_side(spec, form)
     from ceripple import plots
-    doc += plots.scbc_model_vs_sim(view)
-    for png in plots.from_results(view):
+    doc += plots.scbc_model_vs_sim(view, form)
+    for png in plots.from_results(view, form, path.parent):
         doc += [f"![{png.stem}]({png.name})", ""]
-    Path(path).write_text("\n".join(doc))
+    path.write_text("\n".join(doc))
 
 
 def main(a) -> int:
     try:
         spec = specfile.load(a.spec)
+        entries = unmet.load(a.unmet, spec)
     except specfile.SpecError as e:
         print(f"ceripple check: {e}", file=sys.stderr)
         return 2
-    rows = evaluate(spec, a.view)
-    lines = table(rows, spec)
-    print("\n".join(lines))
+    raw = evaluate(spec, a.view, a.form)
+    vrows = verdicts(raw, entries)
+    print("\n".join(table(vrows)))
     if a.datasheet:
-        write_datasheet(lines, spec, a.view, ROOT / a.datasheet)
-    fails = [r for r in rows if r[2] == "FAIL"]
-    nm = [r for r in rows if r[2] == "NOT MEASURED"]
-    ps = [r for r in rows if r[2] == "PASS"]
-    print(f"\ncheck: {len(ps)} PASS, {len(fails)} FAIL, {len(nm)} NOT MEASURED")
-    if a.ratchet:
-        held = {c for c, i in spec["cells"].items() if i["status"] == "meets_spec"}
-        blocking = [r for r in fails if r[0]["cell"] in held]
-        for r in blocking:
-            print(f"check: RATCHET {r[0]['name']} {r[1]} FAILS and cell {r[0]['cell']} is meets_spec", file=sys.stderr)
-        return 1 if blocking else 0
-    if fails or (a.strict and nm):
-        return 1
-    return 0
+        write_datasheet(vrows, entries, spec, a.view, a.form, ROOT / a.datasheet)
+        print(f"check: datasheet written to {a.datasheet}")
+    for row, cs, vd, v, m, mc, note, blocking in vrows:
+        if blocking:
+            print(f"check: {row['name']} {cs}: {note}" + ("" if v is None else f" ({fmtv(v)} {row['unit']})"),
+                  file=sys.stderr)
+    c = counts(vrows)
+    print(f"\ncheck ({a.form} form, {a.view}): {summary(c, entries)}")
+    rc = 1 if any(r[7] for r in vrows) else 0
+    if a.form == "full" and entries:
+        print(f"check: the full form fails while spec/unmet.yaml holds a row ({len(entries)} entries)", file=sys.stderr)
+        rc = 1
+    return rc

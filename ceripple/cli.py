@@ -44,6 +44,45 @@ def cmd_check(a) -> int:
     return check.main(a)
 
 
+def cmd_unmet(a) -> int:
+    from ceripple import check, specfile, unmet
+    try:
+        spec = specfile.load()
+        entries = unmet.load(None, spec)
+    except specfile.SpecError as e:
+        print(f"ceripple unmet: {e}", file=sys.stderr)
+        return 2
+    now = {(r["name"], cs): (st, v) for r, cs, st, v, *_ in check.evaluate(spec, a.view, a.form)}
+    print("\n".join(unmet.table(entries, spec, now)))
+    return 0
+
+
+def cmd_release(a) -> int:
+    import subprocess
+    from argparse import Namespace
+    from ceripple import check, specfile, unmet
+    from ceripple.spice import ROOT
+    try:
+        spec = specfile.load()
+        entries = unmet.load(None, spec)
+    except specfile.SpecError as e:
+        print(f"ceripple release: {e}", file=sys.stderr)
+        return 2
+    if entries:
+        print(f"ceripple release: refused: spec/unmet.yaml holds {len(entries)} entries (no release while a "
+              "figure is not met)", file=sys.stderr)
+        return 1
+    if check.main(Namespace(spec=None, unmet=None, view="schematic", form="full", datasheet="")) != 0:
+        print("ceripple release: refused: the full-form check (make signoff) does not pass", file=sys.stderr)
+        return 1
+    import re
+    version = re.search(r'^version\s*=\s*"([^"]+)"', (ROOT / "pyproject.toml").read_text(), re.M).group(1)
+    if a.dry_run:
+        print(f"ceripple release: v{version} could be tagged")
+        return 0
+    return subprocess.run(["git", "tag", "-a", f"v{version}", "-m", f"ceripple v{version}"], cwd=ROOT).returncode
+
+
 def cmd_times(a) -> int:
     import json
     from ceripple.spice import BUILD
@@ -79,14 +118,21 @@ def main(argv=None) -> int:
     s.add_argument("--spec", default=None)
     s.add_argument("--jobs", type=int, default=None)
     s.set_defaults(fn=cmd_sim)
-    c = sub.add_parser("check", help="print the spec table against the latest results")
-    c.add_argument("--strict", action="store_true", help="NOT MEASURED fails too")
+    c = sub.add_parser("check", help="the spec table against one form's results and spec/unmet.yaml (CI's verdict)")
+    c.add_argument("--form", choices=("short", "full"), default="short",
+                   help="short: make test's run; full: make signoff's (fails while the unmet list holds a row)")
     c.add_argument("--spec", default=None)
+    c.add_argument("--unmet", default=None, help="the unmet list (default spec/unmet.yaml)")
     c.add_argument("--view", default="schematic")
-    c.add_argument("--datasheet", default="docs/datasheet.md")
-    c.add_argument("--ratchet", action="store_true",
-                   help="fail only on FAIL rows of cells marked status: meets_spec")
+    c.add_argument("--datasheet", default="", help="also write the table as a datasheet at this path")
     c.set_defaults(fn=cmd_check)
+    u = sub.add_parser("unmet", help="print spec/unmet.yaml as a table, with its length")
+    u.add_argument("--form", choices=("short", "full"), default="short", help="whose run's numbers to show beside it")
+    u.add_argument("--view", default="schematic")
+    u.set_defaults(fn=cmd_unmet)
+    rl = sub.add_parser("release", help="tag a release: refused while spec/unmet.yaml holds a row or the full check fails")
+    rl.add_argument("--dry-run", action="store_true", help="say whether a release could be cut, tag nothing")
+    rl.set_defaults(fn=cmd_release)
     t = sub.add_parser("times", help="per-bench wall-time summary of the last sim")
     t.set_defaults(fn=cmd_times)
     a = p.parse_args(argv)

@@ -45,13 +45,53 @@ DERIVATIONS: dict[str, tuple[str, list[tuple[str, str, str]]]] = {
 }
 
 
-def derive(name: str, view: str = "schematic", src: Path | None = None) -> Path:
+# How each planted fault must move its figure against the real design's at the same corner and
+# conditions (tests/test_planted.py; it holds whether or not the real row is on spec/unmet.yaml).
+#   name -> (spec row, metric compared, rule, k, extra run conditions of the faulted run)
+#   falls:      faulted <= real / k (same sign)
+#   past_limit: |faulted| beyond the row's limit, and further from it than the real design's
+#   store_at:   the faulted run stopped at the real design's start-up time reaches < k x 1.0 V on the
+#               store (the real design's store is at 1.0 V then, by the row's definition)
+EXPECTED = {
+    # the integrator step is C_S/C_INT per measurement: a quarter of the area is ~0.26x the value
+    "csample_quarter": ("monitor_gain", "monitor_gain", "falls", 3.0, {}),
+    # without the P1/P2 swap both halves add the offset: ~2 x 5 mV residual against a 2 mV limit
+    "ota_offset_noswap": ("cds_residual", "cds_residual", "past_limit", None, {}),
+    # without the natives the ring and the pump do not start from 0.3 V: far below the real store
+    "coldstart_no_native": ("coldstart_time", "coldstart_vstore_end", "store_at", 0.5, {"TWIN": "real"}),
+}
+
+
+def moved(plant: str, row: dict, real: float, faulted: float) -> tuple[bool, str]:
+    """(the fault moved its figure as predicted, why) -- figures in the bench's SI units."""
+    _, metric, rule, k, _ = EXPECTED[plant]
+    if rule == "falls":
+        ok = real != 0 and faulted / real <= 1 / k
+        return ok, f"{metric}: faulted {faulted:.4g} vs real {real:.4g} (ratio {faulted / real if real else float('nan'):.3g}, must be <= 1/{k:g})"
+    if rule == "past_limit":
+        from ceripple import specfile
+        scale = row.get("scale", 1.0)
+        fv, rv = (abs(x * scale) if row.get("abs") else x * scale for x in (faulted, real))
+        f_ok, f_m = specfile.limit_check(row, fv)
+        _, r_m = specfile.limit_check(row, rv)
+        ok = not f_ok and f_m < r_m
+        return ok, (f"{row['name']}: faulted {fv:.4g} {row['unit']} (margin {f_m:.3g}) vs real {rv:.4g} "
+                    f"(margin {r_m:.3g}): must be past the limit")
+    if rule == "store_at":
+        ok = faulted < k * 1.0
+        return ok, (f"{metric}: faulted store {faulted:.4g} V at the real design's start-up time, "
+                    f"must be < {k * 1.0:g} V (the real store is at 1.0 V then)")
+    raise FaultError(f"unknown rule '{rule}' for planted fault {plant}")
+
+
+def derive(name: str, view: str = "schematic", src: Path | None = None, dst: Path | None = None) -> Path:
+    """Copy `src` (netlist/) to `dst` (build/derived/<name>) and apply the derivation's substitutions."""
     if name not in DERIVATIONS:
         raise FaultError(f"unknown derivation '{name}' (one of {', '.join(DERIVATIONS)})")
     if view != "schematic":
         raise FaultError(f"derivation '{name}' is defined on the schematic view only, not '{view}'")
     src = src or ROOT / "netlist"
-    dst = BUILD / "derived" / name
+    dst = Path(dst or BUILD / "derived" / name)
     if dst.exists():
         shutil.rmtree(dst)
     shutil.copytree(src, dst)

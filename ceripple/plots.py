@@ -5,6 +5,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from pathlib import Path
 
 from ceripple import model
 from ceripple.spice import ROOT
@@ -63,16 +64,16 @@ if __name__ == "__main__":
     model_efficiency()
 
 
-def _load(view, name):
+def _load(view, name, form):
     import json
     from ceripple.sim import results_dir
-    f = results_dir(view) / f"{name}.json"
+    f = results_dir(view, form) / f"{name}.json"
     return json.loads(f.read_text()) if f.is_file() else None
 
 
-def scbc_efficiency(view="schematic", path=ROOT / "docs" / "scbc_efficiency.png"):
+def scbc_efficiency(view, form, path):
     """Simulated conversion / end-to-end efficiency against source current, per corner."""
-    res = {n: _load(view, n) for n in ("scbc_eff_conv", "scbc_eff_e2e", "scbc_eff_e2e_low")}
+    res = {n: _load(view, n, form) for n in ("scbc_eff_conv", "scbc_eff_e2e", "scbc_eff_e2e_low")}
     if not res["scbc_eff_conv"]:
         return None
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
@@ -95,9 +96,9 @@ def scbc_efficiency(view="schematic", path=ROOT / "docs" / "scbc_efficiency.png"
     return path
 
 
-def monitor_transfer(view="schematic", path=ROOT / "docs" / "monitor_transfer.png"):
+def monitor_transfer(view, form, path):
     """Integrator output against delivered power with the straight-line fit, per corner."""
-    res = _load(view, "monitor_linearity")
+    res = _load(view, "monitor_linearity", form)
     if not res or not res["corners"]:
         return None
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
@@ -117,15 +118,18 @@ def monitor_transfer(view="schematic", path=ROOT / "docs" / "monitor_transfer.pn
     return path
 
 
-def from_results(view="schematic"):
-    return [p for p in (scbc_efficiency(view), monitor_transfer(view)) if p]
+def from_results(view, form, outdir):
+    """The result plots of one form's run, written beside its datasheet (outdir)."""
+    outdir = Path(outdir)
+    return [p for p in (scbc_efficiency(view, form, outdir / "scbc_efficiency.png"),
+                        monitor_transfer(view, form, outdir / "monitor_transfer.png")) if p]
 
 
-def scbc_model_vs_sim(view="schematic") -> list[str]:
+def scbc_model_vs_sim(view, form) -> list[str]:
     """Markdown rows: the hand model at the simulated (ISRC, f_sw, code) beside the simulation."""
     rows = []
     for name in ("scbc_eff_e2e_low", "scbc_eff_conv"):
-        res = _load(view, name)
+        res = _load(view, name, form)
         for corner, c in ((res or {}).get("corners") or {}).items():
             for p in c["points"]:
                 prm, m = p["params"], p["metrics"]

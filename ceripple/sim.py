@@ -5,6 +5,7 @@ from __future__ import annotations
 import itertools
 import json
 import math
+import shutil
 import statistics
 import sys
 import time
@@ -16,11 +17,16 @@ from ceripple import faults, specfile, spice
 from ceripple.spice import BUILD, ROOT
 
 RESULTS = BUILD / "results"
+FORMS = ("short", "full")
 MC_SEED_BASE = 1000   # seeds are MC_SEED_BASE + i, recorded with every result
 
 
-def results_dir(view: str) -> Path:
-    return RESULTS / view
+def results_dir(view: str, form: str = "short") -> Path:
+    """build/results/<form>/<view>: the short (make test) and full (make signoff) runs never overwrite
+    each other, so the tracked datasheet can only be written from a full run."""
+    if form not in FORMS:
+        raise specfile.SpecError(f"unknown form '{form}' (one of {', '.join(FORMS)})")
+    return RESULTS / form / view
 
 
 def _grid(d: dict) -> list[dict]:
@@ -51,14 +57,14 @@ def _job(row, c, t, p, view, seed) -> spice.Job:
                      timeout=float(row.get("timeout", 900)))
 
 
-def row_plan(row: dict, form: str, corners_override=None):
-    """[(corner, temp, seed, cond, [tune-point params...])] for one row."""
+def row_plan(row: dict, form: str, corners_override=None, skip=frozenset()):
+    """[(corner, temp, seed, cond, [tune-point params...])] for one row.  Both forms run every corner of
+    the row; the short form may run fewer conditions (`short:`) and Monte Carlo seeds (`short_seeds`).
+    `skip`: (row, corner) pairs not run (spec/unmet.yaml entries with ci: false, in the short form)."""
     conds = row.get("conditions") or {}
     if form == "short" and "short" in row:
         conds = row["short"]
-    corners = row["corners"]
-    if form == "short" and "short_corners" in row:
-        corners = row["short_corners"]
+    corners = [cs for cs in row["corners"] if (row["name"], cs) not in skip]
     if corners_override:
         corners = [c for c in corners if specfile.parse_corner(c)[0] in corners_override]
     mc = row.get("mc") or {}
@@ -67,9 +73,8 @@ def row_plan(row: dict, form: str, corners_override=None):
         c, t = specfile.parse_corner(cs)
         seeds = [None]
         if mc:
-            mc_corners = mc.get("short_corners" if form == "short" else "corners", mc.get("corners", []))
             n = mc.get("short_seeds" if form == "short" else "seeds", 0)
-            if cs in mc_corners and n:
+            if cs in mc.get("corners", []) and n:
                 seeds = [MC_SEED_BASE + i for i in range(n)]
         for cond in _grid(conds) if conds else [{}]:
             tune = row.get("tune")
@@ -126,14 +131,16 @@ def _pick_tuned(row, results):
     return max(ok, key=lambda r: r.metrics[by])
 
 
-def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=print, record_times=True):
-    """Run the rows' benches; returns {row name: result dict}, written to build/results/<view>/."""
+def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=print, record_times=True,
+             skip=frozenset()):
+    """Run the rows' benches; returns {row name: result dict}, written to build/results/<form>/<view>/.
+    A run that gives no figure is recorded in its row's errors (the checker's verdict), not raised."""
     from ceripple import pybench
     plans, jobmap, order = {}, {}, []
     for row in rows:
         if row["bench"].startswith(("py:", "signoff:")):
             continue
-        plans[row["name"]] = row_plan(row, form, corners)
+        plans[row["name"]] = row_plan(row, form, corners, skip)
         for cs, c, t, seed, cond, points in plans[row["name"]]:
             for p in points:
                 job = _job(row, c, t, p, view, seed)
@@ -152,14 +159,13 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
     results = spice.run_many(order, workers=jobs, progress=progress) if order else []
     bykey = {j.key(): r for j, r in zip(order, results)}
     out = {}
-    outdir = results_dir(view)
+    outdir = results_dir(view, form)
     outdir.mkdir(parents=True, exist_ok=True)
     for row in rows:
         name = row["name"]
         if row["bench"].startswith(("py:", "signoff:")):
-            res = pybench.run(row, view)
-            if res is None:
-                continue
+            res = pybench.run(row, view) or {"row": name, "view": view, "corners": {}, "errors": []}
+            res["form"] = form
         else:
             res = {"row": name, "view": view, "form": form, "corners": {}, "errors": []}
             by_corner: dict[str, list] = {}
@@ -223,22 +229,38 @@ def _has_view(row: dict, view: str) -> bool:
 
 
 def main(a) -> int:
+    """Exit 0 when every selected row has its result written (a run that gave no figure is in the row's
+    errors: the checker's verdict); 2 on bad input (spec, kit, ngspice, bench); 4 when no bench ran."""
     try:
         spice.pdk_root()
         spice.ngspice_bin()
         spec = specfile.load(a.spec)
+        skip = frozenset()
+        if a.form == "short":
+            from ceripple import unmet
+            skip = unmet.not_in_ci(unmet.load(None, spec))
         rows = select(spec, a.cell, a.only)
         corners = a.corners.split(",") if a.corners else None
-        rows = [r for r in rows if r["bench"].startswith(("py:", "signoff:"))
-                or (ROOT / "benches" / f"{r['bench']}.spice").is_file()
-                or print(f"sim: {r['name']}: bench {r['bench']} does not exist yet -> NOT MEASURED")]
+        for r in rows:
+            if not r["bench"].startswith(("py:", "signoff:")) and not (ROOT / "benches" / f"{r['bench']}.spice").is_file():
+                raise specfile.SpecError(f"row {r['name']}: bench benches/{r['bench']}.spice does not exist")
+        for name, cs in sorted(skip):
+            if any(r["name"] == name for r in rows):
+                print(f"sim: {name} {cs}: not run in the short form (spec/unmet.yaml, ci: false)")
         if a.view != "schematic":
             rows = [r for r in rows if _has_view(r, a.view)]
-        out = run_rows(rows, a.form, a.view, corners, a.jobs)
+        if not (a.cell or a.only or corners):
+            # a whole-table run: no result of an earlier run may stand in for a row this run did not give
+            shutil.rmtree(results_dir(a.view, a.form), ignore_errors=True)
+        out = run_rows(rows, a.form, a.view, corners, a.jobs, skip=skip)
     except (spice.SpiceError, specfile.SpecError, faults.FaultError) as e:
         print(f"ceripple sim: {e}", file=sys.stderr)
         return 2
-    errs = [(n, e) for n, r in out.items() for e in r.get("errors", [])]
-    for n, e in errs:
-        print(f"ceripple sim: {n}: {e}", file=sys.stderr)
-    return 3 if errs else 0
+    for n, r in out.items():
+        for e in r.get("errors", []):
+            print(f"ceripple sim: {n}: {e} (recorded: the checker reports it)", file=sys.stderr)
+    benches = {r["name"] for r in rows if not r["bench"].startswith(("py:", "signoff:"))}
+    if benches and not any(out[n]["corners"] or out[n].get("errors") for n in benches if n in out):
+        print("ceripple sim: no bench ran (no row gave a figure or an error)", file=sys.stderr)
+        return 4
+    return 0

@@ -8,7 +8,10 @@ import yaml
 from ceripple.spice import CORNERS, ROOT
 
 SPEC = ROOT / "spec" / "ceripple.yaml"
-STATUSES = ("in_design", "meets_spec")
+# keys of the old ratchet: the checker's verdict against spec/unmet.yaml replaced them (issue 13)
+RETIRED = {"short_corners": "every row runs at every corner in both forms; what does not fit CI goes on spec/unmet.yaml",
+           "fault_ci": "planted faults run in CI; see tests/test_planted.py",
+           "status": "a cell's state is the checker's verdict and spec/unmet.yaml"}
 
 
 class SpecError(ValueError):
@@ -44,9 +47,8 @@ def validate(spec: dict, path="spec") -> None:
     for key in ("pins", "parameters", "cells"):
         if key not in spec:
             raise SpecError(f"{path}: missing '{key}' section")
-    for cell, info in spec["cells"].items():
-        if (info or {}).get("status") not in STATUSES:
-            raise SpecError(f"{path}: cell '{cell}' status must be one of {STATUSES}")
+    if not isinstance(spec["cells"], list) or not all(isinstance(c, str) for c in spec["cells"]):
+        raise SpecError(f"{path}: cells must be a list of cell names")
     seen = set()
     for i, row in enumerate(spec["parameters"]):
         where = f"{path}: parameter #{i + 1} ({row.get('name', '?') if isinstance(row, dict) else row})"
@@ -55,6 +57,10 @@ def validate(spec: dict, path="spec") -> None:
         for key in ("name", "cell", "spec", "unit", "bench", "corners"):
             if key not in row:
                 raise SpecError(f"{where}: missing '{key}'")
+        for k in set(row) & set(RETIRED):
+            raise SpecError(f"{where}: '{k}' is retired: {RETIRED[k]}")
+        if isinstance(row.get("mc"), dict) and "short_corners" in row["mc"]:
+            raise SpecError(f"{where}: mc 'short_corners' is retired: {RETIRED['short_corners']}")
         if row["name"] in seen:
             raise SpecError(f"{where}: duplicate name")
         seen.add(row["name"])
@@ -70,7 +76,7 @@ def validate(spec: dict, path="spec") -> None:
             raise SpecError(f"{where}: missing 'brief' (null for an added row)")
         if row["brief"] is None and not row.get("added"):
             raise SpecError(f"{where}: a row without a brief figure must be marked added: true")
-        for c in row["corners"] + row.get("short_corners", []):
+        for c in row["corners"]:
             parse_corner(c)
         if "scale" in row:
             try:  # YAML 1.1 reads 1.0e9 (no exponent sign) as a string

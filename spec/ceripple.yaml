@@ -6,12 +6,10 @@ name: ceripple
 description: SKY130 solar harvester with 1:4 SC boost and ripple-sensing MPPT
 pdk: sky130A
 
-cells:
-  scbc: {status: meets_spec}   # every short-form row passes at tt/ss/ff (2026-12-16); the ratchet holds it
-  monitor: {status: in_design}
-  comparator: {status: in_design}
-  coldstart: {status: in_design}
-  ceripple: {status: in_design}
+# A row's verdict is the checker's (ceripple/check.py) against the one list of figures not yet met,
+# spec/unmet.yaml: make test runs every row at every corner below in its short form (`short:`
+# conditions, `short_seeds`), make signoff in full; what fails or does not fit CI is on that list.
+cells: [scbc, monitor, comparator, coldstart, ceripple]
 
 pins:
   VIN:       {direction: input,  domain: solar, range: [0.25, 0.45], unit: V, description: solar input (two series mm2 cells)}
@@ -40,7 +38,7 @@ default_conditions:
   IBIAS_CMP: {typical: 5e-9, unit: A}
   CSTORE_COLD: {typical: 1e-9, unit: F, reason: cold start is specified into an empty 1 nF store decoupling cap, the battery disconnected}
 
-# corners: "corner/temperature"; short: the CI form (make test); full: make signoff.
+# corners: "corner/temperature", run in both forms; short: the CI form's conditions (make test).
 parameters:
   # ------------------------------------------------------------------ brief rows
   - name: monitor_power
@@ -58,11 +56,6 @@ parameters:
       CODE: "1 if ISRC < 3e-6 else 3 if ISRC < 7e-6 else 7 if ISRC < 30e-6 else 15"
     short: {ISRC: [40e-6]}
     corners: [tt/27, ff/85, ss/-20]
-    # make signoff only: one chain run is D + 24 = 280 converter cycles of the real scbc plus the
-    # monitor with its edge breakpoint trains (they hold most of the time points, docs/cells/monitor.md);
-    # in CI both power runs only timed out (1200 / 900 s) and cost 35 core-minutes of the 2-core budget;
-    # on a shared machine neither finished in 5000 s (session 12)
-    short_corners: []
     timeout: 7200
     mc: false
 
@@ -78,9 +71,6 @@ parameters:
     conditions: {ISRC: [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
     short: {ISRC: [1e-6, 10e-6, 40e-6]}
     corners: [tt/27, ss/-20, ff/85]
-    # not in the CI form: three ~7 min runs on 2 cores timed out there (400 s), and the figure is not
-    # trusted yet (docs/cells/monitor.md, "Intermittent wrong integration"); make signoff runs it
-    short_corners: []
     timeout: 1800
     mc: false
 
@@ -98,10 +88,7 @@ parameters:
       FSW: "ISRC*3.75e10"
       KB: "kb(ISRC, FSW, DELTA)"   # ceripple/decision.py: setting B's switch factor for DELTA less power
     corners: [tt/27, ss/-20, ff/85]
-    # make signoff only: one run is ~50 stand-in cycles of the monitor at D = 8, 30+ CPU-minutes
-    # (docs/cells/ceripple.md); in CI the C_S fault is caught by monitor_gain instead
-    short_corners: []
-    timeout: 5400   # a complete run took 3253 s on a shared machine; 3000 s cut four runs (session 12)
+    timeout: 5400
     mc: {seeds: 10, short_seeds: 0, corners: [tt/27]}
 
   - name: decision_delta
@@ -117,8 +104,7 @@ parameters:
     short: {ISRC: [40e-6], ORDER: [0, 1], DELTA: [0.03]}
     derived: *decision_rule
     corners: [tt/27, ss/-20, ff/85]
-    short_corners: []
-    timeout: 5400   # a complete run took 3253 s on a shared machine; 3000 s cut four runs (session 12)
+    timeout: 5400
     mc: false
 
   - name: decision_dmin
@@ -134,8 +120,7 @@ parameters:
     short: {ISRC: [40e-6], ORDER: [0, 1], DELTA: [0.03]}
     derived: *decision_rule
     corners: [tt/27, ss/-20, ff/85]
-    short_corners: []
-    timeout: 5400   # a complete run took 3253 s on a shared machine; 3000 s cut four runs (session 12)
+    timeout: 5400
     mc: false
 
   - name: cds_residual
@@ -151,9 +136,6 @@ parameters:
     conditions: {VOS: [5e-3, -5e-3]}
     short: {VOS: [5e-3]}
     corners: [tt/27, ss/-20, ff/85]
-    # make signoff only: with the breakpoint trains that keep the divider counting (docs/cells/monitor.md,
-    # "Divider and tolerances") one run is 27 min at tt on a free core; CI has no room for it
-    short_corners: []
     timeout: 3600
     mc: false
 
@@ -171,9 +153,6 @@ parameters:
     conditions: {VOS: [5e-3, -5e-3]}
     short: {VOS: [5e-3]}
     corners: [tt/27, ss/-20, ff/85]
-    # make signoff only: with the breakpoint trains that keep the divider counting (docs/cells/monitor.md,
-    # "Divider and tolerances") one run is 27 min at tt on a free core; CI has no room for it
-    short_corners: []
     timeout: 3600
     mc: false
 
@@ -185,15 +164,11 @@ parameters:
     unit: ms
     scale: 1.0e3
     bench: tb_coldstart_startup
-    conditions: {TRAMP: [10e-6, 10e-3], ISRC: [5e-6], CSTORE: [1e-9]}
-    short: {TRAMP: [10e-6], ISRC: [5e-6], CSTORE: [1e-9]}
+    # TWIN: the simulated window, the row's 20 ms limit (the planted fault runs a shorter one)
+    conditions: {TRAMP: [10e-6, 10e-3], ISRC: [5e-6], CSTORE: [1e-9], TWIN: [20e-3]}
+    short: {TRAMP: [10e-6], ISRC: [5e-6], CSTORE: [1e-9], TWIN: [20e-3]}
     corners: [tt/27, ss/-20, ff/85]
     timeout: 1800   # ff 85 runs the ring at ~2.4 MHz: 684 s unloaded for the fast ramp
-    # the planted fault (natives replaced) never reaches 1.0 V, so its run simulates the whole 20 ms of
-    # ring oscillation, ~7x the passing tt run that stops at 2.96 ms: in this session's CI run it hit the
-    # 1800 s timeout and failed make test; a separate run had simulated 6.3 of the 20 ms after 1935 s
-    # (shared machine). It runs in make signoff (CERIPPLE_SIGNOFF=1), not in CI.
-    fault_ci: false
     mc: false
 
   - name: area
@@ -257,7 +232,6 @@ parameters:
     conditions: {ISRC: [1e-6]}
     tune: *scbc_tune
     corners: [tt/27, ss/-20, ff/85]
-    short_corners: [tt/27]
     mc: false
 
   - name: scbc_sleep_leak
@@ -271,7 +245,7 @@ parameters:
     bench: tb_scbc_leakage
     conditions: {LIGHT: [0, 1], ISRC: [10e-6]}
     short: {LIGHT: [0], ISRC: [10e-6]}
-    corners: [ff/85, tt/27]
+    corners: [ff/85, tt/27, ss/-20]
     mc: false
 
   - name: scbc_switch_vmax
@@ -283,8 +257,7 @@ parameters:
     unit: V
     bench: tb_scbc_stress
     conditions: {ISRC: [40e-6], FSW: [1.5e6], CODE: [15]}
-    corners: [ff/-20, tt/27]
-    short_corners: [tt/27]
+    corners: [ff/-20, tt/27, ss/85]
     mc: false
 
   - name: comparator_offset
@@ -299,7 +272,7 @@ parameters:
     bench: tb_comparator_offset
     conditions: {VCM: [0.6], MCONLY: [1]}
     corners: [tt/27, ss/-20, ff/85]
-    mc: {seeds: 200, short_seeds: 30, corners: [tt/27, ss/-20, ff/85], short_corners: [tt/27]}
+    mc: {seeds: 200, short_seeds: 30, corners: [tt/27, ss/-20, ff/85]}
 
   - name: comparator_offset_sigma
     cell: comparator
@@ -313,8 +286,8 @@ parameters:
     metric: comparator_offset
     reduce: sigma
     conditions: {VCM: [0.6], MCONLY: [1]}
-    corners: [tt/27]
-    mc: {seeds: 200, short_seeds: 30, corners: [tt/27, ss/-20, ff/85], short_corners: [tt/27]}
+    corners: [tt/27, ss/-20, ff/85]
+    mc: {seeds: 200, short_seeds: 30, corners: [tt/27, ss/-20, ff/85]}
 
   - name: comparator_kickback
     cell: comparator
@@ -329,7 +302,6 @@ parameters:
     metric: comparator_kickback_diff
     conditions: {VCM: [0.6]}
     corners: [tt/27, ss/-20, ff/85]
-    short_corners: [tt/27, ff/85]
     mc: false
 
   - name: comparator_undecided
@@ -343,7 +315,6 @@ parameters:
     conditions: {VCM: [0.3, 0.6, 0.9]}
     short: {VCM: [0.3, 0.9]}
     corners: [tt/27, ss/-20, ff/85]
-    short_corners: [ff/85]
     mc: false
 
   - name: comparator_static
@@ -355,7 +326,7 @@ parameters:
     unit: pA
     scale: 1.0e12
     bench: tb_comparator_power
-    corners: [ff/85, tt/27]
+    corners: [ff/85, tt/27, ss/-20]
     mc: false
 
   - name: mppt_overhead
@@ -370,9 +341,7 @@ parameters:
     metric: ceripple_mppt_overhead
     conditions: {ISRC: [1e-6]}
     derived: *conv_rule
-    corners: [tt/27, ff/85]
-    # make signoff only, as monitor_power (same bench)
-    short_corners: []
+    corners: [tt/27, ff/85, ss/-20]
     timeout: 7200
     mc: false
 
@@ -386,7 +355,7 @@ parameters:
     scale: 1.0e9
     bench: tb_coldstart_handover
     conditions: {ISRC: [5e-6], TRAMP: [10e-6]}
-    corners: [ff/85, tt/27]
+    corners: [ff/85, tt/27, ss/-20]
     mc: false
 
   - name: coldstart_iq_vin
@@ -399,7 +368,7 @@ parameters:
     scale: 1.0e9
     bench: tb_coldstart_handover
     conditions: {ISRC: [5e-6], TRAMP: [10e-6]}
-    corners: [ff/85, tt/27]
+    corners: [ff/85, tt/27, ss/-20]
     mc: false
 
   - name: drc

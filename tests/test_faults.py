@@ -14,13 +14,13 @@ def test_pex_not_supported():
         faults.derive("csample_quarter", view="pex")
 
 
-def test_csample_quarter_shrinks_area():
+def test_csample_quarter_shrinks_area(tmp_path):
     # on the real netlist: C_S halved on both sides, and the decision bench's D = 8 divider stacked on
     import re
     from ceripple.spice import ROOT
     real = (ROOT / "netlist" / "params.spice").read_text()
     w, l = (float(re.search(rf"\b{k}=(\d+(?:\.\d+)?)", real).group(1)) for k in ("CS_W", "CS_L"))
-    out = faults.derive("csample_quarter")
+    out = faults.derive("csample_quarter", dst=tmp_path / "out")
     p = (out / "params.spice").read_text()
     assert f"CS_W={w / 2:g}" in p and f"CS_L={l / 2:g}" in p
     assert not re.search(r"^XC3\s", (out / "monitor.spice").read_text(), re.M)
@@ -31,4 +31,36 @@ def test_pattern_must_match(tmp_path):
     src.mkdir()
     (src / "coldstart.spice").write_text(".subckt coldstart a b\nM1 a b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends\n")
     with pytest.raises(faults.FaultError, match="matches nothing"):
-        faults.derive("coldstart_no_native", src=src)
+        faults.derive("coldstart_no_native", src=src, dst=tmp_path / "out")   # never the shared build/derived
+
+
+def _row(name):
+    from ceripple import specfile
+    return next(r for r in specfile.load()["parameters"] if r["name"] == name)
+
+
+@pytest.mark.parametrize("plant,real,faulted,caught", [
+    # C_S/4: the gain must fall at least 3x; a fault that stops moving it (or moves it 2.99x) is not caught
+    ("csample_quarter", 0.19, 0.19 / 3.01, True),
+    ("csample_quarter", 0.19, 0.19 / 2.99, False),
+    ("csample_quarter", 0.19, 0.19, False),
+    # swap tied off: the residual (V; row in mV, abs, max 2) must be past the limit, either sign
+    ("ota_offset_noswap", 0.05e-3, 2.01e-3, True),
+    ("ota_offset_noswap", 0.05e-3, -2.01e-3, True),
+    ("ota_offset_noswap", 0.05e-3, 1.99e-3, False),
+    ("ota_offset_noswap", 0.05e-3, 0.05e-3, False),
+    # natives replaced: the store at the real design's start-up time must stay below 0.5 V
+    ("coldstart_no_native", 1.0, 0.49, True),
+    ("coldstart_no_native", 1.0, 0.51, False),
+    ("coldstart_no_native", 1.0, 1.0, False),
+])
+def test_a_fault_that_stops_moving_its_figure_is_not_caught(plant, real, faulted, caught):
+    row = _row(faults.EXPECTED[plant][0])
+    ok, why = faults.moved(plant, row, real, faulted)
+    assert ok is caught, why
+
+
+def test_every_fault_has_a_prediction_and_a_derivation():
+    assert set(faults.EXPECTED) <= set(faults.DERIVATIONS)
+    for plant, (row, metric, rule, k, extra) in faults.EXPECTED.items():
+        assert _row(row)["name"] == row and rule in ("falls", "past_limit", "store_at")

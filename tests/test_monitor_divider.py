@@ -9,12 +9,10 @@ also check their own count and declare a broken run INVALID (docs/cells/monitor.
 from pathlib import Path
 
 from ceripple import spice
-from conftest import needs_ngspice
 
 BENCH = Path(__file__).parent / "cases" / "tb_unit_divider.spice"
 
 
-@needs_ngspice
 def test_divider_counts_with_driver_edges_and_steps():
     # the benches' conditions: 1 ns edges plus the edgesteps breakpoint train; every process corner
     # (without the train, 1 ns edges still miscounted at ss/-20 and, with gear, at sf and ff)
@@ -24,7 +22,6 @@ def test_divider_counts_with_driver_edges_and_steps():
         assert r.metrics.get("div_errors") == 0, (r.job, r.metrics, r.error)
 
 
-@needs_ngspice
 def test_divider_check_can_fail():
     # 100 ns clock ramps, no breakpoint train: ngspice 45 steps through the edge and jumps the latches
     r = spice.run(spice.Job(bench=BENCH, params={"EDGE": 100e-9, "STEPS": 0}, tag="slow_edge"))

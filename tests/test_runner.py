@@ -5,7 +5,6 @@ from pathlib import Path
 import pytest
 
 from ceripple import spice
-from conftest import needs_ngspice
 
 CASES = Path(__file__).parent / "cases"
 NFET = CASES / "tb_unit_nfet.spice"
@@ -57,7 +56,6 @@ def test_parse_metrics():
         spice.parse_metrics("METRIC a nan_or_text")
 
 
-@needs_ngspice
 def test_run_and_mc_seed_changes_result():
     a = spice.run(spice.Job(bench=NFET, params={"VG": 0.5}, seed=1))
     b = spice.run(spice.Job(bench=NFET, params={"VG": 0.5}, seed=2))
@@ -68,7 +66,6 @@ def test_run_and_mc_seed_changes_result():
     assert a.wall > 0 and Path(a.rundir, "deck.spice").is_file()
 
 
-@needs_ngspice
 @pytest.mark.parametrize("control, match", [
     ("op\n", "printed no METRIC"),
     # a bench that checks its own sequence declares a broken run INVALID: an error, never a figure
@@ -81,7 +78,6 @@ def test_run_without_a_figure_is_an_error(tmp_path, control, match):
         spice.run(spice.Job(bench=b))
 
 
-@needs_ngspice
 def test_nonconvergence_is_an_error(tmp_path):
     b = tmp_path / "tb_bad.spice"
     # a syntax error: ngspice names the line and the runner must not pass it
@@ -90,7 +86,6 @@ def test_nonconvergence_is_an_error(tmp_path):
         spice.run(spice.Job(bench=b))
 
 
-@needs_ngspice
 def test_timeout(tmp_path):
     b = tmp_path / "tb_slow.spice"
     b.write_text("slow\nR1 a 0 1k\nC1 a 0 1n\nV1 a 0 sin(0 1 1meg)\n.control\ntran 1n 10m\n"
@@ -102,7 +97,6 @@ def test_timeout(tmp_path):
     assert log.name == "ngspice.log" and log.is_file()
 
 
-@needs_ngspice
 def test_run_many_keeps_errors(tmp_path):
     b = tmp_path / "tb_nometric2.spice"
     b.write_text("no metric\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
@@ -110,7 +104,6 @@ def test_run_many_keeps_errors(tmp_path):
     assert rs[0].error is None and rs[1].error and "no METRIC" in rs[1].error
 
 
-@needs_ngspice
 def test_run_folder_pins_ngspice_to_one_thread():
     # ngspice 45 ignores OMP_NUM_THREADS and starts num_threads (default 2) device threads; two such
     # runs on 2 cores spin-wait on each other, so the run folder's .spiceinit sets one thread

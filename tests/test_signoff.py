@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import json
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -14,12 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 ENV = dict(os.environ, PDK_ROOT=PDK)
 
-missing = [t for t in ("magic", "netgen", "klayout") if shutil.which(t) is None]
-pytestmark = [
-    pytest.mark.skipif(bool(missing), reason=f"sign-off tools not installed: {', '.join(missing)}"),
-    pytest.mark.skipif(not Path(PDK, "sky130A/libs.tech/magic/sky130A.magicrc").is_file(),
-                       reason=f"no sky130A kit under PDK_ROOT={PDK}"),
-]
+# the tools and the kit are checked once for the session (tests/conftest.py): a missing one is an error
 
 
 def sh(*args, env=None):
@@ -30,14 +24,10 @@ _layouts: dict[str, subprocess.CompletedProcess] = {}
 
 
 def layout(cell: str) -> None:
-    """Build the cell's layout once per session; skip the monitor (only) when it cannot be built yet."""
+    """Build the cell's layout once per session; a cell without its netlist or layout script is an error."""
     if cell not in _layouts:
-        if not (ROOT / "netlist" / f"{cell}.spice").is_file():
-            pytest.skip(f"netlist/{cell}.spice does not exist yet")
-        if not (ROOT / "layout" / f"{cell}.tcl").is_file():
-            if cell == "comparator":
-                pytest.fail("layout/comparator.tcl missing")
-            pytest.skip(f"layout/{cell}.tcl not written yet (layout of {cell} pending)")
+        for f in (ROOT / "netlist" / f"{cell}.spice", ROOT / "layout" / f"{cell}.tcl"):
+            assert f.is_file(), f"{f.relative_to(ROOT)} missing: {cell} cannot be signed off"
         _layouts[cell] = sh("bash", "signoff/layout.sh", cell)
     r = _layouts[cell]
     assert r.returncode == 0, f"layout.sh {cell} failed:\n{r.stdout}\n{r.stderr}"

@@ -1,4 +1,4 @@
-"""Spec validation, reduction and the checker's statuses (including the ratchet)."""
+"""Spec validation, reduction, the unmet list and the checker's verdicts (one rule a test)."""
 import copy
 import json
 from argparse import Namespace
@@ -6,7 +6,7 @@ from argparse import Namespace
 import pytest
 import yaml
 
-from ceripple import check, sim, specfile
+from ceripple import check, sim, specfile, unmet
 
 
 @pytest.fixture
@@ -31,7 +31,7 @@ def test_spec_loads_with_every_brief_row(spec):
     (lambda s: s["parameters"][1].update(name=s["parameters"][0]["name"]), "duplicate"),
     (lambda s: s["parameters"][0].update(brief=None), "added: true"),
     (lambda s: s["parameters"][0].update(conditions={"ISRC": ["lots"]}), "not a number"),
-    (lambda s: s["cells"]["scbc"].update(status="done"), "status"),
+    (lambda s: s.update(cells={"scbc": {"status": "meets_spec"}}), "list of cell names"),
 ])
 def test_malformed_rows_are_clear_errors(spec, mutate, msg, tmp_path):
     bad = copy.deepcopy(spec)
@@ -75,37 +75,141 @@ def test_tuned_pick_and_plan(spec):
     assert len(pts) == 9 and all("FSW" in p and 1 <= p["CODE"] <= 15 for p in pts)
 
 
-def _results(tmp_path, monkeypatch, spec, value):
-    monkeypatch.setattr(check, "results_dir", lambda view: tmp_path)
+def _write(tmp_path, name, corners, value=None, errors=()):
+    (tmp_path / f"{name}.json").write_text(json.dumps({
+        "row": name, "errors": list(errors), "form": "short",
+        "corners": {c: {"value": value, "points": [{}]} for c in corners}}))
+
+
+@pytest.fixture
+def one_row(tmp_path, monkeypatch, spec):
+    """A spec of one row (cds_residual, max 2 mV) whose results live in tmp_path, and an unmet list file."""
+    monkeypatch.setattr(check, "results_dir", lambda view, form="short": tmp_path)
     row = next(r for r in spec["parameters"] if r["name"] == "cds_residual")
-    (tmp_path / "cds_residual.json").write_text(json.dumps({
-        "row": "cds_residual", "errors": [], "form": "short",
-        "corners": {c: {"value": value, "points": [{}]} for c in row["corners"]}}))
-    return row
+    one = {**spec, "parameters": [row]}
+    f = tmp_path / "spec.yaml"
+    f.write_text(yaml.safe_dump(one))
+
+    def run(entries, form="short"):
+        u = tmp_path / "unmet.yaml"
+        u.write_text(yaml.safe_dump({"unmet": entries}))
+        return check.main(Namespace(spec=str(f), unmet=str(u), view="schematic", form=form, datasheet=""))
+    return row, run
 
 
-def test_checker_statuses_and_ratchet(tmp_path, monkeypatch, spec, capsys):
-    _results(tmp_path, monkeypatch, spec, 3.0)        # fails its 2 mV limit
-    rows = check.evaluate(spec)
-    st = {(r[0]["name"], r[1]): r[2] for r in rows}
-    assert st[("cds_residual", "tt/27")] == "FAIL"
-    assert st[("area", "tt/27")] == "NOT MEASURED"
-    args = Namespace(spec=None, view="schematic", datasheet="", strict=False, ratchet=True)
-    assert check.main(args) == 0                        # monitor in design: shown, not blocking
-    held = copy.deepcopy(spec)
-    held["cells"]["monitor"]["status"] = "meets_spec"
-    f = tmp_path / "held.yaml"
-    f.write_text(yaml.safe_dump(held))
-    args.spec = str(f)
-    assert check.main(args) == 1                        # ratchet holds
-    args.ratchet = False
-    assert check.main(args) == 1
+def _entry(corners, **kw):
+    return {"row": "cds_residual", "corners": corners, "measured": 3.0, "reason": "r", "closes_by": "c", **kw}
 
 
-def test_not_measured_fails_strict(tmp_path, monkeypatch, spec):
-    _results(tmp_path, monkeypatch, spec, 1.0)
-    args = Namespace(spec=None, view="schematic", datasheet="", strict=True, ratchet=False)
-    assert check.main(args) == 1                        # many rows NOT MEASURED
+def test_unlisted_fail_fails(tmp_path, one_row, capsys):
+    row, run = one_row
+    _write(tmp_path, "cds_residual", row["corners"], 2.001)          # just past the 2 mV limit
+    assert run([]) == 1
+    assert "not on spec/unmet.yaml" in capsys.readouterr().err
+    _write(tmp_path, "cds_residual", row["corners"], 1.999)          # just inside
+    assert run([]) == 0
+
+
+def test_unlisted_not_measured_fails(tmp_path, one_row, capsys):
+    row, run = one_row
+    _write(tmp_path, "cds_residual", row["corners"][:1], 1.0)        # one corner measured, the others not
+    assert run([]) == 1
+    err = capsys.readouterr().err
+    assert f"cds_residual {row['corners'][1]}: NOT MEASURED, not on spec/unmet.yaml" in err
+    assert run([_entry(row["corners"][1:], measured="NOT MEASURED")]) == 0
+
+
+def test_unlisted_error_fails(tmp_path, one_row, capsys):
+    row, run = one_row
+    cs = row["corners"][0]
+    # a corner with a figure from one condition and an error on another is not measured in full
+    _write(tmp_path, "cds_residual", row["corners"], 1.0, errors=[f"{cs} {{'VOS': -0.005}} seed=None: timeout"])
+    assert run([]) == 1
+    assert f"cds_residual {cs}: ERROR, not on spec/unmet.yaml" in capsys.readouterr().err
+    assert run([_entry([cs])]) == 0
+
+
+def test_listed_pass_fails_until_removed(tmp_path, one_row, capsys):
+    row, run = one_row
+    _write(tmp_path, "cds_residual", row["corners"], 1.0)
+    assert run([_entry(row["corners"][:1])]) == 1
+    assert "remove it from spec/unmet.yaml" in capsys.readouterr().err
+    assert run([]) == 0
+
+
+def test_listed_fail_is_unmet_in_ci_and_fails_the_full_form(tmp_path, one_row, capsys):
+    row, run = one_row
+    _write(tmp_path, "cds_residual", row["corners"], 3.0)
+    assert run([_entry(row["corners"])]) == 0
+    assert "UNMET" in capsys.readouterr().out
+    assert run([_entry(row["corners"])], form="full") == 1             # signoff: the list must be empty
+    _write(tmp_path, "cds_residual", row["corners"], 1.0)
+    assert run([], form="full") == 0
+
+
+def test_datasheet_says_what_the_run_saw(tmp_path, one_row, spec):
+    row, run = one_row
+    _write(tmp_path, "cds_residual", row["corners"], 3.0)
+    vrows = check.verdicts(check.evaluate({**spec, "parameters": [row]}), [_entry(row["corners"][:1])])
+    out = tmp_path / "ds" / "datasheet.md"
+    check.write_datasheet(vrows, [_entry(row["corners"][:1])], {**spec, "parameters": [row]}, "schematic", "short", out)
+    text = out.read_text()
+    assert "0 PASS, 2 FAIL, 1 UNMET (on the list); spec/unmet.yaml holds 1 entries" in text
+    assert "FAIL (3 mV, margin -1; not on the list)" in text and "UNMET (FAIL, 3 mV; on the list)" in text
+
+
+@pytest.mark.parametrize("entry,msg", [
+    ({"row": "nosuchrow"}, "no spec row"),
+    ({"corners": ["ss/85"]}, "not one of the row's corners"),
+    ({"measured": "lots"}, "must be a number"),
+    ({"reason": ""}, "missing 'reason'"),
+    ({"ci": False}, "needs its CPU cost"),
+    ({"cost": "1 h"}, "only for entries with ci: false"),
+    ({"conditions": {"VOS": [1.0]}}, "not among the row's"),
+    ({"colour": "red"}, "unknown field"),
+])
+def test_malformed_unmet_entries_are_clear_errors(spec, tmp_path, entry, msg):
+    e = {**_entry(["tt/27"]), **entry}
+    f = tmp_path / "unmet.yaml"
+    f.write_text(yaml.safe_dump({"unmet": [e]}))
+    with pytest.raises(unmet.UnmetError, match=msg):
+        unmet.load(f, spec)
+
+
+def test_duplicate_unmet_entry_is_an_error(spec, tmp_path):
+    f = tmp_path / "unmet.yaml"
+    f.write_text(yaml.safe_dump({"unmet": [_entry(["tt/27"]), _entry(["tt/27", "ff/85"])]}))
+    with pytest.raises(unmet.UnmetError, match="already listed"):
+        unmet.load(f, spec)
+
+
+def test_the_committed_list_loads_and_ci_false_rows_are_not_planned(spec):
+    entries = unmet.load(None, spec)
+    skip = unmet.not_in_ci(entries)
+    for r in spec["parameters"]:
+        planned = {p[0] for p in sim.row_plan(r, "short", skip=skip)} if not r["bench"].startswith(("py:", "signoff:")) else set(r["corners"])
+        assert planned == {cs for cs in r["corners"] if (r["name"], cs) not in skip}, r["name"]
+
+
+def test_every_simulated_row_runs_at_typical_and_two_extremes(spec):
+    # the CI form runs every corner of a row; layout rows (area, DRC, LVS) have no process corner
+    for r in spec["parameters"]:
+        if r["bench"].startswith(("py:", "signoff:")):
+            assert r["corners"] == ["tt/27"], r["name"]
+            continue
+        cs = {specfile.parse_corner(c) for c in r["corners"]}
+        assert ("tt", 27.0) in cs, r["name"]
+        extremes = [c for c in cs if c[0] in ("ss", "ff") or c[1] in (-20.0, 85.0)]
+        assert len(extremes) >= 2 and {c[0] for c in extremes} >= {"ss", "ff"}, r["name"]
+
+
+def test_retired_ratchet_keys_are_errors(spec, tmp_path):
+    bad = copy.deepcopy(spec)
+    bad["parameters"][0]["short_corners"] = []
+    f = tmp_path / "bad.yaml"
+    f.write_text(yaml.safe_dump(bad))
+    with pytest.raises(specfile.SpecError, match="retired"):
+        specfile.load(f)
 
 
 def test_scale_is_numeric(spec):

@@ -1,0 +1,50 @@
+# The one list of figures not yet met (ceripple/unmet.py reads it; `make unmet` prints it).
+# make test and make signoff print it at their end. The checker (ceripple/check.py):
+#   - a row x corner that FAILs, errors or is NOT MEASURED and is not here fails CI;
+#   - a row x corner here that now PASSes fails CI until its entry is removed: the list only shrinks
+#     when the circuit improves;
+#   - make signoff (the full form) fails, and make release refuses to tag, while it holds an entry.
+# Entry: row, corners (and conditions where narrower than the row's), measured (the value last measured
+# in the row's unit, or NOT MEASURED), reason (one line), closes_by (the change expected to close it).
+# ci: false = not run by make test at all; only for a run that does not fit the 60 min / 2 core budget
+# even made cheaper, with its CPU cost in `cost` (make signoff runs it).
+unmet:
+  - row: monitor_power
+    corners: [tt/27, ff/85, ss/-20]
+    measured: NOT MEASURED
+    reason: "the chain run (real scbc + monitor at D = 256, 280 converter cycles with the monitor's edge breakpoint trains) did not finish in 5000 s; D = 8 derivations bound it at 37.9/106/239 nW at 1/10/40 uA (docs/hand_analysis.md section 9)"
+    closes_by: "issue 20 (programmable division, sampling switch, <= 60 nW) and issue 15 (monitor benches on replayed sequencer timing, 4.4x cheaper)"
+    ci: false
+    cost: "> 83 CPU-min a run (5000 s, unfinished), 3 corners"
+
+  - row: mppt_overhead
+    corners: [tt/27, ff/85, ss/-20]
+    measured: NOT MEASURED
+    reason: "same chain bench as monitor_power (tb_ceripple_power), which did not finish in 5000 s"
+    closes_by: "issue 20 and issue 15, as monitor_power"
+    ci: false
+    cost: "> 83 CPU-min a run (5000 s, unfinished), 3 corners"
+
+  - row: decision_ok
+    corners: [tt/27, ss/-20, ff/85]
+    measured: NOT MEASURED
+    reason: "one decision run is ~50 stand-in cycles of the monitor with edge trains (3253 s complete at tt, shared machine); by hand at 1 uA tt it decided wrong (+0.37 mV against the 1 mV adverse offset, N = 2)"
+    closes_by: "issue 21 (N from the operating table, comparator offset cancelled, real converter settings) on issue 15's cheaper monitor benches"
+    ci: false
+    cost: "~55 CPU-min a run, 2 orders x 3 corners"
+
+  - row: decision_delta
+    corners: [tt/27, ss/-20, ff/85]
+    measured: NOT MEASURED
+    reason: "same decision bench as decision_ok (tb_ceripple_decision)"
+    closes_by: "issue 21, as decision_ok"
+    ci: false
+    cost: "~55 CPU-min a run, 2 orders x 3 corners"
+
+  - row: decision_dmin
+    corners: [tt/27, ss/-20, ff/85]
+    measured: NOT MEASURED
+    reason: "same decision bench as decision_ok (tb_ceripple_decision); the row also divides by the target delta, not the measured one (issue 17)"
+    closes_by: "issue 21, as decision_ok; issue 17 for the figure's definition"
+    ci: false
+    cost: "~55 CPU-min a run, 2 orders x 3 corners"

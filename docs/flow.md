@@ -18,10 +18,24 @@ then the rest of the bench. The bench gives no `.lib`, no `.include` of a cell, 
 A bench must not define a `.param` the runner sets (the spec's `conditions`).
 
 Figures are printed as `METRIC <name> <value>` (SI units, name = spec row); nothing else is parsed.
-A run fails (non-zero, one line) on: no METRIC, ngspice error/non-convergence, timeout.
+A run fails (one line, recorded in its row) on: no METRIC, INVALID, ngspice error/non-convergence, timeout.
 
 Try one run: `python -m ceripple run benches/tb_x.spice --corner ss --temp -20 --param ISRC=1e-6 [--seed 1]`
 (prints METRIC lines and the run folder under `build/runs/`, with `deck.spice` and `ngspice.log`).
+
+## Forms, the verdict and the unmet list
+- Both forms run every corner of every row: `short` (make test, CI) with the row's `short:` conditions and
+  `short_seeds` Monte Carlo seeds, `full` (make signoff) with all of them. Results go to
+  `build/results/<form>/<view>/`; a whole-table run first clears its folder, so no old figure stands in.
+- A run that gives no figure (ngspice error, INVALID, no METRIC, timeout) is recorded in its row as an
+  error; `ceripple sim` exits 0 once every row's result is written, 2 on bad input, 4 if no bench ran.
+  The verdict is the checker's alone (`ceripple check --form short|full`):
+  - PASS: inside the limit; FAIL: outside it, errored or not measured, and not on `spec/unmet.yaml`;
+  - UNMET: on the list (it does not fail CI); a listed row x corner that PASSes fails CI until removed;
+  - the full form fails while the list holds an entry; `make release` refuses to tag then.
+- An entry with `ci: false` is not run by make test (its CPU cost is its reason); make signoff runs it.
+- Planted faults (`ceripple/faults.py` EXPECTED, `tests/test_planted.py`) run in both forms, each against
+  the real design's figure from the same form's run.
 
 ## Top-level pins (spec/ceripple.yaml `pins:`; every cell and bench uses these names)
 | pin | dir | domain | meaning |
