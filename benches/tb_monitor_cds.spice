@@ -1,6 +1,8 @@
 monitor CDS: residual input-referred offset with a planted amplifier offset VOS (plant: ota_offset)
 *@ cells: monitor
-* Condition: VOS (the planted offset; the runner derives the netlist with `VOS ninv_os ninv {VOS}`).
+* Conditions: VOS (the planted offset; the runner derives the netlist with `VOS ninv_os ninv {VOS}`),
+* NMEAS (measurements integrated from reset; full form 2, CI form 1) and NRESET (converter cycles under
+* reset before the first measurement; full form 8, CI form 4). Both whole numbers >= 1, else INVALID.
 * Run with the short-divider derivation as well (docs/cells/monitor.md, "Derivation monitor_d8"):
 * every figure here is per measurement, and D enters only as the number of cycles the OTA has to
 * settle in (D/2 - 2 of them per half), see the doc.
@@ -9,7 +11,7 @@ monitor CDS: residual input-referred offset with a planted amplifier offset VOS 
 * (alterparam + reset). Ripple, sampling instants, charge injection and the OTA's own offset are
 * identical in both runs, so their difference is the planted offset's effect alone:
 *   cds_residual = (dV(VOS) - dV(0)) / (N * g),   g = dV(0) / (N * ripple_sampled)
-* dV = VINT1 - VINT2 after N measurements from reset (VINT2 is the unused cap, held at VR);
+* dV = VINT1 - VINT2 after N = NMEAS measurements from reset (VINT2 is the unused cap, held at VR);
 * ripple_sampled = V(FLY1) at the PH1 fall minus at the following PH2 fall, mid-window.
 * Without CDS the residual would be 2*VOS (both halves add the offset); with CDS ~0.
 *
@@ -23,8 +25,8 @@ monitor CDS: residual input-referred offset with a planted amplifier offset VOS 
 .param TB_FB = 10k
 .param TB_K = {TB_F/TB_FB}
 .param TB_D = {pwr(2, DIV_LOG2)}
-.param TB_N = 2
-.param TB_NR = 8
+.param TB_N = {NMEAS}
+.param TB_NR = {NRESET}
 .param TB_TNO = {0.02/TB_FB}
 .param TB_TR = {(TB_NR + 0.9)/TB_FB}
 .param TB_T0 = {(TB_NR + TB_D/2 + 1)/TB_FB}
@@ -36,6 +38,7 @@ monitor CDS: residual input-referred offset with a planted amplifier offset VOS 
 .csparam TB_TE = {TB_TE}
 .csparam TB_FB = {TB_FB}
 .csparam TB_N = {TB_N}
+.csparam TB_NR = {TB_NR}
 .csparam TB_D = {TB_D}
 
 Xsol vin 0 solar iph={TB_ISRC}
@@ -58,7 +61,7 @@ B24 f3t vst I = V(f3t,vst)*gsw(V(ph2s))
 C1 f1t f1b {43.2p*TB_K}
 C2 f2t f2b {43.2p*TB_K}
 C3 f3t f3b {43.2p*TB_K}
-* near the steady state (V_IN + 3 V_C = 1.2 V, V_C ~ V_IN), so TB_NR cycles settle it
+* near the steady state (V_IN + 3 V_C = 1.2 V, V_C ~ V_IN), so TB_NR = NRESET cycles settle it
 .ic v(vin)=0.30 v(f1t)=0.30 v(f1b)=0 v(f2t)=0.30 v(f2b)=0 v(f3t)=0.30 v(f3b)=0
 * Two copies of the phases, same instants: the stand-in's smooth switches follow 100 ns ramps
 * (ph1s/ph2s), the monitor sees 1 ns edges as from the converter's gate drivers (ph1/ph2). On long
@@ -70,7 +73,8 @@ VP1S ph1s 0 PULSE(0 1.2 0 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP1 ph1 0 PULSE(0 1.2 0 1n 1n {0.75/TB_FB - TB_TNO - 1n} {1/TB_FB})
 VP2S ph2s 0 PULSE(0 1.2 {0.75/TB_FB} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB} 1n 1n {0.25/TB_FB - TB_TNO - 1n} {1/TB_FB})
-* breakpoint trains: <= 100 ps steps for 2 ns after every monitor phase edge (benches/lib/edgesteps.spice)
+* breakpoint trains: <= 100 ps steps for 2 ns after every monitor phase edge (benches/lib/edgesteps.spice).
+* A 3 x 700 ps train (issue 13 experiment) was no cheaper on this deck: tt 27 ran > 85 min against 17 min.
 XBK1 edgesteps td=0 w={0.75/TB_FB - TB_TNO} per={1/TB_FB}
 XBK2 edgesteps td={0.75/TB_FB} w={0.25/TB_FB - TB_TNO} per={1/TB_FB}
 
@@ -86,12 +90,25 @@ XMON vdd 0 ibias ph1 ph2 f1t f1b rst sel hold vint1 vint2 monitor
 
 .control
 option interp
+* NMEAS and NRESET set the instants of every window below: a fraction would misplace them
+let cfgok = (TB_N ge 1) & (TB_N eq floor(TB_N)) & (TB_NR ge 1) & (TB_NR eq floor(TB_NR))
+if cfgok eq 0
+  echo "INVALID NMEAS=$&TB_N NRESET=$&TB_NR: both must be whole numbers >= 1"
+  quit
+end
 let tmax = 0.05/TB_FB
 * the two runs: VOS as given, then VOS = 0; vectors live in their plot, so the figures carried from
-* one run to the next are kept as strings
+* one run to the next are kept as strings. With VOS = 0 the two are one run: it is run once (residual 0;
+* the gain alone is measured, as the planted C_S fault needs)
 set seq_s = 0
 set run = 0
-foreach vos $&VOS 0
+set vlist = ( $&VOS 0 )
+set single = 0
+if abs(VOS) lt 1e-15
+  set vlist = ( 0 )
+  set single = 1
+end
+foreach vos $vlist
   alterparam VOS = $vos
   reset
   tran $&tmax $&TB_TE
@@ -140,6 +157,9 @@ foreach vos $&VOS 0
     set dv0_s = "$&dv"
   end
   set run = 1
+end
+if $single eq 1
+  set dv0_s = "$dvos_s"
 end
 let seqerr = $seq_s
 let rip = $rip_s

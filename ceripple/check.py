@@ -68,15 +68,18 @@ def evaluate(spec, view="schematic", form="short"):
     return out
 
 
-def verdicts(rows, entries):
+def verdicts(rows, entries, form="short"):
     """The checker's verdict on each evaluated row x corner against the unmet list:
     [(row, corner, verdict, value, margin, mc, note, blocking)].  verdict: PASS, FAIL, UNMET (listed and
-    not met), LISTED-PASS (listed but met: the entry must go)."""
+    not met), LISTED-PASS (listed but met: the entry must go).  An entry listed only for its CI cost
+    (ci: false) that passes in the full form stays UNMET: it is not met in CI until the run fits there."""
     idx = unmet.index(entries)
     out = []
     for row, cs, st, v, m, mc, note in rows:
         e = idx.get((row["name"], cs))
-        if e is not None and st == "PASS":
+        if e is not None and st == "PASS" and form == "full" and not e["ci"]:
+            out.append((row, cs, "UNMET", v, m, mc, f"PASS in the full form; not run in CI ({e['cost']})", False))
+        elif e is not None and st == "PASS":
             out.append((row, cs, "LISTED-PASS", v, m, mc, "PASSes now: remove it from spec/unmet.yaml", True))
         elif e is not None:
             out.append((row, cs, "UNMET", v, m, mc, f"{st}; listed {unmet.fmt(e['measured'])}: {e['reason']}", False))
@@ -170,7 +173,7 @@ def main(a) -> int:
         print(f"ceripple check: {e}", file=sys.stderr)
         return 2
     raw = evaluate(spec, a.view, a.form)
-    vrows = verdicts(raw, entries)
+    vrows = verdicts(raw, entries, a.form)
     print("\n".join(table(vrows)))
     if a.datasheet:
         write_datasheet(vrows, entries, spec, a.view, a.form, ROOT / a.datasheet)

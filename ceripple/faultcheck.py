@@ -1,9 +1,10 @@
-"""Planted faults through the real checker: a spec row is run on a netlist derived by
-ceripple.faults, and the checker's verdict on it is returned with the run's figures.  A fault is
-caught when its figure moves against the real design's as ceripple.faults.EXPECTED predicts (and,
-where the real row is not on spec/unmet.yaml, when the checker reports the faulted row FAIL).
+"""Planted faults through the real checker.  Each fault of ceripple.faults.EXPECTED is a copy of its
+spec row, run at faults.FAULT_CORNER on the derived netlist; `ceripple sim` runs these copies in the
+same batch as the benches (so they share the cores), and tests/test_planted.py compares them.  A fault
+is caught when, at every condition, its figure moves against the real design's as EXPECTED predicts,
+and, where the real row is not on spec/unmet.yaml, the checker also reads the faulted row FAIL.
 
-    python -m ceripple.faultcheck PLANT [--corner tt/27] [--form short|full]
+    python -m ceripple.faultcheck [PLANT ...] [--form short|full]
 """
 from __future__ import annotations
 
@@ -15,106 +16,97 @@ import sys
 from ceripple import check, faults, sim, specfile, unmet
 
 
-def _row(spec, row_name: str, plant: str | None, corners, extra: dict | None = None) -> dict:
-    """A copy of spec row `row_name` limited to `corners`, without Monte Carlo, with `plant` applied and
-    the conditions in `extra` ({name: value}) set in both forms."""
+def fault_row(spec, plant: str) -> dict:
+    """The copy of the fault's spec row that runs it: its corner only, no Monte Carlo, the plant applied,
+    EXPECTED's extra conditions set in both forms; named <row>__<plant>."""
+    row_name, _, _, _, extra = faults.EXPECTED[plant]
     rows = [r for r in spec["parameters"] if r["name"] == row_name]
     if not rows:
-        raise specfile.SpecError(f"no spec row named {row_name}")
+        raise specfile.SpecError(f"planted fault {plant}: no spec row named {row_name}")
     row = copy.deepcopy(rows[0])
-    row["corners"] = list(corners)
+    row["corners"] = [faults.FAULT_CORNER]
     row["mc"] = False
     for sec in ("conditions", "short"):
         if sec in row or sec == "conditions":
-            row[sec] = {**(row.get(sec) or {}), **{k: [float(v)] for k, v in (extra or {}).items()}}
-    if plant:
-        row["plant"] = plant
-        row.setdefault("metric", row_name)   # the bench prints the real row's name
-        row["name"] = f"{row_name}__{plant}"
+            row[sec] = {**(row.get(sec) or {}), **{k: [float(v)] for k, v in extra.items()}}
+    row["plant"] = plant
+    row.setdefault("metric", row_name)   # the bench prints the real row's name
+    row["name"] = f"{row_name}__{plant}"
     return row
 
 
-def runs_many(cases, corners=("tt/27",), form="short", spec=None):
-    """[{corner: {"status", "value", "note", "metrics"}}], one per case (row, plant, extra conditions),
-    run in one parallel batch; "metrics" is the METRIC dict of the corner's one run (None if it gave none)."""
+def fault_rows(spec) -> list[dict]:
+    return [fault_row(spec, p) for p in sorted(faults.EXPECTED)]
+
+
+def _points(name, form):
+    """{condition key: metrics} of row `name` at the fault corner in the last run of `form`, or None."""
+    f = sim.results_dir("schematic", form) / f"{name}.json"
+    if not f.is_file():
+        return None
+    pts = json.loads(f.read_text())["corners"].get(faults.FAULT_CORNER, {}).get("points", [])
+    return {json.dumps(p["cond"], sort_keys=True): p["metrics"] for p in pts if p["seed"] is None} or None
+
+
+def _key(cond: dict, drop) -> str:
+    return json.dumps({k: v for k, v in cond.items() if k not in drop}, sort_keys=True)
+
+
+def caught(plants=None, form="short", spec=None, run_missing=True):
+    """{plant: (caught, why)}.  Figures come from the last `ceripple sim` of `form` (real rows and fault
+    copies); whatever that run did not give is run now, in one parallel batch."""
     spec = spec or specfile.load()
-    rows = [_row(spec, row_name, plant, corners, extra) for row_name, plant, extra in cases]
-    out = sim.run_rows(rows, form=form, log=lambda *_: None, record_times=False) if rows else {}
-    res = []
-    for row in rows:
-        per = {}
-        for r, cs, st, v, m, mc, note in check.evaluate({**spec, "parameters": [row]}, "schematic", form):
-            pts = out.get(row["name"], {}).get("corners", {}).get(cs, {}).get("points", [])
-            if len(pts) > 1:
-                raise specfile.SpecError(f"{row['name']} {cs}: a planted fault is compared on one run, got {len(pts)}")
-            per[cs] = {"status": st, "value": v, "note": note, "metrics": pts[0]["metrics"] if pts else None}
-        res.append(per)
-    return res
-
-
-def real_metrics(spec, row_name, corner="tt/27", form="short"):
-    """The real design's METRICs of `row_name` at `corner` from the last run of that form (make test /
-    make signoff run the benches first); runs it now if that run did not give it.  One run expected."""
-    f = sim.results_dir("schematic", form) / f"{row_name}.json"
-    if f.is_file():
-        pts = json.loads(f.read_text())["corners"].get(corner, {}).get("points", [])
-        pts = [p for p in pts if p["seed"] is None]
-        if len(pts) == 1:
-            return pts[0]["metrics"]
-    got = runs_many([(row_name, None, None)], (corner,), form, spec)[0][corner]
-    if got["metrics"] is None:
-        raise specfile.SpecError(f"real design: {row_name} at {corner} gave no figure: {got['note']}")
-    return got["metrics"]
-
-
-def extra_conditions(plant, real: dict) -> dict:
-    """The faulted run's extra conditions; "real" takes the real design's figure (the start-up time,
-    rounded up to 0.1 ms, is the faulted run's window)."""
-    _, _, _, _, extra = faults.EXPECTED[plant]
-    out = {}
-    for k, v in extra.items():
-        if v == "real" and k == "TWIN":
-            t = real["coldstart_time"]
-            if not 0 < t < 1:
-                raise specfile.SpecError(f"real design did not start (coldstart_time {t}): no window to compare at")
-            out[k] = round(-(-t // 1e-4) * 1e-4, 6)
-        else:
-            out[k] = v
-    return out
-
-
-def caught(plants, corner="tt/27", form="short", spec=None):
-    """{plant: (caught, why)}: every plant in one parallel batch, each against the real design."""
-    spec = spec or specfile.load()
+    plants = sorted(plants or faults.EXPECTED)
     listed = unmet.index(unmet.load(None, spec))
-    rows = {r["name"]: r for r in spec["parameters"]}
-    cases, real = [], {}
-    for p in plants:
-        row_name = faults.EXPECTED[p][0]
-        real[p] = real_metrics(spec, row_name, corner, form)
-        cases.append((row_name, p, extra_conditions(p, real[p])))
-    got = runs_many(cases, (corner,), form, spec)
+    byname = {r["name"]: r for r in spec["parameters"]}
+    frows = {p: fault_row(spec, p) for p in plants}
+    # the real row copy runs at the fault corner only, whatever the list says of it (ci: false or not)
+    reals = {faults.EXPECTED[p][0] for p in plants}
+    todo = [r for r in frows.values() if _points(r["name"], form) is None]
+    for name in sorted(reals):
+        if _points(name, form) is None:
+            row = copy.deepcopy(byname[name])
+            row["corners"], row["mc"] = [faults.FAULT_CORNER], False
+            todo.append(row)
+    if todo and run_missing:
+        sim.run_rows(todo, form=form, log=lambda *_: None, record_times=False)
     out = {}
-    for (row_name, p, _), per in zip(cases, got):
-        g = per[corner]
-        metric = faults.EXPECTED[p][1]
-        if g["metrics"] is None or metric not in g["metrics"]:
-            out[p] = (False, f"faulted run gave no {metric}: {g['note']}")
+    for p in plants:
+        row_name, _, _, _, extra = faults.EXPECTED[p]
+        real, bad = _points(row_name, form), _points(frows[p]["name"], form)
+        if not real or not bad:
+            out[p] = (False, f"no figure from the {'real' if not real else 'faulted'} run of {row_name} at "
+                             f"{faults.FAULT_CORNER} (see build/results/{form}/schematic)")
             continue
-        ok, why = faults.moved(p, rows[row_name], real[p].get(metric, real[p].get(row_name)), g["metrics"][metric])
-        if ok and (row_name, corner) not in listed and g["status"] != "FAIL":
-            ok, why = False, f"{why}; but the checker reads the faulted {row_name} as {g['status']}, not FAIL"
-        out[p] = (ok, why + ("" if (row_name, corner) not in listed else f" [real {row_name} {corner} is on spec/unmet.yaml]"))
+        realk = {_key(json.loads(k), extra): m for k, m in real.items()}
+        whys, ok = [], True
+        for k, m in bad.items():
+            r = realk.get(_key(json.loads(k), extra))
+            if r is None:
+                ok, why = False, f"no real run at the faulted run's conditions {k}"
+            else:
+                okk, why = faults.moved(p, byname[row_name], r, m)
+                ok = ok and okk
+            whys.append(why)
+        st = next((s for r, cs, s, *_ in check.evaluate({**spec, "parameters": [frows[p]]}, "schematic", form)), "?")
+        if (row_name, faults.FAULT_CORNER) in listed:
+            whys.append(f"real {row_name} {faults.FAULT_CORNER} is on spec/unmet.yaml")
+        elif st != "FAIL":
+            ok = False
+            whys.append(f"the checker reads the faulted {row_name} as {st}, not FAIL")
+        out[p] = (ok, "; ".join(whys))
     return out
 
 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="ceripple.faultcheck")
-    p.add_argument("plant", nargs="+", choices=sorted(faults.EXPECTED))
-    p.add_argument("--corner", default="tt/27")
+    p.add_argument("plant", nargs="*", help=f"default: all of {', '.join(sorted(faults.EXPECTED))}")
     p.add_argument("--form", choices=sim.FORMS, default="short")
     a = p.parse_args(argv)
-    res = caught(a.plant, a.corner, a.form)
+    unknown = set(a.plant) - set(faults.EXPECTED)
+    if unknown:
+        p.error(f"unknown planted fault {', '.join(sorted(unknown))} (one of {', '.join(sorted(faults.EXPECTED))})")
+    res = caught(a.plant or None, a.form)
     for plant, (ok, why) in res.items():
         print(f"{plant}: {'CAUGHT' if ok else 'NOT caught'}: {why}")
     return 0 if all(ok for ok, _ in res.values()) else 1

@@ -47,40 +47,52 @@ DERIVATIONS: dict[str, tuple[str, list[tuple[str, str, str]]]] = {
 
 # How each planted fault must move its figure against the real design's at the same corner and
 # conditions (tests/test_planted.py; it holds whether or not the real row is on spec/unmet.yaml).
+# The faulted runs join the benches' own batch (ceripple sim), so their conditions are fixed here.
 #   name -> (spec row, metric compared, rule, k, extra run conditions of the faulted run)
 #   falls:      faulted <= real / k (same sign)
-#   past_limit: |faulted| beyond the row's limit, and further from it than the real design's
-#   store_at:   the faulted run stopped at the real design's start-up time reaches < k x 1.0 V on the
-#               store (the real design's store is at 1.0 V then, by the row's definition)
+#   past_limit: the faulted figure beyond the row's limit, and further from it than the real design's
+#   store_at:   the faulted store at the end of the window TWIN < k x 1.0 V, where the real design has
+#               reached 1.0 V within TWIN (its coldstart_time <= TWIN): both at the same time
+FAULT_CORNER = "tt/27"
 EXPECTED = {
-    # the integrator step is C_S/C_INT per measurement: a quarter of the area is ~0.26x the value
-    "csample_quarter": ("monitor_gain", "monitor_gain", "falls", 3.0, {}),
+    # the integrator step is C_S/C_INT per measurement: a quarter of the area is ~0.26x the value.
+    # VOS = 0: the gain comes from the bench's VOS = 0 transient alone, so the faulted run needs only it
+    "csample_quarter": ("monitor_gain", "monitor_gain", "falls", 3.0, {"VOS": 0.0}),
     # without the P1/P2 swap both halves add the offset: ~2 x 5 mV residual against a 2 mV limit
     "ota_offset_noswap": ("cds_residual", "cds_residual", "past_limit", None, {}),
-    # without the natives the ring and the pump do not start from 0.3 V: far below the real store
-    "coldstart_no_native": ("coldstart_time", "coldstart_vstore_end", "store_at", 0.5, {"TWIN": "real"}),
+    # without the natives the ring and the pump do not start from 0.3 V. Window 4 ms: the real design
+    # reaches 1.0 V at 2.96 ms (tt 27); a window that stops early spares 16 ms of a ring that never
+    # starts (the 20 ms run is ~17 CPU-min at tt, the 3 ms one 197 CPU-s)
+    "coldstart_no_native": ("coldstart_time", "coldstart_vstore_end", "store_at", 0.5, {"TWIN": 4e-3}),
 }
 
 
-def moved(plant: str, row: dict, real: float, faulted: float) -> tuple[bool, str]:
-    """(the fault moved its figure as predicted, why) -- figures in the bench's SI units."""
-    _, metric, rule, k, _ = EXPECTED[plant]
+def moved(plant: str, row: dict, real: dict, faulted: dict) -> tuple[bool, str]:
+    """(the fault moved its figure as predicted, why); real/faulted: the runs' METRIC dicts (SI units)."""
+    _, metric, rule, k, extra = EXPECTED[plant]
+    for who, m in (("real", real), ("faulted", faulted)):
+        if metric not in m:
+            return False, f"the {who} run printed no METRIC {metric}"
+    r, f = real[metric], faulted[metric]
     if rule == "falls":
-        ok = real != 0 and faulted / real <= 1 / k
-        return ok, f"{metric}: faulted {faulted:.4g} vs real {real:.4g} (ratio {faulted / real if real else float('nan'):.3g}, must be <= 1/{k:g})"
+        ok = r != 0 and f / r <= 1 / k
+        return ok, f"{metric}: faulted {f:.4g} vs real {r:.4g} (ratio {f / r if r else float('nan'):.3g}, must be <= 1/{k:g})"
     if rule == "past_limit":
         from ceripple import specfile
         scale = row.get("scale", 1.0)
-        fv, rv = (abs(x * scale) if row.get("abs") else x * scale for x in (faulted, real))
+        fv, rv = (abs(x * scale) if row.get("abs") else x * scale for x in (f, r))
         f_ok, f_m = specfile.limit_check(row, fv)
         _, r_m = specfile.limit_check(row, rv)
         ok = not f_ok and f_m < r_m
         return ok, (f"{row['name']}: faulted {fv:.4g} {row['unit']} (margin {f_m:.3g}) vs real {rv:.4g} "
                     f"(margin {r_m:.3g}): must be past the limit")
     if rule == "store_at":
-        ok = faulted < k * 1.0
-        return ok, (f"{metric}: faulted store {faulted:.4g} V at the real design's start-up time, "
-                    f"must be < {k * 1.0:g} V (the real store is at 1.0 V then)")
+        tw, tr = extra["TWIN"], real.get("coldstart_time", 1.0)
+        if not tr <= tw:
+            return False, (f"the real design reached 1.0 V at {tr * 1e3:.3g} ms, after the faulted run's "
+                           f"{tw * 1e3:g} ms window: no common time to compare at (widen TWIN in faults.EXPECTED)")
+        return f < k, (f"store at {tw * 1e3:g} ms: faulted {f:.4g} V, must be < {k:g} V "
+                       f"(the real design reached 1.0 V at {tr * 1e3:.3g} ms)")
     raise FaultError(f"unknown rule '{rule}' for planted fault {plant}")
 
 

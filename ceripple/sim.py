@@ -147,6 +147,9 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
                 if job.key() not in jobmap:
                     jobmap[job.key()] = job
                     order.append(job)
+    # longest first (the row's timeout is the cost hint): the long monitor runs start at once and the
+    # short ones fill the other core, so the batch ends near total CPU / workers
+    order.sort(key=lambda j: -j.timeout)
     done = {}
     t0 = time.time()
 
@@ -252,6 +255,10 @@ def main(a) -> int:
         if not (a.cell or a.only or corners):
             # a whole-table run: no result of an earlier run may stand in for a row this run did not give
             shutil.rmtree(results_dir(a.view, a.form), ignore_errors=True)
+            if a.view == "schematic":
+                # the planted faults share the batch (and the cores); tests/test_planted.py compares them
+                from ceripple import faultcheck
+                rows = rows + faultcheck.fault_rows(spec)
         out = run_rows(rows, a.form, a.view, corners, a.jobs, skip=skip)
     except (spice.SpiceError, specfile.SpecError, faults.FaultError) as e:
         print(f"ceripple sim: {e}", file=sys.stderr)

@@ -133,8 +133,10 @@ parameters:
     abs: true
     bench: tb_monitor_cds
     plant: ota_offset   # the offset source, plus the D = 8 divider for a short transient
-    conditions: {VOS: [5e-3, -5e-3]}
-    short: {VOS: [5e-3]}
+    # NMEAS measurements after NRESET reset cycles; the CI form integrates one measurement after 4
+    # cycles (per-measurement figures: tt 27 -0.0515 mV / g 0.1902 against -0.0530 / 0.1895 with 2 and 8)
+    conditions: {VOS: [5e-3, -5e-3], NMEAS: [2], NRESET: [8]}
+    short: {VOS: [5e-3], NMEAS: [1], NRESET: [4]}
     corners: [tt/27, ss/-20, ff/85]
     timeout: 3600
     mc: false
@@ -150,8 +152,8 @@ parameters:
     unit: V/V
     bench: tb_monitor_cds
     plant: ota_offset
-    conditions: {VOS: [5e-3, -5e-3]}
-    short: {VOS: [5e-3]}
+    conditions: {VOS: [5e-3, -5e-3], NMEAS: [2], NRESET: [8]}
+    short: {VOS: [5e-3], NMEAS: [1], NRESET: [4]}
     corners: [tt/27, ss/-20, ff/85]
     timeout: 3600
     mc: false

@@ -48,3 +48,42 @@ unmet:
     closes_by: "issue 21, as decision_ok; issue 17 for the figure's definition"
     ci: false
     cost: "~55 CPU-min a run, 2 orders x 3 corners"
+
+  - row: monitor_linearity
+    corners: [tt/27, ss/-20, ff/85]
+    measured: NOT MEASURED
+    reason: "one transfer run is a 33-cycle transient of the whole monitor with its edge breakpoint trains (~13-21 CPU-min at tt, ss/ff did not finish in 30 min); session 11 read 0.35 %FS at tt on the netlist before the sequencer clock gate"
+    closes_by: "issue 15: the monitor's analog core on replayed sequencer timing (4.4x cheaper), then NMEAS/NRESET short form as in tb_monitor_cds"
+    ci: false
+    cost: "~15 CPU-min a run, 3 currents x 3 corners"
+
+  - row: cds_residual
+    corners: [ss/-20, ff/85]
+    measured: 0.733
+    reason: "runs cleanly (ss -0.733 mV, ff -0.013 mV with 1 measurement after 4 reset cycles) but one run is 25 CPU-min at ss and > 38 at ff: CI runs tt plus the two planted faults on this bench"
+    closes_by: "issue 15: the monitor's analog core on replayed sequencer timing (233 against 1034 CPU-s a run)"
+    ci: false
+    cost: "25-40 CPU-min a run"
+
+  - row: monitor_gain
+    corners: [ss/-20, ff/85]
+    measured: 0.184
+    reason: "same runs as cds_residual ss/ff (gain ss 0.236, ff 0.184 per measurement, floor 0.1): too costly for CI"
+    closes_by: "issue 15, as cds_residual"
+    ci: false
+    cost: "25-40 CPU-min a run (the cds_residual run)"
+
+  - row: coldstart_time
+    corners: [ff/85]
+    conditions: {TRAMP: [10e-6]}
+    measured: 1000
+    reason: "the ring at ff 85 does not bring the empty 1 nF store to 1.0 V in the 20 ms window: 0.70 V at 20 ms (coldstart_time reads 1 s when not reached)"
+    closes_by: "issue 18: cold start from a real 0.30 V source at every corner (ring and pump sized for ff 85)"
+    ci: false
+    cost: "17 CPU-min a run (the whole 20 ms window)"
+
+  - row: area
+    corners: [tt/27]
+    measured: 0.178
+    reason: "drawn monitor (0.070 mm2) and comparator bounding boxes plus netlist estimates for scbc and coldstart exceed 0.12 mm2"
+    closes_by: "issue 23: a dense floorplan of the whole block (dense monitor and comparator, cap_mim_m3_2 over logic)"

@@ -41,18 +41,22 @@ def _row(name):
 
 @pytest.mark.parametrize("plant,real,faulted,caught", [
     # C_S/4: the gain must fall at least 3x; a fault that stops moving it (or moves it 2.99x) is not caught
-    ("csample_quarter", 0.19, 0.19 / 3.01, True),
-    ("csample_quarter", 0.19, 0.19 / 2.99, False),
-    ("csample_quarter", 0.19, 0.19, False),
+    ("csample_quarter", {"monitor_gain": 0.19}, {"monitor_gain": 0.19 / 3.01}, True),
+    ("csample_quarter", {"monitor_gain": 0.19}, {"monitor_gain": 0.19 / 2.99}, False),
+    ("csample_quarter", {"monitor_gain": 0.19}, {"monitor_gain": 0.19}, False),
     # swap tied off: the residual (V; row in mV, abs, max 2) must be past the limit, either sign
-    ("ota_offset_noswap", 0.05e-3, 2.01e-3, True),
-    ("ota_offset_noswap", 0.05e-3, -2.01e-3, True),
-    ("ota_offset_noswap", 0.05e-3, 1.99e-3, False),
-    ("ota_offset_noswap", 0.05e-3, 0.05e-3, False),
-    # natives replaced: the store at the real design's start-up time must stay below 0.5 V
-    ("coldstart_no_native", 1.0, 0.49, True),
-    ("coldstart_no_native", 1.0, 0.51, False),
-    ("coldstart_no_native", 1.0, 1.0, False),
+    ("ota_offset_noswap", {"cds_residual": 0.05e-3}, {"cds_residual": 2.01e-3}, True),
+    ("ota_offset_noswap", {"cds_residual": 0.05e-3}, {"cds_residual": -2.01e-3}, True),
+    ("ota_offset_noswap", {"cds_residual": 0.05e-3}, {"cds_residual": 1.99e-3}, False),
+    ("ota_offset_noswap", {"cds_residual": 0.05e-3}, {"cds_residual": 0.05e-3}, False),
+    # natives replaced: the store at the end of the window must stay below 0.5 V while the real design
+    # has reached 1.0 V inside the same window
+    ("coldstart_no_native", {"coldstart_time": 2.96e-3, "coldstart_vstore_end": 1.0}, {"coldstart_vstore_end": 0.49}, True),
+    ("coldstart_no_native", {"coldstart_time": 2.96e-3, "coldstart_vstore_end": 1.0}, {"coldstart_vstore_end": 0.51}, False),
+    ("coldstart_no_native", {"coldstart_time": 2.96e-3, "coldstart_vstore_end": 1.0}, {"coldstart_vstore_end": 1.0}, False),
+    ("coldstart_no_native", {"coldstart_time": 4.01e-3, "coldstart_vstore_end": 1.0}, {"coldstart_vstore_end": 0.03}, False),
+    # a run without the figure is never a caught fault
+    ("csample_quarter", {"monitor_gain": 0.19}, {}, False),
 ])
 def test_a_fault_that_stops_moving_its_figure_is_not_caught(plant, real, faulted, caught):
     row = _row(faults.EXPECTED[plant][0])
@@ -64,3 +68,13 @@ def test_every_fault_has_a_prediction_and_a_derivation():
     assert set(faults.EXPECTED) <= set(faults.DERIVATIONS)
     for plant, (row, metric, rule, k, extra) in faults.EXPECTED.items():
         assert _row(row)["name"] == row and rule in ("falls", "past_limit", "store_at")
+
+
+def test_fault_rows_run_one_corner_on_the_derived_netlist():
+    from ceripple import faultcheck, specfile
+    for r in faultcheck.fault_rows(specfile.load()):
+        row, plant = r["name"].split("__")
+        assert r["plant"] == plant and r["corners"] == [faults.FAULT_CORNER] and not r["mc"]
+        assert r.get("metric", row) == _row(row).get("metric", row)
+        for k, v in faults.EXPECTED[plant][4].items():
+            assert r["conditions"][k] == [v] and r.get("short", {k: [v]})[k] == [v]

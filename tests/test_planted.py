@@ -1,9 +1,9 @@
 """Planted faults in simulation: each is derived from the real netlist by ceripple.faults and run at
-tt/27 in one parallel batch.  Every one runs in CI and in make signoff, whether or not its real row is
-on spec/unmet.yaml: the faulted figure must move against the real design's as ceripple.faults.EXPECTED
-predicts, and where the real row is not on the list the checker must also read the faulted row FAIL.
-The real design's figures come from the same form's `ceripple sim` run (make test / make signoff run
-it first; CERIPPLE_FORM=full in make signoff)."""
+tt/27.  Every one runs in CI and in make signoff, whether or not its real row is on spec/unmet.yaml:
+the faulted figure must move against the real design's as ceripple.faults.EXPECTED predicts, and where
+the real row is not on the list the checker must also read the faulted row FAIL.  Both figures come
+from the same form's `ceripple sim` run, which runs the faulted copies in its own batch (make test /
+make signoff run it first; CERIPPLE_FORM=full in make signoff); what it did not give is run here."""
 import os
 
 import pytest
@@ -16,7 +16,7 @@ PLANTS = sorted(faults.EXPECTED)
 
 @pytest.fixture(scope="module")
 def verdicts():
-    return faultcheck.caught(PLANTS, "tt/27", FORM)
+    return faultcheck.caught(PLANTS, FORM)
 
 
 @pytest.mark.parametrize("plant", PLANTS)

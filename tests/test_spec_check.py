@@ -147,6 +147,17 @@ def test_listed_fail_is_unmet_in_ci_and_fails_the_full_form(tmp_path, one_row, c
     assert run([], form="full") == 0
 
 
+def test_listed_for_cost_only_passing_in_full_form_stays_unmet(tmp_path, one_row, capsys):
+    row, run = one_row
+    e = _entry(row["corners"][1:], ci=False, cost="30 CPU-min a run")
+    _write(tmp_path, "cds_residual", row["corners"][:1], 1.0)
+    assert run([e]) == 0                                  # CI: the listed corners are not run there
+    _write(tmp_path, "cds_residual", row["corners"], 1.0)
+    assert run([e], form="full") == 1                     # signoff: fails while the list holds a row
+    err = capsys.readouterr().err
+    assert "remove it" not in err and "holds a row" in err
+
+
 def test_datasheet_says_what_the_run_saw(tmp_path, one_row, spec):
     row, run = one_row
     _write(tmp_path, "cds_residual", row["corners"], 3.0)

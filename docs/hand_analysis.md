@@ -151,21 +151,30 @@ different light condition, not a chip corner.
 parallel phase takes 3/4 of the source charge (three caps) and the series phase 1/4 (one cap); at 50 % the
 input swings into the cell diode (e2e 41 % against 63 % at 40 µA, docs/cells/scbc.md).
 
-## 8. CI (short) form against the frozen corners
-No limit and no full-form corner changed after milestone 1. The CI form (`short`/`short_corners`) is cut to
-fit 60 min on 2 cores: the chain power row runs 40 µA at tt only (one chain run is ~5 min of a free core; ff
-and ss stay in `make signoff`), linearity at tt (3 currents), CDS at tt and ff 85. The monitor benches run
-on the `monitor_d8` derivation (divider 8 instead of 256 cycles); docs/cells/monitor.md argues why
-per-measurement figures do not depend on D while the OTA settles within D/2 − 2 cycles.
+## 8. CI (short) form, corners and the unmet list (issue 13)
+No limit changed. Both forms now run **every corner of every row**; the CI form (make test) differs from
+make signoff only in a row's `short:` conditions and its Monte Carlo seeds (`short_seeds`). What does not
+pass, or does not fit the 60 min / 2-core budget even made cheaper, is on `spec/unmet.yaml` with its number
+and reason; the checker fails CI on anything else (docs/flow.md).
 
-Session 12: the two chain-power rows (monitor_power, mppt_overhead) left the CI form too. Each run is
-D + 24 = 280 cycles of the real converter with the monitor's edge breakpoint trains; in the CI run of this
-session (tt, machine shared) both ended at their 1200 s / 900 s timeouts without a figure, which cost ~35
-core-minutes of the 2-core budget for an ERROR row. They run in `make signoff` (timeout 2 h). No limit
-and no full-form corner changed.
-The planted no-native cold-start fault left the CI form too (spec `fault_ci: false`): the faulted circuit
-never reaches 1.0 V, so its run simulates the whole 20 ms (6.3 ms after 1935 s on the shared machine) and
-it timed out in CI; `make signoff` runs it with the other planted faults.
+Corners added so that every simulated row covers typical and both extremes (none was removed):
+
+| row | added | why that corner |
+|---|---|---|
+| scbc_sleep_leak | ss −20 | the cold extreme; leakage is worst at ff 85, which it already had |
+| scbc_switch_vmax | ss 85 | slow drivers at the hot end: the switch nodes move slowest, the overlap is longest |
+| comparator_static | ss −20 | as the leakage row; ff 85 already the worst |
+| comparator_offset_sigma | ss −20, ff 85 | the Monte Carlo ran at tt only in CI; σ(V_T) and g_m/I_D move with corner and temperature |
+| coldstart_iq_store / _vin | ss −20 | the detector's threshold and the native devices' leakage move most at the cold end |
+| mppt_overhead | ss −20 | as monitor_power (same bench) |
+
+The layout rows (area, drc, lvs) have no process corner; they stay at tt/27.
+
+CI cost, measured on this machine with one ngspice thread a run (`.spiceinit num_threads=1`; with ngspice's
+default two threads, two runs pinned to 2 cores spin-waited on each other: a 19 s unit deck ran > 6 min):
+unit and sign-off tests 4 CPU-min; scbc rows 4.3; comparator rows 20.6 (99 runs, 30 Monte Carlo seeds at
+each of three corners at ~10 s a seed); cold-start handover 0.5; cold-start start-up tt 2.6, ss −20 1.8 and
+ff 85 16.9 CPU-min (the ring at ff 85 runs the whole 20 ms window without reaching 1.0 V).
 
 ## 9. Monitor power measured against the 60 nW row (issue 6)
 
