@@ -44,14 +44,23 @@ def cmd_check(a) -> int:
     return check.main(a)
 
 
-def cmd_unmet(a) -> int:
-    from ceripple import check, specfile, unmet
+def _spec_and_list(cmd):
+    """(spec, unmet entries), or None after a one-line error naming the command."""
+    from ceripple import specfile, unmet
     try:
         spec = specfile.load()
-        entries = unmet.load(None, spec)
+        return spec, unmet.load(None, spec)
     except specfile.SpecError as e:
-        print(f"ceripple unmet: {e}", file=sys.stderr)
+        print(f"ceripple {cmd}: {e}", file=sys.stderr)
+        return None
+
+
+def cmd_unmet(a) -> int:
+    from ceripple import check, unmet
+    got = _spec_and_list("unmet")
+    if got is None:
         return 2
+    spec, entries = got
     now = {(r["name"], cs): (st, v) for r, cs, st, v, *_ in check.evaluate(spec, a.view, a.form)}
     print("\n".join(unmet.table(entries, spec, now)))
     return 0
@@ -60,14 +69,12 @@ def cmd_unmet(a) -> int:
 def cmd_release(a) -> int:
     import subprocess
     from argparse import Namespace
-    from ceripple import check, specfile, unmet
+    from ceripple import check
     from ceripple.spice import ROOT
-    try:
-        spec = specfile.load()
-        entries = unmet.load(None, spec)
-    except specfile.SpecError as e:
-        print(f"ceripple release: {e}", file=sys.stderr)
+    got = _spec_and_list("release")
+    if got is None:
         return 2
+    _, entries = got
     if entries:
         print(f"ceripple release: refused: spec/unmet.yaml holds {len(entries)} entries (no release while a "
               "figure is not met)", file=sys.stderr)

@@ -29,14 +29,19 @@ def parse_corner(s: str) -> tuple[str, float]:
     return c, t
 
 
+def read_yaml(path: Path, what: str, error=SpecError):
+    """A YAML file's contents; a missing or malformed file is a one-line `error`."""
+    try:
+        return yaml.safe_load(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{what} not found: {path}")
+    except yaml.YAMLError as e:
+        raise error(f"{path}: not valid YAML ({str(e).splitlines()[0]})")
+
+
 def load(path: str | Path | None = None) -> dict:
     path = Path(path or SPEC)
-    try:
-        spec = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"spec file not found: {path}")
-    except yaml.YAMLError as e:
-        raise SpecError(f"{path}: not valid YAML ({str(e).splitlines()[0]})")
+    spec = read_yaml(path, "spec file")
     validate(spec, path)
     return spec
 

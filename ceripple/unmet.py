@@ -14,8 +14,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-import yaml
-
 from ceripple import specfile
 from ceripple.spice import ROOT
 
@@ -33,12 +31,7 @@ def load(path: str | Path | None = None, spec: dict | None = None) -> list[dict]
     """The list's entries, validated against the spec (rows, corners, conditions)."""
     path = Path(path or UNMET)
     spec = spec if spec is not None else specfile.load()
-    try:
-        doc = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise UnmetError(f"unmet list not found: {path}")
-    except yaml.YAMLError as e:
-        raise UnmetError(f"{path}: not valid YAML ({str(e).splitlines()[0]})")
+    doc = specfile.read_yaml(path, "unmet list", UnmetError)
     if not isinstance(doc, dict) or not isinstance(doc.get("unmet"), list):
         raise UnmetError(f"{path}: top level must be a mapping with a list 'unmet:' (an empty list is [])")
     rows = {r["name"]: r for r in spec["parameters"]}

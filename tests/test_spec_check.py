@@ -235,3 +235,26 @@ def test_error_lines_are_filed_under_their_corner():
     assert _err_corner("tt/27 {'ISRC': 1e-06} seed=None: timeout") == "tt/27"
     assert _err_corner("ff/85: cds_residual: bench printed no METRIC cds_residual") == "ff/85"
     assert _err_corner("something else") == "-"
+
+
+def test_sim_fails_when_no_bench_ran(spec, monkeypatch, capsys):
+    # every corner of the selected row listed ci: false: the short form runs nothing, and says so
+    row = next(r for r in spec["parameters"] if r["name"] == "comparator_static")
+    monkeypatch.setattr(unmet, "load", lambda path, sp: [
+        {"row": row["name"], "corners": row["corners"], "measured": "NOT MEASURED", "reason": "r",
+         "closes_by": "c", "ci": False, "cost": "1 h"}])
+    a = Namespace(spec=None, form="short", view="schematic", cell=None, only=[row["name"]], corners=None, jobs=1)
+    assert sim.main(a) == 4
+    assert "no bench ran" in capsys.readouterr().err
+
+
+def test_release_is_refused_while_the_list_holds_a_row(monkeypatch, tmp_path, capsys):
+    from ceripple import cli
+    monkeypatch.setattr(check, "results_dir", lambda view, form="short": tmp_path)
+    monkeypatch.setattr(unmet, "load", lambda path=None, sp=None: [_entry(["tt/27"])])
+    assert cli.main(["release", "--dry-run"]) == 1
+    assert "spec/unmet.yaml holds 1 entries" in capsys.readouterr().err
+    # an empty list is not enough: the full-form check must pass (here: nothing measured)
+    monkeypatch.setattr(unmet, "load", lambda path=None, sp=None: [])
+    assert cli.main(["release", "--dry-run"]) == 1
+    assert "full-form check" in capsys.readouterr().err
