@@ -73,14 +73,17 @@ VP1S ph1s 0 PULSE(0 1.2 0 100n 100n {0.75/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP1 ph1 0 PULSE(0 1.2 0 1n 1n {0.75/TB_FB - TB_TNO - 1n} {1/TB_FB})
 VP2S ph2s 0 PULSE(0 1.2 {0.75/TB_FB} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_FB})
 VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB} 1n 1n {0.25/TB_FB - TB_TNO - 1n} {1/TB_FB})
-* breakpoint trains: <= 100 ps steps for 2 ns after every monitor phase edge (benches/lib/edgesteps.spice).
-* A 3 x 700 ps train (issue 13 experiment) was no cheaper on this deck: tt 27 ran > 85 min against 17 min.
-XBK1 edgesteps td=0 w={0.75/TB_FB - TB_TNO} per={1/TB_FB}
-XBK2 edgesteps td={0.75/TB_FB} w={0.25/TB_FB - TB_TNO} per={1/TB_FB}
+* breakpoint trains: a restart at 0, 0.7 and 1.4 ns after every monitor phase edge (benches/lib/
+* edgesteps_sparse.spice), with method=gear below. With the trapezoidal rule the divider's output rang at
+* some edges (c0 overshot to 1.415 V) and the step stalled there for minutes, more with a sparse train than
+* a dense one; gear damps that ringing (docs/cells/monitor.md, "The CI form"): tt 27 686 CPU-s against
+* 1009 (dense, trap), same figures. The count check below still voids a run that miscounts.
+XBK1 edgesteps_sparse td=0 w={0.75/TB_FB - TB_TNO} per={1/TB_FB}
+XBK2 edgesteps_sparse td={0.75/TB_FB} w={0.25/TB_FB - TB_TNO} per={1/TB_FB}
 
 * charge accuracy: chgtol well below one C_S ripple packet (~40 fC); reltol 1e-4
 * abstol 1e-12, not 1e-15: the latter stopped runs with "timestep too small" (docs/cells/monitor.md, session 12)
-.option chgtol=1e-18 abstol=1e-12 reltol=1e-4
+.option chgtol=1e-18 abstol=1e-12 reltol=1e-4 method=gear
 VDDM vdd 0 1.2
 IBM vdd ibias 5n
 VRST rst 0 PULSE(1.2 0 {TB_TR} 1n 1n 1 2)

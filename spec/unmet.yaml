@@ -60,18 +60,18 @@ unmet:
   - row: cds_residual
     corners: [ss/-20, ff/85]
     measured: 0.733
-    reason: "runs cleanly (ss -0.733 mV, ff -0.013 mV with 1 measurement after 4 reset cycles) but one run is 25 CPU-min at ss and > 38 at ff: CI runs tt plus the two planted faults on this bench"
+    reason: "passes (ss -0.733 mV, ff -0.0136 mV, 1 measurement after 4 reset cycles) but the two runs would take CI on 2 cores from ~36 to ~47 min, too near the 60-min limit; CI runs tt and both planted faults on this bench"
     closes_by: "issue 15: the monitor's analog core on replayed sequencer timing (233 against 1034 CPU-s a run)"
     ci: false
-    cost: "25-40 CPU-min a run"
+    cost: "~11 CPU-min a run (gear, sparse train), 25-48 with the trapezoidal rule"
 
   - row: monitor_gain
     corners: [ss/-20, ff/85]
     measured: 0.184
-    reason: "same runs as cds_residual ss/ff (gain ss 0.236, ff 0.184 per measurement, floor 0.1): too costly for CI"
+    reason: "passes (gain ss 0.236, ff 0.184 per measurement, floor 0.1) in the same runs as cds_residual ss/ff, which do not fit CI"
     closes_by: "issue 15, as cds_residual"
     ci: false
-    cost: "25-40 CPU-min a run (the cds_residual run)"
+    cost: "the cds_residual run (~11 CPU-min)"
 
   - row: coldstart_time
     corners: [ff/85]

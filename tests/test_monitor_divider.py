@@ -16,7 +16,10 @@ BENCH = Path(__file__).parent / "cases" / "tb_unit_divider.spice"
 def test_divider_counts_with_driver_edges_and_steps():
     # the benches' conditions: 1 ns edges plus the edgesteps breakpoint train; every process corner
     # (without the train, 1 ns edges still miscounted at ss/-20 and, with gear, at sf and ff)
-    jobs = [spice.Job(bench=BENCH, corner=c, temp=t, params={"EDGE": 1e-9, "STEPS": 1})
+    # dense train with trap (the transfer, power and decision benches) and sparse train with gear (the
+    # CDS bench), each at every process corner
+    jobs = [spice.Job(bench=BENCH, corner=c, temp=t, params={"EDGE": 1e-9, "STEPS": st, "GEAR": g})
+            for st, g in ((1, 0), (2, 1))
             for c, t in (("tt", 27), ("ss", -20), ("ff", 85), ("sf", 27), ("fs", 27))]
     for r in spice.run_many(jobs):
         assert r.metrics.get("div_errors") == 0, (r.job, r.metrics, r.error)
@@ -24,5 +27,5 @@ def test_divider_counts_with_driver_edges_and_steps():
 
 def test_divider_check_can_fail():
     # 100 ns clock ramps, no breakpoint train: ngspice 45 steps through the edge and jumps the latches
-    r = spice.run(spice.Job(bench=BENCH, params={"EDGE": 100e-9, "STEPS": 0}, tag="slow_edge"))
+    r = spice.run(spice.Job(bench=BENCH, params={"EDGE": 100e-9, "STEPS": 0, "GEAR": 0}, tag="slow_edge"))
     assert r.metrics["div_errors"] > 0

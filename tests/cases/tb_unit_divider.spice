@@ -2,14 +2,16 @@ unit-test bench: the monitor's first three divider stages (monitor_dffr toggles)
 *@ cells: monitor
 * A ripple counter clocked at the benches' 10 kHz, run at their 5 us maximum step and reltol = 1e-4.
 * METRIC div_errors counts mid-cycle samples where stage 0 did not toggle (0 for a working counter).
-* EDGE is the clock's rise/fall time, STEPS = 1 adds the benches' breakpoint train (benches/lib/
-* edgesteps.spice). 1 ns edges with the train (what the monitor benches use) count cleanly at every
+* EDGE is the clock's rise/fall time, STEPS = 1 adds the dense breakpoint train (benches/lib/
+* edgesteps.spice), STEPS = 2 the sparse one (edgesteps_sparse.spice); GEAR = 1 integrates with gear, as
+* tb_monitor_cds does with the sparse train. 1 ns edges with the train (what the monitor benches use) count cleanly at every
 * corner; 100 ns edges without it made ngspice 45 step 8-14 ns through the edge and jump the flops'
 * latches (docs/cells/monitor.md, "Divider and tolerances"): the check can fail.
 VDD vdd 0 1.2
 VP1 ph1 0 PULSE(0 1.2 0 {EDGE} {EDGE} {73u - EDGE} 100u)
 VRST rst 0 PULSE(1.2 0 50u 1n 1n 1 2)
-XBK edgesteps td={STEPS > 0.5 ? 0 : 1} w=73u per=100u
+XBK edgesteps td={STEPS > 0.5 ? (STEPS < 1.5 ? 0 : 1) : 1} w=73u per=100u
+XBKS edgesteps_sparse td={STEPS > 1.5 ? 0 : 1} w=73u per=100u
 XRB rst rstb vdd 0 monitor_inv
 XRI rstb rsti vdd 0 monitor_inv
 XC0 c0b ph1 rsti c0 c0b vdd 0 monitor_dffr
@@ -17,6 +19,9 @@ XC1 c1b c0b rsti c1 c1b vdd 0 monitor_dffr
 XC2 c2b c1b rsti c2 c2b vdd 0 monitor_dffr
 .control
 option reltol=1e-4
+if GEAR > 0.5
+  option method=gear
+end
 tran 5u 3m
 let k = 1
 let err = 0

@@ -181,6 +181,39 @@ and read g = 0.045 (floor 0.1: the fault is caught) in 1679 s on a machine loade
 in their second transient, at 1.08 and 1.38 ms of 2.1 ms) and were stopped to free the machine. Next step:
 time the three on a free machine; at ~10 min a run they fit an 8-core CI, not the 2-core budget.
 
+## The CI form of tb_monitor_cds (issue 13)
+The bench takes NMEAS (measurements) and NRESET (reset cycles) from the runner; CI runs 1 after 4 (21
+converter cycles a transient instead of 33), make signoff 2 after 8. With VOS = 0 the deck runs one
+transient (its residual is 0 by construction, the gain is measured): the planted C_S/4 fault needs the
+gain only. It integrates with **gear and the sparse 3 x 700 ps train** (benches/lib/edgesteps_sparse.spice).
+
+Why gear: with the trapezoidal rule the run time was chaotic. The progress lines of a sparse-train tt run
+showed ~3580 CPU-s spent on one PH1 rise (200 us) and 630 s on another: the divider output c0 overshoots to
+1.415 V on the 1.2 V rail there (trapezoidal ringing) and the step stalls; the dense train spends 100-220 s
+at each of eight edges of the C_S/4 run the same way. Gear damps the ringing; no edge then costs more than
+~20 s. The unit divider deck counts cleanly with the sparse train and gear at tt, ss −20, ff 85, sf and fs
+(tests/test_monitor_divider.py), and every CDS run checks its own count.
+
+Measured on this machine, one ngspice thread, D = 8, VOS = 5 mV unless said:
+
+| form | corner | netlist | cds_residual | monitor_gain | CPU |
+|---|---|---|---|---|---|
+| NMEAS 2, NRESET 8, dense train, trap (the old bench) | tt 27 | real | −0.0530 mV | 0.1895 | 1617 s |
+| same | ss −20 | real | −0.807 mV | 0.2352 | 2119 s |
+| NMEAS 1, NRESET 4, dense, trap | tt 27 | real | −0.0515 mV | 0.1902 | 1009 s |
+| same | ss −20 | real | −0.733 mV | 0.2364 | 1515 s |
+| same | ff 85 | real | −0.0136 mV | 0.1837 | 2879 s |
+| same | tt 27 | swap tied off | +8.93 mV | 0.2240 | 3128 s |
+| NMEAS 1, NRESET 4, sparse, trap | tt 27 | real | — | — | > 7185 s (timeout, second transient) |
+| same | tt 27 | C_S/4 | (two transients) | 0.0450 | 621 s |
+| same | tt 27 | swap tied off | +8.93 mV | 0.2240 | 1928 s |
+| NMEAS 1, NRESET 4, dense, gear | tt 27 | real | −0.0547 mV | 0.1900 | 966 s |
+| NMEAS 1, NRESET 4, sparse, gear | tt 27 | real | −0.0526 mV | 0.1900 | 686 s |
+
+The short form reads what the full form reads (tt −0.0515 against −0.0530 mV, gain 0.1902 against
+0.1895; ss −0.733 against −0.807 mV). The ss gain, 0.235, is above C_S/C_INT ≈ 0.20 in both forms: not
+explained yet. The swap tied off reads +8.93 mV (2·VOS = 10 mV expected); C_S/4 reads 0.237x the gain.
+
 ## Measured numbers, session 11 (sequence-checked runs; ngspice 45, sky130A, schematic, D = 8)
 Every figure below comes from a run whose own count check (divider stage-0 toggles, qt edges) found
 0 errors. The earlier table further down predates that check and is void where it disagrees.
