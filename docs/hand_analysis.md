@@ -172,9 +172,24 @@ The layout rows (area, drc, lvs) have no process corner; they stay at tt/27.
 
 CI cost, measured on this machine with one ngspice thread a run (`.spiceinit num_threads=1`; with ngspice's
 default two threads, two runs pinned to 2 cores spin-waited on each other: a 19 s unit deck ran > 6 min):
-unit and sign-off tests 4 CPU-min; scbc rows 4.3; comparator rows 20.6 (99 runs, 30 Monte Carlo seeds at
-each of three corners at ~10 s a seed); cold-start handover 0.5; cold-start start-up tt 2.6, ss −20 1.8 and
-ff 85 16.9 CPU-min (the ring at ff 85 runs the whole 20 ms window without reaching 1.0 V).
+unit and sign-off tests ~5 CPU-min; scbc rows 4.3; comparator rows 20.6 (99 runs, 30 Monte Carlo seeds at
+each of three corners at ~10 s a seed; fewer seeds were tried on the recorded results: 10 or 15 seeds read
+σ above the 1.5 mV limit at every corner, an artefact of a small sample, so the CI form keeps 30);
+cold-start handover 0.5; cold-start start-up tt 2.6, ss −20 1.8 and ff 85 16.9 CPU-min (the ring at ff 85
+runs the whole 20 ms window without reaching 1.0 V: on the list, not run in CI); the CDS bench ~10 CPU-min
+a run at each corner with gear and the sparse edge train (docs/cells/monitor.md, "The CI form"), the C_S/4
+fault 5 (one transient) and the tied-off swap 10; the cold-start fault 4 ms window ~4.5.
+
+The monitor's CDS bench runs in CI with 1 measurement after 4 reset cycles instead of 2 after 8: every
+figure of that bench is per measurement, and the short form reads what the full form reads (tt −0.0515
+against −0.0530 mV residual, gain 0.1902 against 0.1895; ss −0.733 against −0.807 mV).
+
+The planted faults run in CI and in make signoff in the benches' own batch, each against the real design
+at tt 27 (ceripple/faults.py EXPECTED): C_S/4 must cut the gain at least 3x (C_S/C_INT: a quarter of the
+area is ~0.26x the value; measured 0.237x); the swap tied off must put the residual past the 2 mV limit
+(2·VOS = 10 mV expected, 8.94 mV measured); the natives replaced must leave the store below 0.5 V at the
+end of a 4 ms window in which the real design reaches 1.0 V (2.96 ms; the faulted store reads 0.03 V at
+3 ms). The window spares the 20 ms of a ring that never starts (~17 CPU-min).
 
 ## 9. Monitor power measured against the 60 nW row (issue 6)
 
