@@ -6,7 +6,7 @@ with maximum-power-point tracking by ripple sensing (`monitor`: a sampling capac
 and a CDS switched-capacitor integrator; `comparator`: PMOS-input preamp + clocked latch) and a native-device
 cold-start oscillator (`coldstart`). Top cell: `ceripple`.
 
-## Quick start (fresh machine, `$PDK_ROOT` pointing at the kit, ngspice/magic/netgen installed)
+## Quick start (fresh machine, `$PDK_ROOT` pointing at the kit, ngspice/magic/netgen/klayout/bc installed)
 
 ```
 make signoff
