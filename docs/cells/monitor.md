@@ -208,7 +208,11 @@ Measured on this machine, one ngspice thread, D = 8, VOS = 5 mV unless said:
 | same | tt 27 | C_S/4 | (two transients) | 0.0450 | 621 s |
 | same | tt 27 | swap tied off | +8.93 mV | 0.2240 | 1928 s |
 | NMEAS 1, NRESET 4, dense, gear | tt 27 | real | −0.0547 mV | 0.1900 | 966 s |
-| NMEAS 1, NRESET 4, sparse, gear | tt 27 | real | −0.0526 mV | 0.1900 | 686 s |
+| NMEAS 1, NRESET 4, sparse, gear (the CI form) | tt 27 | real | −0.0526 mV | 0.1900 | 603–686 s |
+| same | ss −20 | real | −0.713 mV | 0.2335 | 611 s |
+| same | ff 85 | real | −0.0142 mV | 0.1837 | 574 s |
+| same | tt 27 | swap tied off | +8.94 mV | 0.2238 | 590 s |
+| same, VOS = 0 (one transient) | tt 27 | C_S/4 | 0 | 0.0450 | 313 s |
 
 The short form reads what the full form reads (tt −0.0515 against −0.0530 mV, gain 0.1902 against
 0.1895; ss −0.733 against −0.807 mV). The ss gain, 0.235, is above C_S/C_INT ≈ 0.20 in both forms: not
