@@ -57,22 +57,6 @@ unmet:
     ci: false
     cost: "~15 CPU-min a run, 3 currents x 3 corners"
 
-  - row: cds_residual
-    corners: [ss/-20, ff/85]
-    measured: 0.733
-    reason: "passes (ss -0.733 mV, ff -0.0136 mV, 1 measurement after 4 reset cycles) but the two runs would take CI on 2 cores from ~36 to ~47 min, too near the 60-min limit; CI runs tt and both planted faults on this bench"
-    closes_by: "issue 15: the monitor's analog core on replayed sequencer timing (233 against 1034 CPU-s a run)"
-    ci: false
-    cost: "~11 CPU-min a run (gear, sparse train), 25-48 with the trapezoidal rule"
-
-  - row: monitor_gain
-    corners: [ss/-20, ff/85]
-    measured: 0.184
-    reason: "passes (gain ss 0.236, ff 0.184 per measurement, floor 0.1) in the same runs as cds_residual ss/ff, which do not fit CI"
-    closes_by: "issue 15, as cds_residual"
-    ci: false
-    cost: "the cds_residual run (~11 CPU-min)"
-
   - row: coldstart_time
     corners: [ff/85]
     conditions: {TRAMP: [10e-6]}
