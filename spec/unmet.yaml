@@ -57,6 +57,22 @@ unmet:
     ci: false
     cost: "~15 CPU-min a run, 3 currents x 3 corners"
 
+  - row: cds_residual
+    corners: [ss/-20, ff/85]
+    measured: 0.713
+    reason: "passes (ss -0.713 mV, ff -0.0142 mV, gear, 1 measurement after 4 reset cycles) but its two runs add ~24 CPU-min: a clean-clone CI on 2 cores took 44:27 with them (and its monitor runs were 20 % slower on another core pair), 33:52 without; kept off to hold CI 20 % under its 60-min limit"
+    closes_by: "issue 15: the monitor's analog core on replayed sequencer timing (233 against 1034 CPU-s a run)"
+    ci: false
+    cost: "10-12 CPU-min a run (gear, sparse train), 25-48 with the trapezoidal rule"
+
+  - row: monitor_gain
+    corners: [ss/-20, ff/85]
+    measured: 0.1837
+    reason: "passes (gain ss 0.2335, ff 0.1837 per measurement, floor 0.1) in the same runs as cds_residual ss/ff, kept off CI for the same budget"
+    closes_by: "issue 15, as cds_residual"
+    ci: false
+    cost: "the cds_residual run (10-12 CPU-min)"
+
   - row: coldstart_time
     corners: [ff/85]
     conditions: {TRAMP: [10e-6]}

@@ -180,10 +180,11 @@ runs the whole 20 ms window without reaching 1.0 V: on the list, not run in CI);
 a run at each corner with gear and the sparse edge train (docs/cells/monitor.md, "The CI form"), the C_S/4
 fault 5 (one transient) and the tied-off swap 10; the cold-start fault 4 ms window ~4.5.
 
-In all, a clean-clone `.ci/run` pinned to 2 cores (`taskset -c 2,3`) took 44:27 wall, 85 CPU-min, with
-the CDS rows at all three corners; without their ss −20 and ff 85 runs it took 33:52. What stays off CI is
-on spec/unmet.yaml with its cost: the chain power, decision and transfer benches (tens of CPU-minutes to
-hours a run) and the failing cold start at ff 85.
+In all, a clean-clone `.ci/run` pinned to 2 cores took 33:52 wall (64 CPU-min) without the CDS runs at
+ss −20 and ff 85, and 44:27 (85 CPU-min, cores 2,3) with them; a second run with them on cores 0,1 ran
+every monitor bench ~20 % slower (717 against 597 CPU-s at tt). Those two runs pass and stay on
+spec/unmet.yaml with their cost: with them CI would keep less than 20 % margin under its 60-min limit. Also off CI, with their cost: the chain power, decision and transfer benches (tens
+of CPU-minutes to hours a run) and the failing cold start at ff 85.
 
 The monitor's CDS bench runs in CI with 1 measurement after 4 reset cycles instead of 2 after 8: every
 figure of that bench is per measurement, and the short form reads what the full form reads (tt −0.0515
