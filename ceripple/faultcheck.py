@@ -16,6 +16,13 @@ import sys
 from ceripple import check, faults, sim, specfile, unmet
 
 
+def _at_fault_corner(row: dict) -> dict:
+    """A copy of `row` run at the fault corner only, without Monte Carlo."""
+    row = copy.deepcopy(row)
+    row["corners"], row["mc"] = [faults.FAULT_CORNER], False
+    return row
+
+
 def fault_row(spec, plant: str) -> dict:
     """The copy of the fault's spec row that runs it: its corner only, no Monte Carlo, the plant applied,
     EXPECTED's extra conditions set in both forms; named <row>__<plant>."""
@@ -23,9 +30,7 @@ def fault_row(spec, plant: str) -> dict:
     rows = [r for r in spec["parameters"] if r["name"] == row_name]
     if not rows:
         raise specfile.SpecError(f"planted fault {plant}: no spec row named {row_name}")
-    row = copy.deepcopy(rows[0])
-    row["corners"] = [faults.FAULT_CORNER]
-    row["mc"] = False
+    row = _at_fault_corner(rows[0])
     for sec in ("conditions", "short"):
         if sec in row or sec == "conditions":
             row[sec] = {**(row.get(sec) or {}), **{k: [float(v)] for k, v in extra.items()}}
@@ -65,9 +70,7 @@ def caught(plants=None, form="short", spec=None, run_missing=True):
     todo = [r for r in frows.values() if _points(r["name"], form) is None]
     for name in sorted(reals):
         if _points(name, form) is None:
-            row = copy.deepcopy(byname[name])
-            row["corners"], row["mc"] = [faults.FAULT_CORNER], False
-            todo.append(row)
+            todo.append(_at_fault_corner(byname[name]))
     if todo and run_missing:
         sim.run_rows(todo, form=form, log=lambda *_: None, record_times=False)
     out = {}
