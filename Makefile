@@ -79,7 +79,7 @@ test: install ## CI: unit and sign-off tests, short-form benches at every corner
 	$(PY) -m ceripple sim --form short --view schematic $(call STEP,sim short); \
 	$(PY) -m pytest -q tests/test_planted.py $(call STEP,planted faults); \
 	$(PY) -m ceripple check --form short --datasheet build/datasheet.md $(call STEP,check --form short); \
-	echo "per-bench wall time (a benchmark to watch, not a timed test):"; \
+	echo "per-bench CPU seconds and time points (a benchmark to watch, not a timed test):"; \
 	$(PY) -m ceripple times $(call STEP,times); \
 	$(PY) -m ceripple unmet --form short $(call STEP,unmet list); \
 	exit $$rc

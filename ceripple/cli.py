@@ -20,17 +20,19 @@ def _kv(items):
 
 
 def cmd_run(a) -> int:
-    from ceripple import spice
-    job = spice.Job(bench=Path(a.bench), corner=a.corner, temp=a.temp, params=_kv(a.param),
-                    view=a.view, seed=a.seed, timeout=a.timeout)
+    from ceripple import spice, specfile
     try:
+        job = spice.Job(bench=Path(a.bench), corner=a.corner, temp=a.temp, params=_kv(a.param),
+                        view=a.view, seed=a.seed, plant=a.plant or "", pdk=specfile.load(a.spec)["pdk"])
         r = spice.run(job)
-    except spice.SpiceError as e:
+    except (spice.SpiceError, specfile.SpecError) as e:
         print(f"ceripple run: {e}", file=sys.stderr)
         return 2
     for k, v in r.metrics.items():
         print(f"METRIC {k} {v:.6g}")
-    print(f"# {r.wall:.1f} s in {r.rundir}")
+    st = r.stats
+    print(f"# {st.get('cpu_s', 0):.1f} CPU-s, {st.get('accepted', '-')} accepted / {st.get('rejected', '-')} "
+          f"rejected points, {st.get('iterations', '-')} iterations, in {r.rundir}")
     return 0
 
 
@@ -98,9 +100,25 @@ def cmd_times(a) -> int:
         print("times: no build/times.json (run ceripple sim first)", file=sys.stderr)
         return 2
     d = json.loads(f.read_text())
-    print(f"{'bench':30s} {'runs':>5s} {'total s':>9s} {'longest s':>10s}")
-    for b, t in sorted(d.items(), key=lambda kv: -kv[1]["total_s"]):
-        print(f"{b:30s} {t['runs']:5d} {t['total_s']:9.1f} {t['max_s']:10.1f}")
+    print(f"{'bench':28s} {'runs':>5s} {'err':>4s} {'CPU s':>9s} {'max CPU s':>10s} {'points':>10s} "
+          f"{'max points':>10s} {'backstop':>8s}")
+    for b, t in sorted(d.items(), key=lambda kv: -kv[1]["cpu_s"]):
+        print(f"{b:28s} {t['runs']:5d} {t['errors']:4d} {t['cpu_s']:9.1f} {t['cpu_max_s']:10.1f} {t['points']:10d} "
+              f"{t['points_max']:10d} {t['backstop_used']:7.0%}")
+    print(f"{'all':28s} {sum(t['runs'] for t in d.values()):5d} {sum(t['errors'] for t in d.values()):4d} "
+          f"{sum(t['cpu_s'] for t in d.values()):9.1f}")
+    return 0
+
+
+def cmd_kit(a) -> int:
+    """The kit the spec's pdk: names, found under $PDK_ROOT; else one line and exit 2."""
+    from ceripple import spice, specfile
+    try:
+        pdk = specfile.load(a.spec)["pdk"]
+        print(f"kit {pdk}: {spice.kit_lib(pdk)}")
+    except (spice.SpiceError, specfile.SpecError) as e:
+        print(f"ceripple kit: {e}", file=sys.stderr)
+        return 2
     return 0
 
 
@@ -114,7 +132,8 @@ def main(argv=None) -> int:
     r.add_argument("--param", action="append", metavar="NAME=VALUE")
     r.add_argument("--view", default="schematic")
     r.add_argument("--seed", type=int, default=None, help="mismatch MC seed (uses <corner>_mm)")
-    r.add_argument("--timeout", type=float, default=900)
+    r.add_argument("--plant", default=None, help="a derivation of ceripple/faults.py, applied in the run folder")
+    r.add_argument("--spec", default=None, help="the spec whose pdk: names the kit (default spec/ceripple.yaml)")
     r.set_defaults(fn=cmd_run)
     s = sub.add_parser("sim", help="run the benches of the spec table")
     s.add_argument("--form", choices=("short", "full"), default="short")
@@ -140,7 +159,10 @@ def main(argv=None) -> int:
     rl = sub.add_parser("release", help="tag a release: refused while spec/unmet.yaml holds a row or the full check fails")
     rl.add_argument("--dry-run", action="store_true", help="say whether a release could be cut, tag nothing")
     rl.set_defaults(fn=cmd_release)
-    t = sub.add_parser("times", help="per-bench wall-time summary of the last sim")
+    t = sub.add_parser("times", help="per-bench CPU seconds and time points of the last sim (a benchmark, not a test)")
     t.set_defaults(fn=cmd_times)
+    k = sub.add_parser("kit", help="check that the kit the spec names (pdk:) is under $PDK_ROOT")
+    k.add_argument("--spec", default=None)
+    k.set_defaults(fn=cmd_kit)
     a = p.parse_args(argv)
     return a.fn(a)

@@ -36,7 +36,9 @@ def curve(isrc: float, fsw: float) -> tuple[np.ndarray, np.ndarray]:
     tag = hashlib.sha1(BENCH.read_bytes()).hexdigest()[:10]
     key = f"{isrc:.4g}@{fsw:.4g}#{tag}"
     if key not in data:
-        jobs = [spice.Job(bench=BENCH, params={"ISRC": isrc, "FSW": fsw, "KS": float(k)}, timeout=120) for k in GRID]
+        from ceripple import specfile
+        pdk = specfile.load()["pdk"]
+        jobs = [spice.Job(bench=BENCH, params={"ISRC": isrc, "FSW": fsw, "KS": float(k)}, pdk=pdk) for k in GRID]
         res = spice.run_many(jobs)
         bad = [r.error for r in res if r.error or "standin_pdel" not in r.metrics]
         if bad:

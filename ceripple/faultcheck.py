@@ -9,39 +9,38 @@ and, where the real row is not on spec/unmet.yaml, the checker also reads the fa
 from __future__ import annotations
 
 import argparse
-import copy
 import json
 import sys
 
 from ceripple import check, faults, sim, specfile, unmet
 
 
-def _at_fault_corner(row: dict) -> dict:
-    """A copy of `row` run at the fault corner only, without Monte Carlo."""
-    row = copy.deepcopy(row)
-    row["corners"], row["mc"] = [faults.FAULT_CORNER], False
-    return row
-
-
-def fault_row(spec, plant: str) -> dict:
-    """The copy of the fault's spec row that runs it: its corner only, no Monte Carlo, the plant applied,
-    EXPECTED's extra conditions set in both forms; named <row>__<plant>."""
-    row_name, _, _, _, extra = faults.EXPECTED[plant]
-    rows = [r for r in spec["parameters"] if r["name"] == row_name]
-    if not rows:
-        raise specfile.SpecError(f"planted fault {plant}: no spec row named {row_name}")
-    row = _at_fault_corner(rows[0])
-    for sec in ("conditions", "short"):
-        if sec in row or sec == "conditions":
-            row[sec] = {**(row.get(sec) or {}), **{k: [float(v)] for k, v in extra.items()}}
-    row["plant"] = plant
-    row.setdefault("metric", row_name)   # the bench prints the real row's name
-    row["name"] = f"{row_name}__{plant}"
-    return row
-
-
-def fault_rows(spec) -> list[dict]:
-    return [fault_row(spec, p) for p in sorted(faults.EXPECTED)]
+def moved(plant: str, row: dict, real: dict, faulted: dict) -> tuple[bool, str]:
+    """(the fault moved its figure as predicted, why); real/faulted: the runs' METRIC dicts (SI units)."""
+    _, metric, rule, k, extra = faults.EXPECTED[plant]
+    for who, m in (("real", real), ("faulted", faulted)):
+        if metric not in m:
+            return False, f"the {who} run printed no METRIC {metric}"
+    r, f = real[metric], faulted[metric]
+    if rule == "falls":
+        ok = r != 0 and f / r <= 1 / k
+        return ok, f"{metric}: faulted {f:.4g} vs real {r:.4g} (ratio {f / r if r else float('nan'):.3g}, must be <= 1/{k:g})"
+    if rule == "past_limit":
+        scale = row.get("scale", 1.0)
+        fv, rv = (abs(x * scale) if row.get("abs") else x * scale for x in (f, r))
+        f_ok, f_m = specfile.limit_check(row, fv)
+        _, r_m = specfile.limit_check(row, rv)
+        ok = not f_ok and f_m < r_m
+        return ok, (f"{row['name']}: faulted {fv:.4g} {row['unit']} (margin {f_m:.3g}) vs real {rv:.4g} "
+                    f"(margin {r_m:.3g}): must be past the limit")
+    if rule == "store_at":
+        tw, tr = extra["TWIN"], real.get("coldstart_time", 1.0)
+        if not tr <= tw:
+            return False, (f"the real design reached 1.0 V at {tr * 1e3:.3g} ms, after the faulted run's "
+                           f"{tw * 1e3:g} ms window: no common time to compare at (widen TWIN in faults.EXPECTED)")
+        return f < k, (f"store at {tw * 1e3:g} ms: faulted {f:.4g} V, must be < {k:g} V "
+                       f"(the real design reached 1.0 V at {tr * 1e3:.3g} ms)")
+    raise faults.FaultError(f"unknown rule '{rule}' for planted fault {plant}")
 
 
 def _points(name, form):
@@ -64,15 +63,15 @@ def caught(plants=None, form="short", spec=None, run_missing=True):
     plants = sorted(plants or faults.EXPECTED)
     listed = unmet.index(unmet.load(None, spec))
     byname = {r["name"]: r for r in spec["parameters"]}
-    frows = {p: fault_row(spec, p) for p in plants}
+    frows = {p: faults.fault_row(spec, p) for p in plants}
     # the real row copy runs at the fault corner only, whatever the list says of it (ci: false or not)
     reals = {faults.EXPECTED[p][0] for p in plants}
     todo = [r for r in frows.values() if _points(r["name"], form) is None]
     for name in sorted(reals):
         if _points(name, form) is None:
-            todo.append(_at_fault_corner(byname[name]))
+            todo.append(faults.at_fault_corner(byname[name]))
     if todo and run_missing:
-        sim.run_rows(todo, form=form, log=lambda *_: None, record_times=False)
+        sim.run_rows(todo, form=form, log=lambda *_: None, record_times=False, pdk=spec["pdk"])
     out = {}
     for p in plants:
         row_name, _, _, _, extra = faults.EXPECTED[p]
@@ -88,7 +87,7 @@ def caught(plants=None, form="short", spec=None, run_missing=True):
             if r is None:
                 ok, why = False, f"no real run at the faulted run's conditions {k}"
             else:
-                okk, why = faults.moved(p, byname[row_name], r, m)
+                okk, why = moved(p, byname[row_name], r, m)
                 ok = ok and okk
             whys.append(why)
         st = next((s for r, cs, s, *_ in check.evaluate({**spec, "parameters": [frows[p]]}, "schematic", form)), "?")

@@ -1,15 +1,18 @@
 """Netlists derived from the real ones: planted test stimuli (an offset the bench needs at a node
 inside a cell) and planted faults (make test proves a check catches them).
 
-Each derivation copies netlist/ into build/derived/<name>/ and applies regex substitutions.  A
-substitution that matches nothing is an error: a fault that does not apply must never pass."""
+Each derivation copies netlist/ into a folder the caller owns (the runner: the run's own folder,
+build/runs/<run>/netlist, so no worker ever reads a copy another one rewrites) and applies regex
+substitutions.  A substitution that matches nothing is an error: a fault that does not apply must never
+pass."""
 from __future__ import annotations
 
+import copy
 import re
 import shutil
 from pathlib import Path
 
-from ceripple.spice import BUILD, ROOT
+from ceripple.paths import ROOT
 
 
 class FaultError(RuntimeError):
@@ -67,43 +70,43 @@ EXPECTED = {
 }
 
 
-def moved(plant: str, row: dict, real: dict, faulted: dict) -> tuple[bool, str]:
-    """(the fault moved its figure as predicted, why); real/faulted: the runs' METRIC dicts (SI units)."""
-    _, metric, rule, k, extra = EXPECTED[plant]
-    for who, m in (("real", real), ("faulted", faulted)):
-        if metric not in m:
-            return False, f"the {who} run printed no METRIC {metric}"
-    r, f = real[metric], faulted[metric]
-    if rule == "falls":
-        ok = r != 0 and f / r <= 1 / k
-        return ok, f"{metric}: faulted {f:.4g} vs real {r:.4g} (ratio {f / r if r else float('nan'):.3g}, must be <= 1/{k:g})"
-    if rule == "past_limit":
-        from ceripple import specfile
-        scale = row.get("scale", 1.0)
-        fv, rv = (abs(x * scale) if row.get("abs") else x * scale for x in (f, r))
-        f_ok, f_m = specfile.limit_check(row, fv)
-        _, r_m = specfile.limit_check(row, rv)
-        ok = not f_ok and f_m < r_m
-        return ok, (f"{row['name']}: faulted {fv:.4g} {row['unit']} (margin {f_m:.3g}) vs real {rv:.4g} "
-                    f"(margin {r_m:.3g}): must be past the limit")
-    if rule == "store_at":
-        tw, tr = extra["TWIN"], real.get("coldstart_time", 1.0)
-        if not tr <= tw:
-            return False, (f"the real design reached 1.0 V at {tr * 1e3:.3g} ms, after the faulted run's "
-                           f"{tw * 1e3:g} ms window: no common time to compare at (widen TWIN in faults.EXPECTED)")
-        return f < k, (f"store at {tw * 1e3:g} ms: faulted {f:.4g} V, must be < {k:g} V "
-                       f"(the real design reached 1.0 V at {tr * 1e3:.3g} ms)")
-    raise FaultError(f"unknown rule '{rule}' for planted fault {plant}")
+def at_fault_corner(row: dict) -> dict:
+    """A copy of `row` run at the fault corner only, without Monte Carlo."""
+    row = copy.deepcopy(row)
+    row["corners"], row["mc"] = [FAULT_CORNER], False
+    return row
 
 
-def derive(name: str, view: str = "schematic", src: Path | None = None, dst: Path | None = None) -> Path:
-    """Copy `src` (netlist/) to `dst` (build/derived/<name>) and apply the derivation's substitutions."""
+def fault_row(spec, plant: str) -> dict:
+    """The copy of the fault's spec row that runs it: its corner only, no Monte Carlo, the plant applied,
+    EXPECTED's extra conditions set in both forms; named <row>__<plant>."""
+    row_name, _, _, _, extra = EXPECTED[plant]
+    rows = [r for r in spec["parameters"] if r["name"] == row_name]
+    if not rows:
+        raise FaultError(f"planted fault {plant}: no spec row named {row_name}")
+    row = at_fault_corner(rows[0])
+    for sec in ("conditions", "short"):
+        if sec in row or sec == "conditions":
+            row[sec] = {**(row.get(sec) or {}), **{k: [float(v)] for k, v in extra.items()}}
+    row["plant"] = plant
+    row.setdefault("metric", row_name)   # the bench prints the real row's name
+    row["name"] = f"{row_name}__{plant}"
+    return row
+
+
+def fault_rows(spec) -> list[dict]:
+    return [fault_row(spec, p) for p in sorted(EXPECTED)]
+
+
+def derive(name: str, dst: Path, view: str = "schematic", src: Path | None = None) -> Path:
+    """Copy `src` (netlist/) to `dst` (a folder the caller owns, replaced) and apply the derivation's
+    substitutions."""
     if name not in DERIVATIONS:
         raise FaultError(f"unknown derivation '{name}' (one of {', '.join(DERIVATIONS)})")
     if view != "schematic":
         raise FaultError(f"derivation '{name}' is defined on the schematic view only, not '{view}'")
     src = src or ROOT / "netlist"
-    dst = Path(dst or BUILD / "derived" / name)
+    dst = Path(dst)
     if dst.exists():
         shutil.rmtree(dst)
     shutil.copytree(src, dst)

@@ -6,6 +6,7 @@ import json
 import time
 from pathlib import Path
 
+from ceripple import provenance
 from ceripple.netlist import NetlistError, evaluate, read_cell, read_params  # noqa: F401 (re-exported)
 from ceripple.spice import BUILD, ROOT
 
@@ -60,19 +61,31 @@ def area_row(row, view):
 
 def signoff_row(row, view):
     """DRC/LVS: the sum of errors over the cells the signoff scripts reported; None when no
-    report exists (NOT MEASURED)."""
+    report exists (NOT MEASURED). A report that is unreadable or stale (ceripple/provenance.py: made
+    from other layout/ or netlist/ files, or the files it checked have changed) is not counted: its
+    reason goes into the result's errors ("tt/27: ..."), and the row then has no value."""
     kind = row["bench"].split(":", 1)[1]
     reports = sorted(SIGNOFF.glob(f"*.{kind}.json")) if SIGNOFF.is_dir() else []
     if not reports:
         return None
     pts, errs = [], []
     for r in reports:
-        d = json.loads(r.read_text())
-        pts.append({"cond": {"cell": d["cell"]}, "seed": None, "metrics": {row["name"]: d["errors"]},
+        try:
+            d = json.loads(r.read_text())
+            why = provenance.stale_reason(d, r)
+            value = None if why else int(d["errors"])
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as e:
+            why = f"{r.relative_to(ROOT) if r.is_relative_to(ROOT) else r} unreadable ({type(e).__name__}: {e})"
+        if why:
+            errs.append(f"tt/27: {why}")
+            continue
+        pts.append({"cond": {"cell": d["cell"]}, "seed": None, "metrics": {row["name"]: value},
                     "report": d.get("report")})
-    total = sum(p["metrics"][row["name"]] for p in pts)
-    return {"row": row["name"], "view": view, "errors": errs,
-            "corners": {"tt/27": {"value": total, "points": pts}}}
+    res = {"row": row["name"], "view": view, "errors": errs, "corners": {}}
+    if not errs:
+        total = sum(p["metrics"][row["name"]] for p in pts)
+        res["corners"]["tt/27"] = {"value": total, "points": pts}
+    return res
 
 
 def run(row, view):

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import itertools
 import json
-import math
 import shutil
 import statistics
 import sys
@@ -50,11 +49,10 @@ def _derive(expr_map: dict, p: dict) -> dict:
     return out
 
 
-def _job(row, c, t, p, view, seed) -> spice.Job:
-    nd = faults.derive(row["plant"], view) if row.get("plant") else None
+def _job(row, c, t, p, view, seed, pdk=spice.DEFAULT_PDK) -> spice.Job:
+    """One run of a row; a planted derivation is applied by the runner in the run's own folder."""
     return spice.Job(bench=ROOT / "benches" / f"{row['bench']}.spice", corner=c, temp=t, params=p,
-                     view=view, seed=seed, netlist_dir=nd, tag=row.get("plant", ""),
-                     timeout=float(row.get("timeout", 900)))
+                     view=view, seed=seed, plant=row.get("plant", ""), pdk=pdk)
 
 
 def row_plan(row: dict, form: str, corners_override=None, skip=frozenset()):
@@ -132,7 +130,7 @@ def _pick_tuned(row, results):
 
 
 def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=print, record_times=True,
-             skip=frozenset()):
+             skip=frozenset(), pdk=spice.DEFAULT_PDK):
     """Run the rows' benches; returns {row name: result dict}, written to build/results/<form>/<view>/.
     A run that gives no figure is recorded in its row's errors (the checker's verdict), not raised."""
     from ceripple import pybench
@@ -143,21 +141,23 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
         plans[row["name"]] = row_plan(row, form, corners, skip)
         for cs, c, t, seed, cond, points in plans[row["name"]]:
             for p in points:
-                job = _job(row, c, t, p, view, seed)
+                job = _job(row, c, t, p, view, seed, pdk)
                 if job.key() not in jobmap:
                     jobmap[job.key()] = job
                     order.append(job)
-    # longest first (the row's timeout is the cost hint): the long monitor runs start at once and the
-    # short ones fill the other core, so the batch ends near total CPU / workers
-    order.sort(key=lambda j: -j.timeout)
+    # longest first (the bench's reference CPU seconds, *@ cpu:, is the cost hint): the long monitor runs
+    # start at once and the short ones fill the other core, so the batch ends near total CPU / workers
+    order.sort(key=lambda j: -j.cost())
     done = {}
     t0 = time.time()
 
     def progress(r):
         done[len(done)] = r
         state = "ERROR " + r.error if r.error else " ".join(f"{k}={v:.4g}" for k, v in r.metrics.items())
+        st = r.stats
         log(f"[{len(done)}/{len(order)}] {r.job['bench']} {r.job['corner']}/{r.job['temp']:g} "
-            f"{r.job['params']} seed={r.job['seed']} {r.wall:.1f}s {state}")
+            f"{r.job['params']} seed={r.job['seed']} {st.get('cpu_s', 0):.1f} CPU-s "
+            f"{st.get('accepted', '-')} pts {state}")
 
     results = spice.run_many(order, workers=jobs, progress=progress) if order else []
     bykey = {j.key(): r for j, r in zip(order, results)}
@@ -173,14 +173,15 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
             res = {"row": name, "view": view, "form": form, "corners": {}, "errors": []}
             by_corner: dict[str, list] = {}
             for cs, c, t, seed, cond, points in plans[name]:
-                rs = [bykey[_job(row, c, t, p, view, seed).key()] for p in points]
+                rs = [bykey[_job(row, c, t, p, view, seed, pdk).key()] for p in points]
                 r = _pick_tuned(row, rs) if row.get("tune") else rs[0]
                 if r is None or r.error:
                     err = (r.error if r else "; ".join(x.error or "" for x in rs))
                     res["errors"].append(f"{cs} {cond} seed={seed}: {err}")
                     continue
                 by_corner.setdefault(cs, []).append({"cond": cond, "seed": seed, "metrics": r.metrics,
-                                                     "params": r.job["params"], "wall": r.wall})
+                                                     "params": r.job["params"], "wall": r.wall,
+                                                     "stats": r.stats})
             for cs, pts in by_corner.items():
                 try:
                     red = reduce_row(row, pts)
@@ -191,15 +192,31 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
         res["time"] = time.time()
         (outdir / f"{name}.json").write_text(json.dumps(res, indent=1, default=float))
         out[name] = res
-    times = {}
-    for r in results:
-        times.setdefault(r.job["bench"], []).append(r.wall)
-    summary = {b: {"runs": len(w), "total_s": sum(w), "max_s": max(w)} for b, w in times.items()}
+    summary = cost_summary(results)
     if record_times:
         (BUILD / "times.json").write_text(json.dumps(summary, indent=1))
-    log(f"ran {len(order)} simulations in {time.time() - t0:.0f} s on {jobs or spice.nproc()} workers")
-    for b, s in sorted(summary.items()):
-        log(f"  time {b:28s} {s['runs']:4d} runs  total {s['total_s']:7.1f} s  longest {s['max_s']:6.1f} s")
+    log(f"ran {len(order)} simulations in {time.time() - t0:.0f} s on {jobs or spice.nproc()} workers, "
+        f"{sum(s['cpu_s'] for s in summary.values()):.0f} CPU-s in all")
+    return out
+
+
+def cost_summary(results) -> dict:
+    """Per bench: runs, errored runs, CPU seconds (total, longest), accepted time points (total, most),
+    and the most CPU a run used as a fraction of its backstop (a benchmark to watch, not a verdict)."""
+    out = {}
+    for r in results:
+        st = r.stats or {}
+        s = out.setdefault(r.job["bench"], {"runs": 0, "errors": 0, "cpu_s": 0.0, "cpu_max_s": 0.0,
+                                            "points": 0, "points_max": 0, "backstop_used": 0.0})
+        s["runs"] += 1
+        s["errors"] += bool(r.error)
+        cpu = float(st.get("cpu_s", 0.0))
+        s["cpu_s"] += cpu
+        s["cpu_max_s"] = max(s["cpu_max_s"], cpu)
+        s["points"] += int(st.get("accepted", 0))
+        s["points_max"] = max(s["points_max"], int(st.get("accepted", 0)))
+        if st.get("cpu_limit_s"):
+            s["backstop_used"] = max(s["backstop_used"], cpu / st["cpu_limit_s"])
     return out
 
 
@@ -228,6 +245,13 @@ def _has_view(row: dict, view: str) -> bool:
     if missing:
         print(f"sim: {row['name']}: no {view} view of {', '.join(missing)} (make pex) -> not run on {view}")
         return False
+    if view == "pex":
+        # an extracted netlist made from other sources than today's layout/ and netlist/ is refused
+        from ceripple import provenance
+        stale = [r for r in (provenance.pex_stale_reason(c) for c in spice.cells_of(text)) if r]
+        if stale:
+            print(f"sim: {row['name']}: {stale[0]} -> not run on {view}")
+            return False
     return True
 
 
@@ -235,9 +259,9 @@ def main(a) -> int:
     """Exit 0 when every selected row has its result written (a run that gave no figure is in the row's
     errors: the checker's verdict); 2 on bad input (spec, kit, ngspice, bench); 4 when no bench ran."""
     try:
-        spice.pdk_root()
-        spice.ngspice_bin()
         spec = specfile.load(a.spec)
+        spice.pdk_root(spec["pdk"])
+        spice.ngspice_bin()
         skip = frozenset()
         if a.form == "short":
             from ceripple import unmet
@@ -257,9 +281,8 @@ def main(a) -> int:
             shutil.rmtree(results_dir(a.view, a.form), ignore_errors=True)
             if a.view == "schematic":
                 # the planted faults share the batch (and the cores); tests/test_planted.py compares them
-                from ceripple import faultcheck
-                rows = rows + faultcheck.fault_rows(spec)
-        out = run_rows(rows, a.form, a.view, corners, a.jobs, skip=skip)
+                rows = rows + faults.fault_rows(spec)
+        out = run_rows(rows, a.form, a.view, corners, a.jobs, skip=skip, pdk=spec["pdk"])
     except (spice.SpiceError, specfile.SpecError, faults.FaultError) as e:
         print(f"ceripple sim: {e}", file=sys.stderr)
         return 2

@@ -662,7 +662,6 @@ EFF_BENCH = ROOT / "benches" / "tb_scbc_efficiency.spice"
 TOL_POWER_REL = 0.15
 TOL_EFF_ABS = 0.07
 TOL_VIN_ABS = 0.02
-VERIFY_TIMEOUT = 600.0   # s per job; a 200-cycle transient takes 0.5-4 min on a loaded machine
 
 
 def verify(d: M.Design, lim: Limits, pv: dict, cache: ConverterCache, log=print, workers=2) -> int:
@@ -687,8 +686,9 @@ def verify(d: M.Design, lim: Limits, pv: dict, cache: ConverterCache, log=print,
             op = cache.get(d, i)
             ops.append(op)
             jobs.append(spice.Job(bench=EFF_BENCH, params={"ISRC": i, "FSW": float(op.f), "CODE": op.code},
-                                  netlist_dir=nd, tag="sizing-verify", timeout=VERIFY_TIMEOUT))
-        log(f"  running {len(jobs)} tb_scbc_efficiency jobs on {workers} worker(s) (each up to {VERIFY_TIMEOUT:.0f} s)")
+                                  netlist_dir=nd, tag="sizing-verify", pdk=spec["pdk"]))
+        # each run is bounded by the bench's step budget and CPU backstop, not by wall-clock seconds
+        log(f"  running {len(jobs)} tb_scbc_efficiency jobs on {workers} worker(s)")
         try:
             results = spice.run_many(jobs, workers=workers)
         except spice.SpiceError as e:

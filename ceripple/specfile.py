@@ -11,7 +11,9 @@ SPEC = ROOT / "spec" / "ceripple.yaml"
 # keys of the old ratchet: the checker's verdict against spec/unmet.yaml replaced them (issue 13)
 RETIRED = {"short_corners": "every row runs at every corner in both forms; what does not fit CI goes on spec/unmet.yaml",
            "fault_ci": "planted faults run in CI; see tests/test_planted.py",
-           "status": "a cell's state is the checker's verdict and spec/unmet.yaml"}
+           "status": "a cell's state is the checker's verdict and spec/unmet.yaml",
+           "timeout": "runs are limited by counts (each transient's step budget in its bench) and a CPU-time "
+                      "backstop (the bench's *@ cpu: line), never by wall-clock seconds"}
 
 
 class SpecError(ValueError):
@@ -49,9 +51,12 @@ def load(path: str | Path | None = None) -> dict:
 def validate(spec: dict, path="spec") -> None:
     if not isinstance(spec, dict):
         raise SpecError(f"{path}: top level must be a mapping")
-    for key in ("pins", "parameters", "cells"):
+    for key in ("pdk", "pins", "parameters", "cells"):
         if key not in spec:
             raise SpecError(f"{path}: missing '{key}' section")
+    if not isinstance(spec["pdk"], str) or not spec["pdk"]:
+        raise SpecError(f"{path}: pdk must name the kit under $PDK_ROOT (e.g. sky130A)")
+    tlim = _temperature_bounds(spec, path)
     if not isinstance(spec["cells"], list) or not all(isinstance(c, str) for c in spec["cells"]):
         raise SpecError(f"{path}: cells must be a list of cell names")
     seen = set()
@@ -82,7 +87,10 @@ def validate(spec: dict, path="spec") -> None:
         if row["brief"] is None and not row.get("added"):
             raise SpecError(f"{where}: a row without a brief figure must be marked added: true")
         for c in row["corners"]:
-            parse_corner(c)
+            _, temp = parse_corner(c)
+            if tlim and not tlim[0] <= temp <= tlim[1]:
+                raise SpecError(f"{where}: corner {c} lies outside default_conditions.temperature "
+                                f"[{tlim[0]:g}, {tlim[1]:g}] C")
         if "scale" in row:
             try:  # YAML 1.1 reads 1.0e9 (no exponent sign) as a string
                 row["scale"] = float(row["scale"])
@@ -96,6 +104,17 @@ def validate(spec: dict, path="spec") -> None:
                     row[sec][k] = [float(v) for v in vals]
                 except (TypeError, ValueError):
                     raise SpecError(f"{where}: {sec} {k} has a value that is not a number: {vals}")
+
+
+def _temperature_bounds(spec: dict, path) -> tuple[float, float] | None:
+    """(minimum, maximum) of default_conditions.temperature, which bounds every corner's temperature."""
+    t = (spec.get("default_conditions") or {}).get("temperature")
+    if t is None:
+        return None
+    try:
+        return float(t["minimum"]), float(t["maximum"])
+    except (KeyError, TypeError, ValueError):
+        raise SpecError(f"{path}: default_conditions.temperature needs numeric minimum and maximum")
 
 
 def limit_check(row: dict, value: float) -> tuple[bool, float]:

@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # signoff/drc.sh CELL: Magic drc(full) on build/layout/CELL.mag + KLayout kit deck (FEOL, BEOL,
 # offgrid; no density) on build/layout/CELL.gds -> build/signoff/CELL.drc.json
-# DRC_MAG / DRC_GDS override the layout files checked (used by the planted-fault tests).
+# DRC_MAG / DRC_GDS override the layout files checked (used by the planted-fault tests), DRC_OUT the
+# output folder. The report carries the provenance stamp of the files checked (ceripple/provenance.py).
+KIND=drc; REPORT_DIR=${DRC_OUT:-build/signoff}
 source "$(dirname "$0")/common.sh"
 need magic; need klayout; need "$PY"
 MAG=${DRC_MAG:-build/layout/$CELL.mag}
@@ -13,7 +15,10 @@ mkdir -p "$OUT"
 MREP=$OUT/$CELL.magic_drc.txt
 KREP=$OUT/$CELL.klayout_drc.lyrdb
 JSON=$OUT/$CELL.drc.json
-rm -f "$MREP" "$KREP" "$JSON"
+rm -f "$MREP" "$KREP" "$JSON" "$OUT/$CELL.drc.stamp.json"
+# what is checked, hashed before the tools read it (a file changed meanwhile makes the report stale)
+STAMP=$OUT/$CELL.drc.stamp.json
+stamp mag="$MAG" gds="$GDS" >"$STAMP" || { echo "drc.sh: $CELL: cannot stamp $MAG / $GDS" >&2; exit 1; }
 t0=$(now)
 TCL=$OUT/$CELL.drc.tcl
 cat >"$TCL" <<TCL
@@ -51,12 +56,16 @@ if [ -z "$MN" ] || [ -z "$KN" ] || [ $KRC -ne 0 ]; then
     echo "drc.sh: $CELL: a DRC tool did not finish (magic='$MN' klayout rc=$KRC), see $OUT/$CELL.*_drc.log" >&2
     exit 1
 fi
-"$PY" - "$CELL" "$MN" "$KN" "$MREP" "$KREP" "$JSON" "$(echo "$t1-$t0" | bc)" "$(echo "$t2-$t1" | bc)" <<'PY'
-import json, sys
-cell, mn, kn, mrep, krep, out, tm, tk = sys.argv[1:]
-d = {"cell": cell, "errors": int(mn) + int(kn), "magic": int(mn), "klayout": int(kn),
-     "report": mrep, "klayout_report": krep, "seconds": {"magic": round(float(tm), 1), "klayout": round(float(tk), 1)}}
-open(out, "w").write(json.dumps(d, indent=1) + "\n")
+"$PY" - "$CELL" "$MN" "$KN" "$MREP" "$KREP" "$JSON" "$(echo "$t1-$t0" | bc)" "$(echo "$t2-$t1" | bc)" "$STAMP" <<'PY' \
+    || { echo "drc.sh: $CELL: cannot write $JSON" >&2; exit 1; }
+import json, os, sys
+cell, mn, kn, mrep, krep, out, tm, tk, stamp = sys.argv[1:]
+d = {"cell": cell, "kind": "drc", "errors": int(mn) + int(kn), "magic": int(mn), "klayout": int(kn),
+     "report": mrep, "klayout_report": krep, "seconds": {"magic": round(float(tm), 1), "klayout": round(float(tk), 1)},
+     **json.load(open(stamp))}
+open(out + ".tmp", "w").write(json.dumps(d, indent=1) + "\n")
+os.replace(out + ".tmp", out)
+os.remove(stamp)
 PY
 printf 'drc.sh: %s magic=%s klayout=%s (magic %.1f s, klayout %.1f s) -> %s\n' "$CELL" "$MN" "$KN" "$(echo "$t1-$t0" | bc)" "$(echo "$t2-$t1" | bc)" "$JSON"
 if [ $((MN + KN)) -ne 0 ]; then echo "drc.sh: $CELL has DRC errors, see $MREP and $KREP" >&2; exit 1; fi

@@ -25,8 +25,19 @@ def um(v: float) -> str:
     return f"{v / U:.3f}um"
 
 
+def kit() -> str:
+    """The kit the specification names (top-level pdk:; CERIPPLE_SPEC points at another spec file),
+    as signoff/common.sh reads it."""
+    import yaml
+    spec = Path(os.environ.get("CERIPPLE_SPEC") or ROOT / "spec" / "ceripple.yaml")
+    return yaml.safe_load(spec.read_text())["pdk"]
+
+
 def magic(folder: Path, cell: str, body: list[str]) -> None:
-    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    pdk = kit()
+    rc = Path(os.environ["PDK_ROOT"]) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    if not rc.is_file():
+        raise SystemExit(f"faults: kit '{pdk}' (spec pdk:) has no Magic rc under PDK_ROOT ({rc})")
     tcl = folder / "fault.tcl"
     tcl.write_text("\n".join([f"cd {folder}", f"load {cell} -silent", "select top cell", "snap internal",
                               *body, "select clear", f"save {cell}", f"gds write {cell}",

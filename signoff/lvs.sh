@@ -2,6 +2,8 @@
 # signoff/lvs.sh CELL: Magic extraction (ext2spice, lvs style) of build/layout/CELL.mag, then netgen
 # lvs with the kit setup against netlist/CELL.spice (parameters evaluated into a build/ copy)
 # -> build/signoff/CELL.lvs.json. LVS_MAG / LVS_OUT override the layout / output folder (faults).
+# The report carries the provenance stamp of the .mag and the schematic netlist (ceripple/provenance.py).
+KIND=lvs; REPORT_DIR=${LVS_OUT:-build/signoff}
 source "$(dirname "$0")/common.sh"
 need magic; need netgen; need "$PY"; need_netlist
 MAG=${LVS_MAG:-build/layout/$CELL.mag}
@@ -15,7 +17,12 @@ LAY=$OUT/$CELL.lvs_layout.spice
 SCH=$OUT/$CELL.lvs_schematic.spice
 REP=$OUT/$CELL.lvs_report.txt
 JSON=$OUT/$CELL.lvs.json
-rm -f "$LAY" "$REP" "$JSON" "$REP.json"
+STAMP=$OUT/$CELL.lvs.stamp.json
+rm -f "$LAY" "$REP" "$JSON" "$REP.json" "$STAMP"
+# what is compared, hashed before the tools read it: the layout and the schematic netlist
+# (flatparams.py reads it from CERIPPLE_NETLIST_DIR when that is set)
+SRC=${CERIPPLE_NETLIST_DIR:-netlist}/$CELL.spice
+stamp mag="$MAG" schematic="$SRC" >"$STAMP" || { echo "lvs.sh: $CELL: cannot stamp $MAG / $SRC" >&2; exit 1; }
 t0=$(now)
 cp "$MAG" "$EXT/$CELL.mag"
 cat >"$EXT/extract.tcl" <<TCL
@@ -34,9 +41,10 @@ magic_run "$EXT/extract.tcl" "$OUT/$CELL.lvs_extract.log"
 t1=$(now)
 netgen -batch lvs "$LAY $CELL" "$SCH $CELL" "$NETGEN_SETUP" "$REP" -json >"$OUT/$CELL.lvs_netgen.log" 2>&1 </dev/null
 t2=$(now)
-"$PY" - "$CELL" "$REP" "$JSON" "$(echo "$t1-$t0" | bc)" "$(echo "$t2-$t1" | bc)" <<'PY'
-import json, re, sys
-cell, rep, out, te, tn = sys.argv[1:]
+"$PY" - "$CELL" "$REP" "$JSON" "$(echo "$t1-$t0" | bc)" "$(echo "$t2-$t1" | bc)" "$STAMP" <<'PY' \
+    || { echo "lvs.sh: $CELL: cannot write $JSON" >&2; exit 1; }
+import json, os, re, sys
+cell, rep, out, te, tn, stamp = sys.argv[1:]
 try:
     text = open(rep).read()
 except OSError:
@@ -60,9 +68,12 @@ if re.search(r"with property errors|Property errors were found|has no matching e
     errors = max(errors, 1)
 if not unique:
     errors = max(errors, 1)
-json.dump({"cell": cell, "errors": errors, "unique_match": unique, "property_errors": "Property errors were found" in text, "report": rep,
-           "seconds": {"extract": round(float(te), 1), "netgen": round(float(tn), 1)}},
-          open(out, "w"), indent=1)
+json.dump({"cell": cell, "kind": "lvs", "errors": errors, "unique_match": unique,
+           "property_errors": "Property errors were found" in text, "report": rep,
+           "seconds": {"extract": round(float(te), 1), "netgen": round(float(tn), 1)}, **json.load(open(stamp))},
+          open(out + ".tmp", "w"), indent=1)
+os.replace(out + ".tmp", out)
+os.remove(stamp)
 
 PY
 N=$(python3 -c "import json;print(json.load(open('$JSON'))['errors'])")

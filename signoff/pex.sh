@@ -1,13 +1,21 @@
 #!/usr/bin/env bash
 # signoff/pex.sh CELL: Magic R+C extraction of build/layout/CELL.mag -> build/pex/CELL.pex.spice,
-# a subckt named CELL with the schematic's port order (checked here against netlist/CELL.spice).
+# a subckt named CELL with the schematic's port order (checked here against netlist/CELL.spice),
+# and its report build/signoff/CELL.pex.json: the provenance stamp of the .mag extracted and of the pex
+# netlist written (ceripple/provenance.py; ceripple.provenance.pex_stale_reason reads it).
+KIND=pex; REPORT_DIR=build/signoff
 source "$(dirname "$0")/common.sh"
+OUTF=$ROOT/build/pex/$CELL.pex.spice
+rm -f "$OUTF"
 need magic; need "$PY"; need_netlist; need_layout
 mkdir -p build/pex build/signoff
-OUTF=$ROOT/build/pex/$CELL.pex.spice
+JSON=build/signoff/$CELL.pex.json
+STAMP=build/signoff/$CELL.pex.stamp.json
+rm -f "$JSON" "$STAMP"
 WORK=$ROOT/build/pex/ext_$CELL; rm -rf "$WORK"; mkdir -p "$WORK"
+# the layout extracted, hashed before Magic reads it
+stamp mag="build/layout/$CELL.mag" >"$STAMP" || { echo "pex.sh: $CELL: cannot stamp build/layout/$CELL.mag" >&2; exit 1; }
 cp "build/layout/$CELL.mag" "$WORK/$CELL.mag"
-rm -f "$OUTF"
 t0=$(now)
 cat >"$WORK/pex.tcl" <<TCL
 cd $WORK
@@ -48,4 +56,19 @@ if lay != sch:
     print(f"layout ports {lay} != schematic {sch}", file=sys.stderr); sys.exit(1)
 PY
 N_R=$(grep -c '^R' "$OUTF"); N_C=$(grep -c '^C' "$OUTF")
-printf 'pex.sh: %s ok (%.1f s, %s R, %s C) -> %s\n' "$CELL" "$(echo "$(now)-$t0" | bc)" "$N_R" "$N_C" "build/pex/$CELL.pex.spice"
+T=$(echo "$(now)-$t0" | bc)
+stamp pex="$OUTF" >"$STAMP.out" || { echo "pex.sh: $CELL: cannot stamp $OUTF" >&2; exit 1; }
+"$PY" - "$CELL" "$JSON" "$STAMP" "$STAMP.out" "$N_R" "$N_C" "$T" <<'PY' || { echo "pex.sh: $CELL: cannot write $JSON" >&2; exit 1; }
+import json, os, sys
+cell, out, s_in, s_out, n_r, n_c, t = sys.argv[1:]
+st, so = json.load(open(s_in)), json.load(open(s_out))
+if so["sources_sha"] != st["sources_sha"]:
+    sys.exit(f"pex.sh: {cell}: layout/ or netlist/ changed during the extraction")
+st["checked"].update(so["checked"])
+d = {"cell": cell, "kind": "pex", "errors": 0, "netlist": so["checked"]["pex"]["path"],
+     "resistors": int(n_r), "capacitors": int(n_c), "seconds": round(float(t), 1), **st}
+open(out + ".tmp", "w").write(json.dumps(d, indent=1) + "\n")
+os.replace(out + ".tmp", out)
+os.remove(s_in); os.remove(s_out)
+PY
+printf 'pex.sh: %s ok (%.1f s, %s R, %s C) -> %s, %s\n' "$CELL" "$T" "$N_R" "$N_C" "build/pex/$CELL.pex.spice" "$JSON"

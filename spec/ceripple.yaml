@@ -56,7 +56,6 @@ parameters:
       CODE: "1 if ISRC < 3e-6 else 3 if ISRC < 7e-6 else 7 if ISRC < 30e-6 else 15"
     short: {ISRC: [40e-6]}
     corners: [tt/27, ff/85, ss/-20]
-    timeout: 7200
     mc: false
 
   - name: monitor_linearity
@@ -71,7 +70,6 @@ parameters:
     conditions: {ISRC: [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
     short: {ISRC: [1e-6, 10e-6, 40e-6]}
     corners: [tt/27, ss/-20, ff/85]
-    timeout: 1800
     mc: false
 
   - name: decision_ok
@@ -88,7 +86,6 @@ parameters:
       FSW: "ISRC*3.75e10"
       KB: "kb(ISRC, FSW, DELTA)"   # ceripple/decision.py: setting B's switch factor for DELTA less power
     corners: [tt/27, ss/-20, ff/85]
-    timeout: 5400
     mc: {seeds: 10, short_seeds: 0, corners: [tt/27]}
 
   - name: decision_delta
@@ -104,7 +101,6 @@ parameters:
     short: {ISRC: [40e-6], ORDER: [0, 1], DELTA: [0.03]}
     derived: *decision_rule
     corners: [tt/27, ss/-20, ff/85]
-    timeout: 5400
     mc: false
 
   - name: decision_dmin
@@ -120,7 +116,6 @@ parameters:
     short: {ISRC: [40e-6], ORDER: [0, 1], DELTA: [0.03]}
     derived: *decision_rule
     corners: [tt/27, ss/-20, ff/85]
-    timeout: 5400
     mc: false
 
   - name: cds_residual
@@ -138,7 +133,6 @@ parameters:
     conditions: {VOS: [5e-3, -5e-3], NMEAS: [2], NRESET: [8]}
     short: {VOS: [5e-3], NMEAS: [1], NRESET: [4]}
     corners: [tt/27, ss/-20, ff/85]
-    timeout: 3600
     mc: false
 
   - name: monitor_gain
@@ -155,7 +149,6 @@ parameters:
     conditions: {VOS: [5e-3, -5e-3], NMEAS: [2], NRESET: [8]}
     short: {VOS: [5e-3], NMEAS: [1], NRESET: [4]}
     corners: [tt/27, ss/-20, ff/85]
-    timeout: 3600
     mc: false
 
   - name: coldstart_time
@@ -170,7 +163,6 @@ parameters:
     conditions: {TRAMP: [10e-6, 10e-3], ISRC: [5e-6], CSTORE: [1e-9], TWIN: [20e-3]}
     short: {TRAMP: [10e-6], ISRC: [5e-6], CSTORE: [1e-9], TWIN: [20e-3]}
     corners: [tt/27, ss/-20, ff/85]
-    timeout: 1800   # ff 85 runs the ring at ~2.4 MHz: 684 s unloaded for the fast ramp
     mc: false
 
   - name: area
@@ -344,7 +336,6 @@ parameters:
     conditions: {ISRC: [1e-6]}
     derived: *conv_rule
     corners: [tt/27, ff/85, ss/-20]
-    timeout: 7200
     mc: false
 
   - name: coldstart_iq_store

@@ -1,17 +1,17 @@
 """Derived netlists: a fault that does not apply is an error, never a silent pass."""
 import pytest
 
-from ceripple import faults
+from ceripple import faultcheck, faults
 
 
-def test_unknown_derivation():
+def test_unknown_derivation(tmp_path):
     with pytest.raises(faults.FaultError, match="unknown derivation"):
-        faults.derive("nope")
+        faults.derive("nope", tmp_path / "out")
 
 
-def test_pex_not_supported():
+def test_pex_not_supported(tmp_path):
     with pytest.raises(faults.FaultError, match="schematic view only"):
-        faults.derive("csample_quarter", view="pex")
+        faults.derive("csample_quarter", tmp_path / "out", view="pex")
 
 
 def test_csample_quarter_shrinks_area(tmp_path):
@@ -31,7 +31,7 @@ def test_pattern_must_match(tmp_path):
     src.mkdir()
     (src / "coldstart.spice").write_text(".subckt coldstart a b\nM1 a b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends\n")
     with pytest.raises(faults.FaultError, match="matches nothing"):
-        faults.derive("coldstart_no_native", src=src, dst=tmp_path / "out")   # never the shared build/derived
+        faults.derive("coldstart_no_native", src=src, dst=tmp_path / "out")   # into the caller's folder, never a shared one
 
 
 def _row(name):
@@ -60,7 +60,7 @@ def _row(name):
 ])
 def test_a_fault_that_stops_moving_its_figure_is_not_caught(plant, real, faulted, caught):
     row = _row(faults.EXPECTED[plant][0])
-    ok, why = faults.moved(plant, row, real, faulted)
+    ok, why = faultcheck.moved(plant, row, real, faulted)
     assert ok is caught, why
 
 
@@ -72,7 +72,7 @@ def test_every_fault_has_a_prediction_and_a_derivation():
 
 def test_fault_rows_run_one_corner_on_the_derived_netlist():
     from ceripple import faultcheck, specfile
-    for r in faultcheck.fault_rows(specfile.load()):
+    for r in faults.fault_rows(specfile.load()):
         row, plant = r["name"].split("__")
         assert r["plant"] == plant and r["corners"] == [faults.FAULT_CORNER] and not r["mc"]
         assert r.get("metric", row) == _row(row).get("metric", row)

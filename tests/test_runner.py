@@ -1,5 +1,8 @@
 """The ngspice runner: decks, parsing, and every failure path gives a clear SpiceError."""
 import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,6 +11,9 @@ from ceripple import spice
 
 CASES = Path(__file__).parent / "cases"
 NFET = CASES / "tb_unit_nfet.spice"
+THREADS = CASES / "tb_unit_threads.spice"
+# a deck without the kit's models loads in milliseconds: the runner's limits are cheap to test on it
+RC = "R1 a b 1k\nC1 b 0 1n\nV1 a 0 sin(0 1 1meg)\n"
 
 
 def test_missing_pdk_root(monkeypatch):
@@ -18,8 +24,30 @@ def test_missing_pdk_root(monkeypatch):
 
 def test_bad_pdk_root(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(spice.SpiceError, match="has no sky130A"):
+    with pytest.raises(spice.SpiceError, match="has no kit 'sky130A'"):
         spice.pdk_root()
+
+
+def test_kit_name_is_the_specs(tmp_path):
+    # a kit that is not under $PDK_ROOT is a one-line error, never a run on another kit
+    with pytest.raises(spice.SpiceError, match="no kit 'nokit'"):
+        spice.pdk_root("nokit")
+    with pytest.raises(spice.SpiceError, match="no kit 'nokit'"):
+        spice.build_deck(spice.Job(bench=NFET, params={"VG": 0.5}, pdk="nokit"))
+    assert spice.kit_lib("sky130A").is_file()       # the name the spec gives today
+
+
+def test_sim_with_a_spec_naming_nokit_stops(tmp_path):
+    import yaml
+    from ceripple import specfile
+    spec = yaml.safe_load(specfile.SPEC.read_text())
+    spec["pdk"] = "nokit"
+    f = tmp_path / "spec.yaml"
+    f.write_text(yaml.safe_dump(spec))
+    r = subprocess.run(["python3", "-m", "ceripple", "sim", "--spec", str(f), "--param", "comparator_static"],
+                       cwd=spice.ROOT, capture_output=True, text=True)
+    assert r.returncode == 2 and "no kit 'nokit'" in r.stderr and len(r.stderr.strip().splitlines()) == 1, r.stderr
+    assert "METRIC" not in r.stdout
 
 
 def test_missing_ngspice(monkeypatch):
@@ -44,7 +72,7 @@ def test_deck_has_corner_params_and_mc():
 
 def test_missing_cell_view(tmp_path):
     b = tmp_path / "tb_x.spice"
-    b.write_text("title\n*@ cells: nosuchcell\n.end\n")
+    b.write_text("title\n*@ cpu: 1\n*@ cells: nosuchcell\n.end\n")
     with pytest.raises(spice.SpiceError, match="view of cell 'nosuchcell' missing"):
         spice.build_deck(spice.Job(bench=b))
 
@@ -73,7 +101,7 @@ def test_run_and_mc_seed_changes_result():
 ])
 def test_run_without_a_figure_is_an_error(tmp_path, control, match):
     b = tmp_path / "tb_nofigure.spice"
-    b.write_text(f"no figure\nR1 a 0 1k\nV1 a 0 1\n.control\n{control}.endc\n.end\n")
+    b.write_text(f"no figure\n*@ cpu: 1\nR1 a 0 1k\nV1 a 0 1\n.control\n{control}.endc\n.end\n")
     with pytest.raises(spice.SpiceError, match=match):
         spice.run(spice.Job(bench=b))
 
@@ -81,31 +109,117 @@ def test_run_without_a_figure_is_an_error(tmp_path, control, match):
 def test_nonconvergence_is_an_error(tmp_path):
     b = tmp_path / "tb_bad.spice"
     # a syntax error: ngspice names the line and the runner must not pass it
-    b.write_text("broken\nR1 a 0 1k\nXbad a 0 nosuchsubckt\nV1 a 0 1\n.control\nop\necho METRIC x 1\n.endc\n.end\n")
+    b.write_text("broken\n*@ cpu: 1\nR1 a 0 1k\nXbad a 0 nosuchsubckt\nV1 a 0 1\n.control\nop\necho METRIC x 1\n.endc\n.end\n")
     with pytest.raises(spice.SpiceError):
         spice.run(spice.Job(bench=b))
 
 
-def test_timeout(tmp_path):
-    b = tmp_path / "tb_slow.spice"
-    b.write_text("slow\nR1 a 0 1k\nC1 a 0 1n\nV1 a 0 sin(0 1 1meg)\n.control\ntran 1n 10m\n"
+def _budget_bench(tmp_path, budget, name="tb_budget"):
+    """An RC deck: 2 us of a 1 MHz sine at a 1 ns maximum step, ~2000 accepted points."""
+    b = tmp_path / f"{name}.spice"
+    b.write_text(f"budget\n*@ cpu: 1\n{RC}.control\nstop after {budget}\ntran 1n 2u 0 1n\n"
+                 f"let n = length(time)\nlet tl = time[n-1]\nif n >= {budget}\n"
+                 "  echo \"INVALID step budget exhausted at t=$&tl s\"\nend\n"
+                 "meas tran vb find v(b) at=1.9u\necho METRIC vb $&vb\n.endc\n.end\n")
+    return b
+
+
+def test_step_budget(tmp_path):
+    # just inside: the budget holds the run's points and the run gives its figure and its counts
+    ok = spice.run(spice.Job(bench=_budget_bench(tmp_path, 20000)))
+    n = ok.stats["accepted"]
+    assert 1900 <= n < 20000 and ok.stats["rejected"] >= 0 and ok.stats["iterations"] > n
+    assert "vb" in ok.metrics
+    # one point short of what the run needs: an error naming the run and where it stopped, no figure
+    with pytest.raises(spice.SpiceError, match=r"step budget exhausted at t=1\.\d+[eE]-06") as e:
+        spice.run(spice.Job(bench=_budget_bench(tmp_path, n - 1, "tb_budget_short")))
+    assert "tb_budget_short" in str(e.value) and e.value.stats["accepted"] == n - 1
+    # a bench that forgets to check its budget is still caught by the runner (ngspice's own words)
+    b = tmp_path / "tb_budget_silent.spice"
+    b.write_text(f"silent\n*@ cpu: 1\n{RC}.control\nstop after 100\ntran 1n 2u 0 1n\necho METRIC x 1\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="step budget exhausted"):
+        spice.run(spice.Job(bench=b))
+
+
+@pytest.mark.parametrize("control, match", [
+    ("tran 1n 2u\necho METRIC x 1\n", "transient without a step budget"),
+    ("tran 1n 2u\nstop after 10\necho METRIC x 1\n", "transient without a step budget"),
+])
+def test_transient_needs_a_budget(tmp_path, control, match):
+    b = tmp_path / "tb_nobudget.spice"
+    b.write_text(f"no budget\n*@ cpu: 1\n{RC}.control\n{control}.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match=match):
+        spice.build_deck(spice.Job(bench=b))
+    b.write_text(f"dot tran\n*@ cpu: 1\n{RC}.tran 1n 2u\n.end\n")
+    with pytest.raises(spice.SpiceError, match=".tran card"):
+        spice.build_deck(spice.Job(bench=b))
+
+
+def test_bench_needs_its_reference_cpu(tmp_path):
+    b = tmp_path / "tb_nocpu.spice"
+    b.write_text(f"no cpu\n{RC}.control\nop\necho METRIC x 1\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match=r"no '\*@ cpu:"):
+        spice.build_deck(spice.Job(bench=b))
+
+
+def test_cpu_backstop(tmp_path):
+    # a run that would go on for hours (a 10 s transient at a 1 ns step, budget far beyond it) is
+    # stopped by RLIMIT_CPU at CPU_FLOOR CPU seconds: CPU seconds, whatever the machine's load
+    b = tmp_path / "tb_hang.spice"
+    b.write_text(f"hang\n*@ cpu: 1\n{RC}.control\nstop after 2000000000\ntran 1n 10 0 1n\n"
                  "echo METRIC x 1\n.endc\n.end\n")
-    with pytest.raises(spice.SpiceError, match="timeout") as e:
-        spice.run(spice.Job(bench=b, timeout=3))
-    # the partial log is kept and the message names it: a timed-out run is not a lost result
+    assert spice.cpu_limit(b) == spice.CPU_FLOOR
+    with pytest.raises(spice.SpiceError, match="CPU backstop") as e:
+        spice.run(spice.Job(bench=b))
+    assert e.value.stats["cpu_s"] >= spice.CPU_FLOOR * 0.95
+    # the partial log is kept and the message names it: a stopped run is not a lost result
     log = Path(str(e.value).split("(log ")[-1].rstrip(")"))
     assert log.name == "ngspice.log" and log.is_file()
+    assert spice.cpu_limit(NFET) == max(spice.CPU_FLOOR, spice.CPU_FACTOR * 10)
 
 
 def test_run_many_keeps_errors(tmp_path):
     b = tmp_path / "tb_nometric2.spice"
-    b.write_text("no metric\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
+    b.write_text("no metric\n*@ cpu: 1\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
     rs = spice.run_many([spice.Job(bench=NFET, params={"VG": 0.6}), spice.Job(bench=b)], workers=2)
     assert rs[0].error is None and rs[1].error and "no METRIC" in rs[1].error
 
 
-def test_run_folder_pins_ngspice_to_one_thread():
+def test_run_uses_one_thread():
     # ngspice 45 ignores OMP_NUM_THREADS and starts num_threads (default 2) device threads; two such
-    # runs on 2 cores spin-wait on each other, so the run folder's .spiceinit sets one thread
-    r = spice.run(spice.Job(bench=NFET, params={"VG": 0.5}, tag="threads"))
+    # runs on 2 cores spin-wait on each other, so the run folder's .spiceinit sets one thread. The
+    # bench reads the thread count of its own ngspice process from /proc after a BSIM4 transient.
+    r = spice.run(spice.Job(bench=THREADS))
+    assert r.metrics["threads"] == 1
     assert "set num_threads=1" in Path(r.rundir, ".spiceinit").read_text()
+    assert r.stats["cpu_s"] > 0 and r.stats["accepted"] > 100
+
+
+def test_thread_count_can_fail(tmp_path):
+    # the same deck in the same place without the run folder's .spiceinit: ngspice's default, 2 threads
+    # (the check above would see it)
+    r = spice.run(spice.Job(bench=THREADS, tag="control"))
+    Path(r.rundir, ".spiceinit").unlink()
+    p = subprocess.run([spice.ngspice_bin(), "-b", "deck.spice"], cwd=r.rundir, capture_output=True, text=True)
+    assert spice.parse_metrics(p.stdout)["threads"] == 2
+
+
+def test_plant_is_derived_in_the_runs_own_folder(tmp_path):
+    # one run folder a worker: a planted derivation is written into the run's folder, never into a
+    # folder another worker shares (the old build/derived/<name> was rewritten under running jobs)
+    b = tmp_path / "tb_plant.spice"
+    b.write_text(f"plant\n*@ cpu: 10\n*@ cells: monitor\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho METRIC x 1\n.endc\n.end\n")
+    shared = spice.BUILD / "derived"
+    before = shared.exists()
+    rs = spice.run_many([spice.Job(bench=b, plant="monitor_d8", tag=t) for t in ("a", "b")], workers=2)
+    assert all(r.error is None for r in rs), [r.error for r in rs]
+    assert rs[0].rundir != rs[1].rundir
+    for r in rs:
+        nd = Path(r.rundir) / "netlist"
+        deck = Path(r.rundir, "deck.spice").read_text()
+        assert f'.include "{nd / "monitor.spice"}"' in deck and f'.include "{nd / "params.spice"}"' in deck
+        assert re.search(r"^\.param\s+DIV_LOG2\s*=\s*3\b", (nd / "params.spice").read_text(), re.M)
+    assert shared.exists() == before
+    # a derivation that does not apply is an error naming the run, never a run on the real netlist
+    with pytest.raises(spice.SpiceError, match="unknown derivation 'nope'"):
+        spice.run(spice.Job(bench=b, plant="nope"))

@@ -32,6 +32,11 @@ def test_spec_loads_with_every_brief_row(spec):
     (lambda s: s["parameters"][0].update(brief=None), "added: true"),
     (lambda s: s["parameters"][0].update(conditions={"ISRC": ["lots"]}), "not a number"),
     (lambda s: s.update(cells={"scbc": {"status": "meets_spec"}}), "list of cell names"),
+    (lambda s: s.pop("pdk"), "missing 'pdk'"),
+    (lambda s: s.update(pdk=""), "pdk must name the kit"),
+    # a wall-clock limit is no longer a spec key: runs are limited by counts in their benches
+    (lambda s: s["parameters"][0].update(timeout=900), "'timeout' is retired"),
+    (lambda s: s["default_conditions"].update(temperature={"typical": 27}), "numeric minimum and maximum"),
 ])
 def test_malformed_rows_are_clear_errors(spec, mutate, msg, tmp_path):
     bad = copy.deepcopy(spec)
@@ -123,7 +128,7 @@ def test_unlisted_error_fails(tmp_path, one_row, capsys):
     row, run = one_row
     cs = row["corners"][0]
     # a corner with a figure from one condition and an error on another is not measured in full
-    _write(tmp_path, "cds_residual", row["corners"], 1.0, errors=[f"{cs} {{'VOS': -0.005}} seed=None: timeout"])
+    _write(tmp_path, "cds_residual", row["corners"], 1.0, errors=[f"{cs} {{'VOS': -0.005}} seed=None: step budget exhausted"])
     assert run([]) == 1
     assert f"cds_residual {cs}: ERROR, not on spec/unmet.yaml" in capsys.readouterr().err
     assert run([_entry([cs])]) == 0
@@ -214,6 +219,36 @@ def test_every_simulated_row_runs_at_typical_and_two_extremes(spec):
         assert len(extremes) >= 2 and {c[0] for c in extremes} >= {"ss", "ff"}, r["name"]
 
 
+def _corner_case(spec, tmp_path, corner):
+    bad = copy.deepcopy(spec)
+    row = next(r for r in bad["parameters"] if r["name"] == "comparator_static")
+    row["corners"] = [c for c in row["corners"] if not c.startswith("ff/")] + [corner]
+    f = tmp_path / "t.yaml"
+    f.write_text(yaml.safe_dump(bad))
+    return f
+
+
+def test_default_temperature_bounds_every_corner(spec, tmp_path):
+    # default_conditions.temperature [-20, 85] C bounds the corners' temperatures: one grid step past
+    # either end is an error naming the row; exactly at either end passes
+    t = spec["default_conditions"]["temperature"]
+    assert (t["minimum"], t["maximum"]) == (-20, 85)
+    for r in spec["parameters"]:
+        for c in r["corners"]:
+            assert t["minimum"] <= specfile.parse_corner(c)[1] <= t["maximum"], (r["name"], c)
+    for corner in ("ff/85.5", "ss/-20.5"):
+        with pytest.raises(specfile.SpecError, match=rf"comparator_static.*{corner}.*outside default_conditions"):
+            specfile.load(_corner_case(spec, tmp_path, corner))
+    for corner in ("ff/85", "ss/-20"):
+        specfile.load(_corner_case(spec, tmp_path, corner))
+
+
+def test_spec_names_a_kit_under_pdk_root(spec):
+    from ceripple import spice
+    assert spec["pdk"] == "sky130A"
+    assert spice.kit_lib(spec["pdk"]).is_file()
+
+
 def test_retired_ratchet_keys_are_errors(spec, tmp_path):
     bad = copy.deepcopy(spec)
     bad["parameters"][0]["short_corners"] = []
@@ -232,7 +267,7 @@ def test_error_lines_are_filed_under_their_corner():
     # sim.run_rows writes "tt/27 {cond} seed=..: why" for a run and "tt/27: why" for a reduction;
     # both must land on tt/27 (a KeyError on tt/27 once hid a planted-fault run that printed nothing)
     from ceripple.check import _err_corner
-    assert _err_corner("tt/27 {'ISRC': 1e-06} seed=None: timeout") == "tt/27"
+    assert _err_corner("tt/27 {'ISRC': 1e-06} seed=None: step budget exhausted") == "tt/27"
     assert _err_corner("ff/85: cds_residual: bench printed no METRIC cds_residual") == "ff/85"
     assert _err_corner("something else") == "-"
 

@@ -3,7 +3,7 @@
 A bench `benches/tb_<cell>_<what>.spice` holds the test circuit and one `.control` block; nothing else.
 `ceripple/spice.py` writes a deck per run: the bench's first line (title), then
 
-1. `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>` (`<corner>_mm` plus
+1. `.lib $PDK_ROOT/<pdk>/libs.tech/combined/sky130.lib.spice <corner>` (`<pdk>`: the spec's `pdk:`) (`<corner>_mm` plus
    `.options seed=N` for a mismatch Monte-Carlo sample — one run per sample, seeds fixed by the caller),
 2. `.temp T`,
 3. `.include netlist/params.spice` (sizes owned by the sizing search),
@@ -14,11 +14,36 @@ A bench `benches/tb_<cell>_<what>.spice` holds the test circuit and one `.contro
 6. each run condition as `.param NAME=value` and `.csparam NAME=value`; the bench reads them as
    `{NAME}` in elements and as the vector `NAME` in `.control` (`$&NAME` in echo),
 
-then the rest of the bench. The bench gives no `.lib`, no `.include` of a cell, no `.temp`.
-A bench must not define a `.param` the runner sets (the spec's `conditions`).
+then the rest of the bench, with `rusage` (accepted/rejected points, iterations) before each `quit` and at
+the end of its `.control` block. The bench gives no `.lib`, no `.include` of a cell, no `.temp`.
+A bench must not define a `.param` the runner sets (the spec's `conditions`). The kit is the spec's `pdk:`
+under `$PDK_ROOT` (a name that is not there is a one-line error, never a run on another kit).
 
 Figures are printed as `METRIC <name> <value>` (SI units, name = spec row); nothing else is parsed.
-A run fails (one line, recorded in its row) on: no METRIC, INVALID, ngspice error/non-convergence, timeout.
+
+### Limits by count, never by wall-clock seconds
+No verdict depends on how loaded the machine is:
+- **Step budget.** Every transient runs from `.control` after `stop after N` (accepted time points; a
+  `.tran` card or a `tran` before any `stop after` is refused by the runner). N is about 1.5x a reference
+  count written in a comment beside it (`* step budget: reference ...`, where and when it was measured); a
+  bench whose length follows its conditions (converter cycles) computes N from a reference count per cycle.
+  After each transient the bench prints `INVALID step budget exhausted at t=...` when it stopped short, and
+  the runner turns that (and ngspice's own "condition met: stop after N") into an error naming the run.
+  `stop after` breakpoints persist for the rest of the deck: a bench that needs another budget for a later
+  transient deletes them first (`delete all`).
+- **CPU backstop.** Line 2 of a bench is `*@ cpu: S (where it was measured)`: the CPU seconds of its
+  costliest run. The runner runs ngspice under RLIMIT_CPU = max(30 s, 5 x S), against hangs only; it is CPU
+  time, so a busy machine does not reach it sooner. `S` also orders the batch (costliest first).
+- **One thread a run.** Each run folder gets a `.spiceinit` with `set num_threads=1` (ngspice 45 ignores
+  `OMP_NUM_THREADS`); `tests/test_runner.py` reads the thread count of a run's ngspice from `/proc`.
+- **One run folder a worker.** `build/runs/<bench>-<corner>-<key>/` is emptied before the run; a planted
+  derivation (`ceripple/faults.py`) is applied into its own `netlist/` there, never into a shared folder.
+- Each run writes `stats.json` (and `result.json` when it gave a figure): accepted and rejected time points,
+  Newton iterations, CPU seconds, the backstop, the Monte Carlo seed. `make test` ends with the per-bench
+  CPU table (`ceripple times`), a benchmark to watch, not a timed test.
+
+A run fails (one line, recorded in its row) on: no METRIC, INVALID, ngspice error/non-convergence, an
+exhausted step budget, the CPU backstop.
 
 Try one run: `python -m ceripple run benches/tb_x.spice --corner ss --temp -20 --param ISRC=1e-6 [--seed 1]`
 (prints METRIC lines and the run folder under `build/runs/`, with `deck.spice` and `ngspice.log`).
@@ -27,7 +52,7 @@ Try one run: `python -m ceripple run benches/tb_x.spice --corner ss --temp -20 -
 - Both forms run every corner of every row: `short` (make test, CI) with the row's `short:` conditions and
   `short_seeds` Monte Carlo seeds, `full` (make signoff) with all of them. Results go to
   `build/results/<form>/<view>/`; a whole-table run first clears its folder, so no old figure stands in.
-- A run that gives no figure (ngspice error, INVALID, no METRIC, timeout) is recorded in its row as an
+- A run that gives no figure (ngspice error, INVALID, no METRIC, step budget, CPU backstop) is recorded in its row as an
   error; `ceripple sim` exits 0 once every row's result is written, 2 on bad input, 4 if no bench ran.
   The verdict is the checker's alone (`ceripple check --form short|full`):
   - PASS: inside the limit; FAIL: outside it, errored or not measured, and not on `spec/unmet.yaml`;

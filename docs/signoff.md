@@ -1,21 +1,25 @@
 # Sign-off flow (layout, DRC, LVS, PEX, guard ring, planted faults)
 
 All scripts run from any directory. Each takes `CELL`, needs `PDK_ROOT` (the kit files are used where
-they are installed, never copied) and writes only under `build/`. They exit with code 2 and one line when a tool, the kit or the cell is missing,
+they are installed, never copied) and writes only under `build/`. The kit is the one the specification names
+(`pdk:` at the top of `spec/ceripple.yaml`, or of the file `CERIPPLE_SPEC` points at): `signoff/common.sh` reads it
+and takes the Magic rc, netgen setup and KLayout deck from `$PDK_ROOT/<pdk>/libs.tech/`; a kit that is not under
+`$PDK_ROOT` stops the script with one line (exit 2). They exit with code 2 and one line when a tool, the kit or the cell is missing,
 and with code 1 and the report path when a check fails.
 
 | step | command | output |
 |---|---|---|
 | layout | `bash signoff/layout.sh CELL` | `build/layout/CELL.mag`, `.gds`, `.place.json` (device/ring positions) |
-| DRC | `bash signoff/drc.sh CELL` | `build/signoff/CELL.drc.json` `{cell, errors, magic, klayout, report, klayout_report, seconds}` |
-| LVS | `bash signoff/lvs.sh CELL` | `build/signoff/CELL.lvs.json` `{cell, errors, unique_match, property_errors, report, seconds}` |
-| PEX | `bash signoff/pex.sh CELL` | `build/pex/CELL.pex.spice` (for `VIEW=pex`) |
+| DRC | `bash signoff/drc.sh CELL` | `build/signoff/CELL.drc.json` `{cell, kind, errors, magic, klayout, report, klayout_report, seconds}` + stamp |
+| LVS | `bash signoff/lvs.sh CELL` | `build/signoff/CELL.lvs.json` `{cell, kind, errors, unique_match, property_errors, report, seconds}` + stamp |
+| PEX | `bash signoff/pex.sh CELL` | `build/pex/CELL.pex.spice` (for `VIEW=pex`) and `build/signoff/CELL.pex.json` `{cell, kind, errors, netlist, resistors, capacitors, seconds}` + stamp |
 | guard ring | `python3 layout/check_guard_ring.py CELL [--mag F]` | exit 0 closed / 1 open |
 | faults | `python3 signoff/faults.py missize\|spacing\|noring CELL` | `build/faults/<kind>_CELL/` |
 | tests | `python3 -m pytest -q tests/test_signoff.py` | ~55 s (13 tests) |
+| stale reports | `python3 -m pytest -q tests/test_stale_report.py` | ~15 s (16 tests) |
 
 ## Layout (`layout/CELL.tcl` → `layout/lib.tcl` → `layout/gen.py`)
-`signoff/layout.sh` runs `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/CELL.tcl`.
+`signoff/layout.sh` runs `magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc layout/CELL.tcl` (`$PDK`: the specification's `pdk:`, sky130A).
 The script sources `layout/lib.tcl`, which works in two passes:
 
 1. `layout/netlist.py` reads `netlist/CELL.spice` with `netlist/params.spice`. It evaluates
@@ -70,9 +74,26 @@ The script sources `layout/lib.tcl`, which works in two passes:
      (a cap with both pins on one net), the generator checks that they match the ring it draws (count, size, net), and stops otherwise.
    - Scratch cells are shared by identical devices (same model, finger width, L, nf), so the kit generator runs 16 times for the monitor, not 522.
 
+## Report provenance (`ceripple/provenance.py`)
+Every DRC, LVS and PEX report carries a stamp of what it was made from:
+- `sources_sha`: sha256 over the sorted (relative path, contents) of every file under `layout/` and `netlist/`
+  (and of `CERIPPLE_NETLIST_DIR` when set). A change to any of them makes every report stale.
+- `pdk`: the kit the specification named when the report was made.
+- `checked`: `{name: {path, sha}}` of the files the check read: DRC `mag` and `gds`; LVS `mag` and `schematic`
+  (`netlist/CELL.spice`); PEX `mag` and `pex`, the sha of the extracted netlist `build/pex/CELL.pex.spice` itself.
+  With `DRC_MAG`/`DRC_GDS`/`LVS_MAG` (planted faults) these are the files actually checked.
+
+The files are hashed before the tools read them. Each script deletes its old report as soon as it knows the cell, and writes the new one
+last, so a script that stops early leaves no report. The checker (`ceripple/pybench.py`, rows `drc` and `lvs`) refuses a
+report whose stamp is missing or no longer matches the current files. The reason goes into the row's
+errors (`tt/27: build/signoff/CELL.drc.json was made from other sources than the current layout/ and netlist/ (stale: re-run signoff/drc.sh CELL)`),
+and the row is then an ERROR with no value, never 0 errors. `provenance.pex_stale_reason(CELL)` gives the same for the PEX
+view (missing or stale `build/signoff/CELL.pex.json`). By hand: `python3 -m ceripple.provenance check build/signoff/CELL.drc.json`
+(exit 1 and the reason when stale); `python3 -m ceripple.provenance stamp CELL name=path ...` prints a stamp.
+
 ## DRC (`signoff/drc.sh`)
 Magic `drc style drc(full)`, `drc check`, `drc list count total` on the .mag (list of errors in
-`CELL.magic_drc.txt`). Then KLayout in batch with the kit deck `sky130A_mr.drc`, using `feol=true beol=true
+`CELL.magic_drc.txt`). Then KLayout in batch with the kit deck `<pdk>_mr.drc` (`sky130A_mr.drc`), using `feol=true beol=true
 offgrid=true` and no density check. The count is the number of `<item>` in the lyrdb. `errors` = magic + klayout.
 
 ## LVS (`signoff/lvs.sh`)
@@ -82,7 +103,7 @@ of `netlist/CELL.spice` with every parameter expression evaluated. `netlist/` st
 If the file's subcircuits take parameters (the monitor's `monitor_tg wn= wp=`), netgen cannot pass them down. flatparams then
 writes the cell flat instead: `layout/netlist.py` expands the subcircuits with their parameters, and each device is written with its evaluated W/L/m.
 `CERIPPLE_NETLIST_DIR` (layout and LVS) reads the netlist from another folder. It is used only to try a netlist change in `build/` before it goes into `netlist/`.
-Then `netgen -batch lvs "<layout> CELL" "<schematic> CELL" sky130A_setup.tcl`. `errors` = 0 only if the
+Then `netgen -batch lvs "<layout> CELL" "<schematic> CELL" <pdk>_setup.tcl` (`sky130A_setup.tcl`). `errors` = 0 only if the
 report says the circuits match uniquely and has no property errors. Otherwise it is the number of bad nets and elements (at least 1).
 
 ## PEX (`signoff/pex.sh`)
