@@ -1,4 +1,5 @@
 coldstart handover: store held at 1.2 V, cold-start path idle currents
+*@ cpu: 23 (tt/27: 19.9 and 22.2 CPU-s in two runs; ff/85 16.2, ss/-20 15.9; measured 2026-12-17, 4-9 runs sharing 8 cores)
 *@ cells: coldstart
 * Conditions (from the runner): ISRC photocurrent (A), TRAMP photocurrent ramp (s).
 * The store is an ideal source so that its current is the cell's draw from the store; it is brought
@@ -10,7 +11,16 @@ VST vstore 0 pwl(0 0 50u 1.3 100u 1.2)
 VSS vstore vst_c 0
 .option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-6
 .control
+* the run length is fixed (1 ms)
+* step budget: reference 11566 accepted points (tt/27, ISRC 5 uA, TRAMP 10 us; ff/85 10030, ss/-20 10093; measured 2026-12-17), 1.5x
+let budget = 17349
+stop after 17349
 tran 100n 1m uic
+let npts = length(time)
+if npts >= budget
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+end
 * idle window: 0.5 ms after the store settled at 1.2 V
 meas tran iqst avg i(VSS) from=0.6m to=1m
 meas tran iqin avg i(VIS) from=0.6m to=1m

@@ -1,4 +1,5 @@
 coldstart start-up: solar source into an empty store
+*@ cpu: 1590 (ff/85, TRAMP 10 us: the whole 20 ms window, 1586 CPU-s; measured 2026-12-17, 8-11 runs sharing 8 cores)
 *@ cells: coldstart
 * Conditions (all from the runner): ISRC photocurrent (A), TRAMP photocurrent ramp 0->ISRC (s),
 * CSTORE store capacitance (F), TWIN simulated-time window (s; the row's limit, 20e-3 for the spec row,
@@ -17,8 +18,28 @@ CST vstore 0 {CSTORE}
 .control
 * max step 200 ns: about 1/20 of the clock period expected at tt with 0.8 pF ring nodes; a 20 ms run
 * then takes ~95 s at tt. ff clocks faster and would need a finer step. Window: TWIN from the runner.
+* The run simulates at most TWIN: the budget is counted per simulated ms, the most any run took (the
+* planted fault's ring starts at once and runs fast; healthy runs: tt/27 21340 per ms to 1.02 V at 3.0 ms,
+* ff/85 21028 per ms over the whole 20 ms (420552 points), ss/-20 5317; TRAMP 10 ms: ff/85 15785, tt/27
+* 10345, ss/-20 5207, the fault 8010)
+* step budget: reference 32167 accepted points per simulated ms (128665 in 4 ms: tt/27, TRAMP 10 us, planted fault coldstart_no_native, TWIN 4 ms; measured 2026-12-17), 1.5x
+let budget = ceil(1.5 * 32167 * TWIN/1e-3)
+* $& prints 6 significant digits (1.2E+06 past 999999) and stop after takes digits only: the count is
+* spelled as its thousands and three digits
+let bk = floor(budget/1000)
+let br = budget - 1000*bk
+let b1 = floor(br/100)
+let b2 = floor(br/10) - 10*b1
+let b3 = br - 100*b1 - 10*b2
+stop after $&bk$&b1$&b2$&b3
 stop when v(vstore) > 1.02
 tran 200n $&TWIN 0 200n uic
+* the stop at v(vstore) > 1.02 is intended and ends the run short of the budget; the budget's end is not
+let npts = length(time)
+if npts >= budget
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+end
 meas tran tcs when v(vstore)=1.0 cross=1
 if tcs > 0
   let tcsv = tcs

@@ -1,4 +1,5 @@
 tb_comparator_offset -- input offset (binary search), kickback on 3.3 pF, delay at 1 mV overdrive
+*@ cpu: 432 (ss/-20, VCM 0.9: kf = 50, 431.8 and 401.6 CPU-s in two runs; kf = 1 runs 10-21 CPU-s; measured 2026-12-17, 4-9 runs sharing 8 cores)
 *@ cells: comparator
 * Conditions: VCM (input common mode, V; 0.6 if not given), MCONLY (1: offset only; optional). Seed -> tt_mm etc. (runner).
 * Instance A: inputs from ideal sources (offset search, delay).
@@ -33,13 +34,25 @@ XB VSTORE 0 IBB inpb innb FIREBI doutb comparator
 let vc = 0.6
 let vc = vcm
 alter vcms dc = vc
+* Step budgets: every transient runs at a 3 ns max step, so its accepted points follow its window: the
+* probe's is fixed (1.3 us), the search's (1.3 us) and the last run's (17 us) are stretched by kf. Per
+* decision window the most was 471 points at kf = 1 (ss/-20, tt/27, ff/85, VCM 0.3/0.6/0.9 and 43 mismatch
+* seeds a corner; 462-463 without mismatch) and 21709 in 65 us at kf = 50 (ss/-20, VCM 0.9).
 * one decision per tran (t < 5u so SG = -1, VDS = 0): DOUT at the end tells the sign of d - offset
 * tmax 3 ns: with much longer steps the trapezoidal rule parks the latch on its unstable balance point
 * kf stretches every time: at ss -20 C / VCM 0.9 V the pair has |Vgs| <= 0.3 V and a decision takes
 * ~40 us instead of ~0.5 us; a probe decision at d = 2 mV picks the scale
 let kf = 1
 alter voss dc = 0.002
+* step budget: reference 471 accepted points (one 1.3 us decision at kf = 1, the most of any probe or search decision: ff/85 mismatch seed 1032; measured 2026-12-17), 1.5x
+let budget = 707
+stop after 707
 tran 0.5n 1.3u 0 3n
+let npts = length(time)
+if npts >= budget
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+end
 let op1 = v(xa.outp)
 let on1 = v(xa.outn)
 let slow = min(op1[length(op1)-1], on1[length(on1)-1])
@@ -57,10 +70,20 @@ let lo = -0.012
 let hi = 0.012
 let nund = 0
 let k = 0
+* one budget for the 11 search decisions, per us of window (stop after breakpoints accumulate: the probe's goes first)
+* step budget: reference 362.31 accepted points per us (471 in 1.3 us at kf = 1, ff/85 mismatch seed 1032; kf = 50: 21709 in 65 us, 334.0 per us, ss/-20 VCM 0.9; measured 2026-12-17), 1.5x
+let budget = ceil(1.5 * 362.31 * tw/1e-6)
+delete all
+stop after $&budget
 while k < 11
   let mid = (lo + hi)/2
   alter voss dc = mid
   tran 0.5n $&tw 0 3n
+  let npts = length(time)
+  if npts >= budget
+    let tl = time[npts-1]
+    echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+  end
   let dd = v(douta)
   let dl = dd[length(dd)-1]
   let op1 = v(xa.outp)
@@ -101,7 +124,17 @@ let t12 = 12e-6*kf
 let t55 = 5.5e-6*kf
 let tend = 17e-6*kf
 alter @vsg[pwl] = [ 0 -1 $&t5 -1 $&t5b 1 $&t11 1 $&t11b -1 ]
+* step budget: reference 338.71 accepted points per us (5758 in 17 us at kf = 1, tt/27 and ff/85 VCM 0.9; kf = 50: 283424 in 850 us, 333.4 per us, ss/-20 VCM 0.9; measured 2026-12-17), 1.5x
+let budget = ceil(1.5 * 338.71 * tend/1e-6)
+* the search's budget goes first
+delete all
+stop after $&budget
 tran 0.2n $&tend 0 3n
+let npts = length(time)
+if npts >= budget
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+end
 meas tran tdr trig v(fire) val=0.6 rise=2 targ v(douta) val=0.6 rise=1 td=$&t6
 meas tran tdf trig v(fire) val=0.6 rise=3 targ v(douta) val=0.6 fall=1 td=$&t12
 let dly = max(tdr, tdf)

@@ -1,4 +1,5 @@
 tb_comparator_power -- average VSTORE power at one decision per ms, the current between decisions, readback
+*@ cpu: 56 (ss/-20: 51.1 and 55.1 CPU-s in two runs; tt/27 48.5, ff/85 50.4; measured 2026-12-17, 4-9 runs sharing 8 cores)
 *@ cells: comparator
 * Conditions: VCM (input common mode, V; 0.6 if not given).
 * IBIAS_CMP is fed from its own rail VDDB, so i(VDD) is the cell's own current only. The source models
@@ -105,7 +106,16 @@ RBK bk 0 1meg
 let vc = 0.6
 let vc = vcm
 alter vcms dc = vc
+* the run length is fixed (5.05 ms, max step 50 ns, 2 ns breakpoint trains after each FIRE)
+* step budget: reference 123178 accepted points (tt/27; ff/85 123149, ss/-20 123085; measured 2026-12-17), 1.5x
+let budget = 184767
+stop after 184767
 tran 1n 5.05m 0 50n
+let npts = length(time)
+if npts >= budget
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+end
 * five whole periods, each with one decision at its start + 0.1 ms
 meas tran iavg avg i(vdd) from=50u to=5.05m
 meas tran ist avg i(vdd) from=0.3m to=0.95m

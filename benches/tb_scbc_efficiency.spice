@@ -1,4 +1,5 @@
 scbc efficiency: solar model -> scbc -> ideal 1.2 V store, steady state at ISRC, FSW, CODE
+*@ cpu: 42 (ss/-20, ISRC 10 uA, FSW 375 kHz, CODE 7: 41.4 and 38.1 CPU-s in two runs; the full grid 25-41 CPU-s; measured 2026-12-17, 4-9 runs sharing 8 cores)
 *@ cells: scbc
 * conditions: ISRC (A, photocurrent), FSW (Hz), CODE (0..15 switch width code)
 * the solar model (subckt solar P N iph tramp) comes from tests/cases/solar.spice, which the runner
@@ -53,12 +54,25 @@ let nmeas = 15
 let tstop = ncyc*per
 let tstep = per/50
 let tmax = per/30
+* the run is ncyc converter cycles whatever FSW is: the budget is counted per cycle (the dc sweeps above
+* run before any stop after). The most per cycle over the rows' grid (ISRC 1-40 uA, KF 0.7/1/1.4, KC
+* 0.5/1/2, tt/27, ss/-20, ff/85: 4031-4973 points) and the sizing search's verify points (FSW 89 kHz -
+* 1.585 MHz, CODE 1-4, its own switch widths: 3919-4219)
+* step budget: reference 124.33 accepted points per cycle (4973 in 40 cycles at ss/-20, ISRC 10 uA, KF 0.7, KC 2: FSW 262.5 kHz, CODE 14; measured 2026-12-17), 1.5x
+let budget = ceil(1.5 * 124.33 * ncyc)
+stop after $&budget
 tran $&tstep $&tstop 0 $&tmax
 * the lets above live in the dc plot: set them again in the tran plot
 let per = 1/FSW
 let ncyc = 40
 let nmeas = 15
 let tstop = ncyc*per
+let budget = ceil(1.5 * 124.33 * ncyc)
+let npts = length(time)
+if npts >= budget
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+end
 let tstart = (ncyc-nmeas)*per
 let pmpp = $pmppv
 let pin_t = v(vin)*i(vmeas)

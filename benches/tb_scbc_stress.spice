@@ -1,4 +1,5 @@
 scbc stress: max voltage across any terminal pair of every switch device over one steady period
+*@ cpu: 38 (ff/-20: 30.7 and 37.7 CPU-s in two runs; tt/27 26.7, ss/85 28.4; measured 2026-12-17, 4-9 runs sharing 8 cores)
 *@ cells: scbc
 * conditions: ISRC (40u), FSW (Hz), CODE (15)
 * the solar model (subckt solar P N iph tramp) comes from tests/cases/solar.spice, which the runner
@@ -37,7 +38,16 @@ let ncyc = 40
 let tstop = ncyc*per
 let tstep = per/50
 let tmax = per/30
+* the run is ncyc converter cycles whatever FSW is: the budget is counted per cycle
+* step budget: reference 115.03 accepted points per cycle (4601 in 40 cycles at ff/-20, ISRC 40 uA, FSW 1.5 MHz, CODE 15; tt/27 4487, ss/85 4449; measured 2026-12-17), 1.5x
+let budget = ceil(1.5 * 115.03 * ncyc)
+stop after $&budget
 tran $&tstep $&tstop 0 $&tmax
+let npts = length(time)
+if npts >= budget
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+end
 * window = the last full period
 let tlast = tstop - per
 let win = time ge tlast

@@ -44,7 +44,9 @@ METRIC_RE = re.compile(r"^METRIC\s+(\S+)\s+(\S+)\s*$", re.M)
 FAIL_PATTERNS = ("timestep too small", "no convergence", "singular matrix",
                  "Error on line", "could not find a valid modelname",
                  "unknown subckt", "Unknown subckt", "doAnalyses: TRAN:  Timestep",
-                 "simulation(s) aborted", "fatal error")
+                 "simulation(s) aborted", "fatal error",
+                 # a `stop after` count ngspice cannot parse (e.g. 1.2E+06 from $&) sets no step budget
+                 "Syntax error parsing breakpoint")
 
 
 SPICEINIT = "set num_threads=1\n"

@@ -141,6 +141,15 @@ def test_step_budget(tmp_path):
         spice.run(spice.Job(bench=b))
 
 
+def test_a_budget_ngspice_cannot_read_is_an_error(tmp_path):
+    # $& prints two million as 2E+06, which `stop after` cannot parse: ngspice then runs with no budget
+    b = tmp_path / "tb_budget_unread.spice"
+    b.write_text(f"unread\n*@ cpu: 1\n{RC}.control\nlet b = 2000000\nstop after $&b\ntran 1n 2u 0 1n\n"
+                 "echo METRIC x 1\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="Syntax error parsing breakpoint"):
+        spice.run(spice.Job(bench=b))
+
+
 @pytest.mark.parametrize("control, match", [
     ("tran 1n 2u\necho METRIC x 1\n", "transient without a step budget"),
     ("tran 1n 2u\nstop after 10\necho METRIC x 1\n", "transient without a step budget"),
