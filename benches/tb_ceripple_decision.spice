@@ -1,4 +1,5 @@
 ceripple decision: monitor + comparator pick the better of two converter settings DELTA apart in power
+*@ cpu: 9000 (tt/27 40 uA, the whole 59-cycle run and the decision: 4744 CPU-s; ss/-20 and ff/85 not finished, about 1.8x as the transfer bench; measured 2026-12-17, loaded 8 cores)
 *@ cells: monitor comparator
 * Conditions: ISRC (A), FSW (the converter clock at ISRC, spec rule), ORDER (0: the better setting first, on C_INT1; 1: the worse first), DELTA
 * (target power difference), KB (setting B's switch-resistance factor, from ceripple.decision for
@@ -132,7 +133,11 @@ VDDC vddc 0 0
 XCMP vddc 0 ibc cinp cinn fire dout comparator
 
 .control
-option interp
+* step budgets: reference 3300 accepted points per converter cycle of the integration transient (taken from the transfer bench's ff/85 40 uA count, the same monitor and stand-in; here tt/27 1 uA 1810 a cycle over 10 cycles, tt/27 40 uA ~1300 a cycle from the whole run's 87440 points,
+* measured 2026-12-17), 1.5x, over its ncyc = TB_TE*TB_FB cycles (59 at D = 8); ss/-20 and ff/85 not finished: their budget may trip there (the rows are on the list, not run in CI).
+* No `option interp`: under it ngspice counts `stop after` in interpolated output points (a bound on
+* simulated time, not on steps); each transient keeps its accepted points and `linearize` then puts the
+* vectors on the same tstep grid the interpolation gave.
 setseed $&TB_SEED
 let prev = 0
 let k = 0
@@ -148,7 +153,17 @@ while k < ncyc
 end
 alter @vnz[pwl] = [ $pw ]
 let tmax = 0.05/TB_FB
+let budget = ceil(1.5*3300*TB_TE*TB_FB)
+stop after $&budget
 tran $&tmax $&TB_TE
+let npts = length(time)
+if npts >= budget
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+  quit
+end
+unlet npts
+linearize
 * Sequencing check over the NC cycles from T_S (as in tb_monitor_cds), all settings and the hold: divider stage 0 toggles every
 * cycle and qt every D/2 cycles; a figure integrated on a broken sequence is not a measurement.
 let nerr = 0
@@ -197,7 +212,18 @@ alter vcp dc = vcp
 alter vcn dc = vcn
 alter vddc dc = 1.2
 alter @vfire[pulse] = [ 0 1.2 5u 10n 10n 40u 1 ]
+* the decision transient's own budget (fixed length): 12000 accepted points (at least 10000 steps of 5 ns in 50 us; the rest of tt/27 40 uA's 87440 points after 59 cycles of ~1300), 1.5x
+delete all
+stop after 18000
 tran 10n 50u 0 5n
+let npts = length(time)
+if npts >= 18000
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+  quit
+end
+unlet npts
+linearize
 meas tran vd find v(dout) at=49u
 let nerr = $seq_s
 let v1 = $v1_s

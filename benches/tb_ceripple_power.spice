@@ -1,4 +1,5 @@
 ceripple power: monitor + comparator average power at 1.2 V while tracking, on the real converter
+*@ cpu: 30000 (tt/27 40 uA, 280 cycles at D = 256: extrapolated from 10 cycles, 1080 CPU-s, plus the FIRE train; ff/85 0.93x, ss/-20 0.85x over 6; 2026-12-17, loaded 8 cores)
 *@ cells: scbc monitor comparator
 * conditions: ISRC (A), FSW (Hz), CODE (width code). The converter runs from the solar model into an
 * ideal 1.2 V store (Vsto); the monitor and comparator are supplied by their own ideal 1.2 V source (Vmon)
@@ -56,14 +57,34 @@ Rbk bk 0 1meg
 .ic v(VIN)={vc_est} v(FLY1T)={vc_est} v(FLY1B)=0 v(x1.t2)={vc_est} v(x1.b2)=0 v(x1.t3)={vc_est} v(x1.b3)=0 v(x1.h)={vc_est} v(x1.vhi)={vc_est+1.1}
 
 .control
+* step budget: reference 3510 accepted points per converter cycle (ff/85 40 uA, mean of cycles 1-5; tt/27
+* 40 uA 3319 (10 uA 3288, 1 uA 2780), ss/-20 40 uA 3279; cycle 0 ~2000) plus 11500 for the 2 ns breakpoint
+* train after FIRE (tt/27: 1 uA ~10800 more, 40 uA 8721; x1.06 ff/tt), 1.5x, over the run's
+* nset + D cycles (280 at D = 256). Extrapolated from 6-10 cycles (measured 2026-12-17): the whole run did
+* not finish in 5000 s.
 let per = 1/FSW
 let dcyc = 2^DIV_LOG2
 let nset = 24
+let budget = ceil(1.5*(3510*(nset + dcyc) + 11500))
+* $& prints 6 significant digits (1.49145E+06 past 999999, which stop after cannot parse): the count is
+* spelled as its thousands and its last three digits
+let bk = floor(budget/1000)
+let br = budget - 1000*bk
+let b1 = floor(br/100)
+let b2 = floor(br/10) - 10*b1
+let b3 = br - 100*b1 - 10*b2
+stop after $&bk$&b1$&b2$&b3
 let tstart = nset*per
 let tstop = (nset + dcyc)*per
 let tmax = per/30
 let tstep = per/50
 tran $&tstep $&tstop 0 $&tmax
+let npts = length(time)
+if npts >= budget
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+  quit
+end
 let per = 1/FSW
 let dcyc = 2^DIV_LOG2
 let tstart = 24*per

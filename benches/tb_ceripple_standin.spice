@@ -1,4 +1,5 @@
 ceripple stand-in converter alone: delivered power against the switch-resistance setting (decision calibration)
+*@ cpu: 14 (3 uA, KS = 31.6: 13.9 CPU-s; 6-14 over the calibration grid, 4 currents x 34 KS at tt/27; measured 2026-12-17 on a loaded 8-core machine)
 * The bench-only 1:4 stand-in of tb_ceripple_decision / tb_monitor_transfer (same caps, same time
 * scaling, same smooth switch law), with every switch resistance scaled by KS. ceripple.decision
 * bisects KS for the second setting of the 3 % decision (power (1 - DELTA) x the first). It has no
@@ -35,8 +36,18 @@ VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_
 * so the calibrated B setting sat 10.7 % below A instead of 3 % (docs/cells/ceripple.md).
 .option chgtol=1e-18 abstol=1e-12 reltol=1e-4
 .control
+* step budget: reference 3110 accepted points (3 uA, KS = 1, the most over the calibration grid of
+* ceripple.decision: ISRC 1, 3, 10, 40 uA x KS 1 .. 2000, 2631-3110; no chip device, so no corner
+* changes it; measured 2026-12-17), 1.5x
+stop after 4665
 * 20 cycles to settle (V_IN time constant <= 5 cycles at 1 uA), 20 cycles averaged
 tran 5u 4m uic
+let npts = length(time)
+if npts >= 4665
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+  quit
+end
 meas tran ist avg i(vst) from=2m to=4m
 meas tran vinav avg v(vin) from=2m to=4m
 let pdel = 1.2*ist

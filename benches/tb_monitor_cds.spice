@@ -1,4 +1,5 @@
 monitor CDS: residual input-referred offset with a planted amplifier offset VOS (plant: ota_offset)
+*@ cpu: 1800 (ss/-20 full form, 2 x 33 cycles: extrapolated from tt/27 CI form, 984-1029 CPU-s for 2 x 21 cycles, and ss/tt 1.10 over 13 cycles; measured 2026-12-17, loaded 8 cores)
 *@ cells: monitor
 * Conditions: VOS (the planted offset; the runner derives the netlist with `VOS ninv_os ninv {VOS}`),
 * NMEAS (measurements integrated from reset; full form 2, CI form 1) and NRESET (converter cycles under
@@ -92,7 +93,13 @@ VSEL sel 0 0
 XMON vdd 0 ibias ph1 ph2 f1t f1b rst sel hold vint1 vint2 monitor
 
 .control
-option interp
+* step budget: reference 1510 accepted points per converter cycle of one transient (ss/-20: tt/27 CI-form
+* runs 31055-31187 points in 21 cycles, 1485 a cycle, x1.017 ss/tt over the first 13 cycles; ff/85 0.96x;
+* measured 2026-12-17), 1.5x. One transient is TB_TE*TB_FB = NRESET + D/2 + 1 + NMEAS*D + 4 cycles (CI form 21,
+* full form 33). Both transients of a run get it; `reset` drops `stop after`, so it is set after each.
+* No `option interp`: under it ngspice counts `stop after` in interpolated output points (a bound on
+* simulated time, not on steps); the transient keeps its accepted points and `linearize` then puts the
+* vectors on the same tstep grid the interpolation gave.
 * NMEAS and NRESET set the instants of every window below: a fraction would misplace them
 let cfgok = (TB_N ge 1) & (TB_N eq floor(TB_N)) & (TB_NR ge 1) & (TB_NR eq floor(TB_NR))
 if cfgok eq 0
@@ -100,6 +107,7 @@ if cfgok eq 0
   quit
 end
 let tmax = 0.05/TB_FB
+let budget = ceil(1.5*1510*TB_TE*TB_FB)
 * the two runs: VOS as given, then VOS = 0; vectors live in their plot, so the figures carried from
 * one run to the next are kept as strings. With VOS = 0 the two are one run: it is run once (residual 0;
 * the gain alone is measured, as the planted C_S fault needs)
@@ -114,7 +122,16 @@ end
 foreach vos $vlist
   alterparam VOS = $vos
   reset
+  stop after $&budget
   tran $&tmax $&TB_TE
+  let npts = length(time)
+  if npts >= budget
+    let tl = time[npts-1]
+    echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+    quit
+  end
+  unlet npts
+  linearize
   * Sequencing check over the N*D cycles from TB_T0: divider stage 0 toggles every cycle and qt
   * every D/2 cycles (2N times). ngspice 45 has been seen to jump the static flops to their other
   * state on long steps across clock edges (docs/cells/monitor.md): a figure integrated on a broken sequence is

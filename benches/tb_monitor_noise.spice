@@ -1,4 +1,5 @@
 monitor noise: OTA input-referred noise at its operating point, and kT/C of C_SAMPLE / C_INT
+*@ cpu: 12 (tt/27: 11.8 CPU-s; ss/-20 11.1, ff/85 10.7; op, noise and ac only, no transient; measured 2026-12-17 on a loaded 8-core machine)
 *@ cells: monitor
 * The OTA and its bias exactly as instanced in `monitor` (monitor_bias, monitor_ota), in unity
 * feedback at VR (its integrating-phase DC operating point). Band: 1 Hz .. 100 kHz (above the

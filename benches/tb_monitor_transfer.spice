@@ -1,4 +1,5 @@
 monitor transfer: integrator output vs power delivered to the store (stand-in 1:4 converter)
+*@ cpu: 14000 (ss/-20 40 uA, 33 cycles: its 10-cycle run passed 3900 CPU-s unfinished; ff/85 40 uA 2518 CPU-s in 10 cycles, tt/27 1 uA 348; measured 2026-12-17, loaded 8 cores)
 *@ cells: monitor
 * Condition: ISRC (solar photocurrent). Meant to run with the short-divider derivation monitor_d8
 * (docs/cells/monitor.md); D is read from DIV_LOG2, so it also runs (slowly) on the real netlist.
@@ -94,9 +95,23 @@ VSEL sel 0 0
 XMON vdd 0 ibias ph1 ph2 f1t f1b rst sel hold vint1 vint2 monitor
 
 .control
-option interp
+* step budget: reference 3273 accepted points per converter cycle (ff/85 40 uA over 10 cycles, 32729 points; tt/27 1 uA 1815 a cycle; ss/-20 not finished in 10 cycles, measured 2026-12-17), 1.5x;
+* the transient is TB_TE*TB_FB = TB_NR + D/2 + 1 + TB_N*D + 4 cycles (33 at D = 8). The ss/-20 count is unknown: its budget may trip there (the row is on the list, not run in CI).
+* No `option interp`: under it ngspice counts `stop after` in interpolated output points (a bound on
+* simulated time, not on steps); the transient keeps its accepted points and `linearize` then puts the
+* vectors on the same tstep grid the interpolation gave.
+let budget = ceil(1.5*3273*TB_TE*TB_FB)
+stop after $&budget
 let tmax = 0.05/TB_FB
 tran $&tmax $&TB_TE
+let npts = length(time)
+if npts >= budget
+  let tl = time[npts-1]
+  echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
+  quit
+end
+unlet npts
+linearize
 * Sequencing check over the NC cycles from T_S (as in tb_monitor_cds): divider stage 0 toggles every
 * cycle and qt every D/2 cycles; a figure integrated on a broken sequence is not a measurement.
 let nerr = 0

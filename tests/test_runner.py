@@ -232,3 +232,22 @@ def test_plant_is_derived_in_the_runs_own_folder(tmp_path):
     # a derivation that does not apply is an error naming the run, never a run on the real netlist
     with pytest.raises(spice.SpiceError, match="unknown derivation 'nope'"):
         spice.run(spice.Job(bench=b, plant="nope"))
+
+
+BENCHES = sorted((spice.ROOT / "benches").glob("tb_*.spice")) + sorted(CASES.glob("tb_*.spice"))
+
+
+@pytest.mark.parametrize("bench", BENCHES, ids=lambda b: b.name)
+def test_every_bench_has_its_reference_cpu_and_a_step_budget_for_each_transient(bench):
+    # the runner refuses a transient without `stop after` at run time; this holds every bench to it
+    # before any runs, with the reference counts written beside the budgets and no placeholder left
+    text = bench.read_text()
+    assert spice.bench_cpu(bench, text) > 0
+    cpu_line = next(l for l in text.splitlines() if l.startswith("*@ cpu:"))
+    assert "(" in cpu_line and "PROVISIONAL" not in cpu_line and "@" not in cpu_line[7:], cpu_line
+    spice.check_step_budget(bench, text)
+    ctl = spice.control_lines(text)
+    if any(l.lower().startswith("tran ") for l in ctl):
+        assert "step budget" in text and "reference" in text, "no reference count beside the budget"
+        assert "INVALID step budget exhausted" in text, "the bench does not say where a budget ran out"
+    assert "@R" not in text and "@B" not in text and "@EXTRA@" not in text, "placeholder left in the bench"
