@@ -58,7 +58,9 @@ STEP = || { st=$$?; echo "make: step failed (exit $$st): $(1)" >&2; [ $$rc -ne 0
 
 signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX, planted faults, full check, datasheet
 	@rc=0; \
+	rm -rf build/evidence; \
 	$(PY) -m ceripple.sizing --out build/sizing/params.spice --docs build/sizing $(call STEP,sizing search); \
+	$(PY) -m pytest -q tests/test_signoff.py $(call STEP,layout faults and sign-off tests); \
 	rm -f build/signoff/*.json; \
 	for c in $(SIGNOFF_CELLS); do \
 	  bash signoff/layout.sh $$c $(call STEP,layout $$c); \
@@ -75,6 +77,7 @@ signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX,
 
 test: install ## CI: unit and sign-off tests, short-form benches at every corner, planted faults, checker, unmet list
 	@rc=0; \
+	rm -rf build/evidence; \
 	$(PY) -m pytest -q tests --ignore=tests/test_planted.py $(call STEP,unit and sign-off tests); \
 	$(PY) -m ceripple sim --form short --view schematic $(call STEP,sim short); \
 	$(PY) -m pytest -q tests/test_planted.py $(call STEP,planted faults); \
@@ -87,8 +90,8 @@ test: install ## CI: unit and sign-off tests, short-form benches at every corner
 release: ## tag a release: refused while spec/unmet.yaml holds a row or the full check fails
 	$(PY) -m ceripple release
 
-refs: ## copy the reference documents into docs/references (by command, unchanged)
-	mkdir -p docs/references && cp ../shared/references/0*.txt ../shared/references/INDEX.md docs/references/
+refs: ## copy the reference documents into build/references (by command, unchanged; git-ignored)
+	mkdir -p build/references && cp ../shared/references/*.txt ../shared/references/INDEX.md build/references/
 
 clean: ## remove build/
 	rm -rf build

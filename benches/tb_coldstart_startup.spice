@@ -1,16 +1,19 @@
-coldstart start-up: solar source into an empty store
+coldstart start-up: a source held at 0.30 V into an empty store
 *@ cpu: 1590 (ff/85, TRAMP 10 us: the whole 20 ms window, 1586 CPU-s; measured 2026-12-17, 8-11 runs sharing 8 cores)
 *@ cells: coldstart
-* Conditions (all from the runner): ISRC photocurrent (A), TRAMP photocurrent ramp 0->ISRC (s),
-* CSTORE store capacitance (F), TWIN simulated-time window (s; the row's limit, 20e-3 for the spec row,
-* shorter for a planted-fault check): coldstart_time = 1 when 1.0 V is not reached within TWIN.
-* TWIN is a run condition only: this bench defines no .param/.csparam TWIN. It bounds simulated time,
-* never wall time.
-XSOL vin 0 solar iph={ISRC} tramp={TRAMP}
+* Conditions (all from the runner): VIN the source voltage (V; the specification's "from 0.3 V"), TRAMP
+* the source's ramp 0 -> VIN (s; the fast and slow light ramps), CSTORE store capacitance (F), TWIN
+* simulated-time window (s; the row's limit, 20e-3 for the spec row, shorter for the CI form and a
+* planted-fault check: a shorter window can only read "not reached", never pass sooner):
+* coldstart_time = 1 when 1.0 V is not reached within TWIN. TWIN is a run condition only: this bench
+* defines no .param/.csparam TWIN. It bounds simulated time, never wall time.
+* The source is held at VIN by an ideal bench source: a solar cell at a light where it sits near 0.40 V
+* would start the cell from an easier input than the specification's.
+VSRC vin 0 PWL(0 0 {TRAMP} {VIN})
 VIS vin vin_c 0
 XCS vin_c vstore 0 csdone coldstart
 CST vstore 0 {CSTORE}
-.ic v(vstore)=0 v(vin)=0
+.ic v(vstore)=0
 * method=trap: with Gear and long steps the ring's unstable start-up equilibrium is integrated as
 * stable (BDF damps growing modes when h*lambda is large), so a ring that starts in trap and in
 * reality (noise) sat still at ff 85 in Gear with a 100-200 ns step.

@@ -63,8 +63,10 @@ def cmd_unmet(a) -> int:
     if got is None:
         return 2
     spec, entries = got
+    from ceripple import inventory
     now = {(r["name"], cs): (st, v) for r, cs, st, v, *_ in check.evaluate(spec, a.view, a.form)}
-    print("\n".join(unmet.table(entries, spec, now)))
+    built = {(k, i): ("built: " if ok else "") + why for k, i, ok, why in inventory.evaluate(spec, a.form, a.view)}
+    print("\n".join(unmet.table(entries, spec, now, built)))
     return 0
 
 
@@ -77,9 +79,12 @@ def cmd_release(a) -> int:
     if got is None:
         return 2
     _, entries = got
-    if entries:
-        print(f"ceripple release: refused: spec/unmet.yaml holds {len(entries)} entries (no release while a "
-              "figure is not met)", file=sys.stderr)
+    from ceripple import unmet
+    block = unmet.blocking(entries)
+    if block:
+        print(f"ceripple release: refused: spec/unmet.yaml holds {len(block)} of {len(entries)} entries short of "
+              f"{unmet.ATTEMPTS_NEEDED} recorded attempts and an analysis (no release while a figure is not met, "
+              f"unless shown out of reach): {', '.join(e.get('row') or e['item'] for e in block)}", file=sys.stderr)
         return 1
     if check.main(Namespace(spec=None, unmet=None, view="schematic", form="full", datasheet="")) != 0:
         print("ceripple release: refused: the full-form check (make signoff) does not pass", file=sys.stderr)

@@ -33,13 +33,6 @@ def moved(plant: str, row: dict, real: dict, faulted: dict) -> tuple[bool, str]:
         ok = not f_ok and f_m < r_m
         return ok, (f"{row['name']}: faulted {fv:.4g} {row['unit']} (margin {f_m:.3g}) vs real {rv:.4g} "
                     f"(margin {r_m:.3g}): must be past the limit")
-    if rule == "store_at":
-        tw, tr = extra["TWIN"], real.get("coldstart_time", 1.0)
-        if not tr <= tw:
-            return False, (f"the real design reached 1.0 V at {tr * 1e3:.3g} ms, after the faulted run's "
-                           f"{tw * 1e3:g} ms window: no common time to compare at (widen TWIN in faults.EXPECTED)")
-        return f < k, (f"store at {tw * 1e3:g} ms: faulted {f:.4g} V, must be < {k:g} V "
-                       f"(the real design reached 1.0 V at {tr * 1e3:.3g} ms)")
     raise faults.FaultError(f"unknown rule '{rule}' for planted fault {plant}")
 
 

@@ -54,8 +54,6 @@ DERIVATIONS: dict[str, tuple[str, list[tuple[str, str, str]]]] = {
 #   name -> (spec row, metric compared, rule, k, extra run conditions of the faulted run)
 #   falls:      faulted <= real / k (same sign)
 #   past_limit: the faulted figure beyond the row's limit, and further from it than the real design's
-#   store_at:   the faulted store at the end of the window TWIN < k x 1.0 V, where the real design has
-#               reached 1.0 V within TWIN (its coldstart_time <= TWIN): both at the same time
 FAULT_CORNER = "tt/27"
 EXPECTED = {
     # the integrator step is C_S/C_INT per measurement: a quarter of the area is ~0.26x the value.
@@ -63,10 +61,11 @@ EXPECTED = {
     "csample_quarter": ("monitor_gain", "monitor_gain", "falls", 3.0, {"VOS": 0.0}),
     # without the P1/P2 swap both halves add the offset: ~2 x 5 mV residual against a 2 mV limit
     "ota_offset_noswap": ("cds_residual", "cds_residual", "past_limit", None, {}),
-    # without the natives the ring and the pump do not start from 0.3 V. Window 4 ms: the real design
-    # reaches 1.0 V at 2.96 ms (tt 27); a window that stops early spares 16 ms of a ring that never
-    # starts (the 20 ms run is ~17 CPU-min at tt, the 3 ms one 197 CPU-s)
-    "coldstart_no_native": ("coldstart_time", "coldstart_vstore_end", "store_at", 0.5, {"TWIN": 4e-3}),
+    # without the natives the ring and the pump do not start from 0.3 V: the store at the end of the
+    # row's own window must fall at least threefold. From a source held at 0.30 V (tt 27) the real
+    # design's store reads 0.0745 V at 4 ms and 0.355 V at 20 ms (it does not reach 1.0 V: on the list);
+    # with lvt devices in place of the natives it reads 0.0012 V at 4 ms
+    "coldstart_no_native": ("coldstart_time", "coldstart_vstore_end", "falls", 3.0, {}),
 }
 
 

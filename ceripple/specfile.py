@@ -16,6 +16,10 @@ RETIRED = {"short_corners": "every row runs at every corner in both forms; what 
                       "backstop (the bench's *@ cpu: line), never by wall-clock seconds"}
 
 
+INVENTORY_KINDS = ("view", "bench", "fault", "feature")
+VIEW_NAMES = ("schematic", "layout", "drc", "lvs", "pex")
+
+
 class SpecError(ValueError):
     pass
 
@@ -51,7 +55,7 @@ def load(path: str | Path | None = None) -> dict:
 def validate(spec: dict, path="spec") -> None:
     if not isinstance(spec, dict):
         raise SpecError(f"{path}: top level must be a mapping")
-    for key in ("pdk", "pins", "parameters", "cells"):
+    for key in ("pdk", "pins", "parameters", "cells", "inventory"):
         if key not in spec:
             raise SpecError(f"{path}: missing '{key}' section")
     if not isinstance(spec["pdk"], str) or not spec["pdk"]:
@@ -59,6 +63,7 @@ def validate(spec: dict, path="spec") -> None:
     tlim = _temperature_bounds(spec, path)
     if not isinstance(spec["cells"], list) or not all(isinstance(c, str) for c in spec["cells"]):
         raise SpecError(f"{path}: cells must be a list of cell names")
+    _validate_inventory(spec, path)
     seen = set()
     for i, row in enumerate(spec["parameters"]):
         where = f"{path}: parameter #{i + 1} ({row.get('name', '?') if isinstance(row, dict) else row})"
@@ -77,15 +82,19 @@ def validate(spec: dict, path="spec") -> None:
         if row["cell"] not in spec["cells"]:
             raise SpecError(f"{where}: cell '{row['cell']}' not in cells:")
         lim = row["spec"]
-        if not isinstance(lim, dict) or not set(lim) & {"minimum", "maximum"} or set(lim) - {"minimum", "maximum", "typical"}:
-            raise SpecError(f"{where}: spec must give minimum and/or maximum")
+        if not isinstance(lim, dict) or not set(lim) & {"minimum", "maximum"} or \
+                set(lim) - {"minimum", "maximum", "typical", "strict"}:
+            raise SpecError(f"{where}: spec must give minimum and/or maximum (and strict: true where equal fails)")
         for k, v in lim.items():
-            if not isinstance(v, (int, float)) or isinstance(v, bool):
+            if k == "strict":
+                if not isinstance(v, bool):
+                    raise SpecError(f"{where}: spec strict must be true or false")
+            elif not isinstance(v, (int, float)) or isinstance(v, bool):
                 raise SpecError(f"{where}: spec {k} '{v}' is not a number")
-        if "brief" not in row:
-            raise SpecError(f"{where}: missing 'brief' (null for an added row)")
-        if row["brief"] is None and not row.get("added"):
-            raise SpecError(f"{where}: a row without a brief figure must be marked added: true")
+        if "required" not in row:
+            raise SpecError(f"{where}: missing 'required' (null for an added row)")
+        if row["required"] is None and not row.get("added"):
+            raise SpecError(f"{where}: a row without a required figure must be marked added: true")
         for c in row["corners"]:
             _, temp = parse_corner(c)
             if tlim and not tlim[0] <= temp <= tlim[1]:
@@ -106,6 +115,40 @@ def validate(spec: dict, path="spec") -> None:
                     raise SpecError(f"{where}: {sec} {k} has a value that is not a number: {vals}")
 
 
+def _validate_inventory(spec: dict, path) -> None:
+    inv = spec["inventory"]
+    if not isinstance(inv, dict) or set(inv) != {"views", "benches", "faults", "features"}:
+        raise SpecError(f"{path}: inventory must give exactly views, benches, faults and features")
+    views = inv["views"]
+    if not isinstance(views, dict):
+        raise SpecError(f"{path}: inventory views must map each cell to its views")
+    for cell, vs in views.items():
+        if cell not in spec["cells"]:
+            raise SpecError(f"{path}: inventory views: '{cell}' is not one of cells:")
+        if not isinstance(vs, list) or any(v not in VIEW_NAMES for v in vs):
+            raise SpecError(f"{path}: inventory views of {cell}: each one of {', '.join(VIEW_NAMES)}")
+    need = {"benches": {"name", "what"}, "faults": {"name", "check", "what"}, "features": {"name", "row", "what"}}
+    for sec, keys in need.items():
+        if not isinstance(inv[sec], list):
+            raise SpecError(f"{path}: inventory {sec} must be a list")
+        names = set()
+        for it in inv[sec]:
+            if not isinstance(it, dict) or set(it) != keys:
+                raise SpecError(f"{path}: inventory {sec}: each item gives exactly {', '.join(sorted(keys))}: {it}")
+            if it["name"] in names:
+                raise SpecError(f"{path}: inventory {sec}: '{it['name']}' twice")
+            names.add(it["name"])
+
+
+def inventory_items(spec: dict) -> dict[str, list[str]]:
+    """{kind: [item names]} of the spec's inventory (views as '<cell>/<view>')."""
+    inv = spec["inventory"]
+    return {"view": [f"{c}/{v}" for c, vs in inv["views"].items() for v in vs],
+            "bench": [b["name"] for b in inv["benches"]],
+            "fault": [f["name"] for f in inv["faults"]],
+            "feature": [f["name"] for f in inv["features"]]}
+
+
 def _temperature_bounds(spec: dict, path) -> tuple[float, float] | None:
     """(minimum, maximum) of default_conditions.temperature, which bounds every corner's temperature."""
     t = (spec.get("default_conditions") or {}).get("temperature")
@@ -118,7 +161,8 @@ def _temperature_bounds(spec: dict, path) -> tuple[float, float] | None:
 
 
 def limit_check(row: dict, value: float) -> tuple[bool, float]:
-    """(pass, margin) in the row's unit; margin > 0 means inside the limit."""
+    """(pass, margin) in the row's unit; margin > 0 means inside the limit. At the limit itself a row
+    passes, unless its spec says strict: true (the requirement reads "<" or ">": equal fails)."""
     lim = row["spec"]
     margins = []
     if "maximum" in lim:
@@ -126,7 +170,7 @@ def limit_check(row: dict, value: float) -> tuple[bool, float]:
     if "minimum" in lim:
         margins.append(value - lim["minimum"])
     m = min(margins)
-    return m >= 0, m
+    return (m > 0 if lim.get("strict") else m >= 0), m
 
 
 def worst_is_max(row: dict) -> bool:

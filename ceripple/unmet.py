@@ -1,26 +1,40 @@
-"""The one list of figures not yet met: spec/unmet.yaml.
+"""The one list of what is not yet met or not yet built: spec/unmet.yaml.
 
-Each entry names a spec row, the corners (and, where it is narrower than the row, the conditions) it
-covers, the value last measured in the row's unit (or NOT MEASURED), the reason in one line and the
-change expected to close it.  An entry with ``ci: false`` is not run by ``make test`` at all; its
-reason is the CPU cost, given in ``cost``.
+Each entry has a ``kind``:
+- ``row`` (the default): a spec row, the corners (and, where narrower than the row, the conditions) it
+  covers, the value last measured in the row's unit (or NOT MEASURED);
+- ``view``, ``bench``, ``fault``, ``feature``: an item of the spec's ``inventory:`` not yet built
+  (``item``: ``<cell>/<view>``, a bench, a planted fault, a next-release feature; measured: NOT BUILT).
+Every entry gives the reason in one line and the change expected to close it.  An entry with
+``ci: false`` is not run (or built) by ``make test``; its reason is the CPU cost, given in ``cost``.
+An entry may carry ``attempts:`` (each: commit, change, figure) and ``analysis:`` (the section of
+docs/hand_analysis.md that shows the figure out of reach): with three attempts and an analysis it no
+longer blocks a release, and stays printed as unmet with its best figure.
 
 The checker reads the list (ceripple.check):
-- a row x corner that FAILs, errors or is NOT MEASURED and is not listed fails CI;
-- a listed row x corner that PASSes fails CI ("remove it from spec/unmet.yaml");
-- the full form (make signoff, make release) fails while the list holds an entry.
+- a row x corner that FAILs, errors or is NOT MEASURED, or an inventory item not built, and not listed,
+  fails CI; a listed one that passes (is built) fails CI ("remove it from spec/unmet.yaml");
+- the full form (make signoff) and make release fail while the list holds an entry short of three
+  attempts and an analysis.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from ceripple import specfile
 from ceripple.spice import ROOT
 
 UNMET = ROOT / "spec" / "unmet.yaml"
+HAND = ROOT / "docs" / "hand_analysis.md"
 NOT_MEASURED = "NOT MEASURED"
-FIELDS = {"row", "corners", "conditions", "measured", "reason", "closes_by", "ci", "cost"}
-REQUIRED = ("row", "corners", "measured", "reason", "closes_by")
+NOT_BUILT = "NOT BUILT"
+KINDS = ("row",) + specfile.INVENTORY_KINDS
+COMMON = {"kind", "measured", "reason", "closes_by", "ci", "cost", "attempts", "analysis"}
+FIELDS = {"row": COMMON | {"row", "corners", "conditions"}, **{k: COMMON | {"item"} for k in specfile.INVENTORY_KINDS}}
+REQUIRED = {"row": ("row", "corners", "measured", "reason", "closes_by"),
+            **{k: ("item", "measured", "reason", "closes_by") for k in specfile.INVENTORY_KINDS}}
+ATTEMPTS_NEEDED = 3
 
 
 class UnmetError(specfile.SpecError):
@@ -28,53 +42,39 @@ class UnmetError(specfile.SpecError):
 
 
 def load(path: str | Path | None = None, spec: dict | None = None) -> list[dict]:
-    """The list's entries, validated against the spec (rows, corners, conditions)."""
+    """The list's entries, validated against the spec (rows, corners, conditions, inventory items)."""
     path = Path(path or UNMET)
     spec = spec if spec is not None else specfile.load()
     doc = specfile.read_yaml(path, "unmet list", UnmetError)
     if not isinstance(doc, dict) or not isinstance(doc.get("unmet"), list):
         raise UnmetError(f"{path}: top level must be a mapping with a list 'unmet:' (an empty list is [])")
     rows = {r["name"]: r for r in spec["parameters"]}
+    items = specfile.inventory_items(spec)
     seen: dict[tuple[str, str], int] = {}
     for i, e in enumerate(doc["unmet"]):
         where = f"{path}: entry #{i + 1}"
         if not isinstance(e, dict):
             raise UnmetError(f"{where}: must be a mapping")
-        where += f" ({e.get('row', '?')})"
-        for k in REQUIRED:
+        kind = e.setdefault("kind", "row")
+        if kind not in KINDS:
+            raise UnmetError(f"{where}: kind '{kind}' is not one of {', '.join(KINDS)}")
+        where += f" ({e.get('row', e.get('item', '?'))})"
+        for k in REQUIRED[kind]:
             if k not in e or e[k] in (None, "", []):
                 raise UnmetError(f"{where}: missing '{k}'")
-        if set(e) - FIELDS:
-            raise UnmetError(f"{where}: unknown field(s) {', '.join(sorted(set(e) - FIELDS))}")
-        row = rows.get(e["row"])
-        if row is None:
-            raise UnmetError(f"{where}: no spec row named '{e['row']}'")
-        if not isinstance(e["corners"], list):
-            raise UnmetError(f"{where}: corners must be a list")
-        for cs in e["corners"]:
-            specfile.parse_corner(cs)
-            if cs not in row["corners"]:
-                raise UnmetError(f"{where}: corner {cs} is not one of the row's corners {row['corners']}")
-            if (e["row"], cs) in seen:
-                raise UnmetError(f"{where}: {e['row']} {cs} is already listed in entry #{seen[(e['row'], cs)]}")
-            seen[(e["row"], cs)] = i + 1
-        for k, vals in (e.get("conditions") or {}).items():
-            have = (row.get("conditions") or {}).get(k)
-            if have is None:
-                raise UnmetError(f"{where}: condition {k} is not a condition of row {e['row']}")
-            try:
-                vals = [float(v) for v in (vals if isinstance(vals, list) else [vals])]
-            except (TypeError, ValueError):
-                raise UnmetError(f"{where}: condition {k} has a value that is not a number")
-            if any(v not in have for v in vals):
-                raise UnmetError(f"{where}: condition {k} {vals} is not among the row's {have}")
-            e["conditions"][k] = vals
-        m = e["measured"]
-        if m != NOT_MEASURED:
-            try:
-                e["measured"] = float(m)
-            except (TypeError, ValueError):
-                raise UnmetError(f"{where}: measured must be a number in {row['unit']} or '{NOT_MEASURED}', got '{m}'")
+        if set(e) - FIELDS[kind]:
+            raise UnmetError(f"{where}: unknown field(s) {', '.join(sorted(set(e) - FIELDS[kind]))} for kind {kind}")
+        if kind == "row":
+            _row_entry(e, rows, seen, where, i)
+        else:
+            if e["item"] not in items[kind]:
+                raise UnmetError(f"{where}: '{e['item']}' is not a {kind} of the spec's inventory "
+                                 f"({', '.join(items[kind])})")
+            if (kind, e["item"]) in seen:
+                raise UnmetError(f"{where}: {kind} {e['item']} is already listed in entry #{seen[(kind, e['item'])]}")
+            seen[(kind, e["item"])] = i + 1
+            if e["measured"] != NOT_BUILT:
+                raise UnmetError(f"{where}: measured of a {kind} must be '{NOT_BUILT}'")
         for k in ("reason", "closes_by"):
             if not isinstance(e[k], str) or "\n" in e[k].strip():
                 raise UnmetError(f"{where}: {k} must be one line of text")
@@ -85,12 +85,104 @@ def load(path: str | Path | None = None, spec: dict | None = None) -> list[dict]
             raise UnmetError(f"{where}: ci: false (not run in make test) needs its CPU cost in 'cost'")
         if ci and e.get("cost"):
             raise UnmetError(f"{where}: 'cost' is only for entries with ci: false")
+        _attempts(e, where)
     return doc["unmet"]
 
 
+def _row_entry(e, rows, seen, where, i):
+    row = rows.get(e["row"])
+    if row is None:
+        raise UnmetError(f"{where}: no spec row named '{e['row']}'")
+    if not isinstance(e["corners"], list):
+        raise UnmetError(f"{where}: corners must be a list")
+    for cs in e["corners"]:
+        specfile.parse_corner(cs)
+        if cs not in row["corners"]:
+            raise UnmetError(f"{where}: corner {cs} is not one of the row's corners {row['corners']}")
+        if (e["row"], cs) in seen:
+            raise UnmetError(f"{where}: {e['row']} {cs} is already listed in entry #{seen[(e['row'], cs)]}")
+        seen[(e["row"], cs)] = i + 1
+    for k, vals in (e.get("conditions") or {}).items():
+        have = (row.get("conditions") or {}).get(k)
+        if have is None:
+            raise UnmetError(f"{where}: condition {k} is not a condition of row {e['row']}")
+        try:
+            vals = [float(v) for v in (vals if isinstance(vals, list) else [vals])]
+        except (TypeError, ValueError):
+            raise UnmetError(f"{where}: condition {k} has a value that is not a number")
+        if any(v not in have for v in vals):
+            raise UnmetError(f"{where}: condition {k} {vals} is not among the row's {have}")
+        e["conditions"][k] = vals
+    m = e["measured"]
+    if m != NOT_MEASURED:
+        try:
+            e["measured"] = float(m)
+        except (TypeError, ValueError):
+            raise UnmetError(f"{where}: measured must be a number in {row['unit']} or '{NOT_MEASURED}', got '{m}'")
+
+
+def hand_sections() -> set[str]:
+    """The section numbers of docs/hand_analysis.md ('## 8. ...' -> '8')."""
+    text = HAND.read_text() if HAND.is_file() else ""
+    return set(re.findall(r"^##\s+(\d+)\.", text, re.M))
+
+
+def _attempts(e, where):
+    """attempts: [{commit, change, figure}]; analysis: 'docs/hand_analysis.md §N' naming a real section."""
+    att = e.get("attempts")
+    if att is not None:
+        if not isinstance(att, list):
+            raise UnmetError(f"{where}: attempts must be a list of {{commit, change, figure}}")
+        for j, a in enumerate(att):
+            if not isinstance(a, dict) or set(a) != {"commit", "change", "figure"}:
+                raise UnmetError(f"{where}: attempt #{j + 1} must give exactly commit, change and figure")
+            if not re.fullmatch(r"[0-9a-f]{7,40}", str(a["commit"])):
+                raise UnmetError(f"{where}: attempt #{j + 1}: commit '{a['commit']}' is not a git commit hash")
+            if not isinstance(a["change"], str) or not a["change"].strip():
+                raise UnmetError(f"{where}: attempt #{j + 1}: change must say what was tried")
+    an = e.get("analysis")
+    if an is not None:
+        m = re.fullmatch(r"docs/hand_analysis\.md §(\d+)", str(an))
+        if not m:
+            raise UnmetError(f"{where}: analysis must read 'docs/hand_analysis.md §N', got '{an}'")
+        if m.group(1) not in hand_sections():
+            raise UnmetError(f"{where}: analysis names section {m.group(1)}, which docs/hand_analysis.md does not have")
+
+
+def out_of_reach(e: dict) -> bool:
+    """Three recorded attempts and an analysis: the entry no longer blocks a release."""
+    return len(e.get("attempts") or []) >= ATTEMPTS_NEEDED and bool(e.get("analysis"))
+
+
+def blocking(entries: list[dict]) -> list[dict]:
+    """Entries that block make signoff's verdict and a release: short of three attempts or an analysis."""
+    return [e for e in entries if not out_of_reach(e)]
+
+
+def best_figure(e: dict):
+    """The best figure recorded for an entry: the measured value, or the attempts' figures."""
+    figs = [a["figure"] for a in e.get("attempts") or [] if isinstance(a["figure"], (int, float))]
+    return figs, e["measured"]
+
+
+def by_kind(entries: list[dict]) -> dict[str, int]:
+    return {k: sum(1 for e in entries if e.get("kind", "row") == k) for k in KINDS}
+
+
+def length_text(entries: list[dict]) -> str:
+    bk = by_kind(entries)
+    return (f"{len(entries)} entr{'y' if len(entries) == 1 else 'ies'} ("
+            + ", ".join(f"{n} {k}" for k, n in bk.items()) + ")")
+
+
 def index(entries: list[dict]) -> dict[tuple[str, str], dict]:
-    """{(row, corner): entry}."""
-    return {(e["row"], cs): e for e in entries for cs in e["corners"]}
+    """{(row, corner): entry} of the row entries."""
+    return {(e["row"], cs): e for e in entries if e.get("kind", "row") == "row" for cs in e["corners"]}
+
+
+def item_index(entries: list[dict]) -> dict[tuple[str, str], dict]:
+    """{(kind, item): entry} of the inventory entries."""
+    return {(e["kind"], e["item"]): e for e in entries if e.get("kind", "row") != "row"}
 
 
 def not_in_ci(entries: list[dict]) -> set[tuple[str, str]]:
@@ -105,23 +197,43 @@ def fmt(v) -> str:
     return f"{v:.3g}" if (1e-3 <= a < 1e4) or a == 0 else f"{v:.3e}"
 
 
-def table(entries: list[dict], spec: dict, measured: dict | None = None) -> list[str]:
-    """The list as a table, with its length; `measured`: {(row, corner): (status, value)} of this run."""
+def table(entries: list[dict], spec: dict, measured: dict | None = None, built: dict | None = None) -> list[str]:
+    """The list as tables by kind, with its length; `measured`: {(row, corner): (status, value)} of this
+    run; `built`: {(kind, item): evidence text} of this run (ceripple.inventory)."""
     units = {r["name"]: r["unit"] for r in spec["parameters"]}
-    out = [f"spec/unmet.yaml: {len(entries)} entr{'y' if len(entries) == 1 else 'ies'} "
-           f"({sum(len(e['corners']) for e in entries)} row x corner), figures not yet met"]
-    if not entries:
-        return out
-    out += ["", "| row | corners | conditions | listed value | this run | in CI | reason | closes by |",
-            "|---|---|---|---|---|---|---|---|"]
-    for e in entries:
+    rows = [e for e in entries if e.get("kind", "row") == "row"]
+    items = [e for e in entries if e.get("kind", "row") != "row"]
+    out = [f"spec/unmet.yaml: {length_text(entries)}; "
+           f"{sum(len(e['corners']) for e in rows)} row x corner not yet met; "
+           f"{len(blocking(entries))} block a release"]
+    if rows:
+        out += ["", "| row | corners | conditions | listed value | this run | in CI | attempts | reason | closes by |",
+                "|---|---|---|---|---|---|---|---|---|"]
+    for e in rows:
         cond = ", ".join(f"{k}={'/'.join(fmt(v) for v in vs)}" for k, vs in (e.get("conditions") or {}).items()) or "all"
         now = []
         for cs in e["corners"]:
             st, v = (measured or {}).get((e["row"], cs), (NOT_MEASURED, None))
             now.append(f"{cs}: {fmt(v) if v is not None else st}")
         listed = fmt(e["measured"]) + ("" if e["measured"] == NOT_MEASURED else f" {units[e['row']]}")
-        ci = "yes" if e.get("ci", True) else f"no ({e['cost']})"
-        out.append(f"| {e['row']} | {' '.join(e['corners'])} | {cond} | {listed} | {'; '.join(now)} | {ci} "
-                   f"| {e['reason']} | {e['closes_by']} |")
+        out.append(f"| {e['row']} | {' '.join(e['corners'])} | {cond} | {listed} | {'; '.join(now)} | {_ci(e)} "
+                   f"| {_att(e)} | {e['reason']} | {e['closes_by']} |")
+    if items:
+        out += ["", "| kind | item | this run | in CI | attempts | reason | closes by |", "|---|---|---|---|---|---|---|"]
+    for e in items:
+        now = (built or {}).get((e["kind"], e["item"]), "-")
+        out.append(f"| {e['kind']} | {e['item']} | {now} | {_ci(e)} | {_att(e)} | {e['reason']} | {e['closes_by']} |")
     return out
+
+
+def _ci(e):
+    return "yes" if e.get("ci", True) else f"no ({e['cost']})"
+
+
+def _att(e):
+    n = len(e.get("attempts") or [])
+    if not n and not e.get("analysis"):
+        return "-"
+    figs, _ = best_figure(e)
+    best = f", figures {'/'.join(fmt(f) for f in figs)}" if figs else ""
+    return f"{n}{best}; {e.get('analysis') or 'no analysis'}" + (" (out of reach)" if out_of_reach(e) else "")

@@ -1,6 +1,7 @@
 # ceripple specification table (CACE-shaped). The one place limits live.
-# Frozen at milestone 1 (issue 2); every limit equals the brief's figure or carries a written
-# revision in docs/hand_analysis.md ("Limits" section). `brief:` is the brief's own words.
+# Frozen at milestone 1; every limit equals the required figure or carries a written revision in
+# docs/hand_analysis.md ("Limits" section). `required:` is the requirement's own words (null for a row
+# the design adds, marked added: true).
 # Units: `spec` values are in the row's `unit`; benches print SI and `scale` converts.
 name: ceripple
 description: SKY130 solar harvester with 1:4 SC boost and ripple-sensing MPPT
@@ -33,18 +34,63 @@ pins:
 default_conditions:
   VSTORE: {typical: 1.2, unit: V}
   temperature: {minimum: -20, typical: 27, maximum: 85, unit: C, reason: indoor and outdoor sensor node; MiM and leakage models valid}
-  ISRC: {minimum: 1e-6, maximum: 40e-6, unit: A, reason: brief 1-40 uA (32 dB)}
+  ISRC: {minimum: 1e-6, maximum: 40e-6, unit: A, reason: required 1-40 uA (32 dB)}
   IBIAS_MON: {typical: 5e-9, unit: A}
   IBIAS_CMP: {typical: 5e-9, unit: A}
   CSTORE_COLD: {typical: 1e-9, unit: F, reason: cold start is specified into an empty 1 nF store decoupling cap, the battery disconnected}
 
+# Everything the specification asks for beyond the rows. An item counts as built only on evidence of
+# this run (ceripple/inventory.py), never on a flag typed here; an item not built is on spec/unmet.yaml.
+#   views:    schematic = netlist/<cell>.spice defines the subcircuit LVS compares against;
+#             drc / lvs = a report made from today's layout/ and netlist/ (provenance stamp) with 0 errors;
+#             layout = both of those; pex = a fresh extraction and a row of the cell measured on it in this form
+#   benches:  a spec row ran it and gave a figure in this form
+#   faults:   its test (marked @pytest.mark.fault(name)) ran in this run and caught it
+#   features: the spec row that measures it exists and gave a figure in this form
+inventory:
+  views:
+    scbc:       [schematic, layout, drc, lvs, pex]
+    monitor:    [schematic, layout, drc, lvs, pex]
+    comparator: [schematic, layout, drc, lvs, pex]
+    coldstart:  [schematic, layout, drc, lvs, pex]
+    ceripple:   [schematic, layout, drc, lvs, pex]
+  benches:
+    - {name: tb_scbc_efficiency, what: converter efficiency against source current}
+    - {name: tb_scbc_leakage, what: sleep leakage from the store}
+    - {name: tb_monitor_transfer, what: integrator output against delivered power (linearity)}
+    - {name: tb_monitor_cds, what: CDS residual with a planted 5 mV offset}
+    - {name: tb_comparator_offset, what: comparator offset sigma and kickback}
+    - {name: tb_ceripple_decision, what: the 3 % decision through the chain}
+    - {name: tb_coldstart_startup, what: cold start at the slow and fast light ramps}
+    - {name: tb_ceripple_power, what: monitor plus comparator power while tracking}
+    - {name: tb_monitor_noise, what: OTA noise and kT/C that size the transient-noise sources}
+  faults:
+    # the specification's named faults
+    - {name: csample_quarter, check: decision_ok, what: "C_SAMPLE shrunk fourfold: the 3 % decision must fail"}
+    - {name: cds_swap_tied_off, check: cds_residual, what: "P1/P2 polarity swap tied off: the CDS residual must fail"}
+    - {name: natives_replaced, check: coldstart_time, what: "native start-up devices replaced by lvt: cold start from 0.3 V must fail"}
+    - {name: flycap_plates_shorted, check: lvs, what: "a flying cap's plates shorted in layout: LVS must fail"}
+    - {name: mim_spacing_cut, check: drc, what: "MiM-to-MiM spacing cut in layout: DRC must fail"}
+    - {name: guard_ring_removed, check: guard_ring, what: "the monitor's guard ring removed: the ring check must fail"}
+    # the generic kinds
+    - {name: device_missized, check: lvs, what: "a key device mis-sized in layout: LVS must fail"}
+    - {name: net_opened, check: lvs, what: "a net opened in layout: LVS must fail"}
+    - {name: net_shorted, check: lvs, what: "two nets shorted in layout: LVS must fail"}
+    - {name: spacing_cut, check: drc, what: "a spacing cut between two shapes: DRC must fail"}
+  features:
+    # next release; each names the spec row that will measure it
+    - {name: ratio_1_3_1_5, row: scbc_eff_ratio, what: "selectable 1:3 and 1:5 conversion ratios"}
+    - {name: gate_drive_knob, row: scbc_gate_drive, what: "a gate-drive amplitude knob"}
+    - {name: hill_climb_cosim, row: mppt_tracking, what: "a Verilog hill-climbing controller co-simulated through ngspice d_cosim"}
+    - {name: canary_cell, row: canary_voc_fraction, what: "a fractional-V_OC canary cell"}
+
 # corners: "corner/temperature", run in both forms; short: the CI form's conditions (make test).
 parameters:
-  # ------------------------------------------------------------------ brief rows
+  # ------------------------------------------------------------------ required rows
   - name: monitor_power
     cell: ceripple
     description: monitor plus comparator average power at 1.2 V while tracking (divider, sampling, OTA, comparator)
-    brief: "<= 60 nW at 1.2 V"
+    required: "<= 60 nW at 1.2 V"
     spec: {maximum: 60}
     unit: nW
     scale: 1.0e9
@@ -61,7 +107,7 @@ parameters:
   - name: monitor_linearity
     cell: monitor
     description: integrator output against delivered power over 1-40 uA, largest deviation from a straight-line fit
-    brief: "within 3 % of full scale (32 dB)"
+    required: "within 3 % of full scale (32 dB)"
     spec: {maximum: 3}
     unit: "%FS"
     bench: tb_monitor_transfer
@@ -75,7 +121,7 @@ parameters:
   - name: decision_ok
     cell: ceripple
     description: comparator picks the setting with 3 % more delivered power, both orders, transient noise on, comparator offset 1 mV against it
-    brief: "correct choice between two settings 3 % apart"
+    required: "correct choice between two settings 3 % apart"
     spec: {minimum: 1}
     unit: "1=correct"
     bench: tb_ceripple_decision
@@ -92,7 +138,7 @@ parameters:
     cell: ceripple
     added: true
     description: power difference the two settings of the decision bench actually had (measured in the same run); keeps the 3 % test from getting easier by a calibration error
-    brief: null
+    required: null
     spec: {maximum: 3.3}
     unit: "%"
     bench: tb_ceripple_decision
@@ -107,7 +153,7 @@ parameters:
     cell: ceripple
     added: true
     description: margin of the decision, the smallest power difference the integrated signal still carries past the 1 mV comparator offset (DELTA x 1 mV / |VINT1 - VINT2|)
-    brief: "report the margin"
+    required: "report the margin"
     spec: {maximum: 3}
     unit: "%"
     bench: tb_ceripple_decision
@@ -121,7 +167,7 @@ parameters:
   - name: cds_residual
     cell: monitor
     description: residual input-referred offset after CDS with a planted 5 mV offset at the amplifier input
-    brief: "<= 2 mV with a planted 5 mV offset"
+    required: "<= 2 mV with a planted 5 mV offset"
     spec: {maximum: 2}
     unit: mV
     scale: 1.0e3
@@ -139,7 +185,7 @@ parameters:
     cell: monitor
     added: true
     description: integrator step per measurement over the sampled FLY1 ripple (about C_S/C_INT), from the CDS bench's runs
-    brief: null
+    required: null
     # floor from the decision budget (docs/hand_analysis.md section 10): 3 % of the ripple x g x N must
     # clear the comparator's 3-sigma offset; below 0.1 it does not for an 8-measurement window
     spec: {minimum: 0.1}
@@ -153,34 +199,36 @@ parameters:
 
   - name: coldstart_time
     cell: coldstart
-    description: empty 1 nF store from 0 V to 1.0 V with the source at 0.3 V, fast (10 us) and slow (10 ms) light ramps
-    brief: "to 1.0 V from 0.3 V within 20 ms"
+    description: empty 1 nF store from 0 V to 1.0 V from a source held at 0.30 V, fast (10 us) and slow (10 ms) ramps
+    required: "to 1.0 V from 0.3 V within 20 ms"
     spec: {maximum: 20}
     unit: ms
     scale: 1.0e3
     bench: tb_coldstart_startup
-    # TWIN: the simulated window, the row's 20 ms limit (the planted fault runs a shorter one)
-    conditions: {TRAMP: [10e-6, 10e-3], ISRC: [5e-6], CSTORE: [1e-9], TWIN: [20e-3]}
-    short: {TRAMP: [10e-6], ISRC: [5e-6], CSTORE: [1e-9], TWIN: [20e-3]}
+    # VIN: the source held at 0.30 V (an ideal bench source ramped over TRAMP); TWIN: the simulated
+    # window, the row's 20 ms limit. The CI form simulates 4 ms: a shorter window can only read "not
+    # reached" (1 s), never pass sooner, so it is not easier (the planted fault runs the same window)
+    conditions: {TRAMP: [10e-6, 10e-3], VIN: [0.3], CSTORE: [1e-9], TWIN: [20e-3]}
+    short: {TRAMP: [10e-6], VIN: [0.3], CSTORE: [1e-9], TWIN: [4e-3]}
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 
   - name: area
     cell: ceripple
     description: block area; per cell the drawn layout bounding box where one exists (build/layout), else netlist device areas with spacing halo
-    brief: "< 0.12 mm2"
-    spec: {maximum: 0.12}
+    required: "< 0.12 mm2"
+    spec: {maximum: 0.12, strict: true}   # "<": equal fails
     unit: mm2
     bench: py:area
     corners: [tt/27]
     mc: false
 
-  # ------------------------------------------------------------------ added rows (not in the brief's table)
+  # ------------------------------------------------------------------ added rows (not among the required figures)
   - name: scbc_eff_conv
     cell: scbc
     added: true
     description: conversion efficiency P_store/P_in at the best (f_sw, width code), store at 1.2 V
-    brief: null
+    required: null
     spec: {minimum: 55}
     unit: "%"
     scale: 100
@@ -202,7 +250,7 @@ parameters:
     cell: scbc
     added: true
     description: end-to-end efficiency P_store/P_mpp (source's maximum available power), 2-40 uA
-    brief: null
+    required: null
     spec: {minimum: 50}
     unit: "%"
     scale: 100
@@ -217,7 +265,7 @@ parameters:
     cell: scbc
     added: true
     description: end-to-end efficiency at 1 uA, where V_mpp = 0.25 V lies below the 0.30 V a fixed 1:4 ratio needs
-    brief: null
+    required: null
     spec: {minimum: 30}
     unit: "%"
     scale: 100
@@ -232,7 +280,7 @@ parameters:
     cell: scbc
     added: true
     description: current drawn from the 1.2 V store with EN low, source dark and lit
-    brief: null
+    required: null
     spec: {maximum: 5}
     unit: nA
     scale: 1.0e9
@@ -246,7 +294,7 @@ parameters:
     cell: scbc
     added: true
     description: largest voltage across any terminal pair of any converter device over a period, 40 uA, code 15
-    brief: null
+    required: null
     spec: {maximum: 1.8}
     unit: V
     bench: tb_scbc_stress
@@ -258,7 +306,7 @@ parameters:
     cell: comparator
     added: true
     description: input-referred offset of preamp + latch, mismatch Monte Carlo (worst |offset| of the seeds)
-    brief: null
+    required: null
     spec: {maximum: 5}
     unit: mV
     scale: 1.0e3
@@ -272,7 +320,7 @@ parameters:
     cell: comparator
     added: true
     description: sigma of the comparator's input-referred offset over the Monte Carlo seeds
-    brief: null
+    required: null
     spec: {maximum: 1.5}
     unit: mV
     scale: 1.0e3
@@ -287,7 +335,7 @@ parameters:
     cell: comparator
     added: true
     description: peak differential disturbance a decision puts on C_INT1/C_INT2 (3.3 pF each)
-    brief: null
+    required: null
     spec: {maximum: 1.0}
     unit: mV
     scale: 1.0e3
@@ -302,7 +350,7 @@ parameters:
     cell: comparator
     added: true
     description: decisions of the offset search not resolved in time, over the integrator output range (VCM 0.3-0.9 V)
-    brief: null
+    required: null
     spec: {maximum: 0}
     unit: count
     bench: tb_comparator_offset
@@ -315,7 +363,7 @@ parameters:
     cell: comparator
     added: true
     description: supply current between decisions (no static current is the requirement)
-    brief: null
+    required: null
     spec: {maximum: 100}
     unit: pA
     scale: 1.0e12
@@ -327,7 +375,7 @@ parameters:
     cell: ceripple
     added: true
     description: monitor power as a fraction of the power delivered at 1 uA (reference design 5 % at 1.4 uA)
-    brief: null
+    required: null
     spec: {maximum: 20}
     unit: "%"
     scale: 100
@@ -342,7 +390,7 @@ parameters:
     cell: coldstart
     added: true
     description: current the cold-start path draws from the store after handover
-    brief: null
+    required: null
     spec: {maximum: 1}
     unit: nA
     scale: 1.0e9
@@ -355,7 +403,7 @@ parameters:
     cell: coldstart
     added: true
     description: current the cold-start path draws from the source after handover
-    brief: null
+    required: null
     spec: {maximum: 10}
     unit: nA
     scale: 1.0e9
@@ -367,8 +415,8 @@ parameters:
   - name: drc
     cell: ceripple
     added: true
-    description: Magic drc(full) plus the kit's KLayout deck, errors per cell (comparator, monitor)
-    brief: null
+    description: Magic drc(full) plus the kit's KLayout deck, errors summed over the cells with a report, each cell named (a cell without one is an inventory view on spec/unmet.yaml)
+    required: null
     spec: {maximum: 0}
     unit: errors
     bench: signoff:drc
@@ -378,8 +426,8 @@ parameters:
   - name: lvs
     cell: ceripple
     added: true
-    description: netgen LVS mismatches (nets, devices, properties) per cell (comparator, monitor)
-    brief: null
+    description: netgen LVS mismatches (nets, devices, properties) summed over the cells with a report, each cell named (a cell without one is an inventory view on spec/unmet.yaml)
+    required: null
     spec: {maximum: 0}
     unit: errors
     bench: signoff:lvs

@@ -1,13 +1,19 @@
-# The one list of figures not yet met (ceripple/unmet.py reads it; `make unmet` prints it).
-# make test and make signoff print it at their end. The checker (ceripple/check.py):
-#   - a row x corner that FAILs, errors or is NOT MEASURED and is not here fails CI;
-#   - a row x corner here that now PASSes fails CI until its entry is removed: the list only shrinks
-#     when the circuit improves;
-#   - make signoff (the full form) fails, and make release refuses to tag, while it holds an entry.
-# Entry: row, corners (and conditions where narrower than the row's), measured (the value last measured
-# in the row's unit, or NOT MEASURED), reason (one line), closes_by (the change expected to close it).
-# ci: false = not run by make test at all; only for a run that does not fit the 60 min / 2 core budget
-# even made cheaper, with its CPU cost in `cost` (make signoff runs it).
+# The one list of what is not yet met or not yet built (ceripple/unmet.py reads it; `make unmet` prints
+# it). make test and make signoff print it at their end, with its length by kind. The checker
+# (ceripple/check.py):
+#   - a row x corner that FAILs, errors or is NOT MEASURED, or an item of the spec's inventory that this
+#     run does not show built, and is not here, fails CI;
+#   - an entry that now PASSes (is built) fails CI until it is removed: the list only shrinks when the
+#     design improves;
+#   - make signoff (the full form) fails, and make release refuses to tag, while it holds an entry short of
+#     three recorded attempts and an analysis.
+# Entry (kind: row, the default): row, corners (and conditions where narrower than the row's), measured
+# (the value last measured in the row's unit, or NOT MEASURED). Entry of kind view | bench | fault |
+# feature: item (as the spec's inventory names it), measured: NOT BUILT. Both: reason (one line),
+# closes_by (the change expected to close it); optionally attempts: [{commit, change, figure}] and
+# analysis: "docs/hand_analysis.md §N" (the section showing the figure out of reach).
+# ci: false = not run (built) by make test at all; only for a run that does not fit the 60 min / 2 core
+# budget even made cheaper, with its CPU cost in `cost` (make signoff runs it).
 unmet:
   - row: monitor_power
     corners: [tt/27, ff/85, ss/-20]
@@ -74,16 +80,195 @@ unmet:
     cost: "the cds_residual run (10-12 CPU-min)"
 
   - row: coldstart_time
-    corners: [ff/85]
-    conditions: {TRAMP: [10e-6]}
+    corners: [tt/27, ss/-20, ff/85]
     measured: 1000
-    reason: "the ring at ff 85 does not bring the empty 1 nF store to 1.0 V in the 20 ms window: 0.70 V at 20 ms (coldstart_time reads 1 s when not reached)"
-    closes_by: "issue 18: cold start from a real 0.30 V source at every corner (ring and pump sized for ff 85)"
-    ci: false
-    cost: "17 CPU-min a run (the whole 20 ms window)"
+    reason: "from a source held at 0.30 V the empty 1 nF store does not reach 1.0 V in 20 ms at any corner (TRAMP 10 us): 0.355 V at tt, 0.016 V at ss (the ring does not start), 0.245 V at ff; coldstart_time reads 1 s when not reached (CI's 4 ms window: 0.0745 V at tt)"
+    closes_by: "issue 18: the cold-start redesign, from a real 0.30 V source at every corner (ring and pump sized for ss and ff)"
 
   - row: area
     corners: [tt/27]
     measured: 0.178
     reason: "drawn monitor (0.070 mm2) and comparator bounding boxes plus netlist estimates for scbc and coldstart exceed 0.12 mm2"
     closes_by: "issue 23: a dense floorplan of the whole block (dense monitor and comparator, cap_mim_m3_2 over logic)"
+
+  # ------------------------------------------------------------------ views not built
+  - kind: view
+    item: scbc/layout
+    measured: NOT BUILT
+    reason: "no layout: about 128 pF of flying MiM, 40 switch segments, drivers, the non-overlap clock and the vhi pump have never met a DRC deck"
+    closes_by: "the scbc layout through DRC, LVS and extraction (issue 16)"
+
+  - kind: view
+    item: scbc/drc
+    measured: NOT BUILT
+    reason: "no layout: about 128 pF of flying MiM, 40 switch segments, drivers, the non-overlap clock and the vhi pump have never met a DRC deck"
+    closes_by: "the scbc layout through DRC, LVS and extraction (issue 16)"
+
+  - kind: view
+    item: scbc/lvs
+    measured: NOT BUILT
+    reason: "no layout: about 128 pF of flying MiM, 40 switch segments, drivers, the non-overlap clock and the vhi pump have never met a DRC deck"
+    closes_by: "the scbc layout through DRC, LVS and extraction (issue 16)"
+
+  - kind: view
+    item: scbc/pex
+    measured: NOT BUILT
+    reason: "no layout: about 128 pF of flying MiM, 40 switch segments, drivers, the non-overlap clock and the vhi pump have never met a DRC deck"
+    closes_by: "the scbc layout through DRC, LVS and extraction (issue 16)"
+
+  - kind: view
+    item: coldstart/layout
+    measured: NOT BUILT
+    reason: "no layout of the cold-start cell"
+    closes_by: "the cold-start layout (issue 19 lays out today's cell, issue 18 the redesign)"
+
+  - kind: view
+    item: coldstart/drc
+    measured: NOT BUILT
+    reason: "no layout of the cold-start cell"
+    closes_by: "the cold-start layout (issue 19 lays out today's cell, issue 18 the redesign)"
+
+  - kind: view
+    item: coldstart/lvs
+    measured: NOT BUILT
+    reason: "no layout of the cold-start cell"
+    closes_by: "the cold-start layout (issue 19 lays out today's cell, issue 18 the redesign)"
+
+  - kind: view
+    item: coldstart/pex
+    measured: NOT BUILT
+    reason: "no layout of the cold-start cell"
+    closes_by: "the cold-start layout (issue 19 lays out today's cell, issue 18 the redesign)"
+
+  - kind: view
+    item: ceripple/layout
+    measured: NOT BUILT
+    reason: "no top-level layout: no floorplan, no inter-cell routing"
+    closes_by: "the whole block laid out and signed off as one cell (issue 19)"
+
+  - kind: view
+    item: ceripple/drc
+    measured: NOT BUILT
+    reason: "no top-level layout: no floorplan, no inter-cell routing"
+    closes_by: "the whole block laid out and signed off as one cell (issue 19)"
+
+  - kind: view
+    item: ceripple/lvs
+    measured: NOT BUILT
+    reason: "no top-level layout: no floorplan, no inter-cell routing"
+    closes_by: "the whole block laid out and signed off as one cell (issue 19)"
+
+  - kind: view
+    item: ceripple/pex
+    measured: NOT BUILT
+    reason: "no top-level layout: no floorplan, no inter-cell routing"
+    closes_by: "the whole block laid out and signed off as one cell (issue 19)"
+
+  - kind: view
+    item: monitor/pex
+    measured: NOT BUILT
+    reason: "extracted; no monitor row is measured on the extracted view in make test"
+    closes_by: "make signoff runs the rows on the extracted view; the post-layout rows join CI once the monitor benches are cheaper (issue 15)"
+    ci: false
+    cost: "extracted-view runs of every row of the cell, make signoff only"
+
+  - kind: view
+    item: comparator/pex
+    measured: NOT BUILT
+    reason: "extracted; no comparator row is measured on the extracted view in make test"
+    closes_by: "make signoff runs the rows on the extracted view; the post-layout rows join CI once the monitor benches are cheaper (issue 15)"
+    ci: false
+    cost: "extracted-view runs of every row of the cell, make signoff only"
+
+  # ------------------------------------------------------------------ benches not run by a row
+  - kind: bench
+    item: tb_monitor_transfer
+    measured: NOT BUILT
+    reason: "its row (monitor_linearity) is on the list for its CI cost"
+    closes_by: "the monitor's analog core on replayed sequencer timing (issue 15)"
+    ci: false
+    cost: "~15 CPU-min a run, 3 currents x 3 corners"
+
+  - kind: bench
+    item: tb_ceripple_decision
+    measured: NOT BUILT
+    reason: "its rows (decision_*) are on the list for their CI cost"
+    closes_by: "the 3 % decision through the real chain (issue 21)"
+    ci: false
+    cost: "~55 CPU-min a run, 2 orders x 3 corners"
+
+  - kind: bench
+    item: tb_ceripple_power
+    measured: NOT BUILT
+    reason: "its rows (monitor_power, mppt_overhead) are on the list for their CI cost"
+    closes_by: "programmable division and <= 60 nW (issue 20) on cheaper monitor benches (issue 15)"
+    ci: false
+    cost: "> 83 CPU-min a run, 3 corners"
+
+  - kind: bench
+    item: tb_monitor_noise
+    measured: NOT BUILT
+    reason: "no spec row runs the .noise bench that sizes the transient-noise sources"
+    closes_by: "a row that holds the transient-noise sources to the .noise bench (issue 15 or issue 21)"
+
+  # ------------------------------------------------------------------ planted faults not built
+  - kind: fault
+    item: csample_quarter
+    measured: NOT BUILT
+    reason: "C_S/4 is shown on a proxy (the integrator gain falls to 0.24x), not on the 3 % decision"
+    closes_by: "the decision bench in CI on the real chain (issue 21)"
+
+  - kind: fault
+    item: natives_replaced
+    measured: NOT BUILT
+    reason: "shown only on a proxy (a 4 ms window from a solar cell near 0.40 V), not as a cold start from a 0.30 V source failing in 20 ms"
+    closes_by: "cold start from a real 0.30 V source at every corner (issue 18)"
+
+  - kind: fault
+    item: flycap_plates_shorted
+    measured: NOT BUILT
+    reason: "no scbc layout to short a flying cap's plates in"
+    closes_by: "the scbc layout and its planted faults (issue 16, issue 30)"
+
+  - kind: fault
+    item: mim_spacing_cut
+    measured: NOT BUILT
+    reason: "no MiM-to-MiM spacing cut is planted (the comparator and monitor faults cut metal1)"
+    closes_by: "the layout gates one step past each rule (issue 30)"
+
+  - kind: fault
+    item: net_opened
+    measured: NOT BUILT
+    reason: "no layout fault opens a net"
+    closes_by: "the layout gates: a via removed must fail LVS (issue 30)"
+
+  - kind: fault
+    item: net_shorted
+    measured: NOT BUILT
+    reason: "no layout fault shorts two nets"
+    closes_by: "the layout gates: two nets shorted must fail LVS (issue 30)"
+
+  # ------------------------------------------------------------------ next-release features
+  - kind: feature
+    item: ratio_1_3_1_5
+    measured: NOT BUILT
+    reason: "the converter has one fixed 1:4 ratio"
+    closes_by: "selectable 1:3 and 1:5 ratios in scbc, with their efficiency row"
+
+  - kind: feature
+    item: gate_drive_knob
+    measured: NOT BUILT
+    reason: "the switch drivers swing the full 1.2 V store only"
+    closes_by: "a gate-drive amplitude knob in scbc, with its row"
+
+  - kind: feature
+    item: hill_climb_cosim
+    measured: NOT BUILT
+    reason: "no controller: the benches drive the monitor and comparator by hand"
+    closes_by: "a Verilog hill-climbing controller co-simulated through ngspice d_cosim, with its tracking row"
+
+  - kind: feature
+    item: canary_cell
+    measured: NOT BUILT
+    reason: "no fractional-V_OC canary cell"
+    closes_by: "a canary cell and its V_OC-fraction row"

@@ -16,3 +16,22 @@ def pytest_sessionstart(session):
         spice.pdk_root(specfile.load()["pdk"])      # the kit the spec names, under $PDK_ROOT
     except (spice.SpiceError, specfile.SpecError) as e:
         pytest.exit(f"tests: {e}", returncode=2)
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "fault(name): the test proves that the planted fault NAME of the spec's "
+                                       "inventory is caught (its outcome is the fault's evidence for the checker)")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    # a test marked fault(name) that passed caught the fault; one that failed did not. The checker reads
+    # build/evidence/faults/<name>.json (ceripple/inventory.py); a test that never ran leaves no record.
+    outcome = yield
+    rep = outcome.get_result()
+    if rep.when == "call":
+        marks = list(item.iter_markers("fault"))
+        if marks:
+            from ceripple import inventory
+            for m in marks:
+                inventory.record_fault(m.args[0], item.nodeid, rep.passed)

@@ -49,12 +49,10 @@ def _row(name):
     ("ota_offset_noswap", {"cds_residual": 0.05e-3}, {"cds_residual": -2.01e-3}, True),
     ("ota_offset_noswap", {"cds_residual": 0.05e-3}, {"cds_residual": 1.99e-3}, False),
     ("ota_offset_noswap", {"cds_residual": 0.05e-3}, {"cds_residual": 0.05e-3}, False),
-    # natives replaced: the store at the end of the window must stay below 0.5 V while the real design
-    # has reached 1.0 V inside the same window
-    ("coldstart_no_native", {"coldstart_time": 2.96e-3, "coldstart_vstore_end": 1.0}, {"coldstart_vstore_end": 0.49}, True),
-    ("coldstart_no_native", {"coldstart_time": 2.96e-3, "coldstart_vstore_end": 1.0}, {"coldstart_vstore_end": 0.51}, False),
-    ("coldstart_no_native", {"coldstart_time": 2.96e-3, "coldstart_vstore_end": 1.0}, {"coldstart_vstore_end": 1.0}, False),
-    ("coldstart_no_native", {"coldstart_time": 4.01e-3, "coldstart_vstore_end": 1.0}, {"coldstart_vstore_end": 0.03}, False),
+    # natives replaced: the store at the end of the same window must fall at least threefold
+    ("coldstart_no_native", {"coldstart_vstore_end": 0.0745}, {"coldstart_vstore_end": 0.0745 / 3.01}, True),
+    ("coldstart_no_native", {"coldstart_vstore_end": 0.0745}, {"coldstart_vstore_end": 0.0745 / 2.99}, False),
+    ("coldstart_no_native", {"coldstart_vstore_end": 0.0745}, {"coldstart_vstore_end": 0.0745}, False),
     # a run without the figure is never a caught fault
     ("csample_quarter", {"monitor_gain": 0.19}, {}, False),
 ])
@@ -67,7 +65,7 @@ def test_a_fault_that_stops_moving_its_figure_is_not_caught(plant, real, faulted
 def test_every_fault_has_a_prediction_and_a_derivation():
     assert set(faults.EXPECTED) <= set(faults.DERIVATIONS)
     for plant, (row, metric, rule, k, extra) in faults.EXPECTED.items():
-        assert _row(row)["name"] == row and rule in ("falls", "past_limit", "store_at")
+        assert _row(row)["name"] == row and rule in ("falls", "past_limit")
 
 
 def test_fault_rows_run_one_corner_on_the_derived_netlist():

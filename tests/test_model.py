@@ -6,7 +6,7 @@ import pytest
 from ceripple import model as m
 
 
-def test_solar_mpp_spans_brief_range():
+def test_solar_mpp_spans_required_range():
     assert m.solar_mpp(1e-6)[0] == pytest.approx(0.25, abs=0.01)
     assert m.solar_mpp(40e-6)[0] == pytest.approx(0.45, abs=0.01)
 

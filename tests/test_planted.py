@@ -12,6 +12,10 @@ from ceripple import faultcheck, faults
 
 FORM = os.environ.get("CERIPPLE_FORM", "short")
 PLANTS = sorted(faults.EXPECTED)
+# the planted faults that prove an item of the spec's inventory as the specification states it (the
+# others are shown on a proxy: C_S/4 on the integrator gain, not the 3 % decision; the natives at a 4 ms
+# window from the solar cell, not a 0.30 V source over 20 ms): they are evidence of nothing yet
+INVENTORY = {"ota_offset_noswap": "cds_swap_tied_off"}
 
 
 @pytest.fixture(scope="module")
@@ -19,7 +23,8 @@ def verdicts():
     return faultcheck.caught(PLANTS, FORM)
 
 
-@pytest.mark.parametrize("plant", PLANTS)
+@pytest.mark.parametrize("plant", [pytest.param(p, marks=[pytest.mark.fault(INVENTORY[p])] if p in INVENTORY else [])
+                                   for p in PLANTS])
 def test_planted_fault_is_caught(verdicts, plant):
     ok, why = verdicts[plant]
     assert ok, f"planted fault {plant} ({faults.DERIVATIONS[plant][0]}) not caught: {why}"

@@ -66,6 +66,7 @@ def test_guard_ring_closed(cell):
     assert r.returncode == 0, r.stderr
 
 
+@pytest.mark.fault("device_missized")
 def test_fault_missized_device_fails_lvs():
     layout("comparator")
     f = sh("python3", "signoff/faults.py", "missize", "comparator")
@@ -79,6 +80,7 @@ def test_fault_missized_device_fails_lvs():
     assert d["property_errors"], f"mis-sized device not reported as a property error: {d}"
 
 
+@pytest.mark.fault("spacing_cut")
 def test_fault_spacing_fails_drc():
     layout("comparator")
     f = sh("python3", "signoff/faults.py", "spacing", "comparator")
@@ -92,6 +94,7 @@ def test_fault_spacing_fails_drc():
     assert d["magic"] > 0 and d["klayout"] > 0, f"both decks must flag the 0.07 um metal1 gap: {d}"
 
 
+@pytest.mark.fault("guard_ring_removed")
 @pytest.mark.parametrize("cell", ["monitor", "comparator"])
 def test_fault_ring_removed_fails_ring_check(cell):
     layout(cell)

@@ -14,12 +14,12 @@ def spec():
     return specfile.load()
 
 
-def test_spec_loads_with_every_brief_row(spec):
+def test_spec_loads_with_every_required_row(spec):
     names = {r["name"] for r in spec["parameters"]}
     for n in ("monitor_power", "monitor_linearity", "decision_ok", "cds_residual", "coldstart_time", "area"):
         assert n in names
     for r in spec["parameters"]:
-        assert r["brief"] is not None or r.get("added")
+        assert r["required"] is not None or r.get("added")
 
 
 @pytest.mark.parametrize("mutate,msg", [
@@ -29,7 +29,8 @@ def test_spec_loads_with_every_brief_row(spec):
     (lambda s: s["parameters"][0].update(corners=["tt27"]), "corner/temperature"),
     (lambda s: s["parameters"][0].update(corners=["xx/27"]), "not one of"),
     (lambda s: s["parameters"][1].update(name=s["parameters"][0]["name"]), "duplicate"),
-    (lambda s: s["parameters"][0].update(brief=None), "added: true"),
+    (lambda s: s["parameters"][0].update(required=None), "added: true"),
+    (lambda s: s["parameters"][0].pop("required"), "missing 'required'"),
     (lambda s: s["parameters"][0].update(conditions={"ISRC": ["lots"]}), "not a number"),
     (lambda s: s.update(cells={"scbc": {"status": "meets_spec"}}), "list of cell names"),
     (lambda s: s.pop("pdk"), "missing 'pdk'"),
@@ -91,7 +92,8 @@ def one_row(tmp_path, monkeypatch, spec):
     """A spec of one row (cds_residual, max 2 mV) whose results live in tmp_path, and an unmet list file."""
     monkeypatch.setattr(check, "results_dir", lambda view, form="short": tmp_path)
     row = next(r for r in spec["parameters"] if r["name"] == "cds_residual")
-    one = {**spec, "parameters": [row]}
+    # no inventory: these cases are about the row alone (tests/test_inventory.py covers the items)
+    one = {**spec, "parameters": [row], "inventory": {"views": {}, "benches": [], "faults": [], "features": []}}
     f = tmp_path / "spec.yaml"
     f.write_text(yaml.safe_dump(one))
 
@@ -160,7 +162,7 @@ def test_listed_for_cost_only_passing_in_full_form_stays_unmet(tmp_path, one_row
     _write(tmp_path, "cds_residual", row["corners"], 1.0)
     assert run([e], form="full") == 1                     # signoff: fails while the list holds a row
     err = capsys.readouterr().err
-    assert "remove it" not in err and "holds a row" in err
+    assert "remove it" not in err and "short of 3 recorded attempts" in err
 
 
 def test_datasheet_says_what_the_run_saw(tmp_path, one_row, spec):
@@ -168,9 +170,11 @@ def test_datasheet_says_what_the_run_saw(tmp_path, one_row, spec):
     _write(tmp_path, "cds_residual", row["corners"], 3.0)
     vrows = check.verdicts(check.evaluate({**spec, "parameters": [row]}), [_entry(row["corners"][:1])])
     out = tmp_path / "ds" / "datasheet.md"
-    check.write_datasheet(vrows, [_entry(row["corners"][:1])], {**spec, "parameters": [row]}, "schematic", "short", out)
+    check.write_datasheet(vrows, [{**_entry(row["corners"][:1]), "kind": "row"}], {**spec, "parameters": [row]},
+                          "schematic", "short", out)
     text = out.read_text()
-    assert "0 PASS, 2 FAIL, 1 UNMET (on the list); spec/unmet.yaml holds 1 entries" in text
+    assert "0 PASS, 2 FAIL, 1 UNMET (on the list)" in text
+    assert "spec/unmet.yaml holds 1 entry (1 row, 0 view, 0 bench, 0 fault, 0 feature)" in text
     assert "FAIL (3 mV, margin -1; not on the list)" in text and "UNMET (FAIL, 3 mV; on the list)" in text
 
 
@@ -288,7 +292,7 @@ def test_release_is_refused_while_the_list_holds_a_row(monkeypatch, tmp_path, ca
     monkeypatch.setattr(check, "results_dir", lambda view, form="short": tmp_path)
     monkeypatch.setattr(unmet, "load", lambda path=None, sp=None: [_entry(["tt/27"])])
     assert cli.main(["release", "--dry-run"]) == 1
-    assert "spec/unmet.yaml holds 1 entries" in capsys.readouterr().err
+    assert "spec/unmet.yaml holds 1 of 1 entries short of 3 recorded attempts" in capsys.readouterr().err
     # an empty list is not enough: the full-form check must pass (here: nothing measured)
     monkeypatch.setattr(unmet, "load", lambda path=None, sp=None: [])
     assert cli.main(["release", "--dry-run"]) == 1

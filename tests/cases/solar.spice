@@ -1,6 +1,6 @@
 * solar: two series ~1 mm2 solar cells lumped as one photocurrent source and one diode.
 * Fitted (docs/hand_analysis.md, ceripple/model.py SOLAR_*) so that the maximum-power voltage spans the
-* brief's 0.25 V (1 uA) to 0.45 V (40 uA): N = 2.42 (1.21 per cell), IS = 3.7 nA.
+* required 0.25 V (1 uA) to 0.45 V (40 uA): N = 2.42 (1.21 per cell), IS = 3.7 nA.
 * Series/shunt R left out: at <= 40 uA a few-ohm series R drops < 1 mV, and a mm2 cell's
 * shunt (> 10 MOhm) draws < 45 nA at 0.45 V, under 5 % of the smallest photocurrent.
 * temp=27: the source is specified by its I-V at 27 C (1-40 uA, V_mpp 0.25-0.45 V); chip corners

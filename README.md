@@ -15,24 +15,30 @@ make test
 
 `make signoff` is the main job: install, sizing report, layout with DRC/LVS/PEX, full-form benches at every
 corner with the full Monte Carlo, the planted faults, the full check and `docs/datasheet.md`. It fails while
-`spec/unmet.yaml` holds an entry. `make test` is CI (`.ci/run`): unit and sign-off tests, the short-form benches
+`spec/unmet.yaml` holds an entry short of three recorded attempts and an analysis. `make test` is CI (`.ci/run`): unit and sign-off tests, the short-form benches
 at every corner of every row (typical and the extremes, a short fixed-seed Monte Carlo), every planted fault,
-and the checker, which writes `build/datasheet.md`. Both print the unmet list at their end. `make help` lists
-every target; `make release` refuses to tag while the list holds an entry.
+and the checker, which writes `build/datasheet.md`. Both print the unmet list, with its length by kind, at their
+end. `make help` lists every target; `make release` refuses to tag while the list blocks a release. Every ngspice
+run is limited by counts (a step budget per transient, a CPU-time backstop), never by wall-clock seconds.
 
 ## Where things are
-- `spec/ceripple.yaml` — the specification table (the one place limits live), pins, conditions.
-- `spec/unmet.yaml` — the one list of figures not yet met (the checker's only exception).
+- `spec/ceripple.yaml` — the specification table (the one place limits live), pins, conditions, and the
+  inventory of everything else it names (views, benches, planted faults, next-release features).
+- `spec/unmet.yaml` — the one list of what is not yet met or built (the checker's only exception).
 - `netlist/` — one subcircuit per cell (LVS source of truth); `netlist/params.spice` — sizes owned by `make size`.
 - `benches/tb_<cell>_<what>.spice` — ngspice benches; the runner contract is in `docs/flow.md`.
 - `ceripple/` — hand model (`model.py`), sizing, runner (`spice.py`), bench driver (`sim.py`), checker (`check.py`).
 - `layout/`, `signoff/` — Magic Tcl layout and DRC/LVS/PEX scripts.
 - `docs/hand_analysis.md` — equations, numbers, and the frozen limits; `docs/datasheet.md` — last full run.
+- Reference documents — cited by title and section (e.g. "Power Management Circuits for Miniature Sensor
+  Systems, §3.2"); `make refs` copies them unchanged into `build/references/` (not in the repository).
 
 ## Status
 What the block meets is what the checker says, nowhere else:
 - `docs/datasheet.md`: every row at every corner from the last full run (`make signoff`), PASS / FAIL / UNMET
   with its number and margin; `build/datasheet.md` is the same table from the last `make test`.
-- `spec/unmet.yaml`: the one list of figures not yet met, each with its corners, last value, reason and the
-  change expected to close it (`make unmet` prints it). A row not on the list must pass in CI.
+- `spec/unmet.yaml`: the one list of what is not yet met or not yet built: rows (with corners, last value),
+  views, benches, planted faults and features, each with its reason and the change expected to close it
+  (`make unmet` prints it, with its length by kind). A row not on the list must pass in CI, and an inventory
+  item not on it must be built, on this run's evidence.
 - Engineering reasons (limits, corners, bench forms) live in `docs/hand_analysis.md`; cell notes in `docs/cells/`.

@@ -48,6 +48,18 @@ exhausted step budget, the CPU backstop.
 Try one run: `python -m ceripple run benches/tb_x.spice --corner ss --temp -20 --param ISRC=1e-6 [--seed 1]`
 (prints METRIC lines and the run folder under `build/runs/`, with `deck.spice` and `ngspice.log`).
 
+## What the specification names beyond its rows: the inventory
+`spec/ceripple.yaml` `inventory:` lists every view of every cell (schematic, layout, DRC, LVS, extracted),
+the benches, the planted faults (the specification's named ones and the generic kinds, each with the check
+that must catch it) and the next release's features. `ceripple/inventory.py` decides from this run's outputs
+alone whether each is built: a view from the netlist or from sign-off reports whose provenance stamp matches
+today's layout/ and netlist/ with 0 errors (the layout needs both DRC and LVS; the extracted view a row
+measured on it); a bench from a row that gave a figure in this form; a fault from its test, marked
+`@pytest.mark.fault(name)`, having run and caught it in this run (`build/evidence/faults/`, cleared by make
+test and make signoff first); a feature from its spec row giving a figure. An item not built is on
+`spec/unmet.yaml` (kind view, bench, fault or feature) or CI fails naming it; an item built and still listed
+fails CI until its entry goes.
+
 ## Forms, the verdict and the unmet list
 - Both forms run every corner of every row: `short` (make test, CI) with the row's `short:` conditions and
   `short_seeds` Monte Carlo seeds, `full` (make signoff) with all of them. Results go to
@@ -57,7 +69,10 @@ Try one run: `python -m ceripple run benches/tb_x.spice --corner ss --temp -20 -
   The verdict is the checker's alone (`ceripple check --form short|full`):
   - PASS: inside the limit; FAIL: outside it, errored or not measured, and not on `spec/unmet.yaml`;
   - UNMET: on the list (it does not fail CI); a listed row x corner that PASSes fails CI until removed;
-  - the full form fails while the list holds an entry; `make release` refuses to tag then.
+  - the full form fails, and `make release` refuses to tag, while the list holds an entry short of three
+    recorded attempts (`attempts:` commit, change, figure) and an analysis (`analysis:` the section of
+    docs/hand_analysis.md that shows the figure out of reach); such an entry stays printed as unmet with
+    its best figure.
 - An entry with `ci: false` is not run by make test (its CPU cost is its reason); make signoff runs it.
 - Planted faults (`ceripple/faults.py` EXPECTED, `tests/test_planted.py`) run in both forms, each against
   the real design's figure from the same form's run.

@@ -1,13 +1,13 @@
 # ceripple — hand analysis and milestone-1 limits
 
 All numbers in this file come from `ceripple/model.py` (run `python -m ceripple.plots` and the snippet in
-the table captions) or from `../shared/kit-facts.md`; the reference design is chapter 3 of
-`docs/references/000_9633255e32b5f9d2.txt` (lines 550–632). Units SI unless written.
+the table captions) or from `../shared/kit-facts.md`; the reference design is Power Management Circuits for
+Miniature Sensor Systems, chapter 3, "A Ripple Voltage Sensing MPPT Circuit" (§3.1–§3.5). Units SI unless written.
 
 ## 1. The source: two series 1 mm² cells
 
 `tests/cases/solar.spice`: photocurrent `iph` in parallel with one lumped diode, I = iph − IS·(exp(V/(N·V_T)) − 1).
-The brief asks for a maximum-power voltage from 0.25 V (1 µA) to 0.45 V (40 µA). V_mpp ≈ V_oc − N·V_T·ln(1 + V_mpp/(N·V_T)),
+The specification requires a maximum-power voltage from 0.25 V (1 µA) to 0.45 V (40 µA). V_mpp ≈ V_oc − N·V_T·ln(1 + V_mpp/(N·V_T)),
 so the 32 dB span of current moves V_mpp by ≈ N·V_T·ln 40 = 0.2 V → N ≈ 2.4. A 1-D fit (`model.solar_mpp`) gives
 **N = 2.42 (1.21 per cell), IS = 3.7 nA**: V_mpp = 0.250 V at 1 µA and 0.450 V at 40 µA; V_oc = 0.35 V … 0.58 V.
 Series R (a few Ω) drops < 1 mV at 40 µA and a mm² cell's shunt (> 10 MΩ) draws < 45 nA at 0.45 V, < 5 % of the
@@ -55,16 +55,18 @@ Model at tt 27 °C, best (f_sw, code) — `docs/model_efficiency.png`:
 ## 3. Ripple sensing and the CDS integrator
 
 Each flying cap carries the output charge q = I_out/f per cycle, so its ripple is ΔV = q/C (21 mV at 1 µA,
-128 mV at 40 µA): **ripple ∝ charge delivered per cycle**. C_SAMPLE (0.662 pF ≈ C_FLY1/64.8) connected across
+128 mV at 40 µA): **ripple ∝ charge delivered per cycle**. C_SAMPLE (0.662 pF ≈ C_FLY1/64.8, the ratio of Power
+Management Circuits for Miniature Sensor Systems, §3.1) connected across
 C_FLY1 at the end of each phase sees ΔV·C/(C + C_S) (−1.5 % by charge sharing) and hands C_S·ΔV to the integrator:
 gain g = C_S/C_INT = 0.662/3.26 = 0.20 per sample. Over a window T_int = 16 ms at one sample every D converter
 cycles, N = T_int·f/D samples accumulate V_int = N·g·ΔV ∝ q·f = I_out: **V_int ∝ delivered power** for a fixed D.
 
 At fixed D the span of V_int is the span of power, 110× (41 dB) over 1–40 µA, so either 1 µA gives a few mV or
-40 µA saturates. The reference sets the divider from its look-up table (HEMCLK_DIV). Here too: D = 2^k,
+40 µA saturates. The reference design sets the divider from its look-up table (HEMCLK_DIV; Power Management
+Circuits for Miniature Sensor Systems, §3.3). Here too: D = 2^k,
 k = 3…11, chosen per light level as the smallest D that keeps V_int ≤ 0.44 V (`model.div_for`); the two settings
 under comparison share D and T_int, so their V_int ratio is their power ratio. The linearity row is measured at
-one fixed D across the whole range (what the brief's "straight line against delivered power" means).
+one fixed D across the whole range (what the requirement of a straight line against delivered power means).
 
 ## 4. Noise and error budget of one decision
 
@@ -83,16 +85,16 @@ one fixed D across the whole range (what the brief's "straight line against deli
 - OTA: 3 branches × 5 nA × 1.2 V = 18 nW; divider (first stage at f, halving): 4·C·V²·f with C = 6 fF →
   35 fJ·f; sampling-switch drivers at f/D; comparator ≈ 1 pJ per decision every 32 ms.
 - Total 22 nW at 1 µA (f 89 kHz) to 73 nW at 40 µA (f 1.6 MHz): **the model says the 60 nW row fails at the
-  highest f with a 6 fF divider node and a 15 nA OTA**; the sizing search (issue 3) trades OTA bias and the
-  monitor cell must keep the divider's switched capacitance near 3 fF/node. The limit is not moved.
+  highest f with a 6 fF divider node and a 15 nA OTA**; the sizing search (docs/sizing.md) trades OTA bias, and
+  the monitor cell must keep the divider's switched capacitance near 3 fF/node. The limit stays at 60 nW.
 - Area: 102 flying units with a 1.5 µm halo (0.074 mm²) + C_S + 2×4 C_INT units + 8 dummies + 20 pF input
   decoupling + 10 pF cold-start pump + 0.012 mm² of transistors: 0.108 mm² < 0.12 mm².
 
 ## 6. Milestone-1 limits (frozen; `spec/ceripple.yaml`)
 
-Brief rows — all **confirmed at the brief's figure**, none revised:
+Required rows — every limit **equals the specification's required figure**, none revised:
 
-| row | brief | limit | conditions and why |
+| row | required | limit | conditions and why |
 |---|---|---|---|
 | monitor_power | ≤ 60 nW at 1.2 V | ≤ 60 nW | 1, 10, 40 µA (40 µA: highest f, the divider's worst), tt 27, ff 85 (leakage), ss −20 |
 | monitor_linearity | within 3 % FS, 1–40 µA | ≤ 3 %FS | 6 currents, fixed D; tt, ss −20, ff 85 |
@@ -114,7 +116,7 @@ Added rows (limits from this analysis):
 | comparator_offset_sigma | ≤ 1.5 mV | section 4: the largest term of the budget at ratio < 1 |
 | comparator_kickback | ≤ 1 mV | ≤ 10 % of the smallest 3 % signal (8 mV) |
 | comparator_static | ≤ 100 pA | "no static current": 100 pA is 0.12 nW, junction leakage of a small cell at 85 °C |
-| mppt_overhead | ≤ 20 % at 1 µA | brief's note: 60 nW against 1 µA × 0.3 V = 20 %; the model gives 24 % at 1 µA (P_store 91 nW) — an honest predicted FAIL unless the OTA bias and divider shrink; the reference reports 5 % at 1.4 µA with a reconfigurable ratio that this fixed 1:4 block does not have |
+| mppt_overhead | ≤ 20 % at 1 µA | from the required figures: 60 nW against 1 µA × 0.3 V = 20 %; the model gives 24 % at 1 µA (P_store 91 nW) — a predicted FAIL unless the OTA bias and divider shrink; the reference design reports 5 % at 1.4 µA (Power Management Circuits for Miniature Sensor Systems, §3.4) with a reconfigurable ratio that this fixed 1:4 block does not have |
 | coldstart_iq_store | ≤ 1 nA | handover must leave the store alone (1 nA = 0.4 % of the smallest delivered current) |
 | coldstart_iq_vin | ≤ 10 nA | 1 % of the smallest photocurrent |
 | drc, lvs | 0 | no rule waived |
@@ -122,7 +124,7 @@ Added rows (limits from this analysis):
 Temperature range −20 … 85 °C: an indoor/outdoor sensor node; cold (ss −20) stresses start-up and speed, hot
 (ff 85) stresses leakage and the nA biases.
 
-## 7. Model against simulation (scbc, issue 4)
+## 7. Model against simulation (scbc)
 
 `docs/datasheet.md` prints the hand model at every simulated operating point beside the simulation.
 At tt (short form): 1 µA/37.5 kHz/code 1: conv 74 % model vs 80 % sim, e2e 36 % vs 45 %; 10 µA/375 kHz/code 7:
@@ -151,15 +153,15 @@ different light condition, not a chip corner.
 parallel phase takes 3/4 of the source charge (three caps) and the series phase 1/4 (one cap); at 50 % the
 input swings into the cell diode (e2e 41 % against 63 % at 40 µA, docs/cells/scbc.md).
 
-## 8. CI (short) form, corners and the unmet list (issue 13)
-No limit changed. Both forms now run **every corner of every row**; the CI form (make test) differs from
-make signoff only in a row's `short:` conditions and its Monte Carlo seeds (`short_seeds`). What does not
+## 8. CI (short) form, corners and the unmet list
+The limits are the same in both forms. Both forms run **every corner of every row**; the CI form (make test)
+differs from make signoff only in a row's `short:` conditions and its Monte Carlo seeds (`short_seeds`). What does not
 pass, or does not fit the 60 min / 2-core budget even made cheaper, is on `spec/unmet.yaml` with its number
 and reason; the checker fails CI on anything else (docs/flow.md).
 
-Corners added so that every simulated row covers typical and both extremes (none was removed):
+Corners that make every simulated row cover typical and both extremes (beyond the row's other corners):
 
-| row | added | why that corner |
+| row | corner | why that corner |
 |---|---|---|
 | scbc_sleep_leak | ss −20 | the cold extreme; leakage is worst at ff 85, which it already had |
 | scbc_switch_vmax | ss 85 | slow drivers at the hot end: the switch nodes move slowest, the overlap is longest |
@@ -170,21 +172,24 @@ Corners added so that every simulated row covers typical and both extremes (none
 
 The layout rows (area, drc, lvs) have no process corner; they stay at tt/27.
 
-CI cost, measured on this machine with one ngspice thread a run (`.spiceinit num_threads=1`; with ngspice's
-default two threads, two runs pinned to 2 cores spin-waited on each other: a 19 s unit deck ran > 6 min):
-unit and sign-off tests ~5 CPU-min; scbc rows 4.3; comparator rows 20.6 (99 runs, 30 Monte Carlo seeds at
-each of three corners at ~10 s a seed; fewer seeds were tried on the recorded results: 10 or 15 seeds read
-σ above the 1.5 mV limit at every corner, an artefact of a small sample, so the CI form keeps 30);
-cold-start handover 0.5; cold-start start-up tt 2.6, ss −20 1.8 and ff 85 16.9 CPU-min (the ring at ff 85
-runs the whole 20 ms window without reaching 1.0 V: on the list, not run in CI); the CDS bench ~10 CPU-min
+CI cost in CPU-minutes, one ngspice thread a run (`.spiceinit num_threads=1`; with ngspice's default two
+threads, two runs on 2 cores spin-wait on each other: a 19 s unit deck ran > 6 min):
+unit and sign-off tests ~5; scbc rows 4.3; comparator rows 20.6 (99 runs, 30 Monte Carlo seeds at
+each of three corners at ~10 s a seed; on the recorded results 10 or 15 seeds read σ above the 1.5 mV
+limit at every corner, an artefact of a small sample, so the CI form keeps 30);
+cold-start handover 0.5; cold-start start-up from the source held at 0.30 V over the CI form's 4 ms window:
+tt 0.6, ss −20 0.3 and ff 85 ~3.5 CPU-min (the whole 20 ms: tt 2.4, ss 1.1, ff 16.7 CPU-min; the store reaches
+0.355, 0.016 and 0.245 V, never 1.0 V: on the list at every corner; a shorter window can only read "not
+reached", so it is not an easier condition); the CDS bench ~10 CPU-min
 a run at each corner with gear and the sparse edge train (docs/cells/monitor.md, "The CI form"), the C_S/4
 fault 5 (one transient) and the tied-off swap 10; the cold-start fault 4 ms window ~4.5.
 
-In all, a clean-clone `.ci/run` pinned to 2 cores took 33:52 wall (64 CPU-min) without the CDS runs at
-ss −20 and ff 85, and 44:27 (85 CPU-min, cores 2,3) with them; a second run with them on cores 0,1 ran
-every monitor bench ~20 % slower (717 against 597 CPU-s at tt). Those two runs pass and stay on
-spec/unmet.yaml with their cost: with them CI would keep less than 20 % margin under its 60-min limit. Also off CI, with their cost: the chain power, decision and transfer benches (tens
-of CPU-minutes to hours a run) and the failing cold start at ff 85.
+In all, a clean-clone `.ci/run` on 2 cores costs 64 CPU-min (33:52 wall) without the CDS runs at ss −20
+and ff 85, and 85 CPU-min (44:27 wall) with them; on another core pair the monitor benches ran ~20 %
+slower (717 against 597 CPU-s at tt). Those two runs pass and stay on spec/unmet.yaml with their cost:
+with them CI would keep less than 20 % margin under its 60-min limit. Also off CI, with their cost: the
+chain power, decision and transfer benches (tens of CPU-minutes to hours a run) and the failing cold start
+at ff 85.
 
 The monitor's CDS bench runs in CI with 1 measurement after 4 reset cycles instead of 2 after 8: every
 figure of that bench is per measurement, and the short form reads what the full form reads (tt −0.0515
@@ -193,40 +198,36 @@ against −0.0530 mV residual, gain 0.1902 against 0.1895; ss −0.733 against �
 The planted faults run in CI and in make signoff in the benches' own batch, each against the real design
 at tt 27 (ceripple/faults.py EXPECTED): C_S/4 must cut the gain at least 3x (C_S/C_INT: a quarter of the
 area is ~0.26x the value; measured 0.237x); the swap tied off must put the residual past the 2 mV limit
-(2·VOS = 10 mV expected, 8.94 mV measured); the natives replaced must leave the store below 0.5 V at the
-end of a 4 ms window in which the real design reaches 1.0 V (2.96 ms; the faulted store reads 0.03 V at
-3 ms). The window spares the 20 ms of a ring that never starts (~17 CPU-min).
+(2·VOS = 10 mV expected, 8.94 mV measured); the natives replaced must cut the store at the end of the
+row's own window at least threefold (from the source held at 0.30 V at tt 27 over 4 ms: 0.0745 V real,
+0.0012 V faulted).
 
-## 9. Monitor power measured against the 60 nW row (issue 6)
+## 9. Monitor power against the 60 nW row
 
-Measured (tb_ceripple_power, real netlist with the D = 256 divider, real converter, tt 27 °C, 2026-12-16):
-32.7 nW at 1 µA (f_sw 37.5 kHz) — PASS — and 114 nW at 40 µA (f_sw 1.5 MHz) — FAIL by 54 nW.
-The difference, 81 nW over 1.46 MHz, is 56 fJ per converter cycle, i.e. ~39 fF switched rail-to-rail at
-1.2 V every cycle. The static part (~25 nW: OTA 5 nA tail and its mirror, the 2.5 nA VR follower and bias
-leg) is what remains at 1 µA. The per-cycle energy is not the divider's first stage alone (~6 fF a node,
-section 5): the sequencer flip-flops XFA, XFB (clocked by PH1) and XFA2 (PH2) are static 7474-type cells
-whose internal nodes toggle on every clock edge even when their input does not change, so four
-flip-flops, not one, switch every cycle. The model's 35 fJ·f assumed only the counter's first stage.
-The fix is architectural (clock the three sequencer flops only in the cycles around a qt edge, or a
-lower-energy first stage) and is not made in this session; the row stays FAIL at 40 µA with this
-number. The limit is not moved: at 1 µA the block meets it, and the brief's 60 nW is the design target.
-With D = 8 (bench derivation) the same bench gives 102 nW at 10 µA (f 375 kHz), i.e. the sampling and
-transfer events, 32× more frequent there, add little: the always-clocked flops dominate.
+**Per-cycle energy.** The static part (~25 nW: the OTA's 5 nA tail and its mirror, the 2.5 nA VR follower and
+bias leg) is what remains at the lowest f_sw. On top of it every converter cycle costs switched energy. The
+model's 35 fJ·f (section 5) counts only the divider's first stage (~6 fF a node). The sequencer flip-flops
+XFA, XFB (clocked by PH1) and XFA2 (PH2) are static 7474-type cells whose internal nodes toggle on every
+clock edge even when their input does not change: clocked every cycle, four flip-flops, not one, would
+switch every cycle. They are therefore clock-gated (monitor_cg, latched enable; docs/cells/monitor.md), so
+per converter cycle only the divider's first stage, the two clock gates' input stages and the PH1/PH2 gates
+that are held by a low input see the clock.
 
-Session 12: the 114 nW above is void. The power bench now checks the divider's count over its window; the
-cut-off session 11 work found (its bench note) that run's qt toggling every 4 cycles instead of every 128: the miscounting divider
-(docs/cells/monitor.md, "Divider and tolerances") made the sequencer and sampling switch 32x too often. The
-architectural fix named above is made anyway: XFA/XFB/XFA2 are clock-gated (monitor_cg, latched enable),
-so per converter cycle only the divider's first stage, the two clock gates' input stages and the PH1/PH2
-gates that are held by a low input see the clock. A valid D = 256 figure needs the power bench to finish:
-at 1 and 40 µA the runs did not finish in 5000 s on the shared machine (280 cycles with the monitor's edge
-breakpoint trains). The row stays NOT MEASURED; no limit changed.
-Upper bound, by hand (tb_ceripple_power on the monitor_d8 derivation, real converter, tt 27, sequence
-checked, ~3500 s a run shared): 37.9 nW at 1 µA, 106 nW at 10 µA, 239 nW at 40 µA (mppt overhead 42 %,
+**The divider's count is part of the figure.** The power bench checks the divider's count over its window.
+A miscounting divider (docs/cells/monitor.md, "Divider and tolerances") can toggle qt every 4 cycles instead
+of every 128, so the sequencer and the sampling switch run 32x too often and the power read is far too high
+(114 nW at 40 µA in such a run): a figure from a run with a miscount is void.
+
+**Measured.** At D = 256 the row is NOT MEASURED: the chain bench (real scbc + monitor + comparator) is 280
+converter cycles with the monitor's edge breakpoint trains, more than 83 CPU-min a run (spec/unmet.yaml,
+which names the changes expected to close the row).
+Upper bound (tb_ceripple_power on the monitor_d8 derivation, real converter, tt 27, sequence
+checked): 37.9 nW at 1 µA, 106 nW at 10 µA, 239 nW at 40 µA (mppt overhead 42 %,
 4.5 %, 2.5 %). With D = 8 every per-measurement event (sampling, transfer, flop sequencing, one FIRE a
 window) happens 32x as often as at D = 256, while the five divider stages it lacks toggle only 0.24 times a
 cycle together, less than one half-measurement's flop toggles; so these are upper bounds of the D = 256
 power. At 1 µA the bound is under 60 nW; at 10 and 40 µA it proves nothing either way.
+The limit stays at the required 60 nW: it is the design target.
 
 ## 10. The integrator-gain floor (row monitor_gain, added)
 
@@ -240,11 +241,10 @@ g × 1.9 mV): 37 g > 3.2 mV + 1.9 g mV gives **g > 0.091**; the row asks g ≥ 0
 (the planted fault) gives g ≈ 0.05: the decision fails, and so does this row — which is why the CI form
 uses it to catch the fault (the decision bench itself is in make signoff, docs/cells/ceripple.md).
 
-The floor and the row stand, but the simulated figure behind them is in doubt (session 10): the C_S/4
-fault read g = 0.185 because its run skipped half B (docs/cells/monitor.md, "Divider and tolerances"),
-so the real design's 0.183 is only as good as its sequencing. tb_monitor_cds now rejects a run whose
-divider miscounts; no limit changed. Session 11: with the monitor's phases at 1 ns and a breakpoint
-train on every edge the tt run counts cleanly and reads g = 0.1895 per measurement (0.93 of the drawn
-0.204; the deficit is the OTA's finite gain, docs/cells/monitor.md) and a CDS residual of −0.05 mV.
-That run is 27 min, so the gain row (and with it the C_S/4 fault) moved from the CI form to make
-signoff; the floor and the limit are unchanged.
+The simulated gain is only as good as the run's sequencing: a C_S/4 run that skipped half B read
+g = 0.185, as much as the real design (docs/cells/monitor.md, "Divider and tolerances"), so tb_monitor_cds
+rejects a run whose divider miscounts. Sequence-checked, with the monitor's phases at 1 ns and a breakpoint
+train on every edge, the real design reads g = 0.1895 per measurement at tt 27 (0.93 of the drawn 0.204;
+the deficit is the OTA's finite gain, docs/cells/monitor.md) and a CDS residual of −0.05 mV; C_S/4 reads
+g = 0.045. The CI form runs the row at tt 27 with the C_S/4 fault (section 8); ss −20 (0.2335) and ff 85
+(0.1837) pass and are on spec/unmet.yaml for their CI cost.

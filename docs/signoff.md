@@ -127,7 +127,7 @@ Each fault is derived from the real layout in `build/layout/`. Positions come fr
 - `noring`: the outer p-tap ring is erased. `check_guard_ring.py` then fails. The test also checks
   that the unmodified layout passes.
 
-## Results (comparator, netlist as of this writing: 37 transistors, M1/M2 W=160 L=2, drawn ABBA ABBA)
+## Results (comparator, netlist with 37 transistors, M1/M2 W=160 L=2, drawn ABBA ABBA)
 | step | result | time |
 |---|---|---|
 | layout | 193 × 60 µm (outer ring included) | 1.0 s |
@@ -138,7 +138,7 @@ Each fault is derived from the real layout in `build/layout/`. Positions come fr
 | faults | missize → LVS property error; spacing → Magic 4 / KLayout 2; noring → ring check exit 1 | — |
 | `pytest tests/test_signoff.py` | all comparator cases pass | — |
 
-## Results (monitor, netlist of 2026-12-16: 522 transistors + C_S, C_INT1/2 (4 × 20×20 each), VR decap 30×30)
+## Results (monitor, netlist with 522 transistors + C_S, C_INT1/2 (4 × 20×20 each), VR decap 30×30)
 | step | result | time |
 |---|---|---|
 | layout | 3 banks, 269 × 240 µm including the outer ring; 178 metal3 jumpers; 8 + 16 dummy + 2 MiM units | 2.2 s |

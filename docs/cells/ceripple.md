@@ -1,13 +1,13 @@
 # ceripple (top level): the 3 % decision and the tracking power
 
 `.subckt ceripple` in `netlist/ceripple.spice` wires `scbc`, `monitor`, `comparator` and `coldstart` on one
-store. Two benches exercise the chain (issue 6); the figures are in the datasheet, the reasoning here.
+store. Two benches exercise the chain; the figures are in the datasheet, the reasoning here.
 
 ## Tracking power: `tb_ceripple_power` (rows monitor_power, mppt_overhead)
 Real converter (`scbc`, solar model, ideal 1.2 V store) + real `monitor` (D = 256) + `comparator` on their
 own ideal 1.2 V source, so their current is measured alone; one divider period averaged after 24 settling
-cycles, one comparator decision inside it. Numbers and the reason for the 40 µA FAIL:
-`docs/hand_analysis.md` section 9.
+cycles, one comparator decision inside it. The per-cycle energy, the D = 8 upper bounds and why the D = 256
+run is not measured: `docs/hand_analysis.md` section 9.
 
 ## The decision: `tb_ceripple_decision` (rows decision_ok, decision_delta, decision_dmin)
 What it proves: two converter settings whose delivered power differs by DELTA = 3 % are integrated in turn
@@ -27,23 +27,39 @@ better one, in both orders, with noise on and with the comparator's offset set a
   clock frequency the charge per cycle, hence the FLY1 ripple, is proportional to the delivered power, so
   this is the monitor's real task. The bench measures both powers again in its own run
   (`decision_delta`, must stay ≤ 3.3 %: a calibration error cannot make the test easier unseen).
-- **Sequence**: reset, N = 2 measurements of setting 1 on C_INT1, one held measurement while the setting
-  changes and the converter settles, N = 2 of setting 2 on C_INT2, hold, FIRE. ORDER 0 puts the better
+- **Sequence**: reset, N = 2 measurements of setting 1 on C_INT1, two held measurements while the setting
+  changes and the converter settles (one is too few for V_IN at 1 µA), N = 2 of setting 2 on C_INT2, hold, FIRE. ORDER 0 puts the better
   setting first, ORDER 1 second.
 - **Noise**: a Gaussian value per cycle (sampling kT/C of C_S and the OTA's integrated input noise,
   332 µV rms) in series with FLY1T, drawn in the bench's .control with a fixed seed.
 - **Comparator offset**: 1 mV (about its MC σ, 1.07 mV) added against the right answer.
 - `decision_dmin` = DELTA × 1 mV / |VINT1 − VINT2|: the power difference at which the integrated
-  signal would only equal the planted comparator offset (the margin the issue asks for).
+  signal would only equal the planted comparator offset (the margin the specification asks to report).
+- **Bench form**: the comparator is unpowered while the monitor integrates and decides on the held values
+  in a second transient (powered during the integration, the 40 µA runs stopped with "timestep too small"
+  at a PH2 fall, trouble node the comparator's input source). In the control language `>` is output
+  redirection: the bench compares with `gt`.
 
 ## Planted fault
 `csample_quarter` (C_S with both sides halved, stacked on `monitor_d8`): the signal drops ~4×, under the
 1 mV offset, and decision_ok must become 0 (tests/test_planted.py).
 
-## Runs so far (2026-12-16, tt 27 °C, schematic, decks built by the runner, machine load ~15–20)
-Not yet through `ceripple sim` (the rows are signoff-only); each run took 25–40 min wall here. Bench as
-committed (comparator unpowered while integrating, decides on the held values; two held measurements
-between the settings), except the fault row, which is from the previous version.
+## Measured (tt 27 °C, schematic, D = 8 derivation, single runs through the runner)
+The decision rows are on spec/unmet.yaml, NOT MEASURED through `ceripple sim`; the figures below are
+single runs of the bench, sequence-checked where marked.
+
+With the stand-in calibrated at the chain's tolerances (KB 62.3 at 1 µA, 7.13 at 40 µA; abstol 1e-12,
+sequence-checked):
+
+| ISRC | ORDER | P(setting 1) | P(setting 2) | measured Δ | VINT1 − VINT2 | decision_ok | decision_dmin |
+|---|---|---|---|---|---|---|---|
+| 1 µA | 0 | 90.26 nW | 88.40 nW | 2.06 % | +0.37 mV | **0** (DOUT wrong) | 8.1 % |
+| 40 µA | 0 | 11.224 µW | 11.039 µW | 1.65 % | +9.08 mV | 1 | 0.33 % |
+
+ORDER 1 and 3 / 10 µA are not measured with this calibration.
+
+With the stand-in calibrated at ngspice's default tolerances (KB 219 at 1 µA, 7.41 at 40 µA; see "What the
+runs show"); unless marked, at abstol 1e-15 and before the benches' sequence check:
 
 | ISRC | ORDER | P(setting 1) | P(setting 2) | measured Δ | VINT1 − VINT2 | DOUT | decision_ok |
 |---|---|---|---|---|---|---|---|
@@ -51,46 +67,32 @@ between the settings), except the fault row, which is from the previous version.
 | 1 µA | 1 | 80.97 nW | 90.53 nW | 10.6 % | −3.95 mV | 0 | 1 |
 | 40 µA | 0 | 11.210 µW | 11.006 µW | 1.81 % | +8.92 mV | 1 | 1 |
 | 40 µA | 1 | 11.234 µW | 11.420 µW | 1.62 % | −65.0 mV | 0 | 1 |
-| 40 µA, C_S/4 (fault; previous bench version) | 0 | 11.21 µW | 11.01 µW | 1.8 % | +1.23 mV | 1 | 1: **not caught** |
+| 1 µA (abstol 1e-12, sequence-checked; decision_dmin 1.02 %) | 0 | 88.99 nW | 79.47 nW | 10.69 % | +2.93 mV | 1 | 1 |
+| 40 µA, C_S/4 (fault; an earlier version of the bench) | 0 | 11.21 µW | 11.01 µW | 1.8 % | +1.23 mV | 1 | 1: **not caught** |
 
-Session 12 (abstol 1e-12, ideal sources again, comparator unpowered while integrating as committed):
-- 1 µA, ORDER 0, old calibration (KB = 219): ran through (3253 s on a shared machine, sequence checked):
-  P1 88.99 nW, P2 79.47 nW, Δ 10.69 %, VINT1 − VINT2 = +2.93 mV, decision_ok 1, decision_dmin 1.02 %.
-  It reproduces the session-11 powers (88.98 / 79.42 nW), which is how the calibration fault was found
-  (P1 at KS = 1 is 90.8 nW at the chain's tolerances, not the calibration's 81.8 nW).
-- With the corrected calibration (KB 62.3 at 1 µA, 7.13 at 40 µA) the four tt runs (1 and 40 µA, both
-  orders) were started through `ceripple sim` and all four hit the row's 3000 s timeout on a machine at
-  load 25–33 (8 cores, shared with the CI run and the power runs). No decision row is measured with the
-  corrected calibration yet.
-- Afterwards, by hand (same bench and derivation, `ceripple.spice` runner, not through `ceripple sim`), 1 µA,
-  ORDER 0, corrected KB 62.3, 1168 s on a lighter machine: P1 90.26 nW, P2 88.40 nW, **Δ 2.06 %** (the
-  calibration now errs the hard way: 2.06 % instead of 3 %), VINT1 − VINT2 = **+0.37 mV**, DOUT wrong:
-  **decision_ok 0**, decision_dmin 8.1 %. The 0.37 mV is below the 1 mV adverse comparator offset the
-  bench plants, and below the section-10 estimate Δ × N × g × ripple ≈ 0.0206 × 2 × 0.15 × 154 mV ≈ 0.95 mV
-  (g 0.15 at 1 µA from the transfer bench); the shortfall is not analysed yet. This is an honest FAIL of
-  the brief's 3 % decision at 1 µA under the bench's conditions. The hand analysis (section 10) sized the
-  decision for N = 8 measurements a setting (4x the signal); the bench's N = 2 was chosen for run time. Next: decide N (and the integrator range it needs)
-  as a design parameter with a written reason, then re-run both orders.
-- 40 µA, ORDER 0, corrected KB 7.13, by hand, 1635 s: P1 11.224 µW, P2 11.039 µW, Δ 1.65 % (the chain still
-  sees less than the 3 % the stand-in calibration promises), VINT1 − VINT2 = +9.08 mV, **decision_ok 1**,
-  decision_dmin 0.33 %. ORDER 1 and the other currents are not run.
-
-What these say (all open):
-- The comparator picked the better setting in all four real runs, with 1 mV adverse offset and noise.
-- **The calibration does not hold in the chain**: 10.7 % instead of 3 % at 1 µA, 1.6–1.8 % at 40 µA, so
-  `decision_delta` (≤ 3.3 %) FAILs at 1 µA and the 40 µA runs test a *smaller* difference than the brief's.
-  **Cause found in session 12:** the stand-in calibration bench ran at ngspice's default tolerances, the
-  chain at reltol 1e-4 / chgtol 1e-18. At KS = 1 the switch transients are 200 Ω × 162 pF = 32 ns long and
-  the default tolerances lost charge on them: at 1 µA the stand-in read 81.8 nW where the same circuit at
+## What the runs show (open)
+- **The comparator decides as planted**: it picks the better setting whenever |VINT1 − VINT2| exceeds the
+  1 mV adverse offset (every run above but one), and the wrong one at +0.37 mV.
+- **At 1 µA the signal is too small.** +0.37 mV is below the 1 mV adverse comparator offset the bench
+  plants, and below the section-10 estimate Δ × N × g × ripple ≈ 0.0206 × 2 × 0.15 × 154 mV ≈ 0.95 mV
+  (g 0.15 at 1 µA from the transfer bench); the shortfall is not analysed. Under the bench's conditions
+  the required 3 % decision FAILs at 1 µA. The hand analysis (section 10) sized the decision for N = 8
+  measurements a setting (4x the signal); the bench's N = 2 keeps its run time down. The change that
+  closes it: N a setting taken from the operating table (with the integrator range it needs) as a design
+  parameter, the comparator's offset cancelled, and the real converter's settings (spec/unmet.yaml); then
+  both orders at every current.
+- **The calibration must run at the chain's tolerances.** At ngspice's default tolerances the stand-in
+  calibration bench loses charge on the switch transients (200 Ω × 162 pF = 32 ns at KS = 1), while the
+  chain runs at reltol 1e-4 / chgtol 1e-18: at 1 µA the stand-in read 81.8 nW where the same circuit at
   the chain's tolerances gives 90.8 nW (V_IN 0.3281 V in both runs; KS = 25: 88.7 nW either way, KS = 219:
-  79.5 nW either way). The "power rises with KS at 1 µA" of the old curve was this artefact, and B was put
-  at KS = 219, 10.7 % below A. tb_ceripple_standin now runs at the chain's tolerances, the calibration
-  cache is keyed by a hash of that bench, and KB is 62.3 at 1 µA (was 219) and 7.13 at 40 µA (was 7.41).
+  79.5 nW either way). That artefact made the power appear to rise with KS at 1 µA and put B at KS = 219,
+  10.7 % below A instead of 3 %. tb_ceripple_standin therefore runs at the chain's tolerances and the
+  calibration cache is keyed by a hash of that bench. Even so the chain sees less than the 3 % the
+  stand-in calibration promises (2.06 % at 1 µA, 1.65 % at 40 µA): the calibration errs on the hard side,
+  and `decision_delta` (≤ 3.3 %) bounds the other side.
 - **Order asymmetry**: for the same pair of settings the integrated difference is +8.9 mV in one order and
-  −65 mV in the other at 40 µA (+6.2 / −3.95 mV at 1 µA); the first version of the bench also gave +64.7 mV
-  once. The expected size is Δ × 2 × g × 154 mV ≈ 1–7 mV. Some windows integrate ~60 mV too much: the
-  "intermittent wrong integration" of docs/cells/monitor.md, now reproduced at top level. Not located.
-- The 40 µA runs used to stop with "timestep too small" at a PH2 fall (trouble node the comparator's
-  input source) while the comparator was powered during the integration; unpowered there, they finish.
-- The `decision_ok` metric of the first version was mis-computed (`>` is output redirection in the
-  control language; now `gt`).
+  −65 mV in the other at 40 µA (+6.2 / −3.95 mV at 1 µA; an earlier version of the bench also gave +64.7 mV
+  once). The expected size is Δ × 2 × g × 154 mV ≈ 1–7 mV: some windows integrate ~60 mV too much. These
+  runs predate the benches' sequence check; a divider miscount (docs/cells/monitor.md, "Divider and
+  tolerances") produced the same kind of wrong integration in the monitor benches, but whether it explains
+  this asymmetry is not checked.

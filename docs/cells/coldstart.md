@@ -1,16 +1,14 @@
-# coldstart: fourth attempt — sub-threshold CMOS ring + native-switch cross-coupled pump + native-compensated detector
+# coldstart: sub-threshold CMOS ring + native-switch cross-coupled pump + native-compensated detector
 
 `.subckt coldstart VIN VSTORE VSS CSDONE` in `netlist/coldstart.spice`. Benches: `tb_coldstart_startup` (ISRC, TRAMP,
 CSTORE; 20 ms window, max step 200 ns, **method=trap**) and `tb_coldstart_handover` (ISRC, TRAMP; ideal store
-0 -> 1.3 -> 1.2 V, idle window 0.6-1 ms). Every number below comes from a run made for this attempt: the
+0 -> 1.3 -> 1.2 V, idle window 0.6-1 ms). Every number below comes from a simulation of this design: the
 bench rows are runner runs (`python -m ceripple run ...`, folders under build/runs/), the device and block
-figures come from scratch decks in /tmp/cs4.
+figures come from scratch decks (not in the repository).
 
 **Status:** tt 27 and ss -20 start up within 20 ms at both light ramps, and handover meets both
-current limits at tt 27 and ff 85. **ff 85 start-up is not verified.**
-- An earlier sizing (single natives, drivers 36/10 um PMOS) **failed** at ff 85: the store reached 0.613 V at 20 ms.
-- Both ff 85 runs of the final netlist **timed out** (1500 s each, on a machine with load ~16).
-- A 5 ms scratch run of the final netlist at ff 85 extrapolates to 1.0 V at ~12 ms, with the store tending to ~1.26 V. That is an extrapolation, not a measured pass.
+current limits at tt 27 and ff 85. **ff 85 start-up FAILs** (10 us ramp): the store reaches only 0.70 V at 20 ms.
+- The sizing before it (single natives, drivers 36/10 um PMOS) reached 0.613 V at 20 ms at ff 85.
 - ss -20 with the 10 ms ramp passes with only 3.4 % margin.
 
 ## Circuit
@@ -34,35 +32,49 @@ The ring and its drivers are CMOS (lvt). The native devices carry the work in tw
    - `nfet_01v8_lvt` at Vgs = 0.45 V gives 10 nA/um (ss) to 0.1 uA/um (tt) at Vsb = 0, and body effect makes it far less.
 2. **The detector's current sink.** This is the three-native stack with gates on VSS. Its current rises ~100x from ss to ff, and this cancels the Vth drift of the PMOS diode.
 
-Planted fault `coldstart_no_native`: `python -m ceripple.faultcheck coldstart_time coldstart_no_native` -> prints `fault CAUGHT`, but **only because the faulted run timed out** (900 s, machine load ~16), so the runner reported ERROR instead of a measured coldstart_time. The fault was not observed failing to start.
-- Expected from device data (not yet shown by a finished run): lvt at Vgs 0.45 V is 10-100x weaker than the native and loses more to body effect, so the pump cannot lift the store.
+Planted fault `coldstart_no_native` (`python -m ceripple.faultcheck coldstart_time coldstart_no_native`): the derivation replaces every `nfet_03v3_nvt` by `nfet_01v8_lvt`, same W/L, and runs a 4 ms window in which the real design reaches 1.0 V (2.96 ms at tt 27); the faulted store must stay below 0.5 V and reads 0.03 V at 3 ms (docs/hand_analysis.md section 8).
+- Why it fails: lvt at Vgs 0.45 V is 10-100x weaker than the native and loses more to body effect, so the pump cannot lift the store.
 - The lvt replacement also turns the detector's sink into a pA leaker, so CSDONE may latch early, which stops the ring.
-- Either way cold start fails. A finished faulted run is still needed.
-The derivation replaces every `nfet_03v3_nvt` by `nfet_01v8_lvt`, same W/L.
 - Why lvt: it is the kit's lowest-Vth non-native NMOS, so it is the fairest replacement.
 - Why not `nfet_g5v0d10v5`: it has a higher Vth and would fail more obviously.
 
+## Measured: from a source held at 0.30 V (the row's condition)
+The specification's row is "to 1.0 V from 0.3 V within 20 ms": `tb_coldstart_startup` holds the input at
+VIN = 0.30 V with an ideal bench source (ramped over TRAMP), an empty 1 nF store, TRAMP 10 us:
+
+| corner | store at 4 ms | store at 20 ms | coldstart_time | CPU-s (20 ms) |
+|---|---|---|---|---|
+| tt 27 | 0.0745 V | 0.355 V | not reached | 145 |
+| ss −20 | — | 0.016 V (the ring does not start) | not reached | 64 |
+| ff 85 | — | 0.245 V | not reached | 1002 |
+
+With lvt devices in place of the natives (planted fault) the store reads 0.0012 V at 4 ms (tt 27). The row is
+on spec/unmet.yaml at every corner until the redesign; the tables below are from a solar cell at 5 uA, whose
+input sat near 0.40 V: an easier condition than the specification's.
+
 ## Measured: start-up bench (CSTORE 1 nF, ISRC 5 uA)
-| corner | TRAMP | coldstart_time | VIN avg | I_in avg | wall |
-|---|---|---|---|---|---|
-| tt 27 | 10 us | **2.96 ms** | 0.399 V | 2.78 uA | 266 s |
-| tt 27 | 10 ms | **8.46 ms** | 0.339 V | 1.07 uA | 566 s (load ~16) |
-| ss -20 | 10 us | **13.37 ms** | 0.444 V | 0.52 uA | 227 s |
-| ss -20 | 10 ms | **19.32 ms** (3.4 % margin) | 0.413 V | 0.37 uA | 243 s |
-| ff 85 | 10 us | not measured: runner timeout after 1500 s (load ~16). Earlier sizing: FAIL, 0.613 V at 20 ms, VIN 0.324 V, 4.34 uA, 684 s | | | |
-| ff 85 | 10 ms | not measured: runner timeout after 1500 s | | | |
+| corner | TRAMP | coldstart_time | VIN avg | I_in avg |
+|---|---|---|---|---|
+| tt 27 | 10 us | **2.96 ms** | 0.399 V | 2.78 uA |
+| tt 27 | 10 ms | **8.46 ms** | 0.339 V | 1.07 uA |
+| ss -20 | 10 us | **13.37 ms** | 0.444 V | 0.52 uA |
+| ss -20 | 10 ms | **19.32 ms** (3.4 % margin) | 0.413 V | 0.37 uA |
+| ff 85 | 10 us | **FAIL**: 0.702 V at 20 ms (coldstart_time reads 1 s = not reached) | 0.327 V | 4.30 uA |
+| ff 85 | 10 ms | not measured | | |
 
-ff 85 with the final netlist, scratch deck (`/tmp/cs4/dbg.sh`: the same cell and solar model, 100 ns step, trap, 5 ms): the store was 0.140 / 0.275 / 0.396 / 0.504 / 0.594 V at 1 / 2 / 3 / 4 / 5 ms, with VIN 0.326 V and 4.31 uA drawn.
-- An exponential fit to those points gives V∞ ≈ 1.26 V and τ ≈ 7.7 ms, so 1.0 V at ~12 ms. **This is an extrapolation, not a measurement.**
-- The detector fires at 1.14 V at ff. The 0.12 V between that and V∞ is the handover margin at ff, and it is thin.
+At ff 85 ring and driver leakage pull the source down (VIN ~0.33 V, 4.3 uA drawn, source limited). A 5 ms
+scratch deck of the same cell and solar model (100 ns step, trap) gives the early trajectory: 0.140 / 0.275 /
+0.396 / 0.504 / 0.594 V at 1 / 2 / 3 / 4 / 5 ms, VIN 0.326 V, 4.31 uA.
+- An exponential fit to those points (V∞ ≈ 1.26 V, τ ≈ 7.7 ms) does not hold: the 20 ms bench run ends at
+  0.702 V, so the pump's ceiling at ff 85 is far below what the early slope suggests.
+- The detector fires at 1.14 V at ff, so a pump sized for ff 85 must lift the store above that, not only to 1.0 V.
 
-Plot: `docs/coldstart_startup.png`. It shows V(VSTORE) against time for both ramps at **tt 27 and ss -20 only**.
-- The ff 85 re-run did not finish in the time box.
+Plot: `docs/coldstart_startup.png`. It shows V(VSTORE) against time for both ramps at **tt 27 and ss -20 only** (no ff 85 curve).
 - The curves come from re-running the runner's decks with `wrdata` added; the re-runs printed the same METRIC values.
 - The bench stops at 1.02 V.
 - The slope change near 0.38 V (ss) is where the regular-PMOS output switch takes over from its source-well diode.
 
-Minimum source level at tt 27 (TRAMP 10 us, 20 ms window): not measured (out of time). At ISRC 5 uA, tt draws 1-2.8 uA, so the level is probably well below 5 uA, but that is not a measurement.
+Minimum source level at tt 27 (TRAMP 10 us, 20 ms window): not measured. At ISRC 5 uA, tt draws 1-2.8 uA, so the level is probably well below 5 uA, but that is not a measurement.
 
 ## Measured: handover bench (ISRC 5 uA, TRAMP 10 us)
 | corner | CSDONE | iq_store (limit 1 nA) | iq_vin (limit 10 nA) | VIN idle |
@@ -87,29 +99,23 @@ Variants that failed, all measured:
 ## Things learned (measured)
 - **Native L bin.** `nfet_03v3_nvt` at L = 0.5 leaks 11 uA/um at Vgs = 0, Vds = 0.44 V (tt), against 0.46 uA/um at L = 0.8. Use L = 0.8.
 - **Off-leak of the cross-coupled native.** The off native in a Pelliconi stage sees Vgs = 0, not -Vclk. Its reverse leak, per um at Vsb 0.44 V, is 78 nA (tt) and 583 nA (ff); with Vsb 0.9 V it is 11 nA and 150 nA. At ff this leak sets the pump's ceiling:
-  - single natives: the store tended to ~1.07 V at ff (fit to a 5 ms run),
-  - stacks of two: ~1.26 V.
+  - single natives: the store tended to ~1.07 V at ff (fit to a 5 ms run; that sizing reached 0.613 V at 20 ms),
+  - stacks of two: ~1.26 V by the same kind of fit (the 20 ms run reaches 0.702 V): the fits overstate the ceiling, but the order holds.
 - **lvt PMOS on/off across corners.** On at ss -20 (Vgs 0.45 V) is 153 nA/um; off-leak at ff 85 (Vgs 0) is 145 nA/um. Every um of driver PMOS that helps ss is ~0.1 uA of crowbar at ff. This is the design's central trade-off:
   - ff runs with VIN ~0.33 V and 4.3 uA drawn (source limited),
   - ss runs at VIN 0.44 V with only 0.4-0.5 uA drawn.
 - **Gear and the ring.** With Gear and a 100-200 ns step, the ring's unstable start-up equilibrium is integrated as stable at ff: the ring sat at 0.30 V forever. With trap it starts. The start-up bench uses trap for this reason.
-- **An input switch does not isolate the pump.** The first isolation tried was an input switch (lvt PMOS between VIN and the pump). The pump nodes float up to the store after handover. With the well on VIN the switch's drain-well diode conducted (80 nA, ff); with the well on the pump side its channel sat at Vgs = 0 (37 nA, ff). The output switch with its well on the store is what isolates.
+- **An input switch does not isolate the pump.** With an input switch (lvt PMOS between VIN and the pump) the pump nodes float up to the store after handover. With the well on VIN the switch's drain-well diode conducted (80 nA, ff); with the well on the pump side its channel sat at Vgs = 0 (37 nA, ff). The output switch with its well on the store is what isolates.
 
 ## What fails / open
-1. **ff 85 start-up is not measured.** Both final runs timed out (1500 s) under machine load. The runner default is 900 s, and the coldstart_time row sets no timeout.
-   - The ff run is slow because the ff clock is ~2.4 MHz over ~10 ms.
-   - Needed: a run on an idle machine, or a longer row timeout.
-   - The extrapolated ff time is ~12 ms. The ff ceiling (~1.26 V) sits only ~0.12 V above the ff detector threshold (1.14 V).
+1. **ff 85 start-up FAILs** (0.702 V at 20 ms with the 10 us ramp; on spec/unmet.yaml).
+   - At ff the ring and drivers leak: the source sits at ~0.33 V with 4.3 uA drawn, and the pump's ceiling lies below 1.0 V.
+   - The detector threshold at ff is 1.14 V, so the ceiling must clear that too.
+   - The change that closes it: ring and pump sized for ff 85, with cold start from a real 0.30 V source at every corner (spec/unmet.yaml).
+   - A ff run is costly (~17 CPU-min): the ff clock is ~2.4 MHz over the whole 20 ms window.
 2. **ss -20 with the 10 ms ramp has 3.4 % margin** (19.32 ms).
    - More driver PMOS width speeds up ss but costs ff (see the trade-off in "Things learned").
    - The real fix is a gate-boosted driver: pre-drivers powered from pump node p1, so that the off PMOS sees Vgs > 0. Not tried.
-3. **Planted fault:** caught only by timeout (see above).
-4. **Minimum ISRC** not measured.
-5. **Wall time** is over the 3-minute CI target: tt fast ran 266 s at load ~16 (126 s in a lighter moment, earlier sizing).
-6. **Handover after a real start-up** (not the ideal-store bench) was not run. The detector, latch and header/XOUT path were checked only with the ideal store.
-
-## ff 85 measured (lead, CI dry run on a clean clone, 2026-12-16)
-tb_coldstart_startup, ff 85 °C, TRAMP 10 µs, ISRC 5 µA, CSTORE 1 nF: **FAIL** — the store reaches only
-0.702 V at 20 ms (coldstart_time reported 1 = not reached); V_IN averages 0.327 V, I_in 4.30 µA (ring and
-driver leakage at ff pull the source down). 1758 s wall on a loaded machine. Same run: ss −20 13.37 ms,
-tt 2.96 ms (10 µs ramp).
+3. **Minimum ISRC** not measured.
+4. **Run cost**: tt 2.6, ss -20 1.8 and ff 85 16.9 CPU-min a start-up run with the 10 us ramp (docs/hand_analysis.md section 8).
+5. **Handover after a real start-up** (not the ideal-store bench) was not run. The detector, latch and header/XOUT path were checked only with the ideal store.

@@ -28,15 +28,15 @@ This is a mirrored double-tail dynamic comparator. It uses no bias current.
   buffers. All of these are regular-Vt pfet_01v8/nfet_01v8.
   - lvt is kept only for the input pair, P3/P4 and the latch core. Each of these is behind a regular-Vt off
     device between decisions.
-  - Why the previous version saw 11.7 nA: every device was lvt, and the 5 nA pin diode was counted as well.
+  - An all-lvt cell draws 11.7 nA static (with the 5 nA pin diode counted as well).
 - **Why the input pair is lvt:** the inputs reach 0.9 V. A regular pfet_01v8 would be cut off there.
 
-Kit MC, measured by the previous designer (pfet pairs at 20–200 nA, diode-connected):
+Kit MC (pfet pairs at 20–200 nA, diode-connected):
 - σ(ΔVgs): pfet_01v8_lvt 4/1: 7.8 mV; 40/1: 2.1 mV; 20/2: 2.4 mV.
 - For comparison, pfet_01v8 4/1: 4.1 mV.
 - `m=` does not average mismatch, so each device is drawn as one wide instance.
 
-Sizing experiments: tt 27 °C, VCM 0.6, seeds 1–10, hand-run decks in /tmp, netlist variants.
+Sizing variants: tt 27 °C, VCM 0.6, seeds 1–10, scratch decks of netlist variants.
 **Warning:** resizing changes the model bin, so a given seed does not keep the same draw across variants.
 | variant | σ (n=10) |
 |---|---|
@@ -100,8 +100,6 @@ Mismatch MC, offset-only mode, VCM 0.6, seeds 1..n:
 | ss −20 | 10 | 0.39 mV | 0.93 mV | 1.94 mV |
 | ff 85 | 10 | 0.45 mV | 1.37 mV | 2.31 mV |
 
-Wall time per MCONLY run: median 4.6 s on a shared, loaded machine (max 28 s under load).
-
 ## Post-layout (extracted view)
 Nominal offset, tt 27 °C, VCM 0.6, `MCONLY=1` (`bash signoff/pex.sh comparator`, then `python -m ceripple run
 benches/tb_comparator_offset.spice ... --view pex`):
@@ -132,7 +130,7 @@ benches/tb_comparator_offset.spice ... --view pex`):
   - The decision is then random: the nominal offset is 1.5 mV, and DOUT does not follow a ±1 mV overdrive.
   - A lower trip point fixes it: P3/P4 2/1 with a latch tail 2/0.5 decides at ff/0.3 (264 ns) but gives
     σ = 1.65 mV (n=20) at tt.
-  - A trip point that tracks TAIL, or an NMOS pair for the low range, is the next step.
+  - The change that fixes it: a trip point that tracks TAIL, or an NMOS pair for the low range.
   - ss −20 °C / 0.3 V is fine.
 - **ss −20 °C, VCM 0.9 V is slow.** The decision takes ≈ 37 µs because the pair has |Vgs| ≤ 0.3 V there.
   FIRE must stay high longer than that; the 10 µs FIRE of the power bench would not be enough at this corner.

@@ -1,31 +1,31 @@
-# monitor: ripple-sensing energy monitor (status: integrates; CDS verified at D = 8, tt 27 °C only)
+# monitor: ripple-sensing energy monitor
 
 `.subckt monitor VSTORE VSS IBIAS_MON PH1 PH2 FLY1T FLY1B RST SEL HOLD VINT1 VINT2` in
 `netlist/monitor.spice`. The subcircuits it uses are in the same file: `monitor_ota` (the amplifier,
 instance `XOTA`), `monitor_bias`, the logic cells, `monitor_dffr`, `monitor_tg` (lvt switch),
 `monitor_tgr` (regular-Vt C_S switch), `monitor_invs` (slow inverter, delays) and `monitor_cint_sw`.
 
-## What was wrong (found 2026-12-16, debug copy D = 8, ideal FLY1 source, 20 kHz, tt 27 °C)
-1. **Node-name collision in `monitor_cint_sw`** (the cause of the stuck integrator). The subcircuit
-   had a port `PB` and an internal node `pb` (output of the P=0 AND gate). SPICE names are
-   case-blind, so they were one node: the internal inverter drove the cell's `Pb` net and the P=0
-   switches (Y→ninv, X→out) never closed. In every half B (P = 0) the integration cap was not in
-   the loop: C_S's charge had nowhere to go, ninv sat at VR + V_C (≈ 0.85 V), and the OTA railed its
-   output at 0 V. Measured before the fix: half-B transfer, ninv 0.849 V, out 0.000 V, VINT1
-   (X plate) 0.49 V ≠ out. Fixed by naming the internal nodes `k*`.
-2. **The previous debug stimulus** (B-sources that dropped FLY1T/FLY1B to 0 V the instant PH1/PH2
-   fell) took FLY1 away before the sampling switch had opened, so C_S sampled garbage; that is
-   where the −0.23 V on csb in the old plots came from. The debug deck now uses a triangle V_C that
-   is continuous at the phase edges.
-3. **C_S floated with both plates for half a cycle** after each sample. The opening sampling
-   switches injected charge onto a node with almost no capacitance to ground: both plates fell
-   0.175 V, csb went to −0.20 V (junction forward-biased, charge lost).
-4. **The C_S polarity `sp = P xnor qa` was 0 for half a cycle inside W** (qa changes one PH2
-   before P = qa2). Harmless before (no C_S switch was driven in W), wrong once C_S is parked.
-5. **lvt C_S switches leak**: the parked C_S top plate (VR + V_FLY1 ≈ 0.9 V) lost 1.7 mV in 25 µs.
+## Failure modes the switching avoids (debug copy D = 8, ideal FLY1 source, 20 kHz, tt 27 °C)
+1. **SPICE node names are case-blind** (`monitor_cint_sw`). A port `PB` and an internal node `pb`
+   (output of the P=0 AND gate) are one node: the internal inverter drives the cell's `Pb` net and
+   the P=0 switches (Y→ninv, X→out) never close. In every half B (P = 0) the integration cap is
+   then out of the loop: C_S's charge has nowhere to go, ninv sits at VR + V_C (≈ 0.85 V), and the
+   OTA rails its output at 0 V (measured in the half-B transfer: ninv 0.849 V, out 0.000 V, VINT1
+   (X plate) 0.49 V ≠ out): a stuck integrator. The internal nodes are named `k*`.
+2. **The debug stimulus must keep FLY1 continuous at the phase edges.** B-sources that drop
+   FLY1T/FLY1B to 0 V the instant PH1/PH2 fall take FLY1 away before the sampling switch has
+   opened, so C_S samples garbage (−0.23 V on csb). The debug deck uses a triangle V_C that is
+   continuous at the phase edges.
+3. **C_S must not float with both plates** after a sample. The opening sampling switches inject
+   charge onto a node with almost no capacitance to ground: with C_S floating for half a cycle
+   both plates fell 0.175 V and csb went to −0.20 V (junction forward-biased, charge lost).
+4. **The C_S polarity must hold through W.** `sp = P xnor qa` is 0 for half a cycle inside W (qa
+   changes one PH2 before P = qa2): harmless while no C_S switch is driven in W, wrong once C_S is
+   parked.
+5. **lvt C_S switches leak**: a parked C_S top plate (VR + V_FLY1 ≈ 0.9 V) loses 1.7 mV in 25 µs.
 
-## The fix (all in netlist/monitor.spice)
-- `monitor_cint_sw`: internal nodes renamed; EN is delayed by two slow inverters (`kend`) so the
+## The C_S and C_INT switching (all in netlist/monitor.spice)
+- `monitor_cint_sw`: internal nodes named `k*`; EN is delayed by two slow inverters (`kend`) so the
   ninv/out switches close only after Y has left VR and Y returns to VR only after they opened
   (break-before-make, no ninv–VR short at the W edges).
 - **Park**: C_S's reference plate (csb, or csa when sp = 0) is on VR whenever C_S is not sampling
@@ -34,17 +34,16 @@ instance `XOTA`), `monitor_bias`, the logic cells, `monitor_dffr`, `monitor_tg` 
   top plate reaches ninv" holds by construction, not by a race between two switches on one edge.
 - **Sampling order** (each step two `monitor_invs` later): park off → csb on FLY1B (`smp`) → csa on
   FLY1T (`smpd`) … csb off (bottom-plate sampling: the charge is frozen before the FLY1T switch
-  injects) → csa off → park on. C_S floats for ~15 ns now (csb dips to −0.13 V for that time, then
+  injects) → csa off → park on. C_S floats for ~15 ns (csb dips to −0.13 V for that time, then
   sits on VR); the sampled V_C is kept to 1 mV (0.3781 V sampled, 0.3781 V parked).
 - `sp = P xnor qa2d` (qa2d: qa2 through the same buffer as P): constant 1 in normal operation;
   with the swap tied off (fault) it still alternates per half, switching at PH2 of cycle k+1.
 - C_S switches (XSA, XSB2, XTA1/2, XTB1/2) are regular-Vt TGs (`monitor_tgr`).
-- The OTA is unchanged (5 nA tail). It did not need more current: at 20 kHz the half-A transfer
-  step (ninv +0.35 V, out +0.35 V) slews back and settles within the first transfer cycle (out
-  0.86 → 0.43 V, ninv back at VR − 6.6 mV with VOS = 5 mV inside 50 µs). Average supply current of
-  the cell is unchanged.
+- The OTA has a 5 nA tail, which is enough: at 20 kHz the half-A transfer step (ninv +0.35 V,
+  out +0.35 V) slews back and settles within the first transfer cycle (out 0.86 → 0.43 V, ninv back
+  at VR − 6.6 mV with VOS = 5 mV inside 50 µs).
 
-## Architecture (as drawn; unchanged except the C_S switching above)
+## Architecture (as drawn)
 - Measurement = D = 2^8 PH1 cycles, in two halves set by the top divider bit `qt`:
   - half A: C_S is connected across FLY1 during PH1 of one cycle, opens at the PH1 fall (V_high),
     is parked (csb on VR), then transferred (csa → ninv) from cycle k+2 to the next qt edge.
@@ -84,13 +83,14 @@ transfer T:  on ...|off (k .. k+2)           |on  ...................|off
   V_high − V_low but adds the offset twice per measurement (expected residual 2·VOS).
 
 ## Bench options (binding for every bench that instances `monitor`, including top level)
-`.option chgtol=1e-18 abstol=1e-15 reltol=1e-4` (charge accuracy: the default chgtol, 10 fC, is of
-the order of one C_S ripple packet), the monitor's phases with 1 ns edges and an `edgesteps`
-breakpoint train on each (section "Divider and tolerances"). The stand-in converters use a smooth logistic conductance (B-source,
+`.option chgtol=1e-18 abstol=1e-12 reltol=1e-4` (charge accuracy: the default chgtol, 10 fC, is of
+the order of one C_S ripple packet; abstol 1e-12, not 1e-15: section "Sequencer clock gate, abstol"),
+the monitor's phases with 1 ns edges and an `edgesteps` breakpoint train on each (section "Divider and
+tolerances"). The stand-in converters use a smooth logistic conductance (B-source,
 1/200 Ω) instead of the `sw` model: with `sw` (and with method=gear too) both CDS runs stopped with
 "timestep too small" at a phase edge (tt 27 °C, D = 8, 10 kHz and 20 kHz).
 
-## Derivation monitor_d8 (for ceripple/faults.py; the lead adds it)
+## Derivation monitor_d8 (ceripple/faults.py)
 Shortens the divider from 8 to 3 stages (D = 256 → 8) on a copy of netlist/, so every monitor
 bench runs in minutes. Substitutions (Python `re`, flags=re.M, each must match):
 ```
@@ -121,90 +121,84 @@ Why per-measurement figures do not depend on D (as long as everything settles in
   OTA settles in < 50 µs, VR's follower tail has τ ≈ 25 µs), CDS residual and the step per
   measurement at D = 8 are those of D = 256 up to the settling tail (e^−8 of a 0.14 V VR step,
   < 0.1 mV, at 200 µs). With D = 256 at the real clock (0.23–1.9 MHz) the transfer lasts
-  126 cycles = 66–550 µs, i.e. ≥ 2.6 VR time constants at 40 µA — check this at the lead's
-  full-length run: at 40 µA the VR tail is *not* negligible (see "Open").
+  126 cycles = 66–550 µs, i.e. ≥ 2.6 VR time constants at 40 µA; a full-length (D = 256) run at
+  40 µA must check this: there the VR tail is *not* negligible (see "Open").
 
 ## Benches
 ### tb_monitor_cds (row cds_residual, plant ota_offset; run with the d8 derivation stacked)
 - Stand-in 1:4 converter (bench only): the real converter's ripple at ISRC = 10 µA
   (TB_F = 0.86 MHz) reproduced at TB_FB = 10 kHz by scaling its caps by TB_F/TB_FB; switches
-  are smooth 200 Ω conductances. Reset for TB_NR = 8 cycles, then N = 2 measurements on C_INT1,
-  then HOLD; read VINT1 − VINT2 (VINT2 = unused cap at VR).
+  are smooth 200 Ω conductances. Reset for NRESET cycles, then N = NMEAS measurements on C_INT1
+  (8 and 2 in make signoff, 4 and 1 in CI: "The CI form" below), then HOLD; read VINT1 − VINT2
+  (VINT2 = unused cap at VR).
 - The transient runs twice in one deck: with VOS as the runner set it, and with `alterparam
-  VOS = 0` + `reset`. Ripple, sampling instants, charge injection, VR steps and the OTA's own
+  VOS = 0` + `reset` (once only when the runner sets VOS = 0). Ripple, sampling instants, charge injection, VR steps and the OTA's own
   offset are identical in both runs, so
   `cds_residual = (dV(VOS) − dV(0)) / (N·g)` with `g = dV(0) / (N·ripple)`,
   ripple = V(FLY1) 0.03 period before the PH1 fall minus before the following PH2 fall, mid-window.
   It is the planted offset's effect on one measurement, referred to the C_S input (V). Without
-  CDS it is 2·VOS; with CDS it should be ~0. g (≈ C_S/C_INT) is printed as a sanity check.
+  CDS it is 2·VOS; with CDS it should be ~0. g (≈ C_S/C_INT) is the monitor_gain row.
 ### tb_monitor_transfer (row monitor_linearity; run with the d8 derivation)
 - Same stand-in at TB_FB = 10 kHz with caps scaled by TB_F(ISRC)/TB_FB (TB_F from 0.23 MHz at
-  1 µA to 1.9 MHz at 40 µA, as before); N = 2 measurements.
+  1 µA to 1.9 MHz at 40 µA); N = 2 measurements.
 - `monitor_pdel` = 1.2 V × charge into the store / window time.
 - `monitor_vint` = (VINT1 − VINT2)/N × TB_TW·TB_F/256, i.e. the output the real monitor builds
-  in a fixed TB_TW = 1 ms of real time (2^8 cycles per measurement at TB_F). **This is a definition
-  the lead must accept or change**: the step per measurement follows the ripple ∝ ISRC/TB_F and is
-  *not* proportional to power when TB_F follows ISRC^0.575 (the previous bench integrated a fixed
-  N measurements, which makes monitor_vint ∝ P^0.43 and must fail the 3 % row by construction).
+  in a fixed TB_TW = 1 ms of real time (2^8 cycles per measurement at TB_F). **Why this
+  definition**: the step per measurement follows the ripple ∝ ISRC/TB_F and is *not* proportional
+  to power when TB_F follows ISRC^0.575 (a fixed count of N measurements makes monitor_vint ∝ P^0.43
+  and must fail the 3 % row by construction).
   Over a fixed time the measurement count ∝ TB_F, and the product tracks delivered energy.
-  The bench also prints the raw step per measurement and the gain (step / sampled ripple).
-## Session 12 (2026-12-16): sequencer clock gate, abstol, where the run time goes
+## Sequencer clock gate, abstol, where the run time goes
 **Clock gate on the sequencer flops** (`monitor_cg`, instances XCG1/XCG2): XFA/XFB see PH1 only while
 qt, qa, qb differ (E1 = dta or w), XFA2 sees PH2 only while qa2 lags qa (E2). The enable is latched while
 the clock is low (TG latch), so a gated pulse is always a whole PH1/PH2 pulse, two gate delays late; the
-flops capture on the same cycle as before. Reason: the three 7474 flops clocked every converter cycle
-were the largest per-cycle energy (hand_analysis section 9). Layout regenerated from the netlist:
-Magic and KLayout DRC 0, LVS 0 errors. tb_monitor_cds at tt 27 with the gate: residual −0.053 mV,
-g 0.1895, sequence errors 0, i.e. the session-11 figures (−0.052 mV, 0.1895) unchanged.
+flops capture on the same cycle as without the gate. Reason: static 7474 flops clocked every converter
+cycle toggle their internal nodes on every edge, three flops' worth of switched energy per cycle on top of
+the divider's first stage (hand_analysis section 9). The layout with the gate: Magic and KLayout DRC 0,
+LVS 0 errors. tb_monitor_cds at tt 27 with the gate reads residual −0.053 mV, g 0.1895, sequence errors 0:
+the gate leaves the CDS figures unchanged (−0.052 mV, 0.1895 without it).
 
-**abstol 1e-15 was the cause of the "timestep too small" stops** (ff 85 CDS at the planted VOS source,
-the power chain at 47 µs on `vfire#branch`, the decision chain at the first edge on the comparator's
-sources). abstol is the current tolerance of every branch unknown, including the near-zero currents of
-ideal voltage sources that drive only gates; 1 fA is below what Newton resolves on a 3324-equation
-system with pF gate loads at 100 ps steps. At 1e-12 (the default; 2e-4 of the 5 nA tail) the same
-decks run through; chgtol (1e-18) keeps the charge accuracy, and the tt CDS figures did not move
-(above). The Norton-source workaround of the cut-off session (decision bench) is therefore not needed
-and was dropped; the benches keep ideal sources.
+**abstol 1e-12, not 1e-15.** At abstol 1e-15 runs stop with "timestep too small" (ff 85 CDS at the
+planted VOS source, the power chain at 47 µs on `vfire#branch`, the decision chain at the first edge on
+the comparator's sources). abstol is the current tolerance of every branch unknown, including the
+near-zero currents of ideal voltage sources that drive only gates; 1 fA is below what Newton resolves on
+a 3324-equation system with pF gate loads at 100 ps steps. At 1e-12 (the default; 2e-4 of the 5 nA tail)
+the same decks run through; chgtol (1e-18) keeps the charge accuracy, and the tt CDS figures do not move
+(above). The benches keep ideal sources: no Norton-source workaround is needed.
 
 **Run-time profile** (tb_monitor_cds deck, 3 cycles, tt, `rusage`): 3324 circuit equations, 4637 time
 points, 15 458 iterations (19 073 at abstol 1e-15), 67 s. 95 % of the time points lie within 2 ns of the
 four monitor phase edges of a cycle (~350 per edge): the 20 × 100 ps breakpoint train restarts the step
 after every breakpoint. Same 3 cycles: no train 1957 points, a 3 × 700 ps train 2291 points. The unit
-divider deck counted cleanly at tt/ss −20/ff 85/sf/fs with 10 × 200 ps, 5 × 400 ps and 3 × 700 ps trains
-(15 of 15 runs), so a sparser train would roughly halve every monitor bench; not adopted yet, because the
-full-length runs of this session all used the 20 × 100 ps train.
+divider deck counts cleanly at tt/ss −20/ff 85/sf/fs with 10 × 200 ps, 5 × 400 ps and 3 × 700 ps trains
+(15 of 15 runs), so a sparser train roughly halves a monitor bench's time points. tb_monitor_cds uses the
+sparse train with gear ("The CI form" below); tb_monitor_transfer, tb_ceripple_decision and
+tb_ceripple_power keep the 20 × 100 ps train.
 
-**A CI-sized CDS deck (experiment, not committed).** tb_monitor_cds with N = 1 measurement, 4 reset cycles
-and a 3 × 700 ps train (21 instead of 33 cycles a transient): on the C_S/4 derivation it counted cleanly
-and read g = 0.045 (floor 0.1: the fault is caught) in 1679 s on a machine loaded ~3× (8 cores, load
-20–33). The same deck on the real design and on the tied-off swap had not finished after 55 min (they were
-in their second transient, at 1.08 and 1.38 ms of 2.1 ms) and were stopped to free the machine. Next step:
-time the three on a free machine; at ~10 min a run they fit an 8-core CI, not the 2-core budget.
-
-## The CI form of tb_monitor_cds (issue 13)
+## The CI form of tb_monitor_cds
 The bench takes NMEAS (measurements) and NRESET (reset cycles) from the runner; CI runs 1 after 4 (21
 converter cycles a transient instead of 33), make signoff 2 after 8. With VOS = 0 the deck runs one
 transient (its residual is 0 by construction, the gain is measured): the planted C_S/4 fault needs the
 gain only. It integrates with **gear and the sparse 3 x 700 ps train** (benches/lib/edgesteps_sparse.spice).
 
-Why gear: with the trapezoidal rule the run time was chaotic. The progress lines of a sparse-train tt run
-showed ~3580 CPU-s spent on one PH1 rise (200 us) and 630 s on another: the divider output c0 overshoots to
+Why gear: with the trapezoidal rule the run time is chaotic. The progress lines of a sparse-train tt run
+show ~3580 CPU-s spent on one PH1 rise (200 us) and 630 s on another: the divider output c0 overshoots to
 1.415 V on the 1.2 V rail there (trapezoidal ringing) and the step stalls; the dense train spends 100-220 s
 at each of eight edges of the C_S/4 run the same way. Gear damps the ringing; no edge then costs more than
 ~20 s. The unit divider deck counts cleanly with the sparse train and gear at tt, ss −20, ff 85, sf and fs
 (tests/test_monitor_divider.py), and every CDS run checks its own count.
 
-Measured on this machine, one ngspice thread, D = 8, VOS = 5 mV unless said:
+Measured with one ngspice thread, D = 8, VOS = 5 mV unless said:
 
 | form | corner | netlist | cds_residual | monitor_gain | CPU |
 |---|---|---|---|---|---|
-| NMEAS 2, NRESET 8, dense train, trap (the old bench) | tt 27 | real | −0.0530 mV | 0.1895 | 1617 s |
+| NMEAS 2, NRESET 8, dense train, trap | tt 27 | real | −0.0530 mV | 0.1895 | 1617 s |
 | same | ss −20 | real | −0.807 mV | 0.2352 | 2119 s |
 | NMEAS 1, NRESET 4, dense, trap | tt 27 | real | −0.0515 mV | 0.1902 | 1009 s |
 | same | ss −20 | real | −0.733 mV | 0.2364 | 1515 s |
 | same | ff 85 | real | −0.0136 mV | 0.1837 | 2879 s |
 | same | tt 27 | swap tied off | +8.93 mV | 0.2240 | 3128 s |
-| NMEAS 1, NRESET 4, sparse, trap | tt 27 | real | — | — | > 7185 s (timeout, second transient) |
+| NMEAS 1, NRESET 4, sparse, trap | tt 27 | real | — | — | > 7185 s, unfinished (second transient) |
 | same | tt 27 | C_S/4 | (two transients) | 0.0450 | 621 s |
 | same | tt 27 | swap tied off | +8.93 mV | 0.2240 | 1928 s |
 | NMEAS 1, NRESET 4, dense, gear | tt 27 | real | −0.0547 mV | 0.1900 | 966 s |
@@ -216,55 +210,48 @@ Measured on this machine, one ngspice thread, D = 8, VOS = 5 mV unless said:
 
 The short form reads what the full form reads (tt −0.0515 against −0.0530 mV, gain 0.1902 against
 0.1895; ss −0.733 against −0.807 mV). The ss gain, 0.235, is above C_S/C_INT ≈ 0.20 in both forms: not
-explained yet. The swap tied off reads +8.93 mV (2·VOS = 10 mV expected); C_S/4 reads 0.237x the gain.
+explained. The swap tied off reads +8.93 mV (2·VOS = 10 mV expected); C_S/4 reads 0.237x the gain.
 
-## Measured numbers, session 11 (sequence-checked runs; ngspice 45, sky130A, schematic, D = 8)
+## Measured numbers, sequence-checked (ngspice 45, sky130A, schematic, D = 8; netlist before the sequencer clock gate)
 Every figure below comes from a run whose own count check (divider stage-0 toggles, qt edges) found
-0 errors. The earlier table further down predates that check and is void where it disagrees.
+0 errors, at abstol 1e-15. The next table predates that check and is void where it disagrees.
 
-| bench | corner | condition | figure | value | wall time |
-|---|---|---|---|---|---|
-| tb_monitor_cds (1 ns phases + edgesteps) | tt 27 | VOS = +5 mV, ripple 60.64 mV | cds_residual / monitor_gain | **−0.052 mV** / **0.1895** (dV(VOS) 22.960 mV, dV(0) 22.980 mV) | 1596 s (free machine) |
-| tb_monitor_cds (1 ns phases, no trains) | tt 27 | same | same | −0.052 mV / 0.1895 | 7 min (two runs, light load) |
-| tb_monitor_cds (1 ns phases, no trains) | ff 85 | same | — | INVALID: 4 miscounts (stage 0 toggled twice in one 0.57 ns step) | |
-| tb_monitor_cds (1 ns phases + edgesteps) | ff 85 | same | — | "timestep too small" at a PH2 rise, node: the planted VOS source | |
-| tb_monitor_cds (5 ns phases + edgesteps) | tt 27 | same | — | "timestep too small" (VOS run), 10 miscounts (VOS = 0 run) | 1498 s |
-| tb_monitor_transfer (1 ns phases, no trains) | tt 27 | ISRC 1 / 2 / 5 / 10 / 20 / 40 µA | monitor_pdel (µW) | 0.150 / 0.432 / 1.298 / 2.757 / 5.691 / 11.570 | ~21 min each, 6 in parallel, load ~16 |
-| same | | | monitor_vint (mV) | 1.667 / 5.577 / 17.86 / 38.80 / 80.97 / 163.6 | |
-| same | | | gain per measurement | 0.150 / 0.174 / 0.185 / 0.189 / 0.192 / 0.190 | |
-| same | | | **monitor_linearity** | **0.35 %FS** (limit 3 %FS), docs/monitor_transfer.png | |
-| tb_monitor_transfer (+ edgesteps) | ss −20 | all six | — | timeout at 1800 s (load ~16) | |
+| bench | corner | condition | figure | value |
+|---|---|---|---|---|
+| tb_monitor_cds (1 ns phases + edgesteps) | tt 27 | VOS = +5 mV, ripple 60.64 mV | cds_residual / monitor_gain | **−0.052 mV** / **0.1895** (dV(VOS) 22.960 mV, dV(0) 22.980 mV) |
+| tb_monitor_cds (1 ns phases, no trains) | tt 27 | same | same | −0.052 mV / 0.1895 |
+| tb_monitor_cds (1 ns phases, no trains) | ff 85 | same | — | INVALID: 4 miscounts (stage 0 toggled twice in one 0.57 ns step) |
+| tb_monitor_cds (1 ns phases + edgesteps) | ff 85 | same | — | "timestep too small" at a PH2 rise, node: the planted VOS source (abstol 1e-15; at 1e-12 it runs through, "The CI form") |
+| tb_monitor_cds (5 ns phases + edgesteps) | tt 27 | same | — | "timestep too small" (VOS run), 10 miscounts (VOS = 0 run) |
+| tb_monitor_transfer (1 ns phases, no trains) | tt 27 | ISRC 1 / 2 / 5 / 10 / 20 / 40 µA | monitor_pdel (µW) | 0.150 / 0.432 / 1.298 / 2.757 / 5.691 / 11.570 |
+| same | | | monitor_vint (mV) | 1.667 / 5.577 / 17.86 / 38.80 / 80.97 / 163.6 |
+| same | | | gain per measurement | 0.150 / 0.174 / 0.185 / 0.189 / 0.192 / 0.190 |
+| same | | | **monitor_linearity** | **0.35 %FS** (limit 3 %FS), docs/monitor_transfer.png |
 
 Reading: the gain falls at the low end (0.150 at 1 µA against 0.19 above 10 µA), the finite-OTA-gain
 intercept described under "Open"; over the 32 dB range it costs 0.35 %FS of linearity because the
 low-power points are small in absolute terms. The 3 % decision at 1 µA sees the full effect in
-relative terms: that is the decision bench's job, which does not run yet (README).
+relative terms: that is the decision bench's job (docs/cells/ceripple.md).
 
-## Measured numbers (ngspice 45, sky130A, tt 27 °C; schematic; D = 8 via the d8 substitutions)
-| bench / deck | condition | figure | value | wall time |
-|---|---|---|---|---|
-| tb_monitor_cds (+ota_offset) | VOS = +5 mV, 10 µA-equivalent ripple (60.7 mV sampled), N = 2 | cds_residual | **22.6 µV** (dV(VOS) 22.2466 mV, dV(0) 22.2383 mV, g 0.183) | 321 s (machine load ~15) |
-| tb_monitor_cds (+ota_offset_noswap) | VOS = +5 mV, same | cds_residual | **0.176 V** (dV(VOS) 103.8 mV, dV(0) 26.6 mV, g 0.220): fails as it must | 350 s |
-| debug deck, ideal FLY1 triangle, 10 kHz, 75 % PH1 | VOS = +5 mV, ripple sampled 26.8 mV | step per measurement | 5.2 mV (ideal 0.204 × 26.8 = 5.47 mV: 95 %) | 329 s, 41 cycles |
-| same | | e = ninv − VR at end of transfer | half A −6.6 mV (out 0.43 V), half B −8.4 mV (out 0.51 V) | |
-| OTA alone, DC sweep, out 0.43→0.55 V | | DC gain | 47 (33 dB); 58 with input L = 4, 69 with L = 8; loads L 16 or tail L 16: no change | seconds |
-| tb_monitor_transfer (d8), first version (charge by `integ` on the interpolated grid: pdel void) | ISRC 1 µA / 10 µA / 40 µA | ripple; step per measurement; gain; monitor_vint | 12.4 / 60.7 / 114.7 mV; 1.54 / 11.15 / 22.11 mV; 0.124 / 0.184 / 0.193; 1.39 / 37.7 / 165.7 mV | 181 / 191 / ~170 s |
-| same, 40 µA (charge by a 1 F integrator node; runner flagged the OP "singular matrix" warning) | 40 µA | monitor_pdel | 11.57 µW (V_IN 0.373 V) | |
-| tb_monitor_transfer (d8), final bench (1 nF charge integrator) | 1 µA | monitor_vint / monitor_pdel / gain | 1.28 mV / 0.150 µW / 0.114 | 151 s |
-| same | 10 µA | monitor_vint / monitor_pdel | **−82.4 mV** / 2.76 µW: step −24.4 mV per measurement, **integrator failed in this run** (the first version gave +11.15 mV with identical ripple 60.65 mV) | 170 s |
-| tb_monitor_noise (previous designer) | | monitor_ota_vn / monitor_ktc / VR | 322 µV / 237 µV / 0.516 V | 3 s |
+## Measured numbers before the sequence check (ngspice 45, sky130A, tt 27 °C; schematic; D = 8 via the d8 substitutions)
+| bench / deck | condition | figure | value |
+|---|---|---|---|
+| tb_monitor_cds (+ota_offset) | VOS = +5 mV, 10 µA-equivalent ripple (60.7 mV sampled), N = 2 | cds_residual | **22.6 µV** (dV(VOS) 22.2466 mV, dV(0) 22.2383 mV, g 0.183) |
+| tb_monitor_cds (+ota_offset_noswap) | VOS = +5 mV, same | cds_residual | **0.176 V** (dV(VOS) 103.8 mV, dV(0) 26.6 mV, g 0.220): fails as it must; sequence-checked the tied-off swap reads +8.93 mV against the expected 2·VOS = 10 mV ("The CI form") |
+| debug deck, ideal FLY1 triangle, 10 kHz, 75 % PH1 | VOS = +5 mV, ripple sampled 26.8 mV | step per measurement | 5.2 mV (ideal 0.204 × 26.8 = 5.47 mV: 95 %) |
+| same | | e = ninv − VR at end of transfer | half A −6.6 mV (out 0.43 V), half B −8.4 mV (out 0.51 V) |
+| OTA alone, DC sweep, out 0.43→0.55 V | | DC gain | 47 (33 dB); 58 with input L = 4, 69 with L = 8; loads L 16 or tail L 16: no change |
+| tb_monitor_transfer (d8), first version (charge by `integ` on the interpolated grid: pdel void) | ISRC 1 µA / 10 µA / 40 µA | ripple; step per measurement; gain; monitor_vint | 12.4 / 60.7 / 114.7 mV; 1.54 / 11.15 / 22.11 mV; 0.124 / 0.184 / 0.193; 1.39 / 37.7 / 165.7 mV |
+| same, 40 µA (charge by a 1 F integrator node; runner flagged the OP "singular matrix" warning) | 40 µA | monitor_pdel | 11.57 µW (V_IN 0.373 V) |
+| tb_monitor_transfer (d8), final bench (1 nF charge integrator) | 1 µA | monitor_vint / monitor_pdel / gain | 1.28 mV / 0.150 µW / 0.114 |
+| same | 10 µA | monitor_vint / monitor_pdel | **−82.4 mV** / 2.76 µW: step −24.4 mV per measurement, a divider miscount (the first version gave +11.15 mV with identical ripple 60.65 mV; sequence-checked: +11.49 mV) |
+| tb_monitor_noise | | monitor_ota_vn / monitor_ktc / VR | 322 µV / 237 µV / 0.516 V |
 
-## Open (honest)
-- **Decision bench with 1 ns phases** (tb_ceripple_decision, ISRC 40 µA, tt): stops with "timestep too
-  small" 1–2 ns into the first PH1 rise (trouble node the idle comparator's supply or input source).
-  Without the comparator instance the same deck ran past 300 µs; powering the comparator, grounding
-  its inputs, or gating its bias source did not help (each tried for the first 30 µs). Not solved.
-- **Simulation at ff/85 and ss/−20, and run time.** With the edge fix the tt runs are valid; the ff
-  CDS run stops with "timestep too small" at a PH2 rise (trouble node: the bench's planted-offset
-  source at the OTA input), the ss/ff transfer runs did not finish in 30 min on a loaded machine, and
-  a tt CDS run is 27 min. The "intermittent wrong integration" of earlier sessions (+11.15 vs
-  −24.4 mV per measurement at 10 µA) was the divider miscount; the sequence-checked 10 µA run gives
-  +11.49 mV.
+## Open
+- **monitor_linearity at ss −20 and ff 85 is not measured.** A transfer run is a 33-cycle transient of
+  the whole monitor with the dense edge trains (~13–21 CPU-min at tt; ss and ff runs are longer), so the
+  row is on spec/unmet.yaml. The change that makes it affordable: the monitor's analog core driven by
+  replayed sequencer timing, then the NMEAS/NRESET short form as in tb_monitor_cds (spec/unmet.yaml).
 - The step per measurement has a negative intercept of ~1.0–1.3 mV (1/10/40 µA: 1.54, 11.15,
   22.11 mV vs 0.204 × ripple = 2.53, 12.37, 23.4 mV), consistent with the finite-gain term below.
 - **OTA DC gain is only ~47** (tt, output 0.43–0.55 V). e = ninv − VR differs between the halves
@@ -279,36 +266,26 @@ relative terms: that is the decision bench's job, which does not run yet (README
   only 66 µs (≈ 2.6 τ) at 40 µA; the OTA follows VR with its own lag, so a few-mV half-A/half-B
   difference in e is possible at 40 µA. The D = 8 benches at 10 kHz (200 µs transfer) do not show
   this. Check at full length at 40 µA, or give VR more bias/cap.
-- **Noswap residual** is 0.176 V, ~18× the expected 2·VOS = 10 mV. The check catches the fault,
-  but the size is not understood (dV(0) also moves, 26.6 vs 22.2 mV). Not analysed for lack of time.
-- Only tt 27 °C was run. No ss/−20 °C, ff/85 °C, no D = 256 run.
-- Layout: the cell gained devices (monitor_invs ×6 incl. cint_sw, monitor_tgr, XPK, XG3/XG4, XQD);
-  the layout flow and its dummy-cap line (docs/signoff.md) are the lead's.
+- No monitor transient has a finished run at D = 256; tb_monitor_cds is the only monitor bench measured at
+  ss −20 and ff 85.
 
-## Run time (machine load average ~15 during these runs)
-- Debug deck (ideal FLY1, D = 8, 41–45 cycles, required options): 2 m 20 s – 5 m 30 s.
-- tb_monitor_cds with d8: 5 m 21 s (two transients of 33 cycles each).
-- tb_monitor_transfer with d8: see table (one transient, 33 cycles).
-- tb_monitor_noise: 3 s.
-
-## Divider and tolerances (found session 10, cause and fix session 11)
-The C_S/4 planted fault once read a gain of 0.185 against 0.183 for the real design: the integrator
-step did not follow C_S. Waveforms of both runs (D = 8, tt) showed why: the faulted run had **skipped
-half B** (C_INT flipped without a half-B sample), so its two measurements integrated C_S·V_high alone,
-which at C_S/4 happens to equal C_S·(V_high − V_low) at full C_S. The sequencing itself was broken.
+## Divider and tolerances
+A broken sequence can hide a fault: a C_S/4 planted-fault run read a gain of 0.185 against 0.183 for
+the real design, so the integrator step did not follow C_S. Waveforms of both runs (D = 8, tt) show why:
+the faulted run **skipped half B** (C_INT flipped without a half-B sample), so its two measurements
+integrated C_S·V_high alone, which at C_S/4 happens to equal C_S·(V_high − V_low) at full C_S.
 
 **Cause (measured with `tests/cases/tb_unit_divider.spice`, three `monitor_dffr` toggle stages at
 10 kHz, reltol 1e-4, 3 ms):**
-- With the benches' old 100 ns clock ramps the counter miscounted 6 times in 28 cycles (15 with a
-  two-inverter clock buffer in front, so it is not the slow edge as such). At a failing instant,
-  30–45 ns into a ramp, ngspice takes a single 8–14 ns step across which the idle output latch
-  (X5/X6, clock still low) and then the whole flop land in the other state: all nodes change in one
-  step, nothing propagates. Options did not help (gear, `itl4` up to 200, `bypass=0`, tighter
-  `chgtol/abstol`, `xmu`, `trtol`); `reltol = 3e-4` happened to count cleanly, the default tolerances
-  too, but neither is a fix.
+- With 100 ns clock ramps the counter miscounts 6 times in 28 cycles (15 with a two-inverter clock
+  buffer in front, so it is not the slow edge as such). At a failing instant, 30–45 ns into a ramp,
+  ngspice takes a single 8–14 ns step across which the idle output latch (X5/X6, clock still low) and
+  then the whole flop land in the other state: all nodes change in one step, nothing propagates.
+  Options do not help (gear, `itl4` up to 200, `bypass=0`, tighter `chgtol/abstol`, `xmu`, `trtol`);
+  `reltol = 3e-4` happens to count cleanly, the default tolerances too, but neither is a fix.
 - With **1 ns edges** (what the converter's gate drivers produce) every edge is a source breakpoint
-  and the counter counted cleanly at tt (0 errors in 98 cycles, with and without a clock buffer), and
-  a full CDS run at tt counted cleanly too (gain 0.189 per measurement, residual −0.05 mV). But it is
+  and the counter counts cleanly at tt (0 errors in 98 cycles, with and without a clock buffer), and
+  a full CDS run at tt counts cleanly too (gain 0.189 per measurement, residual −0.05 mV). But it is
   not robust: the same CDS run at ff/85 °C miscounted (stage 0 toggled twice within one 0.57 ns step
   at a PH1 rise, the latch resolved wrongly), and the unit deck miscounted at ss/−20 °C with 1 ns
   edges and, with `method=gear`, at sf and ff with 1–5 ns edges. Whether a corner passes depends on
@@ -318,11 +295,12 @@ which at C_S/4 happens to equal C_S·(V_high − V_low) at full C_S. The sequenc
   breakpoint and ngspice restarts with a small step after it), so the solver takes ≤ 100 ps steps for
   2 ns after every rise and fall. With it the unit deck counts cleanly for 98 cycles at tt, ss/−20,
   ff/85, sf and fs with 1 ns and 5 ns edges, trap and gear (20 of 20 runs, with 50 ps and with 100 ps spacing).
+  The sparse 3 × 700 ps train (`benches/lib/edgesteps_sparse.spice`) counts cleanly with gear ("The CI form").
 - The monitor benches (`tb_monitor_cds`, `tb_monitor_transfer`, `tb_ceripple_decision`) drive the
   monitor with 1 ns phases plus the trains and keep 100 ns ramps only for the bench's smooth stand-in
   switches (a second copy of each phase, same instants; the monitor samples at the start of a ramp,
-  the stand-in switches at its middle). With 1 ns edges on the stand-in as well, one CDS run did not
-  finish in 40 min.
+  the stand-in switches at its middle); the stand-in has no flops to mis-step, and its slow ramps
+  keep its step count down.
 - Kept as a guard: all three benches count, over their integration windows, divider stage-0 toggles
   and qt edges; any miscount makes the run print `INVALID …`, which the runner turns into an error
   ("invalid run"), so a broken sequence cannot produce a figure. `tests/test_monitor_divider.py`

@@ -19,7 +19,7 @@ C1 it is driven only from VIN/VSS switches, so its parasitic charge does not pas
 disturb the FLY1T/FLY1B ripple the monitor samples). NB: the kit model has no bottom-plate capacitance,
 so that loss (~0.6 %·C·ΔV²·f) is NOT in the simulated figures below.
 
-## Clock and CLK duty — needs the lead's attention
+## Clock and CLK duty
 PH1 follows CLK high, PH2 CLK low (two NOR gates cross-coupled through 4-inverter L=1 µm delay chains,
 then AND with EN). **CLK must be high for ¾ of the period.** The source is a current source: in PH1 it
 must supply 3 caps, in PH2 one. With 50 % duty the charge mismatch per cycle (= Iout·T) has to go into an
@@ -33,7 +33,7 @@ PH2. Measured (tt, 40 µA, CODE 15, 1 MHz): 50 % duty e2e 0.41 → 75 % duty e2e
   −VIN (S1–S3) or 0 (S7) off. nfet_01v8_lvt leaks < 1 nA per segment at ff 85 °C there (measured), no fix needed.
 - S8 (at 2VIN), S9 (at 3VIN): pfet_01v8_lvt, bulk on the upper terminal, gate **straight from 1.2 V logic**
   (0 on / 1.2 off). Off (PH1, terminals at VIN / 0): Vgs = +0.75..0.9 V. On: |Vgs| = 2VIN / 3VIN.
-  The AC-coupled `scbc_boot` (gate Tk−1.1 / Tk) was removed: its off state was Vgs = 0.
+  No AC-coupled gate (`scbc_boot`, gate Tk−1.1 / Tk): its off state is Vgs = 0.
 - S10 (to VSTORE): pfet_01v8_lvt, gate driven from `scbc_hinv` = NAND(PH2, SWk) on a pumped rail **vhi ≈ VIN+1.15 V**
   (1.58–1.59 V measured at 40 µA): off Vgs = +0.35..0.4 V. vhi pump: 2.5 pF MiM (h) kicked by an inverter on
   PH1, h clamped to VIN by an nfet in PH1, pfet rectifier to a 2.5 pF reservoir; EN low ties vhi to VSTORE.
@@ -46,7 +46,7 @@ PH2. Measured (tt, 40 µA, CODE 15, 1 MHz): 50 % duty e2e 0.41 → 75 % duty e2e
   bottom-plate capacitance, so the floating column has almost no capacitance to ground in simulation.
 - Logic uses standard-Vt nfet_01v8/pfet_01v8 (pfet_01v8_lvt leaks 0.7 nA/µm at 1.2 V).
 
-## What was wrong at ff 85 °C (measured, scratch deck with a 0 V ammeter on every switch segment, 10 µA, 375 kHz, CODE 7)
+## Why every off pfet needs a reverse Vgs: ff 85 °C with Vgs = 0 off-pfets (measured, scratch deck with a 0 V ammeter on every switch segment, 10 µA, 375 kHz, CODE 7)
 Average current of each switch over the PH1 / PH2 / dead-time windows showed two Vgs = 0 off-pfet paths:
 - **S10**, gate at VSTORE when off, Vsd = 1.2−VIN = 0.85 V during PH1 (¾ of the period): −0.26/−0.41/−0.46/−0.88 µA
   for segments 0..3 (segment 3 disabled at CODE 7 but leaking most: 12 µm) = **2.0 µA from the store into t3**,
@@ -64,17 +64,17 @@ PH1=PH2=0, vhi = VSTORE: all switches off. Store → source path is S10 (off, Vs
 
 ## Measured (this revision; runner `python -m ceripple run`, FSW = 3.75e10·ISRC, CLK 75 % high, ideal 1.2 V store)
 Efficiency bench: 40 cycles, P_store averaged over cycles 25–40; scbc_settle = |P(25–40) − P(10–25)|/P.
-| corner | T °C | ISRC | FSW | CODE | eff_conv | eff_e2e | VIN V | P_store µW | settle | run s |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 1 µA | 37.5 kHz | 1 | 0.805 | 0.448 | 0.321 | 0.108 | 0.15 % | 9.3 |
-| tt | 27 | 10 µA | 375 kHz | 7 | 0.790 | 0.734 | 0.340 | 2.35 | 0.01 % | 10.4 |
-| tt | 27 | 40 µA | 1.5 MHz | 15 | 0.680 | 0.596 | 0.365 | 9.41 | 0.06 % | 11.2 |
-| ss | −20 | 1 µA | 37.5 kHz | 1 | 0.813 | 0.445 | 0.322 | 0.107 | 0.15 % | 11.4 |
-| ss | −20 | 10 µA | 375 kHz | 7 | 0.762 | 0.724 | 0.354 | 2.31 | 0.01 % | 12.2 |
-| ss | −20 | 40 µA | 1.5 MHz | 15 | 0.632 | 0.579 | 0.396 | 9.15 | 0.02 % | 13.0 |
-| ff | 85 | 1 µA | 37.5 kHz | 1 | 0.733 | 0.406 | 0.320 | 0.098 | 0.94 % | 9.8 |
-| ff | 85 | 10 µA | 375 kHz | 7 | 0.787 | 0.727 | 0.336 | 2.32 | 0.00 % | 10.7 |
-| ff | 85 | 40 µA | 1.5 MHz | 15 | 0.685 | 0.590 | 0.356 | 9.32 | 0.03 % | 10.7 |
+| corner | T °C | ISRC | FSW | CODE | eff_conv | eff_e2e | VIN V | P_store µW | settle |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1 µA | 37.5 kHz | 1 | 0.805 | 0.448 | 0.321 | 0.108 | 0.15 % |
+| tt | 27 | 10 µA | 375 kHz | 7 | 0.790 | 0.734 | 0.340 | 2.35 | 0.01 % |
+| tt | 27 | 40 µA | 1.5 MHz | 15 | 0.680 | 0.596 | 0.365 | 9.41 | 0.06 % |
+| ss | −20 | 1 µA | 37.5 kHz | 1 | 0.813 | 0.445 | 0.322 | 0.107 | 0.15 % |
+| ss | −20 | 10 µA | 375 kHz | 7 | 0.762 | 0.724 | 0.354 | 2.31 | 0.01 % |
+| ss | −20 | 40 µA | 1.5 MHz | 15 | 0.632 | 0.579 | 0.396 | 9.15 | 0.02 % |
+| ff | 85 | 1 µA | 37.5 kHz | 1 | 0.733 | 0.406 | 0.320 | 0.098 | 0.94 % |
+| ff | 85 | 10 µA | 375 kHz | 7 | 0.787 | 0.727 | 0.336 | 2.32 | 0.00 % |
+| ff | 85 | 40 µA | 1.5 MHz | 15 | 0.685 | 0.590 | 0.356 | 9.32 | 0.03 % |
 (before the fix, ff 85 °C: 10 µA P_store −0.56 µW; 40 µA eff_conv 0.41–0.48; 1 µA the store fed the cell 2.8 µA.)
 The ff 85 °C / 1 µA settle figure is window noise, not drift: 10-cycle averages over 100 cycles scatter ±1 %
 about 0.082 µW with no trend.
@@ -84,19 +84,18 @@ tt 27 °C 0.091 nA dark / 0.085 nA lit.
 Stress (tb_scbc_stress, 40 µA, 1.5 MHz, code 15, every terminal pair of every converter device incl. vhi pump and
 drivers, last period): tt 27 °C **1.70 V**, ff −20 °C 1.68 V (limit 1.8 V); vhi max 1.59 V. Worst pair: t3 to VSS
 (S3/S6 gate/bulk) when S8/S9 open. Margin is thin: t3's peak tracks VIN (0.36 V here).
-`python -m ceripple sim --cell scbc --jobs 2`: 10 runs in 44 s wall on 2 workers (machine load 13–17);
-check: every scbc row measured passes.
+`python -m ceripple sim --cell scbc --jobs 2` runs every scbc row; the verdict is the checker's (docs/datasheet.md).
 
 ## Bench speed (tb_scbc_efficiency)
 120 → 40 cycles, .ic on every cap node from the hand model (VIN, Tk = Vc, Bk = 0, h = Vc, vhi = Vc+1.1 V).
 Settling study (10-cycle window averages over 100–150 cycles, tt 1/40 µA, ff 85 °C 1/10 µA): after the first 10
 cycles P_store is flat within window noise (0.1–0.3 %, ±1 % at 1 µA). Integration: default trapezoidal kept —
 method=gear moved P_store by 1.5 % (numerical damping), max step per/60 vs per/30 moved it < 0.1 %, per/15 0.1 %
-and not faster (step count is set by the edges). Run time 8–13 s per efficiency run at load 13–17 on 8 cores
-(was 17 s at the same load with 120 cycles; 35–70 s reported unloaded earlier by the previous designer).
+and not faster (step count is set by the edges). 40 cycles instead of 120 take a run from ~17 s to ~8–13 s on
+the same machine.
 
 ## Older measurements (previous revision, AC-coupled S8/S9, S10 gate at VSTORE) — superseded
- (see final table in the lead's report; benches tb_scbc_efficiency / _leakage / _stress)
+Benches tb_scbc_efficiency / _leakage / _stress:
 - tt 27 °C, 40 µA, 1.5 MHz, CODE 15: eff_conv 0.708, eff_e2e 0.607, VIN 0.355 V (P_mpp 15.8 µW at 0.45 V)
 - sleep leakage tt 27 °C: 0.067 nA dark, 0.061 nA at 40 µA light
 - switch stress tt 27 °C, 40 µA, 1.5 MHz, CODE 15: max |V| any terminal pair 1.42 V (gated-keeper
