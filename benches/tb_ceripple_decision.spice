@@ -1,5 +1,5 @@
 ceripple decision: monitor + comparator pick the better of two converter settings DELTA apart in power
-*@ cpu: 9000 (tt/27 40 uA, the whole 59-cycle run and the decision: 4744 CPU-s; ss/-20 and ff/85 not finished, about 1.8x as the transfer bench; measured 2026-12-17, loaded 8 cores)
+*@ cpu: 17000 (ss/-20 40 uA, extrapolated: tt/27 40 uA ~8500 for the 58-cycle run, from 4744 CPU-s for the same sequence shortened to 31 cycles and the decision, x2.0 ss/tt CPU a cycle (10 against 12 cycles); measured 2026-12-17 on a loaded 8-core machine)
 *@ cells: monitor comparator
 * Conditions: ISRC (A), FSW (the converter clock at ISRC, spec rule), ORDER (0: the better setting first, on C_INT1; 1: the worse first), DELTA
 * (target power difference), KB (setting B's switch-resistance factor, from ceripple.decision for
@@ -133,11 +133,15 @@ VDDC vddc 0 0
 XCMP vddc 0 ibc cinp cinn fire dout comparator
 
 .control
-* step budgets: reference 3300 accepted points per converter cycle of the integration transient (taken from the transfer bench's ff/85 40 uA count, the same monitor and stand-in; here tt/27 1 uA 1810 a cycle over 10 cycles, tt/27 40 uA ~1300 a cycle from the whole run's 87440 points,
-* measured 2026-12-17), 1.5x, over its ncyc = TB_TE*TB_FB cycles (59 at D = 8); ss/-20 and ff/85 not finished: their budget may trip there (the rows are on the list, not run in CI).
+* step budgets, 1.5x a reference count (measured 2026-12-17). Integration transient: 2743 accepted points
+* per converter cycle over its TB_TE*TB_FB cycles (58.3 at D = 8): ss/-20 40 uA, extrapolated: tt/27 40 uA
+* takes 2449 a cycle over a whole run of the same sequence shortened to NRESET 1, N 1, NH 1 (76652 points
+* in 31.3 cycles: first setting 2622 a cycle, hold 2766, second setting 2161), ss/tt 1.12 over the first
+* 10 cycles (26556 against 23704), ff/tt 1.00 (23726), tt/27 1 uA 0.76x, and ORDER 1 with setting B's
+* KB = 62 first (1 uA) counts as ORDER 0. The decision transient has its own budget, below.
 * No `option interp`: under it ngspice counts `stop after` in interpolated output points (a bound on
 * simulated time, not on steps); each transient keeps its accepted points and `linearize` then puts the
-* vectors on the same tstep grid the interpolation gave.
+* vectors on the same tstep grid the interpolation gave (same figures).
 setseed $&TB_SEED
 let prev = 0
 let k = 0
@@ -153,8 +157,15 @@ while k < ncyc
 end
 alter @vnz[pwl] = [ $pw ]
 let tmax = 0.05/TB_FB
-let budget = ceil(1.5*3300*TB_TE*TB_FB)
-stop after $&budget
+let budget = ceil(1.5*2743*TB_TE*TB_FB)
+* $& prints 6 significant digits (past 999999, e.g. on the real D = 256 divider, stop after could not
+* parse it): the count is spelled as its thousands and its last three digits
+let bud_k = floor(budget/1000)
+let bud_r = budget - 1000*bud_k
+let bud_1 = floor(bud_r/100)
+let bud_2 = floor(bud_r/10) - 10*bud_1
+let bud_3 = bud_r - 100*bud_1 - 10*bud_2
+stop after $&bud_k$&bud_1$&bud_2$&bud_3
 tran $&tmax $&TB_TE
 let npts = length(time)
 if npts >= budget
@@ -212,12 +223,14 @@ alter vcp dc = vcp
 alter vcn dc = vcn
 alter vddc dc = 1.2
 alter @vfire[pulse] = [ 0 1.2 5u 10n 10n 40u 1 ]
-* the decision transient's own budget (fixed length): 12000 accepted points (at least 10000 steps of 5 ns in 50 us; the rest of tt/27 40 uA's 87440 points after 59 cycles of ~1300), 1.5x
+* the decision transient's own budget (fixed 50 us): reference 11870 accepted points (tt/27 with the
+* comparator's inputs 10 uV apart; ss/-20 11297, ff/85 10773; 1 mV apart 10898; measured 2026-12-17), 1.5x.
+* Exactly equal inputs at ss/-20 stalled at the first clock edge after FIRE (a hang, not a decision).
 delete all
-stop after 18000
+stop after 17805
 tran 10n 50u 0 5n
 let npts = length(time)
-if npts >= 18000
+if npts >= 17805
   let tl = time[npts-1]
   echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
   quit

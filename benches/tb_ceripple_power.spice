@@ -68,12 +68,12 @@ let nset = 24
 let budget = ceil(1.5*(3510*(nset + dcyc) + 11500))
 * $& prints 6 significant digits (1.49145E+06 past 999999, which stop after cannot parse): the count is
 * spelled as its thousands and its last three digits
-let bk = floor(budget/1000)
-let br = budget - 1000*bk
-let b1 = floor(br/100)
-let b2 = floor(br/10) - 10*b1
-let b3 = br - 100*b1 - 10*b2
-stop after $&bk$&b1$&b2$&b3
+let bud_k = floor(budget/1000)
+let bud_r = budget - 1000*bud_k
+let bud_1 = floor(bud_r/100)
+let bud_2 = floor(bud_r/10) - 10*bud_1
+let bud_3 = bud_r - 100*bud_1 - 10*bud_2
+stop after $&bud_k$&bud_1$&bud_2$&bud_3
 let tstart = nset*per
 let tstop = (nset + dcyc)*per
 let tmax = per/30

@@ -93,13 +93,14 @@ VSEL sel 0 0
 XMON vdd 0 ibias ph1 ph2 f1t f1b rst sel hold vint1 vint2 monitor
 
 .control
-* step budget: reference 1510 accepted points per converter cycle of one transient (ss/-20: tt/27 CI-form
-* runs 31055-31187 points in 21 cycles, 1485 a cycle, x1.017 ss/tt over the first 13 cycles; ff/85 0.96x;
-* measured 2026-12-17), 1.5x. One transient is TB_TE*TB_FB = NRESET + D/2 + 1 + NMEAS*D + 4 cycles (CI form 21,
-* full form 33). Both transients of a run get it; `reset` drops `stop after`, so it is set after each.
+* step budget: reference 1510 accepted points per converter cycle of one transient (ss/-20: the tt/27
+* CI-form runs took 31055-31187 points in 21 cycles, 1485 a cycle, and ss/tt is 1.017 over the first 13
+* cycles, ff/tt 0.96; measured 2026-12-17), 1.5x. One transient is TB_TE*TB_FB = NRESET + D/2 + 1 +
+* NMEAS*D + 4 cycles (CI form 21, full form 33). Each transient of a run gets it: `reset` drops `stop
+* after`, so it is set again after each reset.
 * No `option interp`: under it ngspice counts `stop after` in interpolated output points (a bound on
 * simulated time, not on steps); the transient keeps its accepted points and `linearize` then puts the
-* vectors on the same tstep grid the interpolation gave.
+* vectors on the same tstep grid the interpolation gave (same figures).
 * NMEAS and NRESET set the instants of every window below: a fraction would misplace them
 let cfgok = (TB_N ge 1) & (TB_N eq floor(TB_N)) & (TB_NR ge 1) & (TB_NR eq floor(TB_NR))
 if cfgok eq 0
@@ -108,6 +109,13 @@ if cfgok eq 0
 end
 let tmax = 0.05/TB_FB
 let budget = ceil(1.5*1510*TB_TE*TB_FB)
+* $& prints 6 significant digits (past 999999, e.g. on the real D = 256 divider, stop after could not
+* parse it): the count is spelled as its thousands and its last three digits
+let bud_k = floor(budget/1000)
+let bud_r = budget - 1000*bud_k
+let bud_1 = floor(bud_r/100)
+let bud_2 = floor(bud_r/10) - 10*bud_1
+let bud_3 = bud_r - 100*bud_1 - 10*bud_2
 * the two runs: VOS as given, then VOS = 0; vectors live in their plot, so the figures carried from
 * one run to the next are kept as strings. With VOS = 0 the two are one run: it is run once (residual 0;
 * the gain alone is measured, as the planted C_S fault needs)
@@ -122,7 +130,7 @@ end
 foreach vos $vlist
   alterparam VOS = $vos
   reset
-  stop after $&budget
+  stop after $&bud_k$&bud_1$&bud_2$&bud_3
   tran $&tmax $&TB_TE
   let npts = length(time)
   if npts >= budget

@@ -1,5 +1,5 @@
 monitor transfer: integrator output vs power delivered to the store (stand-in 1:4 converter)
-*@ cpu: 14000 (ss/-20 40 uA, 33 cycles: its 10-cycle run passed 3900 CPU-s unfinished; ff/85 40 uA 2518 CPU-s in 10 cycles, tt/27 1 uA 348; measured 2026-12-17, loaded 8 cores)
+*@ cpu: 14500 (ss/-20 40 uA, 33 cycles: extrapolated from 10 cycles, 4382 CPU-s; ff/85 2518, tt/27 ~600 for the same 10; measured 2026-12-17 on a loaded 8-core machine)
 *@ cells: monitor
 * Condition: ISRC (solar photocurrent). Meant to run with the short-divider derivation monitor_d8
 * (docs/cells/monitor.md); D is read from DIV_LOG2, so it also runs (slowly) on the real netlist.
@@ -95,13 +95,24 @@ VSEL sel 0 0
 XMON vdd 0 ibias ph1 ph2 f1t f1b rst sel hold vint1 vint2 monitor
 
 .control
-* step budget: reference 3273 accepted points per converter cycle (ff/85 40 uA over 10 cycles, 32729 points; tt/27 1 uA 1815 a cycle; ss/-20 not finished in 10 cycles, measured 2026-12-17), 1.5x;
-* the transient is TB_TE*TB_FB = TB_NR + D/2 + 1 + TB_N*D + 4 cycles (33 at D = 8). The ss/-20 count is unknown: its budget may trip there (the row is on the list, not run in CI).
+* step budget: reference 4600 accepted points per converter cycle (ss/-20 40 uA, extrapolated from 10
+* cycles: at tt/27 40 uA the 33-cycle run is ~2000 a cycle (runs of 17 and 18 cycles), ss/tt is 2.27 over
+* the same 10-cycle window (44124 against 19431 points; at ss/-20 ngspice stalls at many clock edges, up to
+* 11081 points in one cycle), ff/tt 1.68 (one such stall, 14210 points in a cycle), tt/27 10 uA 1.01x and
+* 1 uA 0.93x; measured 2026-12-17), 1.5x. The transient is TB_TE*TB_FB = TB_NR + D/2 + 1 + TB_N*D + 4
+* cycles (33 at D = 8).
 * No `option interp`: under it ngspice counts `stop after` in interpolated output points (a bound on
 * simulated time, not on steps); the transient keeps its accepted points and `linearize` then puts the
-* vectors on the same tstep grid the interpolation gave.
-let budget = ceil(1.5*3273*TB_TE*TB_FB)
-stop after $&budget
+* vectors on the same tstep grid the interpolation gave (same figures).
+let budget = ceil(1.5*4600*TB_TE*TB_FB)
+* $& prints 6 significant digits (past 999999, e.g. on the real D = 256 divider, stop after could not
+* parse it): the count is spelled as its thousands and its last three digits
+let bud_k = floor(budget/1000)
+let bud_r = budget - 1000*bud_k
+let bud_1 = floor(bud_r/100)
+let bud_2 = floor(bud_r/10) - 10*bud_1
+let bud_3 = bud_r - 100*bud_1 - 10*bud_2
+stop after $&bud_k$&bud_1$&bud_2$&bud_3
 let tmax = 0.05/TB_FB
 tran $&tmax $&TB_TE
 let npts = length(time)
