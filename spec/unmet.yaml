@@ -221,7 +221,7 @@ unmet:
   - kind: fault
     item: natives_replaced
     measured: NOT BUILT
-    reason: "shown only on a proxy (a 4 ms window from a solar cell near 0.40 V), not as a cold start from a 0.30 V source failing in 20 ms"
+    reason: "shown only on a proxy: from the source held at 0.30 V the store at the end of the window falls from 0.0745 V to 0.0012 V (tt, 4 ms), but the real design does not reach 1.0 V either, so 'cold start must fail' cannot yet be shown against a design that starts"
     closes_by: "cold start from a real 0.30 V source at every corner (issue 18)"
 
   - kind: fault

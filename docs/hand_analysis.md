@@ -184,8 +184,10 @@ reached", so it is not an easier condition); the CDS bench ~10 CPU-min
 a run at each corner with gear and the sparse edge train (docs/cells/monitor.md, "The CI form"), the C_S/4
 fault 5 (one transient) and the tied-off swap 10; the cold-start fault 4 ms window ~4.5.
 
-In all, a clean-clone `.ci/run` on 2 cores costs 64 CPU-min (33:52 wall) without the CDS runs at ss −20
-and ff 85, and 85 CPU-min (44:27 wall) with them; on another core pair the monitor benches ran ~20 %
+In all, a clean-clone `.ci/run` on 2 cores (empty HOME, taskset on two cores of a shared 8-core machine)
+took 48 min wall: unit and sign-off tests 6:54, then 127 simulations in 4539 CPU-s (the CDS bench 2164, the
+comparator offset Monte Carlo 1539, cold start 281, the rest under 300 each). An earlier measurement gave
+64 CPU-min (33:52 wall) without the CDS runs at ss −20 and ff 85, and 85 CPU-min (44:27 wall) with them; on another core pair the monitor benches ran ~20 %
 slower (717 against 597 CPU-s at tt). Those two runs pass and stay on spec/unmet.yaml with their cost:
 with them CI would keep less than 20 % margin under its 60-min limit. Also off CI, with their cost: the
 chain power, decision and transfer benches (tens of CPU-minutes to hours a run) and the failing cold start
