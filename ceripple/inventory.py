@@ -51,21 +51,12 @@ def _measured(res: dict | None) -> bool:
 
 
 def _report(cell: str, kind: str) -> tuple[bool, str]:
-    f = SIGNOFF / f"{cell}.{kind}.json"
-    if not f.is_file():
-        return False, f"no {kind} report"
-    try:
-        d = json.loads(f.read_text())
-    except ValueError as e:
-        return False, f"{kind} report unreadable ({e})"
-    why = provenance.stale_reason(d, f)
+    """A DRC or LVS report of this run's sources with 0 errors (provenance.read_report reads it)."""
+    d, why = provenance.read_report(SIGNOFF / f"{cell}.{kind}.json")
     if why:
         return False, why
-    if kind == "pex":
-        return True, "extraction fresh"
-    n = d.get("errors")
-    if n != 0:
-        return False, f"{kind} {n} errors"
+    if d["errors"] != 0:
+        return False, f"{kind} {d['errors']} errors"
     return True, f"{kind} 0 errors"
 
 
@@ -79,8 +70,8 @@ def _view(spec, cell, view, form, results) -> tuple[bool, str]:
     if view == "layout":
         d, l = _report(cell, "drc"), _report(cell, "lvs")
         return d[0] and l[0], f"{d[1]}; {l[1]}"
-    ok, why = _report(cell, "pex")
-    if not ok:
+    why = provenance.pex_stale_reason(cell)    # the same check that lets sim run the extracted view
+    if why:
         return False, why
     pex = _results(form, "pex")
     rows = [r["name"] for r in spec["parameters"] if r["cell"] == cell and _measured(pex.get(r["name"]))]

@@ -148,6 +148,23 @@ def stale_reason(report: dict, path=None) -> str | None:
     return None
 
 
+def read_report(path) -> tuple[dict | None, str | None]:
+    """(the report, None) when `path` is a readable sign-off report made from the current sources with an
+    integer error count; else (None, one line why). The one reader of build/signoff/*.json."""
+    path = Path(path)
+    where = _show(path)
+    if not path.is_file():
+        return None, f"{where} missing"
+    try:
+        d = json.loads(path.read_text())
+        why = stale_reason(d, path)
+        if why is None:
+            d["errors"] = int(d["errors"])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as e:
+        return None, f"{where} unreadable ({type(e).__name__}: {e})"
+    return (None, why) if why else (d, None)
+
+
 def pex_report(cell: str) -> Path:
     return SIGNOFF / f"{cell}.pex.json"
 
@@ -159,13 +176,9 @@ def pex_stale_reason(cell: str) -> str | None:
     where = _show(rep)
     if not rep.is_file():
         return f"{where} missing: no current extraction of {cell} (run signoff/pex.sh {cell})"
-    try:
-        d = json.loads(rep.read_text())
-    except (OSError, ValueError) as e:
-        return f"{where} unreadable ({e}) (stale: re-run signoff/pex.sh {cell})"
-    why = stale_reason(d, rep)
+    d, why = read_report(rep)
     if why:
-        return why
+        return why if "unreadable" not in why else f"{why} (stale: re-run signoff/pex.sh {cell})"
     net = _show(PEX / f"{cell}.pex.spice")
     if d.get("checked", {}).get("pex", {}).get("path") != net:
         return f"{where} does not record the sha of {net} (stale: re-run signoff/pex.sh {cell})"

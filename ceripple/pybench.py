@@ -70,16 +70,11 @@ def signoff_row(row, view):
         return None
     pts, errs = [], []
     for r in reports:
-        try:
-            d = json.loads(r.read_text())
-            why = provenance.stale_reason(d, r)
-            value = None if why else int(d["errors"])
-        except (OSError, ValueError, KeyError, TypeError, AttributeError) as e:
-            why = f"{r.relative_to(ROOT) if r.is_relative_to(ROOT) else r} unreadable ({type(e).__name__}: {e})"
+        d, why = provenance.read_report(r)
         if why:
             errs.append(f"tt/27: {why}")
             continue
-        pts.append({"cond": {"cell": d["cell"]}, "seed": None, "metrics": {row["name"]: value},
+        pts.append({"cond": {"cell": d["cell"]}, "seed": None, "metrics": {row["name"]: d["errors"]},
                     "report": d.get("report")})
     res = {"row": row["name"], "view": view, "errors": errs, "corners": {}}
     if not errs:

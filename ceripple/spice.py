@@ -218,7 +218,7 @@ def build_deck(job: Job, netlist_dir: Path | None = None) -> str:
     # the solar model is the one test-bench source every bench shares; included first so that
     # it is the definition in force (ngspice keeps the first .subckt of a name)
     head.append(f'.include "{SOLAR}"')
-    # bench-only helpers shared by several benches (benches/lib: sources, never a circuit element)
+    # bench-only sources shared by several benches (benches/lib: stimuli, never a circuit element)
     for f in sorted(BENCHLIB.glob("*.spice")) if BENCHLIB.is_dir() else []:
         head.append(f'.include "{f}"')
     params = (Path(netlist_dir) if netlist_dir else ROOT / "netlist") / "params.spice"

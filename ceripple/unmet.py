@@ -159,10 +159,9 @@ def blocking(entries: list[dict]) -> list[dict]:
     return [e for e in entries if not out_of_reach(e)]
 
 
-def best_figure(e: dict):
-    """The best figure recorded for an entry: the measured value, or the attempts' figures."""
-    figs = [a["figure"] for a in e.get("attempts") or [] if isinstance(a["figure"], (int, float))]
-    return figs, e["measured"]
+def attempt_figures(e: dict) -> list[float]:
+    """The numeric figures of an entry's recorded attempts (printed beside its measured value)."""
+    return [a["figure"] for a in e.get("attempts") or [] if isinstance(a["figure"], (int, float))]
 
 
 def by_kind(entries: list[dict]) -> dict[str, int]:
@@ -234,6 +233,6 @@ def _att(e):
     n = len(e.get("attempts") or [])
     if not n and not e.get("analysis"):
         return "-"
-    figs, _ = best_figure(e)
+    figs = attempt_figures(e)
     best = f", figures {'/'.join(fmt(f) for f in figs)}" if figs else ""
     return f"{n}{best}; {e.get('analysis') or 'no analysis'}" + (" (out of reach)" if out_of_reach(e) else "")
