@@ -50,7 +50,7 @@ pex: layout ## parasitic extraction of CELL into build/pex/
 	@for c in $(or $(CELL),$(SIGNOFF_CELLS)); do bash signoff/pex.sh $$c || exit 1; done
 
 unit: install ## unit tests (runner, model, spec, checker, faults, sign-off flow)
-	$(PY) -m pytest -q tests --ignore=tests/test_planted.py
+	$(PY) -m pytest -q tests --ignore=tests/test_planted.py --ignore=tests/test_golden.py
 
 # make signoff / make test run every step, whatever an earlier one gave, so that the verdict and the
 # unmet list are always printed; the first failing step's status is the target's status (none is lost).
@@ -71,6 +71,7 @@ signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX,
 	$(PY) -m ceripple sim --form full --view schematic $(call STEP,sim full schematic); \
 	$(PY) -m ceripple sim --form full --view pex $(call STEP,sim full pex); \
 	CERIPPLE_FORM=full $(PY) -m pytest -q tests/test_planted.py $(call STEP,planted faults); \
+	$(PY) -m pytest -q tests/test_golden.py $(call STEP,flat monitor against the core on the replay); \
 	$(PY) -m ceripple check --form full --datasheet docs/datasheet.md $(call STEP,check --form full); \
 	$(PY) -m ceripple unmet --form full $(call STEP,unmet list); \
 	exit $$rc
@@ -78,7 +79,7 @@ signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX,
 test: install ## CI: unit and sign-off tests, short-form benches at every corner, planted faults, checker, unmet list
 	@rc=0; \
 	rm -rf build/evidence; \
-	$(PY) -m pytest -q tests --ignore=tests/test_planted.py $(call STEP,unit and sign-off tests); \
+	$(PY) -m pytest -q tests --ignore=tests/test_planted.py --ignore=tests/test_golden.py $(call STEP,unit and sign-off tests); \
 	$(PY) -m ceripple sim --form short --view schematic $(call STEP,sim short); \
 	$(PY) -m pytest -q tests/test_planted.py $(call STEP,planted faults); \
 	$(PY) -m ceripple check --form short --datasheet build/datasheet.md $(call STEP,check --form short); \

@@ -181,13 +181,13 @@ let nerr = 0
 let nq = 0
 let j = 0
 let ts = TB_B0 + 0.5/TB_FB
-meas tran c0p find v(xmon.c0) at=$&ts
-meas tran qtp find v(xmon.qt) at=$&ts
+meas tran c0p find v(xmon.xseq.c0) at=$&ts
+meas tran qtp find v(xmon.xseq.qt) at=$&ts
 while j lt (2*TB_N+TB_NH)*TB_D
   let j = j + 1
   let ts = TB_B0 + (j + 0.5)/TB_FB
-  meas tran c0c find v(xmon.c0) at=$&ts
-  meas tran qtc find v(xmon.qt) at=$&ts
+  meas tran c0c find v(xmon.xseq.c0) at=$&ts
+  meas tran qtc find v(xmon.xseq.qt) at=$&ts
   if abs(c0c - c0p) lt 0.6
     let nerr = nerr + 1
   end

@@ -94,19 +94,19 @@ let pst_t = 1.2*i(vsto)
 meas tran pmon AVG pmon_t from=$&tstart to=$&tstop
 meas tran pst AVG pst_t from=$&tstart to=$&tstop
 let ovh = pmon/max(pst, 1e-15)
-* Sequencing check over the window (as in tb_monitor_cds): divider stage 0 toggles every cycle and
+* Sequencing check over the window (as in tb_monitor_seq): divider stage 0 toggles every cycle and
 * qt twice per D cycles; power measured on a miscounting divider is not the monitor's power.
 let nerr = 0
 let nq = 0
 let j = 0
 let ts = tstart + 0.5*per
-meas tran c0p find v(x2.c0) at=$&ts
-meas tran qtp find v(x2.qt) at=$&ts
+meas tran c0p find v(x2.xseq.c0) at=$&ts
+meas tran qtp find v(x2.xseq.qt) at=$&ts
 while j lt dcyc - 1
   let j = j + 1
   let ts = tstart + (j + 0.5)*per
-  meas tran c0c find v(x2.c0) at=$&ts
-  meas tran qtc find v(x2.qt) at=$&ts
+  meas tran c0c find v(x2.xseq.c0) at=$&ts
+  meas tran qtc find v(x2.xseq.qt) at=$&ts
   if abs(c0c - c0p) lt 0.6
     let nerr = nerr + 1
   end

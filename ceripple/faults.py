@@ -22,26 +22,37 @@ class FaultError(RuntimeError):
 # The monitor's divider shortened from D = 256 to 8 (3 stages) so a monitor bench runs in minutes;
 # per-measurement CDS and transfer figures do not depend on D while the OTA settles in D/2 - 2 cycles
 # (argued and checked in docs/cells/monitor.md, "Derivation monitor_d8"). Benches read D = 2^DIV_LOG2.
-MONITOR_D8 = [("monitor.spice", r"^XC[3-7]\s.*\n", ""),
-              ("monitor.spice", r"^(XQT\s+)c7b\b", r"\1c2b"),
-              ("params.spice", r"^(\.param\s+DIV_LOG2\s*=\s*)8\b", r"\g<1>3")]
+def monitor_div(log2: int) -> list:
+    """The divider cut to `log2` stages (D = 2^log2): stages XC<log2>..XC7 removed, the top-bit tap
+    moved to the last one kept, DIV_LOG2 set to match (benches read D = 2^DIV_LOG2)."""
+    return [("monitor.spice", rf"^XC[{log2}-7]\s.*\n", ""),
+            ("monitor.spice", r"^(XQT\s+)c7b\b", rf"\g<1>c{log2 - 1}b"),
+            ("params.spice", r"^(\.param\s+DIV_LOG2\s*=\s*)8\b", rf"\g<1>{log2}")]
+
+
+MONITOR_D8 = monitor_div(3)
+# D = 64: the flat monitor's golden cross-check at 10 uA, where the transfer (30 cycles, 80 us) settles
+MONITOR_D64 = monitor_div(6)
+
+OTA_OFFSET = [("monitor.spice", r"^(XOTA\s+)ninv\b(.*)$", r"\1ninv_os\2\nVOS ninv_os ninv {VOS}")]
+# the polarity buffer's input tied high: P never toggles (netlist/monitor.spice, line XPB). The replayed
+# sequence reads the same line (ceripple/seqref.py swap_of), so the core benches see the fault too.
+NO_SWAP = [("monitor.spice", r"^(XPB\s+)qa2\b", r"\1VSTORE")]
 
 # name -> (why, [(file, pattern, replacement: str or callable as for re.sub)])
 DERIVATIONS: dict[str, tuple[str, list[tuple[str, str, str]]]] = {
-    "ota_offset": (
-        "planted offset VOS in series with the integrator amplifier's input (bench stimulus)",
-        [("monitor.spice", r"^(XOTA\s+)ninv\b(.*)$", r"\1ninv_os\2\nVOS ninv_os ninv {VOS}")] + MONITOR_D8),
+    "ota_offset": ("planted offset VOS in series with the integrator amplifier's input (bench stimulus)",
+                   OTA_OFFSET),
     "monitor_d8": ("monitor divider D = 8 for short transients (bench speed only)", MONITOR_D8),
+    "ota_offset_d64": ("the planted offset on the D = 64 divider (the flat monitor's golden cross-check)",
+                       OTA_OFFSET + MONITOR_D64),
     "ota_offset_noswap": (
-        "planted offset plus the P1/P2 polarity swap tied off (fault: CDS must fail)",
-        [("monitor.spice", r"^(XOTA\s+)ninv\b(.*)$", r"\1ninv_os\2\nVOS ninv_os ninv {VOS}"),
-         # the polarity flop's input tied high: P never toggles (netlist/monitor.spice, line XPB)
-         ("monitor.spice", r"^(XPB\s+)qa2\b", r"\1VSTORE")] + MONITOR_D8),
+        "planted offset plus the P1/P2 polarity swap tied off (fault: CDS must fail)", OTA_OFFSET + NO_SWAP),
     "csample_quarter": (
         "C_SAMPLE shrunk fourfold (fault: the 3 % decision must fail)",
         # both sides halved: area / 4 (periphery / 2, so the value drops to ~0.26x)
         [("params.spice", r"\b(CS_[WL])=(\d+(?:\.\d+)?)",
-          lambda m: f"{m.group(1)}={float(m.group(2)) / 2:g}")] + MONITOR_D8),
+          lambda m: f"{m.group(1)}={float(m.group(2)) / 2:g}")]),
     "coldstart_no_native": (
         "native nfet_03v3_nvt start-up devices replaced by nfet_01v8_lvt (fault: cold start must fail)",
         [("coldstart.spice", r"sky130_fd_pr__nfet_03v3_nvt", "sky130_fd_pr__nfet_01v8_lvt")]),
@@ -88,6 +99,7 @@ def fault_row(spec, plant: str) -> dict:
         if sec in row or sec == "conditions":
             row[sec] = {**(row.get(sec) or {}), **{k: [float(v)] for k, v in extra.items()}}
     row["plant"] = plant
+    row.pop("short_plant", None)         # the fault's derivation in both forms
     row.setdefault("metric", row_name)   # the bench prints the real row's name
     row["name"] = f"{row_name}__{plant}"
     return row

@@ -49,10 +49,18 @@ def _derive(expr_map: dict, p: dict) -> dict:
     return out
 
 
-def _job(row, c, t, p, view, seed, pdk=spice.DEFAULT_PDK) -> spice.Job:
+def plant_of(row: dict, form: str) -> str:
+    """The derivation a row's runs use in `form`: `short_plant:` in the CI form where the row has one
+    (e.g. the sequencer's D = 8 divider), else `plant:`."""
+    if form == "short" and "short_plant" in row:
+        return row["short_plant"] or ""
+    return row.get("plant", "") or ""
+
+
+def _job(row, c, t, p, view, seed, pdk=spice.DEFAULT_PDK, form="full") -> spice.Job:
     """One run of a row; a planted derivation is applied by the runner in the run's own folder."""
     return spice.Job(bench=ROOT / "benches" / f"{row['bench']}.spice", corner=c, temp=t, params=p,
-                     view=view, seed=seed, plant=row.get("plant", ""), pdk=pdk)
+                     view=view, seed=seed, plant=plant_of(row, form), pdk=pdk)
 
 
 def row_plan(row: dict, form: str, corners_override=None, skip=frozenset()):
@@ -141,7 +149,7 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
         plans[row["name"]] = row_plan(row, form, corners, skip)
         for cs, c, t, seed, cond, points in plans[row["name"]]:
             for p in points:
-                job = _job(row, c, t, p, view, seed, pdk)
+                job = _job(row, c, t, p, view, seed, pdk, form)
                 if job.key() not in jobmap:
                     jobmap[job.key()] = job
                     order.append(job)
@@ -173,7 +181,7 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
             res = {"row": name, "view": view, "form": form, "corners": {}, "errors": []}
             by_corner: dict[str, list] = {}
             for cs, c, t, seed, cond, points in plans[name]:
-                rs = [bykey[_job(row, c, t, p, view, seed, pdk).key()] for p in points]
+                rs = [bykey[_job(row, c, t, p, view, seed, pdk, form).key()] for p in points]
                 r = _pick_tuned(row, rs) if row.get("tune") else rs[0]
                 if r is None or r.error:
                     err = (r.error if r else "; ".join(x.error or "" for x in rs))
@@ -237,8 +245,8 @@ def _has_view(row: dict, view: str) -> bool:
     derivation is needed; otherwise it is said why (and it stays NOT MEASURED in that view)."""
     if row["bench"].startswith(("py:", "signoff:")):
         return False
-    if row.get("plant"):
-        print(f"sim: {row['name']}: needs derivation {row['plant']} (schematic only) -> not run on {view}")
+    if row.get("plant") or row.get("short_plant"):
+        print(f"sim: {row['name']}: needs derivation {row.get('plant') or row.get('short_plant')} (schematic only) -> not run on {view}")
         return False
     text = (ROOT / "benches" / f"{row['bench']}.spice").read_text()
     missing = [c for c in spice.cells_of(text) if not spice.view_file(c, view).is_file()]

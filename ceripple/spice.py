@@ -32,7 +32,7 @@ import time
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
-from ceripple import faults
+from ceripple import faults, seqref
 from ceripple.paths import BUILD, ROOT, RUNS  # noqa: F401 (re-exported)
 SOLAR = ROOT / "tests" / "cases" / "solar.spice"
 BENCHLIB = ROOT / "benches" / "lib"
@@ -55,6 +55,12 @@ DEFAULT_PDK = "sky130A"
 CPU_FACTOR = 5.0      # CPU-time backstop: RLIMIT_CPU = CPU_FACTOR x the bench's reference (*@ cpu:)
 CPU_FLOOR = 30.0      # s: never below this (model loading alone is ~5-14 s a run)
 CPU_RE = re.compile(r"^\*@\s*cpu:\s*([0-9.eE+]+)", re.M)
+# `*@ stimulus: NAME`: bench sources generated for the run (ceripple/seqref.py stimulus) into the run's
+# folder as stimulus.spice; `*@ post: NAME`: a Python check of the run's data (seqref.POST) whose figures
+# join the bench's METRIC lines
+STIM_RE = re.compile(r"^\*@\s*stimulus:\s*(\S+)", re.M)
+POST_RE = re.compile(r"^\*@\s*post:\s*(\S+)", re.M)
+STIMULUS = "stimulus.spice"
 # ngspice's own words when a `stop after N` breakpoint (the step budget) ends a transient
 BUDGET_RE = re.compile(r"condition met:\s*stop\s+after\s+(\d+)")
 # statistics the runner asks for at the end of every deck (`rusage`, totals over the deck's circuit)
@@ -232,6 +238,8 @@ def build_deck(job: Job, netlist_dir: Path | None = None) -> str:
     for k, v in job.params.items():
         head.append(f".param {k}={fmt(v)}")
         head.append(f".csparam {k}={fmt(v)}")
+    if STIM_RE.search(text):
+        head.append(f'.include "{STIMULUS}"')   # written into the run's folder by run()
     return "\n".join(head) + "\n" + _with_stats(body)
 
 
@@ -300,6 +308,13 @@ def run(job: Job) -> Result:
     deck = build_deck(job, nd)
     limit = cpu_limit(job.bench)
     (rundir / "deck.spice").write_text(deck)
+    btext = Path(job.bench).read_text()
+    stim, post = STIM_RE.search(btext), POST_RE.search(btext)
+    if stim:
+        try:
+            (rundir / STIMULUS).write_text(seqref.stimulus(stim.group(1), job.params, nd or job.netlist_dir))
+        except seqref.SeqError as e:
+            raise SpiceError(f"{rundir.name}: stimulus {stim.group(1)}: {e}")
     # one thread per ngspice: run_many already fills every core with jobs. ngspice 45 reads its own
     # num_threads (default 2) from .spiceinit in the run folder and ignores OMP_NUM_THREADS; two
     # two-thread runs pinned to 2 cores spin-wait on each other (a 19 s unit deck ran > 6 min).
@@ -333,6 +348,16 @@ def run(job: Job) -> Result:
         fail(f"ngspice exit {rc}")
     if invalid:
         fail(f"invalid run: {invalid[0]}")
+    if post:
+        if post.group(1) not in seqref.POST:
+            fail(f"unknown post-check '{post.group(1)}' (one of {', '.join(seqref.POST)})")
+        try:
+            more, bad_post = seqref.POST[post.group(1)](rundir, job.params, nd or job.netlist_dir)
+        except (seqref.SeqError, OSError, ValueError, KeyError) as e:
+            fail(f"post-check {post.group(1)}: {e}")
+        if bad_post:
+            fail(f"invalid run: {bad_post[0]}")
+        metrics.update(more)
     if not metrics:
         fail("bench printed no METRIC line")
     res = Result(job=_jobdict(job), metrics=metrics, wall=wall, rundir=str(rundir), stats=stats)

@@ -131,12 +131,21 @@ XCR VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends monitor_bias
 
 * ---------------------------------------------------------------- the cell
+* `monitor` is one LVS unit (one layout); inside it the sequencer (`monitor_seq`: divider, phase flops,
+* clock gates and their logic) and the analog core (`monitor_core`: the sampling switches and their
+* drivers, OTA, bias, C_S, C_INT1/2 with dummies, the C_INT switches) are two subcircuits, so that each
+* can be verified apart (benches/tb_monitor_seq.spice; the core on sequences replayed from the Python
+* reference, ceripple/seqref.py) and the flat cell confirms the pair (docs/cells/monitor.md).
 .subckt monitor VSTORE VSS IBIAS_MON PH1 PH2 FLY1T FLY1B RST SEL HOLD VINT1 VINT2
+XSEQ VSTORE VSS PH1 PH2 RST SEL HOLD rsti sa sb sp tr int1 int2 fb P monitor_seq
+XCORE VSTORE VSS IBIAS_MON PH1 PH2 FLY1T FLY1B rsti sa sb sp tr int1 int2 fb P VINT1 VINT2 monitor_core
+.ends monitor
 
-XBIAS IBIAS_MON vbp vr VSTORE VSS monitor_bias
-* the amplifier; its inverting input is node ninv (offset planting point, see docs/cells/monitor.md)
-XOTA ninv vr out vbp VSTORE VSS monitor_ota
-
+* ---------------------------------------------------------------- sequencer
+* Outputs (each steers switches of the core): rsti (reset), sa / sb (the half-A / half-B sampling
+* windows, gated with PH1 / PH2 inside the core), sp (C_S polarity), tr (transfer), int1 / int2 (C_INT
+* connected), fb (OTA unity feedback), P (C_INT polarity).
+.subckt monitor_seq VSTORE VSS PH1 PH2 RST SEL HOLD rsti sa sb sp tr int1 int2 fb P
 * ---- divider: ripple counter clocked by PH1, D = 2^8 = 256 cycles per measurement.
 * Structural: DIV_LOG2 in params.spice must equal the number of stages here (8). ngspice 45's .if
 * breaks the kit library's parameter evaluation, so the stage count cannot follow the parameter;
@@ -170,12 +179,52 @@ XCG2 PH2 e2 g2 VSTORE VSS monitor_cg
 XW qa qb w VSTORE VSS monitor_xor2
 XWB w wb VSTORE VSS monitor_inv
 XDT qt qa dta VSTORE VSS monitor_xor2
-* transfer: from cycle k+2 to the next qt change (C_S off the converter, on the integrator)
-XTR dta w tr VSTORE VSS monitor_nor2
-* sample: half A -> across FLY1 during PH1 of k+1 (opens at PH1 fall: V_high);
-*         half B -> during PH2 of k+1 (opens at PH2 fall: V_low)
-XSH w qa PH1 shb VSTORE VSS monitor_nand3
-XSL w qab PH2 slb VSTORE VSS monitor_nand3
+* transfer: from cycle k+2 to the next qt change (C_S off the converter, on the integrator): qt = qb.
+* One gate of two flop outputs that never change together: nor(dta, w) pulsed at k+1, when dta fell
+* and w rose through two xors of unequal delay.
+XTRX qt qb trx VSTORE VSS monitor_xor2
+XTR trx tr VSTORE VSS monitor_inv
+* sampling windows, gated with the phase in the core (monitor_core, XSH/XSL):
+*   half A: qa and not qa2 -> PH1 of k+1 (C_S opens at the PH1 fall: V_high). qa2b, not w: w falls
+*     1.6-2.0 ns after PH1 rises at k+2, and nand(w, qa, PH1) pulsed there for ~2 ns with park off.
+*   half B: w and not qa -> PH2 of k+1 (opens at the PH2 fall: V_low); PH2 is low when w falls.
+XSWA qa qa2b sab VSTORE VSS monitor_nand2
+XSWAI sab sa VSTORE VSS monitor_inv
+XSWB w qab sbb VSTORE VSS monitor_nand2
+XSWBI sbb sb VSTORE VSS monitor_inv
+* integrate enable and select, latched at the start of half A (qa2 rise, inside W)
+XHB HOLD holdb VSTORE VSS monitor_inv
+XFE holdb qa2 rsti ien ienb VSTORE VSS monitor_dffr
+XFS SEL qa2 rsti sl slb_q VSTORE VSS monitor_dffr
+* C_INT polarity P (CDS swap). Planted fault "no swap": tie this line's input to VSTORE.
+XPB qa2 P VSTORE VSS monitor_buf
+* C_S transfer polarity sp: 1 in normal operation; with the swap tied off it alternates per half, so
+* the circuit still differences V_high - V_low but without offset cancel. sp = not(P xor qa2d) taken by
+* a flop on the gated PH1 edges (k+1, k+2), when P and qa2d have long settled: the xor alone glitched
+* 0.34 ns at each qa2 edge (P and qa2d skewed by their loads), swapping the parked plate. Reset: sp = 1.
+XQD qa2 qa2d VSTORE VSS monitor_buf
+XSP P qa2d spx VSTORE VSS monitor_xor2
+XSPF spx g1 rsti spq sp VSTORE VSS monitor_dffr
+* C_INT k connected (orientation switches) only outside W
+XI1 ien slb_q wb int1 int1b VSTORE VSS monitor_and3
+XI2 ien sl wb int2 int2b VSTORE VSS monitor_and3
+* OTA unity feedback when not integrating, and during PH2 of W (keeps out near VR while C_INT floats;
+* PH2 inside W keeps a gap to the C_INT switches at both ends)
+XFW w PH2 fwb VSTORE VSS monitor_nand2
+XFB1 ien fwb fb VSTORE VSS monitor_nand2
+.ends monitor_seq
+
+* ---------------------------------------------------------------- analog core
+.subckt monitor_core VSTORE VSS IBIAS_MON PH1 PH2 FLY1T FLY1B rsti sa sb sp tr int1 int2 fb P VINT1 VINT2
+XBIAS IBIAS_MON vbp vr VSTORE VSS monitor_bias
+* the amplifier; its inverting input is node ninv (offset planting point, see docs/cells/monitor.md)
+XOTA ninv vr out vbp VSTORE VSS monitor_ota
+XPI P Pb VSTORE VSS monitor_inv
+XFBB fb fbb VSTORE VSS monitor_inv
+* sampling: the window from the sequencer gated with the converter's own phase, so C_S opens a fixed
+* two gates after the PH1 / PH2 fall whatever the sequencer's delays
+XSH sa PH1 shb VSTORE VSS monitor_nand2
+XSL sb PH2 slb VSTORE VSS monitor_nand2
 XS shb slb smpr VSTORE VSS monitor_nand2
 * Switch order (each step a two-long-inverter delay later): park off; csb on FLY1B (smp); csa on
 * FLY1T (smpd) ... csb off (bottom-plate sampling: the charge is frozen before the FLY1T switch
@@ -188,36 +237,18 @@ XSD3 smp smpx2 VSTORE VSS monitor_invs
 XSD4 smpx2 smpd VSTORE VSS monitor_invs
 XSDB smpd smpdb VSTORE VSS monitor_inv
 XPK smpr smpd pk VSTORE VSS monitor_nor2
-* integrate enable and select, latched at the start of half A (qa2 rise, inside W)
-XHB HOLD holdb VSTORE VSS monitor_inv
-XFE holdb qa2 rsti ien ienb VSTORE VSS monitor_dffr
-XFS SEL qa2 rsti sl slb_q VSTORE VSS monitor_dffr
-* C_INT polarity P (CDS swap). Planted fault "no swap": tie this line's input to VSTORE.
-XPB qa2 P VSTORE VSS monitor_buf
-XPI P Pb VSTORE VSS monitor_inv
-* C_S transfer polarity sp = P xnor qa2d: constant (1) in normal operation; with the swap tied off it
-* alternates instead, so the circuit still differences V_high - V_low but without offset cancel.
-* qa2d goes through the same buffer as P so the xnor does not glitch; with qa (not qa2) sp was 0
-* for half a cycle inside W and parked the wrong plate on VR.
-XQD qa2 qa2d VSTORE VSS monitor_buf
-XSP P qa2d spx VSTORE VSS monitor_xor2
-XSPI spx sp VSTORE VSS monitor_inv
-* C_INT k connected (orientation switches) only outside W
-XI1 ien slb_q wb int1 int1b VSTORE VSS monitor_and3
-XI2 ien sl wb int2 int2b VSTORE VSS monitor_and3
-* OTA unity feedback when not integrating, and during PH2 of W (keeps out near VR while C_INT floats;
-* PH2 inside W keeps a gap to the C_INT switches at both ends)
-XFW w PH2 fwb VSTORE VSS monitor_nand2
-XFB1 ien fwb fb VSTORE VSS monitor_nand2
-XFBB fb fbb VSTORE VSS monitor_inv
 
 * ---- C_S sampling (transfer-phase TGs sized small: their charge injection lands on ninv)
 XCS csa csb sky130_fd_pr__cap_mim_m3_1 w={CS_W} l={CS_L}
 XSA csa FLY1T smpd smpdb VSTORE VSS monitor_tgr wn=1 wp=2
 XSB2 csb FLY1B smp smpb VSTORE VSS monitor_tgr wn=1 wp=2
-XG1 tr sp ta1b VSTORE VSS monitor_nand2
+* transfer (C_S's signal plate onto ninv) only while parked (pk): break-before-make against the sampling
+* switches by construction. tr rises at the PH1 rise of k+2, a non-overlap and two gates after the half-B
+* sample ends at the PH2 fall, about when csa's sampling switch opens; without pk in the gate FLY1T could
+* see ninv for a moment.
+XG1 tr sp pk ta1b VSTORE VSS monitor_nand3
 XG1I ta1b ta1 VSTORE VSS monitor_inv
-XG2 tr spb_n ta2b VSTORE VSS monitor_nand2
+XG2 tr spb_n pk ta2b VSTORE VSS monitor_nand3
 XSPB sp spb_n VSTORE VSS monitor_inv
 XG2I ta2b ta2 VSTORE VSS monitor_inv
 * park: C_S's reference plate (csb for sp=1) on VR whenever C_S is not sampling, so the transfer
@@ -240,7 +271,7 @@ XCI2 VINT2 y2 sky130_fd_pr__cap_mim_m3_1 w={CI_W} l={CI_L} mult={CI_M} m={CI_M}
 XCDUM VSS VSS sky130_fd_pr__cap_mim_m3_1 w={CI_W} l={CI_L} mult={2*CI_M+8} m={2*CI_M+8}
 XK1 VINT1 y1 ninv out vr int1 P Pb rsti VSTORE VSS monitor_cint_sw
 XK2 VINT2 y2 ninv out vr int2 P Pb rsti VSTORE VSS monitor_cint_sw
-.ends monitor
+.ends monitor_core
 
 .subckt monitor_buf A Y VDD VSS
 X1 A m VDD VSS monitor_inv

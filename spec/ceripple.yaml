@@ -64,6 +64,7 @@ inventory:
     - {name: tb_coldstart_startup, what: cold start at the slow and fast light ramps}
     - {name: tb_ceripple_power, what: monitor plus comparator power while tracking}
     - {name: tb_monitor_noise, what: OTA noise and kT/C that size the transient-noise sources}
+    - {name: tb_monitor_seq, what: the monitor's sequencer alone against the reference sequence}
   faults:
     # the specification's named faults
     - {name: csample_quarter, check: decision_ok, what: "C_SAMPLE shrunk fourfold: the 3 % decision must fail"}
@@ -111,10 +112,44 @@ parameters:
     spec: {maximum: 3}
     unit: "%FS"
     bench: tb_monitor_transfer
-    plant: monitor_d8   # divider D = 8 for a short transient (ceripple/faults.py, docs/cells/monitor.md)
+    # the analog core on the real converter, its sequence replayed (SEQ 0; ceripple/seqref.py); one
+    # measurement after NRESET converter cycles under reset and W0 to the first one. The CI form's replay
+    # divides by the smallest D whose transfer lasts TXMIN (docs/cells/monitor.md, "The replayed sequence")
     fit: {x: monitor_pdel, y: monitor_vint}
-    conditions: {ISRC: [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
-    short: {ISRC: [1e-6, 10e-6, 40e-6]}
+    conditions: {ISRC: [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6], NMEAS: [1], NRESET: [10], W0: [4], SEQ: [0], CHGTOL: [1e-16]}
+    short: {ISRC: [1e-6, 10e-6, 40e-6], NMEAS: [1], NRESET: [10], W0: [4], SEQ: [0], TXMIN: [80e-6], CHGTOL: [1e-14]}
+    derived: *conv_rule
+    corners: [tt/27, ss/-20, ff/85]
+    mc: false
+
+  - name: monitor_sampling_error
+    cell: monitor
+    added: true
+    description: voltage on C_S at the instant its sampling switch opens against FLY1's own voltage then, as % of FLY1's ripple between the two sampling instants; the worse half
+    required: null
+    # the decision budget (docs/hand_analysis.md section 4): a 3 % power difference must not be eaten by a
+    # sampling error that differs between two settings; +-1 % of the ripple leaves two thirds of it
+    spec: {maximum: 1}
+    unit: "%"
+    abs: true
+    bench: tb_monitor_transfer
+    conditions: {ISRC: [1e-6, 10e-6, 40e-6], NMEAS: [1], NRESET: [10], W0: [4], SEQ: [0], CHGTOL: [1e-16]}
+    short: {ISRC: [1e-6, 10e-6, 40e-6], NMEAS: [1], NRESET: [10], W0: [4], SEQ: [0], TXMIN: [80e-6], CHGTOL: [1e-14]}
+    derived: *conv_rule
+    corners: [tt/27, ss/-20, ff/85]
+    mc: false
+
+  - name: monitor_seq_errors
+    cell: monitor
+    added: true
+    description: the sequencer alone against the reference sequence from the specification (missing, extra or glitching edges on every output that steers a switch), PH1/PH2 at the converter's f_sw
+    required: null
+    spec: {maximum: 0}
+    unit: count
+    bench: tb_monitor_seq
+    short_plant: monitor_d8   # the CI form's divider D = 8; the full form the design's D = 256
+    conditions: {ISRC: [1e-6, 10e-6, 40e-6]}
+    derived: {FSW: "ISRC*3.75e10"}
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 
@@ -173,18 +208,21 @@ parameters:
     scale: 1.0e3
     abs: true
     bench: tb_monitor_cds
-    plant: ota_offset   # the offset source, plus the D = 8 divider for a short transient
-    # NMEAS measurements after NRESET reset cycles; the CI form integrates one measurement after 4
-    # cycles (per-measurement figures: tt 27 -0.0515 mV / g 0.1902 against -0.0530 / 0.1895 with 2 and 8)
-    conditions: {VOS: [5e-3, -5e-3], NMEAS: [2], NRESET: [8]}
-    short: {VOS: [5e-3], NMEAS: [1], NRESET: [4]}
+    plant: ota_offset   # the offset source in series with the amplifier's input
+    # the analog core on the real converter at 10 uA, its sequence replayed (SEQ 0); NMEAS measurements
+    # after NRESET converter cycles under reset. The CI form: one measurement, the replay's division
+    # the smallest whose transfer lasts TXMIN (D = 64 at 10 uA; the design's 256 reads the same:
+    # docs/cells/monitor.md, "The replayed sequence")
+    conditions: {ISRC: [10e-6], VOS: [5e-3, -5e-3], NMEAS: [2], NRESET: [10], W0: [4], SEQ: [0], CHGTOL: [1e-16]}
+    short: {ISRC: [10e-6], VOS: [5e-3], NMEAS: [1], NRESET: [10], W0: [4], SEQ: [0], TXMIN: [80e-6], CHGTOL: [1e-14]}
+    derived: *conv_rule
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 
   - name: monitor_gain
     cell: monitor
     added: true
-    description: integrator step per measurement over the sampled FLY1 ripple (about C_S/C_INT), from the CDS bench's runs
+    description: integrator step per measurement over the ripple C_S holds after its samples (about C_S/C_INT), from the CDS bench's runs
     required: null
     # floor from the decision budget (docs/hand_analysis.md section 10): 3 % of the ripple x g x N must
     # clear the comparator's 3-sigma offset; below 0.1 it does not for an 8-measurement window
@@ -192,8 +230,9 @@ parameters:
     unit: V/V
     bench: tb_monitor_cds
     plant: ota_offset
-    conditions: {VOS: [5e-3, -5e-3], NMEAS: [2], NRESET: [8]}
-    short: {VOS: [5e-3], NMEAS: [1], NRESET: [4]}
+    conditions: {ISRC: [10e-6], VOS: [5e-3, -5e-3], NMEAS: [2], NRESET: [10], W0: [4], SEQ: [0], CHGTOL: [1e-16]}
+    short: {ISRC: [10e-6], VOS: [5e-3], NMEAS: [1], NRESET: [10], W0: [4], SEQ: [0], TXMIN: [80e-6], CHGTOL: [1e-14]}
+    derived: *conv_rule
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 

@@ -19,7 +19,7 @@ unmet:
     corners: [tt/27, ff/85, ss/-20]
     measured: NOT MEASURED
     reason: "the chain run (real scbc + monitor at D = 256, 280 converter cycles with the monitor's edge breakpoint trains) did not finish in 5000 s; D = 8 derivations bound it at 37.9/106/239 nW at 1/10/40 uA (docs/hand_analysis.md section 9)"
-    closes_by: "issue 20 (programmable division, sampling switch, <= 60 nW) and issue 15 (monitor benches on replayed sequencer timing, 4.4x cheaper)"
+    closes_by: "issue 20 (programmable division, sampling switch, <= 60 nW); tb_monitor_seq now measures the sequencer's energy apart: its static draw alone is 180-216 nW at ff 85 (4.8 pJ a cycle at 37.5 kHz, 0.14 pJ at 1.5 MHz, leakage of the regular-Vt logic), 2-36 nW at tt over 1-40 uA"
     ci: false
     cost: "> 83 CPU-min a run (5000 s, unfinished), 3 corners"
 
@@ -27,7 +27,7 @@ unmet:
     corners: [tt/27, ff/85, ss/-20]
     measured: NOT MEASURED
     reason: "same chain bench as monitor_power (tb_ceripple_power), which did not finish in 5000 s"
-    closes_by: "issue 20 and issue 15, as monitor_power"
+    closes_by: "issue 20, as monitor_power"
     ci: false
     cost: "> 83 CPU-min a run (5000 s, unfinished), 3 corners"
 
@@ -35,7 +35,7 @@ unmet:
     corners: [tt/27, ss/-20, ff/85]
     measured: NOT MEASURED
     reason: "one decision run is ~50 stand-in cycles of the monitor with edge trains (3253 s complete at tt, shared machine); by hand at 1 uA tt it decided wrong (+0.37 mV against the 1 mV adverse offset, N = 2)"
-    closes_by: "issue 21 (N from the operating table, comparator offset cancelled, real converter settings) on issue 15's cheaper monitor benches"
+    closes_by: "issue 21 (N from the operating table, comparator offset cancelled, real converter settings), on the analog core with the replayed sequence (tb_monitor_cds's way)"
     ci: false
     cost: "~55 CPU-min a run, 2 orders x 3 corners"
 
@@ -57,27 +57,15 @@ unmet:
 
   - row: monitor_linearity
     corners: [tt/27, ss/-20, ff/85]
-    measured: NOT MEASURED
-    reason: "one transfer run is a 33-cycle transient of the whole monitor with its edge breakpoint trains (~13-21 CPU-min at tt, ss/ff did not finish in 30 min); session 11 read 0.35 %FS at tt on the netlist before the sequencer clock gate"
-    closes_by: "issue 15: the monitor's analog core on replayed sequencer timing (4.4x cheaper), then NMEAS/NRESET short form as in tb_monitor_cds"
-    ci: false
-    cost: "~15 CPU-min a run, 3 currents x 3 corners"
+    measured: 7.45
+    reason: "the analog core on the real converter (CI form, 1/10/40 uA): 7.45 %FS at tt, 3.04 at ss -20, 3.41 at ff 85; the C_S sampling switch does not track FLY1 in half B (monitor_sampling_error), so the integrated ripple is off by -88..+34 % and the step per measurement does not follow the delivered power"
+    closes_by: "issue 20: a sampling switch that passes the whole ripple (bootstrapped or boosted gate), then the linearity again"
 
-  - row: cds_residual
-    corners: [ss/-20, ff/85]
-    measured: 0.713
-    reason: "passes (ss -0.713 mV, ff -0.0142 mV, gear, 1 measurement after 4 reset cycles) but its two runs add ~24 CPU-min: a clean-clone CI on 2 cores took 44:27 with them (and its monitor runs were 20 % slower on another core pair), 33:52 without; kept off to hold CI 20 % under its 60-min limit"
-    closes_by: "issue 15: the monitor's analog core on replayed sequencer timing (233 against 1034 CPU-s a run)"
-    ci: false
-    cost: "10-12 CPU-min a run (gear, sparse train), 25-48 with the trapezoidal rule"
-
-  - row: monitor_gain
-    corners: [ss/-20, ff/85]
-    measured: 0.1837
-    reason: "passes (gain ss 0.2335, ff 0.1837 per measurement, floor 0.1) in the same runs as cds_residual ss/ff, kept off CI for the same budget"
-    closes_by: "issue 15, as cds_residual"
-    ci: false
-    cost: "the cds_residual run (10-12 CPU-min)"
+  - row: monitor_sampling_error
+    corners: [tt/27, ss/-20, ff/85]
+    measured: 87.6
+    reason: "half B (C_S across FLY1 during PH2, FLY1T at 0.55-0.70 V) through the regular-Vt transmission gate: C_S stops following FLY1 near mid-rail; CI form, worse half: tt +16.6/+34.5/-23.9 %, ss -25.5/-40.7/-87.6 %, ff +1.2/+33.7/+20.4 % of the ripple at 1/10/40 uA; half A within 0.2 %"
+    closes_by: "issue 20: a sampling switch that passes the whole ripple at 1-40 uA, tt/ss/ff"
 
   - row: coldstart_time
     corners: [tt/27, ss/-20, ff/85]
@@ -167,8 +155,8 @@ unmet:
   - kind: view
     item: monitor/pex
     measured: NOT BUILT
-    reason: "extracted; no monitor row is measured on the extracted view in make test"
-    closes_by: "make signoff runs the rows on the extracted view; the post-layout rows join CI once the monitor benches are cheaper (issue 15)"
+    reason: "extracted as one flat cell; the monitor rows run the analog core (monitor_core) on the replayed sequence, which the flat extraction does not hold apart"
+    closes_by: "the core extracted apart (or the flat extracted cell in the core benches' SEQ = 1 form) with the whole-block layout (issue 19)"
     ci: false
     cost: "extracted-view runs of every row of the cell, make signoff only"
 
@@ -176,19 +164,11 @@ unmet:
     item: comparator/pex
     measured: NOT BUILT
     reason: "extracted; no comparator row is measured on the extracted view in make test"
-    closes_by: "make signoff runs the rows on the extracted view; the post-layout rows join CI once the monitor benches are cheaper (issue 15)"
+    closes_by: "make signoff runs the rows on the extracted view; post-layout rows in CI with the layout gates (issue 30)"
     ci: false
     cost: "extracted-view runs of every row of the cell, make signoff only"
 
   # ------------------------------------------------------------------ benches not run by a row
-  - kind: bench
-    item: tb_monitor_transfer
-    measured: NOT BUILT
-    reason: "its row (monitor_linearity) is on the list for its CI cost"
-    closes_by: "the monitor's analog core on replayed sequencer timing (issue 15)"
-    ci: false
-    cost: "~15 CPU-min a run, 3 currents x 3 corners"
-
   - kind: bench
     item: tb_ceripple_decision
     measured: NOT BUILT
@@ -201,7 +181,7 @@ unmet:
     item: tb_ceripple_power
     measured: NOT BUILT
     reason: "its rows (monitor_power, mppt_overhead) are on the list for their CI cost"
-    closes_by: "programmable division and <= 60 nW (issue 20) on cheaper monitor benches (issue 15)"
+    closes_by: "programmable division and <= 60 nW (issue 20), the power read from the sequencer bench's energy per cycle and the core on the replay"
     ci: false
     cost: "> 83 CPU-min a run, 3 corners"
 
@@ -209,7 +189,7 @@ unmet:
     item: tb_monitor_noise
     measured: NOT BUILT
     reason: "no spec row runs the .noise bench that sizes the transient-noise sources"
-    closes_by: "a row that holds the transient-noise sources to the .noise bench (issue 15 or issue 21)"
+    closes_by: "a row that holds the transient-noise sources to the .noise bench (issue 21)"
 
   # ------------------------------------------------------------------ planted faults not built
   - kind: fault

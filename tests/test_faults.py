@@ -15,7 +15,7 @@ def test_pex_not_supported(tmp_path):
 
 
 def test_csample_quarter_shrinks_area(tmp_path):
-    # on the real netlist: C_S halved on both sides, and the decision bench's D = 8 divider stacked on
+    # on the real netlist: C_S halved on both sides, nothing else (the core bench replays the design's D)
     import re
     from ceripple.spice import ROOT
     real = (ROOT / "netlist" / "params.spice").read_text()
@@ -23,7 +23,7 @@ def test_csample_quarter_shrinks_area(tmp_path):
     out = faults.derive("csample_quarter", dst=tmp_path / "out")
     p = (out / "params.spice").read_text()
     assert f"CS_W={w / 2:g}" in p and f"CS_L={l / 2:g}" in p
-    assert not re.search(r"^XC3\s", (out / "monitor.spice").read_text(), re.M)
+    assert (out / "monitor.spice").read_text() == (ROOT / "netlist" / "monitor.spice").read_text()
 
 
 def test_pattern_must_match(tmp_path):

@@ -69,6 +69,16 @@ def violations(spec) -> list[str]:
             if k == "TWIN":   # a shorter window is harder, never easier (not reached reads 1 s)
                 need(all(v <= max(r["conditions"][k]) for v in vals), f"{r['name']}: short TWIN beyond the row's")
                 continue
+            if k == "TXMIN":   # the replay's division shortened to a transfer >= TXMIN: per-measurement figures
+                # are the same while the integrator settles; 80 us read the same as the design's D at 10 uA
+                # (docs/cells/monitor.md, "The replayed sequence"); never in the full form
+                need(all(v >= 80e-6 for v in vals) and "TXMIN" not in (r.get("conditions") or {}),
+                     f"{r['name']}: short TXMIN below the 80 us the settling was shown for, or in the full form")
+                continue
+            if k == "CHGTOL":  # numerical accuracy: the CI form at ngspice's default at most, the full form tighter
+                need(all(v <= 1e-14 for v in vals) and all(v <= min(vals) for v in r["conditions"].get(k, [])),
+                     f"{r['name']}: short CHGTOL looser than ngspice's default or than the full form")
+                continue
             if k in ("NMEAS", "NRESET"):   # per-measurement CDS figures, normalised by N (hand analysis, section 8)
                 need(all(v >= 1 and float(v).is_integer() for v in vals), f"{r['name']}: short {k} not a whole count")
                 continue
@@ -100,6 +110,10 @@ EASIER = [
     ("area 0.12012 mm2", lambda s: _row(s, "area").update(spec={"maximum": 0.12012, "strict": True})),
     ("area equal passes", lambda s: _row(s, "area").update(spec={"maximum": 0.12})),
     ("CI form easier", lambda s: _row(s, "cds_residual")["short"].update(VOS=[1e-3])),
+    ("CI form transfer 79.9 us", lambda s: _row(s, "monitor_linearity")["short"].update(TXMIN=[79.9e-6])),
+    ("full form with a short transfer", lambda s: _row(s, "cds_residual")["conditions"].update(TXMIN=[80e-6])),
+    ("CI form CHGTOL looser than the default", lambda s: _row(s, "cds_residual")["short"].update(CHGTOL=[1.01e-14])),
+    ("full form looser than the CI form", lambda s: _row(s, "monitor_linearity")["conditions"].update(CHGTOL=[2e-14])),
 ]
 
 
