@@ -53,6 +53,10 @@ DERIVATIONS: dict[str, tuple[str, list[tuple[str, str, str]]]] = {
         # both sides halved: area / 4 (periphery / 2, so the value drops to ~0.26x)
         [("params.spice", r"\b(CS_[WL])=(\d+(?:\.\d+)?)",
           lambda m: f"{m.group(1)}={float(m.group(2)) / 2:g}")]),
+    "seq_window_race": (
+        "the half-A sampling window taken from w, as before the sequencer bench (w falls 1.6-2 ns after PH1 "
+        "rises at k+2): the sequencer check must fail", [("monitor.spice", r"^(XSWA\s+)qa\s+qa2b\b", r"\1qa w")]
+        + MONITOR_D8),
     "coldstart_no_native": (
         "native nfet_03v3_nvt start-up devices replaced by nfet_01v8_lvt (fault: cold start must fail)",
         [("coldstart.spice", r"sky130_fd_pr__nfet_03v3_nvt", "sky130_fd_pr__nfet_01v8_lvt")]),
@@ -77,6 +81,9 @@ EXPECTED = {
     # design's store reads 0.0745 V at 4 ms and 0.355 V at 20 ms (it does not reach 1.0 V: on the list);
     # with lvt devices in place of the natives it reads 0.0012 V at 4 ms
     "coldstart_no_native": ("coldstart_time", "coldstart_vstore_end", "falls", 3.0, {}),
+    # the sequencer's half-A window from w again (the race the sequencer bench found): sa then holds through
+    # cycle k+1's PH2 and falls at k+2, so the check must count errors (past the row's limit of 0)
+    "seq_window_race": ("monitor_seq_errors", "monitor_seq_errors", "past_limit", None, {"ISRC": 1e-5}),
 }
 
 

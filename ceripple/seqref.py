@@ -381,6 +381,12 @@ def drive_subckt(params: dict, netlist_dir: Path | None = None) -> str:
              ".subckt monitor_seq_drive VDD VSS PH1 PH2 RST SEL HOLD " + " ".join(OUTPUTS)]
     if seq == 1:
         lines.append("Xs VDD VSS PH1 PH2 RST SEL HOLD " + " ".join(OUTPUTS) + " monitor_seq")
+        # bench-only breakpoints every 0.7 ns for 6.3 ns after each CLK edge, where the converter's PH1 /
+        # PH2 edges fall whatever its non-overlap delay: the static flops need short steps across their
+        # clock edges (docs/cells/monitor.md, "Divider and tolerances")
+        for i in range(3):
+            lines.append(f"XBK1_{i} edgesteps_sparse td={i * 2.1e-9!r} w={DUTY * T!r} per={T!r}")
+            lines.append(f"XBK2_{i} edgesteps_sparse td={DUTY * T + i * 2.1e-9!r} w={(1 - DUTY) * T!r} per={T!r}")
     else:
         lines.append("* bench sources (no circuit element): the reference sequence, RST/SEL/HOLD pins unused")
         for k in OUTPUTS:

@@ -1,9 +1,120 @@
 # monitor: ripple-sensing energy monitor
 
 `.subckt monitor VSTORE VSS IBIAS_MON PH1 PH2 FLY1T FLY1B RST SEL HOLD VINT1 VINT2` in
-`netlist/monitor.spice`. The subcircuits it uses are in the same file: `monitor_ota` (the amplifier,
-instance `XOTA`), `monitor_bias`, the logic cells, `monitor_dffr`, `monitor_tg` (lvt switch),
-`monitor_tgr` (regular-Vt C_S switch), `monitor_invs` (slow inverter, delays) and `monitor_cint_sw`.
+`netlist/monitor.spice`: one LVS unit (one layout), made of two subcircuits verified apart:
+- `monitor_seq` (the sequencer): the divider, the phase flops XFA/XFB/XFA2/XFE/XFS, the sp flop, the
+  clock gates and their logic. Outputs: `rsti`, `sa`/`sb` (the half-A/half-B sampling windows), `sp`,
+  `tr`, `int1`, `int2`, `fb`, `P`.
+- `monitor_core` (the analog core): the sampling gates (window AND the converter's own PH1/PH2) and the
+  switch drivers, C_S and its switches, the OTA (`monitor_ota`, instance `XOTA`), `monitor_bias`,
+  C_INT1/2 with their dummies, `monitor_cint_sw`.
+The subcircuits they use are in the same file: the logic cells, `monitor_dffr`, `monitor_tg` (lvt
+switch), `monitor_tgr` (regular-Vt C_S switch), `monitor_invs` (slow inverter, delays).
+
+## Verification: the sequencer and the analog core apart
+Why: the monitor rows used to come from flat transients of the whole cell on a stand-in converter (17 nF
+at 10 kHz, 200 Ω switches, its own clock rule), D = 8, with breakpoint trains around every edge: ~1000
+CPU-s a CDS run at tt, 79 % of the time points within 2 ns of a phase edge, and the stand-in's FLY1 flat
+long before the sampling switch opened, so no bench saw how C_S tracks the real flying cap.
+
+**The sequencer bench, `tb_monitor_seq`** (row `monitor_seq_errors`). The transistor-level `monitor_seq`
+alone, PH1/PH2 at the spec's f_sw (ISRC × 3.75e10: 37.5 kHz, 375 kHz, 1.5 MHz), 3/4 duty, 1 ns edges,
+reset, then SEL raised inside the first measurement and HOLD inside the second's half B, so every output
+moves. CI divides by 8 (`short_plant: monitor_d8`), make signoff by the design's 256. The bench writes
+its waveforms; `ceripple/seqref.py` (runner hook `*@ post: monitor_seq`) rebuilds the reference sequence
+from the specification's logic (the module's docstring; "Timing" below) on the run's own input edges and
+compares qt qa qab qb qa2 ien sl slb_q w and the outputs rsti sa sb sp tr int1 int2 fb P from the reset
+release on. An error is a missing edge, an extra edge, a pulse of 0.2 ns or more where the signal should
+hold, an edge more than 20 ns after its cause, or a wrong level at the release (pulses under 0.2 ns are
+counted as runts and reported). Its synthetic cases (tests/test_seqref.py) plant each kind one step past
+its limit and one just inside. It also prints the sequencer's energy: per measurement, per idle converter
+cycle, and the gate charge its PH1/PH2 inputs take from the converter's drivers (× VSTORE).
+
+Races it found in the netlist as it was, and their fixes (the reference caught each as an error):
+- `w` falls 1.6–2.0 ns after PH1 rises at k+2, so `nand(w, qa, PH1)` pulsed the half-A sample for ~2 ns
+  with park off. The half-A window is now `qa and not qa2` (`XSWA`), which ends at the qa2 rise in PH2 of
+  k+1. Planted back (derivation `seq_window_race`), the check counts the errors (a planted fault in CI).
+- `tr = nor(dta, w)` is fed by two xors that both switch at k+1 (dta falls, w rises) with unequal delays:
+  a possible pulse. `tr = xnor(qt, qb)` (`XTRX`/`XTR`) is the same function from two flop outputs that
+  never change together.
+- `sp = xnor(P, qa2d)` glitched 0.34 ns at each qa2 edge (P and qa2d skewed by their loads), swapping
+  the parked plate. sp is now taken by a flop on the gated PH1 edges (`XSPF`, k+1 and k+2), when P and
+  qa2d have long settled; reset sets it to 1. With the swap tied off it still alternates, one PH1 later.
+- The transfer gate could close while the half-B sampling switch was still on: tr rises at the PH1 rise
+  of k+2, a non-overlap and two gate delays after the PH2 fall that ends the half-B sample, about when
+  csa's sampling switch opens. The transfer gates now take `pk` (park on) as a third input (`XG1`,
+  `XG2`): break-before-make by construction, whatever the delays.
+- The sampling gates (`XSH`, `XSL`, `XS`) moved into the core: the instant C_S opens is set by the
+  converter's own PH1/PH2 through two gates, never by the sequencer's delays.
+
+Measured (CI form, D = 8, ngspice 45, one thread): 0 errors at tt 27, ss −20 and ff 85 at 1, 10 and 40 µA,
+80 edges matched a run; output delays 0.6–2.7 ns (tt), up to 4.7 ns (ss −20); 44–60 CPU-s a run (gear,
+the sparse breakpoint train, default tolerances: at reltol 1e-4 / chgtol 1e-18 the same run took 223 CPU-s
+with the same verdict). Energy per measurement (D = 8) 0.70 pJ at tt; per idle cycle 24–51 fJ at tt,
+0.14–4.8 pJ at ff 85 (leakage: 180–216 nW whatever f_sw, against the 60 nW power row); the phase inputs
+take 8.4–9.7 fJ a cycle from the converter's drivers.
+
+**The replayed sequence.** `ceripple/seqref.py` `drive_subckt` writes, for each core-bench run, the
+subcircuit `monitor_seq_drive` into the run's folder (runner hook `*@ stimulus: monitor_seq_drive`,
+included in the deck): SEQ = 0 holds one PWL source per sequencer output, the reference sequence on the
+bench's own clock (CLK edges; each output 0.1–1.5 ns after its cause, 0.3 ns edges); SEQ = 1 holds the
+real `monitor_seq` instead (with breakpoint trains after every CLK edge). The core benches instantiate it
+beside `monitor_core` and the real converter, so the two forms differ in the sequencer only. The replay
+knows the planted swap fault: it reads the polarity buffer's line (XPB) of the run's netlist, and a tied
+input holds P. Run parameters: FSW, NRESET (converter cycles under reset; the converter settles from the
+hand estimate), NMEAS, W0 (cycles from the release to the first qt edge; the replay presets the divider,
+as nothing in the core moves before the first measurement; SEQ = 1 waits the real D/2), TXMIN.
+
+**TXMIN: how short the CI form's division may be.** The transfer lasts D/2 − 2 converter cycles. The OTA
+has a 5 nA tail and must move C_S × V_FLY1 (~0.66 pF × 0.35 V ≈ 0.23 pC) each half: ≥ 46 µs of slewing,
+then linear settling. Measured at tt 27, 10 µA (375 kHz), one measurement, VOS 5 mV (gear for D = 256):
+
+| D | transfer | monitor_gain | cds_residual |
+|---|---|---|---|
+| 16 | 16 µs | 0.0140 | −4.71 mV |
+| 32 | 37 µs | 0.0931 | −3.70 mV |
+| 64 | 80 µs | 0.19638 | +0.17 mV |
+| 128 | 165 µs | 0.19693 | +0.07 mV |
+| 256 | 336 µs | 0.19638 | −0.15 mV |
+
+and at 40 µA (1.5 MHz): D = 32 0.0061, 64 0.0170, 128 0.1360, 256 (the design's, 84 µs) 0.1976 (tt),
+0.167 at ss −20: **at 40 µA the design's own division leaves the transfer barely settled** (ss).
+The CI form therefore replays the smallest D whose transfer lasts TXMIN = 80 µs (16 at 1 µA, 64 at 10 µA,
+the design's 256 at 40 µA; never more than the design's), the full form the design's D everywhere. A test
+(tests/test_required.py) holds the CI form to TXMIN ≥ 80 µs and keeps TXMIN out of the full form.
+
+**Numerical accuracy is a condition (CHGTOL).** The step control's charge tolerance, set after every
+reset from the row's conditions. Same run as above at D = 64:
+
+| options | cds_residual | monitor_gain | CPU |
+|---|---|---|---|
+| default (chgtol 1e-14), step ≤ T/30 | +0.170 mV | 0.19638 | 111 s |
+| default, step ≤ T/10 | −0.981 mV | 0.19887 | 98 s |
+| chgtol 1e-16, trap | +0.029 mV | 0.19662 | 220 s |
+| chgtol 1e-16, gear | +0.015 mV | 0.19638 | 403 s |
+| chgtol 1e-16, reltol 3e-4 | −0.008 mV | 0.19679 | 428 s |
+| VOS −5 mV, default | −0.040 mV | 0.19725 | 114 s |
+
+At reltol 1e-4 / chgtol 1e-16 the run exceeded 600 points a cycle (not finished). The CI form runs the
+default (residual within ~0.15 mV of the tight figures, gain within 0.15 %), the full form 1e-16 (within
+0.04 mV); the step limit stays T/30.
+
+**The core benches** (`tb_monitor_cds`, `tb_monitor_transfer`): the real `scbc` with the solar source at
+the spec's FSW and width-code rule (`derived: *conv_rule`), an ideal 1.2 V store, `monitor_core` on FLY1T/
+FLY1B, `monitor_seq_drive`. The converter runs every cycle; no flop is in the deck with SEQ = 0.
+- `tb_monitor_cds` (rows cds_residual, monitor_gain; 10 µA): the transient with VOS, then with VOS = 0;
+  `cds_residual = (dV(VOS) − dV(0))/(N·g)`, `g = dV(0)/(N·ripple_held)`, where ripple_held is what C_S
+  holds after its half-A minus after its half-B sample (read while parked, just before each transfer) in
+  the VOS = 0 run: the gain is the integrator's own step, not the sampler's (that is the next row).
+- `tb_monitor_transfer` (rows monitor_linearity, monitor_sampling_error): monitor_pdel from the converter's
+  own ammeter (the core's supply is not in it); monitor_vint = (VINT1 − VINT2)/N × 1 ms × FSW / D_design;
+  monitor_sampling_error at the instant csb's sampling switch opens (smp through mid-rail): the voltage
+  across C_S against FLY1's at that instant, as % of FLY1's ripple between the two instants, the worse half.
+
+**Golden cross-check** (tests/test_golden.py, make signoff): the cds bench with SEQ = 1 (the flat monitor:
+real sequencer clocked by the real converter) against SEQ = 0, both on the D = 64 divider (derivation
+`ota_offset_d64`, where the transfer settles), CHGTOL 1e-16, at every corner: residual within 0.1 mV,
+gain within 1 %.
 
 ## Failure modes the switching avoids (debug copy D = 8, ideal FLY1 source, 20 kHz, tt 27 °C)
 1. **SPICE node names are case-blind** (`monitor_cint_sw`). A port `PB` and an internal node `pb`
@@ -76,23 +187,29 @@ FB:                    PH2 of k+1 only (OTA unity while C_INT floats)
 transfer T:  on ...|off (k .. k+2)           |on  ...................|off
 ```
 
-## Planted offset / fault substitutions (faults.py; both regexes match the current netlist)
-- `ota_offset`: `XOTA ninv vr out ...` → `XOTA ninv_os vr out ...` + `VOS ninv_os ninv {VOS}`.
-- `ota_offset_noswap`: additionally `XPB qa2 P ...` → `XPB VSTORE P ...`: C_INT never flips, the
-  C_S polarity sp alternates instead (sp = P xnor qa2d = qa2d), so the cell still forms
-  V_high − V_low but adds the offset twice per measurement (expected residual 2·VOS).
+## Planted offset / fault substitutions (ceripple/faults.py; each regex must match the current netlist)
+- `ota_offset`: `XOTA ninv vr out ...` → `XOTA ninv_os vr out ...` + `VOS ninv_os ninv {VOS}` (in
+  `monitor_core`). `ota_offset_d64` adds the D = 64 divider (the golden cross-check).
+- `ota_offset_noswap`: additionally `XPB qa2 P ...` → `XPB VSTORE P ...` (in `monitor_seq`): C_INT never
+  flips, the C_S polarity sp alternates instead (sp = not(P xor qa2d), taken on the gated PH1 edges), so
+  the cell still forms V_high − V_low but adds the offset twice per measurement (expected residual 2·VOS).
+  The replayed sequence reads the same line (seqref.swap_of), so the core benches see the fault.
+- `csample_quarter`: C_S's two sides halved (area / 4) in params.spice.
+- `seq_window_race`: the half-A window from w again (`XSWA qa w`), on the D = 8 divider: the sequencer
+  check must count errors.
 
-## Bench options (binding for every bench that instances `monitor`, including top level)
-`.option chgtol=1e-18 abstol=1e-12 reltol=1e-4` (charge accuracy: the default chgtol, 10 fC, is of
-the order of one C_S ripple packet; abstol 1e-12, not 1e-15: section "Sequencer clock gate, abstol"),
-the monitor's phases with 1 ns edges and an `edgesteps` breakpoint train on each (section "Divider and
-tolerances"). The stand-in converters use a smooth logistic conductance (B-source,
-1/200 Ω) instead of the `sw` model: with `sw` (and with method=gear too) both CDS runs stopped with
-"timestep too small" at a phase edge (tt 27 °C, D = 8, 10 kHz and 20 kHz).
+## Bench options
+The core benches (SEQ = 0) hold no flop: trap, ngspice's default tolerances but the charge tolerance of
+the row (CHGTOL), a step limit of T/30 ("Numerical accuracy is a condition" above). The sequencer bench
+and the SEQ = 1 form hold the flops: 1 ns phases (the converter's drivers give them) and a breakpoint train
+after each clock edge ("Divider and tolerances"); the sequencer bench integrates with gear. abstol 1e-12,
+not 1e-15 ("Sequencer clock gate, abstol"). The chain benches (tb_ceripple_decision, tb_ceripple_power)
+still run the flat monitor with `.option chgtol=1e-18 abstol=1e-12 reltol=1e-4` on the stand-in.
 
 ## Derivation monitor_d8 (ceripple/faults.py)
-Shortens the divider from 8 to 3 stages (D = 256 → 8) on a copy of netlist/, so every monitor
-bench runs in minutes. Substitutions (Python `re`, flags=re.M, each must match):
+Shortens the divider from 8 to 3 stages (D = 256 → 8) on a copy of netlist/ (`monitor_div(3)`; `monitor_div(6)` gives
+D = 64). Today it serves the sequencer bench's CI form and the chain benches; the core benches replay the
+sequence instead. Substitutions (Python `re`, flags=re.M, each must match):
 ```
 ("monitor.spice", r"^XC[3-7]\s.*\n", "")                              # removes 5 lines XC3..XC7
 ("monitor.spice", r"^(XQT\s+)c7b\b", r"\1c2b")                        # top-bit tap moves to stage 2
@@ -124,8 +241,11 @@ Why per-measurement figures do not depend on D (as long as everything settles in
   126 cycles = 66–550 µs, i.e. ≥ 2.6 VR time constants at 40 µA; a full-length (D = 256) run at
   40 µA must check this: there the VR tail is *not* negligible (see "Open").
 
-## Benches
-### tb_monitor_cds (row cds_residual, plant ota_offset; run with the d8 derivation stacked)
+## History: the stand-in benches (retired with the split)
+Until the sequencer and the core were verified apart, tb_monitor_cds and tb_monitor_transfer ran the flat
+monitor on a stand-in converter. What they measured is kept here as a record; none of it is a figure of
+today's design (the netlist changed: see "Races it found").
+### the stand-in tb_monitor_cds (row cds_residual, plant ota_offset; run with the d8 derivation stacked)
 - Stand-in 1:4 converter (bench only): the real converter's ripple at ISRC = 10 µA
   (TB_F = 0.86 MHz) reproduced at TB_FB = 10 kHz by scaling its caps by TB_F/TB_FB; switches
   are smooth 200 Ω conductances. Reset for NRESET cycles, then N = NMEAS measurements on C_INT1
@@ -138,7 +258,7 @@ Why per-measurement figures do not depend on D (as long as everything settles in
   ripple = V(FLY1) 0.03 period before the PH1 fall minus before the following PH2 fall, mid-window.
   It is the planted offset's effect on one measurement, referred to the C_S input (V). Without
   CDS it is 2·VOS; with CDS it should be ~0. g (≈ C_S/C_INT) is the monitor_gain row.
-### tb_monitor_transfer (row monitor_linearity; run with the d8 derivation)
+### the stand-in tb_monitor_transfer (row monitor_linearity; run with the d8 derivation)
 - Same stand-in at TB_FB = 10 kHz with caps scaled by TB_F(ISRC)/TB_FB (TB_F from 0.23 MHz at
   1 µA to 1.9 MHz at 40 µA); N = 2 measurements.
 - `monitor_pdel` = 1.2 V × charge into the store / window time.
@@ -175,7 +295,7 @@ divider deck counts cleanly at tt/ss −20/ff 85/sf/fs with 10 × 200 ps, 5 × 4
 sparse train with gear ("The CI form" below); tb_monitor_transfer, tb_ceripple_decision and
 tb_ceripple_power keep the 20 × 100 ps train.
 
-## The CI form of tb_monitor_cds
+## History: the CI form of the stand-in tb_monitor_cds
 The bench takes NMEAS (measurements) and NRESET (reset cycles) from the runner; CI runs 1 after 4 (21
 converter cycles a transient instead of 33), make signoff 2 after 8. With VOS = 0 the deck runs one
 transient (its residual is 0 by construction, the gain is measured): the planted C_S/4 fault needs the
@@ -212,7 +332,7 @@ The short form reads what the full form reads (tt −0.0515 against −0.0530 mV
 0.1895; ss −0.733 against −0.807 mV). The ss gain, 0.235, is above C_S/C_INT ≈ 0.20 in both forms: not
 explained. The swap tied off reads +8.93 mV (2·VOS = 10 mV expected); C_S/4 reads 0.237x the gain.
 
-## Measured numbers, sequence-checked (ngspice 45, sky130A, schematic, D = 8; netlist before the sequencer clock gate)
+## History: measured numbers, sequence-checked (stand-in benches; ngspice 45, sky130A, schematic, D = 8; netlist before the sequencer clock gate)
 Every figure below comes from a run whose own count check (divider stage-0 toggles, qt edges) found
 0 errors, at abstol 1e-15. The next table predates that check and is void where it disagrees.
 
@@ -233,7 +353,7 @@ intercept described under "Open"; over the 32 dB range it costs 0.35 %FS of line
 low-power points are small in absolute terms. The 3 % decision at 1 µA sees the full effect in
 relative terms: that is the decision bench's job (docs/cells/ceripple.md).
 
-## Measured numbers before the sequence check (ngspice 45, sky130A, tt 27 °C; schematic; D = 8 via the d8 substitutions)
+## History: measured numbers before the sequence check (stand-in benches; ngspice 45, sky130A, tt 27 °C; schematic; D = 8 via the d8 substitutions)
 | bench / deck | condition | figure | value |
 |---|---|---|---|
 | tb_monitor_cds (+ota_offset) | VOS = +5 mV, 10 µA-equivalent ripple (60.7 mV sampled), N = 2 | cds_residual | **22.6 µV** (dV(VOS) 22.2466 mV, dV(0) 22.2383 mV, g 0.183) |
@@ -247,27 +367,42 @@ relative terms: that is the decision bench's job (docs/cells/ceripple.md).
 | same | 10 µA | monitor_vint / monitor_pdel | **−82.4 mV** / 2.76 µW: step −24.4 mV per measurement, a divider miscount (the first version gave +11.15 mV with identical ripple 60.65 mV; sequence-checked: +11.49 mV) |
 | tb_monitor_noise | | monitor_ota_vn / monitor_ktc / VR | 322 µV / 237 µV / 0.516 V |
 
+## Measured on the real converter (CI form: one measurement, TXMIN 80 us, CHGTOL 1e-14)
+| row | tt 27 | ss −20 | ff 85 |
+|---|---|---|---|
+| monitor_seq_errors (1/10/40 µA, D = 8) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| cds_residual (10 µA, VOS +5 mV) | +0.074 mV | −1.350 mV | −0.014 mV |
+| monitor_gain (10 µA) | 0.1973 | 0.1845 | 0.2006 |
+| monitor_sampling_error, worse half, 1 / 10 / 40 µA | +16.6 / +34.5 / −23.9 % | −25.5 / −40.7 / −87.6 % | +1.2 / +33.7 / +20.4 % |
+| monitor_linearity (1/10/40 µA) | 7.45 %FS | 3.04 %FS | 3.41 %FS |
+
+(The 10 µA runs of this table replayed D = 128, before a rounding fix in the division choice; the
+sampling error does not depend on D: 34.44 % at D = 64, 34.48 % at 128.) Half A (C_S across FLY1 during
+PH1, FLY1T ≈ V_IN ≈ 0.3 V) tracks within 0.2 %; half B (FLY1T at 0.55–0.70 V) does not: the regular-Vt
+transmission gate of `monitor_tgr` has a dead zone near mid-rail on a 1.2 V supply, C_S stops following
+FLY1 as it falls through PH2, and the sampled ripple is off by −88 to +34 %. That error, not the
+integrator, fails the linearity. Planted faults on the core bench (tt, CI form): C_S/4 reads a gain of
+0.0512 against 0.1973 (0.26x, must fall 3x); the swap tied off reads +9.62 mV (2·VOS = 10 mV expected,
+limit 2 mV).
+
+CPU per run (one thread, 6 runs sharing 8 cores): sequencer 44–60 s; cds 10 µA D = 64 ~100 s (two
+transients of 81 cycles; 161–214 s at D = 128); transfer 31–33 s at 1 µA (D = 16), 109–142 s at 10 µA
+(D = 128), 189–231 s at 40 µA (D = 256). Before: the flat stand-in CDS run 574–686 s a corner (gear, sparse
+train), the transfer 13–21 min at tt and unfinished at ss/ff in 30 min.
+
 ## Open
-- **monitor_linearity at ss −20 and ff 85 is not measured.** A transfer run is a 33-cycle transient of
-  the whole monitor with the dense edge trains (~13–21 CPU-min at tt; ss and ff runs are longer), so the
-  row is on spec/unmet.yaml. The change that makes it affordable: the monitor's analog core driven by
-  replayed sequencer timing, then the NMEAS/NRESET short form as in tb_monitor_cds (spec/unmet.yaml).
-- The step per measurement has a negative intercept of ~1.0–1.3 mV (1/10/40 µA: 1.54, 11.15,
-  22.11 mV vs 0.204 × ripple = 2.53, 12.37, 23.4 mV), consistent with the finite-gain term below.
-- **OTA DC gain is only ~47** (tt, output 0.43–0.55 V). e = ninv − VR differs between the halves
-  by Δout/A ≈ 1.8 mV because out sits at different levels in half A and half B (the sampled
-  V_FLY1 is ~0.35 V in both, so the outputs differ by ~2·g·V_FLY1). CDS cannot remove that: it
-  shows as the 5–10 % gain deficit (g 0.183 at 61 mV ripple vs 0.204) and, since Δout depends on
-  V_FLY1 (i.e. V_IN) and on the integrator state, as a small offset/leak (~2g/A ≈ 0.9 % of the
-  held value per measurement). It does not affect cds_residual (identical in both runs). Fix:
-  cascode or gain-boosted output (~60 dB); longer input L alone buys little (table).
-- **VR recovery at the real clock**: each park steps VR down by up to ~25 mV (half A) and the
-  follower recovers with τ ≈ 25 µs. At D = 256 the transfer lasts 126 cycles = 550 µs at 1 µA but
-  only 66 µs (≈ 2.6 τ) at 40 µA; the OTA follows VR with its own lag, so a few-mV half-A/half-B
-  difference in e is possible at 40 µA. The D = 8 benches at 10 kHz (200 µs transfer) do not show
-  this. Check at full length at 40 µA, or give VR more bias/cap.
-- No monitor transient has a finished run at D = 256; tb_monitor_cds is the only monitor bench measured at
-  ss −20 and ff 85.
+- **The sampling switch (issue 20).** Half B's dead zone (above): a bootstrapped or boosted-gate switch,
+  or a topology that never passes mid-rail; then the linearity and the decision again.
+- **Settling at 40 µA.** The design's D = 256 gives an 84 µs transfer at 1.5 MHz; the gain reads 0.1976
+  at tt but 0.167 at ss −20 (0.1845 at 10 µA): the 5 nA OTA slews C_S × V_FLY1 in about that time. A
+  programmable division (issue 20) that keeps the measurement near 1 kHz gives ~500 µs.
+- **The sequencer's leakage at ff 85**: 180–216 nW whatever f_sw (tb_monitor_seq's idle-cycle energy),
+  three times the 60 nW power row by itself. Smaller or longer logic devices, or fewer of them (issue 20).
+- **OTA DC gain is only ~47** (tt, output 0.43–0.55 V): e = ninv − VR differs between the halves by
+  Δout/A; it shows as a few % of gain deficit and does not affect cds_residual. Fix: cascode or
+  gain-boosted output.
+- **The extracted view**: the flat extraction does not hold the core apart, so the core benches run on the
+  schematic only (spec/unmet.yaml, monitor/pex).
 
 ## Divider and tolerances
 A broken sequence can hide a fault: a C_S/4 planted-fault run read a gain of 0.185 against 0.183 for
