@@ -60,7 +60,7 @@ Xcore vst 0 ibias ph1 ph2 fly1t fly1b rsti sa sb sp tr int1 int2 fb p vint1 vint
 * tt/27 10 uA D = 64, 21252 in 2 x 82 cycles; CHGTOL 1e-14: 56-57 over tt/27, ss/-20, ff/85; measured
 * 2026-12-17), 1.5x.
 let ncyc = TB_TEND/TB_T + 0.5
-let budget = ceil(1.5*300*ncyc)
+let budget = ceil(1.5*140*ncyc)
 let bud_k = floor(budget/1000)
 let bud_r = budget - 1000*bud_k
 let bud_1 = floor(bud_r/100)

@@ -1,5 +1,5 @@
 monitor transfer on the real converter: integrator output against power delivered, and the sampling error
-*@ cpu: 460 (full form, 40 uA, D = 256, CHGTOL 1e-16: extrapolated from the CI form's 231 CPU-s at ss/-20 40 uA, 189-204 at ff/85 and tt/27, and 2x for CHGTOL 1e-16 as on tb_monitor_cds; measured 2026-12-17, 6 runs sharing 8 cores)
+*@ cpu: 500 (full form, ss/-20 40 uA, D = 256, CHGTOL 1e-16: 497 CPU-s; the CI form 189-231 CPU-s at 40 uA; measured 2026-12-17, 4-6 runs sharing 8 cores)
 *@ cells: scbc monitor
 *@ stimulus: monitor_seq_drive
 * The monitor's analog core on the real converter, as tb_monitor_cds (solar source at ISRC; FSW and CODE
@@ -56,11 +56,10 @@ Xcore vst 0 ibias ph1 ph2 fly1t fly1b rsti sa sb sp tr int1 int2 fb p vint1 vint
 * the residual by 0.14 mV and the gain by 0.12 % (tt 10 uA, D = 64: +0.17 against +0.03 mV, 0.1964
 * against 0.1966) at half the CPU. A step limit of T/10 instead of T/30 moved the residual by 1.2 mV.
 * The CI form runs the default, the full form 1e-16 (spec/ceripple.yaml).
-* step budget: reference 140 accepted points per converter cycle of the transient (CHGTOL 1e-16: 130 at tt/27
-* 10 uA on tb_monitor_cds, D = 64; CHGTOL 1e-14: 111-118 over 1/10/40 uA and tt/27, ss/-20, ff/85, the most
-* 32329 in 274 cycles at ss/-20 40 uA; measured 2026-12-17), 1.5x.
-let ncyc = TB_TEND/TB_T + 0.5
-let budget = ceil(1.5*300*ncyc)
+* step budget: reference 310 accepted points per converter cycle of the transient (the full form's most:
+* 83487 in 274 cycles at ss/-20 40 uA, CHGTOL 1e-16; the CI form, CHGTOL 1e-14, 111-118 over 1/10/40 uA and
+* tt/27, ss/-20, ff/85; measured 2026-12-17), 1.5x.
+let budget = ceil(1.5*310*ncyc)
 let bud_k = floor(budget/1000)
 let bud_r = budget - 1000*bud_k
 let bud_1 = floor(bud_r/100)
