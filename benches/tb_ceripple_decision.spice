@@ -2,7 +2,7 @@ ceripple decision: monitor + comparator pick the better of two converter setting
 *@ cpu: 17000 (ss/-20 40 uA, extrapolated: tt/27 40 uA ~8500 for the 58-cycle run, from 4744 CPU-s for the same sequence shortened to 31 cycles and the decision, x2.0 ss/tt CPU a cycle (10 against 12 cycles); measured 2026-12-17 on a loaded 8-core machine)
 *@ cells: monitor comparator
 * Conditions: ISRC (A), FSW (the converter clock at ISRC, spec rule), ORDER (0: the better setting first, on C_INT1; 1: the worse first), DELTA
-* (target power difference), KB (setting B's switch-resistance factor, from ceripple.decision for
+* (target power difference: only echoed, it made KB), KB (setting B's switch-resistance factor, from ceripple.decision for
 * that DELTA), TB_NZ (1: transient noise on). Run with the monitor_d8 derivation (D = 8).
 *
 * Converter: the bench-only 1:4 stand-in of tb_monitor_transfer (time-scaled to TB_FB = 10 kHz with
@@ -133,6 +133,11 @@ VDDC vddc 0 0
 XCMP vddc 0 ibc cinp cinn fire dout comparator
 
 .control
+echo "COND ISRC $&ISRC"
+echo "COND FSW $&FSW"
+echo "COND ORDER $&ORDER"
+echo "COND DELTA $&DELTA"
+echo "COND KB $&KB"
 * step budgets, 1.5x a reference count (measured 2026-12-17). Integration transient: 2743 accepted points
 * per converter cycle over its TB_TE*TB_FB cycles (58.3 at D = 8): ss/-20 40 uA, extrapolated: tt/27 40 uA
 * takes 2449 a cycle over a whole run of the same sequence shortened to NRESET 1, N 1, NH 1 (76652 points
@@ -254,7 +259,11 @@ if nerr gt 0
   echo "INVALID sequencer miscounted $&nerr times (docs/cells/monitor.md)"
 else
   echo METRIC decision_ok $&ok
-  let dmin = DELTA*100*TB_VCMP/max(abs(dv), 1e-9)
+  * margin: |dv| is what the power difference the two settings actually had (dlt, %, measured here over
+  * their own windows: the decision_delta row) built on the caps; the target DELTA is only what KB was
+  * calibrated for, and the calibration's error would scale the margin. The smallest difference still
+  * carried past the TB_VCMP offset is dlt x TB_VCMP/|dv| (the signal is proportional to the difference)
+  let dmin = dlt*TB_VCMP/max(abs(dv), 1e-9)
   echo METRIC decision_dmin $&dmin
   echo METRIC decision_delta $&dlt
   echo METRIC decision_vdiff $&dv

@@ -57,6 +57,9 @@ Rbk bk 0 1meg
 .ic v(VIN)={vc_est} v(FLY1T)={vc_est} v(FLY1B)=0 v(x1.t2)={vc_est} v(x1.b2)=0 v(x1.t3)={vc_est} v(x1.b3)=0 v(x1.h)={vc_est} v(x1.vhi)={vc_est+1.1}
 
 .control
+echo "COND ISRC $&ISRC"
+echo "COND FSW $&FSW"
+echo "COND CODE $&CODE"
 * step budget: reference 3510 accepted points per converter cycle (ff/85 40 uA, mean of cycles 1-5; tt/27
 * 40 uA 3319 (10 uA 3288, 1 uA 2780), ss/-20 40 uA 3279; cycle 0 ~2000) plus 11500 for the 2 ns breakpoint
 * train after FIRE (tt/27: 1 uA ~10800 more, 40 uA 8721; x1.06 ff/tt), 1.5x, over the run's

@@ -36,6 +36,9 @@ VP2 ph2 0 PULSE(0 1.2 {0.75/TB_FB} 100n 100n {0.25/TB_FB - TB_TNO - 100n} {1/TB_
 * so the calibrated B setting sat 10.7 % below A instead of 3 % (docs/cells/ceripple.md).
 .option chgtol=1e-18 abstol=1e-12 reltol=1e-4
 .control
+echo "COND ISRC $&ISRC"
+echo "COND FSW $&FSW"
+echo "COND KS $&KS"
 * step budget: reference 3110 accepted points (3 uA, KS = 1, the most over the calibration grid of
 * ceripple.decision: ISRC 1, 3, 10, 40 uA x KS 1 .. 2000, 2631-3110; no chip device, so no corner
 * changes it; measured 2026-12-17), 1.5x

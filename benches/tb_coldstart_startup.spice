@@ -19,6 +19,10 @@ CST vstore 0 {CSTORE}
 * reality (noise) sat still at ff 85 in Gear with a 100-200 ns step.
 .option method=trap reltol=3e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .control
+echo "COND TRAMP $&TRAMP"
+echo "COND VIN $&VIN"
+echo "COND CSTORE $&CSTORE"
+echo "COND TWIN $&TWIN"
 * max step 200 ns: about 1/20 of the clock period expected at tt with 0.8 pF ring nodes; a 20 ms run
 * then takes ~95 s at tt. ff clocks faster and would need a finer step. Window: TWIN from the runner.
 * The run simulates at most TWIN: the budget is counted per simulated ms, the most any run took (the
@@ -43,11 +47,13 @@ if npts >= budget
   let tl = time[npts-1]
   echo "INVALID step budget exhausted at t=$&tl s ($&npts accepted points)"
 end
-meas tran tcs when v(vstore)=1.0 cross=1
-if tcs > 0
+* not reached within TWIN reads 1 s (past any limit). Whether 1.0 V was reached is read from the waveform
+* first: a failed meas leaves its vector undefined, and reading one is an error of the run
+let vsmax = vecmax(v(vstore))
+let tcsv = 1
+if vsmax > 1.0
+  meas tran tcs when v(vstore)=1.0 cross=1
   let tcsv = tcs
-else
-  let tcsv = 1
 end
 let tend = tcsv
 if tend > TWIN

@@ -1,7 +1,10 @@
 tb_comparator_offset -- input offset (binary search), kickback on 3.3 pF, delay at 1 mV overdrive
 *@ cpu: 432 (ss/-20, VCM 0.9: kf = 50, 431.8 and 401.6 CPU-s in two runs; kf = 1 runs 10-21 CPU-s; measured 2026-12-17, 4-9 runs sharing 8 cores)
 *@ cells: comparator
-* Conditions: VCM (input common mode, V; 0.6 if not given), MCONLY (1: offset only; optional). Seed -> tt_mm etc. (runner).
+* MCONLY = 0 when the row does not give it (the kickback and undecided rows need the whole run)
+*@ default: MCONLY=0
+* Conditions: VCM (input common mode, V), MCONLY (1: offset only, the Monte-Carlo rows; 0: the whole run).
+* Seed -> tt_mm etc. (runner).
 * Instance A: inputs from ideal sources (offset search, delay).
 * Instance B: inputs on 3.3 pF caps that float after t=50ns, as on C_INT1/C_INT2 (kickback).
 VDD VSTORE 0 1.2
@@ -31,9 +34,12 @@ CP inpb 0 3.3p
 CN innb 0 3.3p
 XB VSTORE 0 IBB inpb innb FIREBI doutb comparator
 .control
-let vc = 0.6
-let vc = vcm
+* the common mode the run gives, no fallback: a row that does not give VCM is refused by the runner
+let vc = VCM
+echo "COND VCM $&vc"
 alter vcms dc = vc
+let mco = MCONLY
+echo "COND MCONLY $&mco"
 * Step budgets: every transient runs at a 3 ns max step, so its accepted points follow its window: the
 * probe's is fixed (1.3 us), the search's (1.3 us) and the last run's (17 us) are stretched by kf. Per
 * decision window the most was 471 points at kf = 1 (ss/-20, tt/27, ff/85, VCM 0.3/0.6/0.9 and 43 mismatch
@@ -104,9 +110,7 @@ echo "METRIC comparator_offset $&vos"
 * decisions not taken within 1.2 us of FIRE (0 = the search is valid)
 echo "METRIC comparator_undecided $&nund"
 echo "METRIC comparator_time_scale $&kf"
-* MCONLY=1 (optional condition) stops here: the Monte-Carlo only needs the offset
-let mco = 0
-let mco = mconly
+* MCONLY=1 stops here: the Monte-Carlo only needs the offset
 if mco > 0.5
   quit
 end

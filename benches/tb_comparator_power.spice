@@ -1,7 +1,10 @@
 tb_comparator_power -- average VSTORE power at one decision per ms, the current between decisions, readback
 *@ cpu: 56 (ss/-20: 51.1 and 55.1 CPU-s in two runs; tt/27 48.5, ff/85 50.4; measured 2026-12-17, 4-9 runs sharing 8 cores)
 *@ cells: comparator
-* Conditions: VCM (input common mode, V; 0.6 if not given).
+* The decisions read back: every one right, or the power is not that of a working comparator
+*@ valid: comparator_errors == 0
+* No conditions: the inputs sit at 0.6 V common mode (mid-store, where the integrators hold VINT1/VINT2;
+* no row varies it: the common-mode range is the offset bench's, tb_comparator_offset).
 * IBIAS_CMP is fed from its own rail VDDB, so i(VDD) is the cell's own current only. The source models
 * a mirror output: 5 nA, falling to 0 as the pin nears the rail (the cell ends the pin on a gate).
 * The 5 mV input flips sign 50 us before every decision (outside the static windows) so DOUT toggles.
@@ -102,10 +105,14 @@ VBK bk 0 PWL(0 0 100u 0
 + 101.978u 0 101.980u 0 101.982u 0 101.984u 0 101.986u 0 101.988u 0 101.990u 0 101.992u 0 101.994u 0 101.996u 0 101.998u 0 102.000u 0
 + 1m 0) r=0
 RBK bk 0 1meg
+* gmin: ngspice puts gmin (default 1e-12 S) across the junctions and channels of every device; at the
+* default those conductances were most of comparator_static (tt/27 26.4 pA against the cell's 2.3 pA,
+* ss/-20 20.1 against -3.3 pA, ff/85 59.2 against 34.1 pA). At 1e-16 S the figure is the cell's: it moved
+* < 0.1 % from 1e-16 to 1e-17 S at all three corners (1e-15 S: 1 %; measured 2026-12-17). abstol stays at
+* its default: 1e-15 A moved the figures < 0.1 % at tt/27 and ff/85 and stopped ss/-20 ("timestep too
+* small" in a decision).
+.option gmin=1e-16
 .control
-let vc = 0.6
-let vc = vcm
-alter vcms dc = vc
 * the run length is fixed (5.05 ms, max step 50 ns, 2 ns breakpoint trains after each FIRE)
 * step budget: reference 123178 accepted points (tt/27; ff/85 123149, ss/-20 123085; measured 2026-12-17), 1.5x
 let budget = 184767

@@ -1,5 +1,5 @@
 monitor CDS on the real converter: residual input-referred offset with a planted amplifier offset VOS (plant: ota_offset)
-*@ cpu: 1700 (full form, NMEAS 2 on D = 256, CHGTOL 1e-16, 2 x 529 cycles: extrapolated from 220 CPU-s for 2 x 82 cycles at tt/27 D = 64 CHGTOL 1e-16, and ss/tt 1.2 in the CI form, 214 against 180 CPU-s; measured 2026-12-17)
+*@ cpu: 1850 (full form, NMEAS 2 on D = 256, CHGTOL 1e-16: 1527 CPU-s at tt/27, 138326 points in 2 x 529 cycles; ss/tt 1.2 in the CI form, 214 against 180 CPU-s; measured 2026-12-17)
 *@ cells: scbc monitor
 *@ stimulus: monitor_seq_drive
 * The monitor's analog core (`monitor_core`) on the real converter (`scbc`, solar source at ISRC, f_sw and
@@ -51,6 +51,16 @@ Xdrv vst 0 ph1 ph2 rst sel hold rsti sa sb sp tr int1 int2 fb p monitor_seq_driv
 Xcore vst 0 ibias ph1 ph2 fly1t fly1b rsti sa sb sp tr int1 int2 fb p vint1 vint2 monitor_core
 
 .control
+echo "COND ISRC $&ISRC"
+echo "COND FSW $&FSW"
+echo "COND CODE $&CODE"
+echo "COND NMEAS $&NMEAS"
+echo "COND NRESET $&NRESET"
+echo "COND W0 $&W0"
+echo "COND SEQ $&SEQ"
+echo "COND CHGTOL $&CHGTOL"
+echo "COND TXMIN $&TXMIN"
+echo "COND VOS $&VOS"
 * Numerical accuracy is a condition of the row (CHGTOL, the step control's charge tolerance, set after
 * every reset): ngspice's default 1e-14 C is 5-20 % of a C_S packet (50-230 fC); against 1e-16 it moved
 * the residual by 0.14 mV and the gain by 0.12 % (tt 10 uA, D = 64: +0.17 against +0.03 mV, 0.1964
@@ -60,7 +70,10 @@ Xcore vst 0 ibias ph1 ph2 fly1t fly1b rsti sa sb sp tr int1 int2 fb p vint1 vint
 * tt/27 10 uA D = 64, 21252 in 2 x 82 cycles; CHGTOL 1e-14: 56-57 over tt/27, ss/-20, ff/85; measured
 * 2026-12-17), 1.5x.
 let ncyc = TB_TEND/TB_T + 0.5
-let budget = ceil(1.5*140*ncyc)
+* SEQ = 1 (the flat monitor, the golden cross-check) clocks the real sequencer's flops with breakpoint
+* trains after every CLK edge: reference 700 a cycle (641 over its first 76 cycles at tt/27 10 uA, D = 64,
+* CHGTOL 1e-16, measured 2026-12-17)
+let budget = ceil(1.5*(140 + 560*TB_SEQ)*ncyc)
 let bud_k = floor(budget/1000)
 let bud_r = budget - 1000*bud_k
 let bud_1 = floor(bud_r/100)

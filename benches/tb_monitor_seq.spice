@@ -60,6 +60,8 @@ CLp p 0 5f
 .option method=gear
 
 .control
+echo "COND ISRC $&ISRC"
+echo "COND FSW $&FSW"
 * step budget: reference 284 accepted points per converter cycle (the most of the D = 8 runs: 7091 in 25
 * cycles at ss/-20, 10 uA; 6888-7091 over tt/27, ss/-20, ff/85 and 1/10/40 uA; measured 2026-12-17), 1.5x.
 * The run is TB_NCYC = D/2 + 2D + 5 cycles (25 at D = 8, 645 at D = 256).

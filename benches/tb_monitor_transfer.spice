@@ -51,6 +51,15 @@ Xdrv vst 0 ph1 ph2 rst sel hold rsti sa sb sp tr int1 int2 fb p monitor_seq_driv
 Xcore vst 0 ibias ph1 ph2 fly1t fly1b rsti sa sb sp tr int1 int2 fb p vint1 vint2 monitor_core
 
 .control
+echo "COND ISRC $&ISRC"
+echo "COND FSW $&FSW"
+echo "COND CODE $&CODE"
+echo "COND NMEAS $&NMEAS"
+echo "COND NRESET $&NRESET"
+echo "COND W0 $&W0"
+echo "COND SEQ $&SEQ"
+echo "COND CHGTOL $&CHGTOL"
+echo "COND TXMIN $&TXMIN"
 * Numerical accuracy is a condition of the row (CHGTOL, the step control's charge tolerance, set after
 * every reset): ngspice's default 1e-14 C is 5-20 % of a C_S packet (50-230 fC); against 1e-16 it moved
 * the residual by 0.14 mV and the gain by 0.12 % (tt 10 uA, D = 64: +0.17 against +0.03 mV, 0.1964
@@ -59,6 +68,7 @@ Xcore vst 0 ibias ph1 ph2 fly1t fly1b rsti sa sb sp tr int1 int2 fb p vint1 vint
 * step budget: reference 310 accepted points per converter cycle of the transient (the full form's most:
 * 83487 in 274 cycles at ss/-20 40 uA, CHGTOL 1e-16; the CI form, CHGTOL 1e-14, 111-118 over 1/10/40 uA and
 * tt/27, ss/-20, ff/85; measured 2026-12-17), 1.5x.
+let ncyc = TB_TEND/TB_T + 0.5
 let budget = ceil(1.5*310*ncyc)
 let bud_k = floor(budget/1000)
 let bud_r = budget - 1000*bud_k

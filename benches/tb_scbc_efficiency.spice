@@ -1,7 +1,13 @@
 scbc efficiency: solar model -> scbc -> ideal 1.2 V store, steady state at ISRC, FSW, CODE
 *@ cpu: 42 (ss/-20, ISRC 10 uA, FSW 375 kHz, CODE 7: 41.4 and 38.1 CPU-s in two runs; the full grid 25-41 CPU-s; measured 2026-12-17, 4-9 runs sharing 8 cores)
 *@ cells: scbc
-* conditions: ISRC (A, photocurrent), FSW (Hz), CODE (0..15 switch width code)
+* the two 15-cycle windows agree within 1 %: P_store is settled (see the run length below)
+*@ valid: scbc_settle < 0.01
+* KF, KC: the tuning grid's factors on the converter rule (spec rows); a run given FSW and CODE directly
+* (the sizing search's verify) has none
+*@ optional: KF KC
+* conditions: ISRC (A, photocurrent), FSW (Hz), CODE (0..15 switch width code); KF, KC only echoed (they made
+* FSW and CODE)
 * the solar model (subckt solar P N iph tramp) comes from tests/cases/solar.spice, which the runner
 * includes in every deck: IS/N live only there
 * hand estimate of the steady flying-cap voltage so the transient starts near steady state:
@@ -31,6 +37,11 @@ Vref vref 0 0
 .ic v(VIN)={vc_est} v(FLY1T)={vc_est} v(FLY1B)=0 v(x1.t2)={vc_est} v(x1.b2)=0 v(x1.t3)={vc_est} v(x1.b3)=0 v(x1.h)={vc_est} v(x1.vhi)={vc_est+1.1}
 
 .control
+echo "COND ISRC $&ISRC"
+echo "COND FSW $&FSW"
+echo "COND CODE $&CODE"
+echo "COND KF $&KF"
+echo "COND KC $&KC"
 * P_mpp of the source at this temperature: dc sweep of the reference cell alone, then a 0.1 mV sweep
 * around the coarse maximum
 dc Vref 0 0.9 2m

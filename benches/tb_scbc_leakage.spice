@@ -12,7 +12,14 @@ VS1 SW1 0 1.2
 VS2 SW2 0 1.2
 VS3 SW3 0 1.2
 X1 VIN VSTORE 0 CLK EN SW0 SW1 SW2 SW3 PH1 PH2 FLY1T FLY1B scbc
+* gmin: ngspice puts gmin (default 1e-12 S) across the junctions and channels of every device, and at the
+* default those conductances were most of the figure: tt/27 90.9 pA against the circuit's 17.0 pA, ss/-20
+* 73.4 against 0.79 pA (LIGHT 0). At 1e-16 S the figure is the devices' own leakage: it moved < 0.5 % from
+* 1e-16 to 1e-17 S at tt/27, ss/-20 and ff/85 (1e-15 S still added 10 % at ss/-20; measured 2026-12-17).
+.option gmin=1e-16
 .control
+echo "COND LIGHT $&LIGHT"
+echo "COND ISRC $&ISRC"
 * no transient (an operating point only): no step budget to set
 * DC operating point = the settled sleep state (flying-cap nodes find their level through leakage)
 op

@@ -32,6 +32,9 @@ Vref vref 0 0
 
 
 .control
+echo "COND ISRC $&ISRC"
+echo "COND FSW $&FSW"
+echo "COND CODE $&CODE"
 * Same 40-cycle run as tb_scbc_efficiency (settled after 10 cycles from the hand-model .ic).
 let per = 1/FSW
 let ncyc = 40

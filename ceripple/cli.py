@@ -64,7 +64,7 @@ def cmd_unmet(a) -> int:
         return 2
     spec, entries = got
     from ceripple import inventory
-    now = {(r["name"], cs): (st, v) for r, cs, st, v, *_ in check.evaluate(spec, a.view, a.form)}
+    now = {(r["name"], cs): (st, v) for r, cs, st, v, *_ in check.evaluate(spec, a.view, a.form, entries)}
     built = {(k, i): ("built: " if ok else "") + why for k, i, ok, why in inventory.evaluate(spec, a.form, a.view)}
     print("\n".join(unmet.table(entries, spec, now, built)))
     return 0
@@ -86,8 +86,10 @@ def cmd_release(a) -> int:
               f"{unmet.ATTEMPTS_NEEDED} recorded attempts and an analysis (no release while a figure is not met, "
               f"unless shown out of reach): {', '.join(e.get('row') or e['item'] for e in block)}", file=sys.stderr)
         return 1
-    if check.main(Namespace(spec=None, unmet=None, view="schematic", form="full", datasheet="")) != 0:
-        print("ceripple release: refused: the full-form check (make signoff) does not pass", file=sys.stderr)
+    # every view the spec names (the schematic and the extracted one), each result this run's
+    if check.main(Namespace(spec=None, unmet=None, view=None, form="full", datasheet="")) != 0:
+        print("ceripple release: refused: the full-form check (make signoff) does not pass on every view the "
+              "specification names", file=sys.stderr)
         return 1
     import re
     version = re.search(r'^version\s*=\s*"([^"]+)"', (ROOT / "pyproject.toml").read_text(), re.M).group(1)
@@ -145,7 +147,8 @@ def main(argv=None) -> int:
     s.add_argument("--cell", default=None, help="only rows of this cell")
     s.add_argument("--param", dest="only", action="append", help="only this spec row (repeatable)")
     s.add_argument("--view", default="schematic")
-    s.add_argument("--corners", default=None, help="comma list overriding the spec's corners")
+    s.add_argument("--corners", default=None, help="comma list of process corners (tt,ss) or corners (ss/-20) "
+                   "to run of each row's; an item that selects no corner is an error")
     s.add_argument("--spec", default=None)
     s.add_argument("--jobs", type=int, default=None)
     s.set_defaults(fn=cmd_sim)
@@ -154,7 +157,8 @@ def main(argv=None) -> int:
                    help="short: make test's run; full: make signoff's (fails while the unmet list holds a row)")
     c.add_argument("--spec", default=None)
     c.add_argument("--unmet", default=None, help="the unmet list (default spec/unmet.yaml)")
-    c.add_argument("--view", default="schematic")
+    c.add_argument("--view", default=None, choices=("schematic", "pex"),
+                   help="only this view (default: every view the spec names, schematic and pex)")
     c.add_argument("--datasheet", default="", help="also write the table as a datasheet at this path")
     c.set_defaults(fn=cmd_check)
     u = sub.add_parser("unmet", help="print spec/unmet.yaml as a table, with its length")

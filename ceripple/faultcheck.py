@@ -2,7 +2,9 @@
 spec row, run at faults.FAULT_CORNER on the derived netlist; `ceripple sim` runs these copies in the
 same batch as the benches (so they share the cores), and tests/test_planted.py compares them.  A fault
 is caught when, at every condition, its figure moves against the real design's as EXPECTED predicts,
-and, where the real row is not on spec/unmet.yaml, the checker also reads the faulted row FAIL.
+and, where the real row is not on spec/unmet.yaml at the faulted run's conditions (an entry covers only
+the conditions it lists), the checker also reads the faulted row FAIL. What the batch did not give is
+run here into build/fault_results/<form>/, never over a row's result of the batch.
 
     python -m ceripple.faultcheck [PLANT ...] [--form short|full]
 """
@@ -10,7 +12,9 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
+from pathlib import Path
 
 from ceripple import check, faults, sim, specfile, unmet
 
@@ -22,9 +26,16 @@ def moved(plant: str, row: dict, real: dict, faulted: dict) -> tuple[bool, str]:
         if metric not in m:
             return False, f"the {who} run printed no METRIC {metric}"
     r, f = real[metric], faulted[metric]
+    for who, v in (("real", r), ("faulted", f)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            return False, f"{metric}: the {who} figure {v} is not a finite number"
     if rule == "falls":
-        ok = r != 0 and f / r <= 1 / k
-        return ok, f"{metric}: faulted {f:.4g} vs real {r:.4g} (ratio {f / r if r else float('nan'):.3g}, must be <= 1/{k:g})"
+        # the faulted figure must shrink towards zero on the real one's side: a figure that changes sign
+        # (real -0.19, faulted +0.5) has not fallen, whatever the ratio says (nor has one that reads 0)
+        same = f * r > 0
+        ok = r != 0 and same and f / r <= 1 / k
+        return ok, (f"{metric}: faulted {f:.4g} vs real {r:.4g} (ratio {f / r if r else float('nan'):.3g}, must be "
+                    f"<= 1/{k:g}, same sign{'' if same else '; the sign is not the real one: not a fall'})")
     if rule == "past_limit":
         scale = row.get("scale", 1.0)
         fv, rv = (abs(x * scale) if row.get("abs") else x * scale for x in (f, r))
@@ -36,12 +47,35 @@ def moved(plant: str, row: dict, real: dict, faulted: dict) -> tuple[bool, str]:
     raise faults.FaultError(f"unknown rule '{rule}' for planted fault {plant}")
 
 
+def own_dir(form: str) -> Path:
+    """Where the fault check writes the runs it makes itself (build/fault_results/<form>/): never the
+    batch's build/results/<form>/schematic, whose row results are the checker's evidence."""
+    return sim.BUILD / "fault_results" / form
+
+
+def _where(name, form):
+    """The folder holding row `name`'s figures at the fault corner: the batch's results when its run of
+    `form` gave some there, else the fault check's own runs; None when neither did."""
+    for d in (sim.results_dir("schematic", form), own_dir(form)):
+        f = d / f"{name}.json"
+        if not f.is_file():
+            continue
+        try:
+            c = json.loads(f.read_text())["corners"].get(faults.FAULT_CORNER, {})
+        except (ValueError, KeyError, AttributeError):
+            continue
+        if any(p.get("seed") is None for p in c.get("points", [])):
+            return d
+    return None
+
+
 def _points(name, form):
-    """{condition key: metrics} of row `name` at the fault corner in the last run of `form`, or None."""
-    f = sim.results_dir("schematic", form) / f"{name}.json"
-    if not f.is_file():
+    """{condition key: metrics} of row `name` at the fault corner in the last run of `form` (the batch's,
+    else the fault check's own), or None."""
+    d = _where(name, form)
+    if d is None:
         return None
-    pts = json.loads(f.read_text())["corners"].get(faults.FAULT_CORNER, {}).get("points", [])
+    pts = json.loads((d / f"{name}.json").read_text())["corners"][faults.FAULT_CORNER]["points"]
     return {json.dumps(p["cond"], sort_keys=True): p["metrics"] for p in pts if p["seed"] is None} or None
 
 
@@ -54,7 +88,7 @@ def caught(plants=None, form="short", spec=None, run_missing=True):
     copies); whatever that run did not give is run now, in one parallel batch."""
     spec = spec or specfile.load()
     plants = sorted(plants or faults.EXPECTED)
-    listed = unmet.index(unmet.load(None, spec))
+    listed = unmet.index(unmet.load(None, spec))   # {(row, corner): entry}; an entry covers only its conditions
     byname = {r["name"]: r for r in spec["parameters"]}
     frows = {p: faults.fault_row(spec, p) for p in plants}
     # the real row copy runs at the fault corner only, whatever the list says of it (ci: false or not)
@@ -64,7 +98,9 @@ def caught(plants=None, form="short", spec=None, run_missing=True):
         if _points(name, form) is None:
             todo.append(faults.at_fault_corner(byname[name]))
     if todo and run_missing:
-        sim.run_rows(todo, form=form, log=lambda *_: None, record_times=False, pdk=spec["pdk"])
+        # into the fault check's own folder: a re-run of the real row at the fault corner must never
+        # replace the batch's result of that row (an errored row would read as measured)
+        sim.run_rows(todo, form=form, log=lambda *_: None, record_times=False, pdk=spec["pdk"], outdir=own_dir(form))
     out = {}
     for p in plants:
         row_name, _, _, _, extra = faults.EXPECTED[p]
@@ -83,8 +119,12 @@ def caught(plants=None, form="short", spec=None, run_missing=True):
                 okk, why = moved(p, byname[row_name], r, m)
                 ok = ok and okk
             whys.append(why)
-        st = next((s for r, cs, s, *_ in check.evaluate({**spec, "parameters": [frows[p]]}, "schematic", form)), "?")
-        if (row_name, faults.FAULT_CORNER) in listed:
+        st = next((s for r, cs, s, *_ in check.evaluate({**spec, "parameters": [frows[p]]}, "schematic", form,
+                                                         rdir=_where(frows[p]["name"], form))), "?")
+        entry = listed.get((row_name, faults.FAULT_CORNER))
+        keys = set(byname[row_name].get("conditions") or {})
+        if entry is not None and all(unmet.covers(entry.get("conditions"), {c: v for c, v in json.loads(k).items()
+                                                                              if c in keys}) for k in bad):
             whys.append(f"real {row_name} {faults.FAULT_CORNER} is on spec/unmet.yaml")
         elif st != "FAIL":
             ok = False

@@ -3,13 +3,16 @@ inside a cell) and planted faults (make test proves a check catches them).
 
 Each derivation copies netlist/ into a folder the caller owns (the runner: the run's own folder,
 build/runs/<run>/netlist, so no worker ever reads a copy another one rewrites) and applies regex
-substitutions.  A substitution that matches nothing is an error: a fault that does not apply must never
-pass."""
+substitutions.  A substitution that matches nothing is an error, and so is one that matches only text the
+simulator ignores or that is no circuit (a comment, a .subckt/.ends header, a control line): every
+substitution must change at least one device line of its file (params.spice: at least one .param value).
+A fault that does not apply must never pass."""
 from __future__ import annotations
 
 import copy
 import re
 import shutil
+from collections import Counter
 from pathlib import Path
 
 from ceripple.paths import ROOT
@@ -31,8 +34,9 @@ def monitor_div(log2: int) -> list:
 
 
 MONITOR_D8 = monitor_div(3)
-# D = 64: the flat monitor's golden cross-check at 10 uA, where the transfer (30 cycles, 80 us) settles
-MONITOR_D64 = monitor_div(6)
+# D = 16: the flat monitor's golden cross-check at 1 uA (37.5 kHz), where the transfer (6 cycles, 160 us)
+# settles in the fewest converter cycles
+MONITOR_D16 = monitor_div(4)
 
 OTA_OFFSET = [("monitor.spice", r"^(XOTA\s+)ninv\b(.*)$", r"\1ninv_os\2\nVOS ninv_os ninv {VOS}")]
 # the polarity buffer's input tied high: P never toggles (netlist/monitor.spice, line XPB). The replayed
@@ -44,8 +48,8 @@ DERIVATIONS: dict[str, tuple[str, list[tuple[str, str, str]]]] = {
     "ota_offset": ("planted offset VOS in series with the integrator amplifier's input (bench stimulus)",
                    OTA_OFFSET),
     "monitor_d8": ("monitor divider D = 8 for short transients (bench speed only)", MONITOR_D8),
-    "ota_offset_d64": ("the planted offset on the D = 64 divider (the flat monitor's golden cross-check)",
-                       OTA_OFFSET + MONITOR_D64),
+    "ota_offset_d16": ("the planted offset on the D = 16 divider (the flat monitor's golden cross-check)",
+                       OTA_OFFSET + MONITOR_D16),
     "ota_offset_noswap": (
         "planted offset plus the P1/P2 polarity swap tied off (fault: CDS must fail)", OTA_OFFSET + NO_SWAP),
     "csample_quarter": (
@@ -116,9 +120,74 @@ def fault_rows(spec) -> list[dict]:
     return [fault_row(spec, p) for p in sorted(EXPECTED)]
 
 
+PARAMS_FILE = "params.spice"   # the sizes file: its derivations change .param values, not devices
+
+
+def _logical_lines(text: str) -> list[str]:
+    """The deck's lines as the simulator reads them: '+' continuations joined to their line, inline
+    comments ('$ ', ';', '//') cut, blanks dropped, case and runs of blanks folded (SPICE is
+    case-insensitive), so that a change to a comment or to spacing is no change."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = re.split(r"\s\$|;|\s//", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+            continue
+        out.append(line)
+    return [" ".join(l.lower().split()) for l in out]
+
+
+def device_lines(text: str) -> Counter:
+    """Instance and element lines (a letter first: M, X, C, V, ...) outside .control blocks, counted:
+    not comments, not dot-lines (.param, .subckt, .ends, .model, ...), not control-block commands."""
+    dev: Counter = Counter()
+    control = False
+    for line in _logical_lines(text):
+        if line.startswith(".control"):
+            control = True
+        elif line.startswith(".endc"):
+            control = False
+        elif not control and line[0].isalpha():
+            dev[line] += 1
+    return dev
+
+
+def _param_value(v: str):
+    try:
+        return float(v)
+    except ValueError:
+        return v.strip("{}'\"").replace(" ", "")
+
+
+def param_values(text: str) -> dict:
+    """name -> value of every .param assignment (names and expressions in lower case, as SPICE reads
+    them; numbers compared as numbers: 18 and 18.0 are one value)."""
+    vals = {}
+    for line in _logical_lines(text):
+        if line.startswith(".param"):
+            for m in re.finditer(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\"[^\"]*\"|[^\s=]+)", line[len(".param"):]):
+                vals[m.group(1)] = _param_value(m.group(2))
+    return vals
+
+
+def _unchanged(fname: str, before: str, after: str) -> str | None:
+    """Why `after` is no change to the circuit of `before` (None when it is one)."""
+    if Path(fname).name == PARAMS_FILE:
+        if param_values(before) == param_values(after):
+            return "changes no .param value"
+    elif device_lines(before) == device_lines(after):
+        return "changes no device line"
+    return None
+
+
 def derive(name: str, dst: Path, view: str = "schematic", src: Path | None = None) -> Path:
     """Copy `src` (netlist/) to `dst` (a folder the caller owns, replaced) and apply the derivation's
-    substitutions."""
+    substitutions. Each substitution must match, and must change the circuit: at least one device line
+    of its file, or one .param value of params.spice. A substitution that hits only a comment (the
+    device's name mentioned in a note, say) applies without error yet plants nothing, so it is an error
+    here; so is a file whose substitutions, taken together, leave its circuit as it was."""
     if name not in DERIVATIONS:
         raise FaultError(f"unknown derivation '{name}' (one of {', '.join(DERIVATIONS)})")
     if view != "schematic":
@@ -129,13 +198,23 @@ def derive(name: str, dst: Path, view: str = "schematic", src: Path | None = Non
         shutil.rmtree(dst)
     shutil.copytree(src, dst)
     _, subs = DERIVATIONS[name]
+    original: dict[str, str] = {}
     for fname, pat, rep in subs:
         f = dst / fname
         if not f.is_file():
             raise FaultError(f"derivation '{name}': {fname} does not exist")
         text = f.read_text()
+        original.setdefault(fname, text)
         new, n = re.subn(pat, rep, text, flags=re.M)
         if n == 0:
             raise FaultError(f"derivation '{name}': pattern /{pat}/ matches nothing in {fname}")
+        why = _unchanged(fname, text, new)
+        if why:
+            raise FaultError(f"derivation '{name}': pattern /{pat}/ in {fname} {why} "
+                             f"(it matched only comments, headers, control lines or spacing)")
         f.write_text(new)
+    for fname, text in original.items():
+        why = _unchanged(fname, text, (dst / fname).read_text())
+        if why:
+            raise FaultError(f"derivation '{name}': its substitutions together leave {fname} as it was ({why})")
     return dst

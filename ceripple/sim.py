@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import itertools
 import json
+import math
 import shutil
 import statistics
 import sys
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ceripple import faults, specfile, spice
+from ceripple import faults, specfile, spice, unmet
 from ceripple.spice import BUILD, ROOT
 
 RESULTS = BUILD / "results"
@@ -63,16 +64,18 @@ def _job(row, c, t, p, view, seed, pdk=spice.DEFAULT_PDK, form="full") -> spice.
                      view=view, seed=seed, plant=plant_of(row, form), pdk=pdk)
 
 
-def row_plan(row: dict, form: str, corners_override=None, skip=frozenset()):
+def row_plan(row: dict, form: str, corners_override=None, skip=frozenset(), derive=True):
     """[(corner, temp, seed, cond, [tune-point params...])] for one row.  Both forms run every corner of
     the row; the short form may run fewer conditions (`short:`) and Monte Carlo seeds (`short_seeds`).
-    `skip`: (row, corner) pairs not run (spec/unmet.yaml entries with ci: false, in the short form)."""
+    `skip`: {(row, corner): conditions or None} not run (spec/unmet.yaml entries with ci: false, in the
+    short form; an entry covers only the conditions it lists, the others still run). derive=False: the
+    plan's runs without their derived parameters (the checker's; a derivation may calibrate by simulation)."""
     conds = row.get("conditions") or {}
     if form == "short" and "short" in row:
         conds = row["short"]
-    corners = [cs for cs in row["corners"] if (row["name"], cs) not in skip]
+    corners = list(row["corners"])
     if corners_override:
-        corners = [c for c in corners if specfile.parse_corner(c)[0] in corners_override]
+        corners = [c for c in corners if override_selects(corners_override, c)]
     mc = row.get("mc") or {}
     plan = []
     for cs in corners:
@@ -83,63 +86,126 @@ def row_plan(row: dict, form: str, corners_override=None, skip=frozenset()):
             if cs in mc.get("corners", []) and n:
                 seeds = [MC_SEED_BASE + i for i in range(n)]
         for cond in _grid(conds) if conds else [{}]:
+            if skip and unmet.skipped(skip, row["name"], cs, cond):
+                continue
             tune = row.get("tune")
             grid = (tune.get("short_grid", tune["grid"]) if form == "short" else tune["grid"]) if tune else {}
-            points = ([_derive(tune.get("derived"), {**cond, **g}) for g in _grid(grid)] if tune
+            points = ([] if not derive else
+                      [_derive(tune.get("derived"), {**cond, **g}) for g in _grid(grid)] if tune
                       else [_derive(row.get("derived"), cond)])
             for seed in seeds:
                 plan.append((cs, c, t, seed, cond, points))
     return plan
 
 
+def override_selects(override, cs: str) -> bool:
+    """Whether a --corners item list selects the row corner `cs` ('tt/27'): an item names a process
+    corner (tt) or a corner with its temperature (tt/27)."""
+    return specfile.parse_corner(cs)[0] in override or cs in override
+
+
+def _figure(row: dict, p: dict, metric: str) -> float:
+    """One run's METRIC `metric` as a finite float; else ValueError naming the run."""
+    m = p.get("metrics")
+    if not isinstance(m, dict) or metric not in m:
+        raise ValueError(f"{row['name']}: the run at {p.get('cond')} seed={p.get('seed')} printed no METRIC {metric}")
+    v = m[metric]
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise ValueError(f"{row['name']}: non-finite METRIC {metric} = {v} at {p.get('cond')} seed={p.get('seed')}"
+                         f" (a figure that is not a number is an error, never a pass)")
+    return float(v)
+
+
 def reduce_row(row: dict, per_point: list[dict]) -> dict:
-    """per_point: [{cond, seed, metrics}] of one corner -> value, mc stats, detail."""
+    """per_point: [{cond, seed, metrics}] of one corner -> value, mc stats, detail. Every figure must be
+    finite; a two-sided limit reduces to the worse of its two extremes (both recorded in `sides`)."""
     metric = row.get("metric", row["name"])
     scale = row.get("scale", 1.0)
+    if not per_point:
+        raise ValueError(f"{row['name']}: no run gave a figure")
     if "fit" in row:
-        pts = [p for p in per_point if p["seed"] is None]
-        x = np.array([p["metrics"][row["fit"]["x"]] for p in pts])
-        y = np.array([p["metrics"][row["fit"]["y"]] for p in pts])
-        if len(x) < 3:
-            raise ValueError(f"{row['name']}: straight-line fit needs >= 3 points, got {len(x)}")
-        a, b = np.polyfit(x, y, 1)
-        fs = float(np.max(np.abs(y)) if np.ptp(y) == 0 else np.ptp(y))
-        dev = np.abs(y - (a * x + b)) / fs * 100
-        return {"value": float(dev.max()), "fit": {"slope": a, "offset": b, "fs": fs,
-                "x": x.tolist(), "y": y.tolist(), "dev_pct": dev.tolist()}}
+        return _reduce_fit(row, per_point)
     vals = []
     for p in per_point:
-        if metric not in p["metrics"]:
-            raise ValueError(f"{row['name']}: bench printed no METRIC {metric}")
-        v = p["metrics"][metric] * scale
+        v = _figure(row, p, metric) * scale
         vals.append(abs(v) if row.get("abs") else v)
     out = {}
     seeds = [p for p in per_point if p["seed"] is not None]
     if seeds:
-        raw = [p["metrics"][metric] * scale for p in seeds]
+        raw = [_figure(row, p, metric) * scale for p in seeds]
         out["mc"] = {"n": len(raw), "mean": statistics.fmean(raw),
                      "sigma": statistics.stdev(raw) if len(raw) > 1 else 0.0,
                      "worst": max(raw, key=abs), "seeds": [p["seed"] for p in seeds]}
     if row.get("reduce") == "sigma":
-        if not seeds:
-            raise ValueError(f"{row['name']}: reduce: sigma needs Monte Carlo seeds")
+        if len(seeds) < 2:
+            raise ValueError(f"{row['name']}: reduce: sigma needs at least two Monte Carlo seeds, got {len(seeds)}")
         out["value"] = out["mc"]["sigma"]
     else:
-        out["value"] = max(vals) if specfile.worst_is_max(row) else min(vals)
+        out["value"] = specfile.worst(row, vals)
+        if "maximum" in row["spec"] and "minimum" in row["spec"]:
+            out["sides"] = {"min": min(vals), "max": max(vals)}
     return out
 
 
-def _pick_tuned(row, results):
+def _reduce_fit(row: dict, per_point: list[dict]) -> dict:
+    """The largest deviation (%FS of the span of y) from a straight-line fit of y against x, and the
+    line's slope (the checker holds it to the row's fit: min_slope). Fit rows take no seeds, scale or abs
+    (specfile refuses them); a seeded point here is refused rather than dropped."""
+    fit = row["fit"]
+    seeded = [p for p in per_point if p.get("seed") is not None]
+    if seeded:
+        raise ValueError(f"{row['name']}: a straight-line fit is over the nominal runs; got a Monte Carlo "
+                         f"seed ({seeded[0]['seed']})")
+    x = np.array([_figure(row, p, fit["x"]) for p in per_point])
+    y = np.array([_figure(row, p, fit["y"]) for p in per_point])
+    if len(x) < 3:
+        raise ValueError(f"{row['name']}: straight-line fit needs >= 3 points, got {len(x)}")
+    if np.ptp(x) == 0:
+        raise ValueError(f"{row['name']}: straight-line fit needs more than one {fit['x']}, got {x[0]:g} at every point")
+    a, b = np.polyfit(x, y, 1)
+    fs = float(np.ptp(y))
+    if fs == 0:
+        # a flat transfer has no full scale to measure against: it deviates nothing and carries nothing;
+        # its slope (0) fails min_slope in the checker
+        dev = np.zeros_like(y)
+    else:
+        dev = np.abs(y - (a * x + b)) / fs * 100
+    return {"value": float(dev.max()), "fit": {"slope": float(a), "offset": float(b), "fs": fs,
+            "min_slope": fit.get("min_slope"), "x": x.tolist(), "y": y.tolist(), "dev_pct": dev.tolist()}}
+
+
+def slope_fault(row: dict, fit: dict) -> str | None:
+    """None when a fit row's transfer (reduce_row's `fit`) rises with the sign of its min_slope and at least
+    its magnitude; else why (flat: y does not move at all, its fitted slope is rounding noise)."""
+    floor, slope = row["fit"]["min_slope"], fit["slope"]
+    flat = fit.get("fs") == 0 or slope == 0
+    if flat or not math.isfinite(slope) or slope * floor <= 0 or abs(slope) < abs(floor):
+        return (f"transfer slope {slope:.4g} against the floor {floor:.4g} (fit: min_slope, same sign, at least as "
+                f"steep): {'flat' if flat else 'inverted' if slope * floor < 0 else 'too shallow'}")
+    return None
+
+
+def _pick_tuned(row, results) -> tuple[object | None, list[str]]:
+    """(the tune point with the largest `by`, [why each other point gave no figure]). A tune point that
+    errored is an error of the row: the best of the rest is no figure of the whole grid."""
     by = row["tune"]["by"]
-    ok = [r for r in results if r.error is None and by in r.metrics]
-    if not ok:
-        return None
-    return max(ok, key=lambda r: r.metrics[by])
+    errs, ok = [], []
+    for r in results:
+        if r.error is not None:
+            errs.append(f"tune point {r.job['params']}: {r.error}")
+        elif by not in r.metrics or not isinstance(r.metrics[by], (int, float)) or not math.isfinite(r.metrics[by]):
+            errs.append(f"tune point {r.job['params']}: METRIC {by} missing or not finite ({r.metrics.get(by)})")
+        else:
+            ok.append(r)
+    if errs or not ok:
+        return None, errs or ["no tune point gave a figure"]
+    return max(ok, key=lambda r: r.metrics[by]), []
 
 
 def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=print, record_times=True,
-             skip=frozenset(), pdk=spice.DEFAULT_PDK):
-    """Run the rows' benches; returns {row name: result dict}, written to build/results/<form>/<view>/.
+             skip=frozenset(), pdk=spice.DEFAULT_PDK, outdir=None):
+    """Run the rows' benches; returns {row name: result dict}, written to build/results/<form>/<view>/
+    (or `outdir`: the planted-fault check's own runs, which never write a row's result of the batch).
     A run that gives no figure is recorded in its row's errors (the checker's verdict), not raised."""
     from ceripple import pybench
     plans, jobmap, order = {}, {}, []
@@ -170,7 +236,7 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
     results = spice.run_many(order, workers=jobs, progress=progress) if order else []
     bykey = {j.key(): r for j, r in zip(order, results)}
     out = {}
-    outdir = results_dir(view, form)
+    outdir = Path(outdir) if outdir is not None else results_dir(view, form)
     outdir.mkdir(parents=True, exist_ok=True)
     for row in rows:
         name = row["name"]
@@ -182,10 +248,14 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
             by_corner: dict[str, list] = {}
             for cs, c, t, seed, cond, points in plans[name]:
                 rs = [bykey[_job(row, c, t, p, view, seed, pdk, form).key()] for p in points]
-                r = _pick_tuned(row, rs) if row.get("tune") else rs[0]
-                if r is None or r.error:
-                    err = (r.error if r else "; ".join(x.error or "" for x in rs))
-                    res["errors"].append(f"{cs} {cond} seed={seed}: {err}")
+                if row.get("tune"):
+                    r, errs = _pick_tuned(row, rs)
+                else:
+                    r, errs = rs[0], ([rs[0].error] if rs[0].error else [])
+                if errs:
+                    # every errored run is the row's error at its condition (a tune grid with one good
+                    # point and eight errored ones is not measured)
+                    res["errors"] += [f"{cs} {cond} seed={seed}: {e}" for e in errs]
                     continue
                 by_corner.setdefault(cs, []).append({"cond": cond, "seed": seed, "metrics": r.metrics,
                                                      "params": r.job["params"], "wall": r.wall,
@@ -197,7 +267,7 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
                     res["errors"].append(f"{cs}: {e}")
                     continue
                 res["corners"][cs] = {**red, "points": pts}
-        res["time"] = time.time()
+        res["started"], res["time"] = t0, time.time()   # the checker holds both to the sources' age
         (outdir / f"{name}.json").write_text(json.dumps(res, indent=1, default=float))
         out[name] = res
     summary = cost_summary(results)
@@ -263,6 +333,26 @@ def _has_view(row: dict, view: str) -> bool:
     return True
 
 
+def _select_corners(rows: list[dict], override: list[str]) -> list[dict]:
+    """The rows a --corners override selects a corner of. Each item (a process corner such as ss, or a
+    corner such as ss/-20) must select a corner of some selected row, else a one-line error naming the
+    corners expected; a row none of whose corners is selected is not run (its result is not rewritten)."""
+    have = list(dict.fromkeys(cs for r in rows for cs in r["corners"]))
+    expected = (f"the selected rows' corners are {' '.join(have)} (give process corners "
+                f"{','.join(dict.fromkeys(specfile.parse_corner(c)[0] for c in have))} or corners as written there)")
+    if not override or any(not c for c in override):
+        raise specfile.SpecError(f"--corners '{','.join(override)}' has an empty item: {expected}")
+    for item in override:
+        if not any(override_selects([item], cs) for cs in have):
+            raise specfile.SpecError(f"--corners {item} selects no corner: {expected}")
+    keep = [r for r in rows if any(override_selects(override, cs) for cs in r["corners"])]
+    for r in rows:
+        if r not in keep:
+            print(f"sim: {r['name']}: none of its corners ({' '.join(r['corners'])}) is among --corners "
+                  f"{','.join(override)} -> not run")
+    return keep
+
+
 def main(a) -> int:
     """Exit 0 when every selected row has its result written (a run that gave no figure is in the row's
     errors: the checker's verdict); 2 on bad input (spec, kit, ngspice, bench); 4 when no bench ran."""
@@ -270,18 +360,21 @@ def main(a) -> int:
         spec = specfile.load(a.spec)
         spice.pdk_root(spec["pdk"])
         spice.ngspice_bin()
-        skip = frozenset()
+        skip = {}
         if a.form == "short":
-            from ceripple import unmet
             skip = unmet.not_in_ci(unmet.load(None, spec))
         rows = select(spec, a.cell, a.only)
-        corners = a.corners.split(",") if a.corners else None
+        corners = None
+        if a.corners is not None:
+            corners = [c.strip() for c in a.corners.split(",")]
+            rows = _select_corners(rows, corners)
         for r in rows:
             if not r["bench"].startswith(("py:", "signoff:")) and not (ROOT / "benches" / f"{r['bench']}.spice").is_file():
                 raise specfile.SpecError(f"row {r['name']}: bench benches/{r['bench']}.spice does not exist")
-        for name, cs in sorted(skip):
+        for (name, cs), conds in sorted(skip.items()):
             if any(r["name"] == name for r in rows):
-                print(f"sim: {name} {cs}: not run in the short form (spec/unmet.yaml, ci: false)")
+                which = "" if not conds else " at " + ", ".join(f"{k}={'/'.join(f'{v:g}' for v in vs)}" for k, vs in conds.items())
+                print(f"sim: {name} {cs}{which}: not run in the short form (spec/unmet.yaml, ci: false)")
         if a.view != "schematic":
             rows = [r for r in rows if _has_view(r, a.view)]
         if not (a.cell or a.only or corners):

@@ -1,6 +1,7 @@
 """Reading and validating spec/ceripple.yaml. A malformed row is a one-line error, never skipped."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 import yaml
@@ -105,6 +106,10 @@ def validate(spec: dict, path="spec") -> None:
                 row["scale"] = float(row["scale"])
             except (TypeError, ValueError):
                 raise SpecError(f"{where}: scale '{row['scale']}' is not a number")
+        if "abs" in row and not isinstance(row["abs"], bool):
+            raise SpecError(f"{where}: abs must be true or false (true: the row reads the magnitude |x|)")
+        if "fit" in row:
+            _validate_fit(row, where)
         for sec in ("conditions", "short"):
             for k, vals in (row.get(sec) or {}).items():
                 if not isinstance(vals, list):
@@ -160,9 +165,37 @@ def _temperature_bounds(spec: dict, path) -> tuple[float, float] | None:
         raise SpecError(f"{path}: default_conditions.temperature needs numeric minimum and maximum")
 
 
+def _validate_fit(row: dict, where: str) -> None:
+    """fit: {x, y, min_slope}: the row's figure is the largest deviation (%FS) of y from a straight line
+    through (x, y) over its conditions, and the line must rise (or, for a negative min_slope, fall) at
+    least |min_slope| in y's unit per x's unit: a flat, inverted or vanishing transfer is no transfer.
+    The figure is set by the fit itself, so a fit row takes no scale, abs or Monte Carlo seeds (the fit is
+    over the nominal runs; a seed would be dropped unseen)."""
+    fit = row["fit"]
+    if not isinstance(fit, dict) or set(fit) != {"x", "y", "min_slope"}:
+        raise SpecError(f"{where}: fit must give exactly x, y (METRIC names) and min_slope (the floor of the "
+                        f"transfer's slope, its sign the transfer's)")
+    try:  # YAML 1.1 reads 1.0e3 (no exponent sign) as a string
+        fit["min_slope"] = float(fit["min_slope"])
+    except (TypeError, ValueError):
+        raise SpecError(f"{where}: fit min_slope '{fit['min_slope']}' is not a number")
+    if fit["min_slope"] == 0 or not math.isfinite(fit["min_slope"]):
+        raise SpecError(f"{where}: fit min_slope must be a finite non-zero slope (its sign is the transfer's)")
+    for k in ("scale", "abs", "reduce", "tune"):
+        if k in row:
+            raise SpecError(f"{where}: a fit row takes no '{k}' (its figure is the fit's %FS deviation)")
+    mc = row.get("mc")
+    if mc not in (None, False) and (mc or {}).get("seeds", 0) + (mc or {}).get("short_seeds", 0) > 0:
+        raise SpecError(f"{where}: a fit row takes no Monte Carlo seeds (the fit is over the nominal runs)")
+
+
 def limit_check(row: dict, value: float) -> tuple[bool, float]:
     """(pass, margin) in the row's unit; margin > 0 means inside the limit. At the limit itself a row
-    passes, unless its spec says strict: true (the requirement reads "<" or ">": equal fails)."""
+    passes, unless its spec says strict: true (the requirement reads "<" or ">": equal fails). Both limits
+    of a two-sided row are checked; the margin is the smaller. A value that is not a finite number never
+    passes (margin nan): a NaN compares false and an infinity would pass a one-sided limit."""
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        return False, float("nan")
     lim = row["spec"]
     margins = []
     if "maximum" in lim:
@@ -173,5 +206,24 @@ def limit_check(row: dict, value: float) -> tuple[bool, float]:
     return (m > 0 if lim.get("strict") else m >= 0), m
 
 
-def worst_is_max(row: dict) -> bool:
-    return "maximum" in row["spec"]
+def worst(row: dict, vals) -> float:
+    """The worst of a row's figures against its limit: the largest for a maximum, the smallest for a
+    minimum, and for a two-sided limit whichever of the two extremes has the smaller margin (each side
+    is checked). Every figure must be finite (a NaN in max/min makes the answer depend on the order)."""
+    vals = [float(v) for v in vals]
+    if not vals:
+        raise ValueError("no figure to reduce")
+    bad = [v for v in vals if not math.isfinite(v)]
+    if bad:
+        raise ValueError(f"non-finite figure {bad[0]}")
+    lo, hi = min(vals), max(vals)
+    lim = row["spec"]
+    if "maximum" in lim and "minimum" in lim:
+        return lo if limit_check(row, lo)[1] < limit_check(row, hi)[1] else hi
+    return hi if "maximum" in lim else lo
+
+
+def magnitude_symbol(row: dict) -> str:
+    """How an abs: true row's figure is written: |I| for a current, |V| for a voltage, else |x|."""
+    unit = str(row.get("unit", ""))
+    return "|I|" if unit.endswith("A") else "|V|" if unit.endswith("V") else "|x|"

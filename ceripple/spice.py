@@ -18,12 +18,41 @@ about 1.5x a reference count written beside it); a run that exhausts it is an er
 The only other limit is a CPU-time backstop against hangs (RLIMIT_CPU, CPU_FACTOR x the bench's
 reference CPU seconds): CPU seconds, not wall seconds, so a busy machine does not reach it sooner.
 Each run's result.json records its accepted/rejected time points, Newton iterations and CPU seconds.
+
+A run gives a figure only when the runner has checked it; each of these is an error naming the run:
+
+- **Non-finite figure.** A ``METRIC`` line whose value is not a finite number (``nan``, ``inf``, ngspice's
+  ``-INF`` for ln(0)) or that has no value (``$&x`` of a vector a failed ``meas`` never made prints
+  nothing) fails the run, naming the metric.
+- **Undefined names.** ngspice reports a control expression that reads a vector or parameter nobody
+  defined (``let x = nosuch``, ``$&nosuch``, ``alterparam nosuch = 1``) and goes on with an empty or
+  unchanged value; those messages are in FAIL_PATTERNS (UNDEFINED_PATTERNS, as ngspice 45 prints them).
+- **Conditions.** A bench declares the conditions it takes by echoing each one, one line a condition,
+  with the value it actually read: ``echo "COND VCM $&vcm"`` (or the vector it derived from it). The
+  echo lines are the declaration: the runner reads the names from the bench's .control lines before the
+  run and refuses a job that gives a condition the bench does not echo (a misspelt or unused condition)
+  or leaves out one it echoes; after the run every echoed value must equal the job's (relative 1e-9,
+  on the job's value as ``$&`` prints it, 6 significant digits), once or as often as it is echoed.
+  A condition a job may leave out is declared as such in the bench's header:
+  ``*@ default: NAME=value`` (the runner writes the default into the deck as it writes a given
+  condition, and the echo must show it), or ``*@ optional: NAME`` for a name the bench only echoes (it
+  then echoes an empty value, and ngspice's "no such variable" for that echo is expected). A parameter
+  a ``*@ stimulus:`` generator reads (ceripple/seqref.py DRIVE_PARAMS) is optional in that sense: the
+  generator owns its default. The bench must not define a ``.param``/``.csparam`` of a condition it
+  declares. Every bench in benches/ is held to this; a bench elsewhere that echoes no condition (the
+  unit-test benches of tests/cases, which exercise the runner, not a design) is not.
+- **Validity gates.** ``*@ valid: <metric> <op> <value>`` (op one of < <= > >= ==) in a bench's header
+  is a condition on its own figures that says the run measured what it claims (a settled window, a
+  handover that happened, no wrong decision). A gate that does not hold, or whose metric is missing or
+  not finite, fails the run naming bench, metric, value and limit (check_valid).
 """
 from __future__ import annotations
 
 import concurrent.futures as cf
 import hashlib
 import json
+import math
+import operator
 import os
 import re
 import shutil
@@ -40,13 +69,23 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VIEWS = ("schematic", "pex")
 
 METRIC_RE = re.compile(r"^METRIC\s+(\S+)\s+(\S+)\s*$", re.M)
+# ngspice 45's words for a control expression or element that reads a name nobody defined (checked on a
+# deck: `let x = nosuch`, `print nosuch`, `if nosuch > 0` -> 'Warning from checkvalid: vector nosuch is not
+# available or has zero length.' (and 'Error: RHS "nosuch" invalid' for let); `echo $&nosuch` -> 'Error:
+# &nosuch: no such variable.'; `alter v1 dc = nosuch` -> 'Error: no such vector nosuch'; `alterparam NOSUCH = 1` ->
+# "Error: parameter 'nosuch' not found, command 'alterparam' skipped"; `{NOSUCH}` in an element ->
+# 'Undefined parameter [nosuch]'; `let x = 1/0` -> 'Error: Can't evaluate "1/0"'). ngspice goes on after
+# each with an empty or unchanged value, so a misspelt condition ran the bench's default before.
+UNDEFINED_PATTERNS = ("is not available or has zero length", "no such vector", "no such variable",
+                      'Error: RHS "', "Can't evaluate", "Error: parameter '", "command 'alterparam' skipped",
+                      "Cannot alter parameters", "Undefined parameter")
 # ngspice keeps going after some failures; these strings mean the figure is void
 FAIL_PATTERNS = ("timestep too small", "no convergence", "singular matrix",
                  "Error on line", "could not find a valid modelname",
                  "unknown subckt", "Unknown subckt", "doAnalyses: TRAN:  Timestep",
                  "simulation(s) aborted", "fatal error",
                  # a `stop after` count ngspice cannot parse (e.g. 1.2E+06 from $&) sets no step budget
-                 "Syntax error parsing breakpoint")
+                 "Syntax error parsing breakpoint") + UNDEFINED_PATTERNS
 
 
 SPICEINIT = "set num_threads=1\n"
@@ -67,6 +106,21 @@ BUDGET_RE = re.compile(r"condition met:\s*stop\s+after\s+(\d+)")
 STATS = {"accepted": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected timepoints\s*=\s*(\d+)",
          "iterations": r"Total iterations\s*=\s*(\d+)", "tran_iterations": r"Transient iterations\s*=\s*(\d+)"}
 RUSAGE = "rusage totiter traniter accept rejected"
+# the benches of the specification: each is held to declaring its conditions (COND echo lines)
+BENCHES = ROOT / "benches"
+# `echo "COND NAME $&name"` in a bench's .control: the declaration of condition NAME; `COND NAME value`
+# in its output: the value it read
+COND_DECL_RE = re.compile(r'^echo\s+"?COND\s+([A-Za-z_]\w*)\b', re.I)
+COND_OUT_RE = re.compile(r"^COND[ \t]+(\S+)[ \t]*(\S*)[ \t]*$", re.M)
+DEFAULT_RE = re.compile(r"^\*@\s*default:(.*)$", re.M)
+OPTIONAL_RE = re.compile(r"^\*@\s*optional:(.*)$", re.M)
+# `$&` prints 6 significant digits: an echoed value is compared with the job's at that precision
+ECHO_DIGITS = 6
+COND_RTOL = 1e-9
+# `*@ valid: <metric> <op> <value>`: a gate on the run's own figures
+VALID_RE = re.compile(r"^\*@\s*valid:(.*)$", re.M)
+GATE_RE = re.compile(r"\s*([A-Za-z_]\w*)\s*(<=|>=|==|<|>)\s*(\S+)\s*")
+GATE_OPS = {"<": operator.lt, "<=": operator.le, ">": operator.gt, ">=": operator.ge, "==": operator.eq}
 
 
 class SpiceError(RuntimeError):
@@ -155,6 +209,172 @@ def check_step_budget(bench: Path, text: str) -> None:
             raise SpiceError(f"{Path(bench).name}: transient without a step budget ('stop after N' before '{line}')")
 
 
+@dataclass
+class Conditions:
+    """What a bench declares about its conditions (names upper-case)."""
+    declared: list          # COND echo lines, in order
+    defaults: dict          # *@ default: NAME=value
+    optional: set           # *@ optional: NAME, and the stimulus generator's parameters
+
+    def checked(self, bench: Path) -> bool:
+        """Every bench of the specification is checked; a bench elsewhere only when it declares one."""
+        return bool(self.declared) or Path(bench).resolve().parent == BENCHES.resolve()
+
+
+def _names(line: str) -> list[str]:
+    return [n for n in re.split(r"[\s,]+", line.strip()) if n]
+
+
+def conditions_of(bench: Path, text: str | None = None) -> Conditions:
+    """The bench's declaration: its COND echo lines, `*@ default:` and `*@ optional:` lines."""
+    text = Path(bench).read_text() if text is None else text
+    name = Path(bench).name
+    declared = []
+    for line in control_lines(text):
+        m = COND_DECL_RE.match(line)
+        if m and m.group(1).upper() not in declared:
+            declared.append(m.group(1).upper())
+    defaults = {}
+    for line in DEFAULT_RE.findall(text):
+        for item in _names(line):
+            k, eq, v = item.partition("=")
+            try:
+                defaults[k.upper()] = float(v)
+            except ValueError:
+                raise SpiceError(f"{name}: bad '*@ default:' item '{item}' (want NAME=number)") from None
+            if not eq or not re.fullmatch(r"[A-Za-z_]\w*", k):
+                raise SpiceError(f"{name}: bad '*@ default:' item '{item}' (want NAME=number)")
+    named = {n.upper() for line in OPTIONAL_RE.findall(text) for n in _names(line)}
+    optional = set(named)
+    if STIM_RE.search(text):
+        optional |= {n.upper() for n in seqref.DRIVE_PARAMS}
+    c = Conditions(declared, defaults, optional)
+    undeclared = sorted((set(defaults) | named) - set(declared))
+    if undeclared:
+        raise SpiceError(f"{name}: '*@ default:'/'*@ optional:' name {undeclared[0]} is not echoed "
+                         f"(echo \"COND {undeclared[0]} $&{undeclared[0].lower()}\" declares it)")
+    # the runner writes a declared condition into the deck; a .param/.csparam of it in the bench would
+    # stand in for the job's value
+    for m in re.finditer(r"^\s*\.(?:cs)?param\b(.*)$", text, re.M | re.I):
+        for k in re.findall(r"([A-Za-z_]\w*)\s*=", m.group(1)):
+            if k.upper() in declared:
+                raise SpiceError(f"{name}: defines .param {k}, a condition it declares (the runner sets it)")
+    return c
+
+
+def check_job_conditions(bench: Path, params: dict, cond: Conditions | None = None) -> dict:
+    """Before the run: the job gives every condition the bench declares (unless it has a default or is
+    optional) and none it does not. Returns the conditions the deck gets: the job's and the defaults."""
+    cond = cond or conditions_of(bench)
+    given = {k.upper(): v for k, v in params.items()}
+    if not cond.checked(bench):
+        return dict(params)
+    name = Path(bench).name
+    for k, v in params.items():
+        if k.upper() not in cond.declared:
+            raise SpiceError(f"{name}: the run gives condition {k}={fmt(v)}, which the bench does not take "
+                             f"(no 'echo \"COND {k.upper()} ...\"' line): a misspelt or unused condition")
+    for k in cond.declared:
+        if k not in given and k not in cond.defaults and k not in cond.optional:
+            raise SpiceError(f"{name}: the run does not give condition {k}, which the bench reads "
+                             "(no '*@ default:' for it)")
+    return {**{k: v for k, v in cond.defaults.items() if k not in given}, **params}
+
+
+def _same(job: float, echoed: float) -> bool:
+    def close(a, b):
+        return abs(a - b) <= COND_RTOL * max(abs(a), abs(b))
+    return close(job, echoed) or close(float(f"{job:.{ECHO_DIGITS}g}"), echoed)
+
+
+def check_echoed(bench: str, used: dict, out: str, optional=frozenset()) -> list[str]:
+    """After the run: the conditions the bench echoed (`COND NAME value` lines of its output) against the
+    ones the run gave it (`used`: the job's params and the bench's defaults). Returns the names echoed
+    empty that the run legitimately did not give (optional ones); raises SpiceError on any difference."""
+    echoed: dict[str, list[str]] = {}
+    for k, v in COND_OUT_RE.findall(out):
+        echoed.setdefault(k.upper(), []).append(v)
+    want = {k.upper(): (k, v) for k, v in used.items()}
+    for ku, (k, v) in want.items():
+        if ku not in echoed:
+            raise SpiceError(f"{bench}: condition {k}: job value {fmt(v)}, echoed nothing (no 'COND {ku}' line "
+                             "in the output)")
+        for e in echoed[ku]:
+            try:
+                ev = float(e)
+            except ValueError:
+                raise SpiceError(f"{bench}: condition {k}: job value {fmt(v)}, echoed '{e}'") from None
+            if not _same(float(v), ev):
+                raise SpiceError(f"{bench}: condition {k}: job value {fmt(v)}, echoed {e}")
+    absent = []
+    for ku, vals in echoed.items():
+        if ku in want:
+            continue
+        if ku in optional and not any(vals):
+            absent += [ku] * len(vals)
+            continue
+        raise SpiceError(f"{bench}: condition {ku}: job value (not given), echoed {vals[0] or '(empty)'}")
+    return absent
+
+
+def optional_absent(out: str, used: dict, optional) -> list[str]:
+    """Optional conditions the run did not give that the bench echoed empty (each as often as echoed)."""
+    given = {k.upper() for k in used}
+    vals: dict[str, list[str]] = {}
+    for k, v in COND_OUT_RE.findall(out):
+        vals.setdefault(k.upper(), []).append(v)
+    return [k for k, vs in vals.items() if k not in given and k in optional and not any(vs) for _ in vs]
+
+
+def failure_line(log: str, absent=()) -> str | None:
+    """The first log line with one of FAIL_PATTERNS (stripped, at most 200 characters), or None. The
+    'no such variable' of an optional condition's empty echo (`absent`, once per echo) is expected."""
+    left = {}
+    for k in absent:
+        left[k] = left.get(k, 0) + 1
+    for line in log.splitlines():
+        m = re.fullmatch(r"\s*Error: &(\w+): no such variable\.\s*", line)
+        if m and left.get(m.group(1).upper(), 0) > 0:
+            left[m.group(1).upper()] -= 1
+            continue
+        low = line.lower()
+        if any(p.lower() in low for p in FAIL_PATTERNS):
+            return line.strip()[:200]
+    return None
+
+
+def valid_gates(bench: Path, text: str | None = None) -> list[tuple[str, str, float]]:
+    """The bench's `*@ valid: <metric> <op> <value>` gates."""
+    text = Path(bench).read_text() if text is None else text
+    gates = []
+    for line in VALID_RE.findall(text):
+        m = GATE_RE.fullmatch(line)
+        lim = None
+        if m:
+            try:
+                lim = float(m.group(3))
+            except ValueError:
+                lim = None
+        if lim is None or not math.isfinite(lim):
+            raise SpiceError(f"{Path(bench).name}: bad '*@ valid:{line}' (want '<metric> <op> <number>', op one "
+                             f"of {' '.join(GATE_OPS)})")
+        gates.append((m.group(1), m.group(2), lim))
+    return gates
+
+
+def check_valid(bench: str, gates, metrics: dict) -> None:
+    """Every gate holds on the run's metrics; else a one-line SpiceError naming bench, metric, value, limit."""
+    for metric, op, lim in gates:
+        gate = f"{metric} {op} {lim:g}"
+        if metric not in metrics:
+            raise SpiceError(f"{bench}: validity gate {gate}: the run printed no METRIC {metric}")
+        v = metrics[metric]
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise SpiceError(f"{bench}: validity gate {gate}: {metric} = {v} is not a finite number")
+        if not GATE_OPS[op](v, lim):
+            raise SpiceError(f"{bench}: validity gate {gate} does not hold: {metric} = {v:.6g} (limit {lim:g})")
+
+
 def view_file(cell: str, view: str, netlist_dir: Path | None = None) -> Path:
     if view not in VIEWS:
         raise SpiceError(f"unknown view '{view}' (one of {', '.join(VIEWS)})")
@@ -213,6 +433,8 @@ def build_deck(job: Job, netlist_dir: Path | None = None) -> str:
     text = bench.read_text()
     check_step_budget(bench, text)
     bench_cpu(bench, text)
+    valid_gates(bench, text)
+    used = check_job_conditions(bench, job.params, conditions_of(bench, text))
     netlist_dir = netlist_dir or job.netlist_dir
     title, _, body = text.partition("\n")
     lib = kit_lib(job.pdk)
@@ -235,7 +457,9 @@ def build_deck(job: Job, netlist_dir: Path | None = None) -> str:
         if not f.is_file():
             raise SpiceError(f"{job.view} view of cell '{cell}' missing: {f}")
         head.append(f'.include "{f}"')
-    for k, v in job.params.items():
+    for k, v in used.items():
+        if k not in job.params:
+            head.append(f"* {k}: the bench's default (*@ default:), the run gives none")
         head.append(f".param {k}={fmt(v)}")
         head.append(f".csparam {k}={fmt(v)}")
     if STIM_RE.search(text):
@@ -266,12 +490,26 @@ def parse_stats(log: str) -> dict:
 
 
 def parse_metrics(text: str) -> dict:
+    """The `METRIC <name> <value>` lines. A METRIC line without a value (an empty `$&`), with more than
+    one, or with a value that is not a finite number (nan, inf, ngspice's -INF for ln(0)) is an error
+    naming the metric: such a line is no figure, and it must not be dropped in silence either."""
     out = {}
-    for name, val in METRIC_RE.findall(text):
+    for line in text.splitlines():
+        if not re.match(r"METRIC(\s|$)", line):
+            continue
+        m = METRIC_RE.fullmatch(line.rstrip("\r"))
+        if not m:
+            words = line.split()
+            what = f"METRIC {words[1]}" if len(words) > 1 else "a METRIC line"
+            raise SpiceError(f"{what} has no single value: '{line.strip()}'")
+        name, val = m.groups()
         try:
-            out[name] = float(val)
+            v = float(val)
         except ValueError:
-            raise SpiceError(f"METRIC {name} has a non-numeric value '{val}'")
+            raise SpiceError(f"METRIC {name} has a non-numeric value '{val}'") from None
+        if not math.isfinite(v):
+            raise SpiceError(f"METRIC {name} is not finite ('{val}'): no figure")
+        out[name] = v
     return out
 
 
@@ -309,6 +547,10 @@ def run(job: Job) -> Result:
     limit = cpu_limit(job.bench)
     (rundir / "deck.spice").write_text(deck)
     btext = Path(job.bench).read_text()
+    bname = Path(job.bench).stem
+    cond = conditions_of(job.bench, btext)
+    used = check_job_conditions(job.bench, job.params, cond)
+    gates = valid_gates(job.bench, btext)
     stim, post = STIM_RE.search(btext), POST_RE.search(btext)
     if stim:
         try:
@@ -340,10 +582,19 @@ def run(job: Job) -> Result:
     if budget:
         said = next((i for i in invalid if "step budget" in i), None)
         fail(said or f"step budget exhausted ({budget.group(1)} accepted time points)")
-    bad = [s for s in FAIL_PATTERNS if s.lower() in log.lower()]
-    metrics = parse_metrics(out)
+    checked = cond.checked(job.bench)
+    bad = failure_line(log, optional_absent(out, used, cond.optional) if checked else [])
     if bad:
-        fail(f"ngspice reported '{bad[0]}'")
+        fail(f"ngspice reported '{bad}'")
+    if checked:
+        try:
+            check_echoed(bname, used, out, cond.optional)
+        except SpiceError as e:
+            fail(str(e))
+    try:
+        metrics = parse_metrics(out)
+    except SpiceError as e:
+        fail(str(e))
     if rc != 0:
         fail(f"ngspice exit {rc}")
     if invalid:
@@ -357,9 +608,16 @@ def run(job: Job) -> Result:
             fail(f"post-check {post.group(1)}: {e}")
         if bad_post:
             fail(f"invalid run: {bad_post[0]}")
+        nonfinite = [k for k, v in more.items() if not math.isfinite(float(v))]
+        if nonfinite:
+            fail(f"post-check {post.group(1)}: METRIC {nonfinite[0]} is not finite ({more[nonfinite[0]]}): no figure")
         metrics.update(more)
     if not metrics:
         fail("bench printed no METRIC line")
+    try:
+        check_valid(bname, gates, metrics)
+    except SpiceError as e:
+        fail(str(e))
     res = Result(job=_jobdict(job), metrics=metrics, wall=wall, rundir=str(rundir), stats=stats)
     (rundir / "result.json").write_text(json.dumps(asdict(res), indent=1, default=str))
     return res

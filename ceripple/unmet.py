@@ -12,13 +12,18 @@ docs/hand_analysis.md that shows the figure out of reach): with three attempts a
 longer blocks a release, and stays printed as unmet with its best figure.
 
 The checker reads the list (ceripple.check):
+- an entry covers only the corners and conditions it lists;
 - a row x corner that FAILs, errors or is NOT MEASURED, or an inventory item not built, and not listed,
   fails CI; a listed one that passes (is built) fails CI ("remove it from spec/unmet.yaml");
+- a listed row x corner whose figure is worse than its `measured` (by the row's sense, beyond TOLERANCE)
+  or that gives no figure where a figure is listed fails CI; a better one stays unmet and the checker
+  prints the number to write;
 - the full form (make signoff) and make release fail while the list holds an entry short of three
   attempts and an analysis.
 """
 from __future__ import annotations
 
+import math
 import re
 from pathlib import Path
 
@@ -102,6 +107,11 @@ def _row_entry(e, rows, seen, where, i):
         if (e["row"], cs) in seen:
             raise UnmetError(f"{where}: {e['row']} {cs} is already listed in entry #{seen[(e['row'], cs)]}")
         seen[(e["row"], cs)] = i + 1
+    if e.get("conditions") is not None and not isinstance(e["conditions"], dict):
+        raise UnmetError(f"{where}: conditions must map condition names to the values the entry covers")
+    if e.get("conditions") and ("fit" in row or row.get("reduce") == "sigma"):
+        raise UnmetError(f"{where}: row {e['row']}'s figure spans all its conditions (a fit or a sigma): "
+                         f"an entry cannot cover only some")
     for k, vals in (e.get("conditions") or {}).items():
         have = (row.get("conditions") or {}).get(k)
         if have is None:
@@ -119,6 +129,11 @@ def _row_entry(e, rows, seen, where, i):
             e["measured"] = float(m)
         except (TypeError, ValueError):
             raise UnmetError(f"{where}: measured must be a number in {row['unit']} or '{NOT_MEASURED}', got '{m}'")
+        if not math.isfinite(e["measured"]):
+            raise UnmetError(f"{where}: measured must be a finite number, got '{m}'")
+        if row.get("abs") and e["measured"] < 0:
+            raise UnmetError(f"{where}: row {e['row']} reads the magnitude ({specfile.magnitude_symbol(row)}): "
+                             f"measured must be >= 0, got {m}")
 
 
 def hand_sections() -> set[str]:
@@ -184,9 +199,63 @@ def item_index(entries: list[dict]) -> dict[tuple[str, str], dict]:
     return {(e["kind"], e["item"]): e for e in entries if e.get("kind", "row") != "row"}
 
 
-def not_in_ci(entries: list[dict]) -> set[tuple[str, str]]:
-    """Row x corner pairs that make test does not run (their CPU cost is their entry's reason)."""
-    return {k for k, e in index(entries).items() if not e["ci"]}
+def covers(conditions: dict | None, cond: dict) -> bool:
+    """Whether an entry's `conditions` ({name: [values]}, None or empty: all of them) cover one run's
+    conditions `cond`: an entry covers only the conditions it lists. A condition the entry narrows that
+    the run does not have (a planted fault's copy, other conditions) is not covered."""
+    for k, vals in (conditions or {}).items():
+        if k not in cond:
+            return False
+        try:
+            v = float(cond[k])
+        except (TypeError, ValueError):
+            return False
+        if not any(math.isclose(v, float(x), rel_tol=1e-9, abs_tol=1e-30) for x in vals):
+            return False
+    return True
+
+
+def not_in_ci(entries: list[dict]) -> dict[tuple[str, str], dict | None]:
+    """{(row, corner): the conditions the entry covers (None: all)} that make test does not run (their CPU
+    cost is their entry's reason); a run whose conditions the entry does not cover still runs."""
+    return {k: (e.get("conditions") or None) for k, e in index(entries).items() if not e["ci"]}
+
+
+def skipped(skip: dict, row: str, corner: str, cond: dict) -> bool:
+    """Whether the run of `row` at `corner` with conditions `cond` is one make test does not run."""
+    return (row, corner) in skip and covers(skip[(row, corner)], cond)
+
+
+# A listed figure is held as a bound: a row x corner on the list fails when this run's figure is further
+# past the limit than the listed `measured` by more than TOLERANCE of the listed figure, and is reported
+# improved (write the new number) when it is closer by more than that. 1 %: the list writes figures to
+# three significant figures (up to 0.5 % rounding) and a rerun of the same sources on another machine moves
+# the last digits (ngspice's time-step control follows floating-point order); a real regression or gain of
+# a design change is larger. A count (unit count or errors) has no tolerance: one more is worse.
+TOLERANCE = 0.01
+
+
+def tolerance(row: dict, listed: float) -> float:
+    if row.get("unit") in ("count", "errors", "1=correct"):
+        return 0.0
+    return TOLERANCE * abs(listed)
+
+
+def against_listed(row: dict, listed, value: float) -> tuple[str, str]:
+    """('worse' | 'improved' | 'as listed', one line) for this run's figure `value` of a listed row against
+    the entry's `measured`, by the row's sense: the margin to its limit (negative past it), so a maximum
+    row worsens upwards, a minimum row downwards and a two-sided one away from the side it fails."""
+    if listed == NOT_MEASURED:
+        return "improved", f"measured now ({fmt(value)}), listed {NOT_MEASURED}"
+    m_new, m_old = specfile.limit_check(row, value)[1], specfile.limit_check(row, listed)[1]
+    tol = tolerance(row, listed)
+    if m_new < m_old - tol:
+        return "worse", (f"{fmt(value)} {row['unit']} is worse than the listed {fmt(listed)} "
+                         f"(by more than {TOLERANCE:.0%} of it)" if tol else
+                         f"{fmt(value)} {row['unit']} is worse than the listed {fmt(listed)}")
+    if m_new > m_old + tol:
+        return "improved", f"{fmt(value)} {row['unit']} is better than the listed {fmt(listed)}"
+    return "as listed", f"listed {fmt(listed)}"
 
 
 def fmt(v) -> str:

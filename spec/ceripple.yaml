@@ -115,7 +115,11 @@ parameters:
     # the analog core on the real converter, its sequence replayed (SEQ 0; ceripple/seqref.py); one
     # measurement after NRESET converter cycles under reset and W0 to the first one. The CI form's replay
     # divides by the smallest D whose transfer lasts TXMIN (docs/cells/monitor.md, "The replayed sequence")
-    fit: {x: monitor_pdel, y: monitor_vint}
+    # min_slope: V_int must rise with delivered power (docs/hand_analysis.md section 3) by at least 1000 V/W:
+    # below it the whole 1-40 uA range (~9.4 uW delivered) spans < 9.4 mV on C_INT and a 3 % step (0.28 mV)
+    # is under a tenth of the comparator's 3-sigma offset (3.2 mV, section 10): a flat, inverted or vanishing
+    # transfer is not linear however straight. The design reads 1.4e4-2.7e4 V/W (0.2 V at 9.4 uW)
+    fit: {x: monitor_pdel, y: monitor_vint, min_slope: 1000}
     conditions: {ISRC: [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6], NMEAS: [1], NRESET: [10], W0: [4], SEQ: [0], CHGTOL: [1e-16]}
     short: {ISRC: [1e-6, 10e-6, 40e-6], NMEAS: [1], NRESET: [10], W0: [4], SEQ: [0], TXMIN: [80e-6], CHGTOL: [1e-14]}
     derived: *conv_rule
@@ -187,7 +191,7 @@ parameters:
   - name: decision_dmin
     cell: ceripple
     added: true
-    description: margin of the decision, the smallest power difference the integrated signal still carries past the 1 mV comparator offset (DELTA x 1 mV / |VINT1 - VINT2|)
+    description: margin of the decision, the smallest power difference the integrated signal still carries past the 1 mV comparator offset (measured power difference x 1 mV / |VINT1 - VINT2|)
     required: "report the margin"
     spec: {maximum: 3}
     unit: "%"
@@ -323,6 +327,7 @@ parameters:
     spec: {maximum: 5}
     unit: nA
     scale: 1.0e9
+    abs: true   # a current read as |I|: a store fed back through the switches (negative) leaks as much
     bench: tb_scbc_leakage
     conditions: {LIGHT: [0, 1], ISRC: [10e-6]}
     short: {LIGHT: [0], ISRC: [10e-6]}
@@ -406,6 +411,7 @@ parameters:
     spec: {maximum: 100}
     unit: pA
     scale: 1.0e12
+    abs: true   # a current read as |I|: a supply current of either sign is static current
     bench: tb_comparator_power
     corners: [ff/85, tt/27, ss/-20]
     mc: false
@@ -433,6 +439,7 @@ parameters:
     spec: {maximum: 1}
     unit: nA
     scale: 1.0e9
+    abs: true   # a current read as |I|: current into the store through the cold-start path is as wrong as out
     bench: tb_coldstart_handover
     conditions: {ISRC: [5e-6], TRAMP: [10e-6]}
     corners: [ff/85, tt/27, ss/-20]
@@ -446,6 +453,7 @@ parameters:
     spec: {maximum: 10}
     unit: nA
     scale: 1.0e9
+    abs: true   # a current read as |I|: the source fed from the store (negative) is a draw as well
     bench: tb_coldstart_handover
     conditions: {ISRC: [5e-6], TRAMP: [10e-6]}
     corners: [ff/85, tt/27, ss/-20]

@@ -14,6 +14,10 @@
 # analysis: "docs/hand_analysis.md §N" (the section showing the figure out of reach).
 # ci: false = not run (built) by make test at all; only for a run that does not fit the 60 min / 2 core
 # budget even made cheaper, with its CPU cost in `cost` (make signoff runs it).
+# A row entry covers only the corners and conditions it lists (the row's other conditions at that corner
+# must pass on their own). Its `measured` is a bound: this run's figure further past the limit than it by
+# more than 1 % fails CI, and so does a listed figure that stops being measured (an error); a better
+# figure stays unmet and the checker prints the number to write here.
 unmet:
   - row: monitor_power
     corners: [tt/27, ff/85, ss/-20]
@@ -50,8 +54,8 @@ unmet:
   - row: decision_dmin
     corners: [tt/27, ss/-20, ff/85]
     measured: NOT MEASURED
-    reason: "same decision bench as decision_ok (tb_ceripple_decision); the row also divides by the target delta, not the measured one (issue 17)"
-    closes_by: "issue 21, as decision_ok; issue 17 for the figure's definition"
+    reason: "same decision bench as decision_ok (tb_ceripple_decision); the figure now divides by the measured power difference, not the target"
+    closes_by: "issue 21, as decision_ok"
     ci: false
     cost: "~55 CPU-min a run, 2 orders x 3 corners"
 
@@ -67,6 +71,20 @@ unmet:
     reason: "half B (C_S across FLY1 during PH2, FLY1T at 0.55-0.70 V) through the regular-Vt transmission gate: C_S stops following FLY1 near mid-rail; CI form, worse half: tt +16.6/+34.5/-23.9 %, ss -25.5/-40.7/-87.6 %, ff +1.2/+33.7/+20.4 % of the ripple at 1/10/40 uA; half A within 0.2 %"
     closes_by: "issue 20: a sampling switch that passes the whole ripple at 1-40 uA, tt/ss/ff"
 
+  - row: comparator_undecided
+    corners: [tt/27]
+    conditions: {VCM: [0.9]}
+    measured: NOT MEASURED
+    reason: "the run is an error: the offset search reads 1.5-1.6 mV without mismatch, and the delay decisions at +-1 mV about that offset never toggle DOUT, so the bench's delay measurement finds no edge (printed empty and dropped before the runner refused undefined figures)"
+    closes_by: "the comparator's delay decisions resolved at the searched offset (its offset by a second method, issue 29), or the delay taken with a larger overdrive and said so"
+
+  - row: comparator_undecided
+    corners: [ff/85]
+    conditions: {VCM: [0.3]}
+    measured: NOT MEASURED
+    reason: "as at tt VCM 0.9: the delay decisions at +-1 mV about the searched offset (1.5-1.6 mV without mismatch) never toggle DOUT, and the run is an error"
+    closes_by: "as the tt/27 VCM 0.9 entry"
+
   - row: coldstart_time
     corners: [tt/27, ss/-20, ff/85]
     measured: 1000
@@ -75,8 +93,8 @@ unmet:
 
   - row: area
     corners: [tt/27]
-    measured: 0.178
-    reason: "drawn monitor (0.070 mm2) and comparator bounding boxes plus netlist estimates for scbc and coldstart exceed 0.12 mm2"
+    measured: 0.188
+    reason: "drawn monitor (0.080 mm2) and comparator (0.012 mm2) bounding boxes plus netlist estimates for scbc (0.082 mm2) and coldstart (0.015 mm2) exceed 0.12 mm2"
     closes_by: "issue 23: a dense floorplan of the whole block (dense monitor and comparator, cap_mim_m3_2 over logic)"
 
   # ------------------------------------------------------------------ views not built

@@ -4,10 +4,11 @@ clocked by the real converter (SEQ = 1), against the analog core on the replayed
 residual within 0.1 mV and on the gain within 1 % of the flat figure: the replay is then a faithful
 stand-in for the sequencer wherever the core benches use it.
 
-Both run on the D = 64 divider (derivation ota_offset_d64) at the row's light level: there the transfer
-(30 cycles, 80 us at 375 kHz) settles, so the comparison is of two settled figures (on D = 8 both would
-read an unsettled transfer, a figure the replay's few-ns edge placement moves). The flat run clocks eight
-flops, so it is in make signoff only (tests/test_planted.py's way: `make test` does not collect it)."""
+Both run at 1 uA (37.5 kHz) on the D = 16 divider (derivation ota_offset_d16): there the transfer (6
+cycles, 160 us) settles in the fewest converter cycles, so the comparison is of two settled figures (on
+D = 8 both would read an unsettled transfer, a figure the replay's few-ns edge placement moves; at the
+row's 10 uA the settled D = 64 flat run takes ~1 CPU-hour, its flops clocked with breakpoint trains). The
+flat run is in make signoff only (tests/test_planted.py's way: `make test` does not collect it)."""
 import json
 
 import pytest
@@ -15,7 +16,8 @@ import pytest
 from ceripple import sim, specfile, spice
 from ceripple.paths import BUILD, ROOT
 
-PLANT = "ota_offset_d64"
+PLANT = "ota_offset_d16"
+ISRC = 1e-6
 TOL_RES = 0.1e-3      # V, input-referred residual
 TOL_GAIN = 0.01       # relative
 
@@ -25,7 +27,8 @@ def _jobs():
     row = next(r for r in spec["parameters"] if r["name"] == "cds_residual")
     cond = {k: v[0] for k, v in row["short"].items() if k != "TXMIN"}
     cond["CHGTOL"] = 1e-16   # both runs at the full form's accuracy: the comparison is at 0.1 mV
-    cond["W0"] = 32       # the real divider waits D/2 = 32 cycles after the release; the replay the same
+    cond["ISRC"] = ISRC
+    cond["W0"] = 8        # the real divider waits D/2 = 8 cycles after the release; the replay the same
     base = sim._derive(row.get("derived"), cond)
     out = []
     for cs in row["corners"]:

@@ -3,7 +3,9 @@ tt/27.  Every one runs in CI and in make signoff, whether or not its real row is
 the faulted figure must move against the real design's as ceripple.faults.EXPECTED predicts, and where
 the real row is not on the list the checker must also read the faulted row FAIL.  Both figures come
 from the same form's `ceripple sim` run, which runs the faulted copies in its own batch (make test /
-make signoff run it first; CERIPPLE_FORM=full in make signoff); what it did not give is run here."""
+make signoff run it first; CERIPPLE_FORM=full in make signoff); what it did not give is run here, into
+the fault check's own folder (build/fault_results/<form>), never over a row's result of the batch, which
+stays the checker's evidence (tests/test_trust_check.py plants an errored row to hold this)."""
 import os
 
 import pytest

@@ -82,6 +82,9 @@ def test_parse_metrics():
     assert m == {"a": 1.5e-3, "b": -2.0}
     with pytest.raises(spice.SpiceError, match="non-numeric"):
         spice.parse_metrics("METRIC a nan_or_text")
+    # a value Python reads as a float is still no figure when it is not finite (tests/test_trust_runner.py)
+    with pytest.raises(spice.SpiceError, match="METRIC a is not finite"):
+        spice.parse_metrics("METRIC a nan")
 
 
 def test_run_and_mc_seed_changes_result():
@@ -251,3 +254,6 @@ def test_every_bench_has_its_reference_cpu_and_a_step_budget_for_each_transient(
         assert "step budget" in text and "reference" in text, "no reference count beside the budget"
         assert "INVALID step budget exhausted" in text, "the bench does not say where a budget ran out"
     assert "@R" not in text and "@B" not in text and "@EXTRA@" not in text, "placeholder left in the bench"
+    # its condition declaration (COND echo lines, *@ default:, *@ optional:) and validity gates parse
+    spice.conditions_of(bench, text)
+    spice.valid_gates(bench, text)

@@ -1,6 +1,7 @@
 """Spec validation, reduction, the unmet list and the checker's verdicts (one rule a test)."""
 import copy
 import json
+import time
 from argparse import Namespace
 
 import pytest
@@ -81,10 +82,20 @@ def test_tuned_pick_and_plan(spec):
     assert len(pts) == 9 and all("FSW" in p and 1 <= p["CODE"] <= 15 for p in pts)
 
 
-def _write(tmp_path, name, corners, value=None, errors=()):
-    (tmp_path / f"{name}.json").write_text(json.dumps({
-        "row": name, "errors": list(errors), "form": "short",
-        "corners": {c: {"value": value, "points": [{}]} for c in corners}}))
+def _write(tmp_path, name, corners, value=None, errors=(), form="short"):
+    """The row's result as ceripple sim writes it: every run of the form's plan at `corners` giving `value`
+    (in the row's unit), each with its run's stats, the time it was written, the reduction of its points."""
+    row = next(r for r in specfile.load()["parameters"] if r["name"] == name)
+    metric, scale = row.get("metric", name), row.get("scale", 1.0)
+    res = {"row": name, "view": "schematic", "form": form, "errors": list(errors), "corners": {}, "time": time.time()}
+    by = {}
+    for cs, c, t, seed, cond, _ in sim.row_plan(row, form, derive=False):
+        if cs in corners:
+            by.setdefault(cs, []).append({"cond": cond, "seed": seed, "metrics": {metric: value / scale},
+                                          "stats": {"cpu_s": 1.0, "seed": seed}})
+    for cs, pts in by.items():
+        res["corners"][cs] = {**sim.reduce_row(row, pts), "points": pts}
+    (tmp_path / f"{name}.json").write_text(json.dumps(res))
 
 
 @pytest.fixture
@@ -133,7 +144,10 @@ def test_unlisted_error_fails(tmp_path, one_row, capsys):
     _write(tmp_path, "cds_residual", row["corners"], 1.0, errors=[f"{cs} {{'VOS': -0.005}} seed=None: step budget exhausted"])
     assert run([]) == 1
     assert f"cds_residual {cs}: ERROR, not on spec/unmet.yaml" in capsys.readouterr().err
-    assert run([_entry([cs])]) == 0
+    # listed as giving no figure: as listed; listed with a figure: it stopped being measured, and fails
+    assert run([_entry([cs], measured="NOT MEASURED")]) == 0
+    assert run([_entry([cs])]) == 1
+    assert f"cds_residual {cs}: ERROR: listed at 3 mV, now no figure" in capsys.readouterr().err
 
 
 def test_listed_pass_fails_until_removed(tmp_path, one_row, capsys):
@@ -149,8 +163,9 @@ def test_listed_fail_is_unmet_in_ci_and_fails_the_full_form(tmp_path, one_row, c
     _write(tmp_path, "cds_residual", row["corners"], 3.0)
     assert run([_entry(row["corners"])]) == 0
     assert "UNMET" in capsys.readouterr().out
+    _write(tmp_path, "cds_residual", row["corners"], 3.0, form="full")
     assert run([_entry(row["corners"])], form="full") == 1             # signoff: the list must be empty
-    _write(tmp_path, "cds_residual", row["corners"], 1.0)
+    _write(tmp_path, "cds_residual", row["corners"], 1.0, form="full")
     assert run([], form="full") == 0
 
 
@@ -159,7 +174,7 @@ def test_listed_for_cost_only_passing_in_full_form_stays_unmet(tmp_path, one_row
     e = _entry(row["corners"][1:], ci=False, cost="30 CPU-min a run")
     _write(tmp_path, "cds_residual", row["corners"][:1], 1.0)
     assert run([e]) == 0                                  # CI: the listed corners are not run there
-    _write(tmp_path, "cds_residual", row["corners"], 1.0)
+    _write(tmp_path, "cds_residual", row["corners"], 1.0, form="full")
     assert run([e], form="full") == 1                     # signoff: fails while the list holds a row
     err = capsys.readouterr().err
     assert "remove it" not in err and "short of 3 recorded attempts" in err

@@ -11,6 +11,7 @@ from __future__ import annotations
 import itertools
 import json
 import statistics
+import time
 from argparse import Namespace
 
 import numpy as np
@@ -72,11 +73,12 @@ def comfortable(row):
 
 
 def _fit_points(target, n):
-    """x, y whose straight-line fit deviates by `target` %FS at its worst (one point bent)."""
-    x = np.linspace(1.0, 40.0, n)
+    """x, y whose straight-line fit deviates by `target` %FS at its worst (one point bent), on a transfer
+    of the design's size (0.1-9.4 uW delivered, 2e4 V/W: well above the row's min_slope)."""
+    x = np.linspace(0.1e-6, 9.4e-6, n)
 
     def dev(d):
-        y = 0.01 * x
+        y = 2e4 * x
         y[n // 2] += d
         a, b = np.polyfit(x, y, 1)
         return float(np.max(np.abs(y - (a * x + b))) / np.ptp(y) * 100), y
@@ -87,12 +89,18 @@ def _fit_points(target, n):
     return x, dev((lo + hi) / 2)[1]
 
 
+def _stats(seed):
+    """What ceripple sim records of each run (its ngspice run's CPU seconds and seed): the full form's
+    checker asks every point for it."""
+    return {"stats": {"cpu_s": 1.0, "accepted": 100, "seed": seed}}
+
+
 def results(row, value_at):
     """The row's results JSON as ceripple sim writes it; value_at(corner, cond, seed) -> value in the
     row's unit (None: that run errored). A fit row takes a per-corner value (its items are corners); a
     sigma row a per-corner sigma made from its seeds."""
     metric, scale = row.get("metric", row["name"]), row.get("scale", 1.0)
-    res = {"row": row["name"], "view": "schematic", "form": "full", "corners": {}, "errors": []}
+    res = {"row": row["name"], "view": "schematic", "form": "full", "corners": {}, "errors": [], "time": time.time()}
     by = {}
     for cs, cond, seed in items(row):
         by.setdefault(cs, []).append((cond, seed))
@@ -104,7 +112,7 @@ def results(row, value_at):
                 res["errors"].append(f"{cs} {{}} seed=None: synthetic error")
                 continue
             x, y = _fit_points(v, len(its))
-            pts = [{"cond": c, "seed": s, "metrics": {row["fit"]["x"]: float(xi), row["fit"]["y"]: float(yi)}}
+            pts = [{"cond": c, "seed": s, "metrics": {row["fit"]["x"]: float(xi), row["fit"]["y"]: float(yi)}, **_stats(s)}
                    for (c, s), xi, yi in zip(its, x, y)]
         elif row.get("reduce") == "sigma":
             v = value_at(cs, None, None)
@@ -113,14 +121,14 @@ def results(row, value_at):
                 continue
             base = [(-1) ** i for i in range(len(its))]
             k = v / statistics.stdev(base)
-            pts = [{"cond": c, "seed": s, "metrics": {metric: b * k / scale}} for (c, s), b in zip(its, base)]
+            pts = [{"cond": c, "seed": s, "metrics": {metric: b * k / scale}, **_stats(s)} for (c, s), b in zip(its, base)]
         else:
             for c, s in its:
                 v = value_at(cs, c, s)
                 if v is None:
                     res["errors"].append(f"{cs} {c} seed={s}: synthetic error")
                     continue
-                pts.append({"cond": c, "seed": s, "metrics": {metric: v / scale}})
+                pts.append({"cond": c, "seed": s, "metrics": {metric: v / scale}, **_stats(s)})
         if pts and not any(e.startswith(cs + " ") for e in res["errors"]):
             res["corners"][cs] = {**sim.reduce_row(row, pts), "points": pts}
     return res
@@ -222,7 +230,8 @@ def test_each_other_term_of_the_verdict_fails(run, row):
 def test_area_just_past_and_just_inside(run, row):
     for v, want in ((row["spec"]["maximum"] * 1.001, ("FAIL", 1)), (row["spec"]["maximum"], ("FAIL", 1)),
                     (row["spec"]["maximum"] * 0.999, ("PASS", 0))):
-        res = {"row": row["name"], "corners": {"tt/27": {"value": v, "points": []}}, "errors": []}
+        res = {"row": row["name"], "view": "schematic", "form": "full", "time": time.time(), "errors": [],
+               "corners": {"tt/27": {"value": v, "points": [{"cond": {}, "seed": None, "metrics": {row["name"]: v}}]}}}
         rc, vd = run(row, res)
         assert (vd["tt/27"], rc) == want, (v, vd)
 
@@ -239,7 +248,7 @@ def test_one_cell_one_count_past(run, tmp_path, monkeypatch, row, bad):
     def reports(errors_of_bad):
         for c in SPEC["cells"]:
             (folder / f"{c}.{kind}.json").write_text(json.dumps({"cell": c, "errors": errors_of_bad if c == bad else 0}))
-        return pybench.signoff_row(row, "schematic")
+        return {**pybench.signoff_row(row, "schematic"), "form": "full"}     # as ceripple sim records it
     rc, vd = run(row, reports(row["spec"]["maximum"] + 1))
     assert rc == 1 and vd["tt/27"] == "FAIL", vd
     rc, vd = run(row, reports(row["spec"]["maximum"]))

@@ -12,7 +12,9 @@ A bench `benches/tb_<cell>_<what>.spice` holds the test circuit and one `.contro
 5. the solar model `tests/cases/solar.spice` (`Xs VIN 0 solar iph={ISRC} tramp={TRAMP}`), first so that its
    definition is the one in force,
 6. each run condition as `.param NAME=value` and `.csparam NAME=value`; the bench reads them as
-   `{NAME}` in elements and as the vector `NAME` in `.control` (`$&NAME` in echo),
+   `{NAME}` in elements and as the vector `NAME` in `.control` (`$&NAME` in echo), and echoes each as
+   `COND NAME value` (the gates below); a `*@ default:` of the bench for a condition the run leaves out,
+   the same way,
 
 then the rest of the bench, with `rusage` (accepted/rejected points, iterations) before each `quit` and at
 the end of its `.control` block. The bench gives no `.lib`, no `.include` of a cell, no `.temp`.
@@ -43,7 +45,37 @@ No verdict depends on how loaded the machine is:
   CPU table (`ceripple times`), a benchmark to watch, not a timed test.
 
 A run fails (one line, recorded in its row) on: no METRIC, INVALID, ngspice error/non-convergence, an
-exhausted step budget, the CPU backstop.
+exhausted step budget, the CPU backstop, and on each of the runner's gates below.
+
+### The runner's gates: no figure it has not checked
+`ceripple/spice.py` (module docstring) holds the rules; `tests/test_trust_runner.py` tests each just past
+and just inside its limit.
+- **Finite figures.** A `METRIC` that is not a finite number (`nan`, `inf`, ngspice's `-INF` for ln(0))
+  or has no value (`$&x` of a vector a failed `meas` never made prints nothing) is an error naming it.
+- **Undefined names.** ngspice goes on after a control expression that reads an undefined vector or
+  parameter (`let vc = vcm` without VCM: `Error: RHS "vcm" invalid`) with an empty or unchanged value;
+  those messages (UNDEFINED_PATTERNS, as ngspice 45 prints them) fail the run. A bench reads a missing
+  measurement as such from the waveform first (tb_coldstart_startup: `vecmax` before `meas ... when`).
+- **Conditions echoed.** Each bench echoes every condition it takes, one line each, with the value it
+  actually read, before its first analysis: `echo "COND VCM $&vc"`. The echo lines are the declaration:
+  the runner refuses, before the run, a job that gives a condition the bench does not echo (misspelt or
+  unused) or leaves out one it echoes, and after the run a value that differs from the job's (relative
+  1e-9 on the job's value as `$&` prints it, 6 significant digits). A job's conditions are the row's plus
+  its derived and tuned values (`ceripple/sim.py` row_plan). A condition a run may leave out is declared:
+  `*@ default: NAME=value` (the runner writes the default; the echo shows it) or `*@ optional: NAME`
+  (echoed empty when absent); a `*@ stimulus:` generator's parameters (ceripple/seqref.py DRIVE_PARAMS)
+  are optional so, the generator owning their defaults. A bench defines no `.param` of a condition.
+- **Validity gates.** `*@ valid: <metric> <op> <value>` (op `<`, `<=`, `>`, `>=`, `==`) is a condition
+  on the run's own figures without which they are no measurement; a gate that does not hold, or whose
+  metric is missing or not finite, fails the run naming bench, metric, value and limit. Today:
+  `scbc_settle < 0.01` (tb_scbc_efficiency: the two averaging windows agree), `comparator_errors == 0`
+  (tb_comparator_power: every decision reads back right), `coldstart_csdone > 1.08` (tb_coldstart_handover:
+  the handover happened, CSDONE high over the idle window).
+- **Simulator defaults.** A leakage bench sets gmin itself (ngspice's 1e-12 S across every device was
+  most of the pA figures), the reason beside it. `tests/test_trust_runner.py` fails when a recorded figure
+  (`build/results/short/schematic/`) is its bench's resolution step or a default: gmin x the voltage, the
+  offset search's last step or window edge, the simulated window's end, a division's floor, a running
+  maximum's starting value.
 
 Try one run: `python -m ceripple run benches/tb_x.spice --corner ss --temp -20 --param ISRC=1e-6 [--seed 1]`
 (prints METRIC lines and the run folder under `build/runs/`, with `deck.spice` and `ngspice.log`).
@@ -65,17 +97,39 @@ fails CI until its entry goes.
   `short_seeds` Monte Carlo seeds, `full` (make signoff) with all of them. Results go to
   `build/results/<form>/<view>/`; a whole-table run first clears its folder, so no old figure stands in.
 - A run that gives no figure (ngspice error, INVALID, no METRIC, step budget, CPU backstop) is recorded in its row as an
-  error; `ceripple sim` exits 0 once every row's result is written, 2 on bad input, 4 if no bench ran.
-  The verdict is the checker's alone (`ceripple check --form short|full`):
+  error; so is every errored point of a tuned row's grid (the best of the rest is no figure of the row).
+  `ceripple sim` exits 0 once every row's result is written, 2 on bad input (a `--corners` item that
+  selects no corner of the selected rows is bad input, named with the corners expected), 4 if no bench ran.
+  The verdict is the checker's alone (`ceripple check --form short|full`), on every view the spec names
+  (schematic, and pex where the extracted view has results; `--view` reads one):
+  - the checker trusts nothing it has not checked: it re-reduces each row x corner from the result's
+    points (the recorded value must be what they give), requires every run of the form's plan (each
+    condition and Monte Carlo seed) to have a figure or an error, and reads a figure that is not a finite
+    number as an error (a NaN or an infinity never passes); a full-form result must carry this run's
+    provenance (each point its ngspice run's stats and seed, and a time no older than the netlists, the
+    bench and, on the extracted view, the extraction it read); a row on the extracted view needs a
+    current extraction of each of its cells; the DRC/LVS rows read every cell's report themselves
+    (`provenance.read_report`): a cell whose view the inventory names and the list does not hold must
+    have a report made from today's layout/ and netlist/;
+  - a row with `abs: true` (leakage and other currents, offsets) reads the magnitude (|I| in the table);
+    a two-sided limit is checked on both sides; a `fit:` row also needs the transfer's slope of the sign
+    of `min_slope` and at least its size (a flat or inverted transfer is no transfer);
   - PASS: inside the limit; FAIL: outside it, errored or not measured, and not on `spec/unmet.yaml`;
-  - UNMET: on the list (it does not fail CI); a listed row x corner that PASSes fails CI until removed;
+  - UNMET: on the list (it does not fail CI). An entry covers only the corners and conditions it lists:
+    the rest of the corner is judged on its own. A listed row x corner that PASSes fails CI until
+    removed; one whose figure is worse than the listed `measured` (further past the limit by more than
+    1 % of it), or that gives no figure where one is listed, or whose result is not to be trusted fails
+    CI; a better figure stays UNMET and the check prints the number to write;
   - the full form fails, and `make release` refuses to tag, while the list holds an entry short of three
     recorded attempts (`attempts:` commit, change, figure) and an analysis (`analysis:` the section of
     docs/hand_analysis.md that shows the figure out of reach); such an entry stays printed as unmet with
-    its best figure.
+    its best figure. `make release` reads every view, as the full check does.
 - An entry with `ci: false` is not run by make test (its CPU cost is its reason); make signoff runs it.
+  With `conditions:` it skips only those; the row's other conditions at that corner still run.
 - Planted faults (`ceripple/faults.py` EXPECTED, `tests/test_planted.py`) run in both forms, each against
-  the real design's figure from the same form's run.
+  the real design's figure from the same form's run. What the fault check runs itself goes to
+  `build/fault_results/<form>/`, never over a row's result of the batch; `falls` needs the faulted
+  figure of the real one's sign.
 
 ## Top-level pins (spec/ceripple.yaml `pins:`; every cell and bench uses these names)
 | pin | dir | domain | meaning |

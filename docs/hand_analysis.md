@@ -172,35 +172,35 @@ Corners that make every simulated row cover typical and both extremes (beyond th
 
 The layout rows (area, drc, lvs) have no process corner; they stay at tt/27.
 
-CI cost in CPU-minutes, one ngspice thread a run (`.spiceinit num_threads=1`; with ngspice's default two
-threads, two runs on 2 cores spin-wait on each other: a 19 s unit deck ran > 6 min):
-unit and sign-off tests ~5; scbc rows 4.3; comparator rows 20.6 (99 runs, 30 Monte Carlo seeds at
-each of three corners at ~10 s a seed; on the recorded results 10 or 15 seeds read σ above the 1.5 mV
-limit at every corner, an artefact of a small sample, so the CI form keeps 30);
-cold-start handover 0.5; cold-start start-up from the source held at 0.30 V over the CI form's 4 ms window:
-tt 0.6, ss −20 0.3 and ff 85 ~3.5 CPU-min (the whole 20 ms: tt 2.4, ss 1.1, ff 16.7 CPU-min; the store reaches
-0.355, 0.016 and 0.245 V, never 1.0 V: on the list at every corner; a shorter window can only read "not
-reached", so it is not an easier condition); the CDS bench ~10 CPU-min
-a run at each corner with gear and the sparse edge train (docs/cells/monitor.md, "The CI form"), the C_S/4
-fault 5 (one transient) and the tied-off swap 10; the cold-start fault 4 ms window ~4.5.
+CI cost, one ngspice thread a run (`.spiceinit num_threads=1`; with ngspice's default two threads, two runs
+on 2 cores spin-wait on each other: a 19 s unit deck ran > 6 min). A clean-clone `.ci/run` on 2 cores
+(empty HOME, taskset on two cores of an 8-core machine that other jobs kept busy) took 49 min wall: unit and
+sign-off tests 5 min, then 148 simulations in 4924 CPU-s (2641 s wall):
+| bench | runs | CPU-s | note |
+|---|---|---|---|
+| tb_comparator_offset | 99 | 1580 | 30 Monte Carlo seeds at each of three corners at ~14 s a seed; on the recorded results 10 or 15 seeds read σ above the 1.5 mV limit at every corner, an artefact of a small sample, so the CI form keeps 30 |
+| tb_monitor_transfer | 9 | 1263 | the analog core on the real converter, 1/10/40 µA at three corners (D 16/64/256 by TXMIN) |
+| tb_monitor_seq | 10 | 720 | the sequencer alone, D = 8, 1/10/40 µA at three corners, and the planted race |
+| tb_monitor_cds | 5 | 662 | 10 µA at three corners (D = 64), and the two planted faults |
+| the rest | 25 | 700 | scbc 330, cold start 258, comparator power 112 |
 
-In all, a clean-clone `.ci/run` on 2 cores (empty HOME, taskset on two cores of a shared 8-core machine)
-took 48 min wall: unit and sign-off tests 6:54, then 127 simulations in 4539 CPU-s (the CDS bench 2164, the
-comparator offset Monte Carlo 1539, cold start 281, the rest under 300 each). An earlier measurement gave
-64 CPU-min (33:52 wall) without the CDS runs at ss −20 and ff 85, and 85 CPU-min (44:27 wall) with them; on another core pair the monitor benches ran ~20 %
-slower (717 against 597 CPU-s at tt). Those two runs pass and stay on spec/unmet.yaml with their cost:
-with them CI would keep less than 20 % margin under its 60-min limit. Also off CI, with their cost: the
-chain power, decision and transfer benches (tens of CPU-minutes to hours a run) and the failing cold start
-at ff 85.
+The monitor's benches cost 2645 CPU-s for 24 runs that measure four rows and a sequencer at three corners
+on the real converter; the stand-in CDS bench they replace cost 2164 CPU-s for one row at one corner (its
+ss and ff runs and the whole transfer bench were off CI for their cost). The cold start runs from the
+source held at 0.30 V over the CI form's 4 ms window (the whole 20 ms: tt 2.4, ss 1.1, ff 16.7 CPU-min;
+the store reaches 0.355, 0.016 and 0.245 V, never 1.0 V: on the list at every corner; a shorter window can
+only read "not reached", so it is not an easier condition).
 
-The monitor's CDS bench runs in CI with 1 measurement after 4 reset cycles instead of 2 after 8: every
-figure of that bench is per measurement, and the short form reads what the full form reads (tt −0.0515
-against −0.0530 mV residual, gain 0.1902 against 0.1895; ss −0.733 against −0.807 mV).
+The monitor's core benches run in CI with one measurement, the replay divided by the smallest D whose
+transfer lasts 80 µs, and ngspice's default charge tolerance; make signoff runs two measurements on the
+design's D = 256 at CHGTOL 1e-16 (docs/cells/monitor.md, "TXMIN" and "Numerical accuracy"): at tt 10 µA
+the full form reads +0.064 mV and a gain of 0.1959 (1527 CPU-s) against +0.167 mV and 0.1970 in CI.
 
 The planted faults run in CI and in make signoff in the benches' own batch, each against the real design
 at tt 27 (ceripple/faults.py EXPECTED): C_S/4 must cut the gain at least 3x (C_S/C_INT: a quarter of the
-area is ~0.26x the value; measured 0.237x); the swap tied off must put the residual past the 2 mV limit
-(2·VOS = 10 mV expected, 8.94 mV measured); the natives replaced must cut the store at the end of the
+area is ~0.26x the value; measured on the core bench 0.0512 against 0.1970, 0.26x); the swap tied off must
+put the residual past the 2 mV limit (2·VOS = 10 mV expected, +9.62 mV measured); the sequencer's half-A
+window taken from w again must give sequence errors (6 measured, the limit is 0); the natives replaced must cut the store at the end of the
 row's own window at least threefold (from the source held at 0.30 V at tt 27 over 4 ms: 0.0745 V real,
 0.0012 V faulted).
 
