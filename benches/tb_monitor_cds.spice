@@ -66,14 +66,14 @@ echo "COND VOS $&VOS"
 * the residual by 0.14 mV and the gain by 0.12 % (tt 10 uA, D = 64: +0.17 against +0.03 mV, 0.1964
 * against 0.1966) at half the CPU. A step limit of T/10 instead of T/30 moved the residual by 1.2 mV.
 * The CI form runs the default, the full form 1e-16 (spec/ceripple.yaml).
-* step budget: reference 140 accepted points per converter cycle of one transient (CHGTOL 1e-16: 130 at
-* tt/27 10 uA D = 64, 21252 in 2 x 82 cycles; CHGTOL 1e-14: 56-57 over tt/27, ss/-20, ff/85; measured
-* 2026-12-17), 1.5x.
+* step budget: reference 260 accepted points per converter cycle of one transient (CHGTOL 1e-16: 235 at
+* tt/27 1 uA D = 16 over its first 33 cycles, 130 at tt/27 10 uA D = 64; CHGTOL 1e-14: 56-57 over tt/27,
+* ss/-20, ff/85 at 10 uA; measured 2026-12-17), 1.5x.
 let ncyc = TB_TEND/TB_T + 0.5
 * SEQ = 1 (the flat monitor, the golden cross-check) clocks the real sequencer's flops with breakpoint
-* trains after every CLK edge: reference 700 a cycle (641 over its first 76 cycles at tt/27 10 uA, D = 64,
-* CHGTOL 1e-16, measured 2026-12-17)
-let budget = ceil(1.5*(140 + 560*TB_SEQ)*ncyc)
+* trains after every CLK edge: reference 700 a cycle (641 over the first 76 cycles at tt/27 10 uA, D = 64;
+* 299-314 at 1 uA, D = 16, tt/27, ss/-20, ff/85; CHGTOL 1e-16, measured 2026-12-17)
+let budget = ceil(1.5*(260 + 440*TB_SEQ)*ncyc)
 let bud_k = floor(budget/1000)
 let bud_r = budget - 1000*bud_k
 let bud_1 = floor(bud_r/100)

@@ -38,12 +38,25 @@ OUTPUTS = ("rsti", "sa", "sb", "sp", "tr", "int1", "int2", "fb", "P")
 STATE = ("qt", "qa", "qab", "qb", "qa2", "ien", "sl", "slb_q", "w")
 CHECKED = STATE + OUTPUTS
 VDD = 1.2
-# replayed edges: each output changes this long after the input edge that causes it (tb_monitor_seq
-# prints the measured delays, monitor_seq_delay_max; the core does not depend on them: the sampling
-# instants are set by the converter's own PH1 / PH2 inside the core, and every other output has a
-# quarter period or more of margin to the next edge it must precede)
-REPLAY_DELAY = {"rsti": 0.1e-9, "sa": 1.5e-9, "sb": 1.5e-9, "sp": 1.5e-9, "tr": 1.5e-9, "int1": 1.5e-9,
-                "int2": 1.5e-9, "fb": 0.5e-9, "P": 1.5e-9}
+# Replayed timing, per corner (the core benches run at tt/27, ss/-20 and ff/85 only; another corner is a
+# one-line error). `ph`: where the converter's phases cross mid-rail after the CLK edge that starts them
+# (scbc's non-overlap generator: PH1 rises and PH2 falls after CLK rises, PH1 falls and PH2 rises after CLK
+# falls; measured on scbc alone at 10 uA, code 7, 2026-12-17: the load does not follow the code, every
+# segment's gate takes PH1/PH2). `d`: each sequencer output's delay after the phase edge that causes it
+# (tb_monitor_seq, D = 8, the middle of its measured range over 1/10/40 uA, 2026-12-17). Every replayed
+# edge thus falls where the flat monitor's does, within a fraction of a ns: the sampling window sb, for
+# one, must end after the PH2 fall it gates (real: 12 ns after at tt; at the CLK edge itself it raced it).
+REPLAY_TIMING = {
+    "tt/27": {"ph": {"ph1_rise": 11.65e-9, "ph1_fall": 2.04e-9, "ph2_rise": 12.36e-9, "ph2_fall": 1.61e-9},
+              "d": {"rsti": 0.1e-9, "sa": 2.0e-9, "sb": 2.4e-9, "sp": 1.73e-9, "tr": 2.25e-9, "int1": 2.6e-9,
+                    "int2": 2.6e-9, "fb": 0.57e-9, "P": 1.65e-9}},
+    "ss/-20": {"ph": {"ph1_rise": 18.63e-9, "ph1_fall": 3.31e-9, "ph2_rise": 21.79e-9, "ph2_fall": 2.55e-9},
+               "d": {"rsti": 0.2e-9, "sa": 3.5e-9, "sb": 4.2e-9, "sp": 3.0e-9, "tr": 3.8e-9, "int1": 4.6e-9,
+                     "int2": 4.6e-9, "fb": 0.87e-9, "P": 2.95e-9}},
+    "ff/85": {"ph": {"ph1_rise": 7.49e-9, "ph1_fall": 1.44e-9, "ph2_rise": 8.09e-9, "ph2_fall": 1.14e-9},
+              "d": {"rsti": 0.05e-9, "sa": 1.15e-9, "sb": 1.4e-9, "sp": 0.98e-9, "tr": 1.4e-9, "int1": 1.55e-9,
+                    "int2": 1.55e-9, "fb": 0.33e-9, "P": 0.96e-9}},
+}
 REPLAY_EDGE = 0.3e-9      # rise/fall time of a replayed edge (a 0.42 um logic gate's output)
 DUTY = 0.75               # CLK high = PH1 for 3/4 of the period (the converter's rule)
 # run parameters the generated drive reads (a spec row's conditions reach a stimulus bench through these)
@@ -167,16 +180,21 @@ def reference(events: list[Event], D: int, swap: int | None = None) -> Reference
 
 
 def clock_events(fsw: float, ncyc: int, t_rst: float, hold=(), sel=(), tno: float = 0.0,
-                 t0: float = 0.0) -> list[Event]:
+                 t0: float = 0.0, ph: dict | None = None) -> list[Event]:
     """Input edges of `ncyc` converter cycles: PH1 from t0 + n/fsw for DUTY of the period less the
-    non-overlap `tno`, PH2 from there to the period's end less `tno`; RST falls at t_rst; HOLD / SEL:
-    [(t, level)]."""
+    non-overlap `tno`, PH2 from there to the period's end less `tno`; or, with `ph` (REPLAY_TIMING's), each
+    phase edge that long after the CLK edge that starts it (CLK rises at n/fsw, falls DUTY later). RST
+    falls at t_rst; HOLD / SEL: [(t, level)]."""
     T = 1.0 / fsw
     ev = [Event(0.0, "RST", 1), Event(t_rst, "RST", 0)]
     for n in range(ncyc):
         t = t0 + n * T
-        ev += [Event(t, "PH1", 1), Event(t + DUTY * T - tno, "PH1", 0),
-               Event(t + DUTY * T, "PH2", 1), Event(t + T - tno, "PH2", 0)]
+        if ph:
+            ev += [Event(t + ph["ph1_rise"], "PH1", 1), Event(t + DUTY * T + ph["ph1_fall"], "PH1", 0),
+                   Event(t + DUTY * T + ph["ph2_rise"], "PH2", 1), Event(t + T + ph["ph2_fall"], "PH2", 0)]
+        else:
+            ev += [Event(t, "PH1", 1), Event(t + DUTY * T - tno, "PH1", 0),
+                   Event(t + DUTY * T, "PH2", 1), Event(t + T - tno, "PH2", 0)]
     ev += [Event(t, "HOLD", v) for t, v in hold] + [Event(t, "SEL", v) for t, v in sel]
     return sorted(ev, key=lambda e: e.t)
 
@@ -338,12 +356,13 @@ def replay_division(fsw: float, dnet: int, txmin=None) -> int:
     return min(D, dnet)
 
 
-def drive_subckt(params: dict, netlist_dir: Path | None = None) -> str:
+def drive_subckt(params: dict, netlist_dir: Path | None = None, corner: str = "tt/27") -> str:
     """The subcircuit `monitor_seq_drive VDD VSS PH1 PH2 RST SEL HOLD <outputs>` for one core-bench run.
-    SEQ = 0: the reference sequence as PWL sources (bench-only; edges REPLAY_DELAY after the nominal input
-    edge); SEQ = 1: the real `monitor_seq`. Timing parameters (all of the run): FSW, NRESET (cycles under
+    SEQ = 0: the reference sequence as PWL sources (bench-only; every edge where REPLAY_TIMING puts it for
+    the run's corner); SEQ = 1: the real `monitor_seq`. Timing parameters (all of the run): FSW, NRESET (cycles under
     reset), W0 (cycles from the reset release to the first qt edge, <= D/2: the counter starts preset, as
-    nothing in the core moves before the first measurement), NMEAS, SEL, TXMIN (replay_division). Also writes .csparam lines with the instants a bench reads."""
+    nothing in the core moves before the first measurement), NMEAS, SEL, TXMIN (replay_division). Also
+    writes .csparam lines with the instants a bench reads (CLK-based: cycle k starts at k/FSW)."""
     req = ("FSW", "NRESET", "NMEAS")
     miss = [k for k in req if k not in params]
     if miss:
@@ -368,11 +387,15 @@ def drive_subckt(params: dict, netlist_dir: Path | None = None) -> str:
     t_end_meas = t_meas0 + nm * D * T       # end of the NMEAS-th measurement (next qt edge)
     hold_t = t_end_meas - 0.25 * D * T      # HOLD rises inside the last measurement's half B
     ncyc = k0 + nm * D + 4
-    ev = clock_events(fsw, ncyc, t_rst, hold=[(hold_t, 1)], sel=[(0.0, sel)])
+    if corner not in REPLAY_TIMING:
+        raise SeqError(f"monitor_seq_drive: no replayed timing for corner {corner} "
+                       f"(measured for {', '.join(REPLAY_TIMING)})")
+    timing = REPLAY_TIMING[corner]
+    ev = clock_events(fsw, ncyc, t_rst, hold=[(hold_t, 1)], sel=[(0.0, sel)], ph=timing["ph"])
     # the counter's preset (replay only): D/2 - W0 PH1 rises that happened "before" the release
     pre = [Event(t_rst + 1e-15 * (i + 1), "PH1", v) for i in range(D // 2 - w0) for v in (1, 0)]
     ref = reference(sorted(ev + pre, key=lambda e: e.t), D, swap_of(netlist_dir))
-    if abs(ref.qt_edges[0] - t_meas0) > 1e-3 * T:
+    if abs(ref.qt_edges[0] - (t_meas0 + timing["ph"]["ph1_rise"])) > 1e-12:
         raise SeqError(f"monitor_seq_drive: first qt edge at {ref.qt_edges[0]:.6g} s, expected {t_meas0:.6g} s")
     lines = [f"* generated by ceripple/seqref.py for this run: FSW={fsw:g} D={D} NRESET={nr} W0={w0} "
              f"NMEAS={nm} SEQ={seq} swap={swap_of(netlist_dir)}",
@@ -390,7 +413,7 @@ def drive_subckt(params: dict, netlist_dir: Path | None = None) -> str:
     else:
         lines.append("* bench sources (no circuit element): the reference sequence, RST/SEL/HOLD pins unused")
         for k in OUTPUTS:
-            pts = [(0.0, ref.initial[k])] + [(te + REPLAY_DELAY[k], v) for te, v in ref.edges.get(k, [])
+            pts = [(0.0, ref.initial[k])] + [(te + timing["d"][k], v) for te, v in ref.edges.get(k, [])
                                              if te > 0]
             lines.append(f"V{k} {k} VSS PWL({_pwl(pts)})")
         lines.append("R_rst RST VSS 1e12\nR_sel SEL VSS 1e12\nR_hold HOLD VSS 1e12")
@@ -400,9 +423,9 @@ def drive_subckt(params: dict, netlist_dir: Path | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def stimulus(name: str, params: dict, netlist_dir: Path | None = None) -> str:
+def stimulus(name: str, params: dict, netlist_dir: Path | None = None, corner: str = "tt/27") -> str:
     if name == "monitor_seq_drive":
-        return drive_subckt(params, netlist_dir)
+        return drive_subckt(params, netlist_dir, corner)
     raise SeqError(f"unknown stimulus '{name}' (one of monitor_seq_drive)")
 
 

@@ -554,7 +554,7 @@ def run(job: Job) -> Result:
     stim, post = STIM_RE.search(btext), POST_RE.search(btext)
     if stim:
         try:
-            (rundir / STIMULUS).write_text(seqref.stimulus(stim.group(1), job.params, nd or job.netlist_dir))
+            (rundir / STIMULUS).write_text(seqref.stimulus(stim.group(1), job.params, nd or job.netlist_dir, f"{job.corner}/{job.temp:g}"))
         except seqref.SeqError as e:
             raise SpiceError(f"{rundir.name}: stimulus {stim.group(1)}: {e}")
     # one thread per ngspice: run_many already fills every core with jobs. ngspice 45 reads its own

@@ -177,7 +177,7 @@ def test_replay_division_is_the_design_s_unless_a_short_form_asks():
 
 
 def test_the_replay_is_the_reference(tmp_path):
-    """Every PWL source of the generated drive steps where the reference does, REPLAY_DELAY later."""
+    """Every PWL source of the generated drive steps where the reference does, at the corner's timing."""
     txt = seqref.drive_subckt({"FSW": F, "NRESET": 10, "NMEAS": 2, "W0": 4, "SEQ": 0})
     D = 2 ** seqref.div_log2()
     m = {k: float(v) for k, v in re.findall(r"\.csparam (TB_\w+)=(\S+)", txt)}
@@ -232,3 +232,23 @@ def test_every_condition_reaches_its_bench():
             # a condition may reach the bench only through a derived value (ISRC -> FSW)
             via = [d for d, expr in derived.items() if re.search(rf"\b{n}\b", str(expr)) and used(d)]
             assert used(n) or via, f"{row['name']}: condition {n} unused by {row['bench']}"
+
+
+@pytest.mark.parametrize("corner", sorted(seqref.REPLAY_TIMING))
+def test_replayed_edges_fall_where_the_flat_monitors_do(corner):
+    """At each corner the half-B window sb ends at the PH1 rise of k+2 plus the sequencer's delay, after the
+    PH2 fall that ends the sample (a window ending at the CLK edge itself raced that fall)."""
+    tm = seqref.REPLAY_TIMING[corner]
+    txt = seqref.drive_subckt({"FSW": F, "NRESET": 10, "NMEAS": 1, "W0": 4}, corner=corner)
+    vals = [float(x) for x in re.search(r"^Vsb sb VSS PWL\(([^)]*)\)", txt, re.M).group(1).split()]
+    pts = list(zip(vals[::2], vals[1::2]))
+    falls = [pts[i][0] for i in range(len(pts) - 1) if pts[i][1] > 0.6 > pts[i + 1][1]]
+    assert falls
+    k = round(falls[0] / T)          # the CLK rise of cycle k+2
+    assert abs(falls[0] - (k * T + tm["ph"]["ph1_rise"] + tm["d"]["sb"])) < 1e-12
+    assert falls[0] > k * T + tm["ph"]["ph2_fall"] + 1e-9
+
+
+def test_a_corner_without_replayed_timing_is_an_error():
+    with pytest.raises(seqref.SeqError, match="no replayed timing"):
+        seqref.drive_subckt({"FSW": F, "NRESET": 10, "NMEAS": 1, "W0": 4}, corner="sf/27")

@@ -77,6 +77,13 @@ and just inside its limit.
   offset search's last step or window edge, the simulated window's end, a division's floor, a running
   maximum's starting value.
 
+- **Generated stimulus and Python checks.** `*@ stimulus: NAME` makes the runner write bench sources for
+  the run into its folder as `stimulus.spice` (ceripple/seqref.py `stimulus`: today `monitor_seq_drive`,
+  the monitor's sequence replayed for the run's corner, conditions and derived netlist) and include it;
+  `*@ post: NAME` runs a Python check on the run's own data after ngspice (seqref.POST: today
+  `monitor_seq`, the sequencer against its reference), whose figures join the bench's METRIC lines and
+  whose refusal fails the run like an `INVALID` line.
+
 Try one run: `python -m ceripple run benches/tb_x.spice --corner ss --temp -20 --param ISRC=1e-6 [--seed 1]`
 (prints METRIC lines and the run folder under `build/runs/`, with `deck.spice` and `ngspice.log`).
 

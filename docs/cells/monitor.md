@@ -57,8 +57,14 @@ take 8.4–9.7 fJ a cycle from the converter's drivers.
 **The replayed sequence.** `ceripple/seqref.py` `drive_subckt` writes, for each core-bench run, the
 subcircuit `monitor_seq_drive` into the run's folder (runner hook `*@ stimulus: monitor_seq_drive`,
 included in the deck): SEQ = 0 holds one PWL source per sequencer output, the reference sequence on the
-bench's own clock (CLK edges; each output 0.1–1.5 ns after its cause, 0.3 ns edges); SEQ = 1 holds the
-real `monitor_seq` instead (with breakpoint trains after every CLK edge). The core benches instantiate it
+bench's own clock; SEQ = 1 holds the real `monitor_seq` instead (with breakpoint trains after every CLK
+edge). Each replayed edge falls where the flat monitor's does (`REPLAY_TIMING`, per corner): the
+converter's phase edges lag CLK by its non-overlap generator (measured on scbc alone: PH1 rises 11.6 / 18.6
+/ 7.5 ns and PH2 rises 12.4 / 21.8 / 8.1 ns after the CLK edge, PH1 and PH2 fall 1.1-3.3 ns after it, at
+tt 27 / ss −20 / ff 85), and each output lags its phase edge by the sequencer's delay (tb_monitor_seq:
+0.6-2.7 ns at tt, 0.9-4.7 at ss, 0.3-1.6 at ff). With the outputs at the CLK edges themselves, the half-B
+window sb fell with the PH2 fall it gates (a race the replay made up: the real sb falls 12 ns later at
+tt). A corner without measured timing is a one-line error. The core benches instantiate the drive
 beside `monitor_core` and the real converter, so the two forms differ in the sequencer only. The replay
 knows the planted swap fault: it reads the polarity buffer's line (XPB) of the run's netlist, and a tied
 input holds P. Run parameters: FSW, NRESET (converter cycles under reset; the converter settles from the
@@ -112,9 +118,24 @@ FLY1B, `monitor_seq_drive`. The converter runs every cycle; no flop is in the de
   across C_S against FLY1's at that instant, as % of FLY1's ripple between the two instants, the worse half.
 
 **Golden cross-check** (tests/test_golden.py, make signoff): the cds bench with SEQ = 1 (the flat monitor:
-real sequencer clocked by the real converter) against SEQ = 0, both on the D = 64 divider (derivation
-`ota_offset_d64`, where the transfer settles), CHGTOL 1e-16, at every corner: residual within 0.1 mV,
-gain within 1 %.
+real sequencer clocked by the real converter) against SEQ = 0, at 1 µA on the D = 16 divider (derivation
+`ota_offset_d16`: the transfer, 6 cycles or 160 µs, settles in the fewest cycles; at 10 µA on D = 64 the
+flat run exceeded 55 CPU-min), CHGTOL 1e-16, every corner: residual within 0.1 mV, gain within 1 %.
+Measured (flat against replay; flat runs 1069-1192 CPU-s, replays 137-172 CPU-s):
+
+| corner | cds_residual flat / replay | monitor_gain flat / replay |
+|---|---|---|
+| tt 27 | −0.002 / +0.062 mV (Δ 0.064) | 0.19908 / 0.19942 (0.17 %) |
+| ss −20 | −0.617 / +0.345 mV (**Δ 0.96, past 0.1**) | 0.18613 / 0.18615 (0.01 %) |
+| ff 85 | +0.052 / +0.084 mV (Δ 0.032) | 0.19213 / 0.19238 (0.13 %) |
+
+The gain agrees everywhere; the residual at tt and ff. At ss −20 the residual is not a stable figure of the
+design: moving single replayed edges moves it by up to 1.2 mV (tr 10 ns later −0.33 mV; tr at the PH2 rise
+of k+2, after C_INT has reconnected, +0.48 mV; int or fb 10 ns later +0.42 mV; the outputs at the CLK
+edges −0.79 mV), where tt moves by < 0.07 mV. What at ss −20 makes the CDS depend on ns-level edge
+placement is open (the slow OTA at −20 °C is the first suspect): the golden test fails there in make
+signoff until it is found, and the CI form's ss residual (−0.99 mV at 10 µA, limit 2 mV) carries that
+uncertainty.
 
 ## Failure modes the switching avoids (debug copy D = 8, ideal FLY1 source, 20 kHz, tt 27 °C)
 1. **SPICE node names are case-blind** (`monitor_cint_sw`). A port `PB` and an internal node `pb`
@@ -401,6 +422,9 @@ train), the transfer 13–21 min at tt and unfinished at ss/ff in 30 min.
 - **OTA DC gain is only ~47** (tt, output 0.43–0.55 V): e = ninv − VR differs between the halves by
   Δout/A; it shows as a few % of gain deficit and does not affect cds_residual. Fix: cascode or
   gain-boosted output.
+- **The CDS residual at ss −20 depends on ns-level edge placement** (the golden cross-check above): up to
+  1.2 mV against < 0.07 mV at tt. Find the mechanism (the slow OTA at −20 °C, an edge racing the
+  transfer), then make the sequence robust to it by construction.
 - **The extracted view**: the flat extraction does not hold the core apart, so the core benches run on the
   schematic only (spec/unmet.yaml, monitor/pex).
 
