@@ -61,14 +61,14 @@ unmet:
 
   - row: monitor_linearity
     corners: [tt/27, ss/-20, ff/85]
-    measured: 7.45
-    reason: "the analog core on the real converter (CI form, 1/10/40 uA): 7.45 %FS at tt, 3.04 at ss -20, 3.41 at ff 85; the C_S sampling switch does not track FLY1 in half B (monitor_sampling_error), so the integrated ripple is off by -88..+34 % and the step per measurement does not follow the delivered power"
+    measured: 7.64
+    reason: "the analog core on the real converter (CI form, 1/10/40 uA): 7.64 %FS at tt, 4.24 at ss -20, 3.41 at ff 85; the C_S sampling switch does not track FLY1 in half B (monitor_sampling_error), so the integrated ripple is off by -88..+35 % and the step per measurement does not follow the delivered power"
     closes_by: "issue 20: a sampling switch that passes the whole ripple (bootstrapped or boosted gate), then the linearity again"
 
   - row: monitor_sampling_error
     corners: [tt/27, ss/-20, ff/85]
-    measured: 87.6
-    reason: "half B (C_S across FLY1 during PH2, FLY1T at 0.55-0.70 V) through the regular-Vt transmission gate: C_S stops following FLY1 near mid-rail; CI form, worse half: tt +16.6/+34.5/-23.9 %, ss -25.5/-40.7/-87.6 %, ff +1.2/+33.7/+20.4 % of the ripple at 1/10/40 uA; half A within 0.2 %"
+    measured: 88.3
+    reason: "half B (C_S across FLY1 during PH2, FLY1T at 0.55-0.70 V) through the regular-Vt transmission gate: C_S stops following FLY1 near mid-rail; CI form, worse half: tt +16.7/+34.6/-24.2 %, ss -29.6/-36.5/-88.3 %, ff +1.6/+33.8/+20.4 % of the ripple at 1/10/40 uA; half A within 8 %"
     closes_by: "issue 20: a sampling switch that passes the whole ripple at 1-40 uA, tt/ss/ff"
 
   - row: comparator_undecided

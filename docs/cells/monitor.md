@@ -392,19 +392,22 @@ relative terms: that is the decision bench's job (docs/cells/ceripple.md).
 | row | tt 27 | ss −20 | ff 85 |
 |---|---|---|---|
 | monitor_seq_errors (1/10/40 µA, D = 8) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| cds_residual (10 µA, VOS +5 mV) | +0.074 mV | −1.350 mV | −0.014 mV |
-| monitor_gain (10 µA) | 0.1973 | 0.1845 | 0.2006 |
-| monitor_sampling_error, worse half, 1 / 10 / 40 µA | +16.6 / +34.5 / −23.9 % | −25.5 / −40.7 / −87.6 % | +1.2 / +33.7 / +20.4 % |
-| monitor_linearity (1/10/40 µA) | 7.45 %FS | 3.04 %FS | 3.41 %FS |
+| cds_residual (10 µA, VOS +5 mV) | +0.067 mV | −0.899 mV | −0.024 mV |
+| monitor_gain (10 µA) | 0.1971 | 0.1748 | 0.2006 |
+| monitor_sampling_error, worse half, 1 / 10 / 40 µA | +16.7 / +34.6 / −24.2 % | −29.6 / −36.5 / −88.3 % | +1.6 / +33.8 / +20.4 % |
+| monitor_linearity (1/10/40 µA) | 7.64 %FS | 4.24 %FS | 3.41 %FS |
 
-(The 10 µA runs of this table replayed D = 128, before a rounding fix in the division choice; the
-sampling error does not depend on D: 34.44 % at D = 64, 34.48 % at 128.) Half A (C_S across FLY1 during
-PH1, FLY1T ≈ V_IN ≈ 0.3 V) tracks within 0.2 %; half B (FLY1T at 0.55–0.70 V) does not: the regular-Vt
-transmission gate of `monitor_tgr` has a dead zone near mid-rail on a 1.2 V supply, C_S stops following
-FLY1 as it falls through PH2, and the sampled ripple is off by −88 to +34 %. That error, not the
-integrator, fails the linearity. Planted faults on the core bench (tt, CI form): C_S/4 reads a gain of
-0.0512 against 0.1973 (0.26x, must fall 3x); the swap tied off reads +9.62 mV (2·VOS = 10 mV expected,
-limit 2 mV).
+(The replay at each corner's timing, REPLAY_TIMING; with every output at the CLK edges the same runs read
+cds_residual +0.167 / −0.985 / −0.035 mV and linearity 7.45 / 3.04 / 3.41 %FS.) Half A (C_S across FLY1
+during PH1, FLY1T ≈ V_IN ≈ 0.3 V) tracks within 0.4 % at 1 and 10 µA and 1.8–3.6 % at 40 µA (−7.8 % in the
+full form at ss −20); half B (FLY1T at 0.55–0.70 V) does not: the regular-Vt transmission gate of
+`monitor_tgr` has a dead zone near mid-rail on a 1.2 V supply, C_S stops following FLY1 as it falls through
+PH2, and the sampled ripple is off by −88 to +35 %. That error, not the integrator, fails the linearity.
+Planted faults on the core bench (tt, CI form): C_S/4 reads a gain of 0.0512 against 0.1970 (0.26x, must
+fall 3x); the swap tied off reads +9.62 mV (2·VOS = 10 mV expected, limit 2 mV).
+
+Full form, the design's D = 256 at CHGTOL 1e-16: tt 10 µA two measurements, cds_residual +0.064 mV and
+gain 0.1959 (1527 CPU-s); ss −20 40 µA transfer, sampling error −88.6 % and gain 0.167 (497 CPU-s).
 
 CPU per run (one thread, 6 runs sharing 8 cores): sequencer 44–60 s; cds 10 µA D = 64 ~100 s (two
 transients of 81 cycles; 161–214 s at D = 128); transfer 31–33 s at 1 µA (D = 16), 109–142 s at 10 µA
