@@ -122,10 +122,6 @@ def _expected(row, form) -> dict[str, set]:
     return out
 
 
-def _finite(v) -> bool:
-    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
-
-
 def measure(row, cs, pts, errs, expected, form, recorded=None) -> dict:
     """The checker's own measurement of one row x corner (or the part of it an unmet entry covers) from the
     points the result holds: {status, value, margin, mc, note, hard}. status: PASS, FAIL, ERROR (a run
@@ -138,7 +134,7 @@ def measure(row, cs, pts, errs, expected, form, recorded=None) -> dict:
         out.update(status=status, note=note, hard=hard)
         return out
 
-    if recorded is not None and not _finite(recorded):
+    if recorded is not None and not specfile.is_figure(recorded):
         return done("ERROR", f"ERROR {cs}: the recorded figure {recorded} is not a finite number", True)
     got, red, why = set(), None, None
     for p in pts:
@@ -171,7 +167,7 @@ def measure(row, cs, pts, errs, expected, form, recorded=None) -> dict:
     if form == "full" and not row["bench"].startswith(("py:", "signoff:")):
         for p in pts:
             st = p.get("stats")
-            if not isinstance(st, dict) or not _finite(st.get("cpu_s")) or st.get("seed") != p["seed"]:
+            if not isinstance(st, dict) or not specfile.is_figure(st.get("cpu_s")) or st.get("seed") != p["seed"]:
                 return done("ERROR", f"ERROR {cs}: the run at {p['cond']} seed={p['seed']} carries no stats of its "
                                      f"ngspice run (CPU seconds, seed): not this run's", True)
     if errs:
@@ -282,7 +278,7 @@ def _recorded_fault(row, cs, c, pts) -> str | None:
     if c is None:
         return None
     rec = c.get("value")
-    if not _finite(rec):
+    if not specfile.is_figure(rec):
         return f"ERROR {cs}: the recorded figure {rec} is not a finite number"
     try:
         red = sim.reduce_row(row, pts)

@@ -12,7 +12,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -27,7 +26,7 @@ def moved(plant: str, row: dict, real: dict, faulted: dict) -> tuple[bool, str]:
             return False, f"the {who} run printed no METRIC {metric}"
     r, f = real[metric], faulted[metric]
     for who, v in (("real", r), ("faulted", f)):
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        if not specfile.is_figure(v):
             return False, f"{metric}: the {who} figure {v} is not a finite number"
     if rule == "falls":
         # the faulted figure must shrink towards zero on the real one's side: a figure that changes sign

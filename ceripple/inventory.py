@@ -15,7 +15,6 @@ flag typed by hand).  `evaluate(spec, form, view)` gives one line an item:
 from __future__ import annotations
 
 import json
-import math
 import re
 
 from ceripple import provenance, specfile
@@ -51,8 +50,7 @@ def _measured(res: dict | None) -> bool:
     """A result with a finite figure at some corner (a NaN or an infinity is no figure)."""
     if not isinstance(res, dict) or not isinstance(res.get("corners"), dict):
         return False
-    return any(isinstance(c, dict) and isinstance(c.get("value"), (int, float)) and not isinstance(c.get("value"), bool)
-               and math.isfinite(c["value"]) for c in res["corners"].values())
+    return any(isinstance(c, dict) and specfile.is_figure(c.get("value")) for c in res["corners"].values())
 
 
 def _report(cell: str, kind: str) -> tuple[bool, str]:

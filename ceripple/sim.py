@@ -110,7 +110,7 @@ def _figure(row: dict, p: dict, metric: str) -> float:
     if not isinstance(m, dict) or metric not in m:
         raise ValueError(f"{row['name']}: the run at {p.get('cond')} seed={p.get('seed')} printed no METRIC {metric}")
     v = m[metric]
-    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+    if not specfile.is_figure(v):
         raise ValueError(f"{row['name']}: non-finite METRIC {metric} = {v} at {p.get('cond')} seed={p.get('seed')}"
                          f" (a figure that is not a number is an error, never a pass)")
     return float(v)
@@ -193,7 +193,7 @@ def _pick_tuned(row, results) -> tuple[object | None, list[str]]:
     for r in results:
         if r.error is not None:
             errs.append(f"tune point {r.job['params']}: {r.error}")
-        elif by not in r.metrics or not isinstance(r.metrics[by], (int, float)) or not math.isfinite(r.metrics[by]):
+        elif not specfile.is_figure(r.metrics.get(by)):
             errs.append(f"tune point {r.job['params']}: METRIC {by} missing or not finite ({r.metrics.get(by)})")
         else:
             ok.append(r)

@@ -189,12 +189,18 @@ def _validate_fit(row: dict, where: str) -> None:
         raise SpecError(f"{where}: a fit row takes no Monte Carlo seeds (the fit is over the nominal runs)")
 
 
+def is_figure(v) -> bool:
+    """A finite number (not a bool): anything else (NaN, an infinity, a missing or textual value) is no
+    figure, whatever a comparison with it would say."""
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
 def limit_check(row: dict, value: float) -> tuple[bool, float]:
     """(pass, margin) in the row's unit; margin > 0 means inside the limit. At the limit itself a row
     passes, unless its spec says strict: true (the requirement reads "<" or ">": equal fails). Both limits
     of a two-sided row are checked; the margin is the smaller. A value that is not a finite number never
     passes (margin nan): a NaN compares false and an infinity would pass a one-sided limit."""
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+    if not is_figure(value):
         return False, float("nan")
     lim = row["spec"]
     margins = []

@@ -306,15 +306,10 @@ def check_echoed(bench: str, used: dict, out: str, optional=frozenset()) -> list
                 raise SpiceError(f"{bench}: condition {k}: job value {fmt(v)}, echoed '{e}'") from None
             if not _same(float(v), ev):
                 raise SpiceError(f"{bench}: condition {k}: job value {fmt(v)}, echoed {e}")
-    absent = []
     for ku, vals in echoed.items():
-        if ku in want:
-            continue
-        if ku in optional and not any(vals):
-            absent += [ku] * len(vals)
-            continue
-        raise SpiceError(f"{bench}: condition {ku}: job value (not given), echoed {vals[0] or '(empty)'}")
-    return absent
+        if ku not in want and not (ku in optional and not any(vals)):
+            raise SpiceError(f"{bench}: condition {ku}: job value (not given), echoed {vals[0] or '(empty)'}")
+    return optional_absent(out, used, optional)
 
 
 def optional_absent(out: str, used: dict, optional) -> list[str]:
