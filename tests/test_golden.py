@@ -8,7 +8,12 @@ Both run at 1 uA (37.5 kHz) on the D = 16 divider (derivation ota_offset_d16): t
 cycles, 160 us) settles in the fewest converter cycles, so the comparison is of two settled figures (on
 D = 8 both would read an unsettled transfer, a figure the replay's few-ns edge placement moves; at the
 row's 10 uA the settled D = 64 flat run takes ~1 CPU-hour, its flops clocked with breakpoint trains). The
-flat run is in make signoff only (tests/test_planted.py's way: `make test` does not collect it)."""
+flat run is in make signoff only (tests/test_planted.py's way: `make test` does not collect it).
+
+Known failure: at ss -20 the residuals differ by 0.96 mV. The core's residual there moves by up to 1.1 mV
+for a 1 ns move of the half-A window's opening (tests/cases/replay_edge_sensitivity.py): the regular-Vt
+sampling gate barely conducts at mid-rail at -20 C, so the sample depends on when the window opened
+(docs/cells/monitor.md, golden cross-check). It passes once the full-range sampling switch is in."""
 import json
 
 import pytest

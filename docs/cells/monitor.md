@@ -130,12 +130,30 @@ Measured (flat against replay; flat runs 1069-1192 CPU-s, replays 137-172 CPU-s)
 | ff 85 | +0.052 / +0.084 mV (Δ 0.032) | 0.19213 / 0.19238 (0.13 %) |
 
 The gain agrees everywhere; the residual at tt and ff. At ss −20 the residual is not a stable figure of the
-design: moving single replayed edges moves it by up to 1.2 mV (tr 10 ns later −0.33 mV; tr at the PH2 rise
-of k+2, after C_INT has reconnected, +0.48 mV; int or fb 10 ns later +0.42 mV; the outputs at the CLK
-edges −0.79 mV), where tt moves by < 0.07 mV. What at ss −20 makes the CDS depend on ns-level edge
-placement is open (the slow OTA at −20 °C is the first suspect): the golden test fails there in make
-signoff until it is found, and the CI form's ss residual (−0.99 mV at 10 µA, limit 2 mV) carries that
-uncertainty.
+design: it follows the instant the half-A sampling window opens. Measured on the replay
+(`tests/cases/replay_edge_sensitivity.py CORNER sa SHIFT_NS [lvt]`: the golden pair's replay with the `sa`
+output's delay moved, optionally with the C_S sampling switches XSA/XSB2 made low-Vt):
+
+| corner | switch | sa −1 ns | sa as measured | sa +1 ns |
+|---|---|---|---|---|
+| tt 27 | regular Vt (design) | +0.106 mV | +0.062 mV | +0.046 mV |
+| ff 85 | regular Vt (design) | – | +0.084 mV | −0.101 mV |
+| ss −20 | regular Vt (design) | −0.748 mV | +0.345 mV | −0.528 mV |
+| ss −20 | low Vt (experiment) | −0.034 mV | −0.458 mV | −0.305 mV |
+
+Moving `sa` by 1 ns moves the ss residual by up to 1.1 mV, not monotonically; the flat run's own `sa` edge
+(its gate delays at 1 µA) reads −0.617 mV. Mechanism: the window opens a few ns into PH1, while FLY1 is
+still slewing after the converter's phase edge. At ss −20 the transmission gate barely conducts with
+FLY1T near mid-rail (the same dead zone that gives `monitor_sampling_error` 88 %), so C_S takes its charge
+during the first nanoseconds, while the slewing FLY1 passes through the gate's conducting range, and then
+hardly follows FLY1 to its settled level: the sample, and with it the difference between the VOS and the
+0 runs, depends on where in that slew the window opened. Low-Vt gates cut the spread from 1.09 to
+0.42 mV but do not remove it (at −20 °C they conduct weakly at mid-rail too). So the ss disagreement is not
+the replay's: the core reads a different residual for a 1 ns different edge whatever drives it. The cure is
+a sampling switch that conducts fully over FLY1's whole range (a bootstrapped or boosted gate), whose
+sample then no longer depends on when it began (issue 20, which also holds the switch to
+`cds_residual`). Until then the golden test fails at ss −20 in make signoff, and the CI form's ss residual
+(−0.90 mV at 10 µA, limit 2 mV) carries a ±1 mV uncertainty from the same cause.
 
 ## Failure modes the switching avoids (debug copy D = 8, ideal FLY1 source, 20 kHz, tt 27 °C)
 1. **SPICE node names are case-blind** (`monitor_cint_sw`). A port `PB` and an internal node `pb`
@@ -426,8 +444,9 @@ train), the transfer 13–21 min at tt and unfinished at ss/ff in 30 min.
   Δout/A; it shows as a few % of gain deficit and does not affect cds_residual. Fix: cascode or
   gain-boosted output.
 - **The CDS residual at ss −20 depends on ns-level edge placement** (the golden cross-check above): up to
-  1.2 mV against < 0.07 mV at tt. Find the mechanism (the slow OTA at −20 °C, an edge racing the
-  transfer), then make the sequence robust to it by construction.
+  1.1 mV for a 1 ns move of the half-A window's opening, against < 0.2 mV at tt and ff. Cause: the
+  regular-Vt sampling gate barely conducts at mid-rail at −20 °C, so C_S takes its charge while FLY1 is
+  still slewing after the phase edge. Cure: the full-range sampling switch of issue 20.
 - **The extracted view**: the flat extraction does not hold the core apart, so the core benches run on the
   schematic only (spec/unmet.yaml, monitor/pex).
 
