@@ -114,10 +114,10 @@ def _iso(t) -> str:
     return time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime(t))
 
 
-def _expected(row, form) -> dict[str, set]:
-    """{corner: {(condition key, seed)}} the `form`'s plan runs (every corner, condition and seed)."""
+def _expected(row, form, view="schematic") -> dict[str, set]:
+    """{corner: {(condition key, seed)}} the `form`'s plan runs on `view` (every corner, condition and seed)."""
     out: dict[str, set] = {}
-    for cs, c, t, seed, cond, points in sim.row_plan(row, form, derive=False):
+    for cs, c, t, seed, cond, points in sim.row_plan(row, form, derive=False, view=view):
         out.setdefault(cs, set()).add(_key(cond, seed))
     return out
 
@@ -239,8 +239,8 @@ def evaluate(spec, view="schematic", form="short", entries=None, rdir=None):
             whole = _stamp_fault(row, res, view)
         if whole is None and res is not None and view != "schematic":
             whole = _pex_fault(row)
-        expected = _expected(row, form)
-        for cs in dict.fromkeys(row["corners"]):
+        expected = _expected(row, form, view)
+        for cs in dict.fromkeys(sim.view_corners(row, view)):
             info = {"view": view, "corner": cs, "points": [], "errors": [], "expected": expected.get(cs, set())}
             if whole:
                 out.append((row, cs, "ERROR", None, None, None, f"ERROR {cs}: {whole}", {**info, "hard": True,
@@ -539,9 +539,29 @@ def views_side_by_side(spec, form, entries=None) -> list[str]:
     byname = {r["name"]: r for r in spec["parameters"]}
     for (name, cs), (st, v) in pex.items():
         s_st, s_v = sch.get((name, cs), ("NOT MEASURED", None))
+        if "conditions" in (byname[name].get("pex") or {}):
+            # the extracted view ran a subset of the conditions: the schematic's figure over the same ones
+            s_st, s_v = _schematic_at(byname[name], cs, byname[name]["pex"]["conditions"], form)
         ch = f"{(v - s_v) / abs(s_v) * 100:+.1f} %" if v is not None and s_v not in (None, 0) else "-"
         out.append(f"| {name} | {limit_text(byname[name])} | {cs} | {fmtv(s_v)} ({s_st}) | {fmtv(v)} | {ch} | {st} |")
     return out + [""]
+
+
+def _schematic_at(row, cs, conds: dict, form) -> tuple[str, float | None]:
+    """(status, value) of the row's schematic result at corner cs reduced over the points whose
+    conditions are among `conds` (the extracted view's subset); NOT MEASURED when it holds none."""
+    res, bad = _read(results_dir("schematic", form) / f"{row['name']}.json")
+    c = (res or {}).get("corners", {}).get(cs) if not bad else None
+    pts = [p for p in (c or {}).get("points", []) if isinstance(p, dict) and all(
+        any(math.isclose(float(p.get("cond", {}).get(k, math.nan)), v, rel_tol=1e-9) for v in vs)
+        for k, vs in conds.items())]
+    if not pts:
+        return "NOT MEASURED", None
+    try:
+        v = sim.reduce_row(row, pts)["value"]
+    except (ValueError, KeyError, TypeError):
+        return "ERROR", None
+    return ("PASS" if specfile.limit_check(row, v)[0] else "FAIL"), v
 
 
 def summary(c: dict, entries, irows=()) -> str:

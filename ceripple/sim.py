@@ -64,16 +64,28 @@ def _job(row, c, t, p, view, seed, pdk=spice.DEFAULT_PDK, form="full") -> spice.
                      view=view, seed=seed, plant=plant_of(row, form), pdk=pdk)
 
 
-def row_plan(row: dict, form: str, corners_override=None, skip=frozenset(), derive=True):
+def view_corners(row: dict, view: str = "schematic") -> list[str]:
+    """The corners a row runs at on `view`: all of the row's on the schematic; on the extracted view the
+    row's `pex: {corners}` where it names them (an extracted run costs several schematic runs)."""
+    if view != "schematic" and "corners" in (row.get("pex") or {}):
+        return list(row["pex"]["corners"])
+    return list(row["corners"])
+
+
+def row_plan(row: dict, form: str, corners_override=None, skip=frozenset(), derive=True, view="schematic"):
     """[(corner, temp, seed, cond, [tune-point params...])] for one row.  Both forms run every corner of
     the row; the short form may run fewer conditions (`short:`) and Monte Carlo seeds (`short_seeds`).
-    `skip`: {(row, corner): conditions or None} not run (spec/unmet.yaml entries with ci: false, in the
-    short form; an entry covers only the conditions it lists, the others still run). derive=False: the
-    plan's runs without their derived parameters (the checker's; a derivation may calibrate by simulation)."""
+    On the extracted view a row's `pex:` (corners, conditions: a subset of the schematic's) replaces
+    both in either form. `skip`: {(row, corner): conditions or None} not run (spec/unmet.yaml entries
+    with ci: false, in the short form; an entry covers only the conditions it lists, the others still
+    run). derive=False: the plan's runs without their derived parameters (the checker's; a derivation
+    may calibrate by simulation)."""
     conds = row.get("conditions") or {}
     if form == "short" and "short" in row:
         conds = row["short"]
-    corners = list(row["corners"])
+    if view != "schematic" and "conditions" in (row.get("pex") or {}):
+        conds = row["pex"]["conditions"]
+    corners = view_corners(row, view)
     if corners_override:
         corners = [c for c in corners if override_selects(corners_override, c)]
     mc = row.get("mc") or {}
@@ -212,7 +224,7 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
     for row in rows:
         if row["bench"].startswith(("py:", "signoff:")):
             continue
-        plans[row["name"]] = row_plan(row, form, corners, skip)
+        plans[row["name"]] = row_plan(row, form, corners, skip, view=view)
         for cs, c, t, seed, cond, points in plans[row["name"]]:
             for p in points:
                 job = _job(row, c, t, p, view, seed, pdk, form)
@@ -322,6 +334,13 @@ def _has_view(row: dict, view: str) -> bool:
     missing = [c for c in spice.cells_of(text) if not spice.view_file(c, view).is_file()]
     if missing:
         print(f"sim: {row['name']}: no {view} view of {', '.join(missing)} (make pex) -> not run on {view}")
+        return False
+    inner = spice.inner_subckts_used(text)
+    if inner:
+        # an extraction holds the cell's own subcircuit only, flattened: a bench that drives a part of
+        # a cell (monitor_core on a replayed sequence) has no extracted view of that part
+        print(f"sim: {row['name']}: the bench instantiates {', '.join(inner)}, a part of a cell that the "
+              f"{view} view (one flat subcircuit per cell) does not hold -> not run on {view}")
         return False
     if view == "pex":
         # an extracted netlist made from other sources than today's layout/ and netlist/ is refused

@@ -110,6 +110,8 @@ def validate(spec: dict, path="spec") -> None:
             raise SpecError(f"{where}: abs must be true or false (true: the row reads the magnitude |x|)")
         if "fit" in row:
             _validate_fit(row, where)
+        if "pex" in row:
+            _validate_pex(row, where)
         for sec in ("conditions", "short"):
             for k, vals in (row.get(sec) or {}).items():
                 if not isinstance(vals, list):
@@ -163,6 +165,34 @@ def _temperature_bounds(spec: dict, path) -> tuple[float, float] | None:
         return float(t["minimum"]), float(t["maximum"])
     except (KeyError, TypeError, ValueError):
         raise SpecError(f"{path}: default_conditions.temperature needs numeric minimum and maximum")
+
+
+def _validate_pex(row: dict, where: str) -> None:
+    """pex: {corners, conditions}: where the row runs on the extracted view (an extracted run costs several
+    schematic ones). A subset of the schematic's: its corners among the row's, every condition of the row
+    given, each value one the row's conditions list, so that each extracted figure has a schematic figure
+    at the same point to stand beside (check.views_side_by_side)."""
+    px = row["pex"]
+    if not isinstance(px, dict) or not px or set(px) - {"corners", "conditions"}:
+        raise SpecError(f"{where}: pex must give corners and/or conditions (the extracted view's subset)")
+    cs = px.get("corners", row["corners"])
+    if not isinstance(cs, list) or not cs or any(c not in row["corners"] for c in cs):
+        raise SpecError(f"{where}: pex corners {cs} must be a non-empty list of the row's corners {row['corners']}")
+    if "conditions" in px:
+        conds, mine = row.get("conditions") or {}, px["conditions"]
+        if not isinstance(mine, dict) or set(mine) != set(conds):
+            raise SpecError(f"{where}: pex conditions must give each of the row's conditions "
+                            f"({', '.join(conds) or 'none'}), a subset of its values")
+        for k, vals in mine.items():
+            try:
+                vals = [float(v) for v in vals] if isinstance(vals, list) and vals else None
+            except (TypeError, ValueError):
+                vals = None
+            full = [float(v) for v in conds[k]]
+            if vals is None or any(not any(math.isclose(v, f, rel_tol=1e-9) for f in full) for v in vals):
+                raise SpecError(f"{where}: pex conditions {k} {mine[k]} must be a non-empty list of the row's "
+                                f"values {conds[k]}")
+            mine[k] = vals
 
 
 def _validate_fit(row: dict, where: str) -> None:

@@ -169,6 +169,21 @@ def cells_of(bench_text: str) -> list[str]:
     return m.group(1).split() if m else []
 
 
+def inner_subckts_used(bench_text: str, netlist_dir: Path | None = None) -> list[str]:
+    """Subcircuits the bench instantiates that a cell's netlist (`*@ cells:`) defines but that are not
+    the cell itself (e.g. monitor_core inside netlist/monitor.spice): parts an extracted view lacks."""
+    used = {ln.split()[-1].lower() for ln in bench_text.splitlines()
+            if re.match(r"^\s*x", ln, re.I) and "=" not in ln.split()[-1]}
+    out = []
+    for cell in cells_of(bench_text):
+        f = (netlist_dir or ROOT / "netlist") / f"{cell}.spice"
+        if not f.is_file():
+            continue
+        defined = {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", f.read_text(), re.M | re.I)}
+        out += sorted((defined - {cell.lower()}) & used)
+    return out
+
+
 def bench_cpu(bench: Path, text: str | None = None) -> float:
     """The bench's reference CPU seconds (``*@ cpu: S``): the backstop's base and the batch's cost hint."""
     text = Path(bench).read_text() if text is None else text

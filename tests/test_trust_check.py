@@ -27,7 +27,11 @@ NAN = float("nan")
 
 
 def a_row(name, **edit):
+    """A copy of the spec's row with `edit`; a row whose corners or conditions are edited drops its
+    extracted-view subset (`pex:`), which must be a subset of them."""
     r = copy.deepcopy(ROWS[name])
+    if {"corners", "conditions"} & set(edit):
+        r.pop("pex", None)
     r.update(edit)
     return r
 
