@@ -3,34 +3,36 @@
 Floor plan (y grows upward, all coordinates in Magic internal units, 1 = 5 nm):
 
     outer p-tap ring ------------------------------------------------------------------
-      MiM block: common-centroid array of the matched pair (ABBA / BAAB) inside a ring of
-                 dummy units (both plates on the substrate net), then the other caps
+      MiM block: common-centroid array of a matched pair (ABBA / BAAB) inside a ring of dummy
+                 units (both plates on the substrate net), and a grid of the other caps
       Ccap     : metal2 tracks of the cap nets (cap plates come down on metal3 / metal4)
     p-tap bar
-      bank B-1 : Cg_p / PMOS row / Csd_p (n-well, n-tap ring) Csd_n / NMOS row / Cg_n
+      bank B-1 : Cg_p / PMOS row / Csd_p (one n-well and n-tap ring per well net) Csd_n / NMOS row / Cg_n
     p-tap bar
       ...
       bank 0
     outer p-tap ring ------------------------------------------------------------------
 
 Each bank is the row pair of gen.py (metal1 stubs from every terminal to a metal2 track of its
-net in the channel next to the row). Tracks of one net in different channels (and banks, and the
-cap channel) are joined by one vertical metal3 jumper with a via2 on each track. The jumper x is
-picked near the net's terminals in a free 0.7 um slot, so the tracks stay short and are shared
-(left-edge packing). The n-well net is tied to each bank's n-tap ring and the substrate net to
-each p-tap bar by a metal1 tie right of the rows.
+net in the channel next to the row). A bank's p-channel devices are grouped by their bulk (n-well)
+net; each group gets its own n-well and n-tap ring, WELL_SEP from the next (nwell.2a). Tracks of one
+net in different channels (and banks, and the cap channel) are joined by one vertical metal3 jumper
+with a via2 on each track. The jumper x is picked near the net's terminals in a free 0.7 um slot, so
+the tracks stay short and are shared (left-edge packing). Each n-tap ring is tied to its well net
+and each p-tap bar to the substrate net by a metal1 tie right of the devices. No metal2 runs under
+a MiM cap: the transistors sit below the cap channel, never under the block.
 Every size comes from the schematic (layout/netlist.py); dummy units copy the matched caps' unit.
 """
 from __future__ import annotations
 
-import json
+import itertools
 import math
 from pathlib import Path
 
-import gen
-from gen import (BUILD, TMP, U, Tcl, ring, um, dev_cell, device_geometry, read_mag,
-                 ROW_GAP, TAP_EVERY, STRAP_GAP, STUB, V1, TRACK_W, TRACK_P, CH_CLEAR,
-                 RING_DIFF, RING_LI, RING_CON, RING_INSET, NWELL_OVER, MCON, TRACK_EXT, TRACK_GAP)
+from geom import (U, Tcl, ring, tap_line, um, dev_cell, device_geometry, read_mag, bbox, even,
+                  left_edge, row_place, label_names, tmp_dir, write_place,
+                  ROW_GAP, STUB, V1, TRACK_W, TRACK_P, CH_CLEAR, RING_SIDE, WELL_SEP,
+                  RING_DIFF, RING_LI, RING_CON, RING_INSET, NWELL_OVER, TRACK_EXT, LABEL_BACK)
 
 V2 = 56          # via2 (0.2 cut + 0.04 metal2 surround each side)
 V2_M3 = 70       # metal3 pad over a via2 (met3.4: 0.065)
@@ -44,10 +46,15 @@ CAP_LINE_M = 300     # plate edge to first line in a column gap
 CAP_SINGLE_GAP = 1000
 CAP_VIA_DROP = 400   # plate bottom to the via3 row under the cap block
 DUMMY_DROP_W = 100
-
-
-def bbox(rects):
-    return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
+# cap grid (caps that are not a matched pair): plates CAP_GAP apart in both directions. Two plates
+# of different caps are then 1.6 um apart and a plate 1.8 um from a foreign capm (Magic: 1.34 um).
+CAP_GAP = 320
+BRIDGE_IN = 200      # a bridge stops this far inside the plates it joins (keeps it off the corners)
+M4_BAR_OFF = 100     # metal4 bar (horizontal top-plate join) above the lower plate's top edge ...
+M4_BAR_W = 120       # ... and its width: 0.5 um or more from the kit's metal4 bottom-plate strips
+M4_STUB_W = 300      # metal4 stub from a top plate up to its bar
+CAP_TOP_MARGIN = 300 # block top above the top plates (room for the top row's bars)
+DROP_IN = 400        # a drop line's distance inside its plate (metal3) / top plate (metal4) edge
 
 
 def cap_geometry(path: Path) -> dict:
@@ -66,32 +73,152 @@ def cc_pattern(m: int) -> list[list[int]]:
     return [r0, [1 - v for v in r0]]
 
 
+# ---------------------------------------------------------------- cap grid
+def snake(p: int, rows: int) -> tuple[int, int]:
+    """(column, row) of position p along a column snake: column 0 upward, column 1 downward, ...
+    Consecutive positions are always grid neighbours."""
+    col, r = divmod(p, rows)
+    return col, (r if col % 2 == 0 else rows - 1 - r)
+
+
+def grid_plan(ms: list[int], pitch_x: int, pitch_y: int) -> dict:
+    """Grid placement of caps of one unit size with ms[i] units each. Every cap takes a run of
+    consecutive positions along a column snake (so its units are neighbours, joined by bridges), and
+    every run holds a position of row 0, next to the cap channel below, where its plates drop. Between
+    runs a few positions may stay empty for that. Picks the number of rows and the order of the caps
+    that give the smallest enclosing square (then the smallest area): a near-square block.
+    Returns {"rows", "cols", "slots": [[(col, row), ...] per cap, in the order of ms]}."""
+    n = sum(ms)
+    if n == 0:
+        return {"rows": 0, "cols": 0, "slots": [[] for _ in ms]}
+    seqs = set(itertools.permutations(ms)) if len(ms) <= 7 else {tuple(sorted(ms, reverse=True)),
+                                                                   tuple(sorted(ms))}
+    best = None
+    for rows in range(1, n + 1):
+        for seq in sorted(seqs):
+            p, starts = 0, []
+            for m in seq:
+                col = p // rows           # first row-0 position at or after p
+                b = col * rows if col % 2 == 0 else col * rows + rows - 1
+                if b < p:                 # past an upward column's foot: the next column runs
+                    b = (col + 2) * rows - 1   # downward and ends in row 0
+                s = max(p, b - m + 1)
+                starts.append(s)
+                p = s + m
+            cols = (p - 1) // rows + 1
+            w, h = cols * pitch_x, rows * pitch_y
+            key = (max(w, h), w * h, rows, seq)
+            if best is None or key < best[0]:
+                best = (key, rows, cols, seq, starts)
+    _, rows, cols, seq, starts = best
+    pool: dict[int, list[int]] = {}
+    for i, m in enumerate(ms):
+        pool.setdefault(m, []).append(i)
+    slots: list[list] = [[] for _ in ms]
+    for m, s in zip(seq, starts):
+        i = pool[m].pop(0)
+        slots[i] = [snake(q, rows) for q in range(s, s + m)]
+    return {"rows": rows, "cols": cols, "slots": slots}
+
+
+def grid_connected(cells: list[tuple[int, int]]) -> bool:
+    """True when the grid cells form one 4-connected group (a cap's units joined by bridges)."""
+    cells = set(cells)
+    if not cells:
+        return True
+    todo, seen = [next(iter(cells))], set()
+    while todo:
+        c = todo.pop()
+        if c in seen:
+            continue
+        seen.add(c)
+        todo += [(c[0] + dx, c[1] + dy) for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1))
+                 if (c[0] + dx, c[1] + dy) in cells]
+    return seen == cells
+
+
+def plan_grid(cell: str, caps: list[dict], x0: int, place) -> tuple[list, list, int, int, dict]:
+    """Caps of one unit size as a grid_plan block from x0 (plates of row 0 at y = 0). Units of one cap
+    that are grid neighbours are joined by a metal3 bridge between their bottom plates and a metal4
+    join between their top plates (straight across a row gap; a bar in the row gap above for a
+    column neighbour, since the kit draws a metal4 strip on the bottom plate's right edge). Each unit
+    of row 0 drops its bottom plate (metal3) and top plate (metal4) straight down to the cap channel.
+    Returns paint, lines, right edge, top edge and the block record."""
+    g = cap_geometry(tmp_dir() / f"{dev_cell(cell, caps[0])}.mag")
+    pw, ph = g["plate"][2] - g["plate"][0], g["plate"][3] - g["plate"][1]
+    pitch_x, pitch_y = pw + CAP_GAP, ph + CAP_GAP
+    pitch_x += pitch_x % 2
+    pitch_y += pitch_y % 2
+    plan = grid_plan([int(c["m"]) for c in caps], pitch_x, pitch_y)
+    paint, lines, at = [], [], {}
+    for c, cells in zip(caps, plan["slots"]):
+        for k, (col, row) in enumerate(cells):
+            u = place(c, x0 + col * pitch_x, row * pitch_y, c["name"], c["nets"]["top"], c["nets"]["bot"],
+                      unit=k, grid=(col, row))
+            at[(col, row)] = (c["name"], u)
+    for (col, row), (name, u) in at.items():
+        p, tp = u["plate"], u["top"]
+        nb = at.get((col + 1, row))
+        if nb and nb[0] == name:                       # column neighbour to the right
+            q, tq = nb[1]["plate"], nb[1]["top"]
+            paint.append(("metal3", p[2] - 10, max(p[1], q[1]) + BRIDGE_IN, q[0] + 10, min(p[3], q[3]) - BRIDGE_IN))
+            xa = even((tp[0] + tp[2]) // 2)
+            xb = even((tq[0] + tq[2]) // 2)
+            yb = p[3] + M4_BAR_OFF
+            for xs, t_ in ((xa, tp), (xb, tq)):
+                paint.append(("metal4", xs - M4_STUB_W // 2, t_[3] - 10, xs + M4_STUB_W // 2, yb + M4_BAR_W))
+            paint.append(("metal4", xa - M4_STUB_W // 2, yb, xb + M4_STUB_W // 2, yb + M4_BAR_W))
+        nb = at.get((col, row + 1))
+        if nb and nb[0] == name:                       # row neighbour above
+            q, tq = nb[1]["plate"], nb[1]["top"]
+            paint.append(("metal3", p[0] + BRIDGE_IN, p[3] - 10, p[2] - BRIDGE_IN, q[1] + 10))
+            paint.append(("metal4", tp[0] + BRIDGE_IN, tp[3] - 10, tp[2] - BRIDGE_IN, tq[1] + 10))
+        if row == 0:                                   # drops to the cap channel
+            c = next(c for c in caps if c["name"] == name)
+            bx = even(p[0] + DROP_IN)
+            paint.append(("metal3", bx - JW // 2, -CAP_VIA_DROP, bx + JW // 2, p[1] + 10))
+            lines.append((c["nets"]["bot"], bx, "metal3", -CAP_VIA_DROP))
+            tx = even(tp[2] - DROP_IN)
+            paint.append(("metal4", tx - JW // 2, -CAP_VIA_DROP, tx + JW // 2, tp[1] + 10))
+            lines.append((c["nets"]["top"], tx, "metal4", -CAP_VIA_DROP))
+    right = x0 + plan["cols"] * pitch_x - CAP_GAP
+    top = plan["rows"] * pitch_y - CAP_GAP + CAP_TOP_MARGIN
+    rec = {"caps": [c["name"] for c in caps], "rows": plan["rows"], "cols": plan["cols"],
+           "pitch": [pitch_x, pitch_y], "x0": x0}
+    return paint, lines, right, top, rec
+
+
 def plan_caps(cell: str, caps: list[dict], subnet: str):
     """Cap block in local coordinates (plate bottoms of the lowest row at y = 0, left edge x = 0).
-    Returns units [(cell, ox, oy, name, net_top, net_bot)], paint list, lines
-    [(net, x, layer, y_top)] that run down to y = -CAP_VIA_DROP, and the block's width and height."""
-    units, paint, lines = [], [], []
+    Returns units [dict], paint list, lines [(net, x, layer, y_top)] that run down to
+    y = -CAP_VIA_DROP, the block's width and height, and the grid blocks drawn."""
+    units, paint, lines, blocks = [], [], [], []
     dummies = [c for c in caps if c["nets"]["top"] == c["nets"]["bot"]]
     caps = [c for c in caps if c not in dummies]
     by_size: dict[tuple, list] = {}
     for c in caps:
         by_size.setdefault((c["w"], c["l"], c["m"]), []).append(c)
-    pairs = [v for k, v in by_size.items() if k[2] > 1 and len(v) == 2]
+    # a matched pair: two caps of the same unit and count whose dummy ring the schematic lists (both
+    # plates on one net, same unit). Without those dummies LVS would see an extra device, and two
+    # caps that merely share a size (scbc's pump and reservoir) are no pair.
+    dsizes = {(d["w"], d["l"]) for d in dummies}
+    pairs = [v for k, v in by_size.items() if k[2] > 1 and len(v) == 2 and k[:2] in dsizes]
     paired = {id(c) for v in pairs for c in v}
     singles = [c for c in caps if id(c) not in paired]
     x = 0
     top_y = 0
 
-    def place(c, ox_ll, oy_ll, name, ntop, nbot):
-        g = cap_geometry(TMP / f"{dev_cell(cell, c)}.mag")
+    def place(c, ox_ll, oy_ll, name, ntop, nbot, unit=0, grid=None):
+        g = cap_geometry(tmp_dir() / f"{dev_cell(cell, c)}.mag")
         ox, oy = ox_ll - g["bbox"][0], oy_ll - g["plate"][1]
-        units.append((dev_cell(cell, c), ox, oy, name, ntop, nbot, g))
+        units.append({"cell": dev_cell(cell, c), "ox": ox, "oy": oy, "name": name, "top": ntop, "bot": nbot,
+                      "unit": unit, "grid": grid, "g": g})
         sh = lambda r: (r[0] + ox, r[1] + oy, r[2] + ox, r[3] + oy)  # noqa: E731
         return {k: sh(v) for k, v in g.items() if k != "bbox"} | {"bbox": sh(g["bbox"])}
 
     for a, b in pairs:
         m = a["m"]
-        g = cap_geometry(TMP / f"{dev_cell(cell, a)}.mag")
+        g = cap_geometry(tmp_dir() / f"{dev_cell(cell, a)}.mag")
         uw, uh = g["bbox"][2] - g["bbox"][0], g["plate"][3] - g["plate"][1]
         gapw = CAP_LINE_M + JW // 2 + 3 * JP + JW // 2 + CAP_LINE_M
         gapw += gapw % 2
@@ -107,6 +234,7 @@ def plan_caps(cell: str, caps: list[dict], subnet: str):
         cols_x = [x + i * (uw + gapw) for i in range(ncol)]
         rows_y = [j * (uh + CAP_GAP_ROW) for j in range(nrow)]
         grid = {}
+        seen: dict[str, int] = {}
         for j in range(nrow):
             for i in range(ncol):
                 active = 1 <= j <= 2 and 1 <= i <= m
@@ -115,7 +243,8 @@ def plan_caps(cell: str, caps: list[dict], subnet: str):
                     nm, nt, nb = c["name"], c["nets"]["top"], c["nets"]["bot"]
                 else:
                     c, nm, nt, nb = a, f"dummy_{a['name']}_{i}_{j}", subnet, subnet
-                grid[(i, j)] = (place(c, cols_x[i], rows_y[j], nm, nt, nb), active, nt, nb)
+                k = seen[nm] = seen.get(nm, -1) + 1
+                grid[(i, j)] = (place(c, cols_x[i], rows_y[j], nm, nt, nb, unit=k, grid=(i, j)), active, nt, nb)
         for (i, j), (u, active, nt, nb) in grid.items():
             p, tp = u["plate"], u["top"]
             if active:
@@ -159,52 +288,42 @@ def plan_caps(cell: str, caps: list[dict], subnet: str):
         top_y = max(top_y, rows_y[-1] + uh)
     if dummies and not pairs:
         raise SystemExit(f"gen: {cell}: dummy caps in the schematic but no matched pair to surround")
+    # the other caps: one grid block per unit size, left to right
+    sizes: dict[tuple, list] = {}
     for c in singles:
-        for k in range(c["m"]):
-            u = place(c, x, 0, c["name"] if c["m"] == 1 else f"{c['name']}_{k}", c["nets"]["top"], c["nets"]["bot"])
-            p, tp = u["plate"], u["top"]
-            bx = p[0] + 400
-            paint.append(("metal3", bx - JW // 2, -CAP_VIA_DROP, bx + JW // 2, p[1] + 10))
-            lines.append((c["nets"]["bot"], bx, "metal3", -CAP_VIA_DROP))
-            tx = tp[2] - 400
-            tx -= tx % 2
-            paint.append(("metal4", tx - JW // 2, -CAP_VIA_DROP, tx + JW // 2, tp[1] + 10))
-            lines.append((c["nets"]["top"], tx, "metal4", -CAP_VIA_DROP))
-            x = u["bbox"][2] + CAP_SINGLE_GAP
-            top_y = max(top_y, p[3])
-    return units, paint, lines, max(x - CAP_SINGLE_GAP, 0), top_y
+        sizes.setdefault((c["w"], c["l"]), []).append(c)
+    for grp in sizes.values():
+        p_, l_, right, top, rec = plan_grid(cell, grp, x, place)
+        paint += p_
+        lines += l_
+        blocks.append(rec)
+        x = right + CAP_SINGLE_GAP
+        top_y = max(top_y, top)
+    return units, paint, lines, max(x - CAP_SINGLE_GAP, 0), top_y, blocks
 
 
-def row_place(row, geo):
-    x, out, last, straps = 0, {}, -300, []
-    for d in row:
-        bb = geo[d["name"]]["bbox"]
-        if x + (bb[2] - bb[0]) - last > TAP_EVERY:
-            sx = x + STRAP_GAP - ROW_GAP
-            sx -= sx % 2
-            straps.append(sx)
-            last = sx
-            x = sx + STRAP_GAP
-        ox = x - bb[0]
-        ox += (-ox) % 2
-        out[d["name"]] = ox
-        x = ox + bb[2] + ROW_GAP
-    return out, x - ROW_GAP, straps
+# ---------------------------------------------------------------- banks
+def well_groups(pf: list[dict]) -> list[tuple[str, list[dict]]]:
+    """A bank's p-channel devices grouped by bulk (n-well) net, in order of first appearance."""
+    out: dict[str, list] = {}
+    for d in pf:
+        out.setdefault(d["nets"]["b"], []).append(d)
+    return list(out.items())
 
 
 def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
     pf = [d for d in devs if d["kind"] == "pfet"]
     nf_ = [d for d in devs if d["kind"] == "nfet"]
-    wellnets = {d["nets"]["b"] for d in pf}
     subnets = {d["nets"]["b"] for d in nf_}
-    if len(wellnets) > 1 or len(subnets) > 1:
-        raise SystemExit(f"gen: {cell}: one n-well net and one substrate net expected, got {wellnets} / {subnets}")
-    wellnet = next(iter(wellnets), None)
+    if len(subnets) > 1:
+        raise SystemExit(f"gen: {cell}: one substrate net expected, got {subnets}")
+    wellnets = list(dict.fromkeys(d["nets"]["b"] for d in pf))
     subnet = next(iter(subnets), None) or ("VSS" if "VSS" in net["ports"] else None)
     caps = [d for d in net["devices"] if d["kind"] == "cap"]
-    geo = {d["name"]: device_geometry(TMP / f"{dev_cell(cell, d)}.mag", d) for d in devs}
+    tmp = tmp_dir()
+    geo = {d["name"]: device_geometry(tmp / f"{dev_cell(cell, d)}.mag", d) for d in devs}
 
-    cunits, cpaint, clines, cap_w, cap_h = plan_caps(cell, caps, subnet)
+    cunits, cpaint, clines, cap_w, cap_h, cap_blocks = plan_caps(cell, caps, subnet)
 
     # ---- banks: consecutive slices of the netlist order (keeps a subcircuit's devices together)
     wid = {d["name"]: geo[d["name"]]["bbox"][2] - geo[d["name"]]["bbox"][0] + ROW_GAP for d in devs}
@@ -218,14 +337,28 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
     for b in range(nb):
         bp = [d for d in pf if bank_of[d["name"]] == b]
         bn = [d for d in nf_ if bank_of[d["name"]] == b]
-        px, pend, pst = row_place(bp, geo)
+        # PMOS row: one well segment per bulk net, WELL_SEP apart (ring centre lines)
+        segs, px, x, pend = [], {}, 0, 0
+        for k, (wn, ds) in enumerate(well_groups(bp)):
+            if k:
+                x = segs[-1]["x2"] + WELL_SEP + RING_SIDE
+            sx, send, sst = row_place(ds, geo, x0=x)
+            px.update(sx)
+            segs.append({"net": wn, "devs": [d["name"] for d in ds], "x1": x - RING_SIDE,
+                         "tie": send + 400, "x2": send + 400 + RING_SIDE, "straps": sst})
+            pend = send
         nx, nend, nst = row_place(bn, geo)
-        banks.append({"p": bp, "n": bn, "px": px, "nx": nx, "end": max(pend, nend, 0), "pst": pst, "nst": nst})
+        banks.append({"p": [d for s in segs for d in bp if d["name"] in s["devs"]], "n": bn, "px": px, "nx": nx,
+                      "segs": segs, "end": max(pend, nend, 0), "nst": nst})
     xrow_end = max(b["end"] for b in banks)
-    x_left = -300
+    x_left = -RING_SIDE
     x_tie_w = xrow_end + 400
     x_tie_s = x_tie_w + 300
     x_right = max(x_tie_s + 400, cap_w + 300)
+    for bk in banks:
+        if bk["segs"]:
+            bk["segs"][0]["x1"] = x_left
+            bk["segs"][-1].update(tie=x_tie_w, x2=x_right)
 
     # ---- channels: (bank, name) -> [(net, x, what, payload)]
     CH = ("Cg_n", "Csd_n", "Csd_p", "Cg_p")
@@ -241,8 +374,8 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
                 cx = (pad[0] + pad[2]) // 2 + ox
                 cx -= cx % 2
                 chans[(b, ch)].append((d["nets"][tname], cx, "stub", (d["name"], pad)))
-        if wellnet and bk["p"]:
-            chans[(b, "Csd_p")].append((wellnet, x_tie_w, "tie", None))
+        for s in bk["segs"]:
+            chans[(b, "Csd_p")].append((s["net"], s["tie"], "tie", None))
         if subnet:
             chans[(b, "Csd_n")].append((subnet, x_tie_s, "tie", None))
     for n_, lx, layer, ytop in clines:
@@ -294,7 +427,7 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
         for n_, xs in spans.items():
             xs = xs + ([jx[n_]] if n_ in jx else [])
             ivs.append((min(xs) - TRACK_EXT, max(xs) + TRACK_EXT, n_))
-        ntr[k] = gen.left_edge(ivs, k, trk)
+        ntr[k] = left_edge(ivs, k, trk)
 
     # ---- vertical stack
     def ext(row, i):
@@ -356,12 +489,13 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
                            "terms": [[tn, [p[0] + ox, p[1] + oy, p[2] + ox, p[3] + oy]]
                                      for tn, p in geo[d["name"]]["terms"]]})
     capplaced = []
-    for cname, ox, oy, name, ntop, nbot, g in cunits:
-        bb = g["bbox"]
-        X, Y = ox + bb[0], oy + bb[1] + cap_y0
+    for u in cunits:
+        bb = u["g"]["bbox"]
+        X, Y = u["ox"] + bb[0], u["oy"] + bb[1] + cap_y0
         t.lines += [f"box values {um(X)} {um(Y)} {um(X)} {um(Y)}",
-                    f"set inst [getcell {cname}]", "flatten -doinplace $inst"]
-        capplaced.append({"name": name, "top": ntop, "bot": nbot, "bbox": [X, Y, ox + bb[2], oy + bb[3] + cap_y0]})
+                    f"set inst [getcell {u['cell']}]", "flatten -doinplace $inst"]
+        capplaced.append({"name": u["name"], "unit": u["unit"], "grid": u["grid"], "top": u["top"], "bot": u["bot"],
+                          "bbox": [X, Y, u["ox"] + bb[2], u["oy"] + bb[3] + cap_y0]})
     for layer, x1, y1, x2, y2 in cpaint:
         t.paint(layer, x1, y1 + cap_y0, x2, y2 + cap_y0)
 
@@ -373,7 +507,6 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
                 dname, pad = pay
                 b = k[0]
                 oy = banks[b]["py"] if k[1].endswith("_p") else banks[b]["ny"]
-                ox = origin[dname]
                 y1, y2 = pad[1] + oy, pad[3] + oy
                 if ty > y2:
                     t.paint("metal1", x - STUB // 2, y2 - 20, x + STUB // 2, ty + V1 // 2 + 20)
@@ -381,10 +514,10 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
                     t.paint("metal1", x - STUB // 2, ty - V1 // 2 - 20, x + STUB // 2, y1 + 20)
                 t.rect_c("via1", x, ty, V1, V1)
             elif what == "tie":
+                # metal1 from the track onto the metal1 strap of the ring / bar (its mcons tie it)
                 bk = banks[k[0]]
                 ry = bk["ring_n"][0] if k[1] == "Csd_p" else bars[k[0]]
                 t.paint("metal1", x - STUB // 2, min(ry, ty) - 40, x + STUB // 2, max(ry, ty) + 40)
-                t.rect_c("viali", x, ry, MCON, MCON)
                 t.rect_c("via1", x, ty, V1, V1)
             else:  # cap line: from its top (in the cap block) down to the track
                 layer, ytop = pay
@@ -400,9 +533,11 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
                     t.paint("metal3", x - JW // 2, ty, x + JW // 2, ytop + cap_y0)
                 t.rect_c("metal3", x, ty, V2_M3, V2_M3)
                 t.rect_c("via2", x, ty, V2, V2)
+    track_x0 = {}
     for (k, n_), i in trk.items():
         xs = [x for m_, x, *_ in chans[k] if m_ == n_] + ([jx[n_]] if n_ in jx else [])
         ty = track_y(k, i)
+        track_x0[(k, n_)] = min(xs)
         t.paint("metal2", min(xs) - TRACK_EXT, ty - TRACK_W // 2, max(xs) + TRACK_EXT, ty + TRACK_W // 2)
     for n_, x in jx.items():
         ys = [track_y(k, trk[(k, n_)]) for k in nets_ch[n_]]
@@ -411,45 +546,59 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
             t.rect_c("metal3", x, yy, V2_M3, V2_M3)
             t.rect_c("via2", x, yy, V2, V2)
 
-    # taps: straps across the rows, p-tap bars between banks, n-tap ring per bank, outer ring
+    # taps: straps across the rows, p-tap bars between banks, an n-well and n-tap ring per well
+    # segment, the outer ring; every ring and bar strapped in metal1 with mcons (geom.tap_line)
     hd, hl, hc = RING_DIFF // 2, RING_LI // 2, RING_CON // 2
-    rings = []
+    rings, bar_recs = [], []
     for b, bk in enumerate(banks):
         rb, rt = bk["ring_n"]
-        for sx in bk["pst"]:
-            t.paint("nsubdiff", sx - hd, rb, sx + hd, rt)
-            t.paint("locali", sx - hl, rb, sx + hl, rt)
-            t.paint("nsubdiffcont", sx - hc, rb + RING_INSET + 40, sx + hc, rt - RING_INSET - 40)
+        for s in bk["segs"]:
+            for sx in s["straps"]:
+                t.paint("nsubdiff", sx - hd, rb, sx + hd, rt)
+                t.paint("locali", sx - hl, rb, sx + hl, rt)
+                t.paint("nsubdiffcont", sx - hc, rb + RING_INSET + 40, sx + hc, rt - RING_INSET - 40)
+            t.paint("nwell", s["x1"] - NWELL_OVER - 40, rb - NWELL_OVER - 40, s["x2"] + NWELL_OVER + 40, rt + NWELL_OVER + 40)
+            ring(t, s["x1"], rb, s["x2"], rt, "nsubdiff", "nsubdiffcont", rings, net=s["net"])
         ptop = rb - NWELL_OVER - 40 - 160 if bk["p"] else bars[b + 1]
         for sx in bk["nst"]:
             t.paint("psubdiff", sx - hd, bars[b], sx + hd, ptop)
             t.paint("locali", sx - hl, bars[b], sx + hl, ptop)
             t.paint("psubdiffcont", sx - hc, bars[b] + RING_INSET + 40, sx + hc, ptop - RING_INSET)
-        if bk["p"]:
-            t.paint("nwell", x_left - NWELL_OVER - 40, rb - NWELL_OVER - 40, x_right + NWELL_OVER + 40, rt + NWELL_OVER + 40)
-            ring(t, x_left, rb, x_right, rt, "nsubdiff", "nsubdiffcont", rings)
     xo1, xo2 = x_left - 500, x_right + 500
     for by in bars[1:]:
         if by == ring_out_top:
             continue
-        t.paint("psubdiff", xo1 - hd, by - hd, xo2 + hd, by + hd)
-        t.paint("locali", xo1 - hl, by - hl, xo2 + hl, by + hl)
-        t.paint("psubdiffcont", xo1 + RING_INSET, by - hc, xo2 - RING_INSET, by + hc)
-    ring(t, xo1, 0, xo2, ring_out_top, "psubdiff", "psubdiffcont", rings)
+        pts = tap_line(t, xo1, by, xo2, by, "psubdiff", "psubdiffcont", inset=RING_INSET, end_clear=200)
+        bar_recs.append({"y": by, "mcon": pts})
+    ring(t, xo1, 0, xo2, ring_out_top, "psubdiff", "psubdiffcont", rings, net=subnet)
 
-    # port labels on a metal2 track of the net
+    # port labels: a pin shape (label over an area of the track) on a metal2 track of the net
     for i, p in enumerate(net["ports"], start=1):
         k = nets_ch[p][0]
         x = next(x for m_, x, *_ in chans[k] if m_ == p)
         ty = track_y(k, trk[(k, p)])
-        t.lines += [f"box values {um(x)} {um(ty)} {um(x)} {um(ty)}", f"label {p} c metal2", f"port make {i}"]
+        t.label(p, "metal2", (x - 60, ty - TRACK_W // 2, x + 60, ty + TRACK_W // 2), port=i)
+    # internal nets keep their schematic names in the extraction (and, after extresist, their
+    # coupling caps): a plain label on the net's first metal2 track
+    internal = [n_ for n_ in nets_ch if n_ not in net["ports"]]
+    names = label_names(internal, taken=net["ports"])
+    for n_, text in names.items():
+        k = nets_ch[n_][0]
+        # on the track's end beyond its first via (a label on a via would move to the via layer)
+        x, ty = track_x0[(k, n_)] - LABEL_BACK, track_y(k, trk[(k, n_)])
+        t.label(text, "metal2", (x, ty, x, ty))
     t.lines += ["select clear", "cd ..", f"save {cell}", f"gds write {cell}"]
-    out = TMP / f"{cell}_assemble.tcl"
+    out = tmp / f"{cell}_assemble.tcl"
     out.write_text("\n".join(t.lines) + "\n")
-    place = {"cell": cell, "units_per_um": U, "banks": nb, "devices": placed, "caps": capplaced,
-             "wellnet": wellnet, "subnet": subnet,
-             "rings": [{"kind": "ntap", "centre": r} for r in rings[:-1]] + [{"kind": "ptap", "centre": rings[-1]}],
-             "bars": bars, "jumpers": jx, "straps": {"ntap": [b["pst"] for b in banks], "ptap": [b["nst"] for b in banks]},
-             "bbox": [xo1 - RING_DIFF, -RING_DIFF, xo2 + RING_DIFF, ring_out_top + RING_DIFF]}
-    (BUILD / f"{cell}.place.json").write_text(json.dumps(place, indent=1))
+    write_place(cell, {
+        "banks": nb, "devices": placed, "caps": capplaced, "cap_blocks": cap_blocks,
+        "cap_origin": [0, cap_y0], "wellnet": wellnets[0] if wellnets else None, "wellnets": wellnets,
+        "subnet": subnet, "rings": [r for r in rings if r["kind"] == "ntap"] + [r for r in rings if r["kind"] == "ptap"],
+        "wells": [{"bank": b, "net": s["net"], "x": [s["x1"], s["x2"]], "y": list(bk["ring_n"])}
+                  for b, bk in enumerate(banks) for s in bk["segs"]],
+        "bars": bars, "bar_contacts": bar_recs, "jumpers": jx, "labels": sorted(names.values()),
+        "straps": {"ntap": [[x for s in b["segs"] for x in s["straps"]] for b in banks], "ptap": [b["nst"] for b in banks]},
+        "channels": {"Ccap": [ccap_bottom, ccap_top]},
+        "bbox": [xo1 - RING_DIFF, -RING_DIFF, xo2 + RING_DIFF, ring_out_top + RING_DIFF]})
     return out
+

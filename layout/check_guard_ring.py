@@ -11,7 +11,10 @@ Passes only if
   3. every ring (a connected set of tap shapes that closes in at least one device) is contacted and
      tied: at least the minimum count of licon cuts on its tap diffusion (rule below), and a
      conducting path (the tech file's `connect` rules) from the ring to a label of its supply net:
-     the p-tap ring to the ground pin of the specification, an n-tap ring to a port that is not ground.
+     the p-tap ring to the ground pin of the specification, an n-tap ring to a port that is not ground
+     or to a net the schematic uses as a p-channel bulk (a well of its own, e.g. a pumped rail or a
+     switch whose bulk rides on its upper terminal: a plain label of that net is enough; the schematic
+     is netlist/CELL.spice, or $CERIPPLE_NETLIST_DIR/CELL.spice, when it exists).
 A ring with one gap anywhere fails (the outside region then reaches the devices); so does a ring with
 its contacts removed or its tie cut (a drawn ring that reaches no supply guards nothing).
 
@@ -33,7 +36,7 @@ from functools import lru_cache
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen import read_mag  # noqa: E402  one .mag reader for the layout scripts
+from geom import read_mag  # noqa: E402  one .mag reader for the layout scripts
 
 import numpy as np  # noqa: E402
 import yaml  # noqa: E402
@@ -357,7 +360,19 @@ def _um(r, u) -> str:
     return f"({r[0] / u:.2f}, {r[1] / u:.2f}) um"
 
 
-def check(mag: Path, tech: Tech, ground: str) -> list[str]:
+def well_nets(cell: str) -> set[str]:
+    """The schematic's p-channel bulk nets other than a port (as the layout labels them), or none when
+    the cell has no readable schematic (then an n-tap ring must reach a port)."""
+    try:
+        from geom import label_names, read_cell
+        net = read_cell(cell)
+    except (SystemExit, OSError, ValueError, KeyError):
+        return set()
+    bulks = [d["nets"]["b"] for d in net["devices"] if d.get("kind") == "pfet"]
+    return set(label_names(dict.fromkeys(b for b in bulks if b not in net["ports"])).values())
+
+
+def check(mag: Path, tech: Tech, ground: str, wells=()) -> list[str]:
     tname, scale, uses, labels = read_header(mag)
     if tname != tech.path.stem:
         raise InputError(f"{mag}: layout is drawn in tech '{tname}', the kit is '{tech.path.stem}'")
@@ -414,8 +429,10 @@ def check(mag: Path, tech: Tech, ground: str) -> list[str]:
             if kind == "p-tap" and ground not in names:
                 errs.append(f"p-tap ring at {_um(box, u)} is not tied to {ground} (its conductors reach "
                             f"{', '.join(names) or 'no label'})")
-            if kind == "n-tap" and not any(p and t != ground for t, p in nets):
+            if kind == "n-tap" and not any(t != ground and (p or t in wells) for t, p in nets):
                 errs.append(f"n-tap ring at {_um(box, u)} is not tied to a supply port other than {ground} "
+                            f"nor to a p-channel bulk net of the schematic"
+                            f"{' (' + ', '.join(sorted(wells)) + ')' if wells else ''} "
                             f"(its conductors reach {', '.join(names) or 'no label'})")
     return errs
 
@@ -430,7 +447,7 @@ def main(argv=None) -> int:
         print(f"check_guard_ring: {mag} not found (run signoff/layout.sh {a.cell})", file=sys.stderr)
         return 2
     try:
-        errs = check(mag, load_tech(tech_file(kit())), ground_net())
+        errs = check(mag, load_tech(tech_file(kit())), ground_net(), well_nets(a.cell))
     except (InputError, OSError, ValueError, yaml.YAMLError) as e:
         print(f"check_guard_ring: {a.cell}: {e}", file=sys.stderr)
         return 2

@@ -258,6 +258,24 @@ def test_n_ring_tied_to_ground_or_to_no_port_fails(tmp_path):
     assert len(errs) == 1 and "n-tap ring" in errs[0], errs
 
 
+def test_n_ring_tied_to_a_well_net_of_the_schematic(tmp_path):
+    # a well of its own (scbc: the pumped rail vhi, a switch whose bulk rides on its upper terminal)
+    # is an internal net: a plain label of a net the schematic uses as p-channel bulk ties the ring
+    m = Mag()
+    m.labels = [l.replace(" VSTORE", " vhi") for l in m.labels if l != "port 2 nsew"]
+    f = m.write(tmp_path / "well.mag")
+    assert ring.check(f, TECH, GROUND, wells={"vhi"}) == []
+    for wells in ((), {"t2"}, {"VSS"}):
+        errs = ring.check(f, TECH, GROUND, wells=wells)
+        assert len(errs) == 1 and errs[0].startswith("n-tap ring at") and "reach vhi" in errs[0], errs
+
+
+def test_well_nets_come_from_the_schematic():
+    # the design's converter: pfet bulks other than its ports; no schematic, no extra nets
+    assert ring.well_nets("scbc") == {"vhi", "t2"}
+    assert ring.well_nets("case") == set()
+
+
 # -- the command: exit codes and one-line errors
 def run(*args, env=None):
     return subprocess.run([sys.executable, str(ROOT / "layout" / "check_guard_ring.py"), *map(str, args)],
