@@ -7,13 +7,17 @@ VIEW ?= schematic
 FORM ?= short
 export PDK_ROOT ?= /opt/pdk
 SIMARGS = --form $(FORM) --view $(VIEW) $(if $(CELL),--cell $(CELL)) $(if $(CORNERS),--corners $(CORNERS))
-SIGNOFF_CELLS ?= comparator monitor
+SIGNOFF_CELLS ?= comparator monitor scbc
+# LAYOUT_FORM: the netlist form the layout/drc/lvs/pex targets use (ceripple/forms.py): full = the design's
+# netlist/ (build/layout, build/signoff, build/pex); small = CF_M=2 (everything under build/forms/small/)
+LAYOUT_FORM ?= full
+SO = $(PY) -m ceripple.forms run $(LAYOUT_FORM)
 
 .PHONY: help install sim check datasheet unmet size size-verify layout drc lvs pex unit signoff test release refs clean
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
-	@echo "  overrides: CELL=<cell> CORNERS=tt,ss,ff VIEW=schematic|pex FORM=short|full"
+	@echo "  overrides: CELL=<cell> CORNERS=tt,ss,ff VIEW=schematic|pex FORM=short|full LAYOUT_FORM=full|small"
 
 install: ## install the Python package and its dependencies
 	$(PY) -m pip install -q --root-user-action=ignore -e .
@@ -37,17 +41,17 @@ size: install ## pymoo sizing search seeded by the hand model; writes netlist/pa
 size-verify: install ## re-simulate the chosen sizing point and print model against simulation
 	$(PY) -m ceripple.sizing --verify
 
-layout: ## generate layout of CELL (default: the signed-off cells) into build/
-	@for c in $(or $(CELL),$(SIGNOFF_CELLS)); do bash signoff/layout.sh $$c || exit 1; done
+layout: ## generate layout of CELL (default: the signed-off cells) into build/layout (LAYOUT_FORM=small: build/forms/small/layout)
+	@for c in $(or $(CELL),$(SIGNOFF_CELLS)); do $(SO) $$c layout || exit 1; done
 
 drc: layout ## Magic drc(full) and KLayout deck on CELL
-	@for c in $(or $(CELL),$(SIGNOFF_CELLS)); do bash signoff/drc.sh $$c || exit 1; done
+	@for c in $(or $(CELL),$(SIGNOFF_CELLS)); do $(SO) $$c drc || exit 1; done
 
-lvs: layout ## netgen LVS of CELL's layout against netlist/
-	@for c in $(or $(CELL),$(SIGNOFF_CELLS)); do bash signoff/lvs.sh $$c || exit 1; done
+lvs: layout ## netgen LVS of CELL's GDS against netlist/ (LAYOUT_FORM=small: against the small form's netlist)
+	@for c in $(or $(CELL),$(SIGNOFF_CELLS)); do $(SO) $$c lvs || exit 1; done
 
 pex: layout ## parasitic extraction of CELL into build/pex/
-	@for c in $(or $(CELL),$(SIGNOFF_CELLS)); do bash signoff/pex.sh $$c || exit 1; done
+	@for c in $(or $(CELL),$(SIGNOFF_CELLS)); do $(SO) $$c pex || exit 1; done
 
 unit: install ## unit tests (runner, model, spec, checker, faults, sign-off flow)
 	$(PY) -m pytest -q tests --ignore=tests/test_planted.py --ignore=tests/test_golden.py
@@ -56,7 +60,7 @@ unit: install ## unit tests (runner, model, spec, checker, faults, sign-off flow
 # unmet list are always printed; the first failing step's status is the target's status (none is lost).
 STEP = || { st=$$?; echo "make: step failed (exit $$st): $(1)" >&2; [ $$rc -ne 0 ] || rc=$$st; }
 
-signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX, planted faults, full check, datasheet
+signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX of SIGNOFF_CELLS (design netlist), planted faults, full check, datasheet
 	@rc=0; \
 	rm -rf build/evidence; \
 	$(PY) -m ceripple.sizing --out build/sizing/params.spice --docs build/sizing $(call STEP,sizing search); \
@@ -76,7 +80,7 @@ signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX,
 	$(PY) -m ceripple unmet --form full $(call STEP,unmet list); \
 	exit $$rc
 
-test: install ## CI: unit and sign-off tests, short-form benches at every corner, planted faults, checker, unmet list
+test: install ## CI: unit and sign-off tests (DRC/LVS of comparator, monitor and scbc's small form), short-form benches, planted faults, checker, unmet list
 	@rc=0; \
 	rm -rf build/evidence; \
 	$(PY) -m pytest -q tests --ignore=tests/test_planted.py --ignore=tests/test_golden.py $(call STEP,unit and sign-off tests); \

@@ -1,15 +1,20 @@
 #!/usr/bin/env bash
-# signoff/lvs.sh CELL: Magic extraction (ext2spice, lvs style) of build/layout/CELL.mag, then netgen
-# lvs with the kit setup against netlist/CELL.spice (parameters evaluated into a build/ copy)
-# -> build/signoff/CELL.lvs.json. LVS_MAG / LVS_OUT override the layout / output folder (faults).
-# The report carries the provenance stamp of the .mag and the schematic netlist (ceripple/provenance.py).
-KIND=lvs; REPORT_DIR=${LVS_OUT:-build/signoff}
+# signoff/lvs.sh CELL: the GDS (build/layout/CELL.gds) read back into Magic (gds read, load CELL, the
+# schematic's ports made from their labels, extract, ext2spice lvs), then netgen lvs with the kit setup
+# against netlist/CELL.spice (parameters evaluated into a copy) -> build/signoff/CELL.lvs.json.
+# The form (ceripple/forms.py, signoff/common.sh): CERIPPLE_NETLIST_DIR / CERIPPLE_LAYOUT_DIR read another
+# netlist / layout folder; a form's report goes to build/forms/<form>/signoff and names its form.
+# LVS_GDS / LVS_OUT override the GDS compared / the output folder (planted faults).
+# The report carries the provenance stamp of the GDS, the schematic and params.spice (ceripple/provenance.py).
+KIND=lvs; REPORT_DIR=${LVS_OUT:-}
 source "$(dirname "$0")/common.sh"
+[ -z "${LVS_MAG:-}" ] || die "LVS reads the GDS: set LVS_GDS (not LVS_MAG)"
 need magic; need netgen; need "$PY"; need_netlist
-MAG=${LVS_MAG:-build/layout/$CELL.mag}
-OUT=${LVS_OUT:-build/signoff}
-[ -f "$MAG" ] || die "$MAG missing: run 'bash signoff/layout.sh $CELL' first"
+GDS=${LVS_GDS:-$LAYOUT_DIR/$CELL.gds}
+OUT=$REPORT_DIR
+[ -f "$GDS" ] || die "$GDS missing: run '$(layout_hint)' first"
 [ -f "$NETGEN_SETUP" ] || die "PDK_ROOT=$PDK_ROOT has no netgen setup ($NETGEN_SETUP)"
+need_layout_of_form
 mkdir -p "$OUT"
 OUT=$(realpath "$OUT")
 EXT=$OUT/ext_$CELL; rm -rf "$EXT"; mkdir -p "$EXT"
@@ -18,16 +23,50 @@ SCH=$OUT/$CELL.lvs_schematic.spice
 REP=$OUT/$CELL.lvs_report.txt
 JSON=$OUT/$CELL.lvs.json
 STAMP=$OUT/$CELL.lvs.stamp.json
-rm -f "$LAY" "$REP" "$JSON" "$REP.json" "$STAMP"
-# what is compared, hashed before the tools read it: the layout and the schematic netlist
-# (flatparams.py reads it from CERIPPLE_NETLIST_DIR when that is set)
-SRC=${CERIPPLE_NETLIST_DIR:-netlist}/$CELL.spice
-stamp mag="$MAG" schematic="$SRC" >"$STAMP" || { echo "lvs.sh: $CELL: cannot stamp $MAG / $SRC" >&2; exit 1; }
+rm -f "$LAY" "$SCH" "$REP" "$JSON" "${REP%.txt}.json" "$STAMP"
+# what is compared, hashed before the tools read it: the GDS, the schematic netlist and its parameters
+# (flatparams.py reads them from CERIPPLE_NETLIST_DIR when that is set)
+SRC=$NETLIST_DIR/$CELL.spice
+stamp gds="$GDS" schematic="$SRC" params="$NETLIST_DIR/params.spice" >"$STAMP" \
+    || { echo "lvs.sh: $CELL: cannot stamp $GDS / $SRC" >&2; exit 1; }
 t0=$(now)
-cp "$MAG" "$EXT/$CELL.mag"
+"$PY" signoff/flatparams.py "$CELL" "$SCH" >/dev/null || { echo "lvs.sh: cannot evaluate $SRC parameters" >&2; exit 1; }
+# the schematic's ports, in its order: the GDS carries them as text labels, made ports again here
+PORTS=$("$PY" - "$SCH" "$CELL" <<'PY'
+import re, sys
+lines, cur = [], None
+for raw in open(sys.argv[1]).read().splitlines():
+    if raw.startswith("+") and lines:
+        lines[-1] += " " + raw[1:]
+    else:
+        lines.append(raw)
+for l in lines:
+    t = l.split()
+    if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == sys.argv[2]:
+        print(" ".join(p for p in t[2:] if "=" not in p))
+        break
+else:
+    sys.exit(1)
+PY
+) || { echo "lvs.sh: $CELL: no .subckt $CELL in $SCH" >&2; exit 1; }
+# the GDS is read into an empty folder: no .mag of the cell can stand in for it
 cat >"$EXT/extract.tcl" <<TCL
 cd $EXT
-load $CELL -silent
+drc off
+gds read $(realpath "$GDS")
+if {[lsearch -exact [cellname list allcells] $CELL] < 0} { puts "LVS_NO_CELL $CELL"; quit -noprompt }
+load $CELL
+select top cell
+set i 1
+foreach p {$PORTS} {
+    select clear
+    # findlabel leaves the box where it was when no label has the name: start from a spot off the layout
+    box values -999999 -999999 -999998 -999998
+    set off [box values]
+    if {[catch {findlabel \$p}] || [box values] eq \$off} { puts "LVS_NO_PORT \$p"; quit -noprompt }
+    port make \$i
+    incr i
+}
 select top cell
 extract do local
 extract all
@@ -36,8 +75,13 @@ ext2spice -o $LAY
 quit -noprompt
 TCL
 magic_run "$EXT/extract.tcl" "$OUT/$CELL.lvs_extract.log"
+if grep -q '^LVS_NO_CELL' "$OUT/$CELL.lvs_extract.log"; then
+    echo "lvs.sh: $CELL: $GDS holds no cell $CELL" >&2; exit 1
+fi
+if grep -q '^LVS_NO_PORT' "$OUT/$CELL.lvs_extract.log"; then
+    echo "lvs.sh: $CELL: port label(s) $(sed -n 's/^LVS_NO_PORT //p' "$OUT/$CELL.lvs_extract.log" | tr '\n' ' ')missing in $GDS" >&2; exit 1
+fi
 [ -s "$LAY" ] || { echo "lvs.sh: $CELL: extraction failed, see $OUT/$CELL.lvs_extract.log" >&2; exit 1; }
-"$PY" signoff/flatparams.py "$CELL" "$SCH" >/dev/null || { echo "lvs.sh: cannot evaluate netlist/$CELL.spice parameters" >&2; exit 1; }
 t1=$(now)
 netgen -batch lvs "$LAY $CELL" "$SCH $CELL" "$NETGEN_SETUP" "$REP" -json >"$OUT/$CELL.lvs_netgen.log" 2>&1 </dev/null
 t2=$(now)
@@ -68,7 +112,8 @@ if re.search(r"with property errors|Property errors were found|has no matching e
     errors = max(errors, 1)
 if not unique:
     errors = max(errors, 1)
-json.dump({"cell": cell, "kind": "lvs", "errors": errors, "unique_match": unique,
+json.dump({"cell": cell, "kind": "lvs", "form": os.environ["REPORT_FORM"], "netlist_dir": os.environ["REPORT_NETLIST"],
+           "errors": errors, "unique_match": unique,
            "property_errors": "Property errors were found" in text, "report": rep,
            "seconds": {"extract": round(float(te), 1), "netgen": round(float(tn), 1)}, **json.load(open(stamp))},
           open(out + ".tmp", "w"), indent=1)
@@ -76,6 +121,6 @@ os.replace(out + ".tmp", out)
 os.remove(stamp)
 
 PY
-N=$(python3 -c "import json;print(json.load(open('$JSON'))['errors'])")
-printf 'lvs.sh: %s errors=%s (extract %.1f s, netgen %.1f s) -> %s\n' "$CELL" "$N" "$(echo "$t1-$t0" | bc)" "$(echo "$t2-$t1" | bc)" "$JSON"
+N=$("$PY" -c "import json,sys;print(json.load(open(sys.argv[1]))['errors'])" "$JSON")
+printf 'lvs.sh: %s (%s form) errors=%s (gds read + extract %.1f s, netgen %.1f s) -> %s\n' "$CELL" "$FORM" "$N" "$(echo "$t1-$t0" | bc)" "$(echo "$t2-$t1" | bc)" "$JSON"
 [ "$N" = 0 ] || { echo "lvs.sh: $CELL LVS failed, see $REP" >&2; exit 1; }

@@ -1,17 +1,27 @@
-"""Sign-off flow: layout -> DRC (Magic + KLayout) -> LVS (netgen) -> guard ring, on the comparator
-(and the monitor when its layout script exists), plus three planted faults each check must catch."""
+"""Sign-off flow: layout -> DRC (Magic + KLayout) -> LVS (netgen, from the GDS) -> guard ring -> PEX on the
+comparator, the monitor and scbc (the design's netlist, the full form), DRC and LVS of scbc's small form
+(ceripple/forms.py: CF_M = 2), the area row's drawn bounding boxes (full form only), and the planted
+faults each check must catch: a mis-sized device, a metal1 spacing cut, the guard ring removed, a flying
+cap's plates shorted, and a MiM-to-MiM space one grid step below the kit rule (with the control exactly
+at the rule)."""
 from __future__ import annotations
 
 import json
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from ceripple import forms, provenance, pybench
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 ENV = dict(os.environ, PDK_ROOT=PDK)
+for _k in ("CERIPPLE_SPEC", "CERIPPLE_NETLIST_DIR", "CERIPPLE_LAYOUT_DIR", "DRC_MAG", "DRC_GDS", "DRC_OUT",
+           "LVS_MAG", "LVS_GDS", "LVS_OUT"):
+    ENV.pop(_k, None)
 
 # the tools and the kit are checked once for the session (tests/conftest.py): a missing one is an error
 
@@ -20,43 +30,75 @@ def sh(*args, env=None):
     return subprocess.run(list(args), cwd=ROOT, env=dict(ENV, **(env or {})), capture_output=True, text=True)
 
 
-_layouts: dict[str, subprocess.CompletedProcess] = {}
+def form_env(form: str) -> dict:
+    """The environment of the sign-off scripts for `form` (its netlist folder written first)."""
+    if form == "full":
+        return {}
+    forms.make(form)
+    return forms.env(form)
 
 
-def layout(cell: str) -> None:
-    """Build the cell's layout once per session; a cell without its netlist or layout script is an error."""
-    if cell not in _layouts:
+_layouts: dict[tuple, subprocess.CompletedProcess] = {}
+
+
+def layout(cell: str, form: str = "full") -> Path:
+    """Build the cell's layout in `form` once per session; a cell without its netlist or layout script is
+    an error. -> the layout folder."""
+    if (cell, form) not in _layouts:
         for f in (ROOT / "netlist" / f"{cell}.spice", ROOT / "layout" / f"{cell}.tcl"):
             assert f.is_file(), f"{f.relative_to(ROOT)} missing: {cell} cannot be signed off"
-        _layouts[cell] = sh("bash", "signoff/layout.sh", cell)
-    r = _layouts[cell]
-    assert r.returncode == 0, f"layout.sh {cell} failed:\n{r.stdout}\n{r.stderr}"
+        _layouts[(cell, form)] = sh("bash", "signoff/layout.sh", cell, env=form_env(form))
+    r = _layouts[(cell, form)]
+    assert r.returncode == 0, f"layout.sh {cell} ({form} form) failed:\n{r.stdout}\n{r.stderr}"
+    return forms.dirs(form)["layout"]
 
 
-CELLS = ["comparator", "monitor"]
+# full form (the design): DRC, LVS, guard ring, PEX. scbc's full form costs ~70 s (KLayout ~55 s of it), so
+# CI checks the design's own converter, not only a stand-in: its reports count in the drc / lvs rows
+CELLS = ["comparator", "monitor", "scbc"]
+FORM_CELLS = [("small", "scbc")]             # and scbc's small form, the planted faults' base
+LAID_OUT = sorted(p.stem for p in (ROOT / "layout").glob("*.tcl") if p.stem != "lib")
 
 
+def report(form: str, cell: str, kind: str, folder: Path | None = None) -> dict:
+    return json.loads(((folder or forms.dirs(form)["signoff"]) / f"{cell}.{kind}.json").read_text())
+
+
+def assert_form(d: dict, form: str):
+    nd = forms.dirs(form)["netlist"].relative_to(ROOT).as_posix()
+    assert d["form"] == form and d["netlist_dir"] == nd, f"report of form {d.get('form')} / {d.get('netlist_dir')}"
+
+
+# ------------------------------------------------------------------------- DRC / LVS / ring / PEX, full form
 @pytest.mark.parametrize("cell", CELLS)
 def test_drc_clean(cell):
     layout(cell)
     r = sh("bash", "signoff/drc.sh", cell)
-    d = json.loads((ROOT / "build/signoff" / f"{cell}.drc.json").read_text())
+    d = report("full", cell, "drc")
     assert d["cell"] == cell and d["errors"] == d["magic"] + d["klayout"]
+    assert_form(d, "full")
     assert r.returncode == 0 and d["errors"] == 0, f"{cell}: DRC {d}\n{r.stderr}"
+
+
+def lvs_hint(cell: str, folder: Path) -> str:
+    lay = folder / f"{cell}.lvs_layout.spice"
+    if lay.is_file() and " VSS VSS sky130_fd_pr__cap_mim" in lay.read_text() and \
+            " VSS VSS sky130_fd_pr__cap_mim" not in (ROOT / "netlist" / f"{cell}.spice").read_text():
+        return "\nthe layout's dummy caps (VSS-VSS) are not in the schematic: see docs/signoff.md (XCDUM line)"
+    return ""
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_lvs_clean(cell):
+    """LVS compares the GDS read back into Magic (not the .mag) with the schematic; the stamp covers the GDS."""
     layout(cell)
     r = sh("bash", "signoff/lvs.sh", cell)
-    d = json.loads((ROOT / "build/signoff" / f"{cell}.lvs.json").read_text())
-    hint = ""
-    lay = ROOT / "build/signoff" / f"{cell}.lvs_layout.spice"
-    if lay.is_file() and " VSS VSS sky130_fd_pr__cap_mim" in lay.read_text() and \
-            " VSS VSS sky130_fd_pr__cap_mim" not in (ROOT / "netlist" / f"{cell}.spice").read_text():
-        hint = "\nthe layout's dummy caps (VSS-VSS) are not in the schematic: see docs/signoff.md (XCDUM line)"
+    d = report("full", cell, "lvs")
     assert r.returncode == 0 and d["errors"] == 0 and d["unique_match"] and not d["property_errors"], \
-        f"{cell}: LVS {d}\n{r.stderr}{hint}"
+        f"{cell}: LVS {d}\n{r.stderr}{lvs_hint(cell, ROOT / 'build/signoff')}"
+    assert_form(d, "full")
+    assert set(d["checked"]) == {"gds", "schematic", "params"}, d["checked"]
+    assert d["checked"]["gds"]["path"] == f"build/layout/{cell}.gds"
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -64,47 +106,6 @@ def test_guard_ring_closed(cell):
     layout(cell)
     r = sh("python3", "layout/check_guard_ring.py", cell)
     assert r.returncode == 0, r.stderr
-
-
-@pytest.mark.fault("device_missized")
-def test_fault_missized_device_fails_lvs():
-    layout("comparator")
-    f = sh("python3", "signoff/faults.py", "missize", "comparator")
-    assert f.returncode == 0, f.stderr
-    folder = Path(f.stdout.strip())
-    r = sh("bash", "signoff/lvs.sh", "comparator",
-           env={"LVS_MAG": str(folder / "comparator.mag"), "LVS_OUT": str(folder)})
-    d = json.loads((folder / "comparator.lvs.json").read_text())
-    assert r.returncode != 0 and d["errors"] > 0
-    # the fault is a size, not a connection: netgen must report it as a property error
-    assert d["property_errors"], f"mis-sized device not reported as a property error: {d}"
-
-
-@pytest.mark.fault("spacing_cut")
-def test_fault_spacing_fails_drc():
-    layout("comparator")
-    f = sh("python3", "signoff/faults.py", "spacing", "comparator")
-    assert f.returncode == 0, f.stderr
-    folder = Path(f.stdout.strip())
-    r = sh("bash", "signoff/drc.sh", "comparator",
-           env={"DRC_MAG": str(folder / "comparator.mag"), "DRC_GDS": str(folder / "comparator.gds"),
-                "DRC_OUT": str(folder)})
-    d = json.loads((folder / "comparator.drc.json").read_text())
-    assert r.returncode != 0
-    assert d["magic"] > 0 and d["klayout"] > 0, f"both decks must flag the 0.07 um metal1 gap: {d}"
-
-
-@pytest.mark.fault("guard_ring_removed")
-@pytest.mark.parametrize("cell", ["monitor", "comparator"])
-def test_fault_ring_removed_fails_ring_check(cell):
-    layout(cell)
-    f = sh("python3", "signoff/faults.py", "noring", cell)
-    assert f.returncode == 0, f.stderr
-    folder = Path(f.stdout.strip())
-    ok = sh("python3", "layout/check_guard_ring.py", cell)
-    bad = sh("python3", "layout/check_guard_ring.py", cell, "--mag", str(folder / f"{cell}.mag"))
-    assert ok.returncode == 0, ok.stderr
-    assert bad.returncode == 1, f"ring check passed a layout without its ring: {bad.stdout}{bad.stderr}"
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -117,8 +118,240 @@ def test_pex_view_has_schematic_ports(cell):
     sch = next(l for l in (ROOT / "netlist" / f"{cell}.spice").read_text().splitlines()
                if l.lower().startswith(f".subckt {cell} "))
     assert head.split()[1:] == sch.split()[1:], (head, sch)
+    assert_form(report("full", cell, "pex"), "full")
 
 
+# ------------------------------------------------------------------------- forms: scbc's small form in CI
+@pytest.mark.parametrize("form,cell", FORM_CELLS)
+def test_form_drc_clean(form, cell):
+    lay = layout(cell, form)
+    assert lay == ROOT / "build/forms" / form / "layout" and (lay / f"{cell}.gds").is_file()
+    r = sh("bash", "signoff/drc.sh", cell, env=form_env(form))
+    d = report(form, cell, "drc")
+    assert_form(d, form)
+    assert d["checked"]["gds"]["path"] == f"build/forms/{form}/layout/{cell}.gds"
+    assert r.returncode == 0 and d["errors"] == 0, f"{cell} ({form} form): DRC {d}\n{r.stderr}"
+
+
+@pytest.mark.parametrize("form,cell", FORM_CELLS)
+def test_form_lvs_clean(form, cell):
+    layout(cell, form)
+    r = sh("bash", "signoff/lvs.sh", cell, env=form_env(form))
+    d = report(form, cell, "lvs")
+    assert_form(d, form)
+    assert d["checked"]["schematic"]["path"] == f"build/forms/{form}/netlist/{cell}.spice"
+    assert d["checked"]["gds"]["path"] == f"build/forms/{form}/layout/{cell}.gds"
+    assert r.returncode == 0 and d["errors"] == 0 and d["unique_match"] and not d["property_errors"], \
+        f"{cell} ({form} form): LVS {d}\n{r.stderr}"
+
+
+def test_small_form_differs_from_the_design_only_in_its_parameters():
+    nd = forms.make("small")
+    got = pybench.read_params((nd / "params.spice").read_text())
+    want = pybench.read_params((ROOT / "netlist/params.spice").read_text())
+    assert got == dict(want, CF_M=2) and want["CF_M"] != 2, (got, want)
+    for f in (ROOT / "netlist").glob("*.spice"):
+        if f.name != "params.spice":
+            assert (nd / f.name).read_bytes() == f.read_bytes(), f.name
+
+
+def test_form_report_never_goes_to_the_design_reports(tmp_path):
+    """A small-form DRC/LVS pointed at build/signoff stops with one line and leaves the design's report
+    alone."""
+    layout("comparator")
+    for script, var in (("drc.sh", "DRC_OUT"), ("lvs.sh", "LVS_OUT")):
+        kind = script[:3]
+        rep = ROOT / "build/signoff" / f"comparator.{kind}.json"
+        before = rep.read_bytes() if rep.is_file() else None
+        r = sh("bash", f"signoff/{script}", "comparator", env=dict(form_env("small"), **{var: "build/signoff"}))
+        assert r.returncode == 2 and len(r.stderr.strip().splitlines()) == 1 and "small form" in r.stderr, r.stderr
+        assert (rep.read_bytes() if rep.is_file() else None) == before
+
+
+@pytest.mark.parametrize("form,cell", FORM_CELLS)
+def test_small_form_report_is_not_counted_as_the_design(form, cell, tmp_path, monkeypatch):
+    """The checker's drc/lvs rows count the design's (full-form) reports only: a small-form report is an
+    error of the row, never a count, even where its provenance stamp holds (CERIPPLE_NETLIST_DIR set)."""
+    layout(cell, form)
+    for kind in ("drc", "lvs"):
+        src = forms.dirs(form)["signoff"] / f"{cell}.{kind}.json"
+        monkeypatch.setenv("CERIPPLE_NETLIST_DIR", str(forms.dirs(form)["netlist"]))
+        # the report of this session's test_form_* run, made again if it is missing or no longer fresh
+        if not src.is_file() or provenance.stale_reason(json.loads(src.read_text())):
+            assert sh("bash", f"signoff/{kind}.sh", cell, env=form_env(form)).returncode in (0, 1)
+        d = json.loads(src.read_text())
+        assert provenance.stale_reason(d) is None
+        assert_form(d, form)
+        shutil.copy(src, tmp_path / src.name)
+        monkeypatch.setattr(pybench, "SIGNOFF", tmp_path)
+        row = {"name": kind, "bench": f"signoff:{kind}"}
+        for netlist_dir in (str(forms.dirs(form)["netlist"]), None):
+            if netlist_dir:
+                monkeypatch.setenv("CERIPPLE_NETLIST_DIR", netlist_dir)
+            else:
+                monkeypatch.delenv("CERIPPLE_NETLIST_DIR", raising=False)
+            res = pybench.signoff_row(row, "schematic")
+            assert "tt/27" not in res["corners"], f"a {form}-form report was counted as the design's: {res}"
+            assert len(res["errors"]) == 1, res["errors"]
+            if netlist_dir:   # its stamp holds: the form is what refuses it
+                assert f"{form} form" in res["errors"][0] and "not of the design" in res["errors"][0], res
+        (tmp_path / src.name).unlink()
+
+
+def test_area_row_takes_full_form_layouts_only(tmp_path, monkeypatch):
+    """Every cell with a layout script gets its drawn bounding box from the design's layout in build/layout;
+    a place.json of the small form (or one drawing another number of MiM units) is not taken."""
+    monkeypatch.delenv("CERIPPLE_NETLIST_DIR", raising=False)
+    for cell in LAID_OUT:
+        layout(cell)
+    res = pybench.area_row({"name": "area"}, "schematic")
+    assert res["errors"] == [], res["errors"]
+    cells = res["corners"]["tt/27"]["points"][0]["cells"]
+    for cell in LAID_OUT:
+        pl = json.loads((ROOT / "build/layout" / f"{cell}.place.json").read_text())
+        x0, y0, x1, y1 = pl["bbox"]
+        assert cells[cell] == {"layout_um2": pytest.approx((x1 - x0) * (y1 - y0) / pl["units_per_um"] ** 2)}, cells
+    # the small form's layout where the design's would be: refused, the estimate is used instead
+    for form, cell in FORM_CELLS:
+        small = layout(cell, form)
+        lay = tmp_path / "layout"
+        lay.mkdir(exist_ok=True)
+        pl = json.loads((small / f"{cell}.place.json").read_text())
+        monkeypatch.setattr(pybench, "LAYOUT", lay)
+        (lay / f"{cell}.place.json").write_text(json.dumps(pl))
+        c = pybench.area_row({"name": "area"}, "schematic")["corners"]["tt/27"]["points"][0]["cells"][cell]
+        assert "layout_um2" not in c and c.get("estimate") and "not the design's" in c["layout_refused"], c
+        # a place.json that does not say where it came from: the drawn MiM units give it away
+        for k in ("netlist_dir", "params"):
+            pl.pop(k, None)
+        (lay / f"{cell}.place.json").write_text(json.dumps(pl))
+        c = pybench.area_row({"name": "area"}, "schematic")["corners"]["tt/27"]["points"][0]["cells"][cell]
+        assert "layout_um2" not in c and "unit" in c["layout_refused"], c
+
+
+def test_stamp_and_layout_of_another_form_are_refused():
+    """drc/lvs/pex check that the layout read was made from the netlist folder of the form."""
+    layout("comparator")
+    env = dict(form_env("small"), CERIPPLE_LAYOUT_DIR=str(ROOT / "build/layout"))
+    for script in ("drc.sh", "lvs.sh", "pex.sh"):
+        r = sh("bash", f"signoff/{script}", "comparator", env=env)
+        assert r.returncode == 2 and len(r.stderr.strip().splitlines()) == 1 and "netlist" in r.stderr, \
+            (script, r.stderr)
+
+
+# ------------------------------------------------------------------------- planted faults
+def fault(kind: str, cell: str, form: str = "full", *extra) -> Path:
+    args = ["python3", "signoff/faults.py"] + (["--form", form] if form != "full" else []) + [kind, cell, *extra]
+    f = sh(*args)
+    assert f.returncode == 0, f.stderr
+    folder = Path(f.stdout.strip())
+    assert folder.parent == forms.dirs(form)["faults"], folder
+    return folder
+
+
+@pytest.mark.fault("device_missized")
+def test_fault_missized_device_fails_lvs():
+    layout("comparator")
+    folder = fault("missize", "comparator")
+    r = sh("bash", "signoff/lvs.sh", "comparator",
+           env={"LVS_GDS": str(folder / "comparator.gds"), "LVS_OUT": str(folder)})
+    d = report("full", "comparator", "lvs", folder)
+    assert d["checked"]["gds"]["path"].endswith("missize_comparator/comparator.gds")
+    assert r.returncode != 0 and d["errors"] > 0
+    # the fault is a size, not a connection: netgen must report it as a property error
+    assert d["property_errors"], f"mis-sized device not reported as a property error: {d}"
+
+
+@pytest.mark.fault("spacing_cut")
+def test_fault_spacing_fails_drc():
+    layout("comparator")
+    folder = fault("spacing", "comparator")
+    r = sh("bash", "signoff/drc.sh", "comparator",
+           env={"DRC_MAG": str(folder / "comparator.mag"), "DRC_GDS": str(folder / "comparator.gds"),
+                "DRC_OUT": str(folder)})
+    d = report("full", "comparator", "drc", folder)
+    assert r.returncode != 0
+    assert d["magic"] > 0 and d["klayout"] > 0, f"both decks must flag the 0.07 um metal1 gap: {d}"
+
+
+@pytest.mark.fault("guard_ring_removed")
+@pytest.mark.parametrize("cell", ["monitor", "comparator"])
+def test_fault_ring_removed_fails_ring_check(cell):
+    layout(cell)
+    folder = fault("noring", cell)
+    ok = sh("python3", "layout/check_guard_ring.py", cell)
+    bad = sh("python3", "layout/check_guard_ring.py", cell, "--mag", str(folder / f"{cell}.mag"))
+    assert ok.returncode == 0, ok.stderr
+    assert bad.returncode == 1, f"ring check passed a layout without its ring: {bad.stdout}{bad.stderr}"
+
+
+@pytest.mark.fault("flycap_plates_shorted")
+@pytest.mark.parametrize("form,cell", FORM_CELLS)
+def test_fault_flycap_plates_shorted_fails_lvs(form, cell):
+    """One unit of a flying cap (C1..C3 of the netlist) gets its top plate tied to its bottom plate;
+    LVS of that GDS must fail (the two plate nets merge), while the unchanged layout matches."""
+    layout(cell, form)
+    folder = fault("flycap", cell, form)
+    f = json.loads((folder / "fault.json").read_text())
+    assert f["device"] in ("XC1", "XC2", "XC3") and f["top"] != f["bot"], f
+    r = sh("bash", "signoff/lvs.sh", cell, env=dict(form_env(form), LVS_GDS=str(folder / f"{cell}.gds"),
+                                                   LVS_OUT=str(folder)))
+    d = report(form, cell, "lvs", folder)
+    assert_form(d, form)
+    assert r.returncode == 1 and d["errors"] > 0 and not d["unique_match"], f"shorted flying cap passed LVS: {d}"
+    ok = sh("bash", "signoff/lvs.sh", cell, env=form_env(form))
+    assert ok.returncode == 0, f"the unchanged {cell} ({form} form) must pass LVS for the fault to mean anything"
+
+
+MIM_CASES = [("full", "monitor")] + FORM_CELLS     # the monitor's C_INT array; scbc's flying-cap grid
+
+
+def capm_space_violations(gds: Path, cell: str, d_um: float) -> int:
+    """The number of capm (89/44) pairs of the GDS closer than d_um (KLayout, euclidean)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    reg = db.Region(ly.top_cell().begin_shapes_rec(ly.layer(89, 44)))
+    reg.merge()
+    return reg.space_check(round(d_um / ly.dbu)).count()
+
+
+def mim_drc(kind: str, form: str, cell: str):
+    layout(cell, form)
+    folder = fault(kind, cell, form)
+    f = json.loads((folder / "fault.json").read_text())
+    r = sh("bash", "signoff/drc.sh", cell, env=dict(form_env(form), DRC_MAG=str(folder / f"{cell}.mag"),
+                                                   DRC_GDS=str(folder / f"{cell}.gds"), DRC_OUT=str(folder)))
+    d = report(form, cell, "drc", folder)
+    assert f["rule_um"] == 0.84, f"capm.2a of the kit changed: {f}"
+    return folder, f, r, d
+
+
+@pytest.mark.fault("mim_spacing_cut")
+@pytest.mark.parametrize("form,cell", MIM_CASES)
+def test_fault_mim_space_below_rule_fails_drc(form, cell):
+    """Two adjacent MiM units brought to capm.2a - 0.005 um: both decks must flag capm.2a."""
+    folder, f, r, d = mim_drc("mimcut", form, cell)
+    assert f["space_um"] == pytest.approx(f["rule_um"] - 0.005), f
+    assert capm_space_violations(folder / f"{cell}.gds", cell, f["rule_um"]) >= 1, "the GDS has no capm pair below the rule"
+    assert r.returncode == 1 and d["magic"] > 0 and d["klayout"] > 0, f"both decks must flag the cut: {d}"
+    assert "(capm.2a)" in Path(d["report"]).read_text(), "Magic did not report capm.2a"
+    assert "'capm.2a'" in Path(d["klayout_report"]).read_text(), "KLayout did not report capm.2a"
+
+
+@pytest.mark.fault("mim_spacing_cut")
+@pytest.mark.parametrize("form,cell", MIM_CASES)
+def test_mim_space_at_rule_passes_drc(form, cell):
+    """The control: the same two units exactly at capm.2a pass both decks (the gate is at the rule)."""
+    folder, f, r, d = mim_drc("mimrule", form, cell)
+    assert f["space_um"] == pytest.approx(f["rule_um"]), f
+    gds = folder / f"{cell}.gds"
+    assert capm_space_violations(gds, cell, f["rule_um"]) == 0
+    assert capm_space_violations(gds, cell, f["rule_um"] + 0.005) >= 1, "no capm pair exactly at the rule"
+    assert r.returncode == 0 and d["magic"] == 0 and d["klayout"] == 0, f"a space at the rule must pass: {d}\n{r.stderr}"
+
+
+# ------------------------------------------------------------------------- placement
 def test_monitor_cint_common_centroid_with_dummy_ring():
     """C_INT1/C_INT2 units share one centroid and every one of them is inside the dummy ring."""
     layout("monitor")

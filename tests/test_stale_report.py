@@ -17,7 +17,8 @@ from ceripple import provenance, pybench
 
 ROOT = Path(__file__).resolve().parent.parent
 ENV = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-for _k in ("CERIPPLE_SPEC", "CERIPPLE_NETLIST_DIR", "DRC_MAG", "DRC_GDS", "DRC_OUT", "LVS_MAG", "LVS_OUT"):
+for _k in ("CERIPPLE_SPEC", "CERIPPLE_NETLIST_DIR", "CERIPPLE_LAYOUT_DIR", "DRC_MAG", "DRC_GDS", "DRC_OUT",
+           "LVS_MAG", "LVS_GDS", "LVS_OUT"):
     ENV.pop(_k, None)
 DRC_ROW = {"name": "drc", "bench": "signoff:drc"}
 
@@ -87,6 +88,7 @@ def test_report_records_its_provenance(fresh):
     assert d["kind"] == "drc" and d["errors"] == 0 and d["pdk"] == provenance.current_pdk()
     assert d["sources_sha"] == provenance.sources_hash("comparator")
     assert set(d["checked"]) == {"mag", "gds"}
+    assert d["form"] == "full" and d["netlist_dir"] == "netlist"     # made from the design's netlist/
     for name in ("mag", "gds"):
         assert Path(d["checked"][name]["path"]) == folder / f"comparator.{name}"
         assert d["checked"][name]["sha"] == provenance.file_hash(folder / f"comparator.{name}")
@@ -164,6 +166,41 @@ def test_report_without_provenance_is_refused(fresh, monkeypatch, tmp_path, drop
     why = provenance.stale_reason(d, out)
     assert why and "provenance" in why and "drc.sh comparator" in why, why
     assert_refused(checker_row(monkeypatch, tmp_path), ["provenance"])
+
+
+@pytest.mark.parametrize("edit", [{"form": "small", "netlist_dir": "build/forms/small/netlist"},
+                                  {"form": "full", "netlist_dir": "build/forms/small/netlist"},
+                                  {"form": "other", "netlist_dir": "/tmp/netlist"}])
+def test_report_of_another_form_is_not_counted(fresh, monkeypatch, tmp_path, edit):
+    """Its stamp holds, but the report is not of the design's netlist (ceripple/forms.py): an error of the
+    row, never a count."""
+    out = copy_report(fresh, tmp_path, **edit)
+    assert provenance.stale_reason(load(out)) is None
+    assert_refused(checker_row(monkeypatch, tmp_path), ["not of the design's netlist"])
+
+
+@pytest.mark.parametrize("drop", ["form", "netlist_dir"])
+def test_report_that_names_half_its_form_is_refused(fresh, monkeypatch, tmp_path, drop):
+    d = load(fresh[1])
+    d.pop(drop)
+    (tmp_path / "comparator.drc.json").write_text(json.dumps(d))
+    assert_refused(checker_row(monkeypatch, tmp_path), ["but not both"])
+
+
+def test_report_without_its_form_counts_only_without_another_netlist_folder(fresh, monkeypatch, tmp_path):
+    """A report that does not name its form (made before reports did): its fresh stamp proves the design's
+    netlist only while no other netlist folder is in use, since such a folder is part of sources_sha."""
+    d = load(fresh[1])
+    d.pop("form")
+    d.pop("netlist_dir")
+    (tmp_path / "comparator.drc.json").write_text(json.dumps(d))
+    res = checker_row(monkeypatch, tmp_path)
+    assert res["errors"] == [] and res["corners"]["tt/27"]["value"] == 0, res
+    alt = tmp_path / "small" / "netlist"
+    shutil.copytree(ROOT / "netlist", alt)
+    monkeypatch.setenv("CERIPPLE_NETLIST_DIR", str(alt))
+    monkeypatch.setattr(provenance, "stale_reason", lambda d, p=None: None)   # even were its stamp to hold
+    assert_refused(checker_row(monkeypatch, tmp_path), ["does not say which form", "CERIPPLE_NETLIST_DIR"])
 
 
 def test_report_with_empty_checked_is_refused(fresh):

@@ -4,84 +4,155 @@ All scripts run from any directory. Each takes `CELL`, needs `PDK_ROOT` (the kit
 they are installed, never copied) and writes only under `build/`. The kit is the one the specification names
 (`pdk:` at the top of `spec/ceripple.yaml`, or of the file `CERIPPLE_SPEC` points at): `signoff/common.sh` reads it
 and takes the Magic rc, netgen setup and KLayout deck from `$PDK_ROOT/<pdk>/libs.tech/`; a kit that is not under
-`$PDK_ROOT` stops the script with one line (exit 2). They exit with code 2 and one line when a tool, the kit or the cell is missing,
-and with code 1 and the report path when a check fails.
+`$PDK_ROOT` stops the script with one line (exit 2). They exit with code 2 and one line when a tool, the kit, the cell or its
+layout is missing (or the layout is of another netlist form, see Forms), and with code 1 and the report path when a check fails.
 
-| step | command | output |
+| step | command | output (design's netlist; a form's: under `build/forms/<form>/`) |
 |---|---|---|
-| layout | `bash signoff/layout.sh CELL` | `build/layout/CELL.mag`, `.gds`, `.place.json` (device/ring positions) |
-| DRC | `bash signoff/drc.sh CELL` | `build/signoff/CELL.drc.json` `{cell, kind, errors, magic, klayout, report, klayout_report, seconds}` + stamp |
-| LVS | `bash signoff/lvs.sh CELL` | `build/signoff/CELL.lvs.json` `{cell, kind, errors, unique_match, property_errors, report, seconds}` + stamp |
-| PEX | `bash signoff/pex.sh CELL` | `build/pex/CELL.pex.spice` (for `VIEW=pex`) and `build/signoff/CELL.pex.json` `{cell, kind, errors, netlist, resistors, capacitors, seconds}` + stamp |
+| layout | `bash signoff/layout.sh CELL` | `build/layout/CELL.mag`, `.gds`, `.place.json` (device/ring positions, netlist folder, parameters) |
+| DRC | `bash signoff/drc.sh CELL` | `build/signoff/CELL.drc.json` `{cell, kind, form, netlist_dir, errors, magic, klayout, report, klayout_report, seconds}` + stamp |
+| LVS | `bash signoff/lvs.sh CELL` | `build/signoff/CELL.lvs.json` `{cell, kind, form, netlist_dir, errors, unique_match, property_errors, report, seconds}` + stamp |
+| PEX | `bash signoff/pex.sh CELL` | `build/pex/CELL.pex.spice` (for `VIEW=pex`) and `build/signoff/CELL.pex.json` `{cell, kind, form, netlist_dir, errors, netlist, resistors, capacitors, seconds}` + stamp |
+| a form | `python3 -m ceripple.forms run small CELL [layout] [drc] [lvs] [pex]` | `build/forms/small/{netlist,layout,signoff,pex}/` |
 | guard ring | `python3 layout/check_guard_ring.py CELL [--mag F]` | exit 0 closed / 1 open |
-| faults | `python3 signoff/faults.py missize\|spacing\|noring CELL` | `build/faults/<kind>_CELL/` |
-| tests | `python3 -m pytest -q tests/test_signoff.py` | ~55 s (13 tests) |
-| stale reports | `python3 -m pytest -q tests/test_stale_report.py` | ~15 s (16 tests) |
+| faults | `python3 signoff/faults.py [--form F] missize\|spacing\|noring\|flycap\|mimcut\|mimrule CELL` | `build/faults/<kind>_CELL/` (a form's: `build/forms/F/faults/`) |
+| tests | `python3 -m pytest -q tests/test_signoff.py` | ~3.4 min (25 tests), 2 cores |
+| stale reports | `python3 -m pytest -q tests/test_stale_report.py` | ~11 s (22 tests); both files together 3 min 35 s |
 
-## Layout (`layout/CELL.tcl` → `layout/lib.tcl` → `layout/gen.py`)
-`signoff/layout.sh` runs `magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc layout/CELL.tcl` (`$PDK`: the specification's `pdk:`, sky130A).
-The script sources `layout/lib.tcl`, which works in two passes:
+Make: `make layout|drc|lvs|pex [CELL=c] [LAYOUT_FORM=full|small]` (default: every cell of `SIGNOFF_CELLS` = comparator,
+monitor, scbc, in the design's form). `make signoff` runs layout, DRC, LVS and PEX of the three in the design's form;
+`make test` (CI) runs them through `tests/test_signoff.py` in the unit step: comparator and monitor in the design's form,
+scbc's DRC and LVS in its small form (and scbc's design layout, for the area row only).
 
-1. `layout/netlist.py` reads `netlist/CELL.spice` with `netlist/params.spice`. It evaluates
-   parameters with `ceripple.pybench`, expands the file's own subcircuits and returns a flat device list. Every W, L and cap size
-   comes from there. No size is written in `layout/`. A device wider than 10 µm is drawn
-   as `nf = ceil(W/10)` fingers. More than 4 fingers are drawn as parallel chunks of at most 4 fingers,
-   and netgen merges them back into the schematic's one device.
-   - **Matched pairs** (`gen.matched_pairs`): two chunked transistors with the same model, W, L, nf and m, the same
-     source and bulk net, and different gate and drain nets (the comparator's XM1/XM2). Their chunks are split
-     evenly into an even number of chunks and drawn interleaved, common-centroid, at the place of the pair's first device:
-     `A B B A A B B A` for 4 + 4 chunks. Both drain tracks and the tail (source) track then span the same
-     x range, so both halves see the same wiring, tail strap and row position. No coordinates are written for one cell.
-2. `gen.py devices` emits calls to the kit generators
-   (`sky130::sky130_fd_pr__{n,p}fet_01v8[_lvt]_draw` with the kit's `_defaults` merged in,
-   `guard 0`, gate contact on top for pfets and at the bottom for nfets). Each device goes into its own
-   scratch cell `build/layout/tmp/CELL__<dev>.mag`.
-3. `gen.py assemble` reads those scratch cells' rectangles (metal1 pads → gate / source / drain by
-   position). It then places the devices, flattens them into `CELL`, and draws the rest:
-   - a PMOS row inside one n-well with a closed **n-tap ring**, and an NMOS row below it;
-   - each terminal gets a metal1 stub to a metal2 track of its net in the row's channel. The channels are: PMOS gates
-     above, PMOS S/D below, NMOS S/D above, NMOS gates below. Tracks are shared by nets whose spans do not overlap
-     (left-edge assignment);
-   - a net found in several channels (and every port) gets a metal1 column at the right, with via1 onto its tracks;
-   - tap straps across the rows at least every 10 µm (n-tap in the well, p-tap outside), for LU.2/LU.3;
-   - a closed **p-tap (substrate) ring** around the whole cell. The bulk nets connect to the n-tap ring (pfet bulk net)
-     and to the outer ring (nfet bulk net) with an mcon where their column crosses the ring;
-   - port labels (`port make i` in schematic order) on the port columns, in metal1;
-   - a plain label (not a port) on every internal net, on its column (metal1) or its track (metal2). Without it
-     the extracted netlist names internal nets `a_X_Y` and, after `extresist`, **drops their coupling caps**
-     (the comparator's DIP/DIN showed 114/118 fF instead of ~250 fF). The benches also probe internal nodes
-     (`xa.outp` in tb_comparator_offset), which must exist in the pex view too.
-4. A cell with MiM capacitors or more than 100 transistors (the monitor) is assembled by `layout/banks.py` instead:
-   - **banks**: the transistors are cut into consecutive slices of the netlist order (a subcircuit stays together),
-     as many as needed for rows of about 150 µm (at least the cap block's width). Each bank is the row pair above:
-     PMOS row in its own n-well with a closed n-tap ring, NMOS row, the same four track channels. A p-tap bar runs
-     between banks and joins the outer ring.
-   - **metal3 jumpers** instead of right-hand columns: all tracks of one net (in any channel, bank, or the cap
-     channel) are joined by one vertical metal3 line with a via2 on each track. Its x is a free 0.7 µm slot as close
-     as possible to the median of the net's terminals, so the metal2 tracks stay short and are shared.
-   - the n-well net is tied to each bank's n-tap ring and the substrate net to each p-tap bar by a metal1 tie right of the rows.
-   - **MiM block** above the banks (kit generator `sky130::sky130_fd_pr__cap_mim_m3_1_draw`, one unit per scratch cell):
-     the matched pair (two caps with the same W, L and m > 1: C_INT1/C_INT2) is a 2 × m common-centroid array
-     (ABBA / BAAB for m = 4). It sits inside a ring of dummy units of the same size (4·(m+2) − 2m = 16 for m = 4), with both plates on the substrate net.
-     The top-row and side dummies are joined by metal3 and metal4 bridges, and each bottom-row dummy drops to the VSS track.
-     Each active unit takes its bottom plate (metal3) into the column gap at its right and its top plate (metal4) into the gap
-     at its left. Each gap has four line slots, so no line crosses another. The metal4 lines go down to metal3 through a via3 row under the array.
-     The other caps (C_S, the VR decap) stand to the right and each plate drops straight down. All lines end
-     with a via2 on a metal2 track of the **cap channel** (`Ccap`) between the top p-tap bar and the caps.
-     Lines keep 1.5 µm or more from a foreign MiM cap (Magic: metal3 to capm 1.34 µm).
-   - Netgen does not drop the dummy caps. They extract as cap devices with both pins on VSS, which netgen merges into one
-     device. **The schematic must therefore list them** (see the monitor section below). When the schematic lists dummy caps
-     (a cap with both pins on one net), the generator checks that they match the ring it draws (count, size, net), and stops otherwise.
-   - Scratch cells are shared by identical devices (same model, finger width, L, nf), so the kit generator runs 16 times for the monitor, not 522.
+## Forms (`ceripple/forms.py`)
+The design is the netlist in `netlist/` (the **full** form). A smaller form is a copy of `netlist/` with some parameters of
+`params.spice` replaced, so that CI can draw and check a cell in seconds: the **small** form has `CF_M = 2` unit caps per flying
+cap instead of 34 (scbc's MiM grid shrinks from 10 × 11 to 3 × 6 units; comparator and monitor do not use `CF_M`).
+`python3 -m ceripple.forms make small` writes `build/forms/small/netlist/` afresh (a header line says it is not the design's);
+`python3 -m ceripple.forms env small` prints the two variables the generator and the scripts read (`CERIPPLE_NETLIST_DIR`,
+`CERIPPLE_LAYOUT_DIR`); `python3 -m ceripple.forms run small CELL layout drc lvs` runs the scripts in that form (every step
+runs, nothing after a failed layout; exit: the first failing step's).
+
+`signoff/common.sh` tells the form from the netlist folder read: `netlist/` is `full` (layout `build/layout`, reports
+`build/signoff`, extraction `build/pex`); `build/forms/<form>/netlist` is `<form>`, and all its output stays in
+`build/forms/<form>/` (`layout`, `signoff`, `pex`, `faults`); any other folder (a netlist change tried outside `netlist/`) is
+form `other` (`build/forms/other/`). So a small-form result never lands where the design's are:
+- every DRC/LVS/PEX report records `form` and `netlist_dir`;
+- a script of a form other than `full` refuses to write into `build/signoff` (`DRC_OUT`/`LVS_OUT=build/signoff`: one line, exit 2,
+  the design's report untouched);
+- DRC, LVS and PEX check that the layout they read is of the netlist folder they use (`python3 -m ceripple.forms check-layout`):
+  its `place.json` must record that folder (`netlist_dir`) and its evaluated parameters (`params`), and must draw as many MiM
+  units of each cap as the folder's netlist says (this last check also holds for a place.json that records neither). A mismatch
+  is one line and exit 2.
+
+**The checker counts the design's reports only.** Its `drc` and `lvs` rows (`ceripple/pybench.py signoff_row`) read
+`build/signoff/*.json` and take a report only if it is fresh (provenance, below) **and** says `form: full` with `netlist_dir`
+the design's `netlist/`. A report of another form, or one that does not say, is an error of the row (`tt/27: ... is a report of
+the small form (netlist build/forms/small/netlist), not of the design's netlist/: not counted`), never a count, even where its
+stamp holds. The choice: CI's scbc results are of the small form and stay apart (`build/forms/small/signoff/`); they prove the
+flow and the generator on every change, but they are not the design's DRC/LVS. The design's scbc reports come from
+`make signoff` (full form). In CI the checker's drc/lvs rows therefore sum comparator and monitor, and scbc's drc/lvs views
+stay on `spec/unmet.yaml` until a full-form run. Tests: `tests/test_signoff.py::test_small_form_report_is_not_counted_as_the_design`
+(a real small-form report, fresh under its own netlist folder, given to the checker) and
+`tests/test_stale_report.py::test_report_of_another_form_is_not_counted`.
+
+**The area row** (`pybench.area_row`) takes a cell's drawn bounding box from `build/layout/CELL.place.json` only when that
+layout is of the design's netlist (the same check as above against `netlist/`); otherwise it uses the netlist estimate and
+records why (`layout_refused`). CI builds the design's layout of every cell with a layout script (comparator, monitor, scbc;
+scbc's full form takes about 3 s), so the area row has the drawn size of all three.
+
+## Layout generator (`layout/CELL.tcl` → `layout/lib.tcl` → `layout/gen.py`, `layout/banks.py`, `layout/geom.py`)
+`signoff/layout.sh CELL` runs `magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc layout/CELL.tcl`
+(`$PDK`: the specification's `pdk:`, sky130A). Folders (the interface the sign-off scripts use):
+- the schematic is read from `$CERIPPLE_NETLIST_DIR` (default `netlist/`): `CELL.spice` with that folder's `params.spice`;
+- everything is written to `$CERIPPLE_LAYOUT_DIR` (default: the form's folder of `signoff/common.sh`, `build/layout` for the design):
+  `CELL.mag`, `CELL.gds`, `CELL.place.json`, `CELL.layout.log` and the scratch cells in `tmp/`. Relative folders are taken from the repository root.
+- `CELL.place.json` holds `bbox` and `units_per_um` (200: Magic units of 5 nm), `netlist_dir` (the absolute folder read),
+  `params` (the evaluated `params.spice` values used), the devices, caps (one entry per drawn MiM unit, named after its
+  schematic cap, with its grid slot), wells, rings (with their mcon positions), bars, jumpers and labels.
+
+Small form for CI: copy `netlist/` (e.g. to `/tmp/x/netlist`, or `build/forms/small/netlist`) and set `CF_M=2` in the copy's
+`params.spice`; then `CERIPPLE_NETLIST_DIR=<copy> bash signoff/layout.sh scbc`. No size is written in `layout/`: W, L, finger
+counts, MiM unit size and unit counts all come from the netlist folder.
+
+Modules (one direction of imports: `gen` → `banks` → `geom`; `check_guard_ring` → `geom`):
+- `layout/geom.py`: units (`um`, `fmt`), the `Tcl` writer (paint, labels, pins), `read_mag`, `device_geometry`, the one row placer
+  `row_place`, the left-edge track packer, tap lines and rings, the folders and `write_place`. Shared by both assemblers.
+- `layout/gen.py devices CELL`: `layout/netlist.py` flattens the schematic (subcircuits expanded, parameters evaluated). A device
+  wider than 10 µm is drawn as `nf = ceil(W/10)` fingers; more than 4 fingers become parallel chunks of at most 4 (netgen merges
+  them back). **Matched pairs** (`gen.matched_pairs`: same model, W, L, nf, m, source and bulk, different gate and drain: the
+  comparator's XM1/XM2) are drawn interleaved, common-centroid (`A B B A A B B A`). Each distinct drawing (model, finger W, L,
+  nf) is one scratch cell drawn by the kit generator (`sky130::sky130_fd_pr__{n,p}fet_01v8[_lvt]_draw`, `guard 0`, gate contact on
+  top for pfets, at the bottom for nfets; `sky130::sky130_fd_pr__cap_mim_m3_1_draw` for one MiM unit).
+- `layout/gen.py assemble CELL` reads the scratch cells (metal1 pads → gate / source / drain by position), places and flattens them
+  and draws the rest. Small cells (no MiM cap, ≤ 100 transistors, one n-well net: the comparator) are drawn here:
+  - a PMOS row in one n-well with a closed n-tap ring, an NMOS row below; each terminal gets a metal1 stub to a metal2 track of
+    its net in the row's channel (PMOS gates above, PMOS S/D below, NMOS S/D above, NMOS gates below; left-edge track sharing);
+  - a net found in several channels (and every port) gets a metal1 column at the right, with via1 onto its tracks;
+  - tap straps across the rows at least every 10 µm (LU.2/LU.3), a closed p-tap ring around the cell.
+- Cells with MiM caps, more than 100 transistors or several n-well nets (the monitor, scbc) go to `layout/banks.py`:
+  - **banks**: consecutive slices of the netlist order, rows of about 150 µm (at least the cap block's width), each the row pair
+    above with the same four channels; a p-tap bar between banks joins the outer ring. Tracks of one net in different channels
+    and banks are joined by one vertical **metal3 jumper** (via2 on each track) in a free 0.7 µm slot near the median of the net's terminals.
+  - **one n-well per well net**: a bank's pfets are grouped by bulk net; each group has its own n-well and closed n-tap ring,
+    tied to that net; wells of different nets are `WELL_SEP` = 3.0 µm apart between ring centre lines (n-well to n-well
+    1.6 µm, nwell.2a 1.27 µm). scbc has four: VSTORE (logic, S10), vhi (the `scbc_hinv` drivers, XMRC, XMSL), FLY1T (S8), t2 (S9).
+  - **MiM block** above the banks, with the **cap channel** (`Ccap`, metal2) between it and the top p-tap bar. No metal2 and no
+    transistor lies under a cap (the flying caps' bottom plates swing; checked on the drawn scbc: 0 metal2 shapes in the block).
+    - A matched pair (two caps of the same unit and m > 1 whose dummy ring the schematic lists: the monitor's C_INT1/C_INT2 with
+      XCDUM) is a 2 × m common-centroid array (ABBA / BAAB) inside a ring of 4·(m+2) − 2m dummy units, both plates on the substrate
+      net; the generator checks that the schematic's dummies match the ring it draws. Two caps that merely share a size (scbc's
+      XCP/XCR) are no pair.
+    - Every other cap is placed in a **grid** (`banks.grid_plan`), one block per unit size: each cap takes a run of consecutive
+      slots along a column snake (column 0 upward, column 1 downward, ...), so its units are grid neighbours; every run holds a
+      slot of row 0, next to the channel (a slot is left empty when needed). Rows and cap order are chosen for the smallest
+      enclosing square. Neighbour units of one cap are joined by a **metal3 bridge** between their bottom plates and a **metal4**
+      join between their top plates (straight across the row gap for units one above the other; a metal4 bar in the row gap
+      above for side-by-side units, because the kit draws a metal4 strip of the bottom plate along the unit's right edge).
+      Plates 1.6 µm apart (a foreign capm ≥ 1.8 µm from any metal3). Each unit of row 0 drops its bottom plate (metal3) and
+      top plate (metal4, via3 to metal3 under the block) to its net's track in the cap channel.
+    - Plates follow the schematic: `cap_mim_m3_1` pin c0 = top (capm / via3 / metal4), c1 = metal3 bottom plate; the metal3
+      plate goes on the c1 net (Bk for the flying caps: the extracted layout lists `XC1` as `FLY1T FLY1B`).
+    - scbc, design (CF_M = 34): one 10 × 11 block of 25 × 25 µm units, 110 units, no empty slot; small form (CF_M = 2): 3 × 6.
+  - Scratch cells are shared by identical devices, so the kit generator runs a few dozen times, not hundreds.
+- **Rings and bars** (`geom.ring`, `geom.tap_line`): tap diffusion, li, a licon strip along each whole side (cuts every
+  0.34 µm), and a metal1 strap along the ring with an **mcon at least every 5 µm** (`CONTACT_PITCH`; positions in
+  place.json). A tie is a metal1 shape of the ring's net onto the strap: p-tap ring and bars to the substrate net (VSS) right of
+  the rows, each n-tap ring to its well net (its track in the PMOS S/D channel). Where a metal1 column of another net crosses a
+  ring (small cells), the strap stops 0.2 µm short of it and the li runs on.
+- **Ports** are pins: a label over an area of the net's metal (metal2 track in banks, metal1 column in small cells) and
+  `port make i` in schematic order, so the GDS carries the pin layer (met1 68/16, met2 69/16) with the text (68/5, 69/5).
+- **Every internal net** gets a plain label (no port) on its first track (or its column). Without it the extracted netlist
+  names the net `a_X_Y` and, after `extresist`, drops its coupling caps (the comparator's DIP/DIN showed 114/118 fF instead of
+  ~250 fF); the benches probe internal nodes (`xa.outp`). A hierarchical name (`XA1_0[1]/XN/n1`) is labelled with `_` for each
+  character Magic would read as a path or index (`XA1_0_1__XN_n1`); a name that would clash gets no label.
+
+Tests without Magic: `python3 -m pytest -q tests/test_layout_gen.py` (< 1 s: no import circle, one row placer, the grid keeps
+each cap's units neighbours and next to the channel, labels on every internal net, pins on ports, one well and ring per well net,
+ring contacts at the stated pitch; the assembler runs on a made-up cell with stand-in scratch cells).
+
+### Layout results (this revision; each command pinned to 2 cores)
+| cell, form | layout (wall, `layout.sh`) | size incl. outer ring | Magic DRC / KLayout DRC | LVS | ring check |
+|---|---|---|---|---|---|
+| comparator | 1.8 s | 193 × 60 µm | 0 / 0 (1.6 s + 7.0 s) | unique match | exit 0 |
+| monitor | 3.7 s | 251 × 318 µm, 5 banks, 5 wells | 0 / 0 (2.9 s + 19.6 s) | unique match | exit 0 |
+| scbc, design (CF_M = 34) | 2.7 s | 320 × 386 µm = 0.124 mm², 2 banks, 8 wells, 10 × 11 MiM grid | 0 / 0 (1.6 s + 56 s) | unique match, 251 = 251 devices | exit 0 |
+| scbc, small (CF_M = 2) | 2.8 s | 223 × 239 µm, 3 banks, 12 wells, 3 × 6 MiM grid | 0 / 0 (2.0 s + 15 s) | unique match, 251 = 251 devices | exit 0 |
+
+GDS pins (read back with the klayout Python module): comparator 7 shapes on 68/16, monitor 12 and scbc 13 on 69/16, one per port.
+No metal2 or via shape inside the scbc MiM block (either form).
 
 ## Report provenance (`ceripple/provenance.py`)
 Every DRC, LVS and PEX report carries a stamp of what it was made from:
 - `sources_sha`: sha256 over the sorted (relative path, contents) of every file under `layout/` and `netlist/`
-  (and of `CERIPPLE_NETLIST_DIR` when set). A change to any of them makes every report stale.
+  (and of `CERIPPLE_NETLIST_DIR` when set). A change to any of them makes every report stale. A form's report is therefore
+  fresh only while `CERIPPLE_NETLIST_DIR` names the same form's folder (check it with
+  `CERIPPLE_NETLIST_DIR=build/forms/small/netlist python3 -m ceripple.provenance check build/forms/small/signoff/scbc.lvs.json`).
 - `pdk`: the kit the specification named when the report was made.
-- `checked`: `{name: {path, sha}}` of the files the check read: DRC `mag` and `gds`; LVS `mag` and `schematic`
-  (`netlist/CELL.spice`); PEX `mag` and `pex`, the sha of the extracted netlist `build/pex/CELL.pex.spice` itself.
-  With `DRC_MAG`/`DRC_GDS`/`LVS_MAG` (planted faults) these are the files actually checked.
+- `checked`: `{name: {path, sha}}` of the files the check read: DRC `mag` and `gds`; LVS `gds`, `schematic`
+  (`netlist/CELL.spice`) and `params` (`netlist/params.spice`); PEX `mag` and `pex`, the sha of the extracted netlist
+  `build/pex/CELL.pex.spice` itself. With `DRC_MAG`/`DRC_GDS`/`LVS_GDS` (planted faults) these are the files actually checked.
+- beside the stamp, `form` and `netlist_dir` (Forms, above).
 
 The files are hashed before the tools read them. Each script deletes its old report as soon as it knows the cell, and writes the new one
 last, so a script that stops early leaves no report. The checker (`ceripple/pybench.py`, rows `drc` and `lvs`) refuses a
@@ -96,21 +167,34 @@ Magic `drc style drc(full)`, `drc check`, `drc list count total` on the .mag (li
 `CELL.magic_drc.txt`). Then KLayout in batch with the kit deck `<pdk>_mr.drc` (`sky130A_mr.drc`), using `feol=true beol=true
 offgrid=true` and no density check. The count is the number of `<item>` in the lyrdb. `errors` = magic + klayout.
 
-## LVS (`signoff/lvs.sh`)
-Magic `extract all` and `ext2spice lvs` on a copy of the .mag in `build/signoff/ext_CELL/`. Netgen cannot
+## LVS (`signoff/lvs.sh`): from the GDS
+LVS compares the GDS, the file that leaves the project, not the .mag. In an empty folder `build/signoff/ext_CELL/`, Magic
+runs `gds read build/layout/CELL.gds` and loads `CELL` (a GDS without that cell stops the script). It makes the schematic's ports from their
+labels in the schematic's order (`findlabel NAME`, `port make i`; a port whose label is missing from the GDS stops the script
+with its name), then runs `extract all` and `ext2spice lvs`. Nothing of the .mag is read. Netgen cannot
 evaluate `{PARAM}`, so `signoff/flatparams.py` writes `build/signoff/CELL.lvs_schematic.spice`, a copy
 of `netlist/CELL.spice` with every parameter expression evaluated. `netlist/` stays the source.
 If the file's subcircuits take parameters (the monitor's `monitor_tg wn= wp=`), netgen cannot pass them down. flatparams then
 writes the cell flat instead: `layout/netlist.py` expands the subcircuits with their parameters, and each device is written with its evaluated W/L/m.
-`CERIPPLE_NETLIST_DIR` (layout and LVS) reads the netlist from another folder. It is used only to try a netlist change in `build/` before it goes into `netlist/`.
+`CERIPPLE_NETLIST_DIR` (layout and LVS) reads the netlist from another folder: a form's (Forms, above) or a netlist change
+tried in `build/` before it goes into `netlist/` (form `other`).
 Then `netgen -batch lvs "<layout> CELL" "<schematic> CELL" <pdk>_setup.tcl` (`sky130A_setup.tcl`). `errors` = 0 only if the
 report says the circuits match uniquely and has no property errors. Otherwise it is the number of bad nets and elements (at least 1).
+`LVS_GDS` / `LVS_OUT` give another GDS and output folder (planted faults); `LVS_MAG` is refused (one line: LVS reads the GDS).
+
+| cell (form) | LVS from the GDS | time (gds read + extract, netgen) |
+|---|---|---|
+| comparator (full) | unique match, 37 = 37 devices, 0 property errors | 1.5 s, 0.0 s |
+| monitor (full) | unique match, 820 = 820 devices, 404 nets | 5.1 s, 0.1 s |
+| scbc (full, CF_M = 34) | unique match, 251 = 251 devices, 118 nets | 8.4 s, 0.1 s |
+| scbc (small, CF_M = 2) | unique match | 6.0 s, 0.1 s |
 
 ## PEX (`signoff/pex.sh`)
 Magic extraction with capacitance, coupling and resistance (`extresist all`, `ext2spice extresist on`,
-`cthresh 0.01`, lvs-style device cards). The result is `build/pex/CELL.pex.spice`, a `.subckt CELL` whose
-port order is checked against the schematic header (the script fails if they differ).
-The runner includes it for `VIEW=pex` (docs/flow.md).
+`cthresh 0.01`, lvs-style device cards) of the .mag. The result is `build/pex/CELL.pex.spice`, a `.subckt CELL` whose
+port order is checked against the schematic header of the netlist folder in use (the script fails if they differ).
+The runner includes it for `VIEW=pex` (docs/flow.md). In a form other than the design's, the script writes
+`build/forms/<form>/pex/CELL.pex.spice` and `build/forms/<form>/signoff/CELL.pex.json`, which the runner never reads.
 
 ## Guard ring check (`layout/check_guard_ring.py`)
 The check works on the flat .mag. On a coordinate-compressed grid, the p-tap shapes (`psubdiff`,
@@ -119,43 +203,78 @@ or MiM cap shape. The same test runs with n-tap walls for every p-channel gate. 
 enough to fail.
 
 ## Planted faults (`signoff/faults.py`, exercised by `tests/test_signoff.py`)
-Each fault is derived from the real layout in `build/layout/`. Positions come from `CELL.place.json`. The faults are:
+Each fault is derived from the generated layout of its form (`build/layout/` for the design, `build/forms/F/layout/` with
+`--form F`). Positions come from `CELL.place.json` and the shapes of `CELL.mag`; no coordinate is written in the script.
+The layout itself is not touched. The faulted `.mag` and `.gds` go to `build/faults/<kind>_CELL/` (`build/forms/F/faults/...`),
+with a `fault.json` that says what was changed. The faults are:
 - `missize`: in the widest single-finger transistor (comparator: XP3, W = 8 µm), Magic erases
-  the lower quarter of the diffusion. LVS then fails with **property errors** (the topology still matches uniquely).
+  the lower quarter of the diffusion. LVS of the faulted GDS (`LVS_GDS`) then fails with **property errors** (the topology
+  still matches uniquely).
 - `spacing`: a metal1 tab from one source/drain strip stops 0.07 µm short of the next one
   (met1.2 is 0.14 µm). DRC fails in **both** Magic and KLayout. The test asserts each count is > 0.
 - `noring`: the outer p-tap ring is erased. `check_guard_ring.py` then fails. The test also checks
   that the unmodified layout passes.
+- `flycap` (spec fault `flycap_plates_shorted`): a flying cap is a schematic cap with both plates off the substrate net. The
+  script takes the first in netlist order (scbc: XC1, FLY1T/FLY1B). In its lowest drawn unit, a 1 µm metal4 bar runs from the
+  top plate (the metal4 over the capm contact) to the metal4 of the unit's own bottom-plate via3 strip, found in the .mag inside
+  the unit's box. LVS of that GDS must fail, because the two plate nets merge. The test also checks that the unchanged layout matches.
+- `mimcut` / `mimrule` (spec fault `mim_spacing_cut`): the kit's MiM-to-MiM rule is **capm.2a = 0.84 µm**. Magic
+  `sky130A.tech` has `spacing *mimcap *mimcap 840 touching_ok "MiM cap spacing < %d (capm.2a)"` (the DRC section is in nm), and KLayout
+  `sky130A_mr.drc` has `capm.space(0.84, euclidian).output("capm.2a", ...)`. The script reads both at run time and stops if they
+  disagree. It picks two adjacent MiM units from place.json. They must have the same capm extent across the gap, no other capm
+  between them, the same bottom-plate net, no foreign metal3/via2/via3 nearby and no via within 0.2 µm of the gap; dummies are
+  taken first, then units of one cap. The script extends the second unit's capm over its whole edge toward the first, so that the
+  capm-to-capm space is **0.835 µm** (`mimcut`, one 0.005 µm grid step below the rule) or **0.84 µm** (`mimrule`, exactly the rule).
+  It also fills the metal3 between the two bottom plates, which must move with the capm: this keeps the capm.3 enclosure and
+  makes one bottom plate, so capm.2b and capm.11 do not come into play. Only capm.2a is then tested. In the tests, `mimcut` must fail
+  **both** decks, with capm.2a named in both reports, and `mimrule` must pass both with 0 errors. The klayout module also
+  measures the GDS itself: `mimrule` has no capm pair below the rule and one pair exactly at it.
+
+| fault | cell (form) | result |
+|---|---|---|
+| missize | comparator (full) | LVS from GDS: property error, exit 1 |
+| spacing | comparator (full) | Magic and KLayout > 0 |
+| noring | comparator, monitor (full) | ring check exit 1 (unchanged layout: exit 0) |
+| flycap | scbc (small, XC1) | LVS errors = 2, not unique, exit 1 (unchanged: unique match) |
+| flycap | scbc (full, XC1) | LVS errors = 2, exit 1 |
+| mimcut | monitor (full: C_INT array dummies 0,0 / 0,1) | Magic 1 (capm.2a), KLayout 1 (capm.2a) |
+| mimrule | monitor (full) | Magic 0, KLayout 0 |
+| mimcut | scbc (small: two XC1 units) | Magic 1 (capm.2a), KLayout 1 (capm.2a) |
+| mimrule | scbc (small) | Magic 0, KLayout 0 |
+| mimcut / mimrule | scbc (full: two XCP units) | Magic 1, KLayout 1 (capm.2a) / Magic 0, KLayout 0 |
+
+Fault classes of the specification that these tests catch (each test marked `fault(name)` records its outcome for the checker):
+`device_missized`, `spacing_cut`, `guard_ring_removed`, `flycap_plates_shorted` (scbc, small form in CI) and `mim_spacing_cut`
+(monitor and scbc's small form in CI, with the at-rule control).
 
 ## Results (comparator, netlist with 37 transistors, M1/M2 W=160 L=2, drawn ABBA ABBA)
 | step | result | time |
 |---|---|---|
-| layout | 193 × 60 µm (outer ring included) | 1.0 s |
-| DRC | Magic 0, KLayout 0 (FEOL+BEOL+offgrid) | 0.8 s + 4.6 s |
-| LVS | unique match, 0 property errors, 37 = 37 devices (layout chunks and fingers merged: 30 parallel merges) | 0.7 s + 0.1 s |
-| PEX | 670 R, 695 C, internal nets named; nominal offset tt 27 °C VCM 0.6: −0.11 mV (schematic +0.006 mV), see docs/cells/comparator.md | 0.7 s |
+| DRC | Magic 0, KLayout 0 (FEOL+BEOL+offgrid) | 1.2 s + 5.9 s |
+| LVS (from GDS) | unique match, 0 property errors, 37 = 37 devices (layout chunks and fingers merged) | 1.5 s + 0.0 s |
+| PEX | 670 R, 695 C, internal nets named; nominal offset tt 27 °C VCM 0.6: −0.11 mV (schematic +0.006 mV), see docs/cells/comparator.md | 1.0 s |
 | guard ring | closed p-tap ring, n-tap ring around all pfets | <1 s |
-| faults | missize → LVS property error; spacing → Magic 4 / KLayout 2; noring → ring check exit 1 | — |
-| `pytest tests/test_signoff.py` | all comparator cases pass | — |
+| faults | missize → LVS property error; spacing → Magic and KLayout > 0; noring → ring check exit 1 | — |
 
 ## Results (monitor, netlist with 522 transistors + C_S, C_INT1/2 (4 × 20×20 each), VR decap 30×30)
 | step | result | time |
 |---|---|---|
-| layout | 3 banks, 269 × 240 µm including the outer ring; 178 metal3 jumpers; 8 + 16 dummy + 2 MiM units | 2.2 s |
-| DRC | Magic 0, KLayout 0 (FEOL+BEOL+offgrid) | 1.5 s + 15–20 s |
-| LVS | **with the dummy line below in the schematic**: unique match, 0 property errors, 530 = 530 devices, 235 nets. Without it: 1 extra device (the merged VSS–VSS dummy cap), so LVS fails | 1.5 s + 0.1 s |
-| PEX | `build/pex/monitor.pex.spice`, schematic port order; 4403 R, 3042 C | 2 s |
-| guard ring | closed p-tap ring and bars around everything (caps included), one n-tap ring per bank | <1 s |
-| faults | noring → ring check exit 1 (655 device shapes open); spacing (by hand) → Magic 2 / KLayout 1 | — |
+| DRC | Magic 0, KLayout 0 (FEOL+BEOL+offgrid) | 2–3 s + 20 s |
+| LVS (from GDS) | unique match, 0 property errors, 820 = 820 devices, 404 nets (the schematic lists the dummy ring, `XCDUM`) | 5.1 s + 0.1 s |
+| PEX | `build/pex/monitor.pex.spice`, schematic port order | 6 s |
+| guard ring | closed | <4 s |
+| faults | noring → ring check exit 1; mimcut → Magic 1 / KLayout 1 (capm.2a); mimrule → 0 / 0 | — |
 
-The line the monitor netlist needs (after `XCI2`, same parameters as the array):
-```
-* dummy ring of the C_INT1/C_INT2 common-centroid array (both plates on VSS; layout/banks.py draws 4*(CI_M+2)-2*CI_M units)
-XCDUM VSS VSS sky130_fd_pr__cap_mim_m3_1 w={CI_W} l={CI_L} mult={2*CI_M+8} m={2*CI_M+8}
-```
-
+## Results (scbc)
+| step | design (CF_M = 34) | small form (CF_M = 2, CI) |
+|---|---|---|
+| layout | 2.6–2.9 s | 1.8–2.8 s |
+| DRC | Magic 0, KLayout 0 (2.1 s + 52 s) | Magic 0, KLayout 0 (2 s + 16 s) |
+| LVS (from GDS) | unique match, 251 = 251 devices (8.4 s + 0.1 s) | unique match (6 s + 0.1 s) |
+| PEX | 6710 R, 5307 C (2.3 s) | not run in CI |
+| faults | flycap → LVS errors 2; mimrule → 0 / 0 (52 s KLayout); mimcut → 1 / 1 (capm.2a) | flycap → LVS errors 2; mimcut → 1 / 1 (capm.2a); mimrule → 0 / 0 |
 
 ## Not done yet
-- The monitor's LVS test fails until `netlist/monitor.spice` has the `XCDUM` line above. The layout is drawn with the dummies either way.
 - The common-centroid array assumes two rows (2 × m). The bank split follows the netlist order; no placement optimisation.
-- The missize/spacing fault tests run on the comparator only. The monitor has the noring test and a common-centroid check.
+- The missize/spacing fault tests run on the comparator only.
+- PEX still extracts the .mag (LVS reads the GDS).
