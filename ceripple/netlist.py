@@ -102,8 +102,13 @@ def read_cell(cell: str, netlist_dir: Path | None = None) -> dict:
                     inner[k] = evaluate(v, scope)
                 for k, v in PROP.findall(line):
                     inner[k] = evaluate(v, scope)
-                for i in range(mult):  # m= on a subcircuit: that many parallel copies
-                    tag = f"[{i}]" if mult > 1 else ""
+                # m= on a subcircuit: that many parallel copies, as ngspice multiplies its devices; but a
+                # subcircuit that declares m itself (scbc_and2 ... m=1, W={0.84*m}) takes it as its own
+                # sizing parameter and ngspice draws one copy at that size (tests/test_netlist_twin.py holds
+                # this reading to ngspice's own expanded listing)
+                copies = 1 if "m" in {k.lower() for k in sub["defaults"]} else mult
+                for i in range(copies):
+                    tag = f"[{i}]" if copies > 1 else ""
                     inner_map = dict(zip(sub["ports"], gnets))
                     expand(model, inner_map, full + tag + "/", inner, depth + 1)
             elif model in MOS:
