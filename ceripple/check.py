@@ -414,13 +414,15 @@ def verdicts(rows, entries, form="short"):
     result cannot be trusted; an improved figure stays UNMET and asks for the new number. An entry listed
     only for its CI cost (ci: false) that passes in the full form stays UNMET: it is not met in CI until
     the run fits there."""
-    idx = unmet.index(entries)
+    idx = {}
     out = []
     for r in rows:
         row, cs, st, v, m, mc, note = r[:7]
         info = r[7] if len(r) > 7 else {"view": "schematic", "corner": cs, "points": [], "errors": [],
                                         "expected": set(), "hard": False}
-        e = idx.get((row["name"], info["corner"]))
+        if info["view"] not in idx:
+            idx[info["view"]] = unmet.index(entries, info["view"])
+        e = idx[info["view"]].get((row["name"], info["corner"]))
         conds = (e or {}).get("conditions")
         if not conds or info.get("whole_fault") or row["bench"].startswith(("py:", "signoff:")):
             meas = {"status": st, "value": v, "margin": m, "mc": mc, "note": note, "hard": info.get("hard", False)}
@@ -571,6 +573,16 @@ def summary(c: dict, entries, irows=()) -> str:
             f"spec/unmet.yaml holds {unmet.length_text(entries)}")
 
 
+def measured_by_view(spec, views, form, entries) -> dict:
+    """{(row, corner): (status, value)} on the schematic and {(row, corner, view): ...} on each other view
+    (the keys spec/unmet.yaml's row entries are looked up by, unmet.table)."""
+    out = {}
+    for v in views:
+        for r in evaluate(spec, v, form, entries):
+            out[(r[0]["name"], r[1]) if v == "schematic" else (r[0]["name"], r[1], v)] = (r[2], r[3])
+    return out
+
+
 def write_datasheet(vrows, entries, spec, view, form, path, irows=()):
     """`view`: the view read, or None for every view the spec names (a corner on another view than the
     schematic carries the view's name)."""
@@ -588,7 +600,7 @@ def write_datasheet(vrows, entries, spec, view, form, path, irows=()):
            "UNMET: on spec/unmet.yaml (the one list of what is not yet met or built), with this run's number where it ran.",
            "", *table(vrows), "", "## What the specification names beyond the rows (inventory)", "",
            *item_table(irows), "", "## Not yet met or built (spec/unmet.yaml)", "",
-           *unmet.table(entries, spec, {(r[0]["name"], r[1]): (r[2], r[3]) for r in evaluate(spec, view, form, entries)},
+           *unmet.table(entries, spec, measured_by_view(spec, views, form, entries),
                         {(k, i): w for k, i, _, w, _ in irows}), ""]
     doc += views_side_by_side(spec, form, entries)
     from ceripple import plots

@@ -64,7 +64,7 @@ def cmd_unmet(a) -> int:
         return 2
     spec, entries = got
     from ceripple import inventory
-    now = {(r["name"], cs): (st, v) for r, cs, st, v, *_ in check.evaluate(spec, a.view, a.form, entries)}
+    now = check.measured_by_view(spec, check.spec_views(spec), a.form, entries)
     built = {(k, i): ("built: " if ok else "") + why for k, i, ok, why in inventory.evaluate(spec, a.form, a.view)}
     print("\n".join(unmet.table(entries, spec, now, built)))
     return 0

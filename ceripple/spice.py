@@ -94,6 +94,8 @@ DEFAULT_PDK = "sky130A"
 CPU_FACTOR = 5.0      # CPU-time backstop: RLIMIT_CPU = CPU_FACTOR x the bench's reference (*@ cpu:)
 CPU_FLOOR = 30.0      # s: never below this (model loading alone is ~5-14 s a run)
 CPU_RE = re.compile(r"^\*@\s*cpu:\s*([0-9.eE+]+)", re.M)
+# the reference on the extracted view, where a bench has one (an R+C extraction multiplies the nodes)
+CPU_PEX_RE = re.compile(r"^\*@\s*cpu_pex:\s*([0-9.eE+]+)", re.M)
 # `*@ stimulus: NAME`: bench sources generated for the run (ceripple/seqref.py stimulus) into the run's
 # folder as stimulus.spice; `*@ post: NAME`: a Python check of the run's data (seqref.POST) whose figures
 # join the bench's METRIC lines
@@ -184,17 +186,22 @@ def inner_subckts_used(bench_text: str, netlist_dir: Path | None = None) -> list
     return out
 
 
-def bench_cpu(bench: Path, text: str | None = None) -> float:
-    """The bench's reference CPU seconds (``*@ cpu: S``): the backstop's base and the batch's cost hint."""
+def bench_cpu(bench: Path, text: str | None = None, view: str = "schematic") -> float:
+    """The bench's reference CPU seconds (``*@ cpu: S``; on the extracted view ``*@ cpu_pex: S`` where the
+    bench gives one): the backstop's base and the batch's cost hint."""
     text = Path(bench).read_text() if text is None else text
+    if view != "schematic":
+        m = CPU_PEX_RE.search(text)
+        if m:
+            return float(m.group(1))
     m = CPU_RE.search(text)
     if not m:
         raise SpiceError(f"{Path(bench).name}: no '*@ cpu: <reference CPU seconds>' line (the CPU backstop's base)")
     return float(m.group(1))
 
 
-def cpu_limit(bench: Path, text: str | None = None) -> int:
-    return int(max(CPU_FLOOR, CPU_FACTOR * bench_cpu(bench, text)))
+def cpu_limit(bench: Path, text: str | None = None, view: str = "schematic") -> int:
+    return int(max(CPU_FLOOR, CPU_FACTOR * bench_cpu(bench, text, view)))
 
 
 def control_lines(text: str) -> list[str]:
@@ -416,7 +423,7 @@ class Job:
 
     def cost(self) -> float:
         """Reference CPU seconds of the bench (the batch runs the costliest first)."""
-        return bench_cpu(self.bench)
+        return bench_cpu(self.bench, view=self.view)
 
 
 @dataclass
@@ -554,7 +561,7 @@ def run(job: Job) -> Result:
         except faults.FaultError as e:
             raise SpiceError(f"{rundir.name}: {e}")
     deck = build_deck(job, nd)
-    limit = cpu_limit(job.bench)
+    limit = cpu_limit(job.bench, view=job.view)
     (rundir / "deck.spice").write_text(deck)
     btext = Path(job.bench).read_text()
     bname = Path(job.bench).stem

@@ -28,7 +28,7 @@ import re
 from pathlib import Path
 
 from ceripple import specfile
-from ceripple.spice import ROOT
+from ceripple.spice import ROOT, VIEWS
 
 UNMET = ROOT / "spec" / "unmet.yaml"
 HAND = ROOT / "docs" / "hand_analysis.md"
@@ -36,7 +36,7 @@ NOT_MEASURED = "NOT MEASURED"
 NOT_BUILT = "NOT BUILT"
 KINDS = ("row",) + specfile.INVENTORY_KINDS
 COMMON = {"kind", "measured", "reason", "closes_by", "ci", "cost", "attempts", "analysis"}
-FIELDS = {"row": COMMON | {"row", "corners", "conditions"}, **{k: COMMON | {"item"} for k in specfile.INVENTORY_KINDS}}
+FIELDS = {"row": COMMON | {"row", "corners", "conditions", "view"}, **{k: COMMON | {"item"} for k in specfile.INVENTORY_KINDS}}
 REQUIRED = {"row": ("row", "corners", "measured", "reason", "closes_by"),
             **{k: ("item", "measured", "reason", "closes_by") for k in specfile.INVENTORY_KINDS}}
 ATTEMPTS_NEEDED = 3
@@ -100,13 +100,22 @@ def _row_entry(e, rows, seen, where, i):
         raise UnmetError(f"{where}: no spec row named '{e['row']}'")
     if not isinstance(e["corners"], list):
         raise UnmetError(f"{where}: corners must be a list")
+    # view: the simulated view the entry covers (the schematic unless it says pex); a row's figure on the
+    # extracted view is judged against its own entry, never the schematic's
+    view = e.setdefault("view", "schematic")
+    if view not in VIEWS:
+        raise UnmetError(f"{where}: view '{view}' is not one of {', '.join(VIEWS)}")
+    have = row["corners"] if view == "schematic" else (row.get("pex") or {}).get("corners", row["corners"])
     for cs in e["corners"]:
         specfile.parse_corner(cs)
-        if cs not in row["corners"]:
-            raise UnmetError(f"{where}: corner {cs} is not one of the row's corners {row['corners']}")
-        if (e["row"], cs) in seen:
-            raise UnmetError(f"{where}: {e['row']} {cs} is already listed in entry #{seen[(e['row'], cs)]}")
-        seen[(e["row"], cs)] = i + 1
+        if cs not in have:
+            raise UnmetError(f"{where}: corner {cs} is not one of the row's corners {have}"
+                             + ("" if view == "schematic" else f" on the {view} view"))
+        key = (e["row"], cs) if view == "schematic" else (e["row"], cs, view)
+        if key in seen:
+            raise UnmetError(f"{where}: {e['row']} {cs}{'' if view == 'schematic' else ' ' + view} is already "
+                             f"listed in entry #{seen[key]}")
+        seen[key] = i + 1
     if e.get("conditions") is not None and not isinstance(e["conditions"], dict):
         raise UnmetError(f"{where}: conditions must map condition names to the values the entry covers")
     if e.get("conditions") and ("fit" in row or row.get("reduce") == "sigma"):
@@ -189,9 +198,10 @@ def length_text(entries: list[dict]) -> str:
             + ", ".join(f"{n} {k}" for k, n in bk.items()) + ")")
 
 
-def index(entries: list[dict]) -> dict[tuple[str, str], dict]:
-    """{(row, corner): entry} of the row entries."""
-    return {(e["row"], cs): e for e in entries if e.get("kind", "row") == "row" for cs in e["corners"]}
+def index(entries: list[dict], view: str = "schematic") -> dict[tuple[str, str], dict]:
+    """{(row, corner): entry} of the row entries that cover `view`."""
+    return {(e["row"], cs): e for e in entries if e.get("kind", "row") == "row"
+            and e.get("view", "schematic") == view for cs in e["corners"]}
 
 
 def item_index(entries: list[dict]) -> dict[tuple[str, str], dict]:
@@ -281,10 +291,12 @@ def table(entries: list[dict], spec: dict, measured: dict | None = None, built: 
         cond = ", ".join(f"{k}={'/'.join(fmt(v) for v in vs)}" for k, vs in (e.get("conditions") or {}).items()) or "all"
         now = []
         for cs in e["corners"]:
-            st, v = (measured or {}).get((e["row"], cs), (NOT_MEASURED, None))
+            key = (e["row"], cs) if e.get("view", "schematic") == "schematic" else (e["row"], cs, e["view"])
+            st, v = (measured or {}).get(key, (NOT_MEASURED, None))
             now.append(f"{cs}: {fmt(v) if v is not None else st}")
         listed = fmt(e["measured"]) + ("" if e["measured"] == NOT_MEASURED else f" {units[e['row']]}")
-        out.append(f"| {e['row']} | {' '.join(e['corners'])} | {cond} | {listed} | {'; '.join(now)} | {_ci(e)} "
+        view = "" if e.get("view", "schematic") == "schematic" else f" ({e['view']})"
+        out.append(f"| {e['row']}{view} | {' '.join(e['corners'])} | {cond} | {listed} | {'; '.join(now)} | {_ci(e)} "
                    f"| {_att(e)} | {e['reason']} | {e['closes_by']} |")
     if items:
         out += ["", "| kind | item | this run | in CI | attempts | reason | closes by |", "|---|---|---|---|---|---|---|"]

@@ -93,34 +93,18 @@ unmet:
 
   - row: area
     corners: [tt/27]
-    measured: 0.188
-    reason: "drawn monitor (0.080 mm2) and comparator (0.012 mm2) bounding boxes plus netlist estimates for scbc (0.082 mm2) and coldstart (0.015 mm2) exceed 0.12 mm2"
+    measured: 0.216
+    reason: "drawn scbc (0.109 mm2: 110 MiM units of 25 x 25 um in a 10 x 11 grid, switches and logic below), monitor (0.080 mm2) and comparator (0.012 mm2) bounding boxes plus the netlist estimate for coldstart (0.015 mm2) exceed 0.12 mm2"
     closes_by: "issue 23: a dense floorplan of the whole block (dense monitor and comparator, cap_mim_m3_2 over logic)"
 
   # ------------------------------------------------------------------ views not built
   - kind: view
-    item: scbc/layout
-    measured: NOT BUILT
-    reason: "no layout: about 128 pF of flying MiM, 40 switch segments, drivers, the non-overlap clock and the vhi pump have never met a DRC deck"
-    closes_by: "the scbc layout through DRC, LVS and extraction (issue 16)"
-
-  - kind: view
-    item: scbc/drc
-    measured: NOT BUILT
-    reason: "no layout: about 128 pF of flying MiM, 40 switch segments, drivers, the non-overlap clock and the vhi pump have never met a DRC deck"
-    closes_by: "the scbc layout through DRC, LVS and extraction (issue 16)"
-
-  - kind: view
-    item: scbc/lvs
-    measured: NOT BUILT
-    reason: "no layout: about 128 pF of flying MiM, 40 switch segments, drivers, the non-overlap clock and the vhi pump have never met a DRC deck"
-    closes_by: "the scbc layout through DRC, LVS and extraction (issue 16)"
-
-  - kind: view
     item: scbc/pex
     measured: NOT BUILT
-    reason: "no layout: about 128 pF of flying MiM, 40 switch segments, drivers, the non-overlap clock and the vhi pump have never met a DRC deck"
-    closes_by: "the scbc layout through DRC, LVS and extraction (issue 16)"
+    reason: "extracted in CI (R+C, 6710 R / 5307 C); the rows measured on it (scbc_eff_conv / scbc_eff_e2e at 10 and 40 uA, tt) cost ~30 CPU-min a run on the R+C view (50x a schematic run's time point)"
+    closes_by: "make signoff runs them; cheaper extracted runs with the main job's budget (issue 31)"
+    ci: false
+    cost: "~30 CPU-min a run, 2 runs (make signoff only)"
 
   - kind: view
     item: coldstart/layout
@@ -221,18 +205,6 @@ unmet:
     measured: NOT BUILT
     reason: "shown only on a proxy: from the source held at 0.30 V the store at the end of the window falls from 0.0745 V to 0.0012 V (tt, 4 ms), but the real design does not reach 1.0 V either, so 'cold start must fail' cannot yet be shown against a design that starts"
     closes_by: "cold start from a real 0.30 V source at every corner (issue 18)"
-
-  - kind: fault
-    item: flycap_plates_shorted
-    measured: NOT BUILT
-    reason: "no scbc layout to short a flying cap's plates in"
-    closes_by: "the scbc layout and its planted faults (issue 16, issue 30)"
-
-  - kind: fault
-    item: mim_spacing_cut
-    measured: NOT BUILT
-    reason: "no MiM-to-MiM spacing cut is planted (the comparator and monitor faults cut metal1)"
-    closes_by: "the layout gates one step past each rule (issue 30)"
 
   - kind: fault
     item: net_opened

@@ -80,3 +80,54 @@ def test_side_by_side_uses_the_schematic_figure_at_the_extracted_conditions(spec
     assert st == "PASS" and v == pytest.approx(75.0)
     st, v = check._schematic_at(r, "ss/-20", r["pex"]["conditions"], "full")
     assert (st, v) == ("NOT MEASURED", None)
+
+
+# ------------------------------------------------------------------ unmet entries of the extracted view
+from ceripple import unmet  # noqa: E402
+
+
+def _load(spec, tmp_path, entries):
+    f = tmp_path / "unmet.yaml"
+    f.write_text(yaml.safe_dump({"unmet": entries}))
+    return unmet.load(f, spec)
+
+
+def _e(**kw):
+    return {"row": "scbc_eff_conv", "corners": ["tt/27"], "measured": 40.0, "reason": "r", "closes_by": "c", **kw}
+
+
+@pytest.mark.parametrize("entry,msg", [
+    (_e(view="layout"), "view 'layout' is not one of"),
+    (_e(view="pex", corners=["ss/-20"]), "on the pex view"),       # the row does not run there extracted
+])
+def test_malformed_view_entries_are_clear_errors(spec, tmp_path, entry, msg):
+    with pytest.raises(unmet.UnmetError, match=msg):
+        _load(spec, tmp_path, [entry])
+
+
+def test_an_entry_covers_its_own_view_only(spec, tmp_path):
+    """A pex entry and a schematic entry of the same row and corner may both stand; each covers its view:
+    a schematic FAIL is not excused by the extracted view's entry, nor the other way round."""
+    es = _load(spec, tmp_path, [_e(view="pex")])
+    assert unmet.index(es) == {} and set(unmet.index(es, "pex")) == {("scbc_eff_conv", "tt/27")}
+    es2 = _load(spec, tmp_path, [_e(view="pex"), _e()])          # not a duplicate: two views
+    assert len(es2) == 2
+    row = _row(spec)
+
+    def ev(view, v):
+        return (row, "tt/27", "FAIL", v, v - 55, None, "", {"view": view, "corner": "tt/27", "points": [],
+                                                            "errors": [], "expected": set(), "hard": False})
+    out = check.verdicts([ev("pex", 40.0), ev("schematic", 40.0)], es, "full")
+    assert [o[2] for o in out] == ["UNMET", "FAIL"]                # the schematic's FAIL is not listed
+    out = check.verdicts([ev("pex", 30.0)], es, "full")            # worse than listed on its own view
+    assert out[0][2] == "FAIL"
+
+
+def test_extracted_runs_have_their_own_cpu_reference():
+    """An extracted run costs tens of schematic runs: its backstop and cost hint come from `*@ cpu_pex:`
+    where the bench gives one, else from `*@ cpu:`."""
+    b = ROOT / "benches" / "tb_scbc_efficiency.spice"
+    assert spice.bench_cpu(b, view="pex") > 10 * spice.bench_cpu(b)
+    assert spice.cpu_limit(b, view="pex") > spice.cpu_limit(b)
+    text = "*@ cpu: 40\n"
+    assert spice.bench_cpu(b, text, view="pex") == spice.bench_cpu(b, text) == 40.0
