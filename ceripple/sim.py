@@ -102,6 +102,8 @@ def row_plan(row: dict, form: str, corners_override=None, skip=frozenset(), deri
                 continue
             tune = row.get("tune")
             grid = (tune.get("short_grid", tune["grid"]) if form == "short" else tune["grid"]) if tune else {}
+            if tune and view != "schematic" and "grid" in (row.get("pex") or {}):
+                grid = row["pex"]["grid"]    # the extracted view's tune points (a subset of the grid)
             points = ([] if not derive else
                       [_derive(tune.get("derived"), {**cond, **g}) for g in _grid(grid)] if tune
                       else [_derive(row.get("derived"), cond)])

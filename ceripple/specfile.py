@@ -168,13 +168,20 @@ def _temperature_bounds(spec: dict, path) -> tuple[float, float] | None:
 
 
 def _validate_pex(row: dict, where: str) -> None:
-    """pex: {corners, conditions}: where the row runs on the extracted view (an extracted run costs several
+    """pex: {corners, conditions, grid}: where the row runs on the extracted view (an extracted run costs several
     schematic ones). A subset of the schematic's: its corners among the row's, every condition of the row
     given, each value one the row's conditions list, so that each extracted figure has a schematic figure
     at the same point to stand beside (check.views_side_by_side)."""
     px = row["pex"]
-    if not isinstance(px, dict) or not px or set(px) - {"corners", "conditions"}:
-        raise SpecError(f"{where}: pex must give corners and/or conditions (the extracted view's subset)")
+    if not isinstance(px, dict) or not px or set(px) - {"corners", "conditions", "grid"}:
+        raise SpecError(f"{where}: pex must give corners, conditions and/or grid (the extracted view's subset)")
+    if "grid" in px:
+        full = (row.get("tune") or {}).get("grid")
+        g = px["grid"]
+        if not full or not isinstance(g, dict) or set(g) != set(full) or any(
+                not isinstance(v, list) or not v or any(x not in full[k] for x in v) for k, v in g.items()):
+            raise SpecError(f"{where}: pex grid must give each of the row's tune grid keys, a subset of its values "
+                            f"({full})")
     cs = px.get("corners", row["corners"])
     if not isinstance(cs, list) or not cs or any(c not in row["corners"] for c in cs):
         raise SpecError(f"{where}: pex corners {cs} must be a non-empty list of the row's corners {row['corners']}")

@@ -86,8 +86,9 @@ inventory:
     - {name: canary_cell, row: canary_voc_fraction, what: "a fractional-V_OC canary cell"}
 
 # corners: "corner/temperature", run in both forms; short: the CI form's conditions (make test).
-# pex: where the row also runs on the extracted view (corners, conditions: a subset of the row's; the
-# schematic runs all of them in either form); without it the extracted view runs the form's whole plan.
+# pex: where the row also runs on the extracted view (corners, conditions, a tuned row's grid: a subset of
+# the row's; the schematic runs all of them in either form); without it the extracted view runs the form's
+# whole plan. A tuned row's extracted figure at the grid point given stands beside the schematic's best.
 parameters:
   # ------------------------------------------------------------------ required rows
   - name: monitor_power
@@ -290,7 +291,7 @@ parameters:
         CODE: "min(15, max(1, round(KC*(1 if ISRC < 3e-6 else 3 if ISRC < 7e-6 else 7 if ISRC < 30e-6 else 15))))"
     # extracted (R+C, the MiM and routing parasitics the schematic lacks): the two light levels where
     # switch and bottom-plate losses weigh most, tt; each extracted run costs several schematic runs
-    pex: {corners: [tt/27], conditions: {ISRC: [10e-6, 40e-6]}}
+    pex: {corners: [tt/27], conditions: {ISRC: [10e-6, 40e-6]}, grid: {KF: [1.0], KC: [1.0]}}
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 
@@ -306,7 +307,7 @@ parameters:
     conditions: {ISRC: [2e-6, 5e-6, 10e-6, 20e-6, 40e-6]}
     short: {ISRC: [10e-6, 40e-6]}
     tune: *scbc_tune
-    pex: {corners: [tt/27], conditions: {ISRC: [10e-6, 40e-6]}}
+    pex: {corners: [tt/27], conditions: {ISRC: [10e-6, 40e-6]}, grid: {KF: [1.0], KC: [1.0]}}
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 

@@ -28,6 +28,8 @@ def _row(spec, name="scbc_eff_conv"):
     ({"conditions": {"ISRC": []}}, "pex conditions ISRC"),
     ({"conditions": {"VIN": [0.3]}}, "each of the row's conditions"),     # not a condition of the row
     ({"speed": 2}, "pex must give"),
+    ({"grid": {"KF": [9.0], "KC": [1.0]}}, "pex grid"),                  # not a point of the tune grid
+    ({"grid": {"KF": [1.0]}}, "pex grid"),                                # every key of the grid
     ({}, "pex must give"),
 ])
 def test_malformed_pex_subset_is_a_clear_error(spec, pex, msg, tmp_path):
@@ -47,6 +49,9 @@ def test_the_extracted_plan_is_the_subset_and_the_schematic_plan_is_whole(spec):
         assert sorted(p[4]["ISRC"] for p in pex) == sorted(r["pex"]["conditions"]["ISRC"])
         sch = sim.row_plan(r, form, derive=False)
         assert {p[0] for p in sch} == set(r["corners"])          # the schematic keeps every corner
+        # the extracted view runs the grid point it names; the schematic its form's whole grid
+        assert all(len(p[5]) == 1 for p in sim.row_plan(r, form, view="pex"))
+    assert all(len(p[5]) == 9 for p in sim.row_plan(r, "full"))
     assert len(sim.row_plan(r, "full", derive=False)) == len(r["corners"]) * len(r["conditions"]["ISRC"])
     # the checker expects the same runs the runner plans, view by view
     assert set(check._expected(r, "full", "pex")) == set(r["pex"]["corners"])
