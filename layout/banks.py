@@ -22,6 +22,12 @@ the tracks stay short and are shared (left-edge packing). Each n-tap ring is tie
 and each p-tap bar to the substrate net by a metal1 tie right of the devices. No metal2 runs under
 a MiM cap: the transistors sit below the cap channel, never under the block.
 Every size comes from the schematic (layout/netlist.py); dummy units copy the matched caps' unit.
+
+Column floor plan (a cell with MiM caps and no matched pair: the converter, whose switched wiring is
+lost charge every cycle): the cap channel runs along the bottom, the cap block stands on it at the
+right, and the banks are stacked in a narrow column at the left, one per group of devices that belong
+together (clusters: a switch segment with its drivers, the clock core, each delay line, the pump),
+each bank's rows ordered for short nets (order_rows). Gate nets then stay inside their bank.
 """
 from __future__ import annotations
 
@@ -311,6 +317,135 @@ def well_groups(pf: list[dict]) -> list[tuple[str, list[dict]]]:
     return list(out.items())
 
 
+COL_TRACK_P = 220    # column floor plan: metal2 track pitch (0.8 um between 0.3 um tracks)
+COL_JUMPER_P = 300   # ... and metal3 jumper pitch (1.2 um between jumpers)
+COL_ROW_GAP = 120    # ... and device-to-device gap in a row (0.6 um: diffusion, poly, metal1 rules hold)
+CLUSTER_FANOUT = 12  # a net on more devices than this (a phase, a supply) does not tie a cluster
+DELAY_L = 4         # a device this many times the cell's shortest L or longer is a delay element
+CLUSTER_MIN = 4      # a group of fewer devices joins the pooled bank of such groups
+
+
+def clusters(devs: list[dict], ports, caps: list[dict]) -> list[list[dict]]:
+    """Transistors in groups that belong together, for the column floor plan: devices joined by an
+    internal net (not a port, no MiM plate, no well or substrate) form a group (a gate and its
+    drivers); groups of at least CLUSTER_MIN devices that share a port of small fanout (a converter
+    segment's enable) are one group. Nets of high fanout (the clock phases, the supplies) join none.
+    The small rest (single devices on cap or rail nets: a charge pump) is pooled into one group,
+    returned first: it goes next to the cap channel, where its cap plates come down. The group that
+    drives the most high-fanout nets (the clock) goes to the middle of the others, so its lines to
+    every group are short. Groups keep the netlist order otherwise."""
+    bulk = {d["nets"]["b"] for d in devs}
+    capnets = {n for c in caps for n in c["nets"].values()}
+    fan: dict[str, set] = {}
+    for d in devs:
+        for n in d["nets"].values():
+            fan.setdefault(n, set()).add(d["name"])
+    par = {d["name"]: d["name"] for d in devs}
+
+    def find(x):
+        while par[x] != x:
+            par[x] = par[par[x]]
+            x = par[x]
+        return x
+
+    def join(names):
+        names = list(names)
+        for a in names[1:]:
+            par[find(a)] = find(names[0])
+    free = {n for n, ds in fan.items() if n not in bulk and n not in capnets and len(ds) <= CLUSTER_FANOUT}
+    # a delay line (nets between long-channel devices only: the non-overlap chains) is a group of its
+    # own, a small bank of its own: the delay and so the dead time grow with its node capacitance
+    byname = {d["name"]: d for d in devs}
+    lmin = min(d["l"] for d in devs)
+    slow = {n for n in free - set(ports) if all(byname[x]["l"] >= DELAY_L * lmin for x in fan[n])}
+    for n in slow:
+        join(fan[n])
+    delay = {x for n in slow for x in fan[n]}
+    for n in free - set(ports) - slow:
+        join(fan[n] - delay)
+    size = lambda x: sum(1 for d in devs if find(d["name"]) == find(x))  # noqa: E731
+    for n in free & set(ports):
+        big = [x for x in fan[n] if size(x) >= CLUSTER_MIN]
+        if len(big) > 1:
+            join(big)
+    groups: dict[str, list] = {}
+    for d in devs:
+        groups.setdefault(find(d["name"]), []).append(d)
+    big = [g for g in groups.values() if len(g) >= CLUSTER_MIN]
+    rest = [d for g in groups.values() if len(g) < CLUSTER_MIN for d in g]
+    if len(big) > 2:
+        hot = {n for n, ds in fan.items() if len(ds) > CLUSTER_FANOUT and n not in bulk}
+        drives = lambda g: sum(1 for d in g if d["nets"].get("d") in hot or d["nets"].get("s") in hot)  # noqa: E731
+        clk = max(big, key=drives)
+        # its satellites (groups it shares an internal net with: the delay lines) beside it
+        own = {n for d in clk for n in d["nets"].values()} & (free - set(ports))
+        sat = [g for g in big if g is not clk and any(n in own for d in g for n in d["nets"].values())]
+        rest_ = [g for g in big if g is not clk and not any(g is x for x in sat)]
+        h = len(rest_) // 2
+        big = rest_[:h] + sat[:len(sat) // 2] + [clk] + sat[len(sat) // 2:] + rest_[h:]
+    return ([rest] if rest else []) + big
+
+
+def order_rows(bp: list[dict], bn: list[dict], wid: dict, quiet: set) -> tuple[list, list]:
+    """Order of a bank's devices that keeps its nets short: the PMOS row as blocks of one well net
+    each (the blocks and the devices inside a block may move), the NMOS row free. Cost: the sum over
+    nets (but the quiet ones: supplies, wells) of the x span of their devices in both rows, with a
+    well boundary counted as its width. Local search (move a device, swap two blocks) until no
+    move helps; deterministic. Returns the PMOS row (well blocks contiguous) and the NMOS row."""
+    gap = WELL_SEP + 2 * RING_SIDE + 400
+    blocks = [list(ds) for _, ds in well_groups(bp)]
+    nrow = list(bn)
+
+    def centres():
+        c, x = {}, 0
+        for k, blk in enumerate(blocks):
+            if k:
+                x += gap
+            for d in blk:
+                c[d["name"]] = x + wid[d["name"]] // 2
+                x += wid[d["name"]]
+        x = 0
+        for d in nrow:
+            c[d["name"]] = x + wid[d["name"]] // 2
+            x += wid[d["name"]]
+        return c
+
+    def cost():
+        c, span = centres(), {}
+        for d in bp + bn:
+            for n in set(d["nets"].values()) - quiet:
+                lo, hi = span.get(n, (c[d["name"]], c[d["name"]]))
+                span[n] = (min(lo, c[d["name"]]), max(hi, c[d["name"]]))
+        return sum(hi - lo for lo, hi in span.values())
+
+    best = cost()
+    for _ in range(20):
+        improved = False
+        for seq in blocks + [nrow]:
+            for i in range(len(seq)):
+                for j in range(len(seq)):
+                    if i == j:
+                        continue
+                    d = seq.pop(i)
+                    seq.insert(j, d)
+                    c = cost()
+                    if c < best:
+                        best, improved = c, True
+                        break
+                    seq.insert(i, seq.pop(j))
+        for i in range(len(blocks)):
+            for j in range(i + 1, len(blocks)):
+                blocks[i], blocks[j] = blocks[j], blocks[i]
+                c = cost()
+                if c < best:
+                    best, improved = c, True
+                else:
+                    blocks[i], blocks[j] = blocks[j], blocks[i]
+        if not improved:
+            break
+    return [d for blk in blocks for d in blk], nrow
+
+
 def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
     pf = [d for d in devs if d["kind"] == "pfet"]
     nf_ = [d for d in devs if d["kind"] == "nfet"]
@@ -325,40 +460,64 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
 
     cunits, cpaint, clines, cap_w, cap_h, cap_blocks = plan_caps(cell, caps, subnet)
 
-    # ---- banks: consecutive slices of the netlist order (keeps a subcircuit's devices together)
-    wid = {d["name"]: geo[d["name"]]["bbox"][2] - geo[d["name"]]["bbox"][0] + ROW_GAP for d in devs}
-    tot = {k: sum(wid[d["name"]] for d in devs if d["kind"] == k) for k in ("pfet", "nfet")}
-    nb = max(1, math.ceil(max(tot.values()) / max(TARGET_W, cap_w)))
-    bank_of, acc = {}, {"pfet": 0, "nfet": 0}
-    for d in devs:
-        bank_of[d["name"]] = min(nb - 1, int(acc[d["kind"]] * nb / max(tot[d["kind"]], 1)))
-        acc[d["kind"]] += wid[d["name"]]
+    # Floor plan. Column (a cell with MiM caps and no matched-pair array: the converter): one narrow
+    # bank per group of devices that belong together (banks.clusters), stacked in a column left of
+    # the cap block, the cap channel below both. Every gate net then stays inside its bank (a few
+    # um of track instead of a bank as wide as the cap block), and the lines that leave a bank (the
+    # phases, the cap plates) are short metal3 jumpers up the column. Charge switched on this wiring
+    # every cycle is lost. Stack (the monitor, large cells): banks as wide as the cap block below it.
+    column = bool(caps) and not any(c["nets"]["top"] == c["nets"]["bot"] for c in caps)
+    # column: logic lines spaced wider than the minimum (track and jumper coupling is switched charge)
+    tp, jp = (COL_TRACK_P, COL_JUMPER_P) if column else (TRACK_P, JP)
+    rgap = COL_ROW_GAP if column else ROW_GAP
+    if column:
+        grp = clusters(devs, net["ports"], caps)
+        nb = len(grp)
+        bank_of = {d["name"]: b for b, g in enumerate(grp) for d in g}
+        pf = [d for g in grp for d in g if d["kind"] == "pfet"]
+        nf_ = [d for g in grp for d in g if d["kind"] == "nfet"]
+    else:
+        # ---- banks: consecutive slices of the netlist order (keeps a subcircuit's devices together)
+        wid = {d["name"]: geo[d["name"]]["bbox"][2] - geo[d["name"]]["bbox"][0] + ROW_GAP for d in devs}
+        tot = {k: sum(wid[d["name"]] for d in devs if d["kind"] == k) for k in ("pfet", "nfet")}
+        nb = max(1, math.ceil(max(tot.values()) / max(TARGET_W, cap_w)))
+        bank_of, acc = {}, {"pfet": 0, "nfet": 0}
+        for d in devs:
+            bank_of[d["name"]] = min(nb - 1, int(acc[d["kind"]] * nb / max(tot[d["kind"]], 1)))
+            acc[d["kind"]] += wid[d["name"]]
     banks = []
+    wdev = {d["name"]: geo[d["name"]]["bbox"][2] - geo[d["name"]]["bbox"][0] + rgap for d in devs}
+    quiet = {d["nets"]["b"] for d in devs} | ({subnet} if subnet else set())
     for b in range(nb):
         bp = [d for d in pf if bank_of[d["name"]] == b]
         bn = [d for d in nf_ if bank_of[d["name"]] == b]
+        if column:
+            bp, bn = order_rows(bp, bn, wdev, quiet)
         # PMOS row: one well segment per bulk net, WELL_SEP apart (ring centre lines)
         segs, px, x, pend = [], {}, 0, 0
         for k, (wn, ds) in enumerate(well_groups(bp)):
             if k:
                 x = segs[-1]["x2"] + WELL_SEP + RING_SIDE
-            sx, send, sst = row_place(ds, geo, x0=x)
+            sx, send, sst = row_place(ds, geo, x0=x, gap=rgap)
             px.update(sx)
             segs.append({"net": wn, "devs": [d["name"] for d in ds], "x1": x - RING_SIDE,
                          "tie": send + 400, "x2": send + 400 + RING_SIDE, "straps": sst})
             pend = send
-        nx, nend, nst = row_place(bn, geo)
+        nx, nend, nst = row_place(bn, geo, gap=rgap)
         banks.append({"p": [d for s in segs for d in bp if d["name"] in s["devs"]], "n": bn, "px": px, "nx": nx,
                       "segs": segs, "end": max(pend, nend, 0), "nst": nst})
     xrow_end = max(b["end"] for b in banks)
     x_left = -RING_SIDE
     x_tie_w = xrow_end + 400
     x_tie_s = x_tie_w + 300
-    x_right = max(x_tie_s + 400, cap_w + 300)
+    x_right = x_tie_s + 400 if column else max(x_tie_s + 400, cap_w + 300)
+    # column: the cap block starts right of the banks' bars (plates never over a transistor)
+    cap_x0 = even(x_right + 500 + 800) if column else 0
     for bk in banks:
         if bk["segs"]:
             bk["segs"][0]["x1"] = x_left
-            bk["segs"][-1].update(tie=x_tie_w, x2=x_right)
+            if not column:   # column: a well ends at its own devices (no n-well area on a pumped net)
+                bk["segs"][-1].update(tie=x_tie_w, x2=x_right)
 
     # ---- channels: (bank, name) -> [(net, x, what, payload)]
     CH = ("Cg_n", "Csd_n", "Csd_p", "Cg_p")
@@ -378,9 +537,12 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
             chans[(b, "Csd_p")].append((s["net"], s["tie"], "tie", None))
         if subnet:
             chans[(b, "Csd_n")].append((subnet, x_tie_s, "tie", None))
+    clines = [(n_, lx + cap_x0, layer, ytop) for n_, lx, layer, ytop in clines]
     for n_, lx, layer, ytop in clines:
         chans[(nb, "Ccap")].append((n_, lx, "cap", (layer, ytop)))
-    order = {k: i for i, k in enumerate([(b, c) for b in range(nb) for c in CH] + [(nb, "Ccap")])}
+    bank_chs = [(b, c) for b in range(nb) for c in CH]
+    # channel order from the bottom up (jumpers are allotted in this order)
+    order = {k: i for i, k in enumerate(([(nb, "Ccap")] + bank_chs) if column else (bank_chs + [(nb, "Ccap")]))}
 
     nets_ch: dict[str, list] = {}
     for k, items in chans.items():
@@ -392,8 +554,8 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
             raise SystemExit(f"gen: {cell}: port {p} connects to no device")
 
     # ---- metal3 jumpers: slot per net, conservative vertical extent in channel-index space
-    nslot = (x_right - 200 - (x_left + 200)) // JP
-    slot_x = lambda k: x_left + 200 + k * JP  # noqa: E731
+    nslot = (x_right - 200 - (x_left + 200)) // jp
+    slot_x = lambda k: x_left + 200 + k * jp  # noqa: E731
     occ: list[list] = [[] for _ in range(nslot + 1)]
     top_idx = order[(nb, "Ccap")]
     for n_, lx, layer, ytop in clines:
@@ -407,7 +569,7 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
         lo = min(order[k] for k in nets_ch[n_])
         hi = max(order[k] for k in nets_ch[n_])
         xs = sorted(x for k in nets_ch[n_] for m_, x, *_ in chans[k] if m_ == n_)
-        k0 = min(max(0, (xs[len(xs) // 2] - x_left - 200) // JP), nslot)
+        k0 = min(max(0, (xs[len(xs) // 2] - x_left - 200) // jp), nslot)
         for dk in range(0, 2 * nslot + 2):
             k = k0 + (dk + 1) // 2 * (1 if dk % 2 else -1)
             if 0 <= k <= nslot and all(hi < a or lo > b_ for a, b_ in occ[k]):
@@ -428,51 +590,68 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
             xs = xs + ([jx[n_]] if n_ in jx else [])
             ivs.append((min(xs) - TRACK_EXT, max(xs) + TRACK_EXT, n_))
         ntr[k] = left_edge(ivs, k, trk)
+        if column and k[1] != "Ccap":
+            # tracks with the most stubs nearest the row: every stub's metal1 runs from its pad
+            # across the tracks below its own, so the busy nets get the short stubs
+            load = [0] * ntr[k]
+            for n_, *_ in items:
+                load[trk[(k, n_)]] += 1
+            rank = {i: r for r, i in enumerate(sorted(range(ntr[k]), key=lambda i: (-load[i], i)))}
+            for n_ in spans:
+                trk[(k, n_)] = rank[trk[(k, n_)]]
 
     # ---- vertical stack
     def ext(row, i):
         return [geo[d["name"]]["bbox"][i] for d in row] or [0]
-    y = 0
+    if column:   # cap channel at the bottom, the bank column above it
+        ccap_bottom = 300
+        ccap_top = ccap_bottom + CH_CLEAR + max(ntr[(nb, "Ccap")] - 1, 0) * tp + TRACK_W + CH_CLEAR
+        y = ccap_top + 300
+    else:
+        y = 0
     bars = []
     for b, bk in enumerate(banks):
         bars.append(y)
         y += 400
         n_cg = ntr[(b, "Cg_n")]
-        nrow_bottom = y + max(n_cg - 1, 0) * TRACK_P + CH_CLEAR + TRACK_W
+        nrow_bottom = y + max(n_cg - 1, 0) * tp + CH_CLEAR + TRACK_W
         ny = nrow_bottom - min(ext(bk["n"], 1))
         ny += ny % 2
         nrow_top = ny + max(ext(bk["n"], 3))
-        csdn_top = nrow_top + CH_CLEAR + max(ntr[(b, "Csd_n")] - 1, 0) * TRACK_P + TRACK_W
+        csdn_top = nrow_top + CH_CLEAR + max(ntr[(b, "Csd_n")] - 1, 0) * tp + TRACK_W
         ring_n_bottom = csdn_top + 400
-        prow_bottom = ring_n_bottom + 200 + max(ntr[(b, "Csd_p")] - 1, 0) * TRACK_P + CH_CLEAR + TRACK_W
+        prow_bottom = ring_n_bottom + 200 + max(ntr[(b, "Csd_p")] - 1, 0) * tp + CH_CLEAR + TRACK_W
         py = prow_bottom - min(ext(bk["p"], 1))
         py += py % 2
         prow_top = py + max(ext(bk["p"], 3))
-        cgp_top = prow_top + CH_CLEAR + max(ntr[(b, "Cg_p")] - 1, 0) * TRACK_P + TRACK_W
+        cgp_top = prow_top + CH_CLEAR + max(ntr[(b, "Cg_p")] - 1, 0) * tp + TRACK_W
         ring_n_top = cgp_top + 200
         bk.update(ny=ny, py=py, nrow_bottom=nrow_bottom, nrow_top=nrow_top, prow_bottom=prow_bottom,
                   prow_top=prow_top, ring_n=(ring_n_bottom, ring_n_top))
         y = ring_n_top + 400
     top_bar = y
     bars.append(top_bar)
-    ccap_bottom = top_bar + 300
-    ccap_top = ccap_bottom + CH_CLEAR + max(ntr[(nb, "Ccap")] - 1, 0) * TRACK_P + TRACK_W + CH_CLEAR
+    if not column:
+        ccap_bottom = top_bar + 300
+        ccap_top = ccap_bottom + CH_CLEAR + max(ntr[(nb, "Ccap")] - 1, 0) * tp + TRACK_W + CH_CLEAR
     cap_y0 = ccap_top + 200 + CAP_VIA_DROP
     cap_y0 += cap_y0 % 2
     ring_out_top = cap_y0 + cap_h + 500 if caps else top_bar
+    if column:
+        ring_out_top = max(ring_out_top, top_bar)
 
     def track_y(k, i):
         b, ch = k
         if ch == "Ccap":
-            return ccap_bottom + CH_CLEAR + i * TRACK_P + TRACK_W // 2
+            return ccap_bottom + CH_CLEAR + i * tp + TRACK_W // 2
         bk = banks[b]
         if ch == "Cg_n":
-            return bk["nrow_bottom"] - CH_CLEAR - i * TRACK_P - TRACK_W // 2
+            return bk["nrow_bottom"] - CH_CLEAR - i * tp - TRACK_W // 2
         if ch == "Csd_n":
-            return bk["nrow_top"] + CH_CLEAR + i * TRACK_P + TRACK_W // 2
+            return bk["nrow_top"] + CH_CLEAR + i * tp + TRACK_W // 2
         if ch == "Csd_p":
-            return bk["prow_bottom"] - CH_CLEAR - i * TRACK_P - TRACK_W // 2
-        return bk["prow_top"] + CH_CLEAR + i * TRACK_P + TRACK_W // 2
+            return bk["prow_bottom"] - CH_CLEAR - i * tp - TRACK_W // 2
+        return bk["prow_top"] + CH_CLEAR + i * tp + TRACK_W // 2
 
     t = Tcl()
     t.lines += ["snap internal", f"load {cell} -silent", "select top cell", "erase *"]
@@ -491,13 +670,13 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
     capplaced = []
     for u in cunits:
         bb = u["g"]["bbox"]
-        X, Y = u["ox"] + bb[0], u["oy"] + bb[1] + cap_y0
+        X, Y = u["ox"] + bb[0] + cap_x0, u["oy"] + bb[1] + cap_y0
         t.lines += [f"box values {um(X)} {um(Y)} {um(X)} {um(Y)}",
                     f"set inst [getcell {u['cell']}]", "flatten -doinplace $inst"]
         capplaced.append({"name": u["name"], "unit": u["unit"], "grid": u["grid"], "top": u["top"], "bot": u["bot"],
-                          "bbox": [X, Y, u["ox"] + bb[2], u["oy"] + bb[3] + cap_y0]})
+                          "bbox": [X, Y, u["ox"] + bb[2] + cap_x0, u["oy"] + bb[3] + cap_y0]})
     for layer, x1, y1, x2, y2 in cpaint:
-        t.paint(layer, x1, y1 + cap_y0, x2, y2 + cap_y0)
+        t.paint(layer, x1 + cap_x0, y1 + cap_y0, x2 + cap_x0, y2 + cap_y0)
 
     # stubs, ties, cap lines and tracks
     for k, items in chans.items():
@@ -565,10 +744,13 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
             t.paint("locali", sx - hl, bars[b], sx + hl, ptop)
             t.paint("psubdiffcont", sx - hc, bars[b] + RING_INSET + 40, sx + hc, ptop - RING_INSET)
     xo1, xo2 = x_left - 500, x_right + 500
-    for by in bars[1:]:
+    xb2 = xo2                       # bars end here (column: at the bank column's right edge)
+    if column:
+        xo2 = max(xo2, cap_x0 + cap_w + 500)
+    for by in (bars if column else bars[1:]):
         if by == ring_out_top:
             continue
-        pts = tap_line(t, xo1, by, xo2, by, "psubdiff", "psubdiffcont", inset=RING_INSET, end_clear=200)
+        pts = tap_line(t, xo1, by, xb2, by, "psubdiff", "psubdiffcont", inset=RING_INSET, end_clear=200)
         bar_recs.append({"y": by, "mcon": pts})
     ring(t, xo1, 0, xo2, ring_out_top, "psubdiff", "psubdiffcont", rings, net=subnet)
 
@@ -592,7 +774,7 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
     out.write_text("\n".join(t.lines) + "\n")
     write_place(cell, {
         "banks": nb, "devices": placed, "caps": capplaced, "cap_blocks": cap_blocks,
-        "cap_origin": [0, cap_y0], "wellnet": wellnets[0] if wellnets else None, "wellnets": wellnets,
+        "cap_origin": [cap_x0, cap_y0], "floorplan": "column" if column else "stack", "wellnet": wellnets[0] if wellnets else None, "wellnets": wellnets,
         "subnet": subnet, "rings": [r for r in rings if r["kind"] == "ntap"] + [r for r in rings if r["kind"] == "ptap"],
         "wells": [{"bank": b, "net": s["net"], "x": [s["x1"], s["x2"]], "y": list(bk["ring_n"])}
                   for b, bk in enumerate(banks) for s in bk["segs"]],

@@ -198,23 +198,23 @@ def device_geometry(path: Path, dev: dict) -> dict:
 
 
 # ---------------------------------------------------------------- placement and tracks
-def row_place(row, geo, x0: int = 0):
-    """One row of devices from x0 to the right, ROW_GAP apart, with a tap strap inserted before a
+def row_place(row, geo, x0: int = 0, gap: int = ROW_GAP):
+    """One row of devices from x0 to the right, `gap` (ROW_GAP) apart, with a tap strap inserted before a
     device that would end more than TAP_EVERY from the last tap (the ring side RING_SIDE left of x0
     counts as the first). Returns ({name: x origin}, right end, [strap centre x])."""
     x, out, last, straps = x0, {}, x0 - RING_SIDE, []
     for d in row:
         bb = geo[d["name"]]["bbox"]
         if x + (bb[2] - bb[0]) - last > TAP_EVERY:
-            sx = even(x + STRAP_GAP - ROW_GAP)
+            sx = even(x + STRAP_GAP - gap)
             straps.append(sx)
             last = sx
             x = sx + STRAP_GAP
         ox = x - bb[0]
         ox += (-ox) % 2          # keep everything on the 0.01 um grid
         out[d["name"]] = ox
-        x = ox + bb[2] + ROW_GAP
-    return out, x - ROW_GAP, straps
+        x = ox + bb[2] + gap
+    return out, x - gap, straps
 
 
 def left_edge(ivs, ch, trk) -> int:

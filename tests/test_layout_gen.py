@@ -253,10 +253,72 @@ def test_caps_drawn_as_a_grid_with_every_unit(assembled):
         units.setdefault(c["name"], []).append(tuple(c["grid"]))
     assert {k: len(v) for k, v in units.items()} == {"XC1": 5, "XC2": 2}
     assert all(banks.grid_connected(v) for v in units.values())
-    # the plates keep clear of the bank area: the cap block starts above the cap channel
+    # the plates keep clear of the bank area: the cap block starts above the cap channel, and no
+    # transistor lies under it (column floor plan: the banks stand beside the block, above the channel)
     ch = pl["channels"]["Ccap"]
+    assert pl["floorplan"] == "column"
     assert min(c["bbox"][1] for c in pl["caps"]) > ch[1]
-    assert all(d["bbox"][3] < ch[0] for d in pl["devices"])
+    cap_x1 = min(c["bbox"][0] for c in pl["caps"])
+    assert all(d["bbox"][2] < cap_x1 and d["bbox"][1] > ch[1] for d in pl["devices"])
+
+
+def test_column_groups_keep_gate_nets_inside_a_bank(assembled):
+    # every net of few devices that is neither a port, a well nor a cap plate stays in one bank
+    pl, net = assembled["place"], assembled["net"]
+    bank = {d["name"]: d["bank"] for d in pl["devices"]}
+    import gen
+    devs = {u["unit"]: u for u in gen.units(net["devices"])}
+    capnets = {n for d in net["devices"] if d["kind"] == "cap" for n in d["nets"].values()}
+    bulk = {u["nets"]["b"] for u in devs.values()}
+    on: dict[str, set] = {}
+    for name, u in devs.items():
+        for n in u["nets"].values():
+            on.setdefault(n, set()).add(bank[name])
+    for n, bs in on.items():
+        if n not in net["ports"] and n not in capnets and n not in bulk:
+            assert len(bs) == 1, (n, bs)
+
+
+def test_clusters_pool_small_groups_and_centre_the_driver():
+    def dev(name, kind, d, g, s, b, l=0.15):
+        return {"name": name, "kind": kind, "l": l, "nets": {"d": d, "g": g, "s": s, "b": b}}
+    devs = []
+    for k in range(4):            # four segments: an internal gate net each, an enable port each
+        devs += [dev(f"A{k}", "nfet", f"g{k}", f"SW{k}", "VSS", "VSS"),
+                 dev(f"B{k}", "nfet", f"g{k}", "PH", "VSS", "VSS"),
+                 dev(f"S{k}a", "nfet", f"t{k}", f"g{k}", "VSS", "VSS"),
+                 dev(f"S{k}b", "nfet", f"t{k}", f"g{k}", "VSS", "VSS")]
+    # the phase driver: PH on more than CLUSTER_FANOUT devices
+    devs += [dev("D1", "nfet", "PH", "c1", "VSS", "VSS"), dev("D2", "nfet", "c1", "CLK", "VSS", "VSS"),
+             dev("D3", "nfet", "c1", "CLK", "VSS", "VSS"), dev("D4", "nfet", "PH", "c1", "VSS", "VSS")]
+    # a delay line of long-channel devices from the driver's c1 back to it through D5
+    devs += [dev(f"L{i}", "nfet", f"e{i}", "c1" if i == 0 else f"e{i - 1}", "VSS", "VSS", l=1) for i in range(4)]
+    devs += [dev("D5", "nfet", "c1", "e3", "VSS", "VSS")]
+    devs += [dev(f"F{i}", "nfet", "PH", f"x{i}", "VSS", "VSS") for i in range(banks.CLUSTER_FANOUT)]
+    devs += [dev("P1", "nfet", "h", "PH", "VSS", "VSS")]      # a pump device: on a cap plate only
+    caps = [{"nets": {"top": "h", "bot": "VSS"}}]
+    g = banks.clusters(devs, ["PH", "CLK"] + [f"SW{k}" for k in range(4)], caps)
+    names = [sorted(d["name"] for d in grp) for grp in g]
+    assert names[0] == sorted(["P1"] + [f"F{i}" for i in range(banks.CLUSTER_FANOUT)])   # pooled, first
+    segs = [n for n in names[1:] if any(x.startswith("A") for x in n)]
+    assert len(segs) == 4 and all(len(n) == 4 for n in segs)
+    assert names[3] == ["D1", "D2", "D3", "D4", "D5"]                                    # driver central,
+    assert names[4] == ["L0", "L1", "L2", "L3"]                                          # its delay line beside it
+
+
+def test_order_rows_shortens_nets_and_keeps_wells_together():
+    def dev(name, kind, g, b):
+        return {"name": name, "kind": kind, "nets": {"d": "VDD", "g": g, "s": "VDD", "b": b}}
+    bp = [dev("p0", "pfet", "a", "W1"), dev("p1", "pfet", "b", "W2"), dev("p2", "pfet", "a", "W1"),
+          dev("p3", "pfet", "b", "W2"), dev("p4", "pfet", "a", "W1")]
+    bn = [dev("n0", "nfet", "a", "VSS"), dev("n1", "nfet", "b", "VSS"), dev("n2", "nfet", "a", "VSS")]
+    wid = {d["name"]: 400 for d in bp + bn}
+    p, n = banks.order_rows(bp, bn, wid, {"VDD", "VSS", "W1", "W2"})
+    wells = [d["nets"]["b"] for d in p]
+    assert wells == sorted(wells) or wells == sorted(wells, reverse=True)     # one block per well
+    assert sorted(d["name"] for d in p + n) == sorted(d["name"] for d in bp + bn)
+    xs = {d["name"]: i for i, d in enumerate(n)}
+    assert abs(xs["n0"] - xs["n2"]) == 1                                         # a's nfets side by side
 
 
 def test_label_names_unique_and_magic_safe():

@@ -90,14 +90,33 @@ Modules (one direction of imports: `gen` → `banks` → `geom`; `check_guard_ri
     its net in the row's channel (PMOS gates above, PMOS S/D below, NMOS S/D above, NMOS gates below; left-edge track sharing);
   - a net found in several channels (and every port) gets a metal1 column at the right, with via1 onto its tracks;
   - tap straps across the rows at least every 10 µm (LU.2/LU.3), a closed p-tap ring around the cell.
-- Cells with MiM caps, more than 100 transistors or several n-well nets (the monitor, scbc) go to `layout/banks.py`:
-  - **banks**: consecutive slices of the netlist order, rows of about 150 µm (at least the cap block's width), each the row pair
-    above with the same four channels; a p-tap bar between banks joins the outer ring. Tracks of one net in different channels
+- Cells with MiM caps, more than 100 transistors or several n-well nets (the monitor, scbc) go to `layout/banks.py`.
+  Two floor plans, chosen from the schematic:
+  - **stack** (a matched-pair cap array, the monitor; large cells without caps): banks as wide as the cap block below it,
+    each a consecutive slice of the netlist order, rows of about 150 µm (at least the cap block's width).
+  - **column** (MiM caps and no matched pair: scbc). Every pF switched at 1.2 V each cycle costs the converter
+    ~0.54 µW at 10 µA, so the switched wiring is kept short: one narrow bank per **group** (`banks.clusters`): devices
+    joined by an internal net (not a port, no MiM plate, no well or substrate net, on ≤ `CLUSTER_FANOUT` = 12 devices) are
+    one group; groups of ≥ 4 devices that share such a port (a segment's `SWk`) merge. A **delay line** (internal nets
+    between devices of L ≥ 4 × the cell's shortest L only: the non-overlap chains XD1A..D, XD2A..D) is a group of its own:
+    its node capacitance sets the dead time, and the dead time costs efficiency (measured on the C-only extraction:
+    without the clock nets' wiring 55.8 → 60.8 % at 10 µA, 41.1 → 48.8 % at 40 µA). scbc: the pooled rest (the pump
+    XPX, XMCL, XMRC, XMSL: fewer than 4 devices per group) first, next to the cap channel where XCP/XCR come down;
+    then segment 0, segment 1, the clock core (XICK, XNO1/2, XE1/2: the group that drives the phases, in the middle),
+    the two delay lines beside it, segments 2 and 3 (XA1_k, XA2_k, XS1_k..XS10_k, XB_k, XC7_k, XH_k, 32 devices each).
+    The banks stand in a column left of the cap block, the cap channel under both; every gate net stays in its bank.
+    In each bank `banks.order_rows` orders the devices (PMOS well blocks and the devices in them, NMOS row) for the
+    shortest total span of its nets (local search, deterministic); the tracks with the most stubs lie nearest the row.
+    Tracks at 1.1 µm pitch, jumpers at 1.5 µm, devices 0.6 µm apart (the stack: 0.7 / 0.7 / 1.2 µm); a well ends at
+    its own devices.
+  - each bank is the row pair above with the same four channels; a p-tap bar between banks (column: under each bank and
+    over the last, across the column) joins the outer ring. Tracks of one net in different channels
     and banks are joined by one vertical **metal3 jumper** (via2 on each track) in a free 0.7 µm slot near the median of the net's terminals.
   - **one n-well per well net**: a bank's pfets are grouped by bulk net; each group has its own n-well and closed n-tap ring,
     tied to that net; wells of different nets are `WELL_SEP` = 3.0 µm apart between ring centre lines (n-well to n-well
     1.6 µm, nwell.2a 1.27 µm). scbc has four: VSTORE (logic, S10), vhi (the `scbc_hinv` drivers, XMRC, XMSL), FLY1T (S8), t2 (S9).
-  - **MiM block** above the banks, with the **cap channel** (`Ccap`, metal2) between it and the top p-tap bar. No metal2 and no
+  - **MiM block** above the banks (column: right of them), with the **cap channel** (`Ccap`, metal2) under it (stack:
+    between it and the top p-tap bar; column: at the bottom of the cell, the jumpers run up the bank column from it). No metal2 and no
     transistor lies under a cap (the flying caps' bottom plates swing; checked on the drawn scbc: 0 metal2 shapes in the block).
     - A matched pair (two caps of the same unit and m > 1 whose dummy ring the schematic lists: the monitor's C_INT1/C_INT2 with
       XCDUM) is a 2 × m common-centroid array (ABBA / BAAB) inside a ring of 4·(m+2) − 2m dummy units, both plates on the substrate
@@ -136,8 +155,14 @@ ring contacts at the stated pitch; the assembler runs on a made-up cell with sta
 |---|---|---|---|---|---|
 | comparator | 1.8 s | 193 × 60 µm | 0 / 0 (1.6 s + 7.0 s) | unique match | exit 0 |
 | monitor | 3.7 s | 251 × 318 µm, 5 banks, 5 wells | 0 / 0 (2.9 s + 19.6 s) | unique match | exit 0 |
-| scbc, design (CF_M = 34) | 2.7 s | 320 × 386 µm = 0.124 mm², 2 banks, 8 wells, 10 × 11 MiM grid | 0 / 0 (1.6 s + 56 s) | unique match, 251 = 251 devices | exit 0 |
-| scbc, small (CF_M = 2) | 2.8 s | 223 × 239 µm, 3 banks, 12 wells, 3 × 6 MiM grid | 0 / 0 (2.0 s + 15 s) | unique match, 251 = 251 devices | exit 0 |
+| scbc, design (CF_M = 34), column | 3.0 s | 387 × 304 µm = 0.118 mm², 8 banks, 21 wells, 10 × 11 MiM grid | 0 / 0 (1.3 s + 41 s) | unique match | exit 0 |
+| scbc, small (CF_M = 2), column | 2.0 s | 245 × 307 µm, 8 banks, 21 wells, 3 × 6 MiM grid | 0 / 0 (1.2 s + 8.8 s) | unique match | exit 0 |
+
+scbc switched wiring (C-only extraction, design form, fF, total C of each net to everything): logic and gate nets
+(every net but VSS, VSTORE, VIN, FLY1T/B, t2, b2, t3, b3, vhi, h, xp) 1,350 in the stack floor plan → ~790 in the column;
+h + xp 312 → 288, of which 2 × 117 is XCP's own plate-to-plate coupling (the kit unit's, as for every MiM unit: 60 fF);
+the rest 78 → 53. Efficiency on that extraction (tt, 10 µA / 40 µA, schematic 79.0 / 68.0 %): stack 48.9 / 34.0 %,
+column 56.7 / 43.2 %; with every logic and pump net's wiring removed (the rest kept) 69.6 / 58.6 %.
 
 GDS pins (read back with the klayout Python module): comparator 7 shapes on 68/16, monitor 12 and scbc 13 on 69/16, one per port.
 No metal2 or via shape inside the scbc MiM block (either form).
