@@ -17,7 +17,7 @@ from __future__ import annotations
 import json
 import re
 
-from ceripple import provenance, specfile
+from ceripple import pybench, provenance, specfile
 from ceripple.paths import BUILD, ROOT
 from ceripple.sim import results_dir
 
@@ -56,6 +56,10 @@ def _measured(res: dict | None) -> bool:
 def _report(cell: str, kind: str) -> tuple[bool, str]:
     """A DRC or LVS report of this run's sources with 0 errors (provenance.read_report reads it)."""
     d, why = provenance.read_report(SIGNOFF / f"{cell}.{kind}.json")
+    if why:
+        return False, why
+    # a report of a smaller form (the CI copy of scbc with 2 units per flying cap) is not the design's
+    why = pybench.design_form_reason(d, f"{cell}.{kind}.json")
     if why:
         return False, why
     if d["errors"] != 0:

@@ -173,8 +173,10 @@ def _validate_pex(row: dict, where: str) -> None:
     given, each value one the row's conditions list, so that each extracted figure has a schematic figure
     at the same point to stand beside (check.views_side_by_side)."""
     px = row["pex"]
+    if px is False:
+        return                  # not run on the extracted view (the spec says why beside it)
     if not isinstance(px, dict) or not px or set(px) - {"corners", "conditions", "grid"}:
-        raise SpecError(f"{where}: pex must give corners, conditions and/or grid (the extracted view's subset)")
+        raise SpecError(f"{where}: pex must be false or give corners, conditions and/or grid (the extracted view's subset)")
     if "grid" in px:
         full = (row.get("tune") or {}).get("grid")
         g = px["grid"]

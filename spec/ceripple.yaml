@@ -89,6 +89,7 @@ inventory:
 # pex: where the row also runs on the extracted view (corners, conditions, a tuned row's grid: a subset of
 # the row's; the schematic runs all of them in either form); without it the extracted view runs the form's
 # whole plan. A tuned row's extracted figure at the grid point given stands beside the schematic's best.
+# pex: false: not run on the extracted view (the reason beside it).
 parameters:
   # ------------------------------------------------------------------ required rows
   - name: monitor_power
@@ -105,6 +106,8 @@ parameters:
       FSW: "ISRC*3.75e10"
       CODE: "1 if ISRC < 3e-6 else 3 if ISRC < 7e-6 else 7 if ISRC < 30e-6 else 15"
     short: {ISRC: [40e-6]}
+    # not on the extracted view: the schematic chain run does not finish yet (spec/unmet.yaml)
+    pex: false
     corners: [tt/27, ff/85, ss/-20]
     mc: false
 
@@ -323,6 +326,7 @@ parameters:
     metric: scbc_eff_e2e
     conditions: {ISRC: [1e-6]}
     tune: *scbc_tune
+    pex: {corners: [tt/27], grid: {KF: [1.0], KC: [1.0]}}
     corners: [tt/27, ss/-20, ff/85]
     mc: false
 
@@ -435,6 +439,7 @@ parameters:
     metric: ceripple_mppt_overhead
     conditions: {ISRC: [1e-6]}
     derived: *conv_rule
+    pex: false
     corners: [tt/27, ff/85, ss/-20]
     mc: false
 

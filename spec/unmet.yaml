@@ -93,18 +93,18 @@ unmet:
 
   - row: area
     corners: [tt/27]
-    measured: 0.216
-    reason: "drawn scbc (0.109 mm2: 110 MiM units of 25 x 25 um in a 10 x 11 grid, switches and logic below), monitor (0.080 mm2) and comparator (0.012 mm2) bounding boxes plus the netlist estimate for coldstart (0.015 mm2) exceed 0.12 mm2"
+    measured: 0.225
+    reason: "drawn scbc (0.118 mm2: 110 MiM units of 25 x 25 um in a grid at the right, switches and logic in a column of narrow banks at the left), monitor (0.080 mm2) and comparator (0.012 mm2) bounding boxes plus the netlist estimate for coldstart (0.015 mm2) exceed 0.12 mm2"
     closes_by: "issue 23: a dense floorplan of the whole block (dense monitor and comparator, cap_mim_m3_2 over logic)"
 
   # ------------------------------------------------------------------ views not built
   - kind: view
     item: scbc/pex
     measured: NOT BUILT
-    reason: "extracted in CI (R+C, 6710 R / 5307 C); the rows measured on it (scbc_eff_conv / scbc_eff_e2e at 10 and 40 uA, tt) cost ~30 CPU-min a run on the R+C view (50x a schematic run's time point)"
-    closes_by: "make signoff runs them; cheaper extracted runs with the main job's budget (issue 31)"
+    reason: "extracted (R+C) in CI; the rows measured on it run in make signoff only, and there the converter fails (scbc_eff_conv and scbc_eff_e2e on the extracted view, listed)"
+    closes_by: "a converter layout whose extracted efficiency meets its rows (issue 23, the dense floorplan); extracted runs in CI with the main job's budget (issue 31)"
     ci: false
-    cost: "~30 CPU-min a run, 2 runs (make signoff only)"
+    cost: "~4 CPU-min a run on the R+C view, 2 runs (make signoff only)"
 
   - kind: view
     item: coldstart/layout
@@ -169,6 +169,25 @@ unmet:
     closes_by: "make signoff runs the rows on the extracted view; post-layout rows in CI with the layout gates (issue 30)"
     ci: false
     cost: "extracted-view runs of every row of the cell, make signoff only"
+
+  # the converter on its extracted layout (make signoff: the R+C view at the rule's operating point)
+  - row: scbc_eff_conv
+    view: pex
+    corners: [tt/27]
+    measured: -24.1
+    reason: "R+C extraction: -24.1 % at 10 uA, -22.4 % at 40 uA (the store feeds the converter); C-only extraction of the same layout 56.7 / 43.2 %, devices alone 77.4 / 65.9 %, schematic 79.0 / 68.0 %; the resistance of the flying-cap nets (150-380 ohm switch to cap unit) turns it negative, the logic wiring (0.79 pF) and pump nodes cost ~22 points (docs/cells/scbc.md, Layout)"
+    closes_by: "issue 23: the converter's power stage drawn as tiles beside the cap array (wide metal3/metal4 plate buses, drivers abutting their switches); the R+C loss mechanism found first"
+    ci: false
+    cost: "extracted runs, make signoff only (~4 CPU-min each)"
+
+  - row: scbc_eff_e2e
+    view: pex
+    corners: [tt/27]
+    measured: -18.9
+    reason: "same runs as scbc_eff_conv on the extracted view: -18.9 % at 10 uA, -17.5 % at 40 uA"
+    closes_by: "issue 23, as scbc_eff_conv on the extracted view"
+    ci: false
+    cost: "extracted runs, make signoff only (~4 CPU-min each)"
 
   # ------------------------------------------------------------------ benches not run by a row
   - kind: bench

@@ -27,10 +27,10 @@ def _row(spec, name="scbc_eff_conv"):
     ({"conditions": {"ISRC": [11e-6]}}, "pex conditions ISRC"),           # not a value the row runs
     ({"conditions": {"ISRC": []}}, "pex conditions ISRC"),
     ({"conditions": {"VIN": [0.3]}}, "each of the row's conditions"),     # not a condition of the row
-    ({"speed": 2}, "pex must give"),
+    ({"speed": 2}, "pex must be false or give"),
     ({"grid": {"KF": [9.0], "KC": [1.0]}}, "pex grid"),                  # not a point of the tune grid
     ({"grid": {"KF": [1.0]}}, "pex grid"),                                # every key of the grid
-    ({}, "pex must give"),
+    ({}, "pex must be false or give"),
 ])
 def test_malformed_pex_subset_is_a_clear_error(spec, pex, msg, tmp_path):
     bad = copy.deepcopy(spec)
@@ -129,10 +129,20 @@ def test_an_entry_covers_its_own_view_only(spec, tmp_path):
 
 
 def test_extracted_runs_have_their_own_cpu_reference():
-    """An extracted run costs tens of schematic runs: its backstop and cost hint come from `*@ cpu_pex:`
+    """An extracted run costs several schematic runs: its backstop and cost hint come from `*@ cpu_pex:`
     where the bench gives one, else from `*@ cpu:`."""
     b = ROOT / "benches" / "tb_scbc_efficiency.spice"
-    assert spice.bench_cpu(b, view="pex") > 10 * spice.bench_cpu(b)
+    assert spice.bench_cpu(b, view="pex") > 5 * spice.bench_cpu(b)
     assert spice.cpu_limit(b, view="pex") > spice.cpu_limit(b)
     text = "*@ cpu: 40\n"
     assert spice.bench_cpu(b, text, view="pex") == spice.bench_cpu(b, text) == 40.0
+
+
+def test_a_row_kept_off_the_extracted_view(spec, tmp_path, capsys):
+    """pex: false keeps a row off the extracted view (the runner says so); no entry can list it there."""
+    r = copy.deepcopy(_row(spec, "monitor_power"))
+    assert r["pex"] is False
+    assert sim._has_view(r, "pex") is False and "pex: false" in capsys.readouterr().out
+    with pytest.raises(unmet.UnmetError, match="on the pex view"):
+        _load(spec, tmp_path, [{"row": "monitor_power", "view": "pex", "corners": ["tt/27"], "measured": 70.0,
+                                "reason": "r", "closes_by": "c"}])

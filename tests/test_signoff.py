@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from ceripple import forms, provenance, pybench
+from ceripple import forms, inventory, provenance, pybench
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -195,6 +195,10 @@ def test_small_form_report_is_not_counted_as_the_design(form, cell, tmp_path, mo
             assert len(res["errors"]) == 1, res["errors"]
             if netlist_dir:   # its stamp holds: the form is what refuses it
                 assert f"{form} form" in res["errors"][0] and "not of the design" in res["errors"][0], res
+                # nor does the inventory count it as the design's drc / lvs view
+                monkeypatch.setattr(inventory, "SIGNOFF", tmp_path)
+                ok, why = inventory._report(cell, kind)
+                assert not ok and f"{form} form" in why, why
         (tmp_path / src.name).unlink()
 
 

@@ -293,11 +293,11 @@ Fault classes of the specification that these tests catch (each test marked `fau
 ## Results (scbc)
 | step | design (CF_M = 34) | small form (CF_M = 2, CI) |
 |---|---|---|
-| layout | 2.6–2.9 s | 1.8–2.8 s |
-| DRC | Magic 0, KLayout 0 (2.1 s + 52 s) | Magic 0, KLayout 0 (2 s + 16 s) |
-| LVS (from GDS) | unique match, 251 = 251 devices (8.4 s + 0.1 s) | unique match (6 s + 0.1 s) |
-| PEX | 6710 R, 5307 C (2.3 s) | not run in CI |
-| faults | flycap → LVS errors 2; mimrule → 0 / 0 (52 s KLayout); mimcut → 1 / 1 (capm.2a) | flycap → LVS errors 2; mimcut → 1 / 1 (capm.2a); mimrule → 0 / 0 |
+| layout | 2.3–3.0 s, 387 × 304 µm (0.118 mm²) | 2.0 s, 245 × 307 µm |
+| DRC | Magic 0, KLayout 0 (1.3 s + 39 s) | Magic 0, KLayout 0 (1.2 s + 8 s) |
+| LVS (from GDS) | unique match, 0 errors (~5 s) | unique match (~5 s) |
+| PEX | 4599 R, 3055 C (1.1 s); extracted efficiency in docs/cells/scbc.md | not run |
+| faults | flycap → LVS errors; mimrule → 0 / 0; mimcut → 1 / 1 (capm.2a) | flycap → LVS errors; mimcut → 1 / 1; mimrule → 0 / 0 |
 
 ## Not done yet
 - The common-centroid array assumes two rows (2 × m). The bank split follows the netlist order; no placement optimisation.

@@ -86,6 +86,42 @@ drivers, last period): tt 27 °C **1.70 V**, ff −20 °C 1.68 V (limit 1.8 V); 
 (S3/S6 gate/bulk) when S8/S9 open. Margin is thin: t3's peak tracks VIN (0.36 V here).
 `python -m ceripple sim --cell scbc --jobs 2` runs every scbc row; the verdict is the checker's (docs/datasheet.md).
 
+## Layout and the extracted view (layout/scbc.tcl; docs/signoff.md, "Layout generator")
+Drawn from the netlist by the bank assembler's column floor plan: the 110 MiM units (3 × 34 flying, 4 input
+decoupling, 2 pump, 2 vhi reservoir; 25 × 25 µm, `cap_mim_m3_1`, metal3 bottom plate on Bk) in a grid at the
+right, nothing routed under the flying caps; a column of narrow banks at the left, one per group of devices that
+share internal nets (the pump, each switch segment with its drivers, the clock core, each delay chain); one
+n-well per pfet bulk net (VSTORE, vhi, FLY1T for S8, t2 for S9), each in its own tied n-tap ring. Design form
+387 × 304 µm = 0.118 mm²; DRC 0 (Magic drc(full), KLayout), LVS clean from the GDS, guard rings closed, in CI.
+
+**A sizing error the layout found.** The first extraction lost 16 points at 10 µA with the parasitic caps
+removed: `m=` on the driver subcircuits (`scbc_and2 ... m=8`, `scbc_hinv ... m=8`) is their own sizing
+parameter (W = 0.84·m, one device, as ngspice simulates it), but the netlist reader behind the layout and the
+LVS reference took it as a copy count too, so segment 3's drivers were drawn 64× instead of 8×, and LVS, reading
+the same list, passed. The reader now follows ngspice, and `tests/test_netlist_twin.py` holds every cell's flat
+device list to ngspice's own `listing expand`.
+
+**Extracted efficiency** (tt 27 °C, the rule's point: 375 kHz code 7 at 10 µA, 1.5 MHz code 15 at 40 µA; 40
+cycles, the schematic's bench; measured 2026-12-17):
+
+| view of the same layout | 10 µA | 40 µA |
+|---|---|---|
+| schematic | 79.0 % | 68.0 % |
+| extracted devices only (parasitic caps removed) | 77.4 % | 65.9 % |
+| C-only extraction, first floor plan (logic wiring 1.35 pF) | 48.9 % | 34.0 % |
+| C-only extraction, column floor plan (logic wiring 0.79 pF) | 56.7 % | 43.2 % |
+| **R+C extraction (the pex view), column floor plan** | **−24.1 %** | **−22.4 %** |
+| R+C with the flying-cap nets' resistance left out | 44.7 % | – |
+
+Every pF switched at 1.2 V each cycle costs ~0.54 µW at 375 kHz, 18 % of the 3 µW the cell gives at 10 µA: the
+logic and gate wiring (0.79 pF), the pump nodes h/xp (0.29 pF, 0.23 of it the pump cap's own plate coupling)
+and the MiM bottom plates (~0.35 pF each on FLY1B, b2, b3) take ~22 points. With the resistance of the flying-cap
+nets (150–380 Ω from a switch to a cap unit, median ~150–225 Ω) the converter runs backwards: the store feeds
+it (P_store −1.0 µW at 10 µA, P_in falls to 2.5 µW). Which mechanism turns a few hundred ohms into that is not
+yet found (the supplies' and the gates' resistance alone do not: with the flying nets' left out it is 44.7 %).
+Both rows are on spec/unmet.yaml on the extracted view; the cure is a power stage drawn as tiles beside the cap
+array (wide metal3/metal4 plate buses, drivers abutting their switches, logic in abutted cells), issue 23.
+
 ## Bench speed (tb_scbc_efficiency)
 120 → 40 cycles, .ic on every cap node from the hand model (VIN, Tk = Vc, Bk = 0, h = Vc, vhi = Vc+1.1 V).
 Settling study (10-cycle window averages over 100–150 cycles, tt 1/40 µA, ff 85 °C 1/10 µA): after the first 10
