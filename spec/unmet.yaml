@@ -174,8 +174,8 @@ unmet:
   - row: scbc_eff_conv
     view: pex
     corners: [tt/27]
-    measured: -24.1
-    reason: "R+C extraction: -24.1 % at 10 uA, -22.4 % at 40 uA (the store feeds the converter); C-only extraction of the same layout 56.7 / 43.2 %, devices alone 77.4 / 65.9 %, schematic 79.0 / 68.0 %; the resistance of the flying-cap nets (150-380 ohm switch to cap unit) turns it negative, the logic wiring (0.79 pF) and pump nodes cost ~22 points (docs/cells/scbc.md, Layout)"
+    measured: -24.0
+    reason: "R+C extraction: -24.0 % at 10 uA, -22.4 % at 40 uA (the store feeds the converter); C-only extraction of the same layout 56.7 / 43.2 %, devices alone 77.4 / 65.9 %, schematic 79.0 / 68.0 %; the resistance of the flying-cap nets (150-380 ohm switch to cap unit) turns it negative, the logic wiring (0.79 pF) and pump nodes cost ~22 points (docs/cells/scbc.md, Layout)"
     closes_by: "issue 23: the converter's power stage drawn as tiles beside the cap array (wide metal3/metal4 plate buses, drivers abutting their switches); the R+C loss mechanism found first"
     ci: false
     cost: "extracted runs, make signoff only (~4 CPU-min each)"
@@ -183,11 +183,29 @@ unmet:
   - row: scbc_eff_e2e
     view: pex
     corners: [tt/27]
-    measured: -18.9
-    reason: "same runs as scbc_eff_conv on the extracted view: -18.9 % at 10 uA, -17.5 % at 40 uA"
+    measured: -18.8
+    reason: "same runs as scbc_eff_conv on the extracted view: -18.8 % at 10 uA, -17.5 % at 40 uA"
     closes_by: "issue 23, as scbc_eff_conv on the extracted view"
     ci: false
     cost: "extracted runs, make signoff only (~4 CPU-min each)"
+
+  - row: scbc_eff_e2e_low
+    view: pex
+    corners: [tt/27]
+    measured: -89.4
+    reason: "the extracted converter at 1 uA (37.5 kHz, code 1) runs backwards as at 10 and 40 uA: P_store -0.18 uW"
+    closes_by: "issue 23, as scbc_eff_conv on the extracted view"
+    ci: false
+    cost: "extracted runs, make signoff only (~4 CPU-min each)"
+
+  - row: scbc_switch_vmax
+    view: pex
+    corners: [ff/-20, tt/27, ss/85]
+    measured: NOT MEASURED
+    reason: "the stress bench probes the schematic's internal node names by hand (x1.t2, ...), which the R+C extraction splits into sub-nodes; on the extracted view its runs stop at the CPU backstop (190 s) with no figure"
+    closes_by: "issue 22: the stress check generated from the netlist (every device, every terminal pair), on either view"
+    ci: false
+    cost: "~3 CPU-min a run on the R+C view, 3 runs (make signoff only)"
 
   # ------------------------------------------------------------------ benches not run by a row
   - kind: bench
