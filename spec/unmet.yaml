@@ -175,8 +175,8 @@ unmet:
     view: pex
     corners: [tt/27]
     measured: -24.0
-    reason: "R+C extraction: -24.0 % at 10 uA, -22.4 % at 40 uA (the store feeds the converter); C-only extraction of the same layout 56.7 / 43.2 %, devices alone 77.4 / 65.9 %, schematic 79.0 / 68.0 %; the resistance of the flying-cap nets (150-380 ohm switch to cap unit) turns it negative, the logic wiring (0.79 pF) and pump nodes cost ~22 points (docs/cells/scbc.md, Layout)"
-    closes_by: "issue 23: the converter's power stage drawn as tiles beside the cap array (wide metal3/metal4 plate buses, drivers abutting their switches); the R+C loss mechanism found first"
+    reason: "R+C extraction: -24.0 % at 10 uA, -22.4 % at 40 uA (the store feeds the converter), not from the resistor values (flying-net R x0.1 or x0.001 still -23.6 %); C-only extraction of the same layout 56.7 / 43.2 %, devices alone 77.4 / 65.9 %, schematic 79.0 / 68.0 % (docs/cells/scbc.md, Layout)"
+    closes_by: "issue 23: find what the R extraction changes, then the power stage drawn as tiles beside the cap array (the logic wiring, 0.79 pF, and pump nodes cost ~22 points)"
     ci: false
     cost: "extracted runs, make signoff only (~4 CPU-min each)"
 

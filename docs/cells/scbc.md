@@ -110,17 +110,24 @@ cycles, the schematic's bench; measured 2026-12-17):
 | extracted devices only (parasitic caps removed) | 77.4 % | 65.9 % |
 | C-only extraction, first floor plan (logic wiring 1.35 pF) | 48.9 % | 34.0 % |
 | C-only extraction, column floor plan (logic wiring 0.79 pF) | 56.7 % | 43.2 % |
-| **R+C extraction (the pex view), column floor plan** | **−24.1 %** | **−22.4 %** |
+| **R+C extraction (the pex view), column floor plan** | **−24.0 %** | **−22.4 %** |
 | R+C with the flying-cap nets' resistance left out | 44.7 % | – |
 
 Every pF switched at 1.2 V each cycle costs ~0.54 µW at 375 kHz, 18 % of the 3 µW the cell gives at 10 µA: the
 logic and gate wiring (0.79 pF), the pump nodes h/xp (0.29 pF, 0.23 of it the pump cap's own plate coupling)
-and the MiM bottom plates (~0.35 pF each on FLY1B, b2, b3) take ~22 points. With the resistance of the flying-cap
-nets (150–380 Ω from a switch to a cap unit, median ~150–225 Ω) the converter runs backwards: the store feeds
-it (P_store −1.0 µW at 10 µA, P_in falls to 2.5 µW). Which mechanism turns a few hundred ohms into that is not
-yet found (the supplies' and the gates' resistance alone do not: with the flying nets' left out it is 44.7 %).
-Both rows are on spec/unmet.yaml on the extracted view; the cure is a power stage drawn as tiles beside the cap
-array (wide metal3/metal4 plate buses, drivers abutting their switches, logic in abutted cells), issue 23.
+and the MiM bottom plates (~0.35 pF each on FLY1B, b2, b3) take ~22 points (the C-only rows).
+
+**The R+C figure is not yet understood, and not yet to be trusted either way.** On the R+C view the converter
+runs backwards (the store feeds it: P_store −0.6 µW at 10 µA, P_in falls to 2.5 µW). But that does not follow
+the resistor values: with every resistor of the flying-cap nets scaled by 0.1 or by 0.001, or those nets' sub-nodes
+merged into one node each, it still reads −23.6 %; the R+C netlist's devices (model, W, L, nets) are the C-only
+netlist's one for one; and the initial conditions are not it (the C-only view reads 56.7 % with or without the
+bench's `.ic`). Extracted with `extresist ignore` on the flying-cap nets instead, it reads 44.7 %. So something
+the R extraction writes other than these resistors changes the circuit (the candidates: the sub-node a
+terminal or a coupling cap lands on, or the split of the remaining nets). Until that is found the rows stand on
+spec/unmet.yaml at the R+C view's figures, with the C-only figures beside them here. The cure of the ~22 C-only
+points is a power stage drawn as tiles beside the cap array (drivers abutting their switches, logic in abutted
+cells, wide plate buses), issue 23.
 
 ## Bench speed (tb_scbc_efficiency)
 120 → 40 cycles, .ic on every cap node from the hand model (VIN, Tk = Vc, Bk = 0, h = Vc, vhi = Vc+1.1 V).
