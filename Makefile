@@ -85,6 +85,7 @@ test: install ## CI: unit and sign-off tests (DRC/LVS of comparator, monitor and
 	rm -rf build/evidence; \
 	$(PY) -m pytest -q tests --ignore=tests/test_planted.py --ignore=tests/test_golden.py $(call STEP,unit and sign-off tests); \
 	$(PY) -m ceripple sim --form short --view schematic $(call STEP,sim short); \
+	$(PY) -m ceripple sim --form short --view pex --cell scbc $(call STEP,sim short pex (scbc, extracted in the unit step)); \
 	$(PY) -m pytest -q tests/test_planted.py $(call STEP,planted faults); \
 	$(PY) -m ceripple check --form short --datasheet build/datasheet.md $(call STEP,check --form short); \
 	echo "per-bench CPU seconds and time points (a benchmark to watch, not a timed test):"; \

@@ -1,5 +1,4 @@
 scbc efficiency: solar model -> scbc -> ideal 1.2 V store, steady state at ISRC, FSW, CODE
-*@ cpu_pex: 250 (extracted R+C view, tt, rule point: 224 CPU-s at 10 uA, 245 at 40 uA, 4715-4995 points; measured 2026-12-17)
 *@ cpu: 42 (ss/-20, ISRC 10 uA, FSW 375 kHz, CODE 7: 41.4 and 38.1 CPU-s in two runs; the full grid 25-41 CPU-s; measured 2026-12-17, 4-9 runs sharing 8 cores)
 *@ cells: scbc
 * the two 15-cycle windows agree within 1 %: P_store is settled (see the run length below)

@@ -99,14 +99,6 @@ unmet:
 
   # ------------------------------------------------------------------ views not built
   - kind: view
-    item: scbc/pex
-    measured: NOT BUILT
-    reason: "extracted (R+C) in CI; the rows measured on it run in make signoff only, and there the converter fails (scbc_eff_conv and scbc_eff_e2e on the extracted view, listed)"
-    closes_by: "a converter layout whose extracted efficiency meets its rows (issue 23, the dense floorplan); extracted runs in CI with the main job's budget (issue 31)"
-    ci: false
-    cost: "~4 CPU-min a run on the R+C view, 2 runs (make signoff only)"
-
-  - kind: view
     item: coldstart/layout
     measured: NOT BUILT
     reason: "no layout of the cold-start cell"
@@ -170,42 +162,27 @@ unmet:
     ci: false
     cost: "extracted-view runs of every row of the cell, make signoff only"
 
-  # the converter on its extracted layout (make signoff: the R+C view at the rule's operating point)
+  # the converter on its extracted layout (the C + coupling view, at the rule's operating point; make test)
   - row: scbc_eff_conv
     view: pex
     corners: [tt/27]
-    measured: -24.0
-    reason: "R+C extraction: -24.0 % at 10 uA, -22.4 % at 40 uA (the store feeds the converter), not from the resistor values (flying-net R x0.1 or x0.001 still -23.6 %); C-only extraction of the same layout 56.7 / 43.2 %, devices alone 77.4 / 65.9 %, schematic 79.0 / 68.0 % (docs/cells/scbc.md, Layout)"
-    closes_by: "issue 23: find what the R extraction changes, then the power stage drawn as tiles beside the cap array (the logic wiring, 0.79 pF, and pump nodes cost ~22 points)"
-    ci: false
-    cost: "extracted runs, make signoff only (~4 CPU-min each)"
+    measured: 43.2
+    reason: "extracted: 56.7 % at 10 uA, 43.2 % at 40 uA against the schematic's 79.0 / 68.0 % (devices alone 77.4 / 65.9 %): the logic and gate wiring (0.79 pF), the pump nodes (0.29 pF) and the MiM bottom plates switched every cycle cost ~22 points (docs/cells/scbc.md, Layout)"
+    closes_by: "issue 23: the power stage drawn as tiles beside the cap array (drivers abutting their switches, logic in abutted cells, short pump)"
 
   - row: scbc_eff_e2e
     view: pex
     corners: [tt/27]
-    measured: -18.8
-    reason: "same runs as scbc_eff_conv on the extracted view: -18.8 % at 10 uA, -17.5 % at 40 uA"
+    measured: 38.0
+    reason: "same extracted runs as scbc_eff_conv: 52.6 % at 10 uA, 38.0 % at 40 uA"
     closes_by: "issue 23, as scbc_eff_conv on the extracted view"
-    ci: false
-    cost: "extracted runs, make signoff only (~4 CPU-min each)"
 
   - row: scbc_eff_e2e_low
     view: pex
     corners: [tt/27]
-    measured: -89.4
-    reason: "the extracted converter at 1 uA (37.5 kHz, code 1) runs backwards as at 10 and 40 uA: P_store -0.18 uW"
+    measured: 23.3
+    reason: "extracted at 1 uA (37.5 kHz, code 1): 23.3 % (conversion 40.7 %), the same wiring losses against a tenth of the power"
     closes_by: "issue 23, as scbc_eff_conv on the extracted view"
-    ci: false
-    cost: "extracted runs, make signoff only (~4 CPU-min each)"
-
-  - row: scbc_switch_vmax
-    view: pex
-    corners: [ff/-20, tt/27, ss/85]
-    measured: NOT MEASURED
-    reason: "the stress bench probes the schematic's internal node names by hand (x1.t2, ...), which the R+C extraction splits into sub-nodes; on the extracted view its runs stop at the CPU backstop (190 s) with no figure"
-    closes_by: "issue 22: the stress check generated from the netlist (every device, every terminal pair), on either view"
-    ci: false
-    cost: "~3 CPU-min a run on the R+C view, 3 runs (make signoff only)"
 
   # ------------------------------------------------------------------ benches not run by a row
   - kind: bench

@@ -129,11 +129,12 @@ def test_an_entry_covers_its_own_view_only(spec, tmp_path):
 
 
 def test_extracted_runs_have_their_own_cpu_reference():
-    """An extracted run costs several schematic runs: its backstop and cost hint come from `*@ cpu_pex:`
-    where the bench gives one, else from `*@ cpu:`."""
+    """An extracted run may cost more than a schematic run: its backstop and cost hint come from
+    `*@ cpu_pex:` where the bench gives one, else from `*@ cpu:`."""
     b = ROOT / "benches" / "tb_scbc_efficiency.spice"
-    assert spice.bench_cpu(b, view="pex") > 5 * spice.bench_cpu(b)
-    assert spice.cpu_limit(b, view="pex") > spice.cpu_limit(b)
+    text = "*@ cpu: 40\n*@ cpu_pex: 400\n"
+    assert spice.bench_cpu(b, text, view="pex") == 400.0 and spice.bench_cpu(b, text) == 40.0
+    assert spice.cpu_limit(b, text, view="pex") == 10 * spice.cpu_limit(b, text)
     text = "*@ cpu: 40\n"
     assert spice.bench_cpu(b, text, view="pex") == spice.bench_cpu(b, text) == 40.0
 

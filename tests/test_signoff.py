@@ -202,6 +202,25 @@ def test_small_form_report_is_not_counted_as_the_design(form, cell, tmp_path, mo
         (tmp_path / src.name).unlink()
 
 
+def test_extracted_view_counts_the_bottom_plate_once():
+    """The simulated extracted view (build/pex/scbc.pex.spice) holds each flying cap's bottom plate to
+    substrate at about what the kit gives (12.4 aF/um2 of metal3 under the MiM, ../shared/kit-facts.md) plus
+    its wiring, not that net's whole capacitance again: Magic's R+C flow with coupling wrote 2.48 pF from b2
+    to VSS (the plate-to-plate coupling counted a second time, to ground), which ran the converter backwards."""
+    layout("scbc")
+    r = sh("bash", "signoff/pex.sh", "scbc")
+    assert r.returncode == 0, r.stderr
+    units = sum(1 for c in json.loads((ROOT / "build/layout/scbc.place.json").read_text())["caps"] if c["name"] == "XC2")
+    plate = units * 25 * 25 * 12.4e-18           # F, the metal3 plate area of C2 (25 x 25 um units)
+    to_vss = 0.0
+    for line in (ROOT / "build/pex/scbc.pex.spice").read_text().splitlines():
+        p = line.split()
+        if line.startswith("C") and {q.split(".")[0] for q in p[1:3]} == {"b2", "VSS"}:
+            v = p[3]
+            to_vss += float(v[:-1]) * {"f": 1e-15, "p": 1e-12}[v[-1]] if v[-1] in "fp" else float(v)
+    assert units == 34 and 0.5 * plate < to_vss < 2.5 * plate, f"b2 to VSS {to_vss * 1e12:.3f} pF against the plate's {plate * 1e12:.3f} pF"
+
+
 def test_area_row_takes_full_form_layouts_only(tmp_path, monkeypatch):
     """Every cell with a layout script gets its drawn bounding box from the design's layout in build/layout;
     a place.json of the small form (or one drawing another number of MiM units) is not taken."""

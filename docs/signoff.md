@@ -221,6 +221,13 @@ port order is checked against the schematic header of the netlist folder in use 
 The runner includes it for `VIEW=pex` (docs/flow.md). In a form other than the design's, the script writes
 `build/forms/<form>/pex/CELL.pex.spice` and `build/forms/<form>/signoff/CELL.pex.json`, which the runner never reads.
 
+The simulated extracted view (`build/pex/CELL.pex.spice`) is Magic's capacitance extraction with coupling and
+no resistance; the R+C extraction (extresist) is written beside it as `build/pex/CELL.rc.spice` for the nets'
+resistance. With coupling on, Magic 8.3's extresist writes each resistive net's capacitance a second time as
+node caps to substrate (scbc: t2 4.37 against 2.25 pF, PH2 133 against 75 fF), which made the converter run
+backwards in simulation; docs/cells/scbc.md has the measurements. `tests/test_signoff.py` holds scbc's b2 to
+substrate to the kit's MiM bottom-plate figure (12.4 aF/µm² of plate, within 0.5–2.5×).
+
 ## Guard ring check (`layout/check_guard_ring.py`)
 The check works on the flat .mag. On a coordinate-compressed grid, the p-tap shapes (`psubdiff`,
 `psubdiffcont`) are walls. The open region connected to the outside must not reach any transistor gate

@@ -108,26 +108,26 @@ cycles, the schematic's bench; measured 2026-12-17):
 |---|---|---|
 | schematic | 79.0 % | 68.0 % |
 | extracted devices only (parasitic caps removed) | 77.4 % | 65.9 % |
-| C-only extraction, first floor plan (logic wiring 1.35 pF) | 48.9 % | 34.0 % |
-| C-only extraction, column floor plan (logic wiring 0.79 pF) | 56.7 % | 43.2 % |
-| **R+C extraction (the pex view), column floor plan** | **−24.0 %** | **−22.4 %** |
-| R+C with the flying-cap nets' resistance left out | 44.7 % | – |
+| extracted, first floor plan (logic wiring 1.35 pF) | 48.9 % | 34.0 % |
+| **extracted (the pex view: C to substrate and coupling), column floor plan** | **56.7 %** | **43.2 %** |
+| Magic's R+C file (not simulated, see below) | −24.0 % | −22.4 % |
 
 Every pF switched at 1.2 V each cycle costs ~0.54 µW at 375 kHz, 18 % of the 3 µW the cell gives at 10 µA: the
 logic and gate wiring (0.79 pF), the pump nodes h/xp (0.29 pF, 0.23 of it the pump cap's own plate coupling)
-and the MiM bottom plates (~0.35 pF each on FLY1B, b2, b3) take ~22 points (the C-only rows).
+and the MiM bottom plates (~0.35 pF each on FLY1B, b2, b3) take ~22 points. At 1 µA the extracted converter
+reads 40.7 % conversion, 23.3 % end to end. The rows are on spec/unmet.yaml on the extracted view; the cure is a
+power stage drawn as tiles beside the cap array (drivers abutting their switches, logic in abutted cells, a short
+pump), issue 23. The stress row passes on the extracted view (1.59–1.61 V against 1.8 V).
 
-**The R+C figure is not yet understood, and not yet to be trusted either way.** On the R+C view the converter
-runs backwards (the store feeds it: P_store −0.6 µW at 10 µA, P_in falls to 2.5 µW). But that does not follow
-the resistor values: with every resistor of the flying-cap nets scaled by 0.1 or by 0.001, or those nets' sub-nodes
-merged into one node each, it still reads −23.6 %; the R+C netlist's devices (model, W, L, nets) are the C-only
-netlist's one for one; and the initial conditions are not it (the C-only view reads 56.7 % with or without the
-bench's `.ic`). Extracted with `extresist ignore` on the flying-cap nets instead, it reads 44.7 %. So something
-the R extraction writes other than these resistors changes the circuit (the candidates: the sub-node a
-terminal or a coupling cap lands on, or the split of the remaining nets). Until that is found the rows stand on
-spec/unmet.yaml at the R+C view's figures, with the C-only figures beside them here. The cure of the ~22 C-only
-points is a power stage drawn as tiles beside the cap array (drivers abutting their switches, logic in abutted
-cells, wide plate buses), issue 23.
+**Why the extracted view carries no resistance.** Magic's R+C flow (extresist with coupling extraction) ran the
+converter backwards, and not through its resistors: scaled by 0.1 or 0.001, or with the flying nets' sub-nodes
+merged, it still read −23.6 %. It writes each resistive net's capacitance twice: the coupling caps, and again
+the whole net's capacitance as node caps to substrate (t2 4.37 pF against 2.25 pF; b2 to VSS 2.48 pF against
+0.37 pF; PH2 133 against 75 fF), so the flying caps' plate-to-plate coupling (2.06 pF each, in parallel with the
+MiM, harmless) became 2.1 pF to ground on each plate, charged and discharged every cycle. signoff/pex.sh
+therefore writes the simulated view without resistance and keeps the R+C file beside it for the nets'
+resistance (switch to the farthest flying-cap unit 150–380 Ω, against switch on-resistances of about a kΩ);
+tests/test_signoff.py holds b2's capacitance to substrate to the kit's bottom-plate figure.
 
 ## Bench speed (tb_scbc_efficiency)
 120 → 40 cycles, .ic on every cap node from the hand model (VIN, Tk = Vc, Bk = 0, h = Vc, vhi = Vc+1.1 V).
