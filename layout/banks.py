@@ -37,7 +37,7 @@ from pathlib import Path
 
 from geom import (U, Tcl, ring, tap_line, um, dev_cell, device_geometry, read_mag, bbox, even,
                   left_edge, row_place, label_names, tmp_dir, write_place,
-                  ROW_GAP, STUB, V1, TRACK_W, TRACK_P, CH_CLEAR, RING_SIDE, WELL_SEP,
+                  ROW_GAP, STUB, V1, TRACK_W, TRACK_P, CH_CLEAR, RING_SIDE, WELL_SEP, HV_CLEAR, HV_SEP,
                   RING_DIFF, RING_LI, RING_CON, RING_INSET, NWELL_OVER, TRACK_EXT, LABEL_BACK)
 
 V2 = 56          # via2 (0.2 cut + 0.04 metal2 surround each side)
@@ -61,6 +61,21 @@ M4_BAR_W = 120       # ... and its width: 0.5 um or more from the kit's metal4 b
 M4_STUB_W = 300      # metal4 stub from a top plate up to its bar
 CAP_TOP_MARGIN = 300 # block top above the top plates (room for the top row's bars)
 DROP_IN = 400        # a drop line's distance inside its plate (metal3) / top plate (metal4) edge
+DROP_SEP = 200       # least distance between a unit's two drops (its metal4 drop ends in a via3 onto
+                     # metal3 under the block, beside the bottom plate's metal3 drop)
+
+
+def drop_x(bx: int, tp) -> int:
+    """x of a unit's top-plate (metal4) drop: DROP_IN inside the top plate's right edge, unless that
+    comes within DROP_SEP of the bottom plate's drop at bx (a small unit: a 4 x 4 um plate puts both
+    at one x, and the via3 at the foot of the metal4 drop would join the plates). Then it moves
+    DROP_SEP left of bx, or right of it where the top plate has no room on the left."""
+    tx = even(tp[2] - DROP_IN)
+    if abs(tx - bx) >= DROP_SEP:
+        return tx
+    if bx - DROP_SEP - JW // 2 >= tp[0]:
+        return bx - DROP_SEP
+    return bx + DROP_SEP
 
 
 def cap_geometry(path: Path) -> dict:
@@ -184,7 +199,7 @@ def plan_grid(cell: str, caps: list[dict], x0: int, place) -> tuple[list, list, 
             bx = even(p[0] + DROP_IN)
             paint.append(("metal3", bx - JW // 2, -CAP_VIA_DROP, bx + JW // 2, p[1] + 10))
             lines.append((c["nets"]["bot"], bx, "metal3", -CAP_VIA_DROP))
-            tx = even(tp[2] - DROP_IN)
+            tx = drop_x(bx, tp)
             paint.append(("metal4", tx - JW // 2, -CAP_VIA_DROP, tx + JW // 2, tp[1] + 10))
             lines.append((c["nets"]["top"], tx, "metal4", -CAP_VIA_DROP))
     right = x0 + plan["cols"] * pitch_x - CAP_GAP
@@ -386,15 +401,18 @@ def clusters(devs: list[dict], ports, caps: list[dict]) -> list[list[dict]]:
     return ([rest] if rest else []) + big
 
 
-def order_rows(bp: list[dict], bn: list[dict], wid: dict, quiet: set) -> tuple[list, list]:
+def order_rows(bp: list[dict], bn: list[dict], wid: dict, quiet: set, thick=frozenset()) -> tuple[list, list]:
     """Order of a bank's devices that keeps its nets short: the PMOS row as blocks of one well net
-    each (the blocks and the devices inside a block may move), the NMOS row free. Cost: the sum over
-    nets (but the quiet ones: supplies, wells) of the x span of their devices in both rows, with a
-    well boundary counted as its width. Local search (move a device, swap two blocks) until no
-    move helps; deterministic. Returns the PMOS row (well blocks contiguous) and the NMOS row."""
+    each (the blocks and the devices inside a block may move), the NMOS row as at most two blocks,
+    the 1.8 V devices and the thick-oxide ones (names in `thick`, each block free inside, the two may
+    swap). Cost: the sum over nets (but the quiet ones: supplies, wells) of the x span of their
+    devices in both rows, with a well or thick-oxide boundary counted as its width. Local search
+    (move a device, swap two blocks) until no move helps; deterministic. Returns the PMOS row (well
+    blocks contiguous) and the NMOS row (thick-oxide block contiguous)."""
     gap = WELL_SEP + 2 * RING_SIDE + 400
+    hgap = 2 * (HV_SEP + RING_SIDE)
     blocks = [list(ds) for _, ds in well_groups(bp)]
-    nrow = list(bn)
+    nblocks = [b for b in ([d for d in bn if d["name"] not in thick], [d for d in bn if d["name"] in thick]) if b]
 
     def centres():
         c, x = {}, 0
@@ -405,9 +423,12 @@ def order_rows(bp: list[dict], bn: list[dict], wid: dict, quiet: set) -> tuple[l
                 c[d["name"]] = x + wid[d["name"]] // 2
                 x += wid[d["name"]]
         x = 0
-        for d in nrow:
-            c[d["name"]] = x + wid[d["name"]] // 2
-            x += wid[d["name"]]
+        for k, blk in enumerate(nblocks):
+            if k:
+                x += hgap
+            for d in blk:
+                c[d["name"]] = x + wid[d["name"]] // 2
+                x += wid[d["name"]]
         return c
 
     def cost():
@@ -421,7 +442,7 @@ def order_rows(bp: list[dict], bn: list[dict], wid: dict, quiet: set) -> tuple[l
     best = cost()
     for _ in range(20):
         improved = False
-        for seq in blocks + [nrow]:
+        for seq in blocks + nblocks:
             for i in range(len(seq)):
                 for j in range(len(seq)):
                     if i == j:
@@ -441,9 +462,41 @@ def order_rows(bp: list[dict], bn: list[dict], wid: dict, quiet: set) -> tuple[l
                     best, improved = c, True
                 else:
                     blocks[i], blocks[j] = blocks[j], blocks[i]
+        if len(nblocks) == 2:
+            nblocks.reverse()
+            c = cost()
+            if c < best:
+                best, improved = c, True
+            else:
+                nblocks.reverse()
         if not improved:
             break
-    return [d for blk in blocks for d in blk], nrow
+    return [d for blk in blocks for d in blk], [d for blk in nblocks for d in blk]
+
+
+def place_nrow(bn: list[dict], geo: dict, thick, gap: int) -> tuple[dict, int, list, list]:
+    """The NMOS row from x = 0: runs of 1.8 V devices placed as they come (row_place, with p-tap
+    straps), each run of thick-oxide devices (a native nfet_03v3_nvt) inside a thick-oxide block of
+    its own: an MV p-tap ring RING_SIDE round its devices, MV p-tap straps inside, HV_SEP between the
+    ring and the 1.8 V devices (1.8 V diffusion must stay outside the thick-oxide layer the kit
+    derives from the MV diffusion: LV-to-MV diffusion 0.27 um, the HVI 0.185 um beyond it and
+    bridged across 0.7 um gaps). Returns ({name: x}, right end, [1.8 V strap x], [block])."""
+    nx, nst, hv, x, end = {}, [], [], 0, -gap
+    for k, (is_hv, run) in enumerate(itertools.groupby(bn, key=lambda d: d["name"] in thick)):
+        run = list(run)
+        if is_hv:
+            x0 = x + (HV_SEP + RING_SIDE if k else 0)
+            sx, send, sst = row_place(run, geo, x0=x0, gap=gap)
+            hv.append({"x1": x0 - RING_SIDE, "x2": send + RING_SIDE, "straps": sst,
+                       "devs": [d["name"] for d in run]})
+            end = send + RING_SIDE
+            x = end + HV_SEP
+        else:
+            sx, end, sst = row_place(run, geo, x0=x, gap=gap)
+            nst += sst
+            x = end + gap
+        nx.update(sx)
+    return nx, end, nst, hv
 
 
 def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
@@ -457,6 +510,9 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
     caps = [d for d in net["devices"] if d["kind"] == "cap"]
     tmp = tmp_dir()
     geo = {d["name"]: device_geometry(tmp / f"{dev_cell(cell, d)}.mag", d) for d in devs}
+    thick = {d["name"] for d in devs if geo[d["name"]]["thick"]}
+    if any(d["kind"] == "pfet" for d in devs if d["name"] in thick):
+        raise SystemExit(f"gen: {cell}: thick-oxide p-channel devices are not drawn yet (no MV n-well block)")
 
     cunits, cpaint, clines, cap_w, cap_h, cap_blocks = plan_caps(cell, caps, subnet)
 
@@ -492,7 +548,7 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
         bp = [d for d in pf if bank_of[d["name"]] == b]
         bn = [d for d in nf_ if bank_of[d["name"]] == b]
         if column:
-            bp, bn = order_rows(bp, bn, wdev, quiet)
+            bp, bn = order_rows(bp, bn, wdev, quiet, thick)
         # PMOS row: one well segment per bulk net, WELL_SEP apart (ring centre lines)
         segs, px, x, pend = [], {}, 0, 0
         for k, (wn, ds) in enumerate(well_groups(bp)):
@@ -503,9 +559,11 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
             segs.append({"net": wn, "devs": [d["name"] for d in ds], "x1": x - RING_SIDE,
                          "tie": send + 400, "x2": send + 400 + RING_SIDE, "straps": sst})
             pend = send
-        nx, nend, nst = row_place(bn, geo, gap=rgap)
+        if not column:   # the thick-oxide devices of a stack bank as one block at the row's end
+            bn = [d for d in bn if d["name"] not in thick] + [d for d in bn if d["name"] in thick]
+        nx, nend, nst, hv = place_nrow(bn, geo, thick, rgap)
         banks.append({"p": [d for s in segs for d in bp if d["name"] in s["devs"]], "n": bn, "px": px, "nx": nx,
-                      "segs": segs, "end": max(pend, nend, 0), "nst": nst})
+                      "segs": segs, "end": max(pend, nend, 0), "nst": nst, "hv": hv})
     xrow_end = max(b["end"] for b in banks)
     x_left = -RING_SIDE
     x_tie_w = xrow_end + 400
@@ -535,6 +593,8 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
                 chans[(b, ch)].append((d["nets"][tname], cx, "stub", (d["name"], pad)))
         for s in bk["segs"]:
             chans[(b, "Csd_p")].append((s["net"], s["tie"], "tie", None))
+        for j, h in enumerate(bk["hv"]):   # a thick-oxide block's ring: tied at its right side
+            chans[(b, "Csd_n")].append((subnet, h["x2"], "tie", j))
         if subnet:
             chans[(b, "Csd_n")].append((subnet, x_tie_s, "tie", None))
     clines = [(n_, lx + cap_x0, layer, ytop) for n_, lx, layer, ytop in clines]
@@ -626,6 +686,9 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
         prow_top = py + max(ext(bk["p"], 3))
         cgp_top = prow_top + CH_CLEAR + max(ntr[(b, "Cg_p")] - 1, 0) * tp + TRACK_W
         ring_n_top = cgp_top + 200
+        for h in bk["hv"]:
+            h["y"] = [ny + min(geo[n]["bbox"][1] for n in h["devs"]) - HV_CLEAR,
+                      ny + max(geo[n]["bbox"][3] for n in h["devs"]) + HV_CLEAR]
         bk.update(ny=ny, py=py, nrow_bottom=nrow_bottom, nrow_top=nrow_top, prow_bottom=prow_bottom,
                   prow_top=prow_top, ring_n=(ring_n_bottom, ring_n_top))
         y = ring_n_top + 400
@@ -695,7 +758,8 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
             elif what == "tie":
                 # metal1 from the track onto the metal1 strap of the ring / bar (its mcons tie it)
                 bk = banks[k[0]]
-                ry = bk["ring_n"][0] if k[1] == "Csd_p" else bars[k[0]]
+                ry = (bk["ring_n"][0] if k[1] == "Csd_p" else bars[k[0]] if pay is None
+                      else bk["hv"][pay]["y"][1])
                 t.paint("metal1", x - STUB // 2, min(ry, ty) - 40, x + STUB // 2, max(ry, ty) + 40)
                 t.rect_c("via1", x, ty, V1, V1)
             else:  # cap line: from its top (in the cap block) down to the track
@@ -738,6 +802,16 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
                 t.paint("nsubdiffcont", sx - hc, rb + RING_INSET + 40, sx + hc, rt - RING_INSET - 40)
             t.paint("nwell", s["x1"] - NWELL_OVER - 40, rb - NWELL_OVER - 40, s["x2"] + NWELL_OVER + 40, rt + NWELL_OVER + 40)
             ring(t, s["x1"], rb, s["x2"], rt, "nsubdiff", "nsubdiffcont", rings, net=s["net"])
+        # thick-oxide blocks: MV p-tap straps across the block, then its closed MV p-tap ring (no
+        # metal1 strap along the top and bottom sides, which every terminal stub of the block crosses;
+        # the vertical sides carry it, the right one tied to the substrate net's track above)
+        for h in bk["hv"]:
+            y1, y2 = h["y"]
+            for sx in h["straps"]:
+                t.paint("mvpsubdiff", sx - hd, y1, sx + hd, y2)
+                t.paint("locali", sx - hl, y1, sx + hl, y2)
+                t.paint("mvpsubdiffcont", sx - hc, y1 + RING_INSET + 40, sx + hc, y2 - RING_INSET - 40)
+            ring(t, h["x1"], y1, h["x2"], y2, "mvpsubdiff", "mvpsubdiffcont", rings, net=subnet, hstrap=False)
         ptop = rb - NWELL_OVER - 40 - 160 if bk["p"] else bars[b + 1]
         for sx in bk["nst"]:
             t.paint("psubdiff", sx - hd, bars[b], sx + hd, ptop)
@@ -775,9 +849,12 @@ def assemble_banks(cell: str, net: dict, devs: list[dict]) -> Path:
     write_place(cell, {
         "banks": nb, "devices": placed, "caps": capplaced, "cap_blocks": cap_blocks,
         "cap_origin": [cap_x0, cap_y0], "floorplan": "column" if column else "stack", "wellnet": wellnets[0] if wellnets else None, "wellnets": wellnets,
-        "subnet": subnet, "rings": [r for r in rings if r["kind"] == "ntap"] + [r for r in rings if r["kind"] == "ptap"],
+        "subnet": subnet, "rings": [r for k in ("ntap", "mvptap", "ptap") for r in rings if r["kind"] == k],
         "wells": [{"bank": b, "net": s["net"], "x": [s["x1"], s["x2"]], "y": list(bk["ring_n"])}
                   for b, bk in enumerate(banks) for s in bk["segs"]],
+        **({"thick_blocks": [{"bank": b, "x": [h["x1"], h["x2"]], "y": h["y"], "devices": h["devs"],
+                               "straps": h["straps"]} for b, bk in enumerate(banks) for h in bk["hv"]]}
+           if thick else {}),
         "bars": bars, "bar_contacts": bar_recs, "jumpers": jx, "labels": sorted(names.values()),
         "straps": {"ntap": [[x for s in b["segs"] for x in s["straps"]] for b in banks], "ptap": [b["nst"] for b in banks]},
         "channels": {"Ccap": [ccap_bottom, ccap_top]},

@@ -168,16 +168,18 @@ def cmd_assemble(cell: str) -> Path:
     nf_ = [d for d in devs if d["kind"] == "nfet"]
     wellnets = {d["nets"]["b"] for d in pf}
     subnets = {d["nets"]["b"] for d in nf_}
-    # the bank assembler also takes several n-well nets (one well and ring per net)
+    # the bank assembler also takes several n-well nets (one well and ring per net), and thick-oxide
+    # devices (MV diffusion: the natives), which need a block with an MV tap ring of their own
+    tmp = tmp_dir()
+    thick = any(device_geometry(tmp / f"{dev_cell(cell, d)}.mag", d)["thick"] for d in devs)
     if (any(d["kind"] == "cap" for d in net["devices"]) or len(devs) > BANK_MIN_DEVICES
-            or len(wellnets) > 1):
+            or len(wellnets) > 1 or thick):
         from banks import assemble_banks
         return assemble_banks(cell, net, devs)
     if len(subnets) > 1:
         raise SystemExit(f"gen: {cell}: one substrate net expected, got {subnets}")
     wellnet = next(iter(wellnets), None)
     subnet = next(iter(subnets), None) or ("VSS" if "VSS" in net["ports"] else None)
-    tmp = tmp_dir()
     geo = {d["name"]: device_geometry(tmp / f"{dev_cell(cell, d)}.mag", d) for d in devs}
 
     # rows: x placement, origin of each device

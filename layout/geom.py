@@ -54,6 +54,14 @@ RING_SIDE = 300   # ring centre line to the first device of a row
 CONTACT_PITCH = 1000
 M1_SPACE = 40     # metal1 strap kept this far from a foreign metal1 shape it meets (met1.2: 0.14)
 MCON_END = 60     # an mcon centre this far inside its metal1 strap end (0.06 enclosure + half cut)
+# Thick-oxide block (native nfet_03v3_nvt) in an NMOS row: its MV p-tap ring lies HV_CLEAR beyond
+# the devices' bounding boxes above and below (ring diffusion 0.3 um from the gate poly; the MV
+# diffusion-to-MV-tap rule is 0.37 um) and HV_SEP from the 1.8 V devices beside it (LV-to-MV
+# diffusion 0.27 um; the thick-oxide layer the kit derives reaches 0.185 um beyond MV diffusion and
+# closes gaps under 0.7 um, so 1.8 V diffusion is kept well clear of it: inside it, it would read
+# back from the GDS as an MV device).
+HV_CLEAR = 100
+HV_SEP = 400
 # n-well of one net to n-well of another: nwell.2a 1.27 um, plus the wells' overhang of their rings
 WELL_SEP = 2 * (NWELL_OVER + 40) + 254 + 66
 
@@ -180,13 +188,25 @@ def groups(rects):
     return out
 
 
+# Diffusion types of a transistor scratch cell. The kit generator draws the 1.8 V devices in
+# ndiff/pdiff (with their contact types) and the thick-oxide ones (nfet_03v3_nvt, the 3.3/5 V
+# devices) in the medium-voltage types mvndiff/mvpdiff: the tech file derives the thick-oxide (HVI)
+# and, for a native gate (nnfet), the implant layers from those, so a device is thick-oxide exactly
+# when its scratch cell holds an MV diffusion.
+LV_DIFF = ("ndiff", "pdiff", "ndiffc", "pdiffc")
+MV_DIFF = ("mvndiff", "mvpdiff", "mvndiffc", "mvpdiffc")
+
+
 def device_geometry(path: Path, dev: dict) -> dict:
     """Bounding box and terminal pads (metal1 groups: gate pads above/below the diffusion, S/D strips
-    alternating drain, source, drain, ... from the left) of a transistor's scratch cell."""
+    alternating drain, source, drain, ... from the left) of a transistor's scratch cell, and whether
+    it is a thick-oxide device ("thick": drawn in MV diffusion)."""
     lay = read_mag(path)
     allr = [r for k, v in lay.items() if k != "checkpaint" for r in v]
     bb = bbox(allr)
-    diff = [r for k in ("ndiff", "pdiff", "ndiffc", "pdiffc") for r in lay.get(k, [])]
+    diff = [r for k in LV_DIFF + MV_DIFF for r in lay.get(k, [])]
+    if not diff:
+        raise SystemExit(f"gen: {dev['name']}: no diffusion in {path.name} (types {sorted(lay)})")
     dy1, dy2 = min(r[1] for r in diff), max(r[3] for r in diff)
     pads = groups(lay.get("metal1", []) + lay.get("viali", []))
     gates = [p for p in pads if p[1] >= dy2 or p[3] <= dy1]
@@ -194,7 +214,7 @@ def device_geometry(path: Path, dev: dict) -> dict:
     if len(gates) != dev["nf"] or len(sds) != dev["nf"] + 1:
         raise SystemExit(f"gen: {dev['name']}: found {len(gates)} gate and {len(sds)} S/D pads, expected nf={dev['nf']}")
     terms = [("g", p) for p in gates] + [("d" if i % 2 == 0 else "s", p) for i, p in enumerate(sds)]
-    return {"bbox": bb, "terms": terms}
+    return {"bbox": bb, "terms": terms, "thick": any(k in lay for k in MV_DIFF)}
 
 
 # ---------------------------------------------------------------- placement and tracks
@@ -280,13 +300,14 @@ def mcon_points(lo: int, hi: int, pitch: int = CONTACT_PITCH) -> list[int]:
 
 
 def tap_line(t: Tcl, ax, ay, bx, by, diff, con, keep_out=(), inset: int = RING_INSET,
-             pitch: int = CONTACT_PITCH, end_clear: int = 0) -> list[tuple[int, int]]:
+             pitch: int = CONTACT_PITCH, end_clear: int = 0, strap: bool = True) -> list[tuple[int, int]]:
     """One straight tap (a ring side or a bar) on its centre line (ax,ay)-(bx,by): tap diffusion,
     li, a licon strip over its whole length but `inset` at both ends, and a metal1 strap with an mcon
     at least every `pitch`. The strap stops M1_SPACE short of each keep-out rectangle (a metal1
     column of another net crossing the tap); the li below it runs on. No mcon within `end_clear` of
     either end (a ring's vertical sides leave the corners to the horizontal ones: two mcons there
-    would be closer than mcon.2). Returns the mcon centres."""
+    would be closer than mcon.2). Without `strap` only the diffusion, li and licon strip are drawn
+    (a side that terminal stubs cross everywhere). Returns the mcon centres."""
     hd, hl, hc, hm = RING_DIFF // 2, RING_LI // 2, RING_CON // 2, RING_M1 // 2
     t.paint(diff, ax - hd, ay - hd, bx + hd, by + hd)
     t.paint("locali", ax - hl, ay - hl, bx + hl, by + hl)
@@ -295,6 +316,8 @@ def tap_line(t: Tcl, ax, ay, bx, by, diff, con, keep_out=(), inset: int = RING_I
         t.paint(con, ax + inset, ay - hc, bx - inset, by + hc)
     else:
         t.paint(con, ax - hc, ay + inset, bx + hc, by - inset)
+    if not strap:
+        return []
     lo, hi = (ax - hm, bx + hm) if horiz else (ay - hm, by + hm)
     blocked = []
     for k in keep_out:
@@ -317,16 +340,22 @@ def tap_line(t: Tcl, ax, ay, bx, by, diff, con, keep_out=(), inset: int = RING_I
     return pts
 
 
-def ring(t: Tcl, x1, y1, x2, y2, diff, con, rings_out: list, keep_out=(), net=None, kind=None) -> dict:
+def ring(t: Tcl, x1, y1, x2, y2, diff, con, rings_out: list, keep_out=(), net=None, kind=None,
+         hstrap: bool = True) -> dict:
     """Closed tap ring on the rectangle (x1,y1)-(x2,y2) (centre lines), contacted all round: licon
     strips on every side, metal1 strap with mcons at least every CONTACT_PITCH (see tap_line).
     A tie is a metal1 shape of the ring's net that overlaps the strap (no mcon of its own, which
     could land closer than mcon.2 to one of the strap's). Appends its record {kind, net, centre,
-    mcon, pitch} to rings_out and returns it."""
+    mcon, pitch} to rings_out and returns it. Without `hstrap` the horizontal sides carry no metal1
+    strap (li and licon only: a ring hugging a row, crossed by every terminal stub); its vertical
+    sides then run their strap and mcons to the corners."""
     pts = []
     for (ax, ay, bx, by) in ((x1, y1, x2, y1), (x1, y2, x2, y2), (x1, y1, x1, y2), (x2, y1, x2, y2)):
-        pts += tap_line(t, ax, ay, bx, by, diff, con, keep_out, end_clear=0 if ay == by else 200)
-    rec = {"kind": kind or ("ntap" if diff.startswith("n") else "ptap"), "net": net,
-           "centre": [x1, y1, x2, y2], "mcon": sorted(set(pts)), "pitch": CONTACT_PITCH}
+        h = ay == by
+        pts += tap_line(t, ax, ay, bx, by, diff, con, keep_out, end_clear=0 if h or not hstrap else 200,
+                        strap=hstrap or not h)
+    kind = kind or (("mv" if diff.startswith("mv") else "") + ("ntap" if "nsub" in diff else "ptap"))
+    rec = {"kind": kind, "net": net, "centre": [x1, y1, x2, y2], "mcon": sorted(set(pts)),
+           "pitch": CONTACT_PITCH, **({} if hstrap else {"hstrap": False})}
     rings_out.append(rec)
     return rec

@@ -93,34 +93,18 @@ unmet:
 
   - row: area
     corners: [tt/27]
-    measured: 0.225
-    reason: "drawn scbc (0.118 mm2: 110 MiM units of 25 x 25 um in a grid at the right, switches and logic in a column of narrow banks at the left), monitor (0.080 mm2) and comparator (0.012 mm2) bounding boxes plus the netlist estimate for coldstart (0.015 mm2) exceed 0.12 mm2"
+    measured: 0.282
+    reason: "the drawn bounding boxes of scbc (0.118 mm2: 110 MiM units of 25 x 25 um in a grid, switches and logic in a column of narrow banks), monitor (0.080 mm2), coldstart (0.072 mm2: its eight 38 x 38 um pump caps in one row, the banks mostly empty beside it) and comparator (0.012 mm2) exceed 0.12 mm2"
     closes_by: "issue 23: a dense floorplan of the whole block (dense monitor and comparator, cap_mim_m3_2 over logic)"
 
   # ------------------------------------------------------------------ views not built
   - kind: view
-    item: coldstart/layout
-    measured: NOT BUILT
-    reason: "no layout of the cold-start cell"
-    closes_by: "the cold-start layout (issue 19 lays out today's cell, issue 18 the redesign)"
-
-  - kind: view
-    item: coldstart/drc
-    measured: NOT BUILT
-    reason: "no layout of the cold-start cell"
-    closes_by: "the cold-start layout (issue 19 lays out today's cell, issue 18 the redesign)"
-
-  - kind: view
-    item: coldstart/lvs
-    measured: NOT BUILT
-    reason: "no layout of the cold-start cell"
-    closes_by: "the cold-start layout (issue 19 lays out today's cell, issue 18 the redesign)"
-
-  - kind: view
     item: coldstart/pex
     measured: NOT BUILT
-    reason: "no layout of the cold-start cell"
-    closes_by: "the cold-start layout (issue 19 lays out today's cell, issue 18 the redesign)"
+    reason: "extracted in CI (C and coupling, 374 C); no coldstart row runs on the extracted view in make test (the 4-20 ms start-up transients)"
+    closes_by: "the cold-start redesign's rows on the extracted view (issue 18), in CI with the main job's budget (issue 31)"
+    ci: false
+    cost: "make signoff runs them: 6 start-up runs and 6 handover runs"
 
   - kind: view
     item: ceripple/layout
@@ -183,6 +167,33 @@ unmet:
     measured: 23.3
     reason: "extracted at 1 uA (37.5 kHz, code 1): 23.3 % (conversion 40.7 %), the same wiring losses against a tenth of the power"
     closes_by: "issue 23, as scbc_eff_conv on the extracted view"
+
+  - row: coldstart_time
+    view: pex
+    corners: [tt/27, ss/-20, ff/85]
+    measured: NOT MEASURED
+    reason: "the extracted cold-start cell has not been simulated yet (laid out this revision); the schematic itself does not start from 0.30 V"
+    closes_by: "issue 18: the cold-start redesign, its rows on the schematic and the extracted view"
+    ci: false
+    cost: "make signoff only (extracted start-up and handover transients)"
+
+  - row: coldstart_iq_store
+    view: pex
+    corners: [ff/85, tt/27, ss/-20]
+    measured: NOT MEASURED
+    reason: "the extracted cold-start cell has not been simulated yet (laid out this revision); the schematic itself does not start from 0.30 V"
+    closes_by: "issue 18: the cold-start redesign, its rows on the schematic and the extracted view"
+    ci: false
+    cost: "make signoff only (extracted start-up and handover transients)"
+
+  - row: coldstart_iq_vin
+    view: pex
+    corners: [ff/85, tt/27, ss/-20]
+    measured: NOT MEASURED
+    reason: "the extracted cold-start cell has not been simulated yet (laid out this revision); the schematic itself does not start from 0.30 V"
+    closes_by: "issue 18: the cold-start redesign, its rows on the schematic and the extracted view"
+    ci: false
+    cost: "make signoff only (extracted start-up and handover transients)"
 
   # ------------------------------------------------------------------ benches not run by a row
   - kind: bench

@@ -129,11 +129,13 @@ XN4 t1 A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 PARAMS = ".param WP=3 CW=5 CM=5\n"
 
 
-def fake_mos(nf: int, w: float, pfet: bool) -> str:
+def fake_mos(nf: int, w: float, pfet: bool, thick: bool = False) -> str:
     """A scratch cell laid out like the kit generator's transistor: diffusion, nf+1 metal1 S/D
-    strips, nf gate pads above (pfet) or below (nfet) the diffusion."""
+    strips, nf gate pads above (pfet) or below (nfet) the diffusion. A thick-oxide one (the native
+    nfet_03v3_nvt) is drawn in the MV types the kit generator uses for it."""
     h, p = int(round(w * 200)), 200
-    rects = {"pdiff" if pfet else "ndiff": [(0, 0, nf * p + 34, h)], "metal1": []}
+    diff = ("mv" if thick else "") + ("pdiff" if pfet else "ndiff")
+    rects = {diff: [(0, 0, nf * p + 34, h)], "metal1": []}
     for i in range(nf + 1):
         rects["metal1"].append((i * p, 10, i * p + 34, h - 10))
     for i in range(nf):
@@ -325,3 +327,116 @@ def test_label_names_unique_and_magic_safe():
     out = geom.label_names(["a", "XA1_0[1]/XN/n1", "XA1_0_1__XN_n1", "x/y"], taken=["x_y"])
     assert out == {"a": "a", "XA1_0[1]/XN/n1": "XA1_0_1__XN_n1"}
     assert all(re.fullmatch(r"[A-Za-z_]\w*", v) for v in out.values())
+
+
+# ---------------------------------------------------------------- thick-oxide (native) devices
+def test_device_geometry_reads_thick_oxide_cells(tmp_path):
+    for thick in (False, True):
+        f = tmp_path / f"m{thick}.mag"
+        f.write_text(fake_mos(2, 0.42, False, thick=thick))
+        g = geom.device_geometry(f, {"name": "XM", "nf": 2})
+        assert g["thick"] is thick
+        assert sorted(t for t, _ in g["terms"]) == ["d", "d", "g", "g", "s"]
+        assert all(p[3] <= 0 for t, p in g["terms"] if t == "g")          # nfet gate pads below
+    f = tmp_path / "empty.mag"
+    f.write_text(mag({"metal1": [(0, 0, 10, 10)]}))
+    with pytest.raises(SystemExit, match="no diffusion"):
+        geom.device_geometry(f, {"name": "XE", "nf": 1})
+
+
+def test_order_rows_keeps_the_thick_oxide_block_together():
+    def dev(name, g):
+        return {"name": name, "kind": "nfet", "nets": {"d": f"d{name}", "g": g, "s": "VSS", "b": "VSS"}}
+    bn = [dev("n0", "a"), dev("h0", "a"), dev("n1", "b"), dev("h1", "b"), dev("n2", "a"), dev("h2", "a")]
+    _, n = banks.order_rows([], bn, {d["name"]: 400 for d in bn}, {"VSS"}, thick={"h0", "h1", "h2"})
+    kinds = [d["name"][0] for d in n]
+    assert sorted(d["name"] for d in n) == sorted(d["name"] for d in bn)
+    assert "".join(kinds) in ("nnnhhh", "hhhnnn")                            # one block each
+
+
+def test_cap_drops_of_a_small_unit_stay_apart():
+    # a 4 x 4 um unit put both drops at one x (its metal4 drop's via3 then joined the plates)
+    for plate, top in (((-586, -440, 586, 440), (-506, -360, 214, 360)),      # 4 x 4 um
+                       ((-486, -340, 486, 340), (-406, -260, 114, 260)),      # 3 x 3 um
+                       ((-3986, -3840, 3986, 3840), (-3906, -3760, 3614, 3760))):
+        bx = geom.even(plate[0] + banks.DROP_IN)
+        tx = banks.drop_x(bx, top)
+        assert abs(tx - bx) >= banks.DROP_SEP
+        assert top[0] <= tx - banks.JW // 2 and tx + banks.JW // 2 <= top[2]
+    # a large unit keeps its drop DROP_IN inside the top plate's right edge (scbc, monitor unchanged)
+    assert banks.drop_x(-3586, (-3906, -3760, 3614, 3760)) == 3614 - banks.DROP_IN
+
+
+NCELL = "ncell"
+NNETLIST = """* a made-up cell with native devices: small enough for the row-pair assembler but for the natives
+.subckt ncell A B VDD VSS
+XP1 y A VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35
+XN1 y A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XM1 A y m VSS sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.8
+XM2 m y B VSS sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.8
+XN2 B y VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM3 B A VSS VSS sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.8
+.ends ncell
+"""
+
+
+@pytest.fixture(scope="module")
+def native(tmp_path_factory):
+    base = tmp_path_factory.mktemp("gen_native")
+    nd, ld = base / "netlist", base / "layout"
+    nd.mkdir()
+    (nd / f"{NCELL}.spice").write_text(NNETLIST)
+    mp = pytest.MonkeyPatch()
+    mp.setenv("CERIPPLE_NETLIST_DIR", str(nd))
+    mp.setenv("CERIPPLE_LAYOUT_DIR", str(ld))
+    try:
+        import gen
+        net = geom.read_cell(NCELL)
+        (ld / "tmp").mkdir(parents=True)
+        for d in gen.units(net["devices"]):
+            (ld / "tmp" / f"{geom.dev_cell(NCELL, d)}.mag").write_text(
+                fake_mos(d["nf"], d["w"] / d["nf"], d["kind"] == "pfet", thick="nvt" in d["model"]))
+        tcl = Path(gen.cmd_assemble(NCELL)).read_text()
+        place = json.loads((ld / f"{NCELL}.place.json").read_text())
+    finally:
+        mp.undo()
+    return {"net": net, "tcl": tcl, "place": place}
+
+
+def painted(tcl: str, layer: str) -> list[tuple[int, ...]]:
+    out = []
+    for l in tcl.splitlines():
+        if l.endswith(f"paint {layer}"):
+            out.append(tuple(round(float(v.rstrip(";")[:-2]) * geom.U) for v in l.split()[2:6]))
+    return out
+
+
+def test_natives_get_a_thick_oxide_block_with_an_mv_ring(native):
+    pl, tcl = native["place"], native["tcl"]
+    # natives go to the bank assembler (the row-pair one has no MV ring)
+    assert "thick_blocks" in pl and len(pl["thick_blocks"]) == 1
+    blk = pl["thick_blocks"][0]
+    assert sorted(blk["devices"]) == ["XM1", "XM2", "XM3"]
+    ring = [r for r in pl["rings"] if r["kind"] == "mvptap"]
+    assert len(ring) == 1 and ring[0]["net"] == "VSS" and ring[0]["hstrap"] is False
+    assert [r["kind"] for r in pl["rings"]][-1] == "ptap"                    # the outer ring stays last
+    x1, y1, x2, y2 = ring[0]["centre"]
+    dev = {d["name"]: d for d in pl["devices"]}
+    for n in blk["devices"]:                                                  # natives inside their ring
+        bb = dev[n]["bbox"]
+        assert x1 + geom.RING_SIDE <= bb[0] and bb[2] <= x2 - geom.RING_SIDE
+        assert y1 + geom.HV_CLEAR <= bb[1] and bb[3] <= y2 - geom.HV_CLEAR
+    for n in ("XN1", "XN2"):                                                  # 1.8 V devices kept clear
+        bb = dev[n]["bbox"]
+        assert bb[2] + geom.HV_SEP <= x1 or bb[0] >= x2 + geom.HV_SEP
+    # the ring is drawn in MV tap types, and no 1.8 V tap touches the block
+    mv = painted(tcl, "mvpsubdiff")
+    assert mv and painted(tcl, "mvpsubdiffcont")
+    assert any(r[0] <= x1 <= r[2] and r[1] <= y1 and y2 <= r[3] for r in mv)
+    for r in painted(tcl, "psubdiff"):
+        assert r[2] < x1 - geom.RING_DIFF or r[0] > x2 + geom.RING_DIFF or r[3] < y1 - 200 or r[1] > y2 + 200, r
+    # contacted on its vertical sides at the stated pitch, tied by metal1 at its right side
+    for x in (x1, x2):
+        ys = sorted(p[1] for p in ring[0]["mcon"] if p[0] == x)
+        assert ys and all(b - a <= geom.CONTACT_PITCH for a, b in zip(ys, ys[1:]))
+    assert any(r[0] <= x2 <= r[2] and r[1] <= y2 < r[3] for r in painted(tcl, "metal1"))

@@ -315,3 +315,43 @@ def test_no_devices_is_an_error(tmp_path):
     m = Mag().drop("nmos").drop("pmos")
     r = run("case", "--mag", m.write(tmp_path / "empty.mag"))
     assert r.returncode == 1 and "no devices found" in r.stderr
+
+
+# -- a thick-oxide block: a native nfet_03v3_nvt (nnmos) inside its own MV p-tap ring, itself inside
+#    the outer ring (the layout generator draws the natives' block so)
+MV_RING = (300, 1300, 1700, 2100)      # centre lines, inside the p-tap ring, left of the n-tap ring
+NATIVE = (900, 1650, 1100, 1750)
+
+
+def with_mv_ring(contacts=True, tie=True) -> Mag:
+    m = Mag().add("nnmos", NATIVE)
+    x1, y1, x2, y2 = MV_RING
+    for r in ((x1, y1, x2, y1), (x1, y2, x2, y2), (x1, y1, x1, y2), (x2, y1, x2, y2)):
+        m.add("mvpsubdiff", (r[0] - 41, r[1] - 41, r[2] + 41, r[3] + 41))
+        m.add("locali", (r[0] - 25, r[1] - 25, r[2] + 25, r[3] + 25))
+    if contacts:
+        m.add("mvpsubdiffcont", (x1 - 17, y1 + 100, x1 + 17, y2 - 100))
+    if tie:   # mcon, a metal1 strap on the left side and a VSS label on it
+        m.add("viali", (x1 - 17, 1683, x1 + 17, 1717)).add("metal1", (x1 - 26, y1, x1 + 26, y2))
+        m.labels += [f"rlabel metal1 {x1} 1800 {x1} 1800 0 VSS"]
+    return m
+
+
+def test_native_in_its_mv_ring_passes(tmp_path):
+    assert "nnmos" in TECH.devices and "nnmos" not in TECH.pchannel
+    assert errors(with_mv_ring(), tmp_path) == []
+
+
+def test_mv_ring_without_contacts_or_tie_fails(tmp_path):
+    # without its licon the ring reaches no conductor either: both faults are named
+    errs = errors(with_mv_ring(contacts=False), tmp_path, "nocut")
+    assert len(errs) == 2 and "0 licon cut(s)" in errs[0] and "not tied to VSS" in errs[1], errs
+    errs = errors(with_mv_ring(tie=False), tmp_path, "notie")
+    assert len(errs) == 1 and errs[0].startswith("p-tap ring at") and "not tied to VSS" in errs[0], errs
+
+
+def test_mv_ring_alone_guards_its_native(tmp_path):
+    # the outer ring's left side cut open: the native stays closed in by its MV ring, the nmos does not
+    m = with_mv_ring().drop("psubdiff", keep=lambda r: not (r[0] == -41 and r[2] == 41))
+    errs = errors(m, tmp_path)
+    assert len(errs) == 1 and "not inside a closed p-tap ring: nmos" in errs[0], errs

@@ -55,7 +55,7 @@ def layout(cell: str, form: str = "full") -> Path:
 
 # full form (the design): DRC, LVS, guard ring, PEX. scbc's full form costs ~70 s (KLayout ~55 s of it), so
 # CI checks the design's own converter, not only a stand-in: its reports count in the drc / lvs rows
-CELLS = ["comparator", "monitor", "scbc"]
+CELLS = ["comparator", "monitor", "scbc", "coldstart"]
 FORM_CELLS = [("small", "scbc")]             # and scbc's small form, the planted faults' base
 LAID_OUT = sorted(p.stem for p in (ROOT / "layout").glob("*.tcl") if p.stem != "lib")
 

@@ -83,14 +83,18 @@ Modules (one direction of imports: `gen` → `banks` → `geom`; `check_guard_ri
   them back). **Matched pairs** (`gen.matched_pairs`: same model, W, L, nf, m, source and bulk, different gate and drain: the
   comparator's XM1/XM2) are drawn interleaved, common-centroid (`A B B A A B B A`). Each distinct drawing (model, finger W, L,
   nf) is one scratch cell drawn by the kit generator (`sky130::sky130_fd_pr__{n,p}fet_01v8[_lvt]_draw`, `guard 0`, gate contact on
-  top for pfets, at the bottom for nfets; `sky130::sky130_fd_pr__cap_mim_m3_1_draw` for one MiM unit).
+  top for pfets, at the bottom for nfets; `sky130::sky130_fd_pr__cap_mim_m3_1_draw` for one MiM unit). The native
+  `nfet_03v3_nvt` is drawn by its own kit generator (`sky130::sky130_fd_pr__nfet_03v3_nvt_draw`, same options), which
+  paints it in the thick-oxide Magic types (`mvndiff` / `mvndiffc`, native gate `nnfet`): `geom.device_geometry` reads
+  those as well and marks the device **thick** (its scratch cell holds an MV diffusion; no model name is listed).
 - `layout/gen.py assemble CELL` reads the scratch cells (metal1 pads → gate / source / drain by position), places and flattens them
   and draws the rest. Small cells (no MiM cap, ≤ 100 transistors, one n-well net: the comparator) are drawn here:
   - a PMOS row in one n-well with a closed n-tap ring, an NMOS row below; each terminal gets a metal1 stub to a metal2 track of
     its net in the row's channel (PMOS gates above, PMOS S/D below, NMOS S/D above, NMOS gates below; left-edge track sharing);
   - a net found in several channels (and every port) gets a metal1 column at the right, with via1 onto its tracks;
   - tap straps across the rows at least every 10 µm (LU.2/LU.3), a closed p-tap ring around the cell.
-- Cells with MiM caps, more than 100 transistors or several n-well nets (the monitor, scbc) go to `layout/banks.py`.
+- Cells with MiM caps, more than 100 transistors, several n-well nets or thick-oxide devices (the monitor, scbc,
+  coldstart) go to `layout/banks.py`.
   Two floor plans, chosen from the schematic:
   - **stack** (a matched-pair cap array, the monitor; large cells without caps): banks as wide as the cap block below it,
     each a consecutive slice of the netlist order, rows of about 150 µm (at least the cap block's width).
@@ -112,6 +116,17 @@ Modules (one direction of imports: `gen` → `banks` → `geom`; `check_guard_ri
   - each bank is the row pair above with the same four channels; a p-tap bar between banks (column: under each bank and
     over the last, across the column) joins the outer ring. Tracks of one net in different channels
     and banks are joined by one vertical **metal3 jumper** (via2 on each track) in a free 0.7 µm slot near the median of the net's terminals.
+  - **thick-oxide block** (`banks.place_nrow`; coldstart's natives): in a bank's NMOS row the thick devices form one
+    contiguous block (`order_rows` moves devices inside the 1.8 V block and the thick block, and may swap the two), closed in
+    by an **MV p-tap ring** (`mvpsubdiff` / `mvpsubdiffcont`, li) `RING_SIDE` = 1.5 µm beside and `HV_CLEAR` = 0.5 µm above
+    and below the devices, with MV p-tap straps inside at least every 10 µm. The ring stands `HV_SEP` = 2 µm from the 1.8 V
+    devices beside it: LV-to-MV diffusion is 0.27 µm in the kit's rules, and the HVI layer Magic derives reaches 0.185 µm beyond
+    MV diffusion and bridges gaps under 0.7 µm; a 1.8 V diffusion under it would read back from the GDS as an MV device.
+    Every terminal stub of the block crosses the ring's top and bottom sides, so those carry li and a licon strip but no
+    metal1 strap; the vertical sides carry the strap (mcon every 5 µm) and the right one is tied to the substrate net's
+    track in the S/D channel above. No 1.8 V tap touches the block (LV and MV diffusion may not touch). `place.json`:
+    `thick_blocks` (bank, x, y, devices, straps) and a ring of kind `mvptap` (`hstrap: false`). Thick-oxide pfets (an MV
+    n-well block) are not drawn yet: the generator stops with one line.
   - **one n-well per well net**: a bank's pfets are grouped by bulk net; each group has its own n-well and closed n-tap ring,
     tied to that net; wells of different nets are `WELL_SEP` = 3.0 µm apart between ring centre lines (n-well to n-well
     1.6 µm, nwell.2a 1.27 µm). scbc has four: VSTORE (logic, S10), vhi (the `scbc_hinv` drivers, XMRC, XMSL), FLY1T (S8), t2 (S9).
@@ -129,14 +144,17 @@ Modules (one direction of imports: `gen` → `banks` → `geom`; `check_guard_ri
       join between their top plates (straight across the row gap for units one above the other; a metal4 bar in the row gap
       above for side-by-side units, because the kit draws a metal4 strip of the bottom plate along the unit's right edge).
       Plates 1.6 µm apart (a foreign capm ≥ 1.8 µm from any metal3). Each unit of row 0 drops its bottom plate (metal3) and
-      top plate (metal4, via3 to metal3 under the block) to its net's track in the cap channel.
+      top plate (metal4, via3 to metal3 under the block) to its net's track in the cap channel. The two drops of a unit
+      stand at least `DROP_SEP` = 1 µm apart (`banks.drop_x`): on a 4 × 4 µm unit (coldstart's XCR1) both fell on one x and
+      the via3 at the foot of the metal4 drop joined the plates (LVS: r1 merged with VSS); units of 5 µm and more keep
+      their old position.
     - Plates follow the schematic: `cap_mim_m3_1` pin c0 = top (capm / via3 / metal4), c1 = metal3 bottom plate; the metal3
       plate goes on the c1 net (Bk for the flying caps: the extracted layout lists `XC1` as `FLY1T FLY1B`).
     - scbc, design (CF_M = 34): one 10 × 11 block of 25 × 25 µm units, 110 units, no empty slot; small form (CF_M = 2): 3 × 6.
   - Scratch cells are shared by identical devices, so the kit generator runs a few dozen times, not hundreds.
 - **Rings and bars** (`geom.ring`, `geom.tap_line`): tap diffusion, li, a licon strip along each whole side (cuts every
   0.34 µm), and a metal1 strap along the ring with an **mcon at least every 5 µm** (`CONTACT_PITCH`; positions in
-  place.json). A tie is a metal1 shape of the ring's net onto the strap: p-tap ring and bars to the substrate net (VSS) right of
+  place.json; a thick-oxide block's ring: on its vertical sides only, see above). A tie is a metal1 shape of the ring's net onto the strap: p-tap ring and bars to the substrate net (VSS) right of
   the rows, each n-tap ring to its well net (its track in the PMOS S/D channel). Where a metal1 column of another net crosses a
   ring (small cells), the strap stops 0.2 µm short of it and the li runs on.
 - **Ports** are pins: a label over an area of the net's metal (metal2 track in banks, metal1 column in small cells) and
@@ -148,7 +166,10 @@ Modules (one direction of imports: `gen` → `banks` → `geom`; `check_guard_ri
 
 Tests without Magic: `python3 -m pytest -q tests/test_layout_gen.py` (< 1 s: no import circle, one row placer, the grid keeps
 each cap's units neighbours and next to the channel, labels on every internal net, pins on ports, one well and ring per well net,
-ring contacts at the stated pitch; the assembler runs on a made-up cell with stand-in scratch cells).
+ring contacts at the stated pitch; the assembler runs on a made-up cell with stand-in scratch cells; thick-oxide cells read as
+such, the thick block kept contiguous, a small unit's drops apart, and a made-up cell with three natives drawn in an MV p-tap
+ring clear of the 1.8 V devices and taps). `tests/test_ring_check.py` also holds a native inside its own MV ring (passes,
+fails without licon or tie, and guards its native alone).
 
 ### Layout results (this revision; each command pinned to 2 cores)
 | cell, form | layout (wall, `layout.sh`) | size incl. outer ring | Magic DRC / KLayout DRC | LVS | ring check |
@@ -157,6 +178,10 @@ ring contacts at the stated pitch; the assembler runs on a made-up cell with sta
 | monitor | 3.7 s | 251 × 318 µm, 5 banks, 5 wells | 0 / 0 (2.9 s + 19.6 s) | unique match | exit 0 |
 | scbc, design (CF_M = 34), column | 3.0 s | 387 × 304 µm = 0.118 mm², 8 banks, 21 wells, 10 × 11 MiM grid | 0 / 0 (1.3 s + 41 s) | unique match | exit 0 |
 | scbc, small (CF_M = 2), column | 2.0 s | 245 × 307 µm, 8 banks, 21 wells, 3 × 6 MiM grid | 0 / 0 (1.2 s + 8.8 s) | unique match | exit 0 |
+| coldstart, column (6 cores) | 1.8 s | 507 × 143 µm = 0.072 mm², 3 banks, 9 wells, 2 thick-oxide blocks (16 + 3 natives), MiM blocks 1 × 8 (38 × 38), 1 × 4 (3 × 3), 4 × 4, 16 × 16 | 0 / 0 (1.4 s + 16 s) | unique match, 78 = 78 devices, 44 nets (2.1 s + 0.0 s) | exit 0 |
+
+The thick-oxide block and the small-unit drop rule leave the other cells as they were: comparator, monitor and scbc
+regenerate to the same `.mag` (but its timestamp) and `place.json` as before them. coldstart's PEX: 1.8 s, 374 C (R+C view 2540 R).
 
 scbc switched wiring (C-only extraction, design form, fF, total C of each net to everything): logic and gate nets
 (every net but VSS, VSTORE, VIN, FLY1T/B, t2, b2, t3, b3, vhi, h, xp) 1,350 in the stack floor plan → ~790 in the column;

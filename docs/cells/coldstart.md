@@ -107,6 +107,32 @@ Variants that failed, all measured:
 - **Gear and the ring.** With Gear and a 100-200 ns step, the ring's unstable start-up equilibrium is integrated as stable at ff: the ring sat at 0.30 V forever. With trap it starts. The start-up bench uses trap for this reason.
 - **An input switch does not isolate the pump.** With an input switch (lvt PMOS between VIN and the pump) the pump nodes float up to the store after handover. With the well on VIN the switch's drain-well diode conducted (80 nA, ff); with the well on the pump side its channel sat at Vgs = 0 (37 nA, ff). The output switch with its well on the store is what isolates.
 
+## Layout
+`bash signoff/layout.sh coldstart` draws the cell from `netlist/coldstart.spice` alone (`layout/coldstart.tcl`; the generator is
+described in docs/signoff.md, "Layout generator"). Column floor plan: three banks at the left (the pooled pump, ring and
+driver devices; the driver chain; the detector), the MiM blocks at the right on the cap channel.
+- The 19 natives (`nfet_03v3_nvt`, kit generator `sky130_fd_pr__nfet_03v3_nvt_draw`, Magic types `mvndiff`/`nnfet`) stand in
+  two thick-oxide blocks: the pump's 16 in bank 0, the detector's XS1-XS3 in bank 2. Each block has its own closed MV p-tap
+  ring (`mvpsubdiff`) tied to VSS, 2 µm from any 1.8 V device; the GDS carries HVI (75/20) over exactly the 19 native
+  diffusions and no 1.8 V one (read back with the klayout module).
+- Nine n-wells, one per well net and bank: vdd (twice), VIN, VSTORE (twice), p1, p2, p3 and po (each pump stage's PMOS pair
+  sits in the well of its output).
+- MiM: the eight 38 × 38 µm pump caps in one row (each cap has one unit, and every unit drops to the channel below, so the
+  grid has a single row), the five ring caps and XCD beside them.
+
+| step | result | time (cores 2-7) |
+|---|---|---|
+| layout | 507 × 143 µm (0.072 mm²) incl. the outer ring | 1.8 s |
+| DRC | Magic 0, KLayout 0 | 1.4 s + 16 s |
+| LVS (from the GDS) | unique match, 78 = 78 devices, 44 nets, no property errors | 2.1 s + 0.0 s |
+| guard ring | exit 0 (both MV rings counted: contacted and tied) | 1 s |
+| PEX | `build/pex/coldstart.pex.spice`, 374 C; R+C view 2540 R | 1.8 s |
+
+Open: the bounding box is mostly empty (the bank column is 143 µm tall, the cap row 42 µm) and 5.6 times the netlist
+estimate (0.013 mm²); with it the block's area row reads the drawn 0.072 mm² instead of the estimate. The single cap row
+comes from the grid's rule that every unit drops to the channel below it; a second row needs drops between plates
+(capm to foreign metal3) or a second channel. The extracted view has not been simulated.
+
 ## What fails / open
 1. **ff 85 start-up FAILs** (0.702 V at 20 ms with the 10 us ramp; on spec/unmet.yaml).
    - At ff the ring and drivers leak: the source sits at ~0.33 V with 4.3 uA drawn, and the pump's ceiling lies below 1.0 V.
