@@ -7,7 +7,7 @@ VIEW ?= schematic
 FORM ?= short
 export PDK_ROOT ?= /opt/pdk
 SIMARGS = --form $(FORM) --view $(VIEW) $(if $(CELL),--cell $(CELL)) $(if $(CORNERS),--corners $(CORNERS))
-SIGNOFF_CELLS ?= comparator monitor scbc
+SIGNOFF_CELLS ?= comparator monitor scbc coldstart
 # LAYOUT_FORM: the netlist form the layout/drc/lvs/pex targets use (ceripple/forms.py): full = the design's
 # netlist/ (build/layout, build/signoff, build/pex); small = CF_M=2 (everything under build/forms/small/)
 LAYOUT_FORM ?= full

@@ -16,7 +16,8 @@ make test
 `make signoff` is the main job: install, sizing report, layout with DRC/LVS/PEX, full-form benches at every
 corner with the full Monte Carlo, the planted faults, the full check and `docs/datasheet.md`. It fails while
 `spec/unmet.yaml` holds an entry short of three recorded attempts and an analysis. `make test` is CI (`.ci/run`): unit and sign-off tests, the short-form benches
-at every corner of every row (typical and the extremes, a short fixed-seed Monte Carlo), every planted fault,
+at every corner of every row (typical and the extremes, a short fixed-seed Monte Carlo), the converter's rows
+on its extracted layout (every cell is laid out and signed off in the unit step), every planted fault,
 and the checker, which writes `build/datasheet.md`. Both print the unmet list, with its length by kind, at their
 end. `make help` lists every target; `make release` refuses to tag while the list blocks a release. Every ngspice
 run is limited by counts (a step budget per transient, a CPU-time backstop), never by wall-clock seconds.
