@@ -60,7 +60,7 @@ unit: install ## unit tests (runner, model, spec, checker, faults, sign-off flow
 # unmet list are always printed; the first failing step's status is the target's status (none is lost).
 STEP = || { st=$$?; echo "make: step failed (exit $$st): $(1)" >&2; [ $$rc -ne 0 ] || rc=$$st; }
 
-signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX of SIGNOFF_CELLS (design netlist), planted faults, full check, datasheet
+signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX of SIGNOFF_CELLS and DRC/LVS of the top (design netlist), planted faults, full check, datasheet
 	@rc=0; \
 	rm -rf build/evidence; \
 	$(PY) -m ceripple.sizing --out build/sizing/params.spice --docs build/sizing $(call STEP,sizing search); \
@@ -72,6 +72,9 @@ signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX 
 	  bash signoff/lvs.sh $$c $(call STEP,lvs $$c); \
 	  bash signoff/pex.sh $$c $(call STEP,pex $$c); \
 	done; \
+	bash signoff/layout.sh ceripple $(call STEP,layout ceripple (the top: the cells as subcells, routed)); \
+	bash signoff/drc.sh ceripple $(call STEP,drc ceripple); \
+	bash signoff/lvs.sh ceripple $(call STEP,lvs ceripple); \
 	$(PY) -m ceripple sim --form full --view schematic $(call STEP,sim full schematic); \
 	$(PY) -m ceripple sim --form full --view pex $(call STEP,sim full pex); \
 	CERIPPLE_FORM=full $(PY) -m pytest -q tests/test_planted.py $(call STEP,planted faults); \

@@ -146,9 +146,16 @@ def layout_mismatch(cell: str, place: dict, netlist_dir) -> str | None:
             return f"layout of {cell} was made from {show(rp)}, not from {show(nd)}"
     try:
         params = read_params((nd / "params.spice").read_text()) if (nd / "params.spice").is_file() else {}
+    except (OSError, NetlistError) as e:
+        return f"cannot read {show(nd)}/params.spice ({e})"
+    try:
         net = read_cell(cell, nd)
     except (OSError, NetlistError) as e:
-        return f"cannot read {show(nd)}/{cell}.spice ({e})"
+        # the top instantiates cells defined in their own files and draws no device itself: its record is
+        # held to the folder and the parameters (each cell's own layout to its netlist, flatparams.py)
+        if place.get("caps") or place.get("devices") or not place.get("instances"):
+            return f"cannot read {show(nd)}/{cell}.spice ({e})"
+        net = {"devices": []}
     rp = place.get("params")
     if isinstance(rp, dict):
         for k in sorted(set(rp) & set(params)):

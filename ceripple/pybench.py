@@ -50,6 +50,9 @@ def drawn_area(cell: str) -> tuple[float | None, str | None]:
 
 
 def area_row(row, view):
+    """The block's area: the drawn top (ceripple) bounding box of the design's form where it exists, else
+    the sum over the cells (each its drawn box, or its netlist estimate); the cells' figures are kept
+    beside it in the point."""
     res = {"row": row["name"], "view": view, "corners": {}, "errors": []}
     per, total, missing = {}, 0.0, []
     for cell in CELLS:
@@ -71,6 +74,12 @@ def area_row(row, view):
         if why:
             per[cell]["layout_refused"] = why
         total += mim + mos
+    top, why = drawn_area("ceripple") if (ROOT / "netlist" / "ceripple.spice").is_file() else (None, None)
+    if top is not None:
+        per["ceripple"] = {"layout_um2": top, "sum_of_cells_um2": total}
+        total = top
+    elif why:
+        per["ceripple"] = {"layout_refused": why}
     if missing:
         res["errors"].append(f"netlists missing for {', '.join(missing)}: area incomplete")
     else:

@@ -61,7 +61,8 @@ need_layout() { [ -f "$LAYOUT_DIR/$CELL.mag" ] && [ -f "$LAYOUT_DIR/$CELL.gds" ]
 # drawn MiM units per cap; ceripple/forms.py), else a report would name the wrong form
 need_layout_of_form() {
     local why
-    why=$("$PY" -m ceripple.forms check-layout "$CELL" "$LAYOUT_DIR" "$NETLIST_DIR" 2>&1) \
+    # flatparams.py's check covers a hierarchical cell (the top: each instanced cell, then its own record)
+    why=$("$PY" signoff/flatparams.py check-layout "$CELL" "$LAYOUT_DIR" "$NETLIST_DIR" 2>&1) \
         || die "${why:-cannot check $LAYOUT_DIR/$CELL.place.json} (form $FORM)"
 }
 magic_run() {  # magic_run SCRIPT LOG

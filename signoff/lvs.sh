@@ -14,6 +14,11 @@ GDS=${LVS_GDS:-$LAYOUT_DIR/$CELL.gds}
 OUT=$REPORT_DIR
 [ -f "$GDS" ] || die "$GDS missing: run '$(layout_hint)' first"
 [ -f "$NETGEN_SETUP" ] || die "PDK_ROOT=$PDK_ROOT has no netgen setup ($NETGEN_SETUP)"
+# a hierarchical schematic (the top: cells each in its own netlist/<cell>.spice) is checked cell by
+# cell, and the top's place.json against the folder (signoff/flatparams.py check-layout)
+SUBS=$("$PY" -c 'import sys; sys.path.insert(0, "signoff"); from flatparams import instanced_cells; from pathlib import Path
+nd = Path(sys.argv[1]); print(" ".join(instanced_cells((nd / (sys.argv[2] + ".spice")).read_text(), nd)))' "$NETLIST_DIR" "$CELL") \
+    || die "cannot read $NETLIST_DIR/$CELL.spice"
 need_layout_of_form
 mkdir -p "$OUT"
 OUT=$(realpath "$OUT")
@@ -32,7 +37,8 @@ stamp gds="$GDS" schematic="$SRC" params="$NETLIST_DIR/params.spice" >"$STAMP" \
 t0=$(now)
 "$PY" signoff/flatparams.py "$CELL" "$SCH" >/dev/null || { echo "lvs.sh: cannot evaluate $SRC parameters" >&2; exit 1; }
 # the schematic's ports, in its order: the GDS carries them as text labels, made ports again here
-PORTS=$("$PY" - "$SCH" "$CELL" <<'PY'
+# (for a hierarchical cell also each instanced cell's, so the extraction connects the instances by them)
+ports_of() { "$PY" - "$SCH" "$1" <<'PY'
 import re, sys
 lines, cur = [], None
 for raw in open(sys.argv[1]).read().splitlines():
@@ -48,13 +54,32 @@ for l in lines:
 else:
     sys.exit(1)
 PY
-) || { echo "lvs.sh: $CELL: no .subckt $CELL in $SCH" >&2; exit 1; }
+}
+PORTS=$(ports_of "$CELL") || { echo "lvs.sh: $CELL: no .subckt $CELL in $SCH" >&2; exit 1; }
+SUBPORTS=""
+for s in $SUBS; do
+    sp=$(ports_of "$s") || { echo "lvs.sh: $CELL: no .subckt $s in $SCH" >&2; exit 1; }
+    SUBPORTS+="{$s {$sp}} "
+done
 # the GDS is read into an empty folder: no .mag of the cell can stand in for it
 cat >"$EXT/extract.tcl" <<TCL
 cd $EXT
 drc off
 gds read $(realpath "$GDS")
 if {[lsearch -exact [cellname list allcells] $CELL] < 0} { puts "LVS_NO_CELL $CELL"; quit -noprompt }
+foreach sc {$SUBPORTS} {
+    load [lindex \$sc 0]
+    select top cell
+    set i 1
+    foreach p [lindex \$sc 1] {
+        select clear
+        box values -999999 -999999 -999998 -999998
+        set off [box values]
+        if {[catch {findlabel \$p}] || [box values] eq \$off} { puts "LVS_NO_PORT [lindex \$sc 0]/\$p"; quit -noprompt }
+        port make \$i
+        incr i
+    }
+}
 load $CELL
 select top cell
 set i 1

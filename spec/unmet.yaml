@@ -93,8 +93,8 @@ unmet:
 
   - row: area
     corners: [tt/27]
-    measured: 0.282
-    reason: "the drawn bounding boxes of scbc (0.118 mm2: 110 MiM units of 25 x 25 um in a grid, switches and logic in a column of narrow banks), monitor (0.080 mm2), coldstart (0.072 mm2: its eight 38 x 38 um pump caps in one row, the banks mostly empty beside it) and comparator (0.012 mm2) exceed 0.12 mm2"
+    measured: 0.437
+    reason: "the drawn top (layout/ceripple.tcl, 700 x 624 um): the four cells (scbc 0.118, monitor 0.080, coldstart 0.072, comparator 0.012 mm2, 0.282 mm2 together) placed with routing channels between them and scbc raised to line up its flying-cap ports with the monitor's, leaving empty area below it"
     closes_by: "issue 23: a dense floorplan of the whole block (dense monitor and comparator, cap_mim_m3_2 over logic)"
 
   # ------------------------------------------------------------------ views not built
@@ -107,28 +107,10 @@ unmet:
     cost: "make signoff runs them: 6 start-up runs and 6 handover runs"
 
   - kind: view
-    item: ceripple/layout
-    measured: NOT BUILT
-    reason: "no top-level layout: no floorplan, no inter-cell routing"
-    closes_by: "the whole block laid out and signed off as one cell (issue 19)"
-
-  - kind: view
-    item: ceripple/drc
-    measured: NOT BUILT
-    reason: "no top-level layout: no floorplan, no inter-cell routing"
-    closes_by: "the whole block laid out and signed off as one cell (issue 19)"
-
-  - kind: view
-    item: ceripple/lvs
-    measured: NOT BUILT
-    reason: "no top-level layout: no floorplan, no inter-cell routing"
-    closes_by: "the whole block laid out and signed off as one cell (issue 19)"
-
-  - kind: view
     item: ceripple/pex
     measured: NOT BUILT
-    reason: "no top-level layout: no floorplan, no inter-cell routing"
-    closes_by: "the whole block laid out and signed off as one cell (issue 19)"
+    reason: "the top is laid out, DRC and LVS clean in CI, but not extracted: no PEX of the hierarchy and no post-PEX spine run of the whole block yet"
+    closes_by: "issue 19: the top's PEX and the spine check on the extracted small-form block"
 
   - kind: view
     item: monitor/pex

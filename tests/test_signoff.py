@@ -221,6 +221,22 @@ def test_extracted_view_counts_the_bottom_plate_once():
     assert units == 34 and 0.5 * plate < to_vss < 2.5 * plate, f"b2 to VSS {to_vss * 1e12:.3f} pF against the plate's {plate * 1e12:.3f} pF"
 
 
+def test_top_drc_and_lvs_clean():
+    """The whole block as one cell (layout/ceripple.tcl: the four cells as subcells, routed, pins on its
+    edge, VSS rings): Magic drc(full) on the hierarchy and KLayout on the top GDS, and LVS of the top GDS
+    against netlist/ceripple.spice, in the design's form. Its reports count in the drc / lvs rows."""
+    for cell in CELLS:
+        layout(cell)
+    layout("ceripple")
+    r = sh("bash", "signoff/drc.sh", "ceripple")
+    d = report("full", "ceripple", "drc")
+    assert r.returncode == 0 and d["errors"] == 0 and d["magic"] == 0 and d["klayout"] == 0, f"DRC {d}\n{r.stderr}"
+    r = sh("bash", "signoff/lvs.sh", "ceripple")
+    d = report("full", "ceripple", "lvs")
+    assert r.returncode == 0 and d["errors"] == 0 and d["unique_match"], f"LVS {d}\n{r.stderr}"
+    assert_form(d, "full")
+
+
 def test_area_row_takes_full_form_layouts_only(tmp_path, monkeypatch):
     """Every cell with a layout script gets its drawn bounding box from the design's layout in build/layout;
     a place.json of the small form (or one drawing another number of MiM units) is not taken."""
@@ -230,10 +246,15 @@ def test_area_row_takes_full_form_layouts_only(tmp_path, monkeypatch):
     res = pybench.area_row({"name": "area"}, "schematic")
     assert res["errors"] == [], res["errors"]
     cells = res["corners"]["tt/27"]["points"][0]["cells"]
+    box = {}
     for cell in LAID_OUT:
         pl = json.loads((ROOT / "build/layout" / f"{cell}.place.json").read_text())
         x0, y0, x1, y1 = pl["bbox"]
-        assert cells[cell] == {"layout_um2": pytest.approx((x1 - x0) * (y1 - y0) / pl["units_per_um"] ** 2)}, cells
+        box[cell] = (x1 - x0) * (y1 - y0) / pl["units_per_um"] ** 2
+        assert cells[cell]["layout_um2"] == pytest.approx(box[cell]), cells
+    # the block's figure is the drawn top's box where the top is laid out, the cells' boxes beside it
+    assert res["corners"]["tt/27"]["value"] == pytest.approx(box["ceripple"] * 1e-6)
+    assert cells["ceripple"]["sum_of_cells_um2"] == pytest.approx(sum(a for c, a in box.items() if c != "ceripple"))
     # the small form's layout where the design's would be: refused, the estimate is used instead
     for form, cell in FORM_CELLS:
         small = layout(cell, form)

@@ -192,6 +192,65 @@ column 56.7 / 43.2 %; with every logic and pump net's wiring removed (the rest k
 GDS pins (read back with the klayout Python module): comparator 7 shapes on 68/16, monitor 12 and scbc 13 on 69/16, one per port.
 No metal2 or via shape inside the scbc MiM block (either form).
 
+## Top level (`layout/ceripple.tcl` → `layout/top.py`, `layout/geom.py`)
+`bash signoff/layout.sh ceripple` lays out the whole block, netlist/ceripple.spice, **hierarchically**: the four cells are
+instances of their own `.mag` in the same layout folder (`python3 layout/top.py cells` runs `signoff/layout.sh CELL` first for a
+cell that is missing there or is of another form, `ceripple.forms check-layout`); the top draws only its own shapes. Output as
+for a cell: `ceripple.mag` (four `use` lines), `ceripple.gds` (the five cells), `ceripple.place.json` (`bbox`, `units_per_um`,
+`netlist_dir`, `params`, `instances` with origin and mirroring, `pins`, `route_um` per net, `rings`, `bridges`, `grid`).
+Small form: `python3 -m ceripple.forms make small`, then
+`CERIPPLE_NETLIST_DIR=build/forms/small/netlist CERIPPLE_LAYOUT_DIR=build/forms/small/layout bash signoff/layout.sh ceripple`.
+- **Floor plan** (`top.floorplan`): cold start at the bottom; above it the monitor, mirrored so its flying-cap and phase ports
+  face the converter, with the comparator above it; the converter (scbc) 40 µm right of the monitor, lifted so FLY1T sits at
+  the monitor's FLY1T level (FLY1T/FLY1B: 124 / 141 µm of route each, straight across the channel). scbc's ports all lie
+  on its left edge, its MiM block on its right.
+- **Routing** (`top.route_net`): a maze router (A*, tree growing from the first terminal) on a 1 µm grid, metal3 preferred
+  horizontal, metal4 preferred vertical, 0.5 µm wires and pads. A node is unused on a layer within 0.55 µm (half a wire plus
+  the 0.3 µm rule) of any cell metal3/metal4 shape, and on both layers within 2 µm of every MiM block (scbc's flying caps,
+  the monitor's and cold start's caps): no top wire lies over a cap. A net may cross a cell only when it has a port in that
+  cell; its own nodes are barred to every other net. Order: FLY1T, FLY1B, PH1, PH2, VINT1, VINT2, VSS, VSTORE, VIN, then
+  the rest. Shared nets are one tree each (VSS: 1109 µm, VSTORE 984 µm, VIN 814 µm in the design form).
+- **Pin access** (`top.pin_access`): each cell port gets a via2 (+ metal3 pad, via3) on its own metal2, at the spot nearest its
+  label where the via lies wholly in the track (Magic stores a track in pieces around its contacts: joined on a bitmap),
+  the pad keeps 0.3 µm from all the cell's metal3, the contacts keep off the cell's own via2/via3 (Magic refuses a contact
+  that partly overlaps one of a subcell), and a metal4 stub reaches the nearest free grid node. The comparator's metal1
+  ports are reached on the metal2 track their column's via1 lands on; a port with no free spot on metal2 (the monitor's
+  RST) gets a via3 straight onto the middle of its own metal3 jumper. Metal3 nodes near each pad are closed to every net
+  (the pad is off the grid); the 3 × 3 metal4 nodes around a pin node belong to its net, and the stub's edges go out to
+  the neighbour line's wire edge so a wire of the net beside it leaves no notch.
+- **Pins**: the 17 pins of the `.subckt` line on the block's edge, in that order (`port make i`): metal4 on the top and bottom
+  edges, metal3 on the left (GDS: 10 on 71/16, 7 on 70/16); the converter's by the top edge, the analog part's by the left,
+  cold start's and the shared supplies (VIN, VSTORE, VSS) by the bottom. PH1, PH2, FLY1T, FLY1B, VINT1, VINT2 carry plain labels.
+- **Rings**: a VSS p-tap ring 3 µm around the monitor + comparator and one 7 µm around all four cells (`geom.ring`: licon strip
+  along every side, metal1 strap, mcon at least every 5 µm), each tied by a metal1 bar to a cell's own VSS ring at one of
+  its mcons (the analog ring to the monitor's, the outer ring to scbc's).
+
+Sign-off of the top:
+- LVS: `signoff/flatparams.py` sees that ceripple.spice instantiates cells defined in their own files
+  (`instanced_cells`) and writes each of them flat (as their own LVS does) followed by the top's `.subckt`; `lvs.sh` then
+  checks the layouts with `flatparams.py check-layout` (each cell's with `ceripple.forms check-layout`, the top's
+  place.json against the folder and its parameters), makes every instanced cell's ports from its labels (schematic
+  order) before the top's, and netgen compares hierarchically (each cell, then the top). A cell's own LVS is unchanged
+  (same schematic file byte for byte; comparator, coldstart, small scbc re-run: unique match).
+- **DRC: `signoff/drc.sh ceripple` stops at its form check** (exit 2: `ceripple.forms check-layout` reads the schematic
+  with `ceripple.netlist.read_cell`, which cannot expand instances of cells in other files). The figures below were taken
+  with the same script, its form check answered by `signoff/flatparams.py check-layout` (a `PYTHON` wrapper under
+  `build/`). Fix needed in `ceripple/forms.py` (check a hierarchical cell per instanced cell) or `ceripple/netlist.py`
+  (read an instanced cell from its own file).
+- Guard ring: `check_guard_ring.py ceripple` refuses the hierarchical .mag (exit 2, "not flat"). On a Magic `flatten` of the
+  top (`--mag`): every device inside closed, contacted p-tap rings tied to VSS; it still fails on 19 n-tap rings, each
+  tied to a cell's own well net (`Xscbc.FLY1T`, `Xcold.vdd`, ...), because it looks up p-channel bulk nets in
+  netlist/ceripple.spice, which holds no devices. Not a layout fault; the check needs the cells' bulk nets.
+
+| form | layout | size (bbox) | Magic DRC / KLayout DRC | LVS (extract, netgen) |
+|---|---|---|---|---|
+| small (CF_M = 2) | 12–14 s (cells present; +6 s to lay out monitor, comparator, coldstart) | 558 × 631 µm | 0 / 0 (3.8 s + 32 s, 6 cores) | unique match, every cell and the top (70 s, 0.1 s) |
+| design (CF_M = 34) | 15.6 s (cells present) | 700 × 624 µm = 0.437 mm² | 0 / 0 (5.4 s + 66 s, 3 cores) | unique match, every cell and the top (69 s, 0.2 s) |
+
+Not done yet: wider supply wires (all routes 0.5 µm), a shield or spacing rule between the flying-cap routes and the
+clock/phase routes beyond the router's order, the empty area under the lifted converter, the two top-level open points
+above (DRC form check, ring check on a hierarchy). The hierarchical extraction takes most of LVS's time.
+
 ## Report provenance (`ceripple/provenance.py`)
 Every DRC, LVS and PEX report carries a stamp of what it was made from:
 - `sources_sha`: sha256 over the sorted (relative path, contents) of every file under `layout/` and `netlist/`
