@@ -527,6 +527,7 @@ def cmd_assemble() -> Path:
 
     # terminals: via stacks onto the cells' pins, the edge pins; the pin areas are reserved
     taken, shapes, terms = set(), [], {n: [] for n in nets}
+    access: dict[str, list] = {}
     for n in nets:
         if n in epins:
             (l, i, j), _ = epins[n]
@@ -542,6 +543,8 @@ def cmd_assemble() -> Path:
             for k in g.nodes(pad, BLOCK_R):
                 g.owner[0][k] = -2
             shapes += [(n, lay, r) for lay, r in sh]
+            access.setdefault(n, []).append({"inst": ins, "port": port, "node": list(node),
+                                             "shapes": [[lay, *r] for lay, r in sh]})
             # the pin's metal4 stub reaches up to 0.75 um from its node: the 3 x 3 nodes around it
             # are the net's own
             for di in (-1, 0, 1):
@@ -573,19 +576,26 @@ def cmd_assemble() -> Path:
         t.lines += ["select clear"]
     hw = WIRE // 2
     length = {}
+    # what each net's route draws, recorded as drawn (the planted faults open a route from it)
+    drawn: dict[str, dict] = {}
     for n, ps in paths.items():
         tot = 0
+        rec = drawn[n] = {"wires": [], "vias": [], "ends": [], "access": access.get(n, [])}
         for path in ps:
             segs, vias = runs(path)
             for l, (i1, j1), (i2, j2) in segs:
                 (x1, y1), (x2, y2) = g.xy(i1, j1), g.xy(i2, j2)
-                t.paint("metal3" if l == 0 else "metal4", min(x1, x2) - hw, min(y1, y2) - hw, max(x1, x2) + hw, max(y1, y2) + hw)
+                r = (min(x1, x2) - hw, min(y1, y2) - hw, max(x1, x2) + hw, max(y1, y2) + hw)
+                t.paint("metal3" if l == 0 else "metal4", *r)
+                rec["wires"].append(["metal3" if l == 0 else "metal4", *r])
                 tot += abs(x2 - x1) + abs(y2 - y1)
             for i, j in vias:
                 x, y = g.xy(i, j)
                 t.paint("metal3", x - hw, y - hw, x + hw, y + hw)
                 t.paint("metal4", x - hw, y - hw, x + hw, y + hw)
                 t.rect_c("via3", x, y, VIA3, VIA3)
+                rec["vias"].append({"at": [x, y], "pad": [x - hw, y - hw, x + hw, y + hw],
+                                    "via3": [x - VIA3 // 2, y - VIA3 // 2, x - VIA3 // 2 + VIA3, y - VIA3 // 2 + VIA3]})
         length[n] = round(tot / U, 1)
     for n, lay, r in shapes:
         t.paint(lay, *r)
@@ -594,6 +604,7 @@ def cmd_assemble() -> Path:
         for (l, i, j) in terms[n]:
             x, y = g.xy(i, j)
             t.paint("metal3" if l == 0 else "metal4", x - hw, y - hw, x + hw, y + hw)
+            drawn[n]["ends"].append(["metal3" if l == 0 else "metal4", x - hw, y - hw, x + hw, y + hw])
 
     # rings: analog part (monitor + comparator) and the whole block, tied to a cell's own VSS ring
     rings = []
@@ -611,6 +622,7 @@ def cmd_assemble() -> Path:
     bridges.append(tie(t, conv, ob[2], "VSS"))
 
     # pins on the edge (port make in the order of the .subckt line), plain labels on the internal nets
+    pin_shapes, labels = {}, {}
     for k, n in enumerate(top["ports"], start=1):
         (l, i, j), side = epins[n]
         x, y = g.xy(i, j)
@@ -618,12 +630,14 @@ def cmd_assemble() -> Path:
              "bottom": (x - hw, box[1], x + hw, y + hw), "top": (x - hw, y - hw, x + hw, box[3])}[side]
         t.paint("metal3" if l == 0 else "metal4", *r)
         t.label(n, "metal3" if l == 0 else "metal4", r, port=k)
+        pin_shapes[n] = {"layer": "metal3" if l == 0 else "metal4", "label": list(r), "port": k}
     for n in nets:
         if n in top["ports"] or n not in paths:
             continue
         l, i, j = paths[n][0][len(paths[n][0]) // 2]
         x, y = g.xy(i, j)
         t.label(n, "metal3" if l == 0 else "metal4", (x - hw, y - hw, x + hw, y + hw))
+        labels[n] = {"layer": "metal3" if l == 0 else "metal4", "label": [x - hw, y - hw, x + hw, y + hw]}
     t.lines += ["select clear", f"save {TOP}", f"gds write {TOP}"]
     tmp = tmp_dir()
     tmp.mkdir(parents=True, exist_ok=True)
@@ -631,8 +645,8 @@ def cmd_assemble() -> Path:
     f.write_text("\n".join(t.lines) + "\n")
     write_place(TOP, {"bbox": list(box), "instances": [
         {"name": p.name, "cell": p.cell, "origin": [p.x, p.y], "mirror": p.flip, "box": list(p.box)} for p in insts.values()],
-        "pins": {n: {"side": s, "node": list(nd)} for n, (nd, s) in epins.items()},
-        "route_um": length, "rings": rings, "bridges": bridges, "grid": {"pitch": PITCH, "x0": g.x0, "y0": g.y0}})
+        "pins": {n: {"side": s, "node": list(nd), **pin_shapes.get(n, {})} for n, (nd, s) in epins.items()},
+        "labels": labels, "routes": drawn, "route_um": length, "rings": rings, "bridges": bridges, "grid": {"pitch": PITCH, "x0": g.x0, "y0": g.y0}})
     return f
 
 

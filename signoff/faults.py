@@ -1,6 +1,6 @@
 """Planted layout faults, each derived by script from the real layout in build/layout/.
 
-    python3 signoff/faults.py [--form FORM] KIND CELL [DEVICE]
+    python3 signoff/faults.py [--form FORM] KIND CELL [DEVICE | NET | PIN [ONTO]]
       missize  -> one transistor drawn narrower than the schematic (LVS: property error)
       spacing  -> a metal1 tab leaving 0.07 um to its neighbour (met1.2: 0.14) (DRC)
       noring   -> the outer p-tap guard ring erased (guard ring check)
@@ -9,13 +9,21 @@
       mimcut   -> two adjacent MiM units' capm-to-capm space one grid step (0.005 um) below the kit's
                   capm.2a rule (DRC, both decks)
       mimrule  -> the same space exactly at the rule (the control: DRC, both decks, must pass)
+      opennet  -> (the top, ceripple) one route of a net that joins two cells opened: one via3 of the route
+                  taken out (a metal cut where no via separates the cells) (LVS); NET picks the net
+      pinmove  -> (the top) one top-level pin's label moved onto another pin's shape (LVS); PIN picks it
+                  (default: the last pin of the .subckt line), ONTO the other pin (default: the nearest
+                  pin on the same side and layer)
 Each writes <faults>/<kind>_<cell>/<cell>.mag and .gds (and fault.json: what was changed) and prints
 that folder. <faults> is build/faults for the design's layout; --form FORM (ceripple/forms.py) takes the
 form's layout from build/forms/FORM/layout and writes under build/forms/FORM/faults. Without --form the
 form is the one CERIPPLE_NETLIST_DIR names, as for the sign-off scripts (CERIPPLE_LAYOUT_DIR overrides
 the layout folder). The layout itself is not touched. Positions come from <layout>/<cell>.place.json
 (written by layout/gen.py with the layout) and the shapes of <layout>/<cell>.mag, so the fault follows
-the layout when it changes; no coordinate is written here.
+the layout when it changes; no coordinate is written here. For a hierarchical layout (the top: place.json
+lists "instances") the cells' .mag files are copied beside the faulted top so that Magic writes the whole
+GDS from the fault folder; the top's place.json records each route's wires, vias and pin stacks ("routes")
+and each pin's label box ("pins"), which opennet and pinmove read.
 """
 from __future__ import annotations
 
@@ -78,15 +86,26 @@ def prepare(kind: str, cell: str) -> tuple[Path, dict]:
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(src, folder / f"{cell}.mag")
+    # a hierarchical layout: its cells beside it, so that Magic loads (and writes to the GDS) the same
+    # cells the layout uses
+    for c in dict.fromkeys(i["cell"] for i in pl.get("instances", [])):
+        if not (LAYOUT / f"{c}.mag").is_file():
+            raise SystemExit(f"faults: {cell} uses {c}, but {LAYOUT / c}.mag is missing")
+        shutil.copy(LAYOUT / f"{c}.mag", folder / f"{c}.mag")
     return folder, pl
 
 
 def mag_rects(cell: str) -> dict[str, list[tuple[int, int, int, int]]]:
     """{layer: [(x1, y1, x2, y2)]} of the flat layout <layout>/<cell>.mag, in its internal units
     (magscale 1 2: 5 nm, the units of place.json)."""
+    return mag_rects_of(LAYOUT / f"{cell}.mag")
+
+
+def mag_rects_of(path: Path) -> dict[str, list[tuple[int, int, int, int]]]:
+    """{layer: [(x1, y1, x2, y2)]} of the paint of one .mag file (its own shapes, not its cells')."""
     out: dict[str, list] = {}
     layer = None
-    for line in (LAYOUT / f"{cell}.mag").read_text().splitlines():
+    for line in path.read_text().splitlines():
         if line.startswith("<< ") and line.endswith(" >>"):
             layer = line[3:-3]
         elif line.startswith("rect ") and layer:
@@ -304,8 +323,176 @@ def mimspace(cell: str, below: bool) -> Path:
     return folder
 
 
+def top_record(cell: str, pl: dict, key: str) -> dict:
+    if not pl.get("instances") or key not in pl:
+        raise SystemExit(f"faults: {LAYOUT / cell}.place.json has no \"{key}\" record of a routed top "
+                         f"(a top laid out by layout/top.py records it: re-run signoff/layout.sh {cell})")
+    return pl[key]
+
+
+def _touch(a, b) -> bool:
+    """Two shapes of one layer joined (overlap, or an abutting edge of positive length)."""
+    ox = min(a[2], b[2]) - max(a[0], b[0])
+    oy = min(a[3], b[3]) - max(a[1], b[1])
+    return ox >= 0 and oy >= 0 and (ox > 0 or oy > 0)
+
+
+CONNECTS = {"via2": ("metal3",), "via3": ("metal3", "metal4")}
+
+
+def route_parts(shapes: list[tuple[str, tuple]]) -> list[int]:
+    """Connected parts of a net's top-level shapes [(layer, rect)]: metal of one layer joins where it
+    touches, a via joins the metals it overlaps (via2: metal3 and the cell's pin below it). -> the part
+    index of each shape."""
+    n = len(shapes)
+    up = list(range(n))
+
+    def find(a):
+        while up[a] != a:
+            up[a] = up[up[a]]
+            a = up[a]
+        return a
+    for a in range(n):
+        la, ra = shapes[a]
+        for b in range(a + 1, n):
+            lb, rb = shapes[b]
+            if la == lb and la.startswith("metal"):
+                joined = _touch(ra, rb)
+            elif lb in CONNECTS.get(la, ()) or la in CONNECTS.get(lb, ()):
+                joined = touches(ra, rb)
+            else:
+                joined = False
+            if joined:
+                up[find(a)] = find(b)
+    return [find(a) for a in range(n)]
+
+
+def opened(rec: dict, drop=None, cut=None) -> bool:
+    """True when the net's route no longer joins its cells: the pin stacks onto the cells' ports fall in
+    more than one part once the via `drop` (a "vias" entry) is taken out or the wire `cut` = (index into
+    "wires", gap rectangle) is cut."""
+    shapes = []
+    for k, (lay, *r) in enumerate(rec["wires"]):
+        r = tuple(r)
+        if cut and cut[0] == k:
+            g = cut[1]
+            if r[2] - r[0] >= r[3] - r[1]:
+                shapes += [(lay, (r[0], r[1], g[0], r[3])), (lay, (g[2], r[1], r[2], r[3]))]
+            else:
+                shapes += [(lay, (r[0], r[1], r[2], g[1])), (lay, (r[0], g[3], r[2], r[3]))]
+        else:
+            shapes.append((lay, r))
+    for v in rec["vias"]:
+        shapes += [("metal3", tuple(v["pad"])), ("metal4", tuple(v["pad"]))]
+        if v is not drop:
+            shapes.append(("via3", tuple(v["via3"])))
+    shapes += [(lay, tuple(r)) for lay, *r in rec["ends"]]
+    heads = []
+    for a in rec["access"]:
+        # the stack's lowest shape is where it meets the cell: its via2, or its metal3 pad on the cell's
+        # own metal3 (a port reached by a via3 alone)
+        heads.append(len(shapes))
+        shapes += [(lay, tuple(r)) for lay, *r in a["shapes"]]
+    part = route_parts(shapes)
+    return len({part[h] for h in heads}) > 1
+
+
+def opennet(cell: str, net: str | None = None) -> Path:
+    """Open one route of a net that joins two cells and is no top-level pin (NET; default the first such
+    net the router laid). The via3 taken out is the one nearest the middle of the route among those whose
+    removal parts the cells' pin stacks; Magic erases its cut and paints its metal3 and metal4 pads back,
+    so only the via is gone. Where no single via parts them, a 1 um gap is cut across the middle of the
+    longest wire that does."""
+    folder, pl = prepare("opennet", cell)
+    routes = top_record(cell, pl, "routes")
+    pins = pl.get("pins", {})
+    two = [n for n, r in routes.items() if n not in pins and len({a["inst"] for a in r["access"]}) >= 2]
+    if net:
+        if net not in two:
+            raise SystemExit(f"faults: {net} is not a routed net of {cell} joining two cells without a pin "
+                             f"(those are: {', '.join(two) or 'none'})")
+        two = [net]
+    if not two:
+        raise SystemExit(f"faults: {cell} routes no net between two cells")
+    n = two[0]
+    rec = routes[n]
+    if opened(rec):
+        raise SystemExit(f"faults: the recorded route of {n} does not join its cells as it stands")
+    body, what = [], {}
+    vias = [v for v in rec["vias"] if opened(rec, drop=v)]
+    if vias:
+        v = vias[len(vias) // 2]
+        body = [f"box values {um(v['via3'][0])} {um(v['via3'][1])} {um(v['via3'][2])} {um(v['via3'][3])}",
+                "erase via3",
+                f"box values {um(v['pad'][0])} {um(v['pad'][1])} {um(v['pad'][2])} {um(v['pad'][3])}",
+                "paint metal3", "paint metal4"]
+        what = {"via3_removed": v["via3"], "at": v["at"]}
+    else:
+        for k in sorted(range(len(rec["wires"])), key=lambda k: -max(rec["wires"][k][3] - rec["wires"][k][1],
+                                                                     rec["wires"][k][4] - rec["wires"][k][2])):
+            lay, *r = rec["wires"][k]
+            horiz = r[2] - r[0] >= r[3] - r[1]
+            if max(r[2] - r[0], r[3] - r[1]) < 5 * U:
+                break
+            m = ((r[0] + r[2]) // 2) if horiz else ((r[1] + r[3]) // 2)
+            gap = (m - U // 2, r[1], m + U // 2, r[3]) if horiz else (r[0], m - U // 2, r[2], m + U // 2)
+            if opened(rec, cut=(k, gap)):
+                body = [f"box values {um(gap[0])} {um(gap[1])} {um(gap[2])} {um(gap[3])}", f"erase {lay}"]
+                what = {"cut": list(gap), "layer": lay}
+                break
+    if not body:
+        raise SystemExit(f"faults: no single via or wire of {n} parts its cells")
+    magic(folder, cell, body)
+    left = mag_rects_of(folder / f"{cell}.mag")
+    if "via3_removed" in what and any(touches(r, tuple(what["via3_removed"])) for r in left.get("via3", [])):
+        raise SystemExit(f"faults: the via3 of {n} at {what['at']} is still in {folder / cell}.mag")
+    (folder / "fault.json").write_text(json.dumps({
+        "kind": "opennet", "net": n, "cells": sorted({a["inst"] for a in rec["access"]}), **what}))
+    return folder
+
+
+def pinmove(cell: str, pin: str | None = None, onto: str | None = None) -> Path:
+    """Move one top-level pin's label (PIN; default the last pin of the .subckt line) onto another pin's
+    shape (ONTO; default the nearest pin on the same side and layer): Magic erases the label in its own
+    box and writes it, with its port number, in the other pin's label box. The layout then names two
+    pins on one net and leaves the moved pin's own net without its name."""
+    folder, pl = prepare("pinmove", cell)
+    pins = top_record(cell, pl, "pins")
+    order = sorted(pins, key=lambda n: pins[n].get("port", 0))
+    if any("label" not in pins[n] for n in order):
+        raise SystemExit(f"faults: {LAYOUT / cell}.place.json records no label box of its pins (re-run signoff/layout.sh {cell})")
+    pin = pin or order[-1]
+    if pin not in pins:
+        raise SystemExit(f"faults: {pin} is not a pin of {cell} (those are: {', '.join(order)})")
+    a = pins[pin]
+    if onto is None:
+        same = [n for n in order if n != pin and pins[n]["side"] == a["side"] and pins[n]["layer"] == a["layer"]]
+        if not same:
+            raise SystemExit(f"faults: no other pin of {cell} on the {a['side']} side in {a['layer']}")
+        c = ((a["label"][0] + a["label"][2]) / 2, (a["label"][1] + a["label"][3]) / 2)
+        onto = min(same, key=lambda n: abs((pins[n]["label"][0] + pins[n]["label"][2]) / 2 - c[0])
+                   + abs((pins[n]["label"][1] + pins[n]["label"][3]) / 2 - c[1]))
+    if onto not in pins or onto == pin:
+        raise SystemExit(f"faults: {onto} is not another pin of {cell}")
+    b = pins[onto]
+    ra, rb = a["label"], b["label"]
+    magic(folder, cell, [f"box values {um(ra[0])} {um(ra[1])} {um(ra[2])} {um(ra[3])}", "erase labels",
+                         f"box values {um(rb[0])} {um(rb[1])} {um(rb[2])} {um(rb[3])}",
+                         f"label {pin} c {b['layer']}", f"port make {a['port']}"])
+    # the faulted .mag must carry the label where it was moved to, and nowhere else
+    got = [l.split() for l in (folder / f"{cell}.mag").read_text().splitlines()
+           if l.startswith(("rlabel ", "flabel ")) and l.split()[-1] == pin]
+    if [[int(v) for v in t[2:6]] for t in got] != [list(rb)]:
+        raise SystemExit(f"faults: {pin}'s label not moved as intended in {folder / cell}.mag: {got}")
+    (folder / "fault.json").write_text(json.dumps({"kind": "pinmove", "pin": pin, "onto": onto,
+                                                   "from": ra, "to": rb, "layer": b["layer"]}))
+    return folder
+
+
 KINDS = {"missize": missize, "spacing": spacing, "noring": noring, "flycap": flycap,
-         "mimcut": lambda c: mimspace(c, True), "mimrule": lambda c: mimspace(c, False)}
+         "mimcut": lambda c: mimspace(c, True), "mimrule": lambda c: mimspace(c, False),
+         "opennet": opennet, "pinmove": pinmove}
+EXTRA = {"flycap": 1, "opennet": 1, "pinmove": 2}     # the optional arguments after CELL
 
 
 def main(argv: list[str]) -> Path:
@@ -315,9 +502,9 @@ def main(argv: list[str]) -> Path:
         if len(argv) < 2:
             raise SystemExit("faults: --form needs a form name")
         form, argv = argv[1], argv[2:]
-    if len(argv) not in (2, 3) or argv[0] not in KINDS or (len(argv) == 3 and argv[0] != "flycap"):
-        raise SystemExit("usage: faults.py [--form FORM] missize|spacing|noring|flycap|mimcut|mimrule CELL "
-                         "(flycap: [DEVICE])")
+    if len(argv) < 2 or argv[0] not in KINDS or len(argv) > 2 + EXTRA.get(argv[0], 0):
+        raise SystemExit("usage: faults.py [--form FORM] missize|spacing|noring|flycap|mimcut|mimrule|opennet|pinmove "
+                         "CELL (flycap: [DEVICE]; opennet: [NET]; pinmove: [PIN [ONTO]])")
     if not os.environ.get("PDK_ROOT"):
         raise SystemExit("faults: PDK_ROOT is not set")
     try:
@@ -335,9 +522,7 @@ def main(argv: list[str]) -> Path:
     why = forms.check_layout(argv[1], LAYOUT, os.environ.get("CERIPPLE_NETLIST_DIR", forms.DESIGN_NETLIST))
     if why:
         raise SystemExit(f"faults: {why} (form {form})")
-    if argv[0] == "flycap":
-        return flycap(argv[1], argv[2] if len(argv) == 3 else None)
-    return KINDS[argv[0]](argv[1])
+    return KINDS[argv[0]](*argv[1:])
 
 
 if __name__ == "__main__":

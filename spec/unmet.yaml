@@ -214,12 +214,6 @@ unmet:
     closes_by: "cold start from a real 0.30 V source at every corner (issue 18)"
 
   - kind: fault
-    item: net_opened
-    measured: NOT BUILT
-    reason: "no layout fault opens a net"
-    closes_by: "the layout gates: a via removed must fail LVS (issue 30)"
-
-  - kind: fault
     item: net_shorted
     measured: NOT BUILT
     reason: "no layout fault shorts two nets"

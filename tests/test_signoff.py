@@ -2,8 +2,9 @@
 comparator, the monitor and scbc (the design's netlist, the full form), DRC and LVS of scbc's small form
 (ceripple/forms.py: CF_M = 2), the area row's drawn bounding boxes (full form only), and the planted
 faults each check must catch: a mis-sized device, a metal1 spacing cut, the guard ring removed, a flying
-cap's plates shorted, and a MiM-to-MiM space one grid step below the kit rule (with the control exactly
-at the rule)."""
+cap's plates shorted, a MiM-to-MiM space one grid step below the kit rule (with the control exactly
+at the rule), and on the whole block (small form) a net between two cells opened and a pin label moved
+onto another pin (each with the unfaulted block's LVS as the control)."""
 from __future__ import annotations
 
 import json
@@ -393,6 +394,73 @@ def test_mim_space_at_rule_passes_drc(form, cell):
     assert capm_space_violations(gds, cell, f["rule_um"]) == 0
     assert capm_space_violations(gds, cell, f["rule_um"] + 0.005) >= 1, "no capm pair exactly at the rule"
     assert r.returncode == 0 and d["magic"] == 0 and d["klayout"] == 0, f"a space at the rule must pass: {d}\n{r.stderr}"
+
+
+# ------------------------------------------------------------------------- planted faults on the top
+# The whole block in the small form (CF_M = 2: the cheapest top that is still the design's hierarchy).
+# Each LVS of the top takes about 70 s (the hierarchical extraction): the control, the unfaulted top's LVS,
+# runs once a session, beside the first fault's LVS (CI has two cores).
+TOP_FORM = "small"
+_top_control: dict = {}
+
+
+def lvs_start(cell: str, form: str, folder: Path | None = None) -> subprocess.Popen:
+    env = dict(ENV, **form_env(form))
+    if folder is not None:
+        env.update(LVS_GDS=str(folder / f"{cell}.gds"), LVS_OUT=str(folder))
+    return subprocess.Popen(["bash", "signoff/lvs.sh", cell], cwd=ROOT, env=env, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True)
+
+
+def snapshot(*folders: Path) -> dict:
+    return {p: p.read_bytes() for d in folders if d.is_dir() for p in sorted(d.iterdir()) if p.is_file()}
+
+
+def top_fault_lvs(kind: str, *extra) -> tuple[dict, subprocess.CompletedProcess, dict, str]:
+    """Plant `kind` on the top's layout of TOP_FORM and run LVS of its GDS, with the control beside it;
+    the layout folders (the form's and build/layout) must come out of the fault script byte for byte.
+    -> (fault.json, the LVS run, its report, the netgen report's text)"""
+    for cell in CELLS:
+        layout(cell, TOP_FORM)
+    lay = layout("ceripple", TOP_FORM)
+    before = snapshot(lay, ROOT / "build/layout")
+    folder = fault(kind, "ceripple", TOP_FORM, *extra)
+    assert snapshot(lay, ROOT / "build/layout") == before, f"faults.py {kind} changed a layout folder"
+    procs = {"fault": lvs_start("ceripple", TOP_FORM, folder)}
+    if "control" not in _top_control:
+        procs["control"] = lvs_start("ceripple", TOP_FORM)
+    done = {}
+    for k, p in procs.items():
+        out, err = p.communicate()
+        done[k] = subprocess.CompletedProcess(p.args, p.returncode, out, err)
+    if "control" in done:
+        _top_control["control"] = (done["control"], report(TOP_FORM, "ceripple", "lvs"))
+    ok, d0 = _top_control["control"]
+    assert ok.returncode == 0 and d0["errors"] == 0 and d0["unique_match"], \
+        f"the unfaulted top ({TOP_FORM} form) must pass LVS for the fault to mean anything: {d0}\n{ok.stderr}"
+    d = report(TOP_FORM, "ceripple", "lvs", folder)
+    assert_form(d, TOP_FORM)
+    assert d["checked"]["gds"]["path"].endswith(f"faults/{kind}_ceripple/ceripple.gds"), d["checked"]
+    return json.loads((folder / "fault.json").read_text()), done["fault"], d, Path(d["report"]).read_text()
+
+
+@pytest.mark.fault("net_opened")
+def test_fault_top_net_opened_fails_lvs():
+    """One via3 of the route joining the monitor's VINT1 to the comparator's INP taken out (the metal of
+    both layers left in place): LVS of the top must fail on that net, while the unfaulted top matches."""
+    f, r, d, text = top_fault_lvs("opennet", "VINT1")
+    assert f["net"] == "VINT1" and f["cells"] == ["Xcmp", "Xmon"], f
+    assert r.returncode == 1 and d["errors"] > 0 and not d["unique_match"], f"opened VINT1 passed LVS: {d}"
+    assert "Netlists do not match" in text and "Net: VINT1" in text, "netgen did not report VINT1 as the mismatch"
+
+
+def test_fault_top_pin_label_moved_fails_lvs():
+    """DOUT's pin label moved onto the nearest pin of its edge (FIRE's pin shape): the block then has
+    two pins on one net and DOUT's net without its pin. LVS of the top must fail on the pins."""
+    f, r, d, text = top_fault_lvs("pinmove", "DOUT")
+    assert f["pin"] == "DOUT" and f["onto"] == "FIRE" and f["from"] != f["to"], f
+    assert r.returncode == 1 and d["errors"] > 0 and not d["unique_match"], f"moved DOUT label passed LVS: {d}"
+    assert "failed pin matching" in text, "netgen did not report the pins as the mismatch"
 
 
 # ------------------------------------------------------------------------- placement

@@ -136,3 +136,33 @@ def test_top_schematic_read_and_its_cells_found():
     assert flatparams.instanced_cells(text, ROOT / "netlist") == ["scbc", "monitor", "comparator", "coldstart"]
     for c in ("scbc", "monitor", "comparator", "coldstart"):
         assert flatparams.instanced_cells((ROOT / "netlist" / f"{c}.spice").read_text(), ROOT / "netlist") == []
+
+
+def test_open_route_found_from_the_record():
+    """The planted fault `opennet` (signoff/faults.py) decides from the top's route record which via parts
+    the cells: metal3 over metal4 without a via3 is no connection, abutting metal of one layer is."""
+    import faults
+    hw = top.WIRE // 2
+
+    def pad(x, y):
+        return [x - hw, y - hw, x + hw, y + hw]
+
+    def via(x, y):
+        return {"at": [x, y], "pad": pad(x, y), "via3": [x - 32, y - 32, x + 32, y + 32]}
+
+    def stack(x, y):   # a pin stack: via2, metal3 pad, via3, metal4 stub
+        return {"inst": f"X{x}", "port": "P", "node": [1, 0, 0],
+                "shapes": [["via2", x - 28, y - 28, x + 28, y + 28], ["metal3", *pad(x, y)],
+                           ["via3", x - 32, y - 32, x + 32, y + 32], ["metal4", *pad(x, y)]]}
+    # metal4 up from the first pin, metal3 across (two abutting pieces), metal4 down to the second pin
+    rec = {"wires": [["metal4", -hw, 0 - hw, hw, 2000 + hw], ["metal3", -hw, 2000 - hw, 1000, 2000 + hw],
+                     ["metal3", 1000, 2000 - hw, 3000 + hw, 2000 + hw], ["metal4", 3000 - hw, -hw, 3000 + hw, 2000 + hw]],
+           "vias": [via(0, 2000), via(3000, 2000)], "ends": [["metal4", *pad(0, 0)], ["metal4", *pad(3000, 0)]],
+           "access": [stack(0, 0), stack(3000, 0)]}
+    assert not faults.opened(rec)
+    assert all(faults.opened(rec, drop=v) for v in rec["vias"])
+    assert faults.opened(rec, cut=(2, (2000, 2000 - hw, 2200, 2000 + hw)))
+    # a second metal4 path beside the first via keeps the net whole when that via goes
+    rec["wires"].append(["metal4", -hw, 2000 - hw, 1000 + hw, 2000 + hw])
+    rec["vias"].append(via(1000, 2000))
+    assert not faults.opened(rec, drop=rec["vias"][0]) and faults.opened(rec, drop=rec["vias"][1])

@@ -15,8 +15,8 @@ layout is missing (or the layout is of another netlist form, see Forms), and wit
 | PEX | `bash signoff/pex.sh CELL` | `build/pex/CELL.pex.spice` (for `VIEW=pex`) and `build/signoff/CELL.pex.json` `{cell, kind, form, netlist_dir, errors, netlist, resistors, capacitors, seconds}` + stamp |
 | a form | `python3 -m ceripple.forms run small CELL [layout] [drc] [lvs] [pex]` | `build/forms/small/{netlist,layout,signoff,pex}/` |
 | guard ring | `python3 layout/check_guard_ring.py CELL [--mag F]` | exit 0 closed / 1 open |
-| faults | `python3 signoff/faults.py [--form F] missize\|spacing\|noring\|flycap\|mimcut\|mimrule CELL` | `build/faults/<kind>_CELL/` (a form's: `build/forms/F/faults/`) |
-| tests | `python3 -m pytest -q tests/test_signoff.py` | ~3.4 min (25 tests), 2 cores |
+| faults | `python3 signoff/faults.py [--form F] missize\|spacing\|noring\|flycap\|mimcut\|mimrule\|opennet\|pinmove CELL` | `build/faults/<kind>_CELL/` (a form's: `build/forms/F/faults/`) |
+| tests | `python3 -m pytest -q tests/test_signoff.py` | ~11 min (48 tests with tests/test_top_layout.py), 6 cores |
 | stale reports | `python3 -m pytest -q tests/test_stale_report.py` | ~11 s (22 tests); both files together 3 min 35 s |
 
 Make: `make layout|drc|lvs|pex [CELL=c] [LAYOUT_FORM=full|small]` (default: every cell of `SIGNOFF_CELLS` = comparator,
@@ -197,7 +197,7 @@ No metal2 or via shape inside the scbc MiM block (either form).
 instances of their own `.mag` in the same layout folder (`python3 layout/top.py cells` runs `signoff/layout.sh CELL` first for a
 cell that is missing there or is of another form, `ceripple.forms check-layout`); the top draws only its own shapes. Output as
 for a cell: `ceripple.mag` (four `use` lines), `ceripple.gds` (the five cells), `ceripple.place.json` (`bbox`, `units_per_um`,
-`netlist_dir`, `params`, `instances` with origin and mirroring, `pins`, `route_um` per net, `rings`, `bridges`, `grid`).
+`netlist_dir`, `params`, `instances` with origin and mirroring, `pins` (layer, label box, port number), `route_um` per net, `routes` (per net its wires, vias, end pads and port via stacks: the planted faults read them), `labels`, `rings`, `bridges`, `grid`).
 Small form: `python3 -m ceripple.forms make small`, then
 `CERIPPLE_NETLIST_DIR=build/forms/small/netlist CERIPPLE_LAYOUT_DIR=build/forms/small/layout bash signoff/layout.sh ceripple`.
 - **Floor plan** (`top.floorplan`): cold start at the bottom; above it the monitor, mirrored so its flying-cap and phase ports
@@ -346,6 +346,25 @@ with a `fault.json` that says what was changed. The faults are:
   **both** decks, with capm.2a named in both reports, and `mimrule` must pass both with 0 errors. The klayout module also
   measures the GDS itself: `mimrule` has no capm pair below the rule and one pair exactly at it.
 
+- `opennet` (spec fault `net_opened`) and `pinmove`, on the whole block (`ceripple`, hierarchical): the script copies the
+  cells' `.mag` files beside the faulted top, so Magic writes the whole GDS from the fault folder. `layout/top.py` records
+  in `ceripple.place.json` what it draws for each routed net (`routes`: `wires` as drawn, `vias` with the via3 cut and its
+  pads, `ends`, `access` = each cell port's via stack) and for each pin its `layer`, `label` box and `port` number (`labels`:
+  the plain labels of the internal nets); the drawn top is unchanged by the record (`.mag` identical apart from its timestamp).
+  - `opennet [NET]`: a net that joins two cells and has no pin (default: the first the router laid; the test names
+    VINT1, the monitor's output to the comparator's INP). From the record, the script finds the via3s whose removal parts
+    the cells' pin stacks (metal of one layer joins where it touches, metal3 over metal4 only through a via3), takes the one
+    in the middle, and Magic erases that cut and paints its metal3 and metal4 pads back: only the via is gone. Where no single
+    via parts them, a 1 µm gap is cut across the longest wire that does. The script checks that the cut is gone from the
+    faulted `.mag`. LVS of that GDS must fail (netgen: the top's net count differs, `Net: VINT1` in the mismatch).
+  - `pinmove [PIN [ONTO]]`: Magic erases the pin's label in its recorded box and writes it, with its port number, in
+    another pin's label box (default PIN: the last of the `.subckt` line; ONTO: the nearest pin on the same side and layer;
+    the test moves DOUT onto FIRE, 15 µm apart on the left edge). The top then names two pins on FIRE's net and DOUT's
+    net has no pin: LVS must fail (netgen: `Top level cell failed pin matching`). This kind has no name in the spec's
+    fault inventory, so its test is not marked.
+  Both tests run in the small form (CF_M = 2) and check that the fault script leaves the form's layout folder and
+  `build/layout` byte for byte; the unfaulted top's LVS (the control) runs once a session, beside the first fault's LVS.
+
 | fault | cell (form) | result |
 |---|---|---|
 | missize | comparator (full) | LVS from GDS: property error, exit 1 |
@@ -358,10 +377,13 @@ with a `fault.json` that says what was changed. The faults are:
 | mimcut | scbc (small: two XC1 units) | Magic 1 (capm.2a), KLayout 1 (capm.2a) |
 | mimrule | scbc (small) | Magic 0, KLayout 0 |
 | mimcut / mimrule | scbc (full: two XCP units) | Magic 1, KLayout 1 (capm.2a) / Magic 0, KLayout 0 |
+| opennet | ceripple (small, VINT1: via3 at (87.0, 511.0) µm, Xmon → Xcmp) | LVS errors = 2, not unique, exit 1 (unchanged top: unique match, errors 0) |
+| pinmove | ceripple (small, DOUT onto FIRE) | LVS errors = 1, not unique ("failed pin matching"), exit 1 (unchanged top: unique match) |
 
 Fault classes of the specification that these tests catch (each test marked `fault(name)` records its outcome for the checker):
-`device_missized`, `spacing_cut`, `guard_ring_removed`, `flycap_plates_shorted` (scbc, small form in CI) and `mim_spacing_cut`
-(monitor and scbc's small form in CI, with the at-rule control).
+`device_missized`, `spacing_cut`, `guard_ring_removed`, `flycap_plates_shorted` (scbc, small form in CI), `mim_spacing_cut`
+(monitor and scbc's small form in CI, with the at-rule control) and `net_opened` (the whole block's small form in CI, with
+the unfaulted block's LVS as the control).
 
 ## Results (comparator, netlist with 37 transistors, M1/M2 W=160 L=2, drawn ABBA ABBA)
 | step | result | time |
