@@ -541,7 +541,7 @@ def views_side_by_side(spec, form, entries=None) -> list[str]:
     byname = {r["name"]: r for r in spec["parameters"]}
     for (name, cs), (st, v) in pex.items():
         s_st, s_v = sch.get((name, cs), ("NOT MEASURED", None))
-        if isinstance(byname[name].get("pex"), dict) and "conditions" in byname[name]["pex"]:
+        if "conditions" in specfile.pex_subset(byname[name]):
             # the extracted view ran a subset of the conditions: the schematic's figure over the same ones
             s_st, s_v = _schematic_at(byname[name], cs, byname[name]["pex"]["conditions"], form)
         ch = f"{(v - s_v) / abs(s_v) * 100:+.1f} %" if v is not None and s_v not in (None, 0) else "-"

@@ -67,7 +67,7 @@ def _job(row, c, t, p, view, seed, pdk=spice.DEFAULT_PDK, form="full") -> spice.
 def view_corners(row: dict, view: str = "schematic") -> list[str]:
     """The corners a row runs at on `view`: all of the row's on the schematic; on the extracted view the
     row's `pex: {corners}` where it names them (an extracted run costs several schematic runs)."""
-    if view != "schematic" and isinstance(row.get("pex"), dict) and "corners" in row["pex"]:
+    if view != "schematic" and "corners" in specfile.pex_subset(row):
         return list(row["pex"]["corners"])
     return list(row["corners"])
 
@@ -83,7 +83,7 @@ def row_plan(row: dict, form: str, corners_override=None, skip=frozenset(), deri
     conds = row.get("conditions") or {}
     if form == "short" and "short" in row:
         conds = row["short"]
-    if view != "schematic" and isinstance(row.get("pex"), dict) and "conditions" in row["pex"]:
+    if view != "schematic" and "conditions" in specfile.pex_subset(row):
         conds = row["pex"]["conditions"]
     corners = view_corners(row, view)
     if corners_override:
@@ -102,7 +102,7 @@ def row_plan(row: dict, form: str, corners_override=None, skip=frozenset(), deri
                 continue
             tune = row.get("tune")
             grid = (tune.get("short_grid", tune["grid"]) if form == "short" else tune["grid"]) if tune else {}
-            if tune and view != "schematic" and isinstance(row.get("pex"), dict) and "grid" in row["pex"]:
+            if tune and view != "schematic" and "grid" in specfile.pex_subset(row):
                 grid = row["pex"]["grid"]    # the extracted view's tune points (a subset of the grid)
             points = ([] if not derive else
                       [_derive(tune.get("derived"), {**cond, **g}) for g in _grid(grid)] if tune

@@ -167,6 +167,13 @@ def _temperature_bounds(spec: dict, path) -> tuple[float, float] | None:
         raise SpecError(f"{path}: default_conditions.temperature needs numeric minimum and maximum")
 
 
+def pex_subset(row: dict) -> dict:
+    """The row's extracted-view subset (`pex:` corners / conditions / grid); {} where it names none or
+    keeps the row off the extracted view (pex: false, which sim._has_view reads)."""
+    px = row.get("pex")
+    return px if isinstance(px, dict) else {}
+
+
 def _validate_pex(row: dict, where: str) -> None:
     """pex: {corners, conditions, grid}: where the row runs on the extracted view (an extracted run costs several
     schematic ones). A subset of the schematic's: its corners among the row's, every condition of the row

@@ -105,8 +105,8 @@ def _row_entry(e, rows, seen, where, i):
     view = e.setdefault("view", "schematic")
     if view not in VIEWS:
         raise UnmetError(f"{where}: view '{view}' is not one of {', '.join(VIEWS)}")
-    px = row.get("pex")
-    have = row["corners"] if view == "schematic" else [] if px is False else (px or {}).get("corners", row["corners"])
+    have = row["corners"] if view == "schematic" else [] if row.get("pex") is False else \
+        specfile.pex_subset(row).get("corners", row["corners"])
     for cs in e["corners"]:
         specfile.parse_corner(cs)
         if cs not in have:
