@@ -292,8 +292,8 @@ parameters:
       derived:
         FSW: "KF*ISRC*3.75e10"
         CODE: "min(15, max(1, round(KC*(1 if ISRC < 3e-6 else 3 if ISRC < 7e-6 else 7 if ISRC < 30e-6 else 15))))"
-    # extracted (R+C, the MiM and routing parasitics the schematic lacks): the two light levels where
-    # switch and bottom-plate losses weigh most, tt; each extracted run costs several schematic runs
+    # extracted (C to substrate and coupling: the MiM and routing parasitics the schematic lacks; signoff/pex.sh says why no R): the two light levels where
+    # switch and bottom-plate losses weigh most, tt, at the rule's operating point
     pex: {corners: [tt/27], conditions: {ISRC: [10e-6, 40e-6]}, grid: {KF: [1.0], KC: [1.0]}}
     corners: [tt/27, ss/-20, ff/85]
     mc: false
