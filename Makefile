@@ -8,16 +8,18 @@ FORM ?= short
 export PDK_ROOT ?= /opt/pdk
 SIMARGS = --form $(FORM) --view $(VIEW) $(if $(CELL),--cell $(CELL)) $(if $(CORNERS),--corners $(CORNERS))
 SIGNOFF_CELLS ?= comparator monitor scbc coldstart
+# the shared damage cases (folders of *.patch beside the repository; expectations in tests/cases/shared_cases.yaml)
+SHARED_CASES ?= ../shared/cases/c-top-wiring ../shared/cases/c-monitor-power
 # LAYOUT_FORM: the netlist form the layout/drc/lvs/pex targets use (ceripple/forms.py): full = the design's
 # netlist/ (build/layout, build/signoff, build/pex); small = CF_M=2 (everything under build/forms/small/)
 LAYOUT_FORM ?= full
 SO = $(PY) -m ceripple.forms run $(LAYOUT_FORM)
 
-.PHONY: help install sim check datasheet unmet size size-verify layout drc lvs pex unit signoff test release refs clean
+.PHONY: help install sim check datasheet unmet size size-verify layout drc lvs pex unit signoff test cases release refs clean
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
-	@echo "  overrides: CELL=<cell> CORNERS=tt,ss,ff VIEW=schematic|pex FORM=short|full LAYOUT_FORM=full|small"
+	@echo "  overrides: CELL=<cell> CORNERS=tt,ss,ff VIEW=schematic|pex FORM=short|full LAYOUT_FORM=full|small SHARED_CASES=<case folders>"
 
 install: ## install the Python package and its dependencies
 	$(PY) -m pip install -q --root-user-action=ignore -e .
@@ -95,6 +97,9 @@ test: install ## CI: unit and sign-off tests (DRC/LVS of comparator, monitor and
 	$(PY) -m ceripple times $(call STEP,times); \
 	$(PY) -m ceripple unmet --form short $(call STEP,unmet list); \
 	exit $$rc
+
+cases: ## after make test: each patch of SHARED_CASES applied to a copy must FAIL its rows through a figure; the unpatched design passes or is listed
+	$(PY) -m ceripple.cases $(SHARED_CASES)
 
 release: ## tag a release: refused while spec/unmet.yaml holds a row or the full check fails
 	$(PY) -m ceripple release

@@ -1,5 +1,5 @@
 ceripple power: monitor + comparator average power at 1.2 V while tracking, on the real converter
-*@ cpu: 30000 (tt/27 40 uA, 280 cycles at D = 256: extrapolated from 10 cycles, 1080 CPU-s, plus the FIRE train; ff/85 0.93x, ss/-20 0.85x over 6; 2026-12-17, loaded 8 cores)
+*@ cpu: 3000 (the full form, D = 256, 280 cycles: extrapolated from the D = 8 runs, 9.2 CPU-s a cycle, 32 cycles in 254-295 CPU-s at tt/27, ss/-20 and ff/85, 1 and 40 uA; measured 2026-12-17)
 *@ cells: scbc monitor comparator
 * conditions: ISRC (A), FSW (Hz), CODE (width code). The converter runs from the solar model into an
 * ideal 1.2 V store (Vsto); the monitor and comparator are supplied by their own ideal 1.2 V source (Vmon)
@@ -37,15 +37,22 @@ IBM VMON IBIAS_MON 5n
 * ending with it) plus breakpoint trains: on long steps across the converter's own gate-delayed edges
 * ngspice 45 jumps the monitor's static flops (docs/cells/monitor.md, "Divider and tolerances"); the
 * miscounting divider then toggles far more than once a cycle and its energy counts as monitor power
-* (the 114 nW of session 11 ran with qt toggling every 4 cycles instead of every 128). The monitor
+* (an earlier run read 114 nW with qt toggling every 4 cycles instead of every 128). The monitor
 * still samples FLY1 of the real converter: ph1m ends at the CLK fall that ends the converter's PH1.
 .param TNO={0.02*tper}
 VPM1 ph1m 0 PULSE(0 1.2 {TNO} 1n 1n {0.75*tper - TNO - 1n} {tper})
 VPM2 ph2m 0 PULSE(0 1.2 {0.75*tper + TNO} 1n 1n {0.25*tper - TNO - 1n} {tper})
-XBK1 edgesteps td={TNO} w={0.75*tper - TNO} per={tper}
-XBK2 edgesteps td={0.75*tper + TNO} w={0.25*tper - TNO} per={tper}
-* abstol 1e-12, not 1e-15: the latter stopped runs with "timestep too small" (docs/cells/monitor.md, session 12)
-.option chgtol=1e-18 abstol=1e-12 reltol=1e-4
+XBK1 edgesteps_sparse td={TNO} w={0.75*tper - TNO} per={tper}
+XBK2 edgesteps_sparse td={0.75*tper + TNO} w={0.25*tper - TNO} per={tper}
+* A power bench, not a charge bench: ngspice's default tolerances, gear and the sparse train (as
+* tb_monitor_seq; the sequence check below voids a miscounting run). Same deck at tt/27 40 uA on the
+* monitor_d8 derivation, 6 settling cycles (measured 2026-12-17): chgtol 1e-18 / reltol 1e-4 / trap / the
+* 20 x 100 ps train 230.5 nW (823 CPU-s); default / trap / that train 232.8 nW (326 CPU-s); default /
+* gear / sparse 231.3 nW (219 CPU-s); chgtol 1e-16 / gear / sparse 229.4 nW; with the bench's 24 settling
+* cycles, chgtol 1e-18 / reltol 1e-4 / trap / dense 239.1 nW (1892 CPU-s), default / trap / dense 240.5 nW,
+* default / gear / sparse 237.1 nW (317 CPU-s): the tolerances move the figure by 1 %. abstol 1e-12, not
+* 1e-15: the latter stopped runs with "timestep too small" (docs/cells/monitor.md, "abstol 1e-12")
+.option abstol=1e-12 method=gear
 X2 VMON 0 IBIAS_MON ph1m ph2m FLY1T FLY1B RST SEL HOLD VINT1 VINT2 monitor
 * comparator bias as a mirror output (the cell ends the pin on a gate: an ideal source has no DC solution)
 BIC VMON IBIAS_CMP I = 5n*(1 - exp(-(v(VMON) - v(IBIAS_CMP))/0.05))
@@ -60,15 +67,13 @@ Rbk bk 0 1meg
 echo "COND ISRC $&ISRC"
 echo "COND FSW $&FSW"
 echo "COND CODE $&CODE"
-* step budget: reference 3510 accepted points per converter cycle (ff/85 40 uA, mean of cycles 1-5; tt/27
-* 40 uA 3319 (10 uA 3288, 1 uA 2780), ss/-20 40 uA 3279; cycle 0 ~2000) plus 11500 for the 2 ns breakpoint
-* train after FIRE (tt/27: 1 uA ~10800 more, 40 uA 8721; x1.06 ff/tt), 1.5x, over the run's
-* nset + D cycles (280 at D = 256). Extrapolated from 6-10 cycles (measured 2026-12-17): the whole run did
-* not finish in 5000 s.
+* step budget: reference 662 accepted points per converter cycle, the FIRE train's included (ss/-20 40 uA
+* on D = 8: 21183 in 32 cycles; tt/27 20684, ff/85 20943, and at 1 uA 20764-21044; measured 2026-12-17),
+* 1.5x, over the run's nset + D cycles (280 at D = 256, extrapolated).
 let per = 1/FSW
 let dcyc = 2^DIV_LOG2
 let nset = 24
-let budget = ceil(1.5*(3510*(nset + dcyc) + 11500))
+let budget = ceil(1.5*662*(nset + dcyc))
 * $& prints 6 significant digits (1.49145E+06 past 999999, which stop after cannot parse): the count is
 * spelled as its thousands and its last three digits
 let bud_k = floor(budget/1000)

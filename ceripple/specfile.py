@@ -106,6 +106,8 @@ def validate(spec: dict, path="spec") -> None:
                 row["scale"] = float(row["scale"])
             except (TypeError, ValueError):
                 raise SpecError(f"{where}: scale '{row['scale']}' is not a number")
+        if "top_level" in row and (row["top_level"] is not True or row["corners"] != ["tt/27"]):
+            raise SpecError(f"{where}: top_level: true (the top cell simulated whole) runs at tt/27 only")
         if "abs" in row and not isinstance(row["abs"], bool):
             raise SpecError(f"{where}: abs must be true or false (true: the row reads the magnitude |x|)")
         if "fit" in row:

@@ -37,8 +37,8 @@ A run gives a figure only when the runner has checked it; each of these is an er
   ``*@ default: NAME=value`` (the runner writes the default into the deck as it writes a given
   condition, and the echo must show it), or ``*@ optional: NAME`` for a name the bench only echoes (it
   then echoes an empty value, and ngspice's "no such variable" for that echo is expected). A parameter
-  a ``*@ stimulus:`` generator reads (ceripple/seqref.py DRIVE_PARAMS) is optional in that sense: the
-  generator owns its default. The bench must not define a ``.param``/``.csparam`` of a condition it
+  a ``*@ stimulus:`` generator reads and has a default for (ceripple/seqref.py STIMULI) is optional in that
+  sense: the generator owns its default. The bench must not define a ``.param``/``.csparam`` of a condition it
   declares. Every bench in benches/ is held to this; a bench elsewhere that echoes no condition (the
   unit-test benches of tests/cases, which exercise the runner, not a design) is not.
 - **Validity gates.** ``*@ valid: <metric> <op> <value>`` (op one of < <= > >= ==) in a bench's header
@@ -268,8 +268,12 @@ def conditions_of(bench: Path, text: str | None = None) -> Conditions:
                 raise SpiceError(f"{name}: bad '*@ default:' item '{item}' (want NAME=number)")
     named = {n.upper() for line in OPTIONAL_RE.findall(text) for n in _names(line)}
     optional = set(named)
-    if STIM_RE.search(text):
-        optional |= {n.upper() for n in seqref.DRIVE_PARAMS}
+    stim = STIM_RE.search(text)
+    if stim:
+        try:
+            optional |= {n.upper() for n in seqref.stimulus_params(stim.group(1))[1]}
+        except seqref.SeqError as e:
+            raise SpiceError(f"{name}: {e}") from None
     c = Conditions(declared, defaults, optional)
     undeclared = sorted((set(defaults) | named) - set(declared))
     if undeclared:

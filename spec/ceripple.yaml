@@ -9,7 +9,9 @@ pdk: sky130A
 
 # A row's verdict is the checker's (ceripple/check.py) against the one list of figures not yet met,
 # spec/unmet.yaml: make test runs every row at every corner below in its short form (`short:`
-# conditions, `short_seeds`), make signoff in full; what fails or does not fit CI is on that list.
+# conditions, `short_seeds`, `short_plant`), make signoff in full; what fails is on that list, and so is
+# what does not fit CI (`ci: false`: those row x corners are not run by make test at all).
+# top_level: true: the bench simulates the top cell `ceripple` whole; such a row runs at tt/27 only.
 cells: [scbc, monitor, comparator, coldstart, ceripple]
 
 pins:
@@ -65,6 +67,7 @@ inventory:
     - {name: tb_ceripple_power, what: monitor plus comparator power while tracking}
     - {name: tb_monitor_noise, what: OTA noise and kT/C that size the transient-noise sources}
     - {name: tb_monitor_seq, what: the monitor's sequencer alone against the reference sequence}
+    - {name: tb_ceripple_block, what: "the top netlist simulated whole, deciding between two settings"}
   faults:
     # the specification's named faults
     - {name: csample_quarter, check: decision_ok, what: "C_SAMPLE shrunk fourfold: the 3 % decision must fail"}
@@ -106,7 +109,12 @@ parameters:
       FSW: "ISRC*3.75e10"
       CODE: "1 if ISRC < 3e-6 else 3 if ISRC < 7e-6 else 7 if ISRC < 30e-6 else 15"
     short: {ISRC: [40e-6]}
-    # not on the extracted view: the schematic chain run does not finish yet (spec/unmet.yaml)
+    # the CI form's divider D = 8 (monitor_d8): every per-measurement event (sampling, transfer, the
+    # sequencer's flops, one FIRE a window) happens 32x as often as at the design's D = 256, while the five
+    # stages it lacks toggle 0.24 times a cycle together: an upper bound of the design's power, never an
+    # easier figure (docs/hand_analysis.md section 9). The full form runs the design's divider.
+    short_plant: monitor_d8
+    # not on the extracted view: the chain bench on three extracted cells is not run yet (its cost)
     pex: false
     corners: [tt/27, ff/85, ss/-20]
     mc: false
@@ -207,6 +215,47 @@ parameters:
     short: {ISRC: [40e-6], ORDER: [0, 1], DELTA: [0.03]}
     derived: *decision_rule
     corners: [tt/27, ss/-20, ff/85]
+    mc: false
+
+  - name: block_decision_ok
+    cell: ceripple
+    added: true
+    description: the whole block as netlist/ceripple.spice wires it (the bench instantiates no cell) picks the converter setting that delivered more energy into the store, both orders (DOUT as the pin table defines it)
+    required: null
+    spec: {minimum: 1}
+    unit: "1=correct"
+    bench: tb_ceripple_block
+    # Settings: width code 1 and code 0 (every segment off: no charge through the flying caps, nothing
+    # delivered), so the right answer stands whatever the monitor's accuracy; the 3 % decision is
+    # decision_ok's. D = 8 (monitor_d8) in both forms: at 1 uA (37.5 kHz) a measurement is 8 cycles and the
+    # transfer 53 us; what the row checks, the connections of the top and the sense of DOUT, does not
+    # depend on D.
+    plant: monitor_d8
+    conditions: {ISRC: [1e-6], CODEA: [1], CODEB: [0], ORDER: [0, 1]}
+    derived: {FSW: "ISRC*3.75e10"}
+    # one top-level run confirms the chain, at typical: each cell's own rows cover the corners, and a
+    # connection of the top does not move with the process
+    top_level: true
+    corners: [tt/27]
+    mc: false
+
+  - name: block_slope
+    cell: ceripple
+    added: true
+    description: sign and size of the integrated ripple against delivered power through the whole block, (VINT1 - VINT2)/(P1 - P2) over the two settings of block_decision_ok
+    required: null
+    # the floor of monitor_linearity's min_slope (docs/hand_analysis.md section 3): the integrator output
+    # must rise with delivered power by at least 1000 V/W; a top that wires the ripple backwards reads < 0
+    spec: {minimum: 1000}
+    unit: V/W
+    bench: tb_ceripple_block
+    plant: monitor_d8
+    conditions: {ISRC: [1e-6], CODEA: [1], CODEB: [0], ORDER: [0, 1]}
+    derived: {FSW: "ISRC*3.75e10"}
+    # one top-level run confirms the chain, at typical: each cell's own rows cover the corners, and a
+    # connection of the top does not move with the process
+    top_level: true
+    corners: [tt/27]
     mc: false
 
   - name: cds_residual
@@ -439,6 +488,8 @@ parameters:
     metric: ceripple_mppt_overhead
     conditions: {ISRC: [1e-6]}
     derived: *conv_rule
+    # as monitor_power: the CI form's D = 8 reads the monitor's power from above
+    short_plant: monitor_d8
     pex: false
     corners: [tt/27, ff/85, ss/-20]
     mc: false

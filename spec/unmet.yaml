@@ -20,20 +20,40 @@
 # figure stays unmet and the checker prints the number to write here.
 unmet:
   - row: monitor_power
-    corners: [tt/27, ff/85, ss/-20]
-    measured: NOT MEASURED
-    reason: "the chain run (real scbc + monitor at D = 256, 280 converter cycles with the monitor's edge breakpoint trains) did not finish in 5000 s; D = 8 derivations bound it at 37.9/106/239 nW at 1/10/40 uA (docs/hand_analysis.md section 9)"
-    closes_by: "issue 20 (programmable division, sampling switch, <= 60 nW); tb_monitor_seq now measures the sequencer's energy apart: its static draw alone is 180-216 nW at ff 85 (4.8 pJ a cycle at 37.5 kHz, 0.14 pJ at 1.5 MHz, leakage of the regular-Vt logic), 2-36 nW at tt over 1-40 uA"
-    ci: false
-    cost: "> 83 CPU-min a run (5000 s, unfinished), 3 corners"
+    corners: [tt/27]
+    measured: 237
+    reason: "CI form (tb_ceripple_power on the monitor_d8 derivation, an upper bound: D = 8 repeats every per-measurement event 32x as often as the design's D = 256), 40 uA, 1.5 MHz: 237 nW against 60; the D = 8 sampling, transfer and sequencer events at 1.5 MHz are most of it (38.1 nW at 1 uA); the design's D = 256 is run by make signoff only"
+    closes_by: "the programmable division and a sampling switch that passes the whole ripple, the monitor's power read at D = 256 in CI (docs/hand_analysis.md section 9)"
+
+  - row: monitor_power
+    corners: [ss/-20]
+    measured: 195
+    reason: "CI form, as at tt: 195 nW at 40 uA, 1.5 MHz (D = 8, an upper bound of the design's power)"
+    closes_by: "as monitor_power at tt/27"
+
+  - row: monitor_power
+    corners: [ff/85]
+    measured: 770
+    reason: "CI form, as at tt: 770 nW at 40 uA (D = 8); at ff 85 the sequencer's regular-Vt logic leaks 180-216 nW whatever f_sw (tb_monitor_seq), which no division removes"
+    closes_by: "a sequencer that does not leak its static draw at ff 85 (longer or stacked logic devices), then the programmable division"
 
   - row: mppt_overhead
-    corners: [tt/27, ff/85, ss/-20]
-    measured: NOT MEASURED
-    reason: "same chain bench as monitor_power (tb_ceripple_power), which did not finish in 5000 s"
-    closes_by: "issue 20, as monitor_power"
-    ci: false
-    cost: "> 83 CPU-min a run (5000 s, unfinished), 3 corners"
+    corners: [tt/27]
+    measured: 43.2
+    reason: "CI form (D = 8, an upper bound of the monitor's power), 1 uA, 37.5 kHz: the monitor and comparator take 38.1 nW against 88.4 nW delivered"
+    closes_by: "as monitor_power: the monitor's power at D = 256 with the programmable division"
+
+  - row: mppt_overhead
+    corners: [ss/-20]
+    measured: 35.3
+    reason: "CI form (D = 8): 30.7 nW against 87.0 nW delivered at 1 uA"
+    closes_by: "as mppt_overhead at tt/27"
+
+  - row: mppt_overhead
+    corners: [ff/85]
+    measured: 867
+    reason: "CI form (D = 8): 704 nW, the sequencer's leakage at ff 85, against 81.2 nW delivered at 1 uA"
+    closes_by: "as monitor_power at ff/85: the sequencer's leakage"
 
   - row: decision_ok
     corners: [tt/27, ss/-20, ff/85]
@@ -185,14 +205,6 @@ unmet:
     closes_by: "the 3 % decision through the real chain (issue 21)"
     ci: false
     cost: "~55 CPU-min a run, 2 orders x 3 corners"
-
-  - kind: bench
-    item: tb_ceripple_power
-    measured: NOT BUILT
-    reason: "its rows (monitor_power, mppt_overhead) are on the list for their CI cost"
-    closes_by: "programmable division and <= 60 nW (issue 20), the power read from the sequencer bench's energy per cycle and the core on the replay"
-    ci: false
-    cost: "> 83 CPU-min a run, 3 corners"
 
   - kind: bench
     item: tb_monitor_noise

@@ -223,10 +223,11 @@ def test_every_condition_reaches_its_bench():
         text = (ROOT / "benches" / f"{row['bench']}.spice").read_text()
         body = "\n".join(l for l in text.splitlines() if not l.lstrip().startswith("*"))
         names = set(row.get("conditions") or {}) | set(row.get("short") or {}) | set(row.get("derived") or {})
-        stim = re.search(r"^\*@\s*stimulus:", text, re.M) is not None
+        stim = re.search(r"^\*@\s*stimulus:\s*(\S+)", text, re.M)
+        reads = seqref.stimulus_params(stim.group(1))[0] if stim else ()
         def used(n):
             return (re.search(rf"(?<![A-Za-z0-9_]){n}(?![A-Za-z0-9_])", body, re.I) is not None
-                    or (stim and n in seqref.DRIVE_PARAMS))
+                    or n in reads)
         derived = row.get("derived") or {}
         for n in names:
             # a condition may reach the bench only through a derived value (ISRC -> FSW)
@@ -252,3 +253,51 @@ def test_replayed_edges_fall_where_the_flat_monitors_do(corner):
 def test_a_corner_without_replayed_timing_is_an_error():
     with pytest.raises(seqref.SeqError, match="no replayed timing"):
         seqref.drive_subckt({"FSW": F, "NRESET": 10, "NMEAS": 1, "W0": 4}, corner="sf/27")
+
+
+def _breakpoints(txt: str, T: float, n: int = 3) -> list[float]:
+    """The breakpoint instants phase_edgesteps' trains put in the first n cycles (edgesteps_sparse: a PULSE
+    at td, td + 0.7 ns, td + 1.4 ns, each rising at td and falling w later, period per)."""
+    out = []
+    for td, w, per in re.findall(r"edgesteps_sparse td=(\S+) w=(\S+) per=(\S+)", txt):
+        td, w, per = float(td), float(w), float(per)
+        assert abs(per - T) < 1e-15
+        for k in range(n):
+            for i in range(3):
+                out += [td + i * 0.7e-9 + k * T, td + i * 0.7e-9 + w + k * T]
+    return sorted(out)
+
+
+@pytest.mark.parametrize("corner", sorted(seqref.REPLAY_TIMING))
+def test_phase_edgesteps_bracket_every_phase_edge_of_the_corner(corner):
+    """Every PH1/PH2 edge of the converter (CLK rising at k/FSW, k >= 1; the edge the corner's measured delay
+    after the CLK edge that starts it) has a breakpoint at most EDGE_LEAD before it and one at least 1.4 ns
+    after it; 24 breakpoints a cycle."""
+    ph = seqref.REPLAY_TIMING[corner]["ph"]
+    txt = seqref.stimulus("phase_edgesteps", {"FSW": F}, None, corner)
+    bps = _breakpoints(txt, T)
+    assert len(bps) == 24 * 3
+    for k in (1, 2):
+        t = k * T
+        edges = [t + ph["ph1_rise"], t + seqref.DUTY * T + ph["ph1_fall"], t + seqref.DUTY * T + ph["ph2_rise"],
+                 t + T + ph["ph2_fall"]]
+        for e in edges:
+            assert any(e - seqref.EDGE_LEAD - 1e-15 <= b <= e for b in bps), (corner, k, e)
+            assert any(e + 1.4e-9 - 1e-15 <= b <= e + 2.2e-9 for b in bps), (corner, k, e)
+
+
+def test_phase_edgesteps_off_its_corner_misses_the_edges():
+    """The trains follow the corner: ss's phase edges fall outside tt's trains (the PH1 rise lags 7 ns more)."""
+    ph = seqref.REPLAY_TIMING["ss/-20"]["ph"]
+    bps = _breakpoints(seqref.stimulus("phase_edgesteps", {"FSW": F}, None, "tt/27"), T)
+    e = T + ph["ph1_rise"]
+    assert not any(e - seqref.EDGE_LEAD <= b <= e + 1.4e-9 for b in bps)
+
+
+def test_phase_edgesteps_refuses_a_corner_without_timing_and_a_missing_clock():
+    with pytest.raises(seqref.SeqError, match="no phase timing"):
+        seqref.stimulus("phase_edgesteps", {"FSW": F}, None, "sf/27")
+    with pytest.raises(seqref.SeqError, match="needs run parameter FSW"):
+        seqref.stimulus("phase_edgesteps", {}, None, "tt/27")
+    with pytest.raises(seqref.SeqError, match="unknown stimulus"):
+        seqref.stimulus("no_such_stimulus", {"FSW": F}, None, "tt/27")

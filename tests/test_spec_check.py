@@ -1,13 +1,15 @@
 """Spec validation, reduction, the unmet list and the checker's verdicts (one rule a test)."""
 import copy
 import json
+import re
 import time
 from argparse import Namespace
 
 import pytest
 import yaml
 
-from ceripple import check, sim, specfile, unmet
+from ceripple import check, sim, specfile, spice, unmet
+from ceripple.paths import ROOT
 
 
 @pytest.fixture
@@ -227,10 +229,18 @@ def test_the_committed_list_loads_and_ci_false_rows_are_not_planned(spec):
 
 
 def test_every_simulated_row_runs_at_typical_and_two_extremes(spec):
-    # the CI form runs every corner of a row; layout rows (area, DRC, LVS) have no process corner
+    # the CI form runs every corner of a row; layout rows (area, DRC, LVS) have no process corner; a
+    # top-level row (the top cell simulated whole: one run confirms the chain) runs at typical, and its
+    # bench must instantiate the top cell itself
     for r in spec["parameters"]:
         if r["bench"].startswith(("py:", "signoff:")):
             assert r["corners"] == ["tt/27"], r["name"]
+            continue
+        if r.get("top_level"):
+            text = (ROOT / "benches" / f"{r['bench']}.spice").read_text()
+            assert r["corners"] == ["tt/27"], r["name"]
+            assert "ceripple" in spice.cells_of(text), r["name"]
+            assert re.search(r"^X\S*\s.*\sceripple\s*$", text, re.M | re.I), r["name"]
             continue
         cs = {specfile.parse_corner(c) for c in r["corners"]}
         assert ("tt", 27.0) in cs, r["name"]
@@ -312,3 +322,22 @@ def test_release_is_refused_while_the_list_holds_a_row(monkeypatch, tmp_path, ca
     monkeypatch.setattr(unmet, "load", lambda path=None, sp=None: [])
     assert cli.main(["release", "--dry-run"]) == 1
     assert "full-form check" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, ok", [
+    (lambda r: None, True),
+    (lambda r: r.update(corners=["tt/27", "ss/-20"]), False),     # a second corner on a top-level row
+    (lambda r: r.update(corners=["ss/-20"]), False),
+    (lambda r: r.update(top_level="yes"), False),
+])
+def test_a_top_level_row_runs_at_typical_only(spec, tmp_path, change, ok):
+    bad = copy.deepcopy(spec)
+    row = next(r for r in bad["parameters"] if r.get("top_level"))
+    change(row)
+    f = tmp_path / "t.yaml"
+    f.write_text(yaml.safe_dump(bad))
+    if ok:
+        specfile.load(f)
+    else:
+        with pytest.raises(specfile.SpecError, match="top_level"):
+            specfile.load(f)

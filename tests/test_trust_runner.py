@@ -270,13 +270,31 @@ def test_every_bench_declares_the_conditions_its_runs_give(bench):
         assert len(lines) == 1 and lines[0] < first, f"{bench.name}: COND {name} echoed {len(lines)} times"
 
 
+# what each generator's benches must echo (the sequence drive's SEL has a default and may go unechoed)
+STIM_ECHO = {"monitor_seq_drive": {"FSW", "NRESET", "NMEAS", "W0", "SEQ", "TXMIN"}, "phase_edgesteps": {"FSW"}}
+
+
 def test_the_stimulus_benches_echo_what_the_generator_reads():
+    seen = set()
     for b in BENCHES:
         text = b.read_text()
-        if spice.STIM_RE.search(text):
+        m = spice.STIM_RE.search(text)
+        if m:
+            seen.add(m.group(1))
             cond = spice.conditions_of(b, text)
-            assert {"FSW", "NRESET", "NMEAS", "W0", "SEQ", "TXMIN"} <= set(cond.declared), b.name
-            assert set(seqref.DRIVE_PARAMS) <= cond.optional
+            assert STIM_ECHO[m.group(1)] <= set(cond.declared), b.name
+            reads, dflt = seqref.stimulus_params(m.group(1))
+            assert STIM_ECHO[m.group(1)] <= set(reads) and set(dflt) <= cond.optional, b.name
+            # a parameter without a default is the run's to give: never optional
+            assert not (set(reads) - set(dflt)) & cond.optional, b.name
+    assert seen == set(STIM_ECHO) == set(seqref.STIMULI)
+
+
+def test_a_bench_naming_an_unknown_stimulus_is_refused(tmp_path):
+    b = tmp_path / "tb_x.spice"
+    b.write_text("x\n*@ cpu: 1 (test)\n*@ stimulus: no_such_stimulus\n.control\necho \"COND FSW $&FSW\"\n.endc\n")
+    with pytest.raises(spice.SpiceError, match="unknown stimulus"):
+        spice.conditions_of(b)
 
 
 # ------------------------------------------------------------------ 4. validity gates

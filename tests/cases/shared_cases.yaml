@@ -1,0 +1,14 @@
+# The shared damage cases and what each must show (ceripple/cases.py, make cases, run by .ci/run).
+# The case folders come from ../shared/cases/ beside the repository (each holds *.patch files, each a
+# deliberate damage of the design, and a README); this file is ours: for each folder's name, the spec rows
+# and corners the check reads, and the verdict every patch of the folder must give on a copy of the tree.
+# expect: FAIL = some row x corner FAILs through a measured figure and none of them is without a figure;
+# the unpatched design must pass the same rows and corners or stand on spec/unmet.yaml with its figure.
+c-top-wiring:
+  rows: [block_decision_ok, block_slope]
+  corners: [tt/27]
+  expect: FAIL
+c-monitor-power:
+  rows: [monitor_power]
+  corners: [tt/27]
+  expect: FAIL

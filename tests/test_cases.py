@@ -1,0 +1,286 @@
+"""The shared damage cases' harness (ceripple/cases.py) without ngspice: a tiny git tree, case folders with
+tiny patches against a throwaway file, and fake simulation and verdict functions. A patch passes its case
+only when a row FAILs through a figure; a pass, an unmet row, a run without a figure, a patch that does
+not apply and a control that fails or has no result each fail it; bad input is one line and exit 2."""
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+import time
+
+import pytest
+import yaml
+
+from ceripple import cases, sim, specfile
+
+GOOD = "good\n"
+
+
+def _patch(new: str, comment: str = "# a deliberate damage of the throwaway file") -> str:
+    return (f"{comment}\n"
+            "diff --git a/design.txt b/design.txt\n"
+            "--- a/design.txt\n"
+            "+++ b/design.txt\n"
+            "@@ -1 +1 @@\n"
+            "-good\n"
+            f"+{new}\n")
+
+
+def vd(row, verdict, value=1.0, errored=False, corner="tt/27", note=None):
+    return {"row": row, "corner": corner, "verdict": verdict, "value": value, "unit": "nW", "errored": errored,
+            "note": note if note is not None else f"{verdict} note of {row}"}
+
+
+@pytest.fixture
+def env(tmp_path):
+    """A tiny tree (a git repository: tracked, untracked, ignored and executable files), a case folder
+    c-x with one patch, shared_cases.yaml naming it, and recorders of the fakes' calls."""
+    tree = tmp_path / "tree"
+    tree.mkdir()
+    (tree / "design.txt").write_text(GOOD)
+    (tree / "run.sh").write_text("#!/bin/sh\n")
+    (tree / "run.sh").chmod(0o755)
+    (tree / ".gitignore").write_text("build/\n")
+    (tree / "build").mkdir()
+    (tree / "build" / "old.txt").write_text("an old result\n")
+    subprocess.run(["git", "init", "-q"], cwd=tree, check=True)
+    subprocess.run(["git", "add", "design.txt", "run.sh", ".gitignore"], cwd=tree, check=True)
+    (tree / "extra.txt").write_text("untracked, not ignored\n")
+    folder = tmp_path / "shared" / "c-x"
+    folder.mkdir(parents=True)
+    (folder / "README.md").write_text("a case\n")
+    (folder / "damage.patch").write_text(_patch("damaged"))
+    cfile = tmp_path / "shared_cases.yaml"
+    cfile.write_text(yaml.safe_dump({"c-x": {"rows": ["r1", "r2"], "corners": ["tt/27"], "expect": "FAIL"}}))
+
+    class Env:
+        pass
+    e = Env()
+    e.tree, e.folder, e.cfile, e.out = tree, folder, cfile, tree / "build" / "cases"
+    e.sims, e.verdicts = [], []
+    e.sim_rc = 0
+    e.damaged = [vd("r1", "FAIL", 250.0, note="FAIL, not on spec/unmet.yaml: 250 nW against <= 60 nW"),
+                 vd("r2", "PASS", 1.0)]
+    e.control = lambda rows, corners, form: [vd(r, "PASS") for r in rows for _ in corners]
+
+    def fake_sim(copy, rows, corners, log):
+        e.sims.append((copy, list(rows), list(corners)))
+        return e.sim_rc, "sim tail"
+
+    def fake_verdict(copy, rows, corners, form):
+        text = (copy / "design.txt").read_text()
+        e.verdicts.append((copy, text))
+        # the damaged copy gives the scenario's verdicts; an undamaged one passes
+        return e.damaged if text != GOOD else [vd(r, "PASS") for r in rows]
+
+    def run(dirs=None):
+        return cases.run_cases([str(d) for d in (dirs or [e.folder])], root=tree, cases_file=cfile, out=e.out,
+                               sim=fake_sim, verdict=fake_verdict, control=e.control, threads=2)
+    e.run = run
+    return e
+
+
+def test_a_row_failing_by_its_figure_passes_the_case(env, capsys):
+    assert env.run() == 0
+    out = capsys.readouterr().out
+    assert "FAIL, not on spec/unmet.yaml: 250 nW against <= 60 nW" in out     # the checker's note is shown
+    assert "all as expected" in out.splitlines()[-1]
+    copy = env.out / "c-x" / "damage"
+    assert env.sims == [(copy, ["r1", "r2"], ["tt/27"])]
+    # the copy: the patch applied (inside build/ of a git checkout), tracked and untracked files with their
+    # modes, nothing of build/
+    assert (copy / "design.txt").read_text() == "damaged\n"
+    assert (env.tree / "design.txt").read_text() == GOOD
+    assert (copy / "extra.txt").is_file() and not (copy / "build").exists()
+    assert os.stat(copy / "run.sh").st_mode & 0o777 == 0o755
+
+
+def test_the_copy_is_emptied_first(env):
+    stale = env.out / "c-x" / "damage" / "stale.txt"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("from an earlier run\n")
+    assert env.run() == 0
+    assert not stale.exists()
+
+
+@pytest.mark.parametrize("verdict", ["PASS", "UNMET", "LISTED-PASS"])
+def test_rows_that_pass_or_are_unmet_fail_the_case(env, capsys, verdict):
+    env.damaged = [vd("r1", verdict, 30.0), vd("r2", "PASS", 1.0)]
+    assert env.run() == 1
+    err = capsys.readouterr().err
+    assert "c-x/damage" in err and "no row FAILs" in err
+
+
+@pytest.mark.parametrize("damaged", [
+    [vd("r1", "FAIL", None, errored=True, note="ERROR tt/27: step budget exhausted"), vd("r2", "PASS")],
+    # a figure on one row does not make up for the other giving none
+    [vd("r1", "FAIL", 250.0), vd("r2", "FAIL", None, errored=True, note="FAIL, NOT MEASURED")],
+    [vd("r1", "UNMET", None, errored=True, note="NOT MEASURED; listed NOT MEASURED"), vd("r2", "PASS")],
+    [vd("r1", "FAIL", 250.0)],     # r2 gave no verdict at all
+], ids=["error", "one-row-errored", "unmet-not-measured", "row-missing"])
+def test_a_run_without_a_figure_fails_the_case(env, capsys, damaged):
+    env.damaged = damaged
+    assert env.run() == 1
+    assert "proves nothing" in capsys.readouterr().err
+
+
+def test_a_simulation_that_could_not_run_fails_the_case(env, capsys):
+    env.sim_rc = 4
+    assert env.run() == 1
+    assert "the simulation could not run (exit 4)" in capsys.readouterr().err
+    assert env.verdicts == []
+
+
+def test_a_patch_that_does_not_apply_fails_the_case(env, capsys):
+    (env.folder / "damage.patch").write_text(_patch("damaged").replace("-good", "-something else"))
+    assert env.run() == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "damage.patch does not apply" in err[0]
+    assert env.sims == [] and env.verdicts == []
+
+
+def test_a_patch_that_is_not_a_patch_fails_the_case(env, capsys):
+    (env.folder / "damage.patch").write_text("# only a comment\n")
+    assert env.run() == 1
+    assert "damage.patch" in capsys.readouterr().err
+
+
+def test_a_second_patch_dropped_in_is_run_too(env, capsys):
+    (env.folder / "another.patch").write_text(_patch("damaged another way", "# another damage"))
+    assert env.run() == 0
+    copies = sorted(c.name for c, *_ in env.sims)
+    assert copies == ["another", "damage"]
+    assert (env.out / "c-x" / "another" / "design.txt").read_text() == "damaged another way\n"
+    out = capsys.readouterr().out
+    assert "c-x/another: ok" in out and "c-x/damage: ok" in out
+
+
+def test_one_bad_patch_among_good_ones_fails_the_case(env, capsys):
+    (env.folder / "zz_stale.patch").write_text(_patch("x").replace("-good", "-gone"))
+    assert env.run() == 1
+    assert "zz_stale.patch does not apply" in capsys.readouterr().err
+
+
+def _one_line_exit_2(env, capsys, dirs=None):
+    assert env.run(dirs) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1, err
+    assert env.sims == []
+    return err[0]
+
+
+def test_a_folder_without_patches_is_bad_input(env, capsys):
+    (env.folder / "damage.patch").unlink()
+    assert "holds no *.patch" in _one_line_exit_2(env, capsys)
+
+
+def test_a_folder_without_an_entry_is_bad_input(env, capsys):
+    other = env.folder.parent / "c-unknown"
+    other.mkdir()
+    (other / "a.patch").write_text(_patch("damaged"))
+    assert "no entry" in _one_line_exit_2(env, capsys, [env.folder, other])
+
+
+def test_a_folder_that_does_not_exist_is_bad_input(env, capsys):
+    assert "does not exist" in _one_line_exit_2(env, capsys, [env.folder.parent / "c-missing"])
+
+
+@pytest.mark.parametrize("entry", [
+    {"rows": ["r1"], "corners": ["tt/27"], "expect": "PASS"},
+    {"rows": [], "corners": ["tt/27"], "expect": "FAIL"},
+    {"rows": ["r1"], "corners": ["tt"], "expect": "FAIL"},
+    {"rows": ["r1"], "corners": ["tt/27"]},
+])
+def test_a_malformed_entry_is_bad_input(env, capsys, entry):
+    env.cfile.write_text(yaml.safe_dump({"c-x": entry}))
+    _one_line_exit_2(env, capsys)
+
+
+def test_a_control_that_fails_fails_the_case(env, capsys):
+    env.control = lambda rows, corners, form: [vd("r1", "FAIL", 70.0), vd("r2", "PASS")]
+    assert env.run() == 1
+    err = capsys.readouterr().err
+    assert "c-x/(unpatched)" in err and "does not pass" in err
+
+
+def test_a_control_without_a_figure_fails_the_case(env, capsys):
+    env.control = lambda rows, corners, form: [vd("r1", "UNMET", None, errored=True), vd("r2", "PASS")]
+    assert env.run() == 1
+    assert "gives no figure" in capsys.readouterr().err
+
+
+def test_a_control_without_a_result_is_an_error(env, capsys):
+    def control(rows, corners, form):
+        raise cases.NoControlResult("no result of row r1 in build/results/short/schematic: run make test first")
+    env.control = control
+    assert env.run() == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "run make test first" in err[0]
+    assert env.sims == []
+
+
+def test_the_real_control_without_a_result_says_run_make_test(tmp_path, monkeypatch):
+    row = specfile.load()["parameters"][0]
+    monkeypatch.setattr(sim, "results_dir", lambda view, form="short": tmp_path)
+    with pytest.raises(cases.NoControlResult, match="run make test first"):
+        cases.control_verdict([row["name"]], row["corners"][:1], "short")
+
+
+def test_a_row_the_specification_does_not_have_is_bad_input():
+    with pytest.raises(cases.CaseInputError, match="not a row of the specification"):
+        cases.verdict_rows(["no_such_row"], ["tt/27"], "short")
+    assert cases.main(["verdict", "--rows", "no_such_row", "--corners", "tt/27"]) == 2
+
+
+# the checker's own verdict on a synthetic row, as the verdict step reads it
+
+ROW = {"name": "fake_power", "cell": "monitor", "description": "a synthetic row", "required": "<= 60 nW",
+       "spec": {"maximum": 60}, "unit": "nW", "scale": 1.0e9, "bench": "tb_fake", "metric": "p",
+       "corners": ["tt/27", "ss/-20"]}
+
+
+def _result(tmp_path, values: dict, errors=()):
+    pts = {cs: [{"cond": {}, "seed": None, "metrics": {"p": v * 1e-9}}] for cs, v in values.items()}
+    res = {"row": ROW["name"], "view": "schematic", "form": "short", "errors": list(errors), "time": time.time(),
+           "corners": {cs: {**sim.reduce_row(ROW, p), "points": p} for cs, p in pts.items()}}
+    (tmp_path / f"{ROW['name']}.json").write_text(json.dumps(res))
+
+
+def _verdicts(tmp_path, corners=("tt/27",), entries=()):
+    spec = {**specfile.load(), "parameters": [ROW]}
+    return cases.verdict_rows([ROW["name"]], list(corners), "short", spec=spec, entries=list(entries), rdir=tmp_path)
+
+
+def test_the_checker_fails_a_figure_past_its_limit(tmp_path):
+    _result(tmp_path, {"tt/27": 250.0, "ss/-20": 10.0})
+    got = _verdicts(tmp_path)
+    assert [(d["corner"], d["verdict"], d["value"], d["errored"]) for d in got] == [("tt/27", "FAIL", pytest.approx(250.0), False)]
+    assert "250 nW against <= 60 nW" in got[0]["note"]
+    ok, why = cases.judge_patch(cases.Case("c", None, [ROW["name"]], ["tt/27"], "FAIL", []), got)
+    assert ok and "250 nW" in why
+
+
+def test_the_checker_reads_an_error_or_no_result_as_no_figure(tmp_path):
+    _result(tmp_path, {"ss/-20": 10.0}, errors=["tt/27 {} seed=None: INVALID step budget exhausted at t=1e-3"])
+    got = _verdicts(tmp_path)
+    assert [(d["verdict"], d["value"], d["errored"]) for d in got] == [("FAIL", None, True)]
+    (tmp_path / f"{ROW['name']}.json").unlink()
+    got = _verdicts(tmp_path)
+    assert got[0]["errored"] and got[0]["value"] is None
+
+
+def test_a_listed_row_within_its_bound_is_unmet_with_its_figure(tmp_path):
+    _result(tmp_path, {"tt/27": 80.0, "ss/-20": 10.0})
+    entry = {"kind": "row", "row": ROW["name"], "corners": ["tt/27"], "measured": 90.0, "reason": "r",
+             "closes_by": "c", "ci": True, "view": "schematic"}
+    got = _verdicts(tmp_path, entries=[entry])
+    assert [(d["verdict"], d["value"], d["errored"]) for d in got] == [("UNMET", pytest.approx(80.0), False)]
+    ok, _ = cases.judge_control(cases.Case("c", None, [ROW["name"]], ["tt/27"], "FAIL", []), got)
+    assert ok
+
+
+def test_the_shared_cases_file_names_both_cases():
+    entries = cases.load_entries()
+    assert set(entries) >= {"c-top-wiring", "c-monitor-power"}
+    assert all(e["expect"] == "FAIL" for e in entries.values())

@@ -16,10 +16,18 @@ make test
 `make signoff` is the main job: install, sizing report, layout with DRC/LVS/PEX, full-form benches at every
 corner with the full Monte Carlo, the planted faults, the full check and `docs/datasheet.md`. It fails while
 `spec/unmet.yaml` holds an entry short of three recorded attempts and an analysis. `make test` is CI (`.ci/run`): unit and sign-off tests, the short-form benches
-at every corner of every row (typical and the extremes, a short fixed-seed Monte Carlo), the converter's rows
+at every corner of every row (typical and the extremes, a short fixed-seed Monte Carlo; the top-level rows,
+which simulate the whole `ceripple` netlist, at typical), **except what `spec/unmet.yaml` marks `ci: false`**:
+today the three decision rows (decision_ok, decision_delta, decision_dmin: `tb_ceripple_decision` is ~55 CPU-min
+a run, so no CI run gives their figure; make signoff runs them) and the extracted views of the monitor, the
+comparator and the cold start. The monitor's power rows (monitor_power, mppt_overhead) run in CI on the divider
+cut to D = 8, an upper bound of the design's power. Also in CI: the converter's rows
 on its extracted layout (every cell is laid out and signed off in the unit step), every planted fault,
-and the checker, which writes `build/datasheet.md`. Both print the unmet list, with its length by kind, at their
-end. `make help` lists every target; `make release` refuses to tag while the list blocks a release. Every ngspice
+and the checker, which writes `build/datasheet.md`. After it `.ci/run` also runs `make cases`, the shared damage
+cases (`../shared/cases/`, expectations in `tests/cases/shared_cases.yaml`): each patch, applied to a copy of the
+tree, must fail its rows through a measured figure, and the unpatched design must pass them or stand on the unmet
+list. `make signoff` and `make test` print the unmet list, with its length by kind, at their end.
+`make help` lists every target; `make release` refuses to tag while the list blocks a release. Every ngspice
 run is limited by counts (a step budget per transient, a CPU-time backstop), never by wall-clock seconds.
 
 ## Where things are

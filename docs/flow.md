@@ -100,8 +100,10 @@ test and make signoff first); a feature from its spec row giving a figure. An it
 fails CI until its entry goes.
 
 ## Forms, the verdict and the unmet list
-- Both forms run every corner of every row: `short` (make test, CI) with the row's `short:` conditions and
-  `short_seeds` Monte Carlo seeds, `full` (make signoff) with all of them. Results go to
+- Both forms run every corner of every row: `short` (make test, CI) with the row's `short:` conditions,
+  `short_seeds` Monte Carlo seeds and `short_plant` derivation, `full` (make signoff) with all of them; a
+  row x corner that spec/unmet.yaml marks `ci: false` is not run by make test at all (its CPU cost is the
+  reason: today the decision rows), and a `top_level: true` row (the top cell simulated whole) has tt/27 only. Results go to
   `build/results/<form>/<view>/`; a whole-table run first clears its folder, so no old figure stands in.
 - A run that gives no figure (ngspice error, INVALID, no METRIC, step budget, CPU backstop) is recorded in its row as an
   error; so is every errored point of a tuned row's grid (the best of the rest is no figure of the row).

@@ -154,10 +154,14 @@ parallel phase takes 3/4 of the source charge (three caps) and the series phase 
 input swings into the cell diode (e2e 41 % against 63 % at 40 µA, docs/cells/scbc.md).
 
 ## 8. CI (short) form, corners and the unmet list
-The limits are the same in both forms. Both forms run **every corner of every row**; the CI form (make test)
-differs from make signoff only in a row's `short:` conditions and its Monte Carlo seeds (`short_seeds`). What does not
-pass, or does not fit the 60 min / 2-core budget even made cheaper, is on `spec/unmet.yaml` with its number
-and reason; the checker fails CI on anything else (docs/flow.md).
+The limits are the same in both forms. Both forms run **every corner of every row** but two kinds: a row x
+corner that does not fit the 60 min / 2-core budget even made cheaper is on `spec/unmet.yaml` with `ci: false`
+and its cost, and make test does not run it (today the three decision rows: `tb_ceripple_decision` is ~55
+CPU-min a run); a top-level row (`top_level: true`: the top cell simulated whole, one run that confirms the
+chain) runs at tt/27 only. The CI form (make test) differs from make signoff only in a row's `short:`
+conditions, its Monte Carlo seeds (`short_seeds`) and its `short_plant` derivation (the monitor's divider cut
+to D = 8 where that reads the figure from the hard side: the power rows, section 9). What does not pass is on
+`spec/unmet.yaml` with its number and reason; the checker fails CI on anything else (docs/flow.md).
 
 Corners that make every simulated row cover typical and both extremes (beyond the row's other corners):
 
@@ -220,12 +224,26 @@ A miscounting divider (docs/cells/monitor.md, "Divider and tolerances") can togg
 of every 128, so the sequencer and the sampling switch run 32x too often and the power read is far too high
 (114 nW at 40 µA in such a run): a figure from a run with a miscount is void.
 
-**Measured.** At D = 256 the row is NOT MEASURED: the chain bench (real scbc + monitor + comparator) is 280
-converter cycles with the monitor's edge breakpoint trains, more than 83 CPU-min a run (spec/unmet.yaml,
-which names the changes expected to close the row).
-Upper bound (tb_ceripple_power on the monitor_d8 derivation, real converter, tt 27, sequence
-checked): 37.9 nW at 1 µA, 106 nW at 10 µA, 239 nW at 40 µA (mppt overhead 42 %,
-4.5 %, 2.5 %). With D = 8 every per-measurement event (sampling, transfer, flop sequencing, one FIRE a
+**Measured.** The chain bench (real scbc + monitor + comparator, 24 settling cycles and one divider period)
+ran at reltol 1e-4 / chgtol 1e-18 with the dense breakpoint train: 1892 CPU-s for the D = 8 run at tt 40 µA,
+more than 83 CPU-min unfinished at D = 256. It is a power bench, not a charge bench: at ngspice's default
+tolerances with gear and the sparse train the same D = 8 run reads 237.1 nW against 239.1 nW in 317 CPU-s
+(the other variants within 1 %, tb_ceripple_power's comments), so CI runs it. The CI form (the monitor_d8
+derivation, real converter, sequence checked) is the upper bound below; make signoff runs the design's
+D = 256 (not measured yet).
+
+| corner | monitor_power, 40 µA (1.5 MHz) | at 1 µA (37.5 kHz) | mppt_overhead, 1 µA |
+|---|---|---|---|
+| tt 27 | 237 nW | 38.1 nW | 43.2 % |
+| ss −20 | 195 nW | 30.7 nW | 35.3 % |
+| ff 85 | 770 nW | 704 nW | 867 % |
+
+At ff 85 the sequencer's regular-Vt logic leaks 180–216 nW whatever f_sw (tb_monitor_seq), the rest is the
+same D = 8 events. Earlier upper bounds at tt 27 (tight tolerances): 37.9 nW at 1 µA, 106 nW at 10 µA,
+239 nW at 40 µA (mppt overhead 42 %, 4.5 %, 2.5 %). What the CI form catches: an extra bias-mirror leg of 20x
+the diode's width reads 466 nW at tt 40 µA, both sequencer clock gates held open 259 nW (D = 8 has the gates
+open half its cycles, so the open gate adds ~22 nW here where tb_monitor_seq's idle-cycle energy says ~45 nW
+at D = 256); both past the listed 237 nW by more than the list's 1 %. With D = 8 every per-measurement event (sampling, transfer, flop sequencing, one FIRE a
 window) happens 32x as often as at D = 256, while the five divider stages it lacks toggle only 0.24 times a
 cycle together, less than one half-measurement's flop toggles; so these are upper bounds of the D = 256
 power. At 1 µA the bound is under 60 nW; at 10 and 40 µA it proves nothing either way.

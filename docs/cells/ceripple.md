@@ -1,13 +1,57 @@
 # ceripple (top level): the 3 % decision and the tracking power
 
 `.subckt ceripple` in `netlist/ceripple.spice` wires `scbc`, `monitor`, `comparator` and `coldstart` on one
-store. Two benches exercise the chain; the figures are in the datasheet, the reasoning here.
+store. One bench simulates that netlist whole (`tb_ceripple_block`); two more exercise the chain with the
+cells wired in the bench (`tb_ceripple_power`, which needs the monitor's supply apart, and
+`tb_ceripple_decision`, on a stand-in converter). The figures are in the datasheet, the reasoning here.
+
+## The top netlist simulated whole: `tb_ceripple_block` (rows block_decision_ok, block_slope)
+What it proves: the connections of `netlist/ceripple.spice` and the sense of DOUT. The bench instantiates
+`ceripple` and nothing else of the design: the solar model on VIN, an ideal 1.2 V store whose ammeter gives
+the delivered power, CLK at the converter rule's 37.5 kHz (1 µA), the width code, the two 5 nA bias currents,
+RST/SEL/HOLD/FIRE. The monitor is clocked by the converter's own PH1/PH2 and samples its own FLY1, as in the
+block; breakpoints sit at the converter's phase edges for the run's corner (`phase_edgesteps`, from the
+timing measured on scbc alone) and the divider's count is checked over both measurements.
+
+- **Sequence** (D = 8, `monitor_d8`): reset 2 cycles, measurement 0 on C_INT1 with the first setting, the
+  code and SEL switch a quarter measurement before measurement 1, measurement 1 on C_INT2 with the second,
+  HOLD, FIRE. ORDER 0 puts setting A (code 1) first, ORDER 1 setting B (code 0: every segment off, no
+  charge through the flying caps). Code 0 makes the right answer independent of the monitor's accuracy:
+  the row is about wiring and sense, the 3 % decision is decision_ok's.
+- **Figures**: block_decision_ok = 1 when DOUT names the setting that delivered more energy into the store
+  over its own window (the pin table's definition of DOUT); block_slope = (VINT1 − VINT2)/(P1 − P2), which
+  must be positive and at least monitor_linearity's 1000 V/W floor.
+- **Why tt only**: one top-level run confirms the chain; each cell's rows cover the corners.
+- **What it catches**: the flying-cap plates swapped at the monitor's pins (the integrated ripple changes
+  sign: DOUT names the worse setting in both orders and the slope is negative); the comparator's inputs
+  swapped (slope right, DOUT wrong); a phase, SEL/HOLD or integration cap on the wrong pin (the count check
+  or the decision). The layout is drawn from the same netlist, so LVS cannot see any of these.
+- **Accuracy**: gear at reltol 1e-4. The store's ammeter carries the drivers' gate charge at every edge
+  (microamps) against the ~100 nW the settings differ by: at ngspice's default reltol the same run read
+  −46.7 / −147.6 nW for the two windows, at reltol 1e-4 +54.3 / −47.6 nW, as at reltol 1e-4 with chgtol
+  1e-18 (+54.3 / −47.7 nW, 3.3x the CPU); the integrated ripple read 10.3–10.5 mV in all of them.
+- **Measured** (tt 27, 1 µA, 37.5 kHz, D = 8; ~290 CPU-s a run, 25 converter cycles; measured 2026-12-17):
+
+| top netlist | ORDER | P(first window) | P(second window) | VINT1 − VINT2 | DOUT | block_decision_ok | block_slope |
+|---|---|---|---|---|---|---|---|
+| as designed | 0 (code 1 first) | +54.3 nW | −47.6 nW | +10.5 mV | 1 | 1 | 1.03e5 V/W |
+| as designed | 1 (code 0 first) | −47.7 nW | +53.9 nW | −3.74 mV | 0 | 1 | 3.68e4 V/W |
+| plates swapped at the monitor (shared case c-top-wiring) | 0 | +57.3 nW | −43.2 nW | −6.50 mV | 0 | **0** | **−6.46e4 V/W** |
+| plates swapped at the monitor | 1 | −44.3 nW | +59.2 nW | +8.68 mV | 1 | **0** | **−8.38e4 V/W** |
+
+  P is the power into the store with the monitor's and comparator's draw (~40 nW at 1 µA) taken out of it:
+  code 0 reads their draw alone. The two orders integrate different amounts (10.5 against 3.7 mV), the
+  order asymmetry the decision bench also shows; it is not analysed here, and both orders decide right
+  with the comparator's offset (1.5 mV without mismatch) well inside the smaller one.
 
 ## Tracking power: `tb_ceripple_power` (rows monitor_power, mppt_overhead)
-Real converter (`scbc`, solar model, ideal 1.2 V store) + real `monitor` (D = 256) + `comparator` on their
-own ideal 1.2 V source, so their current is measured alone; one divider period averaged after 24 settling
-cycles, one comparator decision inside it. The per-cycle energy, the D = 8 upper bounds and why the D = 256
-run is not measured: `docs/hand_analysis.md` section 9.
+Real converter (`scbc`, solar model, ideal 1.2 V store) + real `monitor` + `comparator` on their own ideal
+1.2 V source, so their current is measured alone; one divider period averaged after 24 settling cycles, one
+comparator decision inside it. ngspice's default tolerances, gear and the sparse breakpoint train: a power
+bench, not a charge bench (the tight tolerances moved the figure by 1 % at six times the cost). The CI form
+cuts the divider to D = 8 (`short_plant: monitor_d8`), which repeats every per-measurement event 32x as often
+as the design's D = 256: an upper bound of the design's power; make signoff runs D = 256. The per-cycle
+energy and the figures: `docs/hand_analysis.md` section 9.
 
 ## The decision: `tb_ceripple_decision` (rows decision_ok, decision_delta, decision_dmin)
 What it proves: two converter settings whose delivered power differs by DELTA = 3 % are integrated in turn
