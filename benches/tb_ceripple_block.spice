@@ -2,6 +2,7 @@ ceripple block: the top cell as netlist/ceripple.spice wires it picks the conver
 *@ cpu: 300 (tt/27, ORDER 0: 296 CPU-s; measured 2026-12-17)
 *@ cells: scbc monitor comparator coldstart ceripple
 *@ stimulus: phase_edgesteps
+*@ valid: block_pdelta > 5e-08
 * The whole block, `ceripple` as netlist/ceripple.spice wires its four cells, is the device under test:
 * no cell is instantiated here, so a wrong connection inside the top (a plate, a phase, an integration cap
 * or a comparator input on the wrong pin) is simulated as drawn. Around it only what the block's pins
@@ -22,6 +23,9 @@ ceripple block: the top cell as netlist/ceripple.spice wires it picks the conver
 *     positive when the monitor's output rises with delivered power (spec row monitor_linearity, min_slope).
 *   block_p1, block_p2: the power into the store over each setting's window (the monitor's and
 *     comparator's draw from the store included: both windows carry the same).
+*   block_pdelta: |P1 - P2|, a validity gate (> 50 nW): code 1 delivers ~100 nW more than code 0 at 1 uA
+*     (101.9 nW at tt, measured 2026-12-17); two windows that deliver alike (a top whose converter does not
+*     run, or a clock or a code on the wrong pin) make no decision worth reading, and the run is void.
 * Why the monitor needs no stand-in phases here: its static flops are clocked by the converter's own PH1
 * and PH2; the breakpoints of `phase_edgesteps` (ceripple/seqref.py, at the corner's measured phase edges)
 * keep ngspice's steps short across them, and the count check below voids a run whose divider miscounted.
@@ -159,6 +163,8 @@ else
   echo METRIC block_p1 $&p1
   echo METRIC block_p2 $&p2
   echo METRIC block_vdiff $&dv
+  let pdelta = abs(p1 - p2)
+  echo METRIC block_pdelta $&pdelta
 end
 .endc
 .end

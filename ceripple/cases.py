@@ -9,13 +9,15 @@ For each case folder (its name keys tests/cases/shared_cases.yaml: rows, corners
 1. a copy of the tree (the files `git ls-files --cached --others --exclude-standard` lists at the root,
    with their modes; no build/) is made in build/cases/<case>/<patch stem>/, emptied first;
 2. the patch is applied there with `git apply` (a patch that does not apply fails the case);
-3. ``ceripple sim --form short --view schematic --param ROW ... --corners <process corners>`` runs in the
-   copy, on the copy's own package (cwd and PYTHONPATH the copy); it must exit 0;
-4. ``python3 -m ceripple.cases verdict`` in the copy gives the checker's verdict on exactly those rows and
-   corners (check.evaluate and check.verdicts against the real unmet list), one JSON object per row x
-   corner;
-5. expect FAIL holds when some row x corner is FAIL with a figure and none of them is without a figure
-   (an error, not measured, no result: a run that gave no figure proves nothing).
+3. corner by corner, in the entry's order: ``ceripple sim --form short --view schematic --param ROW ...
+   --corners <that corner's process corner>`` runs in the copy, on the copy's own package (cwd and
+   PYTHONPATH the copy); it must exit 0;
+4. ``python3 -m ceripple.cases verdict`` in the copy gives the checker's verdict on exactly those rows at
+   that corner (check.evaluate and check.verdicts against the real unmet list), one JSON object per row;
+5. expect FAIL holds when some row FAILs with a figure and none of them is without a figure (an error, not
+   measured, no result: a run that gave no figure proves nothing) at that corner; the first such corner
+   ends the patch (CI fails on a FAIL at any corner), a corner where every row passes or stays within the
+   list goes on to the next.
 
 The control: the unpatched tree's verdict on the same rows and corners, from this run's results
 (build/results/short/schematic, written by make test), must be PASS or UNMET with a figure.
@@ -341,23 +343,34 @@ def judge_control(case: Case, got: list[dict]) -> tuple[bool, str]:
 
 
 def run_patch(case: Case, patch: Path, root: Path, out: Path, files: list[str], sim, verdict) -> Outcome:
-    """One patch of a case, in its own copy of the tree: apply, simulate, read the verdict, judge."""
+    """One patch of a case, in its own copy of the tree: apply, then corner by corner in the entry's order
+    simulate, read the verdict and judge; the first corner where a row FAILs through a figure ends it (a
+    FAIL anywhere fails CI), a corner without a figure ends it as not shown, and a corner where every row
+    passes or stays within the list goes on to the next one."""
     stem = patch.stem
     copy = out / case.name / stem
+    seen: list[dict] = []
     try:
         make_copy(root, copy, files)
         apply_patch(copy, patch, root)
-        rc, tail = sim(copy, case.rows, case.corners, out / case.name / f"{stem}.sim.log")
-        if rc != 0:
-            return Outcome(case.name, stem, False, f"the simulation could not run (exit {rc}): {tail} "
-                                                   f"(log: {_rel(out / case.name / f'{stem}.sim.log')})")
-        got = verdict(copy, case.rows, case.corners, FORM)
+        for i, cs in enumerate(case.corners):
+            log = out / case.name / f"{stem}.{i}.sim.log"
+            rc, tail = sim(copy, case.rows, [cs], log)
+            if rc != 0:
+                return Outcome(case.name, stem, False, f"the simulation could not run at {cs} (exit {rc}): {tail} "
+                                                       f"(log: {_rel(log)})", seen)
+            got = verdict(copy, case.rows, [cs], FORM)
+            seen += got
+            ok, why = judge_patch(Case(case.name, case.folder, case.rows, [cs], case.expect, case.patches), got)
+            if ok or "no row FAILs" not in why:
+                return Outcome(case.name, stem, ok, why, seen)
     except PatchFailure as e:
-        return Outcome(case.name, stem, False, str(e))
+        return Outcome(case.name, stem, False, str(e), seen)
     except Exception as e:     # no reason is lost: an unexpected error fails the patch, named
-        return Outcome(case.name, stem, False, f"{type(e).__name__}: {e}")
-    ok, why = judge_patch(case, got)
-    return Outcome(case.name, stem, ok, why, got)
+        return Outcome(case.name, stem, False, f"{type(e).__name__}: {e}", seen)
+    return Outcome(case.name, stem, False, "no row FAILs at any corner of the entry (expected FAIL through a "
+                   "figure): " + "; ".join(f"{d['row']} {d.get('part', d['corner'])} {d['verdict']}" for d in seen),
+                   seen)
 
 
 def run_cases(dirs, *, root: Path = ROOT, cases_file: Path = CASES_FILE, out: Path | None = None,

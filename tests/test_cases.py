@@ -128,7 +128,7 @@ def test_a_run_without_a_figure_fails_the_case(env, capsys, damaged):
 def test_a_simulation_that_could_not_run_fails_the_case(env, capsys):
     env.sim_rc = 4
     assert env.run() == 1
-    assert "the simulation could not run (exit 4)" in capsys.readouterr().err
+    assert "the simulation could not run at tt/27 (exit 4)" in capsys.readouterr().err
     assert env.verdicts == []
 
 
@@ -284,3 +284,53 @@ def test_the_shared_cases_file_names_both_cases():
     entries = cases.load_entries()
     assert set(entries) >= {"c-top-wiring", "c-monitor-power"}
     assert all(e["expect"] == "FAIL" for e in entries.values())
+
+
+def _corner_env(env, by_corner):
+    """The case over three corners (tt first, the entry's order); the damaged copy's verdicts per corner."""
+    env.cfile.write_text(yaml.safe_dump({"c-x": {"rows": ["r1", "r2"], "corners": ["tt/27", "ff/85", "ss/-20"],
+                                                 "expect": "FAIL"}}))
+    env.control = lambda rows, corners, form: [vd(r, "PASS", corner=cs) for r in rows for cs in corners]
+    calls = []
+
+    def verdict(copy, rows, corners, form):
+        assert len(corners) == 1
+        calls.append(corners[0])
+        return [dict(d, corner=corners[0]) for d in by_corner[corners[0]]]
+    return calls, (lambda: cases.run_cases([str(env.folder)], root=env.tree, cases_file=env.cfile, out=env.out,
+                                           sim=lambda copy, rows, corners, log: (env.sims.append(list(corners)) or 0,
+                                                                                 "tail"),
+                                           verdict=verdict, control=env.control, threads=1))
+
+
+PASSING = [vd("r1", "PASS"), vd("r2", "UNMET", 50.0)]
+FAILING = [vd("r1", "FAIL", 466.0, note="FAIL, worse than listed"), vd("r2", "PASS")]
+
+
+def test_the_first_corner_that_fails_ends_the_patch(env):
+    calls, run = _corner_env(env, {"tt/27": FAILING, "ff/85": PASSING, "ss/-20": PASSING})
+    assert run() == 0
+    assert calls == ["tt/27"] and env.sims == [["tt/27"]]
+
+
+def test_a_patch_that_fails_at_one_corner_only_is_found_there(env, capsys):
+    # one item just past the limit at the last corner while the others pass: the case is shown
+    calls, run = _corner_env(env, {"tt/27": PASSING, "ff/85": PASSING, "ss/-20": FAILING})
+    assert run() == 0
+    assert calls == ["tt/27", "ff/85", "ss/-20"]
+    assert "r1 ss/-20 FAILs" in capsys.readouterr().out
+
+
+def test_a_patch_that_passes_at_every_corner_fails_the_case(env, capsys):
+    calls, run = _corner_env(env, {"tt/27": PASSING, "ff/85": PASSING, "ss/-20": PASSING})
+    assert run() == 1
+    assert calls == ["tt/27", "ff/85", "ss/-20"]
+    assert "no row FAILs at any corner" in capsys.readouterr().err
+
+
+def test_a_corner_without_a_figure_ends_the_patch_unshown(env, capsys):
+    calls, run = _corner_env(env, {"tt/27": PASSING, "ff/85": [vd("r1", "FAIL", None, errored=True), vd("r2", "PASS")],
+                                   "ss/-20": FAILING})
+    assert run() == 1
+    assert calls == ["tt/27", "ff/85"]
+    assert "gave no figure" in capsys.readouterr().err

@@ -4,11 +4,14 @@
 # and corners the check reads, and the verdict every patch of the folder must give on a copy of the tree.
 # expect: FAIL = some row x corner FAILs through a measured figure and none of them is without a figure;
 # the unpatched design must pass the same rows and corners or stand on spec/unmet.yaml with its figure.
+# corners: in the order they are tried; the first corner where a row FAILs ends a patch (CI fails on a
+# FAIL at any corner), so a damage that shows at typical costs one run and one that shows only at an
+# extreme (leakage at ff 85) is still found.
 c-top-wiring:
   rows: [block_decision_ok, block_slope]
   corners: [tt/27]
   expect: FAIL
 c-monitor-power:
   rows: [monitor_power]
-  corners: [tt/27]
+  corners: [tt/27, ff/85, ss/-20]
   expect: FAIL

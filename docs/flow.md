@@ -70,7 +70,8 @@ and just inside its limit.
   metric is missing or not finite, fails the run naming bench, metric, value and limit. Today:
   `scbc_settle < 0.01` (tb_scbc_efficiency: the two averaging windows agree), `comparator_errors == 0`
   (tb_comparator_power: every decision reads back right), `coldstart_csdone > 1.08` (tb_coldstart_handover:
-  the handover happened, CSDONE high over the idle window).
+  the handover happened, CSDONE high over the idle window), `block_pdelta > 5e-08` (tb_ceripple_block: the
+  two settings delivered at least 50 nW apart, so the decision between them is one).
 - **Simulator defaults.** A leakage bench sets gmin itself (ngspice's 1e-12 S across every device was
   most of the pA figures), the reason beside it. `tests/test_trust_runner.py` fails when a recorded figure
   (`build/results/short/schematic/`) is its bench's resolution step or a default: gmin x the voltage, the
