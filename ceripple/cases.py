@@ -14,8 +14,10 @@ For each case folder (its name keys tests/cases/shared_cases.yaml: rows, corners
    PYTHONPATH the copy); it must exit 0;
 4. ``python3 -m ceripple.cases verdict`` in the copy gives the checker's verdict on exactly those rows at
    that corner (check.evaluate and check.verdicts against the real unmet list), one JSON object per row;
-5. expect FAIL holds when some row FAILs with a figure and none of them is without a figure (an error, not
-   measured, no result: a run that gave no figure proves nothing) at that corner; the first such corner
+5. expect FAIL holds when some row FAILs with a figure, or its bench refused the run for the circuit's
+   behaviour (REFUSAL_RE: its own INVALID check, a validity gate), and none of them is without a figure for
+   another reason (an ngspice error, a step budget, no result: a run that gave no figure proves nothing) at
+   that corner; the first such corner
    ends the patch (CI fails on a FAIL at any corner), a corner where every row passes or stays within the
    list goes on to the next.
 
@@ -30,6 +32,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -283,7 +286,8 @@ def verdict_rows(rows: list[str], corners: list[str], form: str = FORM, spec=Non
         errored = (st in ("ERROR", "NOT MEASURED") or value is None or bool(info.get("errors"))
                    or note == "no result")
         d = {"row": row["name"], "corner": cs, "verdict": vd, "value": value, "unit": row["unit"], "note": note,
-             "errored": errored, "root": str(ROOT), "what": row.get("description", "")}
+             "errored": errored, "root": str(ROOT), "what": row.get("description", ""),
+             "errors": [str(e) for e in info.get("errors") or []]}
         if label != cs:
             d["part"] = label
         out.append(d)
@@ -308,23 +312,43 @@ def _pairs(case: Case) -> list[tuple[str, str]]:
     return [(r, cs) for r in case.rows for cs in case.corners]
 
 
+# A run the bench itself refused, after ngspice ran cleanly, because the circuit did not behave as the bench
+# checks it must (its own INVALID line: a sequencer that miscounts; or a validity gate that does not hold:
+# two settings that deliver alike) is the design failing the row, not a tool that could not run: the
+# runner words these "invalid run: ..." and "validity gate ... does not hold" (ceripple/spice.py). A step
+# budget, an ngspice error, the CPU backstop or a missing result are never read as a FAIL.
+REFUSAL_RE = re.compile(r"invalid run: (?!step budget)|validity gate .* does not hold")
+
+
+def refused(d: dict) -> bool:
+    """The row x corner gave no figure only because its bench refused the run (REFUSAL_RE, every error)."""
+    errs = d.get("errors") or []
+    return d["verdict"] == "FAIL" and bool(errs) and all(REFUSAL_RE.search(str(e)) for e in errs)
+
+
 def judge_patch(case: Case, got: list[dict]) -> tuple[bool, str]:
-    """expect FAIL: some row x corner FAILs with a figure, none is without one; (ok, one line)."""
+    """expect FAIL: some row x corner FAILs with a figure, or its bench refused the run for the circuit's
+    behaviour (refused); none is without a figure for any other reason; (ok, one line)."""
     have = {(d["row"], d["corner"]) for d in got}
     for r, cs in _pairs(case):
         if (r, cs) not in have:
             return False, f"no verdict of {r} at {cs}: a run that gave no figure proves nothing"
     for d in got:
-        if d["errored"]:
+        if d["errored"] and not refused(d):
             return False, (f"{d['row']} {d['corner']} gave no figure ({d['verdict']}: {d['note']}): a run that gave "
                            f"no figure proves nothing")
     fails = [d for d in got if d["verdict"] == "FAIL" and d["value"] is not None]
-    if not fails:
-        seen = "; ".join(f"{d['row']} {d.get('part', d['corner'])} {d['verdict']}" for d in got)
-        return False, f"no row FAILs (expected FAIL through a figure): {seen}"
-    d = fails[0]
-    return True, (f"{d['row']} {d.get('part', d['corner'])} FAILs at {_fig(d)}: {d['note']}"
-                  + (f" ({d['what']})" if d.get("what") else ""))
+    if fails:
+        d = fails[0]
+        return True, (f"{d['row']} {d.get('part', d['corner'])} FAILs at {_fig(d)}: {d['note']}"
+                      + (f" ({d['what']})" if d.get("what") else ""))
+    refusals = [d for d in got if d["errored"] and refused(d)]
+    if refusals:
+        d = refusals[0]
+        return True, (f"{d['row']} {d.get('part', d['corner'])} FAILs: its bench refused the run for the "
+                      f"circuit's behaviour: {d['errors'][0]}" + (f" ({d['what']})" if d.get("what") else ""))
+    seen = "; ".join(f"{d['row']} {d.get('part', d['corner'])} {d['verdict']}" for d in got)
+    return False, f"no row FAILs (expected FAIL through a figure): {seen}"
 
 
 def judge_control(case: Case, got: list[dict]) -> tuple[bool, str]:

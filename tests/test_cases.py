@@ -334,3 +334,32 @@ def test_a_corner_without_a_figure_ends_the_patch_unshown(env, capsys):
     assert run() == 1
     assert calls == ["tt/27", "ff/85"]
     assert "gave no figure" in capsys.readouterr().err
+
+
+def _err(note, errors):
+    return dict(vd("r1", "FAIL", None, errored=True, note=note), errors=errors)
+
+
+RUN = "tt/27 {'ISRC': 1e-06} seed=None: tb_x-tt-0: "
+
+
+@pytest.mark.parametrize("errors, shown", [
+    # the bench refused the run for the circuit's behaviour: the design fails the row
+    ([RUN + "invalid run: sequencer miscounted 1 times"], True),
+    ([RUN + "tb_x.spice: validity gate block_pdelta > 5e-08 does not hold: block_pdelta = 1e-09 (limit 5e-08)"],
+     True),
+    # a tool that could not run, or ran out of its budget, shows nothing
+    ([RUN + "step budget exhausted (30000 accepted time points)"], False),
+    ([RUN + "invalid run: step budget exhausted at t=1e-3 s (30000 accepted points)"], False),
+    ([RUN + "ngspice reported 'doAnalyses: TRAN:  Timestep too small'"], False),
+    ([RUN + "CPU backstop: stopped after 1500 CPU-s (limit 1500 s = 5 x the bench's reference); a hang"], False),
+    ([RUN + "invalid run: sequencer miscounted 1 times", RUN + "ngspice reported 'singular matrix'"], False),
+    ([], False),
+])
+def test_a_run_its_bench_refused_is_a_fail_and_a_tool_failure_is_not(env, capsys, errors, shown):
+    env.damaged = [_err("ERROR tt/27: " + (errors[0] if errors else "no result"), errors), vd("r2", "PASS")]
+    assert env.run() == (0 if shown else 1)
+    text = capsys.readouterr()
+    assert ("refused the run for the circuit's behaviour" in text.out) == shown
+    if not shown:
+        assert "gave no figure" in text.err

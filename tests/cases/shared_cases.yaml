@@ -2,7 +2,8 @@
 # The case folders come from ../shared/cases/ beside the repository (each holds *.patch files, each a
 # deliberate damage of the design, and a README); this file is ours: for each folder's name, the spec rows
 # and corners the check reads, and the verdict every patch of the folder must give on a copy of the tree.
-# expect: FAIL = some row x corner FAILs through a measured figure and none of them is without a figure;
+# expect: FAIL = some row x corner FAILs through a measured figure (or its bench refused the run for the
+# circuit's behaviour: a sequencer that miscounts, a validity gate) and none is without a figure otherwise;
 # the unpatched design must pass the same rows and corners or stand on spec/unmet.yaml with its figure.
 # corners: in the order they are tried; the first corner where a row FAILs ends a patch (CI fails on a
 # FAIL at any corner), so a damage that shows at typical costs one run and one that shows only at an
