@@ -243,7 +243,9 @@ same D = 8 events. Earlier upper bounds at tt 27 (tight tolerances): 37.9 nW at 
 239 nW at 40 µA (mppt overhead 42 %, 4.5 %, 2.5 %). What the CI form catches: an extra bias-mirror leg of 20x
 the diode's width reads 466 nW at tt 40 µA, both sequencer clock gates held open 259 nW (D = 8 has the gates
 open half its cycles, so the open gate adds ~22 nW here where tb_monitor_seq's idle-cycle energy says ~45 nW
-at D = 256); both past the listed 237 nW by more than the list's 1 %. With D = 8 every per-measurement event (sampling, transfer, flop sequencing, one FIRE a
+at D = 256); both past the listed 237 nW by more than the list's 1 %. What the CI form cannot see: the
+divider stages it deletes (XC3..XC7, five flops toggling 0.24 times a cycle together); a fault that draws
+power only there shows in make signoff's D = 256 run alone. With D = 8 every per-measurement event (sampling, transfer, flop sequencing, one FIRE a
 window) happens 32x as often as at D = 256, while the five divider stages it lacks toggle only 0.24 times a
 cycle together, less than one half-measurement's flop toggles; so these are upper bounds of the D = 256
 power. At 1 µA the bound is under 60 nW; at 10 and 40 µA it proves nothing either way.
