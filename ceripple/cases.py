@@ -49,6 +49,11 @@ OUT = BUILD / "cases"
 FORM = "short"
 EXPECTS = ("FAIL",)
 ENTRY_KEYS = {"rows", "corners", "expect"}
+# optional: conditions {NAME: [v1, v2, ...]}, one condition of the rows: the patched copy runs them at
+# NAME = v1 alone first (its spec narrowed to it), then v2, ..., stopping at the first that FAILs, as it
+# does over the corners. A narrowed run can only make a FAIL rarer, never one appear: a patch that FAILs
+# there FAILs the whole row too; the values not listed are not tried.
+OPTIONAL_KEYS = {"conditions"}
 
 
 class CaseInputError(Exception):
@@ -71,6 +76,7 @@ class Case:
     corners: list[str]
     expect: str
     patches: list[Path]
+    conditions: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -97,8 +103,16 @@ def load_entries(path: Path = CASES_FILE) -> dict[str, dict]:
         raise CaseInputError(f"{_rel(path)}: must map each case folder's name to its rows, corners and expect")
     for name, e in doc.items():
         where = f"{_rel(path)}: {name}"
-        if not isinstance(e, dict) or set(e) != ENTRY_KEYS:
-            raise CaseInputError(f"{where}: needs exactly {', '.join(sorted(ENTRY_KEYS))}")
+        if not isinstance(e, dict) or not ENTRY_KEYS <= set(e) <= ENTRY_KEYS | OPTIONAL_KEYS:
+            raise CaseInputError(f"{where}: needs exactly {', '.join(sorted(ENTRY_KEYS))} "
+                                 f"(and optionally {', '.join(sorted(OPTIONAL_KEYS))})")
+        conds = e.get("conditions", {})
+        if not isinstance(conds, dict) or not all(isinstance(k, str) and isinstance(v, list) and v and
+                                                  all(isinstance(x, (int, float)) for x in v)
+                                                  for k, v in conds.items()):
+            raise CaseInputError(f"{where}: conditions must map a condition's name to a non-empty list of numbers")
+        if len(conds) > 1:
+            raise CaseInputError(f"{where}: conditions narrows one condition, got {', '.join(conds)}")
         for k in ("rows", "corners"):
             if not isinstance(e[k], list) or not e[k] or not all(isinstance(x, str) and x for x in e[k]):
                 raise CaseInputError(f"{where}: {k} must be a non-empty list of names")
@@ -130,7 +144,8 @@ def collect(dirs, entries: dict[str, dict], cases_file: Path = CASES_FILE) -> li
         if not patches:
             raise CaseInputError(f"case {name} ({d}) holds no *.patch")
         e = entries[name]
-        out.append(Case(name, folder, list(e["rows"]), list(e["corners"]), e["expect"], patches))
+        out.append(Case(name, folder, list(e["rows"]), list(e["corners"]), e["expect"], patches,
+                        dict(e.get("conditions") or {})))
     return out
 
 
@@ -193,6 +208,34 @@ def apply_patch(copy: Path, patch: Path, root: Path) -> None:
         raise PatchFailure(f"{patch.name} does not apply to the tree: {_last(r.stderr)}")
     if all(_same(root / p, copy / p) for p in paths):
         raise PatchFailure(f"{patch.name} applied but changed nothing in the copy")
+
+
+def narrow_spec(copy: Path, rows: list[str], conditions: dict) -> None:
+    """The copy's spec (spec/ceripple.yaml) with each of `rows` run at `conditions` only."""
+    f = copy / "spec" / "ceripple.yaml"
+    f.write_text(yaml.safe_dump(narrowed(yaml.safe_load(f.read_text()), rows, conditions), sort_keys=False))
+
+
+def narrowed(spec: dict, rows: list[str], conditions: dict) -> dict:
+    """`spec` (changed in place and returned) with each of `rows` run at `conditions` only (each a subset of
+    the row's own values, in both forms); CaseInputError when a row lacks the condition or a value."""
+    byname = {r["name"]: r for r in spec["parameters"]}
+    for name in rows:
+        row = byname.get(name)
+        if row is None:
+            raise CaseInputError(f"row {name} is not a row of the specification")
+        for sec in ("conditions", "short"):
+            have = row.get(sec)
+            if sec == "short" and have is None:
+                continue
+            for k, vals in conditions.items():
+                if k not in (have or {}):
+                    raise CaseInputError(f"row {name} has no condition {k} to narrow ({sec})")
+                keep = [v for v in have[k] if any(float(v) == float(x) for x in vals)]
+                if len(keep) != len(vals):
+                    raise CaseInputError(f"row {name}: {k} {vals} not among its {sec} values {have[k]}")
+                have[k] = keep
+    return spec
 
 
 def _same(a: Path, b: Path) -> bool:
@@ -366,24 +409,40 @@ def judge_control(case: Case, got: list[dict]) -> tuple[bool, str]:
                                                       f"{_fig(d)}" for d in got)
 
 
+def steps_of(case: Case) -> list[tuple[str, dict | None]]:
+    """The patched copy's runs in order: each corner of the entry, and within it each value of its one
+    narrowed condition (conditions: {NAME: [v1, v2, ...]}) alone, or the rows' whole plan there."""
+    if not case.conditions:
+        return [(cs, None) for cs in case.corners]
+    (name, values), = case.conditions.items()
+    return [(cs, {name: [v]}) for cs in case.corners for v in values]
+
+
 def run_patch(case: Case, patch: Path, root: Path, out: Path, files: list[str], sim, verdict) -> Outcome:
-    """One patch of a case, in its own copy of the tree: apply, then corner by corner in the entry's order
-    simulate, read the verdict and judge; the first corner where a row FAILs through a figure ends it (a
-    FAIL anywhere fails CI), a corner without a figure ends it as not shown, and a corner where every row
-    passes or stays within the list goes on to the next one."""
+    """One patch of a case, in its own copy of the tree: apply, then step by step (steps_of: corner by
+    corner in the entry's order, and value by value of its narrowed condition) simulate, read the verdict
+    and judge. The first step where a row FAILs through a figure ends it (a FAIL anywhere fails CI), a step
+    without a figure ends it as not shown, and a step where every row passes or stays within the list goes
+    on to the next one."""
     stem = patch.stem
     copy = out / case.name / stem
     seen: list[dict] = []
     try:
         make_copy(root, copy, files)
         apply_patch(copy, patch, root)
-        for i, cs in enumerate(case.corners):
+        spec_file = copy / "spec" / "ceripple.yaml"
+        patched_spec = spec_file.read_text() if case.conditions else None
+        for i, (cs, narrow) in enumerate(steps_of(case)):
+            if narrow:
+                spec_file.write_text(patched_spec)
+                narrow_spec(copy, case.rows, narrow)
+            at = cs + (" " + " ".join(f"{k}={v[0]:g}" for k, v in narrow.items()) if narrow else "")
             log = out / case.name / f"{stem}.{i}.sim.log"
             rc, tail = sim(copy, case.rows, [cs], log)
             if rc != 0:
-                return Outcome(case.name, stem, False, f"the simulation could not run at {cs} (exit {rc}): {tail} "
+                return Outcome(case.name, stem, False, f"the simulation could not run at {at} (exit {rc}): {tail} "
                                                        f"(log: {_rel(log)})", seen)
-            got = verdict(copy, case.rows, [cs], FORM)
+            got = [dict(d, part=at) if narrow else d for d in verdict(copy, case.rows, [cs], FORM)]
             seen += got
             ok, why = judge_patch(Case(case.name, case.folder, case.rows, [cs], case.expect, case.patches), got)
             if ok or "no row FAILs" not in why:
@@ -406,6 +465,9 @@ def run_cases(dirs, *, root: Path = ROOT, cases_file: Path = CASES_FILE, out: Pa
     out = Path(out) if out is not None else OUT
     try:
         cases = collect(dirs, load_entries(cases_file), cases_file)
+        for c in cases:
+            if c.conditions:       # the narrowing must hold on the tree's own spec before any copy is made
+                narrowed(yaml.safe_load((root / "spec" / "ceripple.yaml").read_text()), c.rows, c.conditions)
         controls = {}
         for c in cases:
             controls[c.name] = control(c.rows, c.corners, FORM)

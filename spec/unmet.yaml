@@ -40,20 +40,26 @@ unmet:
   - row: mppt_overhead
     corners: [tt/27]
     measured: 43.2
-    reason: "CI form (D = 8, an upper bound of the monitor's power), 1 uA, 37.5 kHz: the monitor and comparator take 38.1 nW against 88.4 nW delivered"
+    reason: "tb_ceripple_power on D = 8 (an upper bound of the monitor's power; run through ceripple run, 2026-12-17), 1 uA, 37.5 kHz: the monitor and comparator take 38.1 nW against 88.4 nW delivered"
     closes_by: "as monitor_power: the monitor's power at D = 256 with the programmable division"
+    ci: false
+    cost: "~270 CPU-s a run (the chain bench at 1 uA, 32 cycles on D = 8), 3 corners: beside monitor_power's three runs, the top-level runs and the shared cases it would take CI past 60 min on 2 cores (a clean-clone .ci/run on 2 cores, 2026-12-17: unit tests 12.4 min, then ~5400 CPU-s of benches with it)"
 
   - row: mppt_overhead
     corners: [ss/-20]
     measured: 35.3
-    reason: "CI form (D = 8): 30.7 nW against 87.0 nW delivered at 1 uA"
+    reason: "as at tt/27 (D = 8): 30.7 nW against 87.0 nW delivered at 1 uA"
     closes_by: "as mppt_overhead at tt/27"
+    ci: false
+    cost: "~270 CPU-s a run (the chain bench at 1 uA, 32 cycles on D = 8), 3 corners: beside monitor_power's three runs, the top-level runs and the shared cases it would take CI past 60 min on 2 cores (a clean-clone .ci/run on 2 cores, 2026-12-17: unit tests 12.4 min, then ~5400 CPU-s of benches with it)"
 
   - row: mppt_overhead
     corners: [ff/85]
     measured: 867
-    reason: "CI form (D = 8): 704 nW, the sequencer's leakage at ff 85, against 81.2 nW delivered at 1 uA"
+    reason: "as at tt/27 (D = 8): 704 nW, the sequencer's leakage at ff 85, against 81.2 nW delivered at 1 uA"
     closes_by: "as monitor_power at ff/85: the sequencer's leakage"
+    ci: false
+    cost: "~270 CPU-s a run (the chain bench at 1 uA, 32 cycles on D = 8), 3 corners: beside monitor_power's three runs, the top-level runs and the shared cases it would take CI past 60 min on 2 cores (a clean-clone .ci/run on 2 cores, 2026-12-17: unit tests 12.4 min, then ~5400 CPU-s of benches with it)"
 
   - row: decision_ok
     corners: [tt/27, ss/-20, ff/85]

@@ -363,3 +363,51 @@ def test_a_run_its_bench_refused_is_a_fail_and_a_tool_failure_is_not(env, capsys
     assert ("refused the run for the circuit's behaviour" in text.out) == shown
     if not shown:
         assert "gave no figure" in text.err
+
+
+SPEC_ROWS = {"parameters": [{"name": "r1", "conditions": {"ISRC": [1e-6], "ORDER": [0, 1]}},
+                            {"name": "r2", "conditions": {"ISRC": [1e-6], "ORDER": [0, 1]},
+                             "short": {"ISRC": [1e-6], "ORDER": [0, 1]}}]}
+
+
+def _with_spec(env, conditions):
+    (env.tree / "spec").mkdir()
+    (env.tree / "spec" / "ceripple.yaml").write_text(yaml.safe_dump(SPEC_ROWS))
+    subprocess.run(["git", "add", "spec/ceripple.yaml"], cwd=env.tree, check=True)
+    env.cfile.write_text(yaml.safe_dump({"c-x": {"rows": ["r1", "r2"], "corners": ["tt/27"], "expect": "FAIL",
+                                                 "conditions": conditions}}))
+
+
+def test_a_case_may_run_its_rows_at_a_subset_of_their_conditions(env):
+    _with_spec(env, {"ORDER": [0]})
+    assert env.run() == 0
+    got = yaml.safe_load((env.out / "c-x" / "damage" / "spec" / "ceripple.yaml").read_text())
+    assert [r["conditions"]["ORDER"] for r in got["parameters"]] == [[0], [0]]
+    assert got["parameters"][1]["short"]["ORDER"] == [0]
+    # the tree's own spec is untouched
+    assert yaml.safe_load((env.tree / "spec" / "ceripple.yaml").read_text()) == SPEC_ROWS
+
+
+def test_the_narrowed_values_are_tried_one_at_a_time_until_one_fails(env, capsys):
+    # a damage that shows in ORDER 1 only (SEL stuck: both measurements on C_INT1) is still found
+    _with_spec(env, {"ORDER": [0, 1]})
+    orders = []
+
+    def verdict(copy, rows, corners, form):
+        order = yaml.safe_load((copy / "spec" / "ceripple.yaml").read_text())["parameters"][0]["conditions"]["ORDER"]
+        orders.append(order)
+        return FAILING if order == [1] else PASSING
+    rc = cases.run_cases([str(env.folder)], root=env.tree, cases_file=env.cfile, out=env.out,
+                         sim=lambda copy, rows, corners, log: (0, "tail"), verdict=verdict, control=env.control,
+                         threads=1)
+    assert rc == 0 and orders == [[0], [1]]
+    assert "r1 tt/27 ORDER=1 FAILs" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("conditions", [{"ORDER": [2]}, {"NOSUCH": [0]}, {"ORDER": []}, {"ORDER": "0"},
+                                        {"ORDER": [0], "ISRC": [1e-6]}])
+def test_a_narrowing_the_rows_do_not_have_is_bad_input(env, capsys, conditions):
+    _with_spec(env, conditions)
+    assert env.run() == 2
+    assert capsys.readouterr().err.startswith("cases: ")
+    assert env.sims == []

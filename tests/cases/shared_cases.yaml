@@ -8,9 +8,13 @@
 # corners: in the order they are tried; the first corner where a row FAILs ends a patch (CI fails on a
 # FAIL at any corner), so a damage that shows at typical costs one run and one that shows only at an
 # extreme (leakage at ff 85) is still found.
+# conditions: one condition of the rows whose values are tried one at a time in that order (the copy's spec
+# narrowed to each), stopping at the first that FAILs: a damage that shows in either order is found, at one
+# run's cost when it shows in the first.
 c-top-wiring:
   rows: [block_decision_ok, block_slope]
   corners: [tt/27]
+  conditions: {ORDER: [0, 1]}
   expect: FAIL
 c-monitor-power:
   rows: [monitor_power]

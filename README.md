@@ -19,10 +19,10 @@ corner with the full Monte Carlo, the planted faults, the full check and `docs/d
 at every corner of every row (typical and the extremes, a short fixed-seed Monte Carlo; the top-level rows,
 which simulate the whole `ceripple` netlist, at typical), **except what `spec/unmet.yaml` marks `ci: false`**:
 today the three decision rows (decision_ok, decision_delta, decision_dmin: `tb_ceripple_decision` is ~55 CPU-min
-a run, so no CI run gives their figure; make signoff runs them) and the extracted views of the monitor, the
-comparator and the cold start. The monitor's power rows (monitor_power, mppt_overhead) run in CI on the divider
-cut to D = 8, an upper bound of the design's power that does not hold the five divider stages it removes (a
-fault drawing power there shows in make signoff only). Also in CI: the converter's rows
+a run, so no CI run gives their figure; make signoff runs them), mppt_overhead (the power bench at 1 uA, ~270
+CPU-s a corner, past CI's budget beside the rest) and the extracted views of the monitor, the comparator and the
+cold start. monitor_power runs in CI at 40 uA on the divider cut to D = 8, an upper bound of the design's power
+that does not hold the five divider stages it removes (a fault drawing power there shows in make signoff only). Also in CI: the converter's rows
 on its extracted layout (every cell is laid out and signed off in the unit step), every planted fault,
 and the checker, which writes `build/datasheet.md`. After it `.ci/run` also runs `make cases`, the shared damage
 cases (`../shared/cases/`, expectations in `tests/cases/shared_cases.yaml`): each patch, applied to a copy of the

@@ -157,7 +157,7 @@ input swings into the cell diode (e2e 41 % against 63 % at 40 µA, docs/cells/sc
 The limits are the same in both forms. Both forms run **every corner of every row** but two kinds: a row x
 corner that does not fit the 60 min / 2-core budget even made cheaper is on `spec/unmet.yaml` with `ci: false`
 and its cost, and make test does not run it (today the three decision rows: `tb_ceripple_decision` is ~55
-CPU-min a run); a top-level row (`top_level: true`: the top cell simulated whole, one run that confirms the
+CPU-min a run; and mppt_overhead, the power bench at 1 µA, ~270 CPU-s a corner); a top-level row (`top_level: true`: the top cell simulated whole, one run that confirms the
 chain) runs at tt/27 only. The CI form (make test) differs from make signoff only in a row's `short:`
 conditions, its Monte Carlo seeds (`short_seeds`) and its `short_plant` derivation (the monitor's divider cut
 to D = 8 where that reads the figure from the hard side: the power rows, section 9). What does not pass is on
@@ -229,8 +229,9 @@ ran at reltol 1e-4 / chgtol 1e-18 with the dense breakpoint train: 1892 CPU-s fo
 more than 83 CPU-min unfinished at D = 256. It is a power bench, not a charge bench: at ngspice's default
 tolerances with gear and the sparse train the same D = 8 run reads 237.1 nW against 239.1 nW in 317 CPU-s
 (the other variants within 1 %, tb_ceripple_power's comments), so CI runs it. The CI form (the monitor_d8
-derivation, real converter, sequence checked) is the upper bound below; make signoff runs the design's
-D = 256 (not measured yet).
+derivation, real converter, sequence checked) is the upper bound below (monitor_power's 40 µA column in CI;
+the 1 µA runs by hand, mppt_overhead being off CI for its cost); make signoff runs the design's D = 256 (not
+measured yet).
 
 | corner | monitor_power, 40 µA (1.5 MHz) | at 1 µA (37.5 kHz) | mppt_overhead, 1 µA |
 |---|---|---|---|
