@@ -27,8 +27,8 @@ unmet:
 
   - row: monitor_power
     corners: [ss/-20]
-    measured: 195
-    reason: "CI form, as at tt: 195 nW at 40 uA, 1.5 MHz (D = 8, an upper bound of the design's power)"
+    measured: 193
+    reason: "CI form, as at tt: 193 nW at 40 uA, 1.5 MHz (D = 8, an upper bound of the design's power)"
     closes_by: "as monitor_power at tt/27"
 
   - row: monitor_power

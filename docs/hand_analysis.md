@@ -177,16 +177,22 @@ Corners that make every simulated row cover typical and both extremes (beyond th
 The layout rows (area, drc, lvs) have no process corner; they stay at tt/27.
 
 CI cost, one ngspice thread a run (`.spiceinit num_threads=1`; with ngspice's default two threads, two runs
-on 2 cores spin-wait on each other: a 19 s unit deck ran > 6 min). A clean-clone `.ci/run` on 2 cores
-(empty HOME, taskset on two cores of an 8-core machine that other jobs kept busy) took 49 min wall: unit and
-sign-off tests 5 min, then 148 simulations in 4924 CPU-s (2641 s wall):
+on 2 cores spin-wait on each other: a 19 s unit deck ran > 6 min). A clean-clone `.ci/run` on 2 cores (empty
+HOME, taskset on two cores of an 8-core machine, 2026-12-17) took 50 min wall: unit and sign-off tests 12.1
+min, then 153 simulations in 3625 CPU-s (1815 s wall), the converter's extracted rows, the checker, and the
+shared damage cases (make cases: three patches, one run each, ~7 min):
 | bench | runs | CPU-s | note |
 |---|---|---|---|
-| tb_comparator_offset | 99 | 1580 | 30 Monte Carlo seeds at each of three corners at ~14 s a seed; on the recorded results 10 or 15 seeds read σ above the 1.5 mV limit at every corner, an artefact of a small sample, so the CI form keeps 30 |
-| tb_monitor_transfer | 9 | 1263 | the analog core on the real converter, 1/10/40 µA at three corners (D 16/64/256 by TXMIN) |
-| tb_monitor_seq | 10 | 720 | the sequencer alone, D = 8, 1/10/40 µA at three corners, and the planted race |
-| tb_monitor_cds | 5 | 662 | 10 µA at three corners (D = 64), and the two planted faults |
-| the rest | 25 | 700 | scbc 330, cold start 258, comparator power 112 |
+| tb_comparator_offset | 99 | 766 | 30 Monte Carlo seeds at each of three corners; on the recorded results 10 or 15 seeds read σ above the 1.5 mV limit at every corner, an artefact of a small sample, so the CI form keeps 30 |
+| tb_monitor_transfer | 9 | 675 | the analog core on the real converter, 1/10/40 µA at three corners (D 16/64/256 by TXMIN) |
+| tb_ceripple_power | 3 | 611 | monitor_power at 40 µA, three corners, D = 8 (section 9) |
+| tb_ceripple_block | 2 | 486 | the top netlist whole, both orders, tt (docs/cells/ceripple.md) |
+| tb_monitor_cds | 5 | 367 | 10 µA at three corners (D = 64), and the two planted faults |
+| tb_monitor_seq | 10 | 332 | the sequencer alone, D = 8, 1/10/40 µA at three corners, and the planted race |
+| the rest | 25 | 388 | cold start 151, scbc 175, comparator power 62 |
+
+mppt_overhead (the same power bench at 1 µA, ~200-270 CPU-s a corner) and the decision rows (~55 CPU-min a
+run) stay off CI for this budget (spec/unmet.yaml, ci: false).
 
 The monitor's benches cost 2645 CPU-s for 24 runs that measure four rows and a sequencer at three corners
 on the real converter; the stand-in CDS bench they replace cost 2164 CPU-s for one row at one corner (its
@@ -236,11 +242,13 @@ measured yet).
 | corner | monitor_power, 40 µA (1.5 MHz) | at 1 µA (37.5 kHz) | mppt_overhead, 1 µA |
 |---|---|---|---|
 | tt 27 | 237 nW | 38.1 nW | 43.2 % |
-| ss −20 | 195 nW | 30.7 nW | 35.3 % |
+| ss −20 | 193 nW | 30.7 nW | 35.3 % |
 | ff 85 | 770 nW | 704 nW | 867 % |
 
 At ff 85 the sequencer's regular-Vt logic leaks 180–216 nW whatever f_sw (tb_monitor_seq), the rest is the
-same D = 8 events. Earlier upper bounds at tt 27 (tight tolerances): 37.9 nW at 1 µA, 106 nW at 10 µA,
+same D = 8 events. How reproducible: the same deck gives the same figure; the ss −20 figure read 194.8 nW
+with the clock at exactly 1.5 MHz and 193.1 nW at the rule's 3.75e10 × 40 µA (1.5 MHz + 2e-10 Hz), the step
+pattern alone: the list's 1 % is about the spread a harmless change of the run can give. Earlier upper bounds at tt 27 (tight tolerances): 37.9 nW at 1 µA, 106 nW at 10 µA,
 239 nW at 40 µA (mppt overhead 42 %, 4.5 %, 2.5 %). What the CI form catches: an extra bias-mirror leg of 20x
 the diode's width reads 466 nW at tt 40 µA, both sequencer clock gates held open 259 nW (D = 8 has the gates
 open half its cycles, so the open gate adds ~22 nW here where tb_monitor_seq's idle-cycle energy says ~45 nW
