@@ -30,6 +30,7 @@ input (a folder that does not exist, has no patch or no entry; a malformed entry
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import os
 import re
@@ -351,8 +352,10 @@ def control_verdict(rows: list[str], corners: list[str], form: str = FORM) -> li
 
 # ---------------------------------------------------------------- judging
 
-def _pairs(case: Case) -> list[tuple[str, str]]:
-    return [(r, cs) for r in case.rows for cs in case.corners]
+def _missing(case: Case, got: list[dict]) -> tuple[str, str] | None:
+    """The first (row, corner) of the case that `got` has no verdict of, or None."""
+    have = {(d["row"], d["corner"]) for d in got}
+    return next(((r, cs) for r in case.rows for cs in case.corners if (r, cs) not in have), None)
 
 
 # A run the bench itself refused, after ngspice ran cleanly, because the circuit did not behave as the bench
@@ -369,13 +372,14 @@ def refused(d: dict) -> bool:
     return d["verdict"] == "FAIL" and bool(errs) and all(REFUSAL_RE.search(str(e)) for e in errs)
 
 
-def judge_patch(case: Case, got: list[dict]) -> tuple[bool, str]:
+def judge_patch(case: Case, got: list[dict]) -> tuple[bool | None, str]:
     """expect FAIL: some row x corner FAILs with a figure, or its bench refused the run for the circuit's
-    behaviour (refused); none is without a figure for any other reason; (ok, one line)."""
-    have = {(d["row"], d["corner"]) for d in got}
-    for r, cs in _pairs(case):
-        if (r, cs) not in have:
-            return False, f"no verdict of {r} at {cs}: a run that gave no figure proves nothing"
+    behaviour (refused); none is without a figure for any other reason. (ok, one line): ok True when shown,
+    False when a row gave no figure, None when every row passed or stayed within the list (the next corner
+    or condition value may still show it)."""
+    miss = _missing(case, got)
+    if miss:
+        return False, f"no verdict of {miss[0]} at {miss[1]}: a run that gave no figure proves nothing"
     for d in got:
         if d["errored"] and not refused(d):
             return False, (f"{d['row']} {d['corner']} gave no figure ({d['verdict']}: {d['note']}): a run that gave "
@@ -391,15 +395,14 @@ def judge_patch(case: Case, got: list[dict]) -> tuple[bool, str]:
         return True, (f"{d['row']} {d.get('part', d['corner'])} FAILs: its bench refused the run for the "
                       f"circuit's behaviour: {d['errors'][0]}" + (f" ({d['what']})" if d.get("what") else ""))
     seen = "; ".join(f"{d['row']} {d.get('part', d['corner'])} {d['verdict']}" for d in got)
-    return False, f"no row FAILs (expected FAIL through a figure): {seen}"
+    return None, f"no row FAILs (expected FAIL through a figure): {seen}"
 
 
 def judge_control(case: Case, got: list[dict]) -> tuple[bool, str]:
     """The unpatched design: every row x corner PASS or UNMET, with its figure."""
-    have = {(d["row"], d["corner"]) for d in got}
-    for r, cs in _pairs(case):
-        if (r, cs) not in have:
-            return False, f"the unpatched design has no verdict of {r} at {cs}"
+    miss = _missing(case, got)
+    if miss:
+        return False, f"the unpatched design has no verdict of {miss[0]} at {miss[1]}"
     for d in got:
         if d["verdict"] not in ("PASS", "UNMET") or d["errored"]:
             why = "gives no figure" if d["errored"] else "does not pass and is not on spec/unmet.yaml"
@@ -444,8 +447,8 @@ def run_patch(case: Case, patch: Path, root: Path, out: Path, files: list[str], 
                                                        f"(log: {_rel(log)})", seen)
             got = [dict(d, part=at) if narrow else d for d in verdict(copy, case.rows, [cs], FORM)]
             seen += got
-            ok, why = judge_patch(Case(case.name, case.folder, case.rows, [cs], case.expect, case.patches), got)
-            if ok or "no row FAILs" not in why:
+            ok, why = judge_patch(dataclasses.replace(case, corners=[cs]), got)
+            if ok is not None:
                 return Outcome(case.name, stem, ok, why, seen)
     except PatchFailure as e:
         return Outcome(case.name, stem, False, str(e), seen)
