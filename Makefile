@@ -15,7 +15,7 @@ SHARED_CASES ?= ../shared/cases/c-top-wiring ../shared/cases/c-monitor-power
 LAYOUT_FORM ?= full
 SO = $(PY) -m ceripple.forms run $(LAYOUT_FORM)
 
-.PHONY: help install sim check datasheet unmet size size-verify layout drc lvs pex unit signoff test cases release refs clean
+.PHONY: help install sim check datasheet lef unmet size size-verify layout drc lvs pex unit signoff test cases release refs clean
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -31,8 +31,15 @@ sim: install ## run the spec's benches (FORM=short|full, CELL=, CORNERS=, VIEW=)
 check: ## the checker's verdict on the last FORM run against spec/unmet.yaml (datasheet under build/)
 	$(PY) -m ceripple check --form $(FORM) --view $(VIEW) --datasheet build/datasheet-$(FORM).md
 
-datasheet: ## write the tracked docs/datasheet.md from the last full-form run (make signoff); fails with it
-	$(PY) -m ceripple check --form full --datasheet docs/datasheet.md
+# the committed datasheet of each form (ceripple/datasheet.py): CI's and make signoff's
+DATASHEET = $(if $(filter full,$(FORM)),docs/datasheet-full.md,docs/datasheet.md)
+
+datasheet: ## after make test (FORM=full: make signoff), write the committed datasheet of that run (docs/datasheet.md; full: docs/datasheet-full.md) and its figures' sidecar, to commit
+	$(PY) -m ceripple check --form $(FORM) --datasheet $(DATASHEET)
+
+lef: ## write the top's LEF from its layout (make layout CELL=ceripple first) and copy it to views/ceripple.lef, to commit
+	bash signoff/lef.sh ceripple
+	cp build/layout/ceripple.lef views/ceripple.lef
 
 unmet: ## print spec/unmet.yaml (the figures not yet met) as a table with its length
 	$(PY) -m ceripple unmet --form $(FORM) --view $(VIEW)
@@ -62,7 +69,7 @@ unit: install ## unit tests (runner, model, spec, checker, faults, sign-off flow
 # unmet list are always printed; the first failing step's status is the target's status (none is lost).
 STEP = || { st=$$?; echo "make: step failed (exit $$st): $(1)" >&2; [ $$rc -ne 0 ] || rc=$$st; }
 
-signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX of SIGNOFF_CELLS and DRC/LVS of the top (design netlist), planted faults, full check, datasheet
+signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX of SIGNOFF_CELLS and DRC/LVS of the top (design netlist), planted faults, full check, docs/datasheet-full.md
 	@rc=0; \
 	rm -rf build/evidence; \
 	$(PY) -m ceripple.sizing --out build/sizing/params.spice --docs build/sizing $(call STEP,sizing search); \
@@ -77,11 +84,12 @@ signoff: install ## the main job: sizing report, full-form benches, DRC/LVS/PEX 
 	bash signoff/layout.sh ceripple $(call STEP,layout ceripple (the top: the cells as subcells, routed)); \
 	bash signoff/drc.sh ceripple $(call STEP,drc ceripple); \
 	bash signoff/lvs.sh ceripple $(call STEP,lvs ceripple); \
+	bash signoff/lef.sh ceripple $(call STEP,lef ceripple); \
 	$(PY) -m ceripple sim --form full --view schematic $(call STEP,sim full schematic); \
 	$(PY) -m ceripple sim --form full --view pex $(call STEP,sim full pex); \
 	CERIPPLE_FORM=full $(PY) -m pytest -q tests/test_planted.py $(call STEP,planted faults); \
 	$(PY) -m pytest -q tests/test_golden.py $(call STEP,flat monitor against the core on the replay); \
-	$(PY) -m ceripple check --form full --datasheet docs/datasheet.md $(call STEP,check --form full); \
+	$(PY) -m ceripple check --form full --datasheet docs/datasheet-full.md $(call STEP,check --form full); \
 	$(PY) -m ceripple unmet --form full $(call STEP,unmet list); \
 	exit $$rc
 

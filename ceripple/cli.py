@@ -65,7 +65,7 @@ def cmd_unmet(a) -> int:
     spec, entries = got
     from ceripple import inventory
     now = check.measured_by_view(spec, check.spec_views(spec), a.form, entries)
-    built = {(k, i): ("built: " if ok else "") + why for k, i, ok, why in inventory.evaluate(spec, a.form, a.view)}
+    built = {(k, i): ("built: " if ok else "") + why for k, i, ok, why in inventory.evaluate(spec, a.form, a.view, now)}
     print("\n".join(unmet.table(entries, spec, now, built)))
     return 0
 

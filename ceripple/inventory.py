@@ -6,6 +6,13 @@ flag typed by hand).  `evaluate(spec, form, view)` gives one line an item:
          (its provenance stamp, ceripple/provenance.py) with 0 errors; <cell>/layout: both;
          <cell>/pex: a fresh extraction report and a row of that cell measured on the extracted view in
          this form;
+         <cell>/lef: build/signoff/<cell>.lef.json (signoff/lef.sh) made from today's layout with 0
+         problems (the spec's pins with their direction and use, the drawn box), and the committed
+         views/<cell>.lef byte-identical to the LEF it checked (ceripple/lef.py);
+         <cell>/model: a behavioural model of the block's pins, compared with the transistor-level
+         block; none is built, and no evidence yet counts one as built;
+         <cell>/datasheet: the committed datasheet of this form (docs/datasheet.md for the CI form)
+         agrees with this run's figures, or this run writes it (ceripple/datasheet.py);
 - bench  a spec row ran it and gave a figure in this form (build/results/<form>/<view>);
 - fault  its test, marked `@pytest.mark.fault(name)`, ran in this run and caught the fault
          (tests/conftest.py writes build/evidence/faults/<name>.json; make test / make signoff clear it
@@ -17,7 +24,7 @@ from __future__ import annotations
 import json
 import re
 
-from ceripple import pybench, provenance, specfile
+from ceripple import datasheet, pybench, provenance, specfile
 from ceripple.paths import BUILD, ROOT
 from ceripple.sim import results_dir
 
@@ -67,7 +74,7 @@ def _report(cell: str, kind: str) -> tuple[bool, str]:
     return True, f"{kind} 0 errors"
 
 
-def _view(spec, cell, view, form, results) -> tuple[bool, str]:
+def _view(spec, cell, view, form, results, figures=None, writing=False) -> tuple[bool, str]:
     if view == "schematic":
         f = ROOT / "netlist" / f"{cell}.spice"
         ok = f.is_file() and re.search(rf"^\.subckt\s+{cell}\b", f.read_text(), re.M | re.I) is not None
@@ -77,6 +84,19 @@ def _view(spec, cell, view, form, results) -> tuple[bool, str]:
     if view == "layout":
         d, l = _report(cell, "drc"), _report(cell, "lvs")
         return d[0] and l[0], f"{d[1]}; {l[1]}"
+    if view == "lef":
+        from ceripple import lef
+        return lef.view_reason(cell)
+    if view == "model":
+        # the evidence of a model is a row measuring it against the transistor-level block; no bench
+        # does yet, so nothing here can count one as built
+        return False, f"no behavioural model of {cell} (DOUT against the two integrated energies, CSDONE, the pin currents)"
+    if view == "datasheet":
+        if writing:
+            return True, f"{datasheet._show(datasheet.COMMITTED[form])} written by this run from its figures"
+        return datasheet.agree(form, figures, spec)
+    if view != "pex":
+        return False, f"no evidence rule for the view '{view}' (ceripple/inventory.py)"
     why = provenance.pex_stale_reason(cell)    # the same check that lets sim run the extracted view
     if why:
         return False, why
@@ -86,14 +106,17 @@ def _view(spec, cell, view, form, results) -> tuple[bool, str]:
                         else f"no row of {cell} measured on the extracted view in the {form} form")
 
 
-def evaluate(spec: dict, form: str = "short", view: str = "schematic") -> list[tuple[str, str, bool, str]]:
-    """[(kind, item, built, evidence)] for every inventory item."""
+def evaluate(spec: dict, form: str = "short", view: str = "schematic", figures: dict | None = None,
+             writing: bool = False) -> list[tuple[str, str, bool, str]]:
+    """[(kind, item, built, evidence)] for every inventory item. figures: this run's {key: (status,
+    value)} (check.measured_by_view) the committed datasheet is compared with; writing: this run writes
+    the committed datasheet of its form."""
     inv = spec["inventory"]
     results = _results(form, view)
     out = []
     for cell, views in inv["views"].items():
         for v in views:
-            out.append(("view", f"{cell}/{v}", *_view(spec, cell, v, form, results)))
+            out.append(("view", f"{cell}/{v}", *_view(spec, cell, v, form, results, figures, writing)))
     for b in inv["benches"]:
         rows = [r["name"] for r in spec["parameters"] if r["bench"] == b["name"] and _measured(results.get(r["name"]))]
         out.append(("bench", b["name"], bool(rows), f"figures in rows {', '.join(rows)}" if rows

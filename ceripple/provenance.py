@@ -33,7 +33,7 @@ SOURCE_DIRS = ("layout", "netlist")
 SOURCE_ROOT = ROOT
 SIGNOFF = BUILD / "signoff"
 PEX = BUILD / "pex"
-SCRIPT = {"drc": "signoff/drc.sh", "lvs": "signoff/lvs.sh", "pex": "signoff/pex.sh"}
+SCRIPT = {"drc": "signoff/drc.sh", "lvs": "signoff/lvs.sh", "pex": "signoff/pex.sh", "lef": "signoff/lef.sh"}
 
 
 def _skip(name: str) -> bool:

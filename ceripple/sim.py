@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ceripple import faults, specfile, spice, unmet
+from ceripple import datasheet, faults, specfile, spice, unmet
 from ceripple.spice import BUILD, ROOT
 
 RESULTS = BUILD / "results"
@@ -23,7 +23,7 @@ MC_SEED_BASE = 1000   # seeds are MC_SEED_BASE + i, recorded with every result
 
 def results_dir(view: str, form: str = "short") -> Path:
     """build/results/<form>/<view>: the short (make test) and full (make signoff) runs never overwrite
-    each other, so the tracked datasheet can only be written from a full run."""
+    each other, so each form's committed datasheet is written from a run of that form only."""
     if form not in FORMS:
         raise specfile.SpecError(f"unknown form '{form}' (one of {', '.join(FORMS)})")
     return RESULTS / form / view
@@ -238,6 +238,7 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
     order.sort(key=lambda j: -j.cost())
     done = {}
     t0 = time.time()
+    head = datasheet.git_head()
 
     def progress(r):
         done[len(done)] = r
@@ -282,6 +283,7 @@ def run_rows(rows, form="short", view="schematic", corners=None, jobs=None, log=
                     continue
                 res["corners"][cs] = {**red, "points": pts}
         res["started"], res["time"] = t0, time.time()   # the checker holds both to the sources' age
+        res["commit"] = head                            # what the datasheet names as its source
         (outdir / f"{name}.json").write_text(json.dumps(res, indent=1, default=float))
         out[name] = res
     summary = cost_summary(results)

@@ -18,7 +18,9 @@ RETIRED = {"short_corners": "every row runs at every corner in both forms; what 
 
 
 INVENTORY_KINDS = ("view", "bench", "fault", "feature")
-VIEW_NAMES = ("schematic", "layout", "drc", "lvs", "pex")
+VIEW_NAMES = ("schematic", "layout", "drc", "lvs", "pex", "lef", "model", "datasheet")
+# the views a block is handed over with beside its layout: of the top cell only (the pin table is its own)
+HANDOVER_VIEWS = ("lef", "model", "datasheet")
 
 
 class SpecError(ValueError):
@@ -136,6 +138,9 @@ def _validate_inventory(spec: dict, path) -> None:
             raise SpecError(f"{path}: inventory views: '{cell}' is not one of cells:")
         if not isinstance(vs, list) or any(v not in VIEW_NAMES for v in vs):
             raise SpecError(f"{path}: inventory views of {cell}: each one of {', '.join(VIEW_NAMES)}")
+        if cell != spec["cells"][-1] and set(vs) & set(HANDOVER_VIEWS):
+            raise SpecError(f"{path}: inventory views of {cell}: {', '.join(HANDOVER_VIEWS)} are the top cell's "
+                            f"({spec['cells'][-1]}) hand-over views")
     need = {"benches": {"name", "what"}, "faults": {"name", "check", "what"}, "features": {"name", "row", "what"}}
     for sec, keys in need.items():
         if not isinstance(inv[sec], list):

@@ -45,7 +45,12 @@ default_conditions:
 # this run (ceripple/inventory.py), never on a flag typed here; an item not built is on spec/unmet.yaml.
 #   views:    schematic = netlist/<cell>.spice defines the subcircuit LVS compares against;
 #             drc / lvs = a report made from today's layout/ and netlist/ (provenance stamp) with 0 errors;
-#             layout = both of those; pex = a fresh extraction and a row of the cell measured on it in this form
+#             layout = both of those; pex = a fresh extraction and a row of the cell measured on it in this form;
+#             the top cell's (the last of cells:) hand-over views beside its layout:
+#             lef = views/<cell>.lef, the committed copy of the LEF written from today's layout with the pin
+#             table's pins, directions and uses and the drawn box (signoff/lef.sh); model = a behavioural model
+#             of the pins checked against the transistor-level block; datasheet = the committed datasheet of
+#             the run's form (docs/datasheet.md: CI's) agreeing with this run's figures
 #   benches:  a spec row ran it and gave a figure in this form
 #   faults:   its test (marked @pytest.mark.fault(name)) ran in this run and caught it
 #   features: the spec row that measures it exists and gave a figure in this form
@@ -55,7 +60,7 @@ inventory:
     monitor:    [schematic, layout, drc, lvs, pex]
     comparator: [schematic, layout, drc, lvs, pex]
     coldstart:  [schematic, layout, drc, lvs, pex]
-    ceripple:   [schematic, layout, drc, lvs, pex]
+    ceripple:   [schematic, layout, drc, lvs, pex, lef, model, datasheet]
   benches:
     - {name: tb_scbc_efficiency, what: converter efficiency against source current}
     - {name: tb_scbc_leakage, what: sleep leakage from the store}

@@ -139,6 +139,12 @@ unmet:
     closes_by: "issue 19: the top's PEX and the spine check on the extracted small-form block"
 
   - kind: view
+    item: ceripple/model
+    measured: NOT BUILT
+    reason: "no behavioural model of the block's pins (DOUT against the two integrated energies, CSDONE, the pin currents): the block is handed over with its layout, LEF and datasheet only"
+    closes_by: "a behavioural model of the pins (views/), and a row that runs it beside tb_ceripple_block and compares DOUT, the slope and the currents"
+
+  - kind: view
     item: monitor/pex
     measured: NOT BUILT
     reason: "extracted as one flat cell; the monitor rows run the analog core (monitor_core) on the replayed sequence, which the flat extraction does not hold apart"

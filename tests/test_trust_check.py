@@ -469,7 +469,7 @@ def release(checker, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(provenance, "stale_reason", lambda d, p=None: None)
     monkeypatch.setattr(provenance, "pex_stale_reason", lambda cell: None)
     monkeypatch.setattr(unmet, "load", lambda path=None, sp=None: [])
-    monkeypatch.setattr(inventory, "evaluate", lambda spec, form="short", view="schematic": [
+    monkeypatch.setattr(inventory, "evaluate", lambda spec, form="short", view="schematic", figures=None, writing=False: [
         (k, i, True, "planted") for k, ns in specfile.inventory_items(spec).items() for i in ns])
     for kind in ("drc", "lvs"):
         for c in SPEC["cells"]:

@@ -267,12 +267,12 @@ def test_one_cell_one_count_past(run, tmp_path, monkeypatch, row, bad):
 def test_one_inventory_item_not_built_and_not_listed_fails(tmp_path, monkeypatch, kind):
     names = specfile.inventory_items(SPEC)[kind]
     for bad in (names[0], names[-1]):
-        monkeypatch.setattr(inventory, "evaluate", lambda spec, form="short", view="schematic": [
+        monkeypatch.setattr(inventory, "evaluate", lambda spec, form="short", view="schematic", figures=None, writing=False: [
             (k, i, not (k == kind and i == bad), "synthetic") for k, ns in specfile.inventory_items(SPEC).items()
             for i in ns])
         iv = check.item_verdicts(SPEC, [], "short")
         fails = [(k, i) for k, i, vd, _, blocking in iv if blocking]
         assert fails == [(kind, bad)]
-    monkeypatch.setattr(inventory, "evaluate", lambda spec, form="short", view="schematic": [
+    monkeypatch.setattr(inventory, "evaluate", lambda spec, form="short", view="schematic", figures=None, writing=False: [
         (k, i, True, "synthetic") for k, ns in specfile.inventory_items(SPEC).items() for i in ns])
     assert not [r for r in check.item_verdicts(SPEC, [], "short") if r[4]]

@@ -14,7 +14,7 @@ make test
 ```
 
 `make signoff` is the main job: install, sizing report, layout with DRC/LVS/PEX, full-form benches at every
-corner with the full Monte Carlo, the planted faults, the full check and `docs/datasheet.md`. It fails while
+corner with the full Monte Carlo, the planted faults, the full check and `docs/datasheet-full.md`. It fails while
 `spec/unmet.yaml` holds an entry short of three recorded attempts and an analysis. `make test` is CI (`.ci/run`): unit and sign-off tests, the short-form benches
 at every corner of every row (typical and the extremes, a short fixed-seed Monte Carlo; the top-level rows,
 which simulate the whole `ceripple` netlist, at typical), **except what `spec/unmet.yaml` marks `ci: false`**:
@@ -24,7 +24,8 @@ CPU-s a corner, past CI's budget beside the rest) and the extracted views of the
 cold start. monitor_power runs in CI at 40 uA on the divider cut to D = 8, an upper bound of the design's power
 that does not hold the five divider stages it removes (a fault drawing power there shows in make signoff only). Also in CI: the converter's rows
 on its extracted layout (every cell is laid out and signed off in the unit step), every planted fault,
-and the checker, which writes `build/datasheet.md`. After it `.ci/run` also runs `make cases`, the shared damage
+and the checker, which writes `build/datasheet.md` and holds the committed `docs/datasheet.md` to this
+run's figures. After it `.ci/run` also runs `make cases`, the shared damage
 cases (`../shared/cases/`, expectations in `tests/cases/shared_cases.yaml`): each patch, applied to a copy of the
 tree, must fail its rows through a measured figure (or its bench's own check of the circuit, never a tool that
 could not run), and the unpatched design must pass them or stand on the unmet list. `make signoff` and `make test` print the unmet list, with its length by kind, at their end.
@@ -39,14 +40,26 @@ run is limited by counts (a step budget per transient, a CPU-time backstop), nev
 - `benches/tb_<cell>_<what>.spice` — ngspice benches; the runner contract is in `docs/flow.md`.
 - `ceripple/` — hand model (`model.py`), sizing, runner (`spice.py`), bench driver (`sim.py`), checker (`check.py`).
 - `layout/`, `signoff/` — Magic Tcl layout and DRC/LVS/PEX scripts.
-- `docs/hand_analysis.md` — equations, numbers, and the frozen limits; `docs/datasheet.md` — last full run.
+- `docs/hand_analysis.md` — equations, numbers, and the frozen limits; `docs/datasheet.md` — the CI form's figures.
+- `views/ceripple.lef` — the block's LEF abstract (pins with their layers and shapes, its drawn size), written
+  from the signed-off layout by `make lef`.
 - Reference documents — cited by title and section (e.g. "Power Management Circuits for Miniature Sensor
   Systems, §3.2"); `make refs` copies them unchanged into `build/references/` (not in the repository).
 
 ## Status
 What the block meets is what the checker says, nowhere else:
-- `docs/datasheet.md`: every row at every corner from the last full run (`make signoff`), PASS / FAIL / UNMET
-  with its number and margin; `build/datasheet.md` is the same table from the last `make test`.
+- `docs/datasheet.md`: the CI form's table, committed: every row at every corner `make test` runs, PASS / FAIL /
+  UNMET with its number and margin, and the commit the figures were simulated at (written by `make datasheet`
+  after `make test`; the figures at full precision in `docs/datasheet.json` beside it). The rows CI does not
+  run (`ci: false` on the list) have no figure there. Every CI run compares it with its own figures
+  (`build/datasheet.md`): a committed figure more than 1 % from this run's leaves the inventory view
+  `ceripple/datasheet` not built, so a datasheet left behind by a change fails CI until it is written anew
+  and committed. `docs/datasheet-full.md` is make signoff's table (full form, full Monte Carlo); no full run
+  has been made, so it does not exist yet.
+- The block's hand-over views are items of the specification's inventory like the cells' layouts:
+  `ceripple/lef` (built when `views/ceripple.lef` is the LEF of today's layout, its pins those of the pin
+  table with their directions and uses), `ceripple/datasheet` (above) and `ceripple/model`, a behavioural
+  model of the block's pins, which is not built and stands on `spec/unmet.yaml`.
 - `spec/unmet.yaml`: the one list of what is not yet met or not yet built: rows (with corners, last value),
   views, benches, planted faults and features, each with its reason and the change expected to close it
   (`make unmet` prints it, with its length by kind). A row not on the list must pass in CI, and an inventory

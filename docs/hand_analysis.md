@@ -126,7 +126,8 @@ Temperature range −20 … 85 °C: an indoor/outdoor sensor node; cold (ss −2
 
 ## 7. Model against simulation (scbc)
 
-`docs/datasheet.md` prints the hand model at every simulated operating point beside the simulation.
+The datasheet (`docs/datasheet.md`, the CI form) prints the hand model beside the simulation at every operating
+point the two efficiency rows simulate (scbc_eff_e2e_low, scbc_eff_conv).
 At tt (short form): 1 µA/37.5 kHz/code 1: conv 74 % model vs 80 % sim, e2e 36 % vs 45 %; 10 µA/375 kHz/code 7:
 66 % vs 79 %, 65 % vs 74 %; 40 µA/1.5 MHz/code 15: 59 % vs 68 %, 56 % vs 60 %. The model is pessimistic by
 6–13 points of conversion efficiency, for three reasons that the numbers bear out:

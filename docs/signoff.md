@@ -312,6 +312,19 @@ node caps to substrate (scbc: t2 4.37 against 2.25 pF, PH2 133 against 75 fF), w
 backwards in simulation; docs/cells/scbc.md has the measurements. `tests/test_signoff.py` holds scbc's b2 to
 substrate to the kit's MiM bottom-plate figure (12.4 aF/µm² of plate, within 0.5–2.5×).
 
+## LEF (`signoff/lef.sh`, `ceripple/lef.py`): the top's abstract, `views/ceripple.lef`
+Magic `lef write -hide` on `build/layout/ceripple.mag`: each pin with its shapes and layer, one obstruction over
+the rest of the block. Before writing, the macro's boundary is set (property `FIXED_BBOX`) to the drawn box of
+`ceripple.place.json`, the box the area row uses (Magic's own box of the geometry is 3.8 µm narrower), and each
+pin of the spec's pin table gets its DIRECTION and USE with `port ... class/use` (read back from Magic; a pin
+without a port label is reported). `ceripple/lef.py` then checks the LEF against the pin table and the box:
+the macro's name and class, SIZE and ORIGIN to within half the 5 nm grid, exactly the table's pins, each pin's
+direction and use, each pin on a routing layer with every shape inside the box and one on its edge, an
+obstruction. The report `build/signoff/ceripple.lef.json` carries the provenance stamp of the layout read
+and of the LEF written. `make lef` copies the LEF to `views/ceripple.lef`, the committed hand-over copy; the
+inventory view `ceripple/lef` is built only when that copy is byte-identical to the LEF of today's layout
+with 0 problems (`tests/test_signoff_lef.py` holds every gate to a case just past it and one just inside it).
+
 ## Guard ring check (`layout/check_guard_ring.py`)
 The check works on the flat .mag. On a coordinate-compressed grid, the p-tap shapes (`psubdiff`,
 `psubdiffcont`) are walls. The open region connected to the outside must not reach any transistor gate

@@ -3,7 +3,8 @@
 `.subckt ceripple` in `netlist/ceripple.spice` wires `scbc`, `monitor`, `comparator` and `coldstart` on one
 store. One bench simulates that netlist whole (`tb_ceripple_block`); two more exercise the chain with the
 cells wired in the bench (`tb_ceripple_power`, which needs the monitor's supply apart, and
-`tb_ceripple_decision`, on a stand-in converter). The figures are in the datasheet, the reasoning here.
+`tb_ceripple_decision`, on a stand-in converter). The figures CI measures are in `docs/datasheet.md` (the
+decision rows are not run by CI and have none there), the reasoning here.
 
 ## The top netlist simulated whole: `tb_ceripple_block` (rows block_decision_ok, block_slope)
 What it proves: the connections of `netlist/ceripple.spice` and the sense of DOUT. The bench instantiates

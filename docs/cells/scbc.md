@@ -84,7 +84,7 @@ tt 27 °C 0.091 nA dark / 0.085 nA lit.
 Stress (tb_scbc_stress, 40 µA, 1.5 MHz, code 15, every terminal pair of every converter device incl. vhi pump and
 drivers, last period): tt 27 °C **1.70 V**, ff −20 °C 1.68 V (limit 1.8 V); vhi max 1.59 V. Worst pair: t3 to VSS
 (S3/S6 gate/bulk) when S8/S9 open. Margin is thin: t3's peak tracks VIN (0.36 V here).
-`python -m ceripple sim --cell scbc --jobs 2` runs every scbc row; the verdict is the checker's (docs/datasheet.md).
+`python -m ceripple sim --cell scbc --jobs 2` runs every scbc row; the verdict is the checker's (`docs/datasheet.md` holds CI's).
 
 ## Layout and the extracted view (layout/scbc.tcl; docs/signoff.md, "Layout generator")
 Drawn from the netlist by the bank assembler's column floor plan: the 110 MiM units (3 × 34 flying, 4 input
