@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 SIMARGS = --form $(FORM) --view $(VIEW) $(if $(CELL),--cell $(CELL)) $(if $(CORNERS),--corners $(CORNERS))
 SIGNOFF_CELLS ?= comparator monitor scbc coldstart
 # the shared damage cases (folders of *.patch beside the repository; expectations in tests/cases/shared_cases.yaml)
-SHARED_CASES ?= ../shared/cases/c-top-wiring ../shared/cases/c-monitor-power
+SHARED_CASES ?= ../shared/cases/c-top-wiring ../shared/cases/c-monitor-power ../shared/cases/c-lvs-damage
 # LAYOUT_FORM: the netlist form the layout/drc/lvs/pex targets use (ceripple/forms.py): full = the design's
 # netlist/ (build/layout, build/signoff, build/pex); small = CF_M=2 (everything under build/forms/small/)
 LAYOUT_FORM ?= full
@@ -106,7 +106,7 @@ test: install ## CI: unit and sign-off tests (DRC/LVS of comparator, monitor and
 	$(PY) -m ceripple unmet --form short $(call STEP,unmet list); \
 	exit $$rc
 
-cases: ## after make test: each patch of SHARED_CASES applied to a copy must FAIL its rows through a figure; the unpatched design passes or is listed
+cases: ## after make test: each patch of SHARED_CASES applied to a copy must FAIL its rows through a figure (the unpatched design passes or is listed), or for an LVS case give the LVS verdict derived from its damage
 	$(PY) -m ceripple.cases $(SHARED_CASES)
 
 release: ## tag a release: refused while spec/unmet.yaml holds a row or the full check fails

@@ -24,6 +24,14 @@ For each case folder (its name keys tests/cases/shared_cases.yaml: rows, corners
 The control: the unpatched tree's verdict on the same rows and corners, from this run's results
 (build/results/short/schematic, written by make test), must be PASS or UNMET with a figure.
 
+An entry `check: lvs` (a case of schematic damage for the LVS gate) names no rows: each patch must change
+one netlist/ file of a copy, and ceripple/lvsdamage.py derives from the change itself and the kit's netgen
+setup the verdict LVS must give (a size past the tolerance FAIL, inside it PASS, ports of a cell in another
+order FAIL at every cell that instantiates it by position) and compares the damaged netlist, with
+signoff/lvs.sh, against the layout netlist the design's own LVS (make test) extracted from today's layout,
+drawn from the undamaged netlist. The control, for every patch: the undamaged netlist through the same
+comparison passes. A change no verdict can be derived of, or a comparison that gives no report, fails.
+
 Patches run concurrently (a thread pool of spice.nproc() threads, each sim with its default workers).
 Exit 0 when every patch and every control is as expected, 1 otherwise (each failure one line), 2 on bad
 input (a folder that does not exist, has no patch or no entry; a malformed entry)."""
@@ -55,6 +63,7 @@ ENTRY_KEYS = {"rows", "corners", "expect"}
 # does over the corners. A narrowed run can only make a FAIL rarer, never one appear: a patch that FAILs
 # there FAILs the whole row too; the values not listed are not tried.
 OPTIONAL_KEYS = {"conditions"}
+LVS_KEYS = {"check"}          # check: lvs, alone (ceripple/lvsdamage.py derives each patch's verdict)
 
 
 class CaseInputError(Exception):
@@ -78,6 +87,7 @@ class Case:
     expect: str
     patches: list[Path]
     conditions: dict = field(default_factory=dict)
+    check: str = "rows"        # "rows": a row's figure must FAIL; "lvs": LVS of a damaged schematic
 
 
 @dataclass
@@ -104,6 +114,11 @@ def load_entries(path: Path = CASES_FILE) -> dict[str, dict]:
         raise CaseInputError(f"{_rel(path)}: must map each case folder's name to its rows, corners and expect")
     for name, e in doc.items():
         where = f"{_rel(path)}: {name}"
+        if isinstance(e, dict) and "check" in e:
+            if set(e) != LVS_KEYS or e["check"] != "lvs":
+                raise CaseInputError(f"{where}: a check entry is exactly check: lvs (its verdicts are derived "
+                                     f"from each patch)")
+            continue
         if not isinstance(e, dict) or not ENTRY_KEYS <= set(e) <= ENTRY_KEYS | OPTIONAL_KEYS:
             raise CaseInputError(f"{where}: needs exactly {', '.join(sorted(ENTRY_KEYS))} "
                                  f"(and optionally {', '.join(sorted(OPTIONAL_KEYS))})")
@@ -145,6 +160,9 @@ def collect(dirs, entries: dict[str, dict], cases_file: Path = CASES_FILE) -> li
         if not patches:
             raise CaseInputError(f"case {name} ({d}) holds no *.patch")
         e = entries[name]
+        if e.get("check") == "lvs":
+            out.append(Case(name, folder, [], [], "derived", patches, {}, "lvs"))
+            continue
         out.append(Case(name, folder, list(e["rows"]), list(e["corners"]), e["expect"], patches,
                         dict(e.get("conditions") or {})))
     return out
@@ -459,6 +477,60 @@ def run_patch(case: Case, patch: Path, root: Path, out: Path, files: list[str], 
                    seen)
 
 
+def patch_paths(copy: Path, patch: Path) -> list[str]:
+    """The files a patch changes (git apply --numstat, read in the copy)."""
+    r = subprocess.run(["git", "apply", "--numstat", str(patch.resolve())], cwd=copy, capture_output=True,
+                       text=True, env=_git_env(copy))
+    if r.returncode != 0:
+        raise PatchFailure(f"{patch.name} is not a patch git can read: {_last(r.stderr)}")
+    return [ln.split("\t", 2)[2] for ln in r.stdout.splitlines() if ln.count("\t") >= 2]
+
+
+def run_lvs_patch(case: Case, patch: Path, root: Path, out: Path, files: list[str]) -> Outcome:
+    """One patch of a `check: lvs` case: applied to its copy of the tree, its one netlist/ change judged by
+    ceripple/lvsdamage.py (the verdict derived from the change, the damaged netlist against the layout
+    drawn from the undamaged one), after the undamaged netlist passes the same comparison (the control)."""
+    from ceripple import lvsdamage
+    stem = patch.stem
+    copy = out / case.name / stem
+    seen: list[dict] = []
+    try:
+        make_copy(root, copy, files)
+        paths = patch_paths(copy, patch)
+        outside = [p for p in paths if not re.fullmatch(r"netlist/\w+\.spice", p)]
+        if outside:
+            raise PatchFailure(f"{patch.name} changes {outside[0]}: an LVS case changes netlist/ files only")
+        apply_patch(copy, patch, root)
+        new = {Path(p).name: (copy / p).read_text() for p in paths if (copy / p).is_file()}
+        try:
+            dmg = lvsdamage.derive(root / "netlist", new)
+        except lvsdamage.DamageError as e:
+            raise PatchFailure(f"no LVS verdict can be derived: {e}")
+        control = lvsdamage.run(dataclasses.replace(dmg, files={}), out / case.name / f"{stem}.control",
+                                stop_at_fail=False)
+        seen += [_lvs_row(r, "(undamaged)", "the control: the undamaged netlist") for r in control]
+        if lvsdamage.verdict(control) != "PASS":
+            raise PatchFailure(f"the undamaged netlist does not pass the same comparison ({', '.join(dmg.judged)}): "
+                               f"no control")
+        runs = lvsdamage.run(dmg, out / case.name / f"{stem}.lvs", stop_at_fail=dmg.expect == "FAIL")
+        seen += [_lvs_row(r, stem, dmg.why) for r in runs]
+        got = lvsdamage.verdict(runs)
+        cells = ", ".join(f"{r.cell} {r.verdict} ({r.errors} errors{', property errors' if r.property_errors else ''})"
+                          for r in runs)
+        if got != dmg.expect:
+            return Outcome(case.name, stem, False, f"LVS {got} where {dmg.expect} is due: {dmg.why}; {cells}", seen)
+        return Outcome(case.name, stem, True, f"LVS {got} as due: {dmg.why}; {cells}", seen)
+    except (PatchFailure, lvsdamage.ToolFailure) as e:
+        return Outcome(case.name, stem, False, str(e), seen)
+    except Exception as e:     # no reason is lost: an unexpected error fails the patch, named
+        return Outcome(case.name, stem, False, f"{type(e).__name__}: {e}", seen)
+
+
+def _lvs_row(r, part: str, note: str) -> dict:
+    return {"row": f"lvs {r.cell}", "corner": "-", "part": part, "verdict": r.verdict, "value": float(r.errors),
+            "unit": "errors", "note": note}
+
+
 def run_cases(dirs, *, root: Path = ROOT, cases_file: Path = CASES_FILE, out: Path | None = None,
               sim=None, verdict=None, control=None, threads: int | None = None, log=print) -> int:
     """0 when every patch of every case and every control is as expected, 1 otherwise, 2 on bad input.
@@ -473,7 +545,8 @@ def run_cases(dirs, *, root: Path = ROOT, cases_file: Path = CASES_FILE, out: Pa
                 narrowed(yaml.safe_load((root / "spec" / "ceripple.yaml").read_text()), c.rows, c.conditions)
         controls = {}
         for c in cases:
-            controls[c.name] = control(c.rows, c.corners, FORM)
+            if c.check == "rows":
+                controls[c.name] = control(c.rows, c.corners, FORM)
         files = tree_files(root)
     except CaseInputError as e:
         print(f"cases: {e}", file=sys.stderr)
@@ -481,7 +554,8 @@ def run_cases(dirs, *, root: Path = ROOT, cases_file: Path = CASES_FILE, out: Pa
     except NoControlResult as e:
         print(f"cases: {e}", file=sys.stderr)
         return 1
-    outcomes = [Outcome(c.name, "(unpatched)", *judge_control(c, controls[c.name]), controls[c.name]) for c in cases]
+    outcomes = [Outcome(c.name, "(unpatched)", *judge_control(c, controls[c.name]), controls[c.name])
+                for c in cases if c.check == "rows"]
     jobs = [(c, p) for c in cases for p in c.patches]
     if threads is None:
         from ceripple import spice
@@ -490,7 +564,8 @@ def run_cases(dirs, *, root: Path = ROOT, cases_file: Path = CASES_FILE, out: Pa
         f"on {threads} thread{'s' if threads != 1 else ''}, each in its own copy under {_rel(out)}/")
     done = {}
     with ThreadPoolExecutor(max_workers=max(1, threads)) as pool:
-        futs = {pool.submit(run_patch, c, p, root, out, files, sim, verdict): (c.name, p.stem) for c, p in jobs}
+        futs = {(pool.submit(run_lvs_patch, c, p, root, out, files) if c.check == "lvs" else
+                 pool.submit(run_patch, c, p, root, out, files, sim, verdict)): (c.name, p.stem) for c, p in jobs}
         for f in as_completed(futs):
             o = f.result()
             done[futs[f]] = o
@@ -510,8 +585,10 @@ def run_cases(dirs, *, root: Path = ROOT, cases_file: Path = CASES_FILE, out: Pa
         log(f"cases: {o.case}/{o.patch}: {'ok' if o.ok else 'FAILED'}: {o.reason}")
     bad = [o for o in outcomes if not o.ok]
     np_ = len(jobs)
-    log(f"cases: {np_ - sum(1 for o in bad if o.patch != '(unpatched)')} of {np_} patches fail their rows through a "
-        f"figure as expected, {len(cases) - sum(1 for o in bad if o.patch == '(unpatched)')} of {len(cases)} "
+    nrows = sum(1 for c in cases if c.check == "rows")
+    log(f"cases: {np_ - sum(1 for o in bad if o.patch != '(unpatched)')} of {np_} patches as expected (a row FAILs "
+        f"through a figure; LVS gives the verdict derived from the damage), "
+        f"{nrows - sum(1 for o in bad if o.patch == '(unpatched)')} of {nrows} "
         f"unpatched controls pass or are listed: {'all as expected' if not bad else f'{len(bad)} not as expected'}")
     for o in bad:
         print(f"cases: {o.case}/{o.patch}: {o.reason}", file=sys.stderr)

@@ -83,12 +83,14 @@ def which(netlist_dir) -> str:
     return OTHER
 
 
-def make(form: str) -> Path:
-    """Write the form's netlist folder afresh from netlist/ (the full form: netlist/ itself) and return it."""
+def make(form: str, dest: Path | None = None) -> Path:
+    """Write the form's netlist folder afresh from netlist/ (the full form: netlist/ itself) and return it;
+    dest: write it there instead (a folder of its own, so that it is form 'other' to the sign-off scripts;
+    the full form is then a plain copy)."""
     if form not in FORMS:
         raise FormError(f"forms: unknown form '{form}' (known: {', '.join(FORMS)})")
-    d = dirs(form)["netlist"]
-    if form == "full":
+    d = Path(dest) if dest is not None else dirs(form)["netlist"]
+    if form == "full" and dest is None:
         return d
     tmp = d.with_name(d.name + ".tmp")
     shutil.rmtree(tmp, ignore_errors=True)
@@ -103,6 +105,11 @@ def make(form: str) -> Path:
             raise FormError(f"forms: netlist/params.spice sets {name} {len(hits)} times on .param lines "
                             f"(form '{form}' needs exactly one)")
         text = pat.sub(lambda m: f"{m.group(1)}{value:g}", text)
+    if not FORMS[form]:
+        shutil.rmtree(d, ignore_errors=True)
+        d.parent.mkdir(parents=True, exist_ok=True)
+        tmp.rename(d)
+        return d
     head = (f"* FORM {form}: a copy of netlist/params.spice with "
             + ", ".join(f"{k}={v:g}" for k, v in FORMS[form].items())
             + " (ceripple/forms.py); not the design's netlist\n")

@@ -5,6 +5,10 @@
 # The form (ceripple/forms.py, signoff/common.sh): CERIPPLE_NETLIST_DIR / CERIPPLE_LAYOUT_DIR read another
 # netlist / layout folder; a form's report goes to build/forms/<form>/signoff and names its form.
 # LVS_GDS / LVS_OUT override the GDS compared / the output folder (planted faults).
+# LVS_EXTRACTED names a layout netlist an earlier run of this script extracted (its CELL.lvs_layout.spice):
+# no GDS is read or extracted, netgen compares that netlist with the schematic of the netlist folder in use
+# (the schematic damage of ceripple/lvsdamage.py: the layout stays the one drawn from the undamaged netlist,
+# which its caller checks). The report stamps that file as "extracted" in place of the GDS.
 # The report carries the provenance stamp of the GDS, the schematic and params.spice (ceripple/provenance.py).
 KIND=lvs; REPORT_DIR=${LVS_OUT:-}
 source "$(dirname "$0")/common.sh"
@@ -12,14 +16,22 @@ source "$(dirname "$0")/common.sh"
 need magic; need netgen; need "$PY"; need_netlist
 GDS=${LVS_GDS:-$LAYOUT_DIR/$CELL.gds}
 OUT=$REPORT_DIR
-[ -f "$GDS" ] || die "$GDS missing: run '$(layout_hint)' first"
+EXTRACTED=${LVS_EXTRACTED:-}
+if [ -n "$EXTRACTED" ]; then
+    [ -z "${LVS_GDS:-}" ] || die "LVS_EXTRACTED and LVS_GDS both set: one layout only"
+    [ -s "$EXTRACTED" ] || die "$EXTRACTED (LVS_EXTRACTED) missing or empty"
+    [ "$(realpath "$EXTRACTED")" != "$(realpath -m "$OUT/$CELL.lvs_layout.spice")" ] \
+        || die "LVS_EXTRACTED is the layout netlist this run would write: give another LVS_OUT"
+else
+    [ -f "$GDS" ] || die "$GDS missing: run '$(layout_hint)' first"
+fi
 [ -f "$NETGEN_SETUP" ] || die "PDK_ROOT=$PDK_ROOT has no netgen setup ($NETGEN_SETUP)"
 # a hierarchical schematic (the top: cells each in its own netlist/<cell>.spice) is checked cell by
 # cell, and the top's place.json against the folder (signoff/flatparams.py check-layout)
 SUBS=$("$PY" -c 'import sys; sys.path.insert(0, "signoff"); from flatparams import instanced_cells; from pathlib import Path
 nd = Path(sys.argv[1]); print(" ".join(instanced_cells((nd / (sys.argv[2] + ".spice")).read_text(), nd)))' "$NETLIST_DIR" "$CELL") \
     || die "cannot read $NETLIST_DIR/$CELL.spice"
-need_layout_of_form
+[ -n "$EXTRACTED" ] || need_layout_of_form
 mkdir -p "$OUT"
 OUT=$(realpath "$OUT")
 EXT=$OUT/ext_$CELL; rm -rf "$EXT"; mkdir -p "$EXT"
@@ -32,8 +44,9 @@ rm -f "$LAY" "$SCH" "$REP" "$JSON" "${REP%.txt}.json" "$STAMP"
 # what is compared, hashed before the tools read it: the GDS, the schematic netlist and its parameters
 # (flatparams.py reads them from CERIPPLE_NETLIST_DIR when that is set)
 SRC=$NETLIST_DIR/$CELL.spice
-stamp gds="$GDS" schematic="$SRC" params="$NETLIST_DIR/params.spice" >"$STAMP" \
-    || { echo "lvs.sh: $CELL: cannot stamp $GDS / $SRC" >&2; exit 1; }
+if [ -n "$EXTRACTED" ]; then LAYOUT_ARG="extracted=$EXTRACTED"; else LAYOUT_ARG="gds=$GDS"; fi
+stamp "$LAYOUT_ARG" schematic="$SRC" params="$NETLIST_DIR/params.spice" >"$STAMP" \
+    || { echo "lvs.sh: $CELL: cannot stamp ${LAYOUT_ARG#*=} / $SRC" >&2; exit 1; }
 t0=$(now)
 "$PY" signoff/flatparams.py "$CELL" "$SCH" >/dev/null || { echo "lvs.sh: cannot evaluate $SRC parameters" >&2; exit 1; }
 # the schematic's ports, in its order: the GDS carries them as text labels, made ports again here
@@ -61,6 +74,9 @@ for s in $SUBS; do
     sp=$(ports_of "$s") || { echo "lvs.sh: $CELL: no .subckt $s in $SCH" >&2; exit 1; }
     SUBPORTS+="{$s {$sp}} "
 done
+if [ -n "$EXTRACTED" ]; then
+    cp "$EXTRACTED" "$LAY" || { echo "lvs.sh: $CELL: cannot copy $EXTRACTED" >&2; exit 1; }
+else
 # the GDS is read into an empty folder: no .mag of the cell can stand in for it
 cat >"$EXT/extract.tcl" <<TCL
 cd $EXT
@@ -107,13 +123,14 @@ if grep -q '^LVS_NO_PORT' "$OUT/$CELL.lvs_extract.log"; then
     echo "lvs.sh: $CELL: port label(s) $(sed -n 's/^LVS_NO_PORT //p' "$OUT/$CELL.lvs_extract.log" | tr '\n' ' ')missing in $GDS" >&2; exit 1
 fi
 [ -s "$LAY" ] || { echo "lvs.sh: $CELL: extraction failed, see $OUT/$CELL.lvs_extract.log" >&2; exit 1; }
+fi
 t1=$(now)
 netgen -batch lvs "$LAY $CELL" "$SCH $CELL" "$NETGEN_SETUP" "$REP" -json >"$OUT/$CELL.lvs_netgen.log" 2>&1 </dev/null
 t2=$(now)
-"$PY" - "$CELL" "$REP" "$JSON" "$(echo "$t1-$t0" | bc)" "$(echo "$t2-$t1" | bc)" "$STAMP" <<'PY' \
+"$PY" - "$CELL" "$REP" "$JSON" "$(echo "$t1-$t0" | bc)" "$(echo "$t2-$t1" | bc)" "$STAMP" "$LAY" <<'PY' \
     || { echo "lvs.sh: $CELL: cannot write $JSON" >&2; exit 1; }
-import json, os, re, sys
-cell, rep, out, te, tn, stamp = sys.argv[1:]
+import hashlib, json, os, re, sys
+cell, rep, out, te, tn, stamp, lay = sys.argv[1:]
 try:
     text = open(rep).read()
 except OSError:
@@ -140,6 +157,9 @@ if not unique:
 json.dump({"cell": cell, "kind": "lvs", "form": os.environ["REPORT_FORM"], "netlist_dir": os.environ["REPORT_NETLIST"],
            "errors": errors, "unique_match": unique,
            "property_errors": "Property errors were found" in text, "report": rep,
+           # the layout netlist netgen read (extracted here, or LVS_EXTRACTED's copy): what a later
+           # comparison with a damaged schematic may reuse (ceripple/lvsdamage.py checks this sha)
+           "layout_netlist": {"path": lay, "sha": hashlib.sha256(open(lay, "rb").read()).hexdigest()},
            "seconds": {"extract": round(float(te), 1), "netgen": round(float(tn), 1)}, **json.load(open(stamp))},
           open(out + ".tmp", "w"), indent=1)
 os.replace(out + ".tmp", out)

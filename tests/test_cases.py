@@ -280,10 +280,62 @@ def test_a_listed_row_within_its_bound_is_unmet_with_its_figure(tmp_path):
     assert ok
 
 
-def test_the_shared_cases_file_names_both_cases():
+def test_the_shared_cases_file_names_every_case():
     entries = cases.load_entries()
-    assert set(entries) >= {"c-top-wiring", "c-monitor-power"}
-    assert all(e["expect"] == "FAIL" for e in entries.values())
+    assert set(entries) >= {"c-top-wiring", "c-monitor-power", "c-lvs-damage"}
+    assert entries["c-lvs-damage"] == {"check": "lvs"}
+    assert all(e["expect"] == "FAIL" for e in entries.values() if "check" not in e)
+
+
+# ---------------------------------------------------------------- check: lvs (schematic damage)
+
+CELLX = (".subckt cellx A B VDD VSS\n"
+         "XM1 A B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1\n"
+         ".ends cellx\n")
+
+
+def _netlist_patch(old: str, new: str, path: str = "netlist/cellx.spice") -> str:
+    return ("# a deliberate damage of a made-up cell's schematic\n"
+            f"diff --git a/{path} b/{path}\n--- a/{path}\n+++ b/{path}\n@@ -1,3 +1,3 @@\n"
+            f" .subckt cellx A B VDD VSS\n-{old}\n+{new}\n .ends cellx\n")
+
+
+@pytest.fixture
+def lvs_env(env):
+    (env.tree / "netlist").mkdir()
+    (env.tree / "netlist" / "cellx.spice").write_text(CELLX)
+    (env.tree / "netlist" / "params.spice").write_text(".param X=1\n")
+    subprocess.run(["git", "add", "netlist"], cwd=env.tree, check=True)
+    for p in env.folder.glob("*.patch"):
+        p.unlink()
+    env.cfile.write_text(yaml.safe_dump({"c-x": {"check": "lvs"}}))
+    return env
+
+
+@pytest.mark.parametrize("entry", [{"check": "drc"}, {"check": "lvs", "rows": ["r1"]},
+                                   {"check": "lvs", "expect": "FAIL"}])
+def test_a_malformed_lvs_entry_is_bad_input(env, capsys, entry):
+    env.cfile.write_text(yaml.safe_dump({"c-x": entry}))
+    _one_line_exit_2(env, capsys)
+
+
+@pytest.mark.parametrize("patch, says", [
+    (_patch("damaged"), "changes netlist/ files only"),
+    (_netlist_patch("XM1 A B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1",
+                    "XM1 B A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1"), "no LVS verdict can be derived"),
+    (_netlist_patch("XM1 A B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1",
+                    "XM1 A B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.1 l=1"), "no LVS verdict can be derived"),
+    # derivable (W +2 %: FAIL is due), but no LVS of the made-up cell to compare with: a tool that could
+    # not run is never a verdict
+    (_netlist_patch("XM1 A B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1",
+                    "XM1 A B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.2 l=1"), "no current LVS of the undamaged cellx"),
+])
+def test_an_lvs_patch_that_cannot_be_judged_fails_the_case(lvs_env, capsys, patch, says):
+    (lvs_env.folder / "damage.patch").write_text(patch)
+    assert lvs_env.run() == 1
+    err = capsys.readouterr().err
+    assert "c-x/damage" in err and says in err, err
+    assert lvs_env.sims == []            # no simulation for an LVS case
 
 
 def _corner_env(env, by_corner):

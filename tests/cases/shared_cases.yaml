@@ -20,3 +20,5 @@ c-monitor-power:
   rows: [monitor_power]
   corners: [tt/27, ff/85, ss/-20]
   expect: FAIL
+c-lvs-damage:
+  check: lvs

@@ -28,7 +28,9 @@ and the checker, which writes `build/datasheet.md` and holds the committed `docs
 run's figures. After it `.ci/run` also runs `make cases`, the shared damage
 cases (`../shared/cases/`, expectations in `tests/cases/shared_cases.yaml`): each patch, applied to a copy of the
 tree, must fail its rows through a measured figure (or its bench's own check of the circuit, never a tool that
-could not run), and the unpatched design must pass them or stand on the unmet list. `make signoff` and `make test` print the unmet list, with its length by kind, at their end.
+could not run), and the unpatched design must pass them or stand on the unmet list; the LVS case
+(`c-lvs-damage`) instead gives each damaged schematic the LVS verdict its change and the kit's netgen tolerance
+call for (docs/signoff.md, LVS). `make signoff` and `make test` print the unmet list, with its length by kind, at their end.
 `make help` lists every target; `make release` refuses to tag while the list blocks a release. Every ngspice
 run is limited by counts (a step budget per transient, a CPU-time backstop), never by wall-clock seconds.
 

@@ -289,7 +289,9 @@ writes the cell flat instead: `layout/netlist.py` expands the subcircuits with t
 tried in `build/` before it goes into `netlist/` (form `other`).
 Then `netgen -batch lvs "<layout> CELL" "<schematic> CELL" <pdk>_setup.tcl` (`sky130A_setup.tcl`). `errors` = 0 only if the
 report says the circuits match uniquely and has no property errors. Otherwise it is the number of bad nets and elements (at least 1).
-`LVS_GDS` / `LVS_OUT` give another GDS and output folder (planted faults); `LVS_MAG` is refused (one line: LVS reads the GDS).
+`LVS_GDS` / `LVS_OUT` give another GDS and output folder (planted faults); `LVS_MAG` is refused (one line: LVS reads the GDS);
+`LVS_EXTRACTED` compares a layout netlist an earlier run extracted (below). The report names the layout netlist netgen
+read, with its sha256 (`layout_netlist`).
 
 | cell (form) | LVS from the GDS | time (gds read + extract, netgen) |
 |---|---|---|
@@ -297,6 +299,33 @@ report says the circuits match uniquely and has no property errors. Otherwise it
 | monitor (full) | unique match, 820 = 820 devices, 404 nets | 5.1 s, 0.1 s |
 | scbc (full, CF_M = 34) | unique match, 251 = 251 devices, 118 nets | 8.4 s, 0.1 s |
 | scbc (small, CF_M = 2) | unique match | 6.0 s, 0.1 s |
+
+**Schematic damage (`ceripple/lvsdamage.py`, `LVS_EXTRACTED`).** LVS must also fail when only the schematic
+changes. The kit's netgen setup holds every MOS kind of the design to 1 % in W and L
+(`tolerance {l 0.01} {w 0.01}`, read from the setup, not typed here), and the block instantiates its
+cells by position. `tests/test_signoff_lvs_damage.py` damages a copy of `netlist/`:
+
+- one device's W or L by ±1.25 % must FAIL with a property error, and by ±0.75 % must PASS. This is done
+  for a lvt pfet and a regular nfet of the comparator (W and L, each side) and for one device of each other
+  cell.
+- two ports of the comparator's, the monitor's or scbc's `.subckt` line swapped must fail the block's LVS.
+  The cell's own LVS passes, because it makes its layout's ports from the schematic's own names.
+- the undamaged copy through the same comparison passes, for every cell and the block.
+
+The comparison reads the layout netlist that the design's own clean LVS extracted from today's layout. That
+layout was drawn from the undamaged `netlist/`, and the report names the netlist with its sha256.
+`LVS_EXTRACTED` skips the GDS read and the extraction, so a damage costs one netgen run (about 1 s) instead
+of the block's 2-minute extraction.
+
+The verdict each damage must get is derived from the change itself and the setup:
+- past the tolerance (against the old value and against the mean, either way netgen may take it): FAIL;
+- inside it: PASS;
+- within 10 % of the tolerance: no verdict (refused as input);
+- ports reordered: FAIL at every cell that instantiates the damaged one by position.
+
+`make cases` runs the shared case `c-lvs-damage` through the same route (`check: lvs` in
+`tests/cases/shared_cases.yaml`): each patch applied to a copy, its one changed netlist file judged, after
+the undamaged netlist passes the same comparison.
 
 ## PEX (`signoff/pex.sh`)
 Magic extraction with capacitance, coupling and resistance (`extresist all`, `ext2spice extresist on`,
