@@ -596,6 +596,23 @@ def run_commits(spec, form, views) -> list[str]:
     return sorted(out)
 
 
+def _num(v) -> str:
+    try:                        # YAML 1.1 reads 2e-9 (no dot) as a string
+        return f"{float(v):g}"
+    except (TypeError, ValueError):
+        return str(v)
+
+
+def pin_table(spec) -> list[str]:
+    """The block's pins as the specification's pin table gives them (what a user wires to)."""
+    out = ["## Pins (the specification's pin table)", "", "| pin | direction | domain | range | what it takes |",
+           "|---|---|---|---|---|"]
+    for name, p in spec["pins"].items():
+        rng = (f"{_num(p['range'][0])} .. {_num(p['range'][1])} {p.get('unit', '')}".strip() if p.get("range") else "-")
+        out.append(f"| {name} | {p.get('direction', '')} | {p.get('domain', '')} | {rng} | {p.get('description', '')} |")
+    return out + [""]
+
+
 def write_datasheet(vrows, entries, spec, view, form, path, irows=(), figures=None):
     """`view`: the view read, or None for every view the spec names (a corner on another view than the
     schematic carries the view's name). Beside it, its sidecar (ceripple/datasheet.py): this run's figures
@@ -616,7 +633,7 @@ def write_datasheet(vrows, entries, spec, view, form, path, irows=(), figures=No
            f"({', '.join(f'build/results/{form}/{v}' for v in views)}), re-reduced by the checker from its runs. "
            "PASS: inside its limit. FAIL: outside it, or not measured, and not on the list (number and margin). "
            "UNMET: on spec/unmet.yaml (the one list of what is not yet met or built), with this run's number where it ran.",
-           "", *table(vrows), "", "## What the specification names beyond the rows (inventory)", "",
+           "", *table(vrows), "", *pin_table(spec), "## What the specification names beyond the rows (inventory)", "",
            *item_table(irows), "", "## Not yet met or built (spec/unmet.yaml)", "",
            *unmet.table(entries, spec, measured_by_view(spec, views, form, entries),
                         {(k, i): w for k, i, _, w, _ in irows}), ""]

@@ -55,6 +55,26 @@ def load(path: str | Path | None = None) -> dict:
     return spec
 
 
+PIN_KEYS = {"direction", "domain", "range", "unit", "description"}
+PIN_DIRECTIONS = ("input", "output", "inout", "ground")
+
+
+def _validate_pins(spec: dict, path) -> None:
+    """Each pin a mapping of PIN_KEYS only (a comma in an unquoted description of a YAML flow mapping
+    splits it into stray keys), with a direction and a description."""
+    if not isinstance(spec["pins"], dict) or not spec["pins"]:
+        raise SpecError(f"{path}: pins must map each pin's name to its direction, domain and description")
+    for name, p in spec["pins"].items():
+        if not isinstance(p, dict):
+            raise SpecError(f"{path}: pin {name} must be a mapping")
+        stray = sorted(str(k) for k in set(p) - PIN_KEYS)
+        if stray:
+            raise SpecError(f"{path}: pin {name} has stray key(s) {', '.join(repr(k) for k in stray)} (quote a "
+                            f"description that holds a comma)")
+        if p.get("direction") not in PIN_DIRECTIONS or not isinstance(p.get("description"), str):
+            raise SpecError(f"{path}: pin {name} needs a direction ({', '.join(PIN_DIRECTIONS)}) and a description")
+
+
 def validate(spec: dict, path="spec") -> None:
     if not isinstance(spec, dict):
         raise SpecError(f"{path}: top level must be a mapping")
@@ -67,6 +87,7 @@ def validate(spec: dict, path="spec") -> None:
     if not isinstance(spec["cells"], list) or not all(isinstance(c, str) for c in spec["cells"]):
         raise SpecError(f"{path}: cells must be a list of cell names")
     _validate_inventory(spec, path)
+    _validate_pins(spec, path)
     seen = set()
     for i, row in enumerate(spec["parameters"]):
         where = f"{path}: parameter #{i + 1} ({row.get('name', '?') if isinstance(row, dict) else row})"

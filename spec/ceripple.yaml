@@ -16,22 +16,22 @@ cells: [scbc, monitor, comparator, coldstart, ceripple]
 
 pins:
   VIN:       {direction: input,  domain: solar, range: [0.25, 0.45], unit: V, description: solar input (two series mm2 cells)}
-  VSTORE:    {direction: inout,  domain: store, range: [0.0, 1.3], unit: V, description: 1.2 V store; supply of monitor, comparator and logic}
+  VSTORE:    {direction: inout,  domain: store, range: [0.0, 1.3], unit: V, description: "1.2 V store; supply of monitor, comparator and logic"}
   VSS:       {direction: ground, domain: "-", description: ground and substrate}
   CLK:       {direction: input,  domain: store, range: [0, 1.2], unit: V, description: converter clock f_sw (10 kHz - 5 MHz)}
-  EN:        {direction: input,  domain: store, description: converter enable, low = sleep (switches off, store isolated)}
+  EN:        {direction: input,  domain: store, description: "converter enable, low = sleep (switches off, store isolated)"}
   SW0:       {direction: input,  domain: store, description: width code bit 0 (1 unit)}
   SW1:       {direction: input,  domain: store, description: width code bit 1 (2 units)}
   SW2:       {direction: input,  domain: store, description: width code bit 2 (4 units)}
   SW3:       {direction: input,  domain: store, description: width code bit 3 (8 units)}
-  IBIAS_MON: {direction: input,  domain: store, range: [2e-9, 10e-9], unit: A, description: monitor OTA bias current into the pin, 5 nA nominal}
-  IBIAS_CMP: {direction: input,  domain: store, range: [2e-9, 10e-9], unit: A, description: comparator preamp bias current into the pin, 5 nA nominal}
+  IBIAS_MON: {direction: input,  domain: store, range: [2e-9, 10e-9], unit: A, description: "monitor OTA bias current into the pin, 5 nA nominal, from a source on VSTORE; the pin sinks it into a diode-connected nfet to VSS at 0.23-0.44 V over the range and corners, so the source needs 0.76 V of compliance below VSTORE"}
+  IBIAS_CMP: {direction: input,  domain: store, range: [2e-9, 10e-9], unit: A, description: "comparator bias input, the range the bias source may give (5 nA nominal, a current-source output on VSTORE); the pin TAKES NO DC CURRENT: the dynamic comparator needs no bias and the pin ends on a gate, so such a source saturates at VSTORE and delivers nothing; without a source tie the pin to VSTORE; an ideal current source without compliance has no operating point on it"}
   RST:       {direction: input,  domain: store, description: monitor reset of C_INT1 and C_INT2}
-  SEL:       {direction: input,  domain: store, description: 0 integrates on C_INT1, 1 on C_INT2}
-  HOLD:      {direction: input,  domain: store, description: stop integrating, hold for the comparator}
+  SEL:       {direction: input,  domain: store, description: "0 integrates on C_INT1, 1 on C_INT2"}
+  HOLD:      {direction: input,  domain: store, description: "stop integrating, hold for the comparator"}
   FIRE:      {direction: input,  domain: store, description: comparator clock; rising edge decides}
   DOUT:      {direction: output, domain: store, description: 1 when C_INT1 holds more delivered energy; held until next FIRE}
-  CSDONE:    {direction: output, domain: store, description: cold start finished, cold-start path idle}
+  CSDONE:    {direction: output, domain: store, description: "cold start finished, cold-start path idle"}
 
 default_conditions:
   VSTORE: {typical: 1.2, unit: V}

@@ -48,6 +48,19 @@ run is limited by counts (a step budget per transient, a CPU-time backstop), nev
 - Reference documents — cited by title and section (e.g. "Power Management Circuits for Miniature Sensor
   Systems, §3.2"); `make refs` copies them unchanged into `build/references/` (not in the repository).
 
+## Pins that differ from what their names suggest
+- `IBIAS_CMP` **takes no DC current.** The comparator is dynamic and needs no bias (its row comparator_static
+  asks for no static current), and the pin ends on the gate of one pfet. A current-source output from VSTORE
+  in the pin table's range (2–10 nA) saturates at VSTORE and delivers nothing. With no source, tie the pin
+  to VSTORE. An ideal current source without compliance has no operating point on this pin.
+  `tests/test_pins.py` measures this (tests/cases/tb_unit_ibias_cmp.spice): tied to VSTORE, the pin takes
+  0 A, and the cell decides ±5 mV both ways.
+- `IBIAS_MON` takes its 2–10 nA into a diode-connected nfet to VSS. The pin sits at 0.23–0.44 V over the
+  range and the corners (tt 0.31–0.37, ff 85 0.23–0.30, ss −20 0.38–0.44 V), so a source from VSTORE needs
+  0.76 V of compliance. `tests/test_pins.py` measures it at tt, at both ends of the range.
+
+The pin table (`spec/ceripple.yaml` `pins:`), `docs/flow.md` and the datasheet's pin section say the same.
+
 ## Status
 What the block meets is what the checker says, nowhere else:
 - `docs/datasheet.md`: the CI form's table, committed: every row at every corner `make test` runs, PASS / FAIL /

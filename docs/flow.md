@@ -150,8 +150,8 @@ fails CI until its entry goes.
 | CLK | in | 1.2 V | converter clock (f_sw), **75 % high** (high = PH1, parallel phase: with a current-fed input the parallel phase takes 3/4 of the source charge, docs/cells/scbc.md) |
 | EN | in | 1.2 V | converter enable (low = sleep). The converter has no reverse-current guard: the controller holds EN low when V_IN < 0.30 V (the store would feed back through the last switch) |
 | SW0..SW3 | in | 1.2 V | width code, binary-weighted switch segments (1,2,4,8 units) |
-| IBIAS_MON | in | store | 5 nA bias current into the pin (source from VSTORE) |
-| IBIAS_CMP | in | store | 5 nA bias current into the pin (source from VSTORE) |
+| IBIAS_MON | in | store | 5 nA bias current into the pin (source from VSTORE); the pin sinks it into a diode-connected nfet at 0.23–0.44 V (2–10 nA, every corner): 0.76 V of compliance below VSTORE |
+| IBIAS_CMP | in | store | **takes no DC current**: the dynamic comparator needs no bias, the pin ends on a gate; a current-source output (the pin table's 2–10 nA, from VSTORE) saturates at VSTORE and delivers nothing; with no source, tie the pin to VSTORE (an ideal source without compliance has no operating point) |
 | RST | in | 1.2 V | monitor: reset both integration caps |
 | SEL | in | 1.2 V | monitor: 0 integrates on C_INT1, 1 on C_INT2 |
 | HOLD | in | 1.2 V | monitor: stop integrating, hold for READ |
