@@ -61,6 +61,116 @@ run is limited by counts (a step budget per transient, a CPU-time backstop), nev
 
 The pin table (`spec/ceripple.yaml` `pins:`), `docs/flow.md` and the datasheet's pin section say the same.
 
+## Where the devices differ from the specification's device rule
+The specification asks: "Switches and logic use nfet_01v8_lvt and pfet_01v8_lvt (L of 0.35 um)." The design
+follows it only for
+- scbc's power switches S1–S10 (lvt at L = LSW = 0.35 µm);
+- the monitor's integrator transmission gates (`monitor_tg`);
+- the cold start's ring and driver pfets, pump transfer pfets and supply header.
+
+**The rest of the switches and logic are regular-Vt `nfet_01v8` / `pfet_01v8`**, mostly at L 0.15 (nfet) and
+0.35 µm (pfet). This covers:
+- the converter's clock, drivers and gate-boost helpers: `scbc_inv`, `scbc_nand2`, `scbc_nor2`, `scbc_hinv`,
+  `scbc_dinv`, XMCL, XMRC, XMSL;
+- all the monitor's logic and clock gates: `monitor_inv`, `monitor_nand2/3`, `monitor_nor2`, `monitor_tgl`,
+  `monitor_invs`;
+- the sampling switches of C_S (`monitor_tgr`, at L 0.35);
+- the comparator's FIRE inverter, resets, DONE logic, pull-ups, SR latch and buffers, and its tail;
+- the cold start's detector, latch and output switch XOUT. Its ring nfets and detector inverters are lvt,
+  but at L 1 or 4 µm.
+
+The analog devices (the OTA and its bias, the comparator's input pair and latch core, the cold start's
+natives) are outside the rule.
+
+**The measured reason is leakage.** `tests/cases/tb_unit_ioff.spice` gives the off-current per µm of width
+at Vgs = 0 and |Vds| = 1.2 V. `tests/test_devices.py` re-measures tt 27 and ff 85 against this table:
+
+| device (W = 1 µm) | tt 27 | ff 85 | ss −20 |
+|---|---|---|---|
+| pfet_01v8_lvt, L 0.35 (the rule) | 2.4 nA | 274 nA | 1.52 pA |
+| pfet_01v8, L 0.35 (the design's logic) | 0.0105 pA | 0.0889 pA | 0.0104 pA |
+| nfet_01v8_lvt, L 0.35 (the rule) | 0.581 pA | 30.2 pA | 0.0149 pA |
+| nfet_01v8, L 0.15 (the design's logic) | 0.142 pA | 22.6 pA | 0.0102 pA |
+| nfet_01v8, L 0.35 | 0.0954 pA | 4.24 pA | 0.0109 pA |
+
+- **The pfet decides it.** The rule's pfet leaks about 2·10^5 times the regular one at tt and 3·10^6 times
+  at ff 85. Every µm of it held off toward the store costs about 0.27 µA at ff 85.
+- **Compare the scale.** The block harvests 1 µA at 0.3 V at its low end (0.3 µW), and the monitor's power
+  limit is 60 nW. Logic on the rule's devices would leak more than the block harvests.
+- **The nfets differ less.** Regular-Vt at L 0.15 leaks 4x less than lvt at 0.35 at tt, and about the
+  same at ff 85; it keeps the logic in one device family.
+
+**The price is paid in the monitor.** The regular-Vt C_S sampling switch barely conducts with FLY1 near
+mid-rail at ss −20. `docs/cells/monitor.md` traces monitor_sampling_error and monitor_linearity (both on
+`spec/unmet.yaml`) and the CI form's ±1 mV cds_residual spread at ss to it; the cure it names is a switch
+that conducts over FLY1's whole range.
+
+Every MOS device line of `netlist/`, grouped, as `python3 -m ceripple.devices` prints it
+(`tests/test_devices.py` fails when this table and the netlists differ):
+
+<!-- devices:begin -->
+| cell | subcircuit | model | L (um) | devices | rule |
+|---|---|---|---|---|---|
+| coldstart | cs_inv | pfet_01v8_lvt | 0.35 | XP | follows |
+| coldstart | cs_inv | nfet_01v8_lvt | 1 | XN | differs |
+| coldstart | cs_pst1 | nfet_03v3_nvt | 0.8 | XN1 XN1B XN2 XN2B | differs |
+| coldstart | cs_pst1 | pfet_01v8_lvt | 0.35 | XP1 XP2 | follows |
+| coldstart | coldstart | pfet_01v8_lvt | 0.35 | XHD | follows |
+| coldstart | coldstart | pfet_01v8 | 0.35 | XOUT | differs |
+| coldstart | coldstart | pfet_01v8 | 0.5 | XSWP XDP XI2P | differs |
+| coldstart | coldstart | nfet_03v3_nvt | 0.8 | XS1 XS2 XS3 | differs |
+| coldstart | coldstart | pfet_01v8_lvt | 4 | XI1P2 XI1P | differs |
+| coldstart | coldstart | nfet_01v8_lvt | 1 | XI1N XCDL | differs |
+| coldstart | coldstart | nfet_01v8 | 0.5 | XLAT | differs |
+| coldstart | coldstart | nfet_01v8 | 1 | XI2N XI3N XI4N | differs |
+| coldstart | coldstart | pfet_01v8 | 1 | XI3P XI4P | differs |
+| comparator | comparator | pfet_01v8 | 0.5 | XMB | differs |
+| comparator | comparator | pfet_01v8 | 0.35 | XIFP XC1 XC2 XC5 XU0 XU1 ... (13) | differs |
+| comparator | comparator | nfet_01v8 | 0.35 | XIFN XC3 XC4 XC6 XA3 XA4 ... (10) | differs |
+| comparator | comparator | pfet_01v8 | 4 | XMT | differs |
+| comparator | comparator | pfet_01v8_lvt | 2 | XM1 XM2 | differs |
+| comparator | comparator | nfet_01v8 | 0.5 | XR1 XR2 | differs |
+| comparator | comparator | pfet_01v8_lvt | 1 | XP3 XP4 | differs |
+| comparator | comparator | pfet_01v8_lvt | 0.5 | XL1 XL2 | differs |
+| comparator | comparator | nfet_01v8_lvt | 1 | XL3 XL4 | differs |
+| comparator | comparator | nfet_01v8 | 1 | XLT1 XLT2 | differs |
+| monitor | monitor_inv | pfet_01v8 | 0.15 | XP | differs |
+| monitor | monitor_inv | nfet_01v8 | 0.15 | XN | differs |
+| monitor | monitor_invs | pfet_01v8 | 1 | XP | differs |
+| monitor | monitor_invs | nfet_01v8 | 1 | XN | differs |
+| monitor | monitor_nand2 | pfet_01v8 | 0.15 | XP1 XP2 | differs |
+| monitor | monitor_nand2 | nfet_01v8 | 0.15 | XN1 XN2 | differs |
+| monitor | monitor_nand3 | pfet_01v8 | 0.15 | XP1 XP2 XP3 | differs |
+| monitor | monitor_nand3 | nfet_01v8 | 0.15 | XN1 XN2 XN3 | differs |
+| monitor | monitor_nor2 | pfet_01v8 | 0.15 | XP1 XP2 | differs |
+| monitor | monitor_nor2 | nfet_01v8 | 0.15 | XN1 XN2 | differs |
+| monitor | monitor_tgl | nfet_01v8 | 0.15 | XN | differs |
+| monitor | monitor_tgl | pfet_01v8 | 0.15 | XP | differs |
+| monitor | monitor_tg | nfet_01v8_lvt | 0.35 | XN | follows |
+| monitor | monitor_tg | pfet_01v8_lvt | 0.35 | XP | follows |
+| monitor | monitor_tgr | nfet_01v8 | 0.35 | XN | differs |
+| monitor | monitor_tgr | pfet_01v8 | 0.35 | XP | differs |
+| monitor | monitor_ota | pfet_01v8_lvt | 4 | XT | differs |
+| monitor | monitor_ota | pfet_01v8_lvt | 2 | XM1 XM2 | differs |
+| monitor | monitor_ota | nfet_01v8_lvt | 8 | XM3 XM4 | differs |
+| monitor | monitor_bias | nfet_01v8_lvt | 4 | XMB XMN2 XMG XMF XMS | differs |
+| monitor | monitor_bias | pfet_01v8_lvt | 4 | XMP XMR XMD | differs |
+| scbc | scbc_inv | pfet_01v8 | 0.35 | XMP | differs |
+| scbc | scbc_inv | nfet_01v8 | 0.15 ({l}) | XMN | differs |
+| scbc | scbc_dinv | pfet_01v8 | 1 | XMP | differs |
+| scbc | scbc_dinv | nfet_01v8 | 1 | XMN | differs |
+| scbc | scbc_nand2 | pfet_01v8 | 0.35 | XMPA XMPB | differs |
+| scbc | scbc_nand2 | nfet_01v8 | 0.15 ({l}) | XMNA XMNB | differs |
+| scbc | scbc_nor2 | pfet_01v8 | 0.35 | XMPA XMPB | differs |
+| scbc | scbc_nor2 | nfet_01v8 | 0.15 ({l}) | XMNA XMNB | differs |
+| scbc | scbc_hinv | pfet_01v8 | 0.35 | XMPA XMPB | differs |
+| scbc | scbc_hinv | nfet_01v8 | 0.15 | XMNA XMNB | differs |
+| scbc | scbc | nfet_01v8 | 0.15 | XMCL | differs |
+| scbc | scbc | pfet_01v8 | 0.35 | XMRC XMSL | differs |
+| scbc | scbc | nfet_01v8_lvt | 0.35 ({LSW}) | XS1_0 XS2_0 XS3_0 XS4_0 XS5_0 XS6_0 ... (28) | follows |
+| scbc | scbc | pfet_01v8_lvt | 0.35 ({LSW}) | XS8_0 XS9_0 XS10_0 XS8_1 XS9_1 XS10_1 ... (12) | follows |
+<!-- devices:end -->
+
 ## Status
 What the block meets is what the checker says, nowhere else:
 - `docs/datasheet.md`: the CI form's table, committed: every row at every corner `make test` runs, PASS / FAIL /
