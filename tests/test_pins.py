@@ -83,13 +83,14 @@ def test_ibias_cmp_tied_to_vstore_takes_nothing_and_the_cell_decides():
     assert m["dout_plus"] > 1.0 and m["dout_minus"] < 0.2, m    # +5 mV -> 1, -5 mV -> 0
 
 
-@pytest.mark.parametrize("ib", [2e-9, 10e-9])
-def test_ibias_mon_sinks_its_range_inside_the_stated_compliance(spec, ib):
-    """tt: the pin at 0.31 / 0.37 V; the pin table states 0.23-0.44 V over the corners (measured by hand at
-    ff 85 and ss -20 with the same bench: 0.233 / 0.303 and 0.383 / 0.436 V)"""
+def test_ibias_mon_sinks_its_range_inside_the_stated_compliance(spec):
+    """tt: the pin at 0.31 / 0.37 V at 2 / 10 nA; the pin table states 0.23-0.44 V over the corners
+    (measured by hand at ff 85 and ss -20 with the same bench: 0.233 / 0.303 and 0.383 / 0.436 V)"""
     lo, hi = (num(x) for x in spec["pins"]["IBIAS_MON"]["range"])
-    assert lo <= ib <= hi
-    v = run(BENCH["IBIAS_MON"], IB=ib)["ibias_mon_pin_voltage"]
+    assert (lo, hi) == (2e-9, 10e-9), "the bench feeds the ends of the range: 2 and 10 nA"
+    m = run(BENCH["IBIAS_MON"])
     d = spec["pins"]["IBIAS_MON"]["description"]
     vmin, vmax = (float(x) for x in re.search(r"at ([0-9.]+)-([0-9.]+) V", d).groups())
-    assert vmin <= v <= vmax, (v, d)
+    for k in ("ibias_mon_pin_voltage_2n", "ibias_mon_pin_voltage_10n"):
+        assert vmin <= m[k] <= vmax, (k, m[k], d)
+    assert m["ibias_mon_pin_voltage_2n"] < m["ibias_mon_pin_voltage_10n"]    # a diode: more current, higher
