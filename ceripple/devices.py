@@ -78,12 +78,14 @@ def groups(netlist_dir: Path | None = None) -> list[Group]:
 
 
 def table(netlist_dir: Path | None = None) -> str:
-    rows = ["| cell | subcircuit | model | L (um) | devices | rule |", "|---|---|---|---|---|---|"]
+    # "lvt, L 0.35": whether the group is of the rule's devices; the rule speaks of switches and logic, so a
+    # "no" on an analog device (the OTA, the comparator's input pair, a native) is no departure
+    rows = ["| cell | subcircuit | model | L (um) | devices | lvt, L 0.35 |", "|---|---|---|---|---|---|"]
     for g in groups(netlist_dir):
         l = (f"{g.l_um:g}" if g.l_um is not None else "?") + ("" if g.l_text == f"{g.l_um:g}" else f" ({g.l_text})")
         inst = " ".join(g.instances) if len(g.instances) <= 8 else f"{' '.join(g.instances[:6])} ... ({len(g.instances)})"
         rows.append(f"| {g.cell} | {g.subckt} | {g.model[len(PREFIX):]} | {l} | {inst} | "
-                    f"{'follows' if g.follows else 'differs'} |")
+                    f"{'yes' if g.follows else 'no'} |")
     return "\n".join(rows)
 
 

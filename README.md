@@ -105,70 +105,71 @@ mid-rail at ss −20. `docs/cells/monitor.md` traces monitor_sampling_error and 
 `spec/unmet.yaml`) and the CI form's ±1 mV cds_residual spread at ss to it; the cure it names is a switch
 that conducts over FLY1's whole range.
 
-Every MOS device line of `netlist/`, grouped, as `python3 -m ceripple.devices` prints it
+Every MOS device line of `netlist/`, grouped, as `python3 -m ceripple.devices` prints it; the last column says
+whether a group is of the rule's devices, which is a departure only for switches and logic
 (`tests/test_devices.py` fails when this table and the netlists differ):
 
 <!-- devices:begin -->
-| cell | subcircuit | model | L (um) | devices | rule |
+| cell | subcircuit | model | L (um) | devices | lvt, L 0.35 |
 |---|---|---|---|---|---|
-| coldstart | cs_inv | pfet_01v8_lvt | 0.35 | XP | follows |
-| coldstart | cs_inv | nfet_01v8_lvt | 1 | XN | differs |
-| coldstart | cs_pst1 | nfet_03v3_nvt | 0.8 | XN1 XN1B XN2 XN2B | differs |
-| coldstart | cs_pst1 | pfet_01v8_lvt | 0.35 | XP1 XP2 | follows |
-| coldstart | coldstart | pfet_01v8_lvt | 0.35 | XHD | follows |
-| coldstart | coldstart | pfet_01v8 | 0.35 | XOUT | differs |
-| coldstart | coldstart | pfet_01v8 | 0.5 | XSWP XDP XI2P | differs |
-| coldstart | coldstart | nfet_03v3_nvt | 0.8 | XS1 XS2 XS3 | differs |
-| coldstart | coldstart | pfet_01v8_lvt | 4 | XI1P2 XI1P | differs |
-| coldstart | coldstart | nfet_01v8_lvt | 1 | XI1N XCDL | differs |
-| coldstart | coldstart | nfet_01v8 | 0.5 | XLAT | differs |
-| coldstart | coldstart | nfet_01v8 | 1 | XI2N XI3N XI4N | differs |
-| coldstart | coldstart | pfet_01v8 | 1 | XI3P XI4P | differs |
-| comparator | comparator | pfet_01v8 | 0.5 | XMB | differs |
-| comparator | comparator | pfet_01v8 | 0.35 | XIFP XC1 XC2 XC5 XU0 XU1 ... (13) | differs |
-| comparator | comparator | nfet_01v8 | 0.35 | XIFN XC3 XC4 XC6 XA3 XA4 ... (10) | differs |
-| comparator | comparator | pfet_01v8 | 4 | XMT | differs |
-| comparator | comparator | pfet_01v8_lvt | 2 | XM1 XM2 | differs |
-| comparator | comparator | nfet_01v8 | 0.5 | XR1 XR2 | differs |
-| comparator | comparator | pfet_01v8_lvt | 1 | XP3 XP4 | differs |
-| comparator | comparator | pfet_01v8_lvt | 0.5 | XL1 XL2 | differs |
-| comparator | comparator | nfet_01v8_lvt | 1 | XL3 XL4 | differs |
-| comparator | comparator | nfet_01v8 | 1 | XLT1 XLT2 | differs |
-| monitor | monitor_inv | pfet_01v8 | 0.15 | XP | differs |
-| monitor | monitor_inv | nfet_01v8 | 0.15 | XN | differs |
-| monitor | monitor_invs | pfet_01v8 | 1 | XP | differs |
-| monitor | monitor_invs | nfet_01v8 | 1 | XN | differs |
-| monitor | monitor_nand2 | pfet_01v8 | 0.15 | XP1 XP2 | differs |
-| monitor | monitor_nand2 | nfet_01v8 | 0.15 | XN1 XN2 | differs |
-| monitor | monitor_nand3 | pfet_01v8 | 0.15 | XP1 XP2 XP3 | differs |
-| monitor | monitor_nand3 | nfet_01v8 | 0.15 | XN1 XN2 XN3 | differs |
-| monitor | monitor_nor2 | pfet_01v8 | 0.15 | XP1 XP2 | differs |
-| monitor | monitor_nor2 | nfet_01v8 | 0.15 | XN1 XN2 | differs |
-| monitor | monitor_tgl | nfet_01v8 | 0.15 | XN | differs |
-| monitor | monitor_tgl | pfet_01v8 | 0.15 | XP | differs |
-| monitor | monitor_tg | nfet_01v8_lvt | 0.35 | XN | follows |
-| monitor | monitor_tg | pfet_01v8_lvt | 0.35 | XP | follows |
-| monitor | monitor_tgr | nfet_01v8 | 0.35 | XN | differs |
-| monitor | monitor_tgr | pfet_01v8 | 0.35 | XP | differs |
-| monitor | monitor_ota | pfet_01v8_lvt | 4 | XT | differs |
-| monitor | monitor_ota | pfet_01v8_lvt | 2 | XM1 XM2 | differs |
-| monitor | monitor_ota | nfet_01v8_lvt | 8 | XM3 XM4 | differs |
-| monitor | monitor_bias | nfet_01v8_lvt | 4 | XMB XMN2 XMG XMF XMS | differs |
-| monitor | monitor_bias | pfet_01v8_lvt | 4 | XMP XMR XMD | differs |
-| scbc | scbc_inv | pfet_01v8 | 0.35 | XMP | differs |
-| scbc | scbc_inv | nfet_01v8 | 0.15 ({l}) | XMN | differs |
-| scbc | scbc_dinv | pfet_01v8 | 1 | XMP | differs |
-| scbc | scbc_dinv | nfet_01v8 | 1 | XMN | differs |
-| scbc | scbc_nand2 | pfet_01v8 | 0.35 | XMPA XMPB | differs |
-| scbc | scbc_nand2 | nfet_01v8 | 0.15 ({l}) | XMNA XMNB | differs |
-| scbc | scbc_nor2 | pfet_01v8 | 0.35 | XMPA XMPB | differs |
-| scbc | scbc_nor2 | nfet_01v8 | 0.15 ({l}) | XMNA XMNB | differs |
-| scbc | scbc_hinv | pfet_01v8 | 0.35 | XMPA XMPB | differs |
-| scbc | scbc_hinv | nfet_01v8 | 0.15 | XMNA XMNB | differs |
-| scbc | scbc | nfet_01v8 | 0.15 | XMCL | differs |
-| scbc | scbc | pfet_01v8 | 0.35 | XMRC XMSL | differs |
-| scbc | scbc | nfet_01v8_lvt | 0.35 ({LSW}) | XS1_0 XS2_0 XS3_0 XS4_0 XS5_0 XS6_0 ... (28) | follows |
-| scbc | scbc | pfet_01v8_lvt | 0.35 ({LSW}) | XS8_0 XS9_0 XS10_0 XS8_1 XS9_1 XS10_1 ... (12) | follows |
+| coldstart | cs_inv | pfet_01v8_lvt | 0.35 | XP | yes |
+| coldstart | cs_inv | nfet_01v8_lvt | 1 | XN | no |
+| coldstart | cs_pst1 | nfet_03v3_nvt | 0.8 | XN1 XN1B XN2 XN2B | no |
+| coldstart | cs_pst1 | pfet_01v8_lvt | 0.35 | XP1 XP2 | yes |
+| coldstart | coldstart | pfet_01v8_lvt | 0.35 | XHD | yes |
+| coldstart | coldstart | pfet_01v8 | 0.35 | XOUT | no |
+| coldstart | coldstart | pfet_01v8 | 0.5 | XSWP XDP XI2P | no |
+| coldstart | coldstart | nfet_03v3_nvt | 0.8 | XS1 XS2 XS3 | no |
+| coldstart | coldstart | pfet_01v8_lvt | 4 | XI1P2 XI1P | no |
+| coldstart | coldstart | nfet_01v8_lvt | 1 | XI1N XCDL | no |
+| coldstart | coldstart | nfet_01v8 | 0.5 | XLAT | no |
+| coldstart | coldstart | nfet_01v8 | 1 | XI2N XI3N XI4N | no |
+| coldstart | coldstart | pfet_01v8 | 1 | XI3P XI4P | no |
+| comparator | comparator | pfet_01v8 | 0.5 | XMB | no |
+| comparator | comparator | pfet_01v8 | 0.35 | XIFP XC1 XC2 XC5 XU0 XU1 ... (13) | no |
+| comparator | comparator | nfet_01v8 | 0.35 | XIFN XC3 XC4 XC6 XA3 XA4 ... (10) | no |
+| comparator | comparator | pfet_01v8 | 4 | XMT | no |
+| comparator | comparator | pfet_01v8_lvt | 2 | XM1 XM2 | no |
+| comparator | comparator | nfet_01v8 | 0.5 | XR1 XR2 | no |
+| comparator | comparator | pfet_01v8_lvt | 1 | XP3 XP4 | no |
+| comparator | comparator | pfet_01v8_lvt | 0.5 | XL1 XL2 | no |
+| comparator | comparator | nfet_01v8_lvt | 1 | XL3 XL4 | no |
+| comparator | comparator | nfet_01v8 | 1 | XLT1 XLT2 | no |
+| monitor | monitor_inv | pfet_01v8 | 0.15 | XP | no |
+| monitor | monitor_inv | nfet_01v8 | 0.15 | XN | no |
+| monitor | monitor_invs | pfet_01v8 | 1 | XP | no |
+| monitor | monitor_invs | nfet_01v8 | 1 | XN | no |
+| monitor | monitor_nand2 | pfet_01v8 | 0.15 | XP1 XP2 | no |
+| monitor | monitor_nand2 | nfet_01v8 | 0.15 | XN1 XN2 | no |
+| monitor | monitor_nand3 | pfet_01v8 | 0.15 | XP1 XP2 XP3 | no |
+| monitor | monitor_nand3 | nfet_01v8 | 0.15 | XN1 XN2 XN3 | no |
+| monitor | monitor_nor2 | pfet_01v8 | 0.15 | XP1 XP2 | no |
+| monitor | monitor_nor2 | nfet_01v8 | 0.15 | XN1 XN2 | no |
+| monitor | monitor_tgl | nfet_01v8 | 0.15 | XN | no |
+| monitor | monitor_tgl | pfet_01v8 | 0.15 | XP | no |
+| monitor | monitor_tg | nfet_01v8_lvt | 0.35 | XN | yes |
+| monitor | monitor_tg | pfet_01v8_lvt | 0.35 | XP | yes |
+| monitor | monitor_tgr | nfet_01v8 | 0.35 | XN | no |
+| monitor | monitor_tgr | pfet_01v8 | 0.35 | XP | no |
+| monitor | monitor_ota | pfet_01v8_lvt | 4 | XT | no |
+| monitor | monitor_ota | pfet_01v8_lvt | 2 | XM1 XM2 | no |
+| monitor | monitor_ota | nfet_01v8_lvt | 8 | XM3 XM4 | no |
+| monitor | monitor_bias | nfet_01v8_lvt | 4 | XMB XMN2 XMG XMF XMS | no |
+| monitor | monitor_bias | pfet_01v8_lvt | 4 | XMP XMR XMD | no |
+| scbc | scbc_inv | pfet_01v8 | 0.35 | XMP | no |
+| scbc | scbc_inv | nfet_01v8 | 0.15 ({l}) | XMN | no |
+| scbc | scbc_dinv | pfet_01v8 | 1 | XMP | no |
+| scbc | scbc_dinv | nfet_01v8 | 1 | XMN | no |
+| scbc | scbc_nand2 | pfet_01v8 | 0.35 | XMPA XMPB | no |
+| scbc | scbc_nand2 | nfet_01v8 | 0.15 ({l}) | XMNA XMNB | no |
+| scbc | scbc_nor2 | pfet_01v8 | 0.35 | XMPA XMPB | no |
+| scbc | scbc_nor2 | nfet_01v8 | 0.15 ({l}) | XMNA XMNB | no |
+| scbc | scbc_hinv | pfet_01v8 | 0.35 | XMPA XMPB | no |
+| scbc | scbc_hinv | nfet_01v8 | 0.15 | XMNA XMNB | no |
+| scbc | scbc | nfet_01v8 | 0.15 | XMCL | no |
+| scbc | scbc | pfet_01v8 | 0.35 | XMRC XMSL | no |
+| scbc | scbc | nfet_01v8_lvt | 0.35 ({LSW}) | XS1_0 XS2_0 XS3_0 XS4_0 XS5_0 XS6_0 ... (28) | yes |
+| scbc | scbc | pfet_01v8_lvt | 0.35 ({LSW}) | XS8_0 XS9_0 XS10_0 XS8_1 XS9_1 XS10_1 ... (12) | yes |
 <!-- devices:end -->
 
 ## Status
