@@ -15,7 +15,7 @@ X1 VSTORE 0 IBIAS inp inn FIRE dout comparator
 op
 let ipin = i(VPIN)
 echo METRIC ibias_cmp_pin_current $&ipin
-* step budget: 24 us at a 2 ns max step is 12000 points; 2x
+* step budget: reference 12045 accepted points (tt/27, measured 2026-12-18; a 2 ns max step over 24 us), 2x
 stop after 24000
 tran 1n 24u 0 2n
 let npts = length(time)
