@@ -211,9 +211,9 @@ def _git_env(copy: Path) -> dict:
     return env
 
 
-def apply_patch(copy: Path, patch: Path, root: Path) -> None:
-    """`git apply` the patch inside the copy; PatchFailure naming it when it does not apply or changes no
-    file of the tree."""
+def apply_patch(copy: Path, patch: Path, root: Path) -> list[str]:
+    """`git apply` the patch inside the copy -> the files it changed; PatchFailure naming it when it does
+    not apply or changes no file of the tree."""
     env = _git_env(copy)
     patch = patch.resolve()
     r = subprocess.run(["git", "apply", "--numstat", str(patch)], cwd=copy, capture_output=True, text=True, env=env)
@@ -227,6 +227,7 @@ def apply_patch(copy: Path, patch: Path, root: Path) -> None:
         raise PatchFailure(f"{patch.name} does not apply to the tree: {_last(r.stderr)}")
     if all(_same(root / p, copy / p) for p in paths):
         raise PatchFailure(f"{patch.name} applied but changed nothing in the copy")
+    return paths
 
 
 def narrow_spec(copy: Path, rows: list[str], conditions: dict) -> None:
@@ -477,15 +478,6 @@ def run_patch(case: Case, patch: Path, root: Path, out: Path, files: list[str], 
                    seen)
 
 
-def patch_paths(copy: Path, patch: Path) -> list[str]:
-    """The files a patch changes (git apply --numstat, read in the copy)."""
-    r = subprocess.run(["git", "apply", "--numstat", str(patch.resolve())], cwd=copy, capture_output=True,
-                       text=True, env=_git_env(copy))
-    if r.returncode != 0:
-        raise PatchFailure(f"{patch.name} is not a patch git can read: {_last(r.stderr)}")
-    return [ln.split("\t", 2)[2] for ln in r.stdout.splitlines() if ln.count("\t") >= 2]
-
-
 def run_lvs_patch(case: Case, patch: Path, root: Path, out: Path, files: list[str]) -> Outcome:
     """One patch of a `check: lvs` case: applied to its copy of the tree, its one netlist/ change judged by
     ceripple/lvsdamage.py (the verdict derived from the change, the damaged netlist against the layout
@@ -496,11 +488,10 @@ def run_lvs_patch(case: Case, patch: Path, root: Path, out: Path, files: list[st
     seen: list[dict] = []
     try:
         make_copy(root, copy, files)
-        paths = patch_paths(copy, patch)
+        paths = apply_patch(copy, patch, root)
         outside = [p for p in paths if not re.fullmatch(r"netlist/\w+\.spice", p)]
         if outside:
             raise PatchFailure(f"{patch.name} changes {outside[0]}: an LVS case changes netlist/ files only")
-        apply_patch(copy, patch, root)
         new = {Path(p).name: (copy / p).read_text() for p in paths if (copy / p).is_file()}
         try:
             dmg = lvsdamage.derive(root / "netlist", new)

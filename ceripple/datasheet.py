@@ -12,22 +12,24 @@ F agrees with that run: written by this very run, or its figures, row by row and
 this run's to the unmet list's tolerance (1 %) and its markdown is the one its sidecar was written with.
 A committed datasheet left behind by a change to the design, a bench or the runner is therefore seen.
 
-A leaf module: it imports ceripple.paths and the standard library only.
+It imports ceripple.paths, ceripple.provenance, ceripple.specfile and ceripple.unmet (the list's
+tolerance), none of which imports it.
 """
 from __future__ import annotations
 
 import hashlib
 import json
-import math
 import subprocess
 from pathlib import Path
 
 from ceripple.paths import ROOT
+from ceripple.provenance import _show
+from ceripple.specfile import is_figure
+from ceripple.unmet import TOLERANCE
 
 COMMITTED = {"short": ROOT / "docs" / "datasheet.md", "full": ROOT / "docs" / "datasheet-full.md"}
-# the list's tolerance (ceripple/unmet.py TOLERANCE): figures written to three digits, a rerun of the same
-# sources on another machine moves the last ones; a real change of a figure is larger
-TOLERANCE = 0.01
+# figures agree to the list's tolerance (unmet.TOLERANCE): a rerun of the same sources on another machine
+# moves the last digits, a real change of a figure is larger
 SHOWN = 4        # differing figures named in the one-line reason
 
 
@@ -50,25 +52,19 @@ def sidecar(md: Path) -> Path:
     return Path(md).with_suffix(".json")
 
 
-def _show(p: Path) -> str:
-    try:
-        return Path(p).resolve().relative_to(ROOT).as_posix()
-    except ValueError:
-        return str(p)
-
-
 def _key(k) -> tuple[str, str, str]:
     """(row, corner, view) of a checker key: (row, corner) on the schematic, (row, corner, view) else."""
     return (k[0], k[1], "schematic") if len(k) == 2 else (k[0], k[1], k[2])
 
 
+def _value(v) -> float | None:
+    """A figure as a float, or None for no figure (specfile.is_figure)."""
+    return float(v) if is_figure(v) else None
+
+
 def figure_list(figures: dict) -> list[list]:
     """[[row, corner, view, status, value]] sorted, from {key: (status, value)} (check.measured_by_view)."""
-    out = []
-    for k, (st, v) in figures.items():
-        v = None if v is None or not isinstance(v, (int, float)) or not math.isfinite(v) else float(v)
-        out.append([*_key(k), st, v])
-    return sorted(out, key=lambda x: x[:3])
+    return sorted(([*_key(k), st, _value(v)] for k, (st, v) in figures.items()), key=lambda x: x[:3])
 
 
 def write_sidecar(md: Path, form: str, figures: dict, text: str, commits: list[str]) -> Path:
@@ -118,8 +114,7 @@ def agree(form: str, figures: dict | None, spec: dict | None = None, path: Path 
         return False, f"{where} holds no figure"
     if figures is None:
         return False, f"{where} not compared: no figures of this run"
-    now = {_key(k): (None if v is None or not isinstance(v, (int, float)) or not math.isfinite(v) else float(v))
-           for k, (_, v) in figures.items()}
+    now = {_key(k): _value(v) for k, (_, v) in figures.items()}
     bad = []
     for k in sorted(set(now) | set(committed)):
         a, b = committed.get(k), now.get(k)

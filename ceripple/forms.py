@@ -105,20 +105,16 @@ def make(form: str, dest: Path | None = None) -> Path:
             raise FormError(f"forms: netlist/params.spice sets {name} {len(hits)} times on .param lines "
                             f"(form '{form}' needs exactly one)")
         text = pat.sub(lambda m: f"{m.group(1)}{value:g}", text)
-    if not FORMS[form]:
-        shutil.rmtree(d, ignore_errors=True)
-        d.parent.mkdir(parents=True, exist_ok=True)
-        tmp.rename(d)
-        return d
-    head = (f"* FORM {form}: a copy of netlist/params.spice with "
-            + ", ".join(f"{k}={v:g}" for k, v in FORMS[form].items())
-            + " (ceripple/forms.py); not the design's netlist\n")
-    pf.write_text(head + text)
-    got = read_params(pf.read_text())
-    for name, value in FORMS[form].items():
-        if not math.isclose(got.get(name, math.nan), value):
-            shutil.rmtree(tmp, ignore_errors=True)
-            raise FormError(f"forms: {name} reads {got.get(name)} in the '{form}' params.spice, want {value:g}")
+    if FORMS[form]:             # the full form's copy (dest) keeps params.spice as it is
+        head = (f"* FORM {form}: a copy of netlist/params.spice with "
+                + ", ".join(f"{k}={v:g}" for k, v in FORMS[form].items())
+                + " (ceripple/forms.py); not the design's netlist\n")
+        pf.write_text(head + text)
+        got = read_params(pf.read_text())
+        for name, value in FORMS[form].items():
+            if not math.isclose(got.get(name, math.nan), value):
+                shutil.rmtree(tmp, ignore_errors=True)
+                raise FormError(f"forms: {name} reads {got.get(name)} in the '{form}' params.spice, want {value:g}")
     shutil.rmtree(d, ignore_errors=True)
     d.parent.mkdir(parents=True, exist_ok=True)
     tmp.rename(d)

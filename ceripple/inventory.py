@@ -93,7 +93,7 @@ def _view(spec, cell, view, form, results, figures=None, writing=False) -> tuple
         return False, f"no behavioural model of {cell} (DOUT against the two integrated energies, CSDONE, the pin currents)"
     if view == "datasheet":
         if writing:
-            return True, f"{datasheet._show(datasheet.COMMITTED[form])} written by this run from its figures"
+            return True, f"{provenance._show(datasheet.COMMITTED[form])} written by this run from its figures"
         return datasheet.agree(form, figures, spec)
     if view != "pex":
         return False, f"no evidence rule for the view '{view}' (ceripple/inventory.py)"

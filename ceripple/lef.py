@@ -21,8 +21,8 @@ The gates of `check` (coordinates in µm; a tolerance of TOL, half the 0.005 µm
   its RECTs lies inside the box and one on a routing layer reaches the box's edge (the pin can be
   reached from outside the block); there is an OBS with at least one RECT, all inside the box.
 
-A leaf module: it imports ceripple.paths, ceripple.provenance, ceripple.specfile and the standard
-library only (ceripple.inventory and ceripple.check import it).
+It imports ceripple.paths, ceripple.provenance, ceripple.pybench (the rule of a design-form report) and
+ceripple.specfile, none of which imports it (ceripple.inventory does).
 """
 from __future__ import annotations
 
@@ -32,7 +32,8 @@ import re
 import sys
 from pathlib import Path
 
-from ceripple import provenance, specfile
+from ceripple import provenance, pybench, specfile
+from ceripple.provenance import _show
 from ceripple.paths import BUILD, ROOT
 
 VIEWS = ROOT / "views"
@@ -357,25 +358,13 @@ def committed(cell: str) -> Path:
     return VIEWS / f"{cell}.lef"
 
 
-def _show(p: Path) -> str:
-    try:
-        return Path(p).resolve().relative_to(ROOT).as_posix()
-    except ValueError:
-        return str(p)
-
-
 def _design_form_reason(d: dict, where: str) -> str | None:
-    """None when the report is of the design's netlist (form full, netlist/); the rule of
-    ceripple.pybench.design_form_reason, written here to keep this module a leaf."""
-    form, nd = d.get("form"), d.get("netlist_dir")
-    if form is None or nd is None:
+    """None when the report is of the design's netlist (form full, netlist/): pybench.design_form_reason,
+    after the report names both its form and its netlist folder (lef.sh always writes both, so a report
+    without them is not one of its)."""
+    if d.get("form") is None or d.get("netlist_dir") is None:
         return f"{where} does not name its form and netlist folder (re-run signoff/lef.sh {d.get('cell', '?')})"
-    p = Path(nd)
-    p = (p if p.is_absolute() else ROOT / p).resolve()
-    if form != "full" or p != (ROOT / "netlist").resolve():
-        return (f"{where} is a report of the {form} form (netlist {nd}), not of the design's netlist/: "
-                f"not counted (the design's reports are the full form's)")
-    return None
+    return pybench.design_form_reason(d, where)
 
 
 def view_reason(cell: str) -> tuple[bool, str]:

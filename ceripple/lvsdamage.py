@@ -26,7 +26,7 @@ today's layout and matched it to the undamaged netlist/, and its report names th
 hash; signoff/lvs.sh (LVS_EXTRACTED) compares the same netlist with the damaged schematic, so a damage
 costs a netgen run (a second, not the top's two-minute extraction).
 
-A leaf module beside ceripple.paths, ceripple.netlist, ceripple.forms and ceripple.provenance.
+It imports ceripple.paths, ceripple.netlist, ceripple.forms, ceripple.provenance and ceripple.pybench.
 """
 from __future__ import annotations
 
@@ -39,7 +39,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ceripple import forms, provenance
+from ceripple import forms, provenance, pybench
 from ceripple.netlist import logical_lines
 from ceripple.paths import BUILD, ROOT
 
@@ -228,8 +228,10 @@ def undamaged(cell: str, reports: Path = SIGNOFF) -> Path:
     d, why = provenance.read_report(rep)
     if why:
         raise ToolFailure(f"no current LVS of the undamaged {cell} to compare against ({why})")
-    if d.get("form") != "full" or forms.which(d.get("netlist_dir", "")) != "full":
-        raise ToolFailure(f"{provenance._show(rep)} is not of the design's netlist/ (form {d.get('form')})")
+    why = (f"{provenance._show(rep)} does not name its form and netlist folder"
+           if d.get("form") is None or d.get("netlist_dir") is None else pybench.design_form_reason(d, provenance._show(rep)))
+    if why:
+        raise ToolFailure(why)
     if d["errors"] != 0 or not d.get("unique_match"):
         raise ToolFailure(f"the undamaged {cell} does not pass LVS ({d['errors']} errors): no control")
     lay = d.get("layout_netlist") or {}

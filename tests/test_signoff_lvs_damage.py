@@ -193,8 +193,6 @@ def test_swapped_ports_pass_the_cells_own_lvs(reports, tmp_path):
 
 def test_a_report_that_is_not_current_gives_no_verdict(reports, tmp_path):
     rep = json.loads((L.SIGNOFF / "comparator.lvs.json").read_text())
-    (tmp_path / "comparator.lvs.json").write_text(json.dumps(rep))
-    Path(tmp_path / "x").mkdir()
     # the layout netlist it names changed since: no verdict
     lay = tmp_path / "layout.spice"
     lay.write_text(Path(rep["layout_netlist"]["path"]).read_text() + "\n* changed\n")
@@ -207,6 +205,14 @@ def test_a_report_that_is_not_current_gives_no_verdict(reports, tmp_path):
         L.undamaged("comparator", tmp_path)
     with pytest.raises(L.ToolFailure, match="no current LVS"):
         L.undamaged("monitor", tmp_path)
+    # a report of another form, or one that does not say its form, is not the design's
+    (tmp_path / "comparator.lvs.json").write_text(json.dumps({**rep, "form": "small",
+                                                              "netlist_dir": "build/forms/small/netlist"}))
+    with pytest.raises(L.ToolFailure, match="small form"):
+        L.undamaged("comparator", tmp_path)
+    (tmp_path / "comparator.lvs.json").write_text(json.dumps({**rep, "form": None, "netlist_dir": None}))
+    with pytest.raises(L.ToolFailure, match="does not name its form"):
+        L.undamaged("comparator", tmp_path)
 
 
 @pytest.mark.parametrize("env, says", [

@@ -70,7 +70,7 @@ follows it only for
 
 **The rest of the switches and logic are regular-Vt `nfet_01v8` / `pfet_01v8`**, mostly at L 0.15 (nfet) and
 0.35 µm (pfet). This covers:
-- the converter's clock, drivers and gate-boost helpers: `scbc_inv`, `scbc_nand2`, `scbc_nor2`, `scbc_hinv`,
+- the converter's clock, drivers and gate-boost devices: `scbc_inv`, `scbc_nand2`, `scbc_nor2`, `scbc_hinv`,
   `scbc_dinv`, XMCL, XMRC, XMSL;
 - all the monitor's logic and clock gates: `monitor_inv`, `monitor_nand2/3`, `monitor_nor2`, `monitor_tgl`,
   `monitor_invs`;
