@@ -73,6 +73,7 @@ inventory:
     - {name: tb_monitor_noise, what: OTA noise and kT/C that size the transient-noise sources}
     - {name: tb_monitor_seq, what: the monitor's sequencer alone against the reference sequence}
     - {name: tb_ceripple_block, what: "the top netlist simulated whole, deciding between two settings"}
+    - {name: tb_ceripple_code, what: "the width code at the block's pins against the converter cell's at the same code"}
   faults:
     # the specification's named faults
     - {name: csample_quarter, check: decision_ok, what: "C_SAMPLE shrunk fourfold: the 3 % decision must fail"}
@@ -259,6 +260,25 @@ parameters:
     derived: {FSW: "ISRC*3.75e10"}
     # one top-level run confirms the chain, at typical: each cell's own rows cover the corners, and a
     # connection of the top does not move with the process
+    top_level: true
+    corners: [tt/27]
+    mc: false
+
+  - name: block_code_error
+    cell: ceripple
+    added: true
+    description: the width code at the block's pins reaches the converter with the pin table's weights (SW0 1 unit ... SW3 8 units); worst over the 16 codes of the converter's charging-path conductance in the block against the converter cell's own at the same code, in units of its 1-unit segment
+    required: null
+    # half a unit: a code bit on another weight moves some code's conductance by at least one unit (bits
+    # 0 and 1 exchanged: codes 1 and 2 by one unit each), so at less than half a unit the block's converter
+    # is nearer the code at its pins than any other code
+    spec: {maximum: 0.5}
+    unit: units
+    bench: tb_ceripple_code
+    # VIN at the solar input's middle; the AC point where the flying caps' reactance is below the
+    # switches' resistance at the low codes (docs/cells/ceripple.md)
+    conditions: {VIN: [0.35], VIN_F: [1e7]}
+    # a connection of the top does not move with the process
     top_level: true
     corners: [tt/27]
     mc: false

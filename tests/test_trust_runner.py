@@ -301,7 +301,8 @@ def test_a_bench_naming_an_unknown_stimulus_is_refused(tmp_path):
 FLAGS = {"tb_comparator_power": ("comparator_errors", "==", 0.0),
          "tb_scbc_efficiency": ("scbc_settle", "<", 0.01),
          "tb_coldstart_handover": ("coldstart_csdone", ">", 1.08),
-         "tb_ceripple_block": ("block_pdelta", ">", 5e-08)}
+         "tb_ceripple_block": ("block_pdelta", ">", 5e-08),
+         "tb_ceripple_code": ("block_code_monotonic", "==", 1.0)}
 
 
 @pytest.mark.parametrize("bench, gate", FLAGS.items())

@@ -16,6 +16,10 @@ c-top-wiring:
   corners: [tt/27]
   conditions: {ORDER: [0, 1]}
   expect: FAIL
+c-top-code:
+  rows: [block_code_error]
+  corners: [tt/27]
+  expect: FAIL
 c-monitor-power:
   rows: [monitor_power]
   corners: [tt/27, ff/85, ss/-20]

@@ -71,7 +71,9 @@ and just inside its limit.
   `scbc_settle < 0.01` (tb_scbc_efficiency: the two averaging windows agree), `comparator_errors == 0`
   (tb_comparator_power: every decision reads back right), `coldstart_csdone > 1.08` (tb_coldstart_handover:
   the handover happened, CSDONE high over the idle window), `block_pdelta > 5e-08` (tb_ceripple_block: the
-  two settings delivered at least 50 nW apart, so the decision between them is one).
+  two settings delivered at least 50 nW apart, so the decision between them is one), `block_code_monotonic
+  == 1` (tb_ceripple_code: the converter cell's conductance rises with every code step, so it is a
+  reference).
 - **Simulator defaults.** A leakage bench sets gmin itself (ngspice's 1e-12 S across every device was
   most of the pA figures), the reason beside it. `tests/test_trust_runner.py` fails when a recorded figure
   (`build/results/short/schematic/`) is its bench's resolution step or a default: gmin x the voltage, the

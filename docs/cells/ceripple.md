@@ -1,13 +1,15 @@
 # ceripple (top level): the 3 % decision and the tracking power
 
 `.subckt ceripple` in `netlist/ceripple.spice` wires `scbc`, `monitor`, `comparator` and `coldstart` on one
-store. One bench simulates that netlist whole (`tb_ceripple_block`); two more exercise the chain with the
+store. Two benches simulate that netlist whole (`tb_ceripple_block`, `tb_ceripple_code`); two more exercise the chain with the
 cells wired in the bench (`tb_ceripple_power`, which needs the monitor's supply apart, and
 `tb_ceripple_decision`, on a stand-in converter). The figures CI measures are in `docs/datasheet.md` (the
 decision rows are not run by CI and have none there), the reasoning here.
 
 ## The top netlist simulated whole: `tb_ceripple_block` (rows block_decision_ok, block_slope)
-What it proves: the connections of `netlist/ceripple.spice` and the sense of DOUT. The bench instantiates
+What it proves: the connections of `netlist/ceripple.spice` between the converter's flying cap and phases, the
+monitor and the comparator, and the sense of DOUT. Not the width code's bits: any wiring of them that turns a
+segment on at code 1 passes it (`tb_ceripple_code` below holds them). The bench instantiates
 `ceripple` and nothing else of the design: the solar model on VIN, an ideal 1.2 V store whose ammeter gives
 the delivered power, CLK at the converter rule's 37.5 kHz (1 µA), the width code, the two 5 nA bias currents,
 RST/SEL/HOLD/FIRE. The monitor is clocked by the converter's own PH1/PH2 and samples its own FLY1, as in the
@@ -44,6 +46,40 @@ timing measured on scbc alone) and the divider's count is checked over both meas
   code 0 reads their draw alone. The two orders integrate different amounts (10.5 against 3.7 mV), the
   order asymmetry the decision bench also shows; it is not analysed here, and both orders decide right
   with the comparator's offset (1.5 mV without mismatch) well inside the smaller one.
+
+## The width code at the block's pins: `tb_ceripple_code` (row block_code_error)
+What it proves: the block's SW0..SW3 reach the converter with the pin table's weights (SW0 1 unit ... SW3 8
+units). `tb_ceripple_block` cannot: it compares code 1 with code 0, and code 0 turns every segment off, so
+any wiring that turns some segment on at code 1 passes it (the code bits in reverse order read
+block_decision_ok 1 in both orders, with code 1 delivering what the converter's code 8 delivers).
+
+- **Method**: the top cell as the netlist wires it, and beside it the converter cell alone with its code
+  pins on the same bits. CLK is held high, so PH1 stands: the switches S1..S6 of the segments the code
+  turns on tie the flying caps between VIN and VSS. At each of the 16 codes an operating point and one
+  .ac point at VIN_F = 10 MHz give the conductance Re(Y) the converter shows at VIN; there the caps'
+  reactance (~370 Ω for one 43 pF cap) is below the switches' resistance at the low codes, and Re(Y) climbs
+  with every unit switched on. PH2 cannot be read so (with CLK low the series column floats at DC); inside
+  the converter a segment's PH2 switches hang on the same SWk input as its PH1 switches.
+- **Figure**: block_code_error = the worst over the codes of |G_block − G_cell| in units of the converter's
+  1-unit segment (G_cell(1) − G_cell(0)); limit 0.5 units, half the step between neighbouring codes. The
+  bench refuses a reference that does not rise with every code step (`block_code_monotonic`).
+- **Measured** (tt 27, VIN 0.35 V, 10 MHz; 55 CPU-s a run; measured 2026-12-18): G 6.4e-5 S at code 0,
+  2.4e-4 at 1, 8.1e-4 at 4, 1.6e-3 at 8, 2.6e-3 S at 15; the block agrees with the cell to 0.0072 units
+  (the monitor's sampling capacitor across FLY1 is the difference). Wired otherwise (tests/test_code_map.py
+  and the shared case c-top-code):
+
+| top netlist | block_code_error |
+|---|---|
+| as designed | 0.0072 units |
+| SW1 and SW2 exchanged at the converter | 2.26 units |
+| SW0 also on the converter's SW1 input | 1.98 units |
+| the four bits in reverse order (shared case c-top-code) | 9.3 units |
+
+- **Cross-check by another method** (tests/test_code_map.py, in make test): a large-signal transient of
+  the same two circuits (tests/cases/tb_unit_code_tran.spice: a 5 mV, 10 MHz sine on VIN, the current
+  projected on it over two periods after eight) reads every code's conductance in both circuits to within
+  0.1-0.6 % of the .ac's (3.6 % at code 0, 0.014 units), and the block at each code reads as the
+  converter's own code, none other.
 
 ## Tracking power: `tb_ceripple_power` (rows monitor_power, mppt_overhead)
 Real converter (`scbc`, solar model, ideal 1.2 V store) + real `monitor` + `comparator` on their own ideal
