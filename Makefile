@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 SIMARGS = --form $(FORM) --view $(VIEW) $(if $(CELL),--cell $(CELL)) $(if $(CORNERS),--corners $(CORNERS))
 SIGNOFF_CELLS ?= comparator monitor scbc coldstart
 # the shared damage cases (folders of *.patch beside the repository; expectations in tests/cases/shared_cases.yaml)
-SHARED_CASES ?= ../shared/cases/c-top-wiring ../shared/cases/c-top-code ../shared/cases/c-monitor-power ../shared/cases/c-lvs-damage
+SHARED_CASES ?= ../shared/cases/c-top-wiring ../shared/cases/c-top-code ../shared/cases/c-divider-stage ../shared/cases/c-monitor-power ../shared/cases/c-lvs-damage
 # LAYOUT_FORM: the netlist form the layout/drc/lvs/pex targets use (ceripple/forms.py): full = the design's
 # netlist/ (build/layout, build/signoff, build/pex); small = CF_M=2 (everything under build/forms/small/)
 LAYOUT_FORM ?= full

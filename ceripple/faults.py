@@ -38,6 +38,112 @@ MONITOR_D8 = monitor_div(3)
 # settles in the fewest converter cycles
 MONITOR_D16 = monitor_div(4)
 
+
+# The divider as drawn, for the run that counts it (tb_monitor_div): `monitor_seq` reduced to the fan-in
+# cone of its top counter bit qt, every instance through which some signal can reach qt, found on the
+# netlist's own connections. Nothing of the divider is cut or rewritten: every stage, the tap and the
+# reset path stay as drawn, whatever their number or wiring; what goes is the phase sequencer after qt,
+# which qt does not depend on, so the run costs a third of the whole sequencer's.
+SUPPLIES = {"vstore", "vss", "vdd", "0"}   # as _logical_lines gives them: folded case
+_MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+
+
+def _subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """name -> (ports, instance lines as word lists) of every .subckt in `text` (continuations joined)."""
+    out, cur = {}, None
+    for line in _logical_lines(text):
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            cur = w[1]
+            out[cur] = ([x for x in w[2:] if "=" not in x], [])
+        elif w[0].lower() == ".ends":
+            cur = None
+        elif cur and w[0][0] in "XxCcRrMm":
+            out[cur][1].append(w)
+    return out
+
+
+def _nets(words: list[str]) -> tuple[list[str], str]:
+    """(the nets, the model or subcircuit) of one instance line."""
+    body = [x for x in words[1:] if "=" not in x]
+    return body[:-1], body[-1]
+
+
+def driving_ports(subckts) -> dict[str, set[str]]:
+    """Per subcircuit, the ports through which it can move a net: a port on a transistor's drain or source,
+    a capacitor's or a resistor's terminal, or a driving port of an instance inside. A port that reaches
+    only gates is an input. (A transmission gate's terminals count both ways: more is kept, never less.)"""
+    drive: dict[str, set[str]] = {}
+
+    def of(name, seen=()):
+        if name in drive:
+            return drive[name]
+        ports, lines = subckts[name]
+        d = set()
+        for w in lines:
+            nets, model = _nets(w)
+            if _MOS.match(model) and len(nets) == 4:
+                d |= {nets[0], nets[2]}
+            elif model in subckts and model not in seen:
+                sub = of(model, seen + (name,))
+                d |= {n for n, p in zip(nets, subckts[model][0]) if p in sub}
+            else:
+                d |= set(nets)
+        drive[name] = d & set(ports)
+        return drive[name]
+
+    for name in subckts:
+        of(name)
+    return drive
+
+
+def fanin_cone(text: str, cell: str, net: str) -> list[str]:
+    """The instance names of subcircuit `cell` in `text` that can move `net`: the instance driving it,
+    then those driving any net of an instance already kept, to closure (supplies excluded)."""
+    subckts = _subckts(text)
+    cell, net = cell.lower(), net.lower()
+    if cell not in subckts:
+        raise FaultError(f"no .subckt {cell}")
+    drive = driving_ports(subckts)
+    insts = []
+    for w in subckts[cell][1]:
+        nets, model = _nets(w)
+        ports = subckts[model][0] if model in subckts else None
+        drives = ({n for n, p in zip(nets, ports) if p in drive[model]} if ports is not None else set(nets))
+        insts.append((w[0], set(nets), drives))
+    want, keep = {net}, []
+    grew = True
+    while grew:
+        grew = False
+        for name, nets, drives in insts:
+            if name not in keep and drives & want:
+                keep.append(name)
+                want |= nets - SUPPLIES
+                grew = True
+    if not keep:
+        raise FaultError(f"nothing in {cell} drives {net}")
+    return keep
+
+
+def _keep_cone(cell: str, net: str):
+    """A substitution callable: the .subckt `cell` with only the instances of `net`'s fan-in cone."""
+    def rep(m):
+        keep = set(fanin_cone(m.string, cell, net))   # the whole file: the subcircuits the cell uses
+        out = []
+        for line in m.group(0).splitlines(keepends=True):
+            w = line.split()
+            if w and w[0][0] in "XxCcRrMm" and w[0].lower() not in keep:
+                continue
+            out.append(line)
+        return "".join(out)
+    return rep
+
+
+SEQ_BLOCK = r"(?s)^\.subckt\s+monitor_seq\b.*?^\.ends\s+monitor_seq\b"
+MONITOR_QT_CONE = [("monitor.spice", SEQ_BLOCK, _keep_cone("monitor_seq", "qt"))]
+
 OTA_OFFSET = [("monitor.spice", r"^(XOTA\s+)ninv\b(.*)$", r"\1ninv_os\2\nVOS ninv_os ninv {VOS}")]
 # the polarity buffer's input tied high: P never toggles (netlist/monitor.spice, line XPB). The replayed
 # sequence reads the same line (ceripple/seqref.py swap_of), so the core benches see the fault too.
@@ -48,6 +154,9 @@ DERIVATIONS: dict[str, tuple[str, list[tuple[str, str, str]]]] = {
     "ota_offset": ("planted offset VOS in series with the integrator amplifier's input (bench stimulus)",
                    OTA_OFFSET),
     "monitor_d8": ("monitor divider D = 8 for short transients (bench speed only)", MONITOR_D8),
+    "monitor_qt_cone": ("the monitor's sequencer reduced to the fan-in cone of its top counter bit qt: the divider "
+                        "as drawn, all its stages, without the phase sequencer it feeds (tb_monitor_div)",
+                        MONITOR_QT_CONE),
     "ota_offset_d16": ("the planted offset on the D = 16 divider (the flat monitor's golden cross-check)",
                        OTA_OFFSET + MONITOR_D16),
     "ota_offset_noswap": (

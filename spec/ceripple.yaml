@@ -72,6 +72,7 @@ inventory:
     - {name: tb_ceripple_power, what: monitor plus comparator power while tracking}
     - {name: tb_monitor_noise, what: OTA noise and kT/C that size the transient-noise sources}
     - {name: tb_monitor_seq, what: the monitor's sequencer alone against the reference sequence}
+    - {name: tb_monitor_div, what: "the monitor's divider as drawn, every stage: converter cycles per measurement"}
     - {name: tb_ceripple_block, what: "the top netlist simulated whole, deciding between two settings"}
     - {name: tb_ceripple_code, what: "the width code at the block's pins against the converter cell's at the same code"}
   faults:
@@ -280,6 +281,25 @@ parameters:
     conditions: {VIN: [0.35], VIN_F: [1e7]}
     # a connection of the top does not move with the process
     top_level: true
+    corners: [tt/27]
+    mc: false
+
+  - name: monitor_div_cycles
+    cell: monitor
+    added: true
+    description: converter cycles per measurement as the monitor's divider is drawn, every stage of it (PH1 rises from the reset release to the top counter bit's first edge, and from it to the second)
+    required: null
+    # the design's D = 2^DIV_LOG2 (netlist/params.spice; docs/cells/monitor.md gives the integrator gain it
+    # sets: 0.1976 at 40 uA for D = 256, 0.1360 for 128); a count, so both limits are the count itself
+    # (tests/test_monitor_divider.py holds them to 2^DIV_LOG2)
+    spec: {minimum: 256, maximum: 256}
+    unit: cycles
+    bench: tb_monitor_div
+    # the fan-in cone of qt: every stage as drawn, without the phase sequencer it feeds (ceripple/faults.py)
+    plant: monitor_qt_cone
+    # the converter rule's clock at 40 uA; the count does not depend on it
+    conditions: {FSW: [1.5e6]}
+    # a count of the drawn connections: tb_monitor_seq holds the sequencer's timing at three corners
     corners: [tt/27]
     mc: false
 

@@ -20,6 +20,10 @@ c-top-code:
   rows: [block_code_error]
   corners: [tt/27]
   expect: FAIL
+c-divider-stage:
+  rows: [monitor_div_cycles]
+  corners: [tt/27]
+  expect: FAIL
 c-monitor-power:
   rows: [monitor_power]
   corners: [tt/27, ff/85, ss/-20]

@@ -22,7 +22,9 @@ today the three decision rows (decision_ok, decision_delta, decision_dmin: `tb_c
 a run, so no CI run gives their figure; make signoff runs them), mppt_overhead (the power bench at 1 uA, ~270
 CPU-s a corner, past CI's budget beside the rest) and the extracted views of the monitor, the comparator and the
 cold start. monitor_power runs in CI at 40 uA on the divider cut to D = 8, an upper bound of the design's power
-that does not hold the five divider stages it removes (a fault drawing power there shows in make signoff only). Also in CI: the converter's rows
+that does not hold the five divider stages it removes (a fault drawing power there shows in make signoff only);
+that those stages count, 2^DIV_LOG2 = 256 converter cycles a measurement, CI checks on the divider as drawn
+(row monitor_div_cycles, docs/cells/monitor.md). Also in CI: the converter's rows
 on its extracted layout (every cell is laid out and signed off in the unit step), every planted fault,
 and the checker, which writes `build/datasheet.md` and holds the committed `docs/datasheet.md` to this
 run's figures. After it `.ci/run` also runs `make cases`, the shared damage

@@ -280,6 +280,29 @@ Why per-measurement figures do not depend on D (as long as everything settles in
   126 cycles = 66–550 µs, i.e. ≥ 2.6 VR time constants at 40 µA; a full-length (D = 256) run at
   40 µA must check this: there the VR tail is *not* negligible (see "Open").
 
+## The divider as drawn: `tb_monitor_div` (row monitor_div_cycles)
+The short-form benches that hold the sequencer run `monitor_d8`, which deletes stages XC3..XC7: a fault in
+those lines never reaches the simulator there (a stage clocked from the wrong flop halved the design's
+measurement and CI stayed green). This row counts the divider the design holds, every stage of it.
+
+- **Derivation `monitor_qt_cone`** (ceripple/faults.py): `monitor_seq` reduced to the fan-in cone of qt,
+  found on the netlist's connections (an instance is kept when one of the nets it can drive, a port on a
+  transistor's drain or source, feeds a kept instance). On the design: XRB, XRI, XC0..XC7, XQT, as drawn;
+  the phase sequencer, which qt feeds but which does not feed qt, goes. On a damaged netlist the cone
+  follows the damage (XC5 clocked from c3b: XC5 kept, XC4 no longer in it). The cone costs a third of the
+  whole sequencer (94 against ~350 CPU-s for the same cycles).
+- **Run**: ideal PH1/PH2 at 1.5 MHz, reset 2 cycles, 1.25 D + 4 cycles; qt sampled mid-cycle; halves A
+  and B are the PH1 rises from the reset release to qt's first edge and from it to the second, the figure
+  their sum; limits 2^DIV_LOG2 both ways (tests/test_monitor_divider.py holds them to params.spice). An
+  edge the run does not reach leaves a lower bound past D. Validity gate: the halves differ by at most 1.
+- **Measured** (tt 27; 2026-12-18): design 128 + 128 = 256 cycles; the shared case c-divider-stage (XC5
+  clocked from stage 3) 64 + 64 = 128; stage 6 fed its own Q (stuck) 322 + 0, a lower bound.
+- **Cross-check by another method** (tests/test_monitor_divider.py, make test): the same cone written as a
+  Verilog netlist of logic models of its two cells and run in Icarus (event-driven), counted the same way:
+  the same halves to the cycle on the design and on the stuck stage.
+- What it does not cover: the power those stages draw (monitor_power's CI form runs D = 8; make signoff
+  runs D = 256) and the sequencer's timing at the extreme corners (tb_monitor_seq, D = 8).
+
 ## History: the stand-in benches (retired with the split)
 Until the sequencer and the core were verified apart, tb_monitor_cds and tb_monitor_transfer ran the flat
 monitor on a stand-in converter. What they measured is kept here as a record; none of it is a figure of
