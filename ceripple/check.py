@@ -536,10 +536,11 @@ def views_side_by_side(spec, form, entries=None) -> list[str]:
                 "No row has been run on the extracted view in this form (`make pex` then "
                 f"`make sim VIEW=pex FORM={form}`).", ""]
     sch = {(r["name"], cs): (st, v) for r, cs, st, v, *_ in evaluate(spec, "schematic", form, entries)}
-    out = ["## Schematic against extracted layout", "",
-           "| row | limit | corner | schematic | extracted (R+C) | change | extracted status |",
-           "|---|---|---|---|---|---|---|"]
     byname = {r["name"]: r for r in spec["parameters"]}
+    held = {c: pex_elements(c) for c in sorted({byname[n]["cell"] for n, _ in pex})}
+    out = ["## Schematic against extracted layout", "",
+           f"| row | limit | corner | schematic | extracted ({extracted_kind(held.values())}) | change | extracted status |",
+           "|---|---|---|---|---|---|---|"]
     for (name, cs), (st, v) in pex.items():
         s_st, s_v = sch.get((name, cs), ("NOT MEASURED", None))
         if "conditions" in specfile.pex_subset(byname[name]):
@@ -547,7 +548,50 @@ def views_side_by_side(spec, form, entries=None) -> list[str]:
             s_st, s_v = _schematic_at(byname[name], cs, byname[name]["pex"]["conditions"], form)
         ch = f"{(v - s_v) / abs(s_v) * 100:+.1f} %" if v is not None and s_v not in (None, 0) else "-"
         out.append(f"| {name} | {limit_text(byname[name])} | {cs} | {fmtv(s_v)} ({s_st}) | {fmtv(v)} | {ch} | {st} |")
+    out += ["", "What the extracted view simulated, counted on its netlist's element lines: "
+            + "; ".join(f"{c}: {_elements_text(e)}" for c, e in held.items()) + "."]
     return out + [""]
+
+
+GROUND = {"0", "vss", "gnd"}
+
+
+def pex_elements(cell: str) -> dict | None:
+    """What the extracted netlist the pex view simulates holds (spice.view_file): its resistor and
+    capacitor element lines, and of the capacitors those between two nets (coupling) rather than to
+    ground; None when the file is not there."""
+    f = spice.view_file(cell, "pex")
+    if not f.is_file():
+        return None
+    n = {"path": str(f.relative_to(ROOT)) if f.is_relative_to(ROOT) else str(f), "R": 0, "C": 0, "coupling": 0}
+    for line in f.read_text().splitlines():
+        w = line.split()
+        if not w or w[0][0] not in "RrCc":
+            continue
+        kind = w[0][0].upper()
+        n[kind] += 1
+        if kind == "C" and len(w) > 2 and w[1].lower() not in GROUND and w[2].lower() not in GROUND:
+            n["coupling"] += 1
+    return n
+
+
+def extracted_kind(held) -> str:
+    """The extracted column's name from what the netlists hold: R+C only when every one has resistors."""
+    held = list(held)
+    if not held or any(e is None for e in held):
+        return "netlist not found"
+    if all(e["R"] > 0 for e in held):
+        return "R+C"
+    if any(e["R"] > 0 for e in held):
+        return "R+C in part, see below"
+    return "C with coupling, no R" if all(e["coupling"] > 0 for e in held) else "C to ground, no R"
+
+
+def _elements_text(e) -> str:
+    if e is None:
+        return "its extracted netlist is not there"
+    return (f"`{e['path']}`, {e['C']} capacitors ({e['coupling']} between two nets) and {e['R']} resistors"
+            + ("" if e["R"] else ": the wiring's resistance is not in the figures"))
 
 
 def _schematic_at(row, cs, conds: dict, form) -> tuple[str, float | None]:

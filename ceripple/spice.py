@@ -94,7 +94,7 @@ DEFAULT_PDK = "sky130A"
 CPU_FACTOR = 5.0      # CPU-time backstop: RLIMIT_CPU = CPU_FACTOR x the bench's reference (*@ cpu:)
 CPU_FLOOR = 30.0      # s: never below this (model loading alone is ~5-14 s a run)
 CPU_RE = re.compile(r"^\*@\s*cpu:\s*([0-9.eE+]+)", re.M)
-# the reference on the extracted view, where a bench has one (an R+C extraction multiplies the nodes)
+# the reference on the extracted view, where a bench has one (an extraction multiplies the nodes)
 CPU_PEX_RE = re.compile(r"^\*@\s*cpu_pex:\s*([0-9.eE+]+)", re.M)
 # `*@ stimulus: NAME`: bench sources generated for the run (ceripple/seqref.py stimulus) into the run's
 # folder as stimulus.spice; `*@ post: NAME`: a Python check of the run's data (seqref.POST) whose figures

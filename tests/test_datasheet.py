@@ -154,3 +154,31 @@ def test_committed_datasheet_holds_figures_and_says_where_from():
     import hashlib
     assert hashlib.sha256(md.read_bytes()).hexdigest() == d["md_sha"]
     assert "simulated at commit" in md.read_text()
+
+
+# ------------------------------------------------------------------ what the extracted column says it holds
+from ceripple import check as _check
+
+
+@pytest.mark.parametrize("lines, kind", [
+    (["C1 a b 1f", "C2 a 0 2f", "X1 a b c nfet"], "C with coupling, no R"),
+    (["C1 a 0 1f", "C2 b VSS 2f"], "C to ground, no R"),
+    (["C1 a b 1f", "R1 a a.1 10", "R2 b b.1 5"], "R+C"),
+])
+def test_the_extracted_column_is_named_by_the_netlists_element_lines(tmp_path, monkeypatch, lines, kind):
+    f = tmp_path / "x.pex.spice"
+    f.write_text("* extracted\n.subckt x a b\n" + "\n".join(lines) + "\n.ends\n")
+    monkeypatch.setattr(_check.spice, "view_file", lambda cell, view: f)
+    e = _check.pex_elements("x")
+    assert e["R"] == sum(l.startswith("R") for l in lines) and e["C"] == sum(l.startswith("C") for l in lines)
+    assert _check.extracted_kind([e]) == kind
+    assert ("not in the figures" in _check._elements_text(e)) == (e["R"] == 0)
+
+
+def test_mixed_or_missing_extracted_netlists_are_named_so(tmp_path, monkeypatch):
+    rc = {"path": "a", "R": 3, "C": 2, "coupling": 1}
+    c = {"path": "b", "R": 0, "C": 2, "coupling": 1}
+    assert _check.extracted_kind([rc, c]) == "R+C in part, see below"
+    assert _check.extracted_kind([rc, None]) == "netlist not found"
+    monkeypatch.setattr(_check.spice, "view_file", lambda cell, view: tmp_path / "none.spice")
+    assert _check.pex_elements("x") is None

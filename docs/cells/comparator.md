@@ -70,13 +70,19 @@ From the first two rows, the pair gives ≈ 0.7 mV of the 1.0 mV and the rest of
 Power bench conditions: one decision per 1 ms, 5 mV differential input, FIRE high 10 µs, VCM 0.6.
 - Power counts only VSTORE current. The bias source is on its own rail and is not counted.
 - Static is the average i(VDD) over 0.3–0.95 ms and 4.3–4.95 ms (the larger of the two).
-- Part of the static figure is the simulator's gmin of 1e-12 S per junction (a few pA).
+- The bench sets gmin to 1e-16 S: at ngspice's default (1e-12 S per junction) the simulator's conductances
+  were most of the static figure.
 
-| corner | power @1 dec/ms | energy/decision | static (VSTORE) | errors |
+Static current (row comparator_static), CI's run (docs/datasheet.md, the run of 9a65132, 2026-12-17): tt 27
+2.28 pA, ff 85 34.1 pA, ss −20 3.31 pA. The table below is an older run (2026-12-16, at the default gmin): its
+power and energy columns stand as measured then, its static column was the simulator's gmin (26 / 59 / 20 pA)
+and is not the cell's.
+
+| corner | power @1 dec/ms | energy/decision | static (VSTORE), 2026-12-16, default gmin | errors |
 |---|---|---|---|---|
-| tt 27 | 0.84 nW | 0.84 pJ | 26 pA | 0/5 |
-| ff 85 | 2.85 nW | 2.8 pJ | 59 pA | 0/5 |
-| ss −20 | 0.42 nW | 0.42 pJ | 20 pA | 0/5 |
+| tt 27 | 0.84 nW | 0.84 pJ | (26 pA) | 0/5 |
+| ff 85 | 2.85 nW | 2.8 pJ | (59 pA) | 0/5 |
+| ss −20 | 0.42 nW | 0.42 pJ | (20 pA) | 0/5 |
 
 At one decision per 32 ms, this is ≈ 0.1 nW at ff 85.
 

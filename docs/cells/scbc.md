@@ -79,8 +79,12 @@ Efficiency bench: 40 cycles, P_store averaged over cycles 25–40; scbc_settle =
 The ff 85 °C / 1 µA settle figure is window noise, not drift: 10-cycle averages over 100 cycles scatter ±1 %
 about 0.082 µW with no trend.
 
-Sleep leakage (tb_scbc_leakage, EN low, code 15, op): ff 85 °C 1.25 nA dark / 1.00 nA lit (10 µA);
-tt 27 °C 0.091 nA dark / 0.085 nA lit.
+Sleep leakage (tb_scbc_leakage, EN low, code 15, op, gmin 1e-16 S): source dark, CI's run (docs/datasheet.md,
+the run of 9a65132, 2026-12-17): ff 85 °C 1.17 nA, tt 27 °C 0.017 nA, ss −20 °C 0.0008 nA (an independent .op
+of the converter with EN low gave 1.174 nA at ff 85 and 0.017 nA at tt). The lit source (10 µA) runs in make
+signoff only and has no figure of today's bench: the 1.00 nA (ff 85) / 0.085 nA (tt) once written here came
+from a run of 2026-12-16 at ngspice's default gmin (1e-12 S), which was most of the tt figure (the bench's
+comment), as was that run's dark 0.091 nA.
 Stress (tb_scbc_stress, 40 µA, 1.5 MHz, code 15, every terminal pair of every converter device incl. vhi pump and
 drivers, last period): tt 27 °C **1.70 V**, ff −20 °C 1.68 V (limit 1.8 V); vhi max 1.59 V. Worst pair: t3 to VSS
 (S3/S6 gate/bulk) when S8/S9 open. Margin is thin: t3's peak tracks VIN (0.36 V here).
