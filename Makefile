@@ -9,7 +9,10 @@ export PDK_ROOT ?= /opt/pdk
 SIMARGS = --form $(FORM) --view $(VIEW) $(if $(CELL),--cell $(CELL)) $(if $(CORNERS),--corners $(CORNERS))
 SIGNOFF_CELLS ?= comparator monitor scbc coldstart
 # the shared damage cases (folders of *.patch beside the repository; expectations in tests/cases/shared_cases.yaml)
-SHARED_CASES ?= ../shared/cases/c-top-wiring ../shared/cases/c-top-code ../shared/cases/c-divider-stage ../shared/cases/c-monitor-power ../shared/cases/c-lvs-damage
+# make cases runs every folder under SHARED_CASES_ROOT (one without an entry there fails, naming it);
+# SHARED_CASES=<folders> runs only those
+SHARED_CASES_ROOT ?= ../shared/cases
+SHARED_CASES ?=
 # LAYOUT_FORM: the netlist form the layout/drc/lvs/pex targets use (ceripple/forms.py): full = the design's
 # netlist/ (build/layout, build/signoff, build/pex); small = CF_M=2 (everything under build/forms/small/)
 LAYOUT_FORM ?= full
@@ -19,7 +22,7 @@ SO = $(PY) -m ceripple.forms run $(LAYOUT_FORM)
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
-	@echo "  overrides: CELL=<cell> CORNERS=tt,ss,ff VIEW=schematic|pex FORM=short|full LAYOUT_FORM=full|small SHARED_CASES=<case folders>"
+	@echo "  overrides: CELL=<cell> CORNERS=tt,ss,ff VIEW=schematic|pex FORM=short|full LAYOUT_FORM=full|small SHARED_CASES_ROOT=<folder of cases> SHARED_CASES=<case folders>"
 
 install: ## install the Python package and its dependencies
 	$(PY) -m pip install -q --root-user-action=ignore -e .
@@ -106,8 +109,8 @@ test: install ## CI: unit and sign-off tests (DRC/LVS of comparator, monitor and
 	$(PY) -m ceripple unmet --form short $(call STEP,unmet list); \
 	exit $$rc
 
-cases: ## after make test: each patch of SHARED_CASES applied to a copy must FAIL its rows through a figure (the unpatched design passes or is listed), or for an LVS case give the LVS verdict derived from its damage
-	$(PY) -m ceripple.cases $(SHARED_CASES)
+cases: ## after make test: each patch of every case folder under SHARED_CASES_ROOT (or SHARED_CASES) applied to a copy must FAIL its rows through a figure (the unpatched design passes or is listed), or for an LVS case give the LVS verdict derived from its damage
+	$(PY) -m ceripple.cases $(if $(strip $(SHARED_CASES)),$(SHARED_CASES),--all $(SHARED_CASES_ROOT))
 
 release: ## tag a release: refused while spec/unmet.yaml holds a row or the full check fails
 	$(PY) -m ceripple release

@@ -34,7 +34,9 @@ comparison passes. A change no verdict can be derived of, or a comparison that g
 
 Patches run concurrently (a thread pool of spice.nproc() threads, each sim with its default workers).
 Exit 0 when every patch and every control is as expected, 1 otherwise (each failure one line), 2 on bad
-input (a folder that does not exist, has no patch or no entry; a malformed entry)."""
+input (a folder that does not exist, has no patch or no entry; a malformed entry). `--all ROOT` (make cases:
+ROOT = ../shared/cases) runs every folder under ROOT: a folder without an entry, or an entry without a
+folder, is bad input naming it, never a silent skip."""
 from __future__ import annotations
 
 import argparse
@@ -141,6 +143,23 @@ def load_entries(path: Path = CASES_FILE) -> dict[str, dict]:
         if e["expect"] not in EXPECTS:
             raise CaseInputError(f"{where}: expect must be one of {', '.join(EXPECTS)}, got {e['expect']!r}")
     return doc
+
+
+def case_folders(root, entries: dict[str, dict], cases_file: Path = CASES_FILE) -> list[Path]:
+    """Every case folder under `root` (../shared/cases: each subfolder, sorted), so that none is skipped
+    unseen; bad input (CaseInputError) when the root does not exist or holds no folder, and when an entry
+    of shared_cases.yaml names a folder the root does not hold (an expectation with nothing to run). A
+    folder without an entry is collect()'s one-line error."""
+    root = Path(root)
+    if not root.is_dir():
+        raise CaseInputError(f"case root {root} does not exist")
+    folders = sorted(d for d in root.iterdir() if d.is_dir())
+    if not folders:
+        raise CaseInputError(f"case root {root} holds no case folder")
+    stale = sorted(set(entries) - {d.name for d in folders})
+    if stale:
+        raise CaseInputError(f"{_rel(cases_file)} has an entry for {stale[0]}, which {root} does not hold")
+    return folders
 
 
 def collect(dirs, entries: dict[str, dict], cases_file: Path = CASES_FILE) -> list[Case]:
@@ -523,14 +542,21 @@ def _lvs_row(r, part: str, note: str) -> dict:
 
 
 def run_cases(dirs, *, root: Path = ROOT, cases_file: Path = CASES_FILE, out: Path | None = None,
-              sim=None, verdict=None, control=None, threads: int | None = None, log=print) -> int:
+              sim=None, verdict=None, control=None, threads: int | None = None, log=print,
+              all_root: Path | None = None) -> int:
     """0 when every patch of every case and every control is as expected, 1 otherwise, 2 on bad input.
+    all_root: run every case folder under it instead of `dirs` (case_folders).
     sim, verdict, control: the simulation, the patched copy's verdict and the unpatched design's verdict
     (default run_sim, run_verdict, control_verdict; tests give their own)."""
     sim, verdict, control = sim or run_sim, verdict or run_verdict, control or control_verdict
     out = Path(out) if out is not None else OUT
     try:
-        cases = collect(dirs, load_entries(cases_file), cases_file)
+        entries = load_entries(cases_file)
+        if all_root is not None:
+            dirs = case_folders(all_root, entries, cases_file)
+            log(f"cases: {len(dirs)} case folder{'s' if len(dirs) != 1 else ''} under {all_root}: "
+                + " ".join(d.name for d in dirs))
+        cases = collect(dirs, entries, cases_file)
         for c in cases:
             if c.conditions:       # the narrowing must hold on the tree's own spec before any copy is made
                 narrowed(yaml.safe_load((root / "spec" / "ceripple.yaml").read_text()), c.rows, c.conditions)
@@ -633,9 +659,14 @@ def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m ceripple.cases",
                                 description="apply each patch of each shared case folder to a copy of the tree; "
                                             "each must FAIL its rows through a measured figure")
-    p.add_argument("case_dirs", nargs="+", metavar="CASE_DIR")
+    p.add_argument("case_dirs", nargs="*", metavar="CASE_DIR")
+    p.add_argument("--all", metavar="ROOT", dest="all_root",
+                   help="every case folder under ROOT (make cases: ../shared/cases); each needs an entry")
     a = p.parse_args(argv)
-    return run_cases(a.case_dirs)
+    if bool(a.case_dirs) == bool(a.all_root):
+        print("cases: give either case folders or --all ROOT, not both or neither", file=sys.stderr)
+        return 2
+    return run_cases(a.case_dirs, all_root=a.all_root)
 
 
 if __name__ == "__main__":

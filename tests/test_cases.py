@@ -8,6 +8,7 @@ import json
 import os
 import subprocess
 import time
+from pathlib import Path
 
 import pytest
 import yaml
@@ -282,7 +283,7 @@ def test_a_listed_row_within_its_bound_is_unmet_with_its_figure(tmp_path):
 
 def test_the_shared_cases_file_names_every_case():
     entries = cases.load_entries()
-    assert set(entries) >= {"c-top-wiring", "c-monitor-power", "c-lvs-damage"}
+    assert set(entries) >= {"c-top-wiring", "c-top-code", "c-divider-stage", "c-monitor-power", "c-lvs-damage"}
     assert entries["c-lvs-damage"] == {"check": "lvs"}
     assert all(e["expect"] == "FAIL" for e in entries.values() if "check" not in e)
 
@@ -463,3 +464,60 @@ def test_a_narrowing_the_rows_do_not_have_is_bad_input(env, capsys, conditions):
     assert env.run() == 2
     assert capsys.readouterr().err.startswith("cases: ")
     assert env.sims == []
+
+
+# ---------------------------------------------------------------- every folder under the case root
+
+def _run_all(env, root):
+    return cases.run_cases([], root=env.tree, cases_file=env.cfile, out=env.out, sim=None, verdict=None,
+                           control=env.control, threads=2, all_root=root)
+
+
+def test_all_runs_every_folder_under_the_root(env, capsys, monkeypatch):
+    second = env.folder.parent / "c-y"
+    second.mkdir()
+    (second / "other.patch").write_text(_patch("damaged too"))
+    env.cfile.write_text(yaml.safe_dump({n: {"rows": ["r1", "r2"], "corners": ["tt/27"], "expect": "FAIL"}
+                                         for n in ("c-x", "c-y")}))
+    seen = []
+    monkeypatch.setattr(cases, "collect", lambda dirs, entries, cf: seen.extend(Path(d).name for d in dirs) or [])
+    assert _run_all(env, env.folder.parent) == 0
+    assert seen == ["c-x", "c-y"]
+    assert "2 case folders under" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("make, says", [
+    ("new_folder", "has no entry"),
+    ("stale_entry", "which"),
+    ("no_root", "does not exist"),
+    ("empty_root", "holds no case folder"),
+])
+def test_all_refuses_a_folder_without_an_entry_and_an_entry_without_a_folder(env, capsys, make, says):
+    root = env.folder.parent
+    if make == "new_folder":
+        (root / "c-new").mkdir()
+        (root / "c-new" / "a.patch").write_text(_patch("damaged"))
+    elif make == "stale_entry":
+        env.cfile.write_text(yaml.safe_dump({"c-x": {"rows": ["r1"], "corners": ["tt/27"], "expect": "FAIL"},
+                                             "c-gone": {"rows": ["r1"], "corners": ["tt/27"], "expect": "FAIL"}}))
+    elif make == "no_root":
+        root = root / "missing"
+    else:
+        root = root / "empty"
+        root.mkdir()
+    assert _run_all(env, root) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and says in err[0], err
+    if make == "new_folder":
+        assert "c-new" in err[0]
+
+
+def test_make_cases_runs_every_folder_under_the_shared_root():
+    out = subprocess.run(["make", "-n", "cases"], cwd=cases.ROOT, capture_output=True, text=True, check=True).stdout
+    assert out.strip().splitlines()[-1].endswith("-m ceripple.cases --all ../shared/cases")
+
+
+def test_the_command_line_wants_folders_or_all_not_both(capsys):
+    assert cases.main([]) == 2
+    assert cases.main(["--all", "x", "y"]) == 2
+    assert "not both or neither" in capsys.readouterr().err

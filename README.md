@@ -28,7 +28,8 @@ that those stages count, 2^DIV_LOG2 = 256 converter cycles a measurement, CI che
 on its extracted layout (every cell is laid out and signed off in the unit step), every planted fault,
 and the checker, which writes `build/datasheet.md` and holds the committed `docs/datasheet.md` to this
 run's figures. After it `.ci/run` also runs `make cases`, the shared damage
-cases (`../shared/cases/`, expectations in `tests/cases/shared_cases.yaml`): each patch, applied to a copy of the
+cases: every folder under `../shared/cases/` (expectations in `tests/cases/shared_cases.yaml`; a folder without an
+entry there, or an entry without a folder, fails with one line naming it): each patch, applied to a copy of the
 tree, must fail its rows through a measured figure (or its bench's own check of the circuit, never a tool that
 could not run), and the unpatched design must pass them or stand on the unmet list; the LVS case
 (`c-lvs-damage`) instead gives each damaged schematic the LVS verdict its change and the kit's netgen tolerance
