@@ -56,6 +56,7 @@ import operator
 import os
 import re
 import shutil
+import signal
 import subprocess
 import time
 from dataclasses import dataclass, field, asdict
@@ -538,17 +539,42 @@ def run_dir(job: Job) -> Path:
     return RUNS / f"{Path(job.bench).stem}-{job.corner}-{job.key()}"
 
 
+# The CPU backstop's own signal: RLIMIT_CPU's soft limit is the backstop, and the kernel sends SIGXCPU
+# there; the hard limit, BACKSTOP_GRACE s later, would send SIGKILL. A run that ends on any other signal
+# (SIGKILL from the out-of-memory killer or from a kill) was stopped from outside, not by the backstop.
+BACKSTOP_GRACE = 5
+
+
 def _spawn(exe: str, rundir: Path, limit: int) -> tuple[int, float, float]:
-    """Run ngspice in `rundir` under RLIMIT_CPU = limit s; (exit status, CPU s, wall s). The shell sets
-    the limit and execs ngspice in place, so wait4's resource usage is ngspice's own."""
+    """Run ngspice in `rundir` under RLIMIT_CPU = limit s (soft; hard BACKSTOP_GRACE s above it); (exit
+    status, CPU s, wall s). The shell sets the limit and execs ngspice in place, so wait4's resource
+    usage is ngspice's own."""
     t0 = time.time()
     with open(rundir / "stdout.txt", "w") as out, open(rundir / "stderr.txt", "w") as err:
-        p = subprocess.Popen(["sh", "-c", f'ulimit -t {int(limit)} && exec "$0" -b deck.spice', exe],
+        p = subprocess.Popen(["sh", "-c", f'ulimit -S -t {int(limit)} && ulimit -H -t {int(limit) + BACKSTOP_GRACE} '
+                              f'&& exec "$0" -b deck.spice', exe],
                              cwd=rundir, stdout=out, stderr=err, stdin=subprocess.DEVNULL,
                              env={**os.environ, "OMP_NUM_THREADS": "1"})
         _, status, ru = os.wait4(p.pid, 0)
         p.returncode = os.waitstatus_to_exitcode(status)   # reaped here: Popen must not wait again
     return p.returncode, ru.ru_utime + ru.ru_stime, time.time() - t0
+
+
+def stopped(rc: int, cpu: float, limit: int) -> str | None:
+    """Why a run ended before its deck did, from its exit status and its CPU time (None: it was not
+    stopped). The backstop is SIGXCPU, or a CPU time at the limit (the hard limit's SIGKILL just past it);
+    any other signal is a stop from outside, named with the CPU time it had used."""
+    if rc == -signal.SIGXCPU or cpu >= limit:
+        return (f"CPU backstop: stopped after {cpu:.0f} CPU-s (limit {limit} s = {CPU_FACTOR:g} x the bench's "
+                f"reference)")
+    if rc < 0:
+        try:
+            name = signal.Signals(-rc).name
+        except ValueError:
+            name = "an unknown signal"
+        return (f"killed by signal {-rc} ({name}) after {cpu:.0f} of {limit} allowed CPU-s: stopped from outside "
+                f"(the out-of-memory killer or a kill), not by the CPU backstop")
+    return None
 
 
 def run(job: Job) -> Result:
@@ -593,10 +619,11 @@ def run(job: Job) -> Result:
     def fail(msg):
         raise SpiceError(f"{rundir.name}: {msg} {where}", stats)
 
-    if rc < 0 or cpu >= limit:
+    why = stopped(rc, cpu, limit)
+    if why:
         reached = re.findall(r"Reference value\s*:\s*(\S+)", log)
-        fail(f"CPU backstop: stopped after {cpu:.0f} CPU-s (limit {limit} s = {CPU_FACTOR:g} x the bench's "
-             f"reference){f', simulated time reached {reached[-1]} s' if reached else ''}; a hang, not a figure")
+        fail(why + (f", simulated time reached {reached[-1]} s" if reached else "")
+             + ("; a hang, not a figure" if why.startswith("CPU backstop") else "; no figure"))
     # a bench checks its own stimulus, sequence and step budget and declares a broken run INVALID
     invalid = [l[8:].strip() for l in out.splitlines() if l.startswith("INVALID ")]
     budget = BUDGET_RE.search(log)

@@ -188,6 +188,58 @@ def test_cpu_backstop(tmp_path):
     log = Path(str(e.value).split("(log ")[-1].rstrip(")"))
     assert log.name == "ngspice.log" and log.is_file()
     assert spice.cpu_limit(NFET) == max(spice.CPU_FLOOR, spice.CPU_FACTOR * 10)
+    assert "killed by signal" not in str(e.value) and "a hang" in str(e.value)
+
+
+def test_a_run_killed_from_outside_is_named_so_not_a_hang(tmp_path):
+    """SIGKILL from outside (as the out-of-memory killer sends), a few CPU-s into a run: it fails, and its
+    message names the signal and the CPU time against the limit, not the backstop."""
+    import signal
+    import threading
+    b = tmp_path / "tb_killed.spice"
+    b.write_text(f"killed\n*@ cpu: 1\n{RC}.control\nstop after 2000000000\ntran 1n 10 0 1n\n"
+                 "echo METRIC x 1\n.endc\n.end\n")
+    job = spice.Job(bench=b, tag="killed")
+    done = threading.Event()
+
+    def killer():
+        # the run's own ngspice, found by its folder, once it has used a little CPU
+        rundir = spice.run_dir(job)
+        while not done.is_set():
+            for pid in filter(str.isdigit, os.listdir("/proc")):
+                try:
+                    if os.readlink(f"/proc/{pid}/cwd") == str(rundir) and "ngspice" in Path(f"/proc/{pid}/comm").read_text():
+                        done.wait(2.0)
+                        os.kill(int(pid), signal.SIGKILL)
+                        return
+                except OSError:
+                    continue
+            done.wait(0.05)
+
+    th = threading.Thread(target=killer)
+    th.start()
+    try:
+        with pytest.raises(spice.SpiceError) as e:
+            spice.run(job)
+    finally:
+        done.set()
+        th.join()
+    msg = str(e.value)
+    assert "killed by signal 9 (SIGKILL)" in msg and f"of {spice.CPU_FLOOR:.0f} allowed CPU-s" in msg, msg
+    assert "CPU backstop:" not in msg and "a hang" not in msg
+    assert e.value.stats["cpu_s"] < spice.CPU_FLOOR
+
+
+@pytest.mark.parametrize("rc, cpu, says", [
+    (-24, 150.0, "CPU backstop: stopped after 150 CPU-s"),        # SIGXCPU at the soft limit
+    (-9, 155.0, "CPU backstop: stopped after 155 CPU-s"),         # the hard limit's SIGKILL just past it
+    (-9, 17.0, "killed by signal 9 (SIGKILL) after 17 of 150 allowed CPU-s"),
+    (-15, 3.0, "killed by signal 15 (SIGTERM) after 3 of 150 allowed CPU-s"),
+    (0, 149.0, None), (1, 20.0, None),
+])
+def test_the_stop_is_named_from_the_exit_status_and_the_cpu_time(rc, cpu, says):
+    got = spice.stopped(rc, cpu, 150)
+    assert (got is None) if says is None else got.startswith(says), got
 
 
 def test_run_many_keeps_errors(tmp_path):
