@@ -1,13 +1,14 @@
 ceripple power: monitor + comparator average power at 1.2 V while tracking, on the real converter
 *@ cpu: 3000 (the full form, D = 256, 280 cycles: extrapolated from the D = 8 runs, 9.2 CPU-s a cycle, 32 cycles in 254-295 CPU-s at tt/27, ss/-20 and ff/85, 1 and 40 uA; measured 2026-12-17)
 *@ cells: scbc monitor comparator
+*@ valid: ceripple_latch_split > 0.6
 * conditions: ISRC (A), FSW (Hz), CODE (width code). The converter runs from the solar model into an
 * ideal 1.2 V store (Vsto); the monitor and comparator are supplied by their own ideal 1.2 V source (Vmon)
 * so that their current is measured alone; in the block both are the store. Their bias currents are
 * drawn from Vmon too (in the block they come from the store).
 * One measurement window = one full divider period (D converter cycles, the monitor's structural
 * divider, netlist/monitor.spice) after a settling stretch; one comparator decision falls inside it
-* (conservative: the block decides once per two windows).
+* (conservative: the block decides once per two windows), and one in the settling stretch (below).
 .param ctot_est=129.5p ron_est={8e3/max(CODE,1)}
 .param vc_est={min(0.7, (1.2 + ISRC/4*(9/(ctot_est*FSW) + 20*ron_est))/4)}
 .param tper={1/FSW}
@@ -56,7 +57,17 @@ XBK2 edgesteps_sparse td={0.75*tper + TNO} w={0.25*tper - TNO} per={tper}
 X2 VMON 0 IBIAS_MON ph1m ph2m FLY1T FLY1B RST SEL HOLD VINT1 VINT2 monitor
 * comparator bias as a mirror output (the cell ends the pin on a gate: an ideal source has no DC solution)
 BIC VMON IBIAS_CMP I = 5n*(1 - exp(-(v(VMON) - v(IBIAS_CMP))/0.05))
-Vfire FIRE 0 PULSE(0 1.2 {TFIRE} 10n 10n 10u 1)
+* FIRE twice: once in the settling stretch, so that the comparator's output latch (Q/QB) holds a decision
+* when the window opens, as in the block, which decides every other measurement; and once inside the
+* window. The operating point leaves a bistable at its symmetric point, a state no real latch holds for
+* more than nanoseconds after power-up: at ff 85, 1 uA, with the first FIRE inside the window, Q = QB =
+* 0.50 V until it, the latch and its buffers conducting through (~1100 nW a cycle against 230-360 after
+* it), and the window read 704 nW; the gate below refuses a window that opens on an undecided latch.
+* The first FIRE has no breakpoint train: which way it decides does not matter, only that it does (the
+* gate), and the train cost ~8000 accepted points a FIRE.
+.param TFIRE0={4*tper}
+Vfire FIRE 0 PWL(0 0 {TFIRE0} 0 {TFIRE0 + 10n} 1.2 {TFIRE0 + 10u} 1.2 {TFIRE0 + 10u + 10n} 0
++ {TFIRE} 0 {TFIRE + 10n} 1.2 {TFIRE + 10u} 1.2 {TFIRE + 10u + 10n} 0)
 X3 VMON 0 IBIAS_CMP VINT1 VINT2 FIRE DOUT comparator
 * 2 ns breakpoints for 2 us after FIRE: the latch must regenerate on small steps (docs/cells/comparator.md)
 Vbk bk 0 PULSE(0 1 {TFIRE} 1n 1n 1n 4n 500)
@@ -102,6 +113,10 @@ let pst_t = 1.2*i(vsto)
 meas tran pmon AVG pmon_t from=$&tstart to=$&tstop
 meas tran pst AVG pst_t from=$&tstart to=$&tstop
 let ovh = pmon/max(pst, 1e-15)
+* the comparator's output latch when the window opens: decided (|Q - QB| near VSTORE) after the first FIRE
+meas tran qo find v(x3.q) at=$&tstart
+meas tran qbo find v(x3.qb) at=$&tstart
+let split = abs(qo - qbo)
 * Sequencing check over the window (as in tb_monitor_seq): divider stage 0 toggles every cycle and
 * qt twice per D cycles; power measured on a miscounting divider is not the monitor's power.
 let nerr = 0
@@ -131,5 +146,6 @@ end
 echo METRIC ceripple_monitor_power $&pmon
 echo METRIC ceripple_pstore $&pst
 echo METRIC ceripple_mppt_overhead $&ovh
+echo METRIC ceripple_latch_split $&split
 .endc
 .end

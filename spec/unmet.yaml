@@ -21,26 +21,26 @@
 unmet:
   - row: monitor_power
     corners: [tt/27]
-    measured: 237
-    reason: "CI form (tb_ceripple_power on the monitor_d8 derivation, an upper bound: D = 8 repeats every per-measurement event 32x as often as the design's D = 256), 40 uA, 1.5 MHz: 237 nW against 60; the D = 8 sampling, transfer and sequencer events at 1.5 MHz are most of it (38.1 nW at 1 uA); the design's D = 256 is run by make signoff only"
+    measured: 238
+    reason: "CI form (tb_ceripple_power on the monitor_d8 derivation, an upper bound: D = 8 repeats every per-measurement event 32x as often as the design's D = 256), 40 uA, 1.5 MHz: 238 nW against 60; the D = 8 sampling, transfer and sequencer events at 1.5 MHz are most of it (38.1 nW at 1 uA); the design's D = 256 is run by make signoff only"
     closes_by: "the programmable division and a sampling switch that passes the whole ripple, the monitor's power read at D = 256 in CI (docs/hand_analysis.md section 9)"
 
   - row: monitor_power
     corners: [ss/-20]
-    measured: 193
-    reason: "CI form, as at tt: 193 nW at 40 uA, 1.5 MHz (D = 8, an upper bound of the design's power)"
+    measured: 195
+    reason: "CI form, as at tt: 195 nW at 40 uA, 1.5 MHz (D = 8, an upper bound of the design's power)"
     closes_by: "as monitor_power at tt/27"
 
   - row: monitor_power
     corners: [ff/85]
-    measured: 770
-    reason: "CI form, as at tt: 770 nW at 40 uA (D = 8); at ff 85 the sequencer's regular-Vt logic leaks 180-216 nW whatever f_sw (tb_monitor_seq), which no division removes"
+    measured: 781
+    reason: "CI form, as at tt: 781 nW at 40 uA (D = 8); at ff 85 the sequencer's regular-Vt logic leaks 180-216 nW whatever f_sw (tb_monitor_seq), which no division removes"
     closes_by: "a sequencer that does not leak its static draw at ff 85 (longer or stacked logic devices), then the programmable division"
 
   - row: mppt_overhead
     corners: [tt/27]
     measured: 43.2
-    reason: "tb_ceripple_power on D = 8 (an upper bound of the monitor's power; run through ceripple run, 2026-12-17), 1 uA, 37.5 kHz: the monitor and comparator take 38.1 nW against 88.4 nW delivered"
+    reason: "tb_ceripple_power on D = 8 (an upper bound of the monitor's power; run through ceripple run, 2026-12-18, the comparator's latch decided before the window), 1 uA, 37.5 kHz: the monitor and comparator take 38.1 nW against 88.4 nW delivered"
     closes_by: "as monitor_power: the monitor's power at D = 256 with the programmable division"
     ci: false
     cost: "~270 CPU-s a run (the chain bench at 1 uA, 32 cycles on D = 8), 3 corners: beside monitor_power's three runs, the top-level runs and the shared cases it would take CI past 60 min on 2 cores (a clean-clone .ci/run on 2 cores, 2026-12-17: unit tests 12.4 min, then ~5400 CPU-s of benches with it)"
@@ -48,15 +48,15 @@ unmet:
   - row: mppt_overhead
     corners: [ss/-20]
     measured: 35.3
-    reason: "as at tt/27 (D = 8): 30.7 nW against 87.0 nW delivered at 1 uA"
+    reason: "as at tt/27 (D = 8, 2026-12-18): 30.7 nW against 87.0 nW delivered at 1 uA"
     closes_by: "as mppt_overhead at tt/27"
     ci: false
     cost: "~270 CPU-s a run (the chain bench at 1 uA, 32 cycles on D = 8), 3 corners: beside monitor_power's three runs, the top-level runs and the shared cases it would take CI past 60 min on 2 cores (a clean-clone .ci/run on 2 cores, 2026-12-17: unit tests 12.4 min, then ~5400 CPU-s of benches with it)"
 
   - row: mppt_overhead
     corners: [ff/85]
-    measured: 867
-    reason: "as at tt/27 (D = 8): 704 nW, the sequencer's leakage at ff 85, against 81.2 nW delivered at 1 uA"
+    measured: 332
+    reason: "as at tt/27 (D = 8, 2026-12-18): 270 nW against 81.2 nW delivered at 1 uA; of it the sequencer's regular-Vt logic leaks 180-216 nW at ff 85 whatever f_sw (tb_monitor_seq), the rest is the D = 8 events. (The 867 % listed before counted the comparator's output latch held at its symmetric point by the operating point until the window's FIRE, ~430 nW that no running circuit draws; the bench now decides once before the window and refuses a window that opens on an undecided latch)"
     closes_by: "as monitor_power at ff/85: the sequencer's leakage"
     ci: false
     cost: "~270 CPU-s a run (the chain bench at 1 uA, 32 cycles on D = 8), 3 corners: beside monitor_power's three runs, the top-level runs and the shared cases it would take CI past 60 min on 2 cores (a clean-clone .ci/run on 2 cores, 2026-12-17: unit tests 12.4 min, then ~5400 CPU-s of benches with it)"

@@ -302,7 +302,9 @@ FLAGS = {"tb_comparator_power": ("comparator_errors", "==", 0.0),
          "tb_scbc_efficiency": ("scbc_settle", "<", 0.01),
          "tb_coldstart_handover": ("coldstart_csdone", ">", 1.08),
          "tb_ceripple_block": ("block_pdelta", ">", 5e-08),
-         "tb_ceripple_code": ("block_code_monotonic", "==", 1.0)}
+         "tb_ceripple_code": ("block_code_monotonic", "==", 1.0),
+         "tb_monitor_div": ("monitor_div_asym", "<=", 1.0),
+         "tb_ceripple_power": ("ceripple_latch_split", ">", 0.6)}
 
 
 @pytest.mark.parametrize("bench, gate", FLAGS.items())

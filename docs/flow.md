@@ -73,7 +73,9 @@ and just inside its limit.
   the handover happened, CSDONE high over the idle window), `block_pdelta > 5e-08` (tb_ceripple_block: the
   two settings delivered at least 50 nW apart, so the decision between them is one), `block_code_monotonic
   == 1` (tb_ceripple_code: the converter cell's conductance rises with every code step, so it is a
-  reference).
+  reference), `monitor_div_asym <= 1` (tb_monitor_div: the measurement's two halves are equal),
+  `ceripple_latch_split > 0.6` (tb_ceripple_power: the comparator's output latch holds a decision when the
+  window opens, not the symmetric point only the operating point holds).
 - **Simulator defaults.** A leakage bench sets gmin itself (ngspice's 1e-12 S across every device was
   most of the pA figures), the reason beside it. `tests/test_trust_runner.py` fails when a recorded figure
   (`build/results/short/schematic/`) is its bench's resolution step or a default: gmin x the voltage, the

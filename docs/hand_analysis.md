@@ -244,18 +244,25 @@ measured yet).
 
 | corner | monitor_power, 40 µA (1.5 MHz) | at 1 µA (37.5 kHz) | mppt_overhead, 1 µA |
 |---|---|---|---|
-| tt 27 | 237 nW | 38.1 nW | 43.2 % |
-| ss −20 | 193 nW | 30.7 nW | 35.3 % |
-| ff 85 | 770 nW | 704 nW | 867 % |
+| tt 27 | 238 nW | 38.1 nW | 43.2 % |
+| ss −20 | 195 nW | 30.7 nW | 35.3 % |
+| ff 85 | 781 nW | 270 nW | 332 % |
 
-At ff 85 the sequencer's regular-Vt logic leaks 180–216 nW whatever f_sw (tb_monitor_seq), the rest is the
-same D = 8 events. How reproducible: the same deck gives the same figure; the ss −20 figure read 194.8 nW
+(measured 2026-12-18.) At ff 85 the sequencer's regular-Vt logic leaks 180–216 nW whatever f_sw
+(tb_monitor_seq), the rest is the same D = 8 events. The comparator's output latch (an SR latch after the
+regenerative stage) decides once in the settling stretch, before the window, as it has in the block, which
+decides every other measurement. With its only FIRE inside the window, the operating point left it at its
+symmetric point (Q = QB = 0.50 V at ff 85, 1 µA) until that FIRE, the latch and its buffers conducting
+through: ~1100 nW a cycle against 230–360 nW after it, and the window read 704 nW (mppt_overhead 867 %), a
+state no running latch holds for more than nanoseconds after power-up. At 40 µA the operating point had
+left it decided; the extra FIRE moved those figures by +0.6 / +1.0 / +1.4 % (tt / ss / ff: 237 / 193 / 770 nW
+before). The bench refuses a window that opens on an undecided latch (`ceripple_latch_split > 0.6`). How reproducible: the same deck gives the same figure; the ss −20 figure read 194.8 nW
 with the clock at exactly 1.5 MHz and 193.1 nW at the rule's 3.75e10 × 40 µA (1.5 MHz + 2e-10 Hz), the step
 pattern alone: the list's 1 % is about the spread a harmless change of the run can give. Earlier upper bounds at tt 27 (tight tolerances): 37.9 nW at 1 µA, 106 nW at 10 µA,
 239 nW at 40 µA (mppt overhead 42 %, 4.5 %, 2.5 %). What the CI form catches: an extra bias-mirror leg of 20x
 the diode's width reads 466 nW at tt 40 µA, both sequencer clock gates held open 259 nW (D = 8 has the gates
 open half its cycles, so the open gate adds ~22 nW here where tb_monitor_seq's idle-cycle energy says ~45 nW
-at D = 256); both past the listed 237 nW by more than the list's 1 %. What the CI form cannot see: the
+at D = 256); both past the listed 238 nW (237 when they were measured) by more than the list's 1 %. What the CI form cannot see: the
 divider stages it deletes (XC3..XC7, five flops toggling 0.24 times a cycle together); a fault that draws
 power only there shows in make signoff's D = 256 run alone. With D = 8 every per-measurement event (sampling, transfer, flop sequencing, one FIRE a
 window) happens 32x as often as at D = 256, while the five divider stages it lacks toggle only 0.24 times a

@@ -84,7 +84,8 @@ block_decision_ok 1 in both orders, with code 1 delivering what the converter's 
 ## Tracking power: `tb_ceripple_power` (rows monitor_power, mppt_overhead)
 Real converter (`scbc`, solar model, ideal 1.2 V store) + real `monitor` + `comparator` on their own ideal
 1.2 V source, so their current is measured alone; one divider period averaged after 24 settling cycles, one
-comparator decision inside it. ngspice's default tolerances, gear and the sparse breakpoint train: a power
+comparator decision inside it and one before it (the output latch then holds a decision when the window opens,
+as in the running block; the operating point alone leaves it at its symmetric point, hand_analysis section 9). ngspice's default tolerances, gear and the sparse breakpoint train: a power
 bench, not a charge bench (the tight tolerances moved the figure by 1 % at six times the cost). The CI form
 cuts the divider to D = 8 (`short_plant: monitor_d8`), which repeats every per-measurement event 32x as often
 as the design's D = 256: an upper bound of the design's power; make signoff runs D = 256. The per-cycle
