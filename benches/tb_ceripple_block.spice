@@ -1,8 +1,9 @@
 ceripple block: the top cell as netlist/ceripple.spice wires it picks the converter setting that delivers more
-*@ cpu: 300 (tt/27, ORDER 0: 296 CPU-s; measured 2026-12-17)
+*@ cpu: 400 (tt/27, ORDER 0: 296 CPU-s alone, 2026-12-17; 400 CPU-s with 8 runs sharing 8 cores, 2026-12-18)
 *@ cells: scbc monitor comparator coldstart ceripple
 *@ stimulus: phase_edgesteps
 *@ valid: block_pdelta > 5e-08
+*@ valid: block_latch_split > 0.6
 * The whole block, `ceripple` as netlist/ceripple.spice wires its four cells, is the device under test:
 * no cell is instantiated here, so a wrong connection inside the top (a plate, a phase, an integration cap
 * or a comparator input on the wrong pin) is simulated as drawn. Around it only what the block's pins
@@ -73,7 +74,13 @@ BIC VSTORE IBIAS_CMP I = 5n*(1 - exp(-(v(VSTORE) - v(IBIAS_CMP))/0.05))
 VRST RST 0 PULSE(1.2 0 {TB_TR} 1n 1n 1 2)
 VSEL SEL 0 PWL(0 0 {TB_C1} 0 {TB_C1 + 1n} 1.2)
 VHOLD HOLD 0 PWL(0 0 {TB_C2} 0 {TB_C2 + 1n} 1.2)
-VFIRE FIRE 0 PULSE(0 1.2 {TB_TF} 10n 10n 40u 1)
+* FIRE once in the reset (its decision is of nothing, only that it is one) and once to decide: the
+* operating point leaves the comparator's output latch at its symmetric point (Q = QB = 0.48-0.50 V at every
+* corner, the comparator alone: 83 nA from the store at tt), a state no running latch holds; the first FIRE
+* resolves it before the windows open, as in the block, which has decided before (gate block_latch_split)
+.param TB_F0 = {1.2*TB_T}
+VFIRE FIRE 0 PWL(0 0 {TB_F0} 0 {TB_F0 + 10n} 1.2 {TB_F0 + 10u} 1.2 {TB_F0 + 10u + 10n} 0
++ {TB_TF} 0 {TB_TF + 10n} 1.2 {TB_TF + 40u} 1.2 {TB_TF + 40u + 10n} 0)
 XDUT VIN VSTORE 0 CLK EN SW0 SW1 SW2 SW3 IBIAS_MON IBIAS_CMP RST SEL HOLD FIRE DOUT CSDONE ceripple
 .ic v(VIN)={vc_est} v(xdut.fly1t)={vc_est} v(xdut.fly1b)=0 v(xdut.xscbc.t2)={vc_est} v(xdut.xscbc.b2)=0 v(xdut.xscbc.t3)={vc_est} v(xdut.xscbc.b3)=0 v(xdut.xscbc.h)={vc_est} v(xdut.xscbc.vhi)={vc_est+1.1}
 XBK phase_edgesteps
@@ -138,6 +145,10 @@ let b2 = TB_B0 + 2*TB_DT
 * i(vst) > 0: current into the store, delivered. Setting 1 over B_0 .. C_1 (its code until the switch,
 * which falls a quarter measurement before B_1), setting 2 over its whole measurement B_1 .. B_2; the
 * monitor's two samples of measurement j fall in cycles B_j + 1 and B_j + D/2 + 1, inside both windows.
+* the comparator's output latch when the first window opens: decided by the FIRE in the reset
+meas tran qo find v(xdut.xcmp.q) at=$&b0
+meas tran qbo find v(xdut.xcmp.qb) at=$&b0
+let split = abs(qo - qbo)
 let c1 = TB_C1
 meas tran e1 integ i(vst) from=$&b0 to=$&c1
 meas tran e2 integ i(vst) from=$&b1 to=$&b2
@@ -165,6 +176,7 @@ else
   echo METRIC block_vdiff $&dv
   let pdelta = abs(p1 - p2)
   echo METRIC block_pdelta $&pdelta
+  echo METRIC block_latch_split $&split
 end
 .endc
 .end

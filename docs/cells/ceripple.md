@@ -24,6 +24,13 @@ timing measured on scbc alone) and the divider's count is checked over both meas
 - **Figures**: block_decision_ok = 1 when DOUT names the setting that delivered more energy into the store
   over its own window (the pin table's definition of DOUT); block_slope = (VINT1 − VINT2)/(P1 − P2), which
   must be positive and at least monitor_linearity's 1000 V/W floor.
+- **The comparator's latch**: FIRE pulses once in the reset too. The operating point leaves the output
+  latch at its symmetric point (Q = QB ≈ 0.48–0.50 V at every corner; the comparator alone then draws 83 nA
+  from the store at tt), a state no running latch holds; the decision in the reset resolves it before the
+  windows open, and the bench refuses a run whose latch is undecided when the first window opens
+  (`block_latch_split > 0.6`). The table below was measured before this FIRE was added; with it the design's
+  two orders read the same to 1 % (+54.3 / −47.6 nW, 1.03e5 V/W; −47.7 / +53.9 nW, 3.68e4 V/W; 2026-12-18):
+  in the block the operating point had left the latch decided at tt.
 - **Why tt only**: one top-level run confirms the chain; each cell's rows cover the corners.
 - **What it catches**: the flying-cap plates swapped at the monitor's pins (the integrated ripple changes
   sign: DOUT names the worse setting in both orders and the slope is negative); the comparator's inputs
