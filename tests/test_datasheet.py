@@ -182,3 +182,25 @@ def test_mixed_or_missing_extracted_netlists_are_named_so(tmp_path, monkeypatch)
     assert _check.extracted_kind([rc, None]) == "netlist not found"
     monkeypatch.setattr(_check.spice, "view_file", lambda cell, view: tmp_path / "none.spice")
     assert _check.pex_elements("x") is None
+
+
+# ------------------------------------------------------------------ figures the cell notes quote from CI's run
+# (note, row, corner, the text the note prints, its significant digits): a note that quotes CI's figure must
+# quote the committed datasheet's (docs/datasheet.json, held to every CI run), so it cannot go stale unseen
+QUOTED = [
+    ("docs/cells/scbc.md", "scbc_sleep_leak", "ff/85", "1.17 nA", 3),
+    ("docs/cells/scbc.md", "scbc_sleep_leak", "tt/27", "0.017 nA", 2),
+    ("docs/cells/comparator.md", "comparator_static", "tt/27", "2.28 pA", 3),
+    ("docs/cells/comparator.md", "comparator_static", "ff/85", "34.1 pA", 3),
+    ("docs/cells/comparator.md", "comparator_static", "ss/-20", "3.31 pA", 3),
+]
+
+
+@pytest.mark.parametrize("note, row, corner, text, digits", QUOTED)
+def test_a_cell_note_quoting_cis_figure_quotes_the_datasheets(note, row, corner, text, digits):
+    from ceripple.paths import ROOT
+    figures = {(r, c, v): x for r, c, v, _, x in json.loads((ROOT / "docs" / "datasheet.json").read_text())["figures"]}
+    got = figures[(row, corner, "schematic")]
+    assert f"{got:.{digits}g}" == text.split()[0], f"{note}: {row} {corner} quoted {text}, the datasheet has {got:.4g}"
+    body = " ".join((ROOT / note).read_text().split())
+    assert f"{corner.replace('/', ' ').replace('-', '−')} °C {text}" in body or text in body, f"{note} does not quote {text}"
