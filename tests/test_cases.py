@@ -513,8 +513,12 @@ def test_all_refuses_a_folder_without_an_entry_and_an_entry_without_a_folder(env
 
 
 def test_make_cases_runs_every_folder_under_the_shared_root():
-    out = subprocess.run(["make", "-n", "cases"], cwd=cases.ROOT, capture_output=True, text=True, check=True).stdout
-    assert out.strip().splitlines()[-1].endswith("-m ceripple.cases --all ../shared/cases")
+    # run inside make test too: no parent make's flags, no "Entering directory" lines
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "MAKEOVERRIDES")}
+    out = subprocess.run(["make", "-n", "--no-print-directory", "cases"], cwd=cases.ROOT, capture_output=True,
+                         text=True, check=True, env=env).stdout
+    cmd = [l for l in out.splitlines() if "ceripple.cases" in l]
+    assert len(cmd) == 1 and cmd[0].endswith("-m ceripple.cases --all ../shared/cases"), out
 
 
 def test_the_command_line_wants_folders_or_all_not_both(capsys):
