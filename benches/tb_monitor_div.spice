@@ -1,5 +1,5 @@
 monitor divider as drawn: converter cycles per measurement, counted by the transistor-level divider
-*@ cpu: 100 (tt/27, 1.5 MHz: 94.1 CPU-s, 22668 accepted points; measured 2026-12-18, 2 runs sharing 8 cores)
+*@ cpu: 160 (tt/27 158.9, ss/-20 151.4, ff/85 158.4 CPU-s, 3 runs sharing 8 cores; measured 2026-12-18)
 *@ cells: monitor
 *@ valid: monitor_div_asym <= 1
 * The divider of netlist/monitor.spice as drawn: the run's derivation monitor_qt_cone (ceripple/faults.py)
@@ -7,13 +7,15 @@ monitor divider as drawn: converter cycles per measurement, counted by the trans
 * fan-in cone, found on the netlist's connections: the reset inverters, every counter stage, the tap) and
 * drops the phase sequencer that qt feeds. No stage is cut: the short-form benches' monitor_d8 deletes
 * five of them, and a fault there would never reach the simulator.
-* Clocked by ideal PH1 / PH2 at FSW, PH1 for 3/4 of the period, TB_TNO non-overlap, 1 ns edges, gear. No
-* breakpoint train: at tt the divider alone counted the same with and without the sequencer benches'
-* sparse trains (128 + 128 PH1 rises both ways, 94 against 247 CPU-s; measured 2026-12-18), and a step
-* across an edge that made a flop miscount would show here as a count other than D, never as D.
+* Clocked by ideal PH1 / PH2 at FSW, PH1 for 3/4 of the period, TB_TNO non-overlap, 1 ns edges, gear, and
+* the sparse breakpoint train after PH1's edges (benches/lib/edgesteps_sparse.spice; docs/cells/monitor.md,
+* "Divider and tolerances"): without it the divider alone counted right at tt and ss -20 but not at ff 85
+* (halves 32 apart, ngspice stepping across a clock edge; measured 2026-12-18). The divider's clock is PH1;
+* PH2 reaches no stage of the design's cone.
 * Reset for TB_NR cycles; SEL and HOLD low. qt toggles D/2 PH1 rises after the reset release (the
-* first half of a measurement), then every D/2. The run lasts TB_NR + 1.25 D + 2 cycles of the design's
-* D = 2^DIV_LOG2: both edges of a divider that counts D, and two halves of one that counts less.
+* first half of a measurement), then every D/2. The run lasts TB_NR + D + 2 cycles of the design's
+* D = 2^DIV_LOG2: both edges of a divider that counts D (the second at the PH1 rise of cycle TB_NR + D - 1),
+* and two halves of one that counts less.
 * Figures (PH1 rises counted, each edge taken at its crossing of VSTORE/2):
 *   monitor_div_half_a: PH1 rises from the reset release to qt's first edge;
 *   monitor_div_half_b: PH1 rises from qt's first edge to its second;
@@ -27,7 +29,7 @@ monitor divider as drawn: converter cycles per measurement, counted by the trans
 .param TB_NR = 2
 .param TB_TNO = {min(5n, 0.01*TB_T)}
 .param TB_TRST = {(TB_NR - 0.1)*TB_T}
-.param TB_NCYC = {TB_NR + 1.25*TB_D + 2}
+.param TB_NCYC = {TB_NR + TB_D + 2}
 .param TB_TE = {TB_NCYC*TB_T}
 .csparam TB_T = {TB_T}
 .csparam TB_NR = {TB_NR}
@@ -40,15 +42,16 @@ VP2 ph2 0 PULSE(0 1.2 {0.75*TB_T} 1n 1n {0.25*TB_T - TB_TNO - 1n} {TB_T})
 VRST rst 0 PULSE(1.2 0 {TB_TRST} 1n 1n 1 2)
 VSEL sel 0 0
 VHOLD hold 0 0
+XBK1 edgesteps_sparse td=0 w={0.75*TB_T - TB_TNO} per={TB_T}
 Xs vdd 0 ph1 ph2 rst sel hold rsti sa sb sp tr int1 int2 fb p monitor_seq
 .option method=gear
 
 .control
 echo "COND FSW $&FSW"
-* step budget: reference 70 accepted points per converter cycle (22668 in the 324 cycles of tt/27 at
-* 1.5 MHz; measured 2026-12-18), 1.5x; `stop after` is given the count digit by digit ($& prints a count
+* step budget: reference 170 accepted points per converter cycle (42343-42938 in the 260 cycles of tt/27,
+* ss/-20 and ff/85 at 1.5 MHz; measured 2026-12-18), 1.5x; `stop after` is given the count digit by digit ($& prints a count
 * this large in exponent form)
-let budget = ceil(1.5*70*TB_NCYC)
+let budget = ceil(1.5*170*TB_NCYC)
 let bud_k = floor(budget/1000)
 let bud_r = budget - 1000*bud_k
 let bud_1 = floor(bud_r/100)
@@ -68,7 +71,7 @@ echo "# $&npts accepted points"
 * follows its PH1 rise by the stages' delay, nanoseconds): the first two changes are the edges; an edge
 * the run does not reach stands at its last cycle
 let k0 = floor(TB_TRST/TB_T)
-let klast = floor(TB_TE/TB_T) - 1
+let klast = floor(TB_TE/TB_T + 0.5) - 1
 let k1 = klast
 let k2 = klast
 let nedge = 0

@@ -32,15 +32,20 @@ def fmtv(v):
     return f"{v:.3g}" if (a >= 1e-3 and a < 1e4) or a == 0 else f"{v:.3e}"
 
 
+def _limit(v) -> str:
+    """A limit as the table writes it, to its own digits (6 significant): 255.5, never a rounded 256."""
+    return f"{float(v):g}"
+
+
 def limit_text(row):
     """The limit as written in the table; a row that reads the magnitude says so (|I| <= 5 nA)."""
     lim = row["spec"]
     parts = []
     eq = "" if lim.get("strict") else "="
     if "minimum" in lim:
-        parts.append(f">{eq} {fmtv(lim['minimum'])}")
+        parts.append(f">{eq} {_limit(lim['minimum'])}")
     if "maximum" in lim:
-        parts.append(f"<{eq} {fmtv(lim['maximum'])}")
+        parts.append(f"<{eq} {_limit(lim['maximum'])}")
     sym = specfile.magnitude_symbol(row) + " " if row.get("abs") else ""
     return sym + " and ".join(parts) + f" {row['unit']}"
 

@@ -290,17 +290,17 @@ parameters:
     description: converter cycles per measurement as the monitor's divider is drawn, every stage of it (PH1 rises from the reset release to the top counter bit's first edge, and from it to the second)
     required: null
     # the design's D = 2^DIV_LOG2 (netlist/params.spice; docs/cells/monitor.md gives the integrator gain it
-    # sets: 0.1976 at 40 uA for D = 256, 0.1360 for 128); a count, so both limits are the count itself
-    # (tests/test_monitor_divider.py holds them to 2^DIV_LOG2)
-    spec: {minimum: 256, maximum: 256}
+    # sets: 0.1976 at 40 uA for D = 256, 0.1360 for 128); a count of whole cycles, so half a cycle either
+    # side admits D alone (tests/test_monitor_divider.py holds the limits to 2^DIV_LOG2 -/+ 0.5)
+    spec: {minimum: 255.5, maximum: 256.5}
     unit: cycles
     bench: tb_monitor_div
     # the fan-in cone of qt: every stage as drawn, without the phase sequencer it feeds (ceripple/faults.py)
     plant: monitor_qt_cone
     # the converter rule's clock at 40 uA; the count does not depend on it
     conditions: {FSW: [1.5e6]}
-    # a count of the drawn connections: tb_monitor_seq holds the sequencer's timing at three corners
-    corners: [tt/27]
+    # the count at typical and the two extremes, as every cell row (the flops' timing moves with them)
+    corners: [tt/27, ss/-20, ff/85]
     mc: false
 
   - name: cds_residual

@@ -56,7 +56,7 @@ def _seq_instances(text: str) -> list[str]:
 def test_the_rows_limits_are_the_designs_measurement_length():
     row = next(r for r in specfile.load()["parameters"] if r["name"] == DIV_ROW)
     d = 2 ** _div_log2()
-    assert row["spec"] == {"minimum": d, "maximum": d}
+    assert row["spec"] == {"minimum": d - 0.5, "maximum": d + 0.5}
     assert row["plant"] == "monitor_qt_cone" and "short_plant" not in row
 
 
@@ -158,13 +158,14 @@ def test_the_drawn_divider_by_spice_and_by_logic_simulation(tmp_path):
     shutil.copytree(ROOT / "netlist", nd)
     design = MONITOR.read_text()
     (nd / "monitor.spice").write_text(_stuck(design))
-    (cs, c, t, seed, cond, points), = sim.row_plan(row, "short")
+    # at typical: the row's own runs hold the other corners
+    (cs, c, t, seed, cond, points), = [p for p in sim.row_plan(row, "short") if p[0] == "tt/27"]
     bench = ROOT / "benches" / f"{row['bench']}.spice"
     jobs = [spice.Job(bench=bench, corner=c, temp=t, params=points[0], plant=row["plant"], pdk=spec["pdk"]),
             spice.Job(bench=bench, corner=c, temp=t, params=points[0], plant=row["plant"], netlist_dir=nd,
                       pdk=spec["pdk"], tag="stuck_stage")]
     d = 2 ** _div_log2()
-    ncyc = int(2 + 1.25 * d + 2)      # the bench's TB_NR + 1.25 D + 2
+    ncyc = 2 + d + 2      # the bench's TB_NR + D + 2
     for r, text, name in zip(spice.run_many(jobs), (design, _stuck(design)), ("design", "stuck stage 6")):
         assert r.error is None, f"{name}: {r.error}"
         m = r.metrics

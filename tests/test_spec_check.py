@@ -301,8 +301,10 @@ def test_error_lines_are_filed_under_their_corner():
     assert _err_corner("something else") == "-"
 
 
-def test_sim_fails_when_no_bench_ran(spec, monkeypatch, capsys):
-    # every corner of the selected row listed ci: false: the short form runs nothing, and says so
+def test_sim_fails_when_no_bench_ran(spec, monkeypatch, capsys, tmp_path):
+    # every corner of the selected row listed ci: false: the short form runs nothing, and says so; its
+    # (empty) result goes to the test's folder, never over the run's build/results
+    monkeypatch.setattr(sim, "results_dir", lambda view, form="short": tmp_path / form / view)
     row = next(r for r in spec["parameters"] if r["name"] == "comparator_static")
     monkeypatch.setattr(unmet, "load", lambda path, sp: [
         {"row": row["name"], "corners": row["corners"], "measured": "NOT MEASURED", "reason": "r",

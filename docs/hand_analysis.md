@@ -189,7 +189,7 @@ shared damage cases (make cases: three patches, one run each, ~7 min):
 | tb_ceripple_power | 3 | 611 | monitor_power at 40 µA, three corners, D = 8 (section 9) |
 | tb_ceripple_block | 2 | 486 | the top netlist whole, both orders, tt (docs/cells/ceripple.md) |
 | tb_ceripple_code | 1 | 55 | the width code at the top's pins against the converter cell's, tt (docs/cells/ceripple.md; measured 2026-12-18, not in the 153 above) |
-| tb_monitor_div | 1 | 95 | the monitor's divider as drawn, every stage, tt (docs/cells/monitor.md; measured 2026-12-18, not in the 153 above) |
+| tb_monitor_div | 3 | 469 | the monitor's divider as drawn, every stage, three corners (docs/cells/monitor.md; measured 2026-12-18, not in the 153 above) |
 | tb_monitor_cds | 5 | 367 | 10 µA at three corners (D = 64), and the two planted faults |
 | tb_monitor_seq | 10 | 332 | the sequencer alone, D = 8, 1/10/40 µA at three corners, and the planted race |
 | the rest | 25 | 388 | cold start 151, scbc 175, comparator power 62 |

@@ -290,13 +290,13 @@ measurement and CI stayed green). This row counts the divider the design holds, 
   transistor's drain or source, feeds a kept instance). On the design: XRB, XRI, XC0..XC7, XQT, as drawn;
   the phase sequencer, which qt feeds but which does not feed qt, goes. On a damaged netlist the cone
   follows the damage (XC5 clocked from c3b: XC5 kept, XC4 no longer in it). The cone costs a third of the
-  whole sequencer (94 against ~350 CPU-s for the same cycles).
-- **Run**: ideal PH1/PH2 at 1.5 MHz, reset 2 cycles, 1.25 D + 4 cycles; qt sampled mid-cycle; halves A
+  whole sequencer (at tt without the breakpoint train: 94 against ~350 CPU-s for the same cycles).
+- **Run**: ideal PH1/PH2 at 1.5 MHz, reset 2 cycles, D + 4 cycles, the sparse breakpoint train after PH1's edges (without it ff 85 miscounted); qt sampled mid-cycle; halves A
   and B are the PH1 rises from the reset release to qt's first edge and from it to the second, the figure
-  their sum; limits 2^DIV_LOG2 both ways (tests/test_monitor_divider.py holds them to params.spice). An
+  their sum; limits 2^DIV_LOG2 ∓ 0.5, a count of whole cycles (tests/test_monitor_divider.py holds them to params.spice). An
   edge the run does not reach leaves a lower bound past D. Validity gate: the halves differ by at most 1.
-- **Measured** (tt 27; 2026-12-18): design 128 + 128 = 256 cycles; the shared case c-divider-stage (XC5
-  clocked from stage 3) 64 + 64 = 128; stage 6 fed its own Q (stuck) 322 + 0, a lower bound.
+- **Measured** (2026-12-18): design 128 + 128 = 256 cycles at tt 27, ss −20 and ff 85 (~155 CPU-s a corner); the shared case c-divider-stage (XC5
+  clocked from stage 3) 64 + 64 = 128; stage 6 fed its own Q (stuck) 258 + 0, a lower bound (the run's length).
 - **Cross-check by another method** (tests/test_monitor_divider.py, make test): the same cone written as a
   Verilog netlist of logic models of its two cells and run in Icarus (event-driven), counted the same way:
   the same halves to the cycle on the design and on the stuck stage.
