@@ -15,6 +15,7 @@ import shutil
 from collections import Counter
 from pathlib import Path
 
+from ceripple import netlist
 from ceripple.paths import ROOT
 
 
@@ -49,20 +50,10 @@ _MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 
 
 def _subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
-    """name -> (ports, instance lines as word lists) of every .subckt in `text` (continuations joined)."""
-    out, cur = {}, None
-    for line in _logical_lines(text):
-        w = line.split()
-        if not w:
-            continue
-        if w[0].lower() == ".subckt":
-            cur = w[1]
-            out[cur] = ([x for x in w[2:] if "=" not in x], [])
-        elif w[0].lower() == ".ends":
-            cur = None
-        elif cur and w[0][0] in "XxCcRrMm":
-            out[cur][1].append(w)
-    return out
+    """name -> (ports, element lines as word lists: instances, transistors, capacitors, resistors) of every
+    .subckt in `text`, in the folded case of _logical_lines."""
+    return {n: (s["ports"], [l.split() for l in s["body"]])
+            for n, s in netlist.subckts(_logical_lines(text), "xcrm").items()}
 
 
 def _nets(words: list[str]) -> tuple[list[str], str]:

@@ -59,16 +59,9 @@ def logical_lines(text: str) -> list[str]:
 PROP = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
 
 
-def read_cell(cell: str, netlist_dir: Path | None = None) -> dict:
-    """Flat device list of CELL: instances of the file's own subcircuits are expanded
-    (hierarchical names joined by '/', subcircuit parameters passed down)."""
-    nd = netlist_dir or Path(os.environ.get("CERIPPLE_NETLIST_DIR", ROOT / "netlist"))
-    path = nd / f"{cell}.spice"
-    if not path.is_file():
-        raise NetlistError(f"netlist: {path} not found")
-    params = read_params((nd / "params.spice").read_text()) if (nd / "params.spice").is_file() else {}
-    lines = logical_lines(path.read_text())
-    params = read_params("\n".join(l for l in lines if l.lower().startswith(".param")), params)
+def subckts(lines: list[str], kinds: str = "xX") -> dict[str, dict]:
+    """name -> {ports, defaults, body} of every .subckt in `lines` (logical lines); body: the element lines
+    whose first letter is in `kinds` (instances by default)."""
     subs, cur = {}, None
     for line in lines:
         low = line.lower()
@@ -79,8 +72,22 @@ def read_cell(cell: str, netlist_dir: Path | None = None) -> dict:
                          "defaults": dict(PROP.findall(" ".join(t for t in toks[2:] if "=" in t))), "body": []}
         elif low.startswith(".ends"):
             cur = None
-        elif cur and line[0] in "xX":
+        elif cur and line[0] in kinds:
             subs[cur]["body"].append(line)
+    return subs
+
+
+def read_cell(cell: str, netlist_dir: Path | None = None) -> dict:
+    """Flat device list of CELL: instances of the file's own subcircuits are expanded
+    (hierarchical names joined by '/', subcircuit parameters passed down)."""
+    nd = netlist_dir or Path(os.environ.get("CERIPPLE_NETLIST_DIR", ROOT / "netlist"))
+    path = nd / f"{cell}.spice"
+    if not path.is_file():
+        raise NetlistError(f"netlist: {path} not found")
+    params = read_params((nd / "params.spice").read_text()) if (nd / "params.spice").is_file() else {}
+    lines = logical_lines(path.read_text())
+    params = read_params("\n".join(l for l in lines if l.lower().startswith(".param")), params)
+    subs = subckts(lines)
     if cell not in subs:
         raise NetlistError(f"netlist: no .subckt {cell} in {path}")
     devices: list[dict] = []
